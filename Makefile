@@ -1,0 +1,37 @@
+# Elaqon: the main job, the tests and the plots.
+#   make setup   the Python packages the benches and the model import
+#   make run     the main job: the loop at typical, locked at 7.0 GHz, with its figures and
+#                the lock-transient plot
+#   make test    the whole signoff run, then the project's own tests
+PYTHON ?= python3
+CORNER ?= tt_0p70v_25c
+
+.PHONY: setup run test signoff pytest plots behav clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+run:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot docs/plots/lock_transient.png
+
+# the loop on the behavioural blocks of behav/: the reference the transistor loop follows
+behav:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --behav all
+
+test: signoff pytest
+
+SHELL := /bin/bash
+
+signoff:
+	signoff run signoff/elaqon.toml 2>&1 | tee build-signoff.log; \
+	  status=$${PIPESTATUS[0]}; tail -n 1 build-signoff.log; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the tuning curves at typical and the band edges at the five corners
+plots:
+	$(PYTHON) benches/plot_tuning.py docs/plots/tuning_curves.png
+
+clean:
+	rm -rf build build-signoff.log

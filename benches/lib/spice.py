@@ -1,0 +1,169 @@
+"""Run ngspice decks for Elaqon's command benches.
+
+A command bench that signoff starts reads its corner from $SIGNOFF_HEADER and its cells
+from $SIGNOFF_NETLIST.  While a block is being designed, `corner_files()` makes the same
+two files from signoff/elaqon.limits.toml and cells/*.sp, so that a block's own bench
+runs outside signoff with the same models, temperature and parameters.
+
+Every run is one ngspice process on one thread, in a folder of its own.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
+OSDI = PDK / "osdi" / "bsimcmg.osdi"
+SPICEINIT = f"set num_threads=1\nosdi {OSDI}\n"
+
+
+class SimError(RuntimeError):
+    """A simulation that did not finish, or whose output cannot be read."""
+
+
+def corners():
+    """The corners of the locked limits, by name."""
+    with open(ROOT / "signoff" / "elaqon.limits.toml", "rb") as f:
+        lim = tomllib.load(f)
+    return {c["name"]: c for c in lim["corner"]}
+
+
+def header_text(corner):
+    """The header that signoff writes for a corner (models, temperature, parameters)."""
+    c = corners()[corner]
+    lines = [f"* {corner}",
+             f".include {PDK / 'ngspice' / ('7nm_' + c['process'].upper() + '.pm')}",
+             ".option seed=1",
+             f".temp {c['temp']}",
+             f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def corner_files(workdir, corner=None, cells=None):
+    """Return (header, netlist, params) for a run.
+
+    Under signoff the files it wrote are used as they are.  Outside it, `corner` names the
+    corner and `cells` the blocks whose cells/NAME.sp make the netlist.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        hdr = Path(os.environ["SIGNOFF_HEADER"])
+        net = Path(os.environ["SIGNOFF_NETLIST"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    else:
+        corner = corner or "tt_0p70v_25c"
+        hdr = workdir / "header.spice"
+        hdr.write_text(header_text(corner))
+        net = workdir / "cells.spice"
+        names = cells or sorted(p.stem for p in (ROOT / "cells").glob("*.sp")
+                                if p.stem != "elaqon_pll")
+        net.write_text("".join((ROOT / "cells" / f"{n}.sp").read_text() + "\n" for n in names))
+    c = corners()[corner]
+    params = {"corner": corner, "process": c["process"], "vdd": float(c["vdd"]),
+              "temp": float(c["temp"])}
+    params.update(c["params"])
+    return hdr, net, params
+
+
+def si(value):
+    """A SPICE number with a scale suffix ('0.15f', '30p', '200') as a float."""
+    m = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([a-zA-Z]*)\s*", str(value))
+    if not m:
+        raise ValueError(f"not a SPICE number: {value!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(m.group(1)) * scale[m.group(2).lower()]
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def run(deck_text, rundir, name="deck", timeout=1800):
+    """Run one deck in its own folder on one thread; return the log's 'name = value' pairs.
+
+    A deck that ngspice aborts (it may still exit 0), a time-out or an error line raises
+    SimError: a run that cannot be read is never taken as a result.
+    """
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(SPICEINIT)
+    deck = rundir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = rundir / f"{name}.log"
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{deck}: ngspice did not finish in {timeout} s") from e
+    out = p.stdout + p.stderr
+    log.write_text(out)
+    bad = [l for l in out.splitlines()
+           if re.search(r"(?i)(^error|\berror:|aborted|timestep too small|"
+                        r"singular matrix|no such vector|simulation interrupted|"
+                        r"failed|cannot|undefined)", l)
+           and "warning" not in l.lower()]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{deck}: ngspice exit {p.returncode}; "
+                       + "; ".join(bad[:5]) + f" (log {log})")
+    vals = {}
+    for l in out.splitlines():
+        m = re.match(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({_NUM})", l)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def read_wrdata(path):
+    """Columns of an ngspice `wrdata` file (x1 y1 x2 y2 ...) as (x, [y...])."""
+    import numpy as np
+    a = np.loadtxt(path)
+    if a.ndim == 1:
+        a = a[None, :]
+    return a[:, 0], [a[:, i] for i in range(1, a.shape[1], 2)]
+
+
+def subckts(text):
+    """The .subckt definitions of a netlist, by name (lower case), each as its text."""
+    out, cur, name = {}, [], None
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            name, cur = low.split()[1], [line]
+        elif name is not None:
+            cur.append(line)
+            if low.startswith(".ends"):
+                out[name] = "\n".join(cur) + "\n"
+                name = None
+    return out
+
+
+BLOCKS = ["refbuf", "pfd", "cp", "lf", "bias", "vco", "div2", "div567", "outbuf"]
+
+
+def block_netlist(netlist_path, behav=()):
+    """The nine blocks' subcircuits: the behavioural ones named in `behav` from behav/,
+    the rest from the netlist that signoff (or corner_files) wrote.  A block missing from
+    both raises SimError."""
+    cells = subckts(Path(netlist_path).read_text())
+    parts = []
+    if behav:
+        parts.append((ROOT / "behav" / "common.sp").read_text())
+    for b in BLOCKS:
+        if b in behav:
+            parts.append((ROOT / "behav" / f"{b}.sp").read_text())
+        elif b in cells:
+            parts.append(cells[b])
+        else:
+            raise SimError(f"block {b} is neither in the netlist nor taken as behavioural")
+    return "\n".join(parts)
+
+
+def rusage(log_text):
+    """Steps and analysis time that `rusage` printed: (timepoints, seconds)."""
+    pts = re.findall(r"Transient timepoints\s*=\s*(\d+)", log_text)
+    sec = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
+    return (int(pts[-1]) if pts else None, float(sec[-1]) if sec else None)

@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+"""loop: the whole Elaqon deck at N 14, locked at 7.0 GHz, at the corner signoff gives.
+
+Signoff runs `python3 benches/loop.py` with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_CORNER set; by hand: `python3 benches/loop.py --corner tt_0p70v_25c`, with
+`--behav vco,pfd` (or `all`) to take blocks from behav/ instead of cells/.
+
+Every figure comes from this run's own simulations at its corner:
+
+1. band: a short search of the same corner (vco + bias, loaded by div2 and outbuf, vt held
+   at vmid) for the band whose frequency at vmid lies nearest 7.0 GHz; five halvings, as
+   the logic's band search makes them, and a look at the neighbour;
+2. vt preset: that band at vlo and vhi, interpolated for 7.0 GHz;
+3. restart: the deck's reference, refbuf, bias, ring and dividers, ring started with the
+   divider armed; it gives the time from the ring's start to the first feedback edge;
+4. loop: the whole transistor deck started phase-aligned (R14): vt preset, divider armed
+   and preset, ring started so that its first feedback edge meets a reference edge, and
+   pfd_rst, pump_en and hold released together before that comparison (R5).
+
+It prints phase_error_ps (largest |refck - fb| rising-edge offset over the last 64
+reference cycles), power_mw (supply power over those cycles), spur_dbc (the larger
+500 MHz sideband of clk_out over those cycles), the band, the preset and final vt, and the
+steps and seconds of each simulation.  It exits non-zero when a simulation fails or a
+figure cannot be measured.
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import spice  # noqa: E402
+from model import measure  # noqa: E402
+
+FREF = 500e6
+TREF = 1 / FREF
+F_TARGET = 7.0e9
+N = 14
+RATIO = (1, 0)           # (ratio1, ratio0) = 10: divide by 7 after the divide-by-2
+GAIN = 16                # pump gain code of the first cut (40 uA)
+VLO, VMID, VHI = 0.25, 0.35, 0.45
+LAST = 64                # reference cycles judged at the end
+SETTLE = 96              # reference cycles run before them
+STEP = "0.5p"
+MAXSTEP = "2p"
+
+
+def bits(code, n=5):
+    return [(code >> i) & 1 for i in range(n)]
+
+
+def pins(band, gain, vdd):
+    """Static top pins as voltage sources."""
+    lines = []
+    for i, b in enumerate(bits(band)):
+        lines.append(f"Vband{i} band{i} 0 {vdd * b}")
+    for i, b in enumerate(bits(gain)):
+        lines.append(f"Vgain{i} gain{i} 0 {vdd * b}")
+    lines.append(f"Vratio0 ratio0 0 {vdd * RATIO[1]}")
+    lines.append(f"Vratio1 ratio1 0 {vdd * RATIO[0]}")
+    return "\n".join(lines)
+
+
+def ring_loads():
+    """The ring node's loads of the whole deck: div2's and outbuf's inputs."""
+    return ("xld2 ck vdd q2 vdd 0 div2\n"
+            "xldo ck vdd ob vdd 0 outbuf\n"
+            "Cldo ob 0 {cload}\n")
+
+
+class Loop:
+    def __init__(self, workdir, corner, behav):
+        self.dir = Path(workdir)
+        self.hdr, net, self.p = spice.corner_files(self.dir, corner)
+        self.vdd = self.p["vdd"]
+        self.blocks = spice.block_netlist(net, behav)
+        self.log = []
+
+    def deck(self, title, body):
+        return (f"* {title}\n.include {self.hdr}\n.param mc=0\n{self.blocks}\n"
+                f".include {spice.ROOT / 'cells' / 'elaqon_pll.sp'}\n"
+                f".option method=trap\n{body}\n.end\n")
+
+    def sim(self, name, body):
+        t0 = time.time()
+        vals = spice.run(self.deck(name, body), self.dir / name, name=name)
+        pts, sec = spice.rusage((self.dir / name / f"{name}.log").read_text())
+        self.log.append((name, pts, sec, time.time() - t0))
+        return vals
+
+    # -- 1 and 2: the band and the vt preset, from short oscillator runs ---------------
+    def freq(self, band, vt, tag):
+        body = f"""
+Vdd vdd 0 {{vdd}}
+Vvt vt 0 {vt}
+Ven en 0 {{vdd}}
+Vf0 fsel0 0 0
+Vf1 fsel1 0 0
+xbias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+Rir iref 0 20k
+xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
+Vren ring_en 0 pulse(0 {{vdd}} 20p 10p 10p 10n 20n)
+{pins(band, GAIN, self.vdd)}
+{ring_loads()}
+.tran {STEP} 5n 0 {MAXSTEP}
+.control
+run
+meas tran t1 when v(ck)={self.vdd / 2} rise=5
+meas tran t2 when v(ck)={self.vdd / 2} rise=15
+let f_ghz = 10/(t2-t1)/1e9
+print f_ghz
+rusage time tranpoints
+.endc
+"""
+        v = self.sim(f"osc_{tag}", body)
+        if "f_ghz" not in v:
+            raise spice.SimError(f"osc_{tag}: no frequency measured")
+        return v["f_ghz"] * 1e9
+
+    def pick_band(self):
+        """Binary search, code 0 the fastest: the largest code still at or above 7.0 GHz
+        at vmid, then whichever of it and the next code lies nearer."""
+        lo, hi = 0, 31
+        seen = {}
+        while lo < hi:
+            mid = (lo + hi + 1) // 2
+            seen[mid] = self.freq(mid, VMID, f"b{mid}")
+            if seen[mid] >= F_TARGET:
+                lo = mid
+            else:
+                hi = mid - 1
+        for c in (lo, lo + 1):
+            if c <= 31 and c not in seen:
+                seen[c] = self.freq(c, VMID, f"b{c}")
+        cands = [c for c in (lo, lo + 1) if c <= 31]
+        return min(cands, key=lambda c: abs(seen[c] - F_TARGET)), seen
+
+    def preset(self, band):
+        flo = self.freq(band, VLO, f"b{band}_vlo")
+        fhi = self.freq(band, VHI, f"b{band}_vhi")
+        kv = (fhi - flo) / (VHI - VLO)
+        vt = VLO + (F_TARGET - flo) / kv
+        return vt, kv, flo, fhi
+
+    # -- 3 and 4: the restart run and the locked loop --------------------------------
+    def sources(self, band, t_ref0, t_en, t_rel, vt):
+        p = self.p
+        edge = spice.si(p["ref_edge"]) / 0.8       # 10-90 % to a full ramp
+        v = self.vdd
+        return f"""
+Vdd vdd 0 {{vdd}}
+Vsrc rsrc 0 pulse(0 {{vdd}} {t_ref0:.4e} {edge:.4e} {edge:.4e} {TREF / 2 - edge:.4e} {TREF:.4e})
+Rsrc rsrc ref_in {{ref_rs}}
+Cref ref_in 0 {{ref_cwire}}
+Ven en 0 {{vdd}}
+Vdiv div_arm 0 {{vdd}}
+Vring ring_en 0 pwl(0 0 {t_en:.5e} 0 {t_en + 10e-12:.5e} {v})
+Vpump pump_en 0 pwl(0 0 {t_rel:.5e} 0 {t_rel + 10e-12:.5e} {v})
+Vprst pfd_rst 0 pwl(0 {v} {t_rel:.5e} {v} {t_rel + 10e-12:.5e} 0)
+Vhold hold 0 pwl(0 {v} {t_rel:.5e} {v} {t_rel + 10e-12:.5e} 0)
+Vforce force 0 0
+Vf0 fsel0 0 {v}
+Vf1 fsel1 0 0
+Vout out_en 0 {{vdd}}
+{pins(band, GAIN, v)}
+xpll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 ratio0 ratio1
++ div_arm ring_en pump_en pfd_rst hold force fsel0 fsel1 out_en clk_out refck fb near vtok
++ vdd 0 elaqon_pll
+Cload clk_out 0 {{cload}}
+.ic v(xpll.vt)={vt:.5f}
+"""
+
+    def restart(self, band, vt):
+        """Ring started at t_en with the loop held: time of the first fb edge after it,
+        and of the reference edges at refck."""
+        t_en, t_ref0 = 1.0e-9, 0.5e-9
+        body = self.sources(band, t_ref0, t_en, 20e-9, vt) + f"""
+.tran {STEP} 8n 0 {MAXSTEP}
+.control
+run
+meas tran tfb when v(fb)={self.vdd / 2} rise=1
+meas tran tr1 when v(refck)={self.vdd / 2} rise=1
+meas tran tr2 when v(refck)={self.vdd / 2} rise=2
+print tfb tr1 tr2
+rusage time tranpoints
+.endc
+"""
+        v = self.sim("restart", body)
+        for k in ("tfb", "tr1", "tr2"):
+            if k not in v:
+                raise spice.SimError(f"restart: {k} not measured")
+        return t_en, t_ref0, v["tfb"], v["tr1"], v["tr2"] - v["tr1"]
+
+    def lock(self, band, vt, t_en, t_ref0, tfb, tr1):
+        """The locked loop, started so that the first fb edge meets a refck edge."""
+        lat = tfb - t_en                     # ring start to first fb edge
+        dly = tr1 - t_ref0                   # source to refck
+        k = int(np.ceil((t_en + lat - dly) / TREF)) + 1   # the refck edge fb will meet
+        t_ref0_new = t_en + lat - dly - (k - 1) * TREF
+        while t_ref0_new < 0.2e-9:
+            k -= 1
+            t_ref0_new += TREF
+        t_fb1 = t_en + lat
+        t_rel = t_fb1 - 0.6e-9               # release between the previous edge and fb1
+        tstop = t_fb1 + (SETTLE + LAST) * TREF + 0.3e-9
+        t_from = tstop - LAST * TREF - 0.2e-9
+        body = self.sources(band, t_ref0_new, t_en, t_rel, vt) + f"""
+.tran {STEP} {tstop:.5e} 0 {MAXSTEP}
+.control
+run
+meas tran iavg avg i(vdd) from={t_from:.5e} to={tstop - 0.2e-9:.5e}
+meas tran vt_end avg v(xpll.vt) from={t_from:.5e} to={tstop - 0.2e-9:.5e}
+print iavg vt_end
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(refck) v(fb) v(clk_out) v(xpll.vt)
+rusage time tranpoints
+.endc
+"""
+        v = self.sim("loop", body)
+        for k_ in ("iavg", "vt_end"):
+            if k_ not in v:
+                raise spice.SimError(f"loop: {k_} not measured")
+        data = np.loadtxt(self.dir / "loop" / "loop.dat", skiprows=1)
+        return v, data, t_from, tstop, t_rel
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
+    ap.add_argument("--behav", default="", help="blocks from behav/: a,b,c or all")
+    ap.add_argument("--dir", default=None)
+    ap.add_argument("--plot", default=None, help="write the lock-transient PNG here")
+    a = ap.parse_args()
+    behav = spice.BLOCKS if a.behav == "all" else [b for b in a.behav.split(",") if b]
+    wd = os.environ.get("SIGNOFF_DIR") or a.dir or str(
+        spice.ROOT / "build" / "loop" / (a.corner + ("_behav" if behav else "")))
+    L = Loop(wd, a.corner, behav)
+    t_start = time.time()
+    band, seen = L.pick_band()
+    vt0, kv, flo, fhi = L.preset(band)
+    print(f"band = {band}")
+    print(f"band_f_vmid_ghz = {seen[band] / 1e9:.4f}")
+    print(f"kvt_ghz_per_v = {kv / 1e9:.4f}")
+    print(f"vt_preset_v = {vt0:.4f}")
+    if not 0.15 < vt0 < 0.55:
+        raise spice.SimError(f"vt preset {vt0:.3f} V lies outside the fine window")
+    t_en, t_ref0, tfb, tr1, tref_meas = L.restart(band, vt0)
+    print(f"restart_to_fb_ns = {(tfb - t_en) * 1e9:.4f}")
+    v, data, t_from, tstop, t_rel = L.lock(band, vt0, t_en, t_ref0, tfb, tr1)
+    t = data[:, 0]
+    refck, fb, clk, vt = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    half = L.vdd / 2
+    tr = measure.crossings(t, refck, half)
+    tf = measure.crossings(t, fb, half)
+    err = measure.edge_offsets(tr, tf, t_from, tstop)
+    if len(err) < LAST - 1:
+        raise spice.SimError(f"loop: only {len(err)} edge pairs in the last {LAST} cycles")
+    phase_error_ps = float(np.max(np.abs(err))) * 1e12
+    power_mw = -v["iavg"] * L.vdd * 1e3
+    spur = measure.spur_dbc(t, clk, t_from, t_from + LAST * TREF, FREF)
+    fout = measure.mean_frequency(measure.crossings(t, clk, half), t_from, tstop)
+    print(f"phase_error_ps = {phase_error_ps:.3f}")
+    print(f"static_offset_ps = {float(np.mean(err)) * 1e12:.3f}")
+    print(f"power_mw = {power_mw:.4f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"fout_ghz = {fout / 1e9:.5f}")
+    print(f"vt_locked_v = {v['vt_end']:.4f}")
+    for name, pts, sec, wall in L.log:
+        print(f"steps_{name} = {pts if pts is not None else -1}")
+        print(f"seconds_{name} = {sec if sec is not None else wall:.1f}")
+    print(f"seconds_total = {time.time() - t_start:.1f}")
+    if a.plot:
+        measure.plot_lock(t, vt, tr, tf, t_rel, a.plot,
+                          f"loop bench, {a.corner}, N 14, band {band}"
+                          + (f", behavioural {','.join(behav)}" if behav else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SimError as e:
+        print(f"loop: FAILED: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Elaqon's sampled loop model and its measurement code."""

@@ -1,0 +1,57 @@
+# Elaqon block interfaces and electrical conventions
+
+The first-cut numbers that tie the blocks together. Each block is one file, `cells/NAME.sp`,
+holding `.subckt NAME` with the ports below in this order, then `vdd vss`. The top
+`cells/elaqon_pll.sp` wires them. Benches replace every number here by a measured one;
+where a bench moves a number, this page moves with it.
+
+## Rules every cell keeps
+
+- Hand-written SPICE for ngspice 45 on ASAP7 (BSIM-CMG through OSDI). Device names start
+  with N: `Nm1 d g s b nmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}`.
+  Every transistor carries that `delvtrand` term: a deck sets `.param mc=0` for the
+  nominal circuit and `mc=1` with `.option seed=K` for mismatch sample K (one offset a
+  device instance, sigma `vt_sigma`).
+- Beside each device, a short comment gives the reason for its size.
+- Every local net carries one `C... net vss {cwire}` in the block that drives it.
+- Every designed resistor is `{value*rspread}` and every designed capacitor
+  `{value*cspread}` (ideal R and C; ASAP7 has no passive devices).
+- Matching- or duty-critical devices are built of unit instances, each its own device
+  line (R13): pump mirrors and steering pairs >= 16 units, comparator inputs >= 16 units,
+  duty-critical buffer devices >= 4 units.
+- Digital pins swing rail to rail (0 to vdd); logic levels are judged at vdd/2.
+- No cell depends on an initial condition to work; benches may use `.ic` to start fast.
+
+## Blocks and ports
+
+| block | ports (then vdd vss) | behaviour |
+|---|---|---|
+| refbuf | in out | non-inverting; squares the 30 ps reference edge seen through `ref_rs` and `ref_cwire` |
+| pfd | ref fb rst up upb dn dnb near | rising-edge tri-state PFD; `up` high while ref leads; `upb`, `dnb` complements; reset through a delay (no dead zone); `rst` high clears both flops; `near` high, latched for the next reference period, when the two edges fell within +-30 ps |
+| cp | up upb dn dnb g0 g1 g2 g3 g4 en iref out | `iref` is a current input: the bias sources `Iref` = 5 uA into it; pump current `Icp = gain x 2.5 uA` (g0 LSB, gain 16 gives 40 uA); `up` sources Icp into `out`, `dn` sinks it; `en` low turns both off and leaves `out` high-impedance |
+| lf | cp vt hold force vf | `cp` is the pump's output node; `vt` the filtered control; R1 14 kohm in series with C1 8 pF, and C2 270 fF, from `vt` to vss; `hold` high opens the pump path and keeps the filter one held node; `force` high ties `vt` to `vf`; both paths are T-switches whose midpoints a unity-gain copy of vt drives while off |
+| bias | vt en fsel0 fsel1 vf iref vbn vbp vtok | `vbn`, `vbp` gate the ring's starving devices: a coarse current (~90 %) from a resistor reference, RC-filtered, plus a fine current from a degenerated transconductor on `vt`; `iref` sources 5 uA = Vx/Rb into the pump; `vf` is vlo 0.25 V (fsel 00), vmid 0.35 V (01) or vhi 0.45 V (10), low impedance (settles the filter in < 100 ns); `vtok` high while 0.22 V < vt < 0.48 V; `en` low powers the block down |
+| vco | vbn vbp b0 b1 b2 b3 b4 en out | 3-stage current-starved ring; `b[4:0]` binary capacitor bank per stage, code 0 the fastest band; `en` low stops the ring in a defined state and `en` rising restarts it at a known phase; `out` is a ring node |
+| div2 | ck arm q | TSPC divide-by-2; `arm` low holds it preset (q low); the first rising edge of q after `arm` rises and the ring starts comes at a fixed number of ck edges |
+| div567 | ck arm s0 s1 out | divide by 5 (s1 s0 = 00), 6 (01) or 7 (10); `arm` low presets it so the first rising edge of `out` comes M ck cycles after release; s0/s1 change only while `arm` is low |
+| outbuf | ck en out | AC-coupled self-biased slicer on the ring node, then the glitch-free gate (`en` through two ring-clocked flops, then a latch open while the clock is low), then 2-3 stages into `cload` |
+
+## Numbers of the first cut
+
+| quantity | value | from |
+|---|---|---|
+| fine window on vt | 0.20 to 0.50 V, vmid 0.35 V | architecture, frequency plan |
+| oscillator gain on vt | ~0.5 f per V (3.5 GHz/V at 7 GHz) | architecture |
+| trim force points | vlo 0.25 V, vhi 0.45 V: Kv (vhi - vlo) ~ 10 % of f | R2 |
+| vtok trips | 0.22 V and 0.48 V | R8 |
+| pump | Iref 5 uA, 2.5 uA a gain LSB, 40 uA at gain 16 | architecture, loop |
+| filter | R1 14 kohm, C1 8 pF, C2 270 fF | R1 |
+| reference | 500 MHz, through `ref_rs` with `ref_edge` edges and `ref_cwire` | limits |
+| output load | `cload` | limits |
+
+## Top pins (`cells/elaqon_pll.sp`)
+
+`elaqon_pll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 ratio0
+ratio1 div_arm ring_en pump_en pfd_rst hold force fsel0 fsel1 out_en clk_out refck fb near
+vtok vdd vss`. `en` is the block enable (CTRL enable) and feeds `bias.en`; the bias stays on
+in standby. `ratio` 00 gives N 10, 01 N 12, 10 N 14.
