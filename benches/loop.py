@@ -44,9 +44,10 @@ RATIO = (1, 0)           # (ratio1, ratio0) = 10: divide by 7 after the divide-b
 GAIN = 16                # pump gain code of the first cut (40 uA)
 VLO, VMID, VHI = 0.25, 0.35, 0.45
 LAST = 64                # reference cycles judged at the end
-SETTLE = 96              # reference cycles run before them
-STEP = "0.5p"
-MAXSTEP = "2p"
+SETTLE = 32              # reference cycles run before them (the start is phase-aligned)
+STEP = "1p"
+MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (docs/notes/loop-step-size.md)
+# (the short oscillator runs step at 1 ps: their 10 ps enable edge makes 2 ps slower)
 
 
 def bits(code, n=5):
@@ -74,16 +75,18 @@ def ring_loads():
 
 class Loop:
     def __init__(self, workdir, corner, behav):
-        self.dir = Path(workdir)
+        self.dir = Path(workdir).resolve()
         self.hdr, net, self.p = spice.corner_files(self.dir, corner)
         self.vdd = self.p["vdd"]
-        self.blocks = spice.block_netlist(net, behav)
+        # nominal run (mc = 0): parallel unit instances fold into one device each (R14)
+        self.blocks, self.dev_before, self.dev_after = spice.fold_units(
+            spice.block_netlist(net, behav))
         self.log = []
 
     def deck(self, title, body):
         return (f"* {title}\n.include {self.hdr}\n.param mc=0\n{self.blocks}\n"
                 f".include {spice.ROOT / 'cells' / 'elaqon_pll.sp'}\n"
-                f".option method=trap\n{body}\n.end\n")
+                f".option method=trap rshunt=1e9\n{body}\n.end\n")
 
     def sim(self, name, body):
         t0 = time.time()
@@ -106,7 +109,7 @@ xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
 Vren ring_en 0 pulse(0 {{vdd}} 20p 10p 10p 10n 20n)
 {pins(band, GAIN, self.vdd)}
 {ring_loads()}
-.tran {STEP} 5n 0 {MAXSTEP}
+.tran 1p 5n 0 1p
 .control
 run
 meas tran t1 when v(ck)={self.vdd / 2} rise=5
@@ -149,11 +152,14 @@ rusage time tranpoints
     # -- 3 and 4: the restart run and the locked loop --------------------------------
     def sources(self, band, t_ref0, t_en, t_rel, vt):
         p = self.p
-        edge = spice.si(p["ref_edge"]) / 0.8       # 10-90 % to a full ramp
+        # the reference: edges of ref_edge (10-90 %) from a smooth source, vdd/2 (1 + tanh(k
+        # sin(2 pi fref (t - t_ref0)))), rising through vdd/2 at t_ref0 + n Tref; a pulse
+        # source's corners stall ngspice's step control (docs/notes/loop-reference-source.md)
+        k = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * spice.si(p["ref_edge"]))
         v = self.vdd
         return f"""
 Vdd vdd 0 {{vdd}}
-Vsrc rsrc 0 pulse(0 {{vdd}} {t_ref0:.4e} {edge:.4e} {edge:.4e} {TREF / 2 - edge:.4e} {TREF:.4e})
+Bsrc rsrc 0 V={{vdd/2*(1+tanh({k:.5f}*sin({2 * np.pi * FREF:.8e}*(time-{t_ref0:.6e}))))}}
 Rsrc rsrc ref_in {{ref_rs}}
 Cref ref_in 0 {{ref_cwire}}
 Ven en 0 {{vdd}}
@@ -171,7 +177,17 @@ xpll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 ratio
 + div_arm ring_en pump_en pfd_rst hold force fsel0 fsel1 out_en clk_out refck fb near vtok
 + vdd 0 elaqon_pll
 Cload clk_out 0 {{cload}}
-.ic v(xpll.vt)={vt:.5f}
+* vt preset: an ideal switch from the preset value to the held filter, opened just before
+* the release (an .ic on the floating held node leaves the first operating point unsolved)
+Vpre vpre 0 {vt:.5f}
+Spre vpre xpll.vt spc 0 sw_pre
+Vspc spc 0 pwl(0 {v} {t_rel - 60e-12:.5e} {v} {t_rel - 50e-12:.5e} 0)
+.model sw_pre sw(vt={v / 2} vh=0.01 ron=1 roff=1e16)
+* outbuf's flops and latch are clocked from the slicer, which rests at mid-rail while the
+* ring is stopped: a first guess of their state lets the operating point resolve
+* (docs/notes/loop-outbuf-operating-point.md)
+.nodeset v(xpll.xoutbuf.q1)={v} v(xpll.xoutbuf.q2)={v} v(xpll.xoutbuf.l)={v}
++ v(xpll.xoutbuf.lb)=0 v(xpll.xoutbuf.lf)={v}
 """
 
     def restart(self, band, vt):
@@ -274,6 +290,8 @@ def main():
         print(f"steps_{name} = {pts if pts is not None else -1}")
         print(f"seconds_{name} = {sec if sec is not None else wall:.1f}")
     print(f"seconds_total = {time.time() - t_start:.1f}")
+    print(f"devices_cells = {L.dev_before}")
+    print(f"devices_simulated = {L.dev_after}")
     if a.plot:
         measure.plot_lock(t, vt, tr, tf, t_rel, a.plot,
                           f"loop bench, {a.corner}, N 14, band {band}"

@@ -152,6 +152,8 @@ def block_netlist(netlist_path, behav=()):
     parts = []
     if behav:
         parts.append((ROOT / "behav" / "common.sp").read_text())
+    # sub-subcircuits that a cell file defines beside its block (a flop, a unit device)
+    parts += [t for n, t in cells.items() if n not in BLOCKS]
     for b in BLOCKS:
         if b in behav:
             parts.append((ROOT / "behav" / f"{b}.sp").read_text())
@@ -167,3 +169,59 @@ def rusage(log_text):
     pts = re.findall(r"Transient timepoints\s*=\s*(\d+)", log_text)
     sec = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
     return (int(pts[-1]) if pts else None, float(sec[-1]) if sec else None)
+
+
+_DEV = re.compile(r"^(N\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
+
+
+def fold_units(text):
+    """Fold parallel unit instances into one device, for nominal runs (mc = 0).
+
+    Inside each subcircuit, transistors with the same drain, gate, source, bulk, model and
+    length, whose only other parameters are nfin and the mismatch term
+    delvtrand={mc*agauss(...)}, are one device of the summed fins when mc = 0: a FinFET's
+    currents and charges scale with its fin count.  Folding them leaves the circuit's
+    equations the same and cuts the device evaluations of a whole-deck run (R14).
+    Returns (text, devices before, devices after).  A deck that draws mismatch (mc = 1)
+    must not fold.
+    """
+    out, groups, order = [], {}, []
+    before = after = 0
+
+    def flush():
+        nonlocal after
+        for key in order:
+            g = groups[key]
+            name, d, gg, s, b, model, l = g["first"]
+            out.append(f"{name} {d} {gg} {s} {b} {model} l={l} nfin={g['nfin']} delvtrand=0"
+                       + (f"  $ {g['n']} units folded" if g["n"] > 1 else ""))
+            after += 1
+        groups.clear()
+        order.clear()
+
+    for line in text.splitlines():
+        m = _DEV.match(line.strip())
+        if m and not line.lstrip().startswith("*"):
+            before += 1
+            name, d, g, s, b, model, rest = m.groups()
+            rest = rest.split("$")[0]
+            params = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", rest))
+            extra = set(params) - {"l", "nfin", "delvtrand"}
+            dv = params.get("delvtrand", "0").replace(" ", "")
+            if extra or not (dv in ("0", "{0}") or dv.startswith("{mc*")):
+                out.append(line)
+                after += 1
+                continue
+            key = (d, g, s, b, model.lower(), params.get("l", "20n"))
+            if key not in groups:
+                groups[key] = {"first": (name, d, g, s, b, model, params.get("l", "20n")),
+                               "nfin": 0, "n": 0}
+                order.append(key)
+            groups[key]["nfin"] += int(float(params.get("nfin", "1")))
+            groups[key]["n"] += 1
+            continue
+        if line.strip().lower().startswith(".ends"):
+            flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n", before, after

@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+"""Oscillator bench: the 32 tuning bands of vco + bias, loaded by the div2 and outbuf inputs.
+
+    python3 benches/osc.py --corner tt_0p70v_25c        (by hand; works in build/osc/CORNER)
+    SIGNOFF_DIR=... SIGNOFF_HEADER=... SIGNOFF_NETLIST=... python3 benches/osc.py
+
+Method, one ngspice process at a time, one thread, method=trap, step 1 ps:
+1. bias DC: the bias cell alone at vt = 0.22, 0.35, 0.48 V (vtok trips, vmid) and vt = vdd
+   gives vbn and vbp (its fine path is fast next to the loop, so DC is its transfer);
+   the ring sees them through 1 kohm, about the diodes' 1/gm, so its kick-back stays.
+2. loads: the real div2 and outbuf inputs on `out` at code 0, vmid, against 0 and 4 fF
+   give their equivalent capacitance (`load_ceq_ff`; the two cells have ~100 devices that
+   switch with the ring and would make the sweep four times slower).
+3. bands: for each code a ring transient driven by those vbn/vbp and loaded by that
+   capacitance, one segment per vt, the frequency over NCYC cycles after a settling time;
+   code 0 adds a segment at vt = vdd (fmax).
+4. the band that holds 7.0 GHz nearest vmid: the same ring run at vt = vmid, vmid +- 20 mV
+   (kvt), then with 5 mV in series with vbn, then vbp (their gains), and the ring's power;
+   then one transient of ring, bias and the real div2 and outbuf together (no shortcut) at
+   vmid for the bias's power and the frequency against the shortcuts' (`fullbias_dev_pct`).
+5. drift (issue 4, case 1; only with --drift, as it doubles the run): at this corner's process, rspread and
+   cspread, the band for 7.0 GHz nearest vmid is picked at each of -40/125 C x 0.665/0.735 V
+   and held at the other three; `drift_vt_min_v`/`drift_vt_max_v` are the vt they need
+   (the loop needs them inside the vtok trips, 0.22-0.48 V).
+Figures follow the brief: cover_lo/hi_ghz are the ends of the continuous union of the
+bands' [f(0.22), f(0.48)] that holds 6.0 GHz; overlap_pct the least, over adjacent pairs,
+of their overlap over the step between their centres.  osc_curves.csv (band, vt, f_ghz)
+is written in the work folder.  Any failed simulation or missing measure exits non-zero.
+"""
+import argparse
+import csv
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import spice  # noqa: E402
+
+VT = (0.22, 0.35, 0.48)          # vtok trips and vmid
+DVT = 0.02                       # vt step for kvt
+NCYC = 5                         # cycles measured per segment
+SETTLE = 0.35e-9                 # after a step of vbn/vbp: ~6 time constants of 1 k and the ring gates
+DV = 5e-3                        # offset on vbn, vbp for their gains
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def has_cell(net_text, name):
+    return re.search(rf"(?im)^\s*\.subckt\s+{name}\s", net_text) is not None
+
+
+def loads(net_text):
+    """Load lines on `out`: the real div2 and outbuf inputs where the netlist has them."""
+    lines, notes = [], []
+    if has_cell(net_text, "div2"):
+        lines.append("xld2 out vddl q2 vddl 0 div2")
+    else:
+        lines.append("cld2 out 0 1.5f")
+        notes.append("load: div2 missing, 1.5 fF stand-in on out")
+    if has_cell(net_text, "outbuf"):
+        lines += ["xlob out vddl ob vddl 0 outbuf", "clob ob 0 {cload}"]
+    else:
+        lines.append("clob out 0 1.5f")
+        notes.append("load: outbuf missing, 1.5 fF stand-in on out")
+    return "\n".join(lines), notes
+
+
+def head(hdr, net):
+    return f"* osc bench\n.include {hdr}\n.param mc=0\n.include {net}\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+def steps(vals, seg, t0=0.0):
+    """PWL of values held for `seg` each, 20 ps ramps between."""
+    pts, t = [], t0
+    for i, v in enumerate(vals):
+        if i:
+            pts.append((t + 20e-12, v))
+        else:
+            pts.append((0.0, v))
+        t += seg[i]
+        pts.append((t, v))
+    return pwl(pts)
+
+
+def code_lines(code, vdd):
+    return "\n".join(f"vb{b} b{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(5))
+
+
+def bias_dc(hdr, net, wd, vdd):
+    """vbn, vbp and supply current of the bias at each vt: VT, vdd, vmid +- DVT."""
+    vts = list(VT) + [vdd, 0.35 + DVT, 0.35 - DVT]
+    body = head(hdr, net) + f"""vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvt vt 0 0.35
+xb vt en 0 vdd vf iref vbn vbp vtok vdd 0 bias
+nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
+.control
+"""
+    for i, v in enumerate(vts):
+        body += (f"alter vvt dc={v}\nop\nlet dc_vbn_{i} = v(vbn)\nlet dc_vbp_{i} = v(vbp)\n"
+                 f"let dc_ib_{i} = -i(vdd)\nprint dc_vbn_{i} dc_vbp_{i} dc_ib_{i}\n")
+    body += ".endc\n.end\n"
+    # Newton from the all-zero start can meet a NaN in the bias at some corners and not at
+    # others (docs/notes/bias-op-nan-ss-cold-high-supply.md): try plain Newton, then gmin
+    # stepping first; any converged operating point is the circuit's, none is made up.
+    err = None
+    for opt in ("", ".option noopiter\n"):
+        try:
+            r = spice.run(body.replace(".control\n", opt + ".control\n", 1), wd, name="bias_dc")
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    out = []
+    for i, v in enumerate(vts):
+        try:
+            out.append((v, r[f"dc_vbn_{i}"], r[f"dc_vbp_{i}"], r[f"dc_ib_{i}"]))
+        except KeyError as e:
+            raise BenchError(f"bias DC: missing {e}")
+    return out
+
+
+def seg_meas(name, t_start, vdd):
+    """Times of the 1st and (NCYC+1)th rising edge of out after t_start."""
+    return (f"meas tran {name}_a when v(out)={vdd / 2} rise=1 td={t_start:.6e}\n"
+            f"meas tran {name}_b when v(out)={vdd / 2} rise={NCYC + 1} td={t_start:.6e}\n")
+
+
+def seg_freq(r, name, t_start, t_end):
+    try:
+        a, b = r[f"{name}_a"], r[f"{name}_b"]
+    except KeyError as e:
+        raise BenchError(f"missing measure {e}")
+    if not (t_start < a < b <= t_end):
+        raise BenchError(f"measure {name} outside its segment ({a:g}, {b:g} in {t_start:g}-{t_end:g})")
+    return NCYC / (b - a)
+
+
+def band_run(hdr, net, wd, vdd, code, pts, f_est, load_lines, dvn=None, dvp=None,
+             name=None, power=False):
+    """Ring transient on bias DC points pts [(vt, vbn, vbp, ib)], one segment each.
+
+    f_est: one estimate a segment (Hz), or one for all; a segment holds NCYC + 1.5 periods
+    at 0.9 f_est after SETTLE.  dvn/dvp: offsets (V) a segment in series with vbn/vbp.
+    Returns the frequency a segment (and the ring's supply power in the first, if asked).
+    """
+    n = len(pts)
+    fe = list(f_est) if isinstance(f_est, (list, tuple)) else [f_est] * n
+    fe = (fe + [fe[-1]] * n)[:n]
+    dvn = dvn or [0.0] * n
+    dvp = dvp or [0.0] * n
+    segs, starts, t = [], [], 30e-12   # en rises at 20 ps
+    for i in range(n):
+        first = 0.1e-9 if i == 0 else 0.0      # the start itself
+        seg = first + SETTLE + (NCYC + 1.5) / (0.9 * fe[i])
+        starts.append(t + first + SETTLE)
+        segs.append(seg)
+        t += seg
+    tstop = t
+    body = head(hdr, net) + f"""vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+ven en 0 pwl(0 0 20p 0 30p {{vdd}})
+{code_lines(code, vdd)}
+vbn vbns 0 {steps([p[1] + d for p, d in zip(pts, dvn)], segs, 30e-12)}
+vbp vbps 0 {steps([p[2] + d for p, d in zip(pts, dvp)], segs, 30e-12)}
+rbn vbns vbn 1k
+rbp vbps vbp 1k
+xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
+{load_lines}
+.option method=trap
+.control
+tran 1p {tstop:.6e}
+"""
+    for i in range(n):
+        body += seg_meas(f"s{i}", starts[i], vdd)
+    if power:
+        body += "meas tran i_ring avg i(vdd) from=$&s0_a to=$&s0_b\n"
+    body += ".endc\n.end\n"
+    r = spice.run(body, wd, name=name or f"band{code:02d}")
+    ends = [30e-12 + sum(segs[:i + 1]) for i in range(n)]
+    f = [seg_freq(r, f"s{i}", starts[i], ends[i]) for i in range(n)]
+    if power:
+        if "i_ring" not in r:
+            raise BenchError("missing measure i_ring")
+        return f, -r["i_ring"] * vdd
+    return f
+
+
+def full_run(hdr, net, wd, vdd, code, f_est, load_lines, mid=None):
+    """Ring and bias together at one band, vt = vmid: f and both supplies' power."""
+    seg = 0.3e-9 + SETTLE + (NCYC + 1.5) / (0.9 * f_est)
+    start = 30e-12 + 0.3e-9 + SETTLE
+    body = head(hdr, net) + f"""vdd vdd 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+ven en 0 pwl(0 0 20p 0 30p {{vdd}})
+{code_lines(code, vdd)}
+vvt vt 0 0.35
+xb vt vddb 0 vddb vf iref vbn vbp vtok vddb 0 bias
+nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
+xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
+{load_lines}
+.option method=trap
+.control
+tran 1p {30e-12 + seg:.6e}
+"""
+    body += seg_meas("s0", start, vdd)
+    body += ("meas tran i_ring avg i(vdd) from=$&s0_a to=$&s0_b\n"
+             "meas tran i_bias avg i(vddb) from=$&s0_a to=$&s0_b\n")
+    body += ".endc\n.end\n"
+    err = None
+    tries = ["", ".option noopiter\n"]
+    if mid:   # then from the bias DC's vbn, vbp and a few starts near them (a guess only:
+        # the operating point is whatever Newton converges to)
+        for dn, dp in ((0, 0), (0, 0.006), (0.006, 0), (0, -0.006), (-0.006, 0)):
+            tries.append(f".nodeset v(vbn)={mid[1] + dn:.6f} v(vbp)={mid[2] + dp:.6f}\n")
+    # outbuf's enable flops are clocked from its slicer, which rests at mid-rail before the
+    # ring starts: a first guess of their state (en high) lets the operating point resolve
+    # (docs/notes/loop-outbuf-operating-point.md)
+    ob = (f".nodeset v(xlob.q1)={vdd} v(xlob.q2)={vdd} v(xlob.l)={vdd} v(xlob.lb)=0 "
+          f"v(xlob.lf)={vdd}\n") if "xlob" in load_lines else ""
+    for opt in tries:   # as in bias_dc
+        try:
+            r = spice.run(body.replace(".control\n", ob + opt + ".control\n", 1), wd,
+                          name="full")
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    f = seg_freq(r, "s0", start, 30e-12 + seg)
+    for k in ("i_ring", "i_bias"):
+        if k not in r:
+            raise BenchError(f"missing measure {k}")
+    return f, -r["i_ring"] * vdd, -r["i_bias"] * vdd
+
+
+def vt_for(c, f=7.0e9):
+    """vt that gives f on a band's curve [f(0.22), f(0.35), f(0.48)], linear beyond the ends."""
+    if f <= c[1]:
+        return VT[0] + (VT[1] - VT[0]) * (f - c[0]) / (c[1] - c[0])
+    return VT[1] + (VT[2] - VT[1]) * (f - c[1]) / (c[2] - c[1])
+
+
+def drift(hdr, net, wd, b7, load):
+    """Issue 4, case 1: at this process, the band for 7.0 GHz picked at each extreme of
+    temperature and supply, then held at the other extremes: the vt each then needs."""
+    conds = [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
+    text = Path(hdr).read_text()
+    heads, dcs, cache = {}, {}, {}
+    for temp, v in conds:
+        tag = f"drift_{'m40' if temp < 0 else temp}_{int(round(v * 1000))}"
+        h = (Path(wd) / f"{tag}.spice").resolve()
+        t = re.sub(r"(?im)^\.temp\s+\S+", f".temp {temp}", text)
+        t = re.sub(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={v}", t)
+        h.write_text(t)
+        heads[(temp, v)] = (h, Path(wd) / tag)
+        dcs[(temp, v)] = bias_dc(h, net, Path(wd) / tag, v)
+
+    def curve(c, b):
+        if (c, b) not in cache:
+            h, d = heads[c]
+            cache[(c, b)] = band_run(h, net, d, c[1], b, dcs[c][:3], 5.0e9, load)
+        return cache[(c, b)]
+
+    pick = {}
+    for c in conds:
+        b = b7
+        while True:   # walk to the band whose vt for 7.0 GHz is nearest vmid
+            e = vt_for(curve(c, b)) - 0.35
+            nb = b - 1 if e > 0 else b + 1
+            if not 0 <= nb <= 31:
+                break
+            if abs(vt_for(curve(c, nb)) - 0.35) >= abs(e):
+                break
+            b = nb
+        pick[c] = b
+    vts = [vt_for(curve(d, b)) for c, b in pick.items() for d in conds if d != c]
+    return min(vts), max(vts), pick
+
+
+def cover(curves, target=6.0e9):
+    """Ends of the connected union of [f(0.22), f(0.48)] that holds target."""
+    iv = sorted((min(c[0], c[2]), max(c[0], c[2])) for c in curves.values())
+    comps = []
+    for lo, hi in iv:
+        if comps and lo <= comps[-1][1]:
+            comps[-1][1] = max(comps[-1][1], hi)
+        else:
+            comps.append([lo, hi])
+    for lo, hi in comps:
+        if lo <= target <= hi:
+            return lo, hi
+    raise BenchError(f"no band covers {target / 1e9:.2f} GHz")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="tt_0p70v_25c")
+    ap.add_argument("--drift", action="store_true",
+                    help="also run the temperature and supply drift case (~2 more minutes)")
+    a = ap.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER", a.corner)
+    wd = Path(os.environ.get("SIGNOFF_DIR", "build/osc/" + corner))
+    cells = None
+    if not os.environ.get("SIGNOFF_HEADER"):
+        cells = ["vco", "bias"] + [c for c in ("div2", "outbuf")
+                                   if (spice.ROOT / "cells" / f"{c}.sp").exists()]
+    hdr, net, par = spice.corner_files(wd, corner, cells)
+    hdr, net = Path(hdr).resolve(), Path(net).resolve()
+    vdd = par["vdd"]
+    load_lines, notes = loads(net.read_text())
+    for n in notes:
+        print(n)
+    t0 = time.time()
+    try:
+        dc = bias_dc(hdr, net, wd, vdd)
+        # the loads' equivalent capacitance at code 0, vmid, where they weigh the most
+        ceq = None
+        if not notes:
+            f_real = band_run(hdr, net, wd, vdd, 0, dc[1:2], 8e9, load_lines, name="load_real")[0]
+            f_c0 = band_run(hdr, net, wd, vdd, 0, dc[1:2], 8e9, "", name="load_c0")[0]
+            f_c4 = band_run(hdr, net, wd, vdd, 0, dc[1:2], 8e9, "cl out 0 4f",
+                            name="load_c4")[0]
+            ceq = 4.0 * (1 / f_real - 1 / f_c0) / (1 / f_c4 - 1 / f_c0)
+            if not 0 <= ceq < 40:
+                raise BenchError(f"load calibration out of range: {ceq:g} fF")
+            sweep_load = f"cl out 0 {ceq:.4f}f"
+        else:
+            sweep_load = load_lines
+        curves = {}
+        # the two ends first: they set each band's segment lengths
+        # code 0 first with a slow guess; then each band from the one before (<= 10 % step)
+        curves[0] = band_run(hdr, net, wd, vdd, 0, dc[:4], [6e9, 6e9, 6e9, 9e9], sweep_load)
+        fmax = curves[0][3]
+        curves[0] = curves[0][:3]
+        for code in range(1, 32):
+            curves[code] = band_run(hdr, net, wd, vdd, code, dc[:3], curves[code - 1],
+                                    sweep_load)
+        lo, hi = cover(curves)
+        ovl = []
+        for b in range(31):
+            step = curves[b][1] - curves[b + 1][1]
+            ovl.append((curves[b + 1][2] - curves[b][0]) / step * 100)
+        # band holding 7.0 GHz nearest vmid: vt for 7.0 GHz by interpolation on its curve
+        best = None
+        for b, c in curves.items():
+            if not (c[0] <= 7.0e9 <= c[2]):
+                continue
+            if 7.0e9 <= c[1]:
+                vt7 = VT[0] + (VT[1] - VT[0]) * (7.0e9 - c[0]) / (c[1] - c[0])
+            else:
+                vt7 = VT[1] + (VT[2] - VT[1]) * (7.0e9 - c[1]) / (c[2] - c[1])
+            if best is None or abs(vt7 - 0.35) < abs(best[1] - 0.35):
+                best = (b, vt7)
+        if best is None:
+            raise BenchError("no band holds 7.0 GHz between the vtok trips")
+        b7 = best[0]
+        # gains at that band: vt +- DVT through the bias DC; 5 mV in series with vbn, vbp
+        mid = dc[1]
+        g, p_ring = band_run(hdr, net, wd, vdd, b7, [mid, dc[4], dc[5], mid, mid],
+                             curves[b7][1], sweep_load, dvn=[0, 0, 0, DV, 0],
+                             dvp=[0, 0, 0, 0, DV], name="gains", power=True)
+        f_full, p_ring_full, p_bias = full_run(hdr, net, wd, vdd, b7, curves[b7][1],
+                                               load_lines, mid)
+    except (spice.SimError, BenchError) as e:
+        print(f"FAILED: {e}")
+        return 1
+    with open(wd / "osc_curves.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["band", "vt", "f_ghz"])
+        for b in sorted(curves):
+            for v, fb in zip(VT, curves[b]):
+                w.writerow([b, v, f"{fb / 1e9:.5f}"])
+    f_lo = min(c[0] for c in curves.values())
+    f_hi = max(c[2] for c in curves.values())
+    if ceq is not None:
+        print(f"load_ceq_ff = {ceq:.3f}")
+    print(f"cover_lo_ghz = {lo / 1e9:.4f}")
+    print(f"cover_hi_ghz = {hi / 1e9:.4f}")
+    print(f"overlap_pct = {min(ovl):.2f}")
+    print(f"overlap_worst_band = {ovl.index(min(ovl))}")
+    print(f"fmax_ghz = {fmax / 1e9:.4f}")
+    print(f"band0_vmid_ghz = {curves[0][1] / 1e9:.4f}")
+    print(f"band31_vmid_ghz = {curves[31][1] / 1e9:.4f}")
+    print(f"span_lo_ghz = {f_lo / 1e9:.4f}")
+    print(f"span_hi_ghz = {f_hi / 1e9:.4f}")
+    print(f"band_7g = {b7}")
+    print(f"vt_7g_v = {best[1]:.4f}")
+    print(f"f_7g_vmid_ghz = {g[0] / 1e9:.4f}")
+    print(f"fullbias_dev_pct = {(f_full / g[0] - 1) * 100:.3f}")
+    print(f"kvt_ghz_per_v = {(g[1] - g[2]) / (2 * DVT) / 1e9:.4f}")
+    print(f"kvt_per_f_per_v = {(g[1] - g[2]) / (2 * DVT) / g[0]:.4f}")
+    print(f"kvbn_ghz_per_v = {(g[3] - g[0]) / DV / 1e9:.3f}")
+    print(f"kvbp_ghz_per_v = {(g[4] - g[0]) / DV / 1e9:.3f}")
+    print(f"power_ring_mw = {p_ring * 1e3:.4f}")
+    print(f"power_ring_fullbias_mw = {p_ring_full * 1e3:.4f}")
+    print(f"power_bias_mw = {p_bias * 1e3:.4f}")
+    print(f"bench_seconds = {time.time() - t0:.0f}", flush=True)
+    if a.drift:
+        try:
+            dmin, dmax, dpick = drift(hdr, net, wd, b7, sweep_load)
+        except (spice.SimError, BenchError) as e:
+            print(f"FAILED (drift): {e}")
+            return 1
+        print(f"drift_vt_min_v = {dmin:.4f}")
+        print(f"drift_vt_max_v = {dmax:.4f}")
+        print("drift bands picked (temp C, vdd V): "
+              + ", ".join(f"{c[0]}/{c[1]}: {b}" for c, b in dpick.items()))
+        print(f"bench_seconds_with_drift = {time.time() - t0:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,232 @@
+* bias: ring bias, pump reference, force voltages and vt window flag for Elaqon.
+*
+* vt      in   fine control from the loop filter (0.20-0.50 V window, vmid 0.35 V)
+* en      in   block enable; low powers the whole bias down (ring stops, iref off)
+* fsel0/1 in   vf select: 00 vlo 0.25 V, 01 vmid 0.35 V, 10 (and 11) vhi 0.45 V
+* vf      out  force voltage for the loop filter, straight from the ladder (~1.2 kohm)
+* iref    out  sources Iref = Vx/Rb = 5 uA into the pump's diode
+* vbn/vbp out  gates of the ring's starving devices (48:1 mirrors of the 5-fin diodes)
+* vtok    out  high while 0.22 V < vt < 0.48 V
+*
+* Currents at tt (vt = vmid): ladder 120 uA, coarse 35 uA, fine branches 2 x ~4 uA each
+* mirrored (the two cancel at vmid and move the sum by about -25 % / +25 % at the window ends), vbn/vbp diodes 35 uA each, iref 5 uA (+5 uA its master), OTA and comparators
+* ~2 uA each.  All levels are ratios of vdd from one ladder, so vf, the vtok trips and Vx
+* move together (the loop gain uses Vx/(vhi - vlo), which the ladder holds).
+*
+* Ring current I = Ic + In(vt) - Ip(vt).  Ic = 7 x Vx/Rb is resistor-defined: it moves as
+* 1/rspread (and with vdd, since Vx is a ratio of vdd); the ring's swing moves with vdd
+* too, so f ~ I/(C vdd) keeps no first-order supply term.  Ic reaches the ring through a
+* 50 k x 2 pF filter (1.6 MHz at tt, 2.5 MHz at rspread = cspread = 0.8), so the
+* reference's and the OTA's noise stays below BW/5.  The fine path from vt is not filtered
+* (it is inside the loop) and has a low gain: two complementary source-degenerated devices,
+* nmos pulling the sum up with vt, pmos pulling it down with falling vt, so that the gain
+* holds over the whole window where a single device would cut off at one end.
+.subckt bias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss
+
+* ---- enable ----------------------------------------------------------------------------
+Nei1 enb en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ small logic inverter
+Nei2 enb en vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Cenb enb vss {cwire}
+
+* ---- one ladder: vx (= vlo), force levels and vtok trips, ratios of vdd ----------------
+* 5833 ohm in all -> 120 uA at 0.7 V; Thevenin ~1.2-1.4 kohm at the force taps, which with
+* the mux sets vf's settling into the filter (8.3 pF): ~13 ns time constant.
+Nlh lt enb vdd vdd pmos_lvt l=20n nfin=128 delvtrand={mc*agauss(0,vt_sigma,1)}   $ header, ~55 ohm: ~7 mV at 120 uA (taken off the top segment)
+Rl1 lt  t48 {1780*rspread}
+Rl2 t48 t45 {250*rspread}
+Rl3 t45 t35 {833*rspread}
+Rl4 t35 t25 {833*rspread}
+Rl5 t25 t22 {250*rspread}
+Rl6 t22 vss {1833*rspread}
+Clt lt vss {cwire}
+Ct48 t48 vss {cwire}
+Ct45 t45 vss {cwire}
+Ct35 t35 vss {cwire}
+Ct25 t25 vss {cwire}
+Ct22 t22 vss {cwire}
+
+* ---- vf mux: two levels of transmission gates (slvt, wide: mid-rail at 0.665 V) -------
+Nsi1 s0b fsel0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ select inverters
+Nsi2 s0b fsel0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nsi3 s1b fsel1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nsi4 s1b fsel1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Cs0b s0b vss {cwire}
+Cs1b s1b vss {cwire}
+* level 1: fsel0 picks vmid over vlo (48 fins a side: ~150 ohm at mid-rail)
+Nm1n t25 s0b ma vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm1p t25 fsel0 ma vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm2n t35 fsel0 ma vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm2p t35 s0b ma vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Cma ma vss {cwire}
+* level 2: fsel1 picks vhi over level 1
+Nm3n ma s1b vf vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm3p ma fsel1 vf vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm4n t45 fsel1 vf vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm4p t45 s1b vf vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Cvf vf vss {cwire}
+
+* ---- tail bias for the OTA and comparators: (vdd - Vsg)/Rt, ~2 uA ----------------------
+Ntb1 pb pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ diode, long for a quiet tail
+Ntb2 pb en rt vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}    $ enable
+Rtb rt vss {200k*rspread}
+Ntb3 pb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: tails off
+Cpb pb vss {cwire}
+Crt rt vss {cwire}
+
+* ---- Vx/Rb reference: OTA forces x = vlo tap across Rb, pmos pass ----------------------
+* pmos input pair: its common mode (0.25 V) leaves the tail ~0.2 V of headroom at 0.665 V.
+Nat ta pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}      $ tail, ~2 uA
+Na1 ad x ta vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}       $ + input (feedback)
+Na2 ao t25 ta vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ - input (Vx)
+Na3 ad ad vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}      $ mirror load
+Na4 ao ad vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Cao ao vss {0.5p*cspread}   $ dominant pole: ~60 MHz loop crossover, X pole > 1 GHz
+Nb1 x ao vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}       $ pass, 5 uA
+Rb x vss {50k*rspread}     $ Iref = Vx/Rb = 0.25 V / 50 k
+Nb2 iref ao vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}    $ iref copy 1:1
+Nbo ao en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}     $ off: gate to vdd
+Cta ta vss {cwire}
+Cad ad vss {cwire}
+Cx x vss {cwire}
+Ciref iref vss {cwire}
+
+* ---- coarse current: 7 x Iref through a 1.6 MHz filter --------------------------------
+Rcf ao cg {50k*rspread}
+Ccf cg vdd {2p*cspread}    $ to vdd: the pmos gate rides on its source
+Ncf cg en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}     $ off: gate to vdd
+Nc1 vbn cg vdd vdd pmos_lvt l=80n nfin=28 delvtrand={mc*agauss(0,vt_sigma,1)}    $ 7 x Nb1: 35 uA
+
+* ---- fine transconductor on vt --------------------------------------------------------
+* nmos half: In = (vt - Vgs)/Rfn, mirrored 1:1 into vbn (rises with vt).  22 k: the ring's
+* frequency goes as about I^0.3-0.5 (lightly starved), least at ss_0p665v_125c, so the
+* sum must move ~+-25 % for Kv (vhi - vlo) >= 8 % of f there (R2); 30 k gave 6 %.
+Nfn1 fp vt fs vss nmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ long: flicker
+Rfn fs fe {22k*rspread}
+Nfn2 fe en vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ enable
+Nfn3 fp fp vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ diode
+Nfn4 vbn fp vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}    $ copy into vbn
+* pmos half: Ip = (vdd - vt - Vsg)/Rfp, mirrored 1:1 out of vbn (falls as vt rises)
+Nfp2 fq enb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}    $ enable
+Rfp fq fr {22k*rspread}
+Nfp1 fm vt fr vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ long: flicker
+Nfp3 fm fm vss vss nmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ diode
+Nfp4 vbn fm vss vss nmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}    $ copy out of vbn
+Cfp fp vss {cwire}
+Cfs fs vss {cwire}
+Cfe fe vss {cwire}
+Cfq fq vss {cwire}
+Cfr fr vss {cwire}
+Cfm fm vss {cwire}
+
+* ---- vbn / vbp: diodes matched to the ring's starving devices (slvt, l = 40n) ----------
+* ring devices are 240 fins: 48:1 from these 5-fin diodes
+Nd1 vbn vbn vss vss nmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nd2 vbp vbn vss vss nmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}   $ same current into the pmos diode
+Nd3 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nd4 vbn enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}    $ off: vbn to vss
+Nd5 vbp en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}     $ off: vbp to vdd
+Cvbn vbn vss {cwire}
+Cvbp vbp vss {cwire}
+Ccg cg vss {cwire}
+
+* ---- vtok: two comparators on the ladder trips, 16-unit inputs (R13) ------------------
+* low trip (0.22 V): pmos pair, output a high while vt > t22
+Nlt tl pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla00 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ vt side, 16 units
+Nla01 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla02 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla03 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla04 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla05 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla06 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla07 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla08 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla09 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla10 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla11 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla12 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla13 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla14 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla15 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb00 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ trip side, 16 units
+Nlb01 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb02 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb03 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb04 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb05 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb06 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb07 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb08 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb09 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb10 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb11 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb12 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb13 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb14 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb15 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlm1 lb lb vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ mirror load
+Nlm2 la lb vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+* la falls when vt > t22 (vt side conducts less); inverter gives lok high
+Nli1 lok la vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ weak: la swings only 0 to ~0.45 V (its tail), so the
+Nli2 lok la vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ strong: threshold sits low, mid-swing
+Ctl tl vss {cwire}
+Cla la vss {cwire}
+Clb lb vss {cwire}
+Clok lok vss {cwire}
+* high trip (0.48 V): nmos pair, output high while vt < t48
+Nhm pbn pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ tail current turned round
+Nhd pbn pbn vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nht th pbn vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha00 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ vt side, 16 units
+Nha01 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha02 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha03 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha04 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha05 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha06 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha07 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha08 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha09 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha10 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha11 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha12 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha13 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha14 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha15 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb00 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ trip side, 16 units
+Nhb01 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb02 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb03 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb04 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb05 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb06 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb07 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb08 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb09 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb10 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb11 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb12 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb13 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb14 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb15 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhm1 hb hb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ mirror load
+Nhm2 ha hb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+* ha rises when vt < t48 (vt side conducts less): hok = ha through two inverters
+Nhi1 hx ha vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ strong: ha swings only ~0.35 V (its tail) to vdd,
+Nhi2 hx ha vss vss nmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ weak: so the threshold sits high, mid-swing
+Cpbn pbn vss {cwire}
+Cth th vss {cwire}
+Cha ha vss {cwire}
+Chb hb vss {cwire}
+Chx hx vss {cwire}
+* vtok = lok and not hx: NOR(lokb, hx)
+Nvi1 lokb lok vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nvi2 lokb lok vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nvn1 vo1 lokb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nvn2 vtok hx vo1 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nvn3 vtok lokb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nvn4 vtok hx vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Clokb lokb vss {cwire}
+Cvo1 vo1 vss {cwire}
+Cvtok vtok vss {cwire}
+.ends bias

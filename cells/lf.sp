@@ -1,0 +1,76 @@
+* lf: Elaqon loop filter with hold and force T-switches (R1, R5, R6)
+*
+* cp    pump output node
+* vt    filtered control: R1 14 kohm + C1 8 pF in series, and C2 270 fF, to vss
+* hold  high opens the pump path; the filter is then one held node
+* force high ties vt to vf
+*
+* Both paths are T-switches: two series transmission gates with a midpoint. While a path
+* is off its midpoint is driven by a unity-gain copy of vt (the follower below), so the
+* gate from vt to the midpoint has almost no voltage across it and its gates sit ~0.35 V
+* beyond cut-off on both devices (R6). What the held node still loses is mostly gate
+* tunnelling of the off vt-side nmos (in proportion to its fins; it grows with vt, its
+* gate-to-drain voltage): 0.19-0.62 nA at vt 0.5 V over the
+* five corners, droop <= 0.75 mV in 10 us (benches/blocks/lf.sp). With the midpoints left
+* undriven it is 33 nA at ff_0p735v_125c (48 mV in 10 us).
+* The vt-side gates are rvt, the lowest-leaking flavour whose on-resistance fits at
+* 0.665 V (sram needs > 500 fins a device for the same resistance at -40 C). Pump path
+* 0.24-0.69 kohm, force path 0.71-2.2 kohm over vt 0.2-0.5 V and the corners.
+.subckt lf cp vt hold force vf vdd vss
+
+* ---- filter: ideal R and C (the kit has none), spread by rspread / cspread
+R1  vt  vc1 {14k*rspread}         $ zero of the third-order loop (R1)
+C1  vc1 vss {8p*cspread}          $ integrating capacitor, the held charge in standby
+C2  vt  vss {270f*cspread}        $ ripple capacitor, ~C1/30
+
+* ---- control inverters: complements of hold and force
+Nih  holdb  hold  vss vss nmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ drives 2x(96+32+2) switch gates, edge not critical
+Nph  holdb  hold  vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ same, pmos half
+Nif  forceb force vss vss nmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ drives the force-path gates
+Npf  forceb force vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ same, pmos half
+
+* ---- pump path, on while hold is low: cp -- mp -- vt
+* cp side: slvt, 32 fins each: <= 0.34 kohm over vt 0.2-0.5 V at the ss corners
+Nsp1 cp holdb mp vss nmos_slvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ cp-side gate, its leakage lands on the driven midpoint
+Nsp2 cp hold mp vdd pmos_slvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half, conducts near the top of the window
+* vt side: rvt, 96 fins each: <= 0.47 kohm at ss_0p665v_m40c mid-window, total <= 1 kohm
+Nsp3 mp holdb vt vss nmos_rvt l=20n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vt-side gate, sees ~0 V when off
+Nsp4 mp hold vt vdd pmos_rvt l=20n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+* midpoint driver, on while hold is high (its resistance only settles mp)
+Nsp5 fo hold mp vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ small: drives ~15 fF of switch drains
+Nsp6 fo holdb mp vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+
+* ---- force path, on while force is high: vf -- mf -- vt
+Nsf1 vf force mf vss nmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vf side, ~0.9 kohm worst: small beside R1
+Nsf2 vf forceb mf vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+Nsf3 mf force vt vss nmos_rvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vt side, ~1.4 kohm worst; off in normal run and standby
+Nsf4 mf forceb vt vdd pmos_rvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+Nsf5 fo forceb mf vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ midpoint driver, on while force is low
+Nsf6 fo force mf vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+
+* ---- unity-gain follower of vt (5-transistor OTA, output tied to its inverting input)
+* nmos slvt input pair: the tail keeps > 10 mV at vt 0.2 V and ss_0p665v_m40c. Error
+* within 22 mV over vt 0.2-0.5 V at every corner, while it also sinks the force gate's
+* leakage from vf at the rail; 4.6-8.4 uW for the cell. Always on (there is no enable pin).
+* Its offset only sets the few mV across an off gate that is already far past cut-off.
+Rb  vdd nb {70k*rspread}                                                           $ ~4 uA reference from the supply
+Nb  nb   nb  vss vss nmos_rvt  l=60n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ reference diode, long l for output resistance
+Nt  tail nb  vss vss nmos_rvt  l=60n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ tail, ~4 uA, mirrors Nb
+Na1 x1   vt  tail vss nmos_slvt l=60n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ + input: low threshold for vt down to 0.2 V; gate leak ~fA
+Na2 fo   fo  tail vss nmos_slvt l=60n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ - input tied to the output
+Nl1 x1   x1  vdd vdd pmos_lvt  l=60n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ mirror diode, lvt so vt up to 0.5 V keeps headroom
+Nl2 fo   x1  vdd vdd pmos_lvt  l=60n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ mirror output
+Cf  fo  vss {50f*cspread}                                                          $ dominant pole at the output: unity-gain stable
+
+* ---- wire load of every local net
+Cw1 vt    vss {cwire}
+Cw2 vc1   vss {cwire}
+Cw3 mp    vss {cwire}
+Cw4 mf    vss {cwire}
+Cw5 fo    vss {cwire}
+Cw6 holdb vss {cwire}
+Cw7 forceb vss {cwire}
+Cw8 nb    vss {cwire}
+Cw9 tail  vss {cwire}
+Cw10 x1   vss {cwire}
+.ends lf

@@ -1,0 +1,160 @@
+* outbuf: Elaqon output buffer with glitch-free enable (R7, R12)
+*
+* ck   one ring node: most of the rail, slow-ish edges, 5-10 GHz
+* en   out_en from the logic, asynchronous to ck
+* out  forwarded clock into cload (the lane driver's input), low while disabled
+*
+* ck -||- a -[I1]- s1 -[I2]- s2 -+-[NAND]- gb -[I3]- out        (out in phase with ck)
+*      Cc   \_Rf_/               |     ^
+*                                |     l <- latch, open while s2 is low <- FF2 <- FF1 <- en
+*                                +--> clocks FF1, FF2 (rising s2) and the latch
+* The slicer I1 is biased at its own trip point by Rf, so it switches at the mean of the
+* AC-coupled ck whatever the ring node's common mode and I1's own offset (R12). en passes
+* two s2-clocked flops (resolution time, R7), then a latch that is open only while s2 is
+* low, so the NAND's enable input changes only while its clock input is low: every pulse
+* that leaves is whole. Duty-critical devices are parallel unit instances, one mismatch
+* draw per unit (R12, R13): I1 4 units (its own offset is cancelled by the self-bias), I2,
+* the NAND and I3 8 units each.
+* Measured (benches/blocks/outbuf.sp, tt_0p70v_25c, ck a 0.25 V sine): duty 50.29/50.18/
+* 50.07 % at 5/6/7 GHz, 107 uW at 7 GHz, 0.49 fF on ck, 20/16 ps edges into cload; en
+* toggled at 8 phases: no runt, narrowest pulse 49.6 % of a period, first pulse 2.2-3.1
+* periods after en. With the ring stopped the slicer rests at its trip point (~42 uW).
+.subckt outbuf ck en out vdd vss
+
+* ---- AC-coupled self-biased slicer
+Cc  ck a  {1.5f*cspread}       $ coupling: ~0.5 fF seen from ck in series with I1's gates
+Rf  a  s1 {400k*rspread}       $ self-bias at I1's trip point; with I1's gain the high-pass corner is far below 5 GHz
+Nsn1 s1 a vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1, 4 x 1 fin: small gate so Cc's divider keeps most of the swing
+Nsn2 s1 a vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1 unit
+Nsn3 s1 a vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1 unit
+Nsn4 s1 a vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1 unit
+Nsp1 s1 a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1 pmos, n = p fins (ASAP7 drives alike)
+Nsp2 s1 a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1 unit
+Nsp3 s1 a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1 unit
+Nsp4 s1 a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I1 unit
+
+* ---- I2: restores s1 to the rail; clocks the flops, the latch and the NAND
+Nrn1 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I2, 8 x 1 fin: fan-out ~2 of I1; 8 draws halve the variance of 4
+Nrn2 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrn3 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrn4 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrn5 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrn6 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrn7 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrn8 s2 s1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrp1 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I2 pmos
+Nrp2 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrp3 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrp4 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrp5 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrp6 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrp7 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nrp8 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+
+* ---- enable: two static flops on rising s2 (q2 = en two cycles late)
+X1 en q1 s2 s1 vdd vss outbuf_dff
+X2 q1 q2 s2 s1 vdd vss outbuf_dff
+
+* ---- latch open while s2 is low: pass gate q2 -> l, kept by an inverter pair and a
+* feedback gate that is on while s2 is high (no series stacks, as in the flops)
+Nln1 q2 s1 l vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pass nmos, on while s2 low (s1 high)
+Nlp1 q2 s2 l vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pass pmos, on while s2 low
+Nln2 lb l vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ latch inverter
+Nlp2 lb l vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ latch inverter
+Nln3 lf lb vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)} $ keeper inverter, weak (rvt 1 fin)
+Nlp3 lf lb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)} $ keeper inverter
+Nln4 lf s2 l vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, on while s2 high
+Nlp4 lf s1 l vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
+
+* ---- NAND(s2, l): clock input on top of the stack (nearest gb), enable below
+Ngn1 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clock nmos, 8 x 3 fins: the series pair 1.5x the pmos, sized with I3 for 50 % at tt
+Ngn2 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngn3 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngn4 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngn5 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngn6 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngn7 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngn8 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nge1 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ enable nmos, in every falling edge of gb: units too
+Nge2 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nge3 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nge4 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nge5 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nge6 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nge7 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nge8 gm l vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp1 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clock pmos, 8 x 2 fins
+Ngp2 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp3 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp4 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp5 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp6 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp7 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp8 gb s2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Ngp9 gb l vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ enable pmos: holds gb high (out low) while disabled
+
+* ---- I3: output driver into cload (20 fF)
+Non1 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I3, 8 x 3 fins: 20/16 ps rise/fall into 20 fF (8 x 2: 29 ps rise)
+Non2 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Non3 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Non4 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Non5 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Non6 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Non7 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Non8 out gb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nop1 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ I3 pmos, as strong as the nmos: out's rise and fall set the duty
+Nop2 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nop3 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nop4 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nop5 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nop6 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nop7 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+Nop8 out gb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
+
+* ---- wire load of every local net
+Cw1 a   vss {cwire}
+Cw2 s1  vss {cwire}
+Cw3 s2  vss {cwire}
+Cw4 q1  vss {cwire}
+Cw5 q2  vss {cwire}
+Cw6 l   vss {cwire}
+Cw7 lb  vss {cwire}
+Cw8 lf  vss {cwire}
+Cw9 gb vss {cwire}
+Cw10 gm vss {cwire}
+Cw11 out vss {cwire}
+.ends outbuf
+
+* Static master-slave flip-flop on the rising edge of ck (ckb its complement), q = d.
+* Pass gates and inverters only, no series stacks: every node is driven in both clock
+* phases, so the flop holds through a stopped ring and the operating point is well posed
+* (stacked first cuts, TSPC and clocked inverters, left nodes between two off devices that
+* ss_0p665v_m40c could not solve: docs/notes/outbuf-stacked-node-op.md).
+* lvt 1-2 fins: the gate passes whole pulses at 10 GHz at ss_0p665v_m40c; not
+* duty-critical (not in the clock path).
+.subckt outbuf_dff d q ck ckb vdd vss
+* master: m = d while ck is low; kept through the feedback gate while ck is high
+Nm1 d   ckb m   vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ input gate, on while ck is low
+Nm2 d   ck  m   vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ input gate, pmos half
+Nm3 mb  m   vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master inverter, drives the slave gate
+Nm4 mb  m   vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master inverter
+Nm5 mf  mb  vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter, weak (rvt 1 fin)
+Nm6 mf  mb  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter
+Nm7 mf  ck  m   vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, on while ck is high
+Nm8 mf  ckb m   vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
+* slave: s = mb = not d while ck is high; kept while ck is low; q = not s = d
+Ns1 mb  ck  s   vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave gate, on while ck is high
+Ns2 mb  ckb s   vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave gate, pmos half
+Ns3 q   s   vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ output inverter: q driven in both phases
+Ns4 q   s   vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ output inverter
+Ns5 sf  q   vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter, weak
+Ns6 sf  q   vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter
+Ns7 sf  ckb s   vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, on while ck is low
+Ns8 sf  ck  s   vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
+Cw1 m   vss {cwire}
+Cw2 mb  vss {cwire}
+Cw3 mf  vss {cwire}
+Cw4 s   vss {cwire}
+Cw5 sf  vss {cwire}
+Cw6 q   vss {cwire}
+.ends outbuf_dff

@@ -32,8 +32,8 @@ where a bench moves a number, this page moves with it.
 | lf | cp vt hold force vf | `cp` is the pump's output node; `vt` the filtered control; R1 14 kohm in series with C1 8 pF, and C2 270 fF, from `vt` to vss; `hold` high opens the pump path and keeps the filter one held node; `force` high ties `vt` to `vf`; both paths are T-switches whose midpoints a unity-gain copy of vt drives while off |
 | bias | vt en fsel0 fsel1 vf iref vbn vbp vtok | `vbn`, `vbp` gate the ring's starving devices: a coarse current (~90 %) from a resistor reference, RC-filtered, plus a fine current from a degenerated transconductor on `vt`; `iref` sources 5 uA = Vx/Rb into the pump; `vf` is vlo 0.25 V (fsel 00), vmid 0.35 V (01) or vhi 0.45 V (10), low impedance (settles the filter in < 100 ns); `vtok` high while 0.22 V < vt < 0.48 V; `en` low powers the block down |
 | vco | vbn vbp b0 b1 b2 b3 b4 en out | 3-stage current-starved ring; `b[4:0]` binary capacitor bank per stage, code 0 the fastest band; `en` low stops the ring in a defined state and `en` rising restarts it at a known phase; `out` is a ring node |
-| div2 | ck arm q | TSPC divide-by-2; `arm` low holds it preset (q low); the first rising edge of q after `arm` rises and the ring starts comes at a fixed number of ck edges |
-| div567 | ck arm s0 s1 out | divide by 5 (s1 s0 = 00), 6 (01) or 7 (10); `arm` low presets it so the first rising edge of `out` comes M ck cycles after release; s0/s1 change only while `arm` is low |
+| div2 | ck arm q | TSPC divide-by-2; `arm` low holds it preset (q low); `arm` is retimed by two ring-clocked flops; q first rises on ck edge 2, counting the first ck edge that sees `arm` high as edge 0 |
+| div567 | ck arm s0 s1 out | divide by 5 (s1 s0 = 00), 6 (01) or 7 (10; 11 also 7); `arm` low presets it (out low); `out` first rises on its ck edge M - 1 after release, then every M, as a pulse one ck period wide; with div2 the first fb edge comes on ring edge N (2 + 2(M - 1)); s0/s1 change only while `arm` is low |
 | outbuf | ck en out | AC-coupled self-biased slicer on the ring node, then the glitch-free gate (`en` through two ring-clocked flops, then a latch open while the clock is low), then 2-3 stages into `cload` |
 
 ## Numbers of the first cut
@@ -41,7 +41,7 @@ where a bench moves a number, this page moves with it.
 | quantity | value | from |
 |---|---|---|
 | fine window on vt | 0.20 to 0.50 V, vmid 0.35 V | architecture, frequency plan |
-| oscillator gain on vt | ~0.5 f per V (3.5 GHz/V at 7 GHz) | architecture |
+| oscillator gain on vt | planned ~0.5 f per V; measured 0.45 to 1.08 f per V over the corners (the lightly starved ring follows its current weakly, so the fine path moves the current by about +-25 %) | osc bench |
 | trim force points | vlo 0.25 V, vhi 0.45 V: Kv (vhi - vlo) ~ 10 % of f | R2 |
 | vtok trips | 0.22 V and 0.48 V | R8 |
 | pump | Iref 5 uA, 2.5 uA a gain LSB, 40 uA at gain 16 | architecture, loop |
