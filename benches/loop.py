@@ -142,11 +142,22 @@ rusage time tranpoints
         cands = [c for c in (lo, lo + 1) if c <= 31]
         return min(cands, key=lambda c: abs(seen[c] - F_TARGET)), seen
 
-    def preset(self, band):
+    def preset(self, band, fmid):
+        """vt for 7.0 GHz on the band's curve: piecewise-linear through vlo, vmid and vhi,
+        then one secant step from a run at that estimate.  The curve bends, and a preset
+        off by 1 % of frequency leaves a phase tail of R1 C1 (~110 ns) that outlasts the
+        settling cycles (docs/notes/loop-vt-preset.md)."""
         flo = self.freq(band, VLO, f"b{band}_vlo")
         fhi = self.freq(band, VHI, f"b{band}_vhi")
         kv = (fhi - flo) / (VHI - VLO)
-        vt = VLO + (F_TARGET - flo) / kv
+        if F_TARGET <= fmid:
+            v0 = VLO + (VMID - VLO) * (F_TARGET - flo) / (fmid - flo)
+        else:
+            v0 = VMID + (VHI - VMID) * (F_TARGET - fmid) / (fhi - fmid)
+        f1 = self.freq(band, v0, f"b{band}_vest")
+        pts = sorted([(VLO, flo), (VMID, fmid), (VHI, fhi)], key=lambda p: abs(p[0] - v0))
+        va, fa = pts[0] if abs(pts[0][0] - v0) > 1e-4 else pts[1]
+        vt = v0 + (F_TARGET - f1) * (va - v0) / (fa - f1)
         return vt, kv, flo, fhi
 
     # -- 3 and 4: the restart run and the locked loop --------------------------------
@@ -258,7 +269,7 @@ def main():
     L = Loop(wd, a.corner, behav)
     t_start = time.time()
     band, seen = L.pick_band()
-    vt0, kv, flo, fhi = L.preset(band)
+    vt0, kv, flo, fhi = L.preset(band, seen[band])
     print(f"band = {band}")
     print(f"band_f_vmid_ghz = {seen[band] / 1e9:.4f}")
     print(f"kvt_ghz_per_v = {kv / 1e9:.4f}")
@@ -294,7 +305,7 @@ def main():
     print(f"devices_simulated = {L.dev_after}")
     if a.plot:
         measure.plot_lock(t, vt, tr, tf, t_rel, a.plot,
-                          f"loop bench, {a.corner}, N 14, band {band}"
+                          f"benches/loop.py (make run), {a.corner}, N 14, band {band}"
                           + (f", behavioural {','.join(behav)}" if behav else ""))
     return 0
 

@@ -111,10 +111,20 @@ nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
     # Newton from the all-zero start can meet a NaN in the bias at some corners and not at
     # others (docs/notes/bias-op-nan-ss-cold-high-supply.md): try plain Newton, then gmin
     # stepping first; any converged operating point is the circuit's, none is made up.
+    # Last, continuation by hand: for each vt a DC sweep of the supply from 0.3 V up to
+    # vdd, each point started from the one before; its last point is the operating point
+    # at vdd (it converged at -40 C, 0.735 V where the first op met the NaN).
+    npts = int(round((vdd - 0.3) / 0.005))
+    sweep = body.split(".control\n")[0] + ".control\n"
+    for i, v in enumerate(vts):
+        sweep += (f"alter vvt dc={v}\ndc vdd 0.3 {0.3 + npts * 0.005:.4f} 0.005\n"
+                  f"let dc_vbn_{i} = v(vbn)[{npts}]\nlet dc_vbp_{i} = v(vbp)[{npts}]\n"
+                  f"let dc_ib_{i} = -i(vdd)[{npts}]\nprint dc_vbn_{i} dc_vbp_{i} dc_ib_{i}\n")
+    sweep += ".endc\n.end\n"
     err = None
-    for opt in ("", ".option noopiter\n"):
+    for text in (body, body.replace(".control\n", ".option noopiter\n.control\n", 1), sweep):
         try:
-            r = spice.run(body.replace(".control\n", opt + ".control\n", 1), wd, name="bias_dc")
+            r = spice.run(text, wd, name="bias_dc")
             break
         except spice.SimError as e:
             err = e

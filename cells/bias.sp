@@ -25,7 +25,7 @@
 
 * ---- enable ----------------------------------------------------------------------------
 Nei1 enb en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ small logic inverter
-Nei2 enb en vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nei2 enb en vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ small logic inverter, nmos half
 Cenb enb vss {cwire}
 
 * ---- one ladder: vx (= vlo), force levels and vtok trips, ratios of vdd ----------------
@@ -47,22 +47,22 @@ Ct22 t22 vss {cwire}
 
 * ---- vf mux: two levels of transmission gates (slvt, wide: mid-rail at 0.665 V) -------
 Nsi1 s0b fsel0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ select inverters
-Nsi2 s0b fsel0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nsi3 s1b fsel1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nsi4 s1b fsel1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nsi2 s0b fsel0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ select inverter s0b, nmos half: small, as Nei2
+Nsi3 s1b fsel1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ select inverter s1b: small, as Nei1
+Nsi4 s1b fsel1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ select inverter s1b, nmos half: small, as Nei2
 Cs0b s0b vss {cwire}
 Cs1b s1b vss {cwire}
 * level 1: fsel0 picks vmid over vlo (48 fins a side: ~150 ohm at mid-rail)
-Nm1n t25 s0b ma vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nm1p t25 fsel0 ma vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nm2n t35 fsel0 ma vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nm2p t35 s0b ma vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm1n t25 s0b ma vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vlo (t25) to ma while fsel0 low; 48 fins: ~150 ohm at mid-rail
+Nm1p t25 fsel0 ma vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vlo TG, pmos half; 48 fins: ~150 ohm at mid-rail
+Nm2n t35 fsel0 ma vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vmid (t35) to ma while fsel0 high; 48 fins: ~150 ohm at mid-rail
+Nm2p t35 s0b ma vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vmid TG, pmos half; 48 fins: ~150 ohm at mid-rail
 Cma ma vss {cwire}
 * level 2: fsel1 picks vhi over level 1
-Nm3n ma s1b vf vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nm3p ma fsel1 vf vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nm4n t45 fsel1 vf vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nm4p t45 s1b vf vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nm3n ma s1b vf vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ma to vf while fsel1 low; 48 fins as level 1: ~150 ohm at mid-rail
+Nm3p ma fsel1 vf vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ma TG, pmos half; 48 fins as level 1
+Nm4n t45 fsel1 vf vss nmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vhi (t45) to vf while fsel1 high; 48 fins as level 1: ~150 ohm at mid-rail
+Nm4p t45 s1b vf vdd pmos_slvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vhi TG, pmos half; 48 fins as level 1
 Cvf vf vss {cwire}
 
 * ---- tail bias for the OTA and comparators: (vdd - Vsg)/Rt, ~2 uA ----------------------
@@ -79,7 +79,7 @@ Nat ta pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}     
 Na1 ad x ta vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}       $ + input (feedback)
 Na2 ao t25 ta vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ - input (Vx)
 Na3 ad ad vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}      $ mirror load
-Na4 ao ad vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Na4 ao ad vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ mirror load, output side: 1:1 with Na3
 Cao ao vss {0.5p*cspread}   $ dominant pole: ~60 MHz loop crossover, X pole > 1 GHz
 Nb1 x ao vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}       $ pass, 5 uA
 Rb x vss {50k*rspread}     $ Iref = Vx/Rb = 0.25 V / 50 k
@@ -87,6 +87,7 @@ Nb2 iref ao vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   
 Nbo ao en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}     $ off: gate to vdd
 Cta ta vss {cwire}
 Cad ad vss {cwire}
+Cwao ao vss {cwire}   $ wire load of ao (Cao is the designed pole)
 Cx x vss {cwire}
 Ciref iref vss {cwire}
 
@@ -120,9 +121,9 @@ Cfm fm vss {cwire}
 
 * ---- vbn / vbp: diodes matched to the ring's starving devices (slvt, l = 40n) ----------
 * ring devices are 240 fins: 48:1 from these 5-fin diodes
-Nd1 vbn vbn vss vss nmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nd1 vbn vbn vss vss nmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vbn diode, 35 uA: slvt l 40n as the ring's nmos, 240/5 fins = 48:1
 Nd2 vbp vbn vss vss nmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}   $ same current into the pmos diode
-Nd3 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nd3 vbp vbp vdd vdd pmos_slvt l=40n nfin=5 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vbp diode, 35 uA from Nd2: slvt l 40n as the ring's pmos, 48:1
 Nd4 vbn enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}    $ off: vbn to vss
 Nd5 vbp en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}     $ off: vbp to vdd
 Cvbn vbn vss {cwire}
@@ -131,41 +132,41 @@ Ccg cg vss {cwire}
 
 * ---- vtok: two comparators on the ladder trips, 16-unit inputs (R13) ------------------
 * low trip (0.22 V): pmos pair, output a high while vt > t22
-Nlt tl pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlt tl pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ low-trip comparator tail, ~2 uA: 1:1 with Ntb1
 Nla00 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ vt side, 16 units
-Nla01 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla02 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla03 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla04 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla05 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla06 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla07 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla08 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla09 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla10 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla11 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla12 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla13 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla14 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nla15 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nla01 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla02 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla03 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla04 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla05 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla06 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla07 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla08 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla09 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla10 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla11 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla12 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla13 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla14 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
+Nla15 la vt tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip vt side (16 units, R13)
 Nlb00 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ trip side, 16 units
-Nlb01 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb02 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb03 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb04 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb05 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb06 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb07 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb08 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb09 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb10 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb11 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb12 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb13 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb14 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nlb15 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlb01 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb02 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb03 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb04 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb05 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb06 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb07 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb08 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb09 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb10 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb11 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb12 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb13 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb14 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
+Nlb15 lb t22 tl vdd pmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the low-trip t22 side (16 units, R13)
 Nlm1 lb lb vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ mirror load
-Nlm2 la lb vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nlm2 la lb vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ mirror load, output side: 1:1 with Nlm1
 * la falls when vt > t22 (vt side conducts less); inverter gives lok high
 Nli1 lok la vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ weak: la swings only 0 to ~0.45 V (its tail), so the
 Nli2 lok la vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ strong: threshold sits low, mid-swing
@@ -175,42 +176,42 @@ Clb lb vss {cwire}
 Clok lok vss {cwire}
 * high trip (0.48 V): nmos pair, output high while vt < t48
 Nhm pbn pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ tail current turned round
-Nhd pbn pbn vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nht th pbn vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhd pbn pbn vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nmos diode for the turned-round ~2 uA; Nht copies it 1:1
+Nht th pbn vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ high-trip comparator tail, ~2 uA: 1:1 with Nhd
 Nha00 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ vt side, 16 units
-Nha01 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha02 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha03 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha04 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha05 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha06 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha07 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha08 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha09 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha10 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha11 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha12 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha13 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha14 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nha15 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nha01 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha02 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha03 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha04 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha05 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha06 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha07 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha08 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha09 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha10 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha11 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha12 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha13 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha14 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
+Nha15 ha vt th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip vt side (16 units, R13)
 Nhb00 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ trip side, 16 units
-Nhb01 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb02 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb03 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb04 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb05 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb06 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb07 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb08 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb09 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb10 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb11 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb12 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb13 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb14 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nhb15 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhb01 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb02 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb03 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb04 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb05 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb06 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb07 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb08 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb09 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb10 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb11 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb12 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb13 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb14 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
+Nhb15 hb t48 th vss nmos_slvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the high-trip t48 side (16 units, R13)
 Nhm1 hb hb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}   $ mirror load
-Nhm2 ha hb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nhm2 ha hb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ mirror load, output side: 1:1 with Nhm1
 * ha rises when vt < t48 (vt side conducts less): hok = ha through two inverters
 Nhi1 hx ha vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ strong: ha swings only ~0.35 V (its tail) to vdd,
 Nhi2 hx ha vss vss nmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ weak: so the threshold sits high, mid-swing
@@ -220,12 +221,12 @@ Cha ha vss {cwire}
 Chb hb vss {cwire}
 Chx hx vss {cwire}
 * vtok = lok and not hx: NOR(lokb, hx)
-Nvi1 lokb lok vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nvi2 lokb lok vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nvn1 vo1 lokb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nvn2 vtok hx vo1 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nvn3 vtok lokb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
-Nvn4 vtok hx vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
+Nvi1 lokb lok vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ lokb = not lok; minimum size
+Nvi2 lokb lok vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ lokb = not lok, nmos half; minimum size
+Nvn1 vo1 lokb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR(lokb, hx), series pmos on lokb; size not yet justified
+Nvn2 vtok hx vo1 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR(lokb, hx), series pmos on hx; size not yet justified
+Nvn3 vtok lokb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR pull-down on lokb; minimum size
+Nvn4 vtok hx vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR pull-down on hx; minimum size
 Clokb lokb vss {cwire}
 Cvo1 vo1 vss {cwire}
 Cvtok vtok vss {cwire}

@@ -47,6 +47,8 @@ Cw3 mf vss {cwire}
 Cw4 s  vss {cwire}
 Cw5 sf vss {cwire}
 Cw6 q  vss {cwire}
+Cw7 mx vss {cwire}
+Cw8 sx vss {cwire}
 .ends div2_sff
 
 .subckt div2 ck arm q vdd vss
@@ -100,4 +102,8 @@ Cw8 y    vss {cwire}
 Cw9 q3   vss {cwire}
 Cw10 o1  vss {cwire}
 Cw11 q   vss {cwire}
+Cw12 p1  vss {cwire}
+Cw13 p2  vss {cwire}
+Cw14 n2  vss {cwire}
+Cw15 n3  vss {cwire}
 .ends div2

@@ -56,6 +56,8 @@ Cw3 mf vss {cwire}
 Cw4 s  vss {cwire}
 Cw5 sf vss {cwire}
 Cw6 q  vss {cwire}
+Cw7 mx vss {cwire}
+Cw8 sx vss {cwire}
 .ends div567_sff
 
 .subckt div567 ck arm s0 s1 out vdd vss
@@ -200,4 +202,24 @@ Cw24 y4 vss {cwire}
 Cw25 z4 vss {cwire}
 Cw26 on vss {cwire}
 Cw27 out vss {cwire}
+Cw28 lx vss {cwire}
+Cw29 gx vss {cwire}
+Cw30 dd vss {cwire}
+Cw31 u1 vss {cwire}
+Cw32 u2 vss {cwire}
+Cw33 u3 vss {cwire}
+Cw34 w1 vss {cwire}
+Cw35 w2 vss {cwire}
+Cw36 k1 vss {cwire}
+Cw37 m1 vss {cwire}
+Cw38 v2 vss {cwire}
+Cw39 k2 vss {cwire}
+Cw40 m2 vss {cwire}
+Cw41 v3 vss {cwire}
+Cw42 k3 vss {cwire}
+Cw43 m3 vss {cwire}
+Cw44 v4 vss {cwire}
+Cw45 k4 vss {cwire}
+Cw46 m4 vss {cwire}
+Cw47 ox vss {cwire}
 .ends div567
