@@ -95,6 +95,36 @@ class Loop:
         self.log.append((name, pts, sec, time.time() - t0))
         return vals
 
+    def start_state(self, name, sources):
+        """The deck's operating point at t = 0, as .ic lines for every node.
+
+        Newton from the all-zero guess fails on the whole deck now and then (a NaN in the
+        bias, the mid-rail slicer: docs/notes/loop-operating-point.md), so the bench walks
+        the supply up from 0.3 V in a DC sweep, each point started from the one before, and
+        the transient starts (uic) from the sweep's last point: the same operating point,
+        reached by continuation."""
+        err = None
+        for v0 in (0.3, 0.2, 0.4, 0.25, 0.35, 0.1):   # the sweep's own first point is a
+            n = int(round((self.vdd - v0) / 0.005))   # fresh Newton: try other starts
+            body = sources + f"""
+.control
+dc vdd {v0} {v0 + n * 0.005:.4f} 0.005
+set filetype=ascii
+write start.raw
+.endc
+"""
+            try:
+                self.sim(name, body)
+                break
+            except spice.SimError as e:
+                err = e
+        else:
+            raise err
+        names, vals = spice.read_raw_last(self.dir / name / "start.raw")
+        ic = [f".ic v({k})={v:.6f}" for k, v in zip(names, vals)
+              if "#" not in k and k.lower() not in ("v-sweep", "0")]
+        return "\n".join(ic) + "\n"
+
     # -- 1 and 2: the band and the vt preset, from short oscillator runs ---------------
     def freq(self, band, vt, tag):
         body = f"""
@@ -165,16 +195,18 @@ rusage time tranpoints
         p = self.p
         # the reference: edges of ref_edge (10-90 %) from a smooth source, vdd/2 (1 + tanh(k
         # sin(2 pi fref (t - t_ref0)))), rising through vdd/2 at t_ref0 + n Tref; a pulse
-        # source's corners stall ngspice's step control (docs/notes/loop-reference-source.md)
+        # source's corners stall ngspice's step control (docs/notes/loop-reference-source.md).
+        # It swings to the supply node, so that the DC sweep of start_state() keeps it
+        # within the supply at every point (the same waveform in the transient).
         k = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * spice.si(p["ref_edge"]))
         v = self.vdd
         return f"""
 Vdd vdd 0 {{vdd}}
-Bsrc rsrc 0 V={{vdd/2*(1+tanh({k:.5f}*sin({2 * np.pi * FREF:.8e}*(time-{t_ref0:.6e}))))}}
+Bsrc rsrc 0 V={{v(vdd)/2*(1+tanh({k:.5f}*sin({2 * np.pi * FREF:.8e}*(time-{t_ref0:.6e}))))}}
 Rsrc rsrc ref_in {{ref_rs}}
 Cref ref_in 0 {{ref_cwire}}
 Ven en 0 {{vdd}}
-Vdiv div_arm 0 {{vdd}}
+Vdiv div_arm 0 pwl(0 0 0.5n 0 0.51n {v})
 Vring ring_en 0 pwl(0 0 {t_en:.5e} 0 {t_en + 10e-12:.5e} {v})
 Vpump pump_en 0 pwl(0 0 {t_rel:.5e} 0 {t_rel + 10e-12:.5e} {v})
 Vprst pfd_rst 0 pwl(0 {v} {t_rel:.5e} {v} {t_rel + 10e-12:.5e} 0)
@@ -205,13 +237,14 @@ Vspc spc 0 pwl(0 {v} {t_rel - 60e-12:.5e} {v} {t_rel - 50e-12:.5e} 0)
         """Ring started at t_en with the loop held: time of the first fb edge after it,
         and of the reference edges at refck."""
         t_en, t_ref0 = 1.0e-9, 0.5e-9
-        body = self.sources(band, t_ref0, t_en, 20e-9, vt) + f"""
-.tran {STEP} 8n 0 {MAXSTEP}
+        src = self.sources(band, t_ref0, t_en, 20e-9, vt)
+        body = src + self.start_state("restart_dc", src) + f"""
+.tran {STEP} 8n 0 {MAXSTEP} uic
 .control
 run
-meas tran tfb when v(fb)={self.vdd / 2} rise=1
-meas tran tr1 when v(refck)={self.vdd / 2} rise=1
-meas tran tr2 when v(refck)={self.vdd / 2} rise=2
+meas tran tfb when v(fb)={self.vdd / 2} rise=1 td={t_en:.4e}
+meas tran tr1 when v(refck)={self.vdd / 2} rise=1 td=0.3n
+meas tran tr2 when v(refck)={self.vdd / 2} rise=2 td=0.3n
 print tfb tr1 tr2
 rusage time tranpoints
 .endc
@@ -235,8 +268,9 @@ rusage time tranpoints
         t_rel = t_fb1 - 0.6e-9               # release between the previous edge and fb1
         tstop = t_fb1 + (SETTLE + LAST) * TREF + 0.3e-9
         t_from = tstop - LAST * TREF - 0.2e-9
-        body = self.sources(band, t_ref0_new, t_en, t_rel, vt) + f"""
-.tran {STEP} {tstop:.5e} 0 {MAXSTEP}
+        src = self.sources(band, t_ref0_new, t_en, t_rel, vt)
+        body = src + self.start_state("loop_dc", src) + f"""
+.tran {STEP} {tstop:.5e} 0 {MAXSTEP} uic
 .control
 run
 meas tran iavg avg i(vdd) from={t_from:.5e} to={tstop - 0.2e-9:.5e}

@@ -225,3 +225,31 @@ def fold_units(text):
         out.append(line)
     flush()
     return "\n".join(out) + "\n", before, after
+
+
+def read_raw_last(path):
+    """Names and values of the last point of an ASCII ngspice raw file (node voltages
+    only, as named in the file)."""
+    lines = Path(path).read_text().splitlines()
+    nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    iv = next(i for i, l in enumerate(lines) if l.startswith("Variables:"))
+    names, kinds = [], []
+    for l in lines[iv + 1:iv + 1 + nvar]:
+        f = l.split()
+        names.append(f[1])
+        kinds.append(f[2] if len(f) > 2 else "")
+    ival = next(i for i, l in enumerate(lines) if l.startswith("Values:"))
+    tok = " ".join(lines[ival + 1:]).split()
+    # each point: its index, then nvar values
+    npt = len(tok) // (nvar + 1)
+    if npt == 0:
+        raise SimError(f"{path}: no points")
+    last = tok[(npt - 1) * (nvar + 1) + 1:npt * (nvar + 1)]
+    out_n, out_v = [], []
+    for n, k, v in zip(names, kinds, last):
+        if k == "voltage":
+            m = re.fullmatch(r"v\((.*)\)", n)
+            out_n.append(m.group(1) if m else n)
+            out_v.append(float(v.split(",")[0]))
+    keep = [i for i, n in enumerate(out_n) if n.lower() not in ("v-sweep", "sweep")]
+    return [out_n[i] for i in keep], [out_v[i] for i in keep]
