@@ -127,7 +127,8 @@ write start.raw
 
     # -- 1 and 2: the band and the vt preset, from short oscillator runs ---------------
     def freq(self, band, vt, tag):
-        body = f"""
+        v = self.vdd
+        src = f"""
 Vdd vdd 0 {{vdd}}
 Vvt vt 0 {vt}
 Ven en 0 {{vdd}}
@@ -136,22 +137,30 @@ Vf1 fsel1 0 0
 xbias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
 Rir iref 0 20k
 xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
-Vren ring_en 0 pulse(0 {{vdd}} 20p 10p 10p 10n 20n)
-{pins(band, GAIN, self.vdd)}
+Vren ring_en 0 pwl(0 0 20p 0 30p {v})
+{pins(band, GAIN, v)}
 {ring_loads()}
-.tran 1p 5n 0 1p
+.nodeset v(xldo.q1)={v} v(xldo.q2)={v} v(xldo.l)={v} v(xldo.lb)=0 v(xldo.lf)={v}
+"""
+        ana = f"""
 .control
 run
-meas tran t1 when v(ck)={self.vdd / 2} rise=5
-meas tran t2 when v(ck)={self.vdd / 2} rise=15
+meas tran t1 when v(ck)={v / 2} rise=5
+meas tran t2 when v(ck)={v / 2} rise=15
 let f_ghz = 10/(t2-t1)/1e9
 print f_ghz
 rusage time tranpoints
 .endc
 """
-        v = self.sim(f"osc_{tag}", body)
-        if "f_ghz" not in v:
+        try:
+            res = self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana)
+        except spice.SimError:
+            # the first operating point failed: start from the DC-sweep one instead
+            ic = self.start_state(f"osc_{tag}_dc", src)
+            res = self.sim(f"osc_{tag}", src + ic + ".tran 1p 5n 0 1p uic\n" + ana)
+        if "f_ghz" not in res:
             raise spice.SimError(f"osc_{tag}: no frequency measured")
+        v = res
         return v["f_ghz"] * 1e9
 
     def pick_band(self):

@@ -30,7 +30,28 @@ Each figure names the run that made it. "signoff" is the CI run of
 `build/signoff/elaqon/spec/table.md`); a row marked pending is listed, with its reason, in
 `signoff/pending`.
 
-RESULTS_TABLE
+Run of `make plots` (benches/osc.py at each corner, 2026-12-20, this commit's cells):
+
+| row | limit | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
+|---|---|---|---|---|---|---|
+| range_low, cover_lo_ghz | <= 5.0 GHz | 2.98 | 2.07 | 2.55 | 4.14 | 4.55 |
+| range_high, cover_hi_ghz | >= 7.0 GHz | 11.62 | 8.17 | 10.31 | 13.21 | 16.21 |
+| band_overlap, overlap_pct | >= 25 % | 305 | 119 | 133 | 307 | 498 |
+
+Range and overlap are judged between the vtok trips (vt 0.22 and 0.48 V), a stricter
+reading than the whole fine window. Gains at the 7 GHz band, tt (same run): 5.93 GHz/V on
+vt (0.83 f per volt), 21.0 GHz/V on vbn and -15.9 GHz/V on vbp; ring 0.97 mW, bias 0.16 mW.
+
+Runs of the loop bench (`benches/loop.py`, the whole transistor deck at N 14, started
+phase-aligned; 64 judged cycles after 32 settling ones):
+
+LOOP_TABLE
+
+Not built yet, and so pending (see `signoff/pending`): jitter, figure of merit,
+bandwidth, peaking, relock and cold start (model and logic), model agreement, duty
+(30-seed bench), runt width and swing (gate bench), the logic's bench and flow rows, and
+the four planted faults. The project's own drift rows (second review, case 1) are
+unmet: the ring follows its supply about one for one at a fixed band.
 
 Plots (each names its run in its title): `docs/plots/tuning_curves.png` (the 32 bands at
 typical and the band edges at the five corners, `make plots`) and

@@ -25,3 +25,11 @@ at 1 ps.
 ground, 0.7 nA at the rail: it gives the near-floating nodes of the stacks at -40 C a DC
 path, as the divider benches found, and moves vt by no more than the pump corrects in a
 few femtoseconds of pulse).
+
+**Still open:** with both fixes and a 2 ps maximum step (1 ps where the solver needs it)
+the judged loop transient takes 97,000 steps and 1,200 s at tt_0p70v_25c and about
+1,560 s at the two slow corners (by-hand runs of `benches/loop.py`, build/loop/full4 and
+build/loop/ss_*), over the 15 minutes that R14 budgets; the whole bench adds about three
+minutes of band search, preset and restart runs. 502 devices are simulated after folding
+(872 device lines). The next cut trims device counts (pfd's near detector, div567, the
+pump's gain switches) and the settling cycles.
