@@ -83,14 +83,14 @@ class Loop:
             spice.block_netlist(net, behav))
         self.log = []
 
-    def deck(self, title, body):
+    def deck(self, title, body, rshunt=1e9):
         return (f"* {title}\n.include {self.hdr}\n.param mc=0\n{self.blocks}\n"
                 f".include {spice.ROOT / 'cells' / 'elaqon_pll.sp'}\n"
-                f".option method=trap rshunt=1e9\n{body}\n.end\n")
+                f".option method=trap rshunt={rshunt:g}\n{body}\n.end\n")
 
-    def sim(self, name, body):
+    def sim(self, name, body, rshunt=1e9):
         t0 = time.time()
-        vals = spice.run(self.deck(name, body), self.dir / name, name=name)
+        vals = spice.run(self.deck(name, body, rshunt), self.dir / name, name=name)
         pts, sec = spice.rusage((self.dir / name / f"{name}.log").read_text())
         self.log.append((name, pts, sec, time.time() - t0))
         return vals
@@ -152,12 +152,23 @@ print f_ghz
 rusage time tranpoints
 .endc
 """
-        try:
-            res = self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana)
-        except spice.SimError:
-            # the first operating point failed: start from the DC-sweep one instead
-            ic = self.start_state(f"osc_{tag}_dc", src)
-            res = self.sim(f"osc_{tag}", src + ic + ".tran 1p 5n 0 1p uic\n" + ana)
+        # Where the first operating point fails (docs/notes/loop-operating-point.md): start
+        # from the DC-sweep one instead, or solve again with the shunts at half or twice
+        # their 1 Gohm (a point failure of Newton; the circuit is the same to 1e-9 S).
+        tries = [lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana),
+                 lambda: self.sim(f"osc_{tag}", src + self.start_state(f"osc_{tag}_dc", src)
+                                  + ".tran 1p 5n 0 1p uic\n" + ana),
+                 lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana, 5e8),
+                 lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana, 2e9)]
+        err = None
+        for t in tries:
+            try:
+                res = t()
+                break
+            except spice.SimError as e:
+                err = e
+        else:
+            raise err
         if "f_ghz" not in res:
             raise spice.SimError(f"osc_{tag}: no frequency measured")
         v = res

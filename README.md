@@ -45,7 +45,17 @@ vt (0.83 f per volt), 21.0 GHz/V on vbn and -15.9 GHz/V on vbp; ring 0.97 mW, bi
 Runs of the loop bench (`benches/loop.py`, the whole transistor deck at N 14, started
 phase-aligned; 64 judged cycles after 32 settling ones):
 
-LOOP_TABLE
+| run | corner | band | phase_error_ps (lock_typical <= 10) | mean offset ps | power_mw (<= 20) | spur_dbc (<= -35) | sim. time |
+|---|---|---|---|---|---|---|---|
+| `make run` at commit 13a02d5, 2026-12-20 | tt_0p70v_25c | 9 | 8.85 | -6.5 | 1.34 | -65.7 | 1,436 s, 97,756 steps |
+| by hand, `benches/loop.py --corner ss_0p665v_125c`, previous start method (Newton operating point, linear vt preset), 2026-12-20 | ss_0p665v_125c | 2 | 5.42 | -3.2 | 0.96 | -65.7 | 1,555 s |
+| by hand, the same for ss_0p665v_m40c | ss_0p665v_m40c | 7 | 2.72 | -1.7 | 1.19 | -70.6 | 1,570 s |
+
+The spur row is judged at the two slow corners and power and lock at typical; the CI run
+of signoff repeats all three on this commit. The lock at typical meets its 10 ps by only
+1.15 ps, and the margin is not safe: the feedback edge drifts from +2 ps to -9 ps over the
+judged cycles and is still moving at the end of the run, towards the static phase offset
+of the first-cut pfd and pump, about -10 ps (`docs/notes/cp-pfd-static-offset.md`).
 
 Not built yet, and so pending (see `signoff/pending`): jitter, figure of merit,
 bandwidth, peaking, relock and cold start (model and logic), model agreement, duty
