@@ -96,16 +96,18 @@ class Loop:
         return vals
 
     def start_state(self, name, sources):
-        """The deck's operating point at t = 0, as .ic lines for every node.
+        """The deck's operating point at t = 0, as .ic lines for every node (None where
+        no sweep converged: the caller then lets Newton try, as it did before).
 
         Newton from the all-zero guess fails on the whole deck now and then (a NaN in the
         bias, the mid-rail slicer: docs/notes/loop-operating-point.md), so the bench walks
         the supply up from 0.3 V in a DC sweep, each point started from the one before, and
         the transient starts (uic) from the sweep's last point: the same operating point,
         reached by continuation."""
-        err = None
-        for v0 in (0.3, 0.2, 0.4, 0.25, 0.35, 0.1):   # the sweep's own first point is a
-            n = int(round((self.vdd - v0) / 0.005))   # fresh Newton: try other starts
+        # the sweep's own first point is a fresh Newton: other starts and shunts (1 Gohm,
+        # halved or doubled) where it fails
+        for v0, rsh in ((0.3, 1e9), (0.2, 5e8), (0.4, 2e9), (0.25, 1e9)):
+            n = int(round((self.vdd - v0) / 0.005))
             body = sources + f"""
 .control
 dc vdd {v0} {v0 + n * 0.005:.4f} 0.005
@@ -114,12 +116,12 @@ write start.raw
 .endc
 """
             try:
-                self.sim(name, body)
+                self.sim(name, body, rsh)
                 break
-            except spice.SimError as e:
-                err = e
+            except spice.SimError:
+                continue
         else:
-            raise err
+            return None     # the caller then lets Newton find the operating point itself
         names, vals = spice.read_raw_last(self.dir / name / "start.raw")
         ic = [f".ic v({k})={v:.6f}" for k, v in zip(names, vals)
               if "#" not in k and k.lower() not in ("v-sweep", "0")]
@@ -155,9 +157,14 @@ rusage time tranpoints
         # Where the first operating point fails (docs/notes/loop-operating-point.md): start
         # from the DC-sweep one instead, or solve again with the shunts at half or twice
         # their 1 Gohm (a point failure of Newton; the circuit is the same to 1e-9 S).
+        def from_sweep():
+            ic = self.start_state(f"osc_{tag}_dc", src)
+            if ic is None:
+                raise spice.SimError(f"osc_{tag}: no DC sweep converged")
+            return self.sim(f"osc_{tag}", src + ic + ".tran 1p 5n 0 1p uic\n" + ana)
+
         tries = [lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana),
-                 lambda: self.sim(f"osc_{tag}", src + self.start_state(f"osc_{tag}_dc", src)
-                                  + ".tran 1p 5n 0 1p uic\n" + ana),
+                 from_sweep,
                  lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana, 5e8),
                  lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana, 2e9)]
         err = None
@@ -258,8 +265,9 @@ Vspc spc 0 pwl(0 {v} {t_rel - 60e-12:.5e} {v} {t_rel - 50e-12:.5e} 0)
         and of the reference edges at refck."""
         t_en, t_ref0 = 1.0e-9, 0.5e-9
         src = self.sources(band, t_ref0, t_en, 20e-9, vt)
-        body = src + self.start_state("restart_dc", src) + f"""
-.tran {STEP} 8n 0 {MAXSTEP} uic
+        ic = self.start_state("restart_dc", src)
+        body = src + (ic or "") + f"""
+.tran {STEP} 8n 0 {MAXSTEP}{" uic" if ic else ""}
 .control
 run
 meas tran tfb when v(fb)={self.vdd / 2} rise=1 td={t_en:.4e}
@@ -289,8 +297,9 @@ rusage time tranpoints
         tstop = t_fb1 + (SETTLE + LAST) * TREF + 0.3e-9
         t_from = tstop - LAST * TREF - 0.2e-9
         src = self.sources(band, t_ref0_new, t_en, t_rel, vt)
-        body = src + self.start_state("loop_dc", src) + f"""
-.tran {STEP} {tstop:.5e} 0 {MAXSTEP} uic
+        ic = self.start_state("loop_dc", src)
+        body = src + (ic or "") + f"""
+.tran {STEP} {tstop:.5e} 0 {MAXSTEP}{" uic" if ic else ""}
 .control
 run
 meas tran iavg avg i(vdd) from={t_from:.5e} to={tstop - 0.2e-9:.5e}

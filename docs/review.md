@@ -13,7 +13,7 @@ two cases are in `doc/design_review.rst`.
 | R3 | band span ignores cspread; osc deck unloaded; divider rating | bank sized from the measured spread at all five corners, `osc` bench loaded by the real div2 and outbuf inputs (equivalent capacitance calibrated each corner and checked by one full run), `fmax_ghz` printed | `osc` bench rows `range_low`, `range_high`, `band_overlap` at five corners (signoff run); `benches/blocks/div2.sp`, `div567.sp`, `divider.sp` at five corners | div2 at ss_0p665v_m40c with doubled wire load passes only to 14 GHz against a 16.9 GHz top band at ff_0p735v_m40c (`docs/notes/div2-release-path-double-wire.md`): the wire-load issue |
 | R4 | binary search lands one side | PLACE rule written into `docs/logic.md` (with the second review's case 2) | - | the logic issue: cocotb cases at both ends of the band range; the model's cold start reporting the landing vt |
 | R5 | stale PFD state, free ring and divider on standby exit | `rst` on the pfd (`cells/pfd.sp`), dividers armed and preset while the ring is stopped with `arm` retimed by ring-clocked flops (`cells/div2.sp`, `cells/div567.sp`), ring stopped in a defined state and restarted at a known phase (`cells/vco.sp`, NAND first stage) | `benches/blocks/pfd.sp` (rst holds up, dn, near low), `benches/blocks/divider.sp` (first fb edge on ring edge N at five corners), `benches/blocks/vco.sp` (restart 51 ps at tt); the `loop` bench's restart run times the first fb edge after the ring starts and its loop run releases pfd_rst, pump_en and hold together before the first comparison | model + RTL relock with the exit phase swept: the model and logic issues |
-| R6 | held-charge leakage | T-switches with midpoints driven by a unity-gain copy of vt (`cells/lf.sp`) | `benches/blocks/lf.sp` at five corners: held-node leakage <= 0.62 nA, droop <= 0.74 mV in 10 us (helper run, see `docs/notes/lf-held-node-bench-op.md` for the bench); undriven midpoints gave 33 nA at ff_0p735v_125c | the leakage deck in the model script and the planted fault "midpoint undriven" failing `relock`: the model issue |
+| R6 | held-charge leakage | T-switches with midpoints driven by a unity-gain copy of vt (`cells/lf.sp`) | `benches/blocks/lf.sp` at five corners: held-node leakage <= 0.62 nA, droop <= 0.74 mV in 10 us, each corner run once by hand (the bench's held-node preset: `docs/notes/lf-held-node-bench-op.md`); undriven midpoints, on a scratch copy of the cell, gave 33 nA at ff_0p735v_125c | the leakage deck in the model script and the planted fault "midpoint undriven" failing `relock`: the model issue |
 | R7 | crossings that lock aligns | `near` latched by a flop in the pfd; out_en through two ring-clocked flops and a latch open while the clock is low (`cells/outbuf.sp`) | `benches/blocks/outbuf.sp` (en at 8 entry and 8 exit phases: no runt at tt) | cocotb with a random-resolution synchroniser; the gate bench: later issues |
 | R8 | false lock with a stalled pump | vtok trips from the bias's one ladder (`cells/bias.sp`); pump up/down matched by a replica servo (`cells/cp.sp`) | `benches/blocks/cp.sp`: mismatch <= 0.97 % at tt and <= 2.1 % at ss_0p665v_125c over out 0.2-0.5 V | `false_lock` row with slips and a stalled pump: the logic issue; the cp deck at ss_0p665v_m40c was not run yet |
 | R9 | sequencer without validity or recovery | not built | - | the logic issue |
