@@ -25,6 +25,7 @@ figure cannot be measured.
 """
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -48,6 +49,7 @@ SETTLE = 32              # reference cycles run before them (the start is phase-
 STEP = "1p"
 MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (docs/notes/loop-step-size.md)
 # (the short oscillator runs step at 1 ps: their 10 ps enable edge makes 2 ps slower)
+OP_FAILED = re.compile(r"(?i)operating point|dc solution|op failed|gmin stepping failed")
 
 
 def bits(code, n=5):
@@ -71,6 +73,19 @@ def ring_loads():
     return ("xld2 ck vdd q2 vdd 0 div2\n"
             "xldo ck vdd ob vdd 0 outbuf\n"
             "Cldo ob 0 {cload}\n")
+
+
+def outbuf_state(inst, v):
+    """outbuf's enable flops and latch, held at their state with out_en high during the
+    first operating point.  With the ring stopped, the slicer rests at its trip point and
+    clocks them at mid-rail, where every keeper loop is at its metastable point: the DC
+    problem has no single solution and Newton fails at some corners, with or without a
+    .nodeset guess (docs/notes/loop-outbuf-operating-point.md).  An .ic holds these nodes
+    only while the operating point is solved; the transient then runs free."""
+    nodes = {"x1.m": v, "x1.s": 0, "q1": v, "x2.m": v, "x2.s": 0, "q2": v,
+             "l": v, "lb": 0}
+    return ("* outbuf's enable path as out_en high leaves it (held for the operating point only)\n"
+            ".ic " + " ".join(f"v({inst}.{k})={x}" for k, x in nodes.items()) + "\n")
 
 
 class Loop:
@@ -142,8 +157,7 @@ xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
 Vren ring_en 0 pwl(0 0 20p 0 30p {v})
 {pins(band, GAIN, v)}
 {ring_loads()}
-.nodeset v(xldo.q1)={v} v(xldo.q2)={v} v(xldo.l)={v} v(xldo.lb)=0 v(xldo.lf)={v}
-"""
+{outbuf_state("xldo", v)}"""
         ana = f"""
 .control
 run
@@ -218,6 +232,21 @@ rusage time tranpoints
         return vt, kv, flo, fhi
 
     # -- 3 and 4: the restart run and the locked loop --------------------------------
+    def tran(self, name, src, tstop, control):
+        """The whole deck's transient from its own operating point (outbuf's enable path
+        held by .ic while it is solved).  Only where that operating point fails does the
+        run start (uic) from the DC sweep of start_state() instead; a failure later in the
+        transient is the run's own and is raised."""
+        try:
+            return self.sim(name, src + f".tran {STEP} {tstop} 0 {MAXSTEP}\n" + control)
+        except spice.SimError as e:
+            if not OP_FAILED.search(str(e)):
+                raise
+            ic = self.start_state(f"{name}_dc", src)
+            if ic is None:
+                raise
+        return self.sim(name, src + ic + f".tran {STEP} {tstop} 0 {MAXSTEP} uic\n" + control)
+
     def sources(self, band, t_ref0, t_en, t_rel, vt):
         p = self.p
         # the reference: edges of ref_edge (10-90 %) from a smooth source, vdd/2 (1 + tanh(k
@@ -253,21 +282,14 @@ Vpre vpre 0 {vt:.5f}
 Spre vpre xpll.vt spc 0 sw_pre
 Vspc spc 0 pwl(0 {v} {t_rel - 60e-12:.5e} {v} {t_rel - 50e-12:.5e} 0)
 .model sw_pre sw(vt={v / 2} vh=0.01 ron=1 roff=1e16)
-* outbuf's flops and latch are clocked from the slicer, which rests at mid-rail while the
-* ring is stopped: a first guess of their state lets the operating point resolve
-* (docs/notes/loop-outbuf-operating-point.md)
-.nodeset v(xpll.xoutbuf.q1)={v} v(xpll.xoutbuf.q2)={v} v(xpll.xoutbuf.l)={v}
-+ v(xpll.xoutbuf.lb)=0 v(xpll.xoutbuf.lf)={v}
-"""
+{outbuf_state("xpll.xoutbuf", v)}"""
 
     def restart(self, band, vt):
         """Ring started at t_en with the loop held: time of the first fb edge after it,
         and of the reference edges at refck."""
         t_en, t_ref0 = 1.0e-9, 0.5e-9
         src = self.sources(band, t_ref0, t_en, 20e-9, vt)
-        ic = self.start_state("restart_dc", src)
-        body = src + (ic or "") + f"""
-.tran {STEP} 8n 0 {MAXSTEP}{" uic" if ic else ""}
+        v = self.tran("restart", src, "8n", f"""
 .control
 run
 meas tran tfb when v(fb)={self.vdd / 2} rise=1 td={t_en:.4e}
@@ -276,8 +298,7 @@ meas tran tr2 when v(refck)={self.vdd / 2} rise=2 td=0.3n
 print tfb tr1 tr2
 rusage time tranpoints
 .endc
-"""
-        v = self.sim("restart", body)
+""")
         for k in ("tfb", "tr1", "tr2"):
             if k not in v:
                 raise spice.SimError(f"restart: {k} not measured")
@@ -297,9 +318,7 @@ rusage time tranpoints
         tstop = t_fb1 + (SETTLE + LAST) * TREF + 0.3e-9
         t_from = tstop - LAST * TREF - 0.2e-9
         src = self.sources(band, t_ref0_new, t_en, t_rel, vt)
-        ic = self.start_state("loop_dc", src)
-        body = src + (ic or "") + f"""
-.tran {STEP} {tstop:.5e} 0 {MAXSTEP}{" uic" if ic else ""}
+        v = self.tran("loop", src, f"{tstop:.5e}", f"""
 .control
 run
 meas tran iavg avg i(vdd) from={t_from:.5e} to={tstop - 0.2e-9:.5e}
@@ -310,8 +329,7 @@ set wr_vecnames
 wrdata loop.dat v(refck) v(fb) v(clk_out) v(xpll.vt)
 rusage time tranpoints
 .endc
-"""
-        v = self.sim("loop", body)
+""")
         for k_ in ("iavg", "vt_end"):
             if k_ not in v:
                 raise spice.SimError(f"loop: {k_} not measured")

@@ -82,11 +82,13 @@ def si(value):
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def run(deck_text, rundir, name="deck", timeout=1800):
+def run(deck_text, rundir, name="deck", timeout=None):
     """Run one deck in its own folder on one thread; return the log's 'name = value' pairs.
 
-    A deck that ngspice aborts (it may still exit 0), a time-out or an error line raises
-    SimError: a run that cannot be read is never taken as a result.
+    A deck that ngspice aborts (it may still exit 0), an error line, or a time-out where
+    the caller sets one raises SimError: a run that cannot be read is never taken as a
+    result.  By default no run is timed out here: a run is bounded by its step counts, and
+    the whole bench by signoff's `minutes`, whatever the machine's load.
     """
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)

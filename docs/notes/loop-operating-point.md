@@ -15,3 +15,9 @@ from 0.3 V upwards converges at every point.
 continuation. The loop bench walks the supply up from 0.3 V in a DC sweep and starts the
 transient (`uic`) from the sweep's last point, given as `.ic` on every node; the
 oscillator bench's bias DC falls back to a supply sweep per vt when plain Newton fails.
+
+**Later (the CI of 9db5362):** at ss_0p665v_m40c the supply sweeps themselves failed from
+three of four starts and took 23 minutes; the cause was outbuf's enable path, metastable
+at the stopped ring's mid-rail clock (docs/notes/loop-outbuf-operating-point.md). The loop
+decks now hold that path with `.ic` during the operating point and solve it by plain
+Newton first; the sweep is kept for a deck whose operating point still fails.

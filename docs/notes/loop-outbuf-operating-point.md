@@ -17,3 +17,28 @@ en having been high: q1, q2 and the latch high. The operating point then resolve
 **Fix (design, open):** the slicer should come to a defined level when the ring stops, which
 also saves the ~42 uW it draws at its trip point in standby; the gate bench, when built,
 checks entry and exit with it.
+
+## Again at ss_0p665v_m40c: the CI of 9db5362 timed out
+
+**Run:** `.ci/run` of 9db5362 (the submission's CI): the loop bench at ss_0p665v_m40c
+spent 13 and 9.5 minutes finding the restart and loop decks' operating points (the DC
+sweeps of the supply from 0.3, 0.2 and 0.4 V all failed with 'Transient op failed,
+timestep too small'; the one from 0.25 V solved), and the judged transient then ran past
+the bench's 40 minutes: signoff failed the `spur` row at that corner as a time-out.
+
+**Finding the block:** the same restart deck's DC sweep at ss_0p665v_m40c (scratch runs
+under /tmp, sweeps from 0.0, 0.05, 0.25 and 0.3 V, with itl1 = 400 or itl2 = 200), and
+then with one block at a time taken from behav/: every sweep failed near vdd = 0.2 V,
+except the one with outbuf behavioural, which solved in 44 s. The `.nodeset` on q1, q2 and
+the latch is only a first guess, which Newton leaves.
+
+**Fix (bench):** the loop decks hold outbuf's enable path at its out_en-high state with
+`.ic` (x1.m, q1, x2.m, q2 and l high, x1.s, x2.s and lb low; `outbuf_state()` in
+benches/loop.py). ngspice holds `.ic` nodes only while it solves the transient's operating
+point; the transient then runs free. With it, plain Newton solved the restart deck's
+operating point at all five corners in 4-8 s (two reference phases each, scratch runs).
+The loop bench now tries that first and keeps the DC sweep of the supply only for a deck
+whose operating point still fails.
+
+**Fix (design, still open):** as above: a slicer that comes to a defined level when the
+ring stops, which the gate bench will check.
