@@ -114,10 +114,16 @@ nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
     # Last, continuation by hand: for each vt a DC sweep of the supply from 0.3 V up to
     # vdd, each point started from the one before; its last point is the operating point
     # at vdd (it converged at -40 C, 0.735 V where the first op met the NaN).
+    # vt is swept as the same share of the supply as it has at vdd (a VCVS on the supply):
+    # the vtok trips are ratios of the supply, so vt then never crosses a trip on the way up
+    # and no comparator passes its decision point, where its DC solution is ill-posed
+    # (docs/notes/drift-bias-dc-at-a-trip.md).
     npts = int(round((vdd - 0.3) / 0.005))
-    sweep = body.split(".control\n")[0] + ".control\n"
+    vtop = 0.3 + npts * 0.005
+    sweep = (body.split(".control\n")[0].replace("vvt vt 0 0.35", "evt vt 0 vdd 0 0.5")
+             + ".control\n")
     for i, v in enumerate(vts):
-        sweep += (f"alter vvt dc={v}\ndc vdd 0.3 {0.3 + npts * 0.005:.4f} 0.005\n"
+        sweep += (f"alter evt gain={v / vtop:.6f}\ndc vdd 0.3 {vtop:.4f} 0.005\n"
                   f"let dc_vbn_{i} = v(vbn)[{npts}]\nlet dc_vbp_{i} = v(vbp)[{npts}]\n"
                   f"let dc_ib_{i} = -i(vdd)[{npts}]\nprint dc_vbn_{i} dc_vbp_{i} dc_ib_{i}\n")
     sweep += ".endc\n.end\n"
