@@ -51,22 +51,34 @@ Nrnpa rsti ra vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)} 
 Nrnpb rsti rstb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ rsti nand, pmos on rstb: nfin 3 drives 2 flops
 Nrnna rsti ra rn_k vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ rsti nand, series nmos on ra: nfin 3 drives 2 flops
 Nrnnb rn_k rstb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ rsti nand, series nmos on rstb: nfin 3 drives 2 flops
-* up/upb: up = inverter after qb (two stages from q); upb = always-on transmission gate + one inverter,
-* so the complements cross together at the steering pairs
+* up/upb: up = inverter after qb (two stages from q); upb = always-on transmission gate + one inverter.
+* The TG (nfin 1) is as slow as the loaded qb inverter, and a cross-coupled pair of inverters
+* on up/upb holds the complements' crossing together against the pump's unequal gate loads:
+* a 4-6 ps skew between the complements left 0.42 fC a cycle (10 ps of static offset)
 Nuo2p up uqb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ second stage after qb; drives 16 steering units + wire
 Nuo2n up uqb vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up driver, nmos half: drives 16 steering units + wire
-Nutgn uq vdd uqt vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG: matches one inverter delay
-Nutgp uq vss uqt vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, pmos half: matches one inverter delay
+Nutgn uq vdd uqt vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, nfin 1: its delay equals the loaded qb inverter's (nfin 2 left it 6 ps fast)
+Nutgp uq vss uqt vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, pmos half, nfin 1 as the nmos half
 Nuobp upb uqt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ complement: TG + one stage; drives 16 steering units + wire
 Nuobn upb uqt vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb driver, nmos half: drives 16 steering units + wire
-* dn/dnb: dn = inverter after qb (two stages from q); dnb = always-on transmission gate + one inverter,
-* so the complements cross together at the steering pairs
+* dn/dnb: as up/upb (TG of nfin 1, cross-coupled pair on dn/dnb), so that the dn pair crosses
+* when the up pair does and the out-side switches (upb, dn) see equal windows
 Ndo2p dn dqb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ second stage after qb; drives 16 steering units + wire
 Ndo2n dn dqb vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn driver, nmos half: drives 16 steering units + wire
-Ndtgn dq vdd dqt vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG: matches one inverter delay
-Ndtgp dq vss dqt vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, pmos half: matches one inverter delay
+Ndtgn dq vdd dqt vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, nfin 1: its delay equals the loaded qb inverter's (nfin 2 left it 6 ps fast)
+Ndtgp dq vss dqt vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, pmos half, nfin 1 as the nmos half
 Ndobp dnb dqt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ complement: TG + one stage; drives 16 steering units + wire
 Ndobn dnb dqt vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb driver, nmos half: drives 16 steering units + wire
+* cross-coupled pairs: pull each complement pair's crossing together (nfin 2 against the
+* nfin-4 drivers: strong enough to align the edges, weak enough not to slow them much)
+Nuxap up upb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up = not upb, weak: aligns the up/upb crossing (nfin 2 vs driver 4)
+Nuxan up upb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up = not upb, nmos half: as Nuxap
+Nuxbp upb up vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb = not up, weak: the other half of the up/upb pair
+Nuxbn upb up vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb = not up, nmos half: as Nuxbp
+Ndxap dn dnb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn = not dnb, weak: aligns the dn/dnb crossing, as Nuxap
+Ndxan dn dnb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn = not dnb, nmos half: as Nuxan
+Ndxbp dnb dn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb = not dn, weak: as Nuxbp
+Ndxbn dnb dn vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb = not dn, nmos half: as Nuxbn
 * near detector: timing-critical devices are 4 unit instances each (R13)
 * o = nor(qu, qd): high while neither is set
 Nnoa_0 nor_m0 uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p (unit)
