@@ -48,23 +48,26 @@ phase-aligned; 64 judged cycles after 32 settling ones):
 | run | corner | band | phase_error_ps (lock_typical <= 10) | mean offset ps | power_mw (<= 20) | spur_dbc (<= -35) | sim. time |
 |---|---|---|---|---|---|---|---|
 | `make run` at commit 282fa42, 2026-12-20 | tt_0p70v_25c | 9 | 2.33 | +0.77 | 1.34 | -64.7 | 1,483 s, 97,744 steps |
-| by hand, `benches/loop.py --corner ss_0p665v_m40c` at eb1a2b6 (before the pfd fix), 2026-12-20 | ss_0p665v_m40c | 7 | 2.73 | -1.84 | 1.19 | -71.2 | 1,194 s, 97,755 steps |
+| CI run (`.ci/run`, clean clone of 3b681b9, empty HOME), 2026-12-20 | tt_0p70v_25c | 9 | 2.33 | +0.77 | 1.34 | -64.7 | 1,278 s, 97,744 steps |
+| the same CI run | ss_0p665v_125c | 2 | 6.24 | +3.56 | 0.96 | -65.6 | 1,269 s, 97,758 steps |
+| the same CI run | ss_0p665v_m40c | 7 | 1.88 | +0.56 | 1.19 | -71.0 | 1,294 s, 97,755 steps |
 
-The spur row is judged at the two slow corners and power and lock at typical; the CI run
-of signoff repeats all three on this commit. The first cut's pfd and pump left a static
-phase offset of about -10 ps, which took all but 1 ps of the lock row's margin (8.85 ps at
-commit 13a02d5); the pfd's complementary outputs now cross together at the pump, the
-pair's offset is -1.0 ps (`docs/notes/cp-pfd-static-offset.md`), and the feedback edge
-settles to within 0.5 ps of its reference edge by the end of the run.
+The spur row is judged at the two slow corners and power and lock at typical (lock at the
+slow corners is printed, not judged). That CI run took 1,534 s in all: every bench and
+corner at once, the loop's three corners about 25 minutes each. The first cut's pfd and
+pump left a static phase offset of about -10 ps, which took all but 1 ps of the lock row's
+margin (8.85 ps at commit 13a02d5); the pfd's complementary outputs now cross together at
+the pump, the pair's offset is -1.0 ps (`docs/notes/cp-pfd-static-offset.md`), and the
+feedback edge settles to within 0.5 ps of its reference edge by the end of the run.
 
 Not built yet, and so pending (see `signoff/pending`): jitter, figure of merit,
 bandwidth, peaking, relock and cold start (model and logic), model agreement, duty
 (30-seed bench), runt width and swing (gate bench), the logic's bench and flow rows, and
 the four planted faults. The project's own drift rows (second review, case 1) are
 unmet: the ring follows its supply about one for one at a fixed band, so a band held over
-temperature and supply needs vt from 0.13 to 0.72 V at the tt and 125 C corners' processes
-(`benches/osc.py --drift`, by hand at eb1a2b6) against the 0.22-0.48 V between the vtok
-trips.
+temperature and supply needs vt from 0.02 to 1.42 V (extrapolated) over the five corners'
+processes, 0.16 to 0.65 V at typical (bench `drift`, the CI run above), against the
+0.22-0.48 V between the vtok trips.
 
 Plots (each names its run in its title): `docs/plots/tuning_curves.png` (the 32 bands at
 typical and the band edges at the five corners, `make plots`) and
