@@ -112,13 +112,13 @@ class Loop:
 
     def start_state(self, name, sources):
         """The deck's operating point at t = 0, as .ic lines for every node (None where
-        no sweep converged: the caller then lets Newton try, as it did before).
+        no sweep converged), for a deck whose own operating point failed.
 
-        Newton from the all-zero guess fails on the whole deck now and then (a NaN in the
-        bias, the mid-rail slicer: docs/notes/loop-operating-point.md), so the bench walks
-        the supply up from 0.3 V in a DC sweep, each point started from the one before, and
-        the transient starts (uic) from the sweep's last point: the same operating point,
-        reached by continuation."""
+        The fallback of tran() and freq(): the bench walks the supply up in a DC sweep,
+        each point started from the one before, and the transient starts (uic) from the
+        sweep's last point: the same operating point, reached by continuation
+        (docs/notes/loop-operating-point.md).  The DC sweep does not hold outbuf's .ic
+        nodes, so it may still fail where they are metastable."""
         # the sweep's own first point is a fresh Newton: other starts and shunts (1 Gohm,
         # halved or doubled) where it fails
         for v0, rsh in ((0.3, 1e9), (0.2, 5e8), (0.4, 2e9), (0.25, 1e9)):
