@@ -12,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 run:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot docs/plots/lock_transient.png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
 
 # the loop on the behavioural blocks of behav/: the reference the transistor loop follows
 behav:
@@ -31,7 +31,7 @@ pytest:
 
 # the tuning curves at typical and the band edges at the five corners
 plots:
-	$(PYTHON) benches/plot_tuning.py docs/plots/tuning_curves.png
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves.png
 
 clean:
 	rm -rf build build-signoff.log

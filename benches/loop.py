@@ -47,7 +47,7 @@ VLO, VMID, VHI = 0.25, 0.35, 0.45
 LAST = 64                # reference cycles judged at the end
 SETTLE = 32              # reference cycles run before them (the start is phase-aligned)
 STEP = "1p"
-MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (docs/notes/loop-step-size.md)
+MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (doc/notes/loop-step-size.md)
 # (the short oscillator runs step at 1 ps: their 10 ps enable edge makes 2 ps slower)
 OP_FAILED = re.compile(r"(?i)operating point|dc solution|op failed|gmin stepping failed")
 
@@ -80,7 +80,7 @@ def outbuf_state(inst, v):
     first operating point.  With the ring stopped, the slicer rests at its trip point and
     clocks them at mid-rail, where every keeper loop is at its metastable point: the DC
     problem has no single solution and Newton fails at some corners, with or without a
-    .nodeset guess (docs/notes/loop-outbuf-operating-point.md).  An .ic holds these nodes
+    .nodeset guess (doc/notes/loop-outbuf-operating-point.md).  An .ic holds these nodes
     only while the operating point is solved; the transient then runs free."""
     nodes = {"x1.m": v, "x1.s": 0, "q1": v, "x2.m": v, "x2.s": 0, "q2": v,
              "l": v, "lb": 0}
@@ -117,7 +117,7 @@ class Loop:
         The fallback of tran() and freq(): the bench walks the supply up in a DC sweep,
         each point started from the one before, and the transient starts (uic) from the
         sweep's last point: the same operating point, reached by continuation
-        (docs/notes/loop-operating-point.md).  The DC sweep does not hold outbuf's .ic
+        (doc/notes/loop-operating-point.md).  The DC sweep does not hold outbuf's .ic
         nodes, so it may still fail where they are metastable."""
         # the sweep's own first point is a fresh Newton: other starts and shunts (1 Gohm,
         # halved or doubled) where it fails
@@ -168,7 +168,7 @@ print f_ghz
 rusage time tranpoints
 .endc
 """
-        # Where the first operating point fails (docs/notes/loop-operating-point.md): start
+        # Where the first operating point fails (doc/notes/loop-operating-point.md): start
         # from the DC-sweep one instead, or solve again with the shunts at half or twice
         # their 1 Gohm (a point failure of Newton; the circuit is the same to 1e-9 S).
         def from_sweep():
@@ -217,7 +217,7 @@ rusage time tranpoints
         """vt for 7.0 GHz on the band's curve: piecewise-linear through vlo, vmid and vhi,
         then one secant step from a run at that estimate.  The curve bends, and a preset
         off by 1 % of frequency leaves a phase tail of R1 C1 (~110 ns) that outlasts the
-        settling cycles (docs/notes/loop-vt-preset.md)."""
+        settling cycles (doc/notes/loop-vt-preset.md)."""
         flo = self.freq(band, VLO, f"b{band}_vlo")
         fhi = self.freq(band, VHI, f"b{band}_vhi")
         kv = (fhi - flo) / (VHI - VLO)
@@ -251,7 +251,7 @@ rusage time tranpoints
         p = self.p
         # the reference: edges of ref_edge (10-90 %) from a smooth source, vdd/2 (1 + tanh(k
         # sin(2 pi fref (t - t_ref0)))), rising through vdd/2 at t_ref0 + n Tref; a pulse
-        # source's corners stall ngspice's step control (docs/notes/loop-reference-source.md).
+        # source's corners stall ngspice's step control (doc/notes/loop-reference-source.md).
         # It swings to the supply node, so that the DC sweep of start_state() keeps it
         # within the supply at every point (the same waveform in the transient).
         k = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * spice.si(p["ref_edge"]))

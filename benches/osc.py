@@ -109,7 +109,7 @@ nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
                  f"let dc_ib_{i} = -i(vdd)\nprint dc_vbn_{i} dc_vbp_{i} dc_ib_{i}\n")
     body += ".endc\n.end\n"
     # Newton from the all-zero start can meet a NaN in the bias at some corners and not at
-    # others (docs/notes/bias-op-nan-ss-cold-high-supply.md): try plain Newton, then gmin
+    # others (doc/notes/bias-op-nan-ss-cold-high-supply.md): try plain Newton, then gmin
     # stepping first; any converged operating point is the circuit's, none is made up.
     # Last, continuation by hand: for each vt a DC sweep of the supply from 0.3 V up to
     # vdd, each point started from the one before; its last point is the operating point
@@ -117,7 +117,7 @@ nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
     # vt is swept as the same share of the supply as it has at vdd (a VCVS on the supply):
     # the vtok trips are ratios of the supply, so vt then never crosses a trip on the way up
     # and no comparator passes its decision point, where its DC solution is ill-posed
-    # (docs/notes/drift-bias-dc-at-a-trip.md).
+    # (doc/notes/drift-bias-dc-at-a-trip.md).
     npts = int(round((vdd - 0.3) / 0.005))
     vtop = 0.3 + npts * 0.005
     sweep = (body.split(".control\n")[0].replace("vvt vt 0 0.35", "evt vt 0 vdd 0 0.5")
@@ -241,7 +241,7 @@ tran 1p {30e-12 + seg:.6e}
             tries.append(f".nodeset v(vbn)={mid[1] + dn:.6f} v(vbp)={mid[2] + dp:.6f}\n")
     # outbuf's enable flops are clocked from its slicer, which rests at mid-rail before the
     # ring starts: a first guess of their state (en high) lets the operating point resolve
-    # (docs/notes/loop-outbuf-operating-point.md)
+    # (doc/notes/loop-outbuf-operating-point.md)
     ob = (f".nodeset v(xlob.q1)={vdd} v(xlob.q2)={vdd} v(xlob.l)={vdd} v(xlob.lb)=0 "
           f"v(xlob.lf)={vdd}\n") if "xlob" in load_lines else ""
     for opt in tries:   # as in bias_dc

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tuning-curve plot: all 32 bands at typical, and the band edges at the five corners.
 
-    python3 benches/plot_tuning.py docs/plots/tuning_curves.png
+    python3 benches/plot_tuning.py doc/plots/tuning_curves.png
 
 Runs the osc bench (benches/osc.py) at each corner, one process a corner, each in its own
 folder build/osc/CORNER, and plots the osc_curves.csv that each run writes. The title names
@@ -30,7 +30,7 @@ def run_corner(corner):
 
 
 def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else str(ROOT / "docs/plots/tuning_curves.png")
+    out = sys.argv[1] if len(sys.argv) > 1 else str(ROOT / "doc/plots/tuning_curves.png")
     corners = list(spice.corners())
     with ThreadPoolExecutor(max_workers=5) as ex:
         res = list(ex.map(run_corner, corners))

@@ -1,5 +1,5 @@
 * elaqon_pll: the whole Elaqon clock multiplier, wiring the nine blocks of cells/.
-* Ports: see docs/interfaces.md. Every net here is driven by one block, which carries its
+* Ports: see doc/interfaces.md. Every net here is driven by one block, which carries its
 * {cwire}; this level adds no devices.
 .subckt elaqon_pll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4
 + ratio0 ratio1 div_arm ring_en pump_en pfd_rst hold force fsel0 fsel1 out_en

@@ -129,7 +129,7 @@ Cw11 out vss {cwire}
 * Pass gates and inverters only, no series stacks: every node is driven in both clock
 * phases, so the flop holds through a stopped ring and the operating point is well posed
 * (stacked first cuts, TSPC and clocked inverters, left nodes between two off devices that
-* ss_0p665v_m40c could not solve: docs/notes/outbuf-stacked-node-op.md).
+* ss_0p665v_m40c could not solve: doc/notes/outbuf-stacked-node-op.md).
 * lvt 1-2 fins: the gate passes whole pulses at 10 GHz at ss_0p665v_m40c; not
 * duty-critical (not in the clock path).
 .subckt outbuf_dff d q ck ckb vdd vss

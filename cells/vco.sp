@@ -18,7 +18,7 @@
 * code 31 ~198 fF: a band step of ~7 % at the top, ~2.5 % at the bottom.
 * An open bit's plate is held near vdd by 200 k (x rspread): left floating, it drifted
 * below vss as its switch leaked, the switch then clamped it on every low swing, and the
-* frequency fell by ~4 % over the first nanoseconds after each start (see docs/notes).
+* frequency fell by ~4 % over the first nanoseconds after each start (see doc/notes).
 * Held high, the plate swings vdd +- vdd/2 and the open switch stays off; a closed bit's
 * resistor draws 3.5 uA (50 uA at code 31, 35 uW).
 .subckt vco vbn vbp b0 b1 b2 b3 b4 en out vdd vss

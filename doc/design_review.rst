@@ -3,7 +3,7 @@ Elaqon: cases of the second plan review
 
 The second review read the plan and the specification; nothing was simulated for it. Each
 case below held for the plan and is kept here in short, with what now answers it. The
-first review's findings (R1-R14) and their tests are in ``docs/review.md``.
+first review's findings (R1-R14) and their tests are in ``doc/review.md``.
 
 Case 1: the fixed band and temperature or supply drift
 ------------------------------------------------------
@@ -20,7 +20,7 @@ What answers it: the oscillator bench's drift run (``benches/osc.py --drift``, b
 the least and greatest vt then needed (``drift.vt_min_v``, ``drift.vt_max_v``); the
 project's rows ``band_drift_low`` and ``band_drift_high`` require them inside the vtok
 trips, 0.22-0.48 V. The first cut misses: the lightly starved ring follows its supply about
-one for one at a fixed code (``docs/notes/vco-supply-drift.md``), so the rows stand in
+one for one at a fixed code (``doc/notes/vco-supply-drift.md``), so the rows stand in
 ``signoff/pending`` with their figures until the coarse current is compensated.
 
 Case 2: PLACE can step into a band that cannot lock
@@ -32,7 +32,7 @@ band puts it 0.53 window from the new centre, outside the window, and every retr
 it until ``fail``.
 
 What answers it: the rule for PLACE is now "step only when the target will lie nearer the
-new band's centre", written into the logic's description (``docs/logic.md``), which the
+new band's centre", written into the logic's description (``doc/logic.md``), which the
 RTL is to be built to; the logic is not built yet and stands in ``signoff/pending``. The
 oscillator bench measures range and overlap between the vtok trips (0.22 and 0.48 V), not
 over the whole 0.20-0.50 V window, so a band counts only where the loop can hold it.

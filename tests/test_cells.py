@@ -1,4 +1,4 @@
-"""The cells keep the project's netlist rules (docs/interfaces.md, 'Rules every cell keeps'):
+"""The cells keep the project's netlist rules (doc/interfaces.md, 'Rules every cell keeps'):
 every transistor has its mismatch term and a comment giving the reason for its size, every
 designed R and C its spread, every local net its {cwire}."""
 import re

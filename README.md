@@ -57,7 +57,7 @@ slow corners is printed, not judged). That CI run took 1,534 s in all: every ben
 corner at once, the loop's three corners about 25 minutes each. The first cut's pfd and
 pump left a static phase offset of about -10 ps, which took all but 1 ps of the lock row's
 margin (8.85 ps at commit 13a02d5); the pfd's complementary outputs now cross together at
-the pump, the pair's offset is -1.0 ps (`docs/notes/cp-pfd-static-offset.md`), and the
+the pump, the pair's offset is -1.0 ps (`doc/notes/cp-pfd-static-offset.md`), and the
 feedback edge settles to within 0.5 ps of its reference edge by the end of the run.
 
 Not built yet, and so pending (see `signoff/pending`): jitter, figure of merit,
@@ -69,9 +69,9 @@ temperature and supply needs vt from 0.02 to 1.42 V (extrapolated) over the five
 processes, 0.16 to 0.65 V at typical (bench `drift`, the CI run above), against the
 0.22-0.48 V between the vtok trips.
 
-Plots (each names its run in its title): `docs/plots/tuning_curves.png` (the 32 bands at
+Plots (each names its run in its title): `doc/plots/tuning_curves.png` (the 32 bands at
 typical and the band edges at the five corners, `make plots`) and
-`docs/plots/lock_transient.png` (vt and each feedback edge's offset from its reference
+`doc/plots/lock_transient.png` (vt and each feedback edge's offset from its reference
 edge, `make run`).
 
 ## Use
@@ -101,7 +101,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `benches/blocks/` | each block's own plain bench deck (`python3 benches/lib/rundeck.py DECK --corner C`) |
 | `model/measure.py` | edge, frequency and spur measurement, with known-answer tests in `tests/` |
 | `signoff/` | the locked limits (copy), the configuration, the pending list |
-| `docs/interfaces.md` | ports, conventions and the first-cut numbers that tie the blocks together |
-| `docs/review.md`, `doc/design_review.rst` | the design reviews' findings and what answers each |
-| `docs/logic.md` | the rules the control logic is to be built to (not built yet) |
-| `docs/notes/` | one note for each design failure met, with its cause and fix |
+| `doc/interfaces.md` | ports, conventions and the first-cut numbers that tie the blocks together |
+| `doc/review.md`, `doc/design_review.rst` | the design reviews' findings and what answers each |
+| `doc/logic.md` | the rules the control logic is to be built to (not built yet) |
+| `doc/notes/` | one note for each design failure met, with its cause and fix |

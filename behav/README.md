@@ -1,7 +1,7 @@
 # Behavioural blocks: the loop's reference
 
 One file a block, with the same subcircuit name and ports as its cell in `cells/`
-(docs/interfaces.md), built of B-sources, ideal switches, R and C, and XSPICE gates whose
+(doc/interfaces.md), built of B-sources, ideal switches, R and C, and XSPICE gates whose
 delays are all set (they default to 1 ns). `common.sp` holds their shared models.
 
 They settled the ports, the top wiring (`cells/elaqon_pll.sp`) and the loop bench's

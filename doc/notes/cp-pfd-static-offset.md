@@ -71,4 +71,4 @@ lead's `make run`), and the bench deck itself at the four other corners.
 510 devices simulated after folding): phase_error_ps 2.33 (was 8.85), mean offset over the
 64 judged cycles +0.77 ps (was -6.5), power 1.34 mW, spur -64.7 dBc; the feedback edge
 settles from +11 ps after the release to within +-0.5 ps of zero by the end of the run
-(docs/plots/lock_transient.png). The bench deck at the four other corners is not run.
+(doc/plots/lock_transient.png). The bench deck at the four other corners is not run.

@@ -21,4 +21,4 @@ the supply that it has at vdd (a VCVS on the supply, its gain altered for each v
 vt never crosses a trip on the way up: the trips are ratios of the supply too. Run:
 `python3 benches/osc.py --corner tt_0p70v_25c --drift` after the change: the drift run
 converged at all four conditions and printed vt 0.159-0.653 V (bands 9, 11, 8 and 11
-picked), still outside 0.22-0.48 V (docs/notes/vco-supply-drift.md).
+picked), still outside 0.22-0.48 V (doc/notes/vco-supply-drift.md).

@@ -4,7 +4,7 @@
 preset moved from 0.3388 to 0.3277 V and comment-only edits of the cells): the restart
 deck's first operating point failed ("trouble with node ref_in") although the same deck
 had solved with the outbuf `.nodeset` an hour before. The oscillator bench's drift run met
-the same at -40 C, 0.735 V in the bias alone (docs/notes/bias-op-nan-ss-cold-high-supply.md).
+the same at -40 C, 0.735 V in the bias alone (doc/notes/bias-op-nan-ss-cold-high-supply.md).
 
 **Cause:** Newton from the all-zero guess meets a NaN in a BSIM-CMG evaluation, or wanders
 among the mid-rail states of the stopped ring's slicer and flops; whether it does moves
@@ -18,6 +18,6 @@ oscillator bench's bias DC falls back to a supply sweep per vt when plain Newton
 
 **Later (the CI of 9db5362):** at ss_0p665v_m40c the supply sweeps themselves failed from
 three of four starts and took 23 minutes; the cause was outbuf's enable path, metastable
-at the stopped ring's mid-rail clock (docs/notes/loop-outbuf-operating-point.md). The loop
+at the stopped ring's mid-rail clock (doc/notes/loop-outbuf-operating-point.md). The loop
 decks now hold that path with `.ic` during the operating point and solve it by plain
 Newton first; the sweep is kept for a deck whose operating point still fails.

@@ -8,12 +8,12 @@ two cases are in `doc/design_review.rst`.
 
 | id | finding, in short | what answers it now | shown by | still to come |
 |---|---|---|---|---|
-| R1 | loop sized by the second-order formula | first-cut values from the sampled third-order plan: R1 14 kohm, C1 8 pF, C2 270 fF, Icp 40 uA at gain 16 (`cells/lf.sp`, `cells/cp.sp`) | the transistor loop locks at tt (`loop` bench, lock transient in `docs/plots/lock_transient.png`) | the model bench's `bandwidth` and `peaking` rows at five corners and each N, and a pytest of the linear loop against a hand-solved case: the model issue (pending) |
+| R1 | loop sized by the second-order formula | first-cut values from the sampled third-order plan: R1 14 kohm, C1 8 pF, C2 270 fF, Icp 40 uA at gain 16 (`cells/lf.sp`, `cells/cp.sp`) | the transistor loop locks at tt (`loop` bench, lock transient in `doc/plots/lock_transient.png`) | the model bench's `bandwidth` and `peaking` rows at five corners and each N, and a pytest of the linear loop against a hand-solved case: the model issue (pending) |
 | R2 | trim counts off by two | not built | - | cocotb trim cases at three Kv: the logic issue; note that the measured Kv is 0.45-1.08 f/V, so Kv (vhi - vlo) is 9-21 % of f (>= 8 %) |
-| R3 | band span ignores cspread; osc deck unloaded; divider rating | bank sized from the measured spread at all five corners, `osc` bench loaded by the real div2 and outbuf inputs (equivalent capacitance calibrated each corner and checked by one full run), `fmax_ghz` printed | `osc` bench rows `range_low`, `range_high`, `band_overlap` at five corners (signoff run); `benches/blocks/div2.sp`, `div567.sp`, `divider.sp` at five corners | div2 at ss_0p665v_m40c with doubled wire load passes only to 14 GHz against a 16.9 GHz top band at ff_0p735v_m40c (`docs/notes/div2-release-path-double-wire.md`): the wire-load issue |
-| R4 | binary search lands one side | PLACE rule written into `docs/logic.md` (with the second review's case 2) | - | the logic issue: cocotb cases at both ends of the band range; the model's cold start reporting the landing vt |
+| R3 | band span ignores cspread; osc deck unloaded; divider rating | bank sized from the measured spread at all five corners, `osc` bench loaded by the real div2 and outbuf inputs (equivalent capacitance calibrated each corner and checked by one full run), `fmax_ghz` printed | `osc` bench rows `range_low`, `range_high`, `band_overlap` at five corners (signoff run); `benches/blocks/div2.sp`, `div567.sp`, `divider.sp` at five corners | div2 at ss_0p665v_m40c with doubled wire load passes only to 14 GHz against a 16.9 GHz top band at ff_0p735v_m40c (`doc/notes/div2-release-path-double-wire.md`): the wire-load issue |
+| R4 | binary search lands one side | PLACE rule written into `doc/logic.md` (with the second review's case 2) | - | the logic issue: cocotb cases at both ends of the band range; the model's cold start reporting the landing vt |
 | R5 | stale PFD state, free ring and divider on standby exit | `rst` on the pfd (`cells/pfd.sp`), dividers armed and preset while the ring is stopped with `arm` retimed by ring-clocked flops (`cells/div2.sp`, `cells/div567.sp`), ring stopped in a defined state and restarted at a known phase (`cells/vco.sp`, NAND first stage) | `benches/blocks/pfd.sp` (rst holds up, dn, near low), `benches/blocks/divider.sp` (first fb edge on ring edge N at five corners), `benches/blocks/vco.sp` (restart 51 ps at tt); the `loop` bench's restart run times the first fb edge after the ring starts and its loop run releases pfd_rst, pump_en and hold together before the first comparison | model + RTL relock with the exit phase swept: the model and logic issues |
-| R6 | held-charge leakage | T-switches with midpoints driven by a unity-gain copy of vt (`cells/lf.sp`) | `benches/blocks/lf.sp` at five corners: held-node leakage <= 0.62 nA, droop <= 0.74 mV in 10 us, each corner run once by hand (the bench's held-node preset: `docs/notes/lf-held-node-bench-op.md`); undriven midpoints, on a scratch copy of the cell, gave 33 nA at ff_0p735v_125c | the leakage deck in the model script and the planted fault "midpoint undriven" failing `relock`: the model issue |
+| R6 | held-charge leakage | T-switches with midpoints driven by a unity-gain copy of vt (`cells/lf.sp`) | `benches/blocks/lf.sp` at five corners: held-node leakage <= 0.62 nA, droop <= 0.74 mV in 10 us, each corner run once by hand (the bench's held-node preset: `doc/notes/lf-held-node-bench-op.md`); undriven midpoints, on a scratch copy of the cell, gave 33 nA at ff_0p735v_125c | the leakage deck in the model script and the planted fault "midpoint undriven" failing `relock`: the model issue |
 | R7 | crossings that lock aligns | `near` latched by a flop in the pfd; out_en through two ring-clocked flops and a latch open while the clock is low (`cells/outbuf.sp`) | `benches/blocks/outbuf.sp` (en at 8 entry and 8 exit phases: no runt at tt) | cocotb with a random-resolution synchroniser; the gate bench: later issues |
 | R8 | false lock with a stalled pump | vtok trips from the bias's one ladder (`cells/bias.sp`); pump up/down matched by a replica servo (`cells/cp.sp`) | `benches/blocks/cp.sp`: mismatch <= 0.97 % at tt and <= 2.1 % at ss_0p665v_125c over out 0.2-0.5 V | `false_lock` row with slips and a stalled pump: the logic issue; the cp deck at ss_0p665v_m40c was not run yet |
 | R9 | sequencer without validity or recovery | not built | - | the logic issue |
@@ -21,4 +21,4 @@ two cases are in `doc/design_review.rst`.
 | R11 | bias bypasses the low-gain split | coarse current (~90 % at vmid) RC-filtered to 1.6-2.5 MHz and kept on; fine path from vt degenerated by resistors; pump reference of its own (`cells/bias.sp`) | `osc` bench prints `kvt_ghz_per_v`, `kvbn_ghz_per_v`, `kvbp_ghz_per_v` at each corner | the noise estimate by source listing the bias: the model issue |
 | R12 | duty under mismatch | AC-coupled self-biased slicer, then the gate, then the output stages, duty-critical devices as 8 unit instances (`cells/outbuf.sp`) | `benches/blocks/outbuf.sp`: 50.07 % at 7 GHz, tt (nominal) | the `duty` bench, 30 seeds at five corners: a later issue |
 | R13 | mismatch in the lock path | pump mirrors of 31 unit sources a side and steering pairs of 16 units; vtok comparator inputs of 16 units; pfd near-detector devices of 4 units; every device carries `delvtrand={mc*agauss(0,vt_sigma,1)}` | device lines of `cells/cp.sp`, `cells/bias.sp`, `cells/pfd.sp` | the seeded pfd + cp deck (static offset, near window edges, vtok trips): the model issue |
-| R14 | whole-deck runs too slow unaligned | the `loop` bench starts phase-aligned: vt preset from its own band runs, divider armed and preset, the ring started so that its first fb edge meets a reference edge; nominal runs fold unit instances (`docs/notes/loop-step-size.md`) | the `loop` bench prints `steps_*` and `seconds_*` for each of its simulations; CI prints its total time | the judged transient still takes 21-22 min a corner (CI run of 3b681b9: 1,269-1,294 s; 1,534 s for the whole CI), over the 15 min aim: fewer devices in the next cut |
+| R14 | whole-deck runs too slow unaligned | the `loop` bench starts phase-aligned: vt preset from its own band runs, divider armed and preset, the ring started so that its first fb edge meets a reference edge; nominal runs fold unit instances (`doc/notes/loop-step-size.md`) | the `loop` bench prints `steps_*` and `seconds_*` for each of its simulations; CI prints its total time | the judged transient still takes 21-22 min a corner (CI run of 3b681b9: 1,269-1,294 s; 1,534 s for the whole CI), over the 15 min aim: fewer devices in the next cut |
