@@ -34,8 +34,10 @@ class CornerParams:
     icp_dn: list[float]         # down current for gain code 0..31 (A), nominal, at vt mid
     mismatch_worst: float       # (up - dn)/mean of the worst of mc_seeds seeds, signed
     t_reset: float              # pfd reset pulse: both currents on for this long (s)
-    q_pair: float               # net charge a locked cycle from gate timing, nominal pair (C)
-    q_kick: float               # charge into the held node when pump_en, pfd_rst, hold release (C)
+    q_pair: float               # net charge a locked cycle from gate timing, nominal pair (C),
+                                # positive into the filter (raises vt)
+    q_kick: float               # charge into the held node when pump_en, pfd_rst, hold release (C),
+                                # positive raises vt (N1 measured a dip: negative)
     # -- oscillator (vco + bias + loads, band-curve deck) -------------------------------
     vt_grid: list[float]        # V, ascending
     f_band: list[list[float]]   # ring frequency, Hz: f_band[band][i] at vt_grid[i], 32 bands
@@ -51,7 +53,9 @@ class CornerParams:
     # -- standby (leakage and restart decks) --------------------------------------------
     i_leak: float               # held-node current in standby, A (positive raises vt)
     t_restart: float            # ring_en rising to first fb edge, less N ring periods (s)
-    e_restart: float            # first-edge error on standby exit against its reference edge (s)
+    e_restart: float            # first-edge error on standby exit against its reference edge,
+                                # less N ring periods less T (s; positive: fb late). The model:
+                                # first fb = reference edge of ring_en + N/f(vt) + e_restart
     # -- detector and dividers ----------------------------------------------------------
     near_window: float          # |phase error| under which near rises (s)
     t_div: float                # ring edge to fb edge through div2 and div567 (s)
@@ -74,8 +78,10 @@ class CornerParams:
             if f.name == "f_band":
                 if len(v) != 32 or any(len(row) != len(self.vt_grid) for row in v):
                     raise ParamError("f_band: 32 rows of len(vt_grid) values needed")
-                for row in v:
+                for b, row in enumerate(v):
                     _finite_list("f_band row", row, positive=True)
+                    if any(y <= x for x, y in zip(row, row[1:])):
+                        raise ParamError(f"f_band[{b}]: must rise with vt (the loop's sign)")
                 continue
             if isinstance(v, list):
                 _finite_list(f.name, v, positive=False, nonneg=f.name != "vt_grid")
@@ -115,6 +121,27 @@ class CornerParams:
         if missing or unknown:
             raise ParamError(f"{path}: missing {sorted(missing)}, unknown {sorted(unknown)}")
         return cls(**raw).validate()
+
+
+def synthetic(**over) -> CornerParams:
+    """A made-up, self-consistent parameter set for the model's own tests and examples, NOT
+    a measurement: 32 straight bands of 0.8 f per volt about vmid, 4.5 % apart, 7.0 GHz
+    at band 9 near vt 0.33 V; the first cut's filter; a pump of 1.25 uA a code. Keyword
+    arguments replace fields."""
+    vt = [0.0, 0.22, 0.35, 0.48, 0.7]
+    fb = [[10.8e9 * 0.9555 ** b * (1 + 0.8 * (v - 0.35)) for v in vt] for b in range(32)]
+    d = dict(corner="synthetic", vdd=0.7, temp=25.0, fref=500e6,
+             r1=14e3, c1=8e-12, c2=270e-15,
+             icp_up=[1.25e-6 * g for g in range(32)], icp_dn=[1.25e-6 * g for g in range(32)],
+             mismatch_worst=0.03, t_reset=30e-12, q_pair=0.0, q_kick=0.0,
+             vt_grid=vt, f_band=fb, startup_t=[0.0, 10e-9, 30e-9, 60e-9],
+             startup_ratio=[0.0, 0.7, 0.97, 1.0],
+             vlo=0.25, vmid=0.35, vhi=0.45, vtok_lo=0.22, vtok_hi=0.48, tau_force=5e-9,
+             i_leak=0.0, t_restart=60e-12, e_restart=60e-12,
+             near_window=25e-12, t_div=60e-12, t_refbuf=20e-12,
+             source="model.params.synthetic(): made-up values for tests, not a measurement")
+    d.update(over)
+    return CornerParams(**d).validate()
 
 
 def _finite_list(name, v, positive, nonneg=False):

@@ -1,0 +1,222 @@
+"""Elaqon's linear loop: the sampled third-order charge-pump loop in the z-domain.
+
+Time-error form. e[k] is the fb edge minus the reference edge at comparison k (s). The pump
+turns it into a charge Icp e[k] at the sampling instant; the filter R1-C1-C2 (the pump
+drives the vt node: C2 there, R1 in series with C1 beside it) answers a charge q with
+
+    vt(t) = q (a + b exp(-t/tau2)),   a = 1/(C1 + C2),   b = C1/(C2 (C1 + C2)),
+    tau2 = R1 C1 C2/(C1 + C2),
+
+and the ring moves the divided edge earlier by (Kv Tref/N) times the integral of vt:
+
+    g(t) = K0 (a t + b tau2 (1 - exp(-t/tau2))),   K0 = Kv Icp Tref/N   (per second of e).
+
+The open loop is the impulse-invariant transform of g sampled at the next comparisons,
+t = m T - d for m >= 1 (T = 1/fref; d = t_delay, the charge arriving d after the edge:
+the modified z-transform):
+
+    L(z) = K0 [ a T z/(z-1)^2 + (b tau2 - a d)/(z-1) - b tau2 exp(d/tau2) p/(z-p) ],
+    p = exp(-T/tau2),
+
+so the sampling of the phase detector is in L itself; no half-period approximation is
+made. The closed loop from the reference edge to the fb edge is H = L/(1 + L), H(1) = 1.
+When C2 -> 0 and fref -> infinity, L(exp(sT)) -> Icp Kv (R1 + 1/(s C1))/(N s), the
+second-order continuous loop (pytest: tests/test_model_linear.py).
+
+The gain trim (R2, N4): with vt forced to vlo and vhi, freqcnt counts fb over W reference
+cycles, count(v) = floor(W f(band, v)/(N fref)), and the pump code is
+code = round(G0/(count_hi - count_lo)), clamped to 1..31. With Icp = code LSB this makes
+K = Icp Kv R1/N = G0 LSB R1 fref/(W (vhi - vlo)) rad/s, free of Kv and N.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+try:                       # python-control is the project's tool for the loop (issue 6, section 3)
+    import control
+except ImportError:        # pragma: no cover - requirements.txt installs it
+    control = None
+
+
+@dataclass
+class LoopPoint:
+    icp: float        # pump current at the trimmed code (A); the mean of up and down
+    r1: float         # ohm
+    c1: float         # F
+    c2: float         # F
+    kv: float         # ring gain at the locked vt (Hz/V)
+    n: int            # divide ratio
+    fref: float       # Hz
+    t_delay: float = 0.0   # extra loop delay: the charge arrives this long after the edge (s)
+
+    def check(self) -> "LoopPoint":
+        for name in ("icp", "r1", "c1", "c2", "kv", "n", "fref"):
+            v = getattr(self, name)
+            if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+                raise ValueError(f"LoopPoint.{name}: must be a positive number ({v!r})")
+        if not (math.isfinite(self.t_delay) and self.t_delay >= 0):
+            raise ValueError(f"LoopPoint.t_delay: must be >= 0 ({self.t_delay!r})")
+        return self
+
+
+def _terms(lp: LoopPoint):
+    """The constants of L(z) (see the module's docstring)."""
+    lp.check()
+    T = 1.0 / lp.fref
+    csum = lp.c1 + lp.c2
+    a = 1.0 / csum
+    b = lp.c1 / (lp.c2 * csum)
+    tau2 = lp.r1 * lp.c1 * lp.c2 / csum
+    k0 = lp.kv * lp.icp * T / lp.n
+    whole, d = divmod(lp.t_delay, T)          # whole periods of delay, and the rest
+    p = math.exp(-T / tau2)
+    return T, a, b, tau2, k0, int(whole), d, p
+
+
+def loop_gain(lp: LoopPoint, f) -> np.ndarray:
+    """L(exp(j 2 pi f T)), evaluated from its partial fractions (exact near z = 1)."""
+    T, a, b, tau2, k0, m, d, p = _terms(lp)
+    z = np.exp(2j * np.pi * np.asarray(f, float) * T)
+    zm1 = np.expm1(2j * np.pi * np.asarray(f, float) * T)      # z - 1 without cancellation
+    L = k0 * (a * T * z / zm1 ** 2 + (b * tau2 - a * d) / zm1
+              - b * tau2 * math.exp(d / tau2) * p / (z - p))
+    return L * z ** (-m)
+
+
+def open_loop(lp: LoopPoint):
+    """L(z) as a python-control TransferFunction, dt = 1/fref."""
+    if control is None:
+        raise ImportError("python-control is needed (pip install control)")
+    T, a, b, tau2, k0, m, d, p = _terms(lp)
+    P = np.polynomial.polynomial
+    # common denominator (z - 1)^2 (z - p); polynomials in ascending powers of z here
+    zm1 = np.array([-1.0, 1.0])
+    zmp = np.array([-p, 1.0])
+    den = P.polymul(P.polymul(zm1, zm1), zmp)
+    n1 = a * T * P.polymul(np.array([0.0, 1.0]), zmp)             # a T z (z - p)
+    n2 = (b * tau2 - a * d) * P.polymul(zm1, zmp)                 # (..)(z - 1)(z - p)
+    n3 = -b * tau2 * math.exp(d / tau2) * p * P.polymul(zm1, zm1)  # -..(z - 1)^2
+    num = k0 * P.polyadd(P.polyadd(n1, n2), n3)
+    den = P.polymul(den, np.r_[np.zeros(m), 1.0])                 # z^m: whole periods of delay
+    # control takes descending powers
+    return control.tf(num[::-1], den[::-1], T)
+
+
+def closed_loop(lp: LoopPoint, f) -> np.ndarray:
+    """H = L/(1 + L) at f: the fb (and output) edge's response to the reference edge."""
+    L = loop_gain(lp, f)
+    return L / (1 + L)
+
+
+def is_stable(lp: LoopPoint) -> bool:
+    """All closed-loop poles inside the unit circle: roots of den + num of L."""
+    T, a, b, tau2, k0, m, d, p = _terms(lp)
+    tf = open_loop(lp)
+    num = np.asarray(tf.num[0][0], float)
+    den = np.asarray(tf.den[0][0], float)
+    n = max(len(num), len(den))
+    cl = np.pad(den, (n - len(den), 0)) + np.pad(num, (n - len(num), 0))
+    return bool(np.all(np.abs(np.roots(cl)) < 1.0))
+
+
+def closed_loop_bw_peaking(lp: LoopPoint, fmax: float | None = None):
+    """(-3 dB bandwidth in Hz, peaking in dB) of H = L/(1 + L).
+
+    The bandwidth is the lowest frequency at which |H| falls to 1/sqrt(2) (H(1) = 1); the
+    peaking is 20 log10 of the largest |H| up to there and a little past, found on a dense
+    log grid and refined. Raises ValueError on an unstable loop or one whose |H| never
+    falls below 1/sqrt(2) below fref/2."""
+    if not is_stable(lp):
+        raise ValueError("closed loop unstable")
+    fmax = fmax or 0.5 * lp.fref
+    f = np.geomspace(fmax * 1e-6, fmax, 6000)
+    mag = np.abs(closed_loop(lp, f))
+    below = np.nonzero(mag < 1 / math.sqrt(2))[0]
+    if not len(below):
+        raise ValueError("|H| stays above -3 dB up to fref/2")
+    i = below[0]
+    if i == 0:
+        raise ValueError("|H| already below -3 dB at the lowest frequency")
+    bw = brentq(lambda x: abs(closed_loop(lp, x)) - 1 / math.sqrt(2), f[i - 1], f[i],
+                xtol=1e-9 * f[i])
+    # peak: on the grid up to the bandwidth, then refined by golden section around it
+    k = int(np.argmax(mag[:i + 1]))
+    lo, hi = f[max(k - 1, 0)], f[min(k + 1, len(f) - 1)]
+    g = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
+        if abs(closed_loop(lp, x1)) > abs(closed_loop(lp, x2)):
+            hi = x2
+        else:
+            lo = x1
+    peak = max(float(mag[k]), float(abs(closed_loop(lp, 0.5 * (lo + hi)))), 1.0)
+    return float(bw), 20 * math.log10(peak)
+
+
+def filter_impedance(lp: LoopPoint, f) -> np.ndarray:
+    """Z(s) of the filter seen by the pump at the vt node (ohm)."""
+    s = 2j * np.pi * np.asarray(f, float)
+    return (1 + s * lp.r1 * lp.c1) / (s * (lp.c1 + lp.c2) * (1 + s * lp.r1 * lp.c1 * lp.c2
+                                                             / (lp.c1 + lp.c2)))
+
+
+def noise_transfer(lp: LoopPoint, f) -> dict:
+    """|H(f)|^2 of each source to the output phase (rad at the output frequency).
+
+    The loop's correction is taken as 1/(1 + L(exp(j 2 pi f T))) for a source inside the
+    loop, valid below fref/2 (the jitter band ends at 100 MHz, fref/2 is 250 MHz):
+      vco: output phase per ring phase (high-pass);
+      icp: per pump output noise current (A) into the vt node -> (rad/A)^2;
+      r1:  per noise voltage in series with R1 (V) -> (rad/V)^2;
+      ref: per reference-edge phase (rad at fref; also the divider's, refbuf's and pfd's
+           input-referred phase), N^2 included."""
+    f = np.asarray(f, float)
+    if np.any(f <= 0) or np.any(f >= 0.5 * lp.fref):
+        raise ValueError("noise_transfer: f must lie in (0, fref/2)")
+    L = loop_gain(lp, f)
+    s = 2j * np.pi * f
+    corr = 1 / (1 + L)
+    vco_of_v = 2 * np.pi * lp.kv / s                       # output rad per V on vt
+    z = filter_impedance(lp, f)
+    tau2 = lp.r1 * lp.c1 * lp.c2 / (lp.c1 + lp.c2)
+    vt_of_vr1 = lp.c1 / ((lp.c1 + lp.c2) * (1 + s * tau2))  # vt per V in series with R1
+    return {
+        "vco": np.abs(corr) ** 2,
+        "icp": np.abs(vco_of_v * z * corr) ** 2,
+        "r1": np.abs(vco_of_v * vt_of_vr1 * corr) ** 2,
+        "ref": np.abs(lp.n * L * corr) ** 2,
+    }
+
+
+# ---- the gain trim ----------------------------------------------------------------------
+
+def count(f_ring: float, n: int, fref: float, w: int) -> int:
+    """fb edges counted in a window of w reference cycles opened with the divider released
+    in step with refck: whole divided periods, so the count errs one way only (R2)."""
+    return int(math.floor(w * f_ring / (n * fref)))
+
+
+def trim_code(f_lo: float, f_hi: float, n: int, fref: float, g0: float, w: int,
+              dcount_err: int = 0) -> int:
+    """The pump code the trim sets from the ring frequencies at vlo and vhi:
+    round(G0/(count_hi - count_lo)), clamped 1..31 (dcount_err adds a count error)."""
+    dc = count(f_hi, n, fref, w) - count(f_lo, n, fref, w) + dcount_err
+    if dc <= 0:
+        return 31
+    return int(min(31, max(1, round(g0 / dc))))
+
+
+def loop_point(p, band: int, vt: float, code: int, n: int, mismatch_mean: bool = True,
+               t_delay: float = 0.0) -> LoopPoint:
+    """The LoopPoint of a corner's parameters (model.params.CornerParams) at a band, the
+    locked vt and a pump code: Icp the mean of the measured up and down currents of that
+    code, Kv the local slope of the band curve at vt (from model.zloop's interpolation)."""
+    from model.zloop import BandCurves
+    curves = BandCurves(p)
+    icp = 0.5 * (p.icp_up[code] + p.icp_dn[code]) if mismatch_mean else p.icp_up[code]
+    return LoopPoint(icp=icp, r1=p.r1, c1=p.c1, c2=p.c2, kv=curves.kv(band, vt), n=n,
+                     fref=p.fref, t_delay=t_delay)
