@@ -1,4 +1,6 @@
-"""Measurements on simulated waveforms: edges, phase error, frequency and reference spur.
+"""Measurements on simulated waveforms and model traces: edges, phase error, frequency,
+reference spur, duty, settling time, the worst of a set, and rms jitter from a phase-noise
+spectrum.
 
 Product code, used by the benches and tested with known answers in tests/test_measure.py.
 """
@@ -66,6 +68,101 @@ def spur_dbc(t, v, t0, t1, fref):
     carrier = peak(c)
     side = max(peak(c - k), peak(c + k))
     return 20 * np.log10(side / carrier)
+
+
+def duty(t, v, t0, t1, level=None):
+    """Mean duty cycle (0..1) of v over the whole periods inside [t0, t1]: each period from
+    one rising crossing of `level` (default: halfway between v's extremes there) to the
+    next, high from its rising to its falling crossing."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    sel = (t >= t0) & (t <= t1)
+    if level is None:
+        level = 0.5 * (v[sel].max() + v[sel].min())
+    r = crossings(t[sel], v[sel], level, rising=True)
+    f = crossings(t[sel], v[sel], level, rising=False)
+    highs, periods = [], []
+    for a, b in zip(r[:-1], r[1:]):
+        fall = f[(f > a) & (f < b)]
+        if len(fall) != 1:
+            raise ValueError("duty: not one falling crossing between two rising ones")
+        highs.append(fall[0] - a)
+        periods.append(b - a)
+    if not periods:
+        raise ValueError("duty: no whole period in the window")
+    return float(np.sum(highs) / np.sum(periods))
+
+
+def settle_time(t, err, bound, t_from=None, hold_min=1):
+    """First time after which |err| stays within `bound` to the end of the trace, measured
+    from t_from (default t[0]): the time of the first sample of the final run of samples
+    inside the bound. A sample that is None or NaN (no comparison) is outside. Raises
+    ValueError when the trace ends outside the bound or holds it for fewer than hold_min
+    samples: a figure that was not reached is never returned."""
+    t = np.asarray(t, float)
+    e = np.array([np.nan if x is None else x for x in err], float)
+    if len(t) != len(e) or not len(t):
+        raise ValueError("settle_time: t and err of equal, non-zero length needed")
+    inside = np.abs(e) < bound                      # NaN compares False: outside
+    out = np.nonzero(~inside)[0]
+    k = out[-1] + 1 if len(out) else 0
+    if len(t) - k < hold_min:
+        raise ValueError(f"settle_time: held {len(t) - k} samples inside +-{bound}, "
+                         f"{hold_min} needed")
+    return float(t[k] - (t[0] if t_from is None else t_from))
+
+
+def worst(values, lo=None, hi=None):
+    """The worst of a set against its limits: (key, value) with the least margin, where the
+    margin is value - lo against a minimum, hi - value against a maximum, and the smaller
+    of the two for a window. `values` is a dict (key -> value) or a sequence (its index is
+    the key). A NaN or None value is the worst of all."""
+    if lo is None and hi is None:
+        raise ValueError("worst: a limit (lo, hi or both) is needed")
+    items = list(values.items()) if isinstance(values, dict) else list(enumerate(values))
+    if not items:
+        raise ValueError("worst: an empty set has no worst")
+
+    def margin(v):
+        if v is None or not np.isfinite(v):
+            return -np.inf
+        m = np.inf
+        if lo is not None:
+            m = min(m, v - lo)
+        if hi is not None:
+            m = min(m, hi - v)
+        return m
+    return min(items, key=lambda kv: margin(kv[1]))
+
+
+def integrate_phase_noise(f, s_phi, f1, f2):
+    """rms phase (rad) of a one-sided phase-noise spectrum s_phi (rad^2/Hz) at offsets f,
+    integrated from f1 to f2; piecewise power law between the points (exact for a spectrum
+    that is a power law between them)."""
+    f = np.asarray(f, float)
+    s = np.asarray(s_phi, float)
+    if np.any(np.diff(f) <= 0) or np.any(f <= 0) or np.any(s <= 0):
+        raise ValueError("integrate_phase_noise: f rising and positive, s_phi positive")
+    if f1 < f[0] or f2 > f[-1] or f1 >= f2:
+        raise ValueError("integrate_phase_noise: [f1, f2] must lie inside f")
+    # the spectrum on [f1, f2], its ends interpolated in log-log
+    ff = np.r_[f1, f[(f > f1) & (f < f2)], f2]
+    ss = np.exp(np.interp(np.log(ff), np.log(f), np.log(s)))
+    a, b = ff[:-1], ff[1:]
+    sa, sb = ss[:-1], ss[1:]
+    k = np.log(sb / sa) / np.log(b / a)             # the slope of each piece in log-log
+    near = np.abs(k + 1) < 1e-9
+    kk = np.where(near, 0.0, k)
+    piece = np.where(near, sa * a * np.log(b / a),
+                     sa * a / (kk + 1) * ((b / a) ** (kk + 1) - 1))
+    return float(np.sqrt(np.sum(piece)))
+
+
+def jitter_rms(f, l_dbc, f1, f2, fc):
+    """rms jitter (s) of a carrier at fc from its single-sideband phase noise L(f) in dBc/Hz:
+    S_phi = 2 * 10^(L/10), integrated from f1 to f2, over 2 pi fc."""
+    s = 2 * 10 ** (np.asarray(l_dbc, float) / 10)
+    return integrate_phase_noise(f, s, f1, f2) / (2 * np.pi * fc)
 
 
 def plot_lock(t, vt, t_ref, t_fb, t_rel, path, title):
