@@ -201,13 +201,14 @@ def count(f_ring: float, n: int, fref: float, w: int) -> int:
 
 
 def trim_code(f_lo: float, f_hi: float, n: int, fref: float, g0: float, w: int,
-              dcount_err: int = 0) -> int:
+              dcount_err: int = 0, code_max: int = 31) -> int:
     """The pump code the trim sets from the ring frequencies at vlo and vhi:
-    round(G0/(count_hi - count_lo)), clamped 1..31 (dcount_err adds a count error)."""
+    round(G0/(count_hi - count_lo)), clamped 1..31 (dcount_err adds a count error;
+    code_max other than 31 only to show what the 5-bit clamp costs)."""
     dc = count(f_hi, n, fref, w) - count(f_lo, n, fref, w) + dcount_err
     if dc <= 0:
-        return 31
-    return int(min(31, max(1, round(g0 / dc))))
+        return code_max
+    return int(min(code_max, max(1, round(g0 / dc))))
 
 
 def loop_point(p, band: int, vt: float, code: int, n: int, mismatch_mean: bool = True,
@@ -220,3 +221,127 @@ def loop_point(p, band: int, vt: float, code: int, n: int, mismatch_mean: bool =
     icp = 0.5 * (p.icp_up[code] + p.icp_dn[code]) if mismatch_mean else p.icp_up[code]
     return LoopPoint(icp=icp, r1=p.r1, c1=p.c1, c2=p.c2, kv=curves.kv(band, vt), n=n,
                      fref=p.fref, t_delay=t_delay)
+
+
+# ---- loop sizing over measured band curves (doc/notes/loop-sizing.md) -------------------
+
+def sizing_cases(curves, n, vmid=0.35, vlo=0.25, vhi=0.45, fref=500e6, margin=0.01):
+    """The lock points the logic can land on at divide ratio n: for each band of `curves`
+    (band -> callable f(vt) with .derivative()), the vt where f = n fref, kept when it lies
+    within half a band step (in vt, at vmid) plus `margin` of vmid, where PLACE leaves it;
+    when no band does (the range's end), the band whose lock point lies nearest vmid.
+    Returns [(band, vt_lock, f(vlo), f(vhi), local slope df/dvt at vt_lock)]."""
+    ft = n * fref
+    near, best = [], None
+    for b in sorted(curves):
+        c = curves[b]
+        vv = np.linspace(vlo - 0.1, vhi + 0.1, 4001)
+        ff = c(vv)
+        if not (ff[0] <= ft <= ff[-1]):
+            continue
+        vl = float(np.interp(ft, ff, vv))
+        nb = curves[b + 1] if b + 1 in curves else curves[b - 1]
+        step = abs(float(c(vmid) - nb(vmid))) / float(c.derivative()(vmid))
+        case = (b, vl, float(c(vlo)), float(c(vhi)), float(c.derivative()(vl)))
+        if abs(vl - vmid) <= step / 2 + margin:
+            near.append(case)
+        if best is None or abs(vl - vmid) < abs(best[1] - vmid):
+            best = case
+    return near or ([best] if best else [])
+
+
+def sizing(curves_by_corner, spreads, g0, lsb, w, r1, c1, c2, fref=500e6,
+           ratios=(10, 12, 14), errs=(-1, 0, 1), code_max=31):
+    """Bandwidth and peaking after the trim at every landing point, corner, N and count
+    error: a list of dicts. The pump LSB is Vx/Rb-derived, so it moves as 1/rspread; R1 as
+    rspread; C1 and C2 as cspread."""
+    rows = []
+    for corner, curves in curves_by_corner.items():
+        rs, cs = spreads[corner]
+        for n in ratios:
+            for b, vl, flo, fhi, kv in sizing_cases(curves, n, fref=fref):
+                for e in errs:
+                    dc = count(fhi, n, fref, w) - count(flo, n, fref, w) + e
+                    code = trim_code(flo, fhi, n, fref, g0, w, e, code_max)
+                    lp = LoopPoint(code * lsb / rs, r1 * rs, c1 * cs, c2 * cs, kv, n, fref)
+                    bw, pk = closed_loop_bw_peaking(lp)
+                    rows.append(dict(corner=corner, n=n, band=b, vt=vl, dcount=dc,
+                                     ideal=g0 / dc, code=code, kv_per_f=kv / (n * fref),
+                                     bw_mhz=bw / 1e6, peaking_db=pk))
+    return rows
+
+
+def _read_curves(path):
+    """osc_curves.csv of benches/osc.py (band, vt, f_ghz) -> band -> PCHIP through vt <= 0.5."""
+    import csv
+    from scipy.interpolate import PchipInterpolator
+    pts = {}
+    with open(path) as fh:
+        for r in csv.DictReader(fh):
+            pts.setdefault(int(r["band"]), {})[float(r["vt"])] = float(r["f_ghz"]) * 1e9
+    out = {}
+    for b, d in pts.items():
+        vs = sorted(v for v in d if v <= 0.5)
+        out[b] = PchipInterpolator(vs, [d[v] for v in vs], extrapolate=True)
+    return out
+
+
+def main(argv=None):
+    """python3 -m model.linear --curves CORNER=osc_curves.csv [...] [--g0 --lsb --w --r1 --c1 --c2]
+    prints the trimmed loop at each corner and N (doc/notes/loop-sizing.md)."""
+    import argparse
+    import tomllib
+    from pathlib import Path
+    ap = argparse.ArgumentParser(prog="python3 -m model.linear")
+    ap.add_argument("--curves", action="append", required=True, metavar="CORNER=CSV")
+    ap.add_argument("--g0", type=float, default=912)
+    ap.add_argument("--lsb", type=float, default=1.0e-6)
+    ap.add_argument("--w", type=int, default=256)
+    ap.add_argument("--r1", type=float, default=12.6e3)
+    ap.add_argument("--c1", type=float, default=8e-12)
+    ap.add_argument("--c2", type=float, default=270e-15)
+    ap.add_argument("--code-max", type=int, default=31,
+                    help="other than 31 only to show what the 5-bit clamp costs")
+    a = ap.parse_args(argv)
+    lim = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" /
+                         "elaqon.limits.toml").read_text())
+    spreads = {c["name"]: (c["params"]["rspread"], c["params"]["cspread"]) for c in lim["corner"]}
+    cbc = {}
+    for item in a.curves:
+        corner, path = item.split("=", 1)
+        if corner not in spreads:
+            raise SystemExit(f"unknown corner {corner}")
+        cbc[corner] = _read_curves(path)
+    rows = sizing(cbc, spreads, a.g0, a.lsb, a.w, a.r1, a.c1, a.c2, code_max=a.code_max)
+    if not rows:
+        raise SystemExit("no landing point in the curves given")
+    print(f"G0 {a.g0:g}, LSB {a.lsb * 1e6:.4f} uA, W {a.w}, R1 {a.r1 / 1e3:g} kohm, "
+          f"C1 {a.c1 * 1e12:g} pF, C2 {a.c2 * 1e15:g} fF (times the corner's spreads), "
+          f"codes 1..{a.code_max}, dcount error -1/0/+1")
+    print("| corner | N | bands | lock vt (V) | local Kv (f/V) | code (G0/dcount) "
+          "| bw (MHz) | peaking (dB) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner in cbc:
+        for n in (10, 12, 14):
+            r = [x for x in rows if x["corner"] == corner and x["n"] == n]
+            if not r:
+                print(f"| {corner} | {n} | no band holds {n * 0.5:g} GHz within vlo-0.1..vhi+0.1 V | | | | | |")
+                continue
+
+            def rng(k, fmt):
+                lo, hi = min(x[k] for x in r), max(x[k] for x in r)
+                return (fmt % lo) if fmt % lo == fmt % hi else f"{fmt % lo}-{fmt % hi}"
+            print(f"| {corner} | {n} | {rng('band', '%d')} | {rng('vt', '%.3f')} | "
+                  f"{rng('kv_per_f', '%.3f')} | {rng('code', '%d')} ({rng('ideal', '%.1f')}) | "
+                  f"{rng('bw_mhz', '%.1f')} | {rng('peaking_db', '%.2f')} |")
+    lo = min(rows, key=lambda x: x["bw_mhz"])
+    hi = max(rows, key=lambda x: x["bw_mhz"])
+    pk = max(rows, key=lambda x: x["peaking_db"])
+    print(f"bandwidth {lo['bw_mhz']:.1f} ({lo['corner']} N{lo['n']} band {lo['band']}) to "
+          f"{hi['bw_mhz']:.1f} MHz ({hi['corner']} N{hi['n']} band {hi['band']}); "
+          f"peaking up to {pk['peaking_db']:.2f} dB ({pk['corner']} N{pk['n']}); "
+          f"least ideal code {min(x['ideal'] for x in rows):.1f}")
+
+
+if __name__ == "__main__":
+    main()
