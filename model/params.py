@@ -53,9 +53,10 @@ class CornerParams:
     # -- standby (leakage and restart decks) --------------------------------------------
     i_leak: float               # held-node current in standby, A (positive raises vt)
     t_restart: float            # ring_en rising to first fb edge, less N ring periods (s)
-    e_restart: float            # first-edge error on standby exit against its reference edge,
-                                # less N ring periods less T (s; positive: fb late). The model:
-                                # first fb = reference edge of ring_en + N/f(vt) + e_restart
+    e_restart: float            # first-edge error on standby exit: the first fb edge minus its
+                                # reference edge (one period after the edge that restarts the
+                                # ring), with vt at that band's lock point (s; positive: fb
+                                # late); the model adds N/f(vt) - T for a vt elsewhere
     # -- detector and dividers ----------------------------------------------------------
     near_window: float          # |phase error| under which near rises (s)
     t_div: float                # ring edge to fb edge through div2 and div567 (s)
@@ -126,13 +127,13 @@ class CornerParams:
 def synthetic(**over) -> CornerParams:
     """A made-up, self-consistent parameter set for the model's own tests and examples, NOT
     a measurement: 32 straight bands of 0.8 f per volt about vmid, 4.5 % apart, 7.0 GHz
-    at band 9 near vt 0.33 V; the first cut's filter; a pump of 1.25 uA a code. Keyword
-    arguments replace fields."""
+    at band 9 near vt 0.32 V; the sized filter and pump (doc/notes/loop-sizing.md: R1
+    12.6 kohm, C1 8 pF, C2 270 fF, 1.0 uA a code). Keyword arguments replace fields."""
     vt = [0.0, 0.22, 0.35, 0.48, 0.7]
     fb = [[10.8e9 * 0.9555 ** b * (1 + 0.8 * (v - 0.35)) for v in vt] for b in range(32)]
     d = dict(corner="synthetic", vdd=0.7, temp=25.0, fref=500e6,
-             r1=14e3, c1=8e-12, c2=270e-15,
-             icp_up=[1.25e-6 * g for g in range(32)], icp_dn=[1.25e-6 * g for g in range(32)],
+             r1=12.6e3, c1=8e-12, c2=270e-15,
+             icp_up=[1.0e-6 * g for g in range(32)], icp_dn=[1.0e-6 * g for g in range(32)],
              mismatch_worst=0.03, t_reset=30e-12, q_pair=0.0, q_kick=0.0,
              vt_grid=vt, f_band=fb, startup_t=[0.0, 10e-9, 30e-9, 60e-9],
              startup_ratio=[0.0, 0.7, 0.97, 1.0],

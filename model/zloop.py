@@ -407,17 +407,25 @@ class Plant:
                 self._fb_edge(self.fb_pending.pop(0))
 
     def _crossing(self, target, s, gain, i, vf) -> float:
-        """Time into the segment at which the ring phase reaches target (Newton)."""
+        """Time into the segment at which the ring phase reaches target: Newton on the
+        phase integral, kept inside a bracket that bisection narrows when a step leaves it."""
         need = target - self.phi
+        lo, hi = 0.0, s
         x = s * need / gain
-        for _ in range(8):
+        for _ in range(40):
             g = self._phase_gain(self._tc, x, i, vf) - need
+            if g > 0:
+                hi = x
+            else:
+                lo = x
             vt, _ = self._filter_at(x, i, vf)
             f = float(self._f(self._tc + x, vt))
-            dx = g / f
-            x = min(max(x - dx, 0.0), s)
-            if abs(dx) < 1e-17:
-                break
+            nx = x - g / f if f > 0 else -1.0
+            if not lo <= nx <= hi:
+                nx = 0.5 * (lo + hi)
+            if abs(nx - x) < 1e-17 or hi - lo < 1e-17:
+                return nx
+            x = nx
         return x
 
     def _clear_event(self) -> None:
