@@ -1,0 +1,99 @@
+// lockdet: the lock flag, from near, exact fb counts and vtok (R8, N5).
+//
+// near and vtok are captured on the falling refck edge (R7).  Lock is qualified by
+// NEAR_PRE reference cycles of near and vtok, followed at once by a window of W_LOCK
+// cycles, with near and vtok still high in each, that counts exactly W_LOCK fb edges.
+// The unbroken run of NEAR_PRE + W_LOCK cycles of near is what rejects a slowly slipping
+// clock: a slip of x moves the edge by x Tref a cycle, so it stays inside the +-30 ps
+// near window for at most 60 ps / (x Tref) cycles, 300 at x = 1e-4, fewer than 320.
+// Once locked, windows of W_LOCK cycles follow back to back; lock drops after two cycles
+// in a row without near, on a window that does not count W_LOCK, or on vtok low, and
+// `drop` pulses (an unplanned loss).  `en` low clears lock without a drop: an orderly
+// standby, a disable or a new calibration is not a loss of lock (R9).
+module lockdet #(
+    parameter int CW       = 12,
+    parameter int W_LOCK   = 256,         // window, reference cycles; a locked one counts W_LOCK
+    parameter int NEAR_PRE = 64           // cycles of near before the qualifying window
+) (
+    input  logic          refck,
+    input  logic          rst_n,
+    input  logic          en,             // the loop is closed (ACQUIRE, LOCKED)
+    input  logic          near,
+    input  logic          vtok,
+    input  logic [CW-1:0] now,            // freqcnt: fb edges up to the last falling edge
+    output logic          lock,
+    output logic          drop            // one cycle: lock lost without an orderly cause
+);
+    localparam int QW = $clog2(NEAR_PRE + W_LOCK + 1);
+    localparam int WW = $clog2(W_LOCK);
+
+    logic          near_n, vtok_n;        // captured on the falling edge
+    logic [QW-1:0] q;                     // cycles of near and vtok in a row, unlocked
+    logic [WW-1:0] wc;                    // cycle in the window, locked
+    logic          miss;                  // the last cycle had no near, locked
+    logic [CW-1:0] base;
+    logic [CW-1:0] win;
+
+    assign win = now - base;
+
+    always_ff @(negedge refck or negedge rst_n) begin
+        if (!rst_n) begin
+            near_n <= 1'b0;
+            vtok_n <= 1'b0;
+        end else begin
+            near_n <= near;
+            vtok_n <= vtok;
+        end
+    end
+
+    always_ff @(posedge refck or negedge rst_n) begin
+        if (!rst_n) begin
+            lock <= 1'b0;
+            drop <= 1'b0;
+            q    <= '0;
+            wc   <= '0;
+            miss <= 1'b0;
+            base <= '0;
+        end else if (!en) begin
+            lock <= 1'b0;
+            drop <= 1'b0;
+            q    <= '0;
+            wc   <= '0;
+            miss <= 1'b0;
+        end else if (!lock) begin
+            drop <= 1'b0;
+            if (!(near_n && vtok_n)) begin
+                q <= '0;
+            end else if (q == QW'(NEAR_PRE - 1)) begin
+                q    <= q + 1'b1;
+                base <= now;                          // the qualifying window opens
+            end else if (q == QW'(NEAR_PRE + W_LOCK - 1)) begin
+                if (win == CW'(W_LOCK)) begin
+                    lock <= 1'b1;
+                    base <= now;
+                    wc   <= '0;
+                    miss <= 1'b0;
+                end
+                q <= '0;
+            end else begin
+                q <= q + 1'b1;
+            end
+        end else begin
+            miss <= !near_n;
+            if (wc == WW'(W_LOCK - 1)) begin
+                wc   <= '0;
+                base <= now;
+            end else begin
+                wc   <= wc + 1'b1;
+            end
+            if ((!near_n && miss) || !vtok_n ||
+                (wc == WW'(W_LOCK - 1) && win != CW'(W_LOCK))) begin
+                lock <= 1'b0;
+                drop <= 1'b1;
+                q    <= '0;
+            end else begin
+                drop <= 1'b0;
+            end
+        end
+    end
+endmodule
