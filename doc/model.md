@@ -1,0 +1,98 @@
+# Elaqon's sampled loop model
+
+Python (numpy, scipy, control) under `model/`. It carries the rows that the specification
+judges on the model (bandwidth, peaking, relock, cold start, jitter) and is the plant that
+the logic's cosimulation runs against. Every number it uses comes from one corner's
+parameter file, written by the model bench from its own block decks.
+
+| file | what |
+|---|---|
+| `model/params.py` | `CornerParams`: the corner's measured parameters, saved as JSON, loaded strictly (`ParamError` on a missing, unknown or garbled field, or a band curve that does not rise with vt); `synthetic()`, a made-up set for the model's own tests |
+| `model/zloop.py` | `Plant`, the sampled plant stepped once a reference period (contract B); `run_loop()`, the loop alone from the transistor deck's start (N1) |
+| `model/linear.py` | the z-domain open loop and its closed-loop bandwidth, peaking and noise transfers (contract E); the gain-trim rule; the loop-sizing sweep (`python3 -m model.linear`) |
+| `model/measure.py` | crossings, edge offsets, frequency, spur, duty, settling time, the worst of a set, rms phase and jitter from a phase-noise spectrum |
+| `model/jitter.py` | the jitter estimate (the noise helper's) |
+
+## The plant (`model/zloop.py`)
+
+`Plant(p, mismatch="worst"|"nominal", seed=1).step(pins, ref=True) -> CycleOut` advances
+one reference period T = 1/fref with the logic's pins held. Inside the period it runs from
+event to event (the reference edge, the pins' change, fb edges, the pfd's reset, the
+falling reference edge) and is exact between them:
+
+- **Filter.** The pump's current i drives the vt node of R1-C1-C2 (C2 at vt, R1 in series
+  with C1). With Q = C1 vc1 + C2 vt and d = vt - vc1: Q grows as i t, d relaxes with
+  tau2 = R1 C1 C2/(C1 + C2) towards i tau2/C2, and vt = (Q + C1 d)/(C1 + C2). A charge into
+  the vt node (the release kick `q_kick`, the pair's gate charge `q_pair` at each reset)
+  lands on C2. Force (the switch across R1 closed): vt and vc1 both go to vf with
+  `tau_force`; the pump is then off. Hold: the pump path is open and the held node takes
+  `i_leak`.
+- **Ring.** f = f_band(band, vt) x r(t - t_en) x (1 + freq_offset): a monotone cubic (PCHIP)
+  through each band's points on `vt_grid`, straight with its end slopes beyond; r the
+  start-up ratio after `en` (the bias + vco start-up deck, N3), normalised to its last
+  point. The ring's phase is the integral of f (3-point Gauss-Legendre on pieces of at most
+  T/8, over the exact vt(t) of the filter).
+- **Divider.** Preset while `div_arm` is low. Released on the first ring edge after
+  `div_arm` rises (edge 0), or at the ring's start if it is stopped; an fb edge `t_div`
+  after the ring's phase has gone N cycles on. A ring started with the divider armed gives
+  its first fb edge N/f + `t_restart` after ring_en rises (cold), or N/f + `e_restart` after
+  its reference edge (standby exit: the ring has run since en rose).
+- **PFD and pump.** The reference edge sets up, the fb edge sets dn; both set, they clear
+  `t_reset` later with both currents on meanwhile; `pfd_rst` clears and holds them. The
+  comparison is the pair that clears: `phase_err = t_dn - t_up`, `near = |phase_err| <
+  near_window`. Currents: `icp_up[gain]`, `icp_dn[gain]` (nominal), or their mean times
+  (1 +- mismatch_worst/2) (worst). No current while `pump_en` is low, `hold` or `force` is
+  high, or `en` is low.
+- **vtok** = en and vtok_lo < vt < vtok_hi at the falling reference edge.
+
+Pins take effect `Plant.T_PIN` = 50 ps after the reference edge (the logic's clock to
+output), so the reference edge that starts a period still sees the previous period's pins:
+a pfd released with a period's pins first compares at the next reference edge.
+
+`inject(stall_pump=, freq_offset=, vtok=, drop_fb=)` are the logic bench's fault hooks
+(contract B). `stall_pump` removes the pump's charge; vt and vc1 still share through R1.
+
+`run_loop(p, code, band, n, vt0, phase0, cycles, mismatch="nominal", kick=True, f0=None)`
+is the loop alone from the whole transistor deck's start (N1): filter settled at vt0, the
+ring running in `band` (scaled so that f(vt0) = f0 when the deck's measured frequency is
+given), the pump at `code`, pfd_rst, pump_en and hold released together one period before
+the first comparison (with `q_kick` when `kick`), and the first fb edge `phase0` after the
+first comparison's reference edge at t = 0. It returns arrays `t`, `phase_err` (NaN where
+none), `vt` and `f_ring`, one a comparison.
+
+## The linear loop (`model/linear.py`)
+
+In time-error form, e[k] = fb edge - reference edge. The pump turns e into a charge Icp e;
+the filter answers a charge q with vt(t) = q (a + b exp(-t/tau2)), a = 1/(C1 + C2),
+b = C1/(C2 (C1 + C2)); the ring moves the divided edge by (Kv T/N) times the integral of
+vt. The open loop is the impulse-invariant (modified, for a delay d = `t_delay`)
+z-transform of that response sampled at the next comparisons:
+
+    L(z) = K0 [ a T z/(z-1)^2 + (b tau2 - a d)/(z-1) - b tau2 exp(d/tau2) p/(z-p) ],
+    K0 = Kv Icp T/N,  p = exp(-T/tau2),
+
+and H = L/(1 + L). `closed_loop_bw_peaking(lp)` gives the -3 dB point of |H| and its
+peak; `noise_transfer(lp, f)` gives |H|^2 from the ring's phase (1/(1 + L)), the pump's
+noise current, a noise voltage in series with R1 and the reference's phase (N^2 L/(1 + L))
+to the output phase, with the loop's correction taken as 1/(1 + L(exp(j 2 pi f T))) below
+fref/2. The trim rule: count(v) = floor(W f(band, v)/(N fref)) and code =
+round(G0/(count_hi - count_lo)), clamped 1..31 (`trim_code`).
+
+The plant agrees with this linear loop: a 3 ps start decays as the step response of
+1/(1 + L) to within 1 % of the start (tests/test_model_zloop.py).
+
+## Tests of known answer
+
+`python3 -m pytest -q tests/test_model_linear.py tests/test_model_zloop.py
+tests/test_measure.py tests/test_params.py`: the sampled loop reduces to the hand-solved
+second-order loop (C2 -> 0, fref large; zeta 0.32, 0.71 and 1.5); python-control's transfer
+function equals the partial fractions; in-band noise transfers (2 pi N/Icp, N, and
+2 pi N C1 w/Icp for R1); one pump pulse into R1-C1-C2 against its closed form; the worst
+pair's reset charge with either sign of mismatch; droop, force, cold-start and exit first
+edges; the fault hooks; duty, settling time, the worst of a set in both orders, the phase-
+noise integral of flat and power-law spectra; parameter files that must fail.
+
+## Loop sizing
+
+`doc/notes/loop-sizing.md`: the pump LSB, G0, W and the filter, from the sweep of
+`python3 -m model.linear` over the osc bench's band curves at the corners.
