@@ -1,21 +1,27 @@
-* lf: Elaqon loop filter with hold and force T-switches (R1, R5, R6)
+* lf: Elaqon loop filter with hold and force T-switches (R1, R5, R6) and an R1 bypass (N4)
 *
 * cp    pump output node
 * vt    filtered control: R1 14 kohm + C1 8 pF in series, and C2 270 fF, to vss
 * hold  high opens the pump path; the filter is then one held node
-* force high ties vt to vf
+* force high ties vt to vf, and closes the bypass across R1 so that C1 follows at once
 *
 * Both paths are T-switches: two series transmission gates with a midpoint. While a path
 * is off its midpoint is driven by a unity-gain copy of vt (the follower below), so the
 * gate from vt to the midpoint has almost no voltage across it and its gates sit ~0.35 V
 * beyond cut-off on both devices (R6). What the held node still loses is mostly gate
-* tunnelling of the off vt-side nmos (in proportion to its fins; it grows with vt, its
-* gate-to-drain voltage): 0.19-0.62 nA at vt 0.5 V over the
-* five corners, droop <= 0.75 mV in 10 us (benches/blocks/lf.sp). With the midpoints left
-* undriven it is 33 nA at ff_0p735v_125c (48 mV in 10 us).
+* tunnelling of the off devices on vt and vc1 (in proportion to their fins; it grows with
+* vt): 0.32-0.80 nA at vt 0.5 V over the five corners, droop <= 1.2 mV in 10 us
+* (benches/blocks/lf.sp; 0.19-0.62 nA and 0.75 mV before the bypass and the wider force
+* path). With the hold midpoint left undriven it is 33 nA at ff_0p735v_125c (48 mV).
 * The vt-side gates are rvt, the lowest-leaking flavour whose on-resistance fits at
 * 0.665 V (sram needs > 500 fins a device for the same resistance at -40 C). Pump path
-* 0.24-0.69 kohm, force path 0.71-2.2 kohm over vt 0.2-0.5 V and the corners.
+* 0.24-0.69 kohm, force path 0.29-0.97 kohm over vt 0.2-0.5 V and the corners.
+*
+* Force (N4): without the bypass C1 charged through R1 + force path + the bias's ladder
+* and mux, 84-195 ns; with it, through the source and switches alone: 10-29 ns to 63 %,
+* vt within 1 mV of vf after 56-142 ns (benches/blocks/lf.sp with the bias cell as vf's
+* source). The open bypass lies across R1 (its channel leakage lowers R1 by < 0.1 %); its
+* gate tunnelling is counted in the held-node figure above.
 .subckt lf cp vt hold force vf vdd vss
 
 * ---- filter: ideal R and C (the kit has none), spread by rspread / cspread
@@ -26,7 +32,7 @@ C2  vt  vss {270f*cspread}        $ ripple capacitor, ~C1/30
 * ---- control inverters: complements of hold and force
 Nih  holdb  hold  vss vss nmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ drives 2x(96+32+2) switch gates, edge not critical
 Nph  holdb  hold  vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ same, pmos half
-Nif  forceb force vss vss nmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ drives the force-path gates
+Nif  forceb force vss vss nmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ drives the force-path and bypass gates, edge not critical
 Npf  forceb force vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ same, pmos half
 
 * ---- pump path, on while hold is low: cp -- mp -- vt
@@ -41,12 +47,21 @@ Nsp5 fo hold mp vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $
 Nsp6 fo holdb mp vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
 
 * ---- force path, on while force is high: vf -- mf -- vt
-Nsf1 vf force mf vss nmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vf side, ~0.9 kohm worst: small beside R1
-Nsf2 vf forceb mf vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
-Nsf3 mf force vt vss nmos_rvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vt side, ~1.4 kohm worst; off in normal run and standby
-Nsf4 mf forceb vt vdd pmos_rvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+* With the bypass closed the path's resistance sits in series with C1 (force time constant):
+* sized beside the ladder's ~1.3 kohm, the floor of that time constant
+Nsf1 vf force mf vss nmos_lvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vf side, ~0.3 kohm worst; its leakage lands on the driven midpoint
+Nsf2 vf forceb mf vdd pmos_lvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+Nsf3 mf force vt vss nmos_rvt l=20n nfin=64 delvtrand={mc*agauss(0,vt_sigma,1)}  $ vt side, ~0.7 kohm worst; 64 fins: ~0.1 nA of gate leakage more than 32
+Nsf4 mf forceb vt vdd pmos_rvt l=20n nfin=64 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
 Nsf5 fo forceb mf vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ midpoint driver, on while force is low
 Nsf6 fo force mf vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+
+* ---- R1 bypass, closed while force is high: C1 charges through the force path alone (N4)
+* lvt: its channel leakage only lies across R1 (both ends at the held voltage in standby);
+* 32 fins (~0.3 kohm worst): 96 fins saved 2.5 ns of the force time constant for ~0.2 nA
+* more gate leakage on the held node, 16 fins cost ~1.5 ns
+Nbyn vt force vc1 vss nmos_lvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ bypass, nmos half: conducts at the low end of the window
+Nbyp vt forceb vc1 vdd pmos_lvt l=20n nfin=32 delvtrand={mc*agauss(0,vt_sigma,1)}  $ bypass, pmos half: conducts at the high end
 
 * ---- unity-gain follower of vt (5-transistor OTA, output tied to its inverting input)
 * nmos slvt input pair: the tail keeps > 10 mV at vt 0.2 V and ss_0p665v_m40c. Error
