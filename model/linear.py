@@ -212,10 +212,14 @@ def trim_code(f_lo: float, f_hi: float, n: int, fref: float, g0: float, w: int,
 
 
 def loop_point(p, band: int, vt: float, code: int, n: int, mismatch_mean: bool = True,
-               t_delay: float = 0.0) -> LoopPoint:
+               t_delay: float | None = None) -> LoopPoint:
     """The LoopPoint of a corner's parameters (model.params.CornerParams) at a band, the
     locked vt and a pump code: Icp the mean of the measured up and down currents of that
-    code, Kv the local slope of the band curve at vt (from model.zloop's interpolation)."""
+    code, Kv the local slope of the band curve at vt (from model.zloop's interpolation),
+    and the loop delay t_div (default): the fb edge reports the ring's phase t_div late,
+    which is how the sampled plant (model.zloop) has it."""
+    if t_delay is None:
+        t_delay = p.t_div
     from model.zloop import BandCurves
     curves = BandCurves(p)
     icp = 0.5 * (p.icp_up[code] + p.icp_dn[code]) if mismatch_mean else p.icp_up[code]
@@ -251,7 +255,7 @@ def sizing_cases(curves, n, vmid=0.35, vlo=0.25, vhi=0.45, fref=500e6, margin=0.
 
 
 def sizing(curves_by_corner, spreads, g0, lsb, w, r1, c1, c2, fref=500e6,
-           ratios=(10, 12, 14), errs=(-1, 0, 1), code_max=31):
+           ratios=(10, 12, 14), errs=(-1, 0, 1), code_max=31, t_delay=0.0):
     """Bandwidth and peaking after the trim at every landing point, corner, N and count
     error: a list of dicts. The pump LSB is Vx/Rb-derived, so it moves as 1/rspread; R1 as
     rspread; C1 and C2 as cspread."""
@@ -263,7 +267,8 @@ def sizing(curves_by_corner, spreads, g0, lsb, w, r1, c1, c2, fref=500e6,
                 for e in errs:
                     dc = count(fhi, n, fref, w) - count(flo, n, fref, w) + e
                     code = trim_code(flo, fhi, n, fref, g0, w, e, code_max)
-                    lp = LoopPoint(code * lsb / rs, r1 * rs, c1 * cs, c2 * cs, kv, n, fref)
+                    lp = LoopPoint(code * lsb / rs, r1 * rs, c1 * cs, c2 * cs, kv, n, fref,
+                                   t_delay)
                     bw, pk = closed_loop_bw_peaking(lp)
                     rows.append(dict(corner=corner, n=n, band=b, vt=vl, dcount=dc,
                                      ideal=g0 / dc, code=code, kv_per_f=kv / (n * fref),
@@ -300,6 +305,8 @@ def main(argv=None):
     ap.add_argument("--r1", type=float, default=12.6e3)
     ap.add_argument("--c1", type=float, default=8e-12)
     ap.add_argument("--c2", type=float, default=270e-15)
+    ap.add_argument("--t-delay", type=float, default=100e-12,
+                    help="ring edge to fb edge (t_div), an assumption until the bench measures it")
     ap.add_argument("--code-max", type=int, default=31,
                     help="other than 31 only to show what the 5-bit clamp costs")
     a = ap.parse_args(argv)
@@ -312,12 +319,13 @@ def main(argv=None):
         if corner not in spreads:
             raise SystemExit(f"unknown corner {corner}")
         cbc[corner] = _read_curves(path)
-    rows = sizing(cbc, spreads, a.g0, a.lsb, a.w, a.r1, a.c1, a.c2, code_max=a.code_max)
+    rows = sizing(cbc, spreads, a.g0, a.lsb, a.w, a.r1, a.c1, a.c2, code_max=a.code_max,
+                  t_delay=a.t_delay)
     if not rows:
         raise SystemExit("no landing point in the curves given")
     print(f"G0 {a.g0:g}, LSB {a.lsb * 1e6:.4f} uA, W {a.w}, R1 {a.r1 / 1e3:g} kohm, "
           f"C1 {a.c1 * 1e12:g} pF, C2 {a.c2 * 1e15:g} fF (times the corner's spreads), "
-          f"codes 1..{a.code_max}, dcount error -1/0/+1")
+          f"codes 1..{a.code_max}, dcount error -1/0/+1, loop delay {a.t_delay * 1e12:g} ps")
     print("| corner | N | bands | lock vt (V) | local Kv (f/V) | code (G0/dcount) "
           "| bw (MHz) | peaking (dB) |")
     print("|---|---|---|---|---|---|---|---|")

@@ -53,14 +53,16 @@ def test_reset_overlap_with_unequal_currents():
 
 
 def test_small_steps_follow_the_linear_loop():
-    """A small starting error decays as the step response of 1/(1 + L(z)) (model/linear.py)."""
+    """A small starting error decays as the step response of 1/(1 + L(z)) (model/linear.py)
+    with the loop delay t_div: within 0.1 % of the start (0.005 % when run)."""
     control = pytest.importorskip("control")
     p = synthetic(mismatch_worst=0.0)
     vt0, code = locked_vt(p), 20
     r = run_loop(p, code, 9, 14, vt0, 3e-12, 80, kick=False)
-    lp = LoopPoint(p.icp_up[code], p.r1, p.c1, p.c2, BandCurves(p).kv(9, vt0), 14, p.fref)
+    lp = LoopPoint(p.icp_up[code], p.r1, p.c1, p.c2, BandCurves(p).kv(9, vt0), 14, p.fref,
+                   t_delay=p.t_div)                  # the fb edge reports the ring t_div late
     _, y = control.step_response(control.feedback(1, open_loop(lp)), T=np.arange(80) * T)
-    assert np.max(np.abs(r["phase_err"] / 3e-12 - np.squeeze(y))) < 0.01
+    assert np.max(np.abs(r["phase_err"] / 3e-12 - np.squeeze(y))) < 1e-3
 
 
 def test_late_fb_raises_vt_and_the_loop_settles():
