@@ -17,7 +17,7 @@ fb edges, the pfd's reset, the falling reference edge) and between events it is 
   ring     f(t) = f_band(band, vt(t)) x r(t - t_en) x (1 + freq_offset): the corner's band
            curves (monotone cubic through vt_grid, straight beyond it) and the start-up
            ratio after en (bias + vco start-up deck, N3); its phase (in ring cycles) is the
-           integral of f, by 3-point Gauss-Legendre on pieces of at most T/8.
+           integral of f, by 3-point Gauss-Legendre on pieces of at most T/4.
   divider  preset while div_arm is low; released on the first ring edge after div_arm
            rises (or at the ring's start, if it is stopped); an fb edge t_div after the
            ring's phase has gone N cycles on from release or from the last edge. A ring
@@ -339,6 +339,8 @@ class Plant:
     def _ratio(self, t):
         if self.t_en is None:
             return 0.0
+        if np.min(t) - self.t_en >= self._st[-1]:
+            return 1.0                              # settled
         return np.interp(np.asarray(t) - self.t_en, self._st, self._sr)
 
     def _f(self, t, vt):
@@ -352,10 +354,9 @@ class Plant:
         """Ring cycles gained over [tc, tc + s] from the present state."""
         if s <= 0:
             return 0.0
-        n = max(1, int(math.ceil(s / (self.T / 8))))
-        edges = np.linspace(0.0, s, n + 1)
+        n = max(1, int(math.ceil(s / (self.T / 4))))
         h = s / n
-        mid = 0.5 * (edges[:-1] + edges[1:])
+        mid = (np.arange(n) + 0.5) * h
         x = (mid[:, None] + 0.5 * h * GL_X[None, :]).ravel()
         vt, _ = self._filter_at(x, i, vf)
         f = self._f(tc + x, vt)

@@ -31,7 +31,7 @@ falling reference edge) and is exact between them:
   through each band's points on `vt_grid`, straight with its end slopes beyond; r the
   start-up ratio after `en` (the bias + vco start-up deck, N3), normalised to its last
   point. The ring's phase is the integral of f (3-point Gauss-Legendre on pieces of at most
-  T/8, over the exact vt(t) of the filter).
+  T/4, over the exact vt(t) of the filter).
 - **Divider.** Preset while `div_arm` is low. Released on the first ring edge after
   `div_arm` rises (edge 0), or at the ring's start if it is stopped; an fb edge `t_div`
   after the ring's phase has gone N cycles on. A ring started with the divider armed gives
@@ -71,7 +71,10 @@ z-transform of that response sampled at the next comparisons:
     L(z) = K0 [ a T z/(z-1)^2 + (b tau2 - a d)/(z-1) - b tau2 exp(d/tau2) p/(z-p) ],
     K0 = Kv Icp T/N,  p = exp(-T/tau2),
 
-and H = L/(1 + L). `closed_loop_bw_peaking(lp)` gives the -3 dB point of |H| and its
+and H = L/(1 + L). The loop's delay is the divider's t_div: the fb edge reports the ring's
+phase t_div late, as the plant has it (`loop_point(p, band, vt, code, n)` builds the
+LoopPoint of a corner's parameters with it: Icp the mean of the code's up and down
+currents, Kv the local slope of the band curve at vt). `closed_loop_bw_peaking(lp)` gives the -3 dB point of |H| and its
 peak; `noise_transfer(lp, f)` gives |H|^2 from the ring's phase (1/(1 + L)), the pump's
 noise current, a noise voltage in series with R1 and the reference's phase (N^2 L/(1 + L))
 to the output phase, with the loop's correction taken as 1/(1 + L(exp(j 2 pi f T))) below
@@ -79,7 +82,9 @@ fref/2. The trim rule: count(v) = floor(W f(band, v)/(N fref)) and code =
 round(G0/(count_hi - count_lo)), clamped 1..31 (`trim_code`).
 
 The plant agrees with this linear loop: a 3 ps start decays as the step response of
-1/(1 + L) to within 1 % of the start (tests/test_model_zloop.py).
+1/(1 + L) with t_delay = t_div to within 0.005 % of the start when run, and 0.1 % is held
+by tests/test_model_zloop.py (without the delay the two differ by 0.3 % at t_div = 60 ps
+and 1.5 % at 300 ps).
 
 ## Tests of known answer
 
