@@ -3,20 +3,24 @@
 // Search: five trials from code 16, one bit a trial, code 0 the fastest band.  A trial
 // counts W_SRCH reference cycles with vt forced to vmid; the bit stays set when the ring
 // is fast or exact (count >= W_SRCH: the target lies at vt <= vmid in that band).  The
-// result f is then the slowest band that is not slow at vmid; f + 1 was the last slow
-// trial and f the last fast one, so both counts are kept (R4).
+// result f is the slowest band that is not slow at vmid.  The search has counted f (its
+// last fast trial) and f + 1 (its last slow trial); both counts are kept (R4).
 //
 // PLACE (R4; second review, case 2), in counts, with the trim's counts lo and hi of band f
-// (windows of W_TRIM at vlo and vhi) and D = hi - lo.  In half-counts of a W_TRIM window:
-//     e0 = 2 W_TRIM - (lo + hi)    the target's distance from band f's centre (vmid)
-//     e1 = 2 W_TRIM - 2 K c_nb     the same from the neighbour's centre, K = W_TRIM / W_SRCH
-// where the neighbour lies on the target's side (f + 1 when e0 < 0, f - 1 when e0 > 0) and
-// c_nb is its count at vmid, from the search or from one check count.  PLACE steps to the
-// neighbour only when the target lies nearer its centre, |e1| < |e0| (that is |d| > S/2),
-// and never when the target would then lie outside the new band's window, |e1| <= LIM.
-// LIM is D (the window from vlo to vhi) widened by PLACE_M eighths of D on each side.
-// A target outside the chosen band's window is a saturated search: `sat` (R4).
-// `fsel` gives the force level nearest the target, from which the loop acquires.
+// (windows of W_TRIM at vlo and vhi), D = hi - lo, K = W_TRIM / W_SRCH, in half-counts of a
+// W_TRIM window:
+//     e0 = 2 W_TRIM - 2 K c_f       the target's distance from band f's centre (vmid)
+//     e1 = 2 W_TRIM - 2 K c_f1      the same from band f + 1's centre
+// c_f, c_f1 their counts at vmid in the search.  Since f is fast at vmid, the target lies
+// at or below f's centre, and only f + 1 (slower) can bring it nearer a centre.  PLACE steps
+// to f + 1 only when the target lies nearer its centre, |e1| < |e0| (that is |d| > S/2),
+// and never when it would then lie outside that band's window, |e1| <= LIM.  Both distances
+// come from counts of the same kind, so the band curve's bend does not tilt the choice.
+// Without a step the trim's counts place the target: e = 2 W_TRIM - (lo + hi), and a
+// target outside band f's window, |e| > LIM, is a saturated search: `sat` (R4).  LIM is D
+// (vlo to vhi), widened by PLACE_M eighths of D on each side.  With f = 0 (no fast trial)
+// e0 is the trim's; with f = 31 or the override there is no step.  `fsel` gives the force
+// level nearest the target, from which the loop acquires.
 module bandsearch #(
     parameter int CW      = 12,
     parameter int W_SRCH  = 64,
@@ -35,9 +39,6 @@ module bandsearch #(
     input  logic          place_go,       // lo, hi are the trim counts of `code`
     input  logic [CW-1:0] lo,
     input  logic [CW-1:0] hi,
-    output logic          nb_req,         // a check count of nb_code at vmid is wanted
-    output logic [4:0]    nb_code,
-    input  logic          nb_done,        // `count` is that check count
     output logic          place_done,
     output logic          sat,
     output logic [1:0]    fsel            // 0 vlo, 1 vmid, 2 vhi
@@ -53,48 +54,51 @@ module bandsearch #(
     logic [4:0]    tr_vld;
     logic [2:0]    ntr;
     logic          ovr;                   // this calibration uses the override code
+    logic          placing;
 
     assign fast = (count >= CW'(W_SRCH));
 
     // ---- PLACE ----------------------------------------------------------------------
-    typedef enum logic [1:0] {P_IDLE, P_LOOK, P_WAIT} pst_t;
-    pst_t                 pst;
-    logic signed [EW-1:0] e0, e1, lim, e0a, e1a;
-    logic signed [EW-1:0] d;
-    logic [4:0]           cand;
-    logic                 has_cand;
-    logic                 found;
-    logic [CW-1:0]        c_found;
-    logic [CW-1:0]        c_nb;
+    logic signed [EW-1:0] d, lim;
+    logic signed [EW-1:0] et, eta;        // the trim's: target from band f's centre
+    logic signed [EW-1:0] e0, e0a, e1, e1a;
+    logic                 has_f, has_f1;  // f and f + 1 were trials
+    logic [CW-1:0]        c_f, c_f1;
+    logic                 can_step;
+    logic                 step;
 
-    assign d   = EW'(signed'({1'b0, hi})) - EW'(signed'({1'b0, lo}));
-    assign e0  = EW'(2 * W_TRIM) - EW'(signed'({1'b0, lo})) - EW'(signed'({1'b0, hi}));
-    assign lim = d + ((d * EW'(PLACE_M)) >>> 2);
-    assign e0a = (e0 < 0) ? -e0 : e0;
-    assign e1  = EW'(2 * W_TRIM) - EW'(2 * K) * EW'(signed'({1'b0, c_nb}));
-    assign e1a = (e1 < 0) ? -e1 : e1;
+    function automatic logic signed [EW-1:0] sx(input logic [CW-1:0] c);
+        return EW'(signed'({1'b0, c}));
+    endfunction
 
     always_comb begin
-        has_cand = 1'b0;
-        cand     = code;
-        if (!ovr && e0 < 0 && code != 5'd31) begin
-            has_cand = 1'b1;
-            cand     = code + 5'd1;
-        end else if (!ovr && e0 > 0 && code != 5'd0) begin
-            has_cand = 1'b1;
-            cand     = code - 5'd1;
-        end
-        found   = 1'b0;
-        c_found = '0;
+        has_f  = 1'b0;
+        has_f1 = 1'b0;
+        c_f    = '0;
+        c_f1   = '0;
         for (int i = 0; i < 5; i++) begin
-            if (tr_vld[i] && tr_code[i] == cand) begin
-                found   = 1'b1;
-                c_found = tr_cnt[i];
+            if (tr_vld[i] && tr_code[i] == code) begin
+                has_f = 1'b1;
+                c_f   = tr_cnt[i];
+            end
+            if (tr_vld[i] && tr_code[i] == code + 5'd1) begin
+                has_f1 = 1'b1;
+                c_f1   = tr_cnt[i];
             end
         end
+        d        = sx(hi) - sx(lo);
+        lim      = d + ((d * EW'(PLACE_M)) >>> 2);
+        et       = EW'(2 * W_TRIM) - sx(lo) - sx(hi);
+        eta      = (et < 0) ? -et : et;
+        e0       = has_f ? EW'(2 * W_TRIM) - EW'(2 * K) * sx(c_f) : et;
+        e0a      = (e0 < 0) ? -e0 : e0;
+        e1       = EW'(2 * W_TRIM) - EW'(2 * K) * sx(c_f1);
+        e1a      = (e1 < 0) ? -e1 : e1;
+        can_step = !ovr && code != 5'd31 && has_f1 && (has_f || code == 5'd0);
+        step     = can_step && (e1a < e0a) && (e1a <= lim);
     end
 
-    // the outcome for band `b` with the target at ef (half-counts from its centre)
+    // the force level nearest a target at ef half-counts from a centre (window dd)
     function automatic logic [1:0] level(input logic signed [EW-1:0] ef,
                                          input logic signed [EW-1:0] dd);
         logic signed [EW-1:0] efa;
@@ -116,10 +120,7 @@ module bandsearch #(
                 tr_code[i] <= '0;
                 tr_cnt[i]  <= '0;
             end
-            pst        <= P_IDLE;
-            nb_req     <= 1'b0;
-            nb_code    <= '0;
-            c_nb       <= '0;
+            placing    <= 1'b0;
             place_done <= 1'b0;
             sat        <= 1'b0;
             fsel       <= 2'd1;
@@ -131,8 +132,7 @@ module bandsearch #(
                 sar_done   <= ovr_en;
                 ntr        <= '0;
                 tr_vld     <= '0;
-                pst        <= P_IDLE;
-                nb_req     <= 1'b0;
+                placing    <= 1'b0;
                 place_done <= 1'b0;
                 sat        <= 1'b0;
             end else if (trial_done && !sar_done) begin
@@ -148,55 +148,23 @@ module bandsearch #(
                     code[bitpos - 3'd1] <= 1'b1;
                     bitpos <= bitpos - 3'd1;
                 end
+            end else if (place_go) begin
+                place_done <= 1'b0;
+                placing    <= 1'b1;           // lo and hi settle in gaintrim this cycle
+            end else if (placing) begin
+                placing    <= 1'b0;
+                place_done <= 1'b1;
+                if (d <= 0) begin             // no frequency moved with vt
+                    sat <= 1'b1;
+                end else if (step) begin
+                    code <= code + 5'd1;
+                    sat  <= 1'b0;
+                    fsel <= level(e1, d);
+                end else begin
+                    sat  <= (eta > lim);
+                    fsel <= level(et, d);
+                end
             end
-
-            case (pst)
-                P_IDLE: begin
-                    if (place_go && !init) begin
-                        place_done <= 1'b0;
-                        pst        <= P_LOOK;
-                    end
-                end
-                P_LOOK: begin
-                    if (d <= 0) begin                     // no frequency moved with vt
-                        sat        <= 1'b1;
-                        place_done <= 1'b1;
-                        pst        <= P_IDLE;
-                    end else if (has_cand && !found) begin
-                        nb_req  <= 1'b1;                  // one check count
-                        nb_code <= cand;
-                        pst     <= P_WAIT;
-                    end else if (has_cand) begin
-                        c_nb <= c_found;
-                        pst  <= P_WAIT;                   // decide next cycle, with c_nb
-                        nb_req <= 1'b0;
-                    end else begin                        // no neighbour on that side
-                        sat        <= (e0a > lim);
-                        fsel       <= level(e0, d);
-                        place_done <= 1'b1;
-                        pst        <= P_IDLE;
-                    end
-                end
-                default: begin                            // P_WAIT
-                    if (nb_req) begin
-                        if (nb_done) begin
-                            nb_req <= 1'b0;
-                            c_nb   <= count;
-                        end
-                    end else begin
-                        if (e1a < e0a && e1a <= lim) begin
-                            code <= cand;
-                            sat  <= 1'b0;
-                            fsel <= level(e1, d);
-                        end else begin
-                            sat  <= (e0a > lim);
-                            fsel <= level(e0, d);
-                        end
-                        place_done <= 1'b1;
-                        pst        <= P_IDLE;
-                    end
-                end
-            endcase
         end
     end
 endmodule

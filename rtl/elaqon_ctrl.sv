@@ -14,10 +14,11 @@ module elaqon_ctrl #(
     parameter int W_TRIM    = 256,        // trim window: also the PLACE target (N5)
     parameter int W_LOCK    = 256,        // lock window: a locked one counts W_LOCK
     parameter int NEAR_PRE  = 64,         // cycles of near before the lock window
-    parameter int GUARD     = 64,         // trim settling at each force level, cycles
+    parameter int GUARD     = 80,         // trim settling at each level: >= 5 tau_force, 1 mV (N4)
     parameter int GUARD_PL  = 32,         // settling at the level nearest the target
-    parameter int G0        = 896,        // trim constant: gain = round(G0 / D)
+    parameter int G0        = 912,        // trim constant: gain = round(G0 / D) (doc/notes/loop-sizing.md)
     parameter int PLACE_M   = 0,          // PLACE window margin, eighths of D
+    parameter int START_WAIT = 16,        // bias fast start before START counts
     parameter int START_MAX = 16,
     parameter int WD_ACQ    = 1024,       // acquire watchdog, cycles
     parameter int WD_LOCK   = 1024,       // lock-loss watchdog, cycles
@@ -83,10 +84,10 @@ module elaqon_ctrl #(
     // ---- blocks ---------------------------------------------------------------------
     logic [CW-1:0] fc_now, fc_count;
     logic          fc_open, fc_close;
-    logic [4:0]    bs_code, bs_nb_code;
-    logic          bs_sar_done, bs_nb_req, bs_place_done, bs_sat;
+    logic [4:0]    bs_code;
+    logic          bs_sar_done, bs_place_done, bs_sat;
     logic [1:0]    bs_fsel;
-    logic          bs_init, bs_trial_done, bs_place_go, bs_nb_done;
+    logic          bs_init, bs_trial_done, bs_place_go;
     logic          gt_ready, gt_bad, gt_gain_sat, gt_frac_neg;
     logic [4:0]    gt_gain;
     logic [CW-1:0] gt_lo, gt_hi, gt_d;
@@ -111,8 +112,7 @@ module elaqon_ctrl #(
     bandsearch #(.CW(CW), .W_SRCH(W_SRCH), .W_TRIM(W_TRIM), .PLACE_M(PLACE_M)) u_bandsearch (
         .refck(refck), .rst_n(rst_r_n), .init(bs_init), .ovr_en(ovr_en), .ovr_code(ovr_code),
         .trial_done(bs_trial_done), .count(fc_count), .code(bs_code), .sar_done(bs_sar_done),
-        .place_go(bs_place_go), .lo(gt_lo), .hi(gt_hi), .nb_req(bs_nb_req),
-        .nb_code(bs_nb_code), .nb_done(bs_nb_done), .place_done(bs_place_done),
+        .place_go(bs_place_go), .lo(gt_lo), .hi(gt_hi), .place_done(bs_place_done),
         .sat(bs_sat), .fsel(bs_fsel));
 
     gaintrim #(.CW(CW), .W_TRIM(W_TRIM), .G0(G0), .FB(8)) u_gaintrim (
@@ -137,16 +137,15 @@ module elaqon_ctrl #(
     assign lost_r = ls[1];
 
     seq #(.CW(CW), .W_START(W_START), .W_SRCH(W_SRCH), .W_TRIM(W_TRIM), .GUARD(GUARD),
-          .GUARD_PL(GUARD_PL), .START_MAX(START_MAX), .WD_ACQ(WD_ACQ), .WD_LOCK(WD_LOCK),
+          .GUARD_PL(GUARD_PL), .START_WAIT(START_WAIT), .START_MAX(START_MAX), .WD_ACQ(WD_ACQ), .WD_LOCK(WD_LOCK),
           .TRIES(TRIES), .OUT_WAIT(OUT_WAIT), .REL_LAT(REL_LAT)) u_seq (
         .refck(refck), .rst_n(rst_r_n),
         .enable(enable), .standby(standby), .ratio_sh(ratio_sh), .ovr_en_sh(ovr_en),
         .ovr_code_sh(ovr_code),
         .fc_count(fc_count), .fc_open(fc_open), .fc_close(fc_close),
-        .bs_code(bs_code), .bs_sar_done(bs_sar_done), .bs_nb_req(bs_nb_req),
-        .bs_nb_code(bs_nb_code), .bs_place_done(bs_place_done), .bs_sat(bs_sat),
-        .bs_fsel(bs_fsel), .bs_init(bs_init), .bs_trial_done(bs_trial_done),
-        .bs_place_go(bs_place_go), .bs_nb_done(bs_nb_done),
+        .bs_code(bs_code), .bs_sar_done(bs_sar_done), .bs_place_done(bs_place_done),
+        .bs_sat(bs_sat), .bs_fsel(bs_fsel), .bs_init(bs_init),
+        .bs_trial_done(bs_trial_done), .bs_place_go(bs_place_go),
         .gt_ready(gt_ready), .gt_bad(gt_bad), .gt_gain(gt_gain), .gt_ld_lo(gt_ld_lo),
         .gt_ld_hi(gt_ld_hi), .gt_go(gt_go),
         .ld_lock(ld_lock), .ld_drop(ld_drop), .ld_en(ld_en),

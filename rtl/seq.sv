@@ -7,14 +7,14 @@
 // in which freqcnt stores its base, the divider released in step with refck, W cycles,
 // and the close, so that a locked window counts W and a count errs one way only (R2, N5).
 //
-// START   en, ring on at code 16 (or the override), vt forced to vmid; windows of W_START
-//         until two counts agree within one (N3), at most START_MAX windows.
+// START   en, ring on at code 16 (or the override), vt forced to vmid; START_WAIT cycles,
+//         then windows of W_START until two counts agree within one (N3), at most START_MAX.
 // BAND    divider disarmed, then ratio and override applied (s0/s1 move only while
 //         disarmed); five trials of W_SRCH at vmid (bandsearch), or the override code.
 // TRIM    vt forced to vlo, GUARD cycles, a window of W_TRIM; the same at vhi (N4).
-// PLACE   gaintrim divides, bandsearch places the target and may step one band, with one
-//         check count when the neighbour was not counted; a target outside the window is a
-//         failed try; vt forced to the level nearest the target for GUARD_PL cycles.
+// PLACE   gaintrim divides, bandsearch places the target and may step one band; a target
+//         outside the window is a failed try; vt forced to the level nearest the target for
+//         GUARD_PL cycles while the division ends.
 // ACQUIRE as a standby exit: ring stopped and divider preset, divider armed, then the ring
 //         restarted at a reference edge together with the release of force, pfd_rst, hold
 //         and the pump, so that the first fb edge meets the next reference edge within the
@@ -35,8 +35,9 @@ module seq #(
     parameter int W_START   = 32,
     parameter int W_SRCH    = 64,
     parameter int W_TRIM    = 256,
-    parameter int GUARD     = 64,         // force settling before a trim count, >= 5 tau_force
+    parameter int GUARD     = 80,         // force settling before a trim count, >= 5 tau_force
     parameter int GUARD_PL  = 32,         // force settling at the acquire level
+    parameter int START_WAIT = 16,        // the bias's fast start (~30 ns) before counting
     parameter int START_MAX = 16,
     parameter int WD_ACQ    = 1024,
     parameter int WD_LOCK   = 1024,
@@ -59,15 +60,12 @@ module seq #(
     // bandsearch
     input  logic [4:0]    bs_code,
     input  logic          bs_sar_done,
-    input  logic          bs_nb_req,
-    input  logic [4:0]    bs_nb_code,
     input  logic          bs_place_done,
     input  logic          bs_sat,
     input  logic [1:0]    bs_fsel,
     output logic          bs_init,
     output logic          bs_trial_done,
     output logic          bs_place_go,
-    output logic          bs_nb_done,
     // gaintrim
     input  logic          gt_ready,
     input  logic          gt_bad,
@@ -135,7 +133,6 @@ module seq #(
     logic [4:0]     nst;                      // START windows so far
     logic [CW-1:0]  c_prev;                   // the previous START count
     logic           trim_hi;                  // the trim's second level
-    logic           chk;                      // PLACE's check count is running
     logic           cv;                       // codes valid (before a pending write)
     logic           refloss;                  // the entry was for a lost reference
     logic [1:0]     ratio_act;                // what the pins carry
@@ -221,7 +218,6 @@ module seq #(
             nst           <= '0;
             c_prev        <= '0;
             trim_hi       <= 1'b0;
-            chk           <= 1'b0;
             cv            <= 1'b0;
             refloss       <= 1'b0;
             ratio_act     <= 2'b10;
@@ -232,7 +228,6 @@ module seq #(
             bs_init       <= 1'b0;
             bs_trial_done <= 1'b0;
             bs_place_go   <= 1'b0;
-            bs_nb_done    <= 1'b0;
             gt_ld_lo      <= 1'b0;
             gt_ld_hi      <= 1'b0;
             gt_go         <= 1'b0;
@@ -261,7 +256,6 @@ module seq #(
             bs_init       <= 1'b0;
             bs_trial_done <= 1'b0;
             bs_place_go   <= 1'b0;
-            bs_nb_done    <= 1'b0;
             gt_ld_lo      <= 1'b0;
             gt_ld_hi      <= 1'b0;
             gt_go         <= 1'b0;
@@ -358,7 +352,7 @@ module seq #(
                             pfd_rst <= 1'b1;
                             band    <= ovr_act ? ovr_code_act : 5'd16;
                             nst     <= '0;
-                            window(10'(W_START), '0);
+                            window(10'(W_START), CYW'(START_WAIT));
                         end else begin                    // P_EVAL
                             if ((nst != '0 && cdiff <= CW'(1) && fc_count != '0) ||
                                 nst == 5'(START_MAX - 1)) begin
@@ -423,7 +417,6 @@ module seq #(
                         end else begin                    // P_A: counts loaded
                             gt_go       <= 1'b1;
                             bs_place_go <= 1'b1;
-                            chk         <= 1'b0;
                             state       <= S_PLACE;
                             ph          <= P_B;
                             cyc         <= '0;
@@ -435,13 +428,8 @@ module seq #(
                             P_B: begin                    // bandsearch and gaintrim start
                                 ph <= P_C;
                             end
-                            P_C: begin                    // PLACE decides, or asks a count
-                                if (bs_nb_req && !chk) begin
-                                    chk  <= 1'b1;
-                                    band <= bs_nb_code;
-                                    fsel <= 2'd1;         // vmid
-                                    window(10'(W_SRCH), CYW'(GUARD));
-                                end else if (bs_place_done) begin
+                            P_C: begin                    // PLACE decides
+                                if (bs_place_done) begin
                                     if (bs_sat) begin
                                         sat <= 1'b1;
                                         failed_try();
@@ -452,10 +440,6 @@ module seq #(
                                         ph   <= P_D;
                                     end
                                 end
-                            end
-                            P_EVAL: begin                 // the check count
-                                bs_nb_done <= 1'b1;
-                                ph         <= P_C;
                             end
                             default: begin                // P_D: settle at the acquire level
                                 if (cyc >= CYW'(GUARD_PL - 1) && gt_ready && gt_bad) begin

@@ -170,6 +170,8 @@ class Bench:
         self.ref = True                      # this period has its reference edge
         self._stop_left = 0                  # periods still to run without a reference
         self._last_w = {}                    # last value written to each tb field
+        self.slip_of = None                  # callable(out, pins) -> the clock slips
+        self.trim_band = None
         self.new_trace()
 
     # -- plant and trace --
@@ -182,8 +184,8 @@ class Bench:
 
     def new_trace(self):
         self.tr = {k: [] for k in ("t", "phase_err", "vt", "f_ring", "near", "vtok", "ref",
-                                    "fb", "lock", "lol", "fail", "state", "codes_valid",
-                                    "lost") + PIN_NAMES}
+                                    "fb", "slip", "lock", "lol", "fail", "state",
+                                    "codes_valid", "lost") + PIN_NAMES}
         self.k = 0
 
     def hier(self, path: str) -> int:
@@ -191,6 +193,10 @@ class Bench:
         for part in path.split("."):
             h = getattr(h, part)
         return int(h.value)
+
+    def now_ps(self) -> int:
+        from cocotb.utils import get_sim_time
+        return int(get_sim_time(unit="ps"))
 
     def now_pins(self) -> dict:
         return unpack(int(self.dut.pinvec.value))
@@ -310,6 +316,7 @@ class Bench:
         tr["vtok"].append(out.vtok)
         tr["ref"].append(int(self.ref))
         tr["fb"].append(times)
+        tr["slip"].append(int(bool(self.slip_of(out, pins))) if self.slip_of else 0)
         for n in PIN_NAMES:
             tr[n].append(pins[n])
         for n in ("lock", "lol", "fail", "state", "codes_valid", "lost"):

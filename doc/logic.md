@@ -1,42 +1,280 @@
-# Elaqon control logic: the description it is to be built to
+# Elaqon control logic (`rtl/`)
 
-Not built yet: `rtl/elaqon_ctrl.sv` and its cocotb bench come with a later issue, and every
-row that judges them (`logic_failures`, `false_lock`, `relock`, `cold_start`, the flow rows)
-stands in `signoff/pending`. This page holds the rules that the reviews put on it, so the
-RTL is written to them. The architecture's logic section (states OFF, START, BAND, TRIM,
-PLACE, ACQUIRE, LOCKED, STANDBY; `freqcnt`, `bandsearch`, `gaintrim`, `lockdet`, `refmon`,
-`regs`) is the frame; the rules below add to it.
+The logic that starts Elaqon, finds its band, trims its loop gain, places the control
+voltage, says when it is locked, parks it in standby and brings it back, and watches the
+reference. Synthesisable SystemVerilog, one module a file, clocked by the reference
+(`refck`, 500 MHz); the fb counter and the reference monitor run on `fb`. It is checked
+by the `logic` bench (`benches/logic.py`): cocotb on Icarus runs it against the sampled
+loop model (`model/zloop.py`), case by case.
 
-## PLACE (design review R4; second review, case 2)
+| file | module | what it does |
+|---|---|---|
+| `rtl/elaqon_ctrl.sv` | `elaqon_ctrl` | the top: reset synchronisers, the blocks, refmon's gates on the pins |
+| `rtl/regs.sv` | `regs` | the register port (table below) |
+| `rtl/seq.sv` | `seq` | the sequencer: states, count windows, standby, recovery; every pin a flop |
+| `rtl/freqcnt.sv` | `freqcnt` | Gray counter of fb, captured on the falling refck edge; window counts |
+| `rtl/bandsearch.sv` | `bandsearch` | binary band search at vmid, and PLACE |
+| `rtl/gaintrim.sv` | `gaintrim` | the trim's counts, the pump code round(G0/D), the target's place |
+| `rtl/lockdet.sv` | `lockdet` | lock and its drop, from near, exact counts and vtok |
+| `rtl/refmon.sv` | `refmon` | sees the reference stop, in the fb domain |
 
-After the gain trim, the two trim counts (vt forced to vlo and to vhi, windows of W
-reference cycles) give the oscillator gain in counts per volt and locate the target count
-`W x N` on the band's line:
+## Pins, clocks, reset
 
-    vt_target = vlo + (W N - count_lo) (vhi - vlo) / (count_hi - count_lo)
+Out: `en band[4:0] gain[4:0] ratio[1:0] div_arm ring_en pump_en pfd_rst hold force_vt
+fsel[1:0] out_en`, the pins of `cells/elaqon_pll.sp` (`force` is a keyword of
+SystemVerilog, so the RTL's port is `force_vt`; it drives the cell's `force`); in: `refck fb
+near vtok`; the register port `we addr[1:0] wdata[7:0] rdata[7:0]`; flags `lock lol
+fail`. `rst_n` is asynchronous and active low; it is released in step with refck and
+with fb, each by two flops (the fb side only once the ring runs). Every pin that the
+sequencer drives is a flop; refmon's `lost` reaches `hold`, `pump_en`, `pfd_rst`,
+`out_en`, `lock` and `lol` through one gate each, so that it acts while refck is stopped
+(R10). There are no latches, delays or initial blocks in `rtl/`.
 
-PLACE may step one band only when the target will lie nearer the new band's centre than it
-lies to the present band's centre. With band step S and the target at distance d from the
-present centre (both in volts of vt, S from the two bands' trim counts or, before the next
-band is counted, from the band curve's nominal step at that code), a step towards the
-target moves it to |d - S| from the new centre: PLACE steps only when |d - S| < |d|, that is
-when |d| > S / 2, and never when the step would leave the target outside the vtok trips of
-the new band. "Outside the middle half" alone is not the rule: with a band step of 0.8 of
-the fine window a target 0.27 window from centre would be stepped to 0.53 window from the
-new centre, outside the window, and every retry would repeat it.
+## Register map
 
-A search that saturates (code 0 still slow, or code 31 still fast) is flagged and ends in
-`fail` after the sequencer's three tries.
+Four addresses of eight bits. Ratio and the band override are shadow registers: the
+sequencer applies them through a fresh calibration, with the divider disarmed.
 
-## Lock (R8, R9)
+| addr | name | bits | field | access | reset |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | rw | 0 |
+| | | 1 | standby (1: park; 0: run) | rw | 0 |
+| | | 3:2 | ratio: 00 N 10, 01 N 12, 10 N 14 (11 as 10) | rw | 10 |
+| | | 5:4 | codes_sel: what CODES reads | rw | 00 |
+| | | 7:6 | reserved, read 0 | - | 0 |
+| 1 | BAND | 4:0 | override code | rw | 10000 |
+| | | 6:5 | reserved, read 0 | - | 0 |
+| | | 7 | override enable | rw | 0 |
+| 2 | STATUS | 0 | lock | ro | 0 |
+| | | 1 | lol, loss of lock (sticky) | ro, write 1 to clear | 0 |
+| | | 2 | fail (three tries failed; cleared by enable low) | ro | 0 |
+| | | 3 | codes_valid | ro | 0 |
+| | | 6:4 | state: 0 OFF, 1 START, 2 BAND, 3 TRIM, 4 PLACE, 5 ACQUIRE, 6 LOCKED, 7 STANDBY | ro | 0 |
+| | | 7 | sat: a search, PLACE or trim found no band for the target | ro | 0 |
+| 3 | CODES | 7:0 | codes_sel 0: band in 4:0; 1: gain in 4:0, gain clamped in 5; 2: the target's place in the fine window, (W - count_lo)/D in 1/256; 3: D = count_hi - count_lo, clamped at 255 | ro | 0 |
 
-Lock needs 64 cycles of `near`, exact counts (`W N` in each window) and `vtok`; it drops
-after 2 cycles without `near`, on any count difference, or on `vtok` low.
+lol is set by an unplanned loss of lock, a watchdog, or a lost reference while the loop
+is closed; never by standby, disable, or a ratio or override write (R9). It is cleared by
+writing 1 to STATUS[1] and by the next start from OFF.
 
-## Drift held by the fixed band (second review, case 1)
+## The sequence
 
-The band chosen at one temperature and supply is held through a burst. The osc bench's
-drift figures (`drift_vt_min_v`, `drift_vt_max_v`: the band picked at each extreme of
-temperature and supply of the corner's process, then vt needed at the other extremes with
-the band held) must stay inside the vtok trips, or lock drops during a burst and a new
-search interrupts it. Where they do not, the item stands in `signoff/pending`.
+| state | what the logic does | reference cycles (defaults) |
+|---|---|---|
+| OFF | everything off, pfd_rst high | |
+| START | en and ring on, band 16 (or the override), vt forced to vmid; START_WAIT = 16 cycles for the bias's fast start, then windows of W_START = 32 until two counts agree within one and are not zero (N3), at most 16 | 16 + 2-4 windows of 35 |
+| BAND | divider disarmed, then ratio and override applied; five trials of W_SRCH = 64 at vmid, or the override code | 2 + 5 x 69 |
+| TRIM | vt forced to vlo, GUARD = 80 cycles, a window of W_TRIM = 256; the same at vhi | 2 x 339 |
+| PLACE | the trim's arithmetic (gaintrim) and PLACE (bandsearch); vt forced to the level nearest the target for GUARD_PL = 32 cycles while the division ends | ~46 |
+| ACQUIRE | ring stopped and divider preset; divider armed; ring restarted at a reference edge together with the release of force, pfd_rst, hold and the pump; lockdet qualifies lock; watchdog WD_ACQ = 1024 | acquisition + 320 |
+| LOCKED | out_en high; a drop of lock sets lol and starts watchdog WD_LOCK = 1024 | |
+| STANDBY | entry, park, exit (below) | |
+
+A count window is: the divider preset for one cycle (div_arm low) while freqcnt stores
+its base; the divider released in step with refck; W cycles; the count taken at the
+falling edge after the W-th fb edge of a locked window. A locked window of W reference
+cycles counts W, since freqcnt counts fb (N5; this page said W x N before). The window's
+extra half cycle makes the count floor((W + 1/2) f/fN - t/Tref) for a release delay t:
+every count errs the same way, so a difference of two counts errs by one at most (R2).
+
+**ACQUIRE starts as a standby exit.** The plant (and the dividers, `doc/interfaces.md`)
+release the divider on the first ring edge after `div_arm` rises, so a divider re-armed
+with the ring running gives its first fb edge up to one ring period (70-200 ps) after the
+reference edge. A ring restarted with the divider armed gives it within the restart error
+instead (`e_restart`), so ACQUIRE stops the ring for one cycle and restarts it, as the
+standby exit does.
+
+### Band search and PLACE (R4; second review, case 2; N5)
+
+Code 0 is the fastest band. A trial keeps its bit when the ring is fast or exact at vmid
+(count >= W_SRCH). The result f is the slowest band not slow at vmid; the search has
+counted f (its last fast trial) and f + 1 (its last slow trial), and both counts are kept.
+
+PLACE works in counts, with the search's counts c_f and c_f1 at vmid (windows of W_SRCH =
+64), the trim's counts lo and hi of band f (windows of W = 256 at vlo and vhi), D = hi - lo
+and K = W/W_SRCH:
+
+    place  = (W - lo) / D                 vt_target = vlo + place (vhi - vlo)
+    e0     = 2W - 2K c_f                  target from band f's centre, half-counts of W
+    e1     = 2W - 2K c_f1                 target from band f + 1's centre
+
+Since f is fast at vmid, the target lies at or below f's centre, and only f + 1 can bring
+it nearer one. PLACE steps to f + 1 only when the target lies nearer its centre, |e1| <
+|e0| (with d = e0 and S = e1 - e0 this is |d| > S/2), and never when the target would then
+lie outside f + 1's window, |e1| <= D (vlo to vhi; `PLACE_M` eighths of D can widen it,
+default 0). Without a step the trim's counts place the target, e = 2W - (lo + hi), and a
+target outside band f's window, |e| > D, is a saturated search: `sat`, a failed try.
+With f = 0 (no fast trial) e0 is the trim's; with f = 31 or an override there is no step.
+Known answer (N5), the logic bench's `place_target_n5`: counts 239 and 282 give place =
+101/256 and vt_target = 0.3289 V (0.25 + 0.2 x 17/43 = 0.32907 V; the review rounds it
+to 0.330 V).
+
+### Gain trim (R2, N4)
+
+gain = round(G0/D) = floor((2 G0 + D)/(2 D)), clamped to 1..31, the clamp flagged. G0 =
+912 and W = 256 come from the loop sizing (`doc/notes/loop-sizing.md`: code 16 at the
+largest D, 57). The guard of 80 cycles (160 ns) before each trim count covers five force
+time constants (28.3 ns at most) and vt within 1 mV of vf (147 ns at ss_0p665v_125c,
+`doc/notes/lf-force-time-constant.md`). The model's `trim_code` rounds halves to even
+(Python's round) and returns 31 for D <= 0; the logic rounds halves up and treats D <= 0
+as a failed try: they differ only at D = 2 G0/(2k + 1), which no trim count reaches
+within 1.
+
+### Lock (R8, N5)
+
+near and vtok are captured on the falling refck edge (R7). Lock rises after NEAR_PRE = 64
+cycles of near and vtok followed at once by a window of W_LOCK = 256 cycles, near and
+vtok still high in each, that counts exactly W_LOCK fb edges; then windows of 256 follow
+back to back. Lock drops after two cycles in a row without near, on a window that does not
+count 256, or on vtok low.
+
+The unbroken 320 cycles of near are what keep lock low on a slowly slipping clock: a slip
+x moves the edge by x Tref a cycle, so it stays inside a near window of total width w for
+at most w/(x Tref) cycles: 240 at x = 1e-4 with the pfd's measured +26/-22 ps window
+(`doc/notes/pfd-reset-pulse-and-near-window.md`), 300 with +-30 ps. A count over a window
+sees a slip only once it has moved a whole reference period, and vtok only a pump that
+saturates, so neither catches a stalled pump inside the window (R8's case); the length of
+the near run does. 64 cycles of near alone would pass any x under 3.8e-4.
+
+### Validity, shadows, watchdogs (R9)
+
+`codes_valid` is set at the end of PLACE and cleared when a calibration begins, and it
+reads 0 while a written ratio or override differs from the applied one. A ratio or
+override write starts a fresh calibration (out_en closed first if it was open); during
+START it waits for BAND's first step, where it is applied. A watchdog (ACQUIRE, or LOCKED
+without lock), a saturated PLACE or a trim whose counts did not rise is a failed try: back
+to BAND; the third sets `fail` and parks in OFF until enable is cleared.
+
+### Standby (R5) and reference loss (R10)
+
+Entry (standby, disable, fail, or a lost reference): out_en low and lock cleared; two
+cycles later pump off, pfd_rst and hold high together; a cycle later ring off and divider
+disarmed. Band, gain and the held charge stay. Exit with valid codes: divider armed while
+the ring is stopped; at the next reference edge the ring restarts with pfd_rst, the pump
+and hold released together, before the first comparison; lock qualified; out_en high.
+Exit without valid codes (standby during START to PLACE, or a write while parked) goes to
+START: trial codes are never resumed.
+
+refmon counts falling refck edges in a 3-bit Gray code and watches it from fb. While the
+loop is closed, two fb cycles in a row without a change set `lost`: the fourth fb edge
+after the first missing reference edge (the bench measures it). `lost` clears lock and
+out_en, holds the filter, stops the pump and sets lol through gates, without a refck edge.
+When the reference returns the sequencer takes the entry path, clears refmon with the ring
+stopped, and resumes through the exit. During calibration fb may run at up to three times
+the reference, so refmon waits eight fb cycles there; a stop shorter than that corrupts at
+most a count, which PLACE's window check or the acquire watchdog catches.
+
+## Cold-start time
+
+From enable, with the defaults: START 86-121 cycles, BAND 347, TRIM 678, PLACE ~46:
+about 1,160 cycles (2.3 us) before ACQUIRE; then the acquisition (0.05-0.4 us in the runs
+below, longest when the target lies some 50 mV from the nearest force level) and 320
+cycles (0.64 us) of qualification before the lock flag. The architecture's budget (2.46 us
+to the flag) assumed trim windows of 192 with guards of 48 and 64 cycles of qualification;
+W = 256 (R2), the guard of 80 (N4) and the 320 cycles that reject a 1e-4 slip (R8) cost
+about 0.9 us more to the flag. The judged row (`cold_start`, phase within 10 ps held)
+does not wait for the flag.
+
+## Lint and synthesis
+
+`verilator --lint-only -Wall --top-module elaqon_ctrl rtl/*.sv` is clean. Two waivers
+stand in the source, each on one declaration:
+- `SYMRSVDWORD` on the port `near` (`elaqon_ctrl.sv`): `near` is a C++ word for
+  Verilator's generated code; the name is the pin's in `cells/elaqon_pll.sp`.
+- `UNUSEDSIGNAL` on `wdata` (`regs.sv`): bits 7:6 of CTRL and 6:5 of BAND are reserved.
+
+`yosys -p "read_slang rtl/*.sv --top elaqon_ctrl; synth -top elaqon_ctrl"` reads and
+synthesises it with no latch (pytest `tests/logic/test_logic.py`). The flow (timing of
+the half-cycle paths from the falling-edge captures, R7) comes with a later issue.
+
+## The logic bench (`benches/logic.py`)
+
+`python3 benches/logic.py` (signoff bench `logic`, no_corners). It lints `rtl/`, then
+runs the cases of `tests/logic/cases.py` through the harness `benches/lib/cosim.py`
+against `model.zloop.Plant` (worst pump pair) with the parameters of tt_0p70v_25c,
+ss_0p665v_125c and ff_0p735v_m40c from `tests/cases/<corner>.json`; it prints a line per
+case, `failures` (failed cases, lint and the Icarus reset test included) and
+`false_locks`, and exits non-zero only when something could not run.
+
+Cases (every corner: the cold starts, trims, band ends, out of range, standby and the
+reference stops; typical: all):
+
+| case | what it runs | passes when |
+|---|---|---|
+| verilator_lint_wall | the lint above | no message |
+| reset_no_unknown_outputs | reset from power-up, 300 cycles after, every register read | no output or read is x or z |
+| reset_in_locked | reset while locked, then a cold start | outputs at reset values at once, known, relock |
+| cold_start_n10/12/14 | enable at N 10, 12, 14 | lock, out_en after lock, phase < 10 ps, vt inside the vtok trips, ring at N fref |
+| trim_n4_n10/12/14 | the trim of those runs | counts within one of the settled counts from the band curves (the force step of the corner), gain within one code of G0/D_ideal (or clamped), guard >= 5 tau_force |
+| band_end_fastest, _slowest | ring offset so the target is code 0's (31's) centre | lock on band 0 (31), no sat |
+| out_of_range_slow, _fast | code 0 at vtok_hi at 0.85 N fref; code 31 at vtok_lo at 1.15 N fref | sat, fail, never lock, parked in OFF; fail cleared by enable low |
+| start_rising_ring_n3 | the corner's start-up stretched eightfold | START takes more windows; the same band as with the corner's start-up |
+| place_target_n5 | directed counts 239 and 282 (no plant) | vt_target 0.330 V within 2 mV; CODES reads 101 and 43 |
+| trim_code_known_answers | directed D = 43, 60, 17, 130 | gain and its flag as round(G0/D) clamped |
+| slip_0.01, _0.001, _0.0001 | locked, standby, pump stalled and ring offset by x, exit | lock never high |
+| stalled_pump | the pump stalled from enable | never lock; lol; fail after three tries |
+| vtok_low | vtok forced low 600 cycles while locked | lock drops within 3 cycles, lol, no lock while low, relock |
+| standby_codes_charge | 10 us of standby while locked | entry and exit order, codes kept, held vt within droop + 1 mV, no lol, relock, out_en after lock |
+| ratio_write_locked, override_write_locked, override_cleared | writes while locked | no lol, a fresh calibration, ratio pins moving only while disarmed, override code used, lock |
+| ratio_write_in_<state> | N 14 to 12 written in each state and in standby | lock at N 12, ratio pins only while disarmed |
+| ref_stop_1, _10, _10000 | reference stopped while locked | (10 and more) lost within 4 fb cycles, lock, out_en, hold, pump and lol acted on; resumed through the exit; codes kept; lock |
+| ref_stop_in_<state> | 10-cycle stops in START to ACQUIRE | lock at the end |
+| sync_model_clean_lock | 4,000 locked cycles | lock never drops, no lol |
+| divider_overrun | every 50th fb edge dropped for 300 cycles | lock drops, lol, relock after |
+| standby_every_cycle_of_band_trim | standby at each cycle of BAND and TRIM (about 1,000 runs) | every exit goes to START with codes not valid |
+| standby_in_band_trim_then_lock | six of those points against the model | lock, codes within one of an undisturbed start |
+
+The synchroniser model of R7 is on in every case: an fb edge within 20 ps of a falling
+refck edge is moved 21 ps before or after it at random (seeded). The standby sweep runs its
+thousand runs with refck and fb free-running in the simulator (fb from the corner's band
+curve at the forced level; the loop is open in BAND and TRIM), six of them again against
+the model.
+
+**false_locks** counts reference cycles with lock high while the divided clock slips, and
+the slip is what a case injected: the pump stalled with a frequency offset (the plant then
+slips at that offset), or the pump stalled with the ring's frequency more than 1e-5 off
+N fref. A divider overrun starts while lock is high, so any detector has a latency there;
+that case judges the drop and the recovery instead.
+
+## Design failures met while building it
+
+- **A guard of 64 cycles was short (N4).** With the force time constant the lf bench now
+  measures (11-28 ns, `doc/notes/lf-force-time-constant.md`), 64 cycles (128 ns) is 4.5
+  time constants at ss_0p665v_125c and vt is 1 mV off only after 147 ns. Fix: GUARD = 80.
+- **ACQUIRE began up to a ring period late.** Re-arming the divider with the ring running
+  releases it on the next ring edge, so the first comparison saw 70-200 ps of error and
+  the loop spent its acquisition pulling that in. Fix: ACQUIRE stops and restarts the ring
+  with the divider armed, as the standby exit does (first-edge error e_restart).
+- **PLACE asked for a check count it did not need.** The first PLACE measured the target
+  from the trim's chord (lo + hi)/2; on the bent band curves (0.93 f/V on the lower half of
+  the window, 0.68 on the upper, at tt) the chord put the target above band f's centre
+  when the search had found f fast at vmid, and PLACE then counted band f - 1 at vmid:
+  80 cycles of guard and a window, 0.3 us of cold start (2.84 us to phase at
+  ff_0p735v_m40c, N 12, on the provisional parameters), for a step that can never bring
+  the target nearer. Fix: the step is judged on the search's own counts of f and f + 1,
+  and the trim's counts place the target and check the window.
+- **64 cycles of near let a 1e-4 slip lock (R8).** A stalled pump slipping at 1e-4 keeps
+  the edge in a 48-60 ps near window for 240-300 cycles, and neither an exact count nor
+  vtok sees it in that time. Fix: lock needs 64 cycles of near and then a whole counting
+  window of 256 with near held (320 cycles).
+
+## Planted faults (issue 6, section 5)
+
+Patches for `patch -p1`, applied to a copy of the project, each saying in its first lines
+that it is a deliberate test bug:
+- `tests/faults/codes_cleared_at_standby.patch`: band and gain cleared at standby entry.
+  Caught by `standby_codes_charge` (and the relock that follows): `logic_failures`.
+- `tests/faults/lock_without_count.patch`: lock after 64 cycles of near, without the count
+  window or vtok. Caught by `slip_0.0001`: `false_lock`.
+
+## The harness (`benches/lib/cosim.py`, contract C)
+
+`run_scenarios(params_json, scenarios, workdir, seed=1)` builds `rtl/` and the testbench
+`tests/logic/cosim_tb.sv` with Icarus and runs the named scenarios in one simulation, each
+from a reset and a fresh plant. Per reference period: refck rises at 0; 1 ps later the
+pins are read and handed to `Plant.step()`; near and vtok are set at T/4; refck falls at
+T/2; fb pulses at the plant's fb edges (250 ps high). The testbench schedules these inside
+the simulator, so Python wakes once a period. The model bench's scenarios are
+`cold_start_n10`, `cold_start_n12`, `cold_start_n14` (until lock plus 1 us) and
+`relock_n14` (cold start, 10 us of standby, exit, 1 us); `t_exit` is the start of the
+period whose rising edge takes the standby-clear write.
