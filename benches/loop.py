@@ -17,6 +17,13 @@ Every figure comes from this run's own simulations at its corner:
    and preset, ring started so that its first feedback edge meets a reference edge, and
    pfd_rst, pump_en and hold released together before that comparison (R5).
 
+Every deck starts the same way (doc/notes/outbuf-rest-level.md): a start run ramps the
+supply from zero in a transient with every reset held (ring stopped, divider disarmed, pfd
+in reset, pump off, filter held, vt on its preset), in steps of at most 2 ps, until every
+latch has resolved; the deck itself then solves its operating point by Newton from that
+state (.nodeset on every node), which also settles the bias's slow filter, and runs its
+transient.
+
 It prints phase_error_ps (largest |refck - fb| rising-edge offset over the last 64
 reference cycles), power_mw (supply power over those cycles), spur_dbc (the larger
 500 MHz sideband of clk_out over those cycles), the band, the preset and final vt, and the
@@ -25,7 +32,6 @@ figure cannot be measured.
 """
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -49,43 +55,64 @@ SETTLE = 32              # reference cycles run before them (the start is phase-
 STEP = "1p"
 MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (doc/notes/loop-step-size.md)
 # (the short oscillator runs step at 1 ps: their 10 ps enable edge makes 2 ps slower)
-OP_FAILED = re.compile(r"(?i)operating point|dc solution|op failed|gmin stepping failed")
+T_RAMP = 1e-9            # the start run's supply ramp
+T_START = 3e-9           # the start run's length: the ramp, then 2 ns for the latches
+START_STEP = "2p"        # its largest step (doc/notes/outbuf-rest-level.md)
 
 
 def bits(code, n=5):
     return [(code >> i) & 1 for i in range(n)]
 
 
-def pins(band, gain, vdd):
-    """Static top pins as voltage sources."""
-    lines = []
+def pin_levels(d, band, gain):
+    """The static code pins (band, gain, ratio) on a Drive."""
     for i, b in enumerate(bits(band)):
-        lines.append(f"Vband{i} band{i} 0 {vdd * b}")
+        d.level(f"band{i}", f"band{i}", b)
     for i, b in enumerate(bits(gain)):
-        lines.append(f"Vgain{i} gain{i} 0 {vdd * b}")
-    lines.append(f"Vratio0 ratio0 0 {vdd * RATIO[1]}")
-    lines.append(f"Vratio1 ratio1 0 {vdd * RATIO[0]}")
-    return "\n".join(lines)
+        d.level(f"gain{i}", f"gain{i}", b)
+    d.level("ratio0", "ratio0", RATIO[1])
+    d.level("ratio1", "ratio1", RATIO[0])
 
 
 def ring_loads():
     """The ring node's loads of the whole deck: div2's and outbuf's inputs."""
     return ("xld2 ck vdd q2 vdd 0 div2\n"
-            "xldo ck vdd ob vdd 0 outbuf\n"
+            "xldo ck vdd ring_en ob vdd 0 outbuf\n"
             "Cldo ob 0 {cload}\n")
 
 
-def outbuf_state(inst, v):
-    """outbuf's enable flops and latch, held at their state with out_en high during the
-    first operating point.  With the ring stopped, the slicer rests at its trip point and
-    clocks them at mid-rail, where every keeper loop is at its metastable point: the DC
-    problem has no single solution and Newton fails at some corners, with or without a
-    .nodeset guess (doc/notes/loop-outbuf-operating-point.md).  An .ic holds these nodes
-    only while the operating point is solved; the transient then runs free."""
-    nodes = {"x1.m": v, "x1.s": 0, "q1": v, "x2.m": v, "x2.s": 0, "q2": v,
-             "l": v, "lb": 0}
-    return ("* outbuf's enable path as out_en high leaves it (held for the operating point only)\n"
-            ".ic " + " ".join(f"v({inst}.{k})={x}" for k, x in nodes.items()) + "\n")
+class Drive:
+    """The sources of a deck, written for one of two runs.
+
+    start=True: the start run.  The supply ramps from zero over T_RAMP; every pin sits
+    at its t = 0 level as a share of the supply (a VCVS on vdd), so that no input ever
+    stands above the supply.  start=False: the deck's own run, the supply constant and
+    each pin its piecewise-linear waveform."""
+
+    def __init__(self, vdd, start):
+        self.vdd, self.start, self.lines = vdd, start, []
+
+    def supply(self):
+        self.lines.append(f"Vdd vdd 0 pwl(0 0 {T_RAMP:.3e} {self.vdd})" if self.start
+                          else f"Vdd vdd 0 {self.vdd}")
+
+    def level(self, name, node, frac):
+        """A static pin at frac of the supply."""
+        self.lines.append(f"E{name} {node} 0 vdd 0 {frac:.6g}")
+
+    def wave(self, name, node, pts):
+        """A pin that moves: pts are (time, share of the supply) pairs, the first at t = 0."""
+        if self.start:
+            self.level(name, node, pts[0][1])
+        else:
+            self.lines.append(f"V{name} {node} 0 pwl("
+                              + " ".join(f"{t:.6e} {f * self.vdd:.6g}" for t, f in pts) + ")")
+
+    def step(self, name, node, t0, f0, f1, edge=10e-12):
+        self.wave(name, node, [(0, f0), (t0, f0), (t0 + edge, f1)])
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
 
 
 class Loop:
@@ -98,67 +125,69 @@ class Loop:
             spice.block_netlist(net, behav))
         self.log = []
 
-    def deck(self, title, body, rshunt=1e9):
+    def deck(self, title, body, method="trap"):
         return (f"* {title}\n.include {self.hdr}\n.param mc=0\n{self.blocks}\n"
                 f".include {spice.ROOT / 'cells' / 'elaqon_pll.sp'}\n"
-                f".option method=trap rshunt={rshunt:g}\n{body}\n.end\n")
+                f".option method={method} rshunt=1e9\n{body}\n.end\n")
 
-    def sim(self, name, body, rshunt=1e9):
+    def sim(self, name, body, method="trap"):
         t0 = time.time()
-        vals = spice.run(self.deck(name, body, rshunt), self.dir / name, name=name)
+        vals = spice.run(self.deck(name, body, method), self.dir / name, name=name)
         pts, sec = spice.rusage((self.dir / name / f"{name}.log").read_text())
         self.log.append((name, pts, sec, time.time() - t0))
         return vals
 
-    def start_state(self, name, sources):
-        """The deck's operating point at t = 0, as .ic lines for every node (None where
-        no sweep converged), for a deck whose own operating point failed.
+    def started(self, name, circuit, drive, analysis):
+        """Run a deck from its start (doc/notes/outbuf-rest-level.md).
 
-        The fallback of tran() and freq(): the bench walks the supply up in a DC sweep,
-        each point started from the one before, and the transient starts (uic) from the
-        sweep's last point: the same operating point, reached by continuation
-        (doc/notes/loop-operating-point.md).  The DC sweep does not hold outbuf's .ic
-        nodes, so it may still fail where they are metastable."""
-        # the sweep's own first point is a fresh Newton: other starts and shunts (1 Gohm,
-        # halved or doubled) where it fails
-        for v0, rsh in ((0.3, 1e9), (0.2, 5e8), (0.4, 2e9), (0.25, 1e9)):
-            n = int(round((self.vdd - v0) / 0.005))
-            body = sources + f"""
+        circuit: the deck's instances and fixed elements; drive(start) returns its
+        sources (a Drive's text) for the start run or for the deck's own run; analysis: the
+        .tran line and .control block.  The start run `NAME_start` ramps the supply from
+        zero with the resets held (uic: no operating point is solved, every node begins at
+        zero with the supply) and runs T_START in steps of at most START_STEP (larger
+        steps lose Newton where the latches resolve, part way up the ramp); its last point
+        becomes the deck's .nodeset, from which the deck's own operating point is solved by
+        Newton (the bias's coarse filter, ~100 ns, is settled there, not in the start run).
+        Rshunt (1 Gohm a node) gives the stacks' near-floating nodes a DC path, as in every
+        loop deck (doc/notes/loop-step-size.md)."""
+        self.sim(f"{name}_start", circuit + drive(True) + f"""
+.tran 1p {T_START:.4e} {T_START - 10e-12:.4e} {START_STEP} uic
 .control
-dc vdd {v0} {v0 + n * 0.005:.4f} 0.005
+run
 set filetype=ascii
 write start.raw
+rusage time tranpoints
 .endc
-"""
-            try:
-                self.sim(name, body, rsh)
-                break
-            except spice.SimError:
-                continue
-        else:
-            return None     # the caller then lets Newton find the operating point itself
-        names, vals = spice.read_raw_last(self.dir / name / "start.raw")
-        ic = [f".ic v({k})={v:.6f}" for k, v in zip(names, vals)
-              if "#" not in k and k.lower() not in ("v-sweep", "0")]
-        return "\n".join(ic) + "\n"
+""", method="gear")
+        names, vals = spice.read_raw_last(self.dir / f"{name}_start" / "start.raw")
+        ns = [f"v({k})={v:.6f}" for k, v in zip(names, vals)
+              if "#" not in k and k.lower() not in ("0", "time")]
+        nodeset = "".join(".nodeset " + " ".join(ns[i:i + 8]) + "\n"
+                          for i in range(0, len(ns), 8))
+        return self.sim(name, circuit + drive(False) + nodeset + analysis)
 
     # -- 1 and 2: the band and the vt preset, from short oscillator runs ---------------
     def freq(self, band, vt, tag):
         v = self.vdd
-        src = f"""
-Vdd vdd 0 {{vdd}}
-Vvt vt 0 {vt}
-Ven en 0 {{vdd}}
-Vf0 fsel0 0 0
-Vf1 fsel1 0 0
+        circuit = f"""
 xbias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
 Rir iref 0 20k
 xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
-Vren ring_en 0 pwl(0 0 20p 0 30p {v})
-{pins(band, GAIN, v)}
-{ring_loads()}
-{outbuf_state("xldo", v)}"""
-        ana = f"""
+{ring_loads()}"""
+
+        def drive(start):
+            d = Drive(v, start)
+            d.supply()
+            d.level("vt", "vt", vt / v)
+            d.level("en", "en", 1)
+            d.level("f0", "fsel0", 0)
+            d.level("f1", "fsel1", 0)
+            pin_levels(d, band, GAIN)
+            d.step("ren", "ring_en", 20e-12, 0, 1)
+            return d.text()
+
+        res = self.started(f"osc_{tag}", circuit, drive, f"""
+.tran 1p 5n 0 1p
 .control
 run
 meas tran t1 when v(ck)={v / 2} rise=5
@@ -167,33 +196,10 @@ let f_ghz = 10/(t2-t1)/1e9
 print f_ghz
 rusage time tranpoints
 .endc
-"""
-        # Where the first operating point fails (doc/notes/loop-operating-point.md): start
-        # from the DC-sweep one instead, or solve again with the shunts at half or twice
-        # their 1 Gohm (a point failure of Newton; the circuit is the same to 1e-9 S).
-        def from_sweep():
-            ic = self.start_state(f"osc_{tag}_dc", src)
-            if ic is None:
-                raise spice.SimError(f"osc_{tag}: no DC sweep converged")
-            return self.sim(f"osc_{tag}", src + ic + ".tran 1p 5n 0 1p uic\n" + ana)
-
-        tries = [lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana),
-                 from_sweep,
-                 lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana, 5e8),
-                 lambda: self.sim(f"osc_{tag}", src + ".tran 1p 5n 0 1p\n" + ana, 2e9)]
-        err = None
-        for t in tries:
-            try:
-                res = t()
-                break
-            except spice.SimError as e:
-                err = e
-        else:
-            raise err
+""")
         if "f_ghz" not in res:
             raise spice.SimError(f"osc_{tag}: no frequency measured")
-        v = res
-        return v["f_ghz"] * 1e9
+        return res["f_ghz"] * 1e9
 
     def pick_band(self):
         """Binary search, code 0 the fastest: the largest code still at or above 7.0 GHz
@@ -232,64 +238,65 @@ rusage time tranpoints
         return vt, kv, flo, fhi
 
     # -- 3 and 4: the restart run and the locked loop --------------------------------
-    def tran(self, name, src, tstop, control):
-        """The whole deck's transient from its own operating point (outbuf's enable path
-        held by .ic while it is solved).  Only where that operating point fails does the
-        run start (uic) from the DC sweep of start_state() instead; a failure later in the
-        transient is the run's own and is raised."""
-        try:
-            return self.sim(name, src + f".tran {STEP} {tstop} 0 {MAXSTEP}\n" + control)
-        except spice.SimError as e:
-            if not OP_FAILED.search(str(e)):
-                raise
-            ic = self.start_state(f"{name}_dc", src)
-            if ic is None:
-                raise
-        return self.sim(name, src + ic + f".tran {STEP} {tstop} 0 {MAXSTEP} uic\n" + control)
-
-    def sources(self, band, t_ref0, t_en, t_rel, vt):
-        p = self.p
-        # the reference: edges of ref_edge (10-90 %) from a smooth source, vdd/2 (1 + tanh(k
-        # sin(2 pi fref (t - t_ref0)))), rising through vdd/2 at t_ref0 + n Tref; a pulse
-        # source's corners stall ngspice's step control (doc/notes/loop-reference-source.md).
-        # It swings to the supply node, so that the DC sweep of start_state() keeps it
-        # within the supply at every point (the same waveform in the transient).
-        k = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * spice.si(p["ref_edge"]))
-        v = self.vdd
-        return f"""
-Vdd vdd 0 {{vdd}}
-Bsrc rsrc 0 V={{v(vdd)/2*(1+tanh({k:.5f}*sin({2 * np.pi * FREF:.8e}*(time-{t_ref0:.6e}))))}}
-Rsrc rsrc ref_in {{ref_rs}}
-Cref ref_in 0 {{ref_cwire}}
-Ven en 0 {{vdd}}
-Vdiv div_arm 0 pwl(0 0 0.5n 0 0.51n {v})
-Vring ring_en 0 pwl(0 0 {t_en:.5e} 0 {t_en + 10e-12:.5e} {v})
-Vpump pump_en 0 pwl(0 0 {t_rel:.5e} 0 {t_rel + 10e-12:.5e} {v})
-Vprst pfd_rst 0 pwl(0 {v} {t_rel:.5e} {v} {t_rel + 10e-12:.5e} 0)
-Vhold hold 0 pwl(0 {v} {t_rel:.5e} {v} {t_rel + 10e-12:.5e} 0)
-Vforce force 0 0
-Vf0 fsel0 0 {v}
-Vf1 fsel1 0 0
-Vout out_en 0 {{vdd}}
-{pins(band, GAIN, v)}
+    def circuit(self):
+        return """
 xpll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 ratio0 ratio1
 + div_arm ring_en pump_en pfd_rst hold force fsel0 fsel1 out_en clk_out refck fb near vtok
 + vdd 0 elaqon_pll
-Cload clk_out 0 {{cload}}
+Cload clk_out 0 {cload}
+Rsrc rsrc ref_in {ref_rs}
+Cref ref_in 0 {ref_cwire}
 * vt preset: an ideal switch from the preset value to the held filter, opened just before
 * the release (an .ic on the floating held node leaves the first operating point unsolved)
-Vpre vpre 0 {vt:.5f}
 Spre vpre xpll.vt spc 0 sw_pre
-Vspc spc 0 pwl(0 {v} {t_rel - 60e-12:.5e} {v} {t_rel - 50e-12:.5e} 0)
-.model sw_pre sw(vt={v / 2} vh=0.01 ron=1 roff=1e16)
-{outbuf_state("xpll.xoutbuf", v)}"""
+.model sw_pre sw(vt=0.5 vh=0.01 ron=1 roff=1e16)
+"""
+
+    def drive(self, band, t_ref0, t_en, t_rel, vt):
+        """The sources of the whole deck (see Drive): the reference, the logic pins, the vt
+        preset.  Held at t = 0 (and through the start run): ring stopped, divider disarmed,
+        pfd in reset, pump off, filter held and tied to the preset."""
+        v = self.vdd
+        # the reference: edges of ref_edge (10-90 %) from a smooth source, vdd/2 (1 + tanh(k
+        # sin(2 pi fref (t - t_ref0)))), rising through vdd/2 at t_ref0 + n Tref; a pulse
+        # source's corners stall ngspice's step control (doc/notes/loop-reference-source.md).
+        # In the start run it stands at its t = 0 level.
+        k = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * spice.si(self.p["ref_edge"]))
+        w = 2 * np.pi * FREF
+
+        def make(start):
+            d = Drive(v, start)
+            d.supply()
+            if start:
+                d.level("src", "rsrc", 0.5 * (1 + np.tanh(k * np.sin(w * (0 - t_ref0)))))
+            else:
+                d.lines.append(f"Bsrc rsrc 0 V={{v(vdd)/2*(1+tanh({k:.5f}*sin({w:.8e}"
+                               f"*(time-{t_ref0:.6e}))))}}")
+            d.level("en", "en", 1)
+            d.step("div", "div_arm", 0.5e-9, 0, 1)
+            d.step("ring", "ring_en", t_en, 0, 1)
+            d.step("pump", "pump_en", t_rel, 0, 1)
+            d.step("prst", "pfd_rst", t_rel, 1, 0)
+            d.step("hold", "hold", t_rel, 1, 0)
+            d.level("force", "force", 0)
+            d.level("f0", "fsel0", 1)
+            d.level("f1", "fsel1", 0)
+            d.level("out", "out_en", 1)
+            pin_levels(d, band, GAIN)
+            d.level("pre", "vpre", vt / v)
+            # the preset switch's control (it trips at 0.5 V), closed through the start run
+            d.lines.append("Vspc spc 0 1" if start else
+                           f"Vspc spc 0 pwl(0 1 {t_rel - 60e-12:.5e} 1 {t_rel - 50e-12:.5e} 0)")
+            return d.text()
+        return make
 
     def restart(self, band, vt):
         """Ring started at t_en with the loop held: time of the first fb edge after it,
         and of the reference edges at refck."""
         t_en, t_ref0 = 1.0e-9, 0.5e-9
-        src = self.sources(band, t_ref0, t_en, 20e-9, vt)
-        v = self.tran("restart", src, "8n", f"""
+        v = self.started("restart", self.circuit(), self.drive(band, t_ref0, t_en, 20e-9, vt),
+                         f"""
+.tran {STEP} 8n 0 {MAXSTEP}
 .control
 run
 meas tran tfb when v(fb)={self.vdd / 2} rise=1 td={t_en:.4e}
@@ -317,8 +324,9 @@ rusage time tranpoints
         t_rel = t_fb1 - 0.6e-9               # release between the previous edge and fb1
         tstop = t_fb1 + (SETTLE + LAST) * TREF + 0.3e-9
         t_from = tstop - LAST * TREF - 0.2e-9
-        src = self.sources(band, t_ref0_new, t_en, t_rel, vt)
-        v = self.tran("loop", src, f"{tstop:.5e}", f"""
+        v = self.started("loop", self.circuit(), self.drive(band, t_ref0_new, t_en, t_rel, vt),
+                         f"""
+.tran {STEP} {tstop:.5e} 0 {MAXSTEP}
 .control
 run
 meas tran iavg avg i(vdd) from={t_from:.5e} to={tstop - 0.2e-9:.5e}

@@ -12,5 +12,5 @@ xbias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss bias
 xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd vss vco
 xdiv2 ck div_arm ck2 vdd vss div2
 xdiv567 ck2 div_arm ratio0 ratio1 fb vdd vss div567
-xoutbuf ck out_en clk_out vdd vss outbuf
+xoutbuf ck out_en ring_en clk_out vdd vss outbuf
 .ends elaqon_pll

@@ -2,6 +2,7 @@
 *
 * ck   one ring node: most of the rail, slow-ish edges, 5-10 GHz
 * en   out_en from the logic, asynchronous to ck
+* ren  the ring's enable (ring_en): low while the ring is stopped
 * out  forwarded clock into cload (the lane driver's input), low while disabled
 *
 * ck -||- a -[I1]- s1 -[I2]- s2 -+-[NAND]- gb -[I3]- out        (out in phase with ck)
@@ -15,11 +16,23 @@
 * that leaves is whole. Duty-critical devices are parallel unit instances, one mismatch
 * draw per unit (R12, R13): I1 4 units (its own offset is cancelled by the self-bias), I2,
 * the NAND and I3 8 units each.
-* Measured (benches/blocks/outbuf.sp, tt_0p70v_25c, ck a 0.25 V sine): duty 50.29/50.18/
-* 50.07 % at 5/6/7 GHz, 107 uW at 7 GHz, 0.49 fF on ck, 20/16 ps edges into cload; en
+* Rest level: while ren is low (ring stopped, n2 low) a is held at vss, so s1 sits high and
+* s2 low, and the two flops are cleared: the flops' and the latch's clocks stand at the
+* rails, q1 = q2 = l = 0, out low, and the stopped circuit has one operating point. Left
+* free, the self-biased slicer rested at its trip point and clocked the flops and the
+* latch at mid-rail, where their keepers are metastable (doc/notes/outbuf-rest-level.md).
+* On ren rising, a returns to the trip point through Rf within about a nanosecond; the
+* logic raises out_en only after lock, long after the ring's restart.
+* Measured (benches/blocks/outbuf.sp, tt_0p70v_25c, ck a 0.25 V sine): duty 50.28/50.17/
+* 50.05 % at 5/6/7 GHz, 107 uW at 7 GHz, 0.50 fF on ck, 20/16 ps edges into cload; en
 * toggled at 8 phases: no runt, narrowest pulse 49.6 % of a period, first pulse 2.2-3.1
-* periods after en. With the ring stopped the slicer rests at its trip point (~42 uW).
-.subckt outbuf ck en out vdd vss
+* periods after en; 1.75 uW at rest (ren low). ss_0p665v_m40c: 50.22/50.11/49.99 %.
+.subckt outbuf ck en ren out vdd vss
+
+* ---- rest level while the ring is stopped (ren low)
+Nrei1 renb ren vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ren inverter: static, smallest device
+Nrei2 renb ren vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ren inverter, pmos half
+Nar  a renb vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ holds a at vss while stopped: sinks Rf's ~1.8 uA; rvt 1 fin keeps its load and leakage on a small
 
 * ---- AC-coupled self-biased slicer
 Cc  ck a  {1.5f*cspread}       $ coupling: ~0.5 fF seen from ck in series with I1's gates
@@ -52,8 +65,8 @@ Nrp7 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ 
 Nrp8 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
 
 * ---- enable: two static flops on rising s2 (q2 = en two cycles late)
-X1 en q1 s2 s1 vdd vss outbuf_dff
-X2 q1 q2 s2 s1 vdd vss outbuf_dff
+X1 en q1 s2 s1 ren vdd vss outbuf_dff
+X2 q1 q2 s2 s1 ren vdd vss outbuf_dff
 
 * ---- latch open while s2 is low: pass gate q2 -> l, kept by an inverter pair and a
 * feedback gate that is on while s2 is high (no series stacks, as in the flops)
@@ -123,16 +136,18 @@ Cw8 lf  vss {cwire}
 Cw9 gb vss {cwire}
 Cw10 gm vss {cwire}
 Cw11 out vss {cwire}
+Cw12 renb vss {cwire}
 .ends outbuf
 
-* Static master-slave flip-flop on the rising edge of ck (ckb its complement), q = d.
+* Static master-slave flip-flop on the rising edge of ck (ckb its complement), q = d;
+* rstb low clears it (q low) while the clocks rest with ck low.
 * Pass gates and inverters only, no series stacks: every node is driven in both clock
 * phases, so the flop holds through a stopped ring and the operating point is well posed
 * (stacked first cuts, TSPC and clocked inverters, left nodes between two off devices that
 * ss_0p665v_m40c could not solve: doc/notes/outbuf-stacked-node-op.md).
 * lvt 1-2 fins: the gate passes whole pulses at 10 GHz at ss_0p665v_m40c; not
 * duty-critical (not in the clock path).
-.subckt outbuf_dff d q ck ckb vdd vss
+.subckt outbuf_dff d q ck ckb rstb vdd vss
 * master: m = d while ck is low; kept through the feedback gate while ck is high
 Nm1 d   ckb m   vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ input gate, on while ck is low
 Nm2 d   ck  m   vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ input gate, pmos half
@@ -151,6 +166,7 @@ Ns5 sf  q   vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $
 Ns6 sf  q   vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter
 Ns7 sf  ckb s   vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, on while ck is low
 Ns8 sf  ck  s   vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
+Nsr s   rstb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clear while rstb low: s high, q low; 2 lvt fins beat the keeper (rvt 1 fin behind a 1-fin gate)
 Cw1 m   vss {cwire}
 Cw2 mb  vss {cwire}
 Cw3 mf  vss {cwire}

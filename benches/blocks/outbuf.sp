@@ -3,22 +3,24 @@
 * (narrowest pulse, smallest swing, runts); last, a second outbuf on the node of a small
 * current-starved ring (ring frequency, the node's duty at its mean, out's duty).
 * ck is a sine of amplitude {amp} around vdd/2 (a ring node's fundamental); cload on out.
+* ren (the ring's enable) is low at t = 0 and rises at 0.1 ns, as when the ring starts: the
+* operating point is the stopped state (a held low, flops cleared); en first rises at
+* 0.5 ns in the duty runs (duty read from out's 12th pulse) and at 2 ns in the gate run.
 * Run: python3 benches/lib/rundeck.py benches/blocks/outbuf.sp --cells outbuf
 .param mc=0
 .option method=trap
-.param fck=7g amp=0.25 enper=2n ringon=0
+.param fck=7g amp=0.25 enper=2n ringon=0 ten0=0.5n
 .param tck={1/fck}
 vdd vdd 0 {vdd}
 vdd2 vdde 0 {vdd}
 vck ck 0 sin({vdd/2} {amp} {fck} 0 0 0)
 * en: high from the start (duty runs) or toggled with period 2 ns + tck/8, so that each
 * edge lands 1/8 of a ring period later than the one before (gate run)
-ven en 0 pulse(0 {vdd} {0.5n+0.2*tck} 20p 20p {enper/2} {enper+tck/8})
-X1 ck en out vdd 0 outbuf
-* the slicer rests at its trip point with no input, so the operating point puts the flops'
-* and latch's clocks at mid-rail, where ss_0p665v_m40c finds no solution; start their
-* states low (en starts low), as the cell would be after any clock edge
-.ic v(x1.q1)=0 v(x1.q2)=0 v(x1.l)=0 v(x2.q1)=0 v(x2.q2)=0 v(x2.l)=0 v(r1)=0 v(r2)={vdd} v(r3)=0
+ven en 0 pulse(0 {vdd} {ten0+0.2*tck} 20p 20p {enper/2} {enper+tck/8})
+vren ren 0 pwl(0 0 0.1n 0 0.11n {vdd})
+X1 ck en ren out vdd 0 outbuf
+* the bench ring starts from a stopped state (r1 low, as the product ring stops)
+.ic v(r1)=0 v(r2)={ringon*vdd} v(r3)=0
 cl out 0 {cload}
 
 * ---- a ring-node drive (last run only): 3 current-starved stages of rvt 4 fins loaded by
@@ -36,12 +38,13 @@ C1 out vss 0.75f
 Xr1 r3 r1 vddr 0 vbn vbp outbuf_bench_ring_stage
 Xr2 r1 r2 vddr 0 vbn vbp outbuf_bench_ring_stage
 Xr3 r2 r3 vddr 0 vbn vbp outbuf_bench_ring_stage
-X2 r1 vdde out2 vdde 0 outbuf
+vren2 ren2 0 pwl(0 0 0.1n 0 0.11n {ringon*vdd})
+X2 r1 vdde ren2 out2 vdde 0 outbuf
 cl2 out2 0 {cload}
 .control
 * results live in the const plot (made before any analysis), seen from every later plot
 let dty = vector(3)
-let pw7 = vector(4)
+let pw7 = vector(5)
 * ---- duty with en held high (en pulse pushed beyond the run)
 foreach i 0 1 2
   if $i = 0
@@ -55,13 +58,13 @@ foreach i 0 1 2
   end
   alterparam enper=1
   reset
-  tran 0.25p 3n
+  tran 0.25p 4n
   let hv = 0.5 * v(vdd)[0]
-  meas tran r1 when v(out)=$&hv rise=8
-  meas tran r2 when v(out)=$&hv rise=9
-  meas tran f1 when v(out)=$&hv fall=8
+  meas tran r1 when v(out)=$&hv rise=12
+  meas tran r2 when v(out)=$&hv rise=13
+  meas tran f1 when v(out)=$&hv fall=12
   if f1 < r1
-    meas tran f1 when v(out)=$&hv fall=9
+    meas tran f1 when v(out)=$&hv fall=13
   end
   let dty[$i] = 100 * (f1 - r1) / (r2 - r1)
   if $i = 2
@@ -73,12 +76,15 @@ foreach i 0 1 2
     * out's edges, 10-90 %
     let lo = 0.2 * hv
     let hi = 1.8 * hv
-    meas tran e1 when v(out)=$&lo rise=8
-    meas tran e2 when v(out)=$&hi rise=8
-    meas tran e3 when v(out)=$&hi fall=8
-    meas tran e4 when v(out)=$&lo fall=8
+    meas tran e1 when v(out)=$&lo rise=12
+    meas tran e2 when v(out)=$&hi rise=12
+    meas tran e3 when v(out)=$&hi fall=12
+    meas tran e4 when v(out)=$&lo fall=12
     let pw7[2] = (e2 - e1) / 1p
     let pw7[3] = (e4 - e3) / 1p
+    * the stopped state's supply power (ren low, before 0.1 ns)
+    meas tran irest avg i(vdd) from=20p to=90p
+    let pw7[4] = -irest * v(vdd)[0] / 1u
   end
 end
 let duty_5g_pct = dty[0]
@@ -88,12 +94,15 @@ let power_7g_uw = pw7[0]
 let ck_load_ff = pw7[1]
 let out_rise_ps = pw7[2]
 let out_fall_ps = pw7[3]
+let rest_power_uw = pw7[4]
 print duty_5g_pct duty_6g_pct duty_7g_pct power_7g_uw ck_load_ff out_rise_ps out_fall_ps
+print rest_power_uw
 * ---- gate: en toggled 8 times, each edge 1/8 of a ring period later (7 GHz, en high 1 ns)
 alterparam fck=7g
 alterparam enper=2n
+alterparam ten0=2n
 reset
-tran 0.5p 17n
+tran 0.5p 18.5n
 let hv = 0.5 * v(vdd)[0]
 let tck = 1 / 7g
 * crossings counted at 10, 50 and 90 % of vdd: a runt adds to the low counts only
@@ -135,7 +144,7 @@ let bmax = vector(2)
 let lmin[0] = 1
 let bmin[0] = 1000
 foreach k 0 1 2 3 4 5 6 7
-  let te = 0.5n + 0.2 * tck + $k * (2n + tck / 8) + 10p
+  let te = 2n + 0.2 * tck + $k * (2n + tck / 8) + 10p
   meas tran tfirst when v(out)=$&hv rise=1 td=$&te
   let lmin[0] = min(lmin[0], tfirst - te)
   let lmax[0] = max(lmax[0], tfirst - te)

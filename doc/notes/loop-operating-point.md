@@ -21,3 +21,9 @@ three of four starts and took 23 minutes; the cause was outbuf's enable path, me
 at the stopped ring's mid-rail clock (doc/notes/loop-outbuf-operating-point.md). The loop
 decks now hold that path with `.ic` during the operating point and solve it by plain
 Newton first; the sweep is kept for a deck whose operating point still fails.
+
+**Now (doc/notes/outbuf-rest-level.md):** outbuf has a defined rest level. Every loop
+deck starts from a transient that ramps the supply from zero with the resets held, and
+then solves its own operating point by Newton from that state. The DC sweep of the
+supply, the retries with other shunts and the `.ic` hold are gone. The start solved at
+all five corners (restart deck and oscillator runs).

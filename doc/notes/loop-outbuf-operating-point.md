@@ -42,3 +42,11 @@ whose operating point still fails.
 
 **Fix (design, still open):** as above: a slicer that comes to a defined level when the
 ring stops, which the gate bench will check.
+
+## Fixed in the design
+
+outbuf now has the ring's enable as a port. While the ring is stopped, it holds the
+slicer's input low and clears the enable flops, so the clocks stand at the rails and the
+stopped deck has one operating point. The loop decks start from a supply ramp with the
+resets held (doc/notes/outbuf-rest-level.md). The `.ic` hold (`outbuf_state()`) and the
+DC-sweep fallback are gone from benches/loop.py.

@@ -32,3 +32,7 @@ two flops taken out, it solved.
 **For other decks that include outbuf** (osc, duty, gate, loop): set the same three
 `.ic` values on the outbuf instance, or start the ring with an `.ic` and check the log for
 `gmin stepping failed`.
+
+**Later (doc/notes/outbuf-rest-level.md):** outbuf's `ren` port (the ring's enable) now
+holds the slicer's input low and clears the flops while the ring is stopped. A deck that
+starts with `ren` low needs no `.ic` on q1, q2 or l. The outbuf bench now starts that way.
