@@ -79,6 +79,7 @@ def main():
     t_all = time.time()
     rows = []                                      # (corner, case, pass, figures)
     false_locks = 0
+    moved = 0                                      # fb edges the R7 model moved
 
     ok, msgs = lint()
     rows.append(("-", "verilator_lint_wall", ok, {"warnings": len(msgs)}))
@@ -107,6 +108,7 @@ def main():
             if "cases" not in r or not r["cases"]:
                 raise SystemExit(f"logic: {corner}: {name} returned no cases")
             false_locks += int(r["false_locks"])
+            moved += int(r.get("sync_moved", 0))
             for cname, c in r["cases"].items():
                 rows.append((corner, cname, bool(c["pass"]),
                              {k: v for k, v in c.items() if k not in ("pass",)}))
@@ -120,6 +122,8 @@ def main():
         figs = " ".join(f"{k} {json.dumps(v)}" for k, v in fig.items())
         log(f"case {'pass' if passed else 'FAIL'} {corner} {cname}"
             + (f"  [{why}]" if why else "") + (f"  {figs}" if figs else ""))
+    log(f"logic: the synchroniser model (R7) moved {moved} fb edges to a random side of a "
+        "capture edge")
     log(f"logic: {len(rows)} cases, {time.time() - t_all:.0f} s")
     print(f"failures = {failures}")
     print(f"false_locks = {false_locks}")

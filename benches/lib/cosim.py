@@ -162,6 +162,7 @@ class Bench:
         self.T = 1.0 / params.fref
         self.Tps = int(round(self.T * 1e12))
         self.sync_model = True
+        self.sync_moved = 0                  # fb edges the synchroniser model moved
         self.plant = None
         self.ctrl = 0x08                     # CTRL as last written (reset value)
         self._wq = []                        # register writes waiting for an edge
@@ -287,6 +288,7 @@ class Bench:
             te = max(3, int(round(e * 1e12)))
             if self.ref and self.sync_model and abs(te - half) <= SYNC_WINDOW_PS:
                 te = half + (SYNC_WINDOW_PS + 1) * (1 if self.rng.random() < 0.5 else -1)
+                self.sync_moved += 1
             times.append(te)
         times.sort()
         if len(times) > 4:
@@ -489,9 +491,12 @@ try:
         for name in names:
             b.rng = random.Random(f"{seed}:{name}")
             b.sync_model = True
+            b.sync_moved = 0
             try:
                 fn = SCENARIOS[name]
                 results[name] = await fn(b)
+                if isinstance(results[name], dict):
+                    results[name]["sync_moved"] = b.sync_moved
             except Exception:                  # noqa: BLE001 - recorded, then raised by the host
                 results[name] = {"error": traceback.format_exc(limit=6)}
             Path(os.environ["ELAQON_COSIM_OUT"]).write_text(json.dumps(_jsonable(results)))

@@ -634,6 +634,11 @@ async def ref_stop(b: Bench, v: Verdicts, name: str, n_stop: int, lock_first=Tru
             v.req(c, all(tr["out_en"][i] == 0 for i in range(i_lost, i_r)),
                   "out_en high while the reference was gone")
         v.req(c, S["STANDBY"] in tr["state"][i_r:], "did not resume through the exit path")
+    if lock_first:
+        # resumed on the kept codes: no new search before lock came back
+        i_back = first(tr["lock"], bool, i_r + 6)
+        v.req(c, i_back is not None and S["BAND"] not in tr["state"][i_s:i_back],
+              "a new search after the stop: the loop did not resume on its codes")
     v.req(c, ok, "no lock after the reference returned")
     return c
 

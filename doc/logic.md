@@ -217,7 +217,7 @@ reference stops; typical: all):
 | standby_codes_charge | 10 us of standby while locked | entry and exit order, codes kept, held vt within droop + 1 mV, no lol, relock, out_en after lock |
 | ratio_write_locked, override_write_locked, override_cleared | writes while locked | no lol, a fresh calibration, ratio pins moving only while disarmed, override code used, lock |
 | ratio_write_in_<state> | N 14 to 12 written in each state and in standby | lock at N 12, ratio pins only while disarmed |
-| ref_stop_1, _10, _10000 | reference stopped while locked | (10 and more) lost within 4 fb cycles, lock, out_en, hold, pump and lol acted on; resumed through the exit; codes kept; lock |
+| ref_stop_1, _10, _10000 | reference stopped while locked | (10 and more) lost within 4 fb cycles, lock, out_en, hold, pump and lol acted on, resumed through the exit on its codes (no new search); codes kept; lock |
 | ref_stop_in_<state> | 10-cycle stops in START to ACQUIRE | lock at the end |
 | sync_model_clean_lock | 4,000 locked cycles | lock never drops, no lol |
 | divider_overrun | every 50th fb edge dropped for 300 cycles | lock drops, lol, relock after |
@@ -262,10 +262,11 @@ that case judges the drop and the recovery instead.
 
 Patches for `patch -p1`, applied to a copy of the project, each saying in its first lines
 that it is a deliberate test bug:
-- `tests/faults/codes_cleared_at_standby.patch`: band and gain cleared at standby entry.
-  Caught by `standby_codes_charge` (and the relock that follows): `logic_failures`.
+- `tests/faults/codes_cleared_at_standby.patch`: the gain code cleared at standby entry.
+  Caught by `standby_codes_charge` at each corner, and by `ref_stop_10` and
+  `ref_stop_10000`, whose resume takes the same entry: `logic_failures`.
 - `tests/faults/lock_without_count.patch`: lock after 64 cycles of near, without the count
-  window or vtok. Caught by `slip_0.0001`: `false_lock`.
+  window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
 
 ## The harness (`benches/lib/cosim.py`, contract C)
 
