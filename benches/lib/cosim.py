@@ -28,7 +28,6 @@ run_scenarios raise (a build or simulation failure is never a result).
 """
 from __future__ import annotations
 
-import heapq
 import importlib.util
 import json
 import math

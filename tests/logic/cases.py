@@ -22,7 +22,7 @@ import math
 
 import numpy as np
 
-from cosim import (A_BAND, A_CODES, A_CTRL, A_STATUS, PIN_NAMES, RATIO_OF_N, S, STATES,
+from cosim import (A_BAND, A_CODES, A_CTRL, PIN_NAMES, RATIO_OF_N, S, STATES,
                    Bench, scenario, unpack)
 from model.zloop import BandCurves, CycleOut, Plant
 
@@ -51,10 +51,6 @@ class Verdicts:
 
 def rparam(b: Bench, name: str) -> int:
     return int(getattr(b.ctl, name).value)
-
-
-def nominal_n(b: Bench) -> int:
-    return {0: 10, 1: 12, 2: 14, 3: 14}[b.tr["ratio"][-1] if b.k else 2]
 
 
 def slip_count(b: Bench, i0: int = 0) -> int:
