@@ -102,7 +102,9 @@ def loads(net_text):
         lines.append("cld2 out 0 1.5f")
         notes.append("load: div2 missing, 1.5 fF stand-in on out")
     if has_cell(net_text, "outbuf"):
-        lines += ["xlob out vddl ob vddl 0 outbuf", "clob ob 0 {cload}"]
+        # outbuf's ren on the ring's enable: its slicer rests at a defined level while the
+        # ring is stopped (doc/notes/outbuf-rest-level.md)
+        lines += ["xlob out vddl en ob vddl 0 outbuf", "clob ob 0 {cload}"]
     else:
         lines.append("clob out 0 1.5f")
         notes.append("load: outbuf missing, 1.5 fF stand-in on out")
@@ -257,6 +259,8 @@ def outbuf_guess(net_text, vdd):
     nodes that the cell has."""
     cells = spice.subckts(net_text)
     body = cells.get("outbuf", "")
+    if re.search(r"(?im)^\s*\.subckt\s+outbuf\s+ck\s+en\s+ren\b", body):
+        return ""      # ren holds the enable path at its rest state: no guess is needed
     want = {"q1": vdd, "q2": vdd, "l": vdd, "lb": 0, "lf": vdd}
     nets = {w for line in body.splitlines()[1:] if not line.lstrip().startswith("*")
             for w in line.split("$")[0].split()[1:]}
