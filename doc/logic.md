@@ -236,6 +236,45 @@ slips at that offset), or the pump stalled with the ring's frequency more than 1
 N fref. A divider overrun starts while lock is high, so any detector has a latency there;
 that case judges the drop and the recovery instead.
 
+## Figures
+
+Run: `python3 benches/logic.py --params-dir DIR` on the RTL, harness and cases of commit
+f943836, 285 s on one core, `failures = 0`, `false_locks = 0`, 72 cases (lint, 44 at
+typical, 14 at each extreme corner). DIR held provisional parameter files, not the
+generated `tests/cases/` (not written yet): each corner's band curves from the model
+helper's osc runs (`build/signoff/model-osc-C/.../osc_curves.csv`, f at vt 0.22, 0.35 and
+0.48 V), the force time constant of `doc/notes/lf-force-time-constant.md` (17, 28.3 and
+11.1 ns), i_leak 0.5 nA, and every other field from `model.params.synthetic()`. They are
+to be read as a check of the logic on plausible corners, not as the model's rows, which the
+model bench measures on its own parameters.
+
+| corner | N | band | gain (ideal G0/D) | locked vt (V) | phase within 10 ps (us from enable) | lock flag (us) |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 10 | 18 | 21 (21.6) | 0.361 | 2.58 | 3.14 |
+| tt_0p70v_25c | 12 | 13 | 22 (22.0) | 0.351 | 2.41 | 3.04 |
+| tt_0p70v_25c | 14 | 9 | 22 (21.7) | 0.329 | 2.68 | 3.23 |
+| ss_0p665v_125c | 10 | 9 | 31, clamped (38.0) | 0.357 | 2.42 | 3.05 |
+| ss_0p665v_125c | 12 | 5 | 31, clamped (38.1) | 0.301 | 2.72 | 3.27 |
+| ss_0p665v_125c | 14 | 2 | 31, clamped (41.0) | 0.301 | 2.72 | 3.27 |
+| ff_0p735v_m40c | 10 | 31 | 16 (16.1) | 0.288 | 2.73 | 3.29 |
+| ff_0p735v_m40c | 12 | 26 | 17 (17.1) | 0.343 | 2.60 | 3.15 |
+| ff_0p735v_m40c | 14 | 20 | 17 (16.8) | 0.334 | 2.67 | 3.22 |
+
+- Trim counts within 0.6 of the settled counts from the band curves at every corner and N;
+  the guard is 5.7 (ss_0p665v_125c) to 14.4 force time constants.
+- Standby of 10 us: codes kept, held vt within 0.7 mV of its value at entry, relock to
+  10 ps in 22-50 ns after the exit write, lock flag 656-658 ns after it.
+- Reference stops of 10 and 10^4 periods: lost within 4 fb edges of the first missing
+  reference edge at every corner; resumed through the exit on the kept codes.
+- Slips: near held for at most 22, 35 and 243 periods in a row at 1 %, 0.1 % and 0.01 %;
+  lock never rose. The stalled pump ended in `fail` after three tries (6,416 periods).
+- Standby at each of the 1,025 cycles of BAND and TRIM: every exit went to START; six of
+  them run on to lock against the model gave band 9, gain 22, as an undisturbed start.
+- The synchroniser model moved 2,157 fb edges to a random side of a capture edge over the
+  run; no case failed.
+- N5's known answer: place 101/256, vt_target 0.3289 V; CODES read 101 and D = 43.
+- Yosys (`read_slang`, `synth`, commit f943836): 3,327 generic cells, 469 flops, no latch.
+
 ## Design failures met while building it
 
 - **A guard of 64 cycles was short (N4).** With the force time constant the lf bench now
