@@ -1,0 +1,1324 @@
+"""Block decks of the model bench: each measures one group of the model's parameters at the
+corner it is given, from its own ngspice runs.
+
+Every deck is a function taking (hdr, netlist, workdir, cp) -- the corner's header and cell
+netlist (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or spice.corner_files()), a work
+folder of its own, and the corner's parameters (the dict that spice.corner_files() returns)
+-- plus keyword inputs taken from decks run before it.  It returns a dict of measured
+numbers (SI units) and, under "runs", one (run, steps, seconds) tuple a simulation.  A
+simulation that fails, or a figure that its output does not hold, raises DeckError or
+spice.SimError: nothing is defaulted, and a failed `meas` is never read (figures are taken
+from wrdata files and computed here, or from measures printed once in a fresh process).
+
+Nominal decks (mc = 0) fold parallel unit instances (spice.fold_units: the same circuit,
+fewer device evaluations); the pump's mismatch decks (mc = 1) never fold.  At most
+ELAQON_JOBS (default 2) ngspice processes of this module run at once.
+
+The decks and what each gives (model/params.py names the fields):
+  levels      bias DC: vlo, vmid, vhi (vf at fsel 00, 01, 10) and vf's source resistance,
+              the vtok trips (DC sweep of vt), the pump reference iref, vbn and vbp (with
+              their source resistances) at the vt grid, the bias's supply power
+  loads       the ring node's loads: the real div2 and outbuf inputs against 0 and 4 fF on
+              the bare ring, at the band nearest 7.0 GHz at vmid: their equivalent
+              capacitance, and outbuf's power there
+  bands       f_band: every band's ring frequency over the vt grid (vco driven by the
+              bias's DC vbn, vbp through their source resistances, loads as calibrated)
+  startup     the bias from en rising (ring stopped, its gates as load), then the ring at
+              the bias's vbn, vbp at times after en: startup_t, startup_ratio
+  pump        icp_up, icp_dn per gain code at vmid (iref as the bias gives it), the same
+              over vt at a few codes, mismatch over mc_seeds seeds screened by .op, the
+              pfd + cp pair in transient for the worst two seeds and nominal: mismatch_worst,
+              t_reset, q_pair, the pair's power
+  kick        pfd + cp + lf held at a vt, then pump_en, pfd_rst and hold released
+              together with no edge: q_kick
+  leakage     lf held (hold high) with the pump off on its cp pin, 10 us from a preset vt at
+              the window top and at the locked vt: i_leak, droop, lf power
+  force       lf with hold and force high, vf stepped vlo -> vhi by the bias's mux: tau_force
+  refbuf      the reference through ref_rs, ref_cwire into refbuf: t_refbuf
+  near        pfd with the fb edge offset bisected on each side: near_window
+  restart     bias + vco + div2 + div567 + refbuf: the ring restarted on a refck edge with the
+              divider armed: t_restart, e_restart, t_div, and the power of ring, bias,
+              dividers and refbuf at 7.0 GHz
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+import spice  # noqa: E402
+
+FREF = 500e6
+TREF = 1 / FREF
+F_TARGET = 7.0e9
+N_TARGET = 14            # 7.0 GHz = 14 x 500 MHz: the band, vt and restart decks' ratio
+GRID_FIXED = (0.0, 0.30, 0.40, 0.60)   # vt grid beside the five measured levels
+START_BAND = 16          # the start-up deck's band: the band search's first code
+
+_SLOTS = threading.BoundedSemaphore(int(os.environ.get("ELAQON_JOBS", "2")))
+_FOLD_LOCK = threading.Lock()
+
+PORTS = {
+    "refbuf": "in out vdd vss",
+    "pfd": "ref fb rst up upb dn dnb near vdd vss",
+    "cp": "up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss",
+    "lf": "cp vt hold force vf vdd vss",
+    "bias": "vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss",
+    "vco": "vbn vbp b0 b1 b2 b3 b4 en out vdd vss",
+    "div2": "ck arm q vdd vss",
+    "div567": "ck arm s0 s1 out vdd vss",
+    "outbuf": "ck en ren out vdd vss",
+}
+
+
+class DeckError(RuntimeError):
+    """A deck whose output is missing, garbled or outside what it can mean."""
+
+
+# ---- netlists and runs ---------------------------------------------------------------
+
+def check_ports(net_text):
+    """Every block the decks instantiate, with the ports they wire (doc/interfaces.md)."""
+    cells = spice.subckts(net_text)
+    for name, ports in PORTS.items():
+        if name not in cells:
+            raise DeckError(f"netlist has no subcircuit {name}")
+        head = re.sub(r"\n\+", " ", cells[name]).splitlines()[0].split()
+        got = " ".join(p for p in head[2:] if "=" not in p).lower()
+        if got != ports:
+            raise DeckError(f"{name}: ports '{got}', the decks wire '{ports}'")
+
+
+def nets(netlist, workdir):
+    """(unfolded, folded) netlist paths; the folded copy is written once in workdir."""
+    netlist = Path(netlist).resolve()
+    folded = Path(workdir).resolve() / "cells_folded.spice"
+    with _FOLD_LOCK:
+        if not folded.exists() or folded.stat().st_mtime < netlist.stat().st_mtime:
+            text = netlist.read_text()
+            check_ports(text)
+            folded.parent.mkdir(parents=True, exist_ok=True)
+            folded.write_text("* " + str(netlist) + ", parallel unit instances folded "
+                              "(nominal decks, mc = 0)\n" + spice.fold_units(text)[0])
+    return netlist, folded
+
+
+def head(title, hdr, net, mc=0, seed=None):
+    """Title, header, mc and the cells.  A seed goes ahead of the header: ngspice keeps the
+    first `.option seed` it reads, and the header has its own."""
+    s = f".option seed={seed}\n" if seed is not None else ""
+    return f"* {title}\n{s}.include {Path(hdr).resolve()}\n.param mc={mc}\n.include {net}\n"
+
+
+def sim(text, rundir, name, runs):
+    """One ngspice run (at most ELAQON_JOBS at once); its steps and seconds go to runs."""
+    with _SLOTS:
+        t0 = time.time()
+        vals = spice.run(text, rundir, name=name)
+        wall = time.time() - t0
+    steps, sec = spice.rusage((Path(rundir) / f"{name}.log").read_text())
+    runs.append((name, steps if steps is not None else 0, sec if sec is not None else wall))
+    return vals
+
+
+def need(vals, keys, where):
+    """The named values of a run's output, each finite, or DeckError."""
+    out = []
+    for k in keys:
+        if k not in vals:
+            raise DeckError(f"{where}: '{k}' not in the output")
+        v = vals[k]
+        if not math.isfinite(v):
+            raise DeckError(f"{where}: '{k}' is {v}")
+        out.append(v)
+    return out
+
+
+def read_cols(path, ncols, where):
+    """An ngspice wrdata file written with wr_singlescale: time and ncols columns."""
+    try:
+        a = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as e:
+        raise DeckError(f"{where}: {path}: {e}") from e
+    if a.ndim != 2 or a.shape[1] != ncols + 1 or a.shape[0] < 10:
+        raise DeckError(f"{where}: {path}: {a.shape} is not {ncols + 1} columns of data")
+    if not np.all(np.isfinite(a)):
+        raise DeckError(f"{where}: {path}: values that are not finite")
+    return a[:, 0], [a[:, i] for i in range(1, ncols + 1)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+def held(values, seg, t0, ramp=20e-12):
+    """PWL points holding each value for its segment, ramps of `ramp` between."""
+    pts, t = [(0.0, values[0])], t0
+    for i, v in enumerate(values):
+        if i:
+            pts.append((t + ramp, v))
+        t += seg[i]
+        pts.append((t, v))
+    return pts
+
+
+def bits(code, n=5):
+    return [(code >> i) & 1 for i in range(n)]
+
+
+def lf_values(net_text, cp):
+    """R1, C1 and C2 of cells/lf.sp as the netlist gives them, with the corner's spreads
+    (ideal parts: their values are the design's, not a simulation's)."""
+    lf = spice.subckts(net_text).get("lf")
+    if lf is None:
+        raise DeckError("netlist has no lf")
+    out = {}
+    for name, spread in (("r1", "rspread"), ("c1", "cspread"), ("c2", "cspread")):
+        m = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{\s*([0-9.eE+-]+[a-zA-Z]*)\s*\*\s*{spread}\s*\}}",
+                      lf)
+        if not m:
+            raise DeckError(f"lf: no '{name.upper()} a b {{value*{spread}}}' line")
+        out[name] = spice.si(m.group(1)) * float(cp[spread])
+    return out
+
+
+def edges(t, v, level, t0=-np.inf, t1=np.inf):
+    from model import measure
+    e = measure.crossings(t, v, level)
+    return e[(e >= t0) & (e <= t1)]
+
+
+def freq_in(t, v, level, t0, t1, n_min, where):
+    """Mean frequency of the rising edges in [t0, t1]; DeckError under n_min edges."""
+    e = edges(t, v, level, t0, t1)
+    if len(e) < n_min:
+        raise DeckError(f"{where}: {len(e)} edges in {t0:.4g}-{t1:.4g} s, {n_min} needed")
+    return (len(e) - 1) / (e[-1] - e[0])
+
+
+# ---- levels: the bias at DC ------------------------------------------------------------
+
+def levels(hdr, netlist, workdir, cp):
+    """vf at fsel 00/01/10 and its source resistance, the vtok trips, iref into the pump's
+    own diode (the cp cell, pump off), the bias's power at vmid, and vbn, vbp over the vt
+    grid (GRID_FIXED and the five measured levels) with their source resistances.
+
+    One run: a DC sweep of 1 uA into vf at each fsel (level and source resistance), a sweep
+    of 1 uA into vbn and into vbp at vt 0.35 V, and a sweep of vt from 0 to 0.65 V in 1 mV
+    steps (vtok, vbn, vbp, iref, supply current), whose points give the grid by linear
+    interpolation (1 mV apart on smooth curves)."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "levels"
+    body = head("levels: bias DC", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+vddc vddc 0 {{vdd}}
+ven en 0 {{vdd}}
+vvt vt 0 0.35
+vs0 fsel0 0 0
+vs1 fsel1 0 0
+ivf 0 vf 0
+ivbn 0 vbn 0
+ivbp 0 vbp 0
+xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+* iref into the pump's own reference diode (pump off, gain 0), read through vir
+vir iref irp 0
+xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
+vcpo cpo 0 0.35
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+* the force levels: fsel 00, 01, 10, each with 0 and 1 uA into vf
+dc ivf 0 1e-6 1e-6
+wrdata vf00.dat v(vf)
+alter vs0 dc={vdd}
+dc ivf 0 1e-6 1e-6
+wrdata vf01.dat v(vf)
+alter vs0 dc=0
+alter vs1 dc={vdd}
+dc ivf 0 1e-6 1e-6
+wrdata vf10.dat v(vf)
+alter vs0 dc={vdd}
+alter vs1 dc=0
+* vbn and vbp source resistances at vt 0.35 V
+dc ivbn 0 1e-6 1e-6
+wrdata rvbn.dat v(vbn)
+dc ivbp 0 1e-6 1e-6
+wrdata rvbp.dat v(vbp)
+* vt from 0 to 0.65 V
+dc vvt 0 0.65 0.001
+wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp)
+.endc
+.end
+"""
+    name = "levels"
+    err = None
+    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+        try:
+            sim(body.replace(".control\n", opt + ".control\n", 1), rd, name, runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    out = {"runs": runs}
+    for s, key in (("00", "vlo"), ("01", "vmid"), ("10", "vhi")):
+        _, (v,) = _cols2(rd / f"vf{s}.dat", 1, name)
+        out[key] = float(v[0])
+        out[f"rvf_{key}"] = float((v[1] - v[0]) / 1e-6)
+    _, (v,) = _cols2(rd / "rvbn.dat", 1, name)
+    out["rvbn"] = float((v[1] - v[0]) / 1e-6)
+    _, (v,) = _cols2(rd / "rvbp.dat", 1, name)
+    out["rvbp"] = float((v[1] - v[0]) / 1e-6)
+    vt, (tok, vbn, vbp, iref, idd, virp) = read_cols(rd / "sweep.dat", 6, name)
+    if len(vt) != 651 or abs(vt[0]) > 1e-9 or abs(vt[-1] - 0.65) > 1e-6:
+        raise DeckError(f"{name}: the vt sweep holds {len(vt)} points")
+    from model import measure
+    up = measure.crossings(vt, tok, vdd / 2, rising=True)
+    dn = measure.crossings(vt, tok, vdd / 2, rising=False)
+    if len(up) != 1 or len(dn) != 1:
+        raise DeckError(f"{name}: vtok crosses vdd/2 {len(up)} times up, {len(dn)} down")
+    lo, hi = float(up[0]), float(dn[0])
+    out["vtok_lo"], out["vtok_hi"] = lo, hi
+    out["iref"] = float(np.interp(out["vmid"], vt, iref))
+    out["v_iref"] = float(np.interp(out["vmid"], vt, virp))
+    out["p_bias"] = float(-np.interp(out["vmid"], vt, idd) * vdd)
+    if not (0 < out["rvbn"] < 1e6 and 0 < out["rvbp"] < 1e6):
+        raise DeckError(f"{name}: vbn/vbp source resistance {out['rvbn']:g}, {out['rvbp']:g} ohm")
+    if not 0.1 < lo < out["vlo"] < out["vmid"] < out["vhi"] < hi < 0.6:
+        raise DeckError(f"{name}: trips and levels out of order: {lo:g} {out['vlo']:g} "
+                        f"{out['vmid']:g} {out['vhi']:g} {hi:g}")
+    if not 1e-7 < out["iref"] < 1e-4:
+        raise DeckError(f"{name}: iref {out['iref']:g} A")
+    grid = sorted(set(GRID_FIXED) | {lo, out["vlo"], out["vmid"], out["vhi"], hi})
+    if min(np.diff(grid)) < 5e-3:
+        raise DeckError(f"{name}: grid points closer than 5 mV: {grid}")
+    out["vt_grid"] = [float(g) for g in grid]
+    out["vbn_grid"] = [float(np.interp(g, vt, vbn)) for g in grid]
+    out["vbp_grid"] = [float(np.interp(g, vt, vbp)) for g in grid]
+    return out
+
+
+def _cols2(path, ncols, where):
+    """A two-point DC sweep's wrdata file: sweep value and ncols columns."""
+    try:
+        a = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise DeckError(f"{where}: {path}: {e}") from e
+    if a.shape != (2, ncols + 1) or not np.all(np.isfinite(a)):
+        raise DeckError(f"{where}: {path}: {a.shape} is not two points of {ncols} columns")
+    return a[:, 0], [a[:, i] for i in range(1, ncols + 1)]
+
+
+# ---- the ring on the bias's DC points: loads and band curves ----------------------------
+
+NCYC = 3                 # ring periods measured a segment
+SETTLE_FIRST = 0.6e-9    # after en: the ring's start and its bank plates
+SETTLE = 0.12e-9         # after a step of vbn, vbp (sources shorted past R for 40 ps)
+STEPS_A_PERIOD = 50      # the ring's maximum step: its fastest period over 50 (1-6 ps),
+                         # so that every band has the same relative step error (~0.1 %
+                         # of f against 1 ps at 7 GHz); 1 ps where that stalls
+
+
+def ring_segments(f_est, n, settle_first=SETTLE_FIRST):
+    """(start, length, settle) of n segments, each holding NCYC + 1.5 periods at 0.9 of
+    its estimated frequency after its settling time; the first starts at en (30 ps)."""
+    fe = list(f_est) if isinstance(f_est, (list, tuple, np.ndarray)) else [f_est] * n
+    segs, t = [], 30e-12
+    for i in range(n):
+        st = settle_first if i == 0 else SETTLE
+        ln = st + (NCYC + 1.5) / (0.9 * fe[i])
+        segs.append((t, ln, st))
+        t += ln
+    return segs
+
+
+def ring_run(hdr, net, rd, name, vdd, code, points, rvbn, rvbp, f_est, load, runs,
+             supplies=(), slow_ok=(), f_fast=None, settle_first=SETTLE_FIRST):
+    """The vco at one band code, vbn and vbp stepped through `points` [(vbn, vbp)], each
+    from an ideal source through the bias's source resistance (shorted for the first
+    40 ps of a step); `load` the lines on `out`.  Returns the frequency of each segment,
+    and, for each supply source named in `supplies`, its mean power over the last
+    segment's second half.  The maximum step is 1 / (STEPS_A_PERIOD f_fast), f_fast the
+    largest estimate unless given.  A segment listed in `slow_ok` may hold fewer edges: its
+    frequency is then read from the two or more it holds, or given as 0.0 when it holds
+    fewer than two (the ring is stopped or slower than 1 / (segment length))."""
+    segs = ring_segments(f_est, len(points), settle_first)
+    tstop = segs[-1][0] + segs[-1][1]
+    lens = [s[1] for s in segs]
+    sw = [(0.0, 0.0)]
+    for t0, _, _ in segs[1:]:
+        sw += [(t0 - 1e-12, 0.0), (t0, 1.0), (t0 + 40e-12, 1.0), (t0 + 41e-12, 0.0)]
+    body = head(f"ring at band {code}", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+ven en 0 pwl(0 0 20p 0 30p {{vdd}})
+""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(code))) + f"""
+vbn vbns 0 {pwl(held([p[0] for p in points], lens, 30e-12))}
+vbp vbps 0 {pwl(held([p[1] for p in points], lens, 30e-12))}
+rbn vbns vbn {rvbn:.1f}
+rbp vbps vbp {rvbp:.1f}
+vsw swc 0 {pwl(sw)}
+sbn vbns vbn swc 0 swq
+sbp vbps vbp swc 0 swq
+.model swq sw vt=0.5 vh=0.1 ron=10 roff=1e12
+xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
+{load}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+TRAN
+wrdata ring.dat v(out)
+"""
+    t0, ln, _ = segs[-1]
+    for s in supplies:
+        body += f"meas tran rg_i_{s} avg i({s}) from={t0 + ln / 2:.6e} to={t0 + ln:.6e}\n"
+    body += "rusage time tranpoints\n.endc\n.end\n"
+    err = None
+    fe = f_est if isinstance(f_est, (list, tuple, np.ndarray)) else [f_est]
+    tmax = min(max(1e12 / (STEPS_A_PERIOD * (f_fast or max(fe))), 1.0), 6.0)
+    for tm in dict.fromkeys((tmax, 1.0)):
+        try:
+            v = sim(body.replace("TRAN", f"tran 1p {tstop:.6e} 0 {tm:.3f}p"), rd, name, runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    t, (out,) = read_cols(rd / "ring.dat", 1, name)
+    f = []
+    for i, (t0, ln, st) in enumerate(segs):
+        if i in slow_ok:
+            e = edges(t, out, vdd / 2, t0 + st, t0 + ln)
+            f.append((len(e) - 1) / (e[-1] - e[0]) if len(e) >= 2 else 0.0)
+        else:
+            f.append(freq_in(t, out, vdd / 2, t0 + st, t0 + ln, NCYC + 1, f"{name} segment {i}"))
+    if supplies:
+        return f, [-i * vdd for i in need(v, [f"rg_i_{s}" for s in supplies], name)]
+    return f
+
+
+def loads(hdr, netlist, workdir, cp, *, levels):
+    """The ring node's loads, div2's and outbuf's inputs (outbuf driving cload), as one
+    equivalent capacitance: the band nearest 7.0 GHz at vmid is found on the bare ring
+    (binary search, code 0 the fastest), then run with the real cells, with div2 alone,
+    and bare with 0 and 4 fF.  The period is linear in the node's capacitance, so
+    ceq = 4 fF (1/f_real - 1/f_0) / (1/f_4 - 1/f_0).  Also outbuf's and div2's power there."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    i = levels["vt_grid"].index(levels["vmid"])
+    pt = [(levels["vbn_grid"][i], levels["vbp_grid"][i])]
+    rn, rp = levels["rvbn"], levels["rvbp"]
+    seen = {}
+
+    def f_at(code, load="", tag=""):
+        key = (code, tag)
+        if key not in seen:
+            seen[key] = ring_run(hdr, net, wd / f"c{code}{tag}", f"c{code}{tag}", vdd, code,
+                                 pt, rn, rp, 5e9, load, runs, f_fast=F_TARGET)[0]
+        return seen[key]
+
+    lo, hi = 0, 31
+    while lo < hi:                       # the largest code still at or above 7.0 GHz
+        mid = (lo + hi + 1) // 2
+        if f_at(mid) >= F_TARGET:
+            lo = mid
+        else:
+            hi = mid - 1
+    band = min((c for c in (lo, lo + 1) if c <= 31), key=lambda c: abs(f_at(c) - F_TARGET))
+    # outbuf's ren is the ring's enable: its slicer input, held low while the ring is
+    # stopped, returns to its trip point within about 1 ns of the start (cells/outbuf.sp),
+    # so the runs with it settle 2.5 ns before they count
+    real = ("xld2 out vddl q2 vddl 0 div2\n"
+            "xlob out vddl en ob vddd 0 outbuf\nvddd vddd 0 {vdd}\ncld ob 0 {cload}\n")
+    f0 = f_at(band)
+    f4 = f_at(band, "cl4 out 0 4f", "_4f")
+    fr, (p_div2, p_outbuf) = ring_run(hdr, net, wd / f"c{band}_real", f"c{band}_real", vdd,
+                                      band, pt, rn, rp, 5e9, real, runs,
+                                      supplies=("vddl", "vddd"), f_fast=F_TARGET,
+                                      settle_first=2.5e-9)
+    fr = fr[0]
+    fd = f_at(band, "xld2 out vddl q2 vddl 0 div2\n", "_div2")
+    ceq = 4e-15 * (1 / fr - 1 / f0) / (1 / f4 - 1 / f0)
+    ceq_div2 = 4e-15 * (1 / fd - 1 / f0) / (1 / f4 - 1 / f0)
+    if not (0 <= ceq < 40e-15 and 0 <= ceq_div2 <= ceq + 0.05e-15):
+        raise DeckError(f"loads: equivalent capacitance {ceq:g} F (div2 {ceq_div2:g} F)")
+    probes = {str(c): float(f) for (c, tag), f in seen.items() if tag == ""}
+    return {"runs": runs, "band_cal": band, "f_cal": fr, "ceq": ceq, "ceq_div2": ceq_div2,
+            "f_vmid_probes": probes,
+            "ceq_outbuf": max(ceq - ceq_div2, 0.0), "p_div2_cal": p_div2,
+            "p_outbuf_cal": p_outbuf}
+
+
+def bands(hdr, netlist, workdir, cp, *, levels, loads):
+    """f_band[band][i]: each band's ring frequency at each vt of the grid, the bias's DC
+    vbn and vbp through its source resistances, the loads as their equivalent capacitance.
+    Two chains, 0 to 15 and 31 to 16, size each band's segments from the bands before."""
+    from concurrent.futures import ThreadPoolExecutor
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    pts = list(zip(levels["vbn_grid"], levels["vbp_grid"]))
+    rn, rp = levels["rvbn"], levels["rvbp"]
+    load = f"cl out 0 {loads['ceq']:.6e}"
+
+    def run(code, fe, f_fast=None):
+        for _ in range(4):
+            try:
+                return ring_run(hdr, net, wd / f"band{code:02d}", f"band{code:02d}", vdd,
+                                code, pts, rn, rp, fe, load, runs, f_fast=f_fast)
+            except DeckError as e:      # too few edges: the estimate was fast; slow it
+                if "edges in" not in str(e):
+                    raise
+                fe = [0.7 * x for x in fe]
+        raise DeckError(f"bands: band {code} too slow for its segments after 4 tries")
+
+    # the chains' first bands: their vmid frequency extrapolated (period linear in the
+    # code) from the loads deck's bare-ring probes, every segment sized for 0.75 of it
+    # (the ring at vt = 0 runs ~0.77 of its vmid frequency), the step for 1.2 of it
+    pr = sorted((int(c), 1 / f) for c, f in loads["f_vmid_probes"].items())
+    if len(pr) < 2:
+        raise DeckError("bands: the loads deck left fewer than two probes")
+
+    def guess(code):
+        (c1, p1), (c2, p2) = (pr[0], pr[1]) if code < pr[0][0] else (pr[-2], pr[-1])
+        return 1 / max(p1 + (code - c1) * (p2 - p1) / (c2 - c1), 0.2 * p1)
+
+    def chain(codes):
+        """Bands in turn, each segment's estimate from the two bands before it (the bank
+        steps the frequency by a few % a code): two chains run side by side."""
+        got = {}
+        for k, c in enumerate(codes):
+            if k == 0:
+                g = guess(c)
+                got[c] = run(c, [0.75 * g] * len(pts), f_fast=1.2 * g)
+                continue
+            if k == 1:
+                fe = got[codes[0]]
+            else:
+                a, b = np.array(got[codes[k - 2]]), np.array(got[codes[k - 1]])
+                fe = list(b * b / a)
+            got[c] = run(c, fe)
+        return got
+
+    with ThreadPoolExecutor(2) as ex:
+        up = ex.submit(chain, list(range(0, 16)))      # code 0 the fastest
+        dn = ex.submit(chain, list(range(31, 15, -1)))
+        curves = {**up.result(), **dn.result()}
+    f_band = [list(map(float, curves[c])) for c in range(32)]
+    for c, row in enumerate(f_band):
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise DeckError(f"bands: band {c} does not rise with vt: {row}")
+    return {"runs": runs, "f_band": f_band}
+
+
+# ---- start-up: the bias from en rising, the ring at its vbn, vbp over time -------------
+
+STARTUP_NS = (1, 2, 4, 6, 8, 10, 15, 20, 25, 30, 35, 40, 50, 60, 80, 100, 130, 160, 200,
+              250, 300, 400, 500, 700, 1000)
+T_EN = 10e-9             # en rises here
+
+
+def startup(hdr, netlist, workdir, cp, *, levels, loads):
+    """Run 1: the bias (vt held at vmid) with the vco's gates as its load (ring stopped),
+    from its operating point with en low; en rises at T_EN; vbn and vbp are recorded
+    for 1 us.  Run 2: the ring at band START_BAND driven by
+    those vbn, vbp at the times STARTUP_NS after en, and at the bias's settled DC point
+    (the levels deck at vmid), one segment each.  startup_ratio is each frequency over the
+    settled one.  The ring's start-up is the bias's: the ring itself settles in a few
+    periods, so freezing vbn and vbp for a segment of ~1 ns reads the bias's state."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "bias_tran"
+    tstop = T_EN + STARTUP_NS[-1] * 1e-9 + 5e-9
+    body = head("start-up: bias from en rising", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {{vdd}})
+vvt vt 0 {levels['vmid']:.6f}
+vs0 fsel0 0 {{vdd}}
+vs1 fsel1 0 0
+xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+* iref into the pump's own reference diode (pump off, gain 0): with a source in its place
+* the en edge meets a NaN in the bias (doc/notes/modelbench-bias-en-edge-nan.md)
+vir iref irp 0
+xcp 0 vdd 0 vdd 0 0 0 0 0 0 irp cpo vdd 0 cp
+vcpo cpo 0 {levels['vmid']:.6f}
+* the ring's gates on vbn and vbp: the vco, stopped (its en low)
+xv vbn vbp b0 b1 b2 b3 b4 0 out vdd 0 vco
+""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(START_BAND))) + f"""
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {tstop:.6e} 0 0.5n
+wrdata bias.dat v(vbn) v(vbp)
+rusage time tranpoints
+.endc
+.end
+"""
+    # the operating point with en low (the bias powered down); where Newton fails there
+    # (doc/notes/bias-op-nan-ss-cold-high-supply.md), gmin stepping first, then 1 Gohm
+    # shunts (0.7 nA at the rail, far below the bias's microamperes)
+    err = None
+    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+        try:
+            sim(body.replace(".control\n", opt + ".control\n", 1), rd, "bias_tran", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    t, (vbn, vbp) = read_cols(rd / "bias.dat", 2, "bias_tran")
+    if not (abs(vbn[np.searchsorted(t, T_EN) - 1]) < 0.05 * vdd):
+        raise DeckError("startup: vbn not low before en rises (the bias is not off)")
+    ts = [T_EN + x * 1e-9 for x in STARTUP_NS]
+    pts = [(float(np.interp(x, t, vbn)), float(np.interp(x, t, vbp))) for x in ts]
+    i = levels["vt_grid"].index(levels["vmid"])
+    pts.append((levels["vbn_grid"][i], levels["vbp_grid"][i]))
+    # segments: 3 ns for the first samples (the ring may still be slow), then ~1 ns
+    fe = [1.5e9 if x < 10 else 3e9 for x in STARTUP_NS] + [3e9]
+    f = ring_run(hdr, net, wd / "ring", "ring", vdd, START_BAND, pts, levels["rvbn"],
+                 levels["rvbp"], fe, f"cl out 0 {loads['ceq']:.6e}", runs,
+                 slow_ok=range(len(STARTUP_NS)))
+    ratio = [float(x / f[-1]) for x in f[:-1]]
+    # a sample with no two edges in its segment reads 0.0: the ring is stopped or slower
+    # than 1 / (segment length) there; its bound is kept for the log
+    seg_len = [s[1] - s[2] for s in ring_segments(fe, len(pts))]
+    stopped = [STARTUP_NS[k] for k, x in enumerate(f[:-1]) if x == 0.0]
+    bound = max((1 / (seg_len[k] * f[-1]) for k, x in enumerate(f[:-1]) if x == 0.0),
+                default=0.0)
+    settled = [abs(r - 1) < 0.01 for r in ratio]
+    t1 = next((STARTUP_NS[k] * 1e-9 for k in range(len(ratio)) if all(settled[k:])), None)
+    if t1 is None:
+        raise DeckError(f"startup: the ring is not within 1 % of its settled frequency "
+                        f"{STARTUP_NS[-1]} ns after en (ratio {ratio[-1]:.4f})")
+    return {"runs": runs, "startup_t": [x * 1e-9 for x in STARTUP_NS], "startup_ratio": ratio,
+            "startup_f_settled": float(f[-1]), "startup_t_1pct": t1,
+            "startup_stopped_ns": stopped, "startup_stopped_ratio_bound": bound,
+            "startup_vbn_end_dev": float(vbn[-1] - pts[-1][0]),
+            "startup_vbp_end_dev": float(vbp[-1] - pts[-1][1])}
+
+
+# ---- the pump: current per code, over vt, mismatch over seeds, the pfd + cp pair -------
+
+PUMP_CODE = 16           # code of the seeds' screen and the pair transients
+PUMP_VT_CODES = (1, 8, 16, 31)
+
+
+T_STATE = 20e-9          # each pump state held this long (quasi-static, gear)
+
+
+def _states_deck(title, hdr, net, iref, vdd, states, mc=0, seed=None, extra=""):
+    """The pump (the first instance, so that a seed draws the same offsets as in the pair
+    deck, where the pfd follows it) stepped through `states` [(code, mode, vout)] -- mode
+    1 up, 0 down, 2 both off -- each held T_STATE, pins switched with 20 ps edges as the
+    pfd drives them.  A DC operating point a state would cost a gmin-stepping solve each
+    (Newton from zero fails on the pump's servo loops); held states settle to within a
+    few 1e-5 (the deck checks it).  Gear integration: trapezoidal rings point to point in
+    a current read through an ideal source."""
+    def src(name, vals):
+        pts = [(0.0, vals[0])]
+        for k in range(1, len(vals)):
+            if vals[k] != vals[k - 1]:
+                pts += [(k * T_STATE, vals[k - 1]), (k * T_STATE + 20e-12, vals[k])]
+        return f"{name} 0 {pwl(pts)}"
+    lines = [src(f"vg{b} g{b}", [vdd * ((c >> b) & 1) for c, _, _ in states]) for b in range(5)]
+    lines += [src("vup cu", [vdd * (m == 1) for _, m, _ in states]),
+              src("vupb cub", [vdd * (m != 1) for _, m, _ in states]),
+              src("vdn cd", [vdd * (m == 0) for _, m, _ in states]),
+              src("vdnb cdb", [vdd * (m != 0) for _, m, _ in states]),
+              src("vout out", [v for _, _, v in states])]
+    tstop = len(states) * T_STATE
+    return head(title, hdr, net, mc=mc, seed=seed) + f"""
+vdd vdd 0 {{vdd}}
+iref vdd iref {iref:.6e}
+ven en 0 {{vdd}}
+""" + "\n".join(lines) + f"""
+xcp cu cub cd cdb g0 g1 g2 g3 g4 en iref out vdd 0 cp
+{extra}
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n {tstop:.6e} 0 0.5n
+wrdata states.dat i(vout)
+rusage time tranpoints
+.endc
+.end
+"""
+
+
+def _states_read(path, n, where):
+    """The pump's output current in each held state: the mean over the state's last 3 ns,
+    positive into out (up).  A state whose mean over 12-15 ns differs by more than 1e-3
+    (or 1 nA) is not settled: DeckError."""
+    t, (i,) = read_cols(path, 1, where)
+    if t[-1] < n * T_STATE * 0.999:
+        raise DeckError(f"{where}: the run ends at {t[-1]:g} s")
+    out = []
+    for k in range(n):
+        a = (t > k * T_STATE + 17e-9) & (t < (k + 1) * T_STATE)
+        b = (t > k * T_STATE + 12e-9) & (t < k * T_STATE + 15e-9)
+        if a.sum() < 2 or b.sum() < 2:
+            raise DeckError(f"{where}: state {k} holds too few points")
+        x, y = i[a].mean(), i[b].mean()
+        if abs(x - y) > max(1e-3 * abs(x), 1e-9):
+            raise DeckError(f"{where}: state {k} not settled ({y:g} then {x:g} A)")
+        # i(vout) is the current from out through the source to ground: what the pump
+        # sources into out (up) reads positive
+        out.append(x)
+    return np.array(out)
+
+
+def pump(hdr, netlist, workdir, cp, *, levels):
+    """icp_up, icp_dn per gain code at vmid, and over vt 0.2-0.5 V at PUMP_VT_CODES (nominal,
+    iref an ideal source of the bias's measured iref); the up/down mismatch of mc_seeds
+    seeds at PUMP_CODE over vt 0.2-0.5 V (DC); the pfd + cp pair in transient at zero input
+    offset (both pfd inputs on one reference node), nominal and for the two seeds of the
+    largest |mismatch| at vmid: t_reset, q_pair, the pair's power, each seed's charge.
+    Signs: up current sources into out, down sinks from it (both given positive);
+    mismatch is (up - dn) / mean; a pair charge is the charge into out a reference cycle
+    (positive raises vt)."""
+    from concurrent.futures import ThreadPoolExecutor
+    wd = Path(workdir)
+    full, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    vmid = levels["vmid"]
+    iref = levels["iref"]
+    runs = []
+    vts = [round(0.2 + 0.05 * k, 3) for k in range(7)]
+
+    # -- nominal: every code at vmid (up, both off, then down), then a few codes over vt
+    def window(code):     # up over vt rising, both off, then down over vt falling
+        return ([(code, 1, v) for v in vts] + [(code, 2, vts[-1])]
+                + [(code, 0, v) for v in reversed(vts)])
+
+    states = ([(c, 1, vmid) for c in range(32)] + [(31, 2, vmid)]
+              + [(c, 0, vmid) for c in reversed(range(32))])
+    for c in PUMP_VT_CODES:
+        states += window(c)
+    sim(_states_deck("pump: current per code and over vt", hdr, net, iref, vdd, states),
+        wd / "codes", "codes", runs)
+    i = _states_read(wd / "codes" / "states.dat", len(states), "codes")
+    icp_up = [float(i[c]) for c in range(32)]
+    icp_dn = [float(-i[64 - c]) for c in range(32)]
+    if not all(v >= 0 for v in icp_dn + icp_up) or icp_up[31] <= icp_up[1] or icp_up[1] <= 0:
+        raise DeckError(f"pump: currents not rising with the code (up {icp_up[:3]}..., "
+                        f"dn {icp_dn[:3]}...)")
+    if abs(i[32]) > 1e-8:
+        raise DeckError(f"pump: {i[32]:g} A with up and down both off")
+    out = {"runs": runs, "icp_up": icp_up, "icp_dn": icp_dn, "pump_code": PUMP_CODE}
+    worst_vt = 0.0
+    for j, c in enumerate(PUMP_VT_CODES):
+        seg = i[65 + 15 * j: 65 + 15 * (j + 1)]
+        up, dn = seg[:7], -seg[8:][::-1]
+        m = 2 * (up - dn) / (up + dn)
+        out[f"mismatch_window_code{c}"] = float(m[np.argmax(np.abs(m))])
+        worst_vt = max(worst_vt, float(np.max(np.abs(m))))
+    out["mismatch_nominal_window_max"] = worst_vt
+
+    # -- seeds: mc = 1, each its own run and .option seed, unfolded; up, both off and down
+    # at vmid.  Newton from zero fails on the pump (gmin stepping, ~2 s a run): the
+    # nominal pump's own operating point, from an unfolded run, is every seed's .nodeset
+    nseed = int(cp["mc_seeds"])
+    st = [(PUMP_CODE, 1, vmid), (PUMP_CODE, 2, vmid), (PUMP_CODE, 0, vmid)]
+    text = _states_deck("pump: nominal operating point, unfolded", hdr, full, iref, vdd, st)
+    text = text.replace("tran 0.1n", "op\nset filetype=ascii\nwrite op.raw\n* tran 0.1n")
+    text = text.replace("wrdata states.dat i(vout)", "")
+    sim(text, wd / "op", "op", runs)
+    names, vals = spice.read_raw_last(wd / "op" / "op.raw")
+    guess = [f"v({a})={b:.6f}" for a, b in zip(names, vals) if a.lower().startswith("xcp.")]
+    if len(guess) < 20:
+        raise DeckError(f"pump: the nominal operating point holds {len(guess)} pump nodes")
+    nodeset = "".join(f".nodeset {' '.join(guess[k:k + 8])}\n" for k in range(0, len(guess), 8))
+
+    def screen(k):
+        sim(_states_deck(f"pump: seed {k}", hdr, full, iref, vdd, st, mc=1, seed=k,
+                         extra=nodeset), wd / f"seed{k:02d}", "seed", runs)
+        i = _states_read(wd / f"seed{k:02d}" / "states.dat", len(st), f"seed {k}")
+        up, dn = i[0], -i[2]
+        return float(2 * (up - dn) / (up + dn)), float((up + dn) / 2)
+
+    with ThreadPoolExecutor(2) as ex:
+        seeds = list(ex.map(screen, range(1, nseed + 1)))
+    mids = [s[0] for s in seeds]
+    order = sorted(range(nseed), key=lambda j: -abs(mids[j]))
+    out["mismatch_seeds_vmid"] = mids
+    out["icp_seeds_vmid"] = [s[1] for s in seeds]
+
+    # -- the pair in transient: nominal (folded) and the two worst seeds (mc = 1); the
+    # pump is the first instance, as in the screen, so a seed draws the same offsets
+    def pair(tag, netp, mc, seed, tmax):
+        rdk = wd / f"pair_{tag}"
+        b = head(f"pump: pfd + cp pair, {tag}", hdr, netp, mc=mc, seed=seed) + f"""
+vdd vdd 0 {{vdd}}
+iref vdd iref {iref:.6e}
+ven en 0 {{vdd}}
+""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + f"""
+vout out 0 {vmid:.6f}
+vref0 refe 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)
+rref refe ref 100
+cref ref 0 2f
+xcp pu pub pd pdb g0 g1 g2 g3 g4 en iref out vdd 0 cp
+xpfd ref ref 0 pu pub pd pdb near vdd 0 pfd
+{nodeset if mc else ""}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 6.3n 0 {tmax}
+meas tran pr_q1 integ i(vout) from=2.3n to=4.3n
+meas tran pr_q2 integ i(vout) from=4.3n to=6.3n
+meas tran pr_idd avg i(vdd) from=2.3n to=6.3n
+wrdata pair.dat v(pu) v(pd)
+rusage time tranpoints
+.endc
+.end
+"""
+        if mc:       # a seed: one measured cycle (the nominal pair's two agree to 0.01 fC)
+            b = b.replace("tran 1p 6.3n", "tran 1p 4.3n").replace(
+                "meas tran pr_q2 integ i(vout) from=4.3n to=6.3n",
+                "meas tran pr_q2 integ i(vout) from=2.3n to=4.3n").replace(
+                "meas tran pr_idd avg i(vdd) from=2.3n to=6.3n",
+                "meas tran pr_idd avg i(vdd) from=2.3n to=4.3n")
+        stop = "4.3n" if mc else "6.3n"
+        err = None
+        for tm in dict.fromkeys((tmax, "2p", "1p")):   # smaller steps where one stalls
+            try:
+                v = sim(b.replace(f"tran 1p {stop} 0 {tmax}", f"tran 1p {stop} 0 {tm}"), rdk,
+                        "pair", runs)
+                break
+            except spice.SimError as e:
+                err = e
+        else:
+            raise err
+        q1, q2, idd = need(v, ["pr_q1", "pr_q2", "pr_idd"], f"pair {tag}")
+        # i(vout): from out through the source, i.e. the charge the pump puts into out
+        q = (q1 + q2) / 2
+        t, (pu, pd) = read_cols(rdk / "pair.dat", 2, f"pair {tag}")
+        w = []
+        for sig in (pu, pd):
+            r = edges(t, sig, vdd / 2, 0.3e-9, t[-1])
+            f = spice_falls(t, sig, vdd / 2, 0.3e-9, t[-1])
+            if len(r) < 2 or len(f) < 2:
+                raise DeckError(f"pair {tag}: up/dn pulses not seen ({len(r)}, {len(f)})")
+            w.append(float(np.mean([f[f > x][0] - x for x in r[-2:]])))
+        return q, w, -idd * vdd
+
+    with ThreadPoolExecutor(3) as ex:
+        jobs = [ex.submit(pair, "nominal", net, 0, None, "2p")] + \
+               [ex.submit(pair, f"seed{j + 1:02d}", full, 1, j + 1, "5p") for j in order[:2]]
+        (q0, w0, p0), *worst = [j.result() for j in jobs]
+    out["t_reset"] = float(np.mean(w0))
+    out["t_up_pulse"], out["t_dn_pulse"] = w0
+    out["q_pair"] = float(q0)
+    out["p_pair"] = float(p0)
+    i_code = (icp_up[PUMP_CODE] + icp_dn[PUMP_CODE]) / 2
+    # the worst seed: of the two screened, the one whose pair charge strays most from the
+    # nominal pair's; its mismatch is its DC one at vmid
+    k = max(range(2), key=lambda j: abs(worst[j][0] - q0))
+    out["mismatch_worst"] = float(mids[order[k]])
+    out["mismatch_worst_seed"] = order[k] + 1
+    out["q_pair_seeds"] = {str(order[j] + 1): float(worst[j][0]) for j in range(2)}
+    out["offset_worst_seed_s"] = float(-worst[k][0] / i_code)
+    out["offset_nominal_s"] = float(-q0 / i_code)
+    return out
+
+
+def spice_falls(t, v, level, t0, t1):
+    from model import measure
+    e = measure.crossings(t, v, level, rising=False)
+    return e[(e >= t0) & (e <= t1)]
+
+
+# ---- the lock point of the band curves -------------------------------------------------
+
+def lock_point(vt_grid, f_band, f=F_TARGET, vmid=None, vdd=0.7):
+    """The band whose curve holds f nearest vmid, and the vt there, on the model's own
+    interpolation of the curves (model.zloop.BandCurves, PCHIP): (band, vt).  DeckError
+    when no band holds f inside the grid."""
+    from types import SimpleNamespace
+    from model.zloop import BandCurves
+    vmid = vmid if vmid is not None else vt_grid[len(vt_grid) // 2]
+    curves = BandCurves(SimpleNamespace(vt_grid=list(vt_grid), f_band=f_band, vdd=vdd))
+    best = None
+    for b, row in enumerate(f_band):
+        if not row[0] <= f <= row[-1]:
+            continue
+        vt = curves.vt_for(b, f)
+        if best is None or abs(vt - vmid) < abs(best[1] - vmid):
+            best = (b, vt)
+    if best is None:
+        raise DeckError(f"no band holds {f / 1e9:.3f} GHz over vt {vt_grid[0]}-{vt_grid[-1]} V")
+    return best
+
+
+# ---- the release kick: pfd + cp + lf ----------------------------------------------------
+
+def kick(hdr, netlist, workdir, cp, *, levels, vt_lock):
+    """The filter held at vt_lock (hold high, pump off, pfd reset; the held node preset
+    through an ideal switch that opens at 1 ns), then pump_en, pfd_rst and hold released
+    together at 3 ns with no reference or feedback edge.  q_kick is the change of the
+    filter's charge, C2 dvt + C1 dvc1, from 3 ns to 40 ns (R1 C2 ~4 ns)."""
+    wd = Path(workdir)
+    full, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    lfv = lf_values(Path(full).read_text(), cp)
+    runs = []
+    rd = wd / "kick"
+    t_rel = 3e-9
+    body = head("release kick: pfd + cp + lf", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+iref vdd iref {levels['iref']:.6e}
+""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + f"""
+vpen pump_en 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 10e-12:.4e} {vdd})
+vrst rst 0 pwl(0 {vdd} {t_rel:.4e} {vdd} {t_rel + 10e-12:.4e} 0)
+vhold hold 0 pwl(0 {vdd} {t_rel:.4e} {vdd} {t_rel + 10e-12:.4e} 0)
+vforce force 0 0
+vvf vf 0 {levels['vmid']:.6f}
+xcp pu pub pd pdb g0 g1 g2 g3 g4 pump_en iref cpo vdd 0 cp
+xpfd 0 0 rst pu pub pd pdb near vdd 0 pfd
+xlf cpo vt hold force vf vdd 0 lf
+vpre pre 0 {vt_lock:.6f}
+spre pre vt swc 0 swpre
+vswc swc 0 pwl(0 1 1n 1 1.01n 0)
+.model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e16
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 40n 0 20p
+meas tran kk_vt0 find v(vt) at={t_rel:.4e}
+meas tran kk_vc0 find v(xlf.vc1) at={t_rel:.4e}
+meas tran kk_vt1 find v(vt) at=40n
+meas tran kk_vc1 find v(xlf.vc1) at=40n
+meas tran kk_vtmin min v(vt) from={t_rel:.4e} to=40n
+meas tran kk_vtmax max v(vt) from={t_rel:.4e} to=40n
+rusage time tranpoints
+.endc
+.end
+"""
+    err = None
+    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+        try:
+            v = sim(body.replace(".control\n", opt + ".control\n", 1), rd, "kick", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    vt0, vc0, vt1, vc1, vmin, vmax = need(
+        v, ["kk_vt0", "kk_vc0", "kk_vt1", "kk_vc1", "kk_vtmin", "kk_vtmax"], "kick")
+    if abs(vt0 - vt_lock) > 2e-3:
+        raise DeckError(f"kick: held vt {vt0:g} V, preset {vt_lock:g} V")
+    q = lfv["c2"] * (vt1 - vt0) + lfv["c1"] * (vc1 - vc0)
+    return {"runs": runs, "q_kick": float(q), "kick_vt_step": float(vt1 - vt0),
+            "kick_vt_peak": float(vmin - vt0 if abs(vmin - vt0) > abs(vmax - vt0) else vmax - vt0),
+            "kick_vt": vt_lock}
+
+
+# ---- held-node leakage over 10 us of standby --------------------------------------------
+
+T_HOLD = 10e-6
+
+
+def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
+    """Two filters held (hold high, force low), each with its cp pin on a pump that is off
+    (pump_en low, up and down low as pfd_rst leaves them) and vf at vlo: one from a preset
+    vt_top (the fine window's top, where the vt-side switches leak most), one from vt_lock.
+    Each preset switch opens at 5 ns; after 10 us the filter's charge change gives the
+    held-node current (positive raises vt) and the droop.  Also the lf's supply power."""
+    wd = Path(workdir)
+    full, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    lfv = lf_values(Path(full).read_text(), cp)
+    runs = []
+    rd = wd / "leakage"
+    t0, t1 = 10e-9, 10e-9 + T_HOLD
+    inst = ""
+    for k, v0 in enumerate((vt_top, vt_lock)):
+        inst += f"""
+vdl{k} vdl{k} 0 {{vdd}}
+iref{k} vdd iref{k} {levels['iref']:.6e}
+xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 0 iref{k} cp{k} vdd 0 cp
+xlf{k} cp{k} vt{k} hold 0 vf vdl{k} 0 lf
+vpre{k} pre{k} 0 {v0:.6f}
+spre{k} pre{k} vt{k} swc 0 swpre
+"""
+    body = head("held-node leakage", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+vhold hold 0 {{vdd}}
+vvf vf 0 {levels['vlo']:.6f}
+""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + inst + f"""
+vswc swc 0 pwl(0 1 5n 1 5.01n 0)
+.model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e16
+.option method=trap
+.control
+tran 1n {t1:.6e} 0 20n
+""" + "".join(f"""meas tran lk_vt{k}a find v(vt{k}) at={t0:.4e}
+meas tran lk_vc{k}a find v(xlf{k}.vc1) at={t0:.4e}
+meas tran lk_vt{k}b find v(vt{k}) at={t1:.6e}
+meas tran lk_vc{k}b find v(xlf{k}.vc1) at={t1:.6e}
+""" for k in range(2)) + f"""meas tran lk_idl avg i(vdl1) from={t0:.4e} to={t1:.6e}
+rusage time tranpoints
+.endc
+.end
+"""
+    err = None
+    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+        try:
+            v = sim(body.replace(".control\n", opt + ".control\n", 1), rd, "leakage", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    out = {"runs": runs}
+    for k, tag in enumerate(("top", "lock")):
+        a, ac, b, bc = need(v, [f"lk_vt{k}a", f"lk_vc{k}a", f"lk_vt{k}b", f"lk_vc{k}b"],
+                            "leakage")
+        q = lfv["c2"] * (b - a) + lfv["c1"] * (bc - ac)
+        out[f"i_leak_{tag}"] = float(q / T_HOLD)
+        out[f"droop_{tag}"] = float(a - b)
+        out[f"vt_{tag}"] = (vt_top, vt_lock)[k]
+    # the model's held-node current: the larger of the two (a band may lock anywhere in
+    # the window), with its sign
+    tag = max(("top", "lock"), key=lambda t: abs(out[f"i_leak_{t}"]))
+    out["i_leak"] = out[f"i_leak_{tag}"]
+    out["i_leak_at"] = tag
+    out["p_lf"] = float(-need(v, ["lk_idl"], "leakage")[0] * vdd)
+    return out
+
+
+# ---- force: vt and C1 driven to vf ------------------------------------------------------
+
+def force(hdr, netlist, workdir, cp, *, levels):
+    """The bias and the lf with hold and force high: vt settled at vlo (fsel 00) at the
+    operating point, then fsel steps to 10 (vhi) at 20 ns.  tau_force is the time from the
+    step for the slower of vt and C1's node to cover 1 - 1/e of the way to its value at
+    the end of the run (1 us); also the time to settle within 1 mV."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "force"
+    t1, tstop = 20e-9, 1.02e-6
+    body = head("force: vt and C1 to vf", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vs0 fsel0 0 0
+vs1 fsel1 0 pwl(0 0 {t1:.4e} 0 {t1 + 20e-12:.4e} {vdd})
+vhold hold 0 {{vdd}}
+vforce force 0 {{vdd}}
+xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+vir iref 0 {levels['v_iref']:.6f}
+vcpo cpo 0 {levels['vmid']:.6f}
+xlf cpo vt hold force vf vdd 0 lf
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {tstop:.6e} 0 0.5n
+wrdata force.dat v(vt) v(xlf.vc1)
+rusage time tranpoints
+.endc
+.end
+"""
+    err = None
+    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+        try:
+            sim(body.replace(".control\n", opt + ".control\n", 1), rd, "force", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    t, (vt, vc1) = read_cols(rd / "force.dat", 2, "force")
+    out = {"runs": runs}
+    taus = []
+    for name, v in (("vt", vt), ("vc1", vc1)):
+        v0 = float(np.interp(t1, t, v))
+        vend = float(v[-1])
+        if abs(v0 - levels["vlo"]) > 5e-3 or abs(vend - levels["vhi"]) > 5e-3:
+            raise DeckError(f"force: {name} from {v0:.4f} to {vend:.4f} V, levels "
+                            f"{levels['vlo']:.4f} -> {levels['vhi']:.4f} V")
+        x = (v - v0) / (vend - v0)
+        k = np.nonzero((t > t1) & (x >= 1 - np.exp(-1)))[0]
+        if not len(k):
+            raise DeckError(f"force: {name} never covers 63 % of its step")
+        i = k[0]
+        tau = float(np.interp(1 - np.exp(-1), x[i - 1:i + 1], t[i - 1:i + 1]) - t1)
+        far = np.nonzero(np.abs(v - vend) > 1e-3)[0]
+        out[f"tau_force_{name}"] = tau
+        out[f"settle_1mv_{name}"] = float(t[far[-1] + 1] - t1) if len(far) else 0.0
+        taus.append(tau)
+    out["tau_force"] = max(taus)
+    return out
+
+
+# ---- the reference buffer's delay ------------------------------------------------------
+
+def ref_source(cp, t0, name="vsrc", node="rsrc", supply="vdd"):
+    """The reference: vdd/2 (1 + tanh(k sin(2 pi fref (t - t0)))), rising through vdd/2 at
+    t0 + n Tref, k set for 10-90 % edges of ref_edge; a smooth source (a pulse's corners
+    stall ngspice's step control: doc/notes/loop-reference-source.md).  Then ref_rs onto
+    ref_cwire at node ref_in."""
+    k = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * spice.si(cp["ref_edge"]))
+    return (f"b{name} {node} 0 v={{v({supply})/2*(1+tanh({k:.5f}*sin({2 * np.pi * FREF:.8e}"
+            f"*(time-{t0:.6e}))))}}\nrrs {node} ref_in {{ref_rs}}\ncrs ref_in 0 {{ref_cwire}}\n")
+
+
+def refbuf(hdr, netlist, workdir, cp):
+    """The reference through ref_rs and ref_cwire into refbuf, loaded by the pfd's ref
+    input (the pfd held in reset) and 2 fF for the logic's refck pin: t_refbuf from ref_in
+    (the pin) to refck, both at vdd/2 on rising edges; the source-to-refck delay beside."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "refbuf"
+    t0 = 0.5e-9
+    body = head("refbuf: delay", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+{ref_source(cp, t0)}
+xrb ref_in refck vdd 0 refbuf
+xpfd refck 0 vdd pu pub pd pdb near vdd 0 pfd
+clg refck 0 2f
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 5n 0 2p
+wrdata refbuf.dat v(rsrc) v(ref_in) v(refck)
+rusage time tranpoints
+.endc
+.end
+"""
+    sim(body, rd, "refbuf", runs)
+    t, (src, rin, rck) = read_cols(rd / "refbuf.dat", 3, "refbuf")
+    es, ei, eo = (edges(t, x, vdd / 2, 2e-9, 5e-9) for x in (src, rin, rck))
+    if len(es) < 2 or len(ei) < 2 or len(eo) < 2:
+        raise DeckError(f"refbuf: edges {len(es)}, {len(ei)}, {len(eo)}")
+    d = [float(np.min(np.abs(eo - x))) for x in ei[:2]]
+    ds = [float(np.min(np.abs(eo - x))) for x in es[:2]]
+    return {"runs": runs, "t_refbuf": float(np.mean(d)), "t_src_refck": float(np.mean(ds))}
+
+
+# ---- the pfd's near window -------------------------------------------------------------
+
+def near(hdr, netlist, workdir, cp):
+    """The pfd, its ref and fb through 2-inverter buffers (as from refbuf and the divider),
+    its outputs loaded by 3 fF each (the pump's steering gates); rst high for the first
+    0.2 ns (both flops and near cleared), one comparison at 0.5 ns with fb offset by d,
+    near read at 1.4 ns.  Each side's edge is bisected over 0-64 ps in whole ps (some
+    fractional edge times stall ngspice: doc/notes/pfd-cp-bench-ngspice-pitfalls.md);
+    near_window is the smaller of the two."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "near"
+    body = head("pfd: near window", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+vref0 refe 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)
+vfb0 fbe 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)
+vrst rste 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)
+rref refe refr 100
+rfb fbe fbr 100
+rrst rste rst 100
+cref refr 0 2f
+cfb fbr 0 2f
+crst rst 0 2f
+xbr1 refr refb vdd 0 refbuf
+xbr2 refb ref vdd 0 refbuf
+xbf1 fbr fbb vdd 0 refbuf
+xbf2 fbb fb vdd 0 refbuf
+xpfd ref fb rst up upb dn dnb near vdd 0 pfd
+cup up 0 3f
+cupb upb 0 3f
+cdn dn 0 3f
+cdnb dnb 0 3f
+cnear near 0 1f
+.option method=trap
+.control
+set noaskquit
+let lo = 0
+let hi = 0
+let mid = 0
+let it = 0
+let j = 0
+let td = 0
+let sgn = vector(2)
+let sgn[0] = 1
+let sgn[1] = -1
+while j < 2
+  let lo = 0
+  let hi = 64
+  let it = 0
+  while it < 6
+    let mid = floor((lo + hi)/2)
+    let td = 0.5e-9 + sgn[j]*mid*1e-12
+    alter @vfb0[pulse] = [ 0 {vdd} $&td 20p 20p 0.98n 2n ]
+    tran 1p 1.5n 0 2p
+    meas tran nv find v(near) at=1.4n
+    if nv > {vdd / 2}
+      let lo = mid
+    else
+      let hi = mid
+    end
+    let it = it + 1
+    destroy all
+  end
+  if j = 0
+    echo nr_late_lo = $&lo
+    echo nr_late_hi = $&hi
+  else
+    echo nr_early_lo = $&lo
+    echo nr_early_hi = $&hi
+  end
+  let j = j + 1
+end
+.endc
+.end
+"""
+    v = sim(body, rd, "near", runs)
+    lo_l, hi_l, lo_e, hi_e = need(
+        v, ["nr_late_lo", "nr_late_hi", "nr_early_lo", "nr_early_hi"], "near")
+    if not (0 < lo_l < 63 and 0 < lo_e < 63 and hi_l - lo_l == 1 and hi_e - lo_e == 1):
+        raise DeckError(f"near: window edges not found inside 0-64 ps ({lo_l:g}-{hi_l:g}, "
+                        f"{lo_e:g}-{hi_e:g})")
+    late, early = (lo_l + 0.5) * 1e-12, (lo_e + 0.5) * 1e-12
+    return {"runs": runs, "near_window": min(late, early), "near_late": late,
+            "near_early": early}
+
+
+# ---- restart: the ring restarted on a refck edge with the divider armed -----------------
+
+def restart(hdr, netlist, workdir, cp, *, levels, loads, refbuf, band_lock, vt_lock):
+    """bias (vt held at vt_lock, en high), vco at band_lock, div2 and div567 at N 14 (armed at
+    0.3 ns while the ring is stopped), outbuf's input as its equivalent capacitance, and
+    the reference through ref_rs and ref_cwire into refbuf; ring_en rises model.zloop's
+    Plant.T_PIN (the logic's clock to output, as the plant takes it) after the refck edge
+    near 0.6 ns (source edge + its delay to refck from the refbuf deck), as the logic
+    restarts the ring on a reference edge; the bias's iref flows into a source at the
+    voltage of the pump's reference diode (levels deck).  Each block on its own supply.
+
+    t_restart: from ring_en (vdd/2) to the first fb edge, less N periods of the ring's
+    steady frequency (its edges N to 2N); e_restart: the first fb edge against the refck
+    edge one period after the restarting one (the edge the pfd compares it with), at the
+    band's lock point as model/params.py defines it; t_div: fb edge 2 after ring edge 2N
+    that makes it (ring edge 0 is the first after ring_en; fb edge m comes on ring edge
+    m N); the supplies' power from fb edge 1 to 2 (one reference period: whole refbuf
+    and divider cycles)."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "restart"
+    from model.zloop import Plant
+    t_pin = Plant.T_PIN           # the logic's pins change this long after the refck edge
+    n = N_TARGET
+    t_src = 0.6e-9
+    t_en = t_src + refbuf["t_src_refck"] + t_pin
+    tstop = t_en + 2 * TREF + 0.3e-9
+    s1, s0 = 1, 0                 # N 14: divide by 7 after the divide-by-2
+    body = head("restart: ring restarted with the divider armed", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+vddr vddr 0 {{vdd}}
+vdd2 vdd2 0 {{vdd}}
+vdd5 vdd5 0 {{vdd}}
+vddf vddf 0 {{vdd}}
+{ref_source(cp, t_src, supply="vddf")}
+xrb ref_in refck vddf 0 refbuf
+clg refck 0 5f
+ven en 0 {{vdd}}
+vvt vt 0 {vt_lock:.6f}
+vs0 fsel0 0 {{vdd}}
+vs1 fsel1 0 0
+xb vt en fsel0 fsel1 vf iref vbn vbp vtok vddb 0 bias
+* iref into a source at the voltage the pump's reference diode takes (levels deck)
+vir iref 0 {levels['v_iref']:.6f}
+""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
+vren ring_en 0 pwl(0 0 {t_en - 5e-12:.5e} 0 {t_en + 5e-12:.5e} {vdd})
+xv vbn vbp b0 b1 b2 b3 b4 ring_en ck vddr 0 vco
+cob ck 0 {loads['ceq_outbuf']:.6e}
+varm arm 0 pwl(0 0 0.2n 0 0.21n {vdd})
+vs0d s0 0 {vdd * s0}
+vs1d s1 0 {vdd * s1}
+xd2 ck arm ck2 vdd2 0 div2
+xd5 ck2 arm s0 s1 fb vdd5 0 div567
+cfb fb 0 3f
+.option method=trap rshunt=1e9
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {tstop:.6e} 0 2p
+wrdata restart.dat v(refck) v(ring_en) v(ck) v(fb) i(vddr) i(vddb) i(vdd2) i(vdd5) i(vddf)
+rusage time tranpoints
+.endc
+.end
+"""
+    err = None
+    for opt in ("", ".option noopiter\n"):
+        try:
+            sim(body.replace(".control\n", opt + ".control\n", 1), rd, "restart", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    t, (rck, ren, ck, fb, *isup) = read_cols(rd / "restart.dat", 9, "restart")
+    h = vdd / 2
+    e_en = edges(t, ren, h)
+    e_ref = edges(t, rck, h)
+    e_ck = edges(t, ck, h, t_en)
+    e_fb = edges(t, fb, h, t_en)
+    if len(e_en) != 1 or len(e_fb) < 2 or len(e_ck) < 2 * n + 2:
+        raise DeckError(f"restart: edges ring_en {len(e_en)}, fb {len(e_fb)}, ring {len(e_ck)}")
+    te = e_en[0]
+    f_ring = n / (e_ck[2 * n] - e_ck[n])
+    # fb edge m comes on ring edge m N (0 the first after ring_en): the divider's count
+    for m in (1, 2):
+        if not e_ck[m * n] < e_fb[m - 1] < e_ck[m * n + 1]:
+            raise DeckError(f"restart: fb edge {m} at {e_fb[m - 1]:g} s is not between ring "
+                            f"edges {m * n} and {m * n + 1}")
+    t_div = [float(e_fb[m - 1] - e_ck[m * n]) for m in (1, 2)]
+    k = int(np.argmin(np.abs(e_ref - (te - t_pin))))
+    if abs(e_ref[k] - (te - t_pin)) > 20e-12:
+        raise DeckError(f"restart: ring_en {te:g} s not {t_pin:g} s after a refck edge "
+                        f"({e_ref[k]:g} s)")
+    nxt = e_ref[e_ref > e_ref[k] + 0.5 * TREF]   # one period after the restarting edge
+    if not len(nxt):
+        raise DeckError("restart: no refck edge after the first fb edge")
+    # ring_en lands (te - e_ref[k]) after the refck edge, a few ps off t_pin (this deck's
+    # refck load is not the refbuf deck's); the first fb edge follows ring_en, so the
+    # error for ring_en exactly t_pin after the edge is shifted by the difference
+    out = {"runs": runs, "t_restart": float(e_fb[0] - te - n / f_ring),
+           "e_restart": float(e_fb[0] - nxt[0] + t_pin - (te - e_ref[k])),
+           "e_restart_as_run": float(e_fb[0] - nxt[0]), "t_div": t_div[1],
+           "t_div_first": t_div[0], "restart_f_ring": float(f_ring),
+           "restart_first_ring_edge": float(e_ck[0] - te),
+           "restart_en_after_refck": float(te - e_ref[k])}
+    w = (t >= e_fb[0]) & (t <= e_fb[1])
+    for name, i in zip(("ring", "bias", "div2", "div567", "refbuf"), isup):
+        out[f"p_{name}"] = float(-np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0]) * vdd)
+    return out
+

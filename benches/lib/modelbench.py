@@ -1,0 +1,289 @@
+"""The model bench: the block decks at one corner, the model's parameters they make, and
+the sampled model run with the logic (rtl/) through cocotb, which gives the model's rows.
+
+    measure(hdr, netlist, workdir, cp)    every block deck (benches/lib/blockdecks.py), at
+                                          most ELAQON_JOBS ngspice runs at once
+    build_params(cp, res, source)         model.params.CornerParams from the decks' results
+    run_model(p, params_json, workdir)    cold start at N 10, 12, 14 and relock at N 14
+                                          (benches/lib/cosim.py, contract C)
+    figures(p, cosim_res, g0, w)          bw_mhz, peaking_db (each N), lock_us, relock_ns,
+                                          the trimmed codes and their loop-gain error
+    power_blocks(res)                     the block decks' supply power at 7.0 GHz
+
+benches/pll.py is the command that signoff runs (bench `model`) and the generator of the
+logic bench's parameter files (`python3 benches/pll.py params`).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+LIB = Path(__file__).resolve().parent
+ROOT = LIB.parents[1]
+for _p in (str(LIB), str(ROOT)):
+    if _p not in sys.path:
+        sys.path.insert(0, _p)
+
+import blockdecks as bd  # noqa: E402
+from model.params import CornerParams  # noqa: E402
+
+NS = (10, 12, 14)
+PHASE_BOUND = 10e-12            # lock and relock: phase within 10 ps, held
+SCENARIOS = [f"cold_start_n{n}" for n in NS] + ["relock_n14"]
+TYPICAL = "tt_0p70v_25c"        # the jitter and fom rows' corner
+
+
+class BenchError(RuntimeError):
+    """A result that the bench cannot read or that does not mean what it must."""
+
+
+# ---- the corner ------------------------------------------------------------------------
+
+def corner_values(cp):
+    """The corner's parameters, each replaced by signoff's SIGNOFF_<NAME> where set (a run
+    with --at name=value changes it there and in the header)."""
+    out = dict(cp)
+    for k in list(out):
+        env = os.environ.get(f"SIGNOFF_{k.upper()}")
+        if env is not None and k not in ("corner", "process"):
+            out[k] = env
+    return out
+
+
+def provenance():
+    """The commit the cells and decks came from, and whether they were changed since."""
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                           capture_output=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches/lib",
+                                "benches/pll.py", "rtl", "model"], cwd=ROOT, text=True,
+                               capture_output=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown (no git)"
+    return f"commit {h}" + (" with uncommitted changes to cells, benches, rtl or model"
+                            if dirty else "")
+
+
+def rtl_constants():
+    """G0 and the trim window W of the logic (rtl/elaqon_ctrl.sv's parameter defaults)."""
+    text = (ROOT / "rtl" / "elaqon_ctrl.sv").read_text()
+    out = {}
+    for name, key in (("G0", "g0"), ("W_TRIM", "w")):
+        m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not m:
+            raise BenchError(f"rtl/elaqon_ctrl.sv: no parameter {name}")
+        out[key] = int(m.group(1))
+    return out
+
+
+# ---- the decks ---------------------------------------------------------------------------
+
+def measure(hdr, netlist, workdir, cp, say=print, extra_job=None):
+    """Every block deck at this corner; returns {deck: result} with each deck's wall time
+    under "wall" and its runs under "runs".  extra_job(res) -> dict, if given, runs beside
+    the decks once the band curves have given the lock point (the jitter estimate)."""
+    wd = Path(workdir)
+    res = {}
+    walls = {}
+
+    def timed(name, fn, **kw):
+        t0 = time.time()
+        r = fn(hdr, netlist, wd / name, cp, **kw)
+        walls[name] = time.time() - t0
+        runs = r.get("runs", [])
+        say(f"deck {name}: {len(runs)} runs, {sum(x[1] for x in runs)} steps, "
+            f"{sum(x[2] for x in runs):.1f} s of analysis, {walls[name]:.1f} s wall")
+        res[name] = r
+        return r
+
+    timed("levels", bd.levels)
+    L = res["levels"]
+    with ThreadPoolExecutor(8) as ex:
+        f_pump = ex.submit(timed, "pump", bd.pump, levels=L)
+        f_force = ex.submit(timed, "force", bd.force, levels=L)
+        f_near = ex.submit(timed, "near", bd.near)
+        f_ref = ex.submit(timed, "refbuf", bd.refbuf)
+        ld = timed("loads", bd.loads, levels=L)
+        f_start = ex.submit(timed, "startup", bd.startup, levels=L, loads=ld)
+        bands = timed("bands", bd.bands, levels=L, loads=ld)
+        band, vt = bd.lock_point(L["vt_grid"], bands["f_band"], vmid=L["vmid"],
+                                 vdd=float(cp["vdd"]))
+        res["lock"] = {"band_lock": band, "vt_lock": vt}
+        say(f"lock point at 7.0 GHz: band {band}, vt {vt:.4f} V")
+        f_extra = ex.submit(extra_job, res) if extra_job else None
+        f_kick = ex.submit(timed, "kick", bd.kick, levels=L, vt_lock=vt)
+        f_leak = ex.submit(timed, "leakage", bd.leakage, levels=L, vt_lock=vt)
+        timed("restart", bd.restart, levels=L, loads=ld, refbuf=f_ref.result(),
+              band_lock=band, vt_lock=vt)
+        for f in (f_pump, f_force, f_near, f_start, f_kick, f_leak):
+            f.result()
+        if f_extra is not None:
+            res["extra_job"] = f_extra.result()
+    res["lf"] = bd.lf_values(Path(netlist).read_text(), cp)
+    res["wall"] = walls
+    return res
+
+
+def build_params(cp, res, source):
+    """CornerParams from the decks' results (model/params.py names the fields); every other
+    figure the decks returned goes to `extra`.  A missing or garbled result raises
+    BenchError or ParamError."""
+    try:
+        L, B, S, P = res["levels"], res["bands"], res["startup"], res["pump"]
+        K, LK, F, R = res["kick"], res["leakage"], res["force"], res["restart"]
+        NR, RB, LF = res["near"], res["refbuf"], res["lf"]
+        d = dict(corner=str(cp["corner"]), vdd=float(cp["vdd"]), temp=float(cp["temp"]),
+                 fref=bd.FREF, r1=LF["r1"], c1=LF["c1"], c2=LF["c2"],
+                 icp_up=list(P["icp_up"]), icp_dn=list(P["icp_dn"]),
+                 mismatch_worst=P["mismatch_worst"], t_reset=P["t_reset"],
+                 q_pair=P["q_pair"], q_kick=K["q_kick"],
+                 vt_grid=list(L["vt_grid"]), f_band=[list(r) for r in B["f_band"]],
+                 startup_t=list(S["startup_t"]), startup_ratio=list(S["startup_ratio"]),
+                 vlo=L["vlo"], vmid=L["vmid"], vhi=L["vhi"], vtok_lo=L["vtok_lo"],
+                 vtok_hi=L["vtok_hi"], tau_force=F["tau_force"], i_leak=LK["i_leak"],
+                 t_restart=R["t_restart"], e_restart=R["e_restart"],
+                 near_window=NR["near_window"], t_div=R["t_div"], t_refbuf=RB["t_refbuf"])
+    except (KeyError, TypeError) as e:
+        raise BenchError(f"deck results incomplete: {e!r}") from e
+    used = {"levels": {"vt_grid", "vlo", "vmid", "vhi", "vtok_lo", "vtok_hi"},
+            "bands": {"f_band"}, "startup": {"startup_t", "startup_ratio"},
+            "pump": {"icp_up", "icp_dn", "mismatch_worst", "t_reset", "q_pair"},
+            "kick": {"q_kick"}, "leakage": {"i_leak"}, "force": {"tau_force"},
+            "restart": {"t_restart", "e_restart", "t_div"}, "near": {"near_window"},
+            "refbuf": {"t_refbuf"}}
+    extra = {}
+    for deck, r in res.items():
+        if deck in ("wall", "lf", "extra_job") or not isinstance(r, dict):
+            continue
+        for k, v in r.items():
+            if k == "runs" or k in used.get(deck, ()):
+                continue
+            extra[f"{deck}.{k}"] = _jsonable(v)
+    extra["power_blocks_w"] = power_blocks(res)
+    p = CornerParams(source=source, extra=extra, **d)
+    p.validate()
+    return p
+
+
+def power_blocks(res):
+    """Supply power of each block at 7.0 GHz from the decks (W): ring, bias, dividers and
+    refbuf from the restart deck (ring at the 7.0 GHz lock point), outbuf from the loads
+    deck's run with the real cells (scaled to 7.0 GHz from the band's frequency there),
+    the pfd + cp pair at zero offset and code PUMP_CODE, the lf in standby (its
+    follower; static)."""
+    try:
+        R, ld, P, LK = res["restart"], res["loads"], res["pump"], res["leakage"]
+        out = {"ring": R["p_ring"], "bias": R["p_bias"], "div2": R["p_div2"],
+               "div567": R["p_div567"], "refbuf": R["p_refbuf"],
+               "outbuf": ld["p_outbuf_cal"] * bd.F_TARGET / ld["f_cal"],
+               "pfd_cp": P["p_pair"], "lf": LK["p_lf"]}
+    except KeyError as e:
+        raise BenchError(f"power: deck result missing {e}") from e
+    for k, v in out.items():
+        if not (isinstance(v, float) and math.isfinite(v) and v > 0):
+            raise BenchError(f"power: {k} = {v!r}")
+    out["total"] = float(sum(out.values()))
+    return out
+
+
+def _jsonable(v):
+    if isinstance(v, dict):
+        return {str(k): _jsonable(x) for k, x in v.items()}
+    if isinstance(v, (list, tuple, np.ndarray)):
+        return [_jsonable(x) for x in v]
+    if isinstance(v, (np.floating, np.integer)):
+        return v.item()
+    return v
+
+
+# ---- the model with the logic -------------------------------------------------------------
+
+def run_model(params_json, workdir, seed=1):
+    """Cold start at each N and relock at N 14: benches/lib/cosim.py's run_scenarios."""
+    from cosim import run_scenarios
+    return run_scenarios(params_json, SCENARIOS, Path(workdir), seed=seed)
+
+
+def figures(p: CornerParams, res, g0, w):
+    """The model's rows from the cosimulation's traces (contract C) and the linear loop.
+
+    For each N: lock_us_nNN (from enable to phase within 10 ps, held to the end: model.
+    measure.settle_time), the trimmed code, bw_mhz_nNN and peaking_db_nNN (model.linear at
+    the locked vt and the trimmed code), and trim_gain_err_pct_nNN: the loop gain
+    Icp(code) Kv(vt) R1/N against the trim's target G0 I_lsb R1 fref/(W (vhi - vlo)), Kv the
+    band curve's local slope, I_lsb the pump's current per code (least squares through
+    zero over the measured codes).  relock_ns from the relock scenario's standby exit.
+    Returns (figures, notes): a figure that cannot be measured is left out, and a note
+    says why."""
+    from model import measure
+    from model.linear import closed_loop_bw_peaking, loop_point
+    from model.zloop import BandCurves
+    out, notes = {}, []
+    curves = BandCurves(p)
+    codes = np.arange(32)
+    imean = 0.5 * (np.array(p.icp_up) + np.array(p.icp_dn))
+    i_lsb = float(np.sum(codes * imean) / np.sum(codes * codes))
+    for n in NS:
+        r = res.get(f"cold_start_n{n}")
+        if r is None:
+            raise BenchError(f"no result for cold_start_n{n}")
+        tag = f"n{n}"
+        out[f"cold_start_locked_{tag}"] = int(bool(r["ok"]))
+        for k in ("band", "gain", "count_lo", "count_hi"):
+            out[f"{k}_{tag}"] = int(r[k])
+        out[f"trim_code_{tag}"] = int(r["gain"])
+        if not r["ok"]:
+            notes.append(f"N {n}: the cold start did not lock in {r['cycles']} cycles "
+                         f"(state {r.get('state')}); lock_us, bw_mhz and peaking_db at N {n} "
+                         "not measured")
+            continue
+        tr = r["trace"]
+        try:
+            out[f"lock_us_{tag}"] = measure.settle_time(tr["t"], tr["phase_err"], PHASE_BOUND,
+                                                        t_from=r["t_en"]) * 1e6
+        except ValueError as e:
+            notes.append(f"N {n}: lock time not measured ({e})")
+        vt = float(r["vt_locked"])
+        band, code = int(r["band"]), int(r["gain"])
+        out[f"vt_locked_{tag}"] = vt
+        lp = loop_point(p, band, vt, code, n)
+        try:
+            bw, pk = closed_loop_bw_peaking(lp)
+            out[f"bw_mhz_{tag}"] = bw / 1e6
+            out[f"peaking_db_{tag}"] = pk
+        except ValueError as e:
+            notes.append(f"N {n}: bandwidth not measured ({e})")
+        kv = curves.kv(band, vt)
+        k_err = (imean[code] * kv * w * (p.vhi - p.vlo)) / (n * g0 * i_lsb * p.fref) - 1
+        out[f"trim_gain_err_pct_{tag}"] = 100 * k_err
+        out[f"kv_ghz_per_v_{tag}"] = kv / 1e9
+    lock = [out.get(f"lock_us_n{n}") for n in NS]
+    if all(x is not None for x in lock):
+        out["lock_us"] = max(lock)
+    errs = [out[f"trim_gain_err_pct_n{n}"] for n in NS if f"trim_gain_err_pct_n{n}" in out]
+    if len(errs) == len(NS):
+        out["trim_gain_err_pct"] = max(errs, key=abs)
+    r = res.get("relock_n14")
+    if r is None:
+        raise BenchError("no result for relock_n14")
+    if not r["ok"] or r.get("t_exit") is None:
+        notes.append("relock: the relock scenario did not end locked; relock_ns not measured")
+    else:
+        tr = r["trace"]
+        t = np.asarray(tr["t"], float)
+        k = int(np.searchsorted(t, r["t_exit"]))
+        try:
+            out["relock_ns"] = measure.settle_time(t[k:], tr["phase_err"][k:], PHASE_BOUND,
+                                                   t_from=r["t_exit"]) * 1e9
+        except ValueError as e:
+            notes.append(f"relock: not measured ({e})")
+        out["relock_vt_at_exit"] = float(tr["vt"][k]) if k < len(t) else float("nan")
+    return out, notes
