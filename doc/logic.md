@@ -307,6 +307,14 @@ that it is a deliberate test bug:
 - `tests/faults/lock_without_count.patch`: lock after 64 cycles of near, without the count
   window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
 
+Each applied to a copy (`rsync` of the project without build/ and .git, `patch -p1`), then
+`python3 benches/logic.py` with the provisional files of the figures above, the project at
+commit d3ca8b4: without a fault `failures = 0`, `false_locks = 0`; with
+codes_cleared_at_standby `failures = 9` (standby_codes_charge, ref_stop_10, ref_stop_10000
+at each corner), `false_locks = 0`; with lock_without_count `failures = 8`, `false_locks =
+93` (all in slip_0.0001; vtok_low and six cases whose loop was not yet settled when the
+early lock ended them also fail).
+
 ## The harness (`benches/lib/cosim.py`, contract C)
 
 `run_scenarios(params_json, scenarios, workdir, seed=1)` builds `rtl/` and the testbench
