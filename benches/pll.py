@@ -90,8 +90,45 @@ def params_mode(a):
     return 0
 
 
-def bd_measure(hdr, net, wd, cp, extra_job=None):
-    return mb.measure(hdr, net, wd, cp, say=say, extra_job=extra_job)
+def bd_measure(hdr, net, wd, cp):
+    return mb.measure(hdr, net, wd, cp, say=say)
+
+
+def jitter(p, res, cres, hdr, net, wd, power, g, notes):
+    """At typical, the noise helper's estimate (benches/lib/noise.py, jitter_estimate) at
+    the cosimulation's N 14 lock: its band, trimmed code and locked vt, the loop point of
+    model.linear there, and the block decks' total power for the figure of merit.  Where
+    the cold start did not lock, at the band curves' lock point and the code the trim rule
+    gives there (model.linear.trim_code with the logic's G0 and W), said in a note.
+    Returns the estimate's figures, or {} with a note when noise.py cannot be imported."""
+    try:
+        import noise
+    except ImportError as e:
+        notes.append(f"jitter_ps and fom_db not measured: benches/lib/noise.py not "
+                     f"importable ({e})")
+        return {}
+    from model.linear import loop_point, trim_code
+    from model.zloop import BandCurves
+    r14 = cres["cold_start_n14"]
+    if r14["ok"]:
+        band, code, vt = int(r14["band"]), int(r14["gain"]), float(r14["vt_locked"])
+    else:
+        band, vt = res["lock"]["band_lock"], res["lock"]["vt_lock"]
+        c = BandCurves(p)
+        code = trim_code(float(c(band, p.vlo)), float(c(band, p.vhi)), 14, p.fref,
+                         g["g0"], g["w"])
+        notes.append(f"jitter: the cold start at N 14 did not lock; the estimate is at the "
+                     f"band curves' lock point (band {band}, vt {vt:.4f} V) and the trim "
+                     f"rule's code {code}")
+    lp = loop_point(p, band, vt, code, 14)
+    t0 = time.time()
+    with bd._SLOTS:                              # its decks run one at a time
+        est = noise.jitter_estimate(hdr, net, wd / "noise", p, lp, band, gain=code, vt=vt,
+                                    power_w=power["total"])
+    res["noise"] = {"runs": [(r.get("deck", "noise"), r.get("steps") or 0,
+                              r.get("seconds") or 0.0) for r in est["log"]]}
+    res["wall"]["noise"] = time.time() - t0
+    return est["figures"]
 
 
 def model_mode(a):
@@ -99,43 +136,7 @@ def model_mode(a):
     t0 = time.time()
     typical = corner == mb.TYPICAL
     g = mb.rtl_constants()
-    jit = {}
-
-    def jitter_job(res):
-        """At typical, the noise helper's estimate (benches/lib/noise.py) beside the other
-        decks: at the N 14 lock point of the band curves, the code the trim rule gives
-        there (model.linear.trim_code with the logic's G0 and W), the pump's current at
-        that code and the divider's delay as the loop's (once those decks are done).
-        It runs its decks one at a time and holds one of this bench's ngspice slots."""
-        try:
-            import noise
-        except ImportError as e:
-            return {"missing": f"benches/lib/noise.py not importable ({e})"}
-        from types import SimpleNamespace
-        from model.linear import LoopPoint, trim_code
-        from model.zloop import BandCurves
-        L, B, lock = res["levels"], res["bands"], res["lock"]
-        band, vt = lock["band_lock"], lock["vt_lock"]
-        curves = BandCurves(SimpleNamespace(vt_grid=L["vt_grid"], f_band=B["f_band"],
-                                            vdd=float(cp["vdd"])))
-        code = trim_code(float(curves(band, L["vlo"])), float(curves(band, L["vhi"])), 14,
-                         bd.FREF, g["g0"], g["w"])
-        while "pump" not in res or "restart" not in res:   # the loop point's own figures
-            time.sleep(2)
-        lf = bd.lf_values(net.read_text(), cp)
-        P = res["pump"]
-        lp = LoopPoint(icp=0.5 * (P["icp_up"][code] + P["icp_dn"][code]), r1=lf["r1"],
-                       c1=lf["c1"], c2=lf["c2"], kv=float(curves.kv(band, vt)), n=14,
-                       fref=bd.FREF, t_delay=res["restart"]["t_div"])
-        return {"band": band, "code": code, "vt": vt, "lp": lp, "noise": noise,
-                "est": estimate(noise, band, code, vt, lp, res)}
-
-    def estimate(noise, band, code, vt, lp, res):
-        with bd._SLOTS:
-            return noise.jitter_estimate(hdr, net, wd / "noise", None, lp, band, gain=code,
-                                         vt=vt, power_w=mb.power_blocks(res)["total"])
-
-    res = bd_measure(hdr, net, wd, cp, extra_job=jitter_job if typical else None)
+    res = bd_measure(hdr, net, wd, cp)
     src = (f"benches/pll.py model at {corner} ({mb.provenance()}, "
            f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC)")
     p = mb.build_params(cp, res, src)
@@ -143,36 +144,15 @@ def model_mode(a):
     p.save(pj)
     say(f"params written: {pj}")
     power = p.extra["power_blocks_w"]
+    t1 = time.time()
     cres = mb.run_model(pj, wd / "cosim")
+    res["wall"]["cosim"] = time.time() - t1
+    say(f"cosimulation: {res['wall']['cosim']:.0f} s")
     figs, notes = mb.figures(p, cres, g["g0"], g["w"])
 
     jfig = {}
     if typical:
-        job = res.get("extra_job") or {}
-        if "missing" in job:
-            notes.append(f"jitter_ps and fom_db not measured: {job['missing']}")
-        else:
-            # the estimate ran at the lock point the band curves give; the cosimulation's
-            # own trim must agree, or the estimate runs again at its band, code and vt
-            from model.linear import loop_point
-            r14 = cres["cold_start_n14"]
-            est = job["est"]
-            if not r14["ok"]:
-                notes.append("jitter: the cold start at N 14 did not lock; the estimate "
-                             f"stands at the band curves' lock point (band {job['band']}, "
-                             f"code {job['code']}, vt {job['vt']:.4f} V)")
-            elif (int(r14["band"]), int(r14["gain"])) != (job["band"], job["code"]) or \
-                    abs(float(r14["vt_locked"]) - job["vt"]) > 2e-3:
-                band, code, vt = int(r14["band"]), int(r14["gain"]), float(r14["vt_locked"])
-                say(f"jitter: the cosimulation locked at band {band} code {code} vt {vt:.4f} V, "
-                    f"the estimate ran at band {job['band']} code {job['code']} vt "
-                    f"{job['vt']:.4f} V: run again")
-                est = estimate(job["noise"], band, code, vt, loop_point(p, band, vt, code, 14),
-                               res)
-            jfig = est["figures"]
-            res["noise"] = {"runs": [(r.get("deck", "noise"), r.get("steps") or 0,
-                                      r.get("seconds") or 0.0) for r in est["log"]]}
-            res["wall"]["noise"] = jfig.get("deck_seconds", 0.0)
+        jfig = jitter(p, res, cres, hdr, net, wd, power, g, notes)
 
     # ---- the rows' figures: each printed once per case it judges
     for n in mb.NS:

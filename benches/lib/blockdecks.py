@@ -622,13 +622,16 @@ PUMP_CODE = 16           # code of the seeds' screen and the pair transients
 PUMP_VT_CODES = (1, 8, 16, 31)
 
 
-T_STATE = 20e-9          # each pump state held this long (quasi-static, gear)
+T_STATE = 20e-9          # each pump state held this long (quasi-static, gear); the codes'
+T_STATE_CODES = 40e-9    # deck 40 ns: at ss_0p665v_125c a state still moved 0.12 % in 5 ns
+                         # after 15 ns
 
 
-def _states_deck(title, hdr, net, iref, vdd, states, mc=0, seed=None, extra=""):
+def _states_deck(title, hdr, net, iref, vdd, states, mc=0, seed=None, extra="",
+                 hold=T_STATE):
     """The pump (the first instance, so that a seed draws the same offsets as in the pair
     deck, where the pfd follows it) stepped through `states` [(code, mode, vout)] -- mode
-    1 up, 0 down, 2 both off -- each held T_STATE, pins switched with 20 ps edges as the
+    1 up, 0 down, 2 both off -- each held `hold`, pins switched with 20 ps edges as the
     pfd drives them.  A DC operating point a state would cost a gmin-stepping solve each
     (Newton from zero fails on the pump's servo loops); held states settle to within a
     few 1e-5 (the deck checks it).  Gear integration: trapezoidal rings point to point in
@@ -637,7 +640,7 @@ def _states_deck(title, hdr, net, iref, vdd, states, mc=0, seed=None, extra=""):
         pts = [(0.0, vals[0])]
         for k in range(1, len(vals)):
             if vals[k] != vals[k - 1]:
-                pts += [(k * T_STATE, vals[k - 1]), (k * T_STATE + 20e-12, vals[k])]
+                pts += [(k * hold, vals[k - 1]), (k * hold + 20e-12, vals[k])]
         return f"{name} 0 {pwl(pts)}"
     lines = [src(f"vg{b} g{b}", [vdd * ((c >> b) & 1) for c, _, _ in states]) for b in range(5)]
     lines += [src("vup cu", [vdd * (m == 1) for _, m, _ in states]),
@@ -645,7 +648,7 @@ def _states_deck(title, hdr, net, iref, vdd, states, mc=0, seed=None, extra=""):
               src("vdn cd", [vdd * (m == 0) for _, m, _ in states]),
               src("vdnb cdb", [vdd * (m != 0) for _, m, _ in states]),
               src("vout out", [v for _, _, v in states])]
-    tstop = len(states) * T_STATE
+    tstop = len(states) * hold
     return head(title, hdr, net, mc=mc, seed=seed) + f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref {iref:.6e}
@@ -665,17 +668,17 @@ rusage time tranpoints
 """
 
 
-def _states_read(path, n, where):
+def _states_read(path, n, where, hold=T_STATE):
     """The pump's output current in each held state: the mean over the state's last 3 ns,
-    positive into out (up).  A state whose mean over 12-15 ns differs by more than 1e-3
+    positive into out (up).  A state whose mean 5 ns earlier differs by more than 1e-3
     (or 1 nA) is not settled: DeckError."""
     t, (i,) = read_cols(path, 1, where)
-    if t[-1] < n * T_STATE * 0.999:
+    if t[-1] < n * hold * 0.999:
         raise DeckError(f"{where}: the run ends at {t[-1]:g} s")
     out = []
     for k in range(n):
-        a = (t > k * T_STATE + 17e-9) & (t < (k + 1) * T_STATE)
-        b = (t > k * T_STATE + 12e-9) & (t < k * T_STATE + 15e-9)
+        a = (t > (k + 1) * hold - 3e-9) & (t < (k + 1) * hold)
+        b = (t > (k + 1) * hold - 8e-9) & (t < (k + 1) * hold - 5e-9)
         if a.sum() < 2 or b.sum() < 2:
             raise DeckError(f"{where}: state {k} holds too few points")
         x, y = i[a].mean(), i[b].mean()
@@ -714,9 +717,9 @@ def pump(hdr, netlist, workdir, cp, *, levels):
               + [(c, 0, vmid) for c in reversed(range(32))])
     for c in PUMP_VT_CODES:
         states += window(c)
-    sim(_states_deck("pump: current per code and over vt", hdr, net, iref, vdd, states),
-        wd / "codes", "codes", runs)
-    i = _states_read(wd / "codes" / "states.dat", len(states), "codes")
+    sim(_states_deck("pump: current per code and over vt", hdr, net, iref, vdd, states,
+                     hold=T_STATE_CODES), wd / "codes", "codes", runs)
+    i = _states_read(wd / "codes" / "states.dat", len(states), "codes", hold=T_STATE_CODES)
     icp_up = [float(i[c]) for c in range(32)]
     icp_dn = [float(-i[64 - c]) for c in range(32)]
     if not all(v >= 0 for v in icp_dn + icp_up) or icp_up[31] <= icp_up[1] or icp_up[1] <= 0:

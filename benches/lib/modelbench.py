@@ -86,10 +86,9 @@ def rtl_constants():
 
 # ---- the decks ---------------------------------------------------------------------------
 
-def measure(hdr, netlist, workdir, cp, say=print, extra_job=None):
+def measure(hdr, netlist, workdir, cp, say=print):
     """Every block deck at this corner; returns {deck: result} with each deck's wall time
-    under "wall" and its runs under "runs".  extra_job(res) -> dict, if given, runs beside
-    the decks once the band curves have given the lock point (the jitter estimate)."""
+    under "wall" and its runs under "runs"."""
     wd = Path(workdir)
     res = {}
     walls = {}
@@ -118,15 +117,12 @@ def measure(hdr, netlist, workdir, cp, say=print, extra_job=None):
                                  vdd=float(cp["vdd"]))
         res["lock"] = {"band_lock": band, "vt_lock": vt}
         say(f"lock point at 7.0 GHz: band {band}, vt {vt:.4f} V")
-        f_extra = ex.submit(extra_job, res) if extra_job else None
         f_kick = ex.submit(timed, "kick", bd.kick, levels=L, vt_lock=vt)
         f_leak = ex.submit(timed, "leakage", bd.leakage, levels=L, vt_lock=vt)
         timed("restart", bd.restart, levels=L, loads=ld, refbuf=f_ref.result(),
               band_lock=band, vt_lock=vt)
         for f in (f_pump, f_force, f_near, f_start, f_kick, f_leak):
             f.result()
-        if f_extra is not None:
-            res["extra_job"] = f_extra.result()
     res["lf"] = bd.lf_values(Path(netlist).read_text(), cp)
     res["wall"] = walls
     return res
@@ -161,7 +157,7 @@ def build_params(cp, res, source):
             "refbuf": {"t_refbuf"}}
     extra = {}
     for deck, r in res.items():
-        if deck in ("wall", "lf", "extra_job") or not isinstance(r, dict):
+        if deck in ("wall", "lf") or not isinstance(r, dict):
             continue
         for k, v in r.items():
             if k == "runs" or k in used.get(deck, ()):
