@@ -468,7 +468,8 @@ def plot(est: Estimate, path, title):
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left", ncol=2)
-    ax.set_title(title, fontsize=8)
+    import textwrap
+    ax.set_title("\n".join(textwrap.wrap(title, 88)), fontsize=7.5)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)

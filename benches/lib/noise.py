@@ -14,7 +14,8 @@ The decks (nominal, mc = 0; parallel unit instances folded, spice.fold_units):
 1. find_vt: vco + the real bias + the real div2 and outbuf on `out`, one transient with vt
    stepped through three levels: the vt of the band that gives 7.0 GHz (quadratic through
    the three frequencies) and Kv there; then vbn and vbp each stepped by 5 mV in series
-   with the ring's gates: the ring's gains on them (R11: bias noise is oscillator noise).
+   with the ring's gates, between readings at the middle level: the ring's gains on them
+   (R11: bias noise is oscillator noise).
 2. ring_isf: the same circuit at that vt, one transient: a settled unkicked stretch, then
    40 charge kicks, each 3 to 4 periods after the one before: 12 of 1 fC on each ring
    node (n1, out, n3) at phases spread over the period, then 4 of 2 fC on n3 (the
@@ -330,8 +331,8 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
             log=None):
     """vt at which `band` runs at f_target, and the ring's gains on vbn and vbp, from one
     transient: vt stepped through `vts` (quadratic through the three frequencies), then at
-    the middle level vbn and vbp each stepped by +DV in series with the ring's gates (the
-    gains are read against the middle level).
+    the middle level vbn and vbp each stepped by +DV in series with the ring's gates, each
+    read against the mean of the middle level just before and just after it.
 
     Each level settles for SEG_SETTLE: the ring's 720 fins of starving gates on vbn and on
     vbp against the bias diodes' ~2.5 kohm take ~0.5 ns, and a step of a series source is
@@ -344,7 +345,12 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
     vdd = hv["vdd"]
     cells, subs = cells_text(netlist, ["vco", "bias", "div2", "outbuf"])
     ncyc, read = 6, (6 + 1.3) / (0.88 * f_target)   # up to 7 periods from a window start
-    levels = [(v, 0, 0) for v in vts] + [(vts[1], DV, 0), (vts[1], 0, DV)]
+    # vt low, high, then the middle as the base; the gains' steps between three readings of
+    # the base, so that the slow tail of the last vt step (bank plates, ~8 ns) cancels to
+    # first order: K = (f_step - mean of the bases beside it)/DV
+    lo, mid, hi = vts
+    levels = [(lo, 0, 0), (hi, 0, 0), (mid, 0, 0), (mid, DV, 0), (mid, 0, 0), (mid, 0, DV),
+              (mid, 0, 0)]
     seg = SEG_SETTLE + read
     t0s = [T_START + i * seg for i in range(len(levels))]
     tstop = t0s[-1] + seg
@@ -376,7 +382,7 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
             fw.append(ncyc / (b - a))
         f.append(fw[1])
         settle_err = max(settle_err, abs(fw[1] / fw[0] - 1))
-    fl = f[:3]
+    fl = [f[0], f[2], f[1]]                      # at lo, mid, hi
     c = np.polyfit(vts, fl, 2)
     roots = [r.real for r in np.roots(c - np.r_[0, 0, f_target]) if abs(r.imag) < 1e-12]
     roots = [r for r in roots if vts[0] <= r <= vts[-1]]
@@ -386,7 +392,8 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
     vt = min(roots, key=lambda r: abs(r - vts[1]))
     return {"vt": float(vt), "f_levels": fl, "vt_levels": list(vts),
             "kvt": float(np.polyval(np.polyder(c), vt)),
-            "kvbn": (f[3] - f[1]) / DV, "kvbp": (f[4] - f[1]) / DV,
+            "kvbn": (f[3] - 0.5 * (f[2] + f[4])) / DV,
+            "kvbp": (f[5] - 0.5 * (f[4] + f[6])) / DV,
             "settle_err": settle_err}
 
 
