@@ -10,43 +10,43 @@
 .subckt pfd ref fb rst up upb dn dnb near vdd vss
 * u flop, clocked by ref: x armed while ref is low, y = nand(ref, x), q set by y, cleared by rsti
 Nu1 u_m rsti vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm: x precharges while clk low and no reset
-Nu2 ux ref u_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nu1; size not yet justified
+Nu2 ux ref u_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nu1: 2 fins as Nu1; x has the clock-low half (1 ns) to precharge, not a timing path
 Nu3 ux rsti vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset disarms x (strong, nfin 2, beats nothing: p stack is off)
 Nu4 uy ref vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y = nand(clk, x): static NAND
-Nu5 uy ux vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x; size not yet justified
+Nu5 uy ux vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x: 2 fins as the clk pmos; raises y after reset disarms x, releasing the q pull-up (part of the ~30 ps reset pulse)
 Nu6 uy ref u_k vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clk on top, x at the foot: less kick into dynamic x; nfin 3, set edge
 Nu7 u_k ux vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand foot on x, in series with Nu6: nfin 3, set edge
 Nu8 uq uy vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sets q on the clock edge
 Nu9 uq ref u_j vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clears q while clk high and x disarmed
-Nu10 u_j uy vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y; size not yet justified
+Nu10 u_j uy vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y: 2 fins as the clk nmos above it; holds q low through a clock-high half after a reset (static)
 Nu11 uq rsti vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset clears q even with clk low (wide: sets the pulse end)
 Nukbp uqb uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb: keeper and output driver
-Nukbn uqb uq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half; size not yet justified
+Nukbn uqb uq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half: 2 fins as the pmos half; its loaded delay is what the nfin-1 TG is matched to (cp-pfd-static-offset note)
 Nukp uq uqb vdd vdd pmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper holds q through the clock-low half
 Nukn uq uqb vss vss nmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper, nmos half (rvt, l 60n, nfin 1, as Nukp)
 * d flop, clocked by fb: x armed while fb is low, y = nand(fb, x), q set by y, cleared by rsti
 Nd1 d_m rsti vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm: x precharges while clk low and no reset
-Nd2 dx fb d_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nd1; size not yet justified
+Nd2 dx fb d_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nd1: 2 fins as Nd1; x has the clock-low half (1 ns) to precharge, not a timing path
 Nd3 dx rsti vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset disarms x (strong, nfin 2, beats nothing: p stack is off)
 Nd4 dy fb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y = nand(clk, x): static NAND
-Nd5 dy dx vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x; size not yet justified
+Nd5 dy dx vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x: 2 fins as the clk pmos; raises y after reset disarms x, releasing the q pull-up (part of the ~30 ps reset pulse)
 Nd6 dy fb d_k vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clk on top, x at the foot: less kick into dynamic x; nfin 3, set edge
 Nd7 d_k dx vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand foot on x, in series with Nd6: nfin 3, set edge
 Nd8 dq dy vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sets q on the clock edge
 Nd9 dq fb d_j vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clears q while clk high and x disarmed
-Nd10 d_j dy vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y; size not yet justified
+Nd10 d_j dy vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y: 2 fins as the clk nmos above it; holds q low through a clock-high half after a reset (static)
 Nd11 dq rsti vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset clears q even with clk low (wide: sets the pulse end)
 Ndkbp dqb dq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb: keeper and output driver
-Ndkbn dqb dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half; size not yet justified
+Ndkbn dqb dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half: 2 fins as the pmos half; its loaded delay is what the nfin-1 TG is matched to (cp-pfd-static-offset note)
 Ndkp dq dqb vdd vdd pmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper holds q through the clock-low half
 Ndkn dq dqb vss vss nmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper, nmos half (rvt, l 60n, nfin 1, as Ndkp)
 * reset path: ra = nand(qu, qd); rsti = nand(ra, rstb)
 Nrbp rstb rst vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ external clear, inverted
-Nrbn rstb rst vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ external clear inverter, nmos half; size not yet justified
+Nrbn rstb rst vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ external clear inverter, nmos half: 2 fins as Nrbp; rst is a static control (standby, force), not a timing path
 Nrapa ra uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ both set: start the reset
-Nrapb ra dq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ra = nand(qu, qd), pmos on qd; size not yet justified
-Nrana ra uq ra_k vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ra nand, series nmos on qu; size not yet justified
-Nranb ra_k dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ra nand, series nmos on qd; size not yet justified
+Nrapb ra dq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ra = nand(qu, qd), pmos on qd: 2 fins as Nrapa; with the rsti nand it sets the ~30 ps reset pulse (pfd bench)
+Nrana ra uq ra_k vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ra nand, series nmos on qu: 2 fins; with the rsti nand it sets the ~30 ps reset pulse (pfd bench)
+Nranb ra_k dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ra nand, series nmos on qd: 2 fins as Nrana; sets the reset pulse with it
 Nrnpa rsti ra vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ rsti = nand(ra, rstb): the NAND pair is the reset delay (~30 ps pulse at tt); nfin 3 drives 2 flops
 Nrnpb rsti rstb vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ rsti nand, pmos on rstb: nfin 3 drives 2 flops
 Nrnna rsti ra rn_k vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ rsti nand, series nmos on ra: nfin 3 drives 2 flops
@@ -146,8 +146,8 @@ Nnckp_2 nck ra vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
 Nnckn_2 nck ra vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the sample clock inverter, nmos
 Nnckp_3 nck ra vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the sample clock inverter, pmos
 Nnckn_3 nck ra vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the sample clock inverter, nmos
-Nnckbp nckb nck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ckb = not ck; size not yet justified
-Nnckbn nckb nck vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ckb = not ck, nmos half; size not yet justified
+Nnckbp nckb nck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ckb = not ck: 2 fins for a fan-out of ~4 (4 master TG units, the slave TG, a feedback TG)
+Nnckbn nckb nck vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ ckb = not ck, nmos half: 2 fins, as Nnckbp
 * master: transparent while ck low
 Nm1n_0 pdl nckb nm vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master input TG (units)
 Nm1p_0 pdl nck nm vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master input TG, pmos half (units of 4; minimum size)
@@ -158,24 +158,24 @@ Nm1p_2 pdl nck nm vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)} 
 Nm1n_3 pdl nckb nm vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the master input TG, nmos
 Nm1p_3 pdl nck nm vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the master input TG, pmos
 Nmip nmb nm vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master inverter
-Nmin nmb nm vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master inverter, nmos half; size not yet justified
+Nmin nmb nm vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master inverter, nmos half: 2 fins as Nmip; drives the slave TG and its weak feedback, held a whole period
 Nmfp nmf nmb vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master feedback (weak)
 Nmfn nmf nmb vss vss nmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master feedback, nmos half (weak: rvt, l 40n, nfin 1)
 Nm2n nmf nck nm vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback TG closed while ck high
 Nm2p nmf nckb nm vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback TG, pmos half; minimum size
 * slave: transparent while ck high; s = not(sampled pdl) = near
 Ns1n nmb nck ns vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave input TG
-Ns1p nmb nckb ns vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave input TG, pmos half; size not yet justified
+Ns1p nmb nckb ns vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave input TG, pmos half: 2 fins as Ns1n; passes nmb within the ck-high half
 Nsnpa nsb ns vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sb = nand(s, rstb): rst forces far, i.e. near low
-Nsnpb nsb rstb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sb nand, pmos on rstb; size not yet justified
-Nsnna nsb ns sn_k vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sb nand, series nmos on s; size not yet justified
-Nsnnb sn_k rstb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sb nand, series nmos on rstb; size not yet justified
+Nsnpb nsb rstb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sb nand, pmos on rstb: 2 fins as Nsnpa; rstb is a static clear
+Nsnna nsb ns sn_k vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sb nand, series nmos on s: 2 fins; drives near's inverter (2 fins) and the weak feedback
+Nsnnb sn_k rstb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sb nand, series nmos on rstb: 2 fins as Nsnna (series pair)
 Nsfp nsf nsb vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave feedback (weak)
 Nsfn nsf nsb vss vss nmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave feedback, nmos half (weak: rvt, l 40n, nfin 1)
 Ns2n nsf nckb ns vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback TG closed while ck low
 Ns2p nsf nck ns vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback TG, pmos half; minimum size
 Nsop near nsb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ near = not(far)
-Nson near nsb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ near = not(far), nmos half; size not yet justified
+Nson near nsb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ near = not(far), nmos half: 2 fins as Nsop; near is a flag held for the next period into one logic input
 * wire load on every local net
 Cw0 u_m vss {cwire}
 Cw1 ux vss {cwire}
