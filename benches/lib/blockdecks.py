@@ -326,9 +326,10 @@ def _cols2(path, ncols, where):
 NCYC = 3                 # ring periods measured a segment
 SETTLE_FIRST = 0.6e-9    # after en: the ring's start and its bank plates
 SETTLE = 0.12e-9         # after a step of vbn, vbp (sources shorted past R for 40 ps)
-STEPS_A_PERIOD = 50      # the ring's maximum step: its fastest period over 50 (1-6 ps),
+STEPS_A_PERIOD = 50      # the ring's maximum step: its fastest period over 50 (1-4 ps),
                          # so that every band has the same relative step error (~0.1 %
-                         # of f against 1 ps at 7 GHz); 1 ps where that stalls
+                         # of f against 1 ps at 7 GHz); half that, then 1 ps, where a run
+                         # stalls (5-6 ps stalled the slow bands at ss_0p665v_125c)
 
 
 def ring_segments(f_est, n, settle_first=SETTLE_FIRST):
@@ -388,8 +389,8 @@ wrdata ring.dat v(out)
     body += "rusage time tranpoints\n.endc\n.end\n"
     err = None
     fe = f_est if isinstance(f_est, (list, tuple, np.ndarray)) else [f_est]
-    tmax = min(max(1e12 / (STEPS_A_PERIOD * (f_fast or max(fe))), 1.0), 6.0)
-    for tm in dict.fromkeys((tmax, 1.0)):
+    tmax = min(max(1e12 / (STEPS_A_PERIOD * (f_fast or max(fe))), 1.0), 4.0)
+    for tm in dict.fromkeys((tmax, max(tmax / 2, 1.0), 1.0)):
         try:
             v = sim(body.replace("TRAN", f"tran 1p {tstop:.6e} 0 {tm:.3f}p"), rd, name, runs)
             break
@@ -622,9 +623,8 @@ PUMP_CODE = 16           # code of the seeds' screen and the pair transients
 PUMP_VT_CODES = (1, 8, 16, 31)
 
 
-T_STATE = 20e-9          # each pump state held this long (quasi-static, gear); the codes'
-T_STATE_CODES = 40e-9    # deck 40 ns: at ss_0p665v_125c a state still moved 0.12 % in 5 ns
-                         # after 15 ns
+T_STATE = 40e-9          # each pump state held this long (quasi-static, gear): at
+T_STATE_CODES = T_STATE  # ss_0p665v_125c a state still moved 0.12 % in 5 ns after 15 ns
 
 
 def _states_deck(title, hdr, net, iref, vdd, states, mc=0, seed=None, extra="",
