@@ -90,7 +90,7 @@ class KickResult:
     n_edges: int             # edges used
 
 
-def kick_shifts(series, kicks, t_ref, settle=1.3, ref_series=0, drift_order=2):
+def kick_shifts(series, kicks, t_ref, settle=1.3, ref_series=0, drift_order=2, guard=0.0):
     """Each kick's lasting shift of the oscillation, from the edges around it.
 
     series   list of ascending crossing times, one list per node and direction; all shift
@@ -104,6 +104,8 @@ def kick_shifts(series, kicks, t_ref, settle=1.3, ref_series=0, drift_order=2):
              1 is a constant period; 2 lets a slow drift of period and waveform shape in
              (a ring's bank plates and bias settle over tens of ns, and rising and falling
              crossings then drift apart by a few fs a cycle)
+    guard    edges less than `guard` (s) before a kick are not used either: a kick of
+             finite width already moves a crossing that it overlaps
 
     One least-squares fit over every used edge: t = P_s(n) + the sum of the shifts D_k of
     the kicks before it, with a polynomial P_s per series and one D_k per kick, common to
@@ -136,6 +138,8 @@ def kick_shifts(series, kicks, t_ref, settle=1.3, ref_series=0, drift_order=2):
         for e, ni, kb in zip(s, n, before):
             if kb and e < kicks[kb - 1] + settle * t_guess:
                 continue                                  # still settling from kick kb-1
+            if kb < nk and e > kicks[kb] - guard:
+                continue                                  # overlapped by kick kb
             r = np.zeros(ns * no + nk)
             r[si * no:(si + 1) * no] = (ni / 100.0) ** np.arange(no)
             r[ns * no:ns * no + kb] = 1.0

@@ -49,7 +49,7 @@ def test_jitter_of_rejects_bad_spectra():
 # ---------------------------------------------------------------- kicked edges --------
 
 def synthetic_edges(g_of_phase, kicks_phase, q, period=1 / F0, n_series=6, drift=1e-17,
-                    spacing=3):
+                    spacing=3, overlap=0.0):
     """An oscillator's crossings (n_series nodes and directions, each its own offset and a
     slow drift of its own), kicked at the given phases of series 0's rising crossings as
     the kicks before have already moved them: each kick moves every later edge by
@@ -77,6 +77,7 @@ def synthetic_edges(g_of_phase, kicks_phase, q, period=1 / F0, n_series=6, drift
             after = e > tk
             e[after] += d
             e[after & (e < tk + period)] += 0.3 * d      # unsettled: an extra that decays
+            e[(e <= tk) & (e > tk - overlap)] += 0.5 * d  # a crossing that the kick overlaps
         kicks.append(tk)
         shifts.append(d)
         phases.append(2 * np.pi * ph)
@@ -104,6 +105,19 @@ def test_isf_sign_positive_charge_that_advances_edges():
     k = J.kick_shifts(series, kicks, 0.0)
     assert np.all(k.shift < 0) and np.all(k.dphi > 0)
     assert np.allclose(k.dphi / 1e-15, 2e13, rtol=1e-6)
+
+
+def test_kick_overlapping_a_crossing_is_guarded():
+    """A kick 0.3 ps after a crossing of series 0 already moves that crossing (its width):
+    read as an unkicked edge it spoils the fit; with a guard before each kick it is left
+    out and every shift comes back exact."""
+    g_true = lambda ph: 3e13 * np.sin(ph) + 1e12
+    phases = np.array([0.1, 0.3, 0.0021, 0.7, 0.9])    # the third 0.3 ps after an edge
+    series, kicks, shift, _ = synthetic_edges(g_true, phases, 2e-15, overlap=1e-12)
+    bad = J.kick_shifts(series, kicks, 0.0)
+    good = J.kick_shifts(series, kicks, 0.0, guard=2e-12)
+    assert np.allclose(good.shift, shift, rtol=1e-6, atol=1e-19)
+    assert good.resid_rms < 1e-18 < 1e-16 < bad.resid_rms
 
 
 def test_kick_shifts_rejects_missing_edge_and_short_spacing():

@@ -469,7 +469,8 @@ def ring_isf(hdr, netlist, workdir, band, vt, f_est=F_TARGET, log=None):
         for rising in (True, False):
             series.append(measure.crossings(tw, cols[k], vdd / 2, rising))
     t_kicked = [s[s < t_end_k] for s in series]
-    kr = J.kick_shifts(t_kicked, times, t_ref, settle=SETTLE, ref_series=0)
+    kr = J.kick_shifts(t_kicked, times, t_ref, settle=SETTLE, ref_series=0,
+                       guard=2 * KICK_W)
     q = np.array([p[1] for p in plan])
     g = kr.dphi / q
     # the nodes' phase offsets against out (rising crossings, unkicked stretch)
