@@ -18,3 +18,17 @@ cannot hold that.
 the kicks' shifts stay common to all series (`drift_order=2`). Residual 2.4 fs; the
 shifts agree within 2-3 fs whether the edges of the first 1.3 or 2 periods after each
 kick are skipped, against shifts of up to 940 fs a fC.
+
+## Again: a kick that overlapped a crossing
+
+**Run:** `python3 benches/lib/noise.py --corner tt_0p70v_25c --band 9 --gain 9 ...` at
+c9fd619 (build/noise/tt_sized2): 27 fs of residual where the same plan had given 6 fs the
+run before, with vt 0.07 mV apart.
+
+**Cause:** the cumulative shifts had brought a kick on `out` to 0.15 ps after one of out's
+rising crossings. The kick is 2 ps wide, so it already moved that crossing, which the fit
+took as unkicked; out's rising series alone then left 47 fs of residual and moved the
+shifts of the combined fit by up to 74 fs (of up to 1.9 ps).
+
+**Fix:** edges less than 2 ps (the kick's width) before a kick are left out too
+(`kick_shifts(guard=...)`, with a known-answer case): 4.6 fs of residual on the same run.
