@@ -10,9 +10,9 @@ Kv 5.93 GHz/V) at 75e7e8c: 2.94 ps in all, the bias 2.80 ps.
 **Failure:** the estimate, 10 kHz to 100 MHz at 7.0 GHz, is 3.90 ps against the 4 ps limit
 and the 1.5 ps aim. The bias alone gives 3.78 ps, where the budget gives the ring and its
 bias together 1.0 ps; the ring's own devices give 0.64 ps, R1 0.57, the pump 0.34, the pfd
-0.24 (an upper bound), divider, refbuf and outbuf under 0.1 each. The bias's phase noise
-peaks at -90 dBc/Hz near 1.5 MHz, inside the loop's band, where the loop takes off only
-~20 dB (doc/plots/phase_noise.png).
+0.24 (a figure that errs high), divider, refbuf and outbuf under 0.1 each. The bias's phase noise
+peaks at -90 dBc/Hz near 1.5 MHz, inside the loop's band (28.8 MHz, 0.65 dB with this loop point), where the
+loop takes off only 25 dB (doc/plots/phase_noise.png).
 
 **Cause:** the ring's current is a 48:1 copy of the bias's 35 uA branches, so their
 relative current noise reaches the ring whole, at Kvbn 20.9 GHz/V and Kvbp -16.0 GHz/V
@@ -25,7 +25,7 @@ diodes sit after it.
 
 **Fix (open; cells/bias.sp is the analog helper's):** lower the relative current noise of
 what sets the ring's current: (1) the coarse filter with a lower R and a larger C, or its
-pole far below the loop's band (below ~100 kHz the loop takes off 40 dB and more), so that
+pole far below the loop's band (at 100 kHz the loop takes off 70 dB), so that
 Rcf's noise stops where the loop holds it; (2) Nc1 and the vbn and vbp diodes at a larger
 current a branch (a smaller mirror ratio) or degenerated, which lowers their gm over I and
 so their noise over their current: each doubling of a branch's current takes 3 dB off its
