@@ -40,7 +40,13 @@ The decks (nominal, mc = 0; parallel unit instances folded, spice.fold_units):
    slope (edge_noise).
 
 ngspice `.noise` runs with the Sparse solver (`.option sparse`): KLU breaks it
-(notes/toolchain.md).
+(notes/toolchain.md). Checked first on one device (nmos_slvt, l 40n, 10 fins, vgs 0.45 V,
+vds 0.35 V, tt, drain current through a CCVS): BSIM-CMG through OSDI gives both parts,
+thermal 4.04 pA/rtHz flat to 10 GHz and flicker 214 pA/rtHz at 1 kHz falling as 1/rtf
+(corner ~2.8 MHz). Per-device spectra (onoise_<dev>, onoise_<dev>_1overf, ...) come only
+with the sweep's pts_per_summary argument; some source names repeat (two "_id", the first
+zero), and the integrated onoise_total_<dev> lines are labelled one source off, so only
+the spectra are read: a device's total and its "1overf" part, the rest thermal.
 """
 from __future__ import annotations
 
