@@ -387,17 +387,26 @@ wrdata ring.dat v(out)
     for s in supplies:
         body += f"meas tran rg_i_{s} avg i({s}) from={t0 + ln / 2:.6e} to={t0 + ln:.6e}\n"
     body += "rusage time tranpoints\n.endc\n.end\n"
-    err = None
     fe = f_est if isinstance(f_est, (list, tuple, np.ndarray)) else [f_est]
     tmax = min(max(1e12 / (STEPS_A_PERIOD * (f_fast or max(fe))), 1.0), 4.0)
-    for tm in dict.fromkeys((tmax, max(tmax / 2, 1.0), 1.0)):
+    opt, v = "", None
+    steps = list(dict.fromkeys([tmax] + ([tmax / 2] if tmax > 2 else []) + [1.0]))
+    while steps:
+        tm = steps[0]
         try:
-            v = sim(body.replace("TRAN", f"tran 1p {tstop:.6e} 0 {tm:.3f}p"), rd, name, runs)
+            v = sim(body.replace("TRAN", opt + f"tran 1p {tstop:.6e} 0 {tm:.3f}p"), rd, name,
+                    runs)
             break
         except spice.SimError as e:
-            err = e
-    else:
-        raise err
+            # no operating point: 1 Gohm shunts from every node (0.7 nA at the rail; the
+            # divider's stacked nodes at -40 C need them: doc/notes/div2-dc-point-at-cold.md),
+            # then the same step again; a stall: the next smaller step
+            if re.search(r"(?i)operating point|initial timepoint", str(e)) and not opt:
+                opt = "option rshunt=1e9\n"
+            else:
+                steps.pop(0)
+            if not steps:
+                raise
     t, (out,) = read_cols(rd / "ring.dat", 1, name)
     f = []
     for i, (t0, ln, st) in enumerate(segs):
