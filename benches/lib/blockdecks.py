@@ -1288,15 +1288,20 @@ rusage time tranpoints
 .endc
 .end
 """
+    # the operating point: Newton, then gmin stepping first, then 0.1 Gohm shunts (7 nA at
+    # the rail; at ff_0p735v_m40c the dividers' stacked nodes found no operating point
+    # with 1 Gohm: doc/notes/modelbench-restart-op-ff-cold.md)
     err = None
-    for opt in ("", ".option noopiter\n"):
+    for k, text in enumerate((body, body.replace(".control\n", ".option noopiter\n.control\n", 1),
+                              body.replace("rshunt=1e9", "rshunt=1e8"))):
         try:
-            sim(body.replace(".control\n", opt + ".control\n", 1), rd, "restart", runs)
+            sim(text, rd, "restart", runs)
             break
         except spice.SimError as e:
             err = e
     else:
         raise err
+    rshunt = 1e8 if k == 2 else 1e9
     t, (rck, ren, ck, fb, *isup) = read_cols(rd / "restart.dat", 9, "restart")
     h = vdd / 2
     e_en = edges(t, ren, h)
@@ -1328,7 +1333,7 @@ rusage time tranpoints
            "e_restart_as_run": float(e_fb[0] - nxt[0]), "t_div": t_div[1],
            "t_div_first": t_div[0], "restart_f_ring": float(f_ring),
            "restart_first_ring_edge": float(e_ck[0] - te),
-           "restart_en_after_refck": float(te - e_ref[k])}
+           "restart_en_after_refck": float(te - e_ref[k]), "restart_rshunt": rshunt}
     w = (t >= e_fb[0]) & (t <= e_fb[1])
     for name, i in zip(("ring", "bias", "div2", "div567", "refbuf"), isup):
         out[f"p_{name}"] = float(-np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0]) * vdd)
