@@ -282,4 +282,17 @@ def figures(p: CornerParams, res, g0, w):
         except ValueError as e:
             notes.append(f"relock: not measured ({e})")
         out["relock_vt_at_exit"] = float(tr["vt"][k]) if k < len(t) else float("nan")
+    if r.get("t_exit") is not None:
+        # for the log, whether or not it relocked: the vt the standby left, and the largest
+        # and the last phase error after the exit (the droop's mark)
+        tr = r["trace"]
+        t = np.asarray(tr["t"], float)
+        k = int(np.searchsorted(t, r["t_exit"]))
+        pe = [abs(x) for x in tr["phase_err"][k:] if x is not None]
+        sb = [i for i, x in enumerate(tr["state"][:k]) if x == 7]     # STANDBY
+        if sb and k < len(t):
+            out["relock_standby_droop_mv"] = (float(tr["vt"][sb[0]]) - float(tr["vt"][k])) * 1e3
+        if pe:
+            out["relock_peak_ps"] = max(pe) * 1e12
+            out["relock_last_ps"] = pe[-1] * 1e12
     return out, notes
