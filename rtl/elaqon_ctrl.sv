@@ -9,11 +9,11 @@
 // here, so it acts while refck is stopped (R10); the sequencer's pins are all flops.
 module elaqon_ctrl #(
     parameter int CW        = 12,         // fb counter width
-    parameter int W_START   = 32,         // START window, reference cycles
+    parameter int W_START   = 64,         // START window: two agree within one, ~2 % (N3)
     parameter int W_SRCH    = 64,         // search window
     parameter int W_TRIM    = 256,        // trim window: also the PLACE target (N5)
     parameter int W_LOCK    = 256,        // lock window: a locked one counts W_LOCK
-    parameter int NEAR_PRE  = 64,         // cycles of near before the lock window
+    parameter int NEAR_PRE  = 128,        // cycles of near before the lock window (R8)
     parameter int GUARD     = 80,         // trim settling at each level: >= 5 tau_force, 1 mV (N4)
     parameter int GUARD_PL  = 32,         // settling at the level nearest the target
     parameter int G0        = 912,        // trim constant: gain = round(G0 / D) (doc/notes/loop-sizing.md)

@@ -4,8 +4,9 @@
 // NEAR_PRE reference cycles of near and vtok, followed at once by a window of W_LOCK
 // cycles, with near and vtok still high in each, that counts exactly W_LOCK fb edges.
 // The unbroken run of NEAR_PRE + W_LOCK cycles of near is what rejects a slowly slipping
-// clock: a slip of x moves the edge by x Tref a cycle, so it stays inside the +-30 ps
-// near window for at most 60 ps / (x Tref) cycles, 300 at x = 1e-4, fewer than 320.
+// clock: a slip of x moves the edge by x Tref a cycle, so it stays inside a near window
+// of total width w for at most w / (x Tref) cycles: 325 at x = 1e-4 for the +-32.5 ps
+// measured at ss_0p665v_125c, fewer than 128 + 256 = 384 (up to w = 76.8 ps).
 // Once locked, windows of W_LOCK cycles follow back to back; lock drops after two cycles
 // in a row without near, on a window that does not count W_LOCK, or on vtok low, and
 // `drop` pulses (an unplanned loss).  `en` low clears lock without a drop: an orderly
@@ -13,7 +14,7 @@
 module lockdet #(
     parameter int CW       = 12,
     parameter int W_LOCK   = 256,         // window, reference cycles; a locked one counts W_LOCK
-    parameter int NEAR_PRE = 64           // cycles of near before the qualifying window
+    parameter int NEAR_PRE = 128          // cycles of near before the qualifying window
 ) (
     input  logic          refck,
     input  logic          rst_n,

@@ -8,7 +8,8 @@
 // and the close, so that a locked window counts W and a count errs one way only (R2, N5).
 //
 // START   en, ring on at code 16 (or the override), vt forced to vmid; START_WAIT cycles,
-//         then windows of W_START until two counts agree within one (N3), at most START_MAX.
+//         then windows of W_START until two counts agree within one (N3); START_MAX windows
+//         without that are a failed try, and START counts again.
 // BAND    divider disarmed, then ratio and override applied (s0/s1 move only while
 //         disarmed); five trials of W_SRCH at vmid (bandsearch), or the override code.
 // TRIM    vt forced to vlo, GUARD cycles, a window of W_TRIM; the same at vhi (N4).
@@ -32,7 +33,7 @@
 // with the ring stopped, and the exit path resumes the loop (R10).
 module seq #(
     parameter int CW        = 12,
-    parameter int W_START   = 32,
+    parameter int W_START   = 64,
     parameter int W_SRCH    = 64,
     parameter int W_TRIM    = 256,
     parameter int GUARD     = 80,         // force settling before a trim count, >= 5 tau_force
@@ -354,9 +355,16 @@ module seq #(
                             nst     <= '0;
                             window(10'(W_START), CYW'(START_WAIT));
                         end else begin                    // P_EVAL
-                            if ((nst != '0 && cdiff <= CW'(1) && fc_count != '0) ||
-                                nst == 5'(START_MAX - 1)) begin
+                            if (nst != '0 && cdiff <= CW'(1) && fc_count != '0) begin
                                 to_band();
+                            end else if (nst == 5'(START_MAX - 1)) begin
+                                if (tries == 2'(TRIES - 1)) begin
+                                    failed_try();         // fail, through the entry
+                                end else begin            // the ring did not settle: again
+                                    tries <= tries + 1'b1;
+                                    nst   <= '0;
+                                    window(10'(W_START), '0);
+                                end
                             end else begin
                                 c_prev <= fc_count;
                                 nst    <= nst + 1'b1;

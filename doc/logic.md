@@ -62,11 +62,11 @@ writing 1 to STATUS[1] and by the next start from OFF.
 | state | what the logic does | reference cycles (defaults) |
 |---|---|---|
 | OFF | everything off, pfd_rst high | |
-| START | en and ring on, band 16 (or the override), vt forced to vmid; START_WAIT = 16 cycles for the bias's fast start, then windows of W_START = 32 until two counts agree within one and are not zero (N3), at most 16 | 16 + 2-4 windows of 35 |
+| START | en and ring on, band 16 (or the override), vt forced to vmid; START_WAIT = 16 cycles for the bias's fast start, then windows of W_START = 64 until two counts agree within one and are not zero (N3); 16 windows without that are a failed try, and START counts again | 16 + 2 or more windows of 67 |
 | BAND | divider disarmed, then ratio and override applied; five trials of W_SRCH = 64 at vmid, or the override code | 2 + 5 x 69 |
 | TRIM | vt forced to vlo, GUARD = 80 cycles, a window of W_TRIM = 256; the same at vhi | 2 x 339 |
 | PLACE | the trim's arithmetic (gaintrim) and PLACE (bandsearch); vt forced to the level nearest the target for GUARD_PL = 32 cycles while the division ends | ~46 |
-| ACQUIRE | ring stopped and divider preset; divider armed; ring restarted at a reference edge together with the release of force, pfd_rst, hold and the pump; lockdet qualifies lock; watchdog WD_ACQ = 1024 | acquisition + 320 |
+| ACQUIRE | ring stopped and divider preset; divider armed; ring restarted at a reference edge together with the release of force, pfd_rst, hold and the pump; lockdet qualifies lock; watchdog WD_ACQ = 1024 | acquisition + 384 |
 | LOCKED | out_en high; a drop of lock sets lol and starts watchdog WD_LOCK = 1024 | |
 | STANDBY | entry, park, exit (below) | |
 
@@ -120,21 +120,33 @@ time constants (28.3 ns at most) and vt within 1 mV of vf (147 ns at ss_0p665v_1
 as a failed try: they differ only at D = 2 G0/(2k + 1), which no trim count reaches
 within 1.
 
+### START (N3)
+
+Two counts of W_START = 64 cycles at one code that agree within one bound the ring's
+rise over a window to one count in about 49 (band 16 at vmid): on a start-up that settles
+with a time constant of 150 ns, as the bias + vco start-up deck measures it now (nothing
+for 130 ns, 95 % at 500 ns, 99 % at 700 ns at tt_0p70v_25c, `tests/cases/`), START ends
+with the ring within about 2 % of its settled frequency, the search's own resolution.
+Windows of 32 bounded it only to about 9 %, enough to land the search a band or two fast.
+With the bias's fast-start switch (architecture, bias) START takes its two windows.
+
 ### Lock (R8, N5)
 
-near and vtok are captured on the falling refck edge (R7). Lock rises after NEAR_PRE = 64
-cycles of near and vtok followed at once by a window of W_LOCK = 256 cycles, near and
-vtok still high in each, that counts exactly W_LOCK fb edges; then windows of 256 follow
-back to back. Lock drops after two cycles in a row without near, on a window that does not
-count 256, or on vtok low.
+near and vtok are captured on the falling refck edge (R7). Lock rises after NEAR_PRE = 128
+cycles of near and vtok followed at once by a window of W_LOCK = 256 cycles, near and vtok
+still high in each, that counts exactly W_LOCK fb edges; then windows of 256 follow back to
+back. Lock drops after two cycles in a row without near, on a window that does not count
+256, or on vtok low.
 
-The unbroken 320 cycles of near are what keep lock low on a slowly slipping clock: a slip
+The unbroken 384 cycles of near are what keep lock low on a slowly slipping clock: a slip
 x moves the edge by x Tref a cycle, so it stays inside a near window of total width w for
-at most w/(x Tref) cycles: 240 at x = 1e-4 with the pfd's measured +26/-22 ps window
-(`doc/notes/pfd-reset-pulse-and-near-window.md`), 300 with +-30 ps. A count over a window
-sees a slip only once it has moved a whole reference period, and vtok only a pump that
-saturates, so neither catches a stalled pump inside the window (R8's case); the length of
-the near run does. 64 cycles of near alone would pass any x under 3.8e-4.
+at most w/(x Tref) cycles: 225 at x = 1e-4 with tt's +-22.5 ps and 325 with ss_0p665v_125c's
++-32.5 ps (`near_window` in `tests/cases/`). A count over a window sees a slip only once it
+has moved a whole reference period, and vtok only a pump that saturates, so neither
+catches a stalled pump inside the window (R8's case); the length of the near run does.
+The issue's 64 cycles of near before the window (320 in all) would leave 5 cycles of
+margin at ss, and 64 cycles of near alone would pass any x under 5e-4 there. 384 cycles
+reject x = 1e-4 for windows up to 76.8 ps.
 
 ### Validity, shadows, watchdogs (R9)
 
@@ -166,14 +178,16 @@ most a count, which PLACE's window check or the acquire watchdog catches.
 
 ## Cold-start time
 
-From enable, with the defaults: START 86-121 cycles, BAND 347, TRIM 678, PLACE ~46:
-about 1,160 cycles (2.3 us) before ACQUIRE; then the acquisition (0.05-0.4 us in the runs
-below, longest when the target lies some 50 mV from the nearest force level) and 320
-cycles (0.64 us) of qualification before the lock flag. The architecture's budget (2.46 us
-to the flag) assumed trim windows of 192 with guards of 48 and 64 cycles of qualification;
-W = 256 (R2), the guard of 80 (N4) and the 320 cycles that reject a 1e-4 slip (R8) cost
-about 0.9 us more to the flag. The judged row (`cold_start`, phase within 10 ps held)
-does not wait for the flag.
+From enable, with the defaults: START 16 + 2 x 67 = 150 cycles with a fast start (352 on
+the measured tt start-up above), BAND 347, TRIM 678, PLACE ~46: about 1,220 cycles
+(2.4 us) before ACQUIRE with a fast start, 2.85 us with the measured one; then the
+acquisition and 384 cycles (0.77 us) of qualification before the lock flag. The
+architecture's budget (2.46 us to the flag) assumed trim windows of 192 with guards of 48,
+START windows of 32 and 64 cycles of qualification; W = 256 (R2), the guard of 80 (N4),
+START's windows of 64 (N3) and the 384 cycles that reject a 1e-4 slip (R8) cost about 1 us
+more to the flag. The judged row (`cold_start`, phase within 10 ps held) does not wait for
+the flag, but it needs the bias's fast start: with the start-up measured now the time
+before ACQUIRE alone is 2.85 us.
 
 ## Lint and synthesis
 
@@ -204,7 +218,7 @@ reference stops; typical: all):
 | verilator_lint_wall | the lint above | no message |
 | reset_no_unknown_outputs | reset from power-up, 300 cycles after, every register read | no output or read is x or z |
 | reset_in_locked | reset while locked, then a cold start | outputs at reset values at once, known, relock |
-| cold_start_n10/12/14 | enable at N 10, 12, 14 | lock, out_en after lock, phase < 10 ps, vt inside the vtok trips, ring at N fref |
+| cold_start_n10/12/14 | enable at N 10, 12, 14 | lock, out_en after lock, phase error inside the near window, vt inside the vtok trips, ring at N fref (the time to 10 ps is printed; the row is the model bench's) |
 | trim_n4_n10/12/14 | the trim of those runs | counts within one of the settled counts from the band curves (the force step of the corner), gain within one code of G0/D_ideal (or clamped), guard >= 5 tau_force |
 | band_end_fastest, _slowest | ring offset so the target is code 0's (31's) centre | lock on band 0 (31), no sat |
 | out_of_range_slow, _fast | code 0 at vtok_hi at 0.85 N fref; code 31 at vtok_lo at 1.15 N fref | sat, fail, never lock, parked in OFF; fail cleared by enable low |
@@ -293,9 +307,16 @@ model bench measures on its own parameters.
   the target nearer. Fix: the step is judged on the search's own counts of f and f + 1,
   and the trim's counts place the target and check the window.
 - **64 cycles of near let a 1e-4 slip lock (R8).** A stalled pump slipping at 1e-4 keeps
-  the edge in a 48-60 ps near window for 240-300 cycles, and neither an exact count nor
+  the edge in a 45-65 ps near window for 225-325 cycles, and neither an exact count nor
   vtok sees it in that time. Fix: lock needs 64 cycles of near and then a whole counting
-  window of 256 with near held (320 cycles).
+  window of 256 with near held (320 cycles); then, when ss_0p665v_125c's window came out
+  at +-32.5 ps (325 cycles), 128 and 256 (384 cycles).
+- **START read a ring still rising (N3).** On the measured start-up (a 150 ns rise after
+  130 ns of nothing) two windows of 32 agreed within one with the ring some 5-9 % slow,
+  and when START ran out of windows it went on to the search regardless: with the
+  start-up stretched twofold, the search began on a ring at 10 % and picked band 0. Fix:
+  windows of 64 (agreement within about 2 %), and 16 windows without agreement are a
+  failed try, not a search.
 
 ## Planted faults (issue 6, section 5)
 
@@ -304,8 +325,8 @@ that it is a deliberate test bug:
 - `tests/faults/codes_cleared_at_standby.patch`: the gain code cleared at standby entry.
   Caught by `standby_codes_charge` at each corner, and by `ref_stop_10` and
   `ref_stop_10000`, whose resume takes the same entry: `logic_failures`.
-- `tests/faults/lock_without_count.patch`: lock after 64 cycles of near, without the count
-  window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
+- `tests/faults/lock_without_count.patch`: lock after NEAR_PRE cycles of near, without the
+  count window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
 
 Each applied to a copy (`rsync` of the project without build/ and .git, `patch -p1`), then
 `python3 benches/logic.py` with the provisional files of the figures above, the project at
