@@ -1,39 +1,68 @@
 #!/usr/bin/env python3
-"""loop: the whole Elaqon deck at N 14, locked at 7.0 GHz, at the corner signoff gives.
+"""loop: the whole Elaqon transistor deck at N 14, 7.0 GHz, corrects a starting phase error,
+compared cycle by cycle with the sampled model started from the deck's own state (N1).
 
-Signoff runs `python3 benches/loop.py` with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_CORNER set; by hand: `python3 benches/loop.py --corner tt_0p70v_25c`, with
-`--behav vco,pfd` (or `all`) to take blocks from behav/ instead of cells/.
+Signoff's bench `loop` is `python3 benches/pll.py loop`, which calls main() here with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. By hand:
+`python3 benches/loop.py --corner tt_0p70v_25c [--plot PNG] [--decks-only]`; `--behav
+vco,pfd` (or `all`) takes blocks from behav/ instead of cells/. Every run is nominal
+(mc = 0) with parallel unit instances folded into one device each (spice.fold_units).
 
 Every figure comes from this run's own simulations at its corner:
 
-1. band: a short search of the same corner (vco + bias, loaded by div2 and outbuf, vt held
-   at vmid) for the band whose frequency at vmid lies nearest 7.0 GHz; five halvings, as
-   the logic's band search makes them, and a look at the neighbour;
-2. vt preset: that band at vlo and vhi, interpolated for 7.0 GHz;
-3. restart: the deck's reference, refbuf, bias, ring and dividers, ring started with the
-   divider armed; it gives the time from the ring's start to the first feedback edge;
-4. loop: the whole transistor deck started phase-aligned (R14): vt preset, divider armed
-   and preset, ring started so that its first feedback edge meets a reference edge, and
-   pfd_rst, pump_en and hold released together before that comparison (R5).
+1. levels: the bias's force levels vlo, vmid, vhi (vf at fsel 00, 01, 10), its ladder's
+   vtok taps and the pump reference iref into the pump's diode, by DC.
+2. band: ring + bias, loaded by the real div2 and outbuf inputs, vt held: two bands at
+   vmid locate the band for 7.0 GHz (1/f is nearly straight in the bank code); the
+   candidates then run at vlo, vmid and vhi, and the band whose 7.0 GHz point lies nearest
+   vmid is taken (as the model's lock point is defined). Its counts at vlo and vhi give the
+   pump code by the trim rule (model.linear.trim_code, G0 912, W 256:
+   doc/notes/loop-sizing.md). One more run at the lock point and +-20 mV gives the preset
+   vt and the local Kv the model uses there (N1), and the time constant with which the
+   ring's frequency follows a vt step (ring_lag_ps, a diagnostic).
+3. pump: cp + lf + pfd at that code (iref as the bias sources it into the pump's diode, by
+   the levels deck), the filter preset at the lock point: the release kick (pump_en,
+   pfd_rst and hold released together, no edge), a comparison one period after the
+   release (the pump's own settling after pump_en: pump_release_excess_pct, a
+   diagnostic), then, settled, the charge per cycle with the pfd's two inputs together,
+   fb 50 ps late and 50 ps early: the pair's charge q_pair, the up and down currents as
+   the pulses deliver them, and the reset pulse t_reset.
+4. restart: the whole deck with the loop held and vt on its preset, the ring started: the
+   time from ring_en to the first fb edge, the ring's frequency there (f0, with the full
+   bias and loads), the divider's delay t_div (fb edge 2 after ring edge 2N) and refbuf's
+   delay t_refbuf.
+5. loop: the whole deck again, the reference placed so that the first comparison sees a
+   phase error of PHASE0 (70 ps, within 60-80 ps), pfd_rst, pump_en and hold released
+   together T_PIN after the reference edge before it (as the logic and the model release
+   them). Sign rule: fb late (positive error: the pump first raises vt) when the lock
+   point lies below vmid, fb early when above, so that vt's excursion while the loop
+   corrects heads towards vmid, away from the nearer vtok trip. SETTLE + LAST comparisons.
+6. model: model.zloop.run_loop from the deck's own start: its first measured edge, the
+   preset vt and f0, the same code, the nominal pair (q_pair, the currents, t_reset), the
+   kick, the filter of cells/lf.sp with the corner's spreads, t_div.
 
 Every deck starts the same way (doc/notes/outbuf-rest-level.md): a start run ramps the
 supply from zero in a transient with every reset held (ring stopped, divider disarmed, pfd
 in reset, pump off, filter held, vt on its preset), in steps of at most 2 ps, until every
 latch has resolved; the deck itself then solves its operating point by Newton from that
-state (.nodeset on every node), which also settles the bias's slow filter, and runs its
-transient.
+state (.nodeset on every node), which also settles the bias's slow filter.
 
-It prints phase_error_ps (largest |refck - fb| rising-edge offset over the last 64
-reference cycles), power_mw (supply power over those cycles), spur_dbc (the larger
-500 MHz sideband of clk_out over those cycles), the band, the preset and final vt, and the
-steps and seconds of each simulation.  It exits non-zero when a simulation fails or a
-figure cannot be measured.
+It prints phase_error_ps (largest |refck - fb| over the last 64 comparisons), power_mw
+(supply power over them), spur_dbc (the larger 500 MHz sideband of clk_out over them),
+step_error_pct (the largest difference of the deck's and the model's phase errors,
+comparison by comparison, as a share of the model's largest), the fit (fit_gain_err_pct,
+fit_damping_err_pct: the loop gain and damping fitted to the model's first FIT_CYCLES
+comparisons against those fitted to the deck's), the start, the codes and the measured
+block figures, and the steps and seconds of every simulation. A simulation that fails or
+a figure that cannot be measured makes it exit non-zero.
 """
 import argparse
+import math
 import os
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,16 +77,35 @@ TREF = 1 / FREF
 F_TARGET = 7.0e9
 N = 14
 RATIO = (1, 0)           # (ratio1, ratio0) = 10: divide by 7 after the divide-by-2
-GAIN = 16                # pump gain code of the first cut (40 uA)
-VLO, VMID, VHI = 0.25, 0.35, 0.45
-LAST = 64                # reference cycles judged at the end
-SETTLE = 32              # reference cycles run before them (the start is phase-aligned)
+G0, W = 912, 256         # the trim rule: code = round(G0/(count_hi - count_lo)), W cycles a
+                         # count (doc/notes/loop-sizing.md; rtl/gaintrim.sv's parameters)
+VLO_N, VMID_N, VHI_N = 0.25, 0.35, 0.45   # the force levels at 0.7 V (a share of the supply):
+                                          # only to locate the band before levels are read
+VT_STEP = 20e-3          # the band run about the lock point: +-20 mV (N1)
+PHASE0 = 70e-12          # the starting phase error's size, within 60-80 ps (N1)
+PHASE0_LIMITS = (60e-12, 80e-12)
+T_PIN = 50e-12           # the logic's pins change this long after the refck edge (model.zloop)
+SETTLE = 16              # comparisons before the judged ones: the model at the sized loop
+                         # (26 MHz, 0.7 dB) overshoots by ~5 ps near comparison 11 and is
+                         # within 3 ps of its end from ~46 on: the judged window holds the
+                         # tail of the correction, as lock must
+LAST = 64                # comparisons judged at the end
+FIT_CYCLES = 40          # comparisons the fit reads from the start
+PROBE = 50e-12           # the pump deck's edge offset
 STEP = "1p"
 MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (doc/notes/loop-step-size.md)
-# (the short oscillator runs step at 1 ps: their 10 ps enable edge makes 2 ps slower)
 T_RAMP = 1e-9            # the start run's supply ramp
 T_START = 3e-9           # the start run's length: the ramp, then 2 ns for the latches
 START_STEP = "2p"        # its largest step (doc/notes/outbuf-rest-level.md)
+SEG_FIRST = 2.5e-9       # band runs: the first vt segment (the ring starts at 20 ps) ...
+SEG = 2.0e-9             # ... and each later one; the ring's frequency settles with
+SEG_READ = 0.8e-9        # ~0.25 ns after a vt step; read over each segment's last 0.8 ns
+JOBS = int(os.environ.get("ELAQON_JOBS", "2"))   # ngspice processes at once, as
+                                                 # benches/lib/blockdecks.py reads it
+
+
+class BenchError(RuntimeError):
+    """A figure that the bench's own runs do not give."""
 
 
 def bits(code, n=5):
@@ -111,19 +159,110 @@ class Drive:
     def step(self, name, node, t0, f0, f1, edge=10e-12):
         self.wave(name, node, [(0, f0), (t0, f0), (t0 + edge, f1)])
 
+    def smooth(self, name, node, t0, period, edge):
+        """A clock of `period` through vdd/2 rising at t0 + n period, vdd/2 (1 + tanh(k
+        sin(2 pi (t - t0)/period))), its 10-90 % edge `edge`: no corners, so no breakpoints
+        (a pulse source's corners stall the whole deck: doc/notes/loop-reference-source.md).
+        In the start run it stands at its t = 0 level."""
+        w = 2 * np.pi / period
+        k = 2 * np.arctanh(0.8) / (w * edge)
+        if self.start:
+            self.level(name, node, 0.5 * (1 + np.tanh(k * np.sin(w * (0 - t0)))))
+        else:
+            self.lines.append(f"B{name} {node} 0 V={{v(vdd)/2*(1+tanh({k:.5f}*sin({w:.8e}"
+                              f"*(time-{t0:.6e}))))}}")
+
     def text(self):
         return "\n".join(self.lines) + "\n"
+
+
+def seg_pts(vts, vdd):
+    """vt held at each value of vts in turn (SEG_FIRST, then SEG each): pwl points, and the
+    windows [t0, t1] in which each segment's frequency is read."""
+    pts, wins, t = [(0.0, vts[0] / vdd)], [], 0.0
+    for i, v in enumerate(vts):
+        t_end = t + (SEG_FIRST if i == 0 else SEG)
+        if i:
+            pts += [(t, vts[i - 1] / vdd), (t + 20e-12, v / vdd)]
+        wins.append((t_end - SEG_READ, t_end))
+        t = t_end
+    return pts, wins, t
+
+
+def lf_values(blocks, p):
+    """R1, C1 and C2 of the lf cell in the netlist, times the corner's spreads."""
+    lf = spice.subckts(blocks).get("lf")
+    if lf is None:
+        raise BenchError("no lf cell in the netlist")
+    out = {}
+    for line in lf.splitlines():
+        f = line.split("$")[0].split()
+        if f and f[0].upper() in ("R1", "C1", "C2"):
+            expr = f[3].strip("{}").lower()
+            val, _, spread = expr.partition("*")
+            out[f[0].lower()] = spice.si(val) * float(p[spread.strip()])
+    if set(out) != {"r1", "c1", "c2"}:
+        raise BenchError(f"lf: R1, C1, C2 not all found ({sorted(out)})")
+    return out
+
+
+def ring_lag(edges, vts, vdd):
+    """The time constant with which the ring's frequency follows a vt step (the bias's
+    fine path to vbn and vbp), from a band run's segments: after each step, the log of the
+    per-cycle frequency's distance from the segment's settled value (its read window) over
+    the first cycles falls as -t/tau.  The mean over the steps (s).  Diagnostic: the model
+    takes the ring's frequency as following vt at once."""
+    _, wins, _ = seg_pts(vts, vdd)
+    per = np.diff(edges)
+    tc, fc = edges[1:], 1 / per
+    taus = []
+    for i in range(1, len(vts)):
+        t_step = wins[i - 1][1]
+        f_end = measure.mean_frequency(edges, *wins[i])
+        sel = (tc > t_step + 1 / f_end) & (tc < t_step + 1.0e-9)
+        d = np.abs(f_end - fc[sel])
+        keep = d > 0.03 * d[0] if len(d) else d
+        if keep.sum() < 3:
+            raise BenchError("ring lag: too few cycles after a vt step")
+        s = np.polyfit(tc[sel][keep], np.log(d[keep]), 1)[0]
+        if s >= 0:
+            raise BenchError("ring lag: the frequency does not settle after a vt step")
+        taus.append(-1 / s)
+    return float(np.mean(taus))
+
+
+def pchip_lock(vts, fs, f=F_TARGET):
+    """The vt where a band's measured points (monotone cubic through them, straight beyond)
+    reach f, and the local slope there."""
+    from scipy.interpolate import PchipInterpolator
+    order = np.argsort(vts)
+    v, y = np.asarray(vts, float)[order], np.asarray(fs, float)[order]
+    if np.any(np.diff(y) <= 0):
+        raise BenchError(f"band curve not rising with vt: {list(zip(v, y))}")
+    if f < y[0]:
+        s = (y[1] - y[0]) / (v[1] - v[0])
+        return v[0] + (f - y[0]) / s, s
+    if f > y[-1]:
+        s = (y[-1] - y[-2]) / (v[-1] - v[-2])
+        return v[-1] + (f - y[-1]) / s, s
+    c = PchipInterpolator(v, y)
+    vv = np.linspace(v[0], v[-1], 20001)
+    x = float(np.interp(f, c(vv), vv))
+    return x, float(c.derivative()(x))
 
 
 class Loop:
     def __init__(self, workdir, corner, behav):
         self.dir = Path(workdir).resolve()
         self.hdr, net, self.p = spice.corner_files(self.dir, corner)
+        self.corner = self.p["corner"]
         self.vdd = self.p["vdd"]
-        # nominal run (mc = 0): parallel unit instances fold into one device each (R14)
+        # nominal runs (mc = 0): parallel unit instances fold into one device each (R14)
         self.blocks, self.dev_before, self.dev_after = spice.fold_units(
             spice.block_netlist(net, behav))
+        self.lf = lf_values(self.blocks, self.p)
         self.log = []
+        self.edges = {}
 
     def deck(self, title, body, method="trap"):
         return (f"* {title}\n.include {self.hdr}\n.param mc=0\n{self.blocks}\n"
@@ -166,9 +305,66 @@ rusage time tranpoints
                           for i in range(0, len(ns), 8))
         return self.sim(name, circuit + drive(False) + nodeset + analysis)
 
-    # -- 1 and 2: the band and the vt preset, from short oscillator runs ---------------
-    def freq(self, band, vt, tag):
+    def need(self, vals, keys, where):
+        out = []
+        for k in keys:
+            if k not in vals or not math.isfinite(vals[k]):
+                raise BenchError(f"{where}: {k} not measured")
+            out.append(vals[k])
+        return out
+
+    # -- 1: the bias's levels --------------------------------------------------------
+    def levels(self):
+        """vf at fsel 00, 01 and 10 (three bias instances, vt at vmid), the ladder's vtok
+        taps, and the pump reference iref that the bias sources into the pump's diode (a cp
+        instance, pump off), by DC from the deck's start."""
+        circuit = "".join(f"""
+xb{k} vt en s0{k} s1{k} vf{k} ir{k} vbn{k} vbp{k} vtok{k} vdd 0 bias
+""" for k in range(3)) + """
+Rir0 ir0 0 20k
+Rir2 ir2 0 20k
+Vmir ir1 irc 0
+xcp 0 vdd 0 vdd 0 0 0 0 0 0 irc cpo vdd 0 cp
+Vcpo cpo 0 0.35
+"""
+
+        def drive(start):
+            d = Drive(self.vdd, start)
+            d.supply()
+            d.level("vt", "vt", VMID_N / 0.7)
+            d.level("en", "en", 1)
+            for k, (a, b) in enumerate(((0, 0), (1, 0), (0, 1))):
+                d.level(f"s0{k}", f"s0{k}", a)
+                d.level(f"s1{k}", f"s1{k}", b)
+            return d.text()
+
+        v = self.started("levels", circuit, drive, """
+.control
+op
+let lv_vlo = v(vf0)
+let lv_vmid = v(vf1)
+let lv_vhi = v(vf2)
+let lv_tlo = v(xb0.t22)
+let lv_thi = v(xb0.t48)
+let lv_iref = i(vmir)
+print lv_vlo lv_vmid lv_vhi lv_tlo lv_thi lv_iref
+.endc
+""")
+        lo, mid, hi, tlo, thi, iref = self.need(
+            v, ["lv_vlo", "lv_vmid", "lv_vhi", "lv_tlo", "lv_thi", "lv_iref"], "levels")
+        if not tlo < lo < mid < hi < thi:
+            raise BenchError(f"levels out of order: {tlo} {lo} {mid} {hi} {thi}")
+        if not 1e-7 < iref < 1e-4:
+            raise BenchError(f"levels: iref {iref:g} A")
+        return {"vlo": lo, "vmid": mid, "vhi": hi, "vtok_lo": tlo, "vtok_hi": thi,
+                "iref": iref}
+
+    # -- 2: the band, the code and the preset from ring + bias runs -------------------
+    def osc(self, band, vts, tag):
+        """The ring's frequency in `band` at each vt of vts (held in turn, one run): ring +
+        bias (iref into 20 kohm), the ring node loaded by the real div2 and outbuf inputs."""
         v = self.vdd
+        pts, wins, tstop = seg_pts(vts, v)
         circuit = f"""
 xbias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
 Rir iref 0 20k
@@ -178,66 +374,217 @@ xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
         def drive(start):
             d = Drive(v, start)
             d.supply()
-            d.level("vt", "vt", vt / v)
+            d.wave("vt", "vt", pts)
             d.level("en", "en", 1)
             d.level("f0", "fsel0", 0)
             d.level("f1", "fsel1", 0)
-            pin_levels(d, band, GAIN)
+            pin_levels(d, band, 16)
             d.step("ren", "ring_en", 20e-12, 0, 1)
             return d.text()
 
-        res = self.started(f"osc_{tag}", circuit, drive, f"""
-.tran 1p 5n 0 1p
+        name = f"osc_{tag}"
+        self.started(name, circuit, drive, f"""
+.tran 1p {tstop:.5e} 0 1p
 .control
 run
-meas tran t1 when v(ck)={v / 2} rise=5
-meas tran t2 when v(ck)={v / 2} rise=15
-let f_ghz = 10/(t2-t1)/1e9
-print f_ghz
+set wr_singlescale
+wrdata osc.dat v(ck)
 rusage time tranpoints
 .endc
 """)
-        if "f_ghz" not in res:
-            raise spice.SimError(f"osc_{tag}: no frequency measured")
-        return res["f_ghz"] * 1e9
+        a = np.loadtxt(self.dir / name / "osc.dat")
+        e = measure.crossings(a[:, 0], a[:, 1], v / 2)
+        self.edges[name] = e
+        out = []
+        for t0, t1 in wins:
+            try:
+                out.append(measure.mean_frequency(e, t0, t1))
+            except ValueError as err:
+                raise BenchError(f"{name}: {err} in {t0:.3e}-{t1:.3e} s") from err
+        return out
 
-    def pick_band(self):
-        """Binary search, code 0 the fastest: the largest code still at or above 7.0 GHz
-        at vmid, then whichever of it and the next code lies nearer."""
-        lo, hi = 0, 31
-        seen = {}
-        while lo < hi:
-            mid = (lo + hi + 1) // 2
-            seen[mid] = self.freq(mid, VMID, f"b{mid}")
-            if seen[mid] >= F_TARGET:
-                lo = mid
+    def band_search(self, ex, lv):
+        """The band whose 7.0 GHz point lies nearest vmid, its points at vlo, vmid, vhi, the
+        trimmed code; then the lock point and +-VT_STEP: the preset vt and the local Kv."""
+        s = self.vdd / 0.7
+        # two bands at vmid (nominal share) locate the band: 1/f straight in the code
+        f8, f24 = [j.result()[0] for j in (ex.submit(self.osc, 8, [VMID_N * s], "b8"),
+                                           ex.submit(self.osc, 24, [VMID_N * s], "b24"))]
+        slope = (1 / f24 - 1 / f8) / 16
+        c = 8 + (1 / F_TARGET - 1 / f8) / slope
+        cands = sorted({min(31, max(0, int(math.floor(c)))), min(31, max(0, int(math.ceil(c))))})
+        if len(cands) == 1:
+            cands = [cands[0], cands[0] + 1 if cands[0] < 31 else cands[0] - 1]
+        levels = [lv["vlo"], lv["vmid"], lv["vhi"]]
+        curves = {}
+
+        def run(bands):
+            jobs = {b: ex.submit(self.osc, b, levels, f"b{b}_lmh") for b in bands}
+            for b, j in jobs.items():
+                curves[b] = j.result()
+
+        run(cands)
+        def nearest():
+            lock = {b: pchip_lock(levels, f)[0] for b, f in curves.items()}
+            return lock, min(lock, key=lambda b: abs(lock[b] - lv["vmid"]))
+
+        for _ in range(3):          # a neighbour whose lock point may lie nearer vmid
+            lock, best = nearest()
+            step = abs(np.median(np.diff([lock[b] for b in sorted(lock)])))
+            nb = best - 1 if lock[best] > lv["vmid"] else best + 1   # code up: slower band
+            if (abs(lock[best] - lv["vmid"]) <= step / 2 or not 0 <= nb <= 31
+                    or nb in curves):
+                break
+            run([nb])
+        lock, best = nearest()
+        flo, fmid, fhi = curves[best]
+        if not flo < F_TARGET < fhi:
+            raise BenchError(f"band {best}: 7.0 GHz outside vlo-vhi "
+                             f"({flo / 1e9:.4f}-{fhi / 1e9:.4f} GHz)")
+        from model.linear import trim_code, count
+        code = trim_code(flo, fhi, N, FREF, G0, W)
+        v0 = lock[best]
+        return {"band": best, "curves": curves, "levels": levels, "v0": v0, "code": code,
+                "dcount": count(fhi, N, FREF, W) - count(flo, N, FREF, W),
+                "f8": f8, "f24": f24}
+
+    def lock_point(self, band, v0):
+        """The band at v0 - VT_STEP, v0, v0 + VT_STEP: the preset (where the cubic through
+        them meets 7.0 GHz) and the local Kv."""
+        vts = [v0 - VT_STEP, v0, v0 + VT_STEP]
+        fs = self.osc(band, vts, f"b{band}_lock")
+        vt, kv = pchip_lock(vts, fs)
+        if not vts[0] <= vt <= vts[-1]:
+            raise BenchError(f"band {band}: 7.0 GHz at {vt:.4f} V, outside the +-20 mV run")
+        return vts, fs, vt, kv, ring_lag(self.edges[f"osc_b{band}_lock"], vts, self.vdd)
+
+    # -- 3: the pump pair and the release kick -----------------------------------------
+    def pump(self, code, vt, lv):
+        """cp + lf + pfd at `code`, iref the bias's (levels deck) from an ideal source, vf at
+        vmid, the filter preset at vt (its switch opens 60 ps before the release).  At 1 ns
+        pump_en, pfd_rst and hold release together with no edge (the kick); one period
+        less T_PIN later, as in the loop deck, a first comparison with fb PROBE late (the
+        pump just released); 8 ns later, settled, comparisons every period: three with the
+        pfd's inputs together, three with fb PROBE late, three with fb PROBE early.  The
+        filter's charge C2 vt + C1 vc1 (its total, whatever R1 has yet to share) before and
+        after each comparison gives the charge of each."""
+        v = self.vdd
+        t_rel = 1e-9
+        t_a = t_rel - T_PIN + TREF               # the comparison just after the release
+        t_e = t_a + 4 * TREF                     # the settled comparisons
+        offs = [0] * 3 + [PROBE] * 3 + [-PROBE] * 3
+        cmps = [(t_a, PROBE)] + [(t_e + k * TREF, x) for k, x in enumerate(offs)]
+        tstop = cmps[-1][0] + TREF
+        circuit = f"""
+Iref vdd iref {lv['iref']:.6e}
+Vvf vf 0 {lv['vmid']:.6f}
+xcp up upb dn dnb gain0 gain1 gain2 gain3 gain4 pump_en iref cpo vdd 0 cp
+xlf cpo vt hold force vf vdd 0 lf
+xpfd ref fb pfd_rst up upb dn dnb near vdd 0 pfd
+Cldr ref 0 2f
+Cldf fb 0 2f
+Spre vpre vt spc 0 sw_pre
+.model sw_pre sw(vt=0.5 vh=0.01 ron=1 roff=1e16)
+"""
+
+        def edges(d, name, node, shifts):
+            """The pfd input `node` with a rising edge at each comparison time + its shift,
+            ~15 ps edges as refbuf and div567 give them.  A pwl of the clock's phase would
+            put corners in the source: instead one smooth clock per shift (all on the grid
+            t_a + n T), each passed by a pwl weight that is 1 from a quarter period before
+            each of its comparisons to a quarter period before the next period (switching
+            while every clock is low)."""
+            terms = []
+            for j, sh in enumerate(sorted(set(shifts))):
+                sel = [(0.0, 0)]
+                for (tc, _), x in zip(cmps, shifts):
+                    if x != sh:
+                        continue
+                    for tm, val in ((tc - 0.25 * TREF, 1), (tc + 0.75 * TREF, 0)):
+                        if sel[-1][0] >= tm:          # back to back: stay on
+                            sel.pop()
+                            sel.pop()
+                            continue
+                        sel += [(tm, sel[-1][1]), (tm + 20e-12, val)]
+                d.lines.append(f"Vw{name}{j} w{name}{j} 0 pwl("
+                               + " ".join(f"{a:.6e} {b}" for a, b in sel) + ")")
+                d.smooth(f"{name}{j}", f"c{name}{j}", t_a + sh, TREF, 15e-12)
+                terms.append(f"v(w{name}{j})*v(c{name}{j})")
+            d.lines.append(f"B{name} {node} 0 V={{{'+'.join(terms)}}}")
+
+        def drive(start):
+            d = Drive(v, start)
+            d.supply()
+            d.level("force", "force", 0)
+            for i, b_ in enumerate(bits(code)):
+                d.level(f"gain{i}", f"gain{i}", b_)
+            d.step("pump", "pump_en", t_rel, 0, 1)
+            d.step("prst", "pfd_rst", t_rel, 1, 0)
+            d.step("hold", "hold", t_rel, 1, 0)
+            d.level("pre", "vpre", vt / v)
+            d.lines.append("Vspc spc 0 1" if start else
+                           f"Vspc spc 0 pwl(0 1 {t_rel - 60e-12:.5e} 1 {t_rel - 50e-12:.5e} 0)")
+            if start:
+                d.level("ref", "ref", 0)
+                d.level("fb", "fb", 0)
             else:
-                hi = mid - 1
-        for c in (lo, lo + 1):
-            if c <= 31 and c not in seen:
-                seen[c] = self.freq(c, VMID, f"b{c}")
-        cands = [c for c in (lo, lo + 1) if c <= 31]
-        return min(cands, key=lambda c: abs(seen[c] - F_TARGET)), seen
+                edges(d, "r", "ref", [0] * len(cmps))
+                edges(d, "f", "fb", [x for _, x in cmps])
+            return d.text()
 
-    def preset(self, band, fmid):
-        """vt for 7.0 GHz on the band's curve: piecewise-linear through vlo, vmid and vhi,
-        then one secant step from a run at that estimate.  The curve bends, and a preset
-        off by 1 % of frequency leaves a phase tail of R1 C1 (~110 ns) that outlasts the
-        settling cycles (doc/notes/loop-vt-preset.md)."""
-        flo = self.freq(band, VLO, f"b{band}_vlo")
-        fhi = self.freq(band, VHI, f"b{band}_vhi")
-        kv = (fhi - flo) / (VHI - VLO)
-        if F_TARGET <= fmid:
-            v0 = VLO + (VMID - VLO) * (F_TARGET - flo) / (fmid - flo)
-        else:
-            v0 = VMID + (VHI - VMID) * (F_TARGET - fmid) / (fhi - fmid)
-        f1 = self.freq(band, v0, f"b{band}_vest")
-        pts = sorted([(VLO, flo), (VMID, fmid), (VHI, fhi)], key=lambda p: abs(p[0] - v0))
-        va, fa = pts[0] if abs(pts[0][0] - v0) > 1e-4 else pts[1]
-        vt = v0 + (F_TARGET - f1) * (va - v0) / (fa - f1)
-        return vt, kv, flo, fhi
+        c1, c2 = self.lf["c1"], self.lf["c2"]
+        # before the release; then before and after each comparison (a period's middle)
+        marks = [t_rel - 0.1e-9] + [x for tc, _ in cmps
+                                    for x in (tc - 0.5 * TREF, tc + 0.5 * TREF)]
+        meas = "".join(f"meas tran pq_vt{i} find v(vt) at={t:.6e}\n"
+                       f"meas tran pq_vc{i} find v(xlf.vc1) at={t:.6e}\n"
+                       for i, t in enumerate(marks))
+        res = self.started("pump", circuit, drive, f"""
+.tran 1p {tstop:.5e} 0 {MAXSTEP}
+.control
+run
+{meas}set wr_singlescale
+wrdata pump.dat v(up) v(dn)
+rusage time tranpoints
+.endc
+""")
+        q = []
+        for i in range(len(marks)):
+            a, b = self.need(res, [f"pq_vt{i}", f"pq_vc{i}"], "pump")
+            q.append(c2 * a + c1 * b)
+        q_kick = float(q[1] - q[0])
+        qc = np.array([q[2 + 2 * k] - q[1 + 2 * k] for k in range(len(cmps))])
+        q_rel, qc = float(qc[0]), qc[1:]
+        # each offset three times; the first of each three still carries the pump's memory
+        # of the one before (a few %), so the last two are read
+        q0 = float(np.mean(qc[1:3]))
+        i_up = float((np.mean(qc[4:6]) - q0) / PROBE)
+        i_dn = float((q0 - np.mean(qc[7:9])) / PROBE)
+        if not (i_up > 0 and i_dn > 0):
+            raise BenchError(f"pump: currents {i_up:g}, {i_dn:g} A (not both positive)")
+        a = np.loadtxt(self.dir / "pump" / "pump.dat")
+        t, up, dn = a[:, 0], a[:, 1], a[:, 2]
+        w = []
+        for k in (1, 2):                  # the settled comparisons with the edges together
+            tc = t_e + k * TREF
+            t0, t1 = tc - 0.4 * TREF, tc + 0.4 * TREF
+            for sig in (up, dn):
+                r = measure.crossings(t, sig, v / 2)
+                f = measure.crossings(t, sig, v / 2, rising=False)
+                r, f = r[(r > t0) & (r < t1)], f[(f > t0) & (f < t1)]
+                if len(r) != 1 or len(f) != 1 or f[0] <= r[0]:
+                    raise BenchError(f"pump: the reset pulse not seen at comparison {k}")
+                w.append(f[0] - r[0])
+        t_reset = float(np.mean(w))
+        # the comparison just after the release against the settled pump's charge for
+        # the same offset: the pump's own settling after pump_en (diagnostic)
+        q_set = q0 + i_up * PROBE
+        return {"q_kick": q_kick, "q0": q0, "icp_up": i_up, "icp_dn": i_dn,
+                "t_reset": t_reset, "q_pair": q0 - (i_up - i_dn) * t_reset,
+                "release_excess_pct": 100 * (q_rel - q_set) / (i_up * PROBE),
+                "q_cycles": [float(x) for x in qc]}
 
-    # -- 3 and 4: the restart run and the locked loop --------------------------------
+    # -- 4 and 5: the whole deck -----------------------------------------------------
     def circuit(self):
         return """
 xpll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 ratio0 ratio1
@@ -252,26 +599,18 @@ Spre vpre xpll.vt spc 0 sw_pre
 .model sw_pre sw(vt=0.5 vh=0.01 ron=1 roff=1e16)
 """
 
-    def drive(self, band, t_ref0, t_en, t_rel, vt):
+    def drive(self, band, code, t_ref0, t_en, t_rel, vt):
         """The sources of the whole deck (see Drive): the reference, the logic pins, the vt
         preset.  Held at t = 0 (and through the start run): ring stopped, divider disarmed,
-        pfd in reset, pump off, filter held and tied to the preset."""
+        pfd in reset, pump off, filter held and tied to the preset.  The reference rises
+        through vdd/2 at t_ref0 + n Tref with edges of ref_edge, through ref_rs onto
+        ref_cwire."""
         v = self.vdd
-        # the reference: edges of ref_edge (10-90 %) from a smooth source, vdd/2 (1 + tanh(k
-        # sin(2 pi fref (t - t_ref0)))), rising through vdd/2 at t_ref0 + n Tref; a pulse
-        # source's corners stall ngspice's step control (doc/notes/loop-reference-source.md).
-        # In the start run it stands at its t = 0 level.
-        k = 2 * np.arctanh(0.8) / (2 * np.pi * FREF * spice.si(self.p["ref_edge"]))
-        w = 2 * np.pi * FREF
 
         def make(start):
             d = Drive(v, start)
             d.supply()
-            if start:
-                d.level("src", "rsrc", 0.5 * (1 + np.tanh(k * np.sin(w * (0 - t_ref0)))))
-            else:
-                d.lines.append(f"Bsrc rsrc 0 V={{v(vdd)/2*(1+tanh({k:.5f}*sin({w:.8e}"
-                               f"*(time-{t_ref0:.6e}))))}}")
+            d.smooth("src", "rsrc", t_ref0, TREF, spice.si(self.p["ref_edge"]))
             d.level("en", "en", 1)
             d.step("div", "div_arm", 0.5e-9, 0, 1)
             d.step("ring", "ring_en", t_en, 0, 1)
@@ -282,7 +621,7 @@ Spre vpre xpll.vt spc 0 sw_pre
             d.level("f0", "fsel0", 1)
             d.level("f1", "fsel1", 0)
             d.level("out", "out_en", 1)
-            pin_levels(d, band, GAIN)
+            pin_levels(d, band, code)
             d.level("pre", "vpre", vt / v)
             # the preset switch's control (it trips at 0.5 V), closed through the start run
             d.lines.append("Vspc spc 0 1" if start else
@@ -290,118 +629,372 @@ Spre vpre xpll.vt spc 0 sw_pre
             return d.text()
         return make
 
-    def restart(self, band, vt):
-        """Ring started at t_en with the loop held: time of the first fb edge after it,
-        and of the reference edges at refck."""
+    def restart(self, band, code, vt):
+        """The whole deck, loop held, vt on its preset, ring started at T_EN: the first fb
+        edge's latency, the ring's frequency f0 between fb edges 1 and 2 (ring edges N to
+        2N), t_div (fb edge 2 after ring edge 2N: ring edge 0 is the first after ring_en),
+        t_refbuf (ref_in to refck) and the source-to-refck delay."""
         t_en, t_ref0 = 1.0e-9, 0.5e-9
-        v = self.started("restart", self.circuit(), self.drive(band, t_ref0, t_en, 20e-9, vt),
-                         f"""
-.tran {STEP} 8n 0 {MAXSTEP}
+        h = self.vdd / 2
+        self.started("restart", self.circuit(), self.drive(band, code, t_ref0, t_en, 1.0, vt),
+                     f"""
+.tran {STEP} {t_en + 2 * TREF + 0.5e-9:.5e} 0 {MAXSTEP}
 .control
 run
-meas tran tfb when v(fb)={self.vdd / 2} rise=1 td={t_en:.4e}
-meas tran tr1 when v(refck)={self.vdd / 2} rise=1 td=0.3n
-meas tran tr2 when v(refck)={self.vdd / 2} rise=2 td=0.3n
-print tfb tr1 tr2
+set wr_singlescale
+wrdata restart.dat v(ring_en) v(xpll.ck) v(fb) v(refck) v(ref_in)
 rusage time tranpoints
 .endc
 """)
-        for k in ("tfb", "tr1", "tr2"):
-            if k not in v:
-                raise spice.SimError(f"restart: {k} not measured")
-        return t_en, t_ref0, v["tfb"], v["tr1"], v["tr2"] - v["tr1"]
+        a = np.loadtxt(self.dir / "restart" / "restart.dat")
+        t = a[:, 0]
+        ren, ck, fb, rck, rin = (a[:, k] for k in (1, 2, 3, 4, 5))
+        e_en = measure.crossings(t, ren, h)
+        e_ck = measure.crossings(t, ck, h)
+        e_fb = measure.crossings(t, fb, h)
+        e_rck = measure.crossings(t, rck, h)
+        e_rin = measure.crossings(t, rin, h)
+        if len(e_en) != 1:
+            raise BenchError("restart: ring_en edge not seen")
+        e_ck = e_ck[e_ck > e_en[0]]
+        e_fb = e_fb[e_fb > e_en[0]]
+        if len(e_fb) < 2 or len(e_ck) < 2 * N + 1:
+            raise BenchError(f"restart: {len(e_fb)} fb and {len(e_ck)} ring edges after start")
+        f0 = N / (e_ck[2 * N] - e_ck[N])
+        t_div = e_fb[1] - e_ck[2 * N]
+        if not 0 < t_div < 1 / f0:
+            raise BenchError(f"restart: fb edge 2 lies {t_div * 1e12:.1f} ps after ring edge "
+                             f"2N, not within one ring period")
+        pairs = [(r, next((x for x in e_rck if 0 < x - r < TREF / 2), None)) for r in e_rin]
+        d_rb = [x - r for r, x in pairs if x is not None]
+        src = [x for x in e_rck if x > 0]
+        if not d_rb or not src:
+            raise BenchError("restart: no refck edge after a ref_in edge")
+        return {"t_en": t_en, "t_ref0": t_ref0, "lat": e_fb[0] - t_en, "f0": f0,
+                "t_div": t_div, "t_refbuf": float(np.mean(d_rb)),
+                "d_src": src[0] - t_ref0 - math.floor((src[0] - t_ref0) / TREF) * TREF,
+                "t_restart": e_fb[0] - t_en - N / f0}
 
-    def lock(self, band, vt, t_en, t_ref0, tfb, tr1):
-        """The locked loop, started so that the first fb edge meets a refck edge."""
-        lat = tfb - t_en                     # ring start to first fb edge
-        dly = tr1 - t_ref0                   # source to refck
-        k = int(np.ceil((t_en + lat - dly) / TREF)) + 1   # the refck edge fb will meet
-        t_ref0_new = t_en + lat - dly - (k - 1) * TREF
-        while t_ref0_new < 0.2e-9:
-            k -= 1
-            t_ref0_new += TREF
-        t_fb1 = t_en + lat
-        t_rel = t_fb1 - 0.6e-9               # release between the previous edge and fb1
-        tstop = t_fb1 + (SETTLE + LAST) * TREF + 0.3e-9
-        t_from = tstop - LAST * TREF - 0.2e-9
-        v = self.started("loop", self.circuit(), self.drive(band, t_ref0_new, t_en, t_rel, vt),
-                         f"""
+    def lock(self, band, code, vt, rs, phase0):
+        """The whole deck from preset codes and vt, the reference placed so that the first
+        comparison sees fb phase0 after its refck edge; released T_PIN after the refck
+        edge before it; SETTLE + LAST comparisons."""
+        t_en = rs["t_en"]
+        t_fb1 = t_en + rs["lat"]
+        t_ref1 = t_fb1 - phase0                       # the first compared refck edge
+        t_ref0 = t_ref1 - rs["d_src"]
+        t_ref0 -= math.floor((t_ref0 - 0.2e-9) / TREF) * TREF   # in [0.2 ns, 0.2 ns + T)
+        t_rel = t_ref1 - TREF + T_PIN
+        ncmp = SETTLE + LAST
+        tstop = t_ref1 + (ncmp - 1) * TREF + 0.4e-9
+        self.started("loop", self.circuit(), self.drive(band, code, t_ref0, t_en, t_rel, vt),
+                     f"""
 .tran {STEP} {tstop:.5e} 0 {MAXSTEP}
 .control
 run
-meas tran iavg avg i(vdd) from={t_from:.5e} to={tstop - 0.2e-9:.5e}
-meas tran vt_end avg v(xpll.vt) from={t_from:.5e} to={tstop - 0.2e-9:.5e}
-print iavg vt_end
 set wr_singlescale
-set wr_vecnames
-wrdata loop.dat v(refck) v(fb) v(clk_out) v(xpll.vt)
+wrdata loop.dat v(refck) v(fb) v(clk_out) v(xpll.vt) i(vdd)
 rusage time tranpoints
 .endc
 """)
-        for k_ in ("iavg", "vt_end"):
-            if k_ not in v:
-                raise spice.SimError(f"loop: {k_} not measured")
-        data = np.loadtxt(self.dir / "loop" / "loop.dat", skiprows=1)
-        return v, data, t_from, tstop, t_rel
+        a = np.loadtxt(self.dir / "loop" / "loop.dat")
+        t = a[:, 0]
+        return {"t": t, "refck": a[:, 1], "fb": a[:, 2], "clk": a[:, 3], "vt": a[:, 4],
+                "idd": a[:, 5], "t_ref1": t_ref1, "t_rel": t_rel, "tstop": tstop,
+                "ncmp": ncmp}
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
-    ap.add_argument("--behav", default="", help="blocks from behav/: a,b,c or all")
-    ap.add_argument("--dir", default=None)
-    ap.add_argument("--plot", default=None, help="write the lock-transient PNG here")
-    a = ap.parse_args()
+# ---- the comparison -----------------------------------------------------------------------
+
+def deck_errors(run, vdd, ncmp):
+    """fb minus refck at each comparison (the refck edges from the first compared one on),
+    each fb edge paired with its refck edge."""
+    h = vdd / 2
+    tr = measure.crossings(run["t"], run["refck"], h)
+    tf = measure.crossings(run["t"], run["fb"], h)
+    tr = tr[tr > run["t_ref1"] - TREF / 2][:ncmp]
+    if len(tr) < ncmp:
+        raise BenchError(f"loop: {len(tr)} refck edges, {ncmp} comparisons wanted")
+    e = []
+    for r in tr:
+        k = np.argmin(np.abs(tf - r))
+        if abs(tf[k] - r) > TREF / 4:
+            raise BenchError(f"loop: no fb edge within a quarter period of refck {r:.4e} s")
+        e.append(tf[k] - r)
+    return tr, np.array(e)
+
+
+def model_params(L, lv, bs, lp, pm, rs):
+    """The model's CornerParams from this bench's own figures.  Only the lock band's curve,
+    the trimmed code's currents and the fields that model.zloop.run_loop reads are
+    measured here; the contract's other entries are stand-ins that run_loop does not read,
+    listed in extra['stand_ins']."""
+    from model.params import CornerParams
+    b, code = bs["band"], bs["code"]
+    pts = dict(zip(bs["levels"], bs["curves"][b]))
+    pts.update(zip(lp[0], lp[1]))
+    grid = sorted(pts)
+    row = [pts[x] for x in grid]
+    vdd = L.vdd
+    stand = ["f_band rows of other bands (copies of the lock band's)",
+             "icp_up/icp_dn of other codes (copies of the trimmed code's)",
+             "mismatch_worst (the nominal pair is run)", "startup_t/startup_ratio (the ring "
+             "runs from run_loop's start)", "i_leak (hold ends before the first period)",
+             "e_restart (no standby exit)", "near_window (30 ps, the design's)",
+             "tau_force (no force)"]
+    p = CornerParams(
+        corner=L.corner, vdd=vdd, temp=float(L.p["temp"]), fref=FREF,
+        r1=L.lf["r1"], c1=L.lf["c1"], c2=L.lf["c2"],
+        icp_up=[pm["icp_up"]] * 32, icp_dn=[pm["icp_dn"]] * 32, mismatch_worst=0.0,
+        t_reset=pm["t_reset"], q_pair=pm["q_pair"], q_kick=pm["q_kick"],
+        vt_grid=grid, f_band=[row] * 32, startup_t=[1e-9], startup_ratio=[1.0],
+        vlo=lv["vlo"], vmid=lv["vmid"], vhi=lv["vhi"], vtok_lo=lv["vtok_lo"],
+        vtok_hi=lv["vtok_hi"], tau_force=10e-9, i_leak=0.0, t_restart=rs["t_restart"],
+        e_restart=rs["t_restart"], near_window=30e-12, t_div=rs["t_div"],
+        t_refbuf=rs["t_refbuf"],
+        source=f"benches/loop.py at {L.corner}: band {b}, code {code}",
+        extra={"stand_ins": stand, "band": b, "code": code})
+    return p.validate()
+
+
+def fit_loop(e, icp, kv, r1, c1, c2, t_div, m=FIT_CYCLES):
+    """Loop gain and damping fitted to a response's first m comparisons.
+
+    The linear sampled loop (model.linear: pump, R1-C1-C2, ring, delay t_div) with its pump
+    x ring gain scaled by a and R1 by b has closed-loop poles p_i(a, b); a free response is
+    sum c_i p_i^k plus a constant (the static offset), whatever started it (the first
+    error, the kick, the preset's frequency error).  For each (a, b) the c_i and the
+    constant are a least-squares fit; (a, b) minimise its residual.  Returns the loop gain
+    K = Icp Kv R1/(2 pi N) (Hz, Kv in Hz/V: the K/2 pi of doc/notes/loop-sizing.md) and the
+    damping zeta = (R1/2) sqrt(2 pi Icp Kv C1/N) of the continuous second-order loop, both
+    with the fitted values, and the rms residual."""
+    from scipy.optimize import minimize
+    from model.linear import LoopPoint, open_loop
+    e = np.asarray(e[:m], float)
+    k = np.arange(len(e))
+
+    def basis(x):
+        a, b = np.exp(x)
+        tf = open_loop(LoopPoint(icp=icp * a, r1=r1 * b, c1=c1, c2=c2, kv=kv, n=N, fref=FREF,
+                                 t_delay=t_div))
+        num = np.asarray(tf.num[0][0], float)
+        den = np.asarray(tf.den[0][0], float)
+        num = np.r_[np.zeros(len(den) - len(num)), num]
+        poles = np.roots(den + num)
+        cols, done = [np.ones_like(k, float)], []
+        for pz in poles:
+            if any(abs(pz - q) < 1e-9 for q in done):
+                continue
+            if abs(pz.imag) > 1e-12:
+                done.append(np.conj(pz))
+                pk = pz ** k
+                cols += [pk.real, pk.imag]
+            else:
+                cols.append(pz.real ** k)
+            done.append(pz)
+        return np.array(cols).T, poles
+
+    def resid(x):
+        B, poles = basis(x)
+        if np.max(np.abs(poles)) >= 1:
+            return 1e6
+        c, *_ = np.linalg.lstsq(B, e, rcond=None)
+        return float(np.sum((B @ c - e) ** 2))
+
+    best = None
+    for x0 in ((0.0, 0.0), (0.5, 0.0), (-0.5, 0.0), (0.0, 0.5), (0.0, -0.5)):
+        r = minimize(resid, np.array(x0), method="Nelder-Mead",
+                     options={"xatol": 1e-5, "fatol": 1e-30, "maxiter": 2000})
+        if best is None or r.fun < best.fun:
+            best = r
+    a, b = np.exp(best.x)
+    K = icp * a * kv * r1 * b / (2 * math.pi * N)
+    zeta = 0.5 * r1 * b * math.sqrt(2 * math.pi * icp * a * kv * c1 / N)
+    return {"a": float(a), "b": float(b), "gain_hz": K, "zeta": zeta,
+            "rms": math.sqrt(best.fun / len(e))}
+
+
+def commit():
+    try:
+        r = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT,
+                           capture_output=True, text=True, timeout=30)
+        return r.stdout.strip() or "no git"
+    except (OSError, subprocess.SubprocessError):
+        return "no git"
+
+
+def plot(path, run, tr, e_deck, model, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t0 = tr[0]
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    sel = run["t"] >= run["t_rel"] - 1e-9
+    ax[0].plot((run["t"][sel] - t0) * 1e9, run["vt"][sel], lw=0.7, label="transistor deck")
+    ax[0].plot((model["t"] + TREF) * 1e9, model["vt"], ".", ms=3,
+               label="model, end of each period")
+    ax[0].set_ylabel("vt (V)")
+    ax[0].legend(fontsize=7, loc="best")
+    ax[1].plot((tr - t0) * 1e9, e_deck * 1e12, "o", ms=3, mfc="none", label="transistor deck")
+    ax[1].plot(model["t"] * 1e9, model["phase_err"] * 1e12, ".-", ms=2, lw=0.6,
+               label="model (run_loop)")
+    ax[1].axhline(10, color="r", lw=0.5)
+    ax[1].axhline(-10, color="r", lw=0.5)
+    ax[1].set_ylabel("fb - refck (ps)")
+    ax[1].set_xlabel("time from the first comparison (ns)")
+    ax[1].legend(fontsize=7, loc="best")
+    ax[0].set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def run_bench(a):
     behav = spice.BLOCKS if a.behav == "all" else [b for b in a.behav.split(",") if b]
+    corner = os.environ.get("SIGNOFF_CORNER", a.corner)
     wd = os.environ.get("SIGNOFF_DIR") or a.dir or str(
-        spice.ROOT / "build" / "loop" / (a.corner + ("_behav" if behav else "")))
-    L = Loop(wd, a.corner, behav)
+        spice.ROOT / "build" / "loop" / (corner + ("_behav" if behav else "")))
+    L = Loop(wd, corner, behav)
     t_start = time.time()
-    band, seen = L.pick_band()
-    vt0, kv, flo, fhi = L.preset(band, seen[band])
-    print(f"band = {band}")
-    print(f"band_f_vmid_ghz = {seen[band] / 1e9:.4f}")
-    print(f"kvt_ghz_per_v = {kv / 1e9:.4f}")
-    print(f"vt_preset_v = {vt0:.4f}")
-    if not 0.15 < vt0 < 0.55:
-        raise spice.SimError(f"vt preset {vt0:.3f} V lies outside the fine window")
-    t_en, t_ref0, tfb, tr1, tref_meas = L.restart(band, vt0)
-    print(f"restart_to_fb_ns = {(tfb - t_en) * 1e9:.4f}")
-    v, data, t_from, tstop, t_rel = L.lock(band, vt0, t_en, t_ref0, tfb, tr1)
-    t = data[:, 0]
-    refck, fb, clk, vt = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-    half = L.vdd / 2
-    tr = measure.crossings(t, refck, half)
-    tf = measure.crossings(t, fb, half)
-    err = measure.edge_offsets(tr, tf, t_from, tstop)
-    if len(err) < LAST - 1:
-        raise spice.SimError(f"loop: only {len(err)} edge pairs in the last {LAST} cycles")
-    phase_error_ps = float(np.max(np.abs(err))) * 1e12
-    power_mw = -v["iavg"] * L.vdd * 1e3
-    spur = measure.spur_dbc(t, clk, t_from, t_from + LAST * TREF, FREF)
-    fout = measure.mean_frequency(measure.crossings(t, clk, half), t_from, tstop)
-    print(f"phase_error_ps = {phase_error_ps:.3f}")
-    print(f"static_offset_ps = {float(np.mean(err)) * 1e12:.3f}")
-    print(f"power_mw = {power_mw:.4f}")
+    wall = {}
+
+    def timed(name, fn, *args):
+        t0 = time.time()
+        r = fn(*args)
+        wall[name] = time.time() - t0
+        return r
+
+    with ThreadPoolExecutor(JOBS) as ex:
+        lvj = ex.submit(timed, "levels", L.levels)
+        bs = timed("band", L.band_search, ex, lvj.result())
+        lv = lvj.result()
+        lpj = ex.submit(timed, "lock_point", L.lock_point, bs["band"], bs["v0"])
+        pmj = ex.submit(timed, "pump", L.pump, bs["code"], bs["v0"], lv)
+        lp = lpj.result()
+        vt = lp[2]
+        rsj = ex.submit(timed, "restart", L.restart, bs["band"], bs["code"], vt)
+        pm, rs = pmj.result(), rsj.result()
+    band, code = bs["band"], bs["code"]
+    sign = 1.0 if vt < lv["vmid"] else -1.0
+    phase0 = sign * PHASE0
+    out = [("band", band), ("code", code), ("dcount", bs["dcount"]),
+           ("vlo_v", lv["vlo"]), ("vmid_v", lv["vmid"]), ("vhi_v", lv["vhi"]),
+           ("f_vlo_ghz", bs["curves"][band][0] / 1e9), ("f_vhi_ghz", bs["curves"][band][2] / 1e9),
+           ("vt_preset_v", vt), ("kv_ghz_per_v", lp[3] / 1e9),
+           ("f0_ghz", rs["f0"] / 1e9), ("restart_to_fb_ns", rs["lat"] * 1e9),
+           ("t_div_ps", rs["t_div"] * 1e12), ("t_refbuf_ps", rs["t_refbuf"] * 1e12),
+           ("icp_up_ua", pm["icp_up"] * 1e6), ("icp_dn_ua", pm["icp_dn"] * 1e6),
+           ("t_reset_ps", pm["t_reset"] * 1e12), ("q_pair_fc", pm["q_pair"] * 1e15),
+           ("q_kick_fc", pm["q_kick"] * 1e15),
+           ("pump_release_excess_pct", pm["release_excess_pct"]),
+           ("ring_lag_ps", lp[4] * 1e12),
+           ("r1_kohm", L.lf["r1"] / 1e3), ("c1_pf", L.lf["c1"] * 1e12),
+           ("c2_ff", L.lf["c2"] * 1e15)]
+    for k, v in out:
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
+    if not 0.05 < vt < L.vdd - 0.05:
+        raise BenchError(f"vt preset {vt:.3f} V lies outside the supply's window")
+    if a.decks_only:
+        print_log(L, t_start, wall)
+        return 0
+
+    run = timed("loop", L.lock, band, code, vt, rs, phase0)
+    ncmp = run["ncmp"]
+    tr, e = deck_errors(run, L.vdd, ncmp)
+    e0 = float(e[0])
+    print(f"start_error_ps = {e0 * 1e12:.3f}")
+    if not (PHASE0_LIMITS[0] <= abs(e0) <= PHASE0_LIMITS[1]) or np.sign(e0) != sign:
+        raise BenchError(f"the first comparison saw {e0 * 1e12:.2f} ps, not "
+                         f"{sign * PHASE0 * 1e12:+.0f} ps within 60-80 ps")
+    last = e[-LAST:]
+    t_from, t_to = tr[-LAST] - TREF / 2, tr[-1] + TREF / 2
+    sel = (run["t"] >= tr[-LAST]) & (run["t"] <= tr[-1])
+    if sel.sum() < 100:
+        raise BenchError("loop: the judged window holds too few points")
+    # power: the supply's mean current over whole reference periods (trapezoid in time)
+    t_w, i_w = run["t"][sel], run["idd"][sel]
+    power = -float(np.trapezoid(i_w, t_w) / (t_w[-1] - t_w[0])) * L.vdd
+    spur = measure.spur_dbc(run["t"], run["clk"], tr[-LAST], tr[-1], FREF)
+    fout = measure.mean_frequency(measure.crossings(run["t"], run["clk"], L.vdd / 2),
+                                  t_from, t_to)
+
+    # the model from the deck's own start
+    from model.zloop import run_loop
+    p = model_params(L, lv, bs, lp, pm, rs)
+    p.save(L.dir / "model_params.json")         # the model's inputs, for the record
+    mres = run_loop(p, code, band, N, vt, e0, ncmp, mismatch="nominal", kick=True,
+                    f0=rs["f0"])
+    em = mres["phase_err"]
+    if np.any(~np.isfinite(em)):
+        raise BenchError("model: a comparison without an edge")
+    diff = np.abs(e - em)
+    step_error = 100 * float(np.max(diff) / np.max(np.abs(em)))
+    icp = 0.5 * (pm["icp_up"] + pm["icp_dn"])
+    fd = fit_loop(e, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"])
+    fm = fit_loop(em, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"])
+    from model.linear import loop_point, closed_loop_bw_peaking
+    bw, pk = closed_loop_bw_peaking(loop_point(p, band, vt, code, N))
+
+    print(f"phase_error_ps = {float(np.max(np.abs(last))) * 1e12:.3f}")
+    print(f"static_offset_ps = {float(np.mean(last)) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
     print(f"spur_dbc = {spur:.2f}")
+    print(f"step_error_pct = {step_error:.2f}")
+    print(f"step_error_at_cycle = {int(np.argmax(diff))}")
+    print(f"fit_gain_err_pct = {100 * (fm['gain_hz'] / fd['gain_hz'] - 1):.2f}")
+    print(f"fit_damping_err_pct = {100 * (fm['zeta'] / fd['zeta'] - 1):.2f}")
+    print(f"fit_gain_deck_mhz = {fd['gain_hz'] / 1e6:.3f}")
+    print(f"fit_gain_model_mhz = {fm['gain_hz'] / 1e6:.3f}")
+    print(f"fit_damping_deck = {fd['zeta']:.4f}")
+    print(f"fit_damping_model = {fm['zeta']:.4f}")
+    print(f"fit_rms_deck_ps = {fd['rms'] * 1e12:.3f}")
+    print(f"fit_rms_model_ps = {fm['rms'] * 1e12:.3f}")
+    print(f"model_bw_mhz = {bw / 1e6:.3f}")
+    print(f"model_peaking_db = {pk:.3f}")
+    print(f"model_phase_error_ps = {float(np.max(np.abs(em[-LAST:]))) * 1e12:.3f}")
     print(f"fout_ghz = {fout / 1e9:.5f}")
-    print(f"vt_locked_v = {v['vt_end']:.4f}")
-    for name, pts, sec, wall in L.log:
-        print(f"steps_{name} = {pts if pts is not None else -1}")
-        print(f"seconds_{name} = {sec if sec is not None else wall:.1f}")
-    print(f"seconds_total = {time.time() - t_start:.1f}")
+    print(f"vt_end_v = {float(np.mean(run['vt'][sel])):.4f}")
+    print(f"comparisons = {ncmp}")
+    print_log(L, t_start, wall)
     print(f"devices_cells = {L.dev_before}")
     print(f"devices_simulated = {L.dev_after}")
+    np.savetxt(L.dir / "errors.csv", np.c_[tr - tr[0], e, em, mres["vt"]], delimiter=",",
+               header="t_s,deck_s,model_s,model_vt_end_v", comments="")
     if a.plot:
-        measure.plot_lock(t, vt, tr, tf, t_rel, a.plot,
-                          f"benches/loop.py (make run), {a.corner}, N 14, band {band}"
-                          + (f", behavioural {','.join(behav)}" if behav else ""))
+        plot(a.plot, run, tr, e, mres,
+             f"benches/loop.py at {commit()}, {corner}: N 14, band {band}, code {code}, "
+             f"start {e0 * 1e12:+.1f} ps\nstep error {step_error:.1f} %, fit gain "
+             f"{100 * (fm['gain_hz'] / fd['gain_hz'] - 1):+.1f} %, damping "
+             f"{100 * (fm['zeta'] / fd['zeta'] - 1):+.1f} %"
+             + (f", behavioural {','.join(behav)}" if behav else ""))
     return 0
 
 
-if __name__ == "__main__":
+def print_log(L, t_start, wall):
+    for name, pts, sec, w in L.log:
+        print(f"steps_{name} = {pts if pts is not None else -1}")
+        print(f"seconds_{name} = {sec if sec is not None else w:.1f}")
+    for name, w in wall.items():
+        print(f"wall_seconds_{name} = {w:.1f}")
+    print(f"seconds_total = {time.time() - t_start:.1f}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the loop bench (benches/loop.py)")
+    ap.add_argument("--corner", default="tt_0p70v_25c")
+    ap.add_argument("--behav", default="", help="blocks from behav/: a,b,c or all")
+    ap.add_argument("--dir", default=None, help="work folder (default build/loop/CORNER)")
+    ap.add_argument("--plot", default=None, help="write the lock-transient PNG here")
+    ap.add_argument("--decks-only", action="store_true",
+                    help="the block decks and the restart deck only (no loop run)")
+    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        sys.exit(main())
-    except spice.SimError as e:
+        return run_bench(a)
+    except (spice.SimError, BenchError, ValueError) as e:
         print(f"loop: FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+        print(f"FAILED: {e}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
