@@ -677,6 +677,20 @@ rusage time tranpoints
 """
 
 
+def _states_sim(text, rd, name, runs):
+    """A states deck, its maximum step 0.5 ns, then 0.2 and 0.1 ns where a run stalls (at
+    ff_0p735v_m40c one stalled at an up-to-off step: "trouble with node iref")."""
+    err = None
+    for tm in ("0.5n", "0.2n", "0.1n"):
+        try:
+            return sim(text.replace(" 0 0.5n\n", f" 0 {tm}\n", 1), rd, name, runs)
+        except spice.SimError as e:
+            if "too small" not in str(e):
+                raise
+            err = e
+    raise err
+
+
 def _states_read(path, n, where, hold=T_STATE):
     """The pump's output current in each held state: the mean over the state's last 3 ns,
     positive into out (up).  A state whose mean 5 ns earlier differs by more than 1e-3
@@ -726,8 +740,8 @@ def pump(hdr, netlist, workdir, cp, *, levels):
               + [(c, 0, vmid) for c in reversed(range(32))])
     for c in PUMP_VT_CODES:
         states += window(c)
-    sim(_states_deck("pump: current per code and over vt", hdr, net, iref, vdd, states,
-                     hold=T_STATE_CODES), wd / "codes", "codes", runs)
+    _states_sim(_states_deck("pump: current per code and over vt", hdr, net, iref, vdd,
+                             states, hold=T_STATE_CODES), wd / "codes", "codes", runs)
     i = _states_read(wd / "codes" / "states.dat", len(states), "codes", hold=T_STATE_CODES)
     icp_up = [float(i[c]) for c in range(32)]
     icp_dn = [float(-i[64 - c]) for c in range(32)]
@@ -762,8 +776,8 @@ def pump(hdr, netlist, workdir, cp, *, levels):
     nodeset = "".join(f".nodeset {' '.join(guess[k:k + 8])}\n" for k in range(0, len(guess), 8))
 
     def screen(k):
-        sim(_states_deck(f"pump: seed {k}", hdr, full, iref, vdd, st, mc=1, seed=k,
-                         extra=nodeset), wd / f"seed{k:02d}", "seed", runs)
+        _states_sim(_states_deck(f"pump: seed {k}", hdr, full, iref, vdd, st, mc=1, seed=k,
+                                 extra=nodeset), wd / f"seed{k:02d}", "seed", runs)
         i = _states_read(wd / f"seed{k:02d}" / "states.dat", len(st), f"seed {k}")
         up, dn = i[0], -i[2]
         return float(2 * (up - dn) / (up + dn)), float((up + dn) / 2)
