@@ -191,8 +191,7 @@ def loop_mode(rest):
     spec = importlib.util.spec_from_file_location("elaqon_loop", HERE / "loop.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
-    sys.argv = [str(HERE / "loop.py")] + rest
-    return mod.main()
+    return mod.main(rest)
 
 
 def main():
