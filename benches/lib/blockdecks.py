@@ -966,11 +966,16 @@ T_HOLD = 10e-6
 
 
 def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
-    """Two filters held (hold high, force low), each with its cp pin on a pump that is off
-    (pump_en low, up and down low as pfd_rst leaves them) and vf at vlo: one from a preset
-    vt_top (the fine window's top, where the vt-side switches leak most), one from vt_lock.
-    Each preset switch opens at 5 ns; after 10 us the filter's charge change gives the
-    held-node current (positive raises vt) and the droop.  Also the lf's supply power."""
+    """The filter held (hold high, force low) for 10 us from a preset vt: at vt_top (the
+    fine window's top, where the vt-side switches leak most) and at vt_lock, each with its
+    cp pin at 0 V and vf at vdd, and with cp at vdd and vf at 0 V.  The pump is off in
+    standby and its output is high-impedance: the design does not hold cp's level, so the
+    held node is judged with the pump side at the rail that pulls it hardest, as
+    benches/blocks/lf.sp does.  Beside them, for the log, the filter at vt_lock with its cp
+    pin on the real pump, off (pump_en low, up and down low as pfd_rst leaves them) and vf
+    at vlo.  Each preset switch opens at 5 ns; the filter's charge change over the next
+    10 us gives its held-node current (positive raises vt) and its droop.  i_leak is the
+    largest in size of the four bounds, with its sign.  Also the lf's supply power."""
     wd = Path(workdir)
     full, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
@@ -978,20 +983,22 @@ def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
     runs = []
     rd = wd / "leakage"
     t0, t1 = 10e-9, 10e-9 + T_HOLD
+    cases = [("top_cp0", vt_top, "0", "{vdd}"), ("top_cpvdd", vt_top, "{vdd}", "0"),
+             ("lock_cp0", vt_lock, "0", "{vdd}"), ("lock_cpvdd", vt_lock, "{vdd}", "0"),
+             ("lock_pump_off", vt_lock, None, f"{levels['vlo']:.6f}")]
     inst = ""
-    for k, v0 in enumerate((vt_top, vt_lock)):
-        inst += f"""
-vdl{k} vdl{k} 0 {{vdd}}
-iref{k} vdd iref{k} {levels['iref']:.6e}
-xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 0 iref{k} cp{k} vdd 0 cp
-xlf{k} cp{k} vt{k} hold 0 vf vdl{k} 0 lf
-vpre{k} pre{k} 0 {v0:.6f}
-spre{k} pre{k} vt{k} swc 0 swpre
-"""
+    for k, (tag, v0, vcp, vvf) in enumerate(cases):
+        inst += f"vdl{k} vdl{k} 0 {{vdd}}\nvvf{k} vf{k} 0 {vvf}\n"
+        if vcp is None:
+            inst += (f"iref{k} vdd iref{k} {levels['iref']:.6e}\n"
+                     f"xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 0 iref{k} cp{k} vdd 0 cp\n")
+        else:
+            inst += f"vcp{k} cp{k} 0 {vcp}\n"
+        inst += (f"xlf{k} cp{k} vt{k} hold 0 vf{k} vdl{k} 0 lf\n"
+                 f"vpre{k} pre{k} 0 {v0:.6f}\nspre{k} pre{k} vt{k} swc 0 swpre\n")
     body = head("held-node leakage", hdr, net) + f"""
 vdd vdd 0 {{vdd}}
 vhold hold 0 {{vdd}}
-vvf vf 0 {levels['vlo']:.6f}
 """ + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + inst + f"""
 vswc swc 0 pwl(0 1 5n 1 5.01n 0)
 .model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e16
@@ -1002,7 +1009,7 @@ tran 1n {t1:.6e} 0 20n
 meas tran lk_vc{k}a find v(xlf{k}.vc1) at={t0:.4e}
 meas tran lk_vt{k}b find v(vt{k}) at={t1:.6e}
 meas tran lk_vc{k}b find v(xlf{k}.vc1) at={t1:.6e}
-""" for k in range(2)) + f"""meas tran lk_idl avg i(vdl1) from={t0:.4e} to={t1:.6e}
+""" for k in range(len(cases))) + f"""meas tran lk_idl avg i(vdl4) from={t0:.4e} to={t1:.6e}
 rusage time tranpoints
 .endc
 .end
@@ -1017,18 +1024,19 @@ rusage time tranpoints
     else:
         raise err
     out = {"runs": runs}
-    for k, tag in enumerate(("top", "lock")):
+    for k, (tag, v0, _, _) in enumerate(cases):
         a, ac, b, bc = need(v, [f"lk_vt{k}a", f"lk_vc{k}a", f"lk_vt{k}b", f"lk_vc{k}b"],
                             "leakage")
+        if abs(a - v0) > 2e-3:
+            raise DeckError(f"leakage: {tag} held at {a:g} V, preset {v0:g} V")
         q = lfv["c2"] * (b - a) + lfv["c1"] * (bc - ac)
         out[f"i_leak_{tag}"] = float(q / T_HOLD)
         out[f"droop_{tag}"] = float(a - b)
-        out[f"vt_{tag}"] = (vt_top, vt_lock)[k]
-    # the model's held-node current: the larger of the two (a band may lock anywhere in
-    # the window), with its sign
-    tag = max(("top", "lock"), key=lambda t: abs(out[f"i_leak_{t}"]))
+    out["vt_top"], out["vt_lock"] = vt_top, vt_lock
+    tag = max((c[0] for c in cases[:4]), key=lambda t: abs(out[f"i_leak_{t}"]))
     out["i_leak"] = out[f"i_leak_{tag}"]
     out["i_leak_at"] = tag
+    out["droop"] = out[f"droop_{tag}"]
     out["p_lf"] = float(-need(v, ["lk_idl"], "leakage")[0] * vdd)
     return out
 
