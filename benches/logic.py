@@ -87,11 +87,13 @@ def main():
         log(f"lint: {m}")
 
     only = [s for s in a.only.split(",") if s]
-    for corner in [c for c in a.corners.split(",") if c]:
+    corners = [c for c in a.corners.split(",") if c]
+    missing = [c for c in corners if not (Path(a.params_dir) / f"{c}.json").exists()]
+    if missing:                                    # a missing input: the bench cannot run
+        raise SystemExit("logic: no parameter file for " + ", ".join(missing) + " in "
+                         f"{a.params_dir} (tests/cases/README.md gives the command)")
+    for corner in corners:
         pj = Path(a.params_dir) / f"{corner}.json"
-        if not pj.exists():
-            raise SystemExit(f"logic: no parameter file {pj} (python3 benches/pll.py params "
-                             f"--corner {corner} --write {pj})")
         names = EVERY_CORNER + (TYPICAL_ONLY if corner == TYPICAL else [])
         if only:
             names = [n for n in names if n in only]

@@ -12,6 +12,8 @@
 //         without that are a failed try, and START counts again.
 // BAND    divider disarmed, then ratio and override applied (s0/s1 move only while
 //         disarmed); five trials of W_SRCH at vmid (bandsearch), or the override code.
+//         The first trial (code 16, vmid) is START's last count when W_START = W_SRCH and
+//         the ratio did not change since: the same measurement, not made twice.
 // TRIM    vt forced to vlo, GUARD cycles, a window of W_TRIM; the same at vhi (N4).
 // PLACE   gaintrim divides, bandsearch places the target and may step one band; a target
 //         outside the window is a failed try; vt forced to the level nearest the target for
@@ -136,6 +138,7 @@ module seq #(
     logic           trim_hi;                  // the trim's second level
     logic           cv;                       // codes valid (before a pending write)
     logic           refloss;                  // the entry was for a lost reference
+    logic           reuse;                    // START's last count is the search's first trial
     logic [1:0]     ratio_act;                // what the pins carry
     logic           ovr_act;
     logic [4:0]     ovr_code_act;
@@ -221,6 +224,7 @@ module seq #(
             trim_hi       <= 1'b0;
             cv            <= 1'b0;
             refloss       <= 1'b0;
+            reuse         <= 1'b0;
             ratio_act     <= 2'b10;
             ovr_act       <= 1'b0;
             ovr_code_act  <= 5'd16;
@@ -357,6 +361,7 @@ module seq #(
                         end else begin                    // P_EVAL
                             if (nst != '0 && cdiff <= CW'(1) && fc_count != '0) begin
                                 to_band();
+                                reuse <= (W_START == W_SRCH) && !ovr_act;
                             end else if (nst == 5'(START_MAX - 1)) begin
                                 if (tries == 2'(TRIES - 1)) begin
                                     failed_try();         // fail, through the entry
@@ -385,8 +390,19 @@ module seq #(
                                 ovr_code_act <= ovr_code_sh;
                                 bs_init      <= 1'b1;
                                 band         <= ovr_en_sh ? ovr_code_sh : 5'd16;
-                                if (ovr_en_sh) ph <= P_C;
-                                else           window(10'(W_SRCH), '0);
+                                reuse        <= 1'b0;
+                                if (ovr_en_sh) begin
+                                    ph <= P_C;
+                                end else if (reuse && ratio_sh == ratio_act && !ovr_en_sh) begin
+                                    // START's last window was this trial: band 16, vmid, W_SRCH
+                                    ph <= P_D;
+                                end else begin
+                                    window(10'(W_SRCH), '0);
+                                end
+                            end
+                            P_D: begin                    // bandsearch has taken the init
+                                bs_trial_done <= 1'b1;
+                                ph            <= P_B;
                             end
                             P_EVAL: begin
                                 bs_trial_done <= 1'b1;
