@@ -586,17 +586,33 @@ rusage time tranpoints
     # the operating point with en low (the bias powered down); where Newton fails there
     # (doc/notes/bias-op-nan-ss-cold-high-supply.md), gmin stepping first, then 1 Gohm
     # shunts (0.7 nA at the rail, far below the bias's microamperes)
-    err = None
-    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
-        try:
-            sim(body.replace(".control\n", opt + ".control\n", 1), rd, "bias_tran", runs)
+    # Where the en edge itself stops the run (a NaN in the bias at ff_0p735v_m40c, whatever
+    # the edge, step, method or shunt: doc/notes/modelbench-bias-en-edge-nan.md), the
+    # bias starts with en high and its coarse filter held at cut-off (xb.cg at vdd, where
+    # en low leaves it) by an ideal switch that opens at T_EN: the filter's rise from
+    # cut-off, which is the slow part (N3), without the few ns of the rest turning on.
+    cg_preset = body.replace(
+        f"ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {{vdd}})",
+        f"ven en 0 {{vdd}}\nvcgp cgp 0 {{vdd}}\nscg cgp xb.cg swc 0 swcg\n"
+        f"vswc swc 0 pwl(0 1 {T_EN:.4e} 1 {T_EN + 10e-12:.4e} 0)\n"
+        ".model swcg sw vt=0.5 vh=0.1 ron=1 roff=1e16")
+    if cg_preset == body:
+        raise DeckError("startup: the en source line was not found")
+    err, method = None, None
+    for m, text in (("en edge", body), ("cg preset", cg_preset)):
+        for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+            try:
+                sim(text.replace(".control\n", opt + ".control\n", 1), rd, "bias_tran", runs)
+                method = m
+                break
+            except spice.SimError as e:
+                err = e
+        if method:
             break
-        except spice.SimError as e:
-            err = e
     else:
         raise err
     t, (vbn, vbp) = read_cols(rd / "bias.dat", 2, "bias_tran")
-    if not (abs(vbn[np.searchsorted(t, T_EN) - 1]) < 0.05 * vdd):
+    if method == "en edge" and not abs(vbn[np.searchsorted(t, T_EN) - 1]) < 0.05 * vdd:
         raise DeckError("startup: vbn not low before en rises (the bias is not off)")
     ts = [T_EN + x * 1e-9 for x in STARTUP_NS]
     pts = [(float(np.interp(x, t, vbn)), float(np.interp(x, t, vbp))) for x in ts]
@@ -622,6 +638,7 @@ rusage time tranpoints
     return {"runs": runs, "startup_t": [x * 1e-9 for x in STARTUP_NS], "startup_ratio": ratio,
             "startup_f_settled": float(f[-1]), "startup_t_1pct": t1,
             "startup_stopped_ns": stopped, "startup_stopped_ratio_bound": bound,
+            "startup_method": method,
             "startup_vbn_end_dev": float(vbn[-1] - pts[-1][0]),
             "startup_vbp_end_dev": float(vbp[-1] - pts[-1][1])}
 

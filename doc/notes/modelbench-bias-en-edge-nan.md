@@ -21,3 +21,19 @@ load, and its operating point is tried plainly, then with `.option noopiter`, th
 1 Gohm shunts. The force and restart decks, whose bias does not switch en, take iref into
 a source at the diode's voltage (the levels deck measures it) and run at every corner
 tried so far. The bias cell itself is unchanged (not this bench's block).
+
+**Again at ff_0p735v_m40c (commit d3992ff), with the pump's diode on iref:** the en edge
+stopped the run 2-30 ps after it ("trouble with node xb.enb"), with 1 Gohm shunts (the
+operating point needs them there) and with every variant tried on a copy of the deck:
+gear, a 1 ns edge, an RC-shaped edge, the edge 0.37 ns later, 0.1 Gohm shunts, gmin
+1e-11, reltol 1e-4, trtol 1, itl4 100, tighter vntol and abstol, and 60 fF in place of the
+vco's gates. Steps of at most 10 ps got past it but took over 300 s.
+
+**Fix (bench), second part:** where every try at the en edge fails, the deck starts the
+bias with en high and its coarse filter node (xb.cg) held at vdd, the level en low leaves
+it at, by an ideal switch that opens at the time en would rise: the coarse current's rise
+from cut-off, the slow part that N3 is about, without the few nanoseconds of the rest of
+the bias turning on (and without any fast start fired by en's edge). The deck prints
+which start it ran (`startup_method`). At ff_0p735v_m40c vbn then rose from 0.194 V to
+within 1 mV of its settled 0.338 V by 500 ns. The bias's own fault stays open for its
+owner: a transient of the cell turning on does not run at ff_0p735v_m40c.
