@@ -967,10 +967,16 @@ rusage time tranpoints
 .endc
 .end
 """
+    # tries: as written; gear, or 5 ps steps, where the release stalls the run
+    # ("trouble with node iref" at ff_0p735v_m40c); gmin stepping first or 1 Gohm shunts
+    # where the operating point fails
+    gear = body.replace(".option method=trap", ".option method=gear")
     err = None
-    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+    for text in (body, gear, body.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 5p"),
+                 gear.replace(".control\n", ".option noopiter\n.control\n", 1),
+                 gear.replace(".control\n", ".option rshunt=1e9\n.control\n", 1)):
         try:
-            v = sim(body.replace(".control\n", opt + ".control\n", 1), rd, "kick", runs)
+            v = sim(text, rd, "kick", runs)
             break
         except spice.SimError as e:
             err = e
