@@ -402,11 +402,19 @@ async def case_slips(b: Bench):
     v = Verdicts()
     fl = 0
     sign = 1.0 if b.p.e_restart >= 0 else -1.0      # a late first edge needs a fast ring
+    def settled(bb, n=64, span=0.5e-12):
+        """The edge moved less than `span` over the last n comparisons (a mean frequency
+        error under 4e-6): the held vt is then the locked one, and the offset injected
+        below is the slip. (The ring's frequency at a period's end carries the filter's
+        ripple within the period, so it is not the measure.)"""
+        pe = bb.tr["phase_err"][-n:]
+        return (len(pe) == n and None not in pe and max(pe) - min(pe) < span)
+
     for x in (1e-2, 1e-3, 1e-4):
         name = f"slip_{x:g}"
         await enable(b, 14)
         ok = await to_lock(b)
-        await b.run(100)
+        ok = ok and await b.run_until(settled, 4000)
         b.set_ctrl(standby=1)
         await b.run(30)
         b.plant.inject(stall_pump=True, freq_offset=sign * x)
@@ -417,7 +425,7 @@ async def case_slips(b: Bench):
         n_lock = sum(tr["lock"][i0:])
         c = v.case(name, lock_cycles=n_lock, false_locks=slip_count(b, i0),
                    near_cycles=sum(tr["near"][i0:]))
-        v.req(c, ok, "the loop did not lock before the slip")
+        v.req(c, ok, "the loop did not lock and settle before the slip")
         v.req(c, n_lock == 0, f"lock high for {n_lock} periods while slipping")
         fl += slip_count(b)
     return {"cases": v.cases, "false_locks": fl}

@@ -63,7 +63,7 @@ writing 1 to STATUS[1] and by the next start from OFF.
 |---|---|---|
 | OFF | everything off, pfd_rst high | |
 | START | en and ring on, band 16 (or the override), vt forced to vmid; START_WAIT = 16 cycles for the bias's fast start, then windows of W_START = 64 until two counts agree within one and are not zero (N3); 16 windows without that are a failed try, and START counts again | 16 + 2 or more windows of 67 |
-| BAND | divider disarmed, then ratio and override applied; five trials of W_SRCH = 64 at vmid, or the override code | 2 + 5 x 69 |
+| BAND | divider disarmed, then ratio and override applied; five trials of W_SRCH = 64 at vmid (the first is START's last count: the same band, level and window), or the override code | 5 + 4 x 69 |
 | TRIM | vt forced to vlo, GUARD = 80 cycles, a window of W_TRIM = 256; the same at vhi | 2 x 339 |
 | PLACE | the trim's arithmetic (gaintrim) and PLACE (bandsearch); vt forced to the level nearest the target for GUARD_PL = 32 cycles while the division ends | ~46 |
 | ACQUIRE | ring stopped and divider preset; divider armed; ring restarted at a reference edge together with the release of force, pfd_rst, hold and the pump; lockdet qualifies lock; watchdog WD_ACQ = 1024 | acquisition + 384 |
@@ -179,15 +179,14 @@ most a count, which PLACE's window check or the acquire watchdog catches.
 ## Cold-start time
 
 From enable, with the defaults: START 16 + 2 x 67 = 150 cycles with a fast start (352 on
-the measured tt start-up above), BAND 347, TRIM 678, PLACE ~46: about 1,220 cycles
-(2.4 us) before ACQUIRE with a fast start, 2.85 us with the measured one; then the
-acquisition and 384 cycles (0.77 us) of qualification before the lock flag. The
+the measured tt start-up above), BAND 281, TRIM 678, PLACE ~46: about 1,155 cycles
+(2.3 us) before ACQUIRE with a fast start, 2.7 us with the start-up measured now; then
+the acquisition and 384 cycles (0.77 us) of qualification before the lock flag. The
 architecture's budget (2.46 us to the flag) assumed trim windows of 192 with guards of 48,
 START windows of 32 and 64 cycles of qualification; W = 256 (R2), the guard of 80 (N4),
-START's windows of 64 (N3) and the 384 cycles that reject a 1e-4 slip (R8) cost about 1 us
-more to the flag. The judged row (`cold_start`, phase within 10 ps held) does not wait for
-the flag, but it needs the bias's fast start: with the start-up measured now the time
-before ACQUIRE alone is 2.85 us.
+START's windows of 64 (N3) and the 384 cycles that reject a 1e-4 slip (R8) cost about
+0.9 us more to the flag. The judged row (`cold_start`, phase within 10 ps held) does not
+wait for the flag, but it needs the bias's fast start.
 
 ## Lint and synthesis
 
@@ -210,8 +209,15 @@ ss_0p665v_125c and ff_0p735v_m40c from `tests/cases/<corner>.json`; it prints a 
 case, `failures` (failed cases, lint and the Icarus reset test included) and
 `false_locks`, and exits non-zero only when something could not run.
 
-Cases (every corner: the cold starts, trims, band ends, out of range, standby and the
-reference stops; typical: all):
+The bench needs all three parameter files. `tests/cases/ff_0p735v_m40c.json` is not
+generated yet: at commit b90c8d6 its generation failed in a div2 load deck (no operating
+point, node vbn), after fa537e6 on the pump's code-0 current (-0.04 nA up), and at f7ab788
+the tt and ss generations failed too, on a check that code 0 carries no current (1.5 nA
+up at tt, 76 nA at ss); until it exists `python3 benches/logic.py` exits non-zero (a
+missing input is never a pass).
+
+Cases (every corner: the cold starts, trims, band ends, out of range, standby, the
+reference stops and the slips; typical: all):
 
 | case | what it runs | passes when |
 |---|---|---|
@@ -225,7 +231,7 @@ reference stops; typical: all):
 | start_rising_ring_n3 | the corner's start-up stretched eightfold | START takes more windows; the same band as with the corner's start-up |
 | place_target_n5 | directed counts 239 and 282 (no plant) | vt_target 0.330 V within 2 mV; CODES reads 101 and 43 |
 | trim_code_known_answers | directed D = 43, 60, 17, 130 | gain and its flag as round(G0/D) clamped |
-| slip_0.01, _0.001, _0.0001 | locked, standby, pump stalled and ring offset by x, exit | lock never high |
+| slip_0.01, _0.001, _0.0001 | locked and settled (edge still within 0.5 ps over 64 cycles), standby, pump stalled and ring offset by x (its sign walking the exit's first edge through the reference edge), exit | lock never high |
 | stalled_pump | the pump stalled from enable | never lock; lol; fail after three tries |
 | vtok_low | vtok forced low 600 cycles while locked | lock drops within 3 cycles, lol, no lock while low, relock |
 | standby_codes_charge | 10 us of standby while locked | entry and exit order, codes kept, held vt within droop + 1 mV, no lol, relock, out_en after lock |
@@ -252,42 +258,55 @@ that case judges the drop and the recovery instead.
 
 ## Figures
 
-Run: `python3 benches/logic.py --params-dir DIR` on the RTL, harness and cases of commit
-f943836, 285 s on one core, `failures = 0`, `false_locks = 0`, 72 cases (lint, 44 at
-typical, 14 at each extreme corner). DIR held provisional parameter files, not the
-generated `tests/cases/` (not written yet): each corner's band curves from the model
-helper's osc runs (`build/signoff/model-osc-C/.../osc_curves.csv`, f at vt 0.22, 0.35 and
-0.48 V), the force time constant of `doc/notes/lf-force-time-constant.md` (17, 28.3 and
-11.1 ns), i_leak 0.5 nA, and every other field from `model.params.synthetic()`. They are
-to be read as a check of the logic on plausible corners, not as the model's rows, which the
-model bench measures on its own parameters.
+Runs, on the RTL, harness and cases of commit c2d7065:
+- `python3 benches/logic.py --corners tt_0p70v_25c,ss_0p665v_125c`: the generated files of
+  `tests/cases/` (tt from cells and decks of commit 21f88ea, ss of b90c8d6); 61 cases,
+  270 s on one core, `failures = 0`, `false_locks = 0`.
+- `python3 benches/logic.py --corners ff_0p735v_m40c --params-dir DIR`: ff_0p735v_m40c has
+  no generated file yet (its generation fails, see the bench's status below), so DIR held a
+  provisional one: the corner's band curves from the model helper's osc run
+  (`build/signoff/model-osc-ff_0p735v_m40c/.../osc_curves.csv`), the force time constant of
+  `doc/notes/lf-force-time-constant.md` (11.1 ns), i_leak 0.5 nA, every other field from
+  `model.params.synthetic()` (a pump pair matched within 3 %, a start-up settled in 60 ns).
+  18 cases, 60 s, `failures = 0`, `false_locks = 0`. Read as a check of the logic on a
+  plausible corner, not as the model's figures.
 
-| corner | N | band | gain (ideal G0/D) | locked vt (V) | phase within 10 ps (us from enable) | lock flag (us) |
-|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 10 | 18 | 21 (21.6) | 0.361 | 2.58 | 3.14 |
-| tt_0p70v_25c | 12 | 13 | 22 (22.0) | 0.351 | 2.41 | 3.04 |
-| tt_0p70v_25c | 14 | 9 | 22 (21.7) | 0.329 | 2.68 | 3.23 |
-| ss_0p665v_125c | 10 | 9 | 31, clamped (38.0) | 0.357 | 2.42 | 3.05 |
-| ss_0p665v_125c | 12 | 5 | 31, clamped (38.1) | 0.301 | 2.72 | 3.27 |
-| ss_0p665v_125c | 14 | 2 | 31, clamped (41.0) | 0.301 | 2.72 | 3.27 |
-| ff_0p735v_m40c | 10 | 31 | 16 (16.1) | 0.288 | 2.73 | 3.29 |
-| ff_0p735v_m40c | 12 | 26 | 17 (17.1) | 0.343 | 2.60 | 3.15 |
-| ff_0p735v_m40c | 14 | 20 | 17 (16.8) | 0.334 | 2.67 | 3.22 |
+| corner | N | band | gain (ideal G0/D) | locked vt (V) | phase error at the end (ps) | phase within 10 ps (us from enable) | lock flag (us) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 10 | 18 | 21 (21.3) | 0.363 | +14.45 | never | 3.92 |
+| tt_0p70v_25c | 12 | 13 | 22 (21.7) | 0.353 | +14.48 | never | 3.63 |
+| tt_0p70v_25c | 14 | 9 | 21 (21.3) | 0.331 | +14.45 | never | 3.54 |
+| ss_0p665v_125c | 10 | 9 | 31, clamped (35.6) | 0.360 | +14.17 | never | 3.78 |
+| ss_0p665v_125c | 12 | 5 | 31, clamped (37.4) | 0.307 | +14.13 | never | 3.51 |
+| ss_0p665v_125c | 14 | 2 | 31, clamped (40.2) | 0.307 | +14.13 | never | 3.51 |
+| ff_0p735v_m40c (provisional) | 10 | 31 | 16 (16.1) | 0.288 | -0.91 | 2.79 | 3.48 |
+| ff_0p735v_m40c (provisional) | 12 | 26 | 17 (17.1) | 0.343 | -0.91 | 2.66 | 3.34 |
+| ff_0p735v_m40c (provisional) | 14 | 20 | 17 (16.8) | 0.334 | -0.91 | 2.73 | 3.41 |
 
+- "never": the worst seed's pump pair (mismatch -0.39 at tt, -0.31 at ss) holds the locked
+  edge 14 ps late, inside the near window, so the logic locks, but the phase never comes
+  within 10 ps (`doc/notes/modelbench-pump-mismatch-worst-seed.md`, cells/cp.sp, open).
+  The lock flag comes late at tt and ss because the measured start-up has no fast start:
+  START takes 352 cycles there, against 150 with a fast start.
 - Trim counts within 0.6 of the settled counts from the band curves at every corner and N;
-  the guard is 5.7 (ss_0p665v_125c) to 14.4 force time constants.
-- Standby of 10 us: codes kept, held vt within 0.7 mV of its value at entry, relock to
-  10 ps in 22-50 ns after the exit write, lock flag 656-658 ns after it.
-- Reference stops of 10 and 10^4 periods: lost within 4 fb edges of the first missing
-  reference edge at every corner; resumed through the exit on the kept codes.
-- Slips: near held for at most 22, 35 and 243 periods in a row at 1 %, 0.1 % and 0.01 %;
-  lock never rose. The stalled pump ended in `fail` after three tries (6,416 periods).
-- Standby at each of the 1,025 cycles of BAND and TRIM: every exit went to START; six of
-  them run on to lock against the model gave band 9, gain 22, as an undisturbed start.
-- The synchroniser model moved 2,157 fb edges to a random side of a capture edge over the
-  run; no case failed.
+  the guard is 6.0 (ss_0p665v_125c), 9.2 (tt) and 14.4 (ff) force time constants.
+- Standby of 10 us: codes kept, held vt within 0.7 mV of its value at entry, lock flag
+  784-786 ns after the exit write, relock to 10 ps in 50 ns at ff (never at tt and ss, as
+  above).
+- Reference stops of 10 and 10^4 periods: lost within 5 fb edges of the first missing
+  reference edge (the first of them at that edge: 4 fb cycles) at every corner; resumed
+  through the exit on the kept codes.
+- Slips: near held for at most 16-31, 23-36 and 230-260 periods in a row at 1 %, 0.1 % and
+  0.01 %; lock never rose. The stalled pump ended in `fail` after three tries (6,580
+  periods).
+- START on the measured tt start-up: 352 cycles, the search beginning on a ring 99.2 %
+  settled; on that start-up stretched twofold, 553 cycles and 96.3 %, the same band.
+- Standby at each of the 959 cycles of BAND and TRIM: every exit went to START; six of them
+  run on to lock against the model gave band 9, gain 21, as an undisturbed start.
+- The synchroniser model moved 2,168 (tt and ss) and 548 (ff) fb edges to a random side of
+  a capture edge; no case failed.
 - N5's known answer: place 101/256, vt_target 0.3289 V; CODES read 101 and D = 43.
-- Yosys (`read_slang`, `synth`, commit f943836): 3,327 generic cells, 469 flops, no latch.
+- Yosys (`read_slang`, `synth`, commit c2d7065): 3,375 generic cells, 469 flops, no latch.
 
 ## Design failures met while building it
 
