@@ -258,17 +258,17 @@ that case judges the drop and the recovery instead.
 
 ## Figures
 
-Runs, on the RTL, harness and cases of commit c2d7065:
+Runs, on the RTL, harness and cases of commit f29cfa6:
 - `python3 benches/logic.py --corners tt_0p70v_25c,ss_0p665v_125c`: the generated files of
   `tests/cases/` (tt from cells and decks of commit 21f88ea, ss of b90c8d6); 61 cases,
-  270 s on one core, `failures = 0`, `false_locks = 0`.
+  273 s on one core, `failures = 0`, `false_locks = 0`.
 - `python3 benches/logic.py --corners ff_0p735v_m40c --params-dir DIR`: ff_0p735v_m40c has
   no generated file yet (its generation fails, see the bench's status below), so DIR held a
   provisional one: the corner's band curves from the model helper's osc run
   (`build/signoff/model-osc-ff_0p735v_m40c/.../osc_curves.csv`), the force time constant of
   `doc/notes/lf-force-time-constant.md` (11.1 ns), i_leak 0.5 nA, every other field from
   `model.params.synthetic()` (a pump pair matched within 3 %, a start-up settled in 60 ns).
-  18 cases, 60 s, `failures = 0`, `false_locks = 0`. Read as a check of the logic on a
+  18 cases, 61 s, `failures = 0`, `false_locks = 0`. Read as a check of the logic on a
   plausible corner, not as the model's figures.
 
 | corner | N | band | gain (ideal G0/D) | locked vt (V) | phase error at the end (ps) | phase within 10 ps (us from enable) | lock flag (us) |
@@ -296,17 +296,18 @@ Runs, on the RTL, harness and cases of commit c2d7065:
 - Reference stops of 10 and 10^4 periods: lost within 5 fb edges of the first missing
   reference edge (the first of them at that edge: 4 fb cycles) at every corner; resumed
   through the exit on the kept codes.
-- Slips: near held for at most 16-31, 23-36 and 230-260 periods in a row at 1 %, 0.1 % and
-  0.01 %; lock never rose. The stalled pump ended in `fail` after three tries (6,580
+- Slips from a settled loop: near held for at most 19-29, 22-54 and 179-241 periods at
+  1 %, 0.1 % and 0.01 % (tt, ss, ff); lock never rose. The stalled pump ended in `fail` after three tries (6,580
   periods).
 - START on the measured tt start-up: 352 cycles, the search beginning on a ring 99.2 %
   settled; on that start-up stretched twofold, 553 cycles and 96.3 %, the same band.
 - Standby at each of the 959 cycles of BAND and TRIM: every exit went to START; six of them
   run on to lock against the model gave band 9, gain 21, as an undisturbed start.
-- The synchroniser model moved 2,168 (tt and ss) and 548 (ff) fb edges to a random side of
+- The synchroniser model moved 2,159 (tt and ss) and 548 (ff) fb edges to a random side of
   a capture edge; no case failed.
 - N5's known answer: place 101/256, vt_target 0.3289 V; CODES read 101 and D = 43.
-- Yosys (`read_slang`, `synth`, commit c2d7065): 3,375 generic cells, 469 flops, no latch.
+- Yosys (`read_slang`, `synth`, commit c2d7065, the RTL of f29cfa6): 3,375 generic cells,
+  469 flops, no latch.
 
 ## Design failures met while building it
 
@@ -348,12 +349,12 @@ that it is a deliberate test bug:
   count window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
 
 Each applied to a copy (`rsync` of the project without build/ and .git, `patch -p1`), then
-`python3 benches/logic.py` with the provisional files of the figures above, the project at
-commit d3ca8b4: without a fault `failures = 0`, `false_locks = 0`; with
-codes_cleared_at_standby `failures = 9` (standby_codes_charge, ref_stop_10, ref_stop_10000
-at each corner), `false_locks = 0`; with lock_without_count `failures = 8`, `false_locks =
-93` (all in slip_0.0001; vtok_low and six cases whose loop was not yet settled when the
-early lock ended them also fail).
+`python3 benches/logic.py --corners tt_0p70v_25c,ss_0p665v_125c` on the generated files,
+the project at commit f29cfa6: without a fault `failures = 0`, `false_locks = 0`; with
+codes_cleared_at_standby `failures = 6` (standby_codes_charge, ref_stop_10 and
+ref_stop_10000 at both corners), `false_locks = 0`; with lock_without_count `failures = 4`,
+`false_locks = 81` (slip_0.0001: 28 periods at tt, 53 at ss; vtok_low, and
+standby_in_band_trim_then_lock, whose early lock ended the run before the ring settled).
 
 ## The harness (`benches/lib/cosim.py`, contract C)
 
