@@ -762,13 +762,15 @@ def pump(hdr, netlist, workdir, cp, *, levels):
     i = _states_read(wd / "codes" / "states.dat", len(states), "codes", hold=T_STATE_CODES)
     icp_up = [float(i[c]) for c in range(32)]
     icp_dn = [float(-i[64 - c]) for c in range(32)]
-    # code 0 turns every bit off: what flows is the off pump's leakage, of either sign
-    # (-0.04 nA up at ff_0p735v_m40c); the parameter file holds currents >= 0, and the trim
-    # never sets code 0 (it clamps to 1..31): a code-0 current under 1 nA is kept as
-    # max(i, 0), and the measured one goes to the log
-    if abs(icp_up[0]) > 1e-9 or abs(icp_dn[0]) > 1e-9:
-        raise DeckError(f"pump: code 0 carries {icp_up[0]:g} A up, {icp_dn[0]:g} A down")
+    # code 0 turns every bit off: what flows is the off pump's leakage (0.11 uA up at
+    # ff_0p735v_125c), which may come out of either sign (-0.04 nA up at ff_0p735v_m40c);
+    # the parameter file holds currents >= 0, and the trim never sets code 0 (it clamps to
+    # 1..31): a negative code-0 current under 1 % of code 1's is kept as 0, the measured
+    # one goes to the log
     code0 = (icp_up[0], icp_dn[0])
+    for i0, i1, name in ((icp_up[0], icp_up[1], "up"), (icp_dn[0], icp_dn[1], "down")):
+        if i0 < -0.01 * abs(i1):
+            raise DeckError(f"pump: code 0 carries {i0:g} A {name} (code 1: {i1:g} A)")
     icp_up[0], icp_dn[0] = max(icp_up[0], 0.0), max(icp_dn[0], 0.0)
     if not all(v > 0 for v in icp_dn[1:] + icp_up[1:]) or icp_up[31] <= icp_up[1]:
         raise DeckError(f"pump: currents not rising with the code (up {icp_up[:3]}..., "
