@@ -970,13 +970,12 @@ rusage time tranpoints
 .end
 """
     # tries: as written; gear, or 5 ps steps, where the release stalls the run
-    # ("trouble with node iref" at ff_0p735v_m40c); gmin stepping first or 1 Gohm shunts
-    # where the operating point fails
+    # ("trouble with node iref" at ff_0p735v_m40c); gmin stepping first where the
+    # operating point fails (no shunts: they would draw charge from the filter)
     gear = body.replace(".option method=trap", ".option method=gear")
     err = None
     for text in (body, gear, body.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 5p"),
-                 gear.replace(".control\n", ".option noopiter\n.control\n", 1),
-                 gear.replace(".control\n", ".option rshunt=1e9\n.control\n", 1)):
+                 gear.replace(".control\n", ".option noopiter\n.control\n", 1)):
         try:
             v = sim(text, rd, "kick", runs)
             break
@@ -1005,32 +1004,35 @@ def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
     cp pin at 0 V and vf at vdd, and with cp at vdd and vf at 0 V.  The pump is off in
     standby and its output is high-impedance: the design does not hold cp's level, so the
     held node is judged with the pump side at the rail that pulls it hardest, as
-    benches/blocks/lf.sp does.  Beside them, for the log, the filter at vt_lock with its cp
-    pin on the real pump, off (pump_en low, up and down low as pfd_rst leaves them) and vf
-    at vlo.  Each preset switch opens at 5 ns; the filter's charge change over the next
-    10 us gives its held-node current (positive raises vt) and its droop.  i_leak is the
-    largest in size of the four bounds, with its sign.  Also the lf's supply power."""
+    benches/blocks/lf.sp does.  Each preset switch opens at 5 ns; the filter's charge
+    change over the next 10 us gives its held-node current (positive raises vt) and its
+    droop.  i_leak is the largest in size of the four, with its sign.  A second run, for
+    the log, holds the filter at vt_lock with its cp pin on the real pump, off (pump_en
+    low, up and down low as pfd_rst leaves them) and vf at vlo.  Neither run takes shunt
+    resistors (1 Gohm a node would itself draw 0.5 nA from the held node at 0.5 V).
+    Also the lf's supply power."""
     wd = Path(workdir)
     full, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
     lfv = lf_values(Path(full).read_text(), cp)
     runs = []
-    rd = wd / "leakage"
     t0, t1 = 10e-9, 10e-9 + T_HOLD
-    cases = [("top_cp0", vt_top, "0", "{vdd}"), ("top_cpvdd", vt_top, "{vdd}", "0"),
-             ("lock_cp0", vt_lock, "0", "{vdd}"), ("lock_cpvdd", vt_lock, "{vdd}", "0"),
-             ("lock_pump_off", vt_lock, None, f"{levels['vlo']:.6f}")]
-    inst = ""
-    for k, (tag, v0, vcp, vvf) in enumerate(cases):
-        inst += f"vdl{k} vdl{k} 0 {{vdd}}\nvvf{k} vf{k} 0 {vvf}\n"
-        if vcp is None:
-            inst += (f"iref{k} vdd iref{k} {levels['iref']:.6e}\n"
-                     f"xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 0 iref{k} cp{k} vdd 0 cp\n")
-        else:
-            inst += f"vcp{k} cp{k} 0 {vcp}\n"
-        inst += (f"xlf{k} cp{k} vt{k} hold 0 vf{k} vdl{k} 0 lf\n"
-                 f"vpre{k} pre{k} 0 {v0:.6f}\nspre{k} pre{k} vt{k} swc 0 swpre\n")
-    body = head("held-node leakage", hdr, net) + f"""
+    bounds = [("top_cp0", vt_top, "0", "{vdd}"), ("top_cpvdd", vt_top, "{vdd}", "0"),
+              ("lock_cp0", vt_lock, "0", "{vdd}"), ("lock_cpvdd", vt_lock, "{vdd}", "0")]
+    pump = [("lock_pump_off", vt_lock, None, f"{levels['vlo']:.6f}")]
+
+    def run(name, cases):
+        inst = ""
+        for k, (tag, v0, vcp, vvf) in enumerate(cases):
+            inst += f"vdl{k} vdl{k} 0 {{vdd}}\nvvf{k} vf{k} 0 {vvf}\n"
+            if vcp is None:
+                inst += (f"iref{k} vdd iref{k} {levels['iref']:.6e}\n"
+                         f"xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 0 iref{k} cp{k} vdd 0 cp\n")
+            else:
+                inst += f"vcp{k} cp{k} 0 {vcp}\n"
+            inst += (f"xlf{k} cp{k} vt{k} hold 0 vf{k} vdl{k} 0 lf\n"
+                     f"vpre{k} pre{k} 0 {v0:.6f}\nspre{k} pre{k} vt{k} swc 0 swpre\n")
+        body = head(f"held-node leakage: {name}", hdr, net) + f"""
 vdd vdd 0 {{vdd}}
 vhold hold 0 {{vdd}}
 """ + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + inst + f"""
@@ -1043,35 +1045,45 @@ tran 1n {t1:.6e} 0 20n
 meas tran lk_vc{k}a find v(xlf{k}.vc1) at={t0:.4e}
 meas tran lk_vt{k}b find v(vt{k}) at={t1:.6e}
 meas tran lk_vc{k}b find v(xlf{k}.vc1) at={t1:.6e}
-""" for k in range(len(cases))) + f"""meas tran lk_idl avg i(vdl4) from={t0:.4e} to={t1:.6e}
+""" for k in range(len(cases))) + f"""meas tran lk_idl avg i(vdl0) from={t0:.4e} to={t1:.6e}
 rusage time tranpoints
 .endc
 .end
 """
-    err = None
-    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
-        try:
-            v = sim(body.replace(".control\n", opt + ".control\n", 1), rd, "leakage", runs)
-            break
-        except spice.SimError as e:
-            err = e
-    else:
-        raise err
+        err = None
+        for text in (body, body.replace(".control\n", ".option noopiter\n.control\n", 1),
+                     body.replace(".option method=trap", ".option method=gear")):
+            try:
+                v = sim(text, wd / name, name, runs)
+                break
+            except spice.SimError as e:
+                err = e
+        else:
+            raise err
+        got = {}
+        for k, (tag, v0, _, _) in enumerate(cases):
+            a, ac, b, bc = need(v, [f"lk_vt{k}a", f"lk_vc{k}a", f"lk_vt{k}b", f"lk_vc{k}b"],
+                                name)
+            if abs(a - v0) > 2e-3:
+                raise DeckError(f"leakage: {tag} held at {a:g} V, preset {v0:g} V")
+            q = lfv["c2"] * (b - a) + lfv["c1"] * (bc - ac)
+            got[f"i_leak_{tag}"] = float(q / T_HOLD)
+            got[f"droop_{tag}"] = float(a - b)
+        got["p_lf"] = float(-need(v, ["lk_idl"], name)[0] * vdd)
+        return got
+
     out = {"runs": runs}
-    for k, (tag, v0, _, _) in enumerate(cases):
-        a, ac, b, bc = need(v, [f"lk_vt{k}a", f"lk_vc{k}a", f"lk_vt{k}b", f"lk_vc{k}b"],
-                            "leakage")
-        if abs(a - v0) > 2e-3:
-            raise DeckError(f"leakage: {tag} held at {a:g} V, preset {v0:g} V")
-        q = lfv["c2"] * (b - a) + lfv["c1"] * (bc - ac)
-        out[f"i_leak_{tag}"] = float(q / T_HOLD)
-        out[f"droop_{tag}"] = float(a - b)
+    out.update(run("leakage", bounds))
+    try:
+        out.update({k: x for k, x in run("leakage_pump", pump).items() if k != "p_lf"})
+    except (spice.SimError, DeckError) as e:
+        # for the log only (the model takes the bounds): said, not defaulted
+        out["i_leak_lock_pump_off"] = f"not measured: {str(e)[:200]}"
     out["vt_top"], out["vt_lock"] = vt_top, vt_lock
-    tag = max((c[0] for c in cases[:4]), key=lambda t: abs(out[f"i_leak_{t}"]))
+    tag = max((c[0] for c in bounds), key=lambda t: abs(out[f"i_leak_{t}"]))
     out["i_leak"] = out[f"i_leak_{tag}"]
     out["i_leak_at"] = tag
     out["droop"] = out[f"droop_{tag}"]
-    out["p_lf"] = float(-need(v, ["lk_idl"], "leakage")[0] * vdd)
     return out
 
 

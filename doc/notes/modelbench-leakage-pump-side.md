@@ -22,3 +22,15 @@ vdd (vf at 0 V), at vt 0.5 V and at the lock vt, and gives the model the largest
 four currents; the filter on the real pump stays in the deck for the log
 (`i_leak_lock_pump_off`). The same copy then read 58 and 93 nA at vt 0.5 V and 54 and
 106 nA at the lock vt 0.388 V (droop up to 161 mV in 10 us), and 0.30 nA on the real pump.
+
+**Then, at ff_0p735v_m40c (commit 10bb8bb):** the deck read 5.6 nA and 8.4 mV at vt 0.5 V
+whatever cp and vf were, where benches/blocks/lf.sp reads 0.63 nA and 0.95 mV for the same
+cell and corner. Its operating point had failed plainly and with gmin stepping first, and
+the third try had added 1 Gohm shunts from every node: 0.5 nA from vt and as much from C1's
+node at 0.5 V, the very current being measured. The operating point had failed on the
+filter held on the real, off pump. **Fix:** the four bounds run in a deck of their own,
+with no shunts (plain Newton, gmin stepping first, or gear); the filter on the real pump
+runs apart for the log, and where it finds no operating point the deck says so in its
+place (`i_leak_lock_pump_off`, not measured at ff_0p735v_m40c). The bounds then read 0.63
+nA and 0.95 mV at vt 0.5 V there, as benches/blocks/lf.sp does. The kick deck, which also
+reads the filter's charge, no longer falls back to shunts either.
