@@ -971,11 +971,14 @@ rusage time tranpoints
 """
     # tries: as written; gear, or 5 ps steps, where the release stalls the run
     # ("trouble with node iref" at ff_0p735v_m40c); gmin stepping first where the
-    # operating point fails (no shunts: they would draw charge from the filter)
+    # operating point fails (no shunts: they would draw charge from the filter); last,
+    # gear at 1 ps steps (ss_0p665v_m40c stalled at 5 and 20 ps, and with the bias's own
+    # iref in place of the ideal source)
     gear = body.replace(".option method=trap", ".option method=gear")
     err = None
     for text in (body, gear, body.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 5p"),
-                 gear.replace(".control\n", ".option noopiter\n.control\n", 1)):
+                 gear.replace(".control\n", ".option noopiter\n.control\n", 1),
+                 gear.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 1p")):
         try:
             v = sim(text, rd, "kick", runs)
             break
