@@ -262,9 +262,12 @@ wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp)
 .endc
 .end
 """
+    # 1 Gohm shunts from every node (0.7 nA at the rail, against the ladder's 120 uA and
+    # the bias's microampere branches): at ss_0p665v_m40c the sweep found its points only
+    # with them, after ~10 minutes of failing gmin stepping without
     name = "levels"
     err = None
-    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+    for opt in (".option rshunt=1e9\n", ".option rshunt=1e9 noopiter\n"):
         try:
             sim(body.replace(".control\n", opt + ".control\n", 1), rd, name, runs)
             break
