@@ -968,25 +968,36 @@ meas tran kk_vt1 find v(vt) at=40n
 meas tran kk_vc1 find v(xlf.vc1) at=40n
 meas tran kk_vtmin min v(vt) from={t_rel:.4e} to=40n
 meas tran kk_vtmax max v(vt) from={t_rel:.4e} to=40n
+meas tran kk_vtavg avg v(vt) from={t_rel:.4e} to=40n
+meas tran kk_vcavg avg v(xlf.vc1) from={t_rel:.4e} to=40n
 rusage time tranpoints
 .endc
 .end
 """
     # tries: as written; gear, or 5 ps steps, where the release stalls the run
-    # ("trouble with node iref" at ff_0p735v_m40c); gmin stepping first where the
-    # operating point fails (no shunts: they would draw charge from the filter); last,
-    # gear at 1 ps steps (ss_0p665v_m40c stalled at 5 and 20 ps, and with the bias's own
-    # iref in place of the ideal source)
+    # ("trouble with node iref" at ff_0p735v_m40c); gear at 1 ps steps (ss_0p665v_m40c
+    # stalled at 5 and 20 ps, and with the bias's own iref in place of the ideal source);
+    # where the operating point fails without them (ss_0p665v_m40c), 1 Gohm shunts from
+    # every node, whose current out of vt and C1's node over the window is then added
+    # back to the filter's charge (v/1 Gohm, from the nodes' mean voltages: ~0.03 fC)
     gear = body.replace(".option method=trap", ".option method=gear")
-    err = None
-    for text in (body, gear, body.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 5p"),
-                 gear.replace(".control\n", ".option noopiter\n.control\n", 1),
-                 gear.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 1p")):
+    sh = ".option rshunt=1e9\n.control\n"
+    tries = [(body, 0), (gear, 0), (body.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 5p"), 0),
+             (gear.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 1p"), 0),
+             (gear.replace(".control\n", sh, 1), 1e9),
+             (gear.replace(".control\n", sh, 1).replace("tran 1p 40n 0 20p",
+                                                         "tran 1p 40n 0 1p"), 1e9)]
+    err, op_failed = None, False
+    for text, rsh in tries:
+        if op_failed and not rsh:
+            continue                    # no operating point without the shunts: skip on
         try:
             v = sim(text, rd, "kick", runs)
             break
         except spice.SimError as e:
             err = e
+            op_failed = op_failed or bool(re.search(
+                r"(?i)operating point|initial timepoint|transient solution failed", str(e)))
     else:
         raise err
     vt0, vc0, vt1, vc1, vmin, vmax = need(
@@ -994,7 +1005,11 @@ rusage time tranpoints
     if abs(vt0 - vt_lock) > 2e-3:
         raise DeckError(f"kick: held vt {vt0:g} V, preset {vt_lock:g} V")
     q = lfv["c2"] * (vt1 - vt0) + lfv["c1"] * (vc1 - vc0)
+    if rsh:
+        vta, vca = need(v, ["kk_vtavg", "kk_vcavg"], "kick")
+        q += (vta + vca) / rsh * (40e-9 - t_rel)
     return {"runs": runs, "q_kick": float(q), "kick_vt_step": float(vt1 - vt0),
+            "kick_rshunt": rsh,
             "kick_vt_peak": float(vmin - vt0 if abs(vmin - vt0) > abs(vmax - vt0) else vmax - vt0),
             "kick_vt": vt_lock}
 
