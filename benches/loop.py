@@ -94,6 +94,8 @@ FIT_CYCLES = 40          # comparisons the fit reads from the start
 PROBE = 50e-12           # the pump deck's edge offset
 STEP = "1p"
 MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (doc/notes/loop-step-size.md)
+PUMP_STEP = "1p"         # the pump deck's largest step: with 2 ps it stopped at ff_0p735v_m40c
+                         # ('Timestep too small', node iref; doc/notes/loop-pump-deck.md)
 T_RAMP = 1e-9            # the start run's supply ramp
 T_START = 3e-9           # the start run's length: the ramp, then 2 ns for the latches
 START_STEP = "2p"        # its largest step (doc/notes/outbuf-rest-level.md)
@@ -540,7 +542,7 @@ Spre vpre vt spc 0 sw_pre
                        f"meas tran pq_vc{i} find v(xlf.vc1) at={t:.6e}\n"
                        for i, t in enumerate(marks))
         res = self.started("pump", circuit, drive, f"""
-.tran 1p {tstop:.5e} 0 {MAXSTEP}
+.tran 1p {tstop:.5e} 0 {PUMP_STEP}
 .control
 run
 {meas}set wr_singlescale

@@ -38,3 +38,10 @@ whole deck does, before it waits 8 ns and reads the settled currents. It prints
 `pump_release_excess_pct`: that comparison's charge over the settled pump's for the same
 offset, minus one (19.7 % at tt). The settled currents go to the model.
 **Fix (design, open):** see doc/notes/loop-model-agreement.md.
+
+**4. 'Timestep too small' at ff_0p735v_m40c.** The bench at 0d8ebd4 stopped in the pump
+deck at 17.035 ns, on the first settled comparison with fb late ('trouble with node
+iref'). The same deck with gear integration stopped at the same instant. With a 1 ps
+largest step it ran: 29,006 steps in 191 s (build/loop/ff_0p735v_m40c/pump of that run,
+rerun by hand). **Fix:** the pump deck's largest step is 1 ps (`PUMP_STEP`). It runs beside
+the restart deck, so it adds about a minute of wall time at most.
