@@ -23,16 +23,18 @@ The decks and what each gives (model/params.py names the fields):
               capacitance, and outbuf's power there
   bands       f_band: every band's ring frequency over the vt grid (vco driven by the
               bias's DC vbn, vbp through their source resistances, loads as calibrated)
-  startup     the bias from en rising (ring stopped, its gates as load), then the ring at
-              the bias's vbn, vbp at times after en: startup_t, startup_ratio
+  startup     the bias from en rising (ring stopped, its gates as load; or, where the en
+              edge stops the run, its coarse filter released from cut-off), then the ring
+              at the bias's vbn, vbp at times after en: startup_t, startup_ratio
   pump        icp_up, icp_dn per gain code at vmid (iref as the bias gives it), the same
               over vt at a few codes, mismatch over mc_seeds seeds screened by .op, the
               pfd + cp pair in transient for the worst two seeds and nominal: mismatch_worst,
               t_reset, q_pair, the pair's power
   kick        pfd + cp + lf held at a vt, then pump_en, pfd_rst and hold released
               together with no edge: q_kick
-  leakage     lf held (hold high) with the pump off on its cp pin, 10 us from a preset vt at
-              the window top and at the locked vt: i_leak, droop, lf power
+  leakage     lf held (hold high), 10 us from a preset vt at the window top and at the
+              lock vt, its cp pin at either rail (vf at the other): i_leak, droop, lf
+              power; and on the real pump, off, for the log
   force       lf with hold and force high, vf stepped vlo -> vhi by the bias's mux: tau_force
   refbuf      the reference through ref_rs, ref_cwire into refbuf: t_refbuf
   near        pfd with the fb edge offset bisected on each side: near_window
