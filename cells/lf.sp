@@ -1,7 +1,7 @@
 * lf: Elaqon loop filter with hold and force T-switches (R1, R5, R6) and an R1 bypass (N4)
 *
 * cp    pump output node
-* vt    filtered control: R1 14 kohm + C1 8 pF in series, and C2 270 fF, to vss
+* vt    filtered control: R1 12.6 kohm + C1 8 pF in series, and C2 270 fF, to vss
 * hold  high opens the pump path; the filter is then one held node
 * force high ties vt to vf, and closes the bypass across R1 so that C1 follows at once
 *
@@ -25,7 +25,7 @@
 .subckt lf cp vt hold force vf vdd vss
 
 * ---- filter: ideal R and C (the kit has none), spread by rspread / cspread
-R1  vt  vc1 {14k*rspread}         $ zero of the third-order loop (R1)
+R1  vt  vc1 {12.6k*rspread}       $ zero of the third-order loop; 12.6 k with the 1.0 uA pump LSB (doc/notes/loop-sizing.md)
 C1  vc1 vss {8p*cspread}          $ integrating capacitor, the held charge in standby
 C2  vt  vss {270f*cspread}        $ ripple capacitor, ~C1/30
 

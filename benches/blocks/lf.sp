@@ -108,7 +108,7 @@ let ron_pump_kohm = vecmax(rp) / 1k
 let ron_force_kohm = vecmax(rf) / 1k
 let leak_na = vecmax(abs(lk)) / 1n
 let r1_eff_kohm = vecmin(r1e) / 1k
-let r1_design_kohm = 14 * csv[1]
+let r1_design_kohm = 12.6 * csv[1]
 let follower_err_mv = vecmax(abs(fe)) / 1m
 * X1 alone draws from vdd1: the follower, the control inverters and leakage, held
 let static_uw = vecmax(pw) * csv[2] / 1u
