@@ -1,38 +1,181 @@
-Elaqon: cases of the second plan review
-=======================================
+Elaqon design review
+====================
 
-The second review read the plan and the specification; nothing was simulated for it. Each
-case below held for the plan and is kept here in short, with what now answers it. The
-first review's findings (R1-R14) and their tests are in ``doc/review.md``.
+The project's one review file. It holds every finding of the architecture's reviews
+(the requirement's design review, ``design-review.md``: the first round R1-R14, the second
+round's cases 1 and 2 and N1-N5), each with the failing case, its severity, the fix built
+or the reason there is none, and the test or run that covers it. Severity: *high* breaks a
+row of the specification or the loop's lock; *medium* eats a row's margin or breaks a mode
+(standby, recovery, a ratio); *low* costs time or clarity only.
 
-Case 1: the fixed band and temperature or supply drift
-------------------------------------------------------
+"Covered by" names a bench, deck or test of this repository and the run whose figures are
+quoted; a finding whose covering run has not been made says so. Figures of the CI run are
+in the README's results table.
 
-A band is chosen once, at the temperature and supply of the moment, and held through a
-burst. If the ring's frequency at fixed vt moves with temperature or supply by more than
-the fine window left between the locked vt and a vtok trip, vtok falls, lock drops and a
-new search breaks the burst; benches that pick the band afresh at every corner cannot see
-it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
 
-What answers it: the oscillator bench's drift run (``benches/osc.py --drift``, bench
-``drift`` in ``signoff/elaqon.toml``) picks the band for 7.0 GHz at each of -40/125 C and
-0.665/0.735 V at the corner's process and spreads, holds it at the other three, and prints
-the least and greatest vt then needed (``drift.vt_min_v``, ``drift.vt_max_v``); the
-project's rows ``band_drift_low`` and ``band_drift_high`` require them inside the vtok
-trips, 0.22-0.48 V. The first cut misses: the lightly starved ring follows its supply about
-one for one at a fixed code (``doc/notes/vco-supply-drift.md``), so the rows stand in
-``signoff/pending`` with their figures until the coarse current is compensated.
-
-Case 2: PLACE can step into a band that cannot lock
----------------------------------------------------
-
-With a band step of 0.8 of the fine window (overlap 25 %, which the overlap row allows),
-a target 0.27 window from the band's centre lies outside the middle half; stepping one
-band puts it 0.53 window from the new centre, outside the window, and every retry repeats
-it until ``fail``.
-
-What answers it: the rule for PLACE is now "step only when the target will lie nearer the
-new band's centre", written into the logic's description (``doc/logic.md``), which the
-RTL is to be built to; the logic is not built yet and stands in ``signoff/pending``. The
-oscillator bench measures range and overlap between the vtok trips (0.22 and 0.48 V), not
-over the whole 0.20-0.50 V window, so a band counts only where the loop can hold it.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - Loop sized by the second-order formula: bandwidth and peaking off at the corners.
+     - high
+     - Sized from the full sampled third-order loop with the measured band curves at the
+       five corners (``doc/notes/loop-sizing.md``): pump LSB 1.0 uA, G0 912, W 256, R1
+       12.6 kohm, C1 8 pF, C2 270 fF.
+     - ``model`` bench rows ``bandwidth`` and ``peaking`` at five corners and each N;
+       pytest ``tests/test_model_linear.py`` (second-order limit against a hand-solved
+       loop).
+   * - R2
+     - Trim counts off by two: two free-running windows each off by one.
+     - medium
+     - Each count window opens with the divider released in step with refck, so every
+       count errs the same way; W 256 (``rtl/seq.sv``, ``doc/logic.md``, Gain trim).
+     - ``logic`` bench cases ``trim_n4_n10``, ``trim_n4_n12``, ``trim_n4_n14`` (counts and
+       code against the settled counts of each corner's band curves) and
+       ``trim_code_known_answers``.
+   * - R3
+     - Band span ignores cspread; the oscillator deck unloaded; divider rating.
+     - high
+     - Bank sized from the measured spread; the osc bench judges range and overlap on
+       reruns with the real bias and the real div2 and outbuf loads, and prints the
+       surrogate's deviation.
+     - ``osc`` bench rows ``range_low``, ``range_high``, ``band_overlap`` at five corners;
+       ``benches/blocks/div2.sp``, ``div567.sp``, ``divider.sp``.
+   * - R4
+     - Binary search lands one side of the target; vt ends near a window edge.
+     - high
+     - PLACE: the trim's counts place the target; one band step only when the target will
+       lie nearer the new band's centre; a saturated search is flagged (``sat``, a failed
+       try).
+     - ``logic`` bench cases ``band_end_fastest``, ``band_end_slowest``,
+       ``out_of_range_slow``, ``out_of_range_fast``, ``place_target_n5``;
+       the model bench's cold starts report the landing vt.
+   * - R5
+     - Standby exit with a stale PFD state, a free ring and a divider released against
+       it: relock 215-280 ns.
+     - high
+     - ``rst`` on the pfd; divider armed and preset while the ring is stopped; ring
+       restarted on a retimed reference edge; pfd_rst, pump_en and hold released together
+       (``rtl/seq.sv``); the restart deck measures the first-edge error.
+     - ``model`` bench row ``relock`` at five corners; ``logic`` bench cases
+       ``standby_codes_charge``, ``standby_every_cycle_of_band_trim``.
+   * - R6
+     - Held-charge leakage of one FinFET switch (5-20 nA at ff_0p735v_125c).
+     - high
+     - T-switches whose midpoints a unity-gain copy of vt drives while off
+       (``cells/lf.sp``).
+     - ``model`` bench's leakage deck (``i_leak``, droop) at five corners; the planted
+       fault ``hold_midpoint_undriven`` must fail ``relock``.
+   * - R7
+     - Counts and ``near`` change within tens of ps of the refck edge that samples them;
+       out_en has ~70 ps to resolve before the gate.
+     - medium
+     - Counts and ``near`` captured on the falling refck edge (``rtl/freqcnt.sv``,
+       ``rtl/lockdet.sv``); out_en through two ring-clocked flops and a latch
+       (``cells/outbuf.sp``).
+     - The synchroniser model is on in every ``logic`` bench case (an fb edge within 20 ps
+       of a falling refck edge moved 21 ps either way, seeded); case
+       ``sync_model_clean_lock``; the gate bench (issue 7).
+   * - R8
+     - False lock with a stalled pump; vtok's offset past the landing margin.
+     - high
+     - Lock needs near, exact counts and vtok; a run of 384 cycles of near (longer than a
+       1e-4 slip stays inside the widest near window, ``doc/logic.md``, Lock); vtok trips
+       from the bias's one ladder.
+     - ``logic`` bench row ``false_lock`` (cases ``slip_0.01``, ``slip_0.001``,
+       ``slip_0.0001``, ``stalled_pump``, ``vtok_low``); the planted fault
+       ``lock_without_count_or_vtok`` must fail it.
+   * - R9
+     - Sequencer without validity or recovery.
+     - medium
+     - ``codes_valid``; ratio and override as shadow registers applied through a fresh
+       search; watchdogs back to BAND, three tries, then ``fail``; orderly standby never
+       sets lol.
+     - ``logic`` bench cases ``ratio_write_locked``, ``override_write_locked``,
+       ``override_cleared``, ``ratio_write_in_<state>``,
+       ``standby_every_cycle_of_band_trim``, ``divider_overrun``.
+   * - R10
+     - Reference loss leaves lock high and the output running on a drifting ring.
+     - medium
+     - ``refmon`` in the fb domain: lock cleared, lol set, filter held, output closed
+       within 4 fb cycles; resume through the exit path.
+     - ``logic`` bench cases ``ref_stop_1``, ``ref_stop_10``, ``ref_stop_10000`` and
+       ``ref_stop_in_<state>``.
+   * - R11
+     - The bias bypasses the low-gain split: its noise and ripple reach the ring at the
+       gain of vbn and vbp.
+     - high
+     - Coarse current RC-filtered and kept on in standby; fine path degenerated; the pump's
+       own iref.
+     - The jitter estimate by source lists the bias (``model`` bench at typical,
+       ``doc/plots/phase_noise.png``); the osc bench prints the gains on vbn and vbp.
+   * - R12
+     - Duty at 7 GHz under 20 mV per device.
+     - high
+     - AC-coupled self-biased slicer, the gate, 2-3 stages; duty-critical devices as unit
+       instances (``cells/outbuf.sp``).
+     - The duty bench, 30 seeds at five corners (issue 7; not built, listed in
+       ``signoff/pending``).
+   * - R13
+     - Mismatch in the lock path: unsplit mirrors give a static offset past the near
+       window.
+     - high
+     - Mirrors, steering pairs and comparator inputs of >= 16 unit instances.
+     - The model bench's pump deck over ``mc_seeds`` seeds (worst seed's static offset).
+   * - R14
+     - Whole-deck runs too slow for CI.
+     - low
+     - Preset codes and vt, a stated starting phase error, folded unit instances.
+     - Every deck logs its steps and seconds; CI's time in the closing note.
+   * - case 1
+     - A band held through temperature and supply drift needs vt outside the vtok trips.
+     - high
+     - First attempt failed (the ring follows its supply about 1:1); the second and third
+       attempts are issue 7.
+     - ``drift`` bench, rows ``band_drift_low`` and ``band_drift_high`` (pending).
+   * - case 2
+     - PLACE can step into a band that cannot lock.
+     - high
+     - Step only when the target will lie nearer the new band's centre, never outside the
+       new band's window.
+     - ``logic`` bench cases ``place_target_n5``, ``band_end_fastest``,
+       ``band_end_slowest``.
+   * - N1
+     - Model agreement misjudged: the whole deck's start is not a clean step.
+     - high
+     - The model starts from the deck's own state (first edge, preset vt and its measured
+       frequency, the trimmed code, the nominal pair charge, the release kick); a start of
+       60-80 ps; a fit of loop gain and damping.
+     - ``loop`` bench rows ``model_agreement`` and the fit rows at five corners.
+   * - N2
+     - CPU time of the loop and model benches past their limits.
+     - low
+     - The loop bench runs only the decks its comparison needs; pump seeds screened by a
+       quasi-static deck with transients for the worst two.
+     - Each bench's printed steps and seconds; CI's time in the closing note.
+   * - N3
+     - Cold start reads a ring whose coarse current is still rising.
+     - high
+     - Fast-start switch on the bias's coarse filter; START ends on two agreeing counts;
+       the model's cold start from the bias + vco start-up deck.
+     - ``model`` bench row ``cold_start`` at five corners; ``logic`` bench case
+       ``start_rising_ring_n3``.
+   * - N4
+     - The trim reads a forced vt still settling; the trimmed code falls where one LSB is
+       large.
+     - high
+     - A switch across R1 closed while force is high (``cells/lf.sp``, force time constant
+       11-28 ns); guard of 80 cycles; pump LSB 1.0 uA so the code stays >= 16.
+     - ``benches/blocks/lf.sp`` at five corners; ``logic`` bench cases ``trim_n4_n10``, ``trim_n4_n12``,
+       ``trim_n4_n14``; the
+       model bench prints the trimmed code and its loop-gain error.
+   * - N5
+     - PLACE and lock target W x N instead of W.
+     - high
+     - Target W in both (``rtl/bandsearch.sv``, ``rtl/lockdet.sv``, ``doc/logic.md``).
+     - ``logic`` bench case ``place_target_n5`` (counts 239 and 282 give 0.329 V).
