@@ -19,7 +19,7 @@ Every figure comes from this run's own simulations at its corner:
    pump code by the trim rule (model.linear.trim_code, G0 912, W 256:
    doc/notes/loop-sizing.md). One more run at the lock point and +-20 mV gives the preset
    vt and the local Kv the model uses there (N1), and the time constant with which the
-   ring's frequency follows a vt step (ring_lag_ps, a diagnostic).
+   ring's frequency follows a vt step (ring_lag_ps: the model's tau_ring).
 3. pump: cp + lf + pfd at that code (iref as the bias sources it into the pump's diode, by
    the levels deck), the filter preset at the lock point: the release kick (pump_en,
    pfd_rst and hold released together, no edge), a comparison one period after the
@@ -39,7 +39,7 @@ Every figure comes from this run's own simulations at its corner:
    corrects heads towards vmid, away from the nearer vtok trip. SETTLE + LAST comparisons.
 6. model: model.zloop.run_loop from the deck's own start: its first measured edge, the
    preset vt and f0, the same code, the nominal pair (q_pair, the currents, t_reset), the
-   kick, the filter of cells/lf.sp with the corner's spreads, t_div.
+   kick, the filter of cells/lf.sp with the corner's spreads, t_div, the ring's lag.
 
 Every deck starts the same way (doc/notes/outbuf-rest-level.md): a start run ramps the
 supply from zero in a transient with every reset held (ring stopped, divider disarmed, pfd
@@ -210,26 +210,16 @@ def lf_values(blocks, p):
 
 def ring_lag(edges, vts, vdd):
     """The time constant with which the ring's frequency follows a vt step (the bias's
-    fine path to vbn and vbp), from a band run's segments: after each step, the log of the
-    per-cycle frequency's distance from the segment's settled value (its read window) over
-    the first cycles falls as -t/tau.  The mean over the steps (s).  Diagnostic: the model
-    takes the ring's frequency as following vt at once."""
+    fine path to vbn and vbp), from a band run's segments: after each step, the first-order
+    lag fitted to the ring's periods to the segment's end (model.measure.step_lag).  The
+    mean over the steps (s): the model's tau_ring."""
     _, wins, _ = seg_pts(vts, vdd)
-    per = np.diff(edges)
-    tc, fc = edges[1:], 1 / per
     taus = []
     for i in range(1, len(vts)):
-        t_step = wins[i - 1][1]
-        f_end = measure.mean_frequency(edges, *wins[i])
-        sel = (tc > t_step + 1 / f_end) & (tc < t_step + 1.0e-9)
-        d = np.abs(f_end - fc[sel])
-        keep = d > 0.03 * d[0] if len(d) else d
-        if keep.sum() < 3:
-            raise BenchError("ring lag: too few cycles after a vt step")
-        s = np.polyfit(tc[sel][keep], np.log(d[keep]), 1)[0]
-        if s >= 0:
-            raise BenchError("ring lag: the frequency does not settle after a vt step")
-        taus.append(-1 / s)
+        try:
+            taus.append(measure.step_lag(edges, wins[i - 1][1], wins[i][1]))
+        except ValueError as e:
+            raise BenchError(f"ring lag, step {i}: {e}") from e
     return float(np.mean(taus))
 
 
@@ -750,6 +740,7 @@ def model_params(L, lv, bs, lp, pm, rs):
         icp_up=[pm["icp_up"]] * 32, icp_dn=[pm["icp_dn"]] * 32, mismatch_worst=0.0,
         t_reset=pm["t_reset"], q_pair=pm["q_pair"], q_kick=pm["q_kick"],
         vt_grid=grid, f_band=[row] * 32, startup_t=[1e-9], startup_ratio=[1.0],
+        tau_ring=lp[4],
         vlo=lv["vlo"], vmid=lv["vmid"], vhi=lv["vhi"], vtok_lo=lv["vtok_lo"],
         vtok_hi=lv["vtok_hi"], tau_force=10e-9, i_leak=0.0, t_restart=rs["t_restart"],
         e_restart=rs["t_restart"], near_window=30e-12, t_div=rs["t_div"],
@@ -759,10 +750,11 @@ def model_params(L, lv, bs, lp, pm, rs):
     return p.validate()
 
 
-def fit_loop(e, icp, kv, r1, c1, c2, t_div, m=FIT_CYCLES):
+def fit_loop(e, icp, kv, r1, c1, c2, t_div, tau_ring, m=FIT_CYCLES):
     """Loop gain and damping fitted to a response's first m comparisons.
 
-    The linear sampled loop (model.linear: pump, R1-C1-C2, ring, delay t_div) with its pump
+    The linear sampled loop (model.linear: pump, R1-C1-C2, the ring with its lag tau_ring,
+    delay t_div) with its pump
     x ring gain scaled by a and R1 by b has closed-loop poles p_i(a, b); a free response is
     sum c_i p_i^k plus a constant (the static offset), whatever started it (the first
     error, the kick, the preset's frequency error).  For each (a, b) the c_i and the
@@ -778,7 +770,7 @@ def fit_loop(e, icp, kv, r1, c1, c2, t_div, m=FIT_CYCLES):
     def basis(x):
         a, b = np.exp(x)
         tf = open_loop(LoopPoint(icp=icp * a, r1=r1 * b, c1=c1, c2=c2, kv=kv, n=N, fref=FREF,
-                                 t_delay=t_div))
+                                 t_delay=t_div, tau_ring=tau_ring))
         num = np.asarray(tf.num[0][0], float)
         den = np.asarray(tf.den[0][0], float)
         num = np.r_[np.zeros(len(den) - len(num)), num]
@@ -932,8 +924,8 @@ def run_bench(a):
     diff = np.abs(e - em)
     step_error = 100 * float(np.max(diff) / np.max(np.abs(em)))
     icp = 0.5 * (pm["icp_up"] + pm["icp_dn"])
-    fd = fit_loop(e, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"])
-    fm = fit_loop(em, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"])
+    fd = fit_loop(e, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"], lp[4])
+    fm = fit_loop(em, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"], lp[4])
     from model.linear import loop_point, closed_loop_bw_peaking
     bw, pk = closed_loop_bw_peaking(loop_point(p, band, vt, code, N))
 

@@ -177,8 +177,14 @@ def model_mode(a):
     print("power_blocks_total_mw is the block decks' supply power at 7.0 GHz (restart, "
           "loads, pump, leakage decks), the power the figure of merit uses")
     for k in ("mismatch_worst", "t_reset", "q_pair", "q_kick", "tau_force", "i_leak",
-              "t_restart", "e_restart", "near_window", "t_div", "t_refbuf"):
+              "t_restart", "e_restart", "near_window", "t_div", "t_refbuf", "tau_ring"):
         print(f"param_{k} = {getattr(p, k):.6g}")
+    print(f"ring_lag_ps = {p.tau_ring * 1e12:.4g}")
+    sm = res["startup"]["startup_method"]
+    print(f"startup_en_edge = {int(sm == 'en edge')}")
+    print(f"start-up deck: the bias started from {sm} (startup_en_edge 1: the plain en "
+          "edge; 0: the coarse filter released from cut-off by a preset, which bypasses "
+          "any one-shot on en)")
     for n_ in notes:
         print(f"not measured: {n_}")
     print_decks(res)

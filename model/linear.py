@@ -7,21 +7,29 @@ drives the vt node: C2 there, R1 in series with C1 beside it) answers a charge q
     vt(t) = q (a + b exp(-t/tau2)),   a = 1/(C1 + C2),   b = C1/(C2 (C1 + C2)),
     tau2 = R1 C1 C2/(C1 + C2),
 
-and the ring moves the divided edge earlier by (Kv Tref/N) times the integral of vt:
+the ring follows vt through the bias's fine path, a first-order lag of tau_r
+(vr = vt/(1 + s tau_r)):
 
-    g(t) = K0 (a t + b tau2 (1 - exp(-t/tau2))),   K0 = Kv Icp Tref/N   (per second of e).
+    vr(t) = q (a (1 - exp(-t/tau_r)) + b tau2/(tau2 - tau_r) (exp(-t/tau2) - exp(-t/tau_r))),
 
-The open loop is the impulse-invariant transform of g sampled at the next comparisons,
-t = m T - d for m >= 1 (T = 1/fref; d = t_delay, the charge arriving d after the edge:
-the modified z-transform):
+and the ring moves the divided edge earlier by (Kv Tref/N) times the integral of vr:
 
-    L(z) = K0 [ a T z/(z-1)^2 + (b tau2 - a d)/(z-1) - b tau2 exp(d/tau2) p/(z-p) ],
-    p = exp(-T/tau2),
+    g(t) = K0 (a t + c0 + c2 exp(-t/tau2) + cr exp(-t/tau_r)),   K0 = Kv Icp Tref/N,
+    c0 = b tau2 - a tau_r,  c2 = -b tau2^2/(tau2 - tau_r),
+    cr = a tau_r + b tau2 tau_r/(tau2 - tau_r)            (g(0) = 0; per second of e).
+
+With tau_r = 0 this is g(t) = K0 (a t + b tau2 (1 - exp(-t/tau2))). The open loop is the
+impulse-invariant transform of g sampled at the next comparisons, t = m T - d for m >= 1
+(T = 1/fref; d = t_delay, the charge arriving d after the edge: the modified z-transform):
+
+    L(z) = K0 [ a T z/(z-1)^2 + (c0 - a d)/(z-1) + c2 exp(d/tau2) p/(z-p)
+                + cr exp(d/tau_r) pr/(z-pr) ],
+    p = exp(-T/tau2),  pr = exp(-T/tau_r),
 
 so the sampling of the phase detector is in L itself; no half-period approximation is
 made. The closed loop from the reference edge to the fb edge is H = L/(1 + L), H(1) = 1.
-When C2 -> 0 and fref -> infinity, L(exp(sT)) -> Icp Kv (R1 + 1/(s C1))/(N s), the
-second-order continuous loop (pytest: tests/test_model_linear.py).
+When C2 -> 0 and fref -> infinity, L(exp(sT)) -> Icp Kv (R1 + 1/(s C1))/(N s (1 + s tau_r)),
+the continuous loop, second-order at tau_r = 0 (pytest: tests/test_model_linear.py).
 
 The gain trim (R2, N4): with vt forced to vlo and vhi, freqcnt counts fb over W reference
 cycles, count(v) = floor(W f(band, v)/(N fref)), and the pump code is
@@ -52,19 +60,24 @@ class LoopPoint:
     n: int            # divide ratio
     fref: float       # Hz
     t_delay: float = 0.0   # extra loop delay: the charge arrives this long after the edge (s)
+    tau_ring: float = 0.0  # the ring's frequency follows vt with this first-order lag (s)
 
     def check(self) -> "LoopPoint":
         for name in ("icp", "r1", "c1", "c2", "kv", "n", "fref"):
             v = getattr(self, name)
             if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
                 raise ValueError(f"LoopPoint.{name}: must be a positive number ({v!r})")
-        if not (math.isfinite(self.t_delay) and self.t_delay >= 0):
-            raise ValueError(f"LoopPoint.t_delay: must be >= 0 ({self.t_delay!r})")
+        for name in ("t_delay", "tau_ring"):
+            v = getattr(self, name)
+            if not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+                raise ValueError(f"LoopPoint.{name}: must be >= 0 ({v!r})")
         return self
 
 
 def _terms(lp: LoopPoint):
-    """The constants of L(z) (see the module's docstring)."""
+    """The constants of L(z) (see the module's docstring): T, a, the ramp's constant
+    e1 = c0 - a d, the exponential terms [(w_j, p_j)] (L holds w_j/(z - p_j), w_j =
+    c_j exp(d/tau_j) p_j), K0 and the whole periods of delay m."""
     lp.check()
     T = 1.0 / lp.fref
     csum = lp.c1 + lp.c2
@@ -73,34 +86,55 @@ def _terms(lp: LoopPoint):
     tau2 = lp.r1 * lp.c1 * lp.c2 / csum
     k0 = lp.kv * lp.icp * T / lp.n
     whole, d = divmod(lp.t_delay, T)          # whole periods of delay, and the rest
-    p = math.exp(-T / tau2)
-    return T, a, b, tau2, k0, int(whole), d, p
+    tr = lp.tau_ring
+    if tr > 0 and abs(tau2 - tr) < 1e-6 * tau2:
+        tr = tau2 * (1 + 1e-6)                # the equal-poles case, by its near neighbour
+    if tr > 0:
+        c0 = b * tau2 - a * tr
+        c2 = -b * tau2 ** 2 / (tau2 - tr)
+        cr = a * tr + b * tau2 * tr / (tau2 - tr)
+        exps = [(c2, tau2), (cr, tr)]
+    else:
+        c0 = b * tau2
+        exps = [(-b * tau2, tau2)]
+    # c exp(d/tau) exp(-T/tau), written so that neither factor overflows
+    terms = [(c * math.exp(-(T - d) / tau), math.exp(-T / tau)) for c, tau in exps]
+    return T, a, c0 - a * d, terms, k0, int(whole)
 
 
 def loop_gain(lp: LoopPoint, f) -> np.ndarray:
     """L(exp(j 2 pi f T)), evaluated from its partial fractions (exact near z = 1)."""
-    T, a, b, tau2, k0, m, d, p = _terms(lp)
+    T, a, e1, terms, k0, m = _terms(lp)
     z = np.exp(2j * np.pi * np.asarray(f, float) * T)
     zm1 = np.expm1(2j * np.pi * np.asarray(f, float) * T)      # z - 1 without cancellation
-    L = k0 * (a * T * z / zm1 ** 2 + (b * tau2 - a * d) / zm1
-              - b * tau2 * math.exp(d / tau2) * p / (z - p))
-    return L * z ** (-m)
+    L = a * T * z / zm1 ** 2 + e1 / zm1
+    for w, p in terms:
+        L = L + w / (z - p)
+    return k0 * L * z ** (-m)
 
 
 def open_loop(lp: LoopPoint):
     """L(z) as a python-control TransferFunction, dt = 1/fref."""
     if control is None:
         raise ImportError("python-control is needed (pip install control)")
-    T, a, b, tau2, k0, m, d, p = _terms(lp)
+    T, a, e1, terms, k0, m = _terms(lp)
     P = np.polynomial.polynomial
-    # common denominator (z - 1)^2 (z - p); polynomials in ascending powers of z here
+    # common denominator (z - 1)^2 prod(z - p_j); polynomials in ascending powers of z here
     zm1 = np.array([-1.0, 1.0])
-    zmp = np.array([-p, 1.0])
-    den = P.polymul(P.polymul(zm1, zm1), zmp)
-    n1 = a * T * P.polymul(np.array([0.0, 1.0]), zmp)             # a T z (z - p)
-    n2 = (b * tau2 - a * d) * P.polymul(zm1, zmp)                 # (..)(z - 1)(z - p)
-    n3 = -b * tau2 * math.exp(d / tau2) * p * P.polymul(zm1, zm1)  # -..(z - 1)^2
-    num = k0 * P.polyadd(P.polyadd(n1, n2), n3)
+    zmp = [np.array([-p, 1.0]) for _, p in terms]
+
+    def prod(polys):
+        out = np.array([1.0])
+        for q in polys:
+            out = P.polymul(out, q)
+        return out
+    zm1sq = P.polymul(zm1, zm1)
+    den = P.polymul(zm1sq, prod(zmp))
+    num = a * T * P.polymul(np.array([0.0, 1.0]), prod(zmp))     # a T z prod(z - p_j)
+    num = P.polyadd(num, e1 * P.polymul(zm1, prod(zmp)))          # e1 (z - 1) prod(z - p_j)
+    for j, (w, _) in enumerate(terms):                            # w_j (z - 1)^2 prod(k != j)
+        num = P.polyadd(num, w * P.polymul(zm1sq, prod(zmp[:j] + zmp[j + 1:])))
+    num = k0 * num
     den = P.polymul(den, np.r_[np.zeros(m), 1.0])                 # z^m: whole periods of delay
     # control takes descending powers
     return control.tf(num[::-1], den[::-1], T)
@@ -114,7 +148,6 @@ def closed_loop(lp: LoopPoint, f) -> np.ndarray:
 
 def is_stable(lp: LoopPoint) -> bool:
     """All closed-loop poles inside the unit circle: roots of den + num of L."""
-    T, a, b, tau2, k0, m, d, p = _terms(lp)
     tf = open_loop(lp)
     num = np.asarray(tf.num[0][0], float)
     den = np.asarray(tf.den[0][0], float)
@@ -172,6 +205,7 @@ def noise_transfer(lp: LoopPoint, f) -> dict:
       vco: output phase per ring phase (high-pass);
       icp: per pump output noise current (A) into the vt node -> (rad/A)^2;
       r1:  per noise voltage in series with R1 (V) -> (rad/V)^2;
+           (both reach the ring through its lag on vt, 1/(1 + s tau_ring));
       ref: per reference-edge phase (rad at fref; also the divider's, refbuf's and pfd's
            input-referred phase), N^2 included."""
     f = np.asarray(f, float)
@@ -180,7 +214,7 @@ def noise_transfer(lp: LoopPoint, f) -> dict:
     L = loop_gain(lp, f)
     s = 2j * np.pi * f
     corr = 1 / (1 + L)
-    vco_of_v = 2 * np.pi * lp.kv / s                       # output rad per V on vt
+    vco_of_v = 2 * np.pi * lp.kv / (s * (1 + s * lp.tau_ring))   # output rad per V on vt
     z = filter_impedance(lp, f)
     tau2 = lp.r1 * lp.c1 * lp.c2 / (lp.c1 + lp.c2)
     vt_of_vr1 = lp.c1 / ((lp.c1 + lp.c2) * (1 + s * tau2))  # vt per V in series with R1
@@ -217,14 +251,14 @@ def loop_point(p, band: int, vt: float, code: int, n: int, mismatch_mean: bool =
     locked vt and a pump code: Icp the mean of the measured up and down currents of that
     code, Kv the local slope of the band curve at vt (from model.zloop's interpolation),
     and the loop delay t_div (default): the fb edge reports the ring's phase t_div late,
-    which is how the sampled plant (model.zloop) has it."""
+    which is how the sampled plant (model.zloop) has it; the ring's lag tau_ring."""
     if t_delay is None:
         t_delay = p.t_div
     from model.zloop import BandCurves
     curves = BandCurves(p)
     icp = 0.5 * (p.icp_up[code] + p.icp_dn[code]) if mismatch_mean else p.icp_up[code]
     return LoopPoint(icp=icp, r1=p.r1, c1=p.c1, c2=p.c2, kv=curves.kv(band, vt), n=n,
-                     fref=p.fref, t_delay=t_delay)
+                     fref=p.fref, t_delay=t_delay, tau_ring=p.tau_ring)
 
 
 # ---- loop sizing over measured band curves (doc/notes/loop-sizing.md) -------------------

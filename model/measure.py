@@ -1,5 +1,5 @@
 """Measurements on simulated waveforms and model traces: edges, phase error, frequency,
-reference spur, duty, settling time, the worst of a set, and rms jitter from a phase-noise
+reference spur, duty, a ring's lag after a step of its control, settling time, the worst of a set, and rms jitter from a phase-noise
 spectrum.
 
 Product code, used by the benches and tested with known answers in tests/test_measure.py.
@@ -91,6 +91,47 @@ def duty(t, v, t0, t1, level=None):
     if not periods:
         raise ValueError("duty: no whole period in the window")
     return float(np.sum(highs) / np.sum(periods))
+
+
+def step_lag(t_edges, t_step, t_end, min_cycles=6):
+    """The time constant with which a ring's frequency follows a step of its control (the
+    ring's lag on vt, model/params.py's tau_ring), from its rising edges: each whole period
+    that starts at or after t_step and ends by t_end gives a frequency 1/period at its
+    midpoint, and f(t) = f_inf + A exp(-(t - t_step)/tau) is fitted to them by least
+    squares (f_inf free, so that no settled window is assumed).  A first-order lag's
+    period means are that same exponential (each scaled by one near-constant factor), so
+    the fit is exact for it.  Raises ValueError when too few periods lie in the window, the
+    fit fails, or tau is not positive and under a third of the window: a lag that was not
+    seen to settle, or a step lost in the periods' scatter, is never returned."""
+    import warnings
+    from scipy.optimize import OptimizeWarning, curve_fit
+    e = np.asarray(t_edges, float)
+    e = e[(e >= t_step) & (e <= t_end)]
+    if len(e) < min_cycles + 1:
+        raise ValueError(f"step_lag: {max(len(e) - 1, 0)} periods after the step, "
+                         f"{min_cycles} needed")
+    tm = 0.5 * (e[1:] + e[:-1]) - t_step
+    fc = 1.0 / np.diff(e)
+    span = t_end - t_step
+    f_inf0 = float(np.mean(fc[-max(2, len(fc) // 4):]))
+    a0 = float(fc[0] - f_inf0)
+    if a0 == 0:
+        raise ValueError("step_lag: the frequency did not move after the step")
+    try:
+        with warnings.catch_warnings():         # the scatter test below judges the fit
+            warnings.simplefilter("ignore", OptimizeWarning)
+            (f_inf, a, tau), _ = curve_fit(lambda x, fi, aa, tt: fi + aa * np.exp(-x / tt),
+                                           tm, fc, p0=(f_inf0, a0, span / 8), maxfev=20000)
+    except (RuntimeError, ValueError) as err:
+        raise ValueError(f"step_lag: the fit failed ({err})") from err
+    rms = float(np.sqrt(np.mean((fc - f_inf - a * np.exp(-tm / tau)) ** 2)))
+    if not abs(a) > 10 * rms or not abs(a) > 1e-6 * abs(f_inf):
+        raise ValueError(f"step_lag: the step ({a:g} Hz) does not stand out of the "
+                         f"periods' scatter ({rms:g} Hz rms)")
+    if not (np.isfinite(tau) and 0 < tau < span / 3):
+        raise ValueError(f"step_lag: tau {tau:g} s is not positive and under a third of "
+                         f"the {span:g} s window")
+    return float(tau)
 
 
 def settle_time(t, err, bound, t_from=None, hold_min=1):

@@ -43,6 +43,9 @@ class CornerParams:
     f_band: list[list[float]]   # ring frequency, Hz: f_band[band][i] at vt_grid[i], 32 bands
     startup_t: list[float]      # s after en rises (bias + vco start-up deck), ascending
     startup_ratio: list[float]  # ring frequency over its settled value at those times
+    tau_ring: float             # the ring's frequency follows vt with this first-order lag (s):
+                                # the bias's fine path to vbn and vbp (a band run with vt
+                                # stepped, ring + bias); 0: at once
     # -- bias levels (bias deck) --------------------------------------------------------
     vlo: float                  # force levels (V), fsel 00, 01, 10
     vmid: float
@@ -99,6 +102,8 @@ class CornerParams:
                      "near_window"):
             if getattr(self, name) <= 0:
                 raise ParamError(f"{name}: must be positive")
+        if self.tau_ring < 0:
+            raise ParamError("tau_ring: must not be negative")
         if not self.vtok_lo < self.vlo < self.vmid < self.vhi < self.vtok_hi:
             raise ParamError("levels: vtok_lo < vlo < vmid < vhi < vtok_hi needed")
         return self
@@ -128,7 +133,8 @@ def synthetic(**over) -> CornerParams:
     """A made-up, self-consistent parameter set for the model's own tests and examples, NOT
     a measurement: 32 straight bands of 0.8 f per volt about vmid, 4.5 % apart, 7.0 GHz
     at band 9 near vt 0.32 V; the sized filter and pump (doc/notes/loop-sizing.md: R1
-    12.6 kohm, C1 8 pF, C2 270 fF, 1.0 uA a code). Keyword arguments replace fields."""
+    12.6 kohm, C1 8 pF, C2 270 fF, 1.0 uA a code); the ring's lag on vt 250 ps (near the
+    247 ps that the loop bench's band run read at tt). Keyword arguments replace fields."""
     vt = [0.0, 0.22, 0.35, 0.48, 0.7]
     fb = [[10.8e9 * 0.9555 ** b * (1 + 0.8 * (v - 0.35)) for v in vt] for b in range(32)]
     d = dict(corner="synthetic", vdd=0.7, temp=25.0, fref=500e6,
@@ -136,7 +142,7 @@ def synthetic(**over) -> CornerParams:
              icp_up=[1.0e-6 * g for g in range(32)], icp_dn=[1.0e-6 * g for g in range(32)],
              mismatch_worst=0.03, t_reset=30e-12, q_pair=0.0, q_kick=0.0,
              vt_grid=vt, f_band=fb, startup_t=[0.0, 10e-9, 30e-9, 60e-9],
-             startup_ratio=[0.0, 0.7, 0.97, 1.0],
+             startup_ratio=[0.0, 0.7, 0.97, 1.0], tau_ring=250e-12,
              vlo=0.25, vmid=0.35, vhi=0.45, vtok_lo=0.22, vtok_hi=0.48, tau_force=5e-9,
              i_leak=0.0, t_restart=60e-12, e_restart=60e-12,
              near_window=25e-12, t_div=60e-12, t_refbuf=20e-12,

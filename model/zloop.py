@@ -14,10 +14,17 @@ fb edges, the pfd's reset, the falling reference edge) and between events it is 
            a charge q into the vt node (release kick, the pair's gate charge) lands on C2;
            force (the switch across R1 closed): vt and vc1 -> vf with tau_force;
            hold: no pump, the held node takes i_leak.
-  ring     f(t) = f_band(band, vt(t)) x r(t - t_en) x (1 + freq_offset): the corner's band
+  ring     f(t) = f_band(band, vr(t)) x r(t - t_en) x (1 + freq_offset): the corner's band
            curves (monotone cubic through vt_grid, straight beyond it) and the start-up
-           ratio after en (bias + vco start-up deck, N3); its phase (in ring cycles) is the
-           integral of f, by 3-point Gauss-Legendre on pieces of at most T/4.
+           ratio after en (bias + vco start-up deck, N3), at vr, the level the ring
+           follows: vt through the bias's fine path, a first-order lag
+               tau_ring dvr/dt = vt - vr,
+           solved exactly over each piece, where vt(t) = A + B t + C exp(-t/tx) (filter:
+           tx = tau2; force: tx = tau_force):
+               vr(t) = A (1 - e) + B (t - tau_ring (1 - e))
+                       + C tx/(tx - tau_ring) (exp(-t/tx) - e) + vr0 e,  e = exp(-t/tau_ring);
+           its phase (in ring cycles) is the integral of f, by 3-point Gauss-Legendre on
+           pieces of at most T/4.
   divider  preset while div_arm is low; released on the first ring edge after div_arm
            rises (or at the ring's start, if it is stopped); an fb edge t_div after the
            ring's phase has gone N cycles on from release or from the last edge. A ring
@@ -152,6 +159,7 @@ class Plant:
         self.pins = Pins()
         self.vt = 0.0
         self.vc1 = 0.0
+        self.vr = 0.0               # the level the ring follows (vt through tau_ring)
         self.t_en = None            # time en rose (bias start), None while en is low
         self.ring_on = False
         self.ran_since_en = False   # the ring has run since en rose (an exit, not a cold start)
@@ -224,7 +232,7 @@ class Plant:
         if new.pfd_rst:
             self._pfd_clear()
         if old.hold and not new.hold and new.pump_en and new.en and not self.faults["stall_pump"]:
-            self.vt += self.q_kick / p.c2           # the release kick lands on the vt node
+            self._charge(self.q_kick)               # the release kick lands on the vt node
         # divider arming: preset while low; released at the next ring edge
         fresh_release = False
         if new.div_arm and not old.div_arm:
@@ -249,7 +257,7 @@ class Plant:
         p = self.p
         self.ring_on = True
         self.ran_since_en = True
-        f0 = self.fscale * float(self.curves(pins.band, self.vt)) * (1 + self.faults["freq_offset"])
+        f0 = self.fscale * float(self.curves(pins.band, self.vr)) * (1 + self.faults["freq_offset"])
         # time from now to the first fb edge, less N/f, less t_div (the edge follows the
         # crossing by t_div): exit counts from the reference edge, T_PIN before now
         lat = (p.e_restart - self.T_PIN if exit_ else p.t_restart) - p.t_div
@@ -323,17 +331,42 @@ class Plant:
         return (p.vlo, p.vmid, p.vhi, p.vhi)[pn.fsel & 3]
 
     # ---- filter -------------------------------------------------------------------------
+    def _charge(self, q: float) -> None:
+        """A charge q into the vt node lands on C2: vt steps, vr follows it with its lag."""
+        self.vt += q / self.p.c2
+        if self.p.tau_ring == 0:
+            self.vr = self.vt
+
     def _filter_at(self, s, i, vf):
-        """(vt, vc1) after s seconds from the present state, with current i or forced to vf."""
+        """(vt, vc1, vr) after s seconds from the present state, with current i or forced
+        to vf.  vt(s) = A + B s + C exp(-s/tx) in either case, and vr is its lag."""
         p = self.p
+        s = np.asarray(s)
         if vf is not None:
-            k = np.exp(-np.asarray(s) / p.tau_force)
-            return vf + (self.vt - vf) * k, vf + (self.vc1 - vf) * k
-        q = p.c1 * self.vc1 + p.c2 * self.vt + i * np.asarray(s)
+            k = np.exp(-s / p.tau_force)
+            vt = vf + (self.vt - vf) * k
+            return vt, vf + (self.vc1 - vf) * k, self._lag(s, vf, 0.0, self.vt - vf,
+                                                            p.tau_force, vt)
+        q0 = p.c1 * self.vc1 + p.c2 * self.vt
         dinf = i * self.tau2 / p.c2
-        d = dinf + (self.vt - self.vc1 - dinf) * np.exp(-np.asarray(s) / self.tau2)
-        vt = (q + p.c1 * d) / self.c_sum
-        return vt, vt - d
+        d = dinf + (self.vt - self.vc1 - dinf) * np.exp(-s / self.tau2)
+        vt = (q0 + i * s + p.c1 * d) / self.c_sum
+        a = (q0 + p.c1 * dinf) / self.c_sum
+        c = p.c1 * (self.vt - self.vc1 - dinf) / self.c_sum
+        return vt, vt - d, self._lag(s, a, i / self.c_sum, c, self.tau2, vt)
+
+    def _lag(self, s, a, b, c, tx, vt):
+        """vr(s) from tau_ring dvr/dt = vt - vr, vr(0) = self.vr, for vt(s) = a + b s +
+        c exp(-s/tx): exact (tau_ring = 0: vr is vt)."""
+        tr = self.p.tau_ring
+        if tr == 0:
+            return vt
+        e = np.exp(-s / tr)
+        if abs(tx - tr) > 1e-9 * tr:
+            ce = c * tx / (tx - tr) * (np.exp(-s / tx) - e)
+        else:                                       # tx = tau_ring: the limit
+            ce = c * s / tr * e
+        return a * (1 - e) + b * (s - tr * (1 - e)) + ce + self.vr * e
 
     # ---- ring ---------------------------------------------------------------------------
     def _ratio(self, t):
@@ -348,7 +381,7 @@ class Plant:
                 * (1 + self.faults["freq_offset"]))
 
     def _f_now(self, t) -> float:
-        return float(self._f(t, self.vt))
+        return float(self._f(t, self.vr))
 
     def _phase_gain(self, tc, s, i, vf):
         """Ring cycles gained over [tc, tc + s] from the present state."""
@@ -358,8 +391,8 @@ class Plant:
         h = s / n
         mid = (np.arange(n) + 0.5) * h
         x = (mid[:, None] + 0.5 * h * GL_X[None, :]).ravel()
-        vt, _ = self._filter_at(x, i, vf)
-        f = self._f(tc + x, vt)
+        _, _, vr = self._filter_at(x, i, vf)
+        f = self._f(tc + x, vr)
         return float(0.5 * h * np.sum(f.reshape(n, 3) * GL_W[None, :]))
 
     # ---- the event loop -----------------------------------------------------------------
@@ -368,8 +401,8 @@ class Plant:
             return
         if self.ring_on:
             self.phi += self._phase_gain(self._tc, s, i, vf) if gain is None else gain
-        vt, vc1 = self._filter_at(s, i, vf)
-        self.vt, self.vc1 = float(vt), float(vc1)
+        vt, vc1, vr = self._filter_at(s, i, vf)
+        self.vt, self.vc1, self.vr = float(vt), float(vc1), float(vr)
         self._tc += s
 
     def _run(self, ta: float, tb: float) -> None:
@@ -419,8 +452,8 @@ class Plant:
                 hi = x
             else:
                 lo = x
-            vt, _ = self._filter_at(x, i, vf)
-            f = float(self._f(self._tc + x, vt))
+            _, _, vr = self._filter_at(x, i, vf)
+            f = float(self._f(self._tc + x, vr))
             nx = x - g / f if f > 0 else -1.0
             if not lo <= nx <= hi:
                 nx = 0.5 * (lo + hi)
@@ -432,7 +465,7 @@ class Plant:
     def _clear_event(self) -> None:
         """The pfd's reset completes: both flops clear; the pair's gate charge lands."""
         if self._pump_connected():
-            self.vt += self.p.q_pair / self.p.c2
+            self._charge(self.p.q_pair)
         self.up = self.dn = False
         self.t_up = self.t_dn = None
         self.t_clear = None
@@ -466,7 +499,7 @@ def run_loop(p: CornerParams, code: int, band: int, n: int, vt0: float, phase0: 
     # the state before the release: settled filter, bias long on, ring running
     base._t = -T
     base.pins = held
-    base.vt = base.vc1 = vt0
+    base.vt = base.vc1 = base.vr = vt0
     base.t_en = -1.0
     base.ring_on = base.ran_since_en = True
     base.div_armed = True

@@ -155,6 +155,7 @@ def fake_results(p=None):
                      p_refbuf=1.7e-6),
         "near": r(near_window=p.near_window),
         "refbuf": r(t_refbuf=p.t_refbuf),
+        "ringlag": r(tau_ring=p.tau_ring, ringlag_steps=[p.tau_ring] * 3),
         "loads": r(p_outbuf_cal=1e-4, f_cal=7.1e9, ceq=0.5e-15),
         "lf": {"r1": p.r1, "c1": p.c1, "c2": p.c2},
         "wall": {"levels": 1.0},
@@ -167,7 +168,7 @@ def test_build_params_round_trip(tmp_path):
     p = mb.build_params(cp, fake_results(p0), "test source")
     for f in ("r1", "c1", "c2", "icp_up", "mismatch_worst", "q_kick", "f_band", "vt_grid",
               "startup_ratio", "vlo", "vtok_hi", "tau_force", "i_leak", "t_restart",
-              "e_restart", "near_window", "t_div", "t_refbuf"):
+              "e_restart", "near_window", "t_div", "t_refbuf", "tau_ring"):
         assert getattr(p, f) == getattr(p0, f), f
     assert p.source == "test source"
     assert p.extra["levels.iref"] == 5e-6 and p.extra["pump.p_pair"] == 9e-5
@@ -180,7 +181,8 @@ def test_build_params_round_trip(tmp_path):
     assert q.f_band == p.f_band and q.extra == json.loads(json.dumps(p.extra))
 
 
-@pytest.mark.parametrize("deck", ["levels", "bands", "pump", "kick", "restart", "near"])
+@pytest.mark.parametrize("deck", ["levels", "bands", "pump", "kick", "restart", "near",
+                                  "ringlag"])
 def test_build_params_missing_deck(deck):
     res = fake_results()
     del res[deck]
@@ -196,6 +198,8 @@ def test_build_params_missing_deck(deck):
     ("levels", "vhi", 0.30),                  # levels out of order
     ("near", "near_window", -2e-11),
     ("startup", "startup_ratio", [0.5]),      # lengths differ
+    ("ringlag", "tau_ring", -2.5e-10),        # a negative lag
+    ("ringlag", "tau_ring", None),            # no lag
 ])
 def test_build_params_garbled(deck, key, bad):
     res = fake_results()

@@ -118,3 +118,33 @@ def test_integral_rejects_a_band_outside_the_spectrum():
     f = np.geomspace(1e5, 1e8, 10)
     with pytest.raises(ValueError):
         measure.integrate_phase_noise(f, np.ones_like(f) * 1e-12, 1e4, 1e8)
+
+
+def lagged_ring_edges(tau, f0=7.0e9, f1=7.3e9, ts=1e-9, tend=4e-9):
+    """Rising edges of a ring at f0 that steps towards f1 at ts with a first-order lag tau
+    (phase integrated in closed form)."""
+    t = np.arange(0, tend, 0.02e-12)
+    x = np.maximum(t - ts, 0)
+    g = tau * (1 - np.exp(-x / tau))
+    phi = f0 * np.minimum(t, ts) + f1 * x + (f0 - f1) * g
+    return np.interp(np.arange(1, int(phi[-1])), phi, t)
+
+
+@pytest.mark.parametrize("tau", [150e-12, 250e-12, 400e-12])
+def test_step_lag_of_a_first_order_ring(tau):
+    """The fitted lag of a first-order ring is its tau (0.5 %); twice or half it is far."""
+    e = lagged_ring_edges(tau)
+    got = measure.step_lag(e, 1e-9, 4e-9)
+    assert got == pytest.approx(tau, rel=5e-3)
+    assert not got == pytest.approx(2 * tau, rel=0.2) and not got == pytest.approx(tau / 2, rel=0.2)
+
+
+def test_step_lag_downward_step_and_refusals():
+    e = lagged_ring_edges(250e-12, f0=7.3e9, f1=7.0e9)
+    assert measure.step_lag(e, 1e-9, 4e-9) == pytest.approx(250e-12, rel=5e-3)
+    with pytest.raises(ValueError):                  # too few periods in the window
+        measure.step_lag(e, 1e-9, 1.5e-9)
+    with pytest.raises(ValueError):                  # not settled within the window
+        measure.step_lag(lagged_ring_edges(2e-9, tend=4e-9), 1e-9, 4e-9)
+    with pytest.raises(ValueError):                  # no step at all
+        measure.step_lag(np.arange(0, 4e-9, 1 / 7e9), 1e-9, 4e-9)

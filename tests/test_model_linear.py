@@ -93,3 +93,66 @@ def test_trim_rule_counts_and_code():
     assert trim_code(f_lo, f_hi, n, fref, g0=860, w=w, dcount_err=-1) == 20   # 860/42 = 20.5 -> 20
     assert trim_code(f_lo, f_hi, n, fref, g0=2000, w=w) == 31               # clamped
     assert trim_code(f_lo, f_lo + 1e6, n, fref, g0=860, w=w) == 31          # no count: top code
+
+
+# ---- the ring's lag on vt (tau_ring) --------------------------------------------------
+
+LAGGED = dict(icp=22e-6, r1=12.6e3, c1=8e-12, c2=270e-15, kv=5.6e9, n=14, fref=500e6,
+              t_delay=80e-12)
+
+
+def test_lag_to_zero_is_the_loop_without_it():
+    """tau_ring -> 0: L(z) and the bandwidth and peaking tend to those of the loop without
+    the lag (the same function at tau_ring = 0)."""
+    f = np.geomspace(1e4, 2.4e8, 200)
+    l0 = loop_gain(LoopPoint(**LAGGED), f)
+    l1 = loop_gain(LoopPoint(**LAGGED, tau_ring=1e-16), f)
+    assert np.max(np.abs(l1 / l0 - 1)) < 1e-6
+    bw0, pk0 = closed_loop_bw_peaking(LoopPoint(**LAGGED))
+    bw1, pk1 = closed_loop_bw_peaking(LoopPoint(**LAGGED, tau_ring=1e-16))
+    assert bw1 == pytest.approx(bw0, rel=1e-6) and pk1 == pytest.approx(pk0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tau", [0.25e-9, 1e-9])
+def test_lag_in_the_continuous_limit(tau):
+    """C2 -> 0 and fref large: L -> Icp Kv (R1 + 1/(s C1))/(N s (1 + s tau)), the lag's pole
+    at 1/(2 pi tau); twice the lag is off by far more than the tolerance."""
+    icp, kv, n, r1, c1, fref = 40e-6, 2e9, 14, 14e3, 8e-12, 2e11
+    f = np.array([1e6, 1e7, 1e8, 3e8, 1e9])
+    s = 2j * np.pi * f
+
+    def cont(t):
+        return icp * kv * (r1 + 1 / (s * c1)) / (n * s * (1 + s * t))
+    got = loop_gain(LoopPoint(icp, r1, c1, c1 * 1e-7, kv, n, fref, tau_ring=tau), f)
+    assert np.max(np.abs(got / cont(tau) - 1)) < 2e-3
+    assert np.max(np.abs(got / cont(2 * tau) - 1)) > 0.1
+
+
+def test_lag_control_tf_and_stability():
+    """python-control's L(z) with the lag (a fourth pole) equals the partial fractions, also
+    with a whole period of delay and at tau_ring = tau2 (equal poles); the lag adds a little peaking."""
+    tau2 = 12.6e3 * 8e-12 * 270e-15 / 8.27e-12
+    for kw in (dict(tau_ring=0.25e-9), dict(tau_ring=0.25e-9, t_delay=2.3e-9),
+               dict(tau_ring=tau2)):
+        lp = LoopPoint(**{**LAGGED, **kw})
+        tf = open_loop(lp)
+        f = np.array([1e5, 3e6, 2e7, 1e8])
+        got = np.array([complex(tf(np.exp(2j * np.pi * x * 2e-9))) for x in f])
+        assert np.allclose(got, loop_gain(lp, f), rtol=1e-6)
+    _, pk0 = closed_loop_bw_peaking(LoopPoint(**LAGGED))
+    _, pk1 = closed_loop_bw_peaking(LoopPoint(**LAGGED, tau_ring=0.25e-9))
+    assert pk1 > pk0 + 0.005        # 0.695 -> 0.709 dB when run
+
+
+def test_lag_in_the_noise_transfers():
+    """The pump's and R1's noise reach the ring through the lag: far out of band their
+    open-loop transfer carries |1/(1 + s tau)|; in band the pump's is still 2 pi N/Icp."""
+    lp = LoopPoint(**LAGGED, tau_ring=0.25e-9)
+    h = noise_transfer(lp, np.array([1e3, 200e6]))
+    h0 = noise_transfer(LoopPoint(**LAGGED), np.array([1e3, 200e6]))
+    assert math.sqrt(h["icp"][0]) == pytest.approx(2 * math.pi * 14 / 22e-6, rel=1e-3)
+    s = 2j * math.pi * 200e6
+    ratio = math.sqrt(h["r1"][1] / h0["r1"][1])
+    l0 = abs(1 + loop_gain(LoopPoint(**LAGGED), [200e6])[0])
+    l1 = abs(1 + loop_gain(lp, [200e6])[0])
+    assert ratio == pytest.approx(abs(1 / (1 + s * 0.25e-9)) * l0 / l1, rel=1e-9)

@@ -52,17 +52,72 @@ def test_reset_overlap_with_unequal_currents():
     assert vw2 - vn == pytest.approx(-want, rel=0.02)  # the sign of the mismatch
 
 
-def test_small_steps_follow_the_linear_loop():
+@pytest.mark.parametrize("tau_ring", [0.0, 250e-12, 1e-9])
+def test_small_steps_follow_the_linear_loop(tau_ring):
     """A small starting error decays as the step response of 1/(1 + L(z)) (model/linear.py)
-    with the loop delay t_div: within 0.1 % of the start (0.005 % when run)."""
+    with the loop delay t_div and the ring's lag: within 0.1 % of the start (0.005-0.006 %
+    when run); the linear loop without the lag misses the lagged plant by 1.3 % (250 ps)
+    and 6 % (1 ns), and one with twice the lag misses it too."""
     control = pytest.importorskip("control")
-    p = synthetic(mismatch_worst=0.0)
+    p = synthetic(mismatch_worst=0.0, tau_ring=tau_ring)
     vt0, code = locked_vt(p), 20
     r = run_loop(p, code, 9, 14, vt0, 3e-12, 80, kick=False)
-    lp = LoopPoint(p.icp_up[code], p.r1, p.c1, p.c2, BandCurves(p).kv(9, vt0), 14, p.fref,
-                   t_delay=p.t_div)                  # the fb edge reports the ring t_div late
-    _, y = control.step_response(control.feedback(1, open_loop(lp)), T=np.arange(80) * T)
-    assert np.max(np.abs(r["phase_err"] / 3e-12 - np.squeeze(y))) < 1e-3
+
+    def step(tr):
+        lp = LoopPoint(p.icp_up[code], p.r1, p.c1, p.c2, BandCurves(p).kv(9, vt0), 14,
+                       p.fref, t_delay=p.t_div, tau_ring=tr)   # fb reports the ring t_div late
+        _, y = control.step_response(control.feedback(1, open_loop(lp)), T=np.arange(80) * T)
+        return np.max(np.abs(r["phase_err"] / 3e-12 - np.squeeze(y)))
+    assert step(tau_ring) < 1e-3
+    if tau_ring:
+        assert step(0.0) > 1e-2
+        assert step(2 * tau_ring) > 1e-2
+
+
+def test_ring_lag_one_tau_after_a_vt_step():
+    """vt stepped under a running ring (filter settled at v1, the ring's level still at v0,
+    no pump): with tau_ring one reference period, the frequency at the end of that period is
+    f(v0) + (1 - 1/e) (f(v1) - f(v0)) (straight band curves), and the ring's phase over it
+    is f(v1) T + (f(v0) - f(v1)) tau (1 - 1/e); without the lag it is f(v1) at once."""
+    for tr in (T, 0.0):
+        p = synthetic(tau_ring=tr, startup_t=[0.0, 1e-12], startup_ratio=[1.0, 1.0])
+        c = BandCurves(p)
+        v0, v1 = 0.33, 0.36
+        f0, f1 = float(c(9, v0)), float(c(9, v1))
+        pl = Plant(p)
+        pl.step(Pins(en=1, ring_en=1, band=9))      # the ring running at vt = vr = 0
+        pl.vt = pl.vc1 = v1
+        pl.vr = v0 if tr else v1
+        phi = pl.phi
+        out = pl.step(Pins(en=1, ring_en=1, band=9))
+        if tr:
+            assert out.f_ring == pytest.approx(f0 + (1 - math.exp(-1)) * (f1 - f0), rel=1e-9)
+            want = f1 * T + (f0 - f1) * tr * (1 - math.exp(-1))
+        else:
+            assert out.f_ring == pytest.approx(f1, rel=1e-12)
+            want = f1 * T
+        assert pl.phi - phi == pytest.approx(want, rel=1e-9)
+
+
+@pytest.mark.parametrize("force", [False, True])
+def test_ring_lag_follows_the_filter_exactly(force):
+    """vr over a piece with the pump on (vt a ramp plus tau2's exponential) or with force
+    (tau_force's exponential), against a fine numerical solution of tau_ring dvr/dt =
+    vt - vr: the closed form to 1e-7 of the swing; and with twice the lag it is off."""
+    from scipy.integrate import solve_ivp
+    p = synthetic(tau_ring=300e-12, tau_force=2e-9)
+    pl = Plant(p)
+    pl.vt, pl.vc1, pl.vr = 0.36, 0.34, 0.30
+    i, vf = (0.0, 0.42) if force else (25e-6, None)
+    s = np.linspace(0, 3e-9, 31)
+    vt, _, vr = pl._filter_at(s, i, vf)
+    sol = solve_ivp(lambda t, y: [(float(pl._filter_at(t, i, vf)[0]) - y[0]) / p.tau_ring],
+                    (0, 3e-9), [0.30], t_eval=s, rtol=1e-11, atol=1e-14)
+    assert np.max(np.abs(vr - sol.y[0])) < 1e-7 * 0.1
+    p2 = synthetic(tau_ring=600e-12, tau_force=2e-9)
+    pl2 = Plant(p2)
+    pl2.vt, pl2.vc1, pl2.vr = 0.36, 0.34, 0.30
+    assert np.max(np.abs(pl2._filter_at(s, i, vf)[2] - sol.y[0])) > 1e-3
 
 
 def test_late_fb_raises_vt_and_the_loop_settles():
@@ -109,7 +164,7 @@ def test_cold_start_first_edge_and_startup():
     p = synthetic(startup_t=[0.0, 1e-12], startup_ratio=[1.0, 1.0])   # no start-up
     vt = p.vmid
     pl = Plant(p)
-    pl.vt = pl.vc1 = vt
+    pl.vt = pl.vc1 = pl.vr = vt
     edges = []
     pn = Pins(en=1, ring_en=1, div_arm=1, band=9, ratio=2)
     for k in range(3):
@@ -118,7 +173,7 @@ def test_cold_start_first_edge_and_startup():
     f = float(BandCurves(p)(9, vt))
     assert edges[0] == pytest.approx(Plant.T_PIN + p.t_restart + 14 / f, abs=1e-14)
     slow = Plant(synthetic())                        # with the synthetic start-up curve
-    slow.vt = slow.vc1 = vt
+    slow.vt = slow.vc1 = slow.vr = vt
     e2 = []
     for k in range(10):
         t0 = slow.t
@@ -132,7 +187,7 @@ def test_standby_exit_first_comparison_is_e_restart():
     p = synthetic(e_restart=37e-12, q_pair=0.0, mismatch_worst=0.0, i_leak=0.0, q_kick=0.0)
     vt0 = locked_vt(p)
     pl = Plant(p, mismatch="nominal")
-    pl.vt = pl.vc1 = vt0
+    pl.vt = pl.vc1 = pl.vr = vt0
     run = Pins(en=1, ring_en=1, div_arm=1, band=9, ratio=2, pump_en=1, pfd_rst=0, gain=20)
     for _ in range(1500):
         out = pl.step(run)
@@ -156,7 +211,7 @@ def test_inject_stall_slip_drop_and_vtok():
     p = synthetic()
     vt0 = locked_vt(p)
     pl = Plant(p)
-    pl.vt = pl.vc1 = vt0
+    pl.vt = pl.vc1 = pl.vr = vt0
     pn = Pins(en=1, ring_en=1, div_arm=1, band=9, ratio=2, pump_en=1, pfd_rst=0, gain=20)
     for _ in range(1500):
         pl.step(pn)

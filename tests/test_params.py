@@ -33,6 +33,9 @@ def test_garbled_file_fails(tmp_path):
     lambda d: d.update(vt_grid=d["vt_grid"][::-1]),          # not ascending
     lambda d: d["f_band"][3].reverse(),                      # a band falling with vt
     lambda d: d.update(vtok_hi=0.40),                        # trips inside the levels
+    lambda d: d.pop("tau_ring"),                             # the ring's lag missing
+    lambda d: d.update(tau_ring=-250e-12),                   # a negative lag
+    lambda d: d.update(tau_ring="250p"),                     # a lag not a number
 ])
 def test_a_bad_field_fails(tmp_path, edit):
     d = json.loads(json.dumps(synthetic().__dict__))

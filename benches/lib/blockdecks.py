@@ -41,6 +41,9 @@ The decks and what each gives (model/params.py names the fields):
   restart     bias + vco + div2 + div567 + refbuf: the ring restarted on a refck edge with the
               divider armed: t_restart, e_restart, t_div, and the power of ring, bias,
               dividers and refbuf at 7.0 GHz
+  ringlag     bias + vco at the lock band, the loads as their equivalent capacitance, vt
+              stepped by 20 mV about the lock point, up and down: tau_ring, the lag with
+              which the ring's frequency follows vt (the bias's fine path)
 """
 from __future__ import annotations
 
@@ -1430,3 +1433,86 @@ rusage time tranpoints
         out[f"p_{name}"] = float(-np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0]) * vdd)
     return out
 
+
+
+# ---- the ring's lag on vt: bias + vco with vt stepped ----------------------------------
+
+LAG_STEP = 20e-3         # vt steps of the lag deck, about the lock point (as benches/loop.py)
+LAG_SEG_FIRST = 3.5e-9   # the first segment: the ring's start and its bank plates
+LAG_SEG = 3.0e-9         # each later one: ~12 lags of ~250 ps (loop bench at tt), so the
+                         # fit sees the frequency settle (model.measure.step_lag)
+
+
+def ringlag(hdr, netlist, workdir, cp, *, levels, loads, band_lock, vt_lock):
+    """The bias (en high; iref into a source at the pump diode's voltage, as in the
+    restart deck) driving the vco at band_lock, its output loaded by the loads deck's
+    equivalent capacitance; ring_en rises at 20 ps; vt held at vt_lock - 20 mV, then
+    stepped (20 ps ramps) to vt_lock, vt_lock + 20 mV and back to vt_lock.  After each step
+    the ring's periods to the segment's end give the lag of a first-order fit
+    (model.measure.step_lag); tau_ring is the mean over the three steps, each of which is
+    kept for the log."""
+    from model import measure
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "ringlag"
+    vts = [vt_lock - LAG_STEP, vt_lock, vt_lock + LAG_STEP, vt_lock]
+    seg = [LAG_SEG_FIRST] + [LAG_SEG] * (len(vts) - 1)
+    pts = held(vts, seg, 0.0)
+    t_steps = list(np.cumsum(seg)[:-1])
+    tstop = float(sum(seg))
+    body = head("ring lag: bias + vco, vt stepped", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvt vt 0 {pwl(pts)}
+vs0 fsel0 0 {{vdd}}
+vs1 fsel1 0 0
+xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+* iref into a source at the voltage the pump's reference diode takes (levels deck)
+vir iref 0 {levels['v_iref']:.6f}
+""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
+vren ring_en 0 pwl(0 0 20p 0 30p {{vdd}})
+xv vbn vbp b0 b1 b2 b3 b4 ring_en out vdd 0 vco
+cl out 0 {loads['ceq']:.6e}
+.option method=trap rshunt=1e9
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {tstop:.6e} 0 2p
+wrdata ring.dat v(out) v(vt)
+rusage time tranpoints
+.endc
+.end
+"""
+    # the operating point as the restart deck solves it (Newton, gmin stepping, then
+    # 0.1 Gohm shunts); a stall: 1 ps steps
+    err = None
+    tries = (body, body.replace(".control\n", ".option noopiter\n.control\n", 1),
+             body.replace("rshunt=1e9", "rshunt=1e8"),
+             body.replace(f"tran 1p {tstop:.6e} 0 2p", f"tran 1p {tstop:.6e} 0 1p"))
+    for text in tries:
+        try:
+            sim(text, rd, "ringlag", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    t, (out, vt) = read_cols(rd / "ring.dat", 2, "ringlag")
+    e = edges(t, out, vdd / 2)
+    taus, fs = [], []
+    for k, ts in enumerate(t_steps):
+        t_end = ts + seg[k + 1]
+        try:
+            taus.append(measure.step_lag(e, ts, t_end))
+        except ValueError as err:
+            raise DeckError(f"ringlag: step {k + 1} (vt {vts[k]:.4f} -> {vts[k + 1]:.4f} V): "
+                            f"{err}") from err
+    for k, ts in enumerate([0.0] + t_steps):
+        t_end = ts + seg[k]
+        fs.append(freq_in(t, out, vdd / 2, t_end - 0.8e-9, t_end, 4, f"ringlag segment {k}"))
+    if not (fs[0] < fs[1] < fs[2] and fs[3] < fs[2]):
+        raise DeckError(f"ringlag: the ring's frequency does not follow vt: {fs}")
+    return {"runs": runs, "tau_ring": float(np.mean(taus)), "ringlag_steps": taus,
+            "ringlag_f": fs, "ringlag_vt": vts, "ringlag_band": band_lock}

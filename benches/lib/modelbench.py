@@ -119,10 +119,15 @@ def measure(hdr, netlist, workdir, cp, say=print):
         say(f"lock point at 7.0 GHz: band {band}, vt {vt:.4f} V")
         f_kick = ex.submit(timed, "kick", bd.kick, levels=L, vt_lock=vt)
         f_leak = ex.submit(timed, "leakage", bd.leakage, levels=L, vt_lock=vt)
+        f_lag = ex.submit(timed, "ringlag", bd.ringlag, levels=L, loads=ld, band_lock=band,
+                          vt_lock=vt)
         timed("restart", bd.restart, levels=L, loads=ld, refbuf=f_ref.result(),
               band_lock=band, vt_lock=vt)
-        for f in (f_pump, f_force, f_near, f_start, f_kick, f_leak):
+        for f in (f_pump, f_force, f_near, f_start, f_kick, f_leak, f_lag):
             f.result()
+    say(f"start-up deck: the bias started from {res['startup']['startup_method']}"
+        + (" (the plain en edge)" if res["startup"]["startup_method"] == "en edge" else
+           " (the coarse filter released from cut-off: bypasses any one-shot on en)"))
     res["lf"] = bd.lf_values(Path(netlist).read_text(), cp)
     res["wall"] = walls
     return res
@@ -135,7 +140,7 @@ def build_params(cp, res, source):
     try:
         L, B, S, P = res["levels"], res["bands"], res["startup"], res["pump"]
         K, LK, F, R = res["kick"], res["leakage"], res["force"], res["restart"]
-        NR, RB, LF = res["near"], res["refbuf"], res["lf"]
+        NR, RB, LF, RL = res["near"], res["refbuf"], res["lf"], res["ringlag"]
         d = dict(corner=str(cp["corner"]), vdd=float(cp["vdd"]), temp=float(cp["temp"]),
                  fref=bd.FREF, r1=LF["r1"], c1=LF["c1"], c2=LF["c2"],
                  icp_up=list(P["icp_up"]), icp_dn=list(P["icp_dn"]),
@@ -143,6 +148,7 @@ def build_params(cp, res, source):
                  q_pair=P["q_pair"], q_kick=K["q_kick"],
                  vt_grid=list(L["vt_grid"]), f_band=[list(r) for r in B["f_band"]],
                  startup_t=list(S["startup_t"]), startup_ratio=list(S["startup_ratio"]),
+                 tau_ring=RL["tau_ring"],
                  vlo=L["vlo"], vmid=L["vmid"], vhi=L["vhi"], vtok_lo=L["vtok_lo"],
                  vtok_hi=L["vtok_hi"], tau_force=F["tau_force"], i_leak=LK["i_leak"],
                  t_restart=R["t_restart"], e_restart=R["e_restart"],
@@ -154,7 +160,7 @@ def build_params(cp, res, source):
             "pump": {"icp_up", "icp_dn", "mismatch_worst", "t_reset", "q_pair"},
             "kick": {"q_kick"}, "leakage": {"i_leak"}, "force": {"tau_force"},
             "restart": {"t_restart", "e_restart", "t_div"}, "near": {"near_window"},
-            "refbuf": {"t_refbuf"}}
+            "refbuf": {"t_refbuf"}, "ringlag": {"tau_ring"}}
     extra = {}
     for deck, r in res.items():
         if deck in ("wall", "lf") or not isinstance(r, dict):
