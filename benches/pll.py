@@ -181,7 +181,7 @@ def model_mode(a):
         print(f"param_{k} = {getattr(p, k):.6g}")
     print(f"ring_lag_ps = {p.tau_ring * 1e12:.4g}")
     sm = res["startup"]["startup_method"]
-    print(f"startup_en_edge = {int(sm == 'en edge')}")
+    print(f"startup_en_edge = {int(sm.startswith('en edge'))}")
     print(f"start-up deck: the bias started from {sm} (startup_en_edge 1: the plain en "
           "edge; 0: the coarse filter released from cut-off by a preset, which bypasses "
           "any one-shot on en)")

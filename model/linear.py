@@ -289,20 +289,22 @@ def sizing_cases(curves, n, vmid=0.35, vlo=0.25, vhi=0.45, fref=500e6, margin=0.
 
 
 def sizing(curves_by_corner, spreads, g0, lsb, w, r1, c1, c2, fref=500e6,
-           ratios=(10, 12, 14), errs=(-1, 0, 1), code_max=31, t_delay=0.0):
+           ratios=(10, 12, 14), errs=(-1, 0, 1), code_max=31, t_delay=0.0, tau_ring=0.0):
     """Bandwidth and peaking after the trim at every landing point, corner, N and count
     error: a list of dicts. The pump LSB is Vx/Rb-derived, so it moves as 1/rspread; R1 as
-    rspread; C1 and C2 as cspread."""
+    rspread; C1 and C2 as cspread. tau_ring: the ring's lag (s), one for every corner or a
+    dict corner -> lag."""
     rows = []
     for corner, curves in curves_by_corner.items():
         rs, cs = spreads[corner]
+        tr = tau_ring[corner] if isinstance(tau_ring, dict) else tau_ring
         for n in ratios:
             for b, vl, flo, fhi, kv in sizing_cases(curves, n, fref=fref):
                 for e in errs:
                     dc = count(fhi, n, fref, w) - count(flo, n, fref, w) + e
                     code = trim_code(flo, fhi, n, fref, g0, w, e, code_max)
                     lp = LoopPoint(code * lsb / rs, r1 * rs, c1 * cs, c2 * cs, kv, n, fref,
-                                   t_delay)
+                                   t_delay, tr)
                     bw, pk = closed_loop_bw_peaking(lp)
                     rows.append(dict(corner=corner, n=n, band=b, vt=vl, dcount=dc,
                                      ideal=g0 / dc, code=code, kv_per_f=kv / (n * fref),
@@ -341,6 +343,9 @@ def main(argv=None):
     ap.add_argument("--c2", type=float, default=270e-15)
     ap.add_argument("--t-delay", type=float, default=100e-12,
                     help="ring edge to fb edge (t_div), an assumption until the bench measures it")
+    ap.add_argument("--tau-ring", action="append", default=[], metavar="[CORNER=]SECONDS",
+                    help="the ring's lag on vt: one value for every corner, or CORNER=value "
+                         "(each corner given needs one then); default 0")
     ap.add_argument("--code-max", type=int, default=31,
                     help="other than 31 only to show what the 5-bit clamp costs")
     a = ap.parse_args(argv)
@@ -353,13 +358,25 @@ def main(argv=None):
         if corner not in spreads:
             raise SystemExit(f"unknown corner {corner}")
         cbc[corner] = _read_curves(path)
+    tau = 0.0
+    if any("=" in x for x in a.tau_ring):
+        tau = {}
+        for x in a.tau_ring:
+            corner, _, v = x.partition("=")
+            tau[corner] = float(v)
+        if set(tau) != set(cbc):
+            raise SystemExit(f"--tau-ring: corners {sorted(tau)}, curves {sorted(cbc)}")
+    elif a.tau_ring:
+        tau = float(a.tau_ring[-1])
     rows = sizing(cbc, spreads, a.g0, a.lsb, a.w, a.r1, a.c1, a.c2, code_max=a.code_max,
-                  t_delay=a.t_delay)
+                  t_delay=a.t_delay, tau_ring=tau)
     if not rows:
         raise SystemExit("no landing point in the curves given")
     print(f"G0 {a.g0:g}, LSB {a.lsb * 1e6:.4f} uA, W {a.w}, R1 {a.r1 / 1e3:g} kohm, "
           f"C1 {a.c1 * 1e12:g} pF, C2 {a.c2 * 1e15:g} fF (times the corner's spreads), "
-          f"codes 1..{a.code_max}, dcount error -1/0/+1, loop delay {a.t_delay * 1e12:g} ps")
+          f"codes 1..{a.code_max}, dcount error -1/0/+1, loop delay {a.t_delay * 1e12:g} ps, "
+          "ring lag " + (", ".join(f"{c} {v * 1e12:g} ps" for c, v in tau.items())
+                         if isinstance(tau, dict) else f"{tau * 1e12:g} ps"))
     print("| corner | N | bands | lock vt (V) | local Kv (f/V) | code (G0/dcount) "
           "| bw (MHz) | peaking (dB) |")
     print("|---|---|---|---|---|---|---|---|")

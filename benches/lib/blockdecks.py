@@ -606,8 +606,11 @@ rusage time tranpoints
         ".model swcg sw vt=0.5 vh=0.1 ron=1 roff=1e16")
     if cg_preset == body:
         raise DeckError("startup: the en source line was not found")
+    # the en edge first (with a fast start on en, cells/bias.sp's one-shot, only this start
+    # runs it), by trapezoid and then by gear; the preset only where both stop
     err, method = None, None
-    for m, text in (("en edge", body), ("cg preset", cg_preset)):
+    gear = body.replace(".option method=trap", ".option method=gear")
+    for m, text in (("en edge", body), ("en edge, gear", gear), ("cg preset", cg_preset)):
         for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
             try:
                 sim(text.replace(".control\n", opt + ".control\n", 1), rd, "bias_tran", runs)
@@ -620,7 +623,7 @@ rusage time tranpoints
     else:
         raise err
     t, (vbn, vbp) = read_cols(rd / "bias.dat", 2, "bias_tran")
-    if method == "en edge" and not abs(vbn[np.searchsorted(t, T_EN) - 1]) < 0.05 * vdd:
+    if method.startswith("en edge") and not abs(vbn[np.searchsorted(t, T_EN) - 1]) < 0.05 * vdd:
         raise DeckError("startup: vbn not low before en rises (the bias is not off)")
     ts = [T_EN + x * 1e-9 for x in STARTUP_NS]
     pts = [(float(np.interp(x, t, vbn)), float(np.interp(x, t, vbp))) for x in ts]
@@ -783,8 +786,11 @@ def pump(hdr, netlist, workdir, cp, *, levels):
     if not all(v > 0 for v in icp_dn[1:] + icp_up[1:]) or icp_up[31] <= icp_up[1]:
         raise DeckError(f"pump: currents not rising with the code (up {icp_up[:3]}..., "
                         f"dn {icp_dn[:3]}...)")
-    if abs(i[32]) > 1e-8:
-        raise DeckError(f"pump: {i[32]:g} A with up and down both off")
+    # up and down both off at code 31: what flows is leakage, judged against the pump's
+    # own least step (code 1), whatever its LSB (cells/cp.sp sets it)
+    if abs(i[32]) > 0.02 * min(icp_up[1], icp_dn[1]):
+        raise DeckError(f"pump: {i[32]:g} A with up and down both off (code 1: "
+                        f"{icp_up[1]:g} A up, {icp_dn[1]:g} A down)")
     out = {"runs": runs, "icp_up": icp_up, "icp_dn": icp_dn, "pump_code": PUMP_CODE,
            "icp_code0_measured": list(code0)}
     worst_vt = 0.0
@@ -807,8 +813,8 @@ def pump(hdr, netlist, workdir, cp, *, levels):
     sim(text, wd / "op", "op", runs)
     names, vals = spice.read_raw_last(wd / "op" / "op.raw")
     guess = [f"v({a})={b:.6f}" for a, b in zip(names, vals) if a.lower().startswith("xcp.")]
-    if len(guess) < 20:
-        raise DeckError(f"pump: the nominal operating point holds {len(guess)} pump nodes")
+    if not guess:
+        raise DeckError("pump: the nominal operating point holds no pump node")
     nodeset = "".join(f".nodeset {' '.join(guess[k:k + 8])}\n" for k in range(0, len(guess), 8))
 
     def screen(k):

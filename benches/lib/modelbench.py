@@ -126,7 +126,7 @@ def measure(hdr, netlist, workdir, cp, say=print):
         for f in (f_pump, f_force, f_near, f_start, f_kick, f_leak, f_lag):
             f.result()
     say(f"start-up deck: the bias started from {res['startup']['startup_method']}"
-        + (" (the plain en edge)" if res["startup"]["startup_method"] == "en edge" else
+        + (" (the plain en edge)" if res["startup"]["startup_method"].startswith("en edge") else
            " (the coarse filter released from cut-off: bypasses any one-shot on en)"))
     res["lf"] = bd.lf_values(Path(netlist).read_text(), cp)
     res["wall"] = walls

@@ -27,11 +27,25 @@ falling reference edge) and is exact between them:
   lands on C2. Force (the switch across R1 closed): vt and vc1 both go to vf with
   `tau_force`; the pump is then off. Hold: the pump path is open and the held node takes
   `i_leak`.
-- **Ring.** f = f_band(band, vt) x r(t - t_en) x (1 + freq_offset): a monotone cubic (PCHIP)
+- **Ring.** f = f_band(band, vr) x r(t - t_en) x (1 + freq_offset): a monotone cubic (PCHIP)
   through each band's points on `vt_grid`, straight with its end slopes beyond; r the
   start-up ratio after `en` (the bias + vco start-up deck, N3), normalised to its last
-  point. The ring's phase is the integral of f (3-point Gauss-Legendre on pieces of at most
-  T/4, over the exact vt(t) of the filter).
+  point. vr is the level the ring follows: vt through the bias's fine path to vbn and vbp,
+  a first-order lag of `tau_ring` (measured by the model bench's ringlag deck and the loop
+  bench's band run, vt stepped by 20 mV):
+
+      tau_ring dvr/dt = vt - vr.
+
+  Over a piece between events vt(t) = A + B t + C exp(-t/tx) (the filter with the pump's
+  current i: A = (Q0 + C1 i tau2/C2)/(C1 + C2), B = i/(C1 + C2), C = C1 (d0 - i tau2/C2)/(C1 +
+  C2), tx = tau2; force: A = vf, B = 0, C = vt0 - vf, tx = tau_force), so vr is exact:
+
+      vr(t) = A (1 - e) + B (t - tau_ring (1 - e)) + C tx/(tx - tau_ring) (exp(-t/tx) - e)
+              + vr0 e,   e = exp(-t/tau_ring)
+
+  (C t/tau_ring e when tx = tau_ring; vr = vt when tau_ring = 0). A charge into the vt node
+  steps vt, not vr. The ring's phase is the integral of f (3-point Gauss-Legendre on pieces
+  of at most T/4, over the exact vr(t)).
 - **Divider.** Preset while `div_arm` is low. Released on the first ring edge after
   `div_arm` rises (edge 0), or at the ring's start if it is stopped; an fb edge `t_div`
   after the ring's phase has gone N cycles on. A ring started with the divider armed gives
@@ -64,27 +78,37 @@ none), `vt` and `f_ring`, one a comparison.
 
 In time-error form, e[k] = fb edge - reference edge. The pump turns e into a charge Icp e;
 the filter answers a charge q with vt(t) = q (a + b exp(-t/tau2)), a = 1/(C1 + C2),
-b = C1/(C2 (C1 + C2)); the ring moves the divided edge by (Kv T/N) times the integral of
-vt. The open loop is the impulse-invariant (modified, for a delay d = `t_delay`)
-z-transform of that response sampled at the next comparisons:
+b = C1/(C2 (C1 + C2)); the ring follows vt with its lag tau_r (`tau_ring`, vr = vt/(1 +
+s tau_r)) and moves the divided edge by (Kv T/N) times the integral of vr:
 
-    L(z) = K0 [ a T z/(z-1)^2 + (b tau2 - a d)/(z-1) - b tau2 exp(d/tau2) p/(z-p) ],
-    K0 = Kv Icp T/N,  p = exp(-T/tau2),
+    g(t) = K0 (a t + c0 + c2 exp(-t/tau2) + cr exp(-t/tau_r)),
+    c0 = b tau2 - a tau_r,  c2 = -b tau2^2/(tau2 - tau_r),  cr = a tau_r + b tau2 tau_r/(tau2 - tau_r).
 
-and H = L/(1 + L). The loop's delay is the divider's t_div: the fb edge reports the ring's
+The open loop is the impulse-invariant (modified, for a delay d = `t_delay`) z-transform of
+g sampled at the next comparisons:
+
+    L(z) = K0 [ a T z/(z-1)^2 + (c0 - a d)/(z-1) + c2 exp(d/tau2) p/(z-p)
+                + cr exp(d/tau_r) pr/(z-pr) ],
+    K0 = Kv Icp T/N,  p = exp(-T/tau2),  pr = exp(-T/tau_r),
+
+and H = L/(1 + L). With tau_r = 0 the last term drops and c0 = b tau2, c2 = -b tau2: the loop
+without the lag. In the continuous limit (C2 -> 0, fref large) L -> Icp Kv (R1 + 1/(s C1))/
+(N s (1 + s tau_r)). The loop's delay is the divider's t_div: the fb edge reports the ring's
 phase t_div late, as the plant has it (`loop_point(p, band, vt, code, n)` builds the
 LoopPoint of a corner's parameters with it: Icp the mean of the code's up and down
-currents, Kv the local slope of the band curve at vt). `closed_loop_bw_peaking(lp)` gives the -3 dB point of |H| and its
-peak; `noise_transfer(lp, f)` gives |H|^2 from the ring's phase (1/(1 + L)), the pump's
-noise current, a noise voltage in series with R1 and the reference's phase (N^2 L/(1 + L))
-to the output phase, with the loop's correction taken as 1/(1 + L(exp(j 2 pi f T))) below
+currents, Kv the local slope of the band curve at vt, and the corner's tau_ring).
+`closed_loop_bw_peaking(lp)` gives the -3 dB point of |H| and its peak; `noise_transfer(lp,
+f)` gives |H|^2 from the ring's phase (1/(1 + L)), the pump's noise current and a noise
+voltage in series with R1 (both through the lag 1/(1 + s tau_r) to the ring) and the
+reference's phase (N^2 L/(1 + L)) to the output phase, with the loop's correction taken as 1/(1 + L(exp(j 2 pi f T))) below
 fref/2. The trim rule: count(v) = floor(W f(band, v)/(N fref)) and code =
 round(G0/(count_hi - count_lo)), clamped 1..31 (`trim_code`).
 
 The plant agrees with this linear loop: a 3 ps start decays as the step response of
-1/(1 + L) with t_delay = t_div to within 0.005 % of the start when run, and 0.1 % is held
-by tests/test_model_zloop.py (without the delay the two differ by 0.3 % at t_div = 60 ps
-and 1.5 % at 300 ps).
+1/(1 + L) with t_delay = t_div and the same tau_ring to within 0.005-0.006 % of the start
+when run (tau_ring 0, 250 ps and 1 ns), and 0.1 % is held by tests/test_model_zloop.py
+(without the delay the two differ by 0.3 % at t_div = 60 ps and 1.5 % at 300 ps; without
+the lag, by 1.3 % at 250 ps and 6 % at 1 ns).
 
 ## Tests of known answer
 
@@ -94,7 +118,11 @@ second-order loop (C2 -> 0, fref large; zeta 0.32, 0.71 and 1.5); python-control
 function equals the partial fractions; in-band noise transfers (2 pi N/Icp, N, and
 2 pi N C1 w/Icp for R1); one pump pulse into R1-C1-C2 against its closed form; the worst
 pair's reset charge with either sign of mismatch; droop, force, cold-start and exit first
-edges; the fault hooks; duty, settling time, the worst of a set in both orders, the phase-
+edges; the fault hooks; the ring's lag (one tau after a vt step the frequency has gone
+1 - 1/e of the way; vr against a numerical solution with the pump on and with force; the
+linear loop's lag against the continuous limit, and tau_ring -> 0 against the loop without
+it; `measure.step_lag` on a synthetic lagged ring, where twice or half the lag fails);
+duty, settling time, the worst of a set in both orders, the phase-
 noise integral of flat and power-law spectra; parameter files that must fail.
 
 ## Loop sizing
