@@ -675,6 +675,12 @@ rusage time tranpoints
         t_fb1 = t_en + rs["lat"]
         t_ref1 = t_fb1 - phase0                       # the first compared refck edge
         t_ref0 = t_ref1 - rs["d_src"]
+        # the whole timeline later by delta in [0, T), so that the reference's phase at
+        # t = 0 is the restart deck's (source edge at 0.5 ns: the reference low, a quarter
+        # period from either edge): at 7c0a803 (tt) a source edge 33 ps after t = 0 left the
+        # deck's operating point unsolved (doc/notes/loop-reference-phase-at-start.md)
+        delta = (rs["t_ref0"] - t_ref0) % TREF
+        t_en, t_ref1, t_ref0 = t_en + delta, t_ref1 + delta, t_ref0 + delta
         t_ref0 -= math.floor((t_ref0 - 0.2e-9) / TREF) * TREF   # in [0.2 ns, 0.2 ns + T)
         t_rel = t_ref1 - TREF + T_PIN
         ncmp = SETTLE + LAST
