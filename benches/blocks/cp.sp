@@ -1,5 +1,6 @@
-* cp bench: DC up and down currents over out at gain 16 and 31, their mismatch; then a
-* pfd + cp pair at zero phase offset: net charge per cycle, static phase offset, power
+* cp bench: DC up and down currents over out (0.2-0.5 V, 50 mV steps) at gain 1, 2, 8, 16, 24 and 31,
+* their mismatch (nominal devices); then a pfd + cp pair at gain 16 and zero phase offset:
+* net charge per cycle, static phase offset (over the measured gain-16 current), power
 * run: python3 benches/lib/rundeck.py benches/blocks/cp.sp --corner ss_0p665v_125c --cells pfd,cp
 .param mc=0
 .option method=trap
@@ -16,16 +17,38 @@ vg2 gg2 0 0
 vg3 gg3 0 0
 vg4 gg4 0 1
 ven0 en0 0 1
-Eup up 0 u0 0 {vdd}
-Eupb upb 0 vdd u0 {1}
-Edn dn 0 d0 0 {vdd}
-Ednb dnb 0 vdd d0 {1}
-Eg0 g0 0 gg0 0 {vdd}
-Eg1 g1 0 gg1 0 {vdd}
-Eg2 g2 0 gg2 0 {vdd}
-Eg3 g3 0 gg3 0 {vdd}
-Eg4 g4 0 gg4 0 {vdd}
-Een en 0 en0 0 {vdd}
+Eup upe 0 u0 0 {vdd}
+Eupb upbe 0 vdd u0 {1}
+Edn dne 0 d0 0 {vdd}
+Ednb dnbe 0 vdd d0 {1}
+Eg0 g0e 0 gg0 0 {vdd}
+Eg1 g1e 0 gg1 0 {vdd}
+Eg2 g2e 0 gg2 0 {vdd}
+Eg3 g3e 0 gg3 0 {vdd}
+Eg4 g4e 0 gg4 0 {vdd}
+Een ene 0 en0 0 {vdd}
+* 100 ohm and 2 fF on each driven gate pin: an ideal source straight on gates stalled the
+* transient of the pair below at t = 0.3 ps at ss_0p665v_125c (trouble with node een#branch)
+Rup upe up 100
+Rupb upbe upb 100
+Rdn dne dn 100
+Rdnb dnbe dnb 100
+Rg0 g0e g0 100
+Rg1 g1e g1 100
+Rg2 g2e g2 100
+Rg3 g3e g3 100
+Rg4 g4e g4 100
+Ren ene en 100
+Cup up 0 2f
+Cupb upb 0 2f
+Cdn dn 0 2f
+Cdnb dnb 0 2f
+Cg0 g0 0 2f
+Cg1 g1 0 2f
+Cg2 g2 0 2f
+Cg3 g3 0 2f
+Cg4 g4 0 2f
+Cen en 0 2f
 Xcp up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss cp
 * a pfd + cp pair for the charge per cycle (second pump instance, own iref)
 * own supply vdd2 for the pair's power (the 5 uA reference counted in it)
@@ -55,62 +78,103 @@ let mv = 0
 let vo = 0
 let g = 0
 let k = 0
-let vouts = vector(3)
-let vouts[0] = 200
-let vouts[1] = 350
-let vouts[2] = 500
-let gains = vector(2)
-let gains[0] = 16
-let gains[1] = 31
+* out swept 0.2-0.5 V in 50 mV steps by .dc (each point starts from the last: one gmin-
+* stepped start a sweep, where separate op points each needed their own)
+let npt = 7
+let iu = vector(7)
+let id = vector(7)
+let io = vector(7)
+let vdo = vector(7)
+let gains = vector(6)
+let gains[0] = 1
+let gains[1] = 2
+let gains[2] = 8
+let gains[3] = 16
+let gains[4] = 24
+let gains[5] = 31
 let worst = 0
+let gworst = 0
+let icp16 = 0
+let rem = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let b4 = 0
+let j = 0
 let gi = 0
-while gi < 2
+while gi < 6
   let g = gains[gi]
-  if g = 16
-    alter vg0 dc = 0
-    alter vg1 dc = 0
-    alter vg2 dc = 0
-    alter vg3 dc = 0
-  else
-    alter vg0 dc = 1
-    alter vg1 dc = 1
-    alter vg2 dc = 1
-    alter vg3 dc = 1
+  * the code's bits on g4..g0
+  let rem = g
+  let b4 = floor(rem/16)
+  let rem = rem - 16*b4
+  let b3 = floor(rem/8)
+  let rem = rem - 8*b3
+  let b2 = floor(rem/4)
+  let rem = rem - 4*b2
+  let b1 = floor(rem/2)
+  let b0 = rem - 2*b1
+  alter vg0 dc = $&b0
+  alter vg1 dc = $&b1
+  alter vg2 dc = $&b2
+  alter vg3 dc = $&b3
+  alter vg4 dc = $&b4
+  alter vu0 dc = 1
+  alter vd0 dc = 0
+  dc vout 0.2 0.5 0.05
+  let j = 0
+  while j < npt
+    let iu[j] = i(vout)[j]*1e6
+    let j = j + 1
   end
-  let k = 0
-  while k < 3
-    let mv = vouts[k]
-    let vo = mv/1000
-    alter vout dc = $&vo
-    alter vu0 dc = 1
-    alter vd0 dc = 0
-    op
-    let iup = i(vout)*1e6
-    let vdmy_up = v(xcp.dmy)
-    let vx_up = v(xcp.x)
-    alter vu0 dc = 0
-    alter vd0 dc = 1
-    op
-    let idn = -i(vout)*1e6
-    let vdmy_dn = v(xcp.dmy)
-    alter vu0 dc = 0
-    alter vd0 dc = 0
-    op
-    let ioff = i(vout)*1e6
-    let vdmy_off = v(xcp.dmy)
+  alter vu0 dc = 0
+  alter vd0 dc = 1
+  dc vout 0.2 0.5 0.05
+  let j = 0
+  while j < npt
+    let id[j] = -i(vout)[j]*1e6
+    let j = j + 1
+  end
+  alter vu0 dc = 0
+  alter vd0 dc = 0
+  dc vout 0.2 0.5 0.05
+  let j = 0
+  while j < npt
+    let io[j] = i(vout)[j]*1e6
+    let vdo[j] = v(xcp.dmy)[j]
+    let j = j + 1
+  end
+  set gs = "$&g"
+  let gworst = 0
+  let j = 0
+  while j < npt
+    let mv = 200 + 50*j
+    let iup = iu[j]
+    let idn = id[j]
+    let ioff = io[j]
+    let vdmy_off = vdo[j]
     let mis = 200*(iup - idn)/(iup + idn)
     if abs(mis) > worst
       let worst = abs(mis)
     end
-    set gs = "$&g"
+    if abs(mis) > gworst
+      let gworst = abs(mis)
+    end
+    if g = 16
+      if mv = 350
+        let icp16 = (iup + idn)/2
+      end
+    end
     set ms = "$&mv"
     echo cp_g{$gs}_v{$ms}_iup_ua = $&iup
     echo cp_g{$gs}_v{$ms}_idn_ua = $&idn
     echo cp_g{$gs}_v{$ms}_mismatch_pct = $&mis
     echo cp_g{$gs}_v{$ms}_ioff_ua = $&ioff
     echo cp_g{$gs}_v{$ms}_vdmy_both_off = $&vdmy_off
-    let k = k + 1
+    let j = j + 1
   end
+  echo cp_g{$gs}_worst_mismatch_pct = $&gworst
   let gi = gi + 1
 end
 let worst_mismatch_pct = worst
@@ -120,6 +184,7 @@ alter vg0 dc = 0
 alter vg1 dc = 0
 alter vg2 dc = 0
 alter vg3 dc = 0
+alter vg4 dc = 1
 alter vout dc = 0.35
 alter vu0 dc = 1
 alter ven0 dc = 0
@@ -133,8 +198,10 @@ meas tran q2 integ i(vout2) from=5n to=7n
 meas tran q3 integ i(vout2) from=7n to=9n
 meas tran ivdd avg i(vdd2) from=5n to=9n
 let qcycle_fc = -(q2+q3)/2*1e15
-let static_offset_ps = qcycle_fc*1e-15/40e-6*1e12
+* offset: the charge over the pump current at gain 16 that the DC part measured (0.35 V)
+let icp16_ua = icp16
+let static_offset_ps = qcycle_fc*1e-15/(icp16*1e-6)*1e12
 let pair_power_uw = -ivdd*v(vdd2)[0]*1e6
-print qcycle_fc static_offset_ps pair_power_uw
+print icp16_ua qcycle_fc static_offset_ps pair_power_uw
 .endc
 .end
