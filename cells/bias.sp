@@ -21,6 +21,11 @@
 * (it is inside the loop) and has a low gain: two complementary source-degenerated devices,
 * nmos pulling the sum up with vt, pmos pulling it down with falling vt, so that the gain
 * holds over the whole window where a single device would cut off at one end.
+*
+* en rising fires a one-shot (~25-45 ns) that shorts the coarse filter's resistor and runs
+* a boost OTA, so that the ring's current is within ~1 % of its value tens of ns after en
+* (N3; benches/blocks/bias_startup.sp). en low holds every node at a rail (no node lies
+* between two off devices; doc/notes/bias-power-down-weak-nodes.md) and draws only leakage.
 .subckt bias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss
 
 * ---- enable ----------------------------------------------------------------------------
@@ -74,17 +79,27 @@ Cpb pb vss {cwire}
 Crt rt vss {cwire}
 
 * ---- Vx/Rb reference: OTA forces x = vlo tap across Rb, pmos pass ----------------------
-* pmos input pair: its common mode (0.25 V) leaves the tail ~0.2 V of headroom at 0.665 V.
-Nat ta pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}      $ tail, ~2 uA
-Na1 ad x ta vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}       $ + input (feedback)
-Na2 ao t25 ta vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ - input (Vx)
-Na3 ad ad vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}      $ mirror load
-Na4 ao ad vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ mirror load, output side: 1:1 with Na3
-Cao ao vss {0.5p*cspread}   $ dominant pole: ~60 MHz loop crossover, X pole > 1 GHz
-Nb1 x ao vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}       $ pass, 5 uA
+* pmos input pair: its common mode (0.25 V) leaves the tail >= 0.15 V of headroom at 0.665 V.
+* lvt pair and rvt pass (2 fins): the pass's gate ao then sits 0.16-0.33 V, inside the
+* OTA's output range at every corner (x within -1.4..+2.4 % of Vx). With an slvt pair and an
+* lvt pass of 4 fins ao had to rise above the pair's tail at the hot corners: x was +14 %
+* (ss_0p665v_125c) and +33 % (ff_0p735v_125c) off Vx (doc/notes/bias-iref-hot-corners.md).
+Nat ta pb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}      $ tail, ~2 uA: 1:1 with Ntb1
+Na1 ad x ta vdd pmos_lvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}       $ + input (feedback): lvt, so the tail sits high enough for ao
+Na2 ao t25 ta vdd pmos_lvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ - input (Vx), as Na1
+Na3 ad ad as vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}      $ mirror load
+Na4 ao ad as vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ mirror load, output side: 1:1 with Na3
+Cao ao vss {0.5p*cspread}   $ dominant pole: ~60 MHz loop crossover, x pole ~0.5 GHz (boost pair's gates)
+Nb1 x ao vdd vdd pmos_rvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}       $ pass, 5 uA: rvt 2 fins puts ao mid-range of the OTA (see above)
 Rb x vss {50k*rspread}     $ Iref = Vx/Rb = 0.25 V / 50 k
-Nb2 iref ao vdd vdd pmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}    $ iref copy 1:1
+Nb2 iref ao vdd vdd pmos_rvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}    $ iref copy 1:1 with Nb1
 Nbo ao en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}     $ off: gate to vdd
+* power-down: the mirror's sources open (Nas) and held at vdd (Nap). With the mirror on
+* vss, en low left a path vdd - Nbo - ao - Na2 - ta - Na1 - ad - Na3 (both inputs sit at 0 V
+* then): 19 uA at ss_0p665v_m40c, ao fought down to 0.51 V (doc/notes/bias-power-down-weak-nodes.md)
+Nas as en vss vss nmos_lvt l=20n nfin=8 delvtrand={mc*agauss(0,vt_sigma,1)}  $ mirror's enable: 8 fins, a ~1 mV drop at 2 uA, common to both sides
+Nap as en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: mirror's sources to vdd, so that no node of the OTA floats (minimum)
+Cas as vss {cwire}
 Cta ta vss {cwire}
 Cad ad vss {cwire}
 Cwao ao vss {cwire}   $ wire load of ao (Cao is the designed pole)
@@ -92,10 +107,55 @@ Cx x vss {cwire}
 Ciref iref vss {cwire}
 
 * ---- coarse current: 7 x Iref through a 1.6 MHz filter --------------------------------
+* (Rcf is shorted by the fast start below for the first ~25-45 ns after en)
 Rcf ao cg {50k*rspread}
 Ccf cg vdd {2p*cspread}    $ to vdd: the pmos gate rides on its source
 Ncf cg en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}     $ off: gate to vdd
-Nc1 vbn cg vdd vdd pmos_lvt l=80n nfin=28 delvtrand={mc*agauss(0,vt_sigma,1)}    $ 7 x Nb1: 35 uA
+Nc1 vbn cg vdd vdd pmos_rvt l=80n nfin=14 delvtrand={mc*agauss(0,vt_sigma,1)}    $ 7 x Nb1 (14 fins, rvt as Nb1): 35 uA
+
+* ---- fast start (N3): for ~25-45 ns after en rises (the one-shot's Rd Cd, x rspread x cspread)
+* Rcf is shorted and a boost OTA, a 30-fold copy of the reference OTA, works in parallel
+* with it, so that ao and cg (Ccf through the short) slew from vdd to their level at ~60 uA
+* instead of the OTA's 2 uA: the coarse current is within ~1 % of its value 15-40 ns
+* after en, where it took ~0.5 us (benches/blocks/bias_startup.sp). Then the filter is
+* RC again: its corner (R11) is that of Rcf and Ccf, the open short's channel lying across
+* Rcf. The one-shot's driver is weak (rvt, l 80n): the boost fades over a few ns, so that
+* its turn-off does not kick ao (a fast edge left 3 mV on cg at ff_0p735v_125c).
+* One-shot: fstb = nand(en, edh), edh = enb delayed by Rd Cd; fst = not fstb.
+Rd enb edh {180k*rspread}      $ one-shot: edh falls through the nand's threshold ~27 ns after en (tt)
+Cd edh vss {0.2p*cspread}      $ one-shot timing capacitor
+Nfs1 fstb en fstk vss nmos_rvt l=80n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ nand, series nmos on en: weak (rvt, l 80n), slow edges for a smooth hand-over
+Nfs2 fstk edh vss vss nmos_rvt l=80n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nand, series nmos on edh: weak, as Nfs1
+Nfs3 fstb en vdd vdd pmos_rvt l=80n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ nand pmos on en: weak, as Nfs1
+Nfs4 fstb edh vdd vdd pmos_rvt l=80n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nand pmos on edh: weak, as Nfs1; the boost fades as fstb rises
+Nfs5 fst fstb vdd vdd pmos_rvt l=80n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fst = not fstb: weak, slow edge into the short's and the boost's nmos gates
+Nfs6 fst fstb vss vss nmos_rvt l=80n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fst inverter, nmos half: weak, as Nfs5
+Cedh edh vss {cwire}
+Cfstk fstk vss {cwire}
+Cfstb fstb vss {cwire}
+Cfst fst vss {cwire}
+* short across Rcf while fst is high
+Nss1 ao fst cg vss nmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,vt_sigma,1)}    $ short, nmos half: 16 fins, ~1 kohm with Ccf ~2 ns, small beside the slew
+Nss2 ao fstb cg vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,vt_sigma,1)}   $ short, pmos half, as Nss1
+* boost OTA: tail 60 x Nat's current density share (pb mirror, 120 fins ~ 60 x 2 uA at tt),
+* pair and mirror 12 and 30 times the reference OTA's; its Vx input is switched to vdd while
+* off, so that no path from ao through the pair leaks into the reference (x moves < 0.15 %)
+Nbs1 bm pb vdd vdd pmos_lvt l=80n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}  $ boost tail: 60 x Nat (120 uA at tt), slews ao + Ccf 0.46 V in ~10 ns
+Nbs2 tb fstb bm vdd pmos_lvt l=20n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}     $ boost switch: 48 fins, a small drop at 120 uA
+Nbs3 bd x tb vdd pmos_lvt l=40n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)}   $ boost pair, feedback side: lvt l 40n as Na1, 12 x its fins
+Nbs4 ao bg tb vdd pmos_lvt l=40n nfin=48 delvtrand={mc*agauss(0,vt_sigma,1)} $ boost pair, Vx side, as Nbs3
+Nbs5 bd bd vss vss nmos_rvt l=80n nfin=60 delvtrand={mc*agauss(0,vt_sigma,1)}  $ boost mirror diode: 60 fins for 60 uA; rvt, so that Nbs6 leaks little into ao while off
+Nbs6 ao bd vss vss nmos_rvt l=80n nfin=60 delvtrand={mc*agauss(0,vt_sigma,1)}  $ boost mirror output, 1:1 with Nbs5
+Nbs7 bd fstb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: boost mirror gates to vss (static, minimum)
+Nbg1 t25 fst bg vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ Vx to the boost pair's gate (static while on, minimum)
+Nbg2 t25 fstb bg vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ Vx TG, pmos half (minimum)
+Nbg3 bg fst vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: boost pair gate to vdd, the pair then off whatever ao (minimum)
+Nbs8 bm en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: boost tail node to vdd (it lay between two off devices; minimum)
+Nbs9 tb fstb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ boost off: its pair's sources to vss, the pair then off and tb defined (minimum)
+Cbm bm vss {cwire}
+Ctb tb vss {cwire}
+Cbd bd vss {cwire}
+Cbg bg vss {cwire}
 
 * ---- fine transconductor on vt --------------------------------------------------------
 * nmos half: In = (vt - Vgs)/Rfn, mirrored 1:1 into vbn (rises with vt).  22 k: the ring's
@@ -112,6 +172,11 @@ Rfp fq fr {22k*rspread}
 Nfp1 fm vt fr vdd pmos_slvt l=40n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ long: flicker
 Nfp3 fm fm vss vss nmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}     $ diode
 Nfp4 vbn fm vss vss nmos_lvt l=80n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}    $ copy out of vbn
+* power-down: every node of the two branches held at a rail, none between two off devices
+Nfn5 fp en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: diode node to vdd (minimum; its leakage < 0.1 % of In)
+Nfn6 fe en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: fe and fs to vdd, so Nfn1 is off with no drop (minimum)
+Nfp5 fm enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: diode node to vss (minimum)
+Nfp6 fq enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: fq and fr to vss, so Nfp1 is off with no drop (minimum)
 Cfp fp vss {cwire}
 Cfs fs vss {cwire}
 Cfe fe vss {cwire}
@@ -170,6 +235,10 @@ Nlm2 la lb vss vss nmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ 
 * la falls when vt > t22 (vt side conducts less); inverter gives lok high
 Nli1 lok la vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ weak: la swings only 0 to ~0.45 V (its tail), so the
 Nli2 lok la vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ strong: threshold sits low, mid-swing
+* power-down: tail, outputs and mirror to vss, the pair then off (minimum devices)
+Nlz1 tl enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: low-trip tail to vss (minimum)
+Nlz2 la enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: low-trip output to vss (minimum)
+Nlz3 lb enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: low-trip mirror diode to vss (minimum)
 Ctl tl vss {cwire}
 Cla la vss {cwire}
 Clb lb vss {cwire}
@@ -215,6 +284,11 @@ Nhm2 ha hb vdd vdd pmos_lvt l=80n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ 
 * ha rises when vt < t48 (vt side conducts less): hok = ha through two inverters
 Nhi1 hx ha vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ strong: ha swings only ~0.35 V (its tail) to vdd,
 Nhi2 hx ha vss vss nmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}   $ weak: so the threshold sits high, mid-swing
+* power-down: tail, outputs and mirror to vdd, the turned-round tail to vss (minimum devices)
+Nhz1 th en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: high-trip tail to vdd (minimum)
+Nhz2 ha en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: high-trip output to vdd (minimum)
+Nhz3 hb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: high-trip mirror diode to vdd (minimum)
+Nhz4 pbn enb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ off: turned-round tail diode to vss (minimum)
 Cpbn pbn vss {cwire}
 Cth th vss {cwire}
 Cha ha vss {cwire}
@@ -223,8 +297,8 @@ Chx hx vss {cwire}
 * vtok = lok and not hx: NOR(lokb, hx)
 Nvi1 lokb lok vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ lokb = not lok; minimum size
 Nvi2 lokb lok vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ lokb = not lok, nmos half; minimum size
-Nvn1 vo1 lokb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR(lokb, hx), series pmos on lokb; size not yet justified
-Nvn2 vtok hx vo1 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR(lokb, hx), series pmos on hx; size not yet justified
+Nvn1 vo1 lokb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR(lokb, hx), series pmos on lokb: 2 fins in series against 1-fin pull-downs, a mid-rail trip; vtok is a static flag
+Nvn2 vtok hx vo1 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR(lokb, hx), series pmos on hx: as Nvn1 (series pair)
 Nvn3 vtok lokb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR pull-down on lokb; minimum size
 Nvn4 vtok hx vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ NOR pull-down on hx; minimum size
 Clokb lokb vss {cwire}

@@ -1,0 +1,53 @@
+* bias levels at one corner: the reference (x against Vx, Iref into the pump's diode against
+* Vx/Rb), vbn and vbp at vt = vlo, vmid and vhi (the fine gain as vbn's span), and the
+* supply current with en high and with en low.
+* python3 benches/lib/rundeck.py benches/blocks/bias_levels.sp --corner tt_0p70v_25c --cells bias
+* iref feeds the pump's diode (5 units of cp's nmos) through a 0 V source that reads Iref.
+.param mc=0
+vddb vddb 0 {vdd}
+vvt vt 0 0.35
+ven en 0 {vdd}
+vfs0 fs0 0 {vdd}
+vfs1 fs1 0 0
+vrs rsx 0 {rspread}
+xb vt en fs0 fs1 vf iref vbn vbp vtok vddb 0 bias
+vmi iref irefm 0
+nload irefm irefm 0 0 nmos_lvt l=160n nfin=10 delvtrand=0
+.control
+set noaskquit
+let vbns = vector(3)
+let vbps = vector(3)
+let k = 0
+foreach v 0.25 0.35 0.45
+  alter vvt dc = $v
+  op
+  let vbns[k] = v(vbn)
+  let vbps[k] = v(vbp)
+  if k = 1
+    let x_err_pct = 100*(v(xb.x)/v(xb.t25) - 1)
+    let iref_err_pct = 100*(i(vmi)*50e3*v(rsx)/v(xb.t25) - 1)
+    let iref_ua = 1e6*i(vmi)
+    let v_iref = v(iref)
+    let v_ao = v(xb.ao)
+    let v_ta = v(xb.ta)
+    let i_on_ua = -1e6*i(vddb)
+  end
+  let k = k + 1
+end
+let vbn_vlo = vbns[0]
+let vbn_vmid = vbns[1]
+let vbn_vhi = vbns[2]
+let vbp_vlo = vbps[0]
+let vbp_vmid = vbps[1]
+let vbp_vhi = vbps[2]
+let vbn_span_mv = 1e3*(vbns[2] - vbns[0])
+let vbp_span_mv = 1e3*(vbps[0] - vbps[2])
+print x_err_pct iref_err_pct iref_ua v_iref v_ao v_ta i_on_ua
+print vbn_vlo vbn_vmid vbn_vhi vbp_vlo vbp_vmid vbp_vhi vbn_span_mv vbp_span_mv
+alter ven dc = 0
+alter vvt dc = 0.35
+op
+let i_pdn_ua = -1e6*i(vddb)
+print i_pdn_ua
+.endc
+.end
