@@ -4,7 +4,8 @@ compared cycle by cycle with the sampled model started from the deck's own state
 
 Signoff's bench `loop` is `python3 benches/pll.py loop`, which calls main() here with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. By hand:
-`python3 benches/loop.py --corner tt_0p70v_25c [--plot PNG] [--decks-only]`; `--behav
+`python3 benches/loop.py --corner tt_0p70v_25c [--plot PNG] [--decks-only]`
+(`--replot RUN_DIR --plot PNG`: the PNG from a finished run's folder, no simulation); `--behav
 vco,pfd` (or `all`) takes blocks from behav/ instead of cells/. Every run is nominal
 (mc = 0) with parallel unit instances folded into one device each (spice.fold_units).
 
@@ -970,6 +971,47 @@ def run_bench(a):
     return 0
 
 
+def replot(run_dir, path, label=None):
+    """The lock-transient PNG from a finished run's own files (its folder, as signoff or
+    --dir left it): the whole deck's loop/loop.dat, errors.csv (the deck's and the model's
+    errors, comparison by comparison), header.spice (vdd) and command.log (its printed
+    figures, for the title).
+    Nothing is simulated or recomputed; the title names the run (label, or its folder)."""
+    d = Path(run_dir)
+    vals = {}
+    for line in (d / "command.log").read_text().splitlines():
+        k, sep, v = line.partition(" = ")
+        if sep:
+            vals[k.strip()] = v.strip()
+    need = ("band", "code", "start_error_ps", "step_error_pct", "fit_gain_err_pct",
+            "fit_damping_err_pct", "vlo_v")
+    if any(k not in vals for k in need):
+        raise BenchError(f"replot: {d / 'command.log'} lacks {[k for k in need if k not in vals]}")
+    a = np.loadtxt(d / "loop" / "loop.dat")
+    er = np.loadtxt(d / "errors.csv", delimiter=",", skiprows=1)
+    import re
+    m = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", (d / "header.spice").read_text())
+    if not m:
+        raise BenchError(f"replot: no vdd in {d / 'header.spice'}")
+    vdd = float(m.group(1))
+    tr_all = measure.crossings(a[:, 0], a[:, 1], vdd / 2)
+    tf = measure.crossings(a[:, 0], a[:, 2], vdd / 2)
+    off = np.array([tf[np.argmin(np.abs(tf - r))] - r for r in tr_all])
+    k = int(np.argmin(np.abs(off - er[0, 1])))
+    if abs(off[k] - er[0, 1]) > 1e-14:
+        raise BenchError("replot: the first compared refck edge not found in loop.dat")
+    tr = tr_all[k:k + len(er)]
+    run = {"t": a[:, 0], "vt": a[:, 4], "t_rel": tr[0] - TREF + T_PIN}
+    model = {"t": er[:, 0], "phase_err": er[:, 2], "vt": er[:, 3]}
+    plot(path, run, tr, er[:, 1], model,
+         f"benches/loop.py, {label or 'run ' + str(d)}: N 14, band {vals['band']}, code {vals['code']}, "
+         f"start {float(vals['start_error_ps']):+.1f} ps\nstep error "
+         f"{float(vals['step_error_pct']):.1f} %, fit gain "
+         f"{float(vals['fit_gain_err_pct']):+.1f} %, damping "
+         f"{float(vals['fit_damping_err_pct']):+.1f} %")
+    return 0
+
+
 def print_log(L, t_start, wall):
     for name, pts, sec, w in L.log:
         print(f"steps_{name} = {pts if pts is not None else -1}")
@@ -987,8 +1029,15 @@ def main(argv=None):
     ap.add_argument("--plot", default=None, help="write the lock-transient PNG here")
     ap.add_argument("--decks-only", action="store_true",
                     help="the block decks and the restart deck only (no loop run)")
+    ap.add_argument("--replot", default=None, metavar="RUN_DIR",
+                    help="no simulation: write --plot from a finished run's folder")
+    ap.add_argument("--label", default=None, help="--replot: the run's name for the title")
     a = ap.parse_args(sys.argv[1:] if argv is None else argv)
     try:
+        if a.replot:
+            if not a.plot:
+                raise BenchError("--replot needs --plot PNG")
+            return replot(a.replot, a.plot, a.label)
         return run_bench(a)
     except (spice.SimError, BenchError, ValueError) as e:
         print(f"loop: FAILED: {e}", file=sys.stderr)
