@@ -42,7 +42,7 @@ raised):
 So the two effects account for the gap. The rest of the model (filter, pair charge, kick,
 Kv at the lock point, t_div) matches the deck.
 
-**Fix (open, owners named):**
+**Fix (as first planned, owners named):**
 - cp (analog helper): keep vbp and vbn settled across pump_en. The bit gates now switch
   from the rail onto vbn and vbp when en rises, and they take their charge from those
   nodes. Either switch only the steering (the currents go to dmy while en is low), or
@@ -53,3 +53,24 @@ Kv at the lock point, t_div) matches the deck.
   bandwidth and peaking rows use the same loop.
 - Until both are in, the loop bench's fit rows stand as measured; nothing in the bench
   corrects for them.
+
+## The ring's lag in the model (7c0a803 and on)
+
+The model now carries the lag: `tau_ring` (model/params.py), an exact first-order lag of
+the ring's level on vt in model.zloop and a fourth pole in model.linear (doc/model.md). The
+loop bench feeds its own `ring_lag_ps` to the model and to both fits, now read by a
+first-order fit to the ring's periods after each step (`model.measure.step_lag`: 264 ps at
+tt, where the old log-slope read 247 ps).
+
+**Run:** `signoff sim signoff/elaqon.toml loop --corner tt_0p70v_25c` at 5bf81c6 (a clone;
+cells as at 0d8ebd4 but lf R1 12.6 kohm, and the pump still the first cut, 2.3 uA a code:
+code 21 gave 48.6/50.3 uA). Band 9, code 21, start +72.0 ps; `pump_release_excess_pct`
+19.7, `ring_lag_ps` 264.4. It printed `step_error_pct` 9.52 (largest at comparison 4),
+`fit_gain_err_pct` -8.92 and `fit_damping_err_pct` -8.82 (deck 49.2 MHz and 7.33, model
+44.9 MHz and 6.68), `phase_error_ps` 2.756. Both fit rows are met with the lag in; what
+is left of the gap is the pump's release excess (cause 1), as the table above predicted
+(-5.3 % with both terms in). The loop run took 2230 s of wall time, on a machine shared
+with other helpers' runs.
+
+The run before it (7c0a803, the same cells) stopped on the whole deck's operating point:
+doc/notes/loop-reference-phase-at-start.md.
