@@ -7,37 +7,78 @@
 * was already high the two edges were more than ~30 ps apart (not near). The sample
 * flop is a static master-slave pair clocked by AND(qu, qd); it holds until the next
 * comparison, a whole reference period.
+* Matching (R13): every flop, output-driver and cross-coupled device of nfin >= 2 is built
+* of nfin-1 unit instances (Name_0 carries the reason, the rest say whose unit they are).
+* Folded (mc = 0) it is the same circuit; under mismatch each fin draws its own offset,
+* so each device's share of the up/dn timing offset falls by sqrt(nfin). A scan of
+* +20 mV on one device at a time (pfd + cp pair at zero input offset, tt) put the
+* qb inverters, the set pmos Nu8/Nd8, the output drivers and the always-on TGs on top,
+* each worth 0.5-1.6 ps of static offset per sigma (doc/notes/pfd-mismatch-static-offset.md).
 .subckt pfd ref fb rst up upb dn dnb near vdd vss
 * u flop, clocked by ref: x armed while ref is low, y = nand(ref, x), q set by y, cleared by rsti
-Nu1 u_m rsti vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm: x precharges while clk low and no reset
-Nu2 ux ref u_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nu1: 2 fins as Nu1; x has the clock-low half (1 ns) to precharge, not a timing path
-Nu3 ux rsti vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset disarms x (strong, nfin 2, beats nothing: p stack is off)
-Nu4 uy ref vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y = nand(clk, x): static NAND
-Nu5 uy ux vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x: 2 fins as the clk pmos; raises y after reset disarms x, releasing the q pull-up (part of the ~30 ps reset pulse)
-Nu6 uy ref u_k vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clk on top, x at the foot: less kick into dynamic x; nfin 3, set edge
-Nu7 u_k ux vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand foot on x, in series with Nu6: nfin 3, set edge
-Nu8 uq uy vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sets q on the clock edge
-Nu9 uq ref u_j vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clears q while clk high and x disarmed
-Nu10 u_j uy vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y: 2 fins as the clk nmos above it; holds q low through a clock-high half after a reset (static)
-Nu11 uq rsti vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset clears q even with clk low (wide: sets the pulse end)
-Nukbp uqb uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb: keeper and output driver
-Nukbn uqb uq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half: 2 fins as the pmos half; its loaded delay is what the nfin-1 TG is matched to (cp-pfd-static-offset note)
+Nu1_0 u_m rsti vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm: x precharges while clk low and no reset [2 units of nfin 1: one offset each, R13]
+Nu1_1 u_m rsti vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu1
+Nu2_0 ux ref u_m vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nu1: 2 fins as Nu1; x has the clock-low half (1 ns) to precharge, not a timing path [2 units of nfin 1: one offset each, R13]
+Nu2_1 ux ref u_m vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu2
+Nu3_0 ux rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset disarms x (strong, nfin 2, beats nothing: p stack is off) [2 units of nfin 1: one offset each, R13]
+Nu3_1 ux rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu3
+Nu4_0 uy ref vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y = nand(clk, x): static NAND [2 units of nfin 1: one offset each, R13]
+Nu4_1 uy ref vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu4
+Nu5_0 uy ux vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x: 2 fins as the clk pmos; raises y after reset disarms x, releasing the q pull-up (part of the ~30 ps reset pulse) [2 units of nfin 1: one offset each, R13]
+Nu5_1 uy ux vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu5
+Nu6_0 uy ref u_k vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clk on top, x at the foot: less kick into dynamic x; nfin 3, set edge [3 units of nfin 1: one offset each, R13]
+Nu6_1 uy ref u_k vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu6
+Nu6_2 uy ref u_k vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu6
+Nu7_0 u_k ux vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand foot on x, in series with Nu6: nfin 3, set edge [3 units of nfin 1: one offset each, R13]
+Nu7_1 u_k ux vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu7
+Nu7_2 u_k ux vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu7
+Nu8_0 uq uy vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sets q on the clock edge [3 units of nfin 1: one offset each, R13]
+Nu8_1 uq uy vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu8
+Nu8_2 uq uy vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu8
+Nu9_0 uq ref u_j vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clears q while clk high and x disarmed [2 units of nfin 1: one offset each, R13]
+Nu9_1 uq ref u_j vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu9
+Nu10_0 u_j uy vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y: 2 fins as the clk nmos above it; holds q low through a clock-high half after a reset (static) [2 units of nfin 1: one offset each, R13]
+Nu10_1 u_j uy vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu10
+Nu11_0 uq rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset clears q even with clk low (wide: sets the pulse end) [3 units of nfin 1: one offset each, R13]
+Nu11_1 uq rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu11
+Nu11_2 uq rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nu11
+Nukbp_0 uqb uq vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb: keeper and output driver [2 units of nfin 1: one offset each, R13]
+Nukbp_1 uqb uq vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nukbp
+Nukbn_0 uqb uq vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half: 2 fins as the pmos half; its loaded delay is what the nfin-1 TG is matched to (cp-pfd-static-offset note) [2 units of nfin 1: one offset each, R13]
+Nukbn_1 uqb uq vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nukbn
 Nukp uq uqb vdd vdd pmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper holds q through the clock-low half
 Nukn uq uqb vss vss nmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper, nmos half (rvt, l 60n, nfin 1, as Nukp)
 * d flop, clocked by fb: x armed while fb is low, y = nand(fb, x), q set by y, cleared by rsti
-Nd1 d_m rsti vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm: x precharges while clk low and no reset
-Nd2 dx fb d_m vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nd1: 2 fins as Nd1; x has the clock-low half (1 ns) to precharge, not a timing path
-Nd3 dx rsti vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset disarms x (strong, nfin 2, beats nothing: p stack is off)
-Nd4 dy fb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y = nand(clk, x): static NAND
-Nd5 dy dx vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x: 2 fins as the clk pmos; raises y after reset disarms x, releasing the q pull-up (part of the ~30 ps reset pulse)
-Nd6 dy fb d_k vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clk on top, x at the foot: less kick into dynamic x; nfin 3, set edge
-Nd7 d_k dx vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand foot on x, in series with Nd6: nfin 3, set edge
-Nd8 dq dy vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sets q on the clock edge
-Nd9 dq fb d_j vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clears q while clk high and x disarmed
-Nd10 d_j dy vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y: 2 fins as the clk nmos above it; holds q low through a clock-high half after a reset (static)
-Nd11 dq rsti vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset clears q even with clk low (wide: sets the pulse end)
-Ndkbp dqb dq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb: keeper and output driver
-Ndkbn dqb dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half: 2 fins as the pmos half; its loaded delay is what the nfin-1 TG is matched to (cp-pfd-static-offset note)
+Nd1_0 d_m rsti vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm: x precharges while clk low and no reset [2 units of nfin 1: one offset each, R13]
+Nd1_1 d_m rsti vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd1
+Nd2_0 dx fb d_m vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ arm stack, clk pmos in series with Nd1: 2 fins as Nd1; x has the clock-low half (1 ns) to precharge, not a timing path [2 units of nfin 1: one offset each, R13]
+Nd2_1 dx fb d_m vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd2
+Nd3_0 dx rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset disarms x (strong, nfin 2, beats nothing: p stack is off) [2 units of nfin 1: one offset each, R13]
+Nd3_1 dx rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd3
+Nd4_0 dy fb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y = nand(clk, x): static NAND [2 units of nfin 1: one offset each, R13]
+Nd4_1 dy fb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd4
+Nd5_0 dy dx vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand, pmos on x: 2 fins as the clk pmos; raises y after reset disarms x, releasing the q pull-up (part of the ~30 ps reset pulse) [2 units of nfin 1: one offset each, R13]
+Nd5_1 dy dx vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd5
+Nd6_0 dy fb d_k vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clk on top, x at the foot: less kick into dynamic x; nfin 3, set edge [3 units of nfin 1: one offset each, R13]
+Nd6_1 dy fb d_k vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd6
+Nd6_2 dy fb d_k vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd6
+Nd7_0 d_k dx vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ y nand foot on x, in series with Nd6: nfin 3, set edge [3 units of nfin 1: one offset each, R13]
+Nd7_1 d_k dx vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd7
+Nd7_2 d_k dx vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd7
+Nd8_0 dq dy vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ sets q on the clock edge [3 units of nfin 1: one offset each, R13]
+Nd8_1 dq dy vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd8
+Nd8_2 dq dy vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd8
+Nd9_0 dq fb d_j vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clears q while clk high and x disarmed [2 units of nfin 1: one offset each, R13]
+Nd9_1 dq fb d_j vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd9
+Nd10_0 d_j dy vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ q clear stack, foot on y: 2 fins as the clk nmos above it; holds q low through a clock-high half after a reset (static) [2 units of nfin 1: one offset each, R13]
+Nd10_1 d_j dy vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd10
+Nd11_0 dq rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ reset clears q even with clk low (wide: sets the pulse end) [3 units of nfin 1: one offset each, R13]
+Nd11_1 dq rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd11
+Nd11_2 dq rsti vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nd11
+Ndkbp_0 dqb dq vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb: keeper and output driver [2 units of nfin 1: one offset each, R13]
+Ndkbp_1 dqb dq vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndkbp
+Ndkbn_0 dqb dq vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ qb inverter, nmos half: 2 fins as the pmos half; its loaded delay is what the nfin-1 TG is matched to (cp-pfd-static-offset note) [2 units of nfin 1: one offset each, R13]
+Ndkbn_1 dqb dq vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndkbn
 Ndkp dq dqb vdd vdd pmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper holds q through the clock-low half
 Ndkn dq dqb vss vss nmos_rvt l=60n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ weak keeper, nmos half (rvt, l 60n, nfin 1, as Ndkp)
 * reset path: ra = nand(qu, qd); rsti = nand(ra, rstb)
@@ -55,30 +96,62 @@ Nrnnb rn_k rstb vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)
 * The TG (nfin 1) is as slow as the loaded qb inverter, and a cross-coupled pair of inverters
 * on up/upb holds the complements' crossing together against the pump's unequal gate loads:
 * a 4-6 ps skew between the complements left 0.42 fC a cycle (10 ps of static offset)
-Nuo2p up uqb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ second stage after qb; drives 16 steering units + wire
-Nuo2n up uqb vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up driver, nmos half: drives 16 steering units + wire
+Nuo2p_0 up uqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ second stage after qb; drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Nuo2p_1 up uqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuo2p
+Nuo2p_2 up uqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuo2p
+Nuo2p_3 up uqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuo2p
+Nuo2n_0 up uqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up driver, nmos half: drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Nuo2n_1 up uqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuo2n
+Nuo2n_2 up uqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuo2n
+Nuo2n_3 up uqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuo2n
 Nutgn uq vdd uqt vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, nfin 1: its delay equals the loaded qb inverter's (nfin 2 left it 6 ps fast)
 Nutgp uq vss uqt vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, pmos half, nfin 1 as the nmos half
-Nuobp upb uqt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ complement: TG + one stage; drives 16 steering units + wire
-Nuobn upb uqt vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb driver, nmos half: drives 16 steering units + wire
+Nuobp_0 upb uqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ complement: TG + one stage; drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Nuobp_1 upb uqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuobp
+Nuobp_2 upb uqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuobp
+Nuobp_3 upb uqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuobp
+Nuobn_0 upb uqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb driver, nmos half: drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Nuobn_1 upb uqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuobn
+Nuobn_2 upb uqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuobn
+Nuobn_3 upb uqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuobn
 * dn/dnb: as up/upb (TG of nfin 1, cross-coupled pair on dn/dnb), so that the dn pair crosses
 * when the up pair does and the out-side switches (upb, dn) see equal windows
-Ndo2p dn dqb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ second stage after qb; drives 16 steering units + wire
-Ndo2n dn dqb vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn driver, nmos half: drives 16 steering units + wire
+Ndo2p_0 dn dqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ second stage after qb; drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Ndo2p_1 dn dqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndo2p
+Ndo2p_2 dn dqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndo2p
+Ndo2p_3 dn dqb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndo2p
+Ndo2n_0 dn dqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn driver, nmos half: drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Ndo2n_1 dn dqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndo2n
+Ndo2n_2 dn dqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndo2n
+Ndo2n_3 dn dqb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndo2n
 Ndtgn dq vdd dqt vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, nfin 1: its delay equals the loaded qb inverter's (nfin 2 left it 6 ps fast)
 Ndtgp dq vss dqt vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ always-on TG, pmos half, nfin 1 as the nmos half
-Ndobp dnb dqt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ complement: TG + one stage; drives 16 steering units + wire
-Ndobn dnb dqt vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb driver, nmos half: drives 16 steering units + wire
+Ndobp_0 dnb dqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ complement: TG + one stage; drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Ndobp_1 dnb dqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndobp
+Ndobp_2 dnb dqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndobp
+Ndobp_3 dnb dqt vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndobp
+Ndobn_0 dnb dqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb driver, nmos half: drives 16 steering units + wire [4 units of nfin 1: one offset each, R13]
+Ndobn_1 dnb dqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndobn
+Ndobn_2 dnb dqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndobn
+Ndobn_3 dnb dqt vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndobn
 * cross-coupled pairs: pull each complement pair's crossing together (nfin 2 against the
 * nfin-4 drivers: strong enough to align the edges, weak enough not to slow them much)
-Nuxap up upb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up = not upb, weak: aligns the up/upb crossing (nfin 2 vs driver 4)
-Nuxan up upb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up = not upb, nmos half: as Nuxap
-Nuxbp upb up vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb = not up, weak: the other half of the up/upb pair
-Nuxbn upb up vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb = not up, nmos half: as Nuxbp
-Ndxap dn dnb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn = not dnb, weak: aligns the dn/dnb crossing, as Nuxap
-Ndxan dn dnb vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn = not dnb, nmos half: as Nuxan
-Ndxbp dnb dn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb = not dn, weak: as Nuxbp
-Ndxbn dnb dn vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb = not dn, nmos half: as Nuxbn
+Nuxap_0 up upb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up = not upb, weak: aligns the up/upb crossing (nfin 2 vs driver 4) [2 units of nfin 1: one offset each, R13]
+Nuxap_1 up upb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuxap
+Nuxan_0 up upb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ up = not upb, nmos half: as Nuxap [2 units of nfin 1: one offset each, R13]
+Nuxan_1 up upb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuxan
+Nuxbp_0 upb up vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb = not up, weak: the other half of the up/upb pair [2 units of nfin 1: one offset each, R13]
+Nuxbp_1 upb up vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuxbp
+Nuxbn_0 upb up vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ upb = not up, nmos half: as Nuxbp [2 units of nfin 1: one offset each, R13]
+Nuxbn_1 upb up vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Nuxbn
+Ndxap_0 dn dnb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn = not dnb, weak: aligns the dn/dnb crossing, as Nuxap [2 units of nfin 1: one offset each, R13]
+Ndxap_1 dn dnb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndxap
+Ndxan_0 dn dnb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dn = not dnb, nmos half: as Nuxan [2 units of nfin 1: one offset each, R13]
+Ndxan_1 dn dnb vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndxan
+Ndxbp_0 dnb dn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb = not dn, weak: as Nuxbp [2 units of nfin 1: one offset each, R13]
+Ndxbp_1 dnb dn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndxbp
+Ndxbn_0 dnb dn vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb = not dn, nmos half: as Nuxbn [2 units of nfin 1: one offset each, R13]
+Ndxbn_1 dnb dn vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndxbn
 * near detector: timing-critical devices are 4 unit instances each (R13)
 * o = nor(qu, qd): high while neither is set
 Nnoa_0 nor_m0 uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p (unit)

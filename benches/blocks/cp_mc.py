@@ -78,12 +78,16 @@ xpfd 0 0 vdd pu pub pd pdb near vdd 0 pfd
 
 def pair_deck(hdr, net, seed):
     mc = 0 if seed is None else 1
-    g = "".join(f"vg{k} g{k} 0 {{{b}*vdd}}\n" for k, b in enumerate(bits(CODE)))
+    # 100 ohm and 2 fF on each driven pin: an ideal source straight on gates stalls trap
+    g = "".join(f"vg{k} g{k}e 0 {{{b}*vdd}}\nrg{k} g{k}e g{k} 100\ncg{k} g{k} 0 2f\n"
+                for k, b in enumerate(bits(CODE)))
     return head(f"cp + pfd pair, seed {seed}", hdr, net, mc, seed) + f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref 5u
 vout out 0 0.35
-ven en 0 {{vdd}}
+ven ene 0 {{vdd}}
+ren ene en 100
+cen en 0 2f
 {g}vref0 refe 0 pulse(0 {{vdd}} 1n 20p 20p 0.98n 2n)
 rref refe ref 100
 cref ref 0 2f
@@ -107,6 +111,8 @@ def main():
     ap.add_argument("--corner", default="tt_0p70v_25c")
     ap.add_argument("--seeds", type=int, default=None, help="default: the corner's mc_seeds")
     ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--pair-seeds", default="", help="design reruns: screen these seeds only "
+                    "(comma-separated) and run their pairs; the full run screens all")
     a = ap.parse_args()
     wd = ROOT / "build" / "cp_mc" / a.corner
     hdr, net, par = spice.corner_files(wd, a.corner, ["cp", "pfd"])
@@ -126,11 +132,13 @@ def main():
             out.append((iu, idn))
         return out
 
+    seeds = ([int(x) for x in a.pair_seeds.split(",")] if a.pair_seeds
+             else list(range(1, nseed + 1)))
     with ThreadPoolExecutor(a.jobs) as ex:
-        res = list(ex.map(screen, range(1, nseed + 1)))
+        res = list(ex.map(screen, seeds))
     mid = VOUTS.index(0.35)
     mis = {}
-    for k, r in zip(range(1, nseed + 1), res):
+    for k, r in zip(seeds, res):
         for j, v in enumerate(VOUTS):
             iu, idn = r[j]
             m = 200 * (iu - idn) / (iu + idn)
@@ -143,17 +151,25 @@ def main():
     mm = list(mis.values())
     allm = [200 * (r[j][0] - r[j][1]) / (r[j][0] + r[j][1]) for r in res for j in range(len(VOUTS))]
     print(f"cp_mc_mismatch_mean_pct = {statistics.mean(mm):.4g}")
-    print(f"cp_mc_mismatch_sigma_pct = {statistics.stdev(mm):.4g}")
+    if len(mm) > 1:
+        print(f"cp_mc_mismatch_sigma_pct = {statistics.stdev(mm):.4g}")
     print(f"cp_mc_mismatch_min_pct = {min(mm):.4g}")
     print(f"cp_mc_mismatch_max_pct = {max(mm):.4g}")
     print(f"cp_mc_mismatch_window_worst_pct = {max(allm, key=abs):.4g}")
     print(f"cp_mc_icp16_mean_ua = {statistics.mean(icp) * 1e6:.5g}")
-    print(f"cp_mc_icp16_sigma_pct = {100 * statistics.stdev(icp) / statistics.mean(icp):.4g}")
+    if len(icp) > 1:
+        print(f"cp_mc_icp16_sigma_pct = {100 * statistics.stdev(icp) / statistics.mean(icp):.4g}")
     worst = sorted(mis, key=lambda k: -abs(mis[k]))[:2]
+
+    # the nominal pair folds parallel units into one device (spice.fold_units: the same
+    # circuit at mc = 0); unfolded it crawled (over 13 minutes at tt)
+    netf = wd / "cells_folded.spice"
+    netf.write_text(spice.fold_units(net.read_text())[0])
 
     def pair(seed):
         tag = "nominal" if seed is None else f"seed{seed:02d}"
-        v = spice.run(pair_deck(hdr, net, seed), wd / f"pair_{tag}", name="pair")
+        v = spice.run(pair_deck(hdr, netf if seed is None else net, seed),
+                      wd / f"pair_{tag}", name="pair")
         for key in ("q1", "q2"):
             if key not in v:
                 raise RuntimeError(f"pair {tag}: {key} missing")
@@ -162,8 +178,8 @@ def main():
     with ThreadPoolExecutor(a.jobs) as ex:
         prs = list(ex.map(pair, [None] + worst))
     for (tag, q, q1, q2), seed in zip(prs, [None] + worst):
-        i = (statistics.mean(icp) if seed is None else
-             (res[seed - 1][mid][0] + res[seed - 1][mid][1]) / 2)
+        r = None if seed is None else res[seeds.index(seed)]
+        i = statistics.mean(icp) if seed is None else (r[mid][0] + r[mid][1]) / 2
         # i(vout) is the current from out through the source: the charge the pump puts
         # into out; net up charge at zero error makes the loop settle with fb leading
         off = -q / i * 1e12

@@ -1,6 +1,6 @@
 * cp release bench: en rises at 1 ns with gain 16 set and out held at 0.35 V; an up pulse
 * of 70 ps (50 % points, 20 ps edges) every 2 ns from 1.5 ns, ideal complements. Charge of
-* the first four pulses after en rises against the settled pulses 20 ns later
+* the first four pulses after en rises against the settled pulses 10 ns later
 * (release_excess_pct, as benches/loop.py's pump_release_excess_pct reads it), and how far
 * vbp and vbn move from their settled values over the first 8 ns.
 * run: python3 benches/lib/rundeck.py benches/blocks/cp_release.sp --corner tt_0p70v_25c --cells cp
@@ -32,16 +32,16 @@ vg3 g3 0 0
 vg4 g4 0 {vdd}
 Xcp up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss cp
 .control
-tran 1p 26n 0 2p
+tran 1p 16n 0 2p
 * pulse k sits at 1.5 + 2k ns: each integral spans 1 ns about it
 meas tran qr0 integ i(vout) from=1.0n to=2.5n
 meas tran qr1 integ i(vout) from=3.0n to=4.5n
 meas tran qr2 integ i(vout) from=5.0n to=6.5n
 meas tran qr3 integ i(vout) from=7.0n to=8.5n
-meas tran qs0 integ i(vout) from=21.0n to=22.5n
-meas tran qs1 integ i(vout) from=23.0n to=24.5n
-meas tran vbp_set avg v(xcp.vbp) from=20n to=26n
-meas tran vbn_set avg v(iref) from=20n to=26n
+meas tran qs0 integ i(vout) from=11.0n to=12.5n
+meas tran qs1 integ i(vout) from=13.0n to=14.5n
+meas tran vbp_set avg v(xcp.vbp) from=11n to=16n
+meas tran vbn_set avg v(iref) from=11n to=16n
 meas tran vbp_max max v(xcp.vbp) from=0.5n to=9n
 meas tran vbp_min min v(xcp.vbp) from=0.5n to=9n
 meas tran vbn_max max v(iref) from=0.5n to=9n
