@@ -550,6 +550,29 @@ def bands(hdr, netlist, workdir, cp, *, levels, loads):
 STARTUP_NS = (1, 2, 4, 6, 8, 10, 15, 20, 25, 30, 35, 40, 50, 60, 80, 100, 130, 160, 200,
               250, 300, 400, 500, 700, 1000)
 T_EN = 10e-9             # en rises here
+# the step bound after the en edge, as benches/blocks/bias_startup.sp runs it: at most 2 ps
+# over the first ns and 10 ps to 80 ns (the fast start's one-shot ends by ~45 ns); with
+# larger steps the bias's Newton iterate goes NaN within the edge ("trouble with node
+# xb.enb" at tt_0p70v_25c with cells/bias.sp of 5941a63, by trap and by gear;
+# doc/notes/bias-power-down-weak-nodes.md, doc/notes/modelbench-startup-step-bound.md)
+EN_BOUND = ((1e-9, 2e-12), (80e-9, 10e-12))
+
+
+def breakpoint_train(t0, bounds, name="vbk", node="bk"):
+    """A voltage source whose pwl corners, every step of each (span, step) of bounds from
+    t0 on, are breakpoints: the simulator's step cannot cross one, so its largest step
+    there is that step.  1 Gohm to ground; nothing else connects to it."""
+    pts, t, s = [(0.0, 0.0), (t0 - 10e-12, 0.0)], t0 - 10e-12, 0.0
+    for span, step in bounds:
+        while t < t0 + span - 1e-15:
+            t += step
+            s = 1e-3 - s
+            pts.append((t, s))
+    body = " ".join(f"{a:.6e} {b:g}" for a, b in pts)
+    words = body.split(" ")
+    lines = [" ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
+    return (f"{name} {node} 0 pwl(" + "\n+ ".join(lines) + ")\n"
+            f"r{name} {node} 0 1g\n")
 
 
 def startup(hdr, netlist, workdir, cp, *, levels, loads):
@@ -580,7 +603,9 @@ xcp 0 vdd 0 vdd 0 0 0 0 0 0 irp cpo vdd 0 cp
 vcpo cpo 0 {levels['vmid']:.6f}
 * the ring's gates on vbn and vbp: the vco, stopped (its en low)
 xv vbn vbp b0 b1 b2 b3 b4 0 out vdd 0 vco
-""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(START_BAND))) + f"""
+* the step bound after the en edge (EN_BOUND)
+""" + breakpoint_train(T_EN, EN_BOUND) + "".join(
+        f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(START_BAND))) + f"""
 .option method=trap
 .control
 set wr_singlescale

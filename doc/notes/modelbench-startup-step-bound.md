@@ -1,0 +1,28 @@
+# model bench: the start-up deck's en edge needs the bias bench's step bound
+
+**Runs.**
+- `python3 benches/pll.py model --corner tt_0p70v_25c` from a clone of 46f5d45 (the new
+  pump, cells/bias.sp of b501893): the start-up deck's en edge by trapezoid stopped ("Timestep
+  too small ... trouble with node xb.enb", 0.33 ns after the edge, in a rerun of its deck
+  alone); by gear it ran, and the deck said so ("en edge, gear").
+- The start-up deck alone (levels, then startup; scratch script, not committed) from a
+  clone of 004eded (cells/bias.sp of 5941a63: the fast start): at tt_0p70v_25c and
+  ff_0p735v_m40c the en edge stopped by trapezoid and by gear, with every operating-point
+  option, and the deck fell back to the preset start ("cg preset"), which bypasses the
+  one-shot: the ring read 0 up to 300 ns (tt) and 160 ns (ff_0p735v_m40c) after en. At
+  ss_0p665v_125c the preset start did not come within 1 % of the settled frequency in 1 us
+  (0.958), and the deck failed. The en-edge deck alone at tt stopped 0.66 ns after the
+  edge, "trouble with node xb.enb".
+
+**Cause.** The family of doc/notes/modelbench-bias-en-edge-nan.md and
+doc/notes/bias-power-down-weak-nodes.md: on a large step inside or just after the en
+edge, a device evaluation in the bias goes NaN. The deck stepped up to 0.5 ns. The bias
+helper's own start-up bench (benches/blocks/bias_startup.sp) bounds the step to 2 ps over
+the first nanosecond after the edge and 10 ps to 80 ns (a train of breakpoints), and runs
+at all five corners that way.
+
+**Fix (deck).** The start-up deck takes the same bound (`EN_BOUND`, a pwl source whose
+corners are breakpoints, `breakpoint_train`). The en-edge deck of the tt run above, with
+the bound added, ran by trapezoid in 223 s (38997 points). The preset start stays as the
+last fallback, and the deck and the bench's printout say which start ran
+(`startup_method`, `startup_en_edge`).
