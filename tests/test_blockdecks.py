@@ -304,3 +304,18 @@ def test_figures_missing_scenario():
 def test_rtl_constants():
     g = mb.rtl_constants()
     assert g["g0"] > 0 and g["w"] > 0
+
+
+def test_breakpoint_train_bounds_the_step():
+    """The start-up deck's step bound: corners every 2 ps over the first ns after t0, every
+    10 ps to 80 ns, none before t0 - 10 ps; a source of its own, 1 Gohm to ground."""
+    text = bd.breakpoint_train(10e-9, bd.EN_BOUND)
+    body = text[text.index("pwl(") + 4:text.index(")")].replace("\n+", " ")
+    t = np.array([float(x) for x in body.split()[0::2]])
+    assert t[1] == pytest.approx(9.99e-9) and np.all(np.diff(t) > 0)
+    d = np.diff(t[1:])
+    first = (t[2:] > 10e-9) & (t[2:] <= 11e-9 + 1e-15)
+    later = (t[2:] > 11e-9 + 1e-15)
+    assert np.allclose(d[first], 2e-12, rtol=1e-3) and np.allclose(d[later], 10e-12, rtol=1e-3)
+    assert t[-1] == pytest.approx(90e-9, rel=1e-6)
+    assert "rvbk bk 0 1g" in text
