@@ -26,3 +26,17 @@ corners are breakpoints, `breakpoint_train`). The en-edge deck of the tt run abo
 the bound added, ran by trapezoid in 223 s (38997 points). The preset start stays as the
 last fallback, and the deck and the bench's printout say which start ran
 (`startup_method`, `startup_en_edge`).
+
+**After the fix.** The start-up deck alone (levels, then startup, the ring's load 0.69 fF;
+scratch script, not committed) from a clone of 2ab3e7f: the plain en edge ran at each
+corner tried, ~215 s of analysis for the bias run (38997 points) and 13-19 s for the ring.
+
+| corner | start | ring within 1 % from | ratio at 10, 20, 40, 100 ns |
+|---|---|---|---|
+| tt_0p70v_25c | en edge | 25 ns | 0.763, 0.990, 0.992, 0.995 |
+| ff_0p735v_m40c | en edge | 10 ns | 0.991, 0.996, 0.997, 0.998 |
+| ss_0p665v_125c | en edge | 160 ns | 0.000 (the sample's segment held fewer than two edges; 0.109 at 8 ns, 0.643 at 15 ns), 0.875, 0.982, 0.988 |
+
+ss_0p665v_m40c and ff_0p735v_125c were not run. At ss_0p665v_125c the ring is within 2 %
+from 40 ns and within 1 % only from 160 ns: a slow tail after the fast start, for the bias
+(the model takes the curve as measured).
