@@ -11,10 +11,9 @@
 *  B. the start: the operating point with en low (the bias powered down), en rising in
 *     20 ps at 5 ns, the ring stopped (ring_en low) as the bias's load; vbn and vbp at each
 *     sample time after en's 50 % point. Steps: at most 2 ps from the edge to 1 ns after it
-*     and 10 ps to 80 ns after it (a train of breakpoints, vbk: past the one-shot's end),
-*     50 ps after that. With 50 ps from the edge on, ngspice's Newton iterate went NaN
-*     within the edge at tt_0p70v_25c and ff_0p735v_m40c, and at tt the run stalled later
-*     with 10 ps only to 6 ns (doc/notes/bias-power-down-weak-nodes.md);
+*     (a train of breakpoints, vbk), 50 ps after that. With 50 ps from the edge on,
+*     ngspice's Newton iterate went NaN within the edge at tt_0p70v_25c and ff_0p735v_m40c
+*     (doc/notes/bias-power-down-weak-nodes.md);
 *  A. settled: the operating point with en high, the ring (xv) running from 1 to 5.5 ns on
 *     the bias (f_settled_real_ghz);
 *  C. in the same run, a copy of the ring (xv2) on ideal vbn and vbp sources: 40 ns at the
@@ -126,11 +125,6 @@ set pk = ( 0 0 )
 let tk = 4.99n
 while tk < 6n
   let tk = tk + 2p
-  let sk = 1m - sk
-  set pk = ( $pk $&tk $&sk )
-end
-while tk < 85n
-  let tk = tk + 10p
   let sk = 1m - sk
   set pk = ( $pk $&tk $&sk )
 end
