@@ -35,3 +35,11 @@ so nothing is made up, and a deck that fails both ways still fails the bench.
 **Fix:** none yet: find the device evaluation that returns NaN (likely a wide mid-rail
 transmission gate or the header at zero bias) and give the start a defined path; then the
 en-low and vf-settling checks can run.
+
+**Update (cells/bias.sp at 5941a63).** The powered-down case is explained and fixed in
+bias-power-down-weak-nodes.md: with en low the cell had a static path through its OTA and
+many nodes between two off devices, defined by leakage alone, which these models do not
+back with any gmin. Every node is now held at a rail while en is low, and the en-low
+operating point converges without shunts at the five signoff corners (benches/blocks/
+bias_levels.sp, i_pdn_ua). Not rerun here: the drift condition above (ss models, -40 C,
+0.735 V), the fsel 00 first operating point at tt, and vf's settling into 8.3 pF.
