@@ -74,3 +74,23 @@ with other helpers' runs.
 
 The run before it (7c0a803, the same cells) stopped on the whole deck's operating point:
 doc/notes/loop-reference-phase-at-start.md.
+
+## After the pump's rework (46f5d45)
+
+**Run:** `signoff sim signoff/elaqon.toml loop --corner tt_0p70v_25c` from a clone of
+46f5d45 (the pump of 1.0 uA a code, reworked; cells/bias.sp still that of b501893), with
+ELAQON_JOBS=1. Band 9, code 21 (18.5/19.4 uA up/down), start +75.7 ps, `ring_lag_ps`
+264.4. It printed `pump_release_excess_pct` 36.9 (19.7 with the first-cut pump),
+`q_kick_fc` -1.29 (-0.42 before), `step_error_pct` 15.71 (at comparison 5),
+`fit_gain_err_pct` -16.65 (deck 20.3 MHz, model 16.9 MHz), `fit_damping_err_pct` -8.51,
+`phase_error_ps` 4.572. The gain row misses again: the pump's first comparisons after
+pump_en still deliver more charge than its settled currents, now by more, and the
+release kick is three times larger. The lag is in the model; what is left is cause 1, in
+the pump (cells/cp.sp, the cp helper's). doc/plots/lock_transient.png is this run
+(`python3 benches/loop.py --replot RUN_DIR --plot doc/plots/lock_transient.png`, from the
+run's own loop.dat and errors.csv). The loop run took 2010 s of wall time.
+
+The model bench's kick deck at the same cells (`python3 benches/pll.py model`, tt, from
+the same clone) read q_kick +0.0013 fC at code 16 with the pfd's inputs grounded, against
+the loop bench's -1.29 fC at code 21 from its own release deck (vt preset switch, the
+started deck); the two decks' release differ and were not reconciled in this session.
