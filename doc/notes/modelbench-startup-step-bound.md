@@ -37,6 +37,9 @@ corner tried, ~215 s of analysis for the bias run (38997 points) and 13-19 s for
 | ff_0p735v_m40c | en edge | 10 ns | 0.991, 0.996, 0.997, 0.998 |
 | ss_0p665v_125c | en edge | 160 ns | 0.000 (the sample's segment held fewer than two edges; 0.109 at 8 ns, 0.643 at 15 ns), 0.875, 0.982, 0.988 |
 
-ss_0p665v_m40c and ff_0p735v_125c were not run. At ss_0p665v_125c the ring is within 2 %
+| ss_0p665v_m40c | en edge | 25 ns | 0.000 (as above; 0.832 at 15 ns), 0.976, 0.994, 0.996 |
+| ff_0p735v_125c | en edge | 35 ns | 0.981, 0.988, 0.992, 0.996 |
+
+At ss_0p665v_125c the ring is within 2 %
 from 40 ns and within 1 % only from 160 ns: a slow tail after the fast start, for the bias
 (the model takes the curve as measured).
