@@ -23,17 +23,17 @@ foreach v 0.25 0.35 0.45
   op
   let vbns[k] = v(vbn)
   let vbps[k] = v(vbp)
-  if k = 1
-    let x_err_pct = 100*(v(xb.x)/v(xb.t25) - 1)
-    let iref_err_pct = 100*(i(vmi)*50e3*v(rsx)/v(xb.t25) - 1)
-    let iref_ua = 1e6*i(vmi)
-    let v_iref = v(iref)
-    let v_ao = v(xb.ao)
-    let v_ta = v(xb.ta)
-    let i_on_ua = -1e6*i(vddb)
-  end
   let k = k + 1
 end
+alter vvt dc = 0.35
+op
+let x_err_pct = 100*(v(xb.x)/v(xb.t25) - 1)
+let iref_err_pct = 100*(i(vmi)*50e3*v(rsx)/v(xb.t25) - 1)
+let iref_ua = 1e6*i(vmi)
+let v_iref = v(iref)
+let v_ao = v(xb.ao)
+let v_ta = v(xb.ta)
+let i_on_ua = -1e6*i(vddb)
 let vbn_vlo = vbns[0]
 let vbn_vmid = vbns[1]
 let vbn_vhi = vbns[2]
@@ -42,10 +42,17 @@ let vbp_vmid = vbps[1]
 let vbp_vhi = vbps[2]
 let vbn_span_mv = 1e3*(vbns[2] - vbns[0])
 let vbp_span_mv = 1e3*(vbps[0] - vbps[2])
-print x_err_pct iref_err_pct iref_ua v_iref v_ao v_ta i_on_ua
-print vbn_vlo vbn_vmid vbn_vhi vbp_vlo vbp_vmid vbp_vhi vbn_span_mv vbp_span_mv
+print x_err_pct
+print iref_err_pct
+print iref_ua
+print v_iref
+print v_ao
+print v_ta
+print i_on_ua
+print vbn_vlo vbn_vmid vbn_vhi
+print vbp_vlo vbp_vmid vbp_vhi
+print vbn_span_mv vbp_span_mv
 alter ven dc = 0
-alter vvt dc = 0.35
 op
 let i_pdn_ua = -1e6*i(vddb)
 print i_pdn_ua
