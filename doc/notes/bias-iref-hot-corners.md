@@ -25,10 +25,11 @@ tried on the way (the same scratch decks): an rvt pass of 4 fins left +16.8 % at
 ff_0p735v_125c; rvt of 1 fin pushed ao under the mirror's range at the slow corners
 (-4.9 % to -20.9 %).
 
-**Check** (scratch DC deck /tmp/biash/levels.sp through `benches/lib/rundeck.py --cells
-bias`, HEAD's cell at bc7e66f and the new one side by side, en high, fsel 01, the pump's
-iref diode on iref; the new cell with the fast start and the power-down holds of
-bias-power-down-weak-nodes.md):
+**Check.** New: `python3 benches/lib/rundeck.py benches/blocks/bias_levels.sp --corner C
+--cells bias` (bench at fff4e04, cell at 5941a63: with the fast start and the power-down
+holds of bias-power-down-weak-nodes.md; en high, fsel 01, vt at vmid, the pump's iref
+diode on iref). Before: a scratch copy of the same deck with bc7e66f's cell beside the new
+one (the new cell's figures agreed with the bench's to the last digit shown).
 
 | corner | x vs Vx, new | x vs Vx, before | Iref into the diode vs Vx/Rb, new | before | ao, new |
 |---|---|---|---|---|---|
