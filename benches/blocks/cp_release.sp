@@ -23,18 +23,33 @@ Ren ene en 100
 Cup up 0 2f
 Cupb upb 0 2f
 Cen en 0 2f
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vg0 g0 0 0
-vg1 g1 0 0
-vg2 g2 0 0
-vg3 g3 0 0
-vg4 g4 0 {vdd}
+vdn dne 0 0
+vdnb dnbe 0 {vdd}
+vg0 g0e 0 0
+vg1 g1e 0 0
+vg2 g2e 0 0
+vg3 g3e 0 0
+vg4 g4e 0 {vdd}
+Rdn dne dn 100
+Rdnb dnbe dnb 100
+Rg0 g0e g0 100
+Rg1 g1e g1 100
+Rg2 g2e g2 100
+Rg3 g3e g3 100
+Rg4 g4e g4 100
+Cdn dn 0 2f
+Cdnb dnb 0 2f
+Cg0 g0 0 2f
+Cg1 g1 0 2f
+Cg2 g2 0 2f
+Cg3 g3 0 2f
+Cg4 g4 0 2f
 Xcp up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss cp
 .control
 tran 1p 16n 0 2p
-* pulse k sits at 1.5 + 2k ns: each integral spans 1 ns about it
-meas tran qr0 integ i(vout) from=1.0n to=2.5n
+* pulse k sits at 1.5 + 2k ns: each integral spans it (the first starts at 1.3 ns, after the
+* en edge, whose own charge is release_en_edge_fc)
+meas tran qr0 integ i(vout) from=1.3n to=2.5n
 meas tran qr1 integ i(vout) from=3.0n to=4.5n
 meas tran qr2 integ i(vout) from=5.0n to=6.5n
 meas tran qr3 integ i(vout) from=7.0n to=8.5n
@@ -46,7 +61,7 @@ meas tran vbp_max max v(xcp.vbp) from=0.5n to=9n
 meas tran vbp_min min v(xcp.vbp) from=0.5n to=9n
 meas tran vbn_max max v(iref) from=0.5n to=9n
 meas tran vbn_min min v(iref) from=0.5n to=9n
-meas tran qen integ i(vout) from=0.5n to=1.4n
+meas tran qen integ i(vout) from=0.5n to=1.3n
 let qset = (qs0 + qs1)/2
 let release_pulse1_fc = qr0*1e15
 let release_settled_fc = qset*1e15
