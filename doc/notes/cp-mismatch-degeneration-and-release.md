@@ -39,13 +39,33 @@ nodes.
   ~0.05 V; the off steering device then leaked 0.2 uA at 125 C (up/down 2.7 % apart at
   ff_0p735v_125c, 0.35 V; 0.7 % with the 32 uA tails).
 
-**Measured after the fix** (see the report of this change for the runs; figures there):
-`benches/blocks/cp_mc.py --corner tt_0p70v_25c`, 30 seeds at code 16 and 0.35 V: mismatch
-sigma 3.97 % (mean +0.96 %, -6.6 % to +8.5 %; worst over 0.25-0.45 V 8.8 %), current
-16.03 uA mean, 3.2 % sigma.
+- dmy-side twins of the enable devices (always on) and keepers that hold the enable
+  midpoints at dmy while en is low (commit d128fbd): without the keepers the midpoints
+  drifted (0.57 V and 0.18 V at ff_0p735v_m40c) and en's rise moved up to 0.24 fC.
 
-**Still open.** Nominal matching over out at the hot corners (a scratch DC deck, code 16
-and 31): within 1 % over 0.3-0.5 V at ff_0p735v_125c and 0.3-0.45 V at ss_0p665v_125c, but
-3-6 % at 0.2-0.25 V (the sinks' 100 mV drop plus 4 Ut leaves them out of saturation at
-125 C) and -5 % at 0.5 V at ss_0p665v_125c. The off units' leakage still adds ~0.1 uA at
+**Measured after the fix** (scratch runs of the project's decks; the nominal ones with the
+cells folded by spice.fold_units, the same circuit at mc = 0):
+- `benches/blocks/cp_mc.py --corner C` (cp of 46f5d45, pfd of 21d9369), 30 seeds, code 16,
+  0.35 V: tt_0p70v_25c mismatch sigma 3.97 % (mean +0.96 %, -6.6 to +8.5 %), current
+  16.03 uA, 3.2 % sigma; ss_0p665v_125c 3.19 % (-5.1 to +7.2 %), 15.95 uA, 2.5 % sigma.
+  The pair of the worst seeds: tt seed 11 -10.7 ps, seed 7 -0.03 ps; ss_0p665v_125c
+  seed 7 +6.6 ps, seed 11 -4.7 ps (nominal +5.8 ps): the pfd's share dominates
+  (doc/notes/pfd-mismatch-static-offset.md).
+- `benches/blocks/cp_release.sp` (cp of d128fbd), five corners: first pulse after en within
+  -0.06 to +0.28 % of the settled pulse (was +19.7 % by the loop bench at tt), vbp moves
+  1.1-1.6 mV, vbn 0.02-0.16 mV; en's own edge moves -0.27 to +0.09 fC into out.
+- `benches/blocks/cp.sp` (cp of d128fbd), five corners, gains 1-31, out 0.2-0.5 V:
+  worst nominal up/down mismatch 0.93 % (tt), 1.07 % (ss_0p665v_m40c), 0.49 %
+  (ff_0p735v_m40c); at ss_0p665v_125c 1.07 % over 0.25-0.45 V at gain 16 but 4-6 % at 0.2
+  and 0.5 V; at ff_0p735v_125c 0.74 % at 0.35 V, 1.6-6.1 % at 0.2-0.3 V. Nominal pair
+  offset -1.35 (tt), -0.47, +4.79 (ss -40 C, 125 C), -2.33, -4.68 ps (ff 125 C, -40 C).
+
+**Still open.** (1) The pair's worst seed (~11 ps at tt) and the nominal offset at
+ss_0p665v_125c and ff_0p735v_m40c (+4.8, -4.7 ps): at 16 uA instead of 40 uA a given
+switching charge is 2.5 times as many ps, and the steering pairs (16 x nfin 4, sized for
+40-77 uA) are now oversized; smaller steering units and the pfd's matching are next.
+(2) The bottom of the window at 125 C (sinks out of saturation: 100 mV drop plus 4 Ut).
+(3) Standby leakage into out at ff_0p735v_125c (en low, up = dn = 0): 0.026 nA at
+0.35 V but 2.2 nA at 0.5 V, where OTA B leaves dmy at 0.45 V (its mirror loads, nfin 2,
+were sized for the earlier 4 uA tails). (4) The off units' leakage still adds ~0.1 uA at
 ff_0p735v_125c (code 1 reads 1.10 uA).
