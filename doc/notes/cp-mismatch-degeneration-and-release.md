@@ -50,7 +50,9 @@ cells folded by spice.fold_units, the same circuit at mc = 0):
   16.03 uA, 3.2 % sigma; ss_0p665v_125c 3.19 % (-5.1 to +7.2 %), 15.95 uA, 2.5 % sigma.
   The pair of the worst seeds: tt seed 11 -10.7 ps, seed 7 -0.03 ps; ss_0p665v_125c
   seed 7 +6.6 ps, seed 11 -4.7 ps (nominal +5.8 ps): the pfd's share dominates
-  (doc/notes/pfd-mismatch-static-offset.md).
+  (doc/notes/pfd-mismatch-static-offset.md). Rerun on the cp of d128fbd at tt
+  (`--pair-seeds 11,7`; the added devices move the replica's draws): seed 11 mismatch
+  +5.9 %, pair -12.9 ps; seed 7 +7.6 %, +2.1 ps; nominal pair -1.36 ps.
 - `benches/blocks/cp_release.sp` (cp of d128fbd), five corners: first pulse after en within
   -0.06 to +0.28 % of the settled pulse (was +19.7 % by the loop bench at tt), vbp moves
   1.1-1.6 mV, vbn 0.02-0.16 mV; en's own edge moves -0.27 to +0.09 fC into out.
