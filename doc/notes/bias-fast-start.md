@@ -33,13 +33,18 @@ A ratio of 0 reads a ring too slow to make 12 edges in a 4.5 ns window (the bias
 up). After the one-shot a residual 0.3-0.6 % settles with the filter's own time constant
 (within 0.1 % by 200-400 ns). The coarse corner once the short has opened is at or under
 2.5 MHz, under BW/5 (R11: 3.1 MHz for the lowest BW, 15.7 MHz). Not finished by the end of
-the session: tt_0p70v_25c (the bench at 48581b9 ran over 25 minutes), ss_0p665v_125c and
+the session: tt_0p70v_25c (the bench at 48581b9 stopped after 38 minutes of CPU, unfinished), ss_0p665v_125c and
 ff_0p735v_125c (runs of the 5941a63 bench stopped after 30 minutes to free the CPU), and
-the cell before the change (a scratch run at tt started at 09:04). Earlier scratch decks
+the cell before the change (its scratch run at tt stopped unfinished after 20 minutes), so
+no before figure was measured in this session. Earlier scratch decks
 of the same start at tt (/tmp/analog/su_after.sp, a stopped helper's, the cell without
 the power-down holds): within 1 % at 30 ns, one-shot 28.7 ns, corner 1.59 MHz.
 
 **Still open.** The ring's copy on ideal sources reads 0.6 % (ss_0p665v_m40c) and 2.1 %
 (ff_0p735v_m40c) under the ring on the real bias in a fresh start
 (`f_surrogate_error_pct`); the ratios compare the copy with itself, so this offset
-cancels. The figures of the model bench (startup_t, startup_ratio) must be rerun.
+cancels. The figures of the model bench (startup_t, startup_ratio) must be rerun. Its own start-up
+deck (doc/notes/modelbench-startup-step-bound.md, not this bench) reads ss_0p665v_125c
+within 1 % only from 160 ns (0.875 at 20 ns, 0.982 at 40 ns): the fast start falls short
+there, and this bench did not finish that corner to check it (open). The bench's run time
+at tt (over 38 minutes) is open as well.
