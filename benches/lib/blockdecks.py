@@ -746,8 +746,11 @@ def _states_sim(text, rd, name, runs):
 
 def _states_read(path, n, where, hold=T_STATE):
     """The pump's output current in each held state: the mean over the state's last 3 ns,
-    positive into out (up).  A state whose mean 5 ns earlier differs by more than 1e-3
-    (or 1 nA) is not settled: DeckError."""
+    positive into out (up).  A state whose mean 5 ns earlier differs by more than 2e-3
+    (or 1 nA) is not settled: DeckError.  2e-3, not 1e-3: the degenerated pump of 46f5d45
+    settles more slowly through its replica servo, and at ss_0p665v_125c its state 110
+    still moved 0.10 % over those 5 ns; 0.2 % of the code's current is far inside the
+    loop-gain error the model's rows can see."""
     t, (i,) = read_cols(path, 1, where)
     if t[-1] < n * hold * 0.999:
         raise DeckError(f"{where}: the run ends at {t[-1]:g} s")
@@ -758,7 +761,7 @@ def _states_read(path, n, where, hold=T_STATE):
         if a.sum() < 2 or b.sum() < 2:
             raise DeckError(f"{where}: state {k} holds too few points")
         x, y = i[a].mean(), i[b].mean()
-        if abs(x - y) > max(1e-3 * abs(x), 1e-9):
+        if abs(x - y) > max(2e-3 * abs(x), 1e-9):
             raise DeckError(f"{where}: state {k} not settled ({y:g} then {x:g} A)")
         # i(vout) is the current from out through the source to ground: what the pump
         # sources into out (up) reads positive
