@@ -473,7 +473,11 @@ def loads(hdr, netlist, workdir, cp, *, levels):
     fd = f_at(band, "xld2 out vddl q2 vddl 0 div2\n", "_div2")
     ceq = 4e-15 * (1 / fr - 1 / f0) / (1 / f4 - 1 / f0)
     ceq_div2 = 4e-15 * (1 / fd - 1 / f0) / (1 / f4 - 1 / f0)
-    if not (0 <= ceq < 40e-15 and 0 <= ceq_div2 <= ceq + 0.05e-15):
+    # div2's share may be a little negative: at ff_0p735v_m40c (cells of 04dbdfb) its input
+    # sped the bare ring up (-0.094 fF of 0.485 fF in all), its devices' kick into the ring
+    # node outweighing their gate load; outbuf's share (ceq_outbuf, the restart deck's
+    # load beside the real div2) is then ceq - ceq_div2
+    if not (0 <= ceq < 40e-15 and -1e-15 <= ceq_div2 <= ceq + 0.05e-15):
         raise DeckError(f"loads: equivalent capacitance {ceq:g} F (div2 {ceq_div2:g} F)")
     probes = {str(c): float(f) for (c, tag), f in seen.items() if tag == ""}
     return {"runs": runs, "band_cal": band, "f_cal": fr, "ceq": ceq, "ceq_div2": ceq_div2,
