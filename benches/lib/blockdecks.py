@@ -734,13 +734,33 @@ rusage time tranpoints
 """
 
 
+def _rc_pins(text):
+    """The states deck with each driven pin of the pump through 100 ohm and 2 fF, as
+    benches/blocks/cp.sp drives them: an ideal source straight on a gate stalled a seed's
+    run 32 ps in at ff_0p735v_m40c ("trouble with node vdnb#branch", cells of 04dbdfb)."""
+    pins = ("g0", "g1", "g2", "g3", "g4", "cu", "cub", "cd", "cdb")
+    out = []
+    for line in text.split("\n"):
+        w = line.split()
+        if len(w) >= 3 and w[0].startswith("v") and w[1] in pins and w[2] == "0":
+            p = w[1]
+            out.append(" ".join([w[0], p + "_s"] + w[2:]))
+            out.append(f"r{p}_s {p}_s {p} 100")
+            out.append(f"c{p}_s {p} 0 2f")
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 def _states_sim(text, rd, name, runs):
     """A states deck, its maximum step 0.5 ns, then 0.2 and 0.1 ns where a run stalls (at
-    ff_0p735v_m40c one stalled at an up-to-off step: "trouble with node iref")."""
+    ff_0p735v_m40c one stalled at an up-to-off step: "trouble with node iref"), and last
+    at 0.5 ns with the pins driven through 100 ohm and 2 fF (_rc_pins)."""
     err = None
-    for tm in ("0.5n", "0.2n", "0.1n"):
+    for tm, rc in (("0.5n", False), ("0.2n", False), ("0.1n", False), ("0.5n", True)):
         try:
-            return sim(text.replace(" 0 0.5n\n", f" 0 {tm}\n", 1), rd, name, runs)
+            t = text.replace(" 0 0.5n\n", f" 0 {tm}\n", 1)
+            return sim(_rc_pins(t) if rc else t, rd, name, runs)
         except spice.SimError as e:
             if "too small" not in str(e):
                 raise
