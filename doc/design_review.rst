@@ -9,8 +9,9 @@ row of the specification or the loop's lock; *medium* eats a row's margin or bre
 (standby, recovery, a ratio); *low* costs time or clarity only.
 
 "Covered by" names a bench, deck or test of this repository and the run whose figures are
-quoted; a finding whose covering run has not been made says so. Figures of the CI run are
-in the README's results table.
+quoted; a finding whose covering run has not been made says so. "Runs R" are the loop
+and model bench runs of the README's results table (cells of commit 04dbdfb); CI reprints
+every figure.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +28,9 @@ in the README's results table.
      - Sized from the full sampled third-order loop with the measured band curves at the
        five corners (``doc/notes/loop-sizing.md``): pump LSB 1.0 uA, G0 912, W 256, R1
        12.6 kohm, C1 8 pF, C2 270 fF.
-     - ``model`` bench rows ``bandwidth`` and ``peaking`` at five corners and each N;
-       pytest ``tests/test_model_linear.py`` (second-order limit against a hand-solved
-       loop).
+     - ``model`` bench rows ``bandwidth`` and ``peaking`` at five corners and each N:
+       24.4-28.2 MHz, peaking <= 0.96 dB (the README's runs R, cells of 04dbdfb); pytest
+       ``tests/test_model_linear.py`` (second-order limit against a hand-solved loop).
    * - R2
      - Trim counts off by two: two free-running windows each off by one.
      - medium
@@ -62,8 +63,8 @@ in the README's results table.
      - ``rst`` on the pfd; divider armed and preset while the ring is stopped; ring
        restarted on a retimed reference edge; pfd_rst, pump_en and hold released together
        (``rtl/seq.sv``); the restart deck measures the first-edge error.
-     - ``model`` bench row ``relock`` at five corners; ``logic`` bench cases
-       ``standby_codes_charge``, ``standby_every_cycle_of_band_trim``.
+     - ``model`` bench row ``relock`` at five corners: 38-120 ns (runs R); ``logic`` bench
+       cases ``standby_codes_charge``, ``standby_every_cycle_of_band_trim``.
    * - R6
      - Held-charge leakage of one FinFET switch (5-20 nA at ff_0p735v_125c).
      - high
@@ -112,8 +113,9 @@ in the README's results table.
      - high
      - Coarse current RC-filtered and kept on in standby; fine path degenerated; the pump's
        own iref.
-     - The jitter estimate by source lists the bias (``model`` bench at typical,
-       ``doc/plots/phase_noise.png``); the osc bench prints the gains on vbn and vbp.
+     - The jitter estimate by source lists the bias (``model`` bench at typical: 3.85 ps
+       in all, runs R; the bias dominates, ``doc/notes/noise-bias-dominates.md``: its
+       reduction is open); the osc bench prints the gains on vbn and vbp.
    * - R12
      - Duty at 7 GHz under 20 mV per device.
      - high
@@ -125,8 +127,16 @@ in the README's results table.
      - Mismatch in the lock path: unsplit mirrors give a static offset past the near
        window.
      - high
-     - Mirrors, steering pairs and comparator inputs of >= 16 unit instances.
-     - The model bench's pump deck over ``mc_seeds`` seeds (worst seed's static offset).
+     - Mirrors, steering pairs and comparator inputs of >= 16 unit instances; the pump's
+       units of 0.25 uA share one source resistor a group (offset gain ~7/V instead of
+       ~26/V), reference diode of 20 units, replica legs of 64
+       (``doc/notes/cp-mismatch-degeneration-and-release.md``). Open: the pfd + cp pair's
+       worst-seed static offset, -12.9 ps at tt (seed 11), mostly the pfd's own devices
+       (``doc/notes/pfd-mismatch-static-offset.md``).
+     - ``benches/blocks/cp_mc.py`` (30 seeds: up/down sigma 3.97 % at tt, 3.19 % at
+       ss_0p665v_125c; current sigma 3.2 % and 2.5 %); the model bench's pump deck over
+       ``mc_seeds`` seeds (worst seed 6.0-8.5 % over the corners, runs R), whose pair the
+       model's rows use.
    * - R14
      - Whole-deck runs too slow for CI.
      - low
@@ -151,7 +161,11 @@ in the README's results table.
      - The model starts from the deck's own state (first edge, preset vt and its measured
        frequency, the trimmed code, the nominal pair charge, the release kick); a start of
        60-80 ps; a fit of loop gain and damping.
-     - ``loop`` bench rows ``model_agreement`` and the fit rows at five corners.
+     - ``loop`` bench rows ``model_agreement`` and the fit rows at five corners. The
+       ring's lag on vt is in the model (``tau_ring``, 220-325 ps); open: after pump_en the
+       transistor pump delivers more than its settled charge (``pump_release_excess_pct``
+       38 % at tt), so ``model_agreement`` is unmet at tt (23.0 %) and the fits miss at three
+       corners (runs R; ``signoff/pending``).
    * - N2
      - CPU time of the loop and model benches past their limits.
      - low
@@ -163,8 +177,11 @@ in the README's results table.
      - high
      - Fast-start switch on the bias's coarse filter; START ends on two agreeing counts;
        the model's cold start from the bias + vco start-up deck.
-     - ``model`` bench row ``cold_start`` at five corners; ``logic`` bench case
-       ``start_rising_ring_n3``.
+     - ``model`` bench row ``cold_start`` at five corners: 2.65-2.97 us (runs R); the
+       bias's start-up bench ``benches/blocks/bias_startup.sp`` (within 1 % 10-35 ns after
+       en); ``logic`` bench case ``start_rising_ring_n3`` (a listed miss: with a ring
+       still rising ~0.5 % a window, START ends 0.9 % low and the search picks the next
+       band, ``doc/notes/logic-start-rising-case-fast-start.md``).
    * - N4
      - The trim reads a forced vt still settling; the trimmed code falls where one LSB is
        large.
@@ -173,7 +190,9 @@ in the README's results table.
        11-28 ns); guard of 80 cycles; pump LSB 1.0 uA so the code stays >= 16.
      - ``benches/blocks/lf.sp`` at five corners; ``logic`` bench cases ``trim_n4_n10``, ``trim_n4_n12``,
        ``trim_n4_n14``; the
-       model bench prints the trimmed code and its loop-gain error.
+       model bench prints the trimmed code and its loop-gain error: at N 14 code 21 (tt),
+       31 clamped (both slow corners), 15 (ff_0p735v_125c: one under the aim of 16) and 17
+       (ff_0p735v_m40c), loop-gain error 2-14 % (runs R).
    * - N5
      - PLACE and lock target W x N instead of W.
      - high

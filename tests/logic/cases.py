@@ -27,6 +27,8 @@ from cosim import (A_BAND, A_CODES, A_CTRL, PIN_NAMES, RATIO_OF_N, S, STATES,
 from model.zloop import BandCurves, CycleOut, Plant
 
 LOCK_LIMIT = 6000           # periods from enable to lock before a cold start is a miss
+START_WAIT_CYCLES = 16      # rtl/seq.sv START_WAIT: periods after en before START counts
+W_START_CYCLES = 64         # rtl/seq.sv W_START: periods of a START count window
 
 
 # ---- helpers ----------------------------------------------------------------------------
@@ -256,10 +258,13 @@ async def case_out_of_range(b: Bench):
 
 @scenario("case_start_rising")
 async def case_start_rising(b: Bench):
-    """START with a rising ring (N3): the corner's start-up stretched twofold, so that
-    more START windows read a ring still rising; START must wait for two counts that agree
-    within one (more windows than with the corner's own start-up), and the search must
-    then pick the band it picks with the corner's own start-up."""
+    """START with a rising ring (N3): the corner's start-up stretched so that the ring is
+    still rising through START's first windows (twofold at least; more where the corner's
+    own start-up, with the bias's fast start, is within 1 % before START's third window
+    would close: twofold left it settled before the first count at tt_0p70v_25c with the
+    cells of 04dbdfb, and the case then read nothing of a rising ring). START must wait for
+    two counts that agree within one (more windows than with the corner's own start-up),
+    and the search must then pick the band it picks with the corner's own start-up."""
     v = Verdicts()
     n = 14
     # the reference: the corner's own start-up
@@ -268,13 +273,20 @@ async def case_start_rising(b: Bench):
     ref_band, ref_start = b.tr["band"][-1], b.tr["state"].count(S["START"])
     ref_r = start_ratio_at_search(b, b.p)
     # the stretched start-up
-    slow = dataclasses.replace(b.p, startup_t=[2.0 * t for t in b.p.startup_t])
+    st = np.asarray(b.p.startup_t, float)
+    sr = np.asarray(b.p.startup_ratio, float) / b.p.startup_ratio[-1]
+    low = np.nonzero(np.abs(sr - 1.0) > 0.01)[0]       # points still more than 1 % off
+    t99 = float(st[low[-1] + 1]) if len(low) and low[-1] + 1 < len(st) else float(st[-1])
+    t_third = (START_WAIT_CYCLES + 3 * W_START_CYCLES) / b.p.fref   # START's third window closes
+    stretch = max(2.0, t_third / max(t99, 1e-12))
+    slow = dataclasses.replace(b.p, startup_t=[stretch * t for t in b.p.startup_t])
     await enable(b, n)
     b.new_plant(plant=Plant(slow, mismatch="worst", seed=b.seed))
     ok = await b.run_until(lambda bb: bb.tr["state"][-1] == S["TRIM"], 4000)
     tr = b.tr
     n_start = tr["state"].count(S["START"])
-    c = v.case("start_rising_ring_n3", start_cycles=n_start, start_cycles_ref=ref_start,
+    c = v.case("start_rising_ring_n3", stretch=round(stretch, 2),
+               start_cycles=n_start, start_cycles_ref=ref_start,
                band=tr["band"][-1], band_ref=ref_band,
                ring_ratio_at_search_ref=round(ref_r, 4),
                ring_ratio_at_search=round(start_ratio_at_search(b, slow), 4))

@@ -4,104 +4,139 @@ Elaqon is a 5.0 to 7.0 GHz clock multiplier IP for the forwarded-clock lane of a
 die-to-die link: it multiplies a 500 MHz reference by 10, 12 or 14 and drives the lane
 driver's input. It is an integer-N charge-pump PLL on the ASAP7 predictive FinFET kit at
 0.7 V +-5 %, -40 to 125 C, whose 3-stage current-starved ring is tuned coarsely by a 5-bit
-capacitor bank and finely by a low-gain control voltage. Logic at the reference rate will
-find the band, trim the loop gain, detect lock and run standby; a sampled z-domain model
-will carry the loop rows. This release is the first cut: every analog block in
-hand-written transistors, the whole loop locking at 7.0 GHz at the typical corner.
+capacitor bank and finely by a low-gain control voltage. Logic at the reference rate finds
+the band, trims the loop gain against the ring's measured gain, places the control voltage,
+detects lock and runs standby; a sampled z-domain model, fed by block decks run at each
+corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
 
 ```
- ref_in -[refbuf]-+-> refck (logic)        up/dn            cp_out            vt
-                  |
+ ref_in -[refbuf]-+-> refck ---------------------------------------------+
+                  |                                                       |
                   +-> [ pfd ] ----------------> [ cp ] -----------> [ lf ] -----+--------+
-                       ^  | near, rst            ^ iref, gain[4:0]      ^ hold  |        |
-                       |  +--> logic             |                      | force,vf       v
+                       ^  | near, rst  up/dn     ^ iref, gain[4:0]      ^ hold  | vt     |
+                       |  +--> logic             |  pump_en             | force,vf       v
                        |                      [ bias ]  <----------------+----- vt   vbn, vbp
                        |                       vf, vtok --> logic                       |
                        | fb                                                             v
                        +--- [div567] <-ck2- [ div2 ] <-------- ck ------------------ [ vco ] band[4:0], ring_en
                   fb --> logic  ratio, div_arm                                          |
                                                           clk_out (cload) <-[outbuf]<---+  out_en
+ logic (rtl/elaqon_ctrl): refck, fb, near, vtok in; en, band, gain, ratio, div_arm, ring_en,
+ pump_en, pfd_rst, hold, force, fsel, out_en out; registers CTRL, BAND, STATUS, CODES
 ```
+
+This release: the logic, the model and the model bench are built; the whole transistor
+loop settles from a 60-80 ps starting error and locks at every corner, within 10 ps at
+four of them (10.095 ps at ff_0p735v_m40c); bandwidth, peaking, cold start, relock, power,
+spur and jitter are met at their corners. Unmet, with reasons in `signoff/pending`: lock
+at ff_0p735v_m40c, the model's agreement with the transistor loop after the pump's release
+(model_agreement at tt and the fits of gain and damping), one logic case, the drift rows;
+not built yet: the duty and gate benches and the logic's flow.
 
 ## Results
 
-Each figure names the run that made it. "signoff" is the CI run of
-`signoff run signoff/elaqon.toml` (its table is left in
-`build/signoff/elaqon/spec/table.md`); a row marked pending is listed, with its reason, in
-`signoff/pending`.
+Each figure names the run that made it and whether it comes from the transistor
+schematic (ngspice on the cells, no layout) or from the sampled model (fed by block decks
+of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed off; this
+release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
+reasons, and CI prints that list.
 
-Run of `make plots` (benches/osc.py at each corner, 2026-12-20, this commit's cells):
+Runs "R" below: `signoff sim signoff/elaqon.toml BENCH --corner C` for the benches `loop`
+and `model`, each corner on its own, on a clone of commit 04dbdfb (cells/*.sp as
+committed there; bench code of 04dbdfb-5553e13, whose later commits only let the model
+bench finish at ss_0p665v_125c and ff_0p735v_m40c), 2026-12-21.
 
-| row | limit | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
+| row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
-| range_low, cover_lo_ghz | <= 5.0 GHz | 2.98 | 2.07 | 2.55 | 4.14 | 4.55 |
-| range_high, cover_hi_ghz | >= 7.0 GHz | 11.62 | 8.17 | 10.31 | 13.21 | 16.21 |
-| band_overlap, overlap_pct | >= 25 % | 305 | 119 | 133 | 307 | 498 |
+| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 4.282 | 6.147 | 5.351 | 9.631 | 10.095 **unmet** |
+| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.325 | 0.903 (not judged) | 1.119 (not judged) | 1.598 (not judged) | 1.947 (not judged) |
+| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -88.2 (not judged) | -89.1 | -83.5 | -64.8 (not judged) | -61.6 (not judged) |
+| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 23.02 **unmet** | 12.32 | 13.27 | 4.13 | 2.53 |
+| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -27.33 **unmet** | -17.56 **unmet** | -33.11 **unmet** | +4.27 | +0.47 |
+| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -16.76 **unmet** | -9.84 | -14.99 **unmet** | -7.43 | -8.03 |
+| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 26.3 / 27.7 / 25.9 | 28.2 / 26.1 / 26.5 | 24.4 / 26.2 / 27.1 | 27.4 / 26.6 / 27.5 | 27.7 / 25.6 / 26.3 |
+| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.71 / 0.69 / 0.71 | 0.72 / 0.64 / 0.65 | 0.76 / 0.73 / 0.71 | 0.71 / 0.72 / 0.71 | 0.91 / 0.96 / 0.94 |
+| cold_start: lock_us (<= 3.0 us) | model + RTL | 2.790 | 2.972 | 2.806 | 2.734 | 2.650 |
+| relock: relock_ns (<= 200 ns) | model + RTL | 88 | 56 | 120 | 38 | 80 |
+| jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 3.85 | - | - | - | - |
+| fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -227.1 | - | - | - | - |
+| (diagnostic) band and pump code at N 14, loop bench | schematic | 9 / 21 | 1 / 31 | 6 / 31 | 11 / 16 | 21 / 17 |
+| (diagnostic) band and trimmed code at N 14, cold start | model + RTL | 9 / 21 | 1 / 31 | 6 / 31 | 11 / 15 | 21 / 17 |
+| logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 1 **unmet** (start_rising_ring_n3 at tt) | (in the tt cell) | - | - | (in the tt cell) |
+| false_lock: false_locks (0) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 
-Range and overlap are judged between the vtok trips (vt 0.22 and 0.48 V), a stricter
-reading than the whole fine window. Gains at the 7 GHz band, tt (same run): 5.93 GHz/V on
-vt (0.83 f per volt), 21.0 GHz/V on vbn and -15.9 GHz/V on vbp; ring 0.97 mW, bias 0.16 mW.
+Range and overlap (`osc`, schematic, real bias, div2 and outbuf): the run of 413aa7e
+(cells before the bias's hot-corner and fast-start change 5941a63, which slows the ring at
+the hot corners by design; CI reruns it):
 
-Runs of the loop bench (`benches/loop.py`, the whole transistor deck at N 14, started
-phase-aligned; 64 judged cycles after 32 settling ones):
+| row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
+|---|---|---|---|---|---|
+| range_low, cover_lo_ghz (<= 5.0) | 2.984 | 2.074 | 2.555 | 4.134 | 4.553 |
+| range_high, cover_hi_ghz (>= 7.0) | 11.621 | 8.166 | 10.309 | 13.215 | 16.218 |
+| band_overlap, overlap_pct (>= 25) | 305.15 | 118.88 | 133.20 | 306.36 | 500.17 |
 
-| run | corner | band | phase_error_ps (lock_typical <= 10) | mean offset ps | power_mw (<= 20) | spur_dbc (<= -35) | sim. time |
-|---|---|---|---|---|---|---|---|
-| `make run` at commit 282fa42, 2026-12-20 | tt_0p70v_25c | 9 | 2.33 | +0.77 | 1.34 | -64.7 | 1,483 s, 97,744 steps |
-| CI run (`.ci/run`, clean clone of 3b681b9, empty HOME), 2026-12-20 | tt_0p70v_25c | 9 | 2.33 | +0.77 | 1.34 | -64.7 | 1,278 s, 97,744 steps |
-| the same CI run | ss_0p665v_125c | 2 | 6.24 | +3.56 | 0.96 | -65.6 | 1,269 s, 97,758 steps |
-| the same CI run | ss_0p665v_m40c | 7 | 1.88 | +0.56 | 1.19 | -71.0 | 1,294 s, 97,755 steps |
+Notes on the table:
+- Lock: the whole transistor loop at N 14 from preset codes (the pump code the trim rule
+  gives from the bench's own band runs), a starting phase error of 60-80 ps, the largest
+  reference-to-feedback offset over the last 64 of 80 comparisons. `lock_typical` is the
+  tt cell; `lock_corners` every cell.
+- Bandwidth and peaking: the closed loop of `model.linear` at the code and vt that the RTL's
+  own cold start (cocotb against the model) trimmed and locked, at N 10 / 12 / 14.
+- Cold start and relock: the RTL against the model with the worst of 30 seeds' pump pair
+  (up/down mismatch worst 6.0-8.5 % over the corners), from enable (band search and trim
+  included) and from standby exit after 10 us, to phase within 10 ps, held.
+- Jitter and the figure of merit are estimates at tt (impulse sensitivity from charge
+  kicks, device noise from `.noise`, each source through the sampled loop, 10 kHz to
+  100 MHz at 7.0 GHz); the power in the figure of merit is the block decks' total at
+  7.0 GHz (1.332 mW), stated as such. By source, the bias's noise dominates
+  (`doc/notes/noise-bias-dominates.md`).
+- The logic rows: `python3 benches/logic.py` (cocotb on Icarus, the RTL against the model
+  with the parameters of tt, ss_0p665v_125c and ff_0p735v_m40c in `tests/cases/`, written
+  by the runs R), run on commit 5553e13 in two parts (`--corners tt_0p70v_25c,ss_0p665v_125c`: 61
+  cases; `--corners ff_0p735v_m40c`: 18 cases), one failure in all, listed in
+  `signoff/pending` (`doc/notes/logic-start-rising-case-fast-start.md`).
 
-The spur row is judged at the two slow corners and power and lock at typical (lock at the
-slow corners is printed, not judged). That CI run took 1,534 s in all: every bench and
-corner at once, the loop's three corners about 25 minutes each. The first cut's pfd and
-pump left a static phase offset of about -10 ps, which took all but 1 ps of the lock row's
-margin (8.85 ps at commit 13a02d5); the pfd's complementary outputs now cross together at
-the pump, the pair's offset is -1.0 ps (`doc/notes/cp-pfd-static-offset.md`), and the
-feedback edge settles to within 0.5 ps of its reference edge by the end of the run.
-
-Not built yet, and so pending (see `signoff/pending`): jitter, figure of merit,
-bandwidth, peaking, relock and cold start (model and logic), model agreement, duty
-(30-seed bench), runt width and swing (gate bench), the logic's bench and flow rows, and
-the four planted faults. The project's own drift rows (second review, case 1) are
-unmet: the ring follows its supply about one for one at a fixed band, so a band held over
-temperature and supply needs vt from 0.02 to 1.42 V (extrapolated) over the five corners'
-processes, 0.16 to 0.65 V at typical (bench `drift`, the CI run above), against the
-0.22-0.48 V between the vtok trips.
-
-Plots (each names its run in its title): `doc/plots/tuning_curves.png` (the 32 bands at
-typical and the band edges at the five corners, `make plots`) and
-`doc/plots/lock_transient.png` (vt and each feedback edge's offset from its reference
-edge, `make run`).
+Plots: `doc/plots/tuning_curves.png` (the 32 bands at typical and the band edges at the
+five corners, `make plots` at 413aa7e), `doc/plots/lock_transient.png` (the transistor
+loop and the model from the same start at tt, the loop bench at 46f5d45, its title names
+the run) and `doc/plots/phase_noise.png` (phase noise by source at tt, the estimate's run of
+005626f, named in its title; the pump and bias have changed since).
 
 ## Use
 
-Setup, and the main job: the transistor loop at typical, locked at 7.0 GHz, with its
-figures and the lock-transient plot:
+Setup, and the main job (the whole transistor loop at typical from a 60-80 ps starting
+phase error, locked at 7.0 GHz, beside the model run from the same start, with its figures
+and the lock-transient plot):
 
     make setup && make run
 
-The tests: the whole signoff run, then the project's own tests (pytest):
+The tests (the whole signoff run, then the project's own tests with pytest):
 
     make test
 
 `make test` needs `signoff`, the sign-off command installed on these machines; the
-project does not carry or change it. Its last line is the verdict: only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
-(`signoff/pending`), which CI prints. It also needs ngspice 45 and the ASAP7 kit under
-`$PDK_ROOT`; `.ci/run` installs the Python packages and runs `make test`.
+project does not carry, wrap or change it. Its last line is the verdict: only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and the ASAP7
+kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
+the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
+Signoff runs every bench and corner at once; the loop bench is the long pole (in the
+runs R its judged transient took 2,241 s at tt on a shared machine, about 50 minutes a
+corner with its block decks).
 
 ## Where things are
 
 | path | what |
 |---|---|
 | `cells/` | one block a file, hand-written ngspice subcircuits; `cells/elaqon_pll.sp` wires them |
+| `rtl/` | the control logic, synthesisable SystemVerilog, one module a file (`doc/logic.md`: rules and register map) |
+| `model/` | the sampled z-domain loop (`zloop.py`), the linear loop (`linear.py`), the parameter contract (`params.py`), measurement (`measure.py`) and the jitter estimate (`jitter.py`); `doc/model.md` |
+| `benches/osc.py`, `benches/pll.py`, `benches/loop.py`, `benches/logic.py` | the signoff command benches: tuning curves and drift; the model bench (block decks, then the model with the RTL) and the whole loop; the logic against the model |
+| `benches/lib/` | the block decks (`blockdecks.py`), the model bench's glue (`modelbench.py`), the noise decks (`noise.py`), the cocotb harness (`cosim.py`), ngspice running (`spice.py`, `rundeck.py`) |
+| `benches/blocks/` | each block's own plain bench deck (`python3 benches/lib/rundeck.py DECK --corner C --cells a,b`) |
 | `behav/` | behavioural blocks with the same ports: the loop's reference (`make behav`) |
-| `benches/osc.py`, `benches/loop.py` | the signoff command benches: tuning curves, and the whole loop at N 14 |
-| `benches/blocks/` | each block's own plain bench deck (`python3 benches/lib/rundeck.py DECK --corner C`) |
-| `model/measure.py` | edge, frequency and spur measurement, with known-answer tests in `tests/` |
+| `tests/` | pytest: model, measurement, decks' parsing, cells' rules, the logic (`tests/logic/`), the logic bench's parameter files (`tests/cases/`, generated) and the planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits (copy), the configuration, the pending list |
-| `doc/interfaces.md` | ports, conventions and the first-cut numbers that tie the blocks together |
-| `doc/review.md`, `doc/design_review.rst` | the design reviews' findings and what answers each |
-| `doc/logic.md` | the rules the control logic is to be built to (not built yet) |
+| `doc/interfaces.md` | ports, conventions and the numbers that tie the blocks together |
+| `doc/design_review.rst` | every review finding, its severity, its fix and the test or run that covers it |
 | `doc/notes/` | one note for each design failure met, with its cause and fix |

@@ -209,12 +209,8 @@ ss_0p665v_125c and ff_0p735v_m40c from `tests/cases/<corner>.json`; it prints a 
 case, `failures` (failed cases, lint and the Icarus reset test included) and
 `false_locks`, and exits non-zero only when something could not run.
 
-The bench needs all three parameter files. `tests/cases/ff_0p735v_m40c.json` is not
-generated yet: at commit b90c8d6 its generation failed in a div2 load deck (no operating
-point, node vbn), after fa537e6 on the pump's code-0 current (-0.04 nA up), and at f7ab788
-the tt and ss generations failed too, on a check that code 0 carries no current (1.5 nA
-up at tt, 76 nA at ss); until it exists `python3 benches/logic.py` exits non-zero (a
-missing input is never a pass).
+The bench needs all three parameter files; a missing one stops it with a non-zero exit (a
+missing input is never a pass). All three are now generated (tests/cases/README.md).
 
 Cases (every corner: the cold starts, trims, band ends, out of range, standby, the
 reference stops and the slips; typical: all):
@@ -257,6 +253,33 @@ N fref. A divider overrun starts while lock is high, so any detector has a laten
 that case judges the drop and the recovery instead.
 
 ## Figures
+
+Runs on the RTL of commit 5553e13 with the parameter files now in `tests/cases/` (written
+by the model-bench runs of the README's results, cells of 04dbdfb, with the bias's fast
+start and the reworked pump): `python3 benches/logic.py --corners
+tt_0p70v_25c,ss_0p665v_125c` (61 cases, 337 s on one core) and `--corners ff_0p735v_m40c`
+(18 cases, 90 s): `failures = 1`, `false_locks = 0`. The miss is `start_rising_ring_n3` at
+tt (START with a ring still rising ~0.5 % a window ends 0.9 % low, and the search picks
+band 8 against 9: doc/notes/logic-start-rising-case-fast-start.md); it stays in, listed.
+
+| corner | N | band | gain | locked vt (V) | phase error at the end (ps) | phase within 10 ps (us from enable) | lock flag (us) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 10 | 17 | 20 | 0.339 | -3.18 | 2.73 | 3.40 |
+| tt_0p70v_25c | 12 | 12 | 20 | 0.325 | -3.18 | 2.79 | 3.46 |
+| tt_0p70v_25c | 14 | 9 | 21 | 0.350 | -3.12 | 2.58 | 3.26 |
+| ss_0p665v_125c | 10 | 7 | 28 | 0.291 | -2.58 | 2.97 | 3.55 |
+| ss_0p665v_125c | 12 | 4 | 29 | 0.322 | -2.60 | 2.81 | 3.39 |
+| ss_0p665v_125c | 14 | 1 | 31 | 0.322 | -2.64 | 2.80 | 3.38 |
+| ff_0p735v_m40c | 10 | 31 | 15 | 0.298 | -3.92 | 2.65 | 3.40 |
+| ff_0p735v_m40c | 12 | 26 | 16 | 0.353 | -3.80 | 2.65 | 3.38 |
+| ff_0p735v_m40c | 14 | 21 | 17 | 0.370 | -3.70 | 2.47 | 3.24 |
+
+The lock flag rises after the phase is within 10 ps: it waits for 128 periods of `near`
+and an exact 256-period count window (Lock, above). The cold-start row is judged on the
+phase (model bench), not on the flag.
+
+### Earlier runs (superseded)
+
 
 Runs, on the RTL, harness and cases of commit f29cfa6:
 - `python3 benches/logic.py --corners tt_0p70v_25c,ss_0p665v_125c`: the generated files of
