@@ -65,15 +65,15 @@ bench finish at ss_0p665v_125c and ff_0p735v_m40c), 2026-12-21.
 | logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 1 **unmet** (start_rising_ring_n3 at tt) | (in the tt cell) | - | - | (in the tt cell) |
 | false_lock: false_locks (0) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 
-Range and overlap (`osc`, schematic, real bias, div2 and outbuf): the run of 413aa7e
-(cells before the bias's hot-corner and fast-start change 5941a63, which slows the ring at
-the hot corners by design; CI reruns it):
+Range and overlap (`osc`, schematic, the real bias, div2 and outbuf inputs): the osc bench
+in the CI run of commit 08c296c (`.ci/run` on a clean clone, 2026-12-21; the same cells as
+the runs R):
 
 | row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
-| range_low, cover_lo_ghz (<= 5.0) | 2.984 | 2.074 | 2.555 | 4.134 | 4.553 |
-| range_high, cover_hi_ghz (>= 7.0) | 11.621 | 8.166 | 10.309 | 13.215 | 16.218 |
-| band_overlap, overlap_pct (>= 25) | 305.15 | 118.88 | 133.20 | 306.36 | 500.17 |
+| range_low, cover_lo_ghz (<= 5.0) | 2.915 | 1.913 | 2.524 | 3.236 | 4.497 |
+| range_high, cover_hi_ghz (>= 7.0) | 11.503 | 7.875 | 10.242 | 11.838 | 16.127 |
+| band_overlap, overlap_pct (>= 25) | 324.77 | 185.95 | 141.42 | 532.60 | 510.82 |
 
 Notes on the table:
 - Lock: the whole transistor loop at N 14 from preset codes (the pump code the trim rule
