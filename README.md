@@ -75,6 +75,15 @@ the runs R):
 | range_high, cover_hi_ghz (>= 7.0) | 11.503 | 7.875 | 10.242 | 11.838 | 16.127 |
 | band_overlap, overlap_pct (>= 25) | 324.77 | 185.95 | 141.42 | 532.60 | 510.82 |
 
+The project's drift rows (second review, case 1: a band picked at one temperature or
+supply extreme of the corner's process, held at the others; `drift`, schematic), the same
+CI run:
+
+| row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
+|---|---|---|---|---|---|
+| band_drift_low, drift_vt_min_v (>= 0.22) | 0.217 **unmet** | 0.169 **unmet** | 0.039 **unmet** | 0.318 | 0.221 |
+| band_drift_high, drift_vt_max_v (<= 0.48) | 0.714 **unmet** | 0.761 **unmet** | 1.370 **unmet** | 0.412 | 0.664 **unmet** |
+
 Notes on the table:
 - Lock: the whole transistor loop at N 14 from preset codes (the pump code the trim rule
   gives from the bench's own band runs), a starting phase error of 60-80 ps, the largest
