@@ -45,6 +45,13 @@ Nsp4 mp hold vt vdd pmos_rvt l=20n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}  
 * midpoint driver, on while hold is high (its resistance only settles mp)
 Nsp5 fo hold mp vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ small: drives ~15 fF of switch drains
 Nsp6 fo holdb mp vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+* cp-node keeper, on while hold is high: the pump's output is high-impedance while held (its
+* en is low), and left floating it sat at 0.13 V at tt; the pump's dmy buffer and replica
+* servo follow that node, so at the release it took ~1.2 fC from vt and the pump's first
+* pulses ran ~38 % strong (doc/notes/lf-cp-node-floating-while-held.md). Held at fo, the
+* node and the pump's servos stay at vt through the hold.
+Nsp7 fo hold cp vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ small: charges ~6 fF of pump output within ~0.1 ns, carries only the off pump's leakage
+Nsp8 fo holdb cp vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half, conducts near the top of the window
 
 * ---- force path, on while force is high: vf -- mf -- vt
 * With the bypass closed the path's resistance sits in series with C1 (force time constant):
