@@ -16,7 +16,10 @@ the RTL against the model, with no transistor corner); by hand the same. It
 
 A failed case is counted and listed and stays in. The exit status is non-zero only when
 something could not run: a missing tool or parameter file, a build error, a crash.
-Options: --params-dir DIR (another folder of <corner>.json), --corners a,b, --out DIR.
+Options: --params-dir DIR (another folder of <corner>.json), --corners a,b, --out DIR,
+--only scenario,... (some scenarios, for work), --strict (exit 1 on a failed case: the own
+test of the planted fault codes_cleared_at_standby, which runs the standby and
+reference-loss scenarios alone, because logic_failures holds a listed miss of its own).
 """
 import argparse
 import json
@@ -67,6 +70,9 @@ def main():
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
     ap.add_argument("--only", default="", help="scenarios to run (comma list), for work")
+    ap.add_argument("--strict", action="store_true",
+                    help="exit 1 when a case fails: the own test of the planted fault "
+                         "codes_cleared_at_standby runs the standby cases this way")
     a = ap.parse_args()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -129,6 +135,9 @@ def main():
     log(f"logic: {len(rows)} cases, {time.time() - t_all:.0f} s")
     print(f"failures = {failures}")
     print(f"false_locks = {false_locks}")
+    if a.strict and failures:
+        print(f"logic: strict: {failures} cases failed")
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -179,9 +179,12 @@ every figure.
        the model's cold start from the bias + vco start-up deck.
      - ``model`` bench row ``cold_start`` at five corners: 2.65-2.97 us (runs R); the
        bias's start-up bench ``benches/blocks/bias_startup.sp`` (within 1 % 10-35 ns after
-       en); ``logic`` bench case ``start_rising_ring_n3`` (a listed miss: with a ring
-       still rising ~0.5 % a window, START ends 0.9 % low and the search picks the next
-       band, ``doc/notes/logic-start-rising-case-fast-start.md``).
+       en); ``logic`` bench case ``start_rising_ring_n3`` (a listed miss: with the
+       start-up stretched 20.8-fold the ring is still 0.66 % slow at the search's last
+       trial, ~1 us after en, and band 9, whose centre lies 0.006 % above the tt target,
+       reads slow, so the search keeps band 8 before PLACE; out of reach within the
+       cold-start row, ``doc/notes/logic-start-rising-case-fast-start.md``). Open: the
+       bias's slow tail after the fast start (0.44 % at 100 ns at tt).
    * - N4
      - The trim reads a forced vt still settling; the trimmed code falls where one LSB is
        large.

@@ -224,7 +224,7 @@ reference stops and the slips; typical: all):
 | trim_n4_n10/12/14 | the trim of those runs | counts within one of the settled counts from the band curves (the force step of the corner), gain within one code of G0/D_ideal (or clamped), guard >= 5 tau_force |
 | band_end_fastest, _slowest | ring offset so the target is code 0's (31's) centre | lock on band 0 (31), no sat |
 | out_of_range_slow, _fast | code 0 at vtok_hi at 0.85 N fref; code 31 at vtok_lo at 1.15 N fref | sat, fail, never lock, parked in OFF; fail cleared by enable low |
-| start_rising_ring_n3 | the corner's start-up stretched eightfold | START takes more windows; the same band as with the corner's start-up |
+| start_rising_ring_n3 | the corner's start-up stretched so that the ring is still more than 1 % off when START's third window closes (20.8-fold at tt) | START takes more windows; the same band as with the corner's start-up |
 | place_target_n5 | directed counts 239 and 282 (no plant) | vt_target 0.330 V within 2 mV; CODES reads 101 and 43 |
 | trim_code_known_answers | directed D = 43, 60, 17, 130 | gain and its flag as round(G0/D) clamped |
 | slip_0.01, _0.001, _0.0001 | locked and settled (edge still within 0.5 ps over 64 cycles), standby, pump stalled and ring offset by x (its sign walking the exit's first edge through the reference edge), exit | lock never high |
@@ -260,7 +260,9 @@ start and the reworked pump): `python3 benches/logic.py --corners
 tt_0p70v_25c,ss_0p665v_125c` (61 cases, 337 s on one core) and `--corners ff_0p735v_m40c`
 (18 cases, 90 s): `failures = 1`, `false_locks = 0`. The miss is `start_rising_ring_n3` at
 tt (START with a ring still rising ~0.5 % a window ends 0.9 % low, and the search picks
-band 8 against 9: doc/notes/logic-start-rising-case-fast-start.md); it stays in, listed.
+band 8 against 9: band 9's centre lies 0.006 % above the tt target, and the stretched ring
+is still 0.66 % slow at that trial; doc/notes/logic-start-rising-case-fast-start.md); it
+stays in, listed.
 
 | corner | N | band | gain | locked vt (V) | phase error at the end (ps) | phase within 10 ps (us from enable) | lock flag (us) |
 |---|---|---|---|---|---|---|---|
@@ -367,7 +369,14 @@ Patches for `patch -p1`, applied to a copy of the project, each saying in its fi
 that it is a deliberate test bug:
 - `tests/faults/codes_cleared_at_standby.patch`: the gain code cleared at standby entry.
   Caught by `standby_codes_charge` at each corner, and by `ref_stop_10` and
-  `ref_stop_10000`, whose resume takes the same entry: `logic_failures`.
+  `ref_stop_10000`, whose resume takes the same entry. signoff's faults check judges it by
+  the bench's own run of the scenarios `case_standby` and `case_refloss` at tt_0p70v_25c
+  and ss_0p665v_125c with `--strict` (exit 1 on a failed case; signoff/elaqon.toml), not
+  by `logic_failures`, which fails without the fault (start_rising_ring_n3, a listed miss:
+  doc/notes/logic-start-rising-case-fast-start.md). On a scratch copy of the project with
+  this session's bench (benches/logic.py with --strict) that run passed (9 cases, 75 s)
+  and with the patch failed (6 cases, the three above at both corners); `signoff run` of
+  a clone with only this [[fault]] entry judged it caught.
 - `tests/faults/lock_without_count.patch`: lock after NEAR_PRE cycles of near, without the
   count window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
 
