@@ -60,6 +60,7 @@ a figure that cannot be measured makes it exit non-zero.
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -103,6 +104,10 @@ START_STEP = "2p"        # its largest step (doc/notes/outbuf-rest-level.md)
 SEG_FIRST = 2.5e-9       # band runs: the first vt segment (the ring starts at 20 ps) ...
 SEG = 2.0e-9             # ... and each later one; the ring's frequency settles with
 SEG_READ = 0.8e-9        # ~0.25 ns after a vt step; read over each segment's last 0.8 ns
+RSHUNT = (1e9, 1e8)      # the shunt from every node (ohm): 1 Gohm (doc/notes/loop-step-size.md),
+                         # 0.1 Gohm where a whole deck finds no operating point with it
+                         # (ss_0p665v_m40c at fdac86f: doc/notes/loop-restart-op-ss-cold.md)
+OP_FAILED = re.compile(r"(?i)operating point could not|initial timepoint|transient op failed")
 JOBS = int(os.environ.get("ELAQON_JOBS", "2"))   # ngspice processes at once, as
                                                  # benches/lib/blockdecks.py reads it
 
@@ -256,20 +261,21 @@ class Loop:
         self.lf = lf_values(self.blocks, self.p)
         self.log = []
         self.edges = {}
+        self.rshunt = {}            # deck -> the shunt its operating point solved with
 
-    def deck(self, title, body, method="trap"):
+    def deck(self, title, body, method="trap", rshunt=RSHUNT[0]):
         return (f"* {title}\n.include {self.hdr}\n.param mc=0\n{self.blocks}\n"
                 f".include {spice.ROOT / 'cells' / 'elaqon_pll.sp'}\n"
-                f".option method={method} rshunt=1e9\n{body}\n.end\n")
+                f".option method={method} rshunt={rshunt:g}\n{body}\n.end\n")
 
-    def sim(self, name, body, method="trap"):
+    def sim(self, name, body, method="trap", rshunt=RSHUNT[0]):
         t0 = time.time()
-        vals = spice.run(self.deck(name, body, method), self.dir / name, name=name)
+        vals = spice.run(self.deck(name, body, method, rshunt), self.dir / name, name=name)
         pts, sec = spice.rusage((self.dir / name / f"{name}.log").read_text())
         self.log.append((name, pts, sec, time.time() - t0))
         return vals
 
-    def started(self, name, circuit, drive, analysis):
+    def started(self, name, circuit, drive, analysis, shunt_of=None):
         """Run a deck from its start (doc/notes/outbuf-rest-level.md).
 
         circuit: the deck's instances and fixed elements; drive(start) returns its
@@ -296,7 +302,19 @@ rusage time tranpoints
               if "#" not in k and k.lower() not in ("0", "time")]
         nodeset = "".join(".nodeset " + " ".join(ns[i:i + 8]) + "\n"
                           for i in range(0, len(ns), 8))
-        return self.sim(name, circuit + drive(False) + nodeset + analysis)
+        # the deck's own operating point by Newton from that state, with the 1 Gohm shunts;
+        # where it finds none, with 0.1 Gohm (RSHUNT), from the first shunt that solved a
+        # deck of the same circuit (`shunt_of`): doc/notes/loop-restart-op-ss-cold.md
+        tries = [r for r in RSHUNT if r <= self.rshunt.get(shunt_of, RSHUNT[0])]
+        for k, rsh in enumerate(tries):
+            try:
+                v = self.sim(name, circuit + drive(False) + nodeset + analysis, rshunt=rsh)
+            except spice.SimError as e:
+                if k + 1 < len(tries) and OP_FAILED.search(str(e)):
+                    continue
+                raise
+            self.rshunt[name] = rsh
+            return v
 
     def need(self, vals, keys, where):
         out = []
@@ -695,7 +713,7 @@ set wr_singlescale
 wrdata loop.dat v(refck) v(fb) v(clk_out) v(xpll.vt) i(vdd)
 rusage time tranpoints
 .endc
-""")
+""", shunt_of="restart")
         a = np.loadtxt(self.dir / "loop" / "loop.dat")
         t = a[:, 0]
         return {"t": t, "refck": a[:, 1], "fb": a[:, 2], "clk": a[:, 3], "vt": a[:, 4],
@@ -1013,6 +1031,8 @@ def replot(run_dir, path, label=None):
 
 
 def print_log(L, t_start, wall):
+    for name, rsh in L.rshunt.items():
+        print(f"rshunt_{name}_ohm = {rsh:g}")
     for name, pts, sec, w in L.log:
         print(f"steps_{name} = {pts if pts is not None else -1}")
         print(f"seconds_{name} = {sec if sec is not None else w:.1f}")

@@ -1,0 +1,25 @@
+# loop bench: the restart deck found no operating point at ss_0p665v_m40c (after the cp-node keeper)
+
+**Run:** `signoff sim signoff/elaqon.toml loop --corner ss_0p665v_m40c --out
+build/signoff/loop3_ss_0p665v_m40c`, from a clone of fdac86f (the lf cell with its cp-node
+keeper, doc/notes/lf-cp-node-floating-while-held.md). The levels, band, lock-point and
+pump decks ran; the restart deck (the whole deck, loop held) stopped on its operating
+point: dynamic gmin, true gmin and source stepping all failed, "Transient op failed,
+timestep too small; initial timepoint: trouble with sw_pre-instance spre". At 04dbdfb the
+same deck solved there after dynamic gmin stepping.
+
+**What was tried** (scratch copies of that restart deck, operating point only): the start
+run's last point leaves C1 at 7 mV and the follower's output at 0.115 V while vt is preset
+at 0.288 V (C1 charges through R1 over ~100 ns; the start run is 3 ns). Setting the
+.nodeset of vc1, fo, mp, mf and the pump's output to the preset vt did not solve it
+(3.5 minutes, the same failure). With 0.1 Gohm shunts in place of 1 Gohm it solved after
+dynamic gmin stepping in 13 s, at vt 0.2877 V, vc1 0.2876 V, fo 0.2869 V, the pump's output
+0.2868 V, dmy 0.2913 V. Newton's reach from the start state moves with small changes of the
+deck, as doc/notes/loop-operating-point.md found; the cause was not isolated further.
+
+**Fix (bench, benches/loop.py):** a deck whose operating point fails with the 1 Gohm shunts
+is run again with 0.1 Gohm (`RSHUNT`), as the model bench's restart deck does
+(doc/notes/modelbench-restart-op-ff-cold.md); the loop deck starts from the shunt that the
+restart deck needed (the same circuit). The bench prints each started deck's shunt
+(`rshunt_NAME_ohm`). 0.1 Gohm draws 2.9 nA from vt at 0.29 V: over a 2 ns period 5.8 aC,
+0.2 ps of static offset at 31 uA.
