@@ -7,24 +7,28 @@
 * by the bias cell (vf from its ladder and mux), stepped vlo -> vhi -> vlo, then released.
 .param mc=0
 .option method=trap
-.param vtv=0.35 hl=0 fc=0 cpv=0 vfv=0.7
+.param vtv=0.35 hl=0 fc=0 cpv=0 vfv=0.7 rcp=1m
 vdd vdd 0 {vdd}
 vcs csp 0 {cspread}
 vrs rsp 0 {rspread}
 
 * ---- X1: vt forced; cp and vf sources set per measurement (currents read through them)
 vvt1 vt1 0 dc {vtv} ac 1
-vcp1 cp1 0 {cpv}
+* cp through rcp: 1 mohm while the pump path is measured, 1e15 ohm (the off pump's
+* high-impedance output, held at fo by the cp-node keeper Nsp7/Nsp8) while held or forced
+vcp1 cp1s 0 {cpv}
+Rcp1 cp1s cp1 {rcp}
 vvf1 vf1 0 {vfv}
 vh1 hold1 0 {hl*vdd}
 vf1c force1 0 {fc*vdd}
 vdd1 vdd1 0 {vdd}
 X1 cp1 vt1 hold1 force1 vf1 vdd1 0 lf
 
-* ---- X2: held from t=0, cp and vf at the rails that pull hardest; vt2 is set to 0.5 V
+* ---- X2: held from t=0, vf at the rail that pulls hardest, cp the off pump (5 fF, held at
+* fo by the keeper; it was a 0 V source before the keeper); vt2 is set to 0.5 V
 * through an ideal switch (1e16 ohm open: 50 aA) that opens at 5 ns; 0.5 V is the window's
 * top, where the held node leaks most
-vcp2 cp2 0 0
+ccp2 cp2 0 5f
 vvf2 vf2 0 {vdd}
 vh2 hold2 0 {vdd}
 vf2c force2 0 0
@@ -45,14 +49,15 @@ ccp3 cp3 0 5f
 X3 cp3 vt3 hold3 force3 vf3 vdd 0 lf
 
 * ---- X4: force steps with the bias cell as vf's source (its own supply, en high), hold
-* high, the pump node on a source. fsel 00 (vlo) until 20 ns, 10 (vhi) until 320 ns, 00 until
-* 620 ns; force falls at 620 ns (release kick). The bias's vt input is the filter's vt.
+* high, the pump node the off pump (5 fF, held at fo by the keeper; a 0.35 V source before
+* it). fsel 00 (vlo) until 20 ns, 10 (vhi) until 320 ns, 00 until 620 ns; force falls at
+* 620 ns (release kick). The bias's vt input is the filter's vt.
 vddb4 vddb4 0 {vdd}
 vs14 fs14 0 pwl(0 0 20n 0 20.02n {vdd} 320n {vdd} 320.02n 0)
 vs04 fs04 0 0
 vfo4 force4 0 pwl(0 {vdd} 620n {vdd} 620.02n 0)
 vh4 hold4 0 {vdd}
-vcp4 cp4 0 0.35
+ccp4 cp4 0 5f
 Xb4 vt4 vddb4 fs04 fs14 vf4 iref4 vbn4 vbp4 vtok4 vddb4 0 bias
 * the pump's iref diode as the bias's iref load (2 units of cp's nmos)
 Nl4 iref4 iref4 0 0 nmos_lvt l=160n nfin=8 delvtrand=0
@@ -73,6 +78,7 @@ foreach v 0.2 0.35 0.5
   alterparam hl=0
   alterparam fc=0
   alterparam cpv={$v+0.005}
+  alterparam rcp=1m
   alterparam vfv=$v
   reset
   op
@@ -81,11 +87,12 @@ foreach v 0.2 0.35 0.5
   alterparam hl=1
   alterparam fc=1
   alterparam cpv=$v
+  alterparam rcp=1e15
   alterparam vfv={$v+0.005}
   reset
   op
   let rf[k] = -5m / i(vvf1)
-  * held: hold high, force low, cp at 0 V, vf at vdd: current drawn out of vt
+  * held: hold high, force low, cp left to the keeper, vf at vdd: current drawn out of vt
   alterparam hl=1
   alterparam fc=0
   alterparam cpv=0
