@@ -14,8 +14,10 @@ vrs rsp 0 {rspread}
 
 * ---- X1: vt forced; cp and vf sources set per measurement (currents read through them)
 vvt1 vt1 0 dc {vtv} ac 1
-* cp through rcp: 1 mohm while the pump path is measured, 1e15 ohm (the off pump's
-* high-impedance output, held at fo by the cp-node keeper Nsp7/Nsp8) while held or forced
+* cp through rcp: 1 mohm while the pump path is measured; 1 Gohm while held or forced (the
+* off pump's high-impedance output, held at fo by the cp-node keeper Nsp7/Nsp8: held with
+* cpv 0, the source pulls 0.2-0.5 nA out of the keeper, as a leaking off pump would; 1e15
+* ohm left the operating point unsolved at -40 C, 'trouble with node cp1')
 vcp1 cp1s 0 {cpv}
 Rcp1 cp1s cp1 {rcp}
 vvf1 vf1 0 {vfv}
@@ -87,7 +89,7 @@ foreach v 0.2 0.35 0.5
   alterparam hl=1
   alterparam fc=1
   alterparam cpv=$v
-  alterparam rcp=1e15
+  alterparam rcp=1e9
   alterparam vfv={$v+0.005}
   reset
   op
