@@ -7,17 +7,18 @@
 * by the bias cell (vf from its ladder and mux), stepped vlo -> vhi -> vlo, then released.
 .param mc=0
 .option method=trap
-.param vtv=0.35 hl=0 fc=0 cpv=0 vfv=0.7 rcp=1m
+.param vtv=0.35 hl=0 fc=0 cpv=0 vfv=0.7 rcp=1
 vdd vdd 0 {vdd}
 vcs csp 0 {cspread}
 vrs rsp 0 {rspread}
 
 * ---- X1: vt forced; cp and vf sources set per measurement (currents read through them)
 vvt1 vt1 0 dc {vtv} ac 1
-* cp through rcp: 1 mohm while the pump path is measured; 1 Gohm while held or forced (the
-* off pump's high-impedance output, held at fo by the cp-node keeper Nsp7/Nsp8: held with
-* cpv 0, the source pulls 0.2-0.5 nA out of the keeper, as a leaking off pump would; 1e15
-* ohm left the operating point unsolved at -40 C, 'trouble with node cp1')
+* cp through rcp: 1 ohm while the pump path is measured (subtracted from its resistance);
+* 1 Gohm while held or forced (the off pump's high-impedance output, held at fo by the
+* cp-node keeper Nsp7/Nsp8: held with cpv 0, the source pulls 0.2-0.5 nA out of the
+* keeper, as a leaking off pump would). 1 mohm and 1e15 ohm left operating points unsolved
+* at the -40 C corners ('trouble with node cp1')
 vcp1 cp1s 0 {cpv}
 Rcp1 cp1s cp1 {rcp}
 vvf1 vf1 0 {vfv}
@@ -80,11 +81,11 @@ foreach v 0.2 0.35 0.5
   alterparam hl=0
   alterparam fc=0
   alterparam cpv={$v+0.005}
-  alterparam rcp=1m
+  alterparam rcp=1
   alterparam vfv=$v
   reset
   op
-  let rp[k] = -5m / i(vcp1)
+  let rp[k] = -5m / i(vcp1) - 1
   * force path on (hold high, force high): vf 5 mV above vt
   alterparam hl=1
   alterparam fc=1
