@@ -10,9 +10,11 @@
 * gate from vt to the midpoint has almost no voltage across it and its gates sit ~0.35 V
 * beyond cut-off on both devices (R6). What the held node still loses is mostly gate
 * tunnelling of the off devices on vt and vc1 (in proportion to their fins; it grows with
-* vt): 0.32-0.80 nA at vt 0.5 V over the five corners, droop <= 1.2 mV in 10 us
-* (benches/blocks/lf.sp; 0.19-0.62 nA and 0.75 mV before the bypass and the wider force
-* path). With the hold midpoint left undriven it is 33 nA at ff_0p735v_125c (48 mV).
+* vt): 0.32-0.68 nA at vt 0.5 V over the five corners, droop <= 1.03 mV in 10 us, with the
+* cp node held by its keeper (benches/blocks/lf.sp at 4b2a99f; 0.32-0.80 nA and 1.2 mV
+* with cp on a 0 V source before the keeper; 0.19-0.62 nA and 0.75 mV before the bypass and
+* the wider force path). With the hold midpoint left undriven it is 33 nA at
+* ff_0p735v_125c (48 mV).
 * The vt-side gates are rvt, the lowest-leaking flavour whose on-resistance fits at
 * 0.665 V (sram needs > 500 fins a device for the same resistance at -40 C). Pump path
 * 0.24-0.69 kohm, force path 0.29-0.97 kohm over vt 0.2-0.5 V and the corners.

@@ -1,0 +1,79 @@
+# lf: the pump's output node floated while held (the loop bench's release kick and excess)
+
+**Failure.** The loop bench at the cells of 04dbdfb (`signoff sim signoff/elaqon.toml loop`,
+five corners) gave the model a release kick `q_kick_fc` of -0.62 to -1.60 fC and read
+`pump_release_excess_pct` +38.2 (tt), +22.3, -17.8 (ss 125 C, -40 C), +6.8, +38.2 (ff
+125 C, -40 C), and its settled currents at ss_0p665v_m40c (code 31) 27.5/36.6 uA up/down.
+The pump's own release bench (benches/blocks/cp_release.sp) reads the first pulse within
+0.3 % of the settled one. The model, given the kick but not the excess, corrected more
+slowly than the deck at tt and ss (step_error_pct 23.0 at tt, fit gain -27 %).
+
+**Cause.** While hold is high the pump is off (en low) and its output is high-impedance:
+the lf's pump path is open and cp's out-side enable devices are off. Nothing set that node.
+In a scratch copy of the loop bench's pump deck at tt (run folder of the run above, v(cpo),
+dmy, vbp and the replica's x recorded), the node sat at 0.128 V while vt was held at 0.348 V;
+cp's dmy buffer (OTA B) followed it to 0.209 V and the replica servo (OTA A) set vbp for a
+drain at that level (vbp 0.370 V, settled 0.339 V). At the release the node joined vt
+through the pump path: about 5.6 fF x 0.22 V, the -1.23 fC kick; then dmy slewed up over
+~3 ns and vbp took more than 4 ns to settle, so the first comparison after the release got
+38 % more charge than a settled pump gives, and the pump deck's "settled" reads 8 ns later
+were still moving at the slow corner (ss_0p665v_m40c). The whole deck has the same node
+and does the same: its vt fell 4.4 mV within 20 ps of the release and stood 3.44 mV low
+0.95 ns later (loop/loop.dat of the tt run), against 3.45 mV in the pump deck. So the pump
+deck measured what the deck has; the model lacked the excess. cp_release.sp holds out at
+0.35 V with a source, so it cannot see this.
+
+The node's level is set by leakage and by whatever else pulls on it: the loop decks' 1 Gohm
+shunts (`rshunt`, doc/notes/loop-step-size.md) are the strongest pull on it there, which is
+why the loop bench's pump deck and the model bench's kick deck (no shunt unless its
+operating point fails) read different kicks (-1.29 fC against +0.0013 fC at 46f5d45). In
+the product it would drift with leakage over a hold of any length.
+
+**Fix (cells/lf.sp, commit fdac86f).** A small T-gate (Nsp7/Nsp8, lvt nfin 2) ties the cp
+node to the follower's output fo while hold is high, as Nsp5/Nsp6 already do for the pump
+path's midpoint. The pump's output, its dmy buffer and its replica then sit at vt through
+any hold, and the gate from cp to the midpoint has ~0 V across it. When hold falls it opens,
+with the pump path closing beside it. It needs no new port and no change in cp.
+
+**Measured after the fix** (scratch copies of the five runs' pump decks, the lf cell with
+Nsp7/Nsp8 added, read as benches/loop.py reads them):
+
+| corner | q_kick fC before / after | release excess % before / after | icp up/dn uA before / after |
+|---|---|---|---|
+| tt_0p70v_25c | -1.23 / -0.09 | +38.2 / -5.4 | 17.8/18.9 / 17.95/18.72 |
+| ss_0p665v_125c | -0.62 / -0.15 | +22.3 / -4.5 | 20.6/22.0 / 20.7/21.7 |
+| ss_0p665v_m40c | -0.80 / +0.29 | -17.8 / -3.4 | 27.5/36.6 / 30.98/32.01 |
+| ff_0p735v_125c | -1.14 / -0.37 | +6.8 / -9.4 | 12.2/12.6 / 12.14/12.59 |
+| ff_0p735v_m40c | -1.60 / +0.03 | +38.2 / -5.0 | 19.0/19.7 / 18.98/19.77 |
+
+At ss_0p665v_m40c the pump now delivers its design 31 uA at code 31 in both directions:
+the 33 % up/down gap of the earlier runs was the servo still settling from the floating
+node, not a lack of headroom. What is left of the excess (-3 to -9 %: the first pulse after
+a long idle gives a little less than the settled ones, as the pump's memory of the pulse
+before, doc/notes/loop-pump-deck.md item 2) and of the kick is small beside a 1.9 fC pulse.
+
+**The lf bench before and after** (`python3 benches/lib/rundeck.py benches/blocks/lf.sp
+--corner C --cells lf,bias`: before, the bench and cells of 04dbdfb, cp on a 0 V source
+while held; after, the bench of 4b2a99f, cp through 1 Gohm from 0 V while held, i.e. the off
+pump's high-impedance output with 0.2-0.5 nA pulled from it). The held-node leakage is at
+vt 0.5 V; the droop is 10 us of hold from 0.5 V; the steps are vt's move at hold entry and
+exit (X3, cp on 5 fF).
+
+| corner | leak nA | droop mV | follower error mV | hold entry / exit mV | static uW |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.464 / 0.464 | 0.562 / 0.562 | 6.2 / 5.5 | 0.341, -0.237 / 0.343, -0.142 | 5.89 / 5.87 |
+| ss_0p665v_125c | 0.799 / 0.535 | 0.800 / 0.537 | 17.8 / 16.7 | 0.548, -0.517 / 0.550, -0.386 | 4.47 / 4.22 |
+| ss_0p665v_m40c | 0.325 / 0.324 | 0.326 / 0.327 | 9.3 / 9.3 | 0.140, -0.025 / 0.140, -0.052 | 5.44 / 5.44 |
+| ff_0p735v_125c | 0.779 / 0.680 | 1.171 / 1.024 | 13.0 / 19.5 | 0.469, -0.313 / 0.472, -0.143 | 6.88 / 6.25 |
+| ff_0p735v_m40c | 0.633 / 0.634 | 0.953 / 0.953 | 3.0 / 3.0 | 0.214, -0.021 / 0.216, +0.046 | 8.39 / 8.38 |
+
+The pump- and force-path resistances, R1 and the force time constants are unchanged (to
+0.01 %). At the hot corners the held node leaks less (the cp-side gate no longer has 0.5 V
+across it); at ff_0p735v_125c the follower's error grows to 19.5 mV (it now also holds
+the cp node against the pulled 0.5 nA), inside the 22 mV the cell's comment allows.
+
+**Bench fixes on the way** (benches/blocks/lf.sp): with a source straight on cp while
+held, the keeper would fight it, so X1 reaches cp through `rcp` (1 ohm, subtracted, for the
+pump path; 1 Gohm while held or forced) and X2 and X4 load cp with 5 fF as X3 does. With
+1 mohm and 1e15 ohm the first and the forced operating points found no solution at the
+-40 C corners ('trouble with node cp1'); 1 ohm and 1 Gohm solve at all five.
