@@ -16,18 +16,19 @@ cp's dmy buffer (OTA B) followed it to 0.209 V and the replica servo (OTA A) set
 drain at that level (vbp 0.370 V, settled 0.339 V). At the release the node joined vt
 through the pump path: about 5.6 fF x 0.22 V, the -1.23 fC kick; then dmy slewed up over
 ~3 ns and vbp took more than 4 ns to settle, so the first comparison after the release got
-38 % more charge than a settled pump gives, and the pump deck's "settled" reads 8 ns later
-were still moving at the slow corner (ss_0p665v_m40c). The whole deck has the same node
+38 % more charge than a settled pump gives. The whole deck has the same node
 and does the same: its vt fell 4.4 mV within 20 ps of the release and stood 3.44 mV low
 0.95 ns later (loop/loop.dat of the tt run), against 3.45 mV in the pump deck. So the pump
 deck measured what the deck has; the model lacked the excess. cp_release.sp holds out at
 0.35 V with a source, so it cannot see this.
 
-The node's level is set by leakage and by whatever else pulls on it: the loop decks' 1 Gohm
-shunts (`rshunt`, doc/notes/loop-step-size.md) are the strongest pull on it there, which is
-why the loop bench's pump deck and the model bench's kick deck (no shunt unless its
-operating point fails) read different kicks (-1.29 fC against +0.0013 fC at 46f5d45). In
-the product it would drift with leakage over a hold of any length.
+The node's level is set by leakage and by whatever else pulls on it: the same scratch deck
+without the loop decks' 1 Gohm shunts (`rshunt`, doc/notes/loop-step-size.md) left it at
+0.272 V instead of 0.128 V, and vt then still stood 1.4 mV low 0.9 ns after the release.
+The model bench's kick deck (no shunt unless its operating point fails; code 16, the pfd's
+inputs grounded) read +0.0013 fC at 46f5d45 against the loop bench's -1.29 fC; how much of
+that difference is the shunts was not run. In the product the node would drift with
+leakage over a hold of any length.
 
 **Fix (cells/lf.sp, commit fdac86f).** A small T-gate (Nsp7/Nsp8, lvt nfin 2) ties the cp
 node to the follower's output fo while hold is high, as Nsp5/Nsp6 already do for the pump
@@ -46,9 +47,10 @@ Nsp7/Nsp8 added, read as benches/loop.py reads them):
 | ff_0p735v_125c | -1.14 / -0.37 | +6.8 / -9.4 | 12.2/12.6 / 12.14/12.59 |
 | ff_0p735v_m40c | -1.60 / +0.03 | +38.2 / -5.0 | 19.0/19.7 / 18.98/19.77 |
 
-At ss_0p665v_m40c the pump now delivers its design 31 uA at code 31 in both directions:
-the 33 % up/down gap of the earlier runs was the servo still settling from the floating
-node, not a lack of headroom. What is left of the excess (-3 to -9 %: the first pulse after
+At ss_0p665v_m40c the pump now delivers its design 31 uA at code 31 in both directions
+(27.5/36.6 uA before): the up/down gap of the earlier runs came with the floating node (most
+likely the servo still settling from it 8 ns after the release, when the deck reads its
+settled currents), not from a lack of headroom at 0.665 V. What is left of the excess (-3 to -9 %: the first pulse after
 a long idle gives a little less than the settled ones, as the pump's memory of the pulse
 before, doc/notes/loop-pump-deck.md item 2) and of the kick is small beside a 1.9 fC pulse.
 
