@@ -23,7 +23,7 @@ At ff_0p735v_125c the same order: 10.01 as run, 9.53 with an ideal pair, 7.14 wi
 7.0 GHz, 3.28 with the sign flipped; at tt 2.48 as run and 7.01 with f0 at 7.0 GHz.
 
 So the judged window holds the tail of the correction from 70 ps (the slow R1 C1 pole-zero
-pair: ~6.5-8 ps with a perfect preset, at every corner) plus the preset's frequency error.
+pair: 6.7-8.2 ps with the ring at 7.0 GHz at the preset, at the four corners run) plus the preset's frequency error.
 At the preset the whole deck's ring runs 2.6-3.7 MHz under 7.0 GHz at every corner (the
 restart deck's f0: 6.99651 tt, 6.99692 ss_0p665v_125c, 6.99745 ff_0p735v_125c, 6.99634
 ff_0p735v_m40c), i.e. ~0.5 mV of vt that C1 must still integrate. The sign rule starts the
