@@ -262,6 +262,7 @@ class Loop:
         self.log = []
         self.edges = {}
         self.rshunt = {}            # deck -> the shunt its operating point solved with
+        self.shunt = RSHUNT[0]      # the largest shunt a deck is run with
 
     def deck(self, title, body, method="trap", rshunt=RSHUNT[0]):
         return (f"* {title}\n.include {self.hdr}\n.param mc=0\n{self.blocks}\n"
@@ -288,7 +289,7 @@ class Loop:
         Newton (the bias's coarse filter, ~100 ns, is settled there, not in the start run).
         Rshunt (1 Gohm a node) gives the stacks' near-floating nodes a DC path, as in every
         loop deck (doc/notes/loop-step-size.md)."""
-        self.sim(f"{name}_start", circuit + drive(True) + f"""
+        self.sim(f"{name}_start", rshunt=self.shunt, body=circuit + drive(True) + f"""
 .tran 1p {T_START:.4e} {T_START - 10e-12:.4e} {START_STEP} uic
 .control
 run
@@ -305,7 +306,7 @@ rusage time tranpoints
         # the deck's own operating point by Newton from that state, with the 1 Gohm shunts;
         # where it finds none, with 0.1 Gohm (RSHUNT), from the first shunt that solved a
         # deck of the same circuit (`shunt_of`): doc/notes/loop-restart-op-ss-cold.md
-        tries = [r for r in RSHUNT if r <= self.rshunt.get(shunt_of, RSHUNT[0])]
+        tries = [r for r in RSHUNT if r <= min(self.shunt, self.rshunt.get(shunt_of, RSHUNT[0]))]
         for k, rsh in enumerate(tries):
             try:
                 v = self.sim(name, circuit + drive(False) + nodeset + analysis, rshunt=rsh)
@@ -893,6 +894,15 @@ def run_bench(a):
         vt = lp[2]
         rsj = ex.submit(timed, "restart", L.restart, bs["band"], bs["code"], vt)
         pm, rs = pmj.result(), rsj.result()
+        if L.rshunt["restart"] != RSHUNT[0]:
+            # the whole deck solved only with the lower shunt, which moves the ring (+0.2 %
+            # at ss_0p665v_m40c, doc/notes/loop-restart-op-ss-cold.md): the preset, Kv and
+            # the lag again from a lock-point run at that shunt, then the restart deck from
+            # that preset
+            L.shunt = L.rshunt["restart"]
+            lp = timed("lock_point_shunt", L.lock_point, bs["band"], bs["v0"])
+            vt = lp[2]
+            rs = timed("restart_shunt", L.restart, bs["band"], bs["code"], vt)
     band, code = bs["band"], bs["code"]
     sign = 1.0 if vt < lv["vmid"] else -1.0
     phase0 = sign * PHASE0

@@ -94,3 +94,57 @@ The model bench's kick deck at the same cells (`python3 benches/pll.py model`, t
 the same clone) read q_kick +0.0013 fC at code 16 with the pfd's inputs grounded, against
 the loop bench's -1.29 fC at code 21 from its own release deck (vt preset switch, the
 started deck); the two decks' release differ and were not reconciled in this session.
+
+## The pump's output node floated while held (fdac86f)
+
+**Runs:** `signoff sim signoff/elaqon.toml loop --corner C` at the cells of 04dbdfb (five
+corners): `step_error_pct` 23.0 (tt), 12.3, 13.3 (ss 125 C, -40 C), 4.1, 2.5 (ff 125 C,
+-40 C); fit gain -27.3, -17.6, -33.1, +4.3, +0.5 %; fit damping -16.8, -9.8, -15.0, -7.4,
+-8.0 %; `q_kick_fc` -1.23, -0.62, -0.80, -1.14, -1.60; `pump_release_excess_pct` +38.2,
++22.3, -17.8, +6.8, +38.2.
+
+**Cause** (doc/notes/lf-cp-node-floating-while-held.md): while held, nothing set the pump's
+output node; it sat at 0.128 V at tt (scratch copy of the tt run's pump deck), and cp's dmy
+buffer and replica servo followed it. At the release it took ~1.2 fC from vt, and the
+pump's first pulses ran strong while vbp re-settled over several ns. The whole deck has the
+same: its vt fell 3.44 mV by 0.95 ns after the release (the tt run's loop/loop.dat), against
+3.45 mV in the pump deck. So the pump deck measured what the deck has; the model carried
+the kick but not the excess. The lead's reading (agreement where the start is negative) fits
+this: the pump deck reads the excess with fb late (up pulses), and at the ff corners the
+first pulses are down pulses.
+
+**Fix:** in the circuit (cells/lf.sp, Nsp7/Nsp8: the cp node held at the follower's output
+while hold is high). The bench, the model and what they compare are unchanged; the loop
+bench retries a whole deck's operating point with 0.1 Gohm shunts where 1 Gohm finds none
+(doc/notes/loop-restart-op-ss-cold.md, needed at ss_0p665v_m40c after the fix).
+
+**Runs after the fix:** `signoff sim signoff/elaqon.toml loop --corner C --out
+build/signoff/loop3_C` from clones of fdac86f (ss_0p665v_m40c: of 4482c7f, the retry), with
+ELAQON_JOBS=1, the five corners at once on a shared machine (2330-2460 s each):
+
+| corner | start ps | fit gain deck/model MHz | fit gain | fit damping | step_error_pct | release excess % | q_kick fC | icp up/dn uA | phase_error_ps | static offset ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | +70.5 | 16.01 / 14.96 | -6.59 % | -18.01 % | 6.46 (cycle 11) | -5.39 | -0.089 | 17.95 / 18.72 | 3.859 | -1.794 |
+| ss_0p665v_125c | +70.6 | 16.79 / 14.83 | -11.68 % | -9.66 % | 5.46 (cycle 11) | -4.46 | -0.149 | 20.72 / 21.69 | 5.683 | -1.638 |
+| ss_0p665v_m40c | +69.5 | 16.78 / 16.75 | -0.17 % | -1.65 % | 8.76 (cycle 38) | -3.43 | +0.285 | 30.98 / 32.01 | 13.646 | -4.848 |
+| ff_0p735v_125c | -67.7 | 18.16 / 18.65 | +2.68 % | -6.66 % | 4.34 (cycle 4) | -9.43 | -0.370 | 12.14 / 12.59 | 9.976 | +4.145 |
+| ff_0p735v_m40c | -70.0 | 17.37 / 17.05 | -1.87 % | -7.58 % | 2.10 (cycle 38) | -5.04 | +0.026 | 18.98 / 19.77 | 10.217 | +3.384 |
+
+`model_agreement` is met at every corner; `model_fit_gain` misses at ss_0p665v_125c
+(-11.68 %) and `model_fit_damping` at tt (-18.01 %). At ss_0p665v_m40c the restart and loop
+decks ran with 0.1 Gohm shunts (the retry), and the ring at the preset ran at 7.00998 GHz
+against 6.9964 GHz in the 04dbdfb run with 1 Gohm: the preset's frequency error that the
+loop must integrate is then +10 MHz, and `phase_error_ps` there rose from 5.35 to 13.65 (the
+model, given the same f0: 19.37); see doc/notes/loop-restart-op-ss-cold.md. What is left of the fits: the deck still corrects
+a little faster than the model at tt and ss_0p665v_125c (largest difference 4.6 ps at
+comparison 11 at tt). Fitted alone (`fit_loop` on the tt run's errors.csv), the deck gives
+a = 0.79, b = 1.24 and the model a = 1.03, b = 0.90: the deck's integrating path looks
+weaker and its proportional one stronger. Two contributions were found, neither yet in the
+bench (a scratch copy of the pump deck at tt with a 0 V probe between cp and lf): (1) the
+charge count C2 vt + C1 vc1 half a period after a pulse misses the charge on the vt node's
+parasitic capacitance (the probe's charge exceeds the count by 0.03-0.05 fC a 0.9 fC pulse,
+~10-25 fF times the vt step), so the settled currents the model gets read 2.0 % (up) and
+3.3 % (down) low; (2) that capacitance itself (~21 fF) is not in the model's C2. The model
+rerun on the tt run's own parameters with both (currents x 1.026, C2 + 21 fF; a scratch
+analysis, not a bench run) gives step error 5.05 %, fit gain -5.4 %, fit damping -13.8 %:
+it closes part of the damping gap, not all of it. The rest is open.
