@@ -1085,10 +1085,12 @@ T_HOLD = 10e-6
 def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
     """The filter held (hold high, force low) for 10 us from a preset vt: at vt_top (the
     fine window's top, where the vt-side switches leak most) and at vt_lock, each with its
-    cp pin at 0 V and vf at vdd, and with cp at vdd and vf at 0 V.  The pump is off in
-    standby and its output is high-impedance: the design does not hold cp's level, so the
-    held node is judged with the pump side at the rail that pulls it hardest, as
-    benches/blocks/lf.sp does.  Each preset switch opens at 5 ns; the filter's charge
+    cp pin pulled towards 0 V and vf at vdd, and with cp pulled towards vdd and vf at 0 V.
+    The pump is off in standby and its output is high-impedance, held at the follower's
+    copy of vt by the lf's cp-node keeper (Nsp7/Nsp8): cp is pulled through 1 Gohm (0.35-0.7
+    nA, a leaking off pump), as benches/blocks/lf.sp does; a source straight on cp would
+    fight the keeper and drag the follower (doc/notes/lf-cp-node-floating-while-held.md).
+    Each preset switch opens at 5 ns; the filter's charge
     change over the next 10 us gives its held-node current (positive raises vt) and its
     droop.  i_leak is the largest in size of the four, with its sign.  A second run, for
     the log, holds the filter at vt_lock with its cp pin on the real pump, off (pump_en
@@ -1113,7 +1115,7 @@ def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
                 inst += (f"iref{k} vdd iref{k} {levels['iref']:.6e}\n"
                          f"xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 0 iref{k} cp{k} vdd 0 cp\n")
             else:
-                inst += f"vcp{k} cp{k} 0 {vcp}\n"
+                inst += f"vcp{k} cps{k} 0 {vcp}\nrcp{k} cps{k} cp{k} 1e9\n"
             inst += (f"xlf{k} cp{k} vt{k} hold 0 vf{k} vdl{k} 0 lf\n"
                      f"vpre{k} pre{k} 0 {v0:.6f}\nspre{k} pre{k} vt{k} swc 0 swpre\n")
         body = head(f"held-node leakage: {name}", hdr, net) + f"""
