@@ -23,3 +23,17 @@ is run again with 0.1 Gohm (`RSHUNT`), as the model bench's restart deck does
 restart deck needed (the same circuit). The bench prints each started deck's shunt
 (`rshunt_NAME_ohm`). 0.1 Gohm draws 2.9 nA from vt at 0.29 V: over a 2 ns period 5.8 aC,
 0.2 ps of static offset at 31 uA.
+
+**What the lower shunt did to the loop run** (`signoff sim ... loop --corner
+ss_0p665v_m40c --out build/signoff/loop3b_ss_0p665v_m40c`, from a clone of 4482c7f):
+`rshunt_restart_ohm` and `rshunt_loop_ohm` 1e8, the rest 1e9. The fits met (gain -0.17 %,
+damping -1.65 %, step error 8.76 %), but the restart deck read the ring at the preset at
+7.00998 GHz (6.9964 GHz in the 04dbdfb run with 1 Gohm), and `phase_error_ps` rose to
+13.646 (model 19.37): the loop had +10 MHz of preset error to integrate away. A scratch
+copy of that run's lock-point deck (ring + bias, band 6) with 0.1 Gohm shunts ran at
+6.91356, 7.00822, 7.09979 GHz at the three vt points against 6.89895, 6.99448, 7.08686 GHz
+with 1 Gohm: the shunts move the ring by +0.2 % (the bias's high-impedance nodes).
+
+**Fix (bench, 2e0d82f):** where the restart deck needed the lower shunt, the lock-point
+deck runs again at that shunt (the preset, Kv and ring_lag from it) and then the restart
+deck from that preset, so that the preset and the whole deck see the same shunts.
