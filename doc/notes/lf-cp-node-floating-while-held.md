@@ -79,3 +79,10 @@ held, the keeper would fight it, so X1 reaches cp through `rcp` (1 ohm, subtract
 pump path; 1 Gohm while held or forced) and X2 and X4 load cp with 5 fF as X3 does. With
 1 mohm and 1e15 ohm the first and the forced operating points found no solution at the
 -40 C corners ('trouble with node cp1'); 1 ohm and 1 Gohm solve at all five.
+
+**The model bench's leakage deck** (benches/lib/blockdecks.py) held cp on a rail source in
+its four bound cases; with the keeper that drags the follower, and at tt it read i_leak
+-1.36 nA (1.65 mV in 10 us at 0.5 V) against -0.12 nA with the real pump off (`signoff sim
+... model --corner tt_0p70v_25c` from a clone of d710ab9). It now pulls cp through 1 Gohm,
+as the lf bench does: -0.464 nA at 0.5 V, -0.122 nA at the lock point, -0.122 nA with the
+real pump off (tt, a direct run of the deck at 5d4d9e1).
