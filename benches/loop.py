@@ -289,7 +289,7 @@ class Loop:
         Newton (the bias's coarse filter, ~100 ns, is settled there, not in the start run).
         Rshunt (1 Gohm a node) gives the stacks' near-floating nodes a DC path, as in every
         loop deck (doc/notes/loop-step-size.md)."""
-        self.sim(f"{name}_start", rshunt=self.shunt, body=circuit + drive(True) + f"""
+        self.sim(f"{name}_start", circuit + drive(True) + f"""
 .tran 1p {T_START:.4e} {T_START - 10e-12:.4e} {START_STEP} uic
 .control
 run
