@@ -37,3 +37,10 @@ with 1 Gohm: the shunts move the ring by +0.2 % (the bias's high-impedance nodes
 **Fix (bench, 2e0d82f):** where the restart deck needed the lower shunt, the lock-point
 deck runs again at that shunt (the preset, Kv and ring_lag from it) and then the restart
 deck from that preset, so that the preset and the whole deck see the same shunts.
+
+With the start run of the rerun restart deck also at 0.1 Gohm it found no operating point
+('trouble with node xpll.xrefbuf.x1', `python3 benches/loop.py --corner ss_0p665v_m40c
+--decks-only` at 2e0d82f); start runs now keep 1 Gohm (b9516a1). The same decks-only run
+at b9516a1: lock point rerun at 0.1 Gohm, preset 0.284798 V (0.287737 V from the 1 Gohm
+run), restart deck at 0.1 Gohm, f0 6.99627 GHz (7.00998 GHz before), as the other corners'
+2.6-3.7 MHz under 7.0 GHz. The loop deck itself was not run at b9516a1 in this session.
