@@ -29,7 +29,7 @@ where a bench moves a number, this page moves with it.
 | refbuf | in out | non-inverting; squares the 30 ps reference edge seen through `ref_rs` and `ref_cwire` |
 | pfd | ref fb rst up upb dn dnb near | rising-edge tri-state PFD; `up` high while ref leads; `upb`, `dnb` complements; reset through a delay (no dead zone); `rst` high clears both flops; `near` high, latched for the next reference period, when the two edges fell within +-30 ps |
 | cp | up upb dn dnb g0 g1 g2 g3 g4 en iref out | `iref` is a current input: the bias sources `Iref` = 5 uA into it; pump current `Icp = gain x 1.0 uA` (Iref/5; g0 LSB, gain 16 gives 16 uA, 31 gives 31 uA); `up` sources Icp into `out`, `dn` sinks it; the bit gates follow g0..g4 alone, and `en` low opens the out-side steering (out high-impedance) while the sources run on into the dummy node, so that vbn and vbp do not move at `en` |
-| lf | cp vt hold force vf | `cp` is the pump's output node; `vt` the filtered control; R1 12.6 kohm in series with C1 8 pF, and C2 270 fF, from `vt` to vss; `hold` high opens the pump path and keeps the filter one held node; `force` high ties `vt` to `vf` and closes a bypass across R1, so that C1 follows vf through the source alone; both paths are T-switches whose midpoints a unity-gain copy of vt drives while off |
+| lf | cp vt hold force vf | `cp` is the pump's output node; `vt` the filtered control; R1 12.6 kohm in series with C1 8 pF, and C2 270 fF, from `vt` to vss; `hold` high opens the pump path and keeps the filter one held node; `force` high ties `vt` to `vf` and closes a bypass across R1, so that C1 follows vf through the source alone; both paths are T-switches whose midpoints a unity-gain copy of vt (fo) drives while off; while `hold` is high a keeper also holds `cp` at fo, so the off pump's output, its dmy buffer and its replica stay at vt through a hold (doc/notes/lf-cp-node-floating-while-held.md) |
 | bias | vt en fsel0 fsel1 vf iref vbn vbp vtok | `vbn`, `vbp` gate the ring's starving devices: a coarse current (~90 %) from a resistor reference, RC-filtered, plus a fine current from a degenerated transconductor on `vt`; `iref` sources 5 uA = Vx/Rb into the pump; `vf` is vlo 0.25 V (fsel 00), vmid 0.35 V (01) or vhi 0.45 V (10), low impedance (settles the filter in < 100 ns); `vtok` high while 0.22 V < vt < 0.48 V; `en` low powers the block down, every node held at a rail; `en` rising fires a one-shot that shorts the coarse filter's resistor and runs a boost amplifier for ~20-30 ns (fast start, N3; ring within 1 % of its frequency 10-30 ns after en at the two cold corners, benches/blocks/bias_startup.sp); powered down it draws 0.001-2.5 uA; Iref within -2.3 to +2.8 % of 5 uA at four corners, -4.5 % at ss_0p665v_m40c (benches/blocks/bias_levels.sp, open) |
 | vco | vbn vbp b0 b1 b2 b3 b4 en out | 3-stage current-starved ring; `b[4:0]` binary capacitor bank per stage, code 0 the fastest band; `en` low stops the ring in a defined state and `en` rising restarts it at a known phase; `out` is a ring node |
 | div2 | ck arm q | TSPC divide-by-2; `arm` low holds it preset (q low); `arm` is retimed by two ring-clocked flops; q first rises on ck edge 2, counting the first ck edge that sees `arm` high as edge 0 |
@@ -47,7 +47,7 @@ where a bench moves a number, this page moves with it.
 | pump | Iref 5 uA, 1.0 uA a gain LSB, 16 uA at gain 16; units of 0.25 uA with a shared source resistor a group (mismatch) | doc/notes/loop-sizing.md, doc/notes/cp-mismatch-degeneration-and-release.md |
 | filter | R1 12.6 kohm, C1 8 pF, C2 270 fF | R1, doc/notes/loop-sizing.md |
 | force time constant | vt and C1 reach vf (vlo <-> vhi through the bias's ladder and mux) with 63 % in 11-28 ns, within 1 mV in 58-147 ns over the corners (was 84-195 ns before the R1 bypass); the trim's guard must cover the 1 mV time | benches/blocks/lf.sp (X4) |
-| held node in standby | 0.32-0.80 nA at vt 0.5 V, 0.33-1.17 mV in 10 us over the corners | benches/blocks/lf.sp (X1, X2) |
+| held node in standby | 0.32-0.68 nA at vt 0.5 V, <= 1.02 mV in 10 us over the corners, cp held by its keeper (pulled through 1 Gohm) | benches/blocks/lf.sp (X1, X2) at 4b2a99f |
 | reference | 500 MHz, through `ref_rs` with `ref_edge` edges and `ref_cwire` | limits |
 | output load | `cload` | limits |
 
