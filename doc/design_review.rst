@@ -68,10 +68,15 @@ every figure.
    * - R6
      - Held-charge leakage of one FinFET switch (5-20 nA at ff_0p735v_125c).
      - high
-     - T-switches whose midpoints a unity-gain copy of vt drives while off
-       (``cells/lf.sp``).
-     - ``model`` bench's leakage deck (``i_leak``, droop) at five corners; the planted
-       fault ``hold_midpoint_undriven`` must fail ``relock``.
+     - T-switches whose midpoints a unity-gain copy of vt drives while off, and a keeper
+       that holds the pump's output node at that copy while held (``cells/lf.sp``; the
+       floating node had given a -1.2 fC release kick and a 38 % first-pulse excess,
+       ``doc/notes/lf-cp-node-floating-while-held.md``).
+     - ``model`` bench's leakage deck (``i_leak``, droop) at five corners,
+       ``benches/blocks/lf.sp`` (0.32-0.68 nA, <= 1.02 mV in 10 us); the planted fault
+       ``hold_midpoint_undriven`` aims at ``relock`` but, with the keeper, the undriven
+       midpoint stays near vt (1.08 against 1.03 mV in 10 us at ff_0p735v_125c, a
+       scratch deck): not caught, open in ``signoff/pending``.
    * - R7
      - Counts and ``near`` change within tens of ps of the refck edge that samples them;
        out_en has ~70 ps to resolve before the gate.

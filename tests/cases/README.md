@@ -15,6 +15,7 @@ which writes it as `params.json` in its run folder before it runs the model.
 For C in tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. Each file's `source` field
 names the mode, the commit its cells and decks came from, and the time. The files now
 committed are the `params.json` of the model-bench runs made for the README's results
-(cells of commit 04dbdfb; the same cells as the commits named in `source`). They are test
+(runs S: a clone of commit ceda44b, whose `source` field names it; the cells with the lf's
+cp-node keeper of fdac86f). They are test
 inputs, kept fixed so that the logic bench needs no transistor run; regenerate them when
 the cells or the decks change, and commit them with that change.
