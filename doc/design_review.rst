@@ -9,9 +9,10 @@ row of the specification or the loop's lock; *medium* eats a row's margin or bre
 (standby, recovery, a ratio); *low* costs time or clarity only.
 
 "Covered by" names a bench, deck or test of this repository and the run whose figures are
-quoted; a finding whose covering run has not been made says so. "Runs R" are the loop
-and model bench runs of the README's results table (cells of commit 04dbdfb); CI reprints
-every figure.
+quoted; a finding whose covering run has not been made says so. "Runs S" are the loop
+and model bench runs of the README's results table (cells with the lf's cp-node keeper,
+commits fdac86f and ceda44b); "runs R" the earlier ones (cells of commit 04dbdfb), where a
+figure has not been rerun since; CI reprints every figure.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,7 @@ every figure.
        five corners (``doc/notes/loop-sizing.md``): pump LSB 1.0 uA, G0 912, W 256, R1
        12.6 kohm, C1 8 pF, C2 270 fF.
      - ``model`` bench rows ``bandwidth`` and ``peaking`` at five corners and each N:
-       24.4-28.2 MHz, peaking <= 0.96 dB (the README's runs R, cells of 04dbdfb); pytest
+       24.4-28.2 MHz, peaking <= 0.96 dB (the README's runs S); pytest
        ``tests/test_model_linear.py`` (second-order limit against a hand-solved loop).
    * - R2
      - Trim counts off by two: two free-running windows each off by one.
@@ -63,7 +64,7 @@ every figure.
      - ``rst`` on the pfd; divider armed and preset while the ring is stopped; ring
        restarted on a retimed reference edge; pfd_rst, pump_en and hold released together
        (``rtl/seq.sv``); the restart deck measures the first-edge error.
-     - ``model`` bench row ``relock`` at five corners: 38-120 ns (runs R); ``logic`` bench
+     - ``model`` bench row ``relock`` at five corners: 40-120 ns (runs S); ``logic`` bench
        cases ``standby_codes_charge``, ``standby_every_cycle_of_band_trim``.
    * - R6
      - Held-charge leakage of one FinFET switch (5-20 nA at ff_0p735v_125c).
@@ -119,7 +120,7 @@ every figure.
      - Coarse current RC-filtered and kept on in standby; fine path degenerated; the pump's
        own iref.
      - The jitter estimate by source lists the bias (``model`` bench at typical: 3.85 ps
-       in all, runs R; the bias dominates, ``doc/notes/noise-bias-dominates.md``: its
+       in all, runs S; the bias dominates, ``doc/notes/noise-bias-dominates.md``: its
        reduction is open); the osc bench prints the gains on vbn and vbp.
    * - R12
      - Duty at 7 GHz under 20 mV per device.
@@ -140,7 +141,7 @@ every figure.
        (``doc/notes/pfd-mismatch-static-offset.md``).
      - ``benches/blocks/cp_mc.py`` (30 seeds: up/down sigma 3.97 % at tt, 3.19 % at
        ss_0p665v_125c; current sigma 3.2 % and 2.5 %); the model bench's pump deck over
-       ``mc_seeds`` seeds (worst seed 6.0-8.5 % over the corners, runs R), whose pair the
+       ``mc_seeds`` seeds (worst seed 6.0-8.5 % over the corners, runs S), whose pair the
        model's rows use.
    * - R14
      - Whole-deck runs too slow for CI.
@@ -168,9 +169,11 @@ every figure.
        60-80 ps; a fit of loop gain and damping.
      - ``loop`` bench rows ``model_agreement`` and the fit rows at five corners. The
        ring's lag on vt is in the model (``tau_ring``, 220-325 ps); open: after pump_en the
-       transistor pump delivers more than its settled charge (``pump_release_excess_pct``
-       38 % at tt), so ``model_agreement`` is unmet at tt (23.0 %) and the fits miss at three
-       corners (runs R; ``signoff/pending``).
+       transistor pump delivered 38 % more than its settled charge at tt in runs R
+       (``model_agreement`` 23.0 %), because its output node floated while held; the lf's
+       cp-node keeper fixed it (``doc/notes/lf-cp-node-floating-while-held.md``): in runs S
+       ``model_agreement`` is 2.1-8.3 % at five corners; open: the fit of gain at
+       ss_0p665v_125c (-11.7 %) and of damping at tt (-18.0 %) (``signoff/pending``).
    * - N2
      - CPU time of the loop and model benches past their limits.
      - low
@@ -182,7 +185,7 @@ every figure.
      - high
      - Fast-start switch on the bias's coarse filter; START ends on two agreeing counts;
        the model's cold start from the bias + vco start-up deck.
-     - ``model`` bench row ``cold_start`` at five corners: 2.65-2.97 us (runs R); the
+     - ``model`` bench row ``cold_start`` at five corners: 2.65-2.97 us (runs S); the
        bias's start-up bench ``benches/blocks/bias_startup.sp`` (within 1 % 10-35 ns after
        en); ``logic`` bench case ``start_rising_ring_n3`` (a listed miss: with the
        start-up stretched 20.8-fold the ring is still 0.66 % slow at the search's last
@@ -200,7 +203,7 @@ every figure.
        ``trim_n4_n14``; the
        model bench prints the trimmed code and its loop-gain error: at N 14 code 21 (tt),
        31 clamped (both slow corners), 15 (ff_0p735v_125c: one under the aim of 16) and 17
-       (ff_0p735v_m40c), loop-gain error 2-14 % (runs R).
+       (ff_0p735v_m40c), loop-gain error -1 to +14 % (runs S).
    * - N5
      - PLACE and lock target W x N instead of W.
      - high

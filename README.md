@@ -27,11 +27,15 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
 
 This release: the logic, the model and the model bench are built; the whole transistor
 loop settles from a 60-80 ps starting error and locks at every corner, within 10 ps at
-four of them (10.095 ps at ff_0p735v_m40c); bandwidth, peaking, cold start, relock, power,
-spur and jitter are met at their corners. Unmet, with reasons in `signoff/pending`: lock
-at ff_0p735v_m40c, the model's agreement with the transistor loop after the pump's release
-(model_agreement at tt and the fits of gain and damping), one logic case, the drift rows;
-not built yet: the duty and gate benches and the logic's flow.
+four of them (10.217 ps at ff_0p735v_m40c); the sampled model follows it within 20 % at
+every corner (`model_agreement`), since the filter holds the pump's output node through a hold
+(`doc/notes/lf-cp-node-floating-while-held.md`); bandwidth, peaking, cold start, relock,
+power, spur and jitter are met at their corners. Unmet, with reasons in `signoff/pending`:
+lock at ff_0p735v_m40c (the correction's tail, `doc/notes/loop-lock-corners-ff-tail.md`),
+the model's fit of gain (ss_0p665v_125c) and of damping (tt), one logic case whose band
+verdict is out of reach within the cold-start row, the planted hold fault (not caught
+since the keeper holds the midpoint's neighbour), the drift rows; not built yet: the duty
+and gate benches and the logic's flow.
 
 ## Results
 
@@ -41,23 +45,26 @@ of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed 
 release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
 reasons, and CI prints that list.
 
-Runs "R" below: `signoff sim signoff/elaqon.toml BENCH --corner C` for the benches `loop`
-and `model`, each corner on its own, on a clone of commit 04dbdfb (cells/*.sp as
-committed there; bench code of 04dbdfb-5553e13, whose later commits only let the model
-bench finish at ss_0p665v_125c and ff_0p735v_m40c), 2026-12-21.
+Runs "S" below: `signoff sim signoff/elaqon.toml BENCH --corner C`, each corner on its own,
+2026-12-21. The loop bench at tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_125c and
+ff_0p735v_m40c on a clone of fdac86f (the lf's cp-node keeper); its later commits, to
+ceda44b, change only what the bench does when a whole deck's operating point fails, which
+these four runs did not meet. The loop bench at ss_0p665v_m40c, which meets it, and the
+model bench at all five corners on a clone of ceda44b. The cells are the same in all (the
+lf's later change is a comment).
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 4.282 | 6.147 | 5.351 | 9.631 | 10.095 **unmet** |
-| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.325 | 0.903 (not judged) | 1.119 (not judged) | 1.598 (not judged) | 1.947 (not judged) |
-| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -88.2 (not judged) | -89.1 | -83.5 | -64.8 (not judged) | -61.6 (not judged) |
-| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 23.02 **unmet** | 12.32 | 13.27 | 4.13 | 2.53 |
-| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -27.33 **unmet** | -17.56 **unmet** | -33.11 **unmet** | +4.27 | +0.47 |
-| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -16.76 **unmet** | -9.84 | -14.99 **unmet** | -7.43 | -8.03 |
+| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 3.859 | 5.683 | 2.899 | 9.976 | 10.217 **unmet** |
+| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.325 | 0.903 (not judged) | 1.120 (not judged) | 1.598 (not judged) | 1.947 (not judged) |
+| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -88.3 (not judged) | -88.0 | -64.9 | -64.6 (not judged) | -61.3 (not judged) |
+| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 6.46 | 5.46 | 8.29 | 4.34 | 2.10 |
+| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -6.59 | -11.68 **unmet** | +6.99 | +2.68 | -1.87 |
+| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -18.01 **unmet** | -9.66 | -4.44 | -6.66 | -7.58 |
 | bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 26.3 / 27.7 / 25.9 | 28.2 / 26.1 / 26.5 | 24.4 / 26.2 / 27.1 | 27.4 / 26.6 / 27.5 | 27.7 / 25.6 / 26.3 |
 | peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.71 / 0.69 / 0.71 | 0.72 / 0.64 / 0.65 | 0.76 / 0.73 / 0.71 | 0.71 / 0.72 / 0.71 | 0.91 / 0.96 / 0.94 |
 | cold_start: lock_us (<= 3.0 us) | model + RTL | 2.790 | 2.972 | 2.806 | 2.734 | 2.650 |
-| relock: relock_ns (<= 200 ns) | model + RTL | 88 | 56 | 120 | 38 | 80 |
+| relock: relock_ns (<= 200 ns) | model + RTL | 88 | 58 | 120 | 40 | 78 |
 | jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 3.85 | - | - | - | - |
 | fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -227.1 | - | - | - | - |
 | (diagnostic) band and pump code at N 14, loop bench | schematic | 9 / 21 | 1 / 31 | 6 / 31 | 11 / 16 | 21 / 17 |
@@ -67,7 +74,7 @@ bench finish at ss_0p665v_125c and ff_0p735v_m40c), 2026-12-21.
 
 Range and overlap (`osc`, schematic, the real bias, div2 and outbuf inputs): the osc bench
 in the CI run of commit 08c296c (`.ci/run` on a clean clone, 2026-12-21; the same cells as
-the runs R):
+the runs S but the lf, which the osc and drift benches do not use):
 
 | row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
@@ -101,14 +108,15 @@ Notes on the table:
   (`doc/notes/noise-bias-dominates.md`).
 - The logic rows: `python3 benches/logic.py` (cocotb on Icarus, the RTL against the model
   with the parameters of tt, ss_0p665v_125c and ff_0p735v_m40c in `tests/cases/`, written
-  by the runs R), run on commit 5553e13 in two parts (`--corners tt_0p70v_25c,ss_0p665v_125c`: 61
-  cases; `--corners ff_0p735v_m40c`: 18 cases), one failure in all, listed in
-  `signoff/pending` (`doc/notes/logic-start-rising-case-fast-start.md`).
+  by the runs S), run on commit e866702 in two parts (`--corners
+  tt_0p70v_25c,ss_0p665v_125c`: 61 cases; `--corners ff_0p735v_m40c`: 18 cases), one
+  failure in all, listed in `signoff/pending`
+  (`doc/notes/logic-start-rising-case-fast-start.md`).
 
 Plots: `doc/plots/tuning_curves.png` (the 32 bands at typical and the band edges at the
 five corners, `make plots` at 413aa7e), `doc/plots/lock_transient.png` (the transistor
-loop and the model from the same start at tt, the loop bench at 46f5d45, its title names
-the run) and `doc/plots/phase_noise.png` (phase noise by source at tt, the estimate's run of
+loop and the model from the same start at tt, the loop bench of the runs S at fdac86f,
+its title names the run) and `doc/plots/phase_noise.png` (phase noise by source at tt, the estimate's run of
 005626f, named in its title; the pump and bias have changed since).
 
 ## Use
@@ -130,8 +138,8 @@ pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and 
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
 Signoff runs every bench and corner at once; the loop bench is the long pole (in the
-runs R its judged transient took 2,241 s at tt on a shared machine, about 50 minutes a
-corner with its block decks).
+runs S its judged transient took 1,901 s at tt on a shared machine, 2,332 s with its
+block decks).
 
 ## Where things are
 
