@@ -16,7 +16,8 @@
 * the wider force path). With the hold midpoint left undriven it was 33 nA at
 * ff_0p735v_125c (48 mV) with cp on a 0 V source and no keeper; with the keeper holding
 * cp at fo, the off cp-side gate keeps the undriven midpoint near vt (1.08 against 1.03 mV
-* in 10 us at ff_0p735v_125c, cp pulled through 1 Gohm: a scratch deck).
+* in 10 us at ff_0p735v_125c, cp pulled through 1 Gohm:
+* doc/notes/lf-cp-node-floating-while-held.md).
 * The vt-side gates are rvt, the lowest-leaking flavour whose on-resistance fits at
 * 0.665 V (sram needs > 500 fins a device for the same resistance at -40 C). Pump path
 * 0.24-0.69 kohm, force path 0.29-0.97 kohm over vt 0.2-0.5 V and the corners.

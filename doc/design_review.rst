@@ -74,10 +74,10 @@ figure has not been rerun since; CI reprints every figure.
        floating node had given a -1.2 fC release kick and a 38 % first-pulse excess,
        ``doc/notes/lf-cp-node-floating-while-held.md``).
      - ``model`` bench's leakage deck (``i_leak``, droop) at five corners,
-       ``benches/blocks/lf.sp`` (0.32-0.68 nA, <= 1.02 mV in 10 us); the planted fault
+       ``benches/blocks/lf.sp`` (0.32-0.68 nA, <= 1.03 mV in 10 us); the planted fault
        ``hold_midpoint_undriven`` aims at ``relock`` but, with the keeper, the undriven
-       midpoint stays near vt (1.08 against 1.03 mV in 10 us at ff_0p735v_125c, a
-       scratch deck): not caught, open in ``signoff/pending``.
+       midpoint stays near vt (1.08 against 1.03 mV in 10 us at ff_0p735v_125c, decks
+       in ``doc/notes/lf-cp-node-floating-while-held.md``): not caught, open in ``signoff/pending``.
    * - R7
      - Counts and ``near`` change within tens of ps of the refck edge that samples them;
        out_en has ~70 ps to resolve before the gate.

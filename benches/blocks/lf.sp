@@ -27,8 +27,8 @@ vf1c force1 0 {fc*vdd}
 vdd1 vdd1 0 {vdd}
 X1 cp1 vt1 hold1 force1 vf1 vdd1 0 lf
 
-* ---- X2: held from t=0, vf at the rail that pulls hardest, cp the off pump (5 fF, held at
-* fo by the keeper; it was a 0 V source before the keeper); vt2 is set to 0.5 V
+* ---- X2: held from t=0, vf at the rail that pulls hardest, cp left to the keeper with 5 fF
+* for the off pump's output (held at fo by the keeper; it was a 0 V source before the keeper); vt2 is set to 0.5 V
 * through an ideal switch (1e16 ohm open: 50 aA) that opens at 5 ns; 0.5 V is the window's
 * top, where the held node leaks most
 ccp2 cp2 0 5f
@@ -52,7 +52,7 @@ ccp3 cp3 0 5f
 X3 cp3 vt3 hold3 force3 vf3 vdd 0 lf
 
 * ---- X4: force steps with the bias cell as vf's source (its own supply, en high), hold
-* high, the pump node the off pump (5 fF, held at fo by the keeper; a 0.35 V source before
+* high, the pump node left to the keeper with 5 fF for the off pump's output (held at fo; a 0.35 V source before
 * it). fsel 00 (vlo) until 20 ns, 10 (vhi) until 320 ns, 00 until 620 ns; force falls at
 * 620 ns (release kick). The bias's vt input is the filter's vt.
 vddb4 vddb4 0 {vdd}

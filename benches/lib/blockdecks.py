@@ -1087,7 +1087,7 @@ def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
     fine window's top, where the vt-side switches leak most) and at vt_lock, each with its
     cp pin pulled towards 0 V and vf at vdd, and with cp pulled towards vdd and vf at 0 V.
     The pump is off in standby and its output is high-impedance, held at the follower's
-    copy of vt by the lf's cp-node keeper (Nsp7/Nsp8): cp is pulled through 1 Gohm (0.35-0.7
+    copy of vt by the lf's cp-node keeper (Nsp7/Nsp8): cp is pulled through 1 Gohm (0.2-0.5
     nA, a leaking off pump), as benches/blocks/lf.sp does; a source straight on cp would
     fight the keeper and drag the follower (doc/notes/lf-cp-node-floating-while-held.md).
     Each preset switch opens at 5 ns; the filter's charge

@@ -51,7 +51,8 @@ ff_0p735v_m40c on a clone of fdac86f (the lf's cp-node keeper); its later commit
 ceda44b, change only what the bench does when a whole deck's operating point fails, which
 these four runs did not meet. The loop bench at ss_0p665v_m40c, which meets it, and the
 model bench at all five corners on a clone of ceda44b. The cells are the same in all (the
-lf's later change is a comment).
+lf's later changes are comments). The CI run of ec5d022 (`.ci/run` on a clean clone,
+2026-12-21, 6110 s) reprinted every loop and model figure of this table unchanged.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
@@ -74,7 +75,8 @@ lf's later change is a comment).
 
 Range and overlap (`osc`, schematic, the real bias, div2 and outbuf inputs): the osc bench
 in the CI run of commit 08c296c (`.ci/run` on a clean clone, 2026-12-21; the same cells as
-the runs S but the lf, which the osc and drift benches do not use):
+the runs S but the lf, which the osc and drift benches do not use; the CI run of ec5d022
+reprinted them unchanged):
 
 | row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
@@ -84,7 +86,7 @@ the runs S but the lf, which the osc and drift benches do not use):
 
 The project's drift rows (second review, case 1: a band picked at one temperature or
 supply extreme of the corner's process, held at the others; `drift`, schematic), the same
-CI run:
+CI run of 08c296c (reprinted unchanged by the CI run of ec5d022):
 
 | row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|

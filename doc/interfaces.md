@@ -47,7 +47,7 @@ where a bench moves a number, this page moves with it.
 | pump | Iref 5 uA, 1.0 uA a gain LSB, 16 uA at gain 16; units of 0.25 uA with a shared source resistor a group (mismatch) | doc/notes/loop-sizing.md, doc/notes/cp-mismatch-degeneration-and-release.md |
 | filter | R1 12.6 kohm, C1 8 pF, C2 270 fF | R1, doc/notes/loop-sizing.md |
 | force time constant | vt and C1 reach vf (vlo <-> vhi through the bias's ladder and mux) with 63 % in 11-28 ns, within 1 mV in 58-147 ns over the corners (was 84-195 ns before the R1 bypass); the trim's guard must cover the 1 mV time | benches/blocks/lf.sp (X4) |
-| held node in standby | 0.32-0.68 nA at vt 0.5 V, <= 1.02 mV in 10 us over the corners, cp held by its keeper (pulled through 1 Gohm) | benches/blocks/lf.sp (X1, X2) at 4b2a99f |
+| held node in standby | 0.32-0.68 nA at vt 0.5 V, <= 1.03 mV in 10 us over the corners, cp held by its keeper (pulled through 1 Gohm) | benches/blocks/lf.sp (X1, X2) at 4b2a99f |
 | reference | 500 MHz, through `ref_rs` with `ref_edge` edges and `ref_cwire` | limits |
 | output load | `cload` | limits |
 

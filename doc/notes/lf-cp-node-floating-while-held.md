@@ -86,3 +86,34 @@ its four bound cases; with the keeper that drags the follower, and at tt it read
 ... model --corner tt_0p70v_25c` from a clone of d710ab9). It now pulls cp through 1 Gohm,
 as the lf bench does: -0.464 nA at 0.5 V, -0.122 nA at the lock point, -0.122 nA with the
 real pump off (tt, a direct run of the deck at 5d4d9e1).
+
+## The planted fault hold_midpoint_undriven with the keeper (not caught)
+
+**Runs** (the lead, 2026-12-21, on a copy of the project at 398e119 with cells/lf.sp as
+committed in ceda44b; `python3 benches/lib/rundeck.py DECK --corner ff_0p735v_125c
+--cells lf,lf_fault`, where `lf_fault` is a copy of the lf subcircuit renamed `lff`, with
+the change named below; the decks are not committed). Each deck holds two cells from
+t = 0 (hold high, force low), vt preset to 0.5 V through an ideal switch that opens at
+5-6 ns, and reads vt after 10 us; one cell with vf at vdd and cp pulled towards 0 V
+through 1 Gohm, the other with vf at 0 and cp pulled towards vdd (as the model bench's
+leakage deck does since 5d4d9e1); gear integration, 20 ns largest step.
+
+| lf_fault (ff_0p735v_125c) | vt after 10 us, lf / lf_fault (V) | midpoint, cp of lf_fault (V) |
+|---|---|---|
+| Nsp5/Nsp6 removed (the fault's patch) | 0.498967 / 0.498919 (vf at vdd), 0.498866 / 0.498826 (vf at 0) | 0.4943, 0.5037 |
+| Nsp5-Nsp8 driven from an undriven net (driver and keeper cut) | 0.498967 / 0.498576, 0.498866 / 0.498778 | 0.2220, 0.2220 |
+| Nsp5/Nsp6 removed, cp on a 0 V or vdd source instead of 1 Gohm | 0.390503 / 0.370992, 0.662824 / 0.691781 | 0.0031, 0 |
+
+A third deck put the real pump, off (en low, code 21), on cp instead of the pull, with the
+cp-side gates also removed and cp tied to the midpoint (a variant tried, not built): vt
+0.498967 with the midpoint driver, 0.498758 without it (cp settled at 0.354 V), at
+ff_0p735v_125c; at tt_0p70v_25c 0.499434 and 0.499433.
+
+**Reading.** With the keeper holding cp at fo, the off cp-side gate holds the undriven
+midpoint within ~6 mV of vt, and the fault's extra droop is 0.05 mV in 10 us; even with the
+keeper cut as well, the rvt vt-side gates leak only ~0.4 mV more. relock cannot fail on
+that. The fault was caught before the keeper only because the leakage deck then held cp
+on a rail source (48 mV at ff_0p735v_125c); a rail source on cp now drags the follower
+through the keeper and wrecks the good cell too (last row), so it is no longer a bound the
+design can be judged on. The design is not changed to make the fault visible: the fault
+stays open in signoff/pending and needs a new aim.
