@@ -27,11 +27,19 @@ Every figure comes from this run's own simulations at its corner:
    release (the pump's own settling after pump_en: pump_release_excess_pct, a
    diagnostic), then, settled, the charge per cycle with the pfd's two inputs together,
    fb 50 ps late and 50 ps early: the pair's charge q_pair, the up and down currents as
-   the pulses deliver them, and the reset pulse t_reset.
+   the pulses deliver them, and the reset pulse t_reset.  Before the settled comparisons,
+   a known charge put into vt and taken out again gives the vt node's own capacitance
+   c_vt (drains and wires beside C2), with which every charge is counted and which the
+   model's C2 carries (C2 + c_vt).
 4. restart: the whole deck with the loop held and vt on its preset, the ring started: the
    time from ring_en to the first fb edge, the ring's frequency there (f0, with the full
    bias and loads), the divider's delay t_div (fb edge 2 after ring edge 2N) and refbuf's
-   delay t_refbuf.
+   delay t_refbuf.  The whole deck runs in steps of at most 2 ps (MAXSTEP), the band
+   decks in 1 ps: at the same vt its ring runs ~3.5 MHz slower (trapezoidal integration's
+   frequency error; doc/notes/loop-lock-corners-ff-tail.md).  So the restart deck runs
+   twice: at the lock-point deck's vt, then at vt moved by (7.0 GHz - f0)/Kv; the second
+   run's vt is the preset (the whole deck's own lock point) and its f0, t_div and latency
+   are the loop's.
 5. loop: the whole deck again, the reference placed so that the first comparison sees a
    phase error of PHASE0 (70 ps, within 60-80 ps), pfd_rst, pump_en and hold released
    together T_PIN after the reference edge before it (as the logic and the model release
@@ -96,6 +104,10 @@ FIT_CYCLES = 40          # comparisons the fit reads from the start
 PROBE = 50e-12           # the pump deck's edge offset
 STEP = "1p"
 MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (doc/notes/loop-step-size.md)
+I_INJ = 10e-6            # the pump deck's charge injection into vt: 10 uA, a trapezoid
+INJ_WIDTH = 100e-12      # of 100 ps from its start to its fall's start, 10 ps edges:
+INJ_EDGE = 10e-12        # Q_INJ 1 fC, near what a comparison of 50 ps puts in
+Q_INJ = I_INJ * INJ_WIDTH
 PUMP_STEP = "1p"         # the pump deck's largest step: with 2 ps it stopped at ff_0p735v_m40c
                          # ('Timestep too small', node iref; doc/notes/loop-pump-deck.md)
 T_RAMP = 1e-9            # the start run's supply ramp
@@ -477,15 +489,28 @@ rusage time tranpoints
         pump_en, pfd_rst and hold release together with no edge (the kick); one period
         less T_PIN later, as in the loop deck, a first comparison with fb PROBE late (the
         pump just released); 8 ns later, settled, comparisons every period: three with the
-        pfd's inputs together, three with fb PROBE late, three with fb PROBE early.  The
-        filter's charge C2 vt + C1 vc1 (its total, whatever R1 has yet to share) before and
-        after each comparison gives the charge of each."""
+        pfd's inputs together, three with fb PROBE late, three with fb PROBE early.
+
+        The vt node's own capacitance c_vt (the switches' and the pump's drains, wires: what
+        the filter's C2 does not hold): in the two periods before the settled comparisons,
+        with no edges, an ideal source puts a known charge Q_INJ into vt and then takes it
+        out.  Over each of the two periods the charge that C2 vt + C1 vc1 counts falls short
+        of what went in by c_vt times the change of vt; the pair's difference cancels the
+        node's leakage (the periods are equal):
+            c_vt = (2 Q_INJ - (dq+ - dq-)) / (dvt+ - dvt-).
+        Every charge is then counted as (C2 + c_vt) vt + C1 vc1 (the filter's total,
+        whatever R1 has yet to share), before and after each comparison."""
         v = self.vdd
         t_rel = 1e-9
         t_a = t_rel - T_PIN + TREF               # the comparison just after the release
         t_e = t_a + 4 * TREF                     # the settled comparisons
         offs = [0] * 3 + [PROBE] * 3 + [-PROBE] * 3
         cmps = [(t_a, PROBE)] + [(t_e + k * TREF, x) for k, x in enumerate(offs)]
+        # the injection's periods (no edges there): from t_a + 1.5 T and t_a + 2.5 T, one
+        # period each, the charge put in (+) and taken out (-) at each one's middle
+        # (start, end, the pulse's start, sign)
+        inj_win = [(a, a + TREF, a + 0.5 * TREF - 0.5 * INJ_WIDTH, sg)
+                   for a, sg in ((t_a + 1.5 * TREF, +1), (t_a + 2.5 * TREF, -1))]
         tstop = cmps[-1][0] + TREF
         circuit = f"""
 Iref vdd iref {lv['iref']:.6e}
@@ -536,6 +561,12 @@ Spre vpre vt spc 0 sw_pre
             d.level("pre", "vpre", vt / v)
             d.lines.append("Vspc spc 0 1" if start else
                            f"Vspc spc 0 pwl(0 1 {t_rel - 60e-12:.5e} 1 {t_rel - 50e-12:.5e} 0)")
+            # the injection into vt (0 through the start run): +I_INJ, then -I_INJ, each a
+            # trapezoid at the middle of its period (Q_INJ = I_INJ INJ_WIDTH)
+            d.lines.append("Iinj 0 vt 0" if start else "Iinj 0 vt pwl(0 0 " + " ".join(
+                f"{t:.6e} {sg * x * I_INJ:.6e}" for _, _, tm, sg in inj_win
+                for t, x in ((tm, 0), (tm + INJ_EDGE, 1), (tm + INJ_WIDTH, 1),
+                             (tm + INJ_WIDTH + INJ_EDGE, 0))) + ")")
             if start:
                 d.level("ref", "ref", 0)
                 d.level("fb", "fb", 0)
@@ -545,9 +576,11 @@ Spre vpre vt spc 0 sw_pre
             return d.text()
 
         c1, c2 = self.lf["c1"], self.lf["c2"]
-        # before the release; then before and after each comparison (a period's middle)
+        # before the release; then before and after each comparison (a period's middle);
+        # then the injection's three marks
         marks = [t_rel - 0.1e-9] + [x for tc, _ in cmps
                                     for x in (tc - 0.5 * TREF, tc + 0.5 * TREF)]
+        marks += [a for a, _, _, _ in inj_win] + [inj_win[-1][1]]
         meas = "".join(f"meas tran pq_vt{i} find v(vt) at={t:.6e}\n"
                        f"meas tran pq_vc{i} find v(xlf.vc1) at={t:.6e}\n"
                        for i, t in enumerate(marks))
@@ -560,10 +593,25 @@ wrdata pump.dat v(up) v(dn)
 rusage time tranpoints
 .endc
 """)
-        q = []
+        vts, vcs = [], []
         for i in range(len(marks)):
             a, b = self.need(res, [f"pq_vt{i}", f"pq_vc{i}"], "pump")
-            q.append(c2 * a + c1 * b)
+            vts.append(a)
+            vcs.append(b)
+        # the vt node's own capacitance from the injection's two periods (the last three
+        # marks): the count C2 vt + C1 vc1 falls short of the charge put in by c_vt dvt
+        k0 = len(marks) - 3
+        dq = [c2 * (vts[k0 + j + 1] - vts[k0 + j]) + c1 * (vcs[k0 + j + 1] - vcs[k0 + j])
+              for j in (0, 1)]
+        dv = [vts[k0 + j + 1] - vts[k0 + j] for j in (0, 1)]
+        if not dv[0] - dv[1] > 0:
+            raise BenchError(f"pump: vt did not follow the injected charge ({dv[0]:g}, "
+                             f"{dv[1]:g} V)")
+        c_vt = (2 * Q_INJ - (dq[0] - dq[1])) / (dv[0] - dv[1])
+        if not 0 <= c_vt < c2:
+            raise BenchError(f"pump: the vt node's capacitance {c_vt * 1e15:.2f} fF, not "
+                             f"within 0-{c2 * 1e15:.0f} fF")
+        q = [(c2 + c_vt) * a + c1 * b for a, b in zip(vts, vcs)][:k0]
         q_kick = float(q[1] - q[0])
         qc = np.array([q[2 + 2 * k] - q[1 + 2 * k] for k in range(len(cmps))])
         q_rel, qc = float(qc[0]), qc[1:]
@@ -591,7 +639,7 @@ rusage time tranpoints
         # the comparison just after the release against the settled pump's charge for
         # the same offset: the pump's own settling after pump_en (diagnostic)
         q_set = q0 + i_up * PROBE
-        return {"q_kick": q_kick, "q0": q0, "icp_up": i_up, "icp_dn": i_dn,
+        return {"q_kick": q_kick, "q0": q0, "icp_up": i_up, "icp_dn": i_dn, "c_vt": c_vt,
                 "t_reset": t_reset, "q_pair": q0 - (i_up - i_dn) * t_reset,
                 "release_excess_pct": 100 * (q_rel - q_set) / (i_up * PROBE),
                 "q_cycles": [float(x) for x in qc]}
@@ -641,14 +689,14 @@ Spre vpre xpll.vt spc 0 sw_pre
             return d.text()
         return make
 
-    def restart(self, band, code, vt):
+    def restart(self, band, code, vt, name="restart"):
         """The whole deck, loop held, vt on its preset, ring started at T_EN: the first fb
         edge's latency, the ring's frequency f0 between fb edges 1 and 2 (ring edges N to
         2N), t_div (fb edge 2 after ring edge 2N: ring edge 0 is the first after ring_en),
         t_refbuf (ref_in to refck) and the source-to-refck delay."""
         t_en, t_ref0 = 1.0e-9, 0.5e-9
         h = self.vdd / 2
-        self.started("restart", self.circuit(), self.drive(band, code, t_ref0, t_en, 1.0, vt),
+        self.started(name, self.circuit(), self.drive(band, code, t_ref0, t_en, 1.0, vt),
                      f"""
 .tran {STEP} {t_en + 2 * TREF + 0.5e-9:.5e} 0 {MAXSTEP}
 .control
@@ -657,8 +705,8 @@ set wr_singlescale
 wrdata restart.dat v(ring_en) v(xpll.ck) v(fb) v(refck) v(ref_in)
 rusage time tranpoints
 .endc
-""")
-        a = np.loadtxt(self.dir / "restart" / "restart.dat")
+""", shunt_of="restart")
+        a = np.loadtxt(self.dir / name / "restart.dat")
         t = a[:, 0]
         ren, ck, fb, rck, rin = (a[:, k] for k in (1, 2, 3, 4, 5))
         e_en = measure.crossings(t, ren, h)
@@ -762,7 +810,7 @@ def model_params(L, lv, bs, lp, pm, rs):
              "tau_force (no force)"]
     p = CornerParams(
         corner=L.corner, vdd=vdd, temp=float(L.p["temp"]), fref=FREF,
-        r1=L.lf["r1"], c1=L.lf["c1"], c2=L.lf["c2"],
+        r1=L.lf["r1"], c1=L.lf["c1"], c2=L.lf["c2"] + pm["c_vt"],
         icp_up=[pm["icp_up"]] * 32, icp_dn=[pm["icp_dn"]] * 32, mismatch_worst=0.0,
         t_reset=pm["t_reset"], q_pair=pm["q_pair"], q_kick=pm["q_kick"],
         vt_grid=grid, f_band=[row] * 32, startup_t=[1e-9], startup_ratio=[1.0],
@@ -902,13 +950,22 @@ def run_bench(a):
             L.shunt = L.rshunt["restart"]
             lp = timed("lock_point_shunt", L.lock_point, bs["band"], bs["v0"])
             vt = lp[2]
-            rs = timed("restart_shunt", L.restart, bs["band"], bs["code"], vt)
+            rs = timed("restart_shunt", L.restart, bs["band"], bs["code"], vt, "restart_shunt")
+    # the preset: the whole deck's own lock point.  At the lock-point deck's vt the whole
+    # deck's ring runs 2.6-3.7 MHz under 7.0 GHz (runs of fdac86f), ~3.5 MHz of it from
+    # its 2 ps steps against the band decks' 1 ps (doc/notes/loop-lock-corners-ff-tail.md),
+    # so the restart deck runs again at vt moved by (7.0 GHz - f0)/Kv, Kv the lock-point
+    # deck's; its f0, t_div and latency are the loop's
+    vt_lockdeck, rs_lockdeck = vt, rs
+    vt = vt_lockdeck + (F_TARGET - rs_lockdeck["f0"]) / lp[3]
+    rs = timed("restart_preset", L.restart, bs["band"], bs["code"], vt, "restart_preset")
     band, code = bs["band"], bs["code"]
     sign = 1.0 if vt < lv["vmid"] else -1.0
     phase0 = sign * PHASE0
     out = [("band", band), ("code", code), ("dcount", bs["dcount"]),
            ("vlo_v", lv["vlo"]), ("vmid_v", lv["vmid"]), ("vhi_v", lv["vhi"]),
            ("f_vlo_ghz", bs["curves"][band][0] / 1e9), ("f_vhi_ghz", bs["curves"][band][2] / 1e9),
+           ("vt_lockdeck_v", vt_lockdeck), ("f0_lockdeck_ghz", rs_lockdeck["f0"] / 1e9),
            ("vt_preset_v", vt), ("kv_ghz_per_v", lp[3] / 1e9),
            ("f0_ghz", rs["f0"] / 1e9), ("restart_to_fb_ns", rs["lat"] * 1e9),
            ("t_div_ps", rs["t_div"] * 1e12), ("t_refbuf_ps", rs["t_refbuf"] * 1e12),
@@ -918,7 +975,7 @@ def run_bench(a):
            ("pump_release_excess_pct", pm["release_excess_pct"]),
            ("ring_lag_ps", lp[4] * 1e12),
            ("r1_kohm", L.lf["r1"] / 1e3), ("c1_pf", L.lf["c1"] * 1e12),
-           ("c2_ff", L.lf["c2"] * 1e15)]
+           ("c2_ff", L.lf["c2"] * 1e15), ("c_vt_ff", pm["c_vt"] * 1e15)]
     for k, v in out:
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
     if not 0.05 < vt < L.vdd - 0.05:
@@ -959,8 +1016,9 @@ def run_bench(a):
     diff = np.abs(e - em)
     step_error = 100 * float(np.max(diff) / np.max(np.abs(em)))
     icp = 0.5 * (pm["icp_up"] + pm["icp_dn"])
-    fd = fit_loop(e, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"], lp[4])
-    fm = fit_loop(em, icp, lp[3], L.lf["r1"], L.lf["c1"], L.lf["c2"], rs["t_div"], lp[4])
+    c2 = L.lf["c2"] + pm["c_vt"]           # the vt node's capacitance: C2 and its own
+    fd = fit_loop(e, icp, lp[3], L.lf["r1"], L.lf["c1"], c2, rs["t_div"], lp[4])
+    fm = fit_loop(em, icp, lp[3], L.lf["r1"], L.lf["c1"], c2, rs["t_div"], lp[4])
     from model.linear import loop_point, closed_loop_bw_peaking
     bw, pk = closed_loop_bw_peaking(loop_point(p, band, vt, code, N))
 

@@ -28,7 +28,10 @@ class CornerParams:
     # -- filter (ideal R and C of cells/lf.sp, with the corner's spreads) ---------------
     r1: float                   # ohm
     c1: float                   # F
-    c2: float                   # F
+    c2: float                   # F: the vt node's whole capacitance to vss, lf's C2 + c_vt, the
+                                # node's own (switch and pump drains, wires: ~25 fF at tt),
+                                # which the kick deck (model bench) and the pump deck (loop
+                                # bench) measure by a known charge put into vt (c_vt in extra)
     # -- pump (cells/cp.sp, pump deck) --------------------------------------------------
     icp_up: list[float]         # up current for gain code 0..31 (A), nominal, at vt mid
     icp_dn: list[float]         # down current for gain code 0..31 (A), nominal, at vt mid

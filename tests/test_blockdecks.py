@@ -147,7 +147,7 @@ def fake_results(p=None):
         "pump": r(icp_up=p.icp_up, icp_dn=p.icp_dn, mismatch_worst=p.mismatch_worst,
                   t_reset=p.t_reset, q_pair=p.q_pair, p_pair=9e-5,
                   q_pair_seeds={"3": -1e-16}),
-        "kick": r(q_kick=p.q_kick),
+        "kick": r(q_kick=p.q_kick, c_vt=0.0),
         "leakage": r(i_leak=p.i_leak, p_lf=5e-6),
         "force": r(tau_force=p.tau_force),
         "restart": r(t_restart=p.t_restart, e_restart=p.e_restart, t_div=p.t_div,
@@ -179,6 +179,21 @@ def test_build_params_round_trip(tmp_path):
     p.save(path)
     q = CornerParams.load(path)
     assert q.f_band == p.f_band and q.extra == json.loads(json.dumps(p.extra))
+
+
+def test_build_params_c2_holds_the_vt_node():
+    """The model's C2 is the vt node's whole capacitance: lf's C2 and the kick deck's c_vt,
+    which goes to extra as well; a kick deck without c_vt is refused."""
+    p0 = synthetic()
+    cp = dict(CP, vdd=p0.vdd, temp=p0.temp)
+    res = fake_results(p0)
+    res["kick"]["c_vt"] = 25e-15
+    p = mb.build_params(cp, res, "x")
+    assert p.c2 == pytest.approx(p0.c2 + 25e-15, rel=1e-12)
+    assert p.extra["kick.c_vt"] == 25e-15
+    del res["kick"]["c_vt"]
+    with pytest.raises(mb.BenchError):
+        mb.build_params(cp, res, "x")
 
 
 @pytest.mark.parametrize("deck", ["levels", "bands", "pump", "kick", "restart", "near",

@@ -992,11 +992,27 @@ def lock_point(vt_grid, f_band, f=F_TARGET, vmid=None, vdd=0.7):
 
 # ---- the release kick: pfd + cp + lf ----------------------------------------------------
 
+I_INJ = 10e-6            # the kick deck's charge injection into vt (benches/loop.py's): 10 uA,
+INJ_WIDTH = 100e-12      # a trapezoid of 100 ps from its start to its fall's start, 10 ps
+INJ_EDGE = 10e-12        # edges: Q_INJ 1 fC
+Q_INJ = I_INJ * INJ_WIDTH
+T_INJ0 = 40e-9           # after the kick's window: two periods, + then -
+T_INJ_PERIOD = 2e-9
+T_INJ_END = T_INJ0 + 2 * T_INJ_PERIOD
+
+
 def kick(hdr, netlist, workdir, cp, *, levels, vt_lock):
     """The filter held at vt_lock (hold high, pump off, pfd reset; the held node preset
     through an ideal switch that opens at 1 ns), then pump_en, pfd_rst and hold released
     together at 3 ns with no reference or feedback edge.  q_kick is the change of the
-    filter's charge, C2 dvt + C1 dvc1, from 3 ns to 40 ns (R1 C2 ~4 ns)."""
+    filter's charge, (C2 + c_vt) dvt + C1 dvc1, from 3 ns to 40 ns (R1 C2 ~4 ns).
+
+    c_vt, the vt node's own capacitance (the switches' and the pump's drains, wires: what
+    C2 does not hold), as benches/loop.py's pump deck reads it: from 40 ns, two periods of
+    2 ns with no edge, an ideal source puts Q_INJ into vt in the first and takes it out in
+    the second (10 uA trapezoids of 100 ps at each period's middle).  The count C2 dvt +
+    C1 dvc1 over each falls short of the charge put in by c_vt dvt; the pair's difference
+    cancels the node's leakage: c_vt = (2 Q_INJ - (dq+ - dq-))/(dvt+ - dvt-)."""
     wd = Path(workdir)
     full, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
@@ -1004,6 +1020,11 @@ def kick(hdr, netlist, workdir, cp, *, levels, vt_lock):
     runs = []
     rd = wd / "kick"
     t_rel = 3e-9
+    inj_pwl = " ".join(
+        f"{t:.6e} {sg * x * I_INJ:.6e}" for k, sg in ((0, 1), (1, -1))
+        for tm in [T_INJ0 + (k + 0.5) * T_INJ_PERIOD - 0.5 * INJ_WIDTH]
+        for t, x in ((tm, 0), (tm + INJ_EDGE, 1), (tm + INJ_WIDTH, 1),
+                     (tm + INJ_WIDTH + INJ_EDGE, 0)))
     body = head("release kick: pfd + cp + lf", hdr, net) + f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref {levels['iref']:.6e}
@@ -1020,11 +1041,12 @@ vpre pre 0 {vt_lock:.6f}
 spre pre vt swc 0 swpre
 vswc swc 0 pwl(0 1 1n 1 1.01n 0)
 .model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e16
+iinj 0 vt pwl(0 0 {inj_pwl})
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 40n 0 20p
+tran 1p {T_INJ_END * 1e9:g}n 0 20p
 meas tran kk_vt0 find v(vt) at={t_rel:.4e}
 meas tran kk_vc0 find v(xlf.vc1) at={t_rel:.4e}
 meas tran kk_vt1 find v(vt) at=40n
@@ -1033,6 +1055,12 @@ meas tran kk_vtmin min v(vt) from={t_rel:.4e} to=40n
 meas tran kk_vtmax max v(vt) from={t_rel:.4e} to=40n
 meas tran kk_vtavg avg v(vt) from={t_rel:.4e} to=40n
 meas tran kk_vcavg avg v(xlf.vc1) from={t_rel:.4e} to=40n
+meas tran kk_ivt0 find v(vt) at=40n
+meas tran kk_ivc0 find v(xlf.vc1) at=40n
+meas tran kk_ivt1 find v(vt) at={T_INJ0 + T_INJ_PERIOD:.4e}
+meas tran kk_ivc1 find v(xlf.vc1) at={T_INJ0 + T_INJ_PERIOD:.4e}
+meas tran kk_ivt2 find v(vt) at={T_INJ_END:.4e}
+meas tran kk_ivc2 find v(xlf.vc1) at={T_INJ_END:.4e}
 rusage time tranpoints
 .endc
 .end
@@ -1045,11 +1073,11 @@ rusage time tranpoints
     # back to the filter's charge (v/1 Gohm, from the nodes' mean voltages: ~0.03 fC)
     gear = body.replace(".option method=trap", ".option method=gear")
     sh = ".option rshunt=1e9\n.control\n"
-    tries = [(body, 0), (gear, 0), (body.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 5p"), 0),
-             (gear.replace("tran 1p 40n 0 20p", "tran 1p 40n 0 1p"), 0),
+    tr = f"tran 1p {T_INJ_END * 1e9:g}n 0 "
+    tries = [(body, 0), (gear, 0), (body.replace(tr + "20p", tr + "5p"), 0),
+             (gear.replace(tr + "20p", tr + "1p"), 0),
              (gear.replace(".control\n", sh, 1), 1e9),
-             (gear.replace(".control\n", sh, 1).replace("tran 1p 40n 0 20p",
-                                                         "tran 1p 40n 0 1p"), 1e9)]
+             (gear.replace(".control\n", sh, 1).replace(tr + "20p", tr + "1p"), 1e9)]
     err, op_failed = None, False
     for text, rsh in tries:
         if op_failed and not rsh:
@@ -1067,11 +1095,22 @@ rusage time tranpoints
         v, ["kk_vt0", "kk_vc0", "kk_vt1", "kk_vc1", "kk_vtmin", "kk_vtmax"], "kick")
     if abs(vt0 - vt_lock) > 2e-3:
         raise DeckError(f"kick: held vt {vt0:g} V, preset {vt_lock:g} V")
-    q = lfv["c2"] * (vt1 - vt0) + lfv["c1"] * (vc1 - vc0)
+    iv = need(v, [f"kk_i{x}{k}" for k in range(3) for x in ("vt", "vc")], "kick")
+    ivt, ivc = iv[0::2], iv[1::2]
+    dq = [lfv["c2"] * (ivt[k + 1] - ivt[k]) + lfv["c1"] * (ivc[k + 1] - ivc[k]) for k in (0, 1)]
+    dv = [ivt[k + 1] - ivt[k] for k in (0, 1)]
+    if not dv[0] - dv[1] > 0:
+        raise DeckError(f"kick: vt did not follow the injected charge ({dv[0]:g}, {dv[1]:g} V)")
+    c_vt = (2 * Q_INJ - (dq[0] - dq[1])) / (dv[0] - dv[1])
+    if not 0 <= c_vt < lfv["c2"]:
+        raise DeckError(f"kick: the vt node's capacitance {c_vt * 1e15:.2f} fF, not within "
+                        f"0-{lfv['c2'] * 1e15:.0f} fF")
+    q = (lfv["c2"] + c_vt) * (vt1 - vt0) + lfv["c1"] * (vc1 - vc0)
     if rsh:
         vta, vca = need(v, ["kk_vtavg", "kk_vcavg"], "kick")
         q += (vta + vca) / rsh * (40e-9 - t_rel)
-    return {"runs": runs, "q_kick": float(q), "kick_vt_step": float(vt1 - vt0),
+    return {"runs": runs, "q_kick": float(q), "c_vt": float(c_vt),
+            "kick_vt_step": float(vt1 - vt0),
             "kick_rshunt": rsh,
             "kick_vt_peak": float(vmin - vt0 if abs(vmin - vt0) > abs(vmax - vt0) else vmax - vt0),
             "kick_vt": vt_lock}

@@ -142,7 +142,7 @@ def build_params(cp, res, source):
         K, LK, F, R = res["kick"], res["leakage"], res["force"], res["restart"]
         NR, RB, LF, RL = res["near"], res["refbuf"], res["lf"], res["ringlag"]
         d = dict(corner=str(cp["corner"]), vdd=float(cp["vdd"]), temp=float(cp["temp"]),
-                 fref=bd.FREF, r1=LF["r1"], c1=LF["c1"], c2=LF["c2"],
+                 fref=bd.FREF, r1=LF["r1"], c1=LF["c1"], c2=LF["c2"] + K["c_vt"],
                  icp_up=list(P["icp_up"]), icp_dn=list(P["icp_dn"]),
                  mismatch_worst=P["mismatch_worst"], t_reset=P["t_reset"],
                  q_pair=P["q_pair"], q_kick=K["q_kick"],

@@ -21,7 +21,9 @@ event to event (the reference edge, the pins' change, fb edges, the pfd's reset,
 falling reference edge) and is exact between them:
 
 - **Filter.** The pump's current i drives the vt node of R1-C1-C2 (C2 at vt, R1 in series
-  with C1). With Q = C1 vc1 + C2 vt and d = vt - vc1: Q grows as i t, d relaxes with
+  with C1). C2 is the vt node's whole capacitance: lf's C2 plus the node's own drains and
+  wires, c_vt (~25 fF at tt), which the benches measure with a known charge put into vt
+  (benches/lib/blockdecks.py `kick`, benches/loop.py `pump`). With Q = C1 vc1 + C2 vt and d = vt - vc1: Q grows as i t, d relaxes with
   tau2 = R1 C1 C2/(C1 + C2) towards i tau2/C2, and vt = (Q + C1 d)/(C1 + C2). A charge into
   the vt node (the release kick `q_kick`, the pair's gate charge `q_pair` at each reset)
   lands on C2. Force (the switch across R1 closed): vt and vc1 both go to vf with
