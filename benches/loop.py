@@ -274,6 +274,7 @@ class Loop:
         self.log = []
         self.edges = {}
         self.rshunt = {}            # deck -> the shunt its operating point solved with
+        self.op_retry = {}          # deck -> 1 where its Newton started from op_from's state
         self.shunt = RSHUNT[0]      # the largest shunt a deck is run with
 
     def deck(self, title, body, method="trap", rshunt=RSHUNT[0]):
@@ -288,7 +289,8 @@ class Loop:
         self.log.append((name, pts, sec, time.time() - t0))
         return vals
 
-    def started(self, name, circuit, drive, analysis, shunt_of=None):
+    def started(self, name, circuit, drive, analysis, shunt_of=None, save_op=False,
+                op_from=None):
         """Run a deck from its start (doc/notes/outbuf-rest-level.md).
 
         circuit: the deck's instances and fixed elements; drive(start) returns its
@@ -300,7 +302,13 @@ class Loop:
         becomes the deck's .nodeset, from which the deck's own operating point is solved by
         Newton (the bias's coarse filter, ~100 ns, is settled there, not in the start run).
         Rshunt (1 Gohm a node) gives the stacks' near-floating nodes a DC path, as in every
-        loop deck (doc/notes/loop-step-size.md)."""
+        loop deck (doc/notes/loop-step-size.md).
+
+        save_op: the deck also solves and writes its operating point (op.raw) before its
+        transient.  op_from: where no shunt finds the operating point from the start run's
+        state, Newton tries again from that deck's operating point (a deck of the same
+        circuit a little elsewhere: the preset moved by < 1 mV); the bench prints
+        op_retry_NAME = 1 where it did.  doc/notes/loop-lock-corners-ff-tail.md."""
         self.sim(f"{name}_start", circuit + drive(True) + f"""
 .tran 1p {T_START:.4e} {T_START - 10e-12:.4e} {START_STEP} uic
 .control
@@ -319,14 +327,26 @@ rusage time tranpoints
         # where it finds none, with 0.1 Gohm (RSHUNT), from the first shunt that solved a
         # deck of the same circuit (`shunt_of`): doc/notes/loop-restart-op-ss-cold.md
         tries = [r for r in RSHUNT if r <= min(self.shunt, self.rshunt.get(shunt_of, RSHUNT[0]))]
-        for k, rsh in enumerate(tries):
+        if save_op:
+            analysis = analysis.replace(".control\n", ".control\nop\nset filetype=ascii\n"
+                                        "write op.raw\n", 1)
+        tries = [(rsh, nodeset, 0) for rsh in tries]
+        if op_from is not None and (self.dir / op_from / "op.raw").exists():
+            names, vals = spice.read_raw_last(self.dir / op_from / "op.raw")
+            ns2 = [f"v({k})={v:.6f}" for k, v in zip(names, vals)
+                   if "#" not in k and k.lower() not in ("0", "time")]
+            ns2 = "".join(".nodeset " + " ".join(ns2[i:i + 8]) + "\n"
+                          for i in range(0, len(ns2), 8))
+            tries += [(rsh, ns2, 1) for rsh, _, _ in tries]
+        for k, (rsh, nset, src) in enumerate(tries):
             try:
-                v = self.sim(name, circuit + drive(False) + nodeset + analysis, rshunt=rsh)
+                v = self.sim(name, circuit + drive(False) + nset + analysis, rshunt=rsh)
             except spice.SimError as e:
                 if k + 1 < len(tries) and OP_FAILED.search(str(e)):
                     continue
                 raise
             self.rshunt[name] = rsh
+            self.op_retry[name] = src
             return v
 
     def need(self, vals, keys, where):
@@ -689,7 +709,7 @@ Spre vpre xpll.vt spc 0 sw_pre
             return d.text()
         return make
 
-    def restart(self, band, code, vt, name="restart"):
+    def restart(self, band, code, vt, name="restart", op_from=None):
         """The whole deck, loop held, vt on its preset, ring started at T_EN: the first fb
         edge's latency, the ring's frequency f0 between fb edges 1 and 2 (ring edges N to
         2N), t_div (fb edge 2 after ring edge 2N: ring edge 0 is the first after ring_en),
@@ -705,7 +725,7 @@ set wr_singlescale
 wrdata restart.dat v(ring_en) v(xpll.ck) v(fb) v(refck) v(ref_in)
 rusage time tranpoints
 .endc
-""", shunt_of="restart")
+""", shunt_of="restart", save_op=True, op_from=op_from)
         a = np.loadtxt(self.dir / name / "restart.dat")
         t = a[:, 0]
         ren, ck, fb, rck, rin = (a[:, k] for k in (1, 2, 3, 4, 5))
@@ -762,7 +782,7 @@ set wr_singlescale
 wrdata loop.dat v(refck) v(fb) v(clk_out) v(xpll.vt) i(vdd)
 rusage time tranpoints
 .endc
-""", shunt_of="restart")
+""", shunt_of="restart", op_from="restart_preset")
         a = np.loadtxt(self.dir / "loop" / "loop.dat")
         t = a[:, 0]
         return {"t": t, "refck": a[:, 1], "fb": a[:, 2], "clk": a[:, 3], "vt": a[:, 4],
@@ -950,7 +970,8 @@ def run_bench(a):
             L.shunt = L.rshunt["restart"]
             lp = timed("lock_point_shunt", L.lock_point, bs["band"], bs["v0"])
             vt = lp[2]
-            rs = timed("restart_shunt", L.restart, bs["band"], bs["code"], vt, "restart_shunt")
+            rs = timed("restart_shunt", L.restart, bs["band"], bs["code"], vt, "restart_shunt",
+                       "restart")
     # the preset: the whole deck's own lock point.  At the lock-point deck's vt the whole
     # deck's ring runs 2.6-3.7 MHz under 7.0 GHz (runs of fdac86f), ~3.5 MHz of it from
     # its 2 ps steps against the band decks' 1 ps (doc/notes/loop-lock-corners-ff-tail.md),
@@ -958,7 +979,8 @@ def run_bench(a):
     # deck's; its f0, t_div and latency are the loop's
     vt_lockdeck, rs_lockdeck = vt, rs
     vt = vt_lockdeck + (F_TARGET - rs_lockdeck["f0"]) / lp[3]
-    rs = timed("restart_preset", L.restart, bs["band"], bs["code"], vt, "restart_preset")
+    rs = timed("restart_preset", L.restart, bs["band"], bs["code"], vt, "restart_preset",
+               "restart_shunt" if "restart_shunt" in L.rshunt else "restart")
     band, code = bs["band"], bs["code"]
     sign = 1.0 if vt < lv["vmid"] else -1.0
     phase0 = sign * PHASE0
@@ -1101,6 +1123,8 @@ def replot(run_dir, path, label=None):
 def print_log(L, t_start, wall):
     for name, rsh in L.rshunt.items():
         print(f"rshunt_{name}_ohm = {rsh:g}")
+    for name, src in L.op_retry.items():
+        print(f"op_retry_{name} = {src}")
     for name, pts, sec, w in L.log:
         print(f"steps_{name} = {pts if pts is not None else -1}")
         print(f"seconds_{name} = {sec if sec is not None else w:.1f}")
