@@ -148,3 +148,58 @@ parasitic capacitance (the probe's charge exceeds the count by 0.03-0.05 fC a 0.
 rerun on the tt run's own parameters with both (currents x 1.026, C2 + 21 fF; a scratch
 analysis, not a bench run) gives step error 5.05 %, fit gain -5.4 %, fit damping -13.8 %:
 it closes part of the damping gap, not all of it. The rest is open.
+
+## The vt node's own capacitance in the bench and the model (17228b4): third attempt
+
+**Change.** The vt node holds, beside lf's C2, the drains of the pump-path, force-path and
+bypass switches, the pump's output and the wires: c_vt. The loop bench's pump deck now
+measures it at its own corner: in the two edge-free periods before the settled
+comparisons an ideal source puts 1 fC into vt (10 uA, 100 ps) and then takes it out; over
+each period the count C2 dvt + C1 dvc1 falls short of the charge put in by c_vt dvt, and the
+pair's difference cancels the node's leakage: c_vt = (2 Q - (dq+ - dq-))/(dvt+ - dvt-).
+Every charge of the pump deck (currents, q_pair, kick) is then counted as (C2 + c_vt) vt +
+C1 vc1, and the model's C2 is C2 + c_vt (model/params.py: `c2` is the vt node's whole
+capacitance; the contract's fields are unchanged). The model bench's kick deck
+(benches/lib/blockdecks.py `kick`) measures c_vt the same way after its 40 ns window and
+builds C2 + c_vt (`kick.c_vt` in extra), so both benches' models hold the same capacitance;
+its pump currents are DC and needed no change. Scratch checks at tt (`/tmp/loop4h`, not
+bench runs): the pump deck read 25.43 fF, the kick deck 25.69 fF; the bias's vt input (not
+in either deck) adds 0.92 fF (26.35 fF with a bias on vt in the pump deck, the currents
+the same within 0.01 %).
+
+**Runs:** as in doc/notes/loop-lock-corners-ff-tail.md (third attempt): `ELAQON_JOBS=1
+signoff sim signoff/elaqon.toml loop --corner C --out build/signoff/loop4_C`, clones of
+17228b4 (ss_0p665v_m40c: a7aa425), with the preset now the whole deck's own lock point:
+
+| corner | c_vt fF | icp up/dn uA | fit gain deck/model MHz | fit gain | fit damping | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 25.42 | 18.58 / 19.76 (17.95 / 18.72) | 16.48 / 15.46 | -6.18 % (-6.59) | -10.90 % (-18.01) | 4.08 (cycle 10) |
+| ss_0p665v_125c | 22.84 | 21.48 / 22.80 (20.72 / 21.69) | 17.05 / 15.56 | -8.77 % (-11.68) | -4.60 % (-9.66) | 3.88 (cycle 10) |
+| ss_0p665v_m40c | (run from a7aa425 not finished at this commit) |
+| ff_0p735v_125c | 30.26 | 12.75 / 13.63 (12.14 / 12.59) | 18.43 / 19.92 | +8.09 % (+2.68) | +0.66 % (-6.66) | 7.07 (cycle 6) |
+| ff_0p735v_m40c | 29.88 | 19.53 / 20.84 (18.98 / 19.77) | 17.64 / 18.08 | +2.50 % (-1.87) | -3.00 % (-7.58) | 1.79 (cycle 5) |
+
+(In brackets: the loop3 runs of fdac86f.) Counting c_vt raised the pump deck's currents by
+3.5-8 % (more than the 2.0/3.3 % that the probe between cp and lf had suggested: the probe
+saw only the lf side of the node). `model_fit_gain` is met at the four corners run;
+`model_fit_damping` misses at tt by 0.9 % (-10.90 %).
+
+**What is left of the damping gap at tt** (scratch analyses of the loop4 tt run's own
+files, `/tmp/loop4h/ringpart.py`, `filtpart.py`, `curvevar.py`; and pump decks of the
+bench's own kind at other offsets, `pprobe.py`, tt, code 21, preset 0.348833 V; not bench
+runs):
+- *The ring is not it.* The model's ring (f0 + Kv x the lagged vt - preset, tau_ring 263 ps)
+  driven by the deck's own vt (loop.dat) gives the deck's fb intervals within 0.28 ps a
+  period, and its error builds the other way (the deck +0.73 ps slower by comparison 4).
+- *The pump's charge is not straight in the offset.* The pump deck at 10, 25 and 70 ps read
+  19.94, 18.14 and 18.84 uA up and 21.29, 19.98 and 19.73 uA down (18.58 and 19.76 at the
+  bench's 50 ps): the charge lies 0.014 fC above the line through 0 and 50 ps at 10 ps,
+  0.011 fC below it at 25 ps and 0.018 fC above it at 70 ps (up). Fed with the deck's own
+  errors, the model's filter and straight pump leave the deck's vt 40-133 uV higher in
+  comparisons 0-4 (errors 70-37 ps) and 25-67 uV higher in 7-10 (errors 12 to -2 ps), as
+  that curve gives.
+- The model with that curve (the difference from the line added at each comparison) gives
+  fit damping -7.41 % and gain -6.38 % against the deck (-10.90 and -6.18 with the line),
+  step error 3.88 %. The model's pump has one current per code and direction
+  (model/params.py); a charge curve in the offset would be a contract change (model,
+  both benches' pump decks, tests/cases), not made in this session.
