@@ -403,6 +403,27 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
             "settle_err": settle_err}
 
 
+def edge_series(t, v, level, period, glitch=0.125):
+    """A ring node's rising and falling crossings of `level`, with every glitch taken out:
+    a kick that lands on a crossing can push the node back across for a fraction of a ps
+    (fall, rise, fall within 0.4 ps at tt_0p70v_25c: doc/notes/noise-isf-kick-on-a-crossing.md),
+    which would count one edge three times. Two neighbouring crossings of opposite sense less than glitch x period
+    apart are both dropped, until none is left; the edge that remains is the node's last
+    crossing (the kick fit leaves edges next to a kick out anyway, model.jitter.kick_shifts'
+    guard and settle)."""
+    up = measure.crossings(t, v, level, True)
+    dn = measure.crossings(t, v, level, False)
+    ev = sorted([(x, 1) for x in up] + [(x, -1) for x in dn])
+    while True:
+        drop = next((i for i in range(len(ev) - 1)
+                     if ev[i][1] != ev[i + 1][1] and ev[i + 1][0] - ev[i][0] < glitch * period),
+                    None)
+        if drop is None:
+            break
+        del ev[drop:drop + 2]
+    return (np.array([x for x, d in ev if d > 0]), np.array([x for x, d in ev if d < 0]))
+
+
 def _kick_plan(period):
     """The kicks: (node, charge, phase in periods), in order of phase. 12 phases on each
     ring node, interleaved (each node's own sensitivity), then 4 on n3 at twice the charge
@@ -472,8 +493,7 @@ def ring_isf(hdr, netlist, workdir, band, vt, f_est=F_TARGET, log=None):
     tw, cols = spice.read_wrdata(wd / "isf_edges.dat")
     series = []
     for k in (1, 0, 2):
-        for rising in (True, False):
-            series.append(measure.crossings(tw, cols[k], vdd / 2, rising))
+        series += list(edge_series(tw, cols[k], vdd / 2, T))
     t_kicked = [s[s < t_end_k] for s in series]
     kr = J.kick_shifts(t_kicked, times, t_ref, settle=SETTLE, ref_series=0,
                        guard=2 * KICK_W)
