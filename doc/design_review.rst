@@ -75,9 +75,12 @@ figure has not been rerun since; CI reprints every figure.
        ``doc/notes/lf-cp-node-floating-while-held.md``).
      - ``model`` bench's leakage deck (``i_leak``, droop) at five corners,
        ``benches/blocks/lf.sp`` (0.32-0.68 nA, <= 1.03 mV in 10 us); the planted fault
-       ``hold_midpoint_undriven`` aims at ``relock`` but, with the keeper, the undriven
-       midpoint stays near vt (1.08 against 1.03 mV in 10 us at ff_0p735v_125c, decks
-       in ``doc/notes/lf-cp-node-floating-while-held.md``): not caught, open in ``signoff/pending``.
+       ``force_midpoint_undriven`` (the force path's midpoint undriven) fails ``relock``
+       at ff_0p735v_125c and ss_0p665v_125c (held-node droop -97 and -42 mV in the relock
+       scenario); ``hold_midpoint_undriven`` aims at ``relock`` but, with the keeper, the
+       undriven midpoint stays near vt (1.08 against 1.03 mV in 10 us at ff_0p735v_125c):
+       not caught, out of reach after three looks, open in ``signoff/pending``
+       (``doc/notes/faults-held-charge.md``).
    * - R7
      - Counts and ``near`` change within tens of ps of the refck edge that samples them;
        out_en has ~70 ps to resolve before the gate.
