@@ -74,12 +74,16 @@ ss_0p665v_125c, both ff corners) and of a7aa425 (ss_0p665v_m40c):
 |---|---|---|---|---|---|---|
 | tt_0p70v_25c | +70.5 | 0.348268 -> 0.348833 | 6.99651 -> 7.00000 | 7.640 (3.859) | 7.091 | -3.636 |
 | ss_0p665v_125c | +70.6 | 0.319045 -> 0.319744 | 6.99692 -> 7.00003 | 9.410 (5.683) | 8.845 | -3.749 |
-| ss_0p665v_m40c | (run from a7aa425 not finished at this commit) |
+| ss_0p665v_m40c | +69.6 | 0.284798 -> 0.285596 | 6.99627 -> 7.00001 | 2.634 (2.90 in the runs S, ceda44b) | 7.984 | +0.543 |
 | ff_0p735v_125c | -67.6 | 0.372308 -> 0.372642 | 6.99745 -> 7.00002 | 6.897 (9.976) | 7.633 | +2.683 |
 | ff_0p735v_m40c | -69.9 | 0.369231 -> 0.369735 | 6.99634 -> 6.99999 | 6.133 (10.217) | 6.918 | +1.907 |
 
 (In brackets: the loop3 runs of fdac86f. "model ps": `model_phase_error_ps`, the model run by
-the bench from the same start.) With the ring at 7.0 GHz at the preset the judged window
+the bench from the same start.) At ss_0p665v_m40c the restart decks and the loop deck ran
+with the 0.1 Gohm shunts and the lock point with them (doc/notes/loop-restart-op-ss-cold.md);
+the second restart run solved from the start run's state this time, and the loop deck from
+the operating point of `restart_preset` (`op_retry_loop = 1`). There the model's tail (7.98
+ps) is larger than the deck's (2.63 ps); not analysed. With the ring at 7.0 GHz at the preset the judged window
 holds the correction's tail alone, as the model variants of the second attempt predicted
 (6.72 ps at ff_0p735v_m40c with f0 at 7.0 GHz; the run gives 6.13). At the ff corners,
 whose start is fb early, the tail and the preset's error had added; at tt and ss, whose

@@ -175,14 +175,15 @@ signoff sim signoff/elaqon.toml loop --corner C --out build/signoff/loop4_C`, cl
 |---|---|---|---|---|---|---|
 | tt_0p70v_25c | 25.42 | 18.58 / 19.76 (17.95 / 18.72) | 16.48 / 15.46 | -6.18 % (-6.59) | -10.90 % (-18.01) | 4.08 (cycle 10) |
 | ss_0p665v_125c | 22.84 | 21.48 / 22.80 (20.72 / 21.69) | 17.05 / 15.56 | -8.77 % (-11.68) | -4.60 % (-9.66) | 3.88 (cycle 10) |
-| ss_0p665v_m40c | (run from a7aa425 not finished at this commit) |
+| ss_0p665v_m40c | 21.42 | 31.73 / 33.20 (30.98 / 32.01) | 16.09 / 17.08 | +6.20 % (+6.99 in the runs S) | -2.41 % (-4.44 in the runs S) | 9.10 (cycle 10) |
 | ff_0p735v_125c | 30.26 | 12.75 / 13.63 (12.14 / 12.59) | 18.43 / 19.92 | +8.09 % (+2.68) | +0.66 % (-6.66) | 7.07 (cycle 6) |
 | ff_0p735v_m40c | 29.88 | 19.53 / 20.84 (18.98 / 19.77) | 17.64 / 18.08 | +2.50 % (-1.87) | -3.00 % (-7.58) | 1.79 (cycle 5) |
 
 (In brackets: the loop3 runs of fdac86f.) Counting c_vt raised the pump deck's currents by
 3.5-8 % (more than the 2.0/3.3 % that the probe between cp and lf had suggested: the probe
-saw only the lf side of the node). `model_fit_gain` is met at the four corners run;
-`model_fit_damping` misses at tt by 0.9 % (-10.90 %).
+saw only the lf side of the node). `model_fit_gain` is met at the five corners;
+`model_fit_damping` misses at tt by 0.9 % (-10.90 %); `model_agreement` (step_error_pct,
+at most 20) is met at the five, 1.79-9.10 %.
 
 **What is left of the damping gap at tt** (scratch analyses of the loop4 tt run's own
 files, `/tmp/loop4h/ringpart.py`, `filtpart.py`, `curvevar.py`; and pump decks of the
