@@ -204,3 +204,11 @@ runs):
   step error 3.88 %. The model's pump has one current per code and direction
   (model/params.py); a charge curve in the offset would be a contract change (model,
   both benches' pump decks, tests/cases), not made in this session.
+
+**The model bench with C2 + c_vt** (`ELAQON_JOBS=1 signoff sim signoff/elaqon.toml model
+--corner tt_0p70v_25c --out build/signoff/model4_tt`, a clone of 2f55961): kick deck
+c_vt 25.41 fF (model C2 295.41 fF), q_kick -0.111 fC; bw 26.28 / 27.68 / 25.92 MHz and
+peaking 0.73 / 0.71 / 0.74 dB at N 10 / 12 / 14, cold start 2.79 us, relock 86 ns, jitter
+3.898 ps, fom -226.94 dB, all met (runs S: peaking 0.71 / 0.69 / 0.71 dB, relock 88 ns,
+jitter 3.85 ps). The same run from a7aa425 stopped in the noise decks' ring ISF ('series 2:
+an edge is missing or doubled'), which 2f55961 (the noise decks' glitch filter) addresses.
