@@ -30,7 +30,7 @@ figure has not been rerun since; CI reprints every figure.
        five corners (``doc/notes/loop-sizing.md``): pump LSB 1.0 uA, G0 912, W 256, R1
        12.6 kohm, C1 8 pF, C2 270 fF.
      - ``model`` bench rows ``bandwidth`` and ``peaking`` at five corners and each N:
-       24.4-28.2 MHz, peaking <= 0.96 dB (the README's runs S); pytest
+       24.4-28.1 MHz, peaking <= 0.99 dB (the README's runs T); pytest
        ``tests/test_model_linear.py`` (second-order limit against a hand-solved loop).
    * - R2
      - Trim counts off by two: two free-running windows each off by one.
@@ -64,7 +64,7 @@ figure has not been rerun since; CI reprints every figure.
      - ``rst`` on the pfd; divider armed and preset while the ring is stopped; ring
        restarted on a retimed reference edge; pfd_rst, pump_en and hold released together
        (``rtl/seq.sv``); the restart deck measures the first-edge error.
-     - ``model`` bench row ``relock`` at five corners: 40-120 ns (runs S); ``logic`` bench
+     - ``model`` bench row ``relock`` at five corners: 44-120 ns (runs T); ``logic`` bench
        cases ``standby_codes_charge``, ``standby_every_cycle_of_band_trim``.
    * - R6
      - Held-charge leakage of one FinFET switch (5-20 nA at ff_0p735v_125c).
@@ -122,8 +122,8 @@ figure has not been rerun since; CI reprints every figure.
      - high
      - Coarse current RC-filtered and kept on in standby; fine path degenerated; the pump's
        own iref.
-     - The jitter estimate by source lists the bias (``model`` bench at typical: 3.85 ps
-       in all, runs S; the bias dominates, ``doc/notes/noise-bias-dominates.md``: its
+     - The jitter estimate by source lists the bias (``model`` bench at typical: 3.90 ps
+       in all, runs T; the bias dominates, ``doc/notes/noise-bias-dominates.md``: its
        reduction is open); the osc bench prints the gains on vbn and vbp.
    * - R12
      - Duty at 7 GHz under 20 mV per device.
@@ -144,7 +144,7 @@ figure has not been rerun since; CI reprints every figure.
        (``doc/notes/pfd-mismatch-static-offset.md``).
      - ``benches/blocks/cp_mc.py`` (30 seeds: up/down sigma 3.97 % at tt, 3.19 % at
        ss_0p665v_125c; current sigma 3.2 % and 2.5 %); the model bench's pump deck over
-       ``mc_seeds`` seeds (worst seed 6.0-8.5 % over the corners, runs S), whose pair the
+       ``mc_seeds`` seeds (worst seed 6.0-8.5 % over the corners, runs T), whose pair the
        model's rows use.
    * - R14
      - Whole-deck runs too slow for CI.
@@ -174,9 +174,14 @@ figure has not been rerun since; CI reprints every figure.
        ring's lag on vt is in the model (``tau_ring``, 220-325 ps); open: after pump_en the
        transistor pump delivered 38 % more than its settled charge at tt in runs R
        (``model_agreement`` 23.0 %), because its output node floated while held; the lf's
-       cp-node keeper fixed it (``doc/notes/lf-cp-node-floating-while-held.md``): in runs S
-       ``model_agreement`` is 2.1-8.3 % at five corners; open: the fit of gain at
-       ss_0p665v_125c (-11.7 %) and of damping at tt (-18.0 %) (``signoff/pending``).
+       cp-node keeper fixed it (``doc/notes/lf-cp-node-floating-while-held.md``). The preset
+       is the whole deck's own lock point (its 2 ps steps had run the ring ~3.5 MHz under
+       the band decks' 1 ps at the same vt), and the vt node's own capacitance (21-30 fF)
+       is counted in the pump deck and carried in the model's C2
+       (``doc/notes/loop-lock-corners-ff-tail.md``, ``doc/notes/loop-model-agreement.md``):
+       in runs T ``model_agreement`` is 1.8-9.1 %, the fit of gain -8.8 to +8.1 %, of
+       damping -4.6 to +0.7 % at four corners; open: damping at tt (-10.90 %, three
+       attempts; the pump's charge is not straight in the offset) (``signoff/pending``).
    * - N2
      - CPU time of the loop and model benches past their limits.
      - low
@@ -188,7 +193,7 @@ figure has not been rerun since; CI reprints every figure.
      - high
      - Fast-start switch on the bias's coarse filter; START ends on two agreeing counts;
        the model's cold start from the bias + vco start-up deck.
-     - ``model`` bench row ``cold_start`` at five corners: 2.65-2.97 us (runs S); the
+     - ``model`` bench row ``cold_start`` at five corners: 2.65-2.97 us (runs T); the
        bias's start-up bench ``benches/blocks/bias_startup.sp`` (within 1 % 10-35 ns after
        en); ``logic`` bench case ``start_rising_ring_n3`` (a listed miss: with the
        start-up stretched 20.8-fold the ring is still 0.66 % slow at the search's last
@@ -206,7 +211,7 @@ figure has not been rerun since; CI reprints every figure.
        ``trim_n4_n14``; the
        model bench prints the trimmed code and its loop-gain error: at N 14 code 21 (tt),
        31 clamped (both slow corners), 15 (ff_0p735v_125c: one under the aim of 16) and 17
-       (ff_0p735v_m40c), loop-gain error -1 to +14 % (runs S).
+       (ff_0p735v_m40c), loop-gain error -1 to +14 % (runs T).
    * - N5
      - PLACE and lock target W x N instead of W.
      - high

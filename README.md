@@ -26,16 +26,16 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
 ```
 
 This release: the logic, the model and the model bench are built; the whole transistor
-loop settles from a 60-80 ps starting error and locks at every corner, within 10 ps at
-four of them (10.217 ps at ff_0p735v_m40c); the sampled model follows it within 20 % at
-every corner (`model_agreement`), since the filter holds the pump's output node through a hold
-(`doc/notes/lf-cp-node-floating-while-held.md`); bandwidth, peaking, cold start, relock,
-power, spur and jitter are met at their corners. Unmet, with reasons in `signoff/pending`:
-lock at ff_0p735v_m40c (the correction's tail, `doc/notes/loop-lock-corners-ff-tail.md`),
-the model's fit of gain (ss_0p665v_125c) and of damping (tt), one logic case whose band
-verdict is out of reach within the cold-start row, the planted hold fault (not caught
-since the keeper holds the midpoint's neighbour), the drift rows; not built yet: the duty
-and gate benches and the logic's flow.
+loop settles from a 60-80 ps starting error and locks within 10 ps at every corner
+(`lock_corners`, 2.6-9.4 ps), started from the whole deck's own lock point
+(`doc/notes/loop-lock-corners-ff-tail.md`); the sampled model follows it within 20 % at
+every corner (`model_agreement`) and its fitted loop gain within 10 %; bandwidth, peaking,
+cold start, relock, power, spur and jitter are met at their corners. Unmet, with reasons in
+`signoff/pending`: the model's fitted damping at tt (-10.90 %, the pump's charge is not
+straight in the offset), one logic case whose band verdict is out of reach within the
+cold-start row, the planted hold-path fault (out of reach since the lf's keeper holds the
+midpoint's neighbour; the force-path fault guards the held charge), the drift rows; not
+built yet: the duty and gate benches and the logic's flow.
 
 ## Results
 
@@ -45,29 +45,29 @@ of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed 
 release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
 reasons, and CI prints that list.
 
-Runs "S" below: `signoff sim signoff/elaqon.toml BENCH --corner C`, each corner on its own,
-2026-12-21. The loop bench at tt_0p70v_25c, ss_0p665v_125c, ff_0p735v_125c and
-ff_0p735v_m40c on a clone of fdac86f (the lf's cp-node keeper); its later commits, to
-ceda44b, change only what the bench does when a whole deck's operating point fails, which
-these four runs did not meet. The loop bench at ss_0p665v_m40c, which meets it, and the
-model bench at all five corners on a clone of ceda44b. The cells are the same in all (the
-lf's later changes are comments). The CI run of ec5d022 (`.ci/run` on a clean clone,
-2026-12-21, 6110 s) reprinted every loop and model figure of this table unchanged.
+Runs "T" below: `signoff sim signoff/elaqon.toml BENCH --corner C` (ELAQON_JOBS=1), each
+corner on its own, 2026-12-21. The loop bench at tt_0p70v_25c, ss_0p665v_125c,
+ff_0p735v_125c and ff_0p735v_m40c on a clone of 17228b4 (the preset from the whole deck's
+own restart run; the vt node's capacitance counted); at ss_0p665v_m40c on a clone of
+a7aa425, whose one change (a whole deck that finds no operating point from its start run
+retries from the restart deck's) only that corner met. The model bench at all five corners
+on a clone of 2f55961 (the same decks, and the noise decks' edge reader that takes a kick's
+glitch out). The cells are the same in all.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 3.859 | 5.683 | 2.899 | 9.976 | 10.217 **unmet** |
+| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 7.640 | 9.410 | 2.634 | 6.897 | 6.133 |
 | power: power_mw (<= 20 mW; judged at tt) | schematic | 1.325 | 0.903 (not judged) | 1.120 (not judged) | 1.598 (not judged) | 1.947 (not judged) |
-| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -88.3 (not judged) | -88.0 | -64.9 | -64.6 (not judged) | -61.3 (not judged) |
-| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 6.46 | 5.46 | 8.29 | 4.34 | 2.10 |
-| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -6.59 | -11.68 **unmet** | +6.99 | +2.68 | -1.87 |
-| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -18.01 **unmet** | -9.66 | -4.44 | -6.66 | -7.58 |
-| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 26.3 / 27.7 / 25.9 | 28.2 / 26.1 / 26.5 | 24.4 / 26.2 / 27.1 | 27.4 / 26.6 / 27.5 | 27.7 / 25.6 / 26.3 |
-| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.71 / 0.69 / 0.71 | 0.72 / 0.64 / 0.65 | 0.76 / 0.73 / 0.71 | 0.71 / 0.72 / 0.71 | 0.91 / 0.96 / 0.94 |
+| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -73.3 (not judged) | -77.8 | -69.5 | -66.9 (not judged) | -63.7 (not judged) |
+| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 4.08 | 3.88 | 9.10 | 7.07 | 1.79 |
+| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -6.18 | -8.77 | +6.20 | +8.09 | +2.50 |
+| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -10.90 **unmet** | -4.60 | -2.41 | +0.66 | -3.00 |
+| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 26.3 / 27.7 / 25.9 | 27.9 / 25.9 / 26.2 | 24.4 / 26.3 / 27.1 | 27.4 / 26.6 / 27.5 | 28.1 / 25.9 / 26.6 |
+| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.73 / 0.71 / 0.74 | 0.84 / 0.73 / 0.74 | 0.77 / 0.74 / 0.73 | 0.75 / 0.76 / 0.75 | 0.94 / 0.99 / 0.97 |
 | cold_start: lock_us (<= 3.0 us) | model + RTL | 2.790 | 2.972 | 2.806 | 2.734 | 2.650 |
-| relock: relock_ns (<= 200 ns) | model + RTL | 88 | 58 | 120 | 40 | 78 |
-| jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 3.85 | - | - | - | - |
-| fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -227.1 | - | - | - | - |
+| relock: relock_ns (<= 200 ns) | model + RTL | 86 | 58 | 120 | 44 | 78 |
+| jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 3.90 | - | - | - | - |
+| fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -226.9 | - | - | - | - |
 | (diagnostic) band and pump code at N 14, loop bench | schematic | 9 / 21 | 1 / 31 | 6 / 31 | 11 / 16 | 21 / 17 |
 | (diagnostic) band and trimmed code at N 14, cold start | model + RTL | 9 / 21 | 1 / 31 | 6 / 31 | 11 / 15 | 21 / 17 |
 | logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 1 **unmet** (start_rising_ring_n3 at tt) | (in the tt cell) | - | - | (in the tt cell) |
@@ -75,7 +75,7 @@ lf's later changes are comments). The CI run of ec5d022 (`.ci/run` on a clean cl
 
 Range and overlap (`osc`, schematic, the real bias, div2 and outbuf inputs): the osc bench
 in the CI run of commit 08c296c (`.ci/run` on a clean clone, 2026-12-21; the same cells as
-the runs S but the lf, which the osc and drift benches do not use; the CI run of ec5d022
+the runs T but the lf, which the osc and drift benches do not use; the CI run of ec5d022
 reprinted them unchanged):
 
 | row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
@@ -110,14 +110,14 @@ Notes on the table:
   (`doc/notes/noise-bias-dominates.md`).
 - The logic rows: `python3 benches/logic.py` (cocotb on Icarus, the RTL against the model
   with the parameters of tt, ss_0p665v_125c and ff_0p735v_m40c in `tests/cases/`, written
-  by the runs S), run on commit e866702 in two parts (`--corners
+  by the runs T), run on commit 2f55961 with those files in two parts (`--corners
   tt_0p70v_25c,ss_0p665v_125c`: 61 cases; `--corners ff_0p735v_m40c`: 18 cases), one
   failure in all, listed in `signoff/pending`
   (`doc/notes/logic-start-rising-case-fast-start.md`).
 
 Plots: `doc/plots/tuning_curves.png` (the 32 bands at typical and the band edges at the
 five corners, `make plots` at 413aa7e), `doc/plots/lock_transient.png` (the transistor
-loop and the model from the same start at tt, the loop bench of the runs S at fdac86f,
+loop and the model from the same start at tt, the loop bench of the runs T at 17228b4,
 its title names the run) and `doc/plots/phase_noise.png` (phase noise by source at tt, the estimate's run of
 005626f, named in its title; the pump and bias have changed since).
 
@@ -140,7 +140,7 @@ pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and 
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
 Signoff runs every bench and corner at once; the loop bench is the long pole (in the
-runs S its judged transient took 1,901 s at tt on a shared machine, 2,332 s with its
+runs T its judged transient took 1,936 s at tt on a shared machine, 2,597 s with its
 block decks).
 
 ## Where things are

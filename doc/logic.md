@@ -254,12 +254,13 @@ that case judges the drop and the recovery instead.
 
 ## Figures
 
-Runs on the RTL of commit adba841 (the same RTL as 5553e13) with the parameter files now
-in `tests/cases/` (written by the model-bench runs S of the README's results, a clone of
-ceda44b: the cells with the lf's cp-node keeper): `python3 benches/logic.py --corners
-tt_0p70v_25c,ss_0p665v_125c` (61 cases, 231 s on one core) and `--corners ff_0p735v_m40c`
-(18 cases, 53 s): `failures = 1`, `false_locks = 0`; the table below is unchanged from the
-runs on the parameter files of cells of 04dbdfb (commit 5553e13). The miss is `start_rising_ring_n3` at
+Runs on the RTL of commit 2f55961 (the same RTL as 5553e13) with the parameter files now
+in `tests/cases/` (written by the model-bench runs T of the README's results, a clone of
+2f55961: C2 with the vt node's own capacitance): `python3 benches/logic.py --corners
+tt_0p70v_25c,ss_0p665v_125c` (61 cases, 261 s on one core) and `--corners ff_0p735v_m40c`
+(18 cases, 69 s): `failures = 1`, `false_locks = 0`; the table below reads the same to its
+printed digits as the runs on the files of the runs S (ceda44b) and of cells of 04dbdfb
+(commit 5553e13). The miss is `start_rising_ring_n3` at
 tt (START with a ring still rising ~0.5 % a window ends 0.9 % low, and the search picks
 band 8 against 9: band 9's centre lies 0.006 % above the tt target, and the stretched ring
 is still 0.66 % slow at that trial; doc/notes/logic-start-rising-case-fast-start.md); it

@@ -15,7 +15,7 @@ which writes it as `params.json` in its run folder before it runs the model.
 For C in tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. Each file's `source` field
 names the mode, the commit its cells and decks came from, and the time. The files now
 committed are the `params.json` of the model-bench runs made for the README's results
-(runs S: a clone of commit ceda44b, whose `source` field names it; the cells with the lf's
-cp-node keeper of fdac86f). They are test
+(runs T: a clone of commit 2f55961, whose `source` field names it; C2 now holds the vt
+node's own capacitance, measured by the kick deck). They are test
 inputs, kept fixed so that the logic bench needs no transistor run; regenerate them when
 the cells or the decks change, and commit them with that change.
