@@ -52,7 +52,8 @@ own restart run; the vt node's capacitance counted); at ss_0p665v_m40c on a clon
 a7aa425, whose one change (a whole deck that finds no operating point from its start run
 retries from the restart deck's) only that corner met. The model bench at all five corners
 on a clone of 2f55961 (the same decks, and the noise decks' edge reader that takes a kick's
-glitch out). The cells are the same in all.
+glitch out). The cells are the same in all. The CI run of 4d88b53 (`.ci/run` on a clean
+clone, 2026-12-21, 5427 s) reprinted every loop and model figure of this table unchanged.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|

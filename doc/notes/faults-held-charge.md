@@ -57,5 +57,9 @@ vt-side gates (rvt, 64 fins each) at ~0 V.
   within 1 us, droop -41.6 and -97.2 mV; tt_0p70v_25c stopped in the jitter estimate, a
   bench failure that the clean copy met too and that is mended in 2f55961,
   doc/notes/noise-isf-kick-on-a-crossing.md). Its clean baseline (the whole spec on the
-  clean copy) was stopped before it ended, to free the cores; the faults check's verdict is
-  the CI run's (README).
+  clean copy) was stopped before it ended, to free the cores.
+- The CI run of 4d88b53 (`.ci/run` on a clean clone, 2026-12-21): faults "3 of 4 items
+  passed"; force_midpoint_undriven caught (its run: "fail relock: 2 of 5 runs gave no
+  value", ss_0p665v_125c and ff_0p735v_125c not relocked within 1 us, standby droop -41.6
+  and -97.2 mV; relock 56, 120 and 78 ns at the other three corners); hold_midpoint_undriven
+  not caught ("no item of spec:relock went from pass to fail"), listed.
