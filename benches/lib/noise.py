@@ -406,10 +406,10 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
 def edge_series(t, v, level, period, glitch=0.125):
     """A ring node's rising and falling crossings of `level`, with every glitch taken out:
     a kick that lands on a crossing can push the node back across for a fraction of a ps
-    (fall, rise, fall within 0.4 ps at tt_0p70v_25c: doc/notes/noise-isf-kick-on-a-crossing.md),
-    which would count one edge three times. Two neighbouring crossings of opposite sense less than glitch x period
-    apart are both dropped, until none is left; the edge that remains is the node's last
-    crossing (the kick fit leaves edges next to a kick out anyway, model.jitter.kick_shifts'
+    (fall, rise, fall within 0.4 ps at tt_0p70v_25c:
+    doc/notes/noise-isf-kick-on-a-crossing.md), which would count one edge three times.
+    Two neighbouring crossings of opposite sense less than glitch x period apart are both
+    dropped, until none is left; the edge that remains is the node's last crossing (the kick fit leaves edges next to a kick out anyway, model.jitter.kick_shifts'
     guard and settle)."""
     up = measure.crossings(t, v, level, True)
     dn = measure.crossings(t, v, level, False)

@@ -6,7 +6,7 @@ standby the held node (vt, C1 through R1) is closed off by two T-switches: the h
 (pump side) and the force path (vf side). Each has a midpoint that the follower's copy of
 vt (fo) drives while the path is off.
 
-## The hold path's midpoint (`hold_midpoint_undriven`): not caught, three looks
+## The hold path's midpoint (`hold_midpoint_undriven`): not caught since the keeper, three looks
 
 1. Before the cp-node keeper (cells of 04dbdfb), the model bench's leakage deck held the
    pump side on a rail source; with the midpoint undriven the held node lost 33 nA at
@@ -33,11 +33,12 @@ vt-side gates (rvt, 64 fins each) at ~0 V.
 
 **Runs.**
 - A deck (benches/lib/rundeck.py on a scratch copy whose cells/lf.sp has the devices of
-  6036c6f, `--corner C --cells lf,lf_ffault`, where lf_ffault is the lf renamed `lff` with Nsf5/Nsf6 driven from an
-  undriven net; not committed): each cell held from t = 0 (hold high, force low), vt preset
+  6036c6f, `--corner C --cells lf,lf_ffault`, where lf_ffault is the lf renamed `lff` with
+  Nsf5/Nsf6 driven from an undriven net; not committed): each cell held from t = 0 (hold high, force low), vt preset
   to 0.5 V through an ideal switch opened at 5 ns, cp pulled through 1 Gohm to the rail
-  opposite vf, gear integration, 20 ns largest step (the deck of the note named above, with the
-  force path's driver cut in place of the hold path's); vt after 10 us:
+  opposite vf, gear integration, 20 ns largest step (the hold-fault deck of
+  doc/notes/lf-cp-node-floating-while-held.md, with the force path's driver cut in place of
+  the hold path's); vt after 10 us:
 
   | corner | lf, vf at vdd / at 0 (V) | lf_ffault, vf at vdd / at 0 (V) | lf_ffault's midpoint (V) |
   |---|---|---|---|
