@@ -13,7 +13,9 @@ Under signoff the corner comes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_
 and $SIGNOFF_DIR; by hand from --corner (default tt_0p70v_25c), cells/ and a work folder
 build/modelbench/CORNER (or --out).  `model` prints `name = number` lines: for each N
 (10, 12, 14) bw_mhz and peaking_db once each (and bw_mhz_nNN, peaking_db_nNN beside them),
-lock_us (the worst N), relock_ns, the trimmed codes and their loop-gain error, and at
+lock_us (the worst N), relock_ns, bw_mc_min_mhz and bw_mc_max_mhz (the lowest and highest
+Iref of mc_seeds bias seeds, each N), the trimmed codes and their loop-gain error, Iref's
+spread, the start-up ratios, and at
 typical jitter_ps and fom_db (the noise helper's estimate, with the block decks' total
 power at 7.0 GHz); then each deck's runs, steps and seconds.  A figure that cannot be
 measured is not printed (its row then fails) and a line says why; a simulation that fails
@@ -100,13 +102,17 @@ def jitter(p, res, cres, hdr, net, wd, power, g, notes):
     model.linear there, and the block decks' total power for the figure of merit.  Where
     the cold start did not lock, at the band curves' lock point and the code the trim rule
     gives there (model.linear.trim_code with the logic's G0 and W), said in a note.
-    Returns the estimate's figures, or {} with a note when noise.py cannot be imported."""
+    The same sources also go through the loop at the trimmed code one lower and one
+    higher (design review D1: jitter_code_lo_ps, jitter_code_hi_ps), where those codes
+    exist. Returns the estimate's figures and its log lines (what each jitter figure
+    holds, the bias's largest devices), or ({}, []) with a note when noise.py cannot be
+    imported."""
     try:
         import noise
     except ImportError as e:
         notes.append(f"jitter_ps and fom_db not measured: benches/lib/noise.py not "
                      f"importable ({e})")
-        return {}
+        return {}, []
     from model.linear import loop_point, trim_code
     from model.zloop import BandCurves
     r14 = cres["cold_start_n14"]
@@ -121,14 +127,29 @@ def jitter(p, res, cres, hdr, net, wd, power, g, notes):
                      f"band curves' lock point (band {band}, vt {vt:.4f} V) and the trim "
                      f"rule's code {code}")
     lp = loop_point(p, band, vt, code, 14)
+    ncode = min(len(p.icp_up), len(p.icp_dn))
+    loops = {}
+    for name, c in (("code_lo", code - 1), ("code_hi", code + 1)):
+        if 1 <= c < ncode:                       # the trim's codes (trim_code: 1 and up)
+            loops[name] = loop_point(p, band, vt, c, 14)
+        else:
+            notes.append(f"jitter_{name}_ps not measured: code {c} is outside the pump's "
+                         f"codes 1..{ncode - 1}")
     t0 = time.time()
     with bd._SLOTS:                              # its decks run one at a time
         est = noise.jitter_estimate(hdr, net, wd / "noise", p, lp, band, gain=code, vt=vt,
-                                    power_w=power["total"])
+                                    power_w=power["total"], loops=loops,
+                                    plot=wd / "phase_noise.png",
+                                    run=f"benches/pll.py model at {mb.provenance()}")
     res["noise"] = {"runs": [(r.get("deck", "noise"), r.get("steps") or 0,
                               r.get("seconds") or 0.0) for r in est["log"]]}
     res["wall"]["noise"] = time.time() - t0
-    return est["figures"]
+    import json                                  # the spectra, for noise.py --replot
+    (wd / "noise" / "jitter_estimate.json").write_text(json.dumps(
+        {"figures": est["figures"], "title": est["title"],
+         "bias_devices": est["bias_devices"],
+         **noise.J.estimate_json(est["estimate"], est["others"])}, indent=1) + "\n")
+    return est["figures"], noise.report_lines(est)
 
 
 def model_mode(a):
@@ -149,10 +170,12 @@ def model_mode(a):
     res["wall"]["cosim"] = time.time() - t1
     say(f"cosimulation: {res['wall']['cosim']:.0f} s")
     figs, notes = mb.figures(p, cres, g["g0"], g["w"])
+    mcfig, mcnotes = mb.mc_figures(p, cres, res["bias_mc"])
+    notes += mcnotes
 
-    jfig = {}
+    jfig, jlog = {}, []
     if typical:
-        jfig = jitter(p, res, cres, hdr, net, wd, power, g, notes)
+        jfig, jlog = jitter(p, res, cres, hdr, net, wd, power, g, notes)
 
     # ---- the rows' figures: each printed once per case it judges
     for n in mb.NS:
@@ -162,16 +185,41 @@ def model_mode(a):
     for k in ("lock_us", "relock_ns"):
         if k in figs:
             print(f"{k} = {figs[k]:.4f}")
+    for k in ("bw_mc_min_mhz", "bw_mc_max_mhz"):
+        if k in mcfig:
+            print(f"{k} = {mcfig[k]:.4f}")
     if "jitter_ps" in jfig:
         print(f"jitter_ps = {jfig['jitter_ps']:.4f}")
         print(f"fom_db = {jfig['fom_db']:.3f}")
+        # by source, and at the trimmed code -1 and +1 (D1): an estimate, as jitter_ps
+        jits = [k for k in jfig if k.startswith("jitter_") and k != "jitter_ps"]
+        for k in sorted(jits, key=lambda k: (not k.startswith("jitter_code"), k)):
+            print(f"{k} = {jfig[k]:.4f}")
+        for line in jlog:
+            print(line)
     # ---- for the log
     for k, v in figs.items():
         if k not in ("lock_us", "relock_ns"):
             print(f"{k} = {v:.6g}")
     for k, v in jfig.items():
-        if k not in ("jitter_ps", "fom_db") and isinstance(v, (int, float)):
+        if k != "fom_db" and not k.startswith("jitter_") and isinstance(v, (int, float)):
             print(f"noise_{k} = {v:.6g}")
+    for k, v in mcfig.items():
+        if k not in ("bw_mc_min_mhz", "bw_mc_max_mhz"):
+            print(f"{k} = {v:.6g}")
+    mc = res["bias_mc"]
+    print(f"iref_nom_ua = {mc['iref_nom'] * 1e6:.5g}")
+    print(f"iref_min_ua = {mc['iref_min'] * 1e6:.5g}")
+    print(f"iref_max_ua = {mc['iref_max'] * 1e6:.5g}")
+    print(f"iref_sigma_pct = {mc['iref_sigma_pct']:.4g}")
+    print(f"iref_seeds = {len(mc['iref_seeds'])}")
+    for gname in bd.GATES:
+        print(f"bias_mc_{gname}_nom_v = {mc[gname + '_nom']:.6g}")
+        print(f"bias_mc_{gname}_sigma_mv = {mc[gname + '_sigma_mv']:.4g}")
+    print(f"bias_mc: Iref and the ring's gates at vmid over {len(mc['iref_seeds'])} seeds "
+          f"(lowest Iref seed {mc['iref_min_seed']}, highest {mc['iref_max_seed']}); "
+          "bw_mc_* at those two seeds' pump current, the trim's code and vt from the "
+          "cold start")
     for k, v in power.items():
         print(f"power_blocks_{k}_mw = {v * 1e3:.4f}")
     print("power_blocks_total_mw is the block decks' supply power at 7.0 GHz (restart, "
@@ -180,7 +228,19 @@ def model_mode(a):
               "t_restart", "e_restart", "near_window", "t_div", "t_refbuf", "tau_ring"):
         print(f"param_{k} = {getattr(p, k):.6g}")
     print(f"ring_lag_ps = {p.tau_ring * 1e12:.4g}")
-    sm = res["startup"]["startup_method"]
+    st = res["startup"]
+    for t_, r_ in zip(st["startup_t"], st["startup_ratio"]):
+        print(f"startup_ratio_{t_ * 1e9:.0f}ns = {r_:.6f}")
+    print(f"startup_t_1pct_ns = {st['startup_t_1pct'] * 1e9:.4g}")
+    if st["startup_t_0p05pct"] is None:
+        print("not measured: startup_t_0p05pct_ns: the ring is not within 0.05 % of its "
+              f"settled frequency at every sample up to {st['startup_t'][-1] * 1e9:.0f} ns "
+              f"after en (ratio there {st['startup_ratio'][-1]:.6f})")
+    else:
+        print(f"startup_t_0p05pct_ns = {st['startup_t_0p05pct'] * 1e9:.4g}")
+    print("startup_ratio: the ring's frequency on the bias's gates at each time after en, "
+          "over its frequency at the bias's settled DC operating point (levels deck)")
+    sm = st["startup_method"]
     print(f"startup_en_edge = {int(sm.startswith('en edge'))}")
     print(f"start-up deck: the bias started from {sm} (startup_en_edge 1: the plain en "
           "edge; 0: the coarse filter released from cut-off by a preset, which bypasses "

@@ -6,7 +6,8 @@ pieces that the noise decks (benches/lib/noise.py) measure at one corner:
 - the ring's impulse sensitivity g(phi) = dphi/dq (rad/C) from charge kicks at one ring
   node, and the noise current into each ring node from `.noise` with the ring frozen at
   bias points over its cycle;
-- the bias's noise at vbn/vbp through the ring's gains on them (R11: oscillator noise);
+- the bias's noise at the ring's four starving gates (coarse vbn, vbp; fine vfn, vfp)
+  through the ring's gains on them, their correlation kept (R11: oscillator noise);
 - the pump's output current noise, on for the reset pulse's share of the cycle;
 - R1's thermal noise, 4kTR1;
 - the timing noise that refbuf, pfd, divider and outbuf add to their edges.
@@ -451,8 +452,38 @@ def fom_db(jitter_s, power_w):
     return 10 * math.log10(j ** 2 * (p / 1e-3))
 
 
-def plot(est: Estimate, path, title):
-    """The output phase noise by source and in all, L(f) = S_phi / 2 in dBc/Hz."""
+def estimate_json(est: Estimate, others=None):
+    """An Estimate (and optional {label: Estimate} of other loops) as plain data, so that
+    its plot can be drawn again from the run that made it (estimate_from_json)."""
+    def one(e):
+        return {"f": [float(x) for x in e.f], "f0": float(e.f0), "total": float(e.total),
+                "jitter": {k: float(v) for k, v in e.jitter.items()},
+                "s_out": {k: [float(x) for x in v] for k, v in e.s_out.items()}}
+    return {"estimate": one(est), "others": {k: one(v) for k, v in (others or {}).items()}}
+
+
+def estimate_from_json(data):
+    """(Estimate, {label: Estimate}) from estimate_json's data; a missing source fails."""
+    def one(d):
+        try:
+            f = _arr("f", d["f"], positive=True, ndim=1)
+            s_out = {k: _arr(f"s_out[{k}]", d["s_out"][k], nonneg=True, ndim=1)
+                     for k in SOURCES}
+            jit = {k: _num(f"jitter[{k}]", d["jitter"][k]) for k in SOURCES}
+            tot, f0 = _num("total", d["total"], positive=True), _num("f0", d["f0"], True)
+        except (KeyError, TypeError) as e:
+            raise JitterError(f"estimate data: {e!r} missing or garbled") from e
+        if any(v.shape != f.shape for v in s_out.values()):
+            raise JitterError("estimate data: a spectrum's length differs from f's")
+        return Estimate(f=f, s_out=s_out, jitter=jit, total=tot, f0=f0)
+    if not isinstance(data, dict) or "estimate" not in data:
+        raise JitterError("estimate data: no 'estimate'")
+    return one(data["estimate"]), {k: one(v) for k, v in data.get("others", {}).items()}
+
+
+def plot(est: Estimate, path, title, others=None):
+    """The output phase noise by source and in all, L(f) = S_phi / 2 in dBc/Hz; the totals
+    of `others` ({label: Estimate}: the same sources through other loops) dashed."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -465,6 +496,9 @@ def plot(est: Estimate, path, title):
                         label=f"{name} {est.jitter[name] * 1e15:.0f} fs")
     ax.semilogx(est.f, 10 * np.log10(tot / 2), "k", lw=1.8,
                 label=f"total {est.total * 1e15:.0f} fs rms")
+    for (label, e), ls in zip(sorted((others or {}).items()), ("--", ":", "-.")):
+        ax.semilogx(e.f, 10 * np.log10(sum(e.s_out.values()) / 2), "k", ls=ls, lw=1,
+                    label=f"total, {label.replace('_', ' ')} {e.total * 1e15:.0f} fs")
     lo = 10 * np.log10(tot.min() / 2)
     ax.set_ylim(max(lo - 40, -200), 10 * np.log10(tot.max() / 2) + 10)
     ax.set_xlim(est.f[0], est.f[-1])

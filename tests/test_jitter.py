@@ -427,3 +427,106 @@ def test_sampled_loop_transfer_agrees_with_the_ct_loop_well_inside_fref():
     hc = J.noise_transfer_ct(LP, f)
     for k in ("vco", "icp", "r1", "ref"):
         assert np.allclose(hz[k], hc[k], rtol=0.02), k
+
+
+# ---------------------------------------------------------------- four gates, code +-1 --
+
+def test_gate_gains_recover_each_gate_from_its_step_against_a_drifting_base():
+    """find_vt's levels: a known gain on each of the four gates, read through
+    gain_levels/gate_gains, with a linear drift over the levels that must cancel."""
+    k = {"vbn": 20.9e9, "vbp": -16.0e9, "vfn": 3.1e9, "vfp": -2.4e9}
+    levels = noise.gain_levels((0.25, 0.35, 0.45))
+    assert len(levels) == 3 + 2 * len(noise.GATES)
+    f = []
+    for i, lv in enumerate(levels):
+        f.append(7e9 + 5e9 * (lv[0] - 0.35) + 1e5 * i
+                 + sum(k[g] * lv[1 + j] for j, g in enumerate(noise.GATES)))
+    got = noise.gate_gains(f)
+    for g in noise.GATES:
+        assert got[g] == pytest.approx(k[g], rel=1e-9), g
+    with pytest.raises(noise.NoiseError):
+        noise.gate_gains(f[:-1])
+
+
+def test_weighted_sum_is_a_chain_that_keeps_each_sign():
+    lines = noise.weighted_sum("fn", {"vbn": 20.9, "vbp": -16.0, "vfn": 3.0})
+    assert lines == ["efn0 fn fn_1 vbn 0 20.9", "efn1 fn_1 fn_2 vbp 0 -16",
+                     "efn2 fn_2 0 vfn 0 3"]
+    with pytest.raises(noise.NoiseError):
+        noise.weighted_sum("fn", {})
+    with pytest.raises(J.JitterError):
+        noise.weighted_sum("fn", {"vbn": float("nan")})
+
+
+def _netlist(tmp_path, bias_ports, vco_ports):
+    p = tmp_path / "cells.spice"
+    p.write_text(f".subckt bias {bias_ports}\nr1 vt vss 1k\n.ends bias\n"
+                 f".subckt vco {vco_ports}\nr1 out vss 1k\n.ends vco\n")
+    return p
+
+
+def test_cells_with_the_old_gates_are_refused(tmp_path):
+    """The decks wire four gates and ring_en: a bias or vco with the two-gate ports of
+    before must fail, not run with a gate left open."""
+    new_b = "vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss"
+    new_v = "vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss"
+    noise.cells_text(_netlist(tmp_path, new_b, new_v), ["bias", "vco"])
+    with pytest.raises(noise.NoiseError):
+        noise.cells_text(_netlist(tmp_path, "vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss",
+                                  new_v), ["bias"])
+    with pytest.raises(noise.NoiseError):
+        noise.cells_text(_netlist(tmp_path, new_b, "vbn vbp b0 b1 b2 b3 b4 en out vdd vss"),
+                         ["vco"])
+
+
+def test_ring_deck_takes_the_bias_or_gate_sources_and_needs_every_gate(tmp_path):
+    hv = {"vdd": 0.7, "temp": 25.0}
+    deck = noise._ring_deck("h.spice", "", {}, hv, 9,
+                            gates={"vbn": 0.3, "vbp": 0.4, "vfn": 0.31, "vfp": 0.39})
+    assert "xv vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd 0 vco" in deck
+    assert "vvfn vfn 0 dc 0.310000" in deck and " bias\n" not in deck
+    deck = noise._ring_deck("h.spice", "", {}, hv, 9, vt_pwl="0.35",
+                            steps={"vfp": "pwl(0 0 1n 0.005)"})
+    assert "xb vt vddb en 0 vddb vf iref vbn_b vbp_b vfn_b vfp_b vtok vddb 0 bias" in deck
+    assert "vsvfp vfp vfp_b pwl(0 0 1n 0.005)" in deck and "vsvbn vbn vbn_b 0" in deck
+    with pytest.raises(noise.NoiseError):
+        noise._ring_deck("h.spice", "", {}, hv, 9, gates={"vbn": 0.3, "vbp": 0.4})
+    with pytest.raises(noise.NoiseError):
+        noise._ring_deck("h.spice", "", {}, hv, 9)
+
+
+def _estimate(scale=1.0):
+    f, s = sources_flat({k: scale * 1e-12 * (i + 1) for i, k in enumerate(J.SOURCES)})
+    return J.propagate(f, s, unit_transfer(f), F0)
+
+
+def test_estimate_data_round_trip_and_a_missing_source_fails():
+    est, lo = _estimate(), _estimate(1.2)
+    data = J.estimate_json(est, {"code_lo": lo})
+    back, others = J.estimate_from_json(data)
+    assert back.total == pytest.approx(est.total, rel=1e-12)
+    assert others["code_lo"].total == pytest.approx(lo.total, rel=1e-12)
+    for k in J.SOURCES:
+        assert np.allclose(back.s_out[k], est.s_out[k], rtol=1e-12)
+    del data["estimate"]["s_out"]["bias"]
+    with pytest.raises(J.JitterError):
+        J.estimate_from_json(data)
+    with pytest.raises(J.JitterError):
+        J.estimate_from_json({})
+
+
+def test_phase_noise_plot_with_the_other_codes_is_written(tmp_path):
+    p = tmp_path / "pn.png"
+    J.plot(_estimate(), p, "title", others={"code_lo": _estimate(1.2),
+                                            "code_hi": _estimate(0.9)})
+    assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_report_lines_name_every_source_and_five_bias_devices():
+    res = {"others": {"code_hi": _estimate(0.9), "code_lo": _estimate(1.2)},
+           "bias_devices": [(f"xb.n{i}", (10 - i) * 1e-13) for i in range(8)]}
+    lines = noise.report_lines(res)
+    for k in J.SOURCES:
+        assert f"jitter_{k}_ps" in lines[0]
+    assert "jitter_code_hi_ps" in lines[1] and "jitter_code_lo_ps" in lines[1]
+    assert "xb.n4 0.600" in lines[2] and "xb.n5" not in lines[2]

@@ -13,10 +13,22 @@ The decks (nominal, mc = 0; parallel unit instances folded, spice.fold_units):
 
 1. find_vt: vco + the real bias + the real div2 and outbuf on `out`, one transient with vt
    stepped through three levels: the vt of the band that gives 7.0 GHz (quadratic through
-   the three frequencies) and Kv there; then vbn and vbp each stepped by 5 mV in series
-   with the ring's gates, between readings at the middle level: the ring's gains on them
+   the three frequencies) and Kv there; then each of the ring's four starving gates (the
+   coarse vbn, vbp and the fine vfn, vfp) stepped by 5 mV in series with the ring's gate,
+   between readings at the middle level: the ring's gains on them, Kvbn, Kvbp, Kvfn, Kvfp
    (R11: bias noise is oscillator noise).
-2. ring_isf: the same circuit at that vt, one transient: a settled unkicked stretch, then
+2. bias_noise: the bias alone with the ring's gates as its load (ring stopped; en and
+   ring_en high, so the coarse filter is in and its short open, as while locked), vt from
+   an ideal source at the lock vt: its operating point (the four gates' DC, the bias's
+   power), then `.noise` of Kvbn v(vbn) + Kvbp v(vbp) + Kvfn v(vfn) + Kvfp v(vfp), one
+   run of the weighted sum: each device's transfer to the four gates adds with its sign
+   before it is squared, so that what is common to the gates (the coarse reference under
+   vbn and vbp, vt's transconductor under vfn and vfp) keeps its correlation. The coarse
+   pair's and the fine pair's sums, and each gate's own PSD, are further runs for the log.
+3. ring_isf: the ring, its div2 and outbuf loads and its four gates driven by sources at
+   the bias's DC of deck 2 (vbn, vbp constant: filtered at the ring below 0.5 MHz; vfn,
+   vfp at the bias's DC at the lock vt): a short run for the ring's period on them (the
+   kicks' phases are planned on it), then one transient: a settled unkicked stretch, then
    40 charge kicks, each 3 to 4 periods after the one before: 12 of 1 fC on each ring
    node (n1, out, n3) at phases spread over the period, then 4 of 2 fC on n3 (the
    linearity check). Each kick's lasting phase shift is read from the later edges of all
@@ -25,12 +37,10 @@ The decks (nominal, mc = 0; parallel unit instances folded, spice.fold_units):
    stages are not quite alike (stage 1 is a NAND and slower, `out` carries the div2 and
    outbuf inputs): how far apart the curves lie is printed, and each node uses its own.
    The ring's node voltages are read at 36 points over one unkicked period.
-3. ring_noise: the ring frozen at those 36 points (ring nodes, vbn and vbp held by
-   sources at their transient values; internal nodes solved, started from theirs) and
-   `.noise` of the current in each ring node's source: the cyclostationary noise current
-   into each node, per device, white and flicker (BSIM-CMG's "1overf" source).
-4. bias_noise: the bias with the ring's gates as its load (ring stopped), `.noise` of
-   Kvbn v(vbn) + Kvbp v(vbp): the ring's frequency noise from the bias.
+4. ring_noise: the ring frozen at those 36 points (ring nodes held by sources at their
+   transient values, the four gates at deck 3's; internal nodes solved, started from
+   theirs) and `.noise` of the current in each ring node's source: the cyclostationary
+   noise current into each node, per device, white and flicker (BSIM-CMG's "1overf").
 5. pump_noise: cp with up and down on together (the reset pulse of a locked cycle), and
    both off, output held at vt: `.noise` of the output current.
 6. edge decks: refbuf + pfd (+ cp as its load), div2 + div567, and outbuf, each with ideal
@@ -85,7 +95,9 @@ N_FROZEN = 36                    # bias points over the ring's period
 F_CAP = 1e9                      # the edge decks' node capacitance, Im(Y)/w at this frequency
 F_WHITE = 1e9                    # the edge decks' white level: above every flicker corner,
                                  # below the nodes' own poles
-DV = 5e-3                        # vbn/vbp step for their gains
+DV = 5e-3                        # step on each starving gate for its gain
+GATES = ("vbn", "vbp", "vfn", "vfp")   # the ring's starving gates: coarse nmos, pmos;
+                                       # fine nmos, pmos
 T_OB_START = 2.5e-9              # outbuf deck: the edge read after its slicer has settled
 
 
@@ -135,8 +147,8 @@ def cells_text(netlist, need):
     every block in `need` is there with the ports this module wires."""
     text = Path(netlist).read_text()
     subs = spice.subckts(text)
-    ports = {"vco": "vbn vbp b0 b1 b2 b3 b4 en out vdd vss",
-             "bias": "vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss",
+    ports = {"vco": "vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss",
+             "bias": "vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss",
              "div2": "ck arm q vdd vss", "div567": "ck arm s0 s1 out vdd vss",
              "outbuf": "ck en ren out vdd vss", "refbuf": "in out vdd vss",
              "pfd": "ref fb rst up upb dn dnb near vdd vss",
@@ -289,10 +301,33 @@ def need(vals, keys, where):
 
 # ---------------------------------------------------------------- ring decks ----------
 
-def _ring_deck(hdr, cells, subs, hv, band, vt_pwl, vsn_pwl="0", vsp_pwl="0", kicks="",
+def _ring_deck(hdr, cells, subs, hv, band, vt_pwl=None, steps=None, gates=None, kicks="",
                ctrl="", opt=""):
+    """The ring with its div2 and outbuf loads on `out`, en rising at 20-30 ps. Its four
+    starving gates come either from the real bias (vt_pwl: vt's source; steps: gate ->
+    pwl of a source in series with the ring's gate, 0 V where not given) or from ideal
+    sources (gates: gate -> DC volts; no bias in the deck)."""
     vdd = hv["vdd"]
-    return f"""* Elaqon noise: ring, real bias, div2 and outbuf loads, band {band}
+    if (gates is None) == (vt_pwl is None):
+        raise NoiseError("ring deck: the real bias (vt_pwl) or gate sources (gates), one")
+    if gates is None:
+        steps = steps or {}
+        drive = f"""vvt vt 0 {vt_pwl}
+* the bias's en high from the operating point: the bias has settled before the ring starts
+* (its coarse gates' filter, 0.5-1 us, holds its DC); ring_en is the ring's en, as at the
+* top level, so that the bias sees the ring start as it does there
+xb vt vddb en 0 vddb vf iref vbn_b vbp_b vfn_b vfp_b vtok vddb 0 bias
+* the pump's iref diode stand-in (iref does not reach the ring's gates)
+nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
+* series steps on the ring's gates (their gains); 0 V otherwise
+""" + "\n".join(f"vs{g} {g} {g}_b {steps.get(g, '0')}" for g in GATES)
+    else:
+        miss = [g for g in GATES if g not in gates]
+        if miss:
+            raise NoiseError(f"ring deck: no DC for gates {miss}")
+        drive = ("* the ring's gates from sources at the bias's DC\n"
+                 + "\n".join(f"v{g} {g} 0 dc {J._num(g, gates[g]):.6f}" for g in GATES))
+    return f"""* Elaqon noise: ring, div2 and outbuf loads, band {band}
 .include {hdr}
 .param mc=0
 {cells}
@@ -301,14 +336,8 @@ vddb vddb 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 ven en 0 pwl(0 0 20p 0 30p {{vdd}})
 {code_lines(band, vdd)}
-vvt vt 0 {vt_pwl}
-xb vt vddb 0 vddb vf iref vbn_b vbp_b vtok vddb 0 bias
-* the pump's iref diode stand-in (iref does not reach vbn, vbp)
-nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
-* series steps on the ring's vbn and vbp (their gains); 0 V otherwise
-vsn vbn vbn_b {vsn_pwl}
-vsp vbp vbp_b {vsp_pwl}
-xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
+{drive}
+xv {" ".join(GATES)} b0 b1 b2 b3 b4 en out vdd 0 vco
 xld2 out vddl q2 vddl 0 div2
 * outbuf's ren follows the ring's enable: at rest while the ring is stopped
 xlob out vddl en ob vddl 0 outbuf
@@ -335,14 +364,16 @@ def pwl(points):
 
 def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.45),
             log=None):
-    """vt at which `band` runs at f_target, and the ring's gains on vbn and vbp, from one
-    transient: vt stepped through `vts` (quadratic through the three frequencies), then at
-    the middle level vbn and vbp each stepped by +DV in series with the ring's gates, each
-    read against the mean of the middle level just before and just after it.
+    """vt at which `band` runs at f_target, and the ring's gains on its four starving
+    gates, from one transient: vt stepped through `vts` (quadratic through the three
+    frequencies), then at the middle level vbn, vbp, vfn and vfp each stepped by +DV in
+    series with the ring's gate, each read against the mean of the middle level just
+    before and just after it.
 
-    Each level settles for SEG_SETTLE: the ring's 720 fins of starving gates on vbn and on
-    vbp against the bias diodes' ~2.5 kohm take ~0.5 ns, and a step of a series source is
-    first absorbed by the bias node. Each level is read in two windows of NCYC periods,
+    Each level settles for SEG_SETTLE: a step of a series source moves the ring's side at
+    once and is first absorbed by the bias's node (the coarse gates' filter capacitor,
+    which the ring's gate charge moves by far less than DV; the fine gates' ns-fast
+    nodes). Each level is read in two windows of NCYC periods,
     the second SEG_SETTLE/2 after the first: their difference is printed (settle_err).
     Raises when the band does not hold f_target between the first and last level."""
     log = log or Log()
@@ -354,9 +385,7 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
     # vt low, high, then the middle as the base; the gains' steps between three readings of
     # the base, so that the slow tail of the last vt step (bank plates, ~8 ns) cancels to
     # first order: K = (f_step - mean of the bases beside it)/DV
-    lo, mid, hi = vts
-    levels = [(lo, 0, 0), (hi, 0, 0), (mid, 0, 0), (mid, DV, 0), (mid, 0, 0), (mid, 0, DV),
-              (mid, 0, 0)]
+    levels = gain_levels(vts)
     seg = SEG_SETTLE + read
     t0s = [T_START + i * seg for i in range(len(levels))]
     tstop = t0s[-1] + seg
@@ -375,7 +404,8 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
     wd = Path(workdir) / "find_vt"
 
     def deck(opt):
-        return _ring_deck(hdr, cells, subs, hv, band, steps(0), steps(1), steps(2),
+        return _ring_deck(hdr, cells, subs, hv, band, vt_pwl=steps(0),
+                          steps={g: steps(k + 1) for k, g in enumerate(GATES)},
                           ctrl="\n".join(ctrl), opt=opt)
     vals = run_variants(log, _variants(deck, subs, vdd), wd, "find_vt")
     f, settle_err = [], 0.0
@@ -397,10 +427,29 @@ def find_vt(hdr, netlist, workdir, band, f_target=F_TARGET, vts=(0.25, 0.35, 0.4
                          f" GHz over vt {vts[0]}-{vts[-1]} V: no {f_target / 1e9} GHz")
     vt = min(roots, key=lambda r: abs(r - vts[1]))
     return {"vt": float(vt), "f_levels": fl, "vt_levels": list(vts),
-            "kvt": float(np.polyval(np.polyder(c), vt)),
-            "kvbn": (f[3] - 0.5 * (f[2] + f[4])) / DV,
-            "kvbp": (f[5] - 0.5 * (f[4] + f[6])) / DV,
-            "settle_err": settle_err}
+            "kvt": float(np.polyval(np.polyder(c), vt)), "settle_err": settle_err,
+            **{"k" + g: kg for g, kg in gate_gains(f).items()}}
+
+
+def gain_levels(vts):
+    """find_vt's levels, (vt, step on each of GATES): vt low, high, then the middle as the
+    base, and each gate's +DV step between two readings of the base."""
+    lo, mid, hi = vts
+    base = (mid,) + (0.0,) * len(GATES)
+    levels = [(lo,) + base[1:], (hi,) + base[1:], base]
+    for k in range(len(GATES)):
+        levels += [tuple(DV if i == k + 1 else v for i, v in enumerate(base)), base]
+    return levels
+
+
+def gate_gains(f):
+    """The ring's gain on each gate (Hz/V) from the frequencies at gain_levels: a step's
+    reading less the mean of the base's readings before and after it, over DV (the slow
+    tail of the last vt step then cancels to first order)."""
+    if len(f) != 3 + 2 * len(GATES):
+        raise NoiseError(f"gate_gains: {len(f)} levels, {3 + 2 * len(GATES)} expected")
+    return {g: (f[3 + 2 * k] - 0.5 * (f[2 + 2 * k] + f[4 + 2 * k])) / DV
+            for k, g in enumerate(GATES)}
 
 
 def edge_series(t, v, level, period, glitch=0.125):
@@ -434,23 +483,40 @@ def _kick_plan(period):
     return plan
 
 
-def ring_isf(hdr, netlist, workdir, band, vt, f_est=F_TARGET, log=None):
+def ring_isf(hdr, netlist, workdir, band, vt, gates, f_est=F_TARGET, log=None):
     """The ring's impulse sensitivity and its state over one period (see the module
-    docstring). Returns a dict: the kicks and their phase shifts, g(phi) of n3, the
-    checks, the nodes' phase offsets, the frozen states, f, Kvbn, Kvbp, ring and bias
-    power."""
+    docstring), its four gates from sources at `gates` (gate -> V: the bias's DC at the
+    lock vt `vt`, which is only recorded). Returns a dict: the kicks and their phase
+    shifts, g(phi) of each ring node, the checks, the nodes' phase offsets, the frozen
+    states, f and the ring's power."""
     log = log or Log()
     hdr, netlist = Path(hdr).resolve(), Path(netlist).resolve()
     hv = header_values(hdr)
     vdd = hv["vdd"]
-    cells, subs = cells_text(netlist, ["vco", "bias", "div2", "outbuf"])
+    cells, subs = cells_text(netlist, ["vco", "div2", "outbuf"])
     vco_nodes = subckt_nodes(subs["vco"])
     for n in ("n1", "n3"):
         if n not in vco_nodes:
             raise NoiseError(f"vco has no node {n}: the kicks and holds name it")
-    T = 1 / f_est
-    t_ref = 1.5e-9                       # the start and the bias's kick-back have settled
+    t_ref = 1.5e-9                       # the start has settled
     t_k0 = t_ref + 1.0e-9                # unkicked stretch, then the kicks
+    # the kicks' phases step by 1/36 of a period from kick to kick, so a period that errs
+    # by e moves the 40th kick's phase by ~120 e periods: at 0.23 % (the ring on the
+    # bias's DC from sources against 7.0 GHz) each node's 12 phases covered 4.4 of 2 pi
+    # rad, and the spline across the gap missed the 2 fC check by 20 %. The period is
+    # therefore measured first, on the same circuit without kicks.
+    pre = [f"tran {STEP_ISF:.3e} {t_ref + 10.5 / f_est:.6e}",
+           f"meas tran fp_a when v(out)={vdd / 2} rise=1 td={t_ref:.6e}",
+           f"meas tran fp_b when v(out)={vdd / 2} rise=9 td={t_ref:.6e}",
+           "rusage time tranpoints"]
+    vals = run_variants(log, [_ring_deck(hdr, cells, subs, hv, band, gates=gates,
+                                         ctrl="\n".join(pre), opt=o)
+                              for o in ("", ".option noopiter\n")],
+                        Path(workdir) / "ring_period", "ring_period")
+    a, b = need(vals, ["fp_a", "fp_b"], "ring_period")
+    T = (b - a) / 8
+    if not (0.5 < T * f_est < 2 and t_ref < a):
+        raise NoiseError(f"ring_period: period {T:g} s against {1 / f_est:g} s expected")
     plan = _kick_plan(T)
     times, prev_ph, t = [], 0.0, t_k0
     for i, (_, _, ph) in enumerate(plan):
@@ -473,20 +539,19 @@ def ring_isf(hdr, netlist, workdir, band, vt, f_est=F_TARGET, log=None):
             f"meas tran fz_tb when v(out)={vdd / 2} rise=2 td={t_ref + 0.3e-9:.6e}",
             "let fz_per = fz_tb - fz_ta",
             "echo fz_per = $&fz_per"]
-    frozen_nodes = ["xv.n1", "out", "xv.n3", "vbn", "vbp"] + [
+    frozen_nodes = ["xv.n1", "out", "xv.n3"] + [
         f"xv.{n}" for n in vco_nodes if n not in ("n1", "n3")]
     for j in range(N_FROZEN):
         ctrl.append(f"let fz_t{j} = fz_ta + {j}*fz_per/{N_FROZEN}")
         for k, n in enumerate(frozen_nodes):
             ctrl.append(f"meas tran fz{j}_{k} find v({n}) at=$&fz_t{j}")
     ctrl += [f"meas tran i_ring avg i(vdd) from={t_ref:.6e} to={t_k0:.6e}",
-             f"meas tran i_bias avg i(vddb) from={t_ref:.6e} to={t_k0:.6e}",
              "rusage time tranpoints"]
     ctrl = "\n".join(ctrl)
     wd = Path(workdir) / "ring_isf"
 
     def deck(opt):
-        return _ring_deck(hdr, cells, subs, hv, band, f"{vt:.6f}", kicks=kicks, ctrl=ctrl,
+        return _ring_deck(hdr, cells, subs, hv, band, gates=gates, kicks=kicks, ctrl=ctrl,
                           opt=opt)
     vals = run_variants(log, _variants(deck, subs, vdd), wd, "ring_isf")
     # edges of all three nodes, both directions; out rising first (phase 0)
@@ -535,7 +600,7 @@ def ring_isf(hdr, netlist, workdir, band, vt, f_est=F_TARGET, log=None):
     frozen = []
     for j in range(N_FROZEN):
         v = need(vals, [f"fz{j}_{k}" for k in range(len(frozen_nodes))], "ring_isf")
-        frozen.append(dict(zip(frozen_nodes, v)))
+        frozen.append(dict(zip(frozen_nodes, v), **{g: float(gates[g]) for g in GATES}))
     # slopes at the frozen points (for the node capacitance that normalises Gamma)
     tf = ta + np.arange(N_FROZEN) * fz_per / N_FROZEN
     slope = {n: np.interp(tf, tw, np.gradient(cols[k], tw))
@@ -543,13 +608,13 @@ def ring_isf(hdr, netlist, workdir, band, vt, f_est=F_TARGET, log=None):
     swing = {n: (float(cols[k][(tw > t_ref) & (tw < t_k0)].min()),
                  float(cols[k][(tw > t_ref) & (tw < t_k0)].max()))
              for k, n in enumerate(["xv.n1", "out", "xv.n3"])}
-    i_ring, i_bias = need(vals, ["i_ring", "i_bias"], "ring_isf")
+    i_ring, = need(vals, ["i_ring"], "ring_isf")
     return {"f": f_isf, "vt": vt, "band": band, "plan": plan, "kick_times": times,
             "kicks": kr, "g": g, "curves": curves, "g_node": g_node, "offsets": offs,
             "lin_err": lin_err, "alike_err": alike, "frozen": frozen,
             "frozen_phase": 2 * np.pi * np.arange(N_FROZEN) / N_FROZEN,
-            "slope": slope, "swing": swing,
-            "p_ring": -i_ring * vdd, "p_bias": -i_bias * vdd}
+            "slope": slope, "swing": swing, "gates": dict(gates),
+            "p_ring": -i_ring * vdd}
 
 
 def _noise_sweep(out, src, extra=""):
@@ -572,14 +637,14 @@ def ring_noise(hdr, netlist, workdir, band, isf, log=None):
     lines = [f"* Elaqon noise: the ring frozen at {len(fz)} points of its period, band {band}",
              f".include {hdr}", ".param mc=0", cells, ".option sparse",
              "vdd vdd 0 {vdd}", "ven en 0 {vdd}", code_lines(band, vdd),
-             "xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco"]
-    internal = [n for n in fz[0] if n not in held and n not in ("vbn", "vbp")]
+             f"xv {' '.join(GATES)} b0 b1 b2 b3 b4 en out vdd 0 vco"]
+    internal = [n for n in fz[0] if n not in held and n not in GATES]
     # one deck a point: its .nodeset starts the operating point from the transient's
     # internal nodes (the stacks' middle nodes), which are then solved, not held
     vals = {}
     for j, st in enumerate(fz):
-        body = lines + [f"vbn vbn 0 dc {st['vbn']:.6f} ac 1",
-                        f"vbp vbp 0 dc {st['vbp']:.6f}"]
+        body = lines + [f"v{g} {g} 0 dc {st[g]:.6f}" + (" ac 1" if g == "vbn" else "")
+                        for g in GATES]
         for i, n in enumerate(held):
             body += [f"vh{i} {n} 0 dc {st[n]:.6f}", f"hs{i} s{i} 0 vh{i} 1"]
         body.append(".nodeset " + " ".join(f"v({n})={st[n]:.5f}" for n in internal))
@@ -587,7 +652,7 @@ def ring_noise(hdr, netlist, workdir, band, isf, log=None):
         ctrl += [f"let ih_{j}_{i} = i(vh{i})" for i in range(3)]
         ctrl += [f"echo ih_{j}_{i} = $&ih_{j}_{i}" for i in range(3)]
         for i in range(3):
-            ctrl += [_noise_sweep(f"s{i}", "vbn"), f"setplot noise{2 * i + 1}",
+            ctrl += [_noise_sweep(f"s{i}", "vvbn"), f"setplot noise{2 * i + 1}",
                      f"write ../fz{j}_{i}.raw"]
         text = "\n".join(body) + "\n.control\n" + "\n".join(ctrl) + "\n.endc\n.end\n"
         vals.update(log.run(text, wd / f"p{j:02d}", f"ring_noise_{j:02d}"))
@@ -626,48 +691,91 @@ def ring_noise(hdr, netlist, workdir, band, isf, log=None):
     return {"rn": rn, "i_held": ih, "spill": elsewhere / everywhere}
 
 
-def bias_noise(hdr, netlist, workdir, band, vt, kvbn, kvbp, log=None):
-    """The ring's frequency noise from the bias (R11): `.noise` of Kvbn v(vbn) + Kvbp
-    v(vbp), the bias loaded by the ring's gates (ring stopped) and the iref diode stand-in,
-    vt from an ideal source. Returns f and s_freq (Hz^2/Hz), and vbn's own PSD."""
+def weighted_sum(out, weights):
+    """Netlist lines that make v(out) = sum of w v(node) over weights {node: w}: a chain
+    of voltage-controlled voltage sources from out down to ground."""
+    if not weights:
+        raise NoiseError(f"weighted_sum {out}: no term")
+    nodes = [out] + [f"{out}_{i}" for i in range(1, len(weights))] + ["0"]
+    return [f"e{out}{i} {nodes[i]} {nodes[i + 1]} {n} 0 {J._num(n, w):.6g}"
+            for i, (n, w) in enumerate(weights.items())]
+
+
+# the bias's .noise runs: output node, the gates it weighs (their gains), its label
+BIAS_SUMS = (("fn", GATES, "all four gates"), ("fc", ("vbn", "vbp"), "the coarse pair"),
+             ("ff", ("vfn", "vfp"), "the fine pair"))
+
+
+def bias_noise(hdr, netlist, workdir, band, vt, k, log=None):
+    """The ring's frequency noise from the bias (R11), the bias loaded by the ring's gates
+    (ring stopped; en and ring_en high from the operating point, the coarse filter in and
+    its short open) and the iref diode stand-in, vt from an ideal source at the lock vt.
+    k: gate -> the ring's gain on it (Hz/V; find_vt).
+
+    The gates' DC and the bias's supply current from `op`; then `.noise` of the weighted
+    sum Kvbn v(vbn) + Kvbp v(vbp) + Kvfn v(vfn) + Kvfp v(vfp), built by controlled sources
+    in one output node: ngspice takes each device's transfer to that node, so its parts
+    at the four gates add with their signs before the square (the correlation is kept:
+    one run, not four added in power). The same for the coarse pair and the fine pair
+    alone, and each gate's own PSD (V^2/Hz), for the log. Returns f, s_freq (Hz^2/Hz) and
+    its split by device, s_coarse and s_fine (Hz^2/Hz), s_gate, the DC and p_bias."""
     log = log or Log()
     hdr, netlist = Path(hdr).resolve(), Path(netlist).resolve()
     hv = header_values(hdr)
     vdd = hv["vdd"]
     cells, subs = cells_text(netlist, ["vco", "bias"])
+    miss = [g for g in GATES if g not in k]
+    if miss:
+        raise NoiseError(f"bias_noise: no gain for gates {miss}")
     wd = Path(workdir) / "bias_noise"
-    body = f"""* Elaqon noise: the bias's noise through the ring's gains on vbn and vbp
+    sums = []
+    for out, gs, what in BIAS_SUMS:
+        sums.append(f"* {what}: " + " + ".join(f"K{g} v({g})" for g in gs) + " (GHz)")
+        sums += weighted_sum(out, {g: k[g] / 1e9 for g in gs})
+    runs = [(out, f"{out}.raw") for out, _, _ in BIAS_SUMS] + [(g, f"{g}.raw") for g in GATES]
+    ctrl = ["set filetype=ascii", "op"]
+    ctrl += [f"let dc_{g} = v({g})" for g in GATES] + ["let i_bias = i(vddb)"]
+    ctrl += [f"echo dc_{g} = $&dc_{g}" for g in GATES] + ["echo i_bias = $&i_bias"]
+    for r, (node, raw) in enumerate(runs):
+        ctrl += [_noise_sweep(node, "vvt"), f"setplot noise{2 * r + 1}", f"write {raw}"]
+    sums = "\n".join(sums)
+    ctrl = "\n".join(ctrl)
+    body = f"""* Elaqon noise: the bias's noise through the ring's gains on its four gates
 .include {hdr}
 .param mc=0
 {cells}
 .option sparse
 vdd vdd 0 {{vdd}}
+vddb vddb 0 {{vdd}}
 vvt vt 0 dc {vt:.6f} ac 1
-xb vt vdd 0 vdd vf iref vbn vbp vtok vdd 0 bias
+* en and ring_en high (the locked state), vf unused
+xb vt vddb vddb 0 vddb vf iref {" ".join(GATES)} vtok vddb 0 bias
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
 ven en 0 0
 {code_lines(band, vdd)}
-xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
-* frequency in GHz: Kvbn v(vbn) + Kvbp v(vbp)
-efn fn fx vbn 0 {kvbn / 1e9:.6g}
-efp fx 0 vbp 0 {kvbp / 1e9:.6g}
+xv {" ".join(GATES)} b0 b1 b2 b3 b4 en out vdd 0 vco
+{sums}
 .control
-set filetype=ascii
-{_noise_sweep("fn", "vvt")}
-setplot noise1
-write fn.raw
-{_noise_sweep("vbn", "vvt")}
-setplot noise3
-write vbn.raw
+{ctrl}
 .endc
 .end
 """
-    run_variants(log, [body, body.replace(".option sparse", ".option sparse noopiter")],
-                 wd, "bias_noise")
+    vals = run_variants(log, [body, body.replace(".option sparse", ".option sparse noopiter")],
+                        wd, "bias_noise")
+    dc = dict(zip(GATES, need(vals, [f"dc_{g}" for g in GATES], "bias_noise")))
+    i_bias, = need(vals, ["i_bias"], "bias_noise")
     f, s_fn, devs = noise_by_device(wd / "fn.raw")
-    _, s_vbn, _ = noise_by_device(wd / "vbn.raw")
-    return {"f": f, "s_freq": s_fn * 1e18, "s_vbn": s_vbn,
-            "by_device": {d: s * 1e18 for d, (s, _) in devs.items()}}
+    res = {"f": f, "s_freq": s_fn * 1e18,
+           "by_device": {d: sd * 1e18 for d, (sd, _) in devs.items()},
+           "dc": dc, "p_bias": -i_bias * vdd, "s_gate": {}}
+    for out, name in (("fc", "s_coarse"), ("ff", "s_fine")):
+        fx, sx, _ = noise_by_device(wd / f"{out}.raw")
+        if len(fx) != len(f) or np.any(np.abs(fx / f - 1) > 1e-9):
+            raise NoiseError("bias_noise: frequency grids differ")
+        res[name] = sx * 1e18
+    for g in GATES:
+        res["s_gate"][g] = noise_by_device(wd / f"{g}.raw")[1]
+    return res
 
 
 def pump_noise(hdr, netlist, workdir, vt, gain, log=None):
@@ -1074,7 +1182,7 @@ def ring_edge(isf, vdd):
 
 def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt=None,
                     transfer=None, power_w=None, plot=None, run="", delay_from_div=False,
-                    kv_from_ring=False):
+                    kv_from_ring=False, loops=None):
     """Every noise deck at this corner, then the jitter at the output by source.
 
     params      None, or a mapping/CornerParams whose fields are printed beside the deck's
@@ -1083,7 +1191,7 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
                 n, fref, t_delay
     band, gain  the band that holds 7.0 GHz and the trimmed pump code
     vt          the locked vt, or None to find it (find_vt runs in any case: it gives the
-                ring's gains on vbn and vbp)
+                ring's gains on its four gates)
     transfer    callable(lp, f) -> dict of |H|^2 (vco, icp, r1, ref); default
                 model.linear.noise_transfer (an ImportError then fails the estimate)
     power_w     total power of the block decks at 7.0 GHz (the model bench's), for the FOM
@@ -1091,8 +1199,12 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
     delay_from_div  take the loop delay (t_delay) from the divider deck: the ring edge to
                 the fb edge
     kv_from_ring    take Kv from find_vt's curve at the locked vt
-    Returns a dict of figures (SI units unless the name says), the Estimate and the deck
-    log."""
+    loops       None, or {label: loop point} of further loops through which the same
+                sources are propagated (the pump code one lower and one higher than the
+                trimmed code, D1: label code_lo, code_hi): figure jitter_<label>_ps;
+                delay_from_div and kv_from_ring apply to them alike
+    Returns a dict of figures (SI units unless the name says), the Estimate (and those of
+    `loops`), the bias's devices by jitter (largest first) and the deck log."""
     log = Log()
     t0 = time.time()
     wd = Path(workdir)
@@ -1104,14 +1216,20 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
     lp = loop_point
     for k in ("icp", "r1", "c1", "c2", "kv", "n", "fref"):
         J._num(f"loop_point.{k}", getattr(lp, k), positive=True)
+    loops = dict(loops or {})
+    for name, alt in loops.items():
+        for k in ("icp", "r1", "c1", "c2", "kv", "n", "fref"):
+            J._num(f"loops[{name}].{k}", getattr(alt, k), positive=True)
     fv = find_vt(hdr, netlist, wd, band, log=log)
     vt_run = fv["vt"] if vt is None else J._num("vt", vt, positive=True)
-    isf = ring_isf(hdr, netlist, wd, band, vt_run, log=log)
+    bn = bias_noise(hdr, netlist, wd, band, vt_run, {g: fv["k" + g] for g in GATES},
+                    log=log)
+    isf = ring_isf(hdr, netlist, wd, band, vt_run, bn["dc"], log=log)
     if abs(isf["f"] / F_TARGET - 1) > 0.01:
-        raise NoiseError(f"ring_isf: the ring runs at {isf['f'] / 1e9:.4f} GHz at vt "
-                         f"{vt_run:.4f} V, not within 1 % of {F_TARGET / 1e9} GHz")
+        raise NoiseError(f"ring_isf: the ring runs at {isf['f'] / 1e9:.4f} GHz on the "
+                         f"bias's DC at vt {vt_run:.4f} V, not within 1 % of "
+                         f"{F_TARGET / 1e9} GHz")
     rn = ring_noise(hdr, netlist, wd, band, isf, log=log)
-    bn = bias_noise(hdr, netlist, wd, band, vt_run, fv["kvbn"], fv["kvbp"], log=log)
     pn = pump_noise(hdr, netlist, wd, vt_run, gain, log=log)
     rp = ref_path_noise(hdr, netlist, wd, vt_run, gain, log=log)
     t_edge = ring_edge(isf, vdd)
@@ -1141,16 +1259,25 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
         f, ob["outbuf"]["sigma"], isf["f"], _on_grid(f, ob["outbuf"]["f"],
                                                      ob["outbuf"]["s_slow"]))
     t_div = dv["div"]["window"][1] - dv["div"]["window"][0]
-    if delay_from_div:
-        lp = dataclasses.replace(lp, t_delay=t_div)
-    if kv_from_ring:
-        lp = dataclasses.replace(lp, kv=fv["kvt"])
+
+    def measured(x):                     # the loop with the decks' delay and Kv, if asked
+        if delay_from_div:
+            x = dataclasses.replace(x, t_delay=t_div)
+        if kv_from_ring:
+            x = dataclasses.replace(x, kv=fv["kvt"])
+        return x
+    lp = measured(lp)
+    loops = {name: measured(alt) for name, alt in loops.items()}
     tr = transfer(lp, f)
     est = J.propagate(f, src, tr, f0)
+    alt_est = {name: J.propagate(f, src, transfer(alt, f), f0) for name, alt in loops.items()}
     vco = np.asarray(tr["vco"], float)
+
+    def bias_jitter(s_freq):
+        return J.jitter_of(f, J.s_phi_from_freq_noise(f, _on_grid(f, bn["f"], s_freq)) * vco,
+                           f0)
     # the bias's devices one by one (independent: their squares sum to the bias's)
-    bias_dev = sorted(((d, J.jitter_of(f, J.s_phi_from_freq_noise(f, _on_grid(f, bn["f"], sd))
-                                       * vco, f0)) for d, sd in bn["by_device"].items()),
+    bias_dev = sorted(((d, bias_jitter(sd)) for d, sd in bn["by_device"].items()),
                       key=lambda x: -x[1])
     ring_w = J.jitter_of(f, s_ring_w * vco, f0)
     ring_fl = J.jitter_of(f, s_ring_fl * vco, f0)
@@ -1164,14 +1291,20 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
     g_rms, g_dc = J.isf_stats(*isf["curves"]["xv.n3"], q_max)
     out = {
         "f_ghz": isf["f"] / 1e9, "band": band, "vt_v": vt_run, "vt_found_v": fv["vt"],
-        "kvt_ghz_per_v": fv["kvt"] / 1e9, "kvbn_ghz_per_v": fv["kvbn"] / 1e9,
-        "kvbp_ghz_per_v": fv["kvbp"] / 1e9, "settle_err": fv["settle_err"],
+        "kvt_ghz_per_v": fv["kvt"] / 1e9,
+        **{f"k{g}_ghz_per_v": fv["k" + g] / 1e9 for g in GATES},
+        **{f"dc_{g}_v": bn["dc"][g] for g in GATES},
+        "settle_err": fv["settle_err"],
         "kick_resid_fs": isf["kicks"].resid_rms * 1e15, "isf_lin_err": isf["lin_err"],
         "isf_alike_err_out": isf["alike_err"]["out"],
         "isf_alike_err_n1": isf["alike_err"]["xv.n1"],
         "noise_spill": rn["spill"], "c_n3_ff": c_n3 * 1e15, "q_max_fc": q_max * 1e15,
         "gamma_rms": g_rms, "gamma_dc": g_dc,
-        "p_ring_mw": isf["p_ring"] * 1e3, "p_bias_mw": isf["p_bias"] * 1e3,
+        "p_ring_mw": isf["p_ring"] * 1e3, "p_bias_mw": bn["p_bias"] * 1e3,
+        # the bias's coarse pair and fine pair alone (each keeps its own pair's
+        # correlation; the two are not independent, so they need not add to the bias's)
+        "bias_coarse_ps": bias_jitter(bn["s_coarse"]) * 1e12,
+        "bias_fine_ps": bias_jitter(bn["s_fine"]) * 1e12,
         "t_on_ps": rp["t_on"] * 1e12, "cp_duty": duty,
         "sigma_refbuf_fs": rp["refbuf"]["sigma"] * 1e15,
         "sigma_pfd_fs": rp["pfd"]["sigma"] * 1e15,
@@ -1186,29 +1319,70 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
     for name in J.SOURCES:
         out[f"jitter_{name}_ps"] = est.jitter[name] * 1e12
     out["jitter_ps"] = est.total * 1e12
+    for name, e in alt_est.items():
+        out[f"jitter_{name}_ps"] = e.total * 1e12
+        out[f"loop_icp_{name}_ua"] = loops[name].icp * 1e6
     if power_w is not None:
         out["power_mw"] = power_w * 1e3
         out["fom_db"] = J.fom_db(est.total, power_w)
     if params is not None:
         p = params if isinstance(params, dict) else asdict(params)
         out["params_source"] = str(p.get("source", ""))
+    title = (f"Elaqon phase noise by source (an estimate), {f0 / 1e9:.1f} GHz, band {band}, "
+             f"code {gain}, vt {vt_run:.3f} V\n{run}")
     if plot:
-        J.plot(est, plot, f"Elaqon phase noise by source (an estimate), {f0 / 1e9:.1f} GHz, "
-               f"band {band}, vt {vt_run:.3f} V\n{run}")
-    return {"figures": out, "estimate": est, "log": log.rows, "isf": isf, "ring_noise": rn,
-            "find_vt": fv, "bias_devices": bias_dev[:6]}
+        J.plot(est, plot, title, others=alt_est)
+    return {"figures": out, "estimate": est, "others": alt_est, "log": log.rows, "isf": isf,
+            "ring_noise": rn, "find_vt": fv, "bias_noise": bn, "bias_devices": bias_dev,
+            "title": title}
+
+
+# what each printed jitter figure holds (one figure a source; the estimate's rss of them)
+HOLDS = {
+    "ring": "the ring's own devices (starving, inverters, bank switches; white and flicker), "
+            "through the loop's high pass",
+    "bias": "the bias's devices at the ring's four gates (vbn, vbp, vfn, vfp, correlation "
+            "kept), through the loop's high pass",
+    "cp": "the pump's output current noise (on for the reset pulse, off otherwise)",
+    "r1": "R1's 4kTR in series with the filter's zero",
+    "refbuf": "refbuf's edge noise on refck", "pfd": "the pfd's edge noise on up and dn",
+    "div": "div2 and div567's edge noise on fb", "outbuf": "outbuf's edge noise on clk_out",
+}
+
+
+def report_lines(res, n_dev=5):
+    """Log lines: what each jitter figure holds, and the bias's largest devices."""
+    out = ["jitter by source (ps, an estimate; rss into jitter_ps): "
+           + "; ".join(f"jitter_{k}_ps {HOLDS[k]}" for k in J.SOURCES)]
+    if res.get("others"):
+        out.append("jitter at other pump codes (same sources, that code's loop): "
+                   + ", ".join(f"jitter_{k}_ps {e.total * 1e12:.3f}"
+                               for k, e in sorted(res["others"].items())))
+    out.append(f"bias devices by jitter (largest {n_dev}, ps): "
+               + ", ".join(f"{d} {j * 1e12:.3f}" for d, j in res["bias_devices"][:n_dev]))
+    return out
 
 
 def main():
     ap = argparse.ArgumentParser(description="Elaqon's jitter estimate at one corner")
     ap.add_argument("--corner", default="tt_0p70v_25c")
-    ap.add_argument("--band", type=int, required=True)
+    ap.add_argument("--band", type=int, help="the band that holds 7.0 GHz (required "
+                    "unless --replot)")
+    ap.add_argument("--params", default=None, metavar="JSON",
+                    help="a CornerParams file (a model bench's params.json): the loop's "
+                         "R1, C1, C2, fref, tau_ring and the pump's current at --gain and "
+                         "at --gain -1 and +1 from it, in place of --icp, --r1, --c1, --c2")
     ap.add_argument("--gain", type=int, default=16)
     ap.add_argument("--vt", type=float, default=None)
-    ap.add_argument("--icp", type=float, required=True, help="A, at the trimmed code")
-    ap.add_argument("--r1", type=float, required=True)
-    ap.add_argument("--c1", type=float, required=True)
-    ap.add_argument("--c2", type=float, required=True)
+    ap.add_argument("--icp", type=float, help="A, at the trimmed code (required unless "
+                    "--params or --replot is given)")
+    ap.add_argument("--icp-lo", type=float, default=None,
+                    help="A, at the trimmed code - 1: jitter_code_lo_ps (D1)")
+    ap.add_argument("--icp-hi", type=float, default=None,
+                    help="A, at the trimmed code + 1: jitter_code_hi_ps (D1)")
+    ap.add_argument("--r1", type=float)
+    ap.add_argument("--c1", type=float)
+    ap.add_argument("--c2", type=float)
     ap.add_argument("--kv", type=float, default=None,
                     help="Hz/V at the locked vt; default: the ring's, from find_vt")
     ap.add_argument("--n", type=int, default=14)
@@ -1221,10 +1395,43 @@ def main():
     ap.add_argument("--power", type=float, default=None, help="W, for the FOM")
     ap.add_argument("--plot", default=None)
     ap.add_argument("--run", default="", help="the run named in the plot's title")
+    ap.add_argument("--replot", default=None, metavar="JSON",
+                    help="only draw --plot again from a run's jitter_estimate.json (its "
+                         "spectra; --run, when given, replaces the run named in the title)")
     ap.add_argument("--out", default=None, help="work folder")
     ap.add_argument("--commit", default=None,
                     help="take cells/*.sp as committed at this revision, not the working tree")
     a = ap.parse_args()
+    if a.replot:
+        if not a.plot:
+            ap.error("--replot needs --plot")
+        data = json.loads(Path(a.replot).read_text())
+        est, others = J.estimate_from_json(data)
+        title = data.get("title", "")
+        if a.run:
+            title = title.rsplit("\n", 1)[0] + "\n" + a.run
+        J.plot(est, a.plot, title, others=others)
+        print(f"plot written: {a.plot} (from {a.replot})")
+        return 0
+    tau_ring = 0.0
+    if a.params:
+        from model.params import CornerParams
+        cp = CornerParams.load(a.params)
+        ncode = min(len(cp.icp_up), len(cp.icp_dn))
+        if not 0 <= a.gain < ncode:
+            ap.error(f"--gain {a.gain} outside the params' codes 0..{ncode - 1}")
+
+        def icp_of(c):                  # the mean of up and down, as model.linear's
+            return 0.5 * (cp.icp_up[c] + cp.icp_dn[c]) if 1 <= c < ncode else None
+        a.icp, a.r1, a.c1, a.c2, a.fref = icp_of(a.gain), cp.r1, cp.c1, cp.c2, cp.fref
+        a.icp_lo = a.icp_lo if a.icp_lo is not None else icp_of(a.gain - 1)
+        a.icp_hi = a.icp_hi if a.icp_hi is not None else icp_of(a.gain + 1)
+        tau_ring = cp.tau_ring
+        print(f"loop from {a.params} ({cp.source}): code {a.gain} icp {a.icp * 1e6:.3f} uA, "
+              f"r1 {a.r1:g}, c1 {a.c1:g}, c2 {a.c2:g}, tau_ring {tau_ring:g}")
+    miss = [k for k in ("band", "icp", "r1", "c1", "c2") if getattr(a, k) is None]
+    if miss:
+        ap.error("required: " + ", ".join("--" + k for k in miss))
     corner = os.environ.get("SIGNOFF_CORNER", a.corner)
     wd = Path(a.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "noise" / corner)
     hdr, net, _ = spice.corner_files(wd, corner)
@@ -1239,17 +1446,23 @@ def main():
     t_delay = 0.0 if a.t_delay is None else a.t_delay
     kv = 1.0 if a.kv is None else a.kv          # replaced by the measured one when not given
     if a.transfer == "ct":
-        lp = J.LoopPointCT(a.icp, a.r1, a.c1, a.c2, kv, a.n, a.fref, t_delay)
+        def mk(icp):
+            return J.LoopPointCT(icp, a.r1, a.c1, a.c2, kv, a.n, a.fref, t_delay)
         tr = J.noise_transfer_ct
     else:
         from model.linear import LoopPoint, noise_transfer
-        lp = LoopPoint(icp=a.icp, r1=a.r1, c1=a.c1, c2=a.c2, kv=kv, n=a.n, fref=a.fref,
-                       t_delay=t_delay)
+
+        def mk(icp):
+            return LoopPoint(icp=icp, r1=a.r1, c1=a.c1, c2=a.c2, kv=kv, n=a.n, fref=a.fref,
+                             t_delay=t_delay, tau_ring=tau_ring)
         tr = noise_transfer
+    lp = mk(a.icp)
+    loops = {name: mk(i) for name, i in (("code_lo", a.icp_lo), ("code_hi", a.icp_hi))
+             if i is not None}
     try:
         res = jitter_estimate(hdr, net, wd, None, lp, a.band, a.gain, a.vt, tr, a.power,
                               a.plot, a.run, delay_from_div=a.t_delay is None,
-                              kv_from_ring=a.kv is None)
+                              kv_from_ring=a.kv is None, loops=loops)
     except (spice.SimError, NoiseError, J.JitterError) as e:
         print(f"FAILED: {e}")
         return 1
@@ -1257,13 +1470,14 @@ def main():
           "transient figure):")
     for k, v in res["figures"].items():
         print(f"{k} = {v:.6g}" if isinstance(v, (int, float)) else f"{k}: {v}")
-    print("bias devices by jitter (ps): " + ", ".join(f"{d} {j * 1e12:.3f}"
-                                                   for d, j in res["bias_devices"]))
+    for line in report_lines(res):
+        print(line)
     print("deck log: " + ", ".join(f"{r['deck']} {r['seconds']} s" for r in res["log"]
                                    if not re.search(r"_\d\d(_\d)?$", r["deck"])))
     (wd / "jitter_estimate.json").write_text(json.dumps(
-        {"figures": res["figures"], "log": res["log"],
-         "bias_devices": [(d, j) for d, j in res["bias_devices"]]}, indent=1) + "\n")
+        {"figures": res["figures"], "log": res["log"], "title": res["title"],
+         "bias_devices": [(d, j) for d, j in res["bias_devices"]],
+         **J.estimate_json(res["estimate"], res["others"])}, indent=1) + "\n")
     return 0
 
 
