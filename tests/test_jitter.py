@@ -530,3 +530,20 @@ def test_report_lines_name_every_source_and_five_bias_devices():
         assert f"jitter_{k}_ps" in lines[0]
     assert "jitter_code_hi_ps" in lines[1] and "jitter_code_lo_ps" in lines[1]
     assert "xb.n4 0.600" in lines[2] and "xb.n5" not in lines[2]
+
+
+def test_kick_phases_cover_the_period_only_on_the_true_period():
+    """Each node's 12 kicks spread over the whole period when they are planned on the
+    ring's own period; planned on a period 0.23 % off they bunch into ~70 % of it (the
+    case that made the ISF deck measure its period first)."""
+    T = 1 / 6.984e9
+    plan = noise._kick_plan(T)
+
+    def spread(t_plan):
+        ph = np.mod((np.array(noise.kick_times(plan, t_plan, 0.0))) / T, 1.0)
+        own = np.sort(ph[[i for i, p in enumerate(plan)
+                          if p[0] == "out" and p[1] == noise.KICK_Q]])
+        gaps = np.diff(np.r_[own, own[0] + 1])
+        return gaps.max()
+    assert spread(T) == pytest.approx(1 / 12, rel=1e-6)
+    assert spread(1 / 7.0e9) > 0.25

@@ -483,6 +483,17 @@ def _kick_plan(period):
     return plan
 
 
+def kick_times(plan, period, t0):
+    """The kicks' times: the first at its phase after t0, each next SPACING whole periods
+    and its phase step after the one before (phases in periods, from _kick_plan)."""
+    times, prev_ph, t = [], 0.0, t0
+    for i, (_, _, ph) in enumerate(plan):
+        t += (SPACING + (ph - prev_ph) % 1.0) * period if i else ph * period
+        times.append(t)
+        prev_ph = ph
+    return times
+
+
 def ring_isf(hdr, netlist, workdir, band, vt, gates, f_est=F_TARGET, log=None):
     """The ring's impulse sensitivity and its state over one period (see the module
     docstring), its four gates from sources at `gates` (gate -> V: the bias's DC at the
@@ -518,11 +529,7 @@ def ring_isf(hdr, netlist, workdir, band, vt, gates, f_est=F_TARGET, log=None):
     if not (0.5 < T * f_est < 2 and t_ref < a):
         raise NoiseError(f"ring_period: period {T:g} s against {1 / f_est:g} s expected")
     plan = _kick_plan(T)
-    times, prev_ph, t = [], 0.0, t_k0
-    for i, (_, _, ph) in enumerate(plan):
-        t += (SPACING + (ph - prev_ph) % 1.0) * T if i else ph * T
-        times.append(t)
-        prev_ph = ph
+    times = kick_times(plan, T, t_k0)
     t_end_k = times[-1] + (SPACING + 1) * T
     tstop = t_end_k
     src = {}
