@@ -228,7 +228,7 @@ def lf_values(blocks, p):
 
 def ring_lag(edges, vts, vdd):
     """The time constant with which the ring's frequency follows a vt step (the bias's
-    fine path to vbn and vbp), from a band run's segments: after each step, the first-order
+    fine path, its vt transconductor to vfn and vfp), from a band run's segments: after each step, the first-order
     lag fitted to the ring's periods to the segment's end (model.measure.step_lag).  The
     mean over the steps (s): the model's tau_ring."""
     _, wins, _ = seg_pts(vts, vdd)
@@ -300,7 +300,7 @@ class Loop:
         zero with the supply) and runs T_START in steps of at most START_STEP (larger
         steps lose Newton where the latches resolve, part way up the ramp); its last point
         becomes the deck's .nodeset, from which the deck's own operating point is solved by
-        Newton (the bias's coarse filter, ~100 ns, is settled there, not in the start run).
+        Newton (the bias's coarse filter, ~1 us, is settled there, not in the start run).
         Rshunt (1 Gohm a node) gives the stacks' near-floating nodes a DC path, as in every
         loop deck (doc/notes/loop-step-size.md).
 
@@ -361,9 +361,10 @@ rusage time tranpoints
     def levels(self):
         """vf at fsel 00, 01 and 10 (three bias instances, vt at vmid), the ladder's vtok
         taps, and the pump reference iref that the bias sources into the pump's diode (a cp
-        instance, pump off), by DC from the deck's start."""
+        instance, pump off), by DC from the deck's start.  Each bias's ring_en is tied to
+        its en (no ring here: the DC point is the running ring's)."""
         circuit = "".join(f"""
-xb{k} vt en s0{k} s1{k} vf{k} ir{k} vbn{k} vbp{k} vtok{k} vdd 0 bias
+xb{k} vt en en s0{k} s1{k} vf{k} ir{k} vbn{k} vbp{k} vfn{k} vfp{k} vtok{k} vdd 0 bias
 """ for k in range(3)) + """
 Rir0 ir0 0 20k
 Rir2 ir2 0 20k
@@ -406,13 +407,15 @@ print lv_vlo lv_vmid lv_vhi lv_tlo lv_thi lv_iref
     # -- 2: the band, the code and the preset from ring + bias runs -------------------
     def osc(self, band, vts, tag):
         """The ring's frequency in `band` at each vt of vts (held in turn, one run): ring +
-        bias (iref into 20 kohm), the ring node loaded by the real div2 and outbuf inputs."""
+        bias (iref into 20 kohm), the ring node loaded by the real div2 and outbuf inputs.
+        The bias's ring_en is the ring's, as in the chip: its rise shorts the coarse filter
+        for the bias's fixed time, longer than the run."""
         v = self.vdd
         pts, wins, tstop = seg_pts(vts, v)
         circuit = f"""
-xbias vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+xbias vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 Rir iref 0 20k
-xvco vbn vbp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
+xvco vbn vbp vfn vfp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
 {ring_loads()}"""
 
         def drive(start):

@@ -16,7 +16,9 @@ fb edges, the pfd's reset, the falling reference edge) and between events it is 
            hold: no pump, the held node takes i_leak.
   ring     f(t) = f_band(band, vr(t)) x r(t - t_en) x (1 + freq_offset): the corner's band
            curves (monotone cubic through vt_grid, straight beyond it) and the start-up
-           ratio after en (bias + vco start-up deck, N3), at vr, the level the ring
+           ratio after en (bias + vco start-up deck, N3: the ring's frequency over its
+           frequency at the bias's settled operating point, not over its last sample;
+           1 after the last sample), at vr, the level the ring
            follows: vt through the bias's fine path, a first-order lag
                tau_ring dvr/dt = vt - vr,
            solved exactly over each piece, where vt(t) = A + B t + C exp(-t/tx) (filter:
@@ -148,8 +150,9 @@ class Plant:
         self._st = np.asarray(p.startup_t, float)
         self._sr = np.asarray(p.startup_ratio, float)
         if self._sr[-1] <= 0:
-            raise ParamError("startup_ratio: its last point is the settled ring (> 0)")
-        self._sr = self._sr / self._sr[-1]          # over its settled value: the last point
+            raise ParamError("startup_ratio: its last point must be a running ring (> 0)")
+        # over the settled operating point's frequency as the deck reads it (P3): not
+        # renormalised to the last sample, so a slow tail stays in; settled after it
         if self._st[0] > 0:         # from zero at en, as the bias starts from cut-off
             self._st = np.r_[0.0, self._st]
             self._sr = np.r_[0.0, self._sr]

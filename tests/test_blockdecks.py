@@ -334,3 +334,57 @@ def test_breakpoint_train_bounds_the_step():
     assert np.allclose(d[first], 2e-12, rtol=1e-3) and np.allclose(d[later], 10e-12, rtol=1e-3)
     assert t[-1] == pytest.approx(90e-9, rel=1e-6)
     assert "rvbk bk 0 1g" in text
+
+
+# ---- the ring's four gates, the start-up reading and the bias's mismatch ----------------
+
+def fake_levels():
+    return {"vt_grid": [0.0, 0.22, 0.35, 0.48, 0.65], "vmid": 0.35,
+            "vbn_dc": 0.41, "vbp_dc": 0.29, "rvbn": 150e3, "rvbp": 160e3,
+            "vfn_grid": [0.20, 0.30, 0.36, 0.42, 0.50], "vfp_grid": [0.50, 0.40, 0.34, 0.28, 0.20],
+            "rvfn": 12e3, "rvfp": 14e3}
+
+
+def test_gate_points_hold_the_coarse_gates():
+    """vbn, vbp at their one DC value at every vt; vfn, vfp interpolated on the grid; the
+    coarse gates through the surrogate's small resistance, not their filter resistor."""
+    lv = fake_levels()
+    pts = bd.gate_points(lv, [0.22, 0.285, 0.35])
+    assert [p[:2] for p in pts] == [(0.41, 0.29)] * 3
+    assert pts[0][2:] == (0.30, 0.40)
+    assert pts[1][2] == pytest.approx(0.33) and pts[1][3] == pytest.approx(0.37)
+    assert len(bd.gate_points(lv)) == len(lv["vt_grid"])
+    assert bd.gate_rs(lv) == (bd.GATE_R_COARSE, bd.GATE_R_COARSE, 12e3, 14e3)
+    assert bd.GATE_R_COARSE < 0.1 * lv["rvbn"]
+
+
+def test_settled_after_reads_the_last_excursion():
+    t = [1, 2, 3, 4, 5]
+    assert bd.settled_after(t, [0.5, 0.9996, 1.0008, 1.0002, 0.9999], 5e-4) == 4
+    assert bd.settled_after(t, [0.5, 0.9996, 1.0008, 1.0002, 0.9999], 1e-2) == 2
+    assert bd.settled_after(t, [0.5, 0.99, 0.999, 0.9994, 0.9993], 5e-4) is None
+
+
+def test_mc_figures_scale_the_pump_with_iref():
+    """A seed's loop gain follows its Iref (the trim divides out Kv, not Iref): the lowest
+    Iref seed gives the least bandwidth, the highest the greatest, and a seed at the
+    nominal Iref gives figures()' bandwidth."""
+    p = synthetic()
+    cres = fake_cosim(p)
+    f, _ = mb.figures(p, cres, g0=912, w=256)
+    mc = {"iref_nom": 5e-6, "iref_min": 4.5e-6, "iref_max": 5.5e-6}
+    g, notes = mb.mc_figures(p, cres, mc)
+    assert not notes
+    bws = [f[f"bw_mhz_n{n}"] for n in (10, 12, 14)]
+    assert g["bw_mc_min_mhz"] < min(bws) and g["bw_mc_max_mhz"] > max(bws)
+    assert g["bw_mc_min_mhz"] == min(g[f"bw_mc_mhz_n{n}_lo"] for n in (10, 12, 14))
+    same, _ = mb.mc_figures(p, cres, {"iref_nom": 5e-6, "iref_min": 5e-6, "iref_max": 5e-6})
+    for n in (10, 12, 14):
+        assert same[f"bw_mc_mhz_n{n}_lo"] == pytest.approx(f[f"bw_mhz_n{n}"], rel=1e-9)
+    # an unlocked N leaves the row's figures out, with a note
+    g2, notes2 = mb.mc_figures(p, fake_cosim(p, ok=(True, False, True, True)), mc)
+    assert "bw_mc_min_mhz" not in g2 and "bw_mc_max_mhz" not in g2 and notes2
+    with pytest.raises(mb.BenchError):
+        mb.mc_figures(p, cres, {"iref_nom": 5e-6})
+    with pytest.raises(mb.BenchError):
+        mb.mc_figures(p, cres, {"iref_nom": 0.0, "iref_min": 4e-6, "iref_max": 6e-6})

@@ -181,6 +181,22 @@ def test_cold_start_first_edge_and_startup():
     assert e2[0] > edges[0] + 5e-12
 
 
+def test_startup_ratio_is_read_against_the_settled_point():
+    """The start-up ratio is the ring over its settled operating point (P3): a tail still
+    0.2 % slow at the last sample stays 0.2 % slow there (not renormalised to 1), and the
+    ring runs at its settled frequency after the last sample."""
+    p = synthetic(startup_t=[0.0, 10e-9, 1e-6], startup_ratio=[0.9, 0.99, 0.998])
+    pl = Plant(p)
+    pl.vt = pl.vc1 = pl.vr = p.vmid
+    pl.t_en = 0.0
+    f = float(BandCurves(p)(9, p.vmid))
+    pl.pins.band = 9
+    mid = 0.99 + 0.008 * (0.5e-6 - 10e-9) / (1e-6 - 10e-9)
+    assert pl._f(np.array([0.5e-6]), p.vmid)[0] == pytest.approx(f * mid, rel=1e-12)
+    assert pl._f(np.array([1e-6 - 1e-15]), p.vmid)[0] == pytest.approx(f * 0.998, rel=1e-9)
+    assert float(pl._f(np.array([1.5e-6]), p.vmid)) == pytest.approx(f, rel=1e-12)
+
+
 def test_standby_exit_first_comparison_is_e_restart():
     """Locked, standby (ring stopped, divider preset), exit: the first comparison reads the
     restart error e_restart when the held vt has not drooped."""

@@ -61,7 +61,7 @@ vs04 fs04 0 0
 vfo4 force4 0 pwl(0 {vdd} 620n {vdd} 620.02n 0)
 vh4 hold4 0 {vdd}
 ccp4 cp4 0 5f
-Xb4 vt4 vddb4 fs04 fs14 vf4 iref4 vbn4 vbp4 vtok4 vddb4 0 bias
+Xb4 vt4 vddb4 vddb4 fs04 fs14 vf4 iref4 vbn4 vbp4 vfn4 vfp4 vtok4 vddb4 0 bias
 * the pump's iref diode as the bias's iref load (2 units of cp's nmos)
 Nl4 iref4 iref4 0 0 nmos_lvt l=160n nfin=8 delvtrand=0
 X4 cp4 vt4 hold4 force4 vf4 vdd 0 lf

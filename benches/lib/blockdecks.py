@@ -16,16 +16,22 @@ ELAQON_JOBS (default 2) ngspice processes of this module run at once.
 
 The decks and what each gives (model/params.py names the fields):
   levels      bias DC: vlo, vmid, vhi (vf at fsel 00, 01, 10) and vf's source resistance,
-              the vtok trips (DC sweep of vt), the pump reference iref, vbn and vbp (with
-              their source resistances) at the vt grid, the bias's supply power
+              the vtok trips (DC sweep of vt), the pump reference iref, the coarse gates
+              vbn, vbp (once, at vmid: they do not follow vt) and the fine gates vfn, vfp
+              at the vt grid, the four gates' source resistances, the bias's supply power
+  bias_mc     the bias's DC operating point at vmid over mc_seeds seeds (mc = 1, iref into
+              the pump's diode), nominal first: Iref and the four gate voltages a seed
   loads       the ring node's loads: the real div2 and outbuf inputs against 0 and 4 fF on
               the bare ring, at the band nearest 7.0 GHz at vmid: their equivalent
               capacitance, and outbuf's power there
   bands       f_band: every band's ring frequency over the vt grid (vco driven by the
-              bias's DC vbn, vbp through their source resistances, loads as calibrated)
-  startup     the bias from en rising (ring stopped, its gates as load; or, where the en
-              edge stops the run, its coarse filter released from cut-off), then the ring
-              at the bias's vbn, vbp at times after en: startup_t, startup_ratio
+              bias's DC gates: vbn, vbp at their one value through GATE_R_COARSE, vfn,
+              vfp at each vt through their source resistances; loads as calibrated)
+  startup     the bias from en rising to 3 us (ring stopped, its gates as load; ring_en
+              one reference period after en, as the logic's START; or, where the en edge
+              stops the run, its coarse filter released from cut-off), then the ring at
+              the bias's four gates at times after en: startup_t, startup_ratio, each
+              against the settled operating point (the levels deck's DC at vmid)
   pump        icp_up, icp_dn per gain code at vmid (iref as the bias gives it), the same
               over vt at a few codes, mismatch over mc_seeds seeds screened by .op, the
               pfd + cp pair in transient for the worst two seeds and nominal: mismatch_worst,
@@ -41,6 +47,10 @@ The decks and what each gives (model/params.py names the fields):
   restart     bias + vco + div2 + div567 + refbuf: the ring restarted on a refck edge with the
               divider armed: t_restart, e_restart, t_div, and the power of ring, bias,
               dividers and refbuf at 7.0 GHz
+  ring_restart  bias + vco at the lock band, the bias settled with the ring stopped, then
+              ring_en rising: the four gates to 400 ns after it, and the ring on them
+              (segments): restart_offset, the ring's frequency offset from its settled
+              value over time after a restart (P3)
   ringlag     bias + vco at the lock band, the loads as their equivalent capacitance, vt
               stepped by 20 mV about the lock point, up and down: tau_ring, the lag with
               which the ring's frequency follows vt (the bias's fine path)
@@ -67,6 +77,11 @@ F_TARGET = 7.0e9
 N_TARGET = 14            # 7.0 GHz = 14 x 500 MHz: the band, vt and restart decks' ratio
 GRID_FIXED = (0.0, 0.30, 0.40, 0.60)   # vt grid beside the five measured levels
 START_BAND = 16          # the start-up deck's band: the band search's first code
+GATES = ("vbn", "vbp", "vfn", "vfp")   # the ring's starving gates: coarse n, p; fine n, p
+GATE_PROBE = 20e-9       # levels: -/+ 20 nA into a gate (3 mV on a ~150 kohm filter resistor)
+GATE_R_COARSE = 1e3      # a surrogate's series resistance on vbn, vbp: the bias's coarse gates
+                         # sit on the filter capacitor, which takes the ring's kick; its
+                         # ~100-200 kohm resistor is their DC source resistance only
 
 _SLOTS = threading.BoundedSemaphore(int(os.environ.get("ELAQON_JOBS", "2")))
 _FOLD_LOCK = threading.Lock()
@@ -76,8 +91,8 @@ PORTS = {
     "pfd": "ref fb rst up upb dn dnb near vdd vss",
     "cp": "up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss",
     "lf": "cp vt hold force vf vdd vss",
-    "bias": "vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss",
-    "vco": "vbn vbp b0 b1 b2 b3 b4 en out vdd vss",
+    "bias": "vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss",
+    "vco": "vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss",
     "div2": "ck arm q vdd vss",
     "div567": "ck arm s0 s1 out vdd vss",
     "outbuf": "ck en ren out vdd vss",
@@ -213,13 +228,17 @@ def freq_in(t, v, level, t0, t1, n_min, where):
 
 def levels(hdr, netlist, workdir, cp):
     """vf at fsel 00/01/10 and its source resistance, the vtok trips, iref into the pump's
-    own diode (the cp cell, pump off), the bias's power at vmid, and vbn, vbp over the vt
-    grid (GRID_FIXED and the five measured levels) with their source resistances.
+    own diode (the cp cell, pump off), the bias's power at vmid, the coarse gates vbn, vbp
+    at vmid (vbn_dc, vbp_dc; the decks hold them there at every vt, since the coarse
+    current does not follow vt; their span over the grid goes to the log), the fine gates
+    vfn, vfp over the vt grid (GRID_FIXED and the five measured levels), and the four
+    gates' source resistances at vt 0.35 V.  ring_en is tied to en (the ring runs).
 
-    One run: a DC sweep of 1 uA into vf at each fsel (level and source resistance), a sweep
-    of 1 uA into vbn and into vbp at vt 0.35 V, and a sweep of vt from 0 to 0.65 V in 1 mV
-    steps (vtok, vbn, vbp, iref, supply current), whose points give the grid by linear
-    interpolation (1 mV apart on smooth curves)."""
+    One run: a DC sweep of 1 uA into vf at each fsel (level and source resistance), a
+    two-point sweep of -/+ GATE_PROBE into each gate at vt 0.35 V (its source resistance,
+    small-signal: the coarse gates' is their filter resistor, ~100-200 kohm), and a sweep
+    of vt from 0 to 0.65 V in 1 mV steps (vtok, the four gates, iref, supply current),
+    whose points give the grid by linear interpolation (1 mV apart on smooth curves)."""
     wd = Path(workdir)
     _, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
@@ -235,7 +254,9 @@ vs1 fsel1 0 0
 ivf 0 vf 0
 ivbn 0 vbn 0
 ivbp 0 vbp 0
-xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+ivfn 0 vfn 0
+ivfp 0 vfp 0
+xb vt en en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0), read through vir
 vir iref irp 0
 xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
@@ -256,14 +277,11 @@ dc ivf 0 1e-6 1e-6
 wrdata vf10.dat v(vf)
 alter vs0 dc={vdd}
 alter vs1 dc=0
-* vbn and vbp source resistances at vt 0.35 V
-dc ivbn 0 1e-6 1e-6
-wrdata rvbn.dat v(vbn)
-dc ivbp 0 1e-6 1e-6
-wrdata rvbp.dat v(vbp)
-* vt from 0 to 0.65 V
+* the four gates' source resistances at vt 0.35 V
+""" + "".join(f"dc i{g} {-GATE_PROBE:g} {GATE_PROBE:g} {2 * GATE_PROBE:g}\n"
+              f"wrdata r{g}.dat v({g})\n" for g in GATES) + """* vt from 0 to 0.65 V
 dc vvt 0 0.65 0.001
-wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp)
+wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp) v(vfn) v(vfp)
 .endc
 .end
 """
@@ -285,11 +303,10 @@ wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp)
         _, (v,) = _cols2(rd / f"vf{s}.dat", 1, name)
         out[key] = float(v[0])
         out[f"rvf_{key}"] = float((v[1] - v[0]) / 1e-6)
-    _, (v,) = _cols2(rd / "rvbn.dat", 1, name)
-    out["rvbn"] = float((v[1] - v[0]) / 1e-6)
-    _, (v,) = _cols2(rd / "rvbp.dat", 1, name)
-    out["rvbp"] = float((v[1] - v[0]) / 1e-6)
-    vt, (tok, vbn, vbp, iref, idd, virp) = read_cols(rd / "sweep.dat", 6, name)
+    for g in GATES:
+        _, (v,) = _cols2(rd / f"r{g}.dat", 1, name)
+        out[f"r{g}"] = float((v[1] - v[0]) / (2 * GATE_PROBE))
+    vt, (tok, vbn, vbp, iref, idd, virp, vfn, vfp) = read_cols(rd / "sweep.dat", 8, name)
     if len(vt) != 651 or abs(vt[0]) > 1e-9 or abs(vt[-1] - 0.65) > 1e-6:
         raise DeckError(f"{name}: the vt sweep holds {len(vt)} points")
     from model import measure
@@ -302,8 +319,9 @@ wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp)
     out["iref"] = float(np.interp(out["vmid"], vt, iref))
     out["v_iref"] = float(np.interp(out["vmid"], vt, virp))
     out["p_bias"] = float(-np.interp(out["vmid"], vt, idd) * vdd)
-    if not (0 < out["rvbn"] < 1e6 and 0 < out["rvbp"] < 1e6):
-        raise DeckError(f"{name}: vbn/vbp source resistance {out['rvbn']:g}, {out['rvbp']:g} ohm")
+    for g in GATES:
+        if not 0 < out[f"r{g}"] < 1e7:
+            raise DeckError(f"{name}: {g} source resistance {out[f'r{g}']:g} ohm")
     if not 0.1 < lo < out["vlo"] < out["vmid"] < out["vhi"] < hi < 0.6:
         raise DeckError(f"{name}: trips and levels out of order: {lo:g} {out['vlo']:g} "
                         f"{out['vmid']:g} {out['vhi']:g} {hi:g}")
@@ -313,8 +331,118 @@ wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp)
     if min(np.diff(grid)) < 5e-3:
         raise DeckError(f"{name}: grid points closer than 5 mV: {grid}")
     out["vt_grid"] = [float(g) for g in grid]
+    # the coarse gates: one value (vmid) for every vt; the grid's values for the log
+    out["vbn_dc"] = float(np.interp(out["vmid"], vt, vbn))
+    out["vbp_dc"] = float(np.interp(out["vmid"], vt, vbp))
     out["vbn_grid"] = [float(np.interp(g, vt, vbn)) for g in grid]
     out["vbp_grid"] = [float(np.interp(g, vt, vbp)) for g in grid]
+    w = (vt >= lo) & (vt <= hi)
+    out["vbn_vt_span"] = float(np.ptp(vbn[w]))
+    out["vbp_vt_span"] = float(np.ptp(vbp[w]))
+    out["vfn_grid"] = [float(np.interp(g, vt, vfn)) for g in grid]
+    out["vfp_grid"] = [float(np.interp(g, vt, vfp)) for g in grid]
+    return out
+
+
+def gate_points(levels, vts=None):
+    """The ring's four gates [(vbn, vbp, vfn, vfp)] from the bias's DC (levels deck) at each
+    vt of vts (default the grid): the coarse gates at their one value, the fine gates
+    interpolated on the grid."""
+    g = levels["vt_grid"]
+    vts = g if vts is None else vts
+    return [(levels["vbn_dc"], levels["vbp_dc"], float(np.interp(v, g, levels["vfn_grid"])),
+             float(np.interp(v, g, levels["vfp_grid"]))) for v in vts]
+
+
+def gate_rs(levels):
+    """The resistances through which a surrogate drives the ring's four gates: the coarse
+    gates through GATE_R_COARSE (what the ring's kick sees there is the filter's
+    capacitor, not the filter resistor's DC source resistance, levels' rvbn, rvbp), the
+    fine gates through their measured source resistances."""
+    return (GATE_R_COARSE, GATE_R_COARSE, levels["rvfn"], levels["rvfp"])
+
+
+# ---- the bias's mismatch: its DC operating point over mc_seeds seeds --------------------
+
+def bias_mc(hdr, netlist, workdir, cp, *, levels):
+    """The bias's DC operating point at vt = vmid (en and ring_en high, fsel 01), its iref
+    into the pump's own reference diode (the cp cell, pump off) as in the levels deck:
+    nominal (mc = 0) first, then mc_seeds seeds (mc = 1, `.option seed=K`, vt_sigma a
+    device), one .op a run, unfolded (a mismatch deck never folds: one offset a unit).
+    Per seed Iref and the four gates' voltages.  The nominal operating point is every
+    seed's .nodeset.  The gain trim divides out the ring's Kv, not Iref, so a seed's loop
+    gain scales with its Iref (modelbench.mc_figures)."""
+    from concurrent.futures import ThreadPoolExecutor
+    wd = Path(workdir)
+    full, _ = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    keys = ["mc_iref"] + [f"mc_{g}" for g in GATES]
+
+    def deck(k, nodeset=""):
+        mc, seed = (0, None) if k == 0 else (1, k)
+        title = "bias mismatch: nominal" if k == 0 else f"bias mismatch: seed {k}"
+        return head(title, hdr, full, mc=mc, seed=seed) + f"""
+vdd vdd 0 {{vdd}}
+vddc vddc 0 {{vdd}}
+ven en 0 {{vdd}}
+vvt vt 0 {levels['vmid']:.6f}
+vs0 fsel0 0 {{vdd}}
+vs1 fsel1 0 0
+xb vt en en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+* iref into the pump's own reference diode (pump off, gain 0), read through vir
+vir iref irp 0
+xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
+vcpo cpo 0 {levels['vmid']:.6f}
+{nodeset}
+.control
+op
+""" + ("set filetype=ascii\nwrite op.raw\n" if k == 0 else "") + """let mc_iref = i(vir)
+""" + "".join(f"let mc_{g} = v({g})\n" for g in GATES) + "".join(
+            f"print {x}\n" for x in keys) + ".endc\n.end\n"
+
+    def run(k, nodeset=""):
+        # Newton (from the nominal point), then gmin stepping, then 1 Gohm shunts (as the
+        # levels deck found its points at ss_0p665v_m40c)
+        name, rd = ("nominal", wd / "nominal") if k == 0 else ("seed", wd / f"seed{k:02d}")
+        err = None
+        text = deck(k, nodeset)
+        for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+            try:
+                v = sim(text.replace(".control\n", opt + ".control\n", 1), rd, name, runs)
+                break
+            except spice.SimError as e:
+                err = e
+        else:
+            raise err
+        got = need(v, keys, f"bias_mc {name}" + (f" {k}" if k else ""))
+        if not 1e-7 < got[0] < 1e-4:
+            raise DeckError(f"bias_mc: {name} {k}: iref {got[0]:g} A")
+        return got
+
+    nom = run(0)
+    names, vals = spice.read_raw_last(wd / "nominal" / "op.raw")
+    guess = [f"v({a})={b:.6f}" for a, b in zip(names, vals)
+             if a.lower().startswith(("xb.", "xcp."))]
+    if not guess:
+        raise DeckError("bias_mc: the nominal operating point holds no bias node")
+    nodeset = "".join(f".nodeset {' '.join(guess[j:j + 8])}\n" for j in range(0, len(guess), 8))
+    nseed = int(cp["mc_seeds"])
+    if nseed < 2:
+        raise DeckError(f"bias_mc: mc_seeds {nseed}, two or more needed")
+    with ThreadPoolExecutor(2) as ex:
+        seeds = list(ex.map(lambda k: run(k, nodeset), range(1, nseed + 1)))
+    iref = np.array([s[0] for s in seeds])
+    lo, hi = int(np.argmin(iref)), int(np.argmax(iref))
+    out = {"runs": runs, "iref_nom": nom[0], "iref_seeds": [float(x) for x in iref],
+           "iref_min": float(iref[lo]), "iref_max": float(iref[hi]),
+           "iref_min_seed": lo + 1, "iref_max_seed": hi + 1,
+           "iref_sigma_pct": float(100 * np.std(iref, ddof=1) / nom[0]),
+           "iref_mean": float(np.mean(iref))}
+    for j, g in enumerate(GATES):
+        out[f"{g}_nom"] = nom[j + 1]
+        out[f"{g}_seeds"] = [float(s[j + 1]) for s in seeds]
+        out[f"{g}_sigma_mv"] = float(1e3 * np.std([s[j + 1] for s in seeds], ddof=1))
     return out
 
 
@@ -340,30 +468,32 @@ STEPS_A_PERIOD = 50      # the ring's maximum step: its fastest period over 50 (
                          # stalls (5-6 ps stalled the slow bands at ss_0p665v_125c)
 
 
-def ring_segments(f_est, n, settle_first=SETTLE_FIRST):
-    """(start, length, settle) of n segments, each holding NCYC + 1.5 periods at 0.9 of
+def ring_segments(f_est, n, settle_first=SETTLE_FIRST, ncyc=NCYC):
+    """(start, length, settle) of n segments, each holding ncyc + 1.5 periods at 0.9 of
     its estimated frequency after its settling time; the first starts at en (30 ps)."""
     fe = list(f_est) if isinstance(f_est, (list, tuple, np.ndarray)) else [f_est] * n
     segs, t = [], 30e-12
     for i in range(n):
         st = settle_first if i == 0 else SETTLE
-        ln = st + (NCYC + 1.5) / (0.9 * fe[i])
+        ln = st + (ncyc + 1.5) / (0.9 * fe[i])
         segs.append((t, ln, st))
         t += ln
     return segs
 
 
-def ring_run(hdr, net, rd, name, vdd, code, points, rvbn, rvbp, f_est, load, runs,
-             supplies=(), slow_ok=(), f_fast=None, settle_first=SETTLE_FIRST):
-    """The vco at one band code, vbn and vbp stepped through `points` [(vbn, vbp)], each
-    from an ideal source through the bias's source resistance (shorted for the first
-    40 ps of a step); `load` the lines on `out`.  Returns the frequency of each segment,
+def ring_run(hdr, net, rd, name, vdd, code, points, rs, f_est, load, runs,
+             supplies=(), slow_ok=(), f_fast=None, settle_first=SETTLE_FIRST, ncyc=NCYC):
+    """The vco at one band code, its four gates stepped through `points` [(vbn, vbp, vfn,
+    vfp)], each from an ideal source through its resistance of `rs` (gate_rs: the coarse
+    gates through GATE_R_COARSE, the fine ones through the bias's source resistance;
+    each shorted for the first 40 ps of a step); `load` the lines on `out`; ncyc periods
+    measured a segment.  Returns the frequency of each segment,
     and, for each supply source named in `supplies`, its mean power over the last
     segment's second half.  The maximum step is 1 / (STEPS_A_PERIOD f_fast), f_fast the
     largest estimate unless given.  A segment listed in `slow_ok` may hold fewer edges: its
     frequency is then read from the two or more it holds, or given as 0.0 when it holds
     fewer than two (the ring is stopped or slower than 1 / (segment length))."""
-    segs = ring_segments(f_est, len(points), settle_first)
+    segs = ring_segments(f_est, len(points), settle_first, ncyc)
     tstop = segs[-1][0] + segs[-1][1]
     lens = [s[1] for s in segs]
     sw = [(0.0, 0.0)]
@@ -373,16 +503,13 @@ def ring_run(hdr, net, rd, name, vdd, code, points, rvbn, rvbp, f_est, load, run
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 ven en 0 pwl(0 0 20p 0 30p {{vdd}})
-""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(code))) + f"""
-vbn vbns 0 {pwl(held([p[0] for p in points], lens, 30e-12))}
-vbp vbps 0 {pwl(held([p[1] for p in points], lens, 30e-12))}
-rbn vbns vbn {rvbn:.1f}
-rbp vbps vbp {rvbp:.1f}
+""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(code))) + "".join(
+        f"v{g} {g}s 0 {pwl(held([p[k] for p in points], lens, 30e-12))}\n"
+        f"r{g} {g}s {g} {rs[k]:.1f}\n"
+        f"s{g} {g}s {g} swc 0 swq\n" for k, g in enumerate(GATES)) + f"""
 vsw swc 0 {pwl(sw)}
-sbn vbns vbn swc 0 swq
-sbp vbps vbp swc 0 swq
 .model swq sw vt=0.5 vh=0.1 ron=10 roff=1e12
-xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
+xv vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd 0 vco
 {load}
 .option method=trap
 .control
@@ -422,7 +549,7 @@ wrdata ring.dat v(out)
             e = edges(t, out, vdd / 2, t0 + st, t0 + ln)
             f.append((len(e) - 1) / (e[-1] - e[0]) if len(e) >= 2 else 0.0)
         else:
-            f.append(freq_in(t, out, vdd / 2, t0 + st, t0 + ln, NCYC + 1, f"{name} segment {i}"))
+            f.append(freq_in(t, out, vdd / 2, t0 + st, t0 + ln, ncyc + 1, f"{name} segment {i}"))
     if supplies:
         return f, [-i * vdd for i in need(v, [f"rg_i_{s}" for s in supplies], name)]
     return f
@@ -438,16 +565,15 @@ def loads(hdr, netlist, workdir, cp, *, levels):
     _, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
     runs = []
-    i = levels["vt_grid"].index(levels["vmid"])
-    pt = [(levels["vbn_grid"][i], levels["vbp_grid"][i])]
-    rn, rp = levels["rvbn"], levels["rvbp"]
+    pt = gate_points(levels, [levels["vmid"]])
+    rs = gate_rs(levels)
     seen = {}
 
     def f_at(code, load="", tag=""):
         key = (code, tag)
         if key not in seen:
             seen[key] = ring_run(hdr, net, wd / f"c{code}{tag}", f"c{code}{tag}", vdd, code,
-                                 pt, rn, rp, 5e9, load, runs, f_fast=F_TARGET)[0]
+                                 pt, rs, 5e9, load, runs, f_fast=F_TARGET)[0]
         return seen[key]
 
     lo, hi = 0, 31
@@ -466,7 +592,7 @@ def loads(hdr, netlist, workdir, cp, *, levels):
     f0 = f_at(band)
     f4 = f_at(band, "cl4 out 0 4f", "_4f")
     fr, (p_div2, p_outbuf) = ring_run(hdr, net, wd / f"c{band}_real", f"c{band}_real", vdd,
-                                      band, pt, rn, rp, 5e9, real, runs,
+                                      band, pt, rs, 5e9, real, runs,
                                       supplies=("vddl", "vddd"), f_fast=F_TARGET,
                                       settle_first=2.5e-9)
     fr = fr[0]
@@ -487,23 +613,23 @@ def loads(hdr, netlist, workdir, cp, *, levels):
 
 
 def bands(hdr, netlist, workdir, cp, *, levels, loads):
-    """f_band[band][i]: each band's ring frequency at each vt of the grid, the bias's DC
-    vbn and vbp through its source resistances, the loads as their equivalent capacitance.
+    """f_band[band][i]: each band's ring frequency at each vt of the grid, the ring's gates
+    at the bias's DC (gate_points, gate_rs), the loads as their equivalent capacitance.
     Two chains, 0 to 15 and 31 to 16, size each band's segments from the bands before."""
     from concurrent.futures import ThreadPoolExecutor
     wd = Path(workdir)
     _, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
     runs = []
-    pts = list(zip(levels["vbn_grid"], levels["vbp_grid"]))
-    rn, rp = levels["rvbn"], levels["rvbp"]
+    pts = gate_points(levels)
+    rs = gate_rs(levels)
     load = f"cl out 0 {loads['ceq']:.6e}"
 
     def run(code, fe, f_fast=None):
         for _ in range(4):
             try:
                 return ring_run(hdr, net, wd / f"band{code:02d}", f"band{code:02d}", vdd,
-                                code, pts, rn, rp, fe, load, runs, f_fast=f_fast)
+                                code, pts, rs, fe, load, runs, f_fast=f_fast)
             except DeckError as e:      # too few edges: the estimate was fast; slow it
                 if "edges in" not in str(e):
                     raise
@@ -552,14 +678,24 @@ def bands(hdr, netlist, workdir, cp, *, levels, loads):
 # ---- start-up: the bias from en rising, the ring at its vbn, vbp over time -------------
 
 STARTUP_NS = (1, 2, 4, 6, 8, 10, 15, 20, 25, 30, 35, 40, 50, 60, 80, 100, 130, 160, 200,
-              250, 300, 400, 500, 700, 1000)
+              225, 250, 275, 300, 350, 400, 500, 600, 700, 850, 1000, 1250, 1500, 1750,
+              2000, 2500, 3000)
 T_EN = 10e-9             # en rises here
+T_RING_EN = TREF         # ring_en rises one reference period after en, as the logic's START
+                         # raises it (rtl/seq.sv, S_START): the bias's second short
+STARTUP_NCYC = 6         # ring periods a start-up segment: 0.05 % is read there
+STARTUP_SETTLED = 5e-4   # startup_t_0p05pct: the ring stays within 0.05 % from then on
 # the step bound after the en edge, as benches/blocks/bias_startup.sp runs it: at most 2 ps
 # over the first ns and 10 ps to 80 ns (the fast start's one-shot ends by ~45 ns); with
 # larger steps the bias's Newton iterate goes NaN within the edge ("trouble with node
 # xb.enb" at tt_0p70v_25c with cells/bias.sp of 5941a63, by trap and by gear;
 # doc/notes/bias-power-down-weak-nodes.md, doc/notes/modelbench-startup-step-bound.md)
 EN_BOUND = ((1e-9, 2e-12), (80e-9, 10e-12))
+# and 20 ps on to 600 ns: the coarse filter's short ends ~0.28 us after en and after ring_en
+# (0.18-0.4 us over the corners' spreads, cells/bias.sp); across that slow one-shot edge,
+# 0.5 ns steps stopped the run at tt_0p70v_25c ("Timestep too small ... trouble with node
+# xb.enb", 287 ns after en, with and without gmin stepping)
+SHORT_BOUND = ((600e-9, 20e-12),)
 
 
 def breakpoint_train(t0, bounds, name="vbk", node="bk"):
@@ -579,43 +715,56 @@ def breakpoint_train(t0, bounds, name="vbk", node="bk"):
             f"r{name} {node} 0 1g\n")
 
 
+def settled_after(t, ratio, tol):
+    """The first time of t after which every |ratio - 1| < tol, or None."""
+    ok = [abs(r - 1) < tol for r in ratio]
+    return next((t[k] for k in range(len(ratio)) if all(ok[k:])), None)
+
+
 def startup(hdr, netlist, workdir, cp, *, levels, loads):
     """Run 1: the bias (vt held at vmid) with the vco's gates as its load (ring stopped),
-    from its operating point with en low; en rises at T_EN; vbn and vbp are recorded
-    for 1 us.  Run 2: the ring at band START_BAND driven by
-    those vbn, vbp at the times STARTUP_NS after en, and at the bias's settled DC point
-    (the levels deck at vmid), one segment each.  startup_ratio is each frequency over the
-    settled one.  The ring's start-up is the bias's: the ring itself settles in a few
-    periods, so freezing vbn and vbp for a segment of ~1 ns reads the bias's state."""
+    from its operating point with en low; en rises at T_EN, ring_en T_RING_EN later (the
+    logic's START; the bias shorts its coarse filter after each); the four gates are
+    recorded to 3 us after en.  Run 2: the ring at band START_BAND driven by those gates
+    at the times STARTUP_NS after en, and at the bias's settled DC point (the levels deck
+    at vmid, en and ring_en high), one segment each of STARTUP_NCYC periods.
+    startup_ratio is each frequency over the settled one (not over the last sample, so a
+    slow filter tail is seen); startup_t_0p05pct the sample after which the ring stays
+    within 0.05 % of it (None where it does not by 3 us).  The ring's start-up is the
+    bias's: the ring itself settles in a few periods, so freezing the gates for a segment
+    of ~1-2 ns reads the bias's state."""
     wd = Path(workdir)
     _, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
     runs = []
     rd = wd / "bias_tran"
     tstop = T_EN + STARTUP_NS[-1] * 1e-9 + 5e-9
+    t_ren = T_EN + T_RING_EN
     body = head("start-up: bias from en rising", hdr, net) + f"""
 vdd vdd 0 {{vdd}}
 ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {{vdd}})
+vren ren 0 pwl(0 0 {t_ren:.4e} 0 {t_ren + 10e-12:.4e} {{vdd}})
 vvt vt 0 {levels['vmid']:.6f}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
-xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+xb vt en ren fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0): with a source in its place
 * the en edge meets a NaN in the bias (doc/notes/modelbench-bias-en-edge-nan.md)
 vir iref irp 0
 xcp 0 vdd 0 vdd 0 0 0 0 0 0 irp cpo vdd 0 cp
 vcpo cpo 0 {levels['vmid']:.6f}
-* the ring's gates on vbn and vbp: the vco, stopped (its en low)
-xv vbn vbp b0 b1 b2 b3 b4 0 out vdd 0 vco
-* the step bound after the en edge (EN_BOUND)
-""" + breakpoint_train(T_EN, EN_BOUND) + "".join(
+* the ring's gates on the four gate nodes: the vco, stopped (its en low)
+xv vbn vbp vfn vfp b0 b1 b2 b3 b4 0 out vdd 0 vco
+* the step bound after the en edge (EN_BOUND, SHORT_BOUND)
+""" + breakpoint_train(T_EN, EN_BOUND + SHORT_BOUND) + "".join(
         f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(START_BAND))) + f"""
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
+save v(vbn) v(vbp) v(vfn) v(vfp)
 tran 10p {tstop:.6e} 0 0.5n
-wrdata bias.dat v(vbn) v(vbp)
+wrdata bias.dat v(vbn) v(vbp) v(vfn) v(vfp)
 rusage time tranpoints
 .endc
 .end
@@ -625,12 +774,13 @@ rusage time tranpoints
     # shunts (0.7 nA at the rail, far below the bias's microamperes)
     # Where the en edge itself stops the run (a NaN in the bias at ff_0p735v_m40c, whatever
     # the edge, step, method or shunt: doc/notes/modelbench-bias-en-edge-nan.md), the
-    # bias starts with en high and its coarse filter held at cut-off (xb.cg at vdd, where
-    # en low leaves it) by an ideal switch that opens at T_EN: the filter's rise from
-    # cut-off, which is the slow part (N3), without the few ns of the rest turning on.
+    # bias starts with en high and its coarse filter capacitors held at cut-off (vbn at
+    # vss, vbp at vdd, where en low leaves them) by ideal switches that open at T_EN: the
+    # filter's rise from cut-off, which is the slow part (N3), without the few ns of the
+    # rest turning on (and without the en one-shot's short: ring_en's still fires).
     cg_preset = body.replace(
         f"ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {{vdd}})",
-        f"ven en 0 {{vdd}}\nvcgp cgp 0 {{vdd}}\nscg cgp xb.cg swc 0 swcg\n"
+        f"ven en 0 {{vdd}}\nscgn vbn 0 swc 0 swcg\nscgp vbp vdd swc 0 swcg\n"
         f"vswc swc 0 pwl(0 1 {T_EN:.4e} 1 {T_EN + 10e-12:.4e} 0)\n"
         ".model swcg sw vt=0.5 vh=0.1 ron=1 roff=1e16")
     if cg_preset == body:
@@ -651,36 +801,40 @@ rusage time tranpoints
             break
     else:
         raise err
-    t, (vbn, vbp) = read_cols(rd / "bias.dat", 2, "bias_tran")
+    t, gates = read_cols(rd / "bias.dat", 4, "bias_tran")
+    vbn = gates[0]
     if method.startswith("en edge") and not abs(vbn[np.searchsorted(t, T_EN) - 1]) < 0.05 * vdd:
         raise DeckError("startup: vbn not low before en rises (the bias is not off)")
+    if t[-1] < tstop * 0.999:
+        raise DeckError(f"startup: the bias run ends at {t[-1]:g} s, not {tstop:g} s")
     ts = [T_EN + x * 1e-9 for x in STARTUP_NS]
-    pts = [(float(np.interp(x, t, vbn)), float(np.interp(x, t, vbp))) for x in ts]
-    i = levels["vt_grid"].index(levels["vmid"])
-    pts.append((levels["vbn_grid"][i], levels["vbp_grid"][i]))
-    # segments: 3 ns for the first samples (the ring may still be slow), then ~1 ns
+    pts = [tuple(float(np.interp(x, t, g)) for g in gates) for x in ts]
+    settled = gate_points(levels, [levels["vmid"]])[0]
+    pts.append(settled)
+    # segments: 3 ns for the first samples (the ring may still be slow), then ~1-2 ns
     fe = [1.5e9 if x < 10 else 3e9 for x in STARTUP_NS] + [3e9]
-    f = ring_run(hdr, net, wd / "ring", "ring", vdd, START_BAND, pts, levels["rvbn"],
-                 levels["rvbp"], fe, f"cl out 0 {loads['ceq']:.6e}", runs,
-                 slow_ok=range(len(STARTUP_NS)))
+    f = ring_run(hdr, net, wd / "ring", "ring", vdd, START_BAND, pts, gate_rs(levels), fe,
+                 f"cl out 0 {loads['ceq']:.6e}", runs, slow_ok=range(len(STARTUP_NS)),
+                 ncyc=STARTUP_NCYC)
     ratio = [float(x / f[-1]) for x in f[:-1]]
     # a sample with no two edges in its segment reads 0.0: the ring is stopped or slower
     # than 1 / (segment length) there; its bound is kept for the log
-    seg_len = [s[1] - s[2] for s in ring_segments(fe, len(pts))]
+    seg_len = [s[1] - s[2] for s in ring_segments(fe, len(pts), ncyc=STARTUP_NCYC)]
     stopped = [STARTUP_NS[k] for k, x in enumerate(f[:-1]) if x == 0.0]
     bound = max((1 / (seg_len[k] * f[-1]) for k, x in enumerate(f[:-1]) if x == 0.0),
                 default=0.0)
-    settled = [abs(r - 1) < 0.01 for r in ratio]
-    t1 = next((STARTUP_NS[k] * 1e-9 for k in range(len(ratio)) if all(settled[k:])), None)
+    t_s = [x * 1e-9 for x in STARTUP_NS]
+    t1 = settled_after(t_s, ratio, 0.01)
     if t1 is None:
         raise DeckError(f"startup: the ring is not within 1 % of its settled frequency "
                         f"{STARTUP_NS[-1]} ns after en (ratio {ratio[-1]:.4f})")
-    return {"runs": runs, "startup_t": [x * 1e-9 for x in STARTUP_NS], "startup_ratio": ratio,
+    return {"runs": runs, "startup_t": t_s, "startup_ratio": ratio,
             "startup_f_settled": float(f[-1]), "startup_t_1pct": t1,
+            "startup_t_0p05pct": settled_after(t_s, ratio, STARTUP_SETTLED),
             "startup_stopped_ns": stopped, "startup_stopped_ratio_bound": bound,
-            "startup_method": method,
-            "startup_vbn_end_dev": float(vbn[-1] - pts[-1][0]),
-            "startup_vbp_end_dev": float(vbp[-1] - pts[-1][1])}
+            "startup_method": method, "startup_t_ring_en": T_RING_EN,
+            **{f"startup_{g}_end_dev": float(gates[k][-1] - settled[k])
+               for k, g in enumerate(GATES)}}
 
 
 # ---- the pump: current per code, over vt, mismatch over seeds, the pfd + cp pair -------
@@ -1232,7 +1386,7 @@ vs0 fsel0 0 0
 vs1 fsel1 0 pwl(0 0 {t1:.4e} 0 {t1 + 20e-12:.4e} {vdd})
 vhold hold 0 {{vdd}}
 vforce force 0 {{vdd}}
-xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+xb vt en en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 vir iref 0 {levels['v_iref']:.6f}
 vcpo cpo 0 {levels['vmid']:.6f}
 xlf cpo vt hold force vf vdd 0 lf
@@ -1417,7 +1571,8 @@ end
 # ---- restart: the ring restarted on a refck edge with the divider armed -----------------
 
 def restart(hdr, netlist, workdir, cp, *, levels, loads, refbuf, band_lock, vt_lock):
-    """bias (vt held at vt_lock, en high), vco at band_lock, div2 and div567 at N 14 (armed at
+    """bias (vt held at vt_lock, en high; its ring_en on the ring's, so that it shorts its
+    coarse filter at the restart as in the chip), vco at band_lock, div2 and div567 at N 14 (armed at
     0.3 ns while the ring is stopped), outbuf's input as its equivalent capacitance, and
     the reference through ref_rs and ref_cwire into refbuf; ring_en rises model.zloop's
     Plant.T_PIN (the logic's clock to output, as the plant takes it) after the refck edge
@@ -1458,12 +1613,12 @@ ven en 0 {{vdd}}
 vvt vt 0 {vt_lock:.6f}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
-xb vt en fsel0 fsel1 vf iref vbn vbp vtok vddb 0 bias
+xb vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
 * iref into a source at the voltage the pump's reference diode takes (levels deck)
 vir iref 0 {levels['v_iref']:.6f}
 """ + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
 vren ring_en 0 pwl(0 0 {t_en - 5e-12:.5e} 0 {t_en + 5e-12:.5e} {vdd})
-xv vbn vbp b0 b1 b2 b3 b4 ring_en ck vddr 0 vco
+xv vbn vbp vfn vfp b0 b1 b2 b3 b4 ring_en ck vddr 0 vco
 cob ck 0 {loads['ceq_outbuf']:.6e}
 varm arm 0 pwl(0 0 0.2n 0 0.21n {vdd})
 vs0d s0 0 {vdd * s0}
@@ -1534,6 +1689,81 @@ rusage time tranpoints
 
 
 
+# ---- the ring's restart offset: bias + vco, ring_en rising on a settled bias ------------
+
+RESTART_NS = (5, 10, 20, 50, 100, 150, 200, 250, 300, 350, 400)
+T_RESTART = 1e-9         # ring_en rises here, the bias settled with the ring stopped
+RESTART_AVG = 2e-9       # each gate read as its mean over this window about the sample:
+                         # the ring's kicks ripple the fine gates at its own rate
+RESTART_NCYC = 12        # ring periods a segment of the surrogate run
+
+
+def ring_restart(hdr, netlist, workdir, cp, *, levels, loads, band_lock, vt_lock):
+    """Run 1: the bias (en high, vt held at vt_lock, iref into the pump's own diode) with
+    the vco at band_lock on its four gates, the loads as their equivalent capacitance,
+    from the operating point with the ring stopped (a long stop: every filter settled
+    there); ring_en rises at T_RESTART at the ring and at the bias (which shorts its
+    coarse filter for its fixed time).  The four gates are read as their means over
+    RESTART_AVG at RESTART_NS after the restart, to 400 ns (past the short's end).  Run 2:
+    the ring at band_lock driven by those gates, and by the bias's settled DC gates at
+    vt_lock (levels deck), one segment of RESTART_NCYC periods each, as the start-up deck
+    reads it.  restart_offset is each frequency over the settled one, less 1."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "bias_ring"
+    tstop = T_RESTART + RESTART_NS[-1] * 1e-9 + RESTART_AVG
+    meas = "".join(
+        f"meas tran rr_{g}_{k} avg v({g}) from={T_RESTART + x * 1e-9 - RESTART_AVG / 2:.6e} "
+        f"to={T_RESTART + x * 1e-9 + RESTART_AVG / 2:.6e}\n"
+        for k, x in enumerate(RESTART_NS) for g in GATES)
+    body = head("ring restart: bias + vco, ring_en rising on a settled bias", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+vddc vddc 0 {{vdd}}
+ven en 0 {{vdd}}
+vvt vt 0 {vt_lock:.6f}
+vs0 fsel0 0 {{vdd}}
+vs1 fsel1 0 0
+vren ring_en 0 pwl(0 0 {T_RESTART - 5e-12:.5e} 0 {T_RESTART + 5e-12:.5e} {vdd})
+xb vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+* iref into the pump's own reference diode (pump off, gain 0)
+vir iref irp 0
+xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
+vcpo cpo 0 {vt_lock:.6f}
+""" + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
+xv vbn vbp vfn vfp b0 b1 b2 b3 b4 ring_en out vdd 0 vco
+cl out 0 {loads['ceq']:.6e}
+.option method=trap rshunt=1e9
+.control
+save v(vbn) v(vbp) v(vfn) v(vfp)
+tran 1p {tstop:.6e} 0 2p
+{meas}rusage time tranpoints
+.endc
+.end
+"""
+    err = None
+    for text in (body, body.replace(".control\n", ".option noopiter\n.control\n", 1),
+                 body.replace("rshunt=1e9", "rshunt=1e8")):
+        try:
+            v = sim(text, rd, "bias_ring", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    pts = [tuple(need(v, [f"rr_{g}_{k}" for g in GATES], "ring_restart"))
+           for k in range(len(RESTART_NS))]
+    settled = gate_points(levels, [vt_lock])[0]
+    pts.append(settled)
+    f = ring_run(hdr, net, wd / "ring", "ring", vdd, band_lock, pts, gate_rs(levels),
+                 F_TARGET, f"cl out 0 {loads['ceq']:.6e}", runs, ncyc=RESTART_NCYC)
+    off = [float(x / f[-1] - 1) for x in f[:-1]]
+    return {"runs": runs, "restart_offset_t": [x * 1e-9 for x in RESTART_NS],
+            "restart_offset": off, "restart_f_settled": float(f[-1]),
+            "restart_gates": [list(p) for p in pts[:-1]]}
+
+
 # ---- the ring's lag on vt: bias + vco with vt stepped ----------------------------------
 
 LAG_STEP = 20e-3         # vt steps of the lag deck, about the lock point (as benches/loop.py)
@@ -1545,7 +1775,9 @@ LAG_SEG = 3.0e-9         # each later one: ~12 lags of ~250 ps (loop bench at tt
 def ringlag(hdr, netlist, workdir, cp, *, levels, loads, band_lock, vt_lock):
     """The bias (en high; iref into a source at the pump diode's voltage, as in the
     restart deck) driving the vco at band_lock, its output loaded by the loads deck's
-    equivalent capacitance; ring_en rises at 20 ps; vt held at vt_lock - 20 mV, then
+    equivalent capacitance; ring_en rises at 20 ps, at the ring and the bias (whose coarse
+    filter is then shorted for its fixed time, longer than this run: the coarse gates sit
+    on the low-impedance side; the fine path is what is measured); vt held at vt_lock - 20 mV, then
     stepped (20 ps ramps) to vt_lock, vt_lock + 20 mV and back to vt_lock.  After each step
     the ring's periods to the segment's end give the lag of a first-order fit
     (model.measure.step_lag); tau_ring is the mean over the three steps, each of which is
@@ -1567,12 +1799,12 @@ ven en 0 {{vdd}}
 vvt vt 0 {pwl(pts)}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
-xb vt en fsel0 fsel1 vf iref vbn vbp vtok vdd 0 bias
+xb vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into a source at the voltage the pump's reference diode takes (levels deck)
 vir iref 0 {levels['v_iref']:.6f}
 """ + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
 vren ring_en 0 pwl(0 0 20p 0 30p {{vdd}})
-xv vbn vbp b0 b1 b2 b3 b4 ring_en out vdd 0 vco
+xv vbn vbp vfn vfp b0 b1 b2 b3 b4 ring_en out vdd 0 vco
 cl out 0 {loads['ceq']:.6e}
 .option method=trap rshunt=1e9
 .control

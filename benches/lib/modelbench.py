@@ -8,6 +8,8 @@ the sampled model run with the logic (rtl/) through cocotb, which gives the mode
                                           (benches/lib/cosim.py, contract C)
     figures(p, cosim_res, g0, w)          bw_mhz, peaking_db (each N), lock_us, relock_ns,
                                           the trimmed codes and their loop-gain error
+    mc_figures(p, cosim_res, bias_mc)     bw_mc_min_mhz, bw_mc_max_mhz, peaking_mc_max_db:
+                                          bandwidth at the lowest and highest Iref seeds
     power_blocks(res)                     the block decks' supply power at 7.0 GHz
 
 benches/pll.py is the command that signoff runs (bench `model`) and the generator of the
@@ -107,6 +109,7 @@ def measure(hdr, netlist, workdir, cp, say=print):
     L = res["levels"]
     with ThreadPoolExecutor(8) as ex:
         f_pump = ex.submit(timed, "pump", bd.pump, levels=L)
+        f_mc = ex.submit(timed, "bias_mc", bd.bias_mc, levels=L)
         f_force = ex.submit(timed, "force", bd.force, levels=L)
         f_near = ex.submit(timed, "near", bd.near)
         f_ref = ex.submit(timed, "refbuf", bd.refbuf)
@@ -123,7 +126,7 @@ def measure(hdr, netlist, workdir, cp, say=print):
                           vt_lock=vt)
         timed("restart", bd.restart, levels=L, loads=ld, refbuf=f_ref.result(),
               band_lock=band, vt_lock=vt)
-        for f in (f_pump, f_force, f_near, f_start, f_kick, f_leak, f_lag):
+        for f in (f_pump, f_mc, f_force, f_near, f_start, f_kick, f_leak, f_lag):
             f.result()
     say(f"start-up deck: the bias started from {res['startup']['startup_method']}"
         + (" (the plain en edge)" if res["startup"]["startup_method"].startswith("en edge") else
@@ -301,4 +304,48 @@ def figures(p: CornerParams, res, g0, w):
         if pe:
             out["relock_peak_ps"] = max(pe) * 1e12
             out["relock_last_ps"] = pe[-1] * 1e12
+    return out, notes
+
+
+def mc_figures(p: CornerParams, res, bias_mc):
+    """Bandwidth under the bias's mismatch (D2): the gain trim measures Kv and divides it
+    out, not Iref, so a seed's pump current, and with it its loop gain, scales with
+    Iref_seed/Iref_nominal (bias_mc deck).  For each N, at the cold start's own trimmed code
+    and locked vt (as figures() takes them), model.linear's bandwidth and peaking with the
+    pump's current scaled for the lowest and for the highest Iref seed.  Returns (figures,
+    notes): bw_mc_min_mhz (least over N and the two seeds), bw_mc_max_mhz (greatest),
+    peaking_mc_max_db, each seed's at each N; left out, with a note, unless every N locked."""
+    from dataclasses import replace
+    from model.linear import closed_loop_bw_peaking, loop_point
+    out, notes = {}, []
+    try:
+        i0, ilo, ihi = (float(bias_mc[k]) for k in ("iref_nom", "iref_min", "iref_max"))
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"bias_mc: result incomplete: {e!r}") from e
+    if not (i0 > 0 and 0 < ilo <= ihi):
+        raise BenchError(f"bias_mc: iref nominal {i0:g}, seeds {ilo:g}-{ihi:g} A")
+    bws, pks = [], []
+    for n in NS:
+        r = res.get(f"cold_start_n{n}")
+        if r is None:
+            raise BenchError(f"no result for cold_start_n{n}")
+        if not r["ok"]:
+            notes.append(f"N {n}: the cold start did not lock; bw_mc_min_mhz, bw_mc_max_mhz "
+                         "not measured")
+            continue
+        lp = loop_point(p, int(r["band"]), float(r["vt_locked"]), int(r["gain"]), n)
+        for tag, i in (("lo", ilo), ("hi", ihi)):
+            try:
+                bw, pk = closed_loop_bw_peaking(replace(lp, icp=lp.icp * i / i0))
+            except ValueError as e:
+                notes.append(f"N {n}: bandwidth at the {tag} Iref seed not measured ({e})")
+                continue
+            out[f"bw_mc_mhz_n{n}_{tag}"] = bw / 1e6
+            out[f"peaking_mc_db_n{n}_{tag}"] = pk
+            bws.append(bw / 1e6)
+            pks.append(pk)
+    if len(bws) == 2 * len(NS):
+        out["bw_mc_min_mhz"] = min(bws)
+        out["bw_mc_max_mhz"] = max(bws)
+        out["peaking_mc_max_db"] = max(pks)
     return out, notes

@@ -31,8 +31,11 @@ falling reference edge) and is exact between them:
   `i_leak`.
 - **Ring.** f = f_band(band, vr) x r(t - t_en) x (1 + freq_offset): a monotone cubic (PCHIP)
   through each band's points on `vt_grid`, straight with its end slopes beyond; r the
-  start-up ratio after `en` (the bias + vco start-up deck, N3), normalised to its last
-  point. vr is the level the ring follows: vt through the bias's fine path to vbn and vbp,
+  start-up ratio after `en` (the bias + vco start-up deck, N3, run to 3 us): the ring's
+  frequency on the bias's gates at each sample over its frequency at the bias's settled
+  DC operating point, not over its last sample, so that a slow filter tail stays in; 1
+  after the last sample. vr is the level the ring follows: vt through the bias's fine
+  path (its vt transconductor on the fine starving gates vfn and vfp),
   a first-order lag of `tau_ring` (measured by the model bench's ringlag deck and the loop
   bench's band run, vt stepped by 20 mV):
 
@@ -105,6 +108,16 @@ voltage in series with R1 (both through the lag 1/(1 + s tau_r) to the ring) and
 reference's phase (N^2 L/(1 + L)) to the output phase, with the loop's correction taken as 1/(1 + L(exp(j 2 pi f T))) below
 fref/2. The trim rule: count(v) = floor(W f(band, v)/(N fref)) and code =
 round(G0/(count_hi - count_lo)), clamped 1..31 (`trim_code`).
+
+Bandwidth under the bias's mismatch (design review D2; rows `bandwidth_mc_low`,
+`bandwidth_mc_high`): the trim measures Kv and divides it out, but not Iref, and the pump's
+current is gain x Iref/5, so a mismatch draw moves the loop gain with its Iref. The model
+bench's `bias_mc` deck solves the bias's DC point at vmid (iref into the pump's diode) for
+the nominal circuit and mc_seeds seeds; `benches/lib/modelbench.py` `mc_figures` takes each
+N's trimmed code and locked vt from the cold start, scales Icp by Iref_seed/Iref_nominal
+for the lowest and the highest Iref seed, and prints the least and greatest bandwidth
+(`bw_mc_min_mhz`, `bw_mc_max_mhz`) and the largest peaking over N and the two seeds. The
+pump's own mirror spread (the pump deck's seeds, a separate draw) is not folded in.
 
 The plant agrees with this linear loop: a 3 ps start decays as the step response of
 1/(1 + L) with t_delay = t_div and the same tau_ring to within 0.005-0.006 % of the start

@@ -19,3 +19,8 @@ committed are the `params.json` of the model-bench runs made for the README's re
 node's own capacitance, measured by the kick deck). They are test
 inputs, kept fixed so that the logic bench needs no transistor run; regenerate them when
 the cells or the decks change, and commit them with that change.
+
+They predate the second-cut bias (ring_en, the fine gates vfn and vfp) and the start-up
+deck run to 3 us: their start-up curves end at 1 us, 0.9990-0.9996 of the settled ring,
+and the plant now reads a curve against the settled operating point, not renormalised to
+its last sample, so those rings step to 1 after 1 us. Regenerate them from the new cells.
