@@ -507,7 +507,8 @@ def plot(est: Estimate, path, title, others=None):
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left", ncol=2)
     import textwrap
-    ax.set_title("\n".join(textwrap.wrap(title, 88)), fontsize=7.5)
+    ax.set_title("\n".join(w for line in title.split("\n") for w in textwrap.wrap(line, 88)),
+                 fontsize=7.5)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
