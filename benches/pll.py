@@ -99,7 +99,10 @@ def bd_measure(hdr, net, wd, cp):
 def jitter(p, res, cres, hdr, net, wd, power, g, notes):
     """At typical, the noise helper's estimate (benches/lib/noise.py, jitter_estimate) at
     the cosimulation's N 14 lock: its band, trimmed code and locked vt, the loop point of
-    model.linear there, and the block decks' total power for the figure of merit.  Where
+    model.linear there, and the block decks' total power for the figure of merit. The
+    noise decks run at the vt where the transistor ring runs at 7.0 GHz in that band on the
+    real bias (noise.find_vt), which may differ from the model's by a few mV; both are
+    printed (noise_vt_v, noise_vt_model_v).  Where
     the cold start did not lock, at the band curves' lock point and the code the trim rule
     gives there (model.linear.trim_code with the logic's G0 and W), said in a note.
     The same sources also go through the loop at the trimmed code one lower and one
@@ -137,8 +140,11 @@ def jitter(p, res, cres, hdr, net, wd, power, g, notes):
                          f"codes 1..{ncode - 1}")
     t0 = time.time()
     with bd._SLOTS:                              # its decks run one at a time
-        est = noise.jitter_estimate(hdr, net, wd / "noise", p, lp, band, gain=code, vt=vt,
-                                    power_w=power["total"], loops=loops,
+        # the decks at the vt where the transistor ring runs at 7.0 GHz on the real bias
+        # (find_vt); the model's locked vt, which set Kv, printed beside it
+        est = noise.jitter_estimate(hdr, net, wd / "noise", p, lp, band, gain=code,
+                                    vt=None, vt_model=vt, power_w=power["total"],
+                                    loops=loops,
                                     plot=wd / "phase_noise.png",
                                     run=f"benches/pll.py model at {mb.provenance()}")
     res["noise"] = {"runs": [(r.get("deck", "noise"), r.get("steps") or 0,

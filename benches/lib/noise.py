@@ -1189,7 +1189,7 @@ def ring_edge(isf, vdd):
 
 def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt=None,
                     transfer=None, power_w=None, plot=None, run="", delay_from_div=False,
-                    kv_from_ring=False, loops=None):
+                    kv_from_ring=False, loops=None, vt_model=None):
     """Every noise deck at this corner, then the jitter at the output by source.
 
     params      None, or a mapping/CornerParams whose fields are printed beside the deck's
@@ -1197,8 +1197,12 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
     loop_point  model.linear.LoopPoint (or model.jitter.LoopPointCT): icp, r1, c1, c2, kv,
                 n, fref, t_delay
     band, gain  the band that holds 7.0 GHz and the trimmed pump code
-    vt          the locked vt, or None to find it (find_vt runs in any case: it gives the
-                ring's gains on its four gates)
+    vt          the vt at which the decks run, or None: find_vt's, where the ring on the
+                real bias runs at 7.0 GHz (find_vt runs in any case: it gives the ring's
+                gains on its four gates)
+    vt_model    the model's locked vt, only printed beside the decks' (vt_model_v): the
+                model's band curves and the transistor ring need not put 7.0 GHz at quite
+                the same vt, and the estimate's carrier is the transistors' 7.0 GHz
     transfer    callable(lp, f) -> dict of |H|^2 (vco, icp, r1, ref); default
                 model.linear.noise_transfer (an ImportError then fails the estimate)
     power_w     total power of the block decks at 7.0 GHz (the model bench's), for the FOM
@@ -1298,6 +1302,7 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
     g_rms, g_dc = J.isf_stats(*isf["curves"]["xv.n3"], q_max)
     out = {
         "f_ghz": isf["f"] / 1e9, "band": band, "vt_v": vt_run, "vt_found_v": fv["vt"],
+        **({"vt_model_v": J._num("vt_model", vt_model)} if vt_model is not None else {}),
         "kvt_ghz_per_v": fv["kvt"] / 1e9,
         **{f"k{g}_ghz_per_v": fv["k" + g] / 1e9 for g in GATES},
         **{f"dc_{g}_v": bn["dc"][g] for g in GATES},
