@@ -234,11 +234,13 @@ def levels(hdr, netlist, workdir, cp):
     vfn, vfp over the vt grid (GRID_FIXED and the five measured levels), and the four
     gates' source resistances at vt 0.35 V.  ring_en is tied to en (the ring runs).
 
-    One run: a DC sweep of 1 uA into vf at each fsel (level and source resistance), a
-    two-point sweep of -/+ GATE_PROBE into each gate at vt 0.35 V (its source resistance,
-    small-signal: the coarse gates' is their filter resistor, ~100-200 kohm), and a sweep
+    One run (1 Gohm shunts from every node): a DC sweep of 1 uA into vf at each fsel (level
+    and source resistance), a two-point sweep of -/+ GATE_PROBE into each gate at vt 0.35 V
+    (its source resistance, small-signal: the coarse gates' is their filter resistor,
+    ~100-200 kohm), and a sweep
     of vt from 0 to 0.65 V in 1 mV steps (vtok, the four gates, iref, supply current),
-    whose points give the grid by linear interpolation (1 mV apart on smooth curves)."""
+    whose points give the grid by linear interpolation (1 mV apart on smooth curves).  A
+    second: the coarse gates' operating point at vt 0.35 V without the shunts."""
     wd = Path(workdir)
     _, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
@@ -298,6 +300,23 @@ wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp) v(vfn) v(vfp)
             err = e
     else:
         raise err
+    # the coarse gates from their own operating point at vt 0.35 V, without the shunts
+    # where it is found without them: behind the 150 kohm filter resistor, 1 Gohm from
+    # every node moved vbn by -0.18 mV at tt_0p70v_25c (0.04 % of the ring's frequency;
+    # the start-up deck's bias, which runs without them, settles within 5 uV of the
+    # unshunted point)
+    gates = body[:body.index(".control\n")] + (
+        ".control\nop\nlet lv_vbn = v(vbn)\nlet lv_vbp = v(vbp)\nprint lv_vbn\n"
+        "print lv_vbp\n.endc\n.end\n")
+    for k, opt in enumerate(("", ".option noopiter\n", ".option rshunt=1e9\n")):
+        try:
+            vals = sim(gates.replace(".control\n", opt + ".control\n", 1), wd / "gates",
+                       "gates", runs)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
     out = {"runs": runs}
     for s, key in (("00", "vlo"), ("01", "vmid"), ("10", "vhi")):
         _, (v,) = _cols2(rd / f"vf{s}.dat", 1, name)
@@ -331,9 +350,10 @@ wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp) v(vfn) v(vfp)
     if min(np.diff(grid)) < 5e-3:
         raise DeckError(f"{name}: grid points closer than 5 mV: {grid}")
     out["vt_grid"] = [float(g) for g in grid]
-    # the coarse gates: one value (vmid) for every vt; the grid's values for the log
-    out["vbn_dc"] = float(np.interp(out["vmid"], vt, vbn))
-    out["vbp_dc"] = float(np.interp(out["vmid"], vt, vbp))
+    # the coarse gates: one value for every vt, from the fresh operating point at vt 0.35 V
+    # (they do not follow vt: vbn_vt_span); the sweep's values for the log
+    out["vbn_dc"], out["vbp_dc"] = need(vals, ["lv_vbn", "lv_vbp"], "levels gates")
+    out["gates_rshunt"] = 1e9 if k == 2 else 0.0
     out["vbn_grid"] = [float(np.interp(g, vt, vbn)) for g in grid]
     out["vbp_grid"] = [float(np.interp(g, vt, vbp)) for g in grid]
     w = (vt >= lo) & (vt <= hi)
