@@ -1,49 +1,66 @@
 #!/usr/bin/env python3
 """Oscillator bench: the 32 tuning bands of vco + bias, loaded by the div2 and outbuf inputs.
 
-    python3 benches/osc.py --corner tt_0p70v_25c        (by hand; works in build/osc/CORNER)
-    SIGNOFF_DIR=... SIGNOFF_HEADER=... SIGNOFF_NETLIST=... python3 benches/osc.py
+    python3 benches/osc.py --corner tt_0p70v_25c [--drift]   (by hand; in build/osc/CORNER)
+    SIGNOFF_DIR=... SIGNOFF_HEADER=... SIGNOFF_NETLIST=... python3 benches/osc.py [--drift]
 
-Method, one ngspice process at a time, one thread, method=trap, step 1 ps:
-1. bias DC: the bias cell alone at vt = 0.22, 0.35, 0.48 V (vtok trips, vmid) and vt = vdd
-   gives vbn and vbp; the surrogate ring sees them through 1 kohm, about the diodes' 1/gm.
+Method, one ngspice process at a time (the trip seeds: ELAQON_JOBS, default 2), one
+thread, method=trap, step 1 ps:
+1. bias DC: the bias cell alone (en and ring_en high), vt swept from 0 to vdd in 1 mV:
+   the corner's own vtok trips (trip_lo, trip_hi: where vtok crosses vdd/2), the coarse
+   gates vbn and vbp (they do not follow vt: read once, at vmid; their span over the
+   window is printed) and the fine gates vfn and vfp at each vt; the force levels vlo,
+   vmid and vhi (vf at fsel 00, 01, 10).  A band's three points are the corner's trip_lo,
+   vmid and trip_hi.  The surrogate ring sees the four gates from ideal sources through
+   1 kohm each, about the diodes' 1/gm (the coarse gates' filter capacitor sits in the
+   bias: in the surrogate a small resistance stands for it).
 2. loads: the real div2 and outbuf inputs on `out` at code 0, vmid, against 0 and 4 fF
    give their equivalent capacitance (`load_ceq_ff`).
-3. surrogate sweep: for each code a ring transient driven by those vbn/vbp and loaded by
-   that capacitance, one segment per vt, the frequency over NCYC cycles after a settling
-   time; code 0 adds a segment at vt = vdd (fmax).  It is ten times faster than the real
-   circuit, and it only picks the bands that set the judged figures.
-4. the band that holds 7.0 GHz nearest vmid: the surrogate at vt = vmid, vmid +- 20 mV
-   (kvt), then with 5 mV in series with vbn, then vbp (their gains), and the ring's power.
-5. real runs (issue 6, section 6): the ring with the real bias (vt from an ideal source,
-   vbn and vbp from the bias cell, no shortcut) and the real div2 and outbuf inputs (cload
-   on outbuf's output) at the points that set cover_lo_ghz, cover_hi_ghz and overlap_pct,
-   first the ones the surrogate names, then every point that could take a figure over
-   (below), at most MAX_POINTS.  The real bias settles with a time constant of ~0.3 ns
-   after the ring starts and after each vt step (doc/notes/osc-real-bias-settling.md), so
-   each point settles SETTLE_REAL, and the frequency of NPRE cycles must agree with that
-   of the NCYC measured ones within SETTLE_TOL (else the band reruns with twice the
-   settling, once).  The 7 GHz band at vmid is run the same way for the bias's power.
-   These decks fold parallel unit instances into one device (spice.fold_units, as the
-   loop bench does): at mc = 0 it is the same circuit (tests/test_fold.py; band 3 at tt,
-   three vt, agreed to 1.3e-5 folded and unfolded) and runs 1.6 times faster.
+3. surrogate sweep: for each code a ring transient driven by those gates and loaded by
+   that capacitance, one segment per point, the frequency over NCYC cycles after a
+   settling time; code 0 adds a segment at vt = vdd (fmax).  It is ten times faster than
+   the real circuit, and it only picks the bands that set the judged figures.
+4. the band for each N (5.0, 6.0, 7.0 GHz) whose vt is nearest vmid.  At the 7 GHz band:
+   vmid, vmid +- 20 mV (kvt), then DV in series with each of vbn, vbp, vfn and vfp (their
+   gains), vlo and vhi, and the ring's power; at the 5 and 6 GHz bands vlo, vmid, vhi.
+   The fine span (f(vhi) - f(vlo))/f(vmid) and the gain trim's ideal code at each N:
+   dcount = (f(vhi) - f(vlo))/N W Tref, code = G0/dcount, G0 and W the logic's parameters
+   (rtl/elaqon_ctrl.sv, read by benches/lib/modelbench.py), printed with the widest ratio
+   of the codes over N.
+5. real runs: the ring with the real bias (vt from an ideal source, the four gates from
+   the bias cell, its ring_en on the ring's en as in the top cell, no shortcut) and the
+   real div2 and outbuf inputs (cload on outbuf's output) at the points that set
+   cover_lo_ghz, cover_hi_ghz and overlap_pct, first the ones the surrogate names, then
+   every point that could take a figure over (below), at most MAX_POINTS.  Each point
+   settles SETTLE_REAL (doc/notes/osc-real-bias-settling.md), and the frequency of NPRE
+   cycles must agree with that of the NCYC measured ones within SETTLE_TOL (else the band
+   reruns with twice the settling, once).  The 7 GHz band at vmid is run the same way for
+   the bias's power.  These decks fold parallel unit instances into one device
+   (spice.fold_units, as the loop bench does): at mc = 0 it is the same circuit
+   (tests/test_fold.py).
    Takeover: a point not rerun is predicted as its surrogate value times the real/surrogate
-   ratio of the nearest rerun band at the same vt, and bounded by +-delta, delta the
+   ratio of the nearest rerun band at the same point, and bounded by +-delta, delta the
    largest deviation met so far (at least DELTA_MIN); a pair whose overlap could fall
    below the judged least (or to zero), or a band whose edge could pass a judged end of the
    range, is rerun too.  Judged figures are taken only from rerun points; contenders left
    over at MAX_POINTS make the bench fail (undecided).
-6. drift (issue 4, case 1; only with --drift, as it doubles the run): at this corner's
-   process, rspread and cspread, the band for 7.0 GHz nearest vmid is picked at each of
-   -40/125 C x 0.665/0.735 V and held at the other three; `drift_vt_min_v`/`drift_vt_max_v`
-   are the vt they need (the loop needs them inside the vtok trips, 0.22-0.48 V).  The drift
-   bench skips step 5 and prints the surrogate's range figures under their surrogate names.
-Figures follow the brief: cover_lo/hi_ghz are the ends of the continuous union of the
-bands' [f(0.22), f(0.48)] that holds 6.0 GHz; overlap_pct the least, over adjacent pairs,
-of their overlap over the step between their centres (f at vmid).  The surrogate's own
-figures and its deviation from the real runs are printed beside them (`*_surrogate_*`,
-`dev_pct_bNN_vtMMM` = (surrogate / real - 1) x 100 for each rerun point,
-`surrogate_dev_pct_max`).  osc_curves.csv (band, vt, f_ghz: the surrogate sweep) and
+6. drift (only with --drift; the drift bench skips step 5 and prints the surrogate's range
+   figures under their surrogate names): first the comparators' offset, the vtok trips of
+   the bias alone at mc = 1 over mc_seeds seeds at the corner (vtok_lo_sigma_mv,
+   vtok_hi_sigma_mv); then at this corner's process, rspread and cspread, each of
+   -40/125 C x 0.665/0.735 V with its own bias DC; the band for 7.0 GHz whose vt is
+   nearest that condition's own vmid (as PLACE picks) is held at the other three, and the
+   vt it needs there is judged against that condition's own trips less 3 sigma:
+   drift_margin_low_mv = min (vt - (trip_lo + 3 sigma_lo)), drift_margin_high_mv =
+   min ((trip_hi - 3 sigma_hi) - vt), over the twelve pairs; drift_vt_min_v and
+   drift_vt_max_v are printed for the log.  A vt outside a band's three points is
+   extrapolated linearly from the nearer two.
+Figures: cover_lo/hi_ghz are the ends of the continuous union of the bands' [f(trip_lo),
+f(trip_hi)] that holds 6.0 GHz; overlap_pct the least, over adjacent pairs, of their
+overlap over the step between their centres (f at vmid).  The surrogate's own figures and
+its deviation from the real runs are printed beside them (`*_surrogate_*`,
+`dev_pct_bNN_PT` = (surrogate / real - 1) x 100 for each rerun point, PT lo, mid or hi,
+`surrogate_dev_pct_max`).  osc_curves.csv (band, vt, f_ghz, point: the surrogate sweep) and
 osc_real.csv (the rerun points) are written in the work folder.  Any failed simulation or
 missing measure exits non-zero.
 """
@@ -53,21 +70,33 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import spice  # noqa: E402
+import modelbench  # noqa: E402  (rtl_constants, corner_values)
 
-VT = (0.22, 0.35, 0.48)          # vtok trips and vmid
-DVT = 0.02                       # vt step for kvt
+DVT = 0.02                       # vt step for kvt, either side of vmid
 NCYC = 5                         # cycles measured per segment
-SETTLE = 0.35e-9                 # after a step of vbn/vbp: ~6 time constants of 1 k and the ring gates
-DV = 5e-3                        # offset on vbn, vbp for their gains
+SETTLE = 0.35e-9                 # after a step of a gate: ~6 time constants of 1 k and the ring gates
+DV = 5e-3                        # offset on vbn, vbp, vfn, vfp for their gains
+# surrogate: the source resistance on each of the ring's gates.  The fine gates vfn, vfp
+# are the bias's diodes: ~1 kohm, about their 1/gm.  The coarse gates vbn, vbp carry the
+# bias's 5 pF filter capacitors (~5 ohm at 7 GHz): a small resistance stands for them.
+RS = {"vbn": "5", "vbp": "5", "vfn": "1k", "vfp": "1k"}
 SETTLE_REAL = 2.0e-9             # real bias: ~0.3 ns time constant, 2 ns leave ~0.01 %
 NPRE = 3                         # cycles of the settling check before the NCYC measured
 SETTLE_TOL = 5e-4                # check: NPRE cycles' frequency within 0.05 % of NCYC's
 DELTA_MIN = SETTLE_TOL            # least bound on a point not rerun: what a point resolves
 MAX_POINTS = 20                  # most vt points run with the real bias and loads
+DC_STEP = 1e-3                   # bias DC: vt swept from 0 to vdd in 1 mV steps
+NS = (10, 12, 14)                # divide ratios: 5.0, 6.0 and 7.0 GHz from FREF
+FREF = 500e6                     # the specification's reference
+PT = ("lo", "mid", "hi")         # a band's three points: the low trip, vmid, the high trip
+JOBS = int(os.environ.get("ELAQON_JOBS", "2"))   # ngspice runs at once (the trip seeds)
 
 
 class BenchError(RuntimeError):
@@ -78,19 +107,38 @@ def has_cell(net_text, name):
     return re.search(rf"(?im)^\s*\.subckt\s+{name}\s", net_text) is not None
 
 
-def bias_line(net_text, vt="vt", en="en", vdd="vdd"):
-    """The bias instance, its ports connected by name: fsel 10 (vf = vhi, unused here),
-    vf, iref and vtok on nets of their own.  A port the bench does not know fails."""
-    m = re.search(r"(?im)^\s*\.subckt\s+bias\s+(.*(?:\n\+.*)*)", net_text)
+def _ports(net_text, cell):
+    m = re.search(rf"(?im)^\s*\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", net_text)
     if not m:
-        raise BenchError("bias: no .subckt bias in the netlist")
-    ports = m.group(1).replace("\n+", " ").split()
-    conn = {"vt": vt, "en": en, "fsel0": "0", "fsel1": vdd, "vf": "vf", "iref": "iref",
-            "vbn": "vbn", "vbp": "vbp", "vtok": "vtok", "vdd": vdd, "vss": "0"}
+        raise BenchError(f"{cell}: no .subckt {cell} in the netlist")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def _instance(net_text, cell, inst, conn):
+    ports = _ports(net_text, cell)
     unknown = [q for q in ports if q.lower() not in conn]
     if unknown:
-        raise BenchError(f"bias: ports unknown to the osc bench: {' '.join(unknown)}")
-    return "xb " + " ".join(conn[q.lower()] for q in ports) + " bias"
+        raise BenchError(f"{cell}: ports unknown to the osc bench: {' '.join(unknown)}")
+    return f"{inst} " + " ".join(conn[q.lower()] for q in ports) + f" {cell}"
+
+
+def bias_line(net_text, vt="vt", en="en", ring_en=None, vdd="vdd", fsel0="0", fsel1=None):
+    """The bias instance, its ports connected by name: fsel 10 unless told (vf = vhi,
+    unused in the ring runs), vf, iref and vtok on nets of their own, ring_en on en unless
+    told.  A port the bench does not know fails."""
+    conn = {"vt": vt, "en": en, "ring_en": ring_en or en, "fsel0": fsel0,
+            "fsel1": fsel1 or vdd, "vf": "vf", "iref": "iref", "vbn": "vbn", "vbp": "vbp",
+            "vfn": "vfn", "vfp": "vfp", "vtok": "vtok", "vdd": vdd, "vss": "0"}
+    return _instance(net_text, "bias", "xb", conn)
+
+
+def vco_line(net_text, vdd="vdd"):
+    """The ring, its ports connected by name: the coarse gates vbn, vbp, the fine gates
+    vfn, vfp, the code b0..b4, en and out.  A port the bench does not know fails."""
+    conn = {"vbn": "vbn", "vbp": "vbp", "vfn": "vfn", "vfp": "vfp", "en": "en", "out": "out",
+            "vdd": vdd, "vss": "0"}
+    conn.update({f"b{k}": f"b{k}" for k in range(5)})
+    return _instance(net_text, "vco", "xv", conn)
 
 
 def loads(net_text):
@@ -111,8 +159,11 @@ def loads(net_text):
     return "\n".join(lines), notes
 
 
-def head(hdr, net):
-    return f"* osc bench\n.include {hdr}\n.param mc=0\n.include {net}\n"
+def head(hdr, net, mc=0, seed=None):
+    """Title, header, mc and the cells.  A seed goes ahead of the header: ngspice keeps the
+    first `.option seed` it reads, and the header has its own."""
+    s = f".option seed={seed}\n" if seed is not None else ""
+    return f"* osc bench\n{s}.include {hdr}\n.param mc={mc}\n.include {net}\n"
 
 
 def pwl(points):
@@ -136,55 +187,134 @@ def code_lines(code, vdd):
     return "\n".join(f"vb{b} b{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(5))
 
 
-def bias_dc(hdr, net, wd, vdd):
-    """vbn, vbp and supply current of the bias at each vt: VT, vdd, vmid +- DVT."""
-    vts = list(VT) + [vdd, 0.35 + DVT, 0.35 - DVT]
-    body = head(hdr, net) + f"""vdd vdd 0 {{vdd}}
+def crossings(x, y, level, rising):
+    """x where y crosses level (linear between points), rising or falling."""
+    out = []
+    for i in range(len(x) - 1):
+        a, b = y[i] - level, y[i + 1] - level
+        if (a < 0 <= b) if rising else (a >= 0 > b):
+            out.append(x[i] + (x[i + 1] - x[i]) * a / (a - b))
+    return out
+
+
+def bias_levels(hdr, net, wd, vdd, name="bias_dc", mc=0, seed=None, levels=True):
+    """The bias alone at DC (en and ring_en high, iref into a diode): a sweep of vt from 0
+    to vdd in DC_STEP (vtok, vbn, vbp, vfn, vfp, vf at fsel 01, supply current); then,
+    from the fsel-01 state, sweeps of fsel0 down (fsel 00: vlo) and of fsel1 up (fsel 10:
+    vhi), each point started from the one before.  The trips are where vtok crosses vdd/2,
+    rising (trip_lo) and falling (trip_hi); exactly one of each, or the bench fails.
+    levels=False (the trip seeds): the vt sweep alone.  Returns a dict."""
+    v0, vtop = 0.0, round(vdd / DC_STEP) * DC_STEP
+    body = head(hdr, net, mc, seed) + f"""vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vvt vt 0 0.35
-{bias_line(Path(net).read_text())}
+vvt vt 0 {0.5 * vdd:.4f}
+vc0 c0 0 0
+vc1 c1 0 0
+bs0 fsel0 0 v=v(vdd)-v(c0)-v(c1)
+bs1 fsel1 0 v=v(c1)
+{bias_line(Path(net).read_text(), fsel0="fsel0", fsel1="fsel1")}
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
 .control
+set noaskquit
+dc vvt {v0:.4f} {vtop:.4f} {DC_STEP}
+wrdata sweep.dat v(vtok) v(vbn) v(vbp) v(vfn) v(vfp) v(vf) i(vdd)
 """
-    for i, v in enumerate(vts):
-        body += (f"alter vvt dc={v}\nop\nlet dc_vbn_{i} = v(vbn)\nlet dc_vbp_{i} = v(vbp)\n"
-                 f"let dc_ib_{i} = -i(vdd)\nprint dc_vbn_{i} dc_vbp_{i} dc_ib_{i}\n")
+    if levels:
+        # fsel0 = vdd - c0 - c1, fsel1 = c1: c0 up takes fsel 01 to 00, c1 up takes 01 to 10
+        body += f"""dc vc0 0 {vdd} {vdd / 20:.5f}
+wrdata vf00.dat v(vf)
+dc vc1 0 {vdd} {vdd / 20:.5f}
+wrdata vf10.dat v(vf)
+"""
     body += ".endc\n.end\n"
     # Newton from the all-zero start can meet a NaN in the bias at some corners and not at
-    # others (doc/notes/bias-op-nan-ss-cold-high-supply.md): try plain Newton, then gmin
-    # stepping first; any converged operating point is the circuit's, none is made up.
-    # Last, continuation by hand: for each vt a DC sweep of the supply from 0.3 V up to
-    # vdd, each point started from the one before; its last point is the operating point
-    # at vdd (it converged at -40 C, 0.735 V where the first op met the NaN).
-    # vt is swept as the same share of the supply as it has at vdd (a VCVS on the supply):
-    # the vtok trips are ratios of the supply, so vt then never crosses a trip on the way up
-    # and no comparator passes its decision point, where its DC solution is ill-posed
-    # (doc/notes/drift-bias-dc-at-a-trip.md).
-    npts = int(round((vdd - 0.3) / 0.005))
-    vtop = 0.3 + npts * 0.005
-    sweep = (body.split(".control\n")[0].replace("vvt vt 0 0.35", "evt vt 0 vdd 0 0.5")
-             + ".control\n")
-    for i, v in enumerate(vts):
-        sweep += (f"alter evt gain={v / vtop:.6f}\ndc vdd 0.3 {vtop:.4f} 0.005\n"
-                  f"let dc_vbn_{i} = v(vbn)[{npts}]\nlet dc_vbp_{i} = v(vbp)[{npts}]\n"
-                  f"let dc_ib_{i} = -i(vdd)[{npts}]\nprint dc_vbn_{i} dc_vbp_{i} dc_ib_{i}\n")
-    sweep += ".endc\n.end\n"
-    err = None
-    for text in (body, body.replace(".control\n", ".option noopiter\n.control\n", 1), sweep):
+    # others (doc/notes/bias-op-nan-ss-cold-high-supply.md): plain Newton, then gmin
+    # stepping first, then 1 Gohm shunts from every node (0.7 nA at the rail, as the
+    # model bench's levels deck); any converged operating point is the circuit's, none is
+    # made up.  The first point sits at vt = 0, far from both trips: a comparator at its
+    # decision point has an ill-posed DC solution (doc/notes/drift-bias-dc-at-a-trip.md),
+    # and the sweep reaches the trips by continuation.
+    rd = Path(wd) / name
+    for f in ("sweep.dat", "vf00.dat", "vf10.dat"):
+        (rd / f).unlink(missing_ok=True)
+    err, how = None, None
+    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n",
+                ".option rshunt=1e9 noopiter\n"):
         try:
-            r = spice.run(text, wd, name="bias_dc")
+            spice.run(body.replace(".control\n", opt + ".control\n", 1), rd, name=name)
+            how = opt.strip() or "plain"
             break
         except spice.SimError as e:
             err = e
     else:
         raise err
-    out = []
-    for i, v in enumerate(vts):
+    try:
+        vt, (tok, vbn, vbp, vfn, vfp, vf, idd) = spice.read_wrdata(rd / "sweep.dat")
+    except (OSError, ValueError) as e:
+        raise BenchError(f"{name}: sweep.dat: {e}")
+    n = int(round((vtop - v0) / DC_STEP)) + 1
+    if len(vt) != n or abs(vt[0] - v0) > 1e-9 or abs(vt[-1] - vtop) > 1e-6:
+        raise BenchError(f"{name}: the vt sweep holds {len(vt)} points, {n} expected")
+    if not all(np.all(np.isfinite(a)) for a in (tok, vbn, vbp, vfn, vfp, vf, idd)):
+        raise BenchError(f"{name}: values that are not finite in the vt sweep")
+    up, dn = crossings(vt, tok, vdd / 2, True), crossings(vt, tok, vdd / 2, False)
+    if len(up) != 1 or len(dn) != 1 or not up[0] < dn[0]:
+        raise BenchError(f"{name}: vtok crosses vdd/2 {len(up)} times up, {len(dn)} down")
+    out = {"trip_lo": up[0], "trip_hi": dn[0], "how": how, "vt": vt, "vbn": vbn,
+           "vbp": vbp, "vfn": vfn, "vfp": vfp, "ib": -idd}
+    if not levels:
+        return out
+    out["vmid"] = float(np.median(vf))
+    if np.ptp(vf) > 1e-3:
+        raise BenchError(f"{name}: vf at fsel 01 moves {np.ptp(vf) * 1e3:.2f} mV over vt")
+    for f, key, n_pts in (("vf00.dat", "vlo", 21), ("vf10.dat", "vhi", 21)):
         try:
-            out.append((v, r[f"dc_vbn_{i}"], r[f"dc_vbp_{i}"], r[f"dc_ib_{i}"]))
-        except KeyError as e:
-            raise BenchError(f"bias DC: missing {e}")
+            x, (y,) = spice.read_wrdata(rd / f)
+        except (OSError, ValueError) as e:
+            raise BenchError(f"{name}: {f}: {e}")
+        if len(x) != n_pts or not np.isfinite(y[-1]):
+            raise BenchError(f"{name}: {f} holds {len(x)} points, {n_pts} expected")
+        out[key] = float(y[-1])
+    if not out["trip_lo"] < out["vlo"] < out["vmid"] < out["vhi"] < out["trip_hi"]:
+        raise BenchError(f"{name}: trips and levels out of order: " + ", ".join(
+            f"{k} {out[k]:.4f}" for k in ("trip_lo", "vlo", "vmid", "vhi", "trip_hi")))
+    # the coarse gates do not follow vt: read once, at vmid
+    w = (vt >= out["trip_lo"]) & (vt <= out["trip_hi"])
+    out["vbn_mid"] = float(np.interp(out["vmid"], vt, vbn))
+    out["vbp_mid"] = float(np.interp(out["vmid"], vt, vbp))
+    out["vbn_span"] = float(np.ptp(vbn[w]))
+    out["vbp_span"] = float(np.ptp(vbp[w]))
     return out
+
+
+def point(lv, v):
+    """A surrogate point at vt = v: (vt, vbn, vbp, vfn, vfp, bias supply current); vbn and
+    vbp as read once at vmid, vfn and vfp from the sweep (1 mV apart, linear between)."""
+    vt = lv["vt"]
+    if not vt[0] <= v <= vt[-1] + 1e-9:
+        raise BenchError(f"vt {v:g} outside the bias sweep")
+    return (v, lv["vbn_mid"], lv["vbp_mid"], float(np.interp(v, vt, lv["vfn"])),
+            float(np.interp(v, vt, lv["vfp"])), float(np.interp(v, vt, lv["ib"])))
+
+
+def vts_of(lv):
+    """A band's three vt points at this condition: its own trips and its own vmid."""
+    return (lv["trip_lo"], lv["vmid"], lv["trip_hi"])
+
+
+def trip_sigma(hdr, net, wd, vdd, seeds):
+    """The vtok trips of the bias alone at mc = 1 over seeds 1..seeds (vt_sigma a device,
+    each seed its own run and .option seed): their sample sigma and mean, in V.  Each
+    sweep runs over the whole supply (a seed's trip moved 70 mV at tt in a first try)."""
+    def one(k):
+        r = bias_levels(hdr, net, wd, vdd, name=f"trip_seed{k:02d}", mc=1, seed=k,
+                        levels=False)
+        return r["trip_lo"], r["trip_hi"]
+    with ThreadPoolExecutor(max(1, JOBS)) as ex:
+        tr = list(ex.map(one, range(1, seeds + 1)))
+    lo, hi = np.array([t[0] for t in tr]), np.array([t[1] for t in tr])
+    return {"lo_sigma": float(np.std(lo, ddof=1)), "hi_sigma": float(np.std(hi, ddof=1)),
+            "lo_mean": float(np.mean(lo)), "hi_mean": float(np.mean(hi)), "n": seeds}
 
 
 def seg_meas(name, t_start, vdd):
@@ -203,19 +333,23 @@ def seg_freq(r, name, t_start, t_end):
     return NCYC / (b - a)
 
 
-def band_run(hdr, net, wd, vdd, code, pts, f_est, load_lines, dvn=None, dvp=None,
-             name=None, power=False):
-    """Ring transient on bias DC points pts [(vt, vbn, vbp, ib)], one segment each.
+GATES = ("vbn", "vbp", "vfn", "vfp")     # the ring's gates, in the order of a point's 1..4
+
+
+def band_run(hdr, net, wd, vdd, code, pts, f_est, load_lines, dv=None, name=None,
+             power=False):
+    """Ring transient on bias DC points pts [(vt, vbn, vbp, vfn, vfp, ib)], one segment
+    each: the four gates from ideal sources through RS each.
 
     f_est: one estimate a segment (Hz), or one for all; a segment holds NCYC + 1.5 periods
-    at 0.9 f_est after SETTLE.  dvn/dvp: offsets (V) a segment in series with vbn/vbp.
-    Returns the frequency a segment (and the ring's supply power in the first, if asked).
+    at 0.9 f_est after SETTLE.  dv: a segment's offsets (V) in series with (vbn, vbp, vfn,
+    vfp), or None.  Returns the frequency a segment (and the ring's supply power in the
+    first, if asked).
     """
     n = len(pts)
     fe = list(f_est) if isinstance(f_est, (list, tuple)) else [f_est] * n
     fe = (fe + [fe[-1]] * n)[:n]
-    dvn = dvn or [0.0] * n
-    dvp = dvp or [0.0] * n
+    dv = dv or [(0.0,) * 4] * n
     segs, starts, t = [], [], 30e-12   # en rises at 20 ps
     for i in range(n):
         first = 0.1e-9 if i == 0 else 0.0      # the start itself
@@ -224,15 +358,14 @@ def band_run(hdr, net, wd, vdd, code, pts, f_est, load_lines, dvn=None, dvp=None
         segs.append(seg)
         t += seg
     tstop = t
+    src = "".join(
+        f"v{g} {g}s 0 {steps([p[j + 1] + d[j] for p, d in zip(pts, dv)], segs, 30e-12)}\n"
+        f"r{g} {g}s {g} {RS[g]}\n" for j, g in enumerate(GATES))
     body = head(hdr, net) + f"""vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 ven en 0 pwl(0 0 20p 0 30p {{vdd}})
 {code_lines(code, vdd)}
-vbn vbns 0 {steps([p[1] + d for p, d in zip(pts, dvn)], segs, 30e-12)}
-vbp vbps 0 {steps([p[2] + d for p, d in zip(pts, dvp)], segs, 30e-12)}
-rbn vbns vbn 1k
-rbp vbps vbp 1k
-xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
+{src}{vco_line(Path(net).read_text())}
 {load_lines}
 .option method=trap
 .control
@@ -270,34 +403,35 @@ def outbuf_guess(net_text, vdd):
     return ".nodeset " + " ".join(f"v(xlob.{k})={want[k]}" for k in have) + "\n"
 
 
-def real_run(hdr, net_f, wd, vdd, code, ks, f_est, load_lines, name, settle=SETTLE_REAL,
-             mid=None, ob_guess="", power=False):
-    """Ring, real bias and real loads at one band; vt from an ideal source, held at 0.35 V
-    for the operating point (at a vtok trip the operating point can fail), then stepped
-    through VT[k] for k in ks, one segment each.
+def real_run(hdr, net_f, wd, vdd, code, vts, ks, f_est, load_lines, name,
+             settle=SETTLE_REAL, mid=None, ob_guess="", power=False):
+    """Ring, real bias and real loads at one band; vt from an ideal source, held at vmid
+    (vts[1]) for the operating point (at a vtok trip the operating point can fail), then
+    stepped through vts[k] for k in ks, one segment each.  The bias's ring_en is the ring's
+    en, as in the top cell.
 
     f_est: the surrogate's frequency a segment (Hz).  A segment holds `settle`, then NPRE
     cycles (the settling check) and NCYC measured ones.  Returns [(f, f_pre), ...], the
     steps, and the ring's and the bias's power in the first segment if asked.
     """
     segs, starts, t = [], [], 20e-12
-    pts = [(0.0, VT[1]), (t, VT[1])]
+    pts = [(0.0, vts[1]), (t, vts[1])]
     for k, fe in zip(ks, f_est):
         seg = settle + (NPRE + NCYC + 1.5) / (0.9 * fe)
-        pts.append((t + 20e-12, VT[k]))
+        pts.append((t + 20e-12, vts[k]))
         starts.append(t + settle)
         segs.append((t, t + seg))
         t += seg
-        pts.append((t, VT[k]))
+        pts.append((t, vts[k]))
     body = head(hdr, net_f) + f"""vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 ven en 0 pwl(0 0 20p 0 30p {{vdd}})
 {code_lines(code, vdd)}
 vvt vt 0 {pwl(pts)}
-{bias_line(Path(net_f).read_text(), en="vddb", vdd="vddb")}
+{bias_line(Path(net_f).read_text(), en="vddb", ring_en="en", vdd="vddb")}
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
-xv vbn vbp b0 b1 b2 b3 b4 en out vdd 0 vco
+{vco_line(Path(net_f).read_text())}
 {load_lines}
 .option method=trap
 .control
@@ -315,12 +449,13 @@ print osc_steps
                  "meas tran i_bias avg i(vddb) from=$&s0_m to=$&s0_b\n")
     body += ".endc\n.end\n"
     # operating point: plain Newton, then gmin stepping first, then starts near the bias
-    # DC's vbn and vbp (a guess only: the operating point is whatever Newton converges to);
-    # each with outbuf's first guess where it has the nodes
+    # DC's four gates at vmid (a guess only: the operating point is whatever Newton
+    # converges to); each with outbuf's first guess where it has the nodes
     tries = ["", ".option noopiter\n"]
     if mid:
         for dn, dp in ((0, 0), (0, 0.006), (0.006, 0), (0, -0.006), (-0.006, 0)):
-            tries.append(f".nodeset v(vbn)={mid[1] + dn:.6f} v(vbp)={mid[2] + dp:.6f}\n")
+            tries.append(f".nodeset v(vbn)={mid[1] + dn:.6f} v(vbp)={mid[2] + dp:.6f} "
+                         f"v(vfn)={mid[3]:.6f} v(vfp)={mid[4]:.6f}\n")
     err = None
     for opt in tries:
         try:
@@ -353,48 +488,82 @@ print osc_steps
     return res
 
 
-def vt_for(c, f=7.0e9):
-    """vt that gives f on a band's curve [f(0.22), f(0.35), f(0.48)], linear beyond the ends."""
+def vt_for(c, vts, f=7.0e9):
+    """vt that gives f on a band's curve c = [f(vts[0]), f(vts[1]), f(vts[2])], linear
+    beyond the ends."""
     if f <= c[1]:
-        return VT[0] + (VT[1] - VT[0]) * (f - c[0]) / (c[1] - c[0])
-    return VT[1] + (VT[2] - VT[1]) * (f - c[1]) / (c[2] - c[1])
+        return vts[0] + (vts[1] - vts[0]) * (f - c[0]) / (c[1] - c[0])
+    return vts[1] + (vts[2] - vts[1]) * (f - c[1]) / (c[2] - c[1])
 
 
-def drift(hdr, net, wd, b7, load):
-    """Issue 4, case 1: at this process, the band for 7.0 GHz picked at each extreme of
-    temperature and supply, then held at the other extremes: the vt each then needs."""
-    conds = [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
+def nearest_band(curves, vts, f):
+    """The band whose vt for f is nearest vmid (vts[1]), among those that hold f between
+    the trips, and that vt; None where no band holds it."""
+    best = None
+    for b, c in curves.items():
+        if not (c[0] <= f <= c[2]):
+            continue
+        v = vt_for(c, vts, f)
+        if best is None or abs(v - vts[1]) < abs(best[1] - vts[1]):
+            best = (b, v)
+    return best
+
+
+CONDS = [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
+
+
+def cond_tag(c):
+    return f"{'m40' if c[0] < 0 else c[0]}_{int(round(c[1] * 1000))}"
+
+
+def drift(hdr, net, wd, b7, load, sig):
+    """P5: at this process (and its rspread, cspread), each of -40/125 C x 0.665/0.735 V
+    with its own bias DC (trips, vmid and gates); the band for 7.0 GHz picked at each
+    condition at its own vmid (as PLACE picks), then held at the other three: the vt each
+    then needs, and its margins to that condition's own trips less 3 sigma of the
+    comparators (sig, measured at the corner).  Returns the pairs and the picks."""
     text = Path(hdr).read_text()
-    heads, dcs, cache = {}, {}, {}
-    for temp, v in conds:
-        tag = f"drift_{'m40' if temp < 0 else temp}_{int(round(v * 1000))}"
+    heads, lvs, cache = {}, {}, {}
+    for temp, v in CONDS:
+        tag = "drift_" + cond_tag((temp, v))
         h = (Path(wd) / f"{tag}.spice").resolve()
         t = re.sub(r"(?im)^\.temp\s+\S+", f".temp {temp}", text)
         t = re.sub(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={v}", t)
         h.write_text(t)
         heads[(temp, v)] = (h, Path(wd) / tag)
-        dcs[(temp, v)] = bias_dc(h, net, Path(wd) / tag, v)
+        lvs[(temp, v)] = bias_levels(h, net, Path(wd) / tag, v)
 
     def curve(c, b):
         if (c, b) not in cache:
             h, d = heads[c]
-            cache[(c, b)] = band_run(h, net, d, c[1], b, dcs[c][:3], 5.0e9, load)
+            pts = [point(lvs[c], x) for x in vts_of(lvs[c])]
+            cache[(c, b)] = band_run(h, net, d, c[1], b, pts, 5.0e9, load)
         return cache[(c, b)]
 
     pick = {}
-    for c in conds:
+    for c in CONDS:
+        vts = vts_of(lvs[c])
         b = b7
-        while True:   # walk to the band whose vt for 7.0 GHz is nearest vmid
-            e = vt_for(curve(c, b)) - 0.35
+        while True:   # walk to the band whose vt for 7.0 GHz is nearest this vmid
+            e = vt_for(curve(c, b), vts) - vts[1]
             nb = b - 1 if e > 0 else b + 1
             if not 0 <= nb <= 31:
                 break
-            if abs(vt_for(curve(c, nb)) - 0.35) >= abs(e):
+            if abs(vt_for(curve(c, nb), vts) - vts[1]) >= abs(e):
                 break
             b = nb
         pick[c] = b
-    vts = [vt_for(curve(d, b)) for c, b in pick.items() for d in conds if d != c]
-    return min(vts), max(vts), pick
+    pairs = []
+    for c, b in pick.items():
+        for d in CONDS:
+            if d == c:
+                continue
+            lv = lvs[d]
+            v = vt_for(curve(d, b), vts_of(lv))
+            pairs.append({"pick": c, "held": d, "band": b, "vt": v,
+                          "m_lo": v - (lv["trip_lo"] + 3 * sig["lo_sigma"]),
+                          "m_hi": (lv["trip_hi"] - 3 * sig["hi_sigma"]) - v})
+    return pairs, pick, lvs
 
 
 def cover(curves, target=6.0e9):
@@ -438,8 +607,9 @@ def figures(c):
 class Judge:
     """The real runs at the points that set the range and overlap figures."""
 
-    def __init__(self, hdr, net_f, wd, vdd, curves, load_lines, mid, ob_guess):
+    def __init__(self, hdr, net_f, wd, vdd, vts, curves, load_lines, mid, ob_guess):
         self.args = (hdr, net_f, wd, vdd)
+        self.vts = vts                      # the corner's trips and vmid
         self.curves, self.load, self.mid, self.ob = curves, load_lines, mid, ob_guess
         self.real, self.pre = {}, {}        # (band, k) -> f, and its settling check
         self.steps, self.seconds, self.runs = 0, 0.0, 0
@@ -450,15 +620,15 @@ class Judge:
         for attempt in (1, 2):
             t0 = time.time()
             name = f"real{b:02d}_" + "".join(str(k) for k in ks) + ("_p" if power else "")
-            res = real_run(hdr, net_f, wd, vdd, b, ks, [self.curves[b][k] for k in ks],
-                           self.load, name, settle=settle, mid=self.mid, ob_guess=self.ob,
+            res = real_run(hdr, net_f, wd, vdd, b, self.vts, ks,
+                           [self.curves[b][k] for k in ks], self.load, name, settle=settle, mid=self.mid, ob_guess=self.ob,
                            power=power)
             dt = time.time() - t0
             self.steps += res["steps"]
             self.seconds += dt
             self.runs += 1
             chk = [abs(fp / f - 1) for f, fp in res["f"]]
-            print(f"real run band {b}, vt {', '.join(str(VT[k]) for k in ks)}: "
+            print(f"real run band {b}, vt {', '.join(f'{self.vts[k]:.4f}' for k in ks)}: "
                   f"{res['steps']} steps, {dt:.0f} s, settling {settle * 1e9:.1f} ns, "
                   f"check {max(chk) * 100:.4f} %", flush=True)
             if max(chk) <= SETTLE_TOL:
@@ -522,7 +692,7 @@ class Judge:
             if len(self.real) + len(todo) > MAX_POINTS:
                 raise BenchError(
                     f"undecided: {len(todo)} more points could set a figure "
-                    f"({', '.join(f'b{b} vt {VT[k]}' for b, k in sorted(todo))}) beyond "
+                    f"({', '.join(f'b{b} {PT[k]}' for b, k in sorted(todo))}) beyond "
                     f"{MAX_POINTS} real points; bound delta {delta * 100:.3f} %")
             print(f"takeover check: {len(todo)} more points (bound delta "
                   f"{delta * 100:.3f} %)", flush=True)
@@ -550,13 +720,16 @@ def main():
         print(n)
     t0 = time.time()
     try:
-        dc = bias_dc(hdr, net, wd, vdd)
+        lv = bias_levels(hdr, net, wd, vdd)
+        vts = vts_of(lv)
+        vmid, vlo, vhi = lv["vmid"], lv["vlo"], lv["vhi"]
+        mid = point(lv, vmid)
         # the loads' equivalent capacitance at code 0, vmid, where they weigh the most
         ceq = None
         if not notes:
-            f_real = band_run(hdr, net, wd, vdd, 0, dc[1:2], 8e9, load_lines, name="load_real")[0]
-            f_c0 = band_run(hdr, net, wd, vdd, 0, dc[1:2], 8e9, "", name="load_c0")[0]
-            f_c4 = band_run(hdr, net, wd, vdd, 0, dc[1:2], 8e9, "cl out 0 4f",
+            f_real = band_run(hdr, net, wd, vdd, 0, [mid], 8e9, load_lines, name="load_real")[0]
+            f_c0 = band_run(hdr, net, wd, vdd, 0, [mid], 8e9, "", name="load_c0")[0]
+            f_c4 = band_run(hdr, net, wd, vdd, 0, [mid], 8e9, "cl out 0 4f",
                             name="load_c4")[0]
             ceq = 4.0 * (1 / f_real - 1 / f_c0) / (1 / f_c4 - 1 / f_c0)
             if not 0 <= ceq < 40:
@@ -565,31 +738,38 @@ def main():
         else:
             sweep_load = load_lines
         curves = {}
-        # code 0 first with a slow guess; then each band from the one before (<= 10 % step)
-        curves[0] = band_run(hdr, net, wd, vdd, 0, dc[:4], [6e9, 6e9, 6e9, 9e9], sweep_load)
+        # each band at the corner's own trips and vmid; code 0 first with a slow guess and a
+        # segment at vt = vdd (fmax); then each band from the one before (<= 10 % step)
+        pts3 = [point(lv, x) for x in vts]
+        curves[0] = band_run(hdr, net, wd, vdd, 0, pts3 + [point(lv, vdd)],
+                             [6e9, 6e9, 6e9, 9e9], sweep_load)
         fmax = curves[0][3]
         curves[0] = curves[0][:3]
         for code in range(1, 32):
-            curves[code] = band_run(hdr, net, wd, vdd, code, dc[:3], curves[code - 1],
+            curves[code] = band_run(hdr, net, wd, vdd, code, pts3, curves[code - 1],
                                     sweep_load)
         lo_s, hi_s, ovl_s, w_s, _ = figures(curves)
         t_sweep = time.time() - t0
-        # band holding 7.0 GHz nearest vmid: vt for 7.0 GHz by interpolation on its curve
-        best = None
-        for b, c in curves.items():
-            if not (c[0] <= 7.0e9 <= c[2]):
-                continue
-            vt7 = vt_for(c)
-            if best is None or abs(vt7 - 0.35) < abs(best[1] - 0.35):
-                best = (b, vt7)
-        if best is None:
-            raise BenchError("no band holds 7.0 GHz between the vtok trips")
-        b7 = best[0]
-        # gains at that band: vt +- DVT through the bias DC; 5 mV in series with vbn, vbp
-        mid = dc[1]
-        g, p_ring = band_run(hdr, net, wd, vdd, b7, [mid, dc[4], dc[5], mid, mid],
-                             curves[b7][1], sweep_load, dvn=[0, 0, 0, DV, 0],
-                             dvp=[0, 0, 0, 0, DV], name="gains", power=True)
+        # the band for each N's frequency whose vt is nearest vmid (interpolated on its curve)
+        nb = {n: nearest_band(curves, vts, n * FREF) for n in NS}
+        for n in NS:
+            if nb[n] is None:
+                raise BenchError(f"no band holds {n * FREF / 1e9:.1f} GHz between the trips")
+        b7, vt7 = nb[14]
+        # gains at the 7 GHz band: vt +- DVT; DV in series with each of the four gates;
+        # and the fine span: f at the force levels vlo and vhi (what the trim counts)
+        gseg = [mid, point(lv, vmid + DVT), point(lv, vmid - DVT)] + [mid] * 4 + \
+            [point(lv, vlo), point(lv, vhi)]
+        gdv = [(0.0,) * 4] * 3 + [tuple(DV if j == i else 0.0 for j in range(4))
+                                  for i in range(4)] + [(0.0,) * 4] * 2
+        g, p_ring = band_run(hdr, net, wd, vdd, b7, gseg, curves[b7][1], sweep_load,
+                             dv=gdv, name="gains", power=True)
+        span = {14: (g[7], g[0], g[8])}
+        for n in (10, 12):
+            b = nb[n][0]
+            span[n] = tuple(band_run(hdr, net, wd, vdd, b,
+                                     [point(lv, vlo), mid, point(lv, vhi)], curves[b][1],
+                                     sweep_load, name=f"span_n{n}"))
         judged = None
         if not a.drift:
             if notes:
@@ -598,7 +778,8 @@ def main():
             net_f = (wd / "cells_folded.spice").resolve()
             net_f.write_text(folded)
             print(f"real runs: cells folded for mc = 0, {n_dev} devices as {n_fold}")
-            jd = Judge(hdr, net_f, wd, vdd, curves, load_lines, mid, outbuf_guess(net_text, vdd))
+            jd = Judge(hdr, net_f, wd, vdd, vts, curves, load_lines, mid,
+                       outbuf_guess(net_text, vdd))
             full = jd.run(b7, [1], power=True)
             judged = jd.judge()
     except (spice.SimError, BenchError) as e:
@@ -606,12 +787,25 @@ def main():
         return 1
     with open(wd / "osc_curves.csv", "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["band", "vt", "f_ghz"])
+        w.writerow(["band", "vt", "f_ghz", "point"])
         for b in sorted(curves):
-            for v, fb in zip(VT, curves[b]):
-                w.writerow([b, v, f"{fb / 1e9:.5f}"])
+            for k, (v, fb) in enumerate(zip(vts, curves[b])):
+                w.writerow([b, f"{v:.5f}", f"{fb / 1e9:.5f}", PT[k]])
     f_lo = min(c[0] for c in curves.values())
     f_hi = max(c[2] for c in curves.values())
+    print(f"bias DC: operating point from {lv['how']}")
+    print(f"trip_lo_v = {lv['trip_lo']:.5f}")
+    print(f"trip_hi_v = {lv['trip_hi']:.5f}")
+    print(f"vlo_v = {vlo:.5f}")
+    print(f"vmid_v = {vmid:.5f}")
+    print(f"vhi_v = {vhi:.5f}")
+    print(f"vbn_v = {lv['vbn_mid']:.5f}")
+    print(f"vbp_v = {lv['vbp_mid']:.5f}")
+    print(f"vbn_span_mv = {lv['vbn_span'] * 1e3:.3f}")
+    print(f"vbp_span_mv = {lv['vbp_span'] * 1e3:.3f}")
+    print(f"vfn_v = {mid[3]:.5f}")
+    print(f"vfp_v = {mid[4]:.5f}")
+    print(f"power_bias_dc_mw = {mid[5] * vdd * 1e3:.4f}")
     if ceq is not None:
         print(f"load_ceq_ff = {ceq:.3f}")
     if judged:
@@ -631,13 +825,13 @@ def main():
         with open(wd / "osc_real.csv", "w", newline="") as fh:
             w = csv.writer(fh)
             w.writerow(["band", "vt", "f_real_ghz", "f_surrogate_ghz", "dev_pct",
-                        "settling_check_pct"])
+                        "settling_check_pct", "point"])
             for (b, k) in sorted(jd.real):
-                w.writerow([b, VT[k], f"{jd.real[(b, k)] / 1e9:.5f}",
+                w.writerow([b, f"{vts[k]:.5f}", f"{jd.real[(b, k)] / 1e9:.5f}",
                             f"{curves[b][k] / 1e9:.5f}", f"{devs[(b, k)]:.4f}",
-                            f"{jd.pre[(b, k)] * 100:.4f}"])
+                            f"{jd.pre[(b, k)] * 100:.4f}", PT[k]])
         for (b, k) in sorted(jd.real):
-            print(f"dev_pct_b{b:02d}_vt{round(VT[k] * 1000):03d} = {devs[(b, k)]:.3f}")
+            print(f"dev_pct_b{b:02d}_{PT[k]} = {devs[(b, k)]:.3f}")
         print(f"surrogate_dev_pct_max = {max(abs(d) for d in devs.values()):.3f}")
         print(f"takeover_bound_pct = {judged['delta'] * 100:.3f}")
         print(f"real_points = {len(jd.real)}")
@@ -650,13 +844,32 @@ def main():
     print(f"span_lo_ghz = {f_lo / 1e9:.4f}")
     print(f"span_hi_ghz = {f_hi / 1e9:.4f}")
     print(f"band_7g = {b7}")
-    print(f"vt_7g_v = {best[1]:.4f}")
+    print(f"vt_7g_v = {vt7:.4f}")
     print(f"f_7g_vmid_ghz = {g[0] / 1e9:.4f}")
     print(f"kvt_ghz_per_v = {(g[1] - g[2]) / (2 * DVT) / 1e9:.4f}")
     print(f"kvt_per_f_per_v = {(g[1] - g[2]) / (2 * DVT) / g[0]:.4f}")
-    print(f"kvbn_ghz_per_v = {(g[3] - g[0]) / DV / 1e9:.3f}")
-    print(f"kvbp_ghz_per_v = {(g[4] - g[0]) / DV / 1e9:.3f}")
+    for i, gate in enumerate(GATES):
+        print(f"k{gate}_ghz_per_v = {(g[3 + i] - g[0]) / DV / 1e9:.3f}")
     print(f"power_ring_mw = {p_ring * 1e3:.4f}")
+    # P1: the fine span at the 7 GHz band and the gain trim's ideal code at each N, from
+    # the trim's own rule: dcount = (f(vhi) - f(vlo))/N W Tref, code = G0/dcount, G0 and W
+    # the logic's parameters (benches/lib/modelbench.py reads them from rtl/)
+    rc = modelbench.rtl_constants()
+    f_lo7, f_mid7, f_hi7 = span[14]
+    print(f"kv_span_ghz_per_v = {(f_hi7 - f_lo7) / (vhi - vlo) / 1e9:.4f}")
+    print(f"fine_span_pct = {(f_hi7 - f_lo7) / f_mid7 * 100:.3f}")
+    codes = {}
+    for n in NS:
+        fl, fm, fh = span[n]
+        dcount = (fh - fl) / n * rc["w"] / FREF
+        codes[n] = rc["g0"] / dcount
+        print(f"band_n{n} = {nb[n][0]}")
+        print(f"fine_span_n{n}_pct = {(fh - fl) / fm * 100:.3f}")
+        print(f"dcount_n{n} = {dcount:.3f}")
+        print(f"ideal_code_n{n} = {codes[n]:.3f}")
+    print(f"ideal_code_ratio = {max(codes.values()) / min(codes.values()):.4f}")
+    print(f"trim_g0 = {rc['g0']}")
+    print(f"trim_w = {rc['w']}")
     if judged:
         print(f"fullbias_dev_pct = {(full['f'][0][0] / g[0] - 1) * 100:.3f}")
         print(f"power_ring_fullbias_mw = {full['p_ring'] * 1e3:.4f}")
@@ -664,13 +877,36 @@ def main():
     print(f"sweep_seconds = {t_sweep:.0f}")
     print(f"bench_seconds = {time.time() - t0:.0f}", flush=True)
     if a.drift:
+        cv = modelbench.corner_values(par)
         try:
-            dmin, dmax, dpick = drift(hdr, net, wd, b7, sweep_load)
+            sig = trip_sigma(hdr, net, wd, vdd, int(cv["mc_seeds"]))
+            print(f"vtok_seeds = {sig['n']}")
+            print(f"vtok_lo_sigma_mv = {sig['lo_sigma'] * 1e3:.3f}")
+            print(f"vtok_hi_sigma_mv = {sig['hi_sigma'] * 1e3:.3f}")
+            print(f"vtok_lo_seed_mean_shift_mv = {(sig['lo_mean'] - lv['trip_lo']) * 1e3:.3f}")
+            print(f"vtok_hi_seed_mean_shift_mv = {(sig['hi_mean'] - lv['trip_hi']) * 1e3:.3f}",
+                  flush=True)
+            pairs, dpick, dlv = drift(hdr, net, wd, b7, sweep_load, sig)
         except (spice.SimError, BenchError) as e:
             print(f"FAILED (drift): {e}")
             return 1
-        print(f"drift_vt_min_v = {dmin:.4f}")
-        print(f"drift_vt_max_v = {dmax:.4f}")
+        for c in CONDS:
+            t = cond_tag(c)
+            print(f"drift_{t}_trip_lo_v = {dlv[c]['trip_lo']:.5f}")
+            print(f"drift_{t}_vmid_v = {dlv[c]['vmid']:.5f}")
+            print(f"drift_{t}_trip_hi_v = {dlv[c]['trip_hi']:.5f}")
+            print(f"drift_{t}_band = {dpick[c]}")
+            print(f"drift {c[0]} C / {c[1]} V: bias DC operating point from {dlv[c]['how']}")
+        for q in pairs:
+            print(f"drift pair: band {q['band']} picked at {q['pick'][0]} C / {q['pick'][1]} V, "
+                  f"held at {q['held'][0]} C / {q['held'][1]} V: vt {q['vt']:.4f} V, margins "
+                  f"low {q['m_lo'] * 1e3:+.1f} mV, high {q['m_hi'] * 1e3:+.1f} mV")
+        lo_q = min(pairs, key=lambda q: q["m_lo"])
+        hi_q = min(pairs, key=lambda q: q["m_hi"])
+        print(f"drift_margin_low_mv = {lo_q['m_lo'] * 1e3:.2f}")
+        print(f"drift_margin_high_mv = {hi_q['m_hi'] * 1e3:.2f}")
+        print(f"drift_vt_min_v = {min(q['vt'] for q in pairs):.4f}")
+        print(f"drift_vt_max_v = {max(q['vt'] for q in pairs):.4f}")
         print("drift bands picked (temp C, vdd V): "
               + ", ".join(f"{c[0]}/{c[1]}: {b}" for c, b in dpick.items()))
         print(f"bench_seconds_with_drift = {time.time() - t0:.0f}")

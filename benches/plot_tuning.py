@@ -76,7 +76,7 @@ def main():
         bands = sorted(by_band)
         l, = ax[1].plot(bands, lo, lw=0.8, label=corner)
         ax[1].plot(bands, hi, lw=0.8, color=l.get_color())
-        edge = [r for r in real if float(r["vt"]) != 0.35]
+        edge = [r for r in real if r["point"] != "mid"]     # at the corner's own trips
         ax[1].plot([int(r["band"]) for r in edge], [float(r["f_real_ghz"]) for r in edge],
                    "+", ms=6, color=l.get_color())
     ax[0].set_xlabel("vt (V)")
@@ -87,7 +87,7 @@ def main():
         ax[0].axhline(y, color="r", lw=0.6, ls="--")
     ax[1].set_xlabel("band code")
     ax[1].set_ylabel("f (GHz)")
-    ax[1].set_title("band edges at the vtok trips, five corners (+: rerun)", fontsize=9)
+    ax[1].set_title("band edges at each corner's own vtok trips (+: rerun)", fontsize=9)
     ax[1].legend(fontsize=7)
     fig.suptitle(f"osc bench (benches/osc.py), {name}", fontsize=9)
     fig.tight_layout()
