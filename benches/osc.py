@@ -81,7 +81,7 @@ import modelbench  # noqa: E402  (rtl_constants, corner_values)
 
 DVT = 0.02                       # vt step for kvt, either side of vmid
 NCYC = 5                         # cycles measured per segment
-SETTLE = 0.35e-9                 # after a step of a gate: ~6 time constants of 1 k and the ring gates
+SETTLE = 0.35e-9                 # after a step of a gate: ~6 time constants of 1 k and its gates
 DV = 5e-3                        # offset on vbn, vbp, vfn, vfp for their gains
 # surrogate: the source resistance on each of the ring's gates.  The fine gates vfn, vfp
 # are the bias's diodes: ~1 kohm, about their 1/gm.  The coarse gates vbn, vbp carry the
@@ -517,11 +517,12 @@ def cond_tag(c):
 
 
 def drift(hdr, net, wd, b7, load, sig):
-    """P5: at this process (and its rspread, cspread), each of -40/125 C x 0.665/0.735 V
-    with its own bias DC (trips, vmid and gates); the band for 7.0 GHz picked at each
-    condition at its own vmid (as PLACE picks), then held at the other three: the vt each
-    then needs, and its margins to that condition's own trips less 3 sigma of the
-    comparators (sig, measured at the corner).  Returns the pairs and the picks."""
+    """Drift at a held band: at this process (and its rspread, cspread), each of
+    -40/125 C x 0.665/0.735 V with its own bias DC (trips, vmid and gates); the band for
+    7.0 GHz picked at each condition at its own vmid (as PLACE picks), then held at the
+    other three: the vt each then needs, and its margins to that condition's own trips
+    less 3 sigma of the comparators (sig, measured at the corner).  Returns the pairs,
+    the picks and each condition's bias DC."""
     text = Path(hdr).read_text()
     heads, lvs, cache = {}, {}, {}
     for temp, v in CONDS:
@@ -621,8 +622,8 @@ class Judge:
             t0 = time.time()
             name = f"real{b:02d}_" + "".join(str(k) for k in ks) + ("_p" if power else "")
             res = real_run(hdr, net_f, wd, vdd, b, self.vts, ks,
-                           [self.curves[b][k] for k in ks], self.load, name, settle=settle, mid=self.mid, ob_guess=self.ob,
-                           power=power)
+                           [self.curves[b][k] for k in ks], self.load, name,
+                           settle=settle, mid=self.mid, ob_guess=self.ob, power=power)
             dt = time.time() - t0
             self.steps += res["steps"]
             self.seconds += dt
@@ -851,7 +852,7 @@ def main():
     for i, gate in enumerate(GATES):
         print(f"k{gate}_ghz_per_v = {(g[3 + i] - g[0]) / DV / 1e9:.3f}")
     print(f"power_ring_mw = {p_ring * 1e3:.4f}")
-    # P1: the fine span at the 7 GHz band and the gain trim's ideal code at each N, from
+    # the fine span at the 7 GHz band and the gain trim's ideal code at each N, from
     # the trim's own rule: dcount = (f(vhi) - f(vlo))/N W Tref, code = G0/dcount, G0 and W
     # the logic's parameters (benches/lib/modelbench.py reads them from rtl/)
     rc = modelbench.rtl_constants()
