@@ -22,3 +22,10 @@ ring's supply from a regulator on a Vx-derived level; then rerun `--drift` at th
 corners. The ss-process drift run also stopped on a bias operating point that does not
 converge at -40 C, 0.735 V (a pairing that is no signoff corner): see
 bias-op-nan-ss-cold-high-supply.md.
+
+**Update (second-cut cells).** The coarse current now comes from a reference that does
+not follow vdd, tilted over temperature, and the drift rows judge margins to each
+condition's own vtok trips less three sigma of the comparators' offset
+(drift-margins.md). At tt_0p70v_25c the held vt spans 0.180-0.505 V and the margins are
+-110.70 mV (low) and -131.85 mV (high): still open, with the figures and runs in
+drift-margins.md.

@@ -1,0 +1,92 @@
+# drift rows as margins to each condition's own trips; the second-cut cells miss them (open)
+
+## What the rows judge
+
+`band_drift_low` and `band_drift_high` (bench `drift`, `python3 benches/osc.py --drift`)
+hold the band for 7.0 GHz, picked at one of -40/125 C x 0.665/0.735 V (at the corner's
+process, rspread and cspread) at that condition's own vmid, as PLACE picks, and held at
+each of the other three. The vt the ring then needs is judged against the held
+condition's own vtok trips (the bias alone at DC, vt swept in 1 mV steps: where vtok
+crosses vdd/2; ratios of vdd, so 0.21-0.23 V and 0.45-0.50 V over the four conditions at
+tt) less three sigma of the comparators' offset. That sigma is measured by the bench at
+the corner: the bias alone at mc = 1 (vt_sigma a device), one run and `.option seed`
+a seed over mc_seeds seeds, the same sweep.
+
+    drift_margin_low_mv  = min over the 12 pairs of  vt - (trip_lo + 3 sigma_lo)
+    drift_margin_high_mv = min over the 12 pairs of  (trip_hi - 3 sigma_hi) - vt
+
+Both must be >= 0 mV. This is stricter than the fixed 0.22/0.48 V that the rows judged
+before: the trips move with vdd (0.4515 V at the top at 0.665 V) and the comparators'
+offset is taken off. `drift_vt_min_v` and `drift_vt_max_v` are still printed for the log.
+A vt outside a band's three points (trip_lo, vmid, trip_hi) is extrapolated linearly
+from the nearer two. The trips are found to +-0.5 mV (the comparator flips between two
+sweep points).
+
+The osc bench judges range and overlap at each corner's own trips (its bias DC), and
+prints the fine span (f(vhi) - f(vlo))/f(vmid) at the 7.0 GHz band and the gain trim's
+ideal code at N 10, 12 and 14 (dcount = (f(vhi) - f(vlo))/N W Tref at the band for each
+N, code = G0/dcount, G0 912 and W 256 read from rtl/elaqon_ctrl.sv).
+
+## Bench failure met on the way: the surrogate ran 0.6-1.3 % fast on the new coarse gates
+
+**Run:** `signoff sim signoff/elaqon.toml osc --corner tt_0p70v_25c --out build/osc/tt`
+with all four gates of the surrogate ring driven through 1 kohm.
+
+**Failure:** the real-bias reruns disagreed with the surrogate by +0.55 to +1.29 % (band 9
+at vmid 6.8248 GHz real, 6.8822 surrogate); the takeover bound grew to 1.27 % and the bench
+stopped undecided (77 more points than MAX_POINTS).
+
+**Cause:** the coarse gates now carry the bias's 5 pF filter capacitors (about 5 ohm at
+7 GHz); through 1 kohm the surrogate's gates followed the ring's kick-back. The gates'
+averages in the real run equal their DC values within 0.1 mV, so it is the gates' AC
+stiffness, not their level.
+
+**Fix:** vbn and vbp through 5 ohm, vfn and vfp through 1 kohm (the fine diodes' 1/gm).
+Band 9 vmid, band 31 at trip_lo, band 0 at trip_hi and band 3 at trip_lo then agreed
+within -0.05 to +0.01 % (fine gates through 300 ohm: -0.03 to -0.22 %).
+
+## Attempts
+
+Attempt 1 (the first cut: coarse current 7 Vx/Rb from a ladder ratio of vdd, one
+starving device a side), from the rows as they were judged then (README, CI run of
+08c296c; doc/notes/vco-supply-drift.md), at tt_0p70v_25c: drift vt 0.217-0.714 V against
+0.22/0.48 V; range 2.915-11.503 GHz, overlap 324.77 %; no margins (the seeds' sigma was
+not measured); Kv/f ~0.9 /V and a fine window of ~23 % (vco-supply-drift.md), the fine
+span and ideal codes not printed by that bench.
+
+Attempt 2 (the second-cut bias and vco: coarse current from a reference that does not
+follow vdd, tilted over temperature, filtered at the ring's gates; fine devices on their
+own gates; cells/bias.sp sha1 6195fc97, cells/vco.sp sha1 39a2effe, as in the work tree
+on 2026-12-22 02:30-03:05 UTC over HEAD 19c6aaf, not yet committed), the osc bench of
+commit 7c907a4 (the runs had all of it but one printed line, each drift condition's DC
+start):
+
+- `signoff sim signoff/elaqon.toml osc --corner tt_0p70v_25c --out build/osc/tt` (391 s):
+  trips 0.2215 / 0.4785 V, vlo 0.2499, vmid 0.3498, vhi 0.4498 V; cover 2.8444-11.3219 GHz,
+  overlap 323.13 % (pair 3-4), surrogate within 0.048 % of 11 real points; band 8 for
+  7.0 GHz at vt 0.3286 V; kvt 6.678 GHz/V (0.935 f/V); gains on vbn 20.94, vbp -13.76,
+  vfn 10.19, vfp -6.30 GHz/V; fine span (vlo to vhi) 17.98 % at 7.0 GHz (6.43 GHz/V);
+  ideal code 19.28 / 19.64 / 19.42 at N 10 / 12 / 14 (bands 16, 12, 8; dcount 47.3 /
+  46.4 / 47.0), widest ratio 1.019; ring 0.935 mW, bias 0.351 mW.
+- `ELAQON_JOBS=1 signoff sim signoff/elaqon.toml drift --corner tt_0p70v_25c --out
+  build/osc/drift_tt` (1110 s): vtok sigma 19.41 mV low, 26.03 mV high (30 seeds; seed
+  means +5.8 and +3.4 mV from the nominal trips); bands picked 7 (-40 C, 0.665 V), 8
+  (-40 C, 0.735 V), 8 (125 C, 0.665 V), 10 (125 C, 0.735 V); held vt 0.180-0.505 V;
+  **drift_margin_low_mv -110.70** (band 7 picked at -40 C / 0.665 V, held at 125 C /
+  0.735 V: vt 0.180 V against 0.2325 + 0.058 V), **drift_margin_high_mv -131.85** (band
+  10 picked at 125 C / 0.735 V, held at 125 C / 0.665 V: vt 0.505 V against 0.4515 -
+  0.078 V). The -40 C / 0.665 V bias DC found its operating point only with the 1 Gohm
+  shunts (plain Newton and gmin stepping failed, ~4 min).
+
+What attempt 2 shows: against the fixed window it would still miss (0.180 and 0.505 V);
+the ring now runs faster hot than cold at 0.665 V (band 7 cold, 8 hot: the tilt
+overshoots) and still follows the supply (band 8 to 10 at 125 C from 0.665 to 0.735 V).
+The comparators' offset alone takes 58 mV off the bottom and 78 mV off the top of a
+257 mV window. A look on copies of the bias (scratch runs under /tmp, 12 seeds, not a
+bench): with only the 32 input units of each comparator drawn, sigma 7.9 / 6.8 mV; with
+the inputs and the single 2-fin mirror loads, 21.5 / 15.7 mV: the mirror loads (and for
+the high trip the inverter after it) set most of the offset.
+
+Fix: open; for the cells (a comparator whose loads and second stage are unit instances
+or matter less, a tilt and supply term set from these pairs), then the drift bench at
+five corners.
