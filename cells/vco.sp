@@ -1,14 +1,22 @@
 * vco: 3-stage current-starved single-ended ring with a 5-bit capacitor bank per stage.
 *
-* vbn, vbp  gates of the starving devices, from the bias (48:1 mirrors of its 5-fin diodes)
+* vbn, vbp  gates of the coarse starving devices, from the bias's filtered coarse diodes
+*           (16:1 mirrors of its 12-fin diodes; they do not move with vt)
+* vfn, vfp  gates of the fine starving devices, from the bias's vt transconductor (4:1
+*           mirrors of its 24-fin diodes; ~32 % of the ring's current at vt = vmid)
 * b0..b4    band code, b0 the LSB; code 0 is the fastest band (every bank switch open)
 * en        low stops the ring: stage 1 is a NAND, n1 is pulled high, so out (n2) sits low
 *           and n3 high; en rising starts a falling edge at n1 and out's first rising
 *           edge comes two stage delays later (a known phase, R5)
 * out       ring node n2, loaded by the div2 and outbuf inputs
 *
-* Lightly starved: the starving devices (240 fins, slvt, l = 40n) sit in series with
-* inverters of 120 fins that switch rail to rail; the starving devices carry the tuning.
+* Lightly starved: each stage's starving side is two devices in parallel (slvt, l = 40n),
+* coarse (192 fins on vbn/vbp) and fine (96 fins on vfn/vfp), in series with inverters of
+* 120 fins that switch rail to rail.  The coarse devices copy a filtered, quiet current
+* (the bias's filter sits at these gates, after its last diode); the fine devices carry
+* the loop's tuning from vt, copied 4:1 from diodes of a large current so that their
+* noise reaches the ring small (doc/notes/bias-second-cut.md).  288 fins a side in all,
+* against the first cut's single 240-fin device on a 48:1 gate.
 * l = 40n (twice minimum) throughout the ring for flicker noise.  Ring 0.97 mW at 7 GHz at
 * tt (benches/osc.py); restart latency 52 ps (benches/blocks/vco.sp).  Each node carries
 * 27 fF of fixed capacitance so that the ring's power, not
@@ -21,16 +29,18 @@
 * frequency fell by ~4 % over the first nanoseconds after each start (see doc/notes).
 * Held high, the plate swings vdd +- vdd/2 and the open switch stays off; a closed bit's
 * resistor draws 3.5 uA (50 uA at code 31, 35 uW).
-.subckt vco vbn vbp b0 b1 b2 b3 b4 en out vdd vss
+.subckt vco vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss
 
 * stage 1: n3 -> n1 (NAND with en)
-Nps1 sp1 vbp vdd vdd pmos_slvt l=40n nfin=240 delvtrand={mc*agauss(0,vt_sigma,1)}   $ starving: 48 x bias diode
+Nps1 sp1 vbp vdd vdd pmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbp diode
+Npf1 sp1 vfp vdd vdd pmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfp diode
 Npi1 n1 n3 sp1 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, half the starving width
 Npe n1 en vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ en low: holds n1 high (off while running, small)
 Nni1 n1 n3 se vss nmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter
-Nne se en sn1 vss nmos_slvt l=20n nfin=240 delvtrand={mc*agauss(0,vt_sigma,1)}   $ en high: NAND series device, wide so stage 1 matches 2 and 3
+Nne se en sn1 vss nmos_slvt l=20n nfin=288 delvtrand={mc*agauss(0,vt_sigma,1)}   $ en high: NAND series device, wide so stage 1 matches 2 and 3
 Cse se vss {cwire}
-Nns1 sn1 vbn vss vss nmos_slvt l=40n nfin=240 delvtrand={mc*agauss(0,vt_sigma,1)}   $ starving: 48 x bias diode
+Nns1 sn1 vbn vss vss nmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbn diode
+Nnf1 sn1 vfn vss vss nmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfn diode
 Cf1 n1 vss {27f*cspread}   $ fixed node capacitance: sets power for the frequency
 Cb10 n1 k10 {4.4f*cspread}   $ bank bit 0
 Nsw10 k10 b0 vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ switch, fins scale with C
@@ -56,10 +66,12 @@ Cwn1 n1 vss {cwire}
 Cwsp1 sp1 vss {cwire}
 Cwsn1 sn1 vss {cwire}
 * stage 2: n1 -> out
-Nps2 sp2 vbp vdd vdd pmos_slvt l=40n nfin=240 delvtrand={mc*agauss(0,vt_sigma,1)}   $ starving: 48 x bias diode
+Nps2 sp2 vbp vdd vdd pmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbp diode
+Npf2 sp2 vfp vdd vdd pmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfp diode
 Npi2 out n1 sp2 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, half the starving width
 Nni2 out n1 sn2 vss nmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter
-Nns2 sn2 vbn vss vss nmos_slvt l=40n nfin=240 delvtrand={mc*agauss(0,vt_sigma,1)}   $ starving: 48 x bias diode
+Nns2 sn2 vbn vss vss nmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbn diode
+Nnf2 sn2 vfn vss vss nmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfn diode
 Cf2 out vss {27f*cspread}   $ fixed node capacitance: sets power for the frequency
 Cb20 out k20 {4.4f*cspread}   $ bank bit 0
 Nsw20 k20 b0 vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ switch, fins scale with C
@@ -85,10 +97,12 @@ Cwout out vss {cwire}
 Cwsp2 sp2 vss {cwire}
 Cwsn2 sn2 vss {cwire}
 * stage 3: out -> n3
-Nps3 sp3 vbp vdd vdd pmos_slvt l=40n nfin=240 delvtrand={mc*agauss(0,vt_sigma,1)}   $ starving: 48 x bias diode
+Nps3 sp3 vbp vdd vdd pmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbp diode
+Npf3 sp3 vfp vdd vdd pmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfp diode
 Npi3 n3 out sp3 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, half the starving width
 Nni3 n3 out sn3 vss nmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter
-Nns3 sn3 vbn vss vss nmos_slvt l=40n nfin=240 delvtrand={mc*agauss(0,vt_sigma,1)}   $ starving: 48 x bias diode
+Nns3 sn3 vbn vss vss nmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbn diode
+Nnf3 sn3 vfn vss vss nmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfn diode
 Cf3 n3 vss {27f*cspread}   $ fixed node capacitance: sets power for the frequency
 Cb30 n3 k30 {4.4f*cspread}   $ bank bit 0
 Nsw30 k30 b0 vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ switch, fins scale with C
