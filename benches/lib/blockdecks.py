@@ -50,7 +50,7 @@ The decks and what each gives (model/params.py names the fields):
   ring_restart  bias + vco at the lock band, the bias settled with the ring stopped, then
               ring_en rising: the four gates to 400 ns after it, and the ring on them
               (segments): restart_offset, the ring's frequency offset from its settled
-              value over time after a restart (P3)
+              value over time after a restart (P3); not in the bench's run (its cost)
   ringlag     bias + vco at the lock band, the loads as their equivalent capacitance, vt
               stepped by 20 mV about the lock point, up and down: tau_ring, the lag with
               which the ring's frequency follows vt (the bias's fine path)
@@ -1727,7 +1727,9 @@ def ring_restart(hdr, netlist, workdir, cp, *, levels, loads, band_lock, vt_lock
     RESTART_AVG at RESTART_NS after the restart, to 400 ns (past the short's end).  Run 2:
     the ring at band_lock driven by those gates, and by the bias's settled DC gates at
     vt_lock (levels deck), one segment of RESTART_NCYC periods each, as the start-up deck
-    reads it.  restart_offset is each frequency over the settled one, less 1."""
+    reads it.  restart_offset is each frequency over the settled one, less 1.  The model
+    bench does not run it yet: its bias + ring run took 774 s of analysis at tt_0p70v_25c
+    (201515 points; 1 Gohm shunts then), against 10-27 minutes for the whole bench."""
     wd = Path(workdir)
     _, net = nets(netlist, wd)
     vdd = float(cp["vdd"])
@@ -1754,7 +1756,7 @@ vcpo cpo 0 {vt_lock:.6f}
 """ + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 ring_en out vdd 0 vco
 cl out 0 {loads['ceq']:.6e}
-.option method=trap rshunt=1e9
+.option method=trap
 .control
 save v(vbn) v(vbp) v(vfn) v(vfp)
 tran 1p {tstop:.6e} 0 2p
@@ -1762,11 +1764,12 @@ tran 1p {tstop:.6e} 0 2p
 .endc
 .end
 """
-    err = None
-    for text in (body, body.replace(".control\n", ".option noopiter\n.control\n", 1),
-                 body.replace("rshunt=1e9", "rshunt=1e8")):
+    # no shunts first: 1 Gohm from every node moves the coarse gates by ~0.2 mV behind
+    # their 150 kohm resistors (levels deck); then gmin stepping, then the shunts
+    err, rsh = None, 0.0
+    for rsh, opt in ((0.0, ""), (0.0, ".option noopiter\n"), (1e9, ".option rshunt=1e9\n")):
         try:
-            v = sim(text, rd, "bias_ring", runs)
+            v = sim(body.replace(".control\n", opt + ".control\n", 1), rd, "bias_ring", runs)
             break
         except spice.SimError as e:
             err = e
@@ -1780,7 +1783,7 @@ tran 1p {tstop:.6e} 0 2p
                  F_TARGET, f"cl out 0 {loads['ceq']:.6e}", runs, ncyc=RESTART_NCYC)
     off = [float(x / f[-1] - 1) for x in f[:-1]]
     return {"runs": runs, "restart_offset_t": [x * 1e-9 for x in RESTART_NS],
-            "restart_offset": off, "restart_f_settled": float(f[-1]),
+            "restart_offset": off, "restart_f_settled": float(f[-1]), "restart_rshunt": rsh,
             "restart_gates": [list(p) for p in pts[:-1]]}
 
 
