@@ -456,6 +456,9 @@ print osc_steps
         for dn, dp in ((0, 0), (0, 0.006), (0.006, 0), (0, -0.006), (-0.006, 0)):
             tries.append(f".nodeset v(vbn)={mid[1] + dn:.6f} v(vbp)={mid[2] + dp:.6f} "
                          f"v(vfn)={mid[3]:.6f} v(vfp)={mid[4]:.6f}\n")
+    # last: 1 Gohm shunts from every node (as the model bench's levels deck); behind the
+    # coarse filter's 150 kohm they move vbn by ~0.2 mV (~0.04 % of f), and the run says so
+    tries.append(".option rshunt=1e9\n")
     err = None
     for opt in tries:
         try:
@@ -478,7 +481,7 @@ print osc_steps
         out.append((NCYC / (b - m), NPRE / (m - a)))
     if "osc_steps" not in r:
         raise BenchError(f"{name}: missing osc_steps")
-    res = {"f": out, "steps": int(r["osc_steps"])}
+    res = {"f": out, "steps": int(r["osc_steps"]), "shunts": "rshunt" in opt}
     if power:
         for k in ("i_ring", "i_bias"):
             if k not in r:
@@ -613,7 +616,7 @@ class Judge:
         self.vts = vts                      # the corner's trips and vmid
         self.curves, self.load, self.mid, self.ob = curves, load_lines, mid, ob_guess
         self.real, self.pre = {}, {}        # (band, k) -> f, and its settling check
-        self.steps, self.seconds, self.runs = 0, 0.0, 0
+        self.steps, self.seconds, self.runs, self.shunted = 0, 0.0, 0, 0
 
     def run(self, b, ks, power=False):
         hdr, net_f, wd, vdd = self.args
@@ -629,9 +632,12 @@ class Judge:
             self.seconds += dt
             self.runs += 1
             chk = [abs(fp / f - 1) for f, fp in res["f"]]
+            self.shunted += res["shunts"]
             print(f"real run band {b}, vt {', '.join(f'{self.vts[k]:.4f}' for k in ks)}: "
                   f"{res['steps']} steps, {dt:.0f} s, settling {settle * 1e9:.1f} ns, "
-                  f"check {max(chk) * 100:.4f} %", flush=True)
+                  f"check {max(chk) * 100:.4f} %"
+                  + (" (1 Gohm shunts: no operating point without)" if res["shunts"] else ""),
+                  flush=True)
             if max(chk) <= SETTLE_TOL:
                 break
             settle *= 2
@@ -837,6 +843,7 @@ def main():
         print(f"takeover_bound_pct = {judged['delta'] * 100:.3f}")
         print(f"real_points = {len(jd.real)}")
         print(f"real_runs = {jd.runs}")
+        print(f"real_runs_shunted = {jd.shunted}")
         print(f"real_steps = {jd.steps}")
         print(f"real_seconds = {jd.seconds:.0f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
