@@ -78,6 +78,37 @@ start):
   0.078 V). The -40 C / 0.665 V bias DC found its operating point only with the 1 Gohm
   shunts (plain Newton and gmin stepping failed, ~4 min).
 
+The osc bench at the other corners, the same cells as committed in 069cb1f (they differ
+from the runs above by an RC on the reference amplifier's input, no DC change; tt gave the
+same judged figures), `python3 benches/plot_tuning.py build/osc/tuning_curves_try.png
+--jobs 2` on 9fef26e (benches/osc.py of f33f5bd), 2026-12-22:
+
+| corner | trips (V) | cover (GHz) | overlap | band, vt at 7 GHz | Kv/f (/V) | fine span | ideal code N 10 / 12 / 14 (ratio) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.2215 / 0.4785 | 2.844-11.322 | 323.13 % | 8, 0.3286 V | 0.935 | 17.98 % | 19.28 / 19.64 / 19.42 (1.019) |
+| ss_0p665v_125c | 0.2195 / 0.4515 | 2.066-8.165 | 124.92 % | 2, 0.2997 V | 0.520 | 9.56 % | 33.73 / 33.88 / 36.59 (1.085) |
+| ff_0p735v_m40c | 0.2315 / 0.5035 | 3.888-14.965 | 563.79 % | 16, 0.3631 V | 1.287 | 26.03 % | 13.66 / 13.56 / 13.61 (1.008) |
+
+The codes over the corners span 13.6-36.6 (2.7:1): ss_0p665v_125c asks for more than
+code 31, ff_0p735v_m40c for less than 16. Two corners did not finish:
+- ss_0p665v_m40c: the real run of band 3 found no operating point ("trouble with node
+  xb.enb" after plain Newton, gmin stepping and five nodesets; bands 6 and 0 ran). The
+  bench now tries 1 Gohm shunts last and prints `real_runs_shunted`.
+- ff_0p735v_125c: band 31 at trip_lo did not settle (check 0.140 % after 2 ns, 0.109 %
+  after 4 ns; band 13 0.048 % after 4 ns). A 30 ns scratch run of that deck (/tmp, not a
+  bench): after the ring starts the coarse gates leave their operating point (vbp
+  0.4106 to 0.4061 V over 25 ns and still moving 0.05 mV/ns, vbn 0.2841 to 0.2856 V; the
+  bias alone gives 0.4103 / 0.2841 V), while the short after ring_en holds them to their
+  diodes. Not isolated: a gate current of the running ring's 576 coarse fins would sit
+  across the 150 kohm filter resistor once the short ends, so it needs a look on the
+  cells before these figures are trusted at the hot corners.
+
+Not attempt 2: `python3 benches/osc.py --corner ss_0p665v_m40c` on 96ab496's bench with a
+bias being changed in the work tree (cells/bias.sp sha1 40608698, uncommitted, 2026-12-22
+03:27 UTC; fine current In - Ip): trips 0.2085 / 0.4535 V, cover 2.693-10.517 GHz, overlap
+78.02 %, band 7 at 0.2656 V, Kv/f 0.419 /V, fine span 7.77 %, ideal code 45.30 / 44.48 /
+44.40 (ratio 1.020), no shunts needed (496 s).
+
 What attempt 2 shows: against the fixed window it would still miss (0.180 and 0.505 V);
 the ring now runs faster hot than cold at 0.665 V (band 7 cold, 8 hot: the tilt
 overshoots) and still follows the supply (band 8 to 10 at 125 C from 0.665 to 0.735 V).
