@@ -2,11 +2,13 @@
 """Run a plain bench deck at one corner, outside signoff, as signoff would run it.
 
     python3 benches/lib/rundeck.py benches/blocks/pfd.sp --corner tt_0p70v_25c --cells pfd
+    python3 benches/lib/rundeck.py benches/blocks/bias_span.sp --corner C --cells bias,vco --fold
 
 The deck names the cells it instantiates; this puts the corner's header (models,
 temperature, .param vdd and the corner's params) and cells/NAME.sp ahead of it, runs
 ngspice on one thread in build/rundeck/DECK/CORNER/, and prints the log's 'name = value'
-lines.  It is for designing one block; the signoff benches are in signoff/elaqon.toml.
+lines.  --fold folds parallel unit instances (spice.fold_units: the same circuit at mc = 0)
+for transient decks, which run many times slower unfolded.  It is for designing one block; the signoff benches are in signoff/elaqon.toml.
 """
 import argparse
 import sys
@@ -22,11 +24,21 @@ def main():
     ap.add_argument("--corner", default="tt_0p70v_25c")
     ap.add_argument("--cells", default="", help="comma-separated; default all of cells/")
     ap.add_argument("--param", action="append", default=[], help="NAME=VALUE, overrides")
+    ap.add_argument("--fold", action="store_true", help="fold unit instances (mc = 0 only)")
     a = ap.parse_args()
     deck = Path(a.deck)
     rundir = spice.ROOT / "build" / "rundeck" / deck.stem / a.corner
     cells = [c for c in a.cells.split(",") if c] or None
     hdr, net, _ = spice.corner_files(rundir, a.corner, cells)
+    if a.fold:
+        if any(p.split("=")[0].strip() == "mc" and p.split("=")[1].strip() != "0"
+               for p in a.param):
+            print("FAILED: --fold needs mc = 0")
+            return 1
+        folded, before, after = spice.fold_units(Path(net).read_text())
+        net = Path(net).with_name("cells_folded.spice")
+        net.write_text(folded)
+        print(f"(folded {before} devices into {after})")
     body = deck.read_text().split("\n", 1)
     text = (body[0] + "\n" + f".include {hdr}\n" + "".join(f".param {p}\n" for p in a.param)
             + f".include {net}\n" + (body[1] if len(body) > 1 else ""))
