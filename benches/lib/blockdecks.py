@@ -79,9 +79,12 @@ GRID_FIXED = (0.0, 0.30, 0.40, 0.60)   # vt grid beside the five measured levels
 START_BAND = 16          # the start-up deck's band: the band search's first code
 GATES = ("vbn", "vbp", "vfn", "vfp")   # the ring's starving gates: coarse n, p; fine n, p
 GATE_PROBE = 20e-9       # levels: -/+ 20 nA into a gate (3 mV on a ~150 kohm filter resistor)
-GATE_R_COARSE = 1e3      # a surrogate's series resistance on vbn, vbp: the bias's coarse gates
-                         # sit on the filter capacitor, which takes the ring's kick; its
-                         # ~100-200 kohm resistor is their DC source resistance only
+GATE_R_COARSE = 5        # a surrogate's series resistance on vbn, vbp: the bias's coarse gates
+                         # sit on the 15 pF filter capacitors (~1.5 ohm at 7 GHz), which take
+                         # the ring's kick; their 50 kohm resistor is the DC source resistance
+                         # only.  Through 1 kohm the surrogate's gates followed the kick and
+                         # the ring ran 0.5-1.3 % fast against the real bias (osc bench, the
+                         # same fix: doc/notes/drift-margins.md)
 
 _SLOTS = threading.BoundedSemaphore(int(os.environ.get("ELAQON_JOBS", "2")))
 _FOLD_LOCK = threading.Lock()
