@@ -90,7 +90,7 @@ figure has not been rerun since; CI reprints every figure.
        (``cells/outbuf.sp``).
      - The synchroniser model is on in every ``logic`` bench case (an fb edge within 20 ps
        of a falling refck edge moved 21 ps either way, seeded); case
-       ``sync_model_clean_lock``; the gate bench (issue 7).
+       ``sync_model_clean_lock``; the gate bench (not built yet).
    * - R8
      - False lock with a stalled pump; vtok's offset past the landing margin.
      - high
@@ -130,7 +130,7 @@ figure has not been rerun since; CI reprints every figure.
      - high
      - AC-coupled self-biased slicer, the gate, 2-3 stages; duty-critical devices as unit
        instances (``cells/outbuf.sp``).
-     - The duty bench, 30 seeds at five corners (issue 7; not built, listed in
+     - The duty bench, 30 seeds at five corners (not built, listed in
        ``signoff/pending``).
    * - R13
      - Mismatch in the lock path: unsplit mirrors give a static offset past the near
@@ -155,7 +155,7 @@ figure has not been rerun since; CI reprints every figure.
      - A band held through temperature and supply drift needs vt outside the vtok trips.
      - high
      - First attempt failed (the ring follows its supply about 1:1); the second and third
-       attempts are issue 7.
+       attempts are the bias's second cut (rows P5 and D3 below).
      - ``drift`` bench, rows ``band_drift_low`` and ``band_drift_high`` (pending).
    * - case 2
      - PLACE can step into a band that cannot lock.

@@ -44,7 +44,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-try:                       # python-control is the project's tool for the loop (issue 6, section 3)
+try:                       # python-control is the project's tool for the loop
     import control
 except ImportError:        # pragma: no cover - requirements.txt installs it
     control = None

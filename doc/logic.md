@@ -365,7 +365,7 @@ Runs, on the RTL, harness and cases of commit f29cfa6:
   windows of 64 (agreement within about 2 %), and 16 windows without agreement are a
   failed try, not a search.
 
-## Planted faults (issue 6, section 5)
+## Planted faults
 
 Patches for `patch -p1`, applied to a copy of the project, each saying in its first lines
 that it is a deliberate test bug:
@@ -376,7 +376,7 @@ that it is a deliberate test bug:
   and ss_0p665v_125c with `--strict` (exit 1 on a failed case; signoff/elaqon.toml), not
   by `logic_failures`, which fails without the fault (start_rising_ring_n3, a listed miss:
   doc/notes/logic-start-rising-case-fast-start.md). On a scratch copy of the project with
-  this session's bench (benches/logic.py with --strict) that run passed (9 cases, 75 s)
+  the bench of that day (benches/logic.py with --strict) that run passed (9 cases, 75 s)
   and with the patch failed (6 cases, the three above at both corners); `signoff run` of
   a clone with only this [[fault]] entry judged it caught.
 - `tests/faults/lock_without_count.patch`: lock after NEAR_PRE cycles of near, without the

@@ -32,11 +32,10 @@ sample at 5, 10, 15, 20, 30, 40, 60, 100, 150, 200, 400, 700 and 1000 ns after e
 A ratio of 0 reads a ring too slow to make 12 edges in a 4.5 ns window (the bias not yet
 up). After the one-shot a residual 0.3-0.6 % settles with the filter's own time constant
 (within 0.1 % by 200-400 ns). The coarse corner once the short has opened is at or under
-2.5 MHz, under BW/5 (R11: 3.1 MHz for the lowest BW, 15.7 MHz). Not finished by the end of
-the session: tt_0p70v_25c (the bench at 48581b9 stopped after 38 minutes of CPU, unfinished), ss_0p665v_125c and
+2.5 MHz, under BW/5 (R11: 3.1 MHz for the lowest BW, 15.7 MHz). Not finished in those runs: tt_0p70v_25c (the bench at 48581b9 stopped after 38 minutes of CPU, unfinished), ss_0p665v_125c and
 ff_0p735v_125c (runs of the 5941a63 bench stopped after 30 minutes to free the CPU), and
 the cell before the change (its scratch run at tt stopped unfinished after 20 minutes), so
-no before figure was measured in this session. Earlier scratch decks
+no before figure was measured. Earlier scratch decks
 of the same start at tt (/tmp/analog/su_after.sp, a stopped helper's, the cell without
 the power-down holds): within 1 % at 30 ns, one-shot 28.7 ns, corner 1.59 MHz.
 

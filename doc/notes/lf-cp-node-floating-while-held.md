@@ -89,7 +89,7 @@ real pump off (tt, a direct run of the deck at 5d4d9e1).
 
 ## The planted fault hold_midpoint_undriven with the keeper (not caught)
 
-**Runs** (the lead, 2026-12-21, on a copy of the project at 398e119 with cells/lf.sp as
+**Runs** (2026-12-21, on a copy of the project at 398e119 with cells/lf.sp as
 committed in ceda44b; `python3 benches/lib/rundeck.py DECK --corner ff_0p735v_125c
 --cells lf,lf_fault`, where `lf_fault` is a copy of the lf subcircuit renamed `lff`, with
 the change named below; the decks are not committed). Each deck holds two cells from

@@ -26,12 +26,12 @@ with the corner's own start-up. Two 64-period counts that agree within one resol
 so a ring still rising by less than that per window ends START early (N3's rule as
 built). The bias's own start-up is within 1 % 10-35 ns after en at every corner
 (160 ns at ss_0p665v_125c, where the last 1-2 % comes slowly), so the cells do not meet
-this case's ring; the logic's rule still leaves it exposed. Fixes not tried in this
-session: a third agreeing count, or a longer last START window (each costs cold-start
+this case's ring; the logic's rule still leaves it exposed. Fixes not tried
+yet: a third agreeing count, or a longer last START window (each costs cold-start
 time, whose margin is 0.03-0.35 us over the corners). The case stays in as a listed miss
 (`logic_failures` 1, in `signoff/pending`).
 
-## Second look: the band verdict sits on a 0.006 % edge at tt (session of 2026-12-21, afternoon)
+## Second look: the band verdict sits on a 0.006 % edge at tt (2026-12-21, afternoon)
 
 **Run:** the case alone, `python3 benches/logic.py --only case_start_rising --corners
 tt_0p70v_25c` (parameter files tests/cases/ of the model-bench runs at 04dbdfb), on a
@@ -60,7 +60,7 @@ the case stays in, failing, listed (`logic_failures` 1, signoff/pending). What w
 remove the edge in the product is the bias's tail (the ring within ~0.05 % by the search's
 last trial, ~1 us after en, at every corner): the same tail leaves the real ring 0.25 %
 slow at the search at ss_0p665v_125c (0.9975 at ~0.44 us), where a target within 0.25 % of
-a band's centre would also land one band fast before PLACE. Not attempted in this session.
+a band's centre would also land one band fast before PLACE. Not attempted yet.
 
 **Planted fault:** since logic_failures fails without any fault, the fault
 codes_cleared_at_standby cannot turn it from passing to failing (signoff's faults check

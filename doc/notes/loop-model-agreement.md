@@ -93,7 +93,7 @@ run's own loop.dat and errors.csv). The loop run took 2010 s of wall time.
 The model bench's kick deck at the same cells (`python3 benches/pll.py model`, tt, from
 the same clone) read q_kick +0.0013 fC at code 16 with the pfd's inputs grounded, against
 the loop bench's -1.29 fC at code 21 from its own release deck (vt preset switch, the
-started deck); the two decks' release differ and were not reconciled in this session.
+started deck); the two decks' release differ and were not reconciled.
 
 ## The pump's output node floated while held (fdac86f)
 
@@ -109,7 +109,7 @@ buffer and replica servo followed it. At the release it took ~1.2 fC from vt, an
 pump's first pulses ran strong while vbp re-settled over several ns. The whole deck has the
 same: its vt fell 3.44 mV by 0.95 ns after the release (the tt run's loop/loop.dat), against
 3.45 mV in the pump deck. So the pump deck measured what the deck has; the model carried
-the kick but not the excess. The lead's reading (agreement where the start is negative) fits
+the kick but not the excess. The reading that agreement holds where the start is negative fits
 this: the pump deck reads the excess with fb late (up pulses), and at the ff corners the
 first pulses are down pulses.
 
@@ -203,7 +203,7 @@ runs):
   fit damping -7.41 % and gain -6.38 % against the deck (-10.90 and -6.18 with the line),
   step error 3.88 %. The model's pump has one current per code and direction
   (model/params.py); a charge curve in the offset would be a contract change (model,
-  both benches' pump decks, tests/cases), not made in this session.
+  both benches' pump decks, tests/cases), not made yet.
 
 **The model bench with C2 + c_vt** (`ELAQON_JOBS=1 signoff sim signoff/elaqon.toml model
 --corner tt_0p70v_25c --out build/signoff/model4_tt`, a clone of 2f55961): kick deck

@@ -43,4 +43,4 @@ With the start run of the rerun restart deck also at 0.1 Gohm it found no operat
 --decks-only` at 2e0d82f); start runs now keep 1 Gohm (b9516a1). The same decks-only run
 at b9516a1: lock point rerun at 0.1 Gohm, preset 0.284798 V (0.287737 V from the 1 Gohm
 run), restart deck at 0.1 Gohm, f0 6.99627 GHz (7.00998 GHz before), as the other corners'
-2.6-3.7 MHz under 7.0 GHz. The loop deck itself was not run at b9516a1 in this session.
+2.6-3.7 MHz under 7.0 GHz. The loop deck itself was not run at b9516a1.

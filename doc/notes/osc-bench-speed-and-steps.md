@@ -33,7 +33,7 @@ sweep uses the equivalent capacitance (`load_ceq_ff`, ~0.5 fF at tt), and the la
 (ring, bias, div2 and outbuf together at the 7 GHz band) shows what the two shortcuts
 cost (`fullbias_dev_pct`).
 
-**Later (issue 6):** the surrogate now only finds the bands that set the figures. The
+**Later:** the surrogate now only finds the bands that set the figures. The
 range and overlap figures are judged on those bands rerun with the real bias and the
 real div2 and outbuf inputs. The last run's `fullbias_dev_pct` was a settling artefact
 (`osc-real-bias-settling.md`).

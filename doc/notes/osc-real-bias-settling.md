@@ -1,7 +1,7 @@
 # osc bench: the real runs' operating point at a trip, and the real bias's slow settling
 
-**Runs:** scratch decks under /tmp for the real runs of `benches/osc.py` (issue 6,
-section 6: the range and overlap figures judged with the real bias and the real div2 and
+**Runs:** scratch decks under /tmp for the real runs of `benches/osc.py` (the
+range and overlap figures judged with the real bias and the real div2 and
 outbuf loads), band 3 at tt_0p70v_25c, vt stepped through 0.22, 0.35 and 0.48 V, 3 ns a
 step; the same band on the surrogate (vbn and vbp from the bias DC through 1 kohm, the
 loads as 0.528 fF).

@@ -1,6 +1,6 @@
 # vco + bias: band held over supply and temperature needs vt outside the vtok window (open)
 
-**Run:** `python3 benches/osc.py --corner tt_0p70v_25c --drift` (issue 4, case 1: tt
+**Run:** `python3 benches/osc.py --corner tt_0p70v_25c --drift` (second review, case 1: tt
 process, rspread = cspread = 1, the band for 7.0 GHz picked at each of -40/125 C x
 0.665/0.735 V and held at the other three).
 
