@@ -17,7 +17,7 @@ Every figure comes from this run's own simulations at its corner:
    vmid locate the band for 7.0 GHz (1/f is nearly straight in the bank code); the
    candidates then run at vlo, vmid and vhi, and the band whose 7.0 GHz point lies nearest
    vmid is taken (as the model's lock point is defined). Its counts at vlo and vhi give the
-   pump code by the trim rule (model.linear.trim_code, G0 912, W 256:
+   pump code by the trim rule (model.linear.trim_code, G0 and W of rtl/elaqon_ctrl.sv:
    doc/notes/loop-sizing.md). One more run at the lock point and +-20 mV gives the preset
    vt and the local Kv the model uses there (N1), and the time constant with which the
    ring's frequency follows a vt step (ring_lag_ps: the model's tau_ring).
@@ -87,8 +87,9 @@ TREF = 1 / FREF
 F_TARGET = 7.0e9
 N = 14
 RATIO = (1, 0)           # (ratio1, ratio0) = 10: divide by 7 after the divide-by-2
-G0, W = 912, 256         # the trim rule: code = round(G0/(count_hi - count_lo)), W cycles a
-                         # count (doc/notes/loop-sizing.md; rtl/gaintrim.sv's parameters)
+import modelbench as _mb  # noqa: E402
+G0, W = _mb.rtl_constants()["g0"], _mb.rtl_constants()["w"]   # the trim rule: code =
+                         # round(G0/(count_hi - count_lo)), W cycles a count (rtl/elaqon_ctrl.sv)
 VLO_N, VMID_N, VHI_N = 0.25, 0.35, 0.45   # the force levels at 0.7 V (a share of the supply):
                                           # only to locate the band before levels are read
 VT_STEP = 20e-3          # the band run about the lock point: +-20 mV (N1)

@@ -111,9 +111,10 @@ to 0.330 V).
 
 ### Gain trim (R2, N4)
 
-gain = round(G0/D) = floor((2 G0 + D)/(2 D)), clamped to 1..31, the clamp flagged. G0 =
-912 and W = 256 come from the loop sizing (`doc/notes/loop-sizing.md`: code 16 at the
-largest D, 57). The guard of 80 cycles (160 ns) before each trim count covers five force
+gain = round(G0/D) = floor((2 G0 + D)/(2 D)), clamped to 1..31, the clamp flagged. W = 256
+comes from the loop sizing (`doc/notes/loop-sizing.md`); G0 = 830 (912 with the first-cut
+bias) centres the trimmed loops with the second-cut bias so that the worst bias seeds stay
+inside 15-30 MHz (design review D11, `doc/notes/bias-second-cut.md`). The guard of 80 cycles (160 ns) before each trim count covers five force
 time constants (28.3 ns at most) and vt within 1 mV of vf (147 ns at ss_0p665v_125c,
 `doc/notes/lf-force-time-constant.md`). The model's `trim_code` rounds halves to even
 (Python's round) and returns 31 for D <= 0; the logic rounds halves up and treats D <= 0

@@ -14,13 +14,10 @@ which writes it as `params.json` in its run folder before it runs the model.
 
 For C in tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. Each file's `source` field
 names the mode, the commit its cells and decks came from, and the time. The files now
-committed are the `params.json` of the model-bench runs made for the README's results
-(runs T: a clone of commit 2f55961, whose `source` field names it; C2 now holds the vt
-node's own capacitance, measured by the kick deck). They are test
-inputs, kept fixed so that the logic bench needs no transistor run; regenerate them when
-the cells or the decks change, and commit them with that change.
-
-They predate the second-cut bias (ring_en, the fine gates vfn and vfp) and the start-up
-deck run to 3 us: their start-up curves end at 1 us, 0.9990-0.9996 of the settled ring,
-and the plant now reads a curve against the settled operating point, not renormalised to
-its last sample, so those rings step to 1 after 1 us. Regenerate them from the new cells.
+committed are the `params.json` of the model-bench runs on a clone of commit 038cd91 (the
+second-cut bias with its vt transconductor at 0.7 kohm; `source` names it). The cells of
+this commit differ from 038cd91's in the bias alone: the vtok comparators' mirror loads as
+in the first cut (038cd91 had them in units) and no restart short on ring_en; of the
+fields here those touch the vtok trips (a few mV) and the restart deck's figures. They
+are test inputs, kept fixed so that the logic bench needs no transistor run; regenerate
+them when the cells or the decks change, and commit them with that change.
