@@ -1,4 +1,4 @@
-# noise: the bias's noise set the jitter estimate (first cut 3.78 of 3.90 ps; second cut 0.68 of 1.21 ps)
+# noise: the bias's noise set the jitter estimate (first cut 3.78 of 3.90 ps; second cut 0.55 of 1.16 ps)
 
 ## Before: the first-cut bias
 
@@ -67,6 +67,31 @@ The rest comes from the fine path, which is inside the loop and unfiltered by de
 Nfd, Nfc, Rin: 0.48 ps in rss), and from Rfn's own 4kTR at vbn (50 nV/rtHz up to
 212 kHz). Options: the fine diodes at more current or a smaller copy ratio; Rfn lower
 with Cfn larger for the same pole.
+
+## The cells of the README's runs U2 (commit 038cd91)
+
+**Run:** `ELAQON_JOBS=1 signoff sim signoff/elaqon.toml model --corner tt_0p70v_25c` on a
+clone of 038cd91 (2026-12-22; the fine path's transconductor on 64 fins through 0.7 kohm
+with a ~23 uA standing share, the coarse filter 50 kohm x 15 pF, G0 912). Band 10, trimmed
+code 18.
+
+| source (ps, an estimate) | runs U2 |
+|---|---|
+| total | 1.163 |
+| code -1 / +1 | 1.192 / 1.137 |
+| ring | 0.686 |
+| bias | 0.545 |
+| R1 / pump | 0.671 / 0.269 |
+| pfd / divider / refbuf / outbuf | 0.228 / 0.077 / 0.055 / 0.011 |
+
+The bias's largest devices (unit groups folded): the vfp diode Nfl 0.289 ps, the vfn diode
+Nfd 0.193, Rin 0.192, the fine copy Nfc 0.164, the coarse filter's Rfn 0.161: the filter
+resistor's share fell with 50 kohm (from 0.318 ps at 150 kohm). The bias's 0.545 ps is
+still a little over its 0.5 ps share; the total is within the 1.5 ps aim. The plot
+`doc/plots/phase_noise.png` is this run's (`noise.py --replot` on its
+`jitter_estimate.json`, its title names the run). The cells of the README's CI run differ
+from 038cd91's in the vtok comparators' loads, the restart short (gone) and G0 (830): the
+estimate in that run is the README's figure.
 
 ## Two failures of the decks on the way (fixed)
 
