@@ -24,8 +24,7 @@ README's runs U).
 - **Matching (D2).** Iref = Vx/Rb with Vx a ladder ratio of vdd (the gain trim's ratio
   argument needs Vx, vf and the vtok trips from one ladder): OTA1's pair 32 unit instances
   a side, its load 16, the pass and the iref copy 32 each, every group on one source
-  resistor (0.12 V). The coarse reference's diodes and OTA2 are unit instances too; the
-  vtok comparators' mirror loads, single 2-fin devices before, are 8 units a side.
+  resistor (0.12 V). The coarse reference's diodes and OTA2 are unit instances too.
 - **Supply and temperature (D3, drift attempts 2 and 3).** The coarse current comes from a
   current-mode MOS reference (OTA2 holds two branches' tops equal: diode a, 8 units, beside
   R2a; R1 in series with diode b, 64 units, beside R2b), I = dVgs/R1 + Vgs_a/R2. It takes
@@ -60,11 +59,68 @@ README's runs U).
    resistor, and that drop builds up with the filter's own time constant once the short
    opens. Fix: 50 kohm x 15 pF (the same pole, a third of the drop) and the start short
    held past the calibration; at a restart, the 0.28 us short covers the relock.
-4. **A complementary fine path (In - Ip) cut the fine span at the slow hot corner** (scratch
-   decks at band 9, tt spreads: ss_0p665v_125c 7.35 % against 11.07 % with In alone, with
-   the standing current at ~140 uA): kept In alone, with a standing share of ~48 uA so that
-   the fine devices still carry ~30 % of the ring's current at vmid.
+4. **The fine span (Kv (vhi - vlo)/f) fell at the slow hot corner** (scratch decks of
+   `benches/blocks/bias_span.sp`'s kind at band 9 with tt's spreads, the conditions'
+   models, temperature and supply): In alone with an 18 uA standing share and Rin 1 kohm,
+   11.1 % at ss_0p665v_125c and 37.7 % at ff_0p735v_m40c; a complementary In - Ip with a
+   ~140 uA standing share, 7.4 % and 31.3 %; In alone with a 48 uA standing share, 8.9 %
+   and 32.0 %. The ring's own gain on its current falls at the slow hot corner (it is less
+   starved there) and every standing microamp dilutes the fine current. The model bench
+   on those cells trimmed code 31 (clamped) at ss_0p665v_125c. Fix (038cd91): In alone on
+   64 fins through 0.7 kohm with a ~23 uA standing share: 15.2-34.0 % over the five
+   corners' own spreads at band 9 (`bias_span.sp`), the fine devices carrying 26-39 % of
+   the ring's current at vmid (34 % at tt).
+5. **A restart short on ring_en stepped the coarse gates at every restart** (the loop bench
+   on a clone of 038cd91, runs U2: ff_0p735v_125c missed lock by 35.28 ps, model agreement
+   60.87 %; the deck's phase error moved to -35 ps at 60 ns while the model's stayed near
+   +5 ps). At the DC operating point the short is open and the coarse gates sit below
+   their diodes by the gate leakage times 50 kohm; the restart short closes when the
+   deck's ring_en rises and steps them to the diodes' level, a ~0.1 % frequency step at
+   the hot corners. Fix (62769cc): no restart short. The same loop bench on a clone
+   with only the restart short taken out (ff_0p735v_125c): lock 7.35 ps, model agreement
+   2.20 %, fits -2.1 / -5.0 %. ring_en stays a port of the bias, not used inside, so that
+   the top and the benches keep their wiring; it goes at the next port change.
+6. **The vtok comparators' loads in units left one seed's high trip unread** (the drift
+   bench on the clone of 038cd91 at ss_0p665v_125c and ff_0p735v_125c: 'vtok crosses
+   vdd/2 1 times up, 0 down' for one of 30 seeds): loads back to the first cut's single
+   2-fin devices (62769cc); the trips' sigma (19-26 mV, 30 seeds at tt on 069cb1f's
+   cells) stays open.
+7. **Start-up speed** (scratch start-up decks at five corners): without the 27 ns kick on
+   OTA2, or with a boost branch of four times the coarse current, the coarse gates settled
+   no faster than with the kick alone (vbp still 3-7 mV off its level 300 ns after en at
+   the slow corners); kept the kick. The model bench's cold start reads 3.11 us at
+   ss_0p665v_125c and 3.14 us at ff_0p735v_125c in runs U2 (2.97 and 2.73 with the first
+   cut): open.
 
 ## Figures
 
-Filled from the runs below.
+The README's table holds the figures of the CI run on 0ed4d36 (cells of 62769cc, G0 830).
+The runs U2 (each bench and corner by `ELAQON_JOBS=1 signoff sim signoff/elaqon.toml BENCH
+--corner C` on a clone of 038cd91: the restart short and the vtok unit loads still in,
+G0 912) gave, where they finished:
+
+| figure | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
+|---|---|---|---|---|---|
+| loop phase_error_ps | 5.785 | 7.453 | 20.261 | 35.280 | 6.759 |
+| loop step_error_pct | 3.55 | 20.39 | 7.99 | 60.87 | 1.55 |
+| loop power_mw | 1.634 | 1.200 | 1.402 | 2.081 | 2.261 |
+| model bw_mhz (N 10-14) | 25.19-28.52 | 22.56-28.51 | 22.85-29.63 | 27.84-30.04 | 26.88-28.05 |
+| model bw_mc_min / max | 23.07 / 30.66 | 20.96 / 30.36 | 20.73 / 32.02 | 26.20 / 32.32 | 24.44 / 30.42 |
+| model lock_us | 2.766 | 3.110 | 2.796 | 3.144 | 2.708 |
+| model relock_ns | 100 | 100 | 140 | 78 | 86 |
+| osc cover_lo / hi, overlap | 2.93 / 11.89, 376.7 % | 2.04 / 8.30, 182.9 % | timed out | undecided | 4.20 / 16.38, 650.8 % |
+| drift margins low / high (mV) | +17.85 / -158.39 | failed (a trip seed) | failed | failed (a trip seed) | not finished |
+
+At tt in runs U2: jitter 1.163 ps (bias 0.545), 1.192 / 1.137 ps at the trimmed code -1 /
++1, Iref sigma 3.9 % over 30 seeds (the model bench's bias_mc deck at tt on 069cb1f's
+cells: 4.58-5.35 uA). The bw_mc maxima over 30 MHz led to G0 830 (D11): bandwidth scales
+with G0 at a given code, so 830/912 takes 32.3 MHz to ~29.4 MHz.
+
+The drift at tt (the drift bench above): the pairs that miss hold band 11, picked at
+0.735 V, at 0.665 V (vt 0.43 V at -40 C and 0.58 V at 125 C against a high trip less three
+sigma of ~0.37 V); the ring on a fixed band and a vt at the ratio vmid still moves +6 to
++8 % for +10 % of vdd (scratch `bias_span.sp` decks at tt's process: 6.74 -> 7.15 GHz at
+-40 C, 6.70 -> 7.27 GHz at 125 C), against -0.5 % and +1.7 % from -40 to 125 C at 0.665
+and 0.735 V. The temperature tilt holds; the supply does not: the fine current at vt a
+ratio of vdd rises with vdd (~4 %), and the reference's copy ~2-7 %. Next: a fine path
+referred to vmid, and the reference's copy cascoded.
