@@ -15,8 +15,8 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
                   +-> [ pfd ] ----------------> [ cp ] -----------> [ lf ] -----+--------+
                        ^  | near, rst  up/dn     ^ iref, gain[4:0]      ^ hold  | vt     |
                        |  +--> logic             |  pump_en             | force,vf       v
-                       |                      [ bias ]  <----------------+----- vt   vbn, vbp
-                       |                       vf, vtok --> logic                       |
+                       |                      [ bias ]  <----------------+----- vt  vbn,vbp (coarse,
+                       |                       vf, vtok --> logic            filtered) vfn,vfp (fine)
                        | fb                                                             v
                        +--- [div567] <-ck2- [ div2 ] <-------- ck ------------------ [ vco ] band[4:0], ring_en
                   fb --> logic  ratio, div_arm                                          |
@@ -25,17 +25,16 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
  pump_en, pfd_rst, hold, force, fsel, out_en out; registers CTRL, BAND, STATUS, CODES
 ```
 
-This release: the logic, the model and the model bench are built; the whole transistor
-loop settles from a 60-80 ps starting error and locks within 10 ps at every corner
-(`lock_corners`, 2.6-9.4 ps), started from the whole deck's own lock point
-(`doc/notes/loop-lock-corners-ff-tail.md`); the sampled model follows it within 20 % at
-every corner (`model_agreement`) and its fitted loop gain within 10 %; bandwidth, peaking,
-cold start, relock, power, spur and jitter are met at their corners. Unmet, with reasons in
-`signoff/pending`: the model's fitted damping at tt (-10.90 %, the pump's charge is not
-straight in the offset), one logic case whose band verdict is out of reach within the
-cold-start row, the planted hold-path fault (out of reach since the lf's keeper holds the
-midpoint's neighbour; the force-path fault guards the held charge), the drift rows; not
-built yet: the duty and gate benches and the logic's flow.
+This release: the bias's second cut (`cells/bias.sp`, `doc/notes/bias-second-cut.md`). The
+ring's coarse current comes from a self-biased MOS reference that does not follow vdd and
+is tilted with temperature, and is filtered at the ring's gates after its last diodes
+(212 kHz at tt); the fine current (26-39 % of the ring's at vmid) runs on separate starving
+devices (`vfn`, `vfp`); Iref's reference is built of unit instances. The jitter estimate
+falls from 3.90 to @JITTER@ ps at tt (the bias's share from 3.78 to @JBIAS@ ps), Iref's
+sigma from 29 % to 2.8-4.1 %, and the new rows on bandwidth under the bias's mismatch are
+measured at every corner. Unmet, with reasons in `signoff/pending`: @UNMET@. Not built yet:
+the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the duty
+and gate benches and the logic's flow.
 
 ## Results
 
