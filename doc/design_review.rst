@@ -3,7 +3,8 @@ Elaqon design review
 
 The project's one review file. It holds every finding of the architecture's reviews
 (the requirement's design review, ``design-review.md``: the first round R1-R14, the second
-round's cases 1 and 2 and N1-N5), each with the failing case, its severity, the fix built
+round's cases 1 and 2 and N1-N5, the third round's D1-D4 and D11 and the changed plan's P1,
+P3 and P5; D5-D10, P2 and P4 come with the output, exit and logic work), each with the failing case, its severity, the fix built
 or the reason there is none, and the test or run that covers it. Severity: *high* breaks a
 row of the specification or the loop's lock; *medium* eats a row's margin or breaks a mode
 (standby, recovery, a ratio); *low* costs time or clarity only.
@@ -12,7 +13,10 @@ row of the specification or the loop's lock; *medium* eats a row's margin or bre
 quoted; a finding whose covering run has not been made says so. "Runs S" are the loop
 and model bench runs of the README's results table (cells with the lf's cp-node keeper,
 commits fdac86f and ceda44b); "runs R" the earlier ones (cells of commit 04dbdfb), where a
-figure has not been rerun since; CI reprints every figure.
+figure has not been rerun since; CI reprints every figure. The third round's rows quote
+the CI run of 0ed4d36 (the README's results, the second-cut bias of 62769cc) and the
+"runs U2" (each bench and corner by ``signoff sim`` on a clone of 038cd91, the second cut
+before its restart short was removed).
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +126,10 @@ figure has not been rerun since; CI reprints every figure.
      - high
      - Coarse current RC-filtered and kept on in standby; fine path degenerated; the pump's
        own iref.
-     - The jitter estimate by source lists the bias (``model`` bench at typical: 3.90 ps
-       in all, runs T; the bias dominates, ``doc/notes/noise-bias-dominates.md``: its
-       reduction is open); the osc bench prints the gains on vbn and vbp.
+     - The jitter estimate by source lists the bias (``model`` bench at typical: 1.219 ps
+       in all, the bias 0.582 ps, in the CI run of 0ed4d36; 3.90 / 3.78 ps with the first
+       cut, ``doc/notes/noise-bias-dominates.md``); the osc bench prints the gains on vbn,
+       vbp, vfn and vfp. See D1.
    * - R12
      - Duty at 7 GHz under 20 mV per device.
      - high
@@ -156,7 +161,7 @@ figure has not been rerun since; CI reprints every figure.
      - high
      - First attempt failed (the ring follows its supply about 1:1); the second and third
        attempts are the bias's second cut (rows P5 and D3 below).
-     - ``drift`` bench, rows ``band_drift_low`` and ``band_drift_high`` (pending).
+     - ``drift`` bench, rows ``band_drift_low`` and ``band_drift_high`` (pending; P5).
    * - case 2
      - PLACE can step into a band that cannot lock.
      - high
@@ -217,3 +222,76 @@ figure has not been rerun since; CI reprints every figure.
      - high
      - Target W in both (``rtl/bandsearch.sv``, ``rtl/lockdet.sv``, ``doc/logic.md``).
      - ``logic`` bench case ``place_target_n5`` (counts 239 and 282 give 0.329 V).
+   * - D1
+     - Jitter rests on the trimmed code: the first-cut bias gave 3.4-3.7 ps of 3.90 ps at tt;
+       its only filter sat before the diodes that the ring copied 48:1.
+     - high
+     - Second-cut bias (``cells/bias.sp``, ``doc/notes/bias-second-cut.md``): the coarse
+       current filtered at the ring's gates after its last diodes (50 kohm x 15 pF,
+       212 kHz at tt); the fine current on separate 96-fin starving devices (``vfn``,
+       ``vfp``) copied 4:1 from diodes of ~140 uA.
+     - ``model`` bench at tt: jitter by source and at the trimmed code -1 and +1 (rows
+       ``jitter``, ``jitter_code_lo``, ``jitter_code_hi``): 1.219 ps, 1.255 / 1.187 ps at the code -1 / +1, the bias 0.582 ps and the ring 0.718 ps (the CI run of 0ed4d36 (README));
+       ``doc/plots/phase_noise.png`` and ``doc/notes/noise-bias-dominates.md`` (runs U2:
+       1.163 ps, the bias 0.545 ps).
+   * - D2
+     - Iref's reference of single devices: sigma 29 % over 10 seeds at tt; bandwidth moves
+       with it.
+     - high
+     - OTA1's pair (32 a side), load (16), pass and copy (32 each, shared source resistors)
+       as unit instances.
+     - ``model`` bench's ``bias_mc`` deck (mc_seeds seeds at each corner): Iref sigma
+       2.8-4.1 % at the five corners (runs U2); rows ``bandwidth_mc_low`` and
+       ``bandwidth_mc_high`` at the worst Iref seeds: 18.7-23.0 / 27.6-29.2 MHz at the five corners (the CI run of 0ed4d36 (README)).
+   * - D3
+     - Drift: the coarse current was 7 Vx/Rb with Vx a ratio of vdd.
+     - high
+     - The coarse current from a self-biased MOS reference (I = dVgs/R1 + Vgs/R2), tilted
+       with temperature by the share of dVgs/R1 (43 %); Iref, vf and vtok stay ladder ratios.
+     - ``drift`` rows (second and third attempts, as margins, P5): margins low / high -31.5 / -177.8 mV at tt and -58.6 / -124.8 mV at ff_0p735v_m40c, not measured at the other three corners (the CI run of 0ed4d36 (README)); attempt 2 (069cb1f's cells) -110.7 / -131.9 mV at tt. The tilt holds
+       the ring within -0.5/+1.7 % from -40 to 125 C at a fixed band; the supply still moves
+       it +6 to +8 % for +10 % (``doc/notes/bias-second-cut.md``): open, pending.
+   * - D4
+     - Start-up tail: the ring 0.25 % slow at the search at ss_0p665v_125c.
+     - high
+     - A start-up that stays plus a 27 ns kick on the coarse reference, and the coarse
+       filters shorted for ~5 us after en, so that the calibration reads a ring on gates
+       that follow their diodes (~45 ns).
+     - ``model`` bench's start-up deck to 3 us against the settled operating point
+       (``startup_ratio_*``, ``startup_t_1pct_ns``): within 1 % 80-250 ns after en over the corners, within 0.05 % from 275 ns at tt (the CI run of 0ed4d36 (README)); row ``cold_start``: 2.71-2.80 us at three corners, 3.120 / 3.154 us at ss_0p665v_125c / ff_0p735v_125c (unmet, ``signoff/pending``);
+       ``logic`` case ``start_rising_ring_n3`` (listed miss, its third look is this start).
+   * - D11
+     - Bandwidth's top margin smaller than the model's own gain error.
+     - medium
+     - G0 830 (was 912): the trimmed loops centred so that the worst bias seeds stay inside
+       15-30 MHz (``rtl/elaqon_ctrl.sv``).
+     - ``model`` rows ``bandwidth``, ``bandwidth_mc_low``, ``bandwidth_mc_high``: 20.6-27.0 MHz at five corners and each N, the bias seeds 18.7-29.2 MHz (the CI run of 0ed4d36 (README); 30.4-32.3 MHz at four corners with G0 912 in the runs U2).
+   * - P1
+     - Separate fine devices can only add current: the fine span and the trim's ideal code
+       spread over the corners.
+     - high
+     - The fine devices carry 26-39 % of the ring's current at vmid (34 % at tt): a
+       standing share of the coarse current plus In(vt) on 64 fins through 0.7 kohm. The
+       gain code stays 5 bits: the trimmed codes stay inside 1-31 (trimmed codes at N 14 16 / 30 / 20 / 17 / 12 over the corners, the CI run of 0ed4d36 (README)).
+     - ``osc`` bench prints ``fine_span_pct`` and ``ideal_code_n10/12/14``;
+       ``benches/blocks/bias_span.sp`` (15.2-34.0 % at band 9 over the corners); the model
+       bench prints the trimmed code and its gain error. Open: the span still spreads 2.2:1
+       (the ring's own gain on its current falls at the slow hot corner).
+   * - P3
+     - The gate filter's slow tail and the starving gates' charge at ring restarts.
+     - high
+     - Start: the short above. Restarts: a restart short on ring_en was built and removed,
+       because at the hot corners it stepped the gates by the gate leakage's I R at every
+       restart (the whole loop at ff_0p735v_125c missed lock by 35.28 ps with it, 7.35 ps
+       without; ``doc/notes/bias-second-cut.md``); the 15 pF takes the ring's kick.
+     - Start-up deck (D4); rows ``relock``: 94-152 ns (the CI run of 0ed4d36 (README)); the bias + vco ``ring_restart`` deck
+       (``benches/lib/blockdecks.py``, not in the bench's run: ~13 minutes a corner) is
+       open, and the model's exit does not take its offset.
+   * - P5
+     - The drift rows judged fixed 0.22/0.48 V against trips that are ratios of vdd.
+     - high
+     - Margins to each condition's own trips less three sigma of the comparators' offset
+       (measured over mc_seeds seeds), the band picked at the ratio vmid
+       (``benches/osc.py --drift``, ``doc/notes/drift-margins.md``); the osc bench judges
+       coverage and overlap at each corner's own trips.
+     - ``drift`` rows ``band_drift_low`` and ``band_drift_high`` in mV: margins low / high -31.5 / -177.8 mV at tt and -58.6 / -124.8 mV at ff_0p735v_m40c, not measured at the other three corners (the CI run of 0ed4d36 (README)); attempt 2 (069cb1f's cells) -110.7 / -131.9 mV at tt.

@@ -30,9 +30,9 @@ ring's coarse current comes from a self-biased MOS reference that does not follo
 is tilted with temperature, and is filtered at the ring's gates after its last diodes
 (212 kHz at tt); the fine current (26-39 % of the ring's at vmid) runs on separate starving
 devices (`vfn`, `vfp`); Iref's reference is built of unit instances. The jitter estimate
-falls from 3.90 to @JITTER@ ps at tt (the bias's share from 3.78 to @JBIAS@ ps), Iref's
+falls from 3.90 to 1.22 ps at tt (the bias's share from 3.78 to 0.58 ps; 1.26 / 1.19 ps at the trimmed code -1 / +1), Iref's
 sigma from 29 % to 2.8-4.1 %, and the new rows on bandwidth under the bias's mismatch are
-measured at every corner. Unmet, with reasons in `signoff/pending`: @UNMET@. Not built yet:
+measured at every corner. Unmet, with reasons in `signoff/pending`: the whole loop's lock at three corners and the model's agreement at tt (the coarse filter's slow offset after the ring starts), the model fits at the cold corners, cold start at the hot corners, range at ss_0p665v_m40c (no bias operating point from vt = 0 V), the drift rows (third attempt). Not built yet:
 the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the duty
 and gate benches and the logic's flow.
 
@@ -44,88 +44,84 @@ of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed 
 release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
 reasons, and CI prints that list.
 
-Runs "T" below: `signoff sim signoff/elaqon.toml BENCH --corner C` (ELAQON_JOBS=1), each
-corner on its own, 2026-12-21. The loop bench at tt_0p70v_25c, ss_0p665v_125c,
-ff_0p735v_125c and ff_0p735v_m40c on a clone of 17228b4 (the preset from the whole deck's
-own restart run; the vt node's capacitance counted); at ss_0p665v_m40c on a clone of
-a7aa425, whose one change (a whole deck that finds no operating point from its start run
-retries from the restart deck's) only that corner met. The model bench at all five corners
-on a clone of 2f55961 (the same decks, and the noise decks' edge reader that takes a kick's
-glitch out). The cells are the same in all. The CI run of 4d88b53 (`.ci/run` on a clean
-clone, 2026-12-21, 5427 s) reprinted every loop and model figure of this table unchanged.
+Run "CI": `.ci/run` on a clean clone of commit 0ed4d36 (`git clone` of the project,
+`HOME=$(mktemp -d) bash .ci/run`, started 2026-12-22 05:08 UTC; its spec check took
+3340 s), the cells of 62769cc (the second-cut bias without a restart short, G0 830). The
+commits after 0ed4d36 change docs, plots and `signoff/pending` only.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 7.640 | 9.410 | 2.634 | 6.897 | 6.133 |
-| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.325 | 0.903 (not judged) | 1.120 (not judged) | 1.598 (not judged) | 1.947 (not judged) |
-| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -73.3 (not judged) | -77.8 | -69.5 | -66.9 (not judged) | -63.7 (not judged) |
-| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 4.08 | 3.88 | 9.10 | 7.07 | 1.79 |
-| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -6.18 | -8.77 | +6.20 | +8.09 | +2.50 |
-| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -10.90 **unmet** | -4.60 | -2.41 | +0.66 | -3.00 |
-| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 26.3 / 27.7 / 25.9 | 27.9 / 25.9 / 26.2 | 24.4 / 26.3 / 27.1 | 27.4 / 26.6 / 27.5 | 28.1 / 25.9 / 26.6 |
-| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.73 / 0.71 / 0.74 | 0.84 / 0.73 / 0.74 | 0.77 / 0.74 / 0.73 | 0.75 / 0.76 / 0.75 | 0.94 / 0.99 / 0.97 |
-| cold_start: lock_us (<= 3.0 us) | model + RTL | 2.790 | 2.972 | 2.806 | 2.734 | 2.650 |
-| relock: relock_ns (<= 200 ns) | model + RTL | 86 | 58 | 120 | 44 | 78 |
-| jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 3.90 | - | - | - | - |
-| fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -226.9 | - | - | - | - |
-| (diagnostic) band and pump code at N 14, loop bench | schematic | 9 / 21 | 1 / 31 | 6 / 31 | 11 / 16 | 21 / 17 |
-| (diagnostic) band and trimmed code at N 14, cold start | model + RTL | 9 / 21 | 1 / 31 | 6 / 31 | 11 / 15 | 21 / 17 |
-| logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 1 **unmet** (start_rising_ring_n3 at tt) | (in the tt cell) | - | - | (in the tt cell) |
+| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 23.44 **unmet** | 10.18 **unmet** | 26.36 **unmet** | 7.66 | 5.00 |
+| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.636 | 1.202 (not judged) | 1.401 (not judged) | 2.087 (not judged) | 2.260 (not judged) |
+| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -52.9 (not judged) | -68.8 | -53.0 | -64.4 (not judged) | -61.8 (not judged) |
+| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 23.45 **unmet** | 2.90 | 17.87 | 2.18 | 2.82 |
+| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | +1.94 | -3.55 | +14.87 **unmet** | -1.52 | +4.94 |
+| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | +7.64 | -3.34 | +11.28 **unmet** | -5.52 | -14.77 **unmet** |
+| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 25.6 / 25.3 / 22.2 | 26.9 / 21.5 / 21.8 | 27.0 / 20.6 / 21.0 | 26.6 / 24.5 / 25.0 | 25.4 / 25.7 / 24.7 |
+| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.72 / 0.73 / 0.78 | 0.69 / 0.64 / 0.64 | 0.71 / 0.83 / 0.82 | 0.73 / 0.77 / 0.76 | 0.98 / 0.98 / 1.00 |
+| bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 20.3 / 27.6 | 19.9 / 28.6 | 18.7 / 29.2 | 23.0 / 28.7 | 22.5 / 27.9 |
+| (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.43 | 4.12 | 2.85 | 3.84 |
+| cold_start: lock_us (<= 3.0 us) | model + RTL | 2.778 | 3.120 **unmet** | 2.804 | 3.154 **unmet** | 2.712 |
+| relock: relock_ns (<= 200 ns) | model + RTL | 116 | 106 | 152 | 96 | 94 |
+| jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 1.219 | - | - | - | - |
+| jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.255 / 1.187 | - | - | - | - |
+| (by source, tt) ring / bias / R1 / pump / pfd / div / refbuf / outbuf, ps | model, estimate | see below | - | - | - | - |
+| fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -236.1 | - | - | - | - |
+| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.943 | 2.078 | **not measured** | 3.811 | 4.211 |
+| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.877 | 8.288 | **not measured** | 13.177 | 16.365 |
+| band_overlap, overlap_pct (>= 25) | schematic | 367.7 | 145.4 | **not measured** | 450.1 | 644.8 |
+| (diagnostic) fine span Kv (vhi - vlo)/f at 7 GHz, % / the trim's ideal code at N 10-14 | schematic | 19.5 / 16.3-16.8 | 10.7 / 27.7-30.6 | - | 18.8 / 17.2-17.5 | 27.7 / 11.2-11.7 |
+| band_drift_low, drift_margin_low_mv (>= 0) | schematic | -31.5 **unmet** | **not measured** | **not measured** | **not measured** | -58.6 **unmet** |
+| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -177.8 **unmet** | **not measured** | **not measured** | **not measured** | -124.8 **unmet** |
+| (diagnostic) band and pump code at N 14, loop bench | schematic | 10 / 17 | 3 / 31 | 7 / 21 | 15 / 18 | 20 / 12 |
+| (diagnostic) band and trimmed code at N 14, cold start | model + RTL | 10 / 16 | 3 / 30 | 7 / 20 | 15 / 17 | 20 / 12 |
+| logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 | false_lock: false_locks (0) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 
-Range and overlap (`osc`, schematic, the real bias, div2 and outbuf inputs): the osc bench
-in the CI run of commit 08c296c (`.ci/run` on a clean clone, 2026-12-21; the same cells as
-the runs T but the lf, which the osc and drift benches do not use; the CI run of ec5d022
-reprinted them unchanged):
-
-| row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
-|---|---|---|---|---|---|
-| range_low, cover_lo_ghz (<= 5.0) | 2.915 | 1.913 | 2.524 | 3.236 | 4.497 |
-| range_high, cover_hi_ghz (>= 7.0) | 11.503 | 7.875 | 10.242 | 11.838 | 16.127 |
-| band_overlap, overlap_pct (>= 25) | 324.77 | 185.95 | 141.42 | 532.60 | 510.82 |
-
-The project's drift rows (second review, case 1: a band picked at one temperature or
-supply extreme of the corner's process, held at the others; `drift`, schematic), the same
-CI run of 08c296c (reprinted unchanged by the CI run of ec5d022):
-
-| row (limit) | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
-|---|---|---|---|---|---|
-| band_drift_low, drift_vt_min_v (>= 0.22) | 0.217 **unmet** | 0.169 **unmet** | 0.039 **unmet** | 0.318 | 0.221 |
-| band_drift_high, drift_vt_max_v (<= 0.48) | 0.714 **unmet** | 0.761 **unmet** | 1.370 **unmet** | 0.412 | 0.664 **unmet** |
+Jitter at tt by source (the CI run): ring 0.718, bias 0.582, the rest as in
+`doc/notes/noise-bias-dominates.md` (its runs U2 split: R1 0.671, pump 0.269, pfd 0.228,
+divider 0.077, refbuf 0.055, outbuf 0.011 ps). The first cut's estimate was 3.90 ps, the
+bias 3.78 ps of it.
 
 Notes on the table:
 - Lock: the whole transistor loop at N 14 from preset codes (the pump code the trim rule
   gives from the bench's own band runs), a starting phase error of 60-80 ps, the largest
-  reference-to-feedback offset over the last 64 of 80 comparisons. `lock_typical` is the
-  tt cell; `lock_corners` every cell.
+  reference-to-feedback offset over the last 64 of 80 comparisons. The misses: the coarse
+  gates sit on a 0.75 us filter, and what the ring's start leaves on them is a slow
+  frequency offset that the 160 ns deck still carries (at tt: deck 17 ps, model 2.6 ps at
+  150 ns). A restart short on ring_en removed it at tt (5.79 ps in the runs U2 on 038cd91)
+  but stepped the gates by the gate leakage's I R at the hot corners (35.28 ps at
+  ff_0p735v_125c); without it ff_0p735v_125c reads 7.66 ps. Both are in
+  `doc/notes/bias-second-cut.md`; the model does not yet carry the offset.
 - Bandwidth and peaking: the closed loop of `model.linear` at the code and vt that the RTL's
-  own cold start (cocotb against the model) trimmed and locked, at N 10 / 12 / 14.
-- Cold start and relock: the RTL against the model with the worst of 30 seeds' pump pair
-  (up/down mismatch worst 6.0-8.5 % over the corners), from enable (band search and trim
-  included) and from standby exit after 10 us, to phase within 10 ps, held.
+  own cold start (cocotb against the model) trimmed and locked, at N 10 / 12 / 14; the
+  bias-seed rows scale the pump by the lowest and highest Iref of 30 seeds (the trim
+  divides out Kv, not Iref). G0 is 830 (was 912) so that those stay under 30 MHz (D11).
+- Cold start and relock: the RTL against the model with the worst of 30 seeds' pump pair,
+  from enable (band search and trim included) and from standby exit after 10 us, to phase
+  within 10 ps, held. Cold start misses at the hot corners (cause in `signoff/pending`).
 - Jitter and the figure of merit are estimates at tt (impulse sensitivity from charge
   kicks, device noise from `.noise`, each source through the sampled loop, 10 kHz to
-  100 MHz at 7.0 GHz); the power in the figure of merit is the block decks' total at
-  7.0 GHz (1.332 mW), stated as such. By source, the bias's noise dominates
-  (`doc/notes/noise-bias-dominates.md`).
-- The logic rows: `python3 benches/logic.py` (cocotb on Icarus, the RTL against the model
-  with the parameters of tt, ss_0p665v_125c and ff_0p735v_m40c in `tests/cases/`, written
-  by the runs T), run on commit 2f55961 with those files in two parts (`--corners
-  tt_0p70v_25c,ss_0p665v_125c`: 61 cases; `--corners ff_0p735v_m40c`: 18 cases), one
-  failure in all, listed in `signoff/pending`
-  (`doc/notes/logic-start-rising-case-fast-start.md`).
+  100 MHz at 7.0 GHz).
+- Range at ss_0p665v_m40c and the drift rows at three corners are not measured: the osc
+  bench's bias DC from vt = 0 V finds no operating point at ss_0p665v_m40c, and at the hot
+  corners one of the 30 trip seeds never drops vtok inside 0..vdd (`signoff/pending`).
+- The logic rows: the logic bench on `tests/cases/` (regenerated from the model benches
+  of the runs U2 on 038cd91, `tests/cases/README.md`): 0 failures, 0 false locks; the case
+  `start_rising_ring_n3`, listed before, passes on the second-cut start.
 
-Plots: `doc/plots/tuning_curves.png` (the 32 bands at typical and the band edges at the
-five corners, `make plots` at 413aa7e), `doc/plots/lock_transient.png` (the transistor
-loop and the model from the same start at tt, the loop bench of the runs T at 17228b4,
-its title names the run) and `doc/plots/phase_noise.png` (phase noise by source at tt, the estimate's run of
-005626f, named in its title; the pump and bias have changed since).
+Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from the same start
+at tt, the loop bench of the runs U2 on a clone of 038cd91, its title names the run),
+`doc/plots/phase_noise.png` (phase noise by source at tt, the model bench of the runs U2,
+named in its title) and `doc/plots/tuning_curves.png` (the first cut's bands, `make plots`
+at 413aa7e: not redrawn for the second cut).
 
 ## Use
 
 Setup, and the main job (the whole transistor loop at typical from a 60-80 ps starting
-phase error, locked at 7.0 GHz, beside the model run from the same start, with its figures
-and the lock-transient plot):
+phase error at 7.0 GHz, beside the model run from the same start, with its figures and
+the lock-transient plot; in the CI run it settles to within 17 ps at 150 ns, the row
+`lock_typical` unmet, see Results):
 
     make setup && make run
 
@@ -139,9 +135,8 @@ project does not carry, wrap or change it. Its last line is the verdict: only
 pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and the ASAP7
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
-Signoff runs every bench and corner at once; the loop bench is the long pole (in the
-runs T its judged transient took 1,936 s at tt on a shared machine, 2,597 s with its
-block decks).
+Signoff runs every bench and corner at once; the loop and model benches are the long
+poles (the CI run's spec check took 3340 s on 8 cores).
 
 ## Where things are
 
