@@ -80,6 +80,16 @@ README's runs U).
    with only the restart short taken out (ff_0p735v_125c): lock 7.35 ps, model agreement
    2.20 %, fits -2.1 / -5.0 %. ring_en stays a port of the bias, not used inside, so that
    the top and the benches keep their wiring; it goes at the next port change.
+   **Not fixed by that:** without the short, the charge that the ring's start leaves on
+   the coarse gates sits on the 0.75 us filter; in the CI run of 0ed4d36 the whole deck
+   at tt then drifts to +23 ps and still carries 17 ps at 150 ns (the model 2.6 ps):
+   lock_typical 23.44 ps, model_agreement 23.45 %; lock_corners 10.18 ps at
+   ss_0p665v_125c and 26.36 ps at ss_0p665v_m40c (15.90 ps on the clone without the short,
+   20.26 ps with it). With the short tt read 5.79 ps. Both the kick and the leakage step are
+   ~0.1 % of the ring's frequency with a 0.75 us tail. Open; the ways on: the bias + vco
+   restart deck's offset into the model and into the loop bench's preset (P3), a filter
+   whose leakage drop and kick are both small (a smaller resistor and a larger capacitor,
+   at the cost of the start), or a restart short that ends on the unshorted level.
 6. **The vtok comparators' loads in units left one seed's high trip unread** (the drift
    bench on the clone of 038cd91 at ss_0p665v_125c and ff_0p735v_125c: 'vtok crosses
    vdd/2 1 times up, 0 down' for one of 30 seeds): loads back to the first cut's single
