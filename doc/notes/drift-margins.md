@@ -121,3 +121,26 @@ the high trip the inverter after it) set most of the offset.
 Fix: open; for the cells (a comparator whose loads and second stage are unit instances
 or matter less, a tilt and supply term set from these pairs), then the drift bench at
 five corners.
+
+## Attempt 3: the second cut with the tilt cut to 43 % and the fine gain raised
+
+Attempt 3a, cells of 038cd91 (the coarse reference's dVgs share 43 %, In on 64 fins
+through 0.7 kohm, the vtok comparators' loads in units), `ELAQON_JOBS=1 signoff sim
+signoff/elaqon.toml drift --corner C` on a clone of 038cd91 (runs U2): at tt_0p70v_25c
+drift_margin_low_mv +17.85, drift_margin_high_mv -158.39; at ss_0p665v_125c and
+ff_0p735v_125c the bench stopped on seed 19 / 6 of the trips ('vtok crosses vdd/2 0 times
+up, 1 down' / '1 times up, 0 down'), at ss_0p665v_m40c on the bias DC.
+
+Attempt 3b, the cells of 62769cc (the loads back to the first cut's, no restart short,
+G0 830), the CI run of 0ed4d36: tt_0p70v_25c -31.46 / -177.79 mV (vtok sigma 24.95 /
+20.06 mV), ff_0p735v_m40c -58.60 / -124.80 mV (24.70 / 19.11 mV); ss_0p665v_125c and
+ff_0p735v_125c stopped on seed 6 ('1 times up, 0 down': that seed's vtok never falls
+inside 0..vdd with the first cut's comparators too, so it is theirs, not the unit loads');
+ss_0p665v_m40c stopped on the bias DC from vt = 0 V ('trouble with node xb.enb').
+
+At tt the pairs that set the margins are the supply pairs: band 11 picked at 0.735 V and
+held at 0.665 V needs vt 0.426 V at -40 C and 0.569 V at 125 C, band 9 picked at 0.665 V
+and held at 125 C / 0.735 V needs 0.276 V. The temperature pairs alone keep >= 50 mV of
+margin. What is left is the ring's supply gain at a vt that is a ratio of vdd
+(doc/notes/bias-second-cut.md, Figures) and the trips' sigma; best figures: low +17.85 mV
+(attempt 3a, tt), high -124.80 mV (attempt 3b, ff_0p735v_m40c).
