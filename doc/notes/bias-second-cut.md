@@ -90,11 +90,14 @@ README's runs U).
    restart deck's offset into the model and into the loop bench's preset (P3), a filter
    whose leakage drop and kick are both small (a smaller resistor and a larger capacitor,
    at the cost of the start), or a restart short that ends on the unshorted level.
-6. **The vtok comparators' loads in units left one seed's high trip unread** (the drift
-   bench on the clone of 038cd91 at ss_0p665v_125c and ff_0p735v_125c: 'vtok crosses
-   vdd/2 1 times up, 0 down' for one of 30 seeds): loads back to the first cut's single
-   2-fin devices (62769cc); the trips' sigma (19-26 mV, 30 seeds at tt on 069cb1f's
-   cells) stays open.
+6. **One trip seed's vtok never falls at the hot corners** (the drift bench, 30 seeds of
+   the trips: on the clone of 038cd91 with the comparators' loads in units, seed 19 at
+   ss_0p665v_125c and seed 6 at ff_0p735v_125c; in the CI run of 0ed4d36 with the first
+   cut's single 2-fin loads, seed 6 at both: 'vtok crosses vdd/2 1 times up, 0 down').
+   The loads went back to the first cut's in 62769cc on the first sighting; the CI run
+   shows that the first cut's comparators do it too, so the loads were not its cause.
+   Open: the high-trip comparator's output stage at the hot corners under mismatch (the
+   trips' sigma, 19-25 mV, is open too).
 7. **Start-up speed** (scratch start-up decks at five corners): without the 27 ns kick on
    OTA2, or with a boost branch of four times the coarse current, the coarse gates settled
    no faster than with the kick alone (vbp still 3-7 mV off its level 300 ns after en at
