@@ -47,7 +47,8 @@ reasons, and CI prints that list.
 Run "CI": `.ci/run` on a clean clone of commit 0ed4d36 (`git clone` of the project,
 `HOME=$(mktemp -d) bash .ci/run`, started 2026-12-22 05:08 UTC; its spec check took
 3340 s), the cells of 62769cc (the second-cut bias without a restart short, G0 830). The
-commits after 0ed4d36 change docs, plots and `signoff/pending` only.
+commits after 0ed4d36 change docs, plots and `signoff/pending`, and in `cells/bias.sp`
+four values written `{{x}}` to `{x}` (ngspice reads both alike: checked on a deck).
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
