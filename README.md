@@ -32,7 +32,7 @@ is tilted with temperature, and is filtered at the ring's gates after its last d
 devices (`vfn`, `vfp`); Iref's reference is built of unit instances. The jitter estimate
 falls from 3.90 to 1.22 ps at tt (the bias's share from 3.78 to 0.58 ps; 1.26 / 1.19 ps at the trimmed code -1 / +1), Iref's
 sigma from 29 % to 2.8-4.1 %, and the new rows on bandwidth under the bias's mismatch are
-measured at every corner. Unmet, with reasons in `signoff/pending`: the whole loop's lock at three corners and the model's agreement at tt (the coarse filter's slow offset after the ring starts), the model fits at the cold corners, cold start at the hot corners, range at ss_0p665v_m40c (no bias operating point from vt = 0 V), the drift rows (third attempt). Not built yet:
+measured at every corner. Unmet, with reasons in `signoff/pending`: the whole loop's lock at three corners and the model's agreement at tt (the coarse filter's slow offset after the ring starts), the model fits at the cold corners, cold start at the hot corners, range at ss_0p665v_m40c (no bias operating point from vt = 0 V), the drift rows (third attempt), and the planted fault that drops the lock's count and vtok terms, which the slip cases no longer catch on the new parameter files. Not built yet:
 the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the duty
 and gate benches and the logic's flow.
 
