@@ -3,7 +3,7 @@
 * vbn, vbp  gates of the coarse starving devices, from the bias's filtered coarse diodes
 *           (16:1 mirrors of its 12-fin diodes; they do not move with vt)
 * vfn, vfp  gates of the fine starving devices, from the bias's vt transconductor (4:1
-*           mirrors of its 24-fin diodes; ~32 % of the ring's current at vt = vmid)
+*           mirrors of its 24-fin diodes; 26-39 % of the ring's current at vt = vmid, 34 % at tt)
 * b0..b4    band code, b0 the LSB; code 0 is the fastest band (every bank switch open)
 * en        low stops the ring: stage 1 is a NAND, n1 is pulled high, so out (n2) sits low
 *           and n3 high; en rising starts a falling edge at n1 and out's first rising

@@ -78,7 +78,7 @@ N_TARGET = 14            # 7.0 GHz = 14 x 500 MHz: the band, vt and restart deck
 GRID_FIXED = (0.0, 0.30, 0.40, 0.60)   # vt grid beside the five measured levels
 START_BAND = 16          # the start-up deck's band: the band search's first code
 GATES = ("vbn", "vbp", "vfn", "vfp")   # the ring's starving gates: coarse n, p; fine n, p
-GATE_PROBE = 20e-9       # levels: -/+ 20 nA into a gate (3 mV on a ~150 kohm filter resistor)
+GATE_PROBE = 20e-9       # levels: -/+ 20 nA into a gate (1 mV on the 50 kohm filter resistor)
 GATE_R_COARSE = 5        # a surrogate's series resistance on vbn, vbp: the bias's coarse gates
                          # sit on the 15 pF filter capacitors (~1.5 ohm at 7 GHz), which take
                          # the ring's kick; their 50 kohm resistor is the DC source resistance
@@ -304,7 +304,7 @@ wrdata sweep.dat v(vtok) v(vbn) v(vbp) i(vir) i(vdd) v(irp) v(vfn) v(vfp)
     else:
         raise err
     # the coarse gates from their own operating point at vt 0.35 V, without the shunts
-    # where it is found without them: behind the 150 kohm filter resistor, 1 Gohm from
+    # where it is found without them: behind the coarse filter resistor (150 kohm then), 1 Gohm from
     # every node moved vbn by -0.18 mV at tt_0p70v_25c (0.04 % of the ring's frequency;
     # the start-up deck's bias, which runs without them, settles within 5 uV of the
     # unshunted point)
@@ -714,8 +714,8 @@ STARTUP_SETTLED = 5e-4   # startup_t_0p05pct: the ring stays within 0.05 % from 
 # xb.enb" at tt_0p70v_25c with cells/bias.sp of 5941a63, by trap and by gear;
 # doc/notes/bias-power-down-weak-nodes.md, doc/notes/modelbench-startup-step-bound.md)
 EN_BOUND = ((1e-9, 2e-12), (80e-9, 10e-12))
-# and 20 ps on to 600 ns: the coarse filter's short ends ~0.28 us after en and after ring_en
-# (0.18-0.4 us over the corners' spreads, cells/bias.sp); across that slow one-shot edge,
+# and 20 ps on to 600 ns: the coarse filter's short ended ~0.28 us after en in 069cb1f's
+# bias (it now ends ~3-7 us after en, past this deck's 3 us); across that slow edge,
 # 0.5 ns steps stopped the run at tt_0p70v_25c ("Timestep too small ... trouble with node
 # xb.enb", 287 ns after en, with and without gmin stepping)
 SHORT_BOUND = ((600e-9, 20e-12),)

@@ -8,7 +8,8 @@ The deck names the cells it instantiates; this puts the corner's header (models,
 temperature, .param vdd and the corner's params) and cells/NAME.sp ahead of it, runs
 ngspice on one thread in build/rundeck/DECK/CORNER/, and prints the log's 'name = value'
 lines.  --fold folds parallel unit instances (spice.fold_units: the same circuit at mc = 0)
-for transient decks, which run many times slower unfolded.  It is for designing one block; the signoff benches are in signoff/elaqon.toml.
+for transient decks, which run many times slower unfolded.  It is for designing one
+block; the signoff benches are in signoff/elaqon.toml.
 """
 import argparse
 import sys
