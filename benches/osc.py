@@ -6,8 +6,7 @@
 
 Method, one ngspice process at a time (the trip seeds: ELAQON_JOBS, default 2), one
 thread, method=trap, step 1 ps:
-1. bias DC: the bias cell alone (en and ring_en high), vt swept from 0 to vdd in 1 mV
-   (from vmid outwards where vt = 0 has no operating point):
+1. bias DC: the bias cell alone (en and ring_en high), vt swept from 0 to vdd in 1 mV:
    the corner's own vtok trips (trip_lo, trip_hi: where vtok crosses vdd/2), the coarse
    gates vbn and vbp (they do not follow vt: read once, at vmid; their span over the
    window is printed) and the fine gates vfn and vfp at each vt; the force levels vlo,
@@ -200,17 +199,15 @@ def crossings(x, y, level, rising):
 
 def bias_levels(hdr, net, wd, vdd, name="bias_dc", mc=0, seed=None, levels=True):
     """The bias alone at DC (en and ring_en high, iref into a diode): a sweep of vt from 0
-    to vdd in DC_STEP (vtok, vbn, vbp, vfn, vfp, vf at fsel 01, supply current; where no
-    operating point is found at vt = 0, sweeps from vmid down to 0 and up to vdd); then,
+    to vdd in DC_STEP (vtok, vbn, vbp, vfn, vfp, vf at fsel 01, supply current); then,
     from the fsel-01 state, sweeps of fsel0 down (fsel 00: vlo) and of fsel1 up (fsel 10:
     vhi), each point started from the one before.  The trips are where vtok crosses vdd/2,
     rising (trip_lo) and falling (trip_hi); exactly one of each, or the bench fails.
     levels=False (the trip seeds): the vt sweep alone.  Returns a dict."""
     v0, vtop = 0.0, round(vdd / DC_STEP) * DC_STEP
-    vs = round(0.5 * vdd / DC_STEP) * DC_STEP     # the outward sweeps' start: vmid's grid
     body = head(hdr, net, mc, seed) + f"""vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vvt vt 0 VT_DC
+vvt vt 0 {0.5 * vdd:.4f}
 vc0 c0 0 0
 vc1 c1 0 0
 bs0 fsel0 0 v=v(vdd)-v(c0)-v(c1)
@@ -219,13 +216,9 @@ bs1 fsel1 0 v=v(c1)
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
 .control
 set noaskquit
-VT_SWEEPS"""
-    wr = "wrdata sweep_{}.dat v(vtok) v(vbn) v(vbp) v(vfn) v(vfp) v(vf) i(vdd)\n"
-    starts = {   # (vt's DC value, the sweeps): from 0 up; from vmid down, then up
-        "from 0": (f"{0.5 * vdd:.4f}",
-                   f"dc vvt {v0:.4f} {vtop:.4f} {DC_STEP}\n" + wr.format("up")),
-        "from vmid": (f"{vs:.4f}", f"dc vvt {vs:.4f} {v0:.4f} {-DC_STEP}\n" + wr.format("dn")
-                      + f"dc vvt {vs:.4f} {vtop:.4f} {DC_STEP}\n" + wr.format("up"))}
+dc vvt {v0:.4f} {vtop:.4f} {DC_STEP}
+wrdata sweep.dat v(vtok) v(vbn) v(vbp) v(vfn) v(vfp) v(vf) i(vdd)
+"""
     if levels:
         # fsel0 = vdd - c0 - c1, fsel1 = c1: c0 up takes fsel 01 to 00, c1 up takes 01 to 10
         body += f"""dc vc0 0 {vdd} {vdd / 20:.5f}
@@ -238,49 +231,27 @@ wrdata vf10.dat v(vf)
     # others (doc/notes/bias-op-nan-ss-cold-high-supply.md): plain Newton, then gmin
     # stepping first, then 1 Gohm shunts from every node (0.7 nA at the rail, as the
     # model bench's levels deck); any converged operating point is the circuit's, none is
-    # made up.  Each first from vt = 0, far from both trips (a comparator at its decision
-    # point has an ill-posed DC solution: doc/notes/drift-bias-dc-at-a-trip.md), the sweep
-    # reaching the trips by continuation; then, where no operating point is found at
-    # vt = 0 (ss_0p665v_m40c: doc/notes/osc-bias-dc-ss-cold.md), from vmid's grid point,
-    # between the trips: down to 0 and up to vdd, each point started from the one before,
-    # joined on the same 1 mV grid (vmid's point once).  The same vt points either way.
+    # made up.  The first point sits at vt = 0, far from both trips: a comparator at its
+    # decision point has an ill-posed DC solution (doc/notes/drift-bias-dc-at-a-trip.md),
+    # and the sweep reaches the trips by continuation.
     rd = Path(wd) / name
-    for f in ("sweep_dn.dat", "sweep_up.dat", "vf00.dat", "vf10.dat"):
+    for f in ("sweep.dat", "vf00.dat", "vf10.dat"):
         (rd / f).unlink(missing_ok=True)
     err, how = None, None
     for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n",
                 ".option rshunt=1e9 noopiter\n"):
-        for where, (v_dc, sweeps) in starts.items():
-            for f in ("sweep_dn.dat", "sweep_up.dat"):
-                (rd / f).unlink(missing_ok=True)
-            try:
-                spice.run(body.replace("VT_DC", v_dc, 1).replace("VT_SWEEPS", sweeps, 1)
-                          .replace(".control\n", opt + ".control\n", 1), rd, name=name)
-                how = (opt.strip() or "plain") + ", " + where
-                break
-            except spice.SimError as e:
-                err = e
-        else:
-            continue
-        break
+        try:
+            spice.run(body.replace(".control\n", opt + ".control\n", 1), rd, name=name)
+            how = opt.strip() or "plain"
+            break
+        except spice.SimError as e:
+            err = e
     else:
         raise err
     try:
-        xu, cu = spice.read_wrdata(rd / "sweep_up.dat")
-        if how.endswith("from 0"):
-            xd, cd = xu[:1], [c[:1] for c in cu]
-            vs = v0
-        else:
-            xd, cd = spice.read_wrdata(rd / "sweep_dn.dat")
+        vt, (tok, vbn, vbp, vfn, vfp, vf, idd) = spice.read_wrdata(rd / "sweep.dat")
     except (OSError, ValueError) as e:
-        raise BenchError(f"{name}: sweep_dn.dat, sweep_up.dat: {e}")
-    if len(xd) != int(round((vs - v0) / DC_STEP)) + 1 or abs(xd[0] - vs) > 1e-9:
-        raise BenchError(f"{name}: the vt sweep down holds {len(xd)} points from {xd[0]:g}")
-    if len(xu) < 1 or abs(xu[0] - vs) > 1e-9:
-        raise BenchError(f"{name}: the vt sweep up does not start at {vs:g}")
-    vt = np.concatenate([xd[::-1], xu[1:]])
-    tok, vbn, vbp, vfn, vfp, vf, idd = (np.concatenate([d[::-1], u[1:]])
-                                        for d, u in zip(cd, cu))
+        raise BenchError(f"{name}: sweep.dat: {e}")
     n = int(round((vtop - v0) / DC_STEP)) + 1
     if len(vt) != n or abs(vt[0] - v0) > 1e-9 or abs(vt[-1] - vtop) > 1e-6:
         raise BenchError(f"{name}: the vt sweep holds {len(vt)} points, {n} expected")
