@@ -6,7 +6,8 @@
 
 Method, one ngspice process at a time (the trip seeds: ELAQON_JOBS, default 2), one
 thread, method=trap, step 1 ps:
-1. bias DC: the bias cell alone (en and ring_en high), vt swept from 0 to vdd in 1 mV:
+1. bias DC: the bias cell alone (en and ring_en high), vt swept from 0 to vdd in 1 mV
+   (from vmid outwards where vt = 0 has no operating point):
    the corner's own vtok trips (trip_lo, trip_hi: where vtok crosses vdd/2), the coarse
    gates vbn and vbp (they do not follow vt: read once, at vmid; their span over the
    window is printed) and the fine gates vfn and vfp at each vt; the force levels vlo,
@@ -93,6 +94,10 @@ SETTLE_TOL = 5e-4                # check: NPRE cycles' frequency within 0.05 % o
 DELTA_MIN = SETTLE_TOL            # least bound on a point not rerun: what a point resolves
 MAX_POINTS = 30                  # most vt points run with the real bias and loads
 DC_STEP = 1e-3                   # bias DC: vt swept from 0 to vdd in 1 mV steps
+# bias DC tries in order (option line, start): see bias_levels
+TRIES = [("", "from 0"), ("rshunt=1e9 noopiter", "from vmid"),
+         ("noopiter", "from 0"), ("rshunt=1e9", "from 0"), ("rshunt=1e9 noopiter", "from 0"),
+         ("", "from vmid"), ("noopiter", "from vmid"), ("rshunt=1e9", "from vmid")]
 NS = (10, 12, 14)                # divide ratios: 5.0, 6.0 and 7.0 GHz from FREF
 FREF = 500e6                     # the specification's reference
 PT = ("lo", "mid", "hi")         # a band's three points: the low trip, vmid, the high trip
@@ -197,17 +202,22 @@ def crossings(x, y, level, rising):
     return out
 
 
-def bias_levels(hdr, net, wd, vdd, name="bias_dc", mc=0, seed=None, levels=True):
+def bias_levels(hdr, net, wd, vdd, name="bias_dc", mc=0, seed=None, levels=True,
+                first=None):
     """The bias alone at DC (en and ring_en high, iref into a diode): a sweep of vt from 0
-    to vdd in DC_STEP (vtok, vbn, vbp, vfn, vfp, vf at fsel 01, supply current); then,
+    to vdd in DC_STEP (vtok, vbn, vbp, vfn, vfp, vf at fsel 01, supply current; where no
+    operating point is found at vt = 0, sweeps from vmid down to 0 and up to vdd); then,
     from the fsel-01 state, sweeps of fsel0 down (fsel 00: vlo) and of fsel1 up (fsel 10:
     vhi), each point started from the one before.  The trips are where vtok crosses vdd/2,
     rising (trip_lo) and falling (trip_hi); exactly one of each, or the bench fails.
-    levels=False (the trip seeds): the vt sweep alone.  Returns a dict."""
+    levels=False (the trip seeds): the vt sweep alone.  first: a try (one of TRIES) to put
+    ahead of the others (the trip seeds: the one that solved the nominal bias DC).
+    Returns a dict; "how" names the try that solved it, "try" is that try."""
     v0, vtop = 0.0, round(vdd / DC_STEP) * DC_STEP
+    vs = round(0.5 * vdd / DC_STEP) * DC_STEP     # the outward sweeps' start: vmid's grid
     body = head(hdr, net, mc, seed) + f"""vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vvt vt 0 {0.5 * vdd:.4f}
+vvt vt 0 VT_DC
 vc0 c0 0 0
 vc1 c1 0 0
 bs0 fsel0 0 v=v(vdd)-v(c0)-v(c1)
@@ -216,9 +226,13 @@ bs1 fsel1 0 v=v(c1)
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
 .control
 set noaskquit
-dc vvt {v0:.4f} {vtop:.4f} {DC_STEP}
-wrdata sweep.dat v(vtok) v(vbn) v(vbp) v(vfn) v(vfp) v(vf) i(vdd)
-"""
+VT_SWEEPS"""
+    wr = "wrdata sweep_{}.dat v(vtok) v(vbn) v(vbp) v(vfn) v(vfp) v(vf) i(vdd)\n"
+    starts = {   # (vt's DC value, the sweeps): from 0 up; from vmid down, then up
+        "from 0": (f"{0.5 * vdd:.4f}",
+                   f"dc vvt {v0:.4f} {vtop:.4f} {DC_STEP}\n" + wr.format("up")),
+        "from vmid": (f"{vs:.4f}", f"dc vvt {vs:.4f} {v0:.4f} {-DC_STEP}\n" + wr.format("dn")
+                      + f"dc vvt {vs:.4f} {vtop:.4f} {DC_STEP}\n" + wr.format("up"))}
     if levels:
         # fsel0 = vdd - c0 - c1, fsel1 = c1: c0 up takes fsel 01 to 00, c1 up takes 01 to 10
         body += f"""dc vc0 0 {vdd} {vdd / 20:.5f}
@@ -228,30 +242,55 @@ wrdata vf10.dat v(vf)
 """
     body += ".endc\n.end\n"
     # Newton from the all-zero start can meet a NaN in the bias at some corners and not at
-    # others (doc/notes/bias-op-nan-ss-cold-high-supply.md): plain Newton, then gmin
-    # stepping first, then 1 Gohm shunts from every node (0.7 nA at the rail, as the
-    # model bench's levels deck); any converged operating point is the circuit's, none is
-    # made up.  The first point sits at vt = 0, far from both trips: a comparator at its
-    # decision point has an ill-posed DC solution (doc/notes/drift-bias-dc-at-a-trip.md),
-    # and the sweep reaches the trips by continuation.
+    # others (doc/notes/bias-op-nan-ss-cold-high-supply.md).  The tries, in TRIES' order,
+    # each one whole deck: the vt sweep from vt = 0, far from both trips (a comparator at
+    # its decision point has an ill-posed DC solution: doc/notes/drift-bias-dc-at-a-trip.md),
+    # the sweep reaching the trips by continuation; or from vmid's 1 mV grid point, between
+    # the trips, down to 0 and up to vdd, each point started from the one before, joined on
+    # the same grid (vmid's point once).  The same vt points either way.  Options: plain
+    # Newton, gmin stepping first (noopiter), 1 Gohm shunts from every node (0.7 nA at the
+    # rail, as the model bench's levels deck), or both.  Any converged operating point is
+    # the circuit's, none is made up; if every try fails the bench fails with the last one's
+    # error.  The order (doc/notes/osc-bias-dc-ss-cold.md): plain from 0 first (it solves
+    # at the other corners run; the sweep down from vmid can fail at the low trip), then the
+    # most damped start, shunts and noopiter from vmid, then the rest: a failed try of the
+    # whole deck costs minutes, so the likeliest come first.
     rd = Path(wd) / name
-    for f in ("sweep.dat", "vf00.dat", "vf10.dat"):
+    for f in ("sweep_dn.dat", "sweep_up.dat", "vf00.dat", "vf10.dat"):
         (rd / f).unlink(missing_ok=True)
     err, how = None, None
-    for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n",
-                ".option rshunt=1e9 noopiter\n"):
+    tries = TRIES if first is None else [first] + [t for t in TRIES if t != first]
+    for k, (opt, where) in enumerate(tries):
+        v_dc, sweeps = starts[where]
+        for f in ("sweep_dn.dat", "sweep_up.dat"):
+            (rd / f).unlink(missing_ok=True)
         try:
-            spice.run(body.replace(".control\n", opt + ".control\n", 1), rd, name=name)
-            how = opt.strip() or "plain"
+            spice.run(body.replace("VT_DC", v_dc, 1).replace("VT_SWEEPS", sweeps, 1)
+                      .replace(".control\n", (f".option {opt}\n" if opt else "")
+                               + ".control\n", 1), rd, name=name)
+            how = (opt or "plain") + ", " + where + (f" (try {k + 1}: the {k} before it "
+                                                     "failed)" if k else "")
             break
         except spice.SimError as e:
             err = e
     else:
         raise err
     try:
-        vt, (tok, vbn, vbp, vfn, vfp, vf, idd) = spice.read_wrdata(rd / "sweep.dat")
+        xu, cu = spice.read_wrdata(rd / "sweep_up.dat")
+        if where == "from 0":
+            xd, cd = xu[:1], [c[:1] for c in cu]
+            vs = v0
+        else:
+            xd, cd = spice.read_wrdata(rd / "sweep_dn.dat")
     except (OSError, ValueError) as e:
-        raise BenchError(f"{name}: sweep.dat: {e}")
+        raise BenchError(f"{name}: sweep_dn.dat, sweep_up.dat: {e}")
+    if len(xd) != int(round((vs - v0) / DC_STEP)) + 1 or abs(xd[0] - vs) > 1e-9:
+        raise BenchError(f"{name}: the vt sweep down holds {len(xd)} points from {xd[0]:g}")
+    if len(xu) < 1 or abs(xu[0] - vs) > 1e-9:
+        raise BenchError(f"{name}: the vt sweep up does not start at {vs:g}")
+    vt = np.concatenate([xd[::-1], xu[1:]])
+    tok, vbn, vbp, vfn, vfp, vf, idd = (np.concatenate([d[::-1], u[1:]])
+                                        for d, u in zip(cd, cu))
     n = int(round((vtop - v0) / DC_STEP)) + 1
     if len(vt) != n or abs(vt[0] - v0) > 1e-9 or abs(vt[-1] - vtop) > 1e-6:
         raise BenchError(f"{name}: the vt sweep holds {len(vt)} points, {n} expected")
@@ -260,8 +299,8 @@ wrdata vf10.dat v(vf)
     up, dn = crossings(vt, tok, vdd / 2, True), crossings(vt, tok, vdd / 2, False)
     if len(up) != 1 or len(dn) != 1 or not up[0] < dn[0]:
         raise BenchError(f"{name}: vtok crosses vdd/2 {len(up)} times up, {len(dn)} down")
-    out = {"trip_lo": up[0], "trip_hi": dn[0], "how": how, "vt": vt, "vbn": vbn,
-           "vbp": vbp, "vfn": vfn, "vfp": vfp, "ib": -idd}
+    out = {"trip_lo": up[0], "trip_hi": dn[0], "how": how, "try": (opt, where), "vt": vt,
+           "vbn": vbn, "vbp": vbp, "vfn": vfn, "vfp": vfp, "ib": -idd}
     if not levels:
         return out
     out["vmid"] = float(np.median(vf))
@@ -302,19 +341,24 @@ def vts_of(lv):
     return (lv["trip_lo"], lv["vmid"], lv["trip_hi"])
 
 
-def trip_sigma(hdr, net, wd, vdd, seeds):
+def trip_sigma(hdr, net, wd, vdd, seeds, first=None):
     """The vtok trips of the bias alone at mc = 1 over seeds 1..seeds (vt_sigma a device,
     each seed its own run and .option seed): their sample sigma and mean, in V.  Each
-    sweep runs over the whole supply (a seed's trip moved 70 mV at tt in a first try)."""
+    sweep runs over the whole supply (a seed's trip moved 70 mV at tt in a first try).
+    first: the bias DC try that solved the nominal deck, tried first for each seed."""
     def one(k):
         r = bias_levels(hdr, net, wd, vdd, name=f"trip_seed{k:02d}", mc=1, seed=k,
-                        levels=False)
-        return r["trip_lo"], r["trip_hi"]
+                        levels=False, first=first)
+        return r["trip_lo"], r["trip_hi"], r["how"]
     with ThreadPoolExecutor(max(1, JOBS)) as ex:
         tr = list(ex.map(one, range(1, seeds + 1)))
     lo, hi = np.array([t[0] for t in tr]), np.array([t[1] for t in tr])
+    hows = {}
+    for t in tr:
+        hows[t[2]] = hows.get(t[2], 0) + 1
     return {"lo_sigma": float(np.std(lo, ddof=1)), "hi_sigma": float(np.std(hi, ddof=1)),
-            "lo_mean": float(np.mean(lo)), "hi_mean": float(np.mean(hi)), "n": seeds}
+            "lo_mean": float(np.mean(lo)), "hi_mean": float(np.mean(hi)), "n": seeds,
+            "hows": hows}
 
 
 def seg_meas(name, t_start, vdd):
@@ -887,8 +931,10 @@ def main():
     if a.drift:
         cv = modelbench.corner_values(par)
         try:
-            sig = trip_sigma(hdr, net, wd, vdd, int(cv["mc_seeds"]))
+            sig = trip_sigma(hdr, net, wd, vdd, int(cv["mc_seeds"]), first=lv["try"])
             print(f"vtok_seeds = {sig['n']}")
+            for h, m in sorted(sig["hows"].items()):
+                print(f"vtok seeds: bias DC operating point from {h}: {m} seeds")
             print(f"vtok_lo_sigma_mv = {sig['lo_sigma'] * 1e3:.3f}")
             print(f"vtok_hi_sigma_mv = {sig['hi_sigma'] * 1e3:.3f}")
             print(f"vtok_lo_seed_mean_shift_mv = {(sig['lo_mean'] - lv['trip_lo']) * 1e3:.3f}")
