@@ -69,6 +69,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -118,8 +119,8 @@ SEG_FIRST = 2.5e-9       # band runs: the first vt segment (the ring starts at 2
 SEG = 2.0e-9             # ... and each later one; the ring's frequency settles with
 SEG_READ = 0.8e-9        # ~0.25 ns after a vt step; read over each segment's last 0.8 ns
 RSHUNT = (1e9, 1e8)      # the shunt from every node (ohm): 1 Gohm (doc/notes/loop-step-size.md),
-                         # 0.1 Gohm where a whole deck finds no operating point with it
-                         # (ss_0p665v_m40c at fdac86f: doc/notes/loop-restart-op-ss-cold.md)
+                         # 0.1 Gohm only to find an operating point that 1 Gohm then keeps
+                         # (doc/notes/loop-restart-op-ss-cold.md, loop-rshunt-leak.md)
 OP_FAILED = re.compile(r"(?i)operating point could not|initial timepoint|transient op failed")
 JOBS = int(os.environ.get("ELAQON_JOBS", "2"))   # ngspice processes at once, as
                                                  # benches/lib/blockdecks.py reads it
@@ -319,26 +320,20 @@ write start.raw
 rusage time tranpoints
 .endc
 """, method="gear")
-        names, vals = spice.read_raw_last(self.dir / f"{name}_start" / "start.raw")
-        ns = [f"v({k})={v:.6f}" for k, v in zip(names, vals)
-              if "#" not in k and k.lower() not in ("0", "time")]
-        nodeset = "".join(".nodeset " + " ".join(ns[i:i + 8]) + "\n"
-                          for i in range(0, len(ns), 8))
+        nodeset = self.nodeset(self.dir / f"{name}_start" / "start.raw")
         # the deck's own operating point by Newton from that state, with the 1 Gohm shunts;
         # where it finds none, with 0.1 Gohm (RSHUNT), from the first shunt that solved a
-        # deck of the same circuit (`shunt_of`): doc/notes/loop-restart-op-ss-cold.md
-        tries = [r for r in RSHUNT if r <= min(self.shunt, self.rshunt.get(shunt_of, RSHUNT[0]))]
+        # deck of the same circuit (`shunt_of`): doc/notes/loop-restart-op-ss-cold.md.
+        # Each shunt from the start run's state, then from op_from's operating point.
+        shunts = [r for r in RSHUNT if r <= min(self.shunt, self.rshunt.get(shunt_of, RSHUNT[0]))]
         if save_op:
             analysis = analysis.replace(".control\n", ".control\nop\nset filetype=ascii\n"
                                         "write op.raw\n", 1)
-        tries = [(rsh, nodeset, 0) for rsh in tries]
+        ns2 = None
         if op_from is not None and (self.dir / op_from / "op.raw").exists():
-            names, vals = spice.read_raw_last(self.dir / op_from / "op.raw")
-            ns2 = [f"v({k})={v:.6f}" for k, v in zip(names, vals)
-                   if "#" not in k and k.lower() not in ("0", "time")]
-            ns2 = "".join(".nodeset " + " ".join(ns2[i:i + 8]) + "\n"
-                          for i in range(0, len(ns2), 8))
-            tries += [(rsh, ns2, 1) for rsh, _, _ in tries]
+            ns2 = self.nodeset(self.dir / op_from / "op.raw")
+        tries = [(rsh, ns, src) for rsh in shunts
+                 for ns, src in ((nodeset, 0), (ns2, 1)) if ns is not None]
         for k, (rsh, nset, src) in enumerate(tries):
             try:
                 v = self.sim(name, circuit + drive(False) + nset + analysis, rshunt=rsh)
@@ -346,9 +341,45 @@ rusage time tranpoints
                 if k + 1 < len(tries) and OP_FAILED.search(str(e)):
                     continue
                 raise
+            if rsh != RSHUNT[0] and self.shunt == RSHUNT[0]:
+                # solved only with 0.1 Gohm: that shunt is no part of the circuit (it
+                # draws ~70 nA from the vt net at tt_0p70v_25c, counting each device's
+                # internal nodes: a static phase offset of ~15 ps that the model does not
+                # have; doc/notes/loop-rshunt-leak.md), so Newton tries again with 1 Gohm
+                # from the operating point just found; where that solves, the deck is run
+                # with 1 Gohm (op_retry_NAME = 2)
+                w = self.relieve(name, circuit + drive(False), nset, analysis, rsh)
+                if w is not None:
+                    v, rsh, src = w, RSHUNT[0], 2
             self.rshunt[name] = rsh
             self.op_retry[name] = src
             return v
+
+    @staticmethod
+    def nodeset(raw):
+        names, vals = spice.read_raw_last(raw)
+        ns = [f"v({k})={v:.6f}" for k, v in zip(names, vals)
+              if "#" not in k and k.lower() not in ("0", "time")]
+        return "".join(".nodeset " + " ".join(ns[i:i + 8]) + "\n"
+                       for i in range(0, len(ns), 8))
+
+    def relieve(self, name, text, nset, analysis, rsh):
+        """The deck `name`, solved with the shunt rsh, again with RSHUNT[0]: its operating
+        point at rsh (deck NAME_op), then the whole deck at RSHUNT[0] with that point as
+        its .nodeset (deck NAME_1g), whose folder then replaces NAME's.  None where Newton
+        finds no operating point with RSHUNT[0] (the rsh run's folder stays)."""
+        self.sim(f"{name}_op", text + nset + ".control\nop\nset filetype=ascii\n"
+                 "write op.raw\n.endc\n", rshunt=rsh)
+        ns = self.nodeset(self.dir / f"{name}_op" / "op.raw")
+        try:
+            v = self.sim(f"{name}_1g", text + ns + analysis, rshunt=RSHUNT[0])
+        except spice.SimError as e:
+            if OP_FAILED.search(str(e)):
+                return None
+            raise
+        shutil.rmtree(self.dir / name)
+        (self.dir / f"{name}_1g").rename(self.dir / name)
+        return v
 
     def need(self, vals, keys, where):
         out = []

@@ -22,7 +22,9 @@ is run again with 0.1 Gohm (`RSHUNT`), as the model bench's restart deck does
 (doc/notes/modelbench-restart-op-ff-cold.md); the loop deck starts from the shunt that the
 restart deck needed (the same circuit). The bench prints each started deck's shunt
 (`rshunt_NAME_ohm`). 0.1 Gohm draws 2.9 nA from vt at 0.29 V: over a 2 ns period 5.8 aC,
-0.2 ps of static offset at 31 uA.
+0.2 ps of static offset at 31 uA. (That counted vt's own node only: every node of the vt net and each
+device's internal nodes are shunted too, ~70 nA at tt_0p70v_25c; doc/notes/loop-rshunt-leak.md,
+where the deck now returns to 1 Gohm from the 0.1 Gohm operating point.)
 
 **What the lower shunt did to the loop run** (`signoff sim ... loop --corner
 ss_0p665v_m40c --out build/signoff/loop3b_ss_0p665v_m40c`, from a clone of 4482c7f):
