@@ -90,6 +90,14 @@ README's runs U).
    restart deck's offset into the model and into the loop bench's preset (P3), a filter
    whose leakage drop and kick are both small (a smaller resistor and a larger capacitor,
    at the cost of the start), or a restart short that ends on the unshorted level.
+   **Later found (doc/notes/loop-rshunt-leak.md):** the tt and ss_0p665v_m40c misses were
+   not the coarse gates. Those whole decks had solved their operating point only with the
+   0.1 Gohm shunts, which drew ~70 nA from the vt net (a ~15 ps static offset); a rerun
+   of the tt deck with more nodes saved shows the coarse gates moving by 5-13 uV over the
+   judged window and the ring on the model's f(vt) within 0.006 %. With the bench
+   returning to 1 Gohm from the 0.1 Gohm point, the loop bench on the cells of 62769cc
+   reads 6.66 ps at tt (model agreement 2.32 %) and 6.45 ps at ss_0p665v_m40c; the
+   ss_0p665v_125c deck had 1 Gohm throughout and stays at 10.18 ps, as its model (11.77).
 6. **One trip seed's vtok never falls at the hot corners** (the drift bench, 30 seeds of
    the trips: on the clone of 038cd91 with the comparators' loads in units, seed 19 at
    ss_0p665v_125c and seed 6 at ff_0p735v_125c; in the CI run of 0ed4d36 with the first
