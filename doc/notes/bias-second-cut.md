@@ -112,6 +112,30 @@ README's runs U).
    the slow corners); kept the kick. The model bench's cold start reads 3.11 us at
    ss_0p665v_125c and 3.14 us at ff_0p735v_125c in runs U2 (2.97 and 2.73 with the first
    cut): open.
+   **Cause** (the model bench at ss_0p665v_125c on 3db7c9d, and scratch decks of its
+   start-up deck's bias run): (a) OTA2's 1 pF pole, its loop crossing over at only 2.7 MHz
+   there (ao2 settles over ~250 ns after the kick drove it to 0.04 V, its level 0.22 V);
+   (b) the two 15 pF gates charged through the 12-fin diodes and the 16-fin start shorts,
+   vbp only after vbn (~40-45 ns each, one after the other); (c) a +0.24 % plateau from
+   300 ns to 3 us (startup_ratio 1.00236): the en-low holds on the filtered gates (Nd5,
+   Nd7) leak 17-31 nA when off, 1-3 mV across the 50 kohm at the DC point, which the
+   shorted start does not see.
+   **Attempt, not merged** (a fast start on a side branch, cells at 07b9a3e: Cao2 0.1 pF,
+   OTA2's loop by an ac loop break at the five corners crossing at 26-132 MHz with 92-127
+   deg of phase margin; a 3 ns kick; a ~60 ns pre-charge that switches in a 4x copy of
+   the coarse path on the diode nodes; 96-fin start shorts; Nd5 and Nd7 removed). The
+   model bench (`ELAQON_JOBS=1 signoff sim signoff/elaqon.toml model --corner C`):
+   startup_t_1pct 60 / 25 / 40 ns, startup_t_0p05pct 80 / 80 / 60 ns and cold start 2.894 /
+   2.798 / 2.778 us at ss_0p665v_125c / ff_0p735v_125c / tt_0p70v_25c (the row met there;
+   jitter 1.2225 ps at tt), but it stopped on an operating point at both cold corners
+   ('trouble with node xb.enb': ss_0p665v_m40c in the bias_mc deck, seed 28;
+   ff_0p735v_m40c in the restart deck, all three tries), where the same decks with
+   3db7c9d's cells converge. Which corner fails moved with a resistor that carries no DC
+   current (the pre-charge one-shot's 400 against 300 kohm): the NaN of Newton's first
+   steps (bias-op-nan-ss-cold-high-supply.md; doc/notes/osc-bias-dc-ss-cold.md narrows it
+   to large Newton steps in the kit's BSIM-CMG devices, which have no step limiting) has
+   to be found first, not moved round by sizes. cold_start stays unmet with the cells of
+   62769cc.
 
 ## Figures
 
