@@ -66,6 +66,18 @@ failed all eight tries (the last: rshunt=1e9 from vmid, NaN at vt = 0.195 V on t
 failed the bench, so the drift margins, the comparators' sigma and the four conditions'
 bias DC were not reached. Not run: the other corners with this change.
 
+**More from scratch decks** (the bench's ss_0p665v_m40c header and cells, ngspice 45, a
+second look at the same failure): a failed `op` of the bias alone took ~55 s, nearly all in
+the transient op that ngspice tries last, started from the NaN state (itl1 1-3 changed
+nothing); raw Newton from vt = 0 still went NaN with 1 Gohm or 1 Mohm shunts on every
+node, so no node floats; each of the cell's 31 device kinds alone gave no NaN on a +-2 V
+grid at every terminal, nor at a few mV; a power-up transient from zero ran clean to
+100 ns in 20 ps steps but went NaN between 1 and 10 ns in 200 ps steps: large Newton
+steps meet the NaN (the kit's BSIM-CMG has no step limiting). Seed 23's sweep from vmid
+stops at its own low trip on the way down (0.1951 V with 0.1 mV steps, itl2 500 alike).
+Not compared: the low trip read coming down from vmid (the second try) against the one
+read going up from 0, should the comparator hold a little hysteresis there.
+
 **Open:** a start for the bias DC that does not depend on Newton's luck: find the NaN
 (a BSIM-CMG evaluation; the cut decks above are a start), or give the cell's nodes a
 defined DC path from zero. Until then the drift rows at ss_0p665v_m40c are not measured.
