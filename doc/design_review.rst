@@ -14,7 +14,9 @@ quoted; a finding whose covering run has not been made says so. "Runs S" are the
 and model bench runs of the README's results table (cells with the lf's cp-node keeper,
 commits fdac86f and ceda44b); "runs R" the earlier ones (cells of commit 04dbdfb), where a
 figure has not been rerun since; CI reprints every figure. The third round's rows quote
-the CI run of 0ed4d36 (the README's results, the second-cut bias of 62769cc) and the
+the CI runs of 0ed4d36 and a87cedf (the README's results, the second-cut bias of
+62769cc; their model and drift figures are the same, a87cedf's loop and osc benches
+differ in their convergence aids) and the
 "runs U2" (each bench and corner by ``signoff sim`` on a clone of 038cd91, the second cut
 before its restart short was removed).
 
@@ -127,7 +129,7 @@ before its restart short was removed).
      - Coarse current RC-filtered and kept on in standby; fine path degenerated; the pump's
        own iref.
      - The jitter estimate by source lists the bias (``model`` bench at typical: 1.219 ps
-       in all, the bias 0.582 ps, in the CI run of 0ed4d36; 3.90 / 3.78 ps with the first
+       in all, the bias 0.582 ps, in the CI runs of 0ed4d36 and a87cedf; 3.90 / 3.78 ps with the first
        cut, ``doc/notes/noise-bias-dominates.md``); the osc bench prints the gains on vbn,
        vbp, vfn and vfp. See D1.
    * - R12
@@ -187,6 +189,11 @@ before its restart short was removed).
        in runs T ``model_agreement`` is 1.8-9.1 %, the fit of gain -8.8 to +8.1 %, of
        damping -4.6 to +0.7 % at four corners; open: damping at tt (-10.90 %, three
        attempts; the pump's charge is not straight in the offset) (``signoff/pending``).
+       A deck solved only with 0.1 Gohm shunts runs again with 1 Gohm from that point
+       (the lower shunt drew ~70 nA from the vt net, ``doc/notes/loop-rshunt-leak.md``):
+       in the CI run of a87cedf (second-cut cells) ``model_agreement`` is 2.2-2.9 % at
+       five corners, the fit of gain -3.6 to +4.9 %, of damping -6.5 to -3.3 % at four
+       corners and -14.77 % at ff_0p735v_m40c (open, ``signoff/pending``).
    * - N2
      - CPU time of the loop and model benches past their limits.
      - low
@@ -231,9 +238,9 @@ before its restart short was removed).
        212 kHz at tt); the fine current on separate 96-fin starving devices (``vfn``,
        ``vfp``) copied 4:1 from diodes of ~140 uA.
      - ``model`` bench at tt: jitter by source and at the trimmed code -1 and +1 (rows
-       ``jitter``, ``jitter_code_lo``, ``jitter_code_hi``): 1.219 ps, 1.255 / 1.187 ps at the code -1 / +1, the bias 0.582 ps and the ring 0.718 ps (the CI run of 0ed4d36 (README));
-       ``doc/plots/phase_noise.png`` and ``doc/notes/noise-bias-dominates.md`` (runs U2:
-       1.163 ps, the bias 0.545 ps).
+       ``jitter``, ``jitter_code_lo``, ``jitter_code_hi``): 1.219 ps, 1.255 / 1.187 ps at the code -1 / +1, the bias 0.582 ps and the ring 0.718 ps (the CI runs of 0ed4d36 and a87cedf (README));
+       ``doc/plots/phase_noise.png`` (the model bench of the CI run of a87cedf at tt) and
+       ``doc/notes/noise-bias-dominates.md`` (runs U2: 1.163 ps, the bias 0.545 ps).
    * - D2
      - Iref's reference of single devices: sigma 29 % over 10 seeds at tt; bandwidth moves
        with it.
@@ -242,13 +249,13 @@ before its restart short was removed).
        as unit instances.
      - ``model`` bench's ``bias_mc`` deck (mc_seeds seeds at each corner): Iref sigma
        2.8-4.1 % at the five corners (runs U2); rows ``bandwidth_mc_low`` and
-       ``bandwidth_mc_high`` at the worst Iref seeds: 18.7-23.0 / 27.6-29.2 MHz at the five corners (the CI run of 0ed4d36 (README)).
+       ``bandwidth_mc_high`` at the worst Iref seeds: 18.7-23.0 / 27.6-29.2 MHz at the five corners (the CI runs of 0ed4d36 and a87cedf (README)).
    * - D3
      - Drift: the coarse current was 7 Vx/Rb with Vx a ratio of vdd.
      - high
      - The coarse current from a self-biased MOS reference (I = dVgs/R1 + Vgs/R2), tilted
        with temperature by the share of dVgs/R1 (43 %); Iref, vf and vtok stay ladder ratios.
-     - ``drift`` rows (second and third attempts, as margins, P5): margins low / high -31.5 / -177.8 mV at tt and -58.6 / -124.8 mV at ff_0p735v_m40c, not measured at the other three corners (the CI run of 0ed4d36 (README)); attempt 2 (069cb1f's cells) -110.7 / -131.9 mV at tt. The tilt holds
+     - ``drift`` rows (second and third attempts, as margins, P5): margins low / high -31.5 / -177.8 mV at tt and -58.4 / -125.0 mV at ff_0p735v_m40c (-58.6 / -124.8 in the run of 0ed4d36), not measured at the other three corners (the CI runs of 0ed4d36 and a87cedf (README)); attempt 2 (069cb1f's cells) -110.7 / -131.9 mV at tt. The tilt holds
        the ring within -0.5/+1.7 % from -40 to 125 C at a fixed band; the supply still moves
        it +6 to +8 % for +10 % (``doc/notes/bias-second-cut.md``): open, pending.
    * - D4
@@ -258,21 +265,24 @@ before its restart short was removed).
        filters shorted for ~5 us after en, so that the calibration reads a ring on gates
        that follow their diodes (~45 ns).
      - ``model`` bench's start-up deck to 3 us against the settled operating point
-       (``startup_ratio_*``, ``startup_t_1pct_ns``): within 1 % 80-250 ns after en over the corners, within 0.05 % from 275 ns at tt (the CI run of 0ed4d36 (README)); row ``cold_start``: 2.71-2.80 us at three corners, 3.120 / 3.154 us at ss_0p665v_125c / ff_0p735v_125c (unmet, ``signoff/pending``);
+       (``startup_ratio_*``, ``startup_t_1pct_ns``): within 1 % 80-250 ns after en over the corners, within 0.05 % from 275 ns at tt (the CI runs of 0ed4d36 and a87cedf (README)); row ``cold_start``: 2.71-2.80 us at three corners, 3.120 / 3.154 us at ss_0p665v_125c / ff_0p735v_125c (unmet, ``signoff/pending``);
        ``logic`` case ``start_rising_ring_n3`` (listed miss, its third look is this start).
+       Cause of the slow start and a fast start not merged (it met ``cold_start`` at
+       ss_0p665v_125c, ff_0p735v_125c and tt, 2.78-2.89 us, but lost the bias operating
+       point at both cold corners): ``doc/notes/bias-second-cut.md``, failure 7.
    * - D11
      - Bandwidth's top margin smaller than the model's own gain error.
      - medium
      - G0 830 (was 912): the trimmed loops centred so that the worst bias seeds stay inside
        15-30 MHz (``rtl/elaqon_ctrl.sv``).
-     - ``model`` rows ``bandwidth``, ``bandwidth_mc_low``, ``bandwidth_mc_high``: 20.6-27.0 MHz at five corners and each N, the bias seeds 18.7-29.2 MHz (the CI run of 0ed4d36 (README); 30.4-32.3 MHz at four corners with G0 912 in the runs U2).
+     - ``model`` rows ``bandwidth``, ``bandwidth_mc_low``, ``bandwidth_mc_high``: 20.6-27.0 MHz at five corners and each N, the bias seeds 18.7-29.2 MHz (the CI runs of 0ed4d36 and a87cedf (README); 30.4-32.3 MHz at four corners with G0 912 in the runs U2).
    * - P1
      - Separate fine devices can only add current: the fine span and the trim's ideal code
        spread over the corners.
      - high
      - The fine devices carry 26-39 % of the ring's current at vmid (34 % at tt): a
        standing share of the coarse current plus In(vt) on 64 fins through 0.7 kohm. The
-       gain code stays 5 bits: the trimmed codes stay inside 1-31 (trimmed codes at N 14 16 / 30 / 20 / 17 / 12 over the corners, the CI run of 0ed4d36 (README)).
+       gain code stays 5 bits: the trimmed codes stay inside 1-31 (trimmed codes at N 14 16 / 30 / 20 / 17 / 12 over the corners, the CI runs of 0ed4d36 and a87cedf (README)).
      - ``osc`` bench prints ``fine_span_pct`` and ``ideal_code_n10/12/14``;
        ``benches/blocks/bias_span.sp`` (15.2-34.0 % at band 9 over the corners); the model
        bench prints the trimmed code and its gain error. Open: the span still spreads 2.2:1
@@ -284,7 +294,7 @@ before its restart short was removed).
        because at the hot corners it stepped the gates by the gate leakage's I R at every
        restart (the whole loop at ff_0p735v_125c missed lock by 35.28 ps with it, 7.35 ps
        without; ``doc/notes/bias-second-cut.md``); the 15 pF takes the ring's kick.
-     - Start-up deck (D4); rows ``relock``: 94-152 ns (the CI run of 0ed4d36 (README)); the bias + vco ``ring_restart`` deck
+     - Start-up deck (D4); rows ``relock``: 94-152 ns (the CI runs of 0ed4d36 and a87cedf (README)); the bias + vco ``ring_restart`` deck
        (``benches/lib/blockdecks.py``, not in the bench's run: ~13 minutes a corner) is
        open, and the model's exit does not take its offset.
    * - P5
@@ -294,4 +304,4 @@ before its restart short was removed).
        (measured over mc_seeds seeds), the band picked at the ratio vmid
        (``benches/osc.py --drift``, ``doc/notes/drift-margins.md``); the osc bench judges
        coverage and overlap at each corner's own trips.
-     - ``drift`` rows ``band_drift_low`` and ``band_drift_high`` in mV: margins low / high -31.5 / -177.8 mV at tt and -58.6 / -124.8 mV at ff_0p735v_m40c, not measured at the other three corners (the CI run of 0ed4d36 (README)); attempt 2 (069cb1f's cells) -110.7 / -131.9 mV at tt.
+     - ``drift`` rows ``band_drift_low`` and ``band_drift_high`` in mV: margins low / high -31.5 / -177.8 mV at tt and -58.4 / -125.0 mV at ff_0p735v_m40c (-58.6 / -124.8 in the run of 0ed4d36), not measured at the other three corners (the CI runs of 0ed4d36 and a87cedf (README)); attempt 2 (069cb1f's cells) -110.7 / -131.9 mV at tt.

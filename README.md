@@ -32,7 +32,15 @@ is tilted with temperature, and is filtered at the ring's gates after its last d
 devices (`vfn`, `vfp`); Iref's reference is built of unit instances. The jitter estimate
 falls from 3.90 to 1.22 ps at tt (the bias's share from 3.78 to 0.58 ps; 1.26 / 1.19 ps at the trimmed code -1 / +1), Iref's
 sigma from 29 % to 2.8-4.1 %, and the new rows on bandwidth under the bias's mismatch are
-measured at every corner. Unmet, with reasons in `signoff/pending`: the whole loop's lock at three corners and the model's agreement at tt (the coarse filter's slow offset after the ring starts), the model fits at the cold corners, cold start at the hot corners, range at ss_0p665v_m40c (no bias operating point from vt = 0 V), the drift rows (third attempt), and the planted fault that drops the lock's count and vtok terms, which the slip cases no longer catch on the new parameter files. Not built yet:
+measured at every corner. The whole transistor loop locks within 5.0-7.7 ps at four
+corners and agrees with the model within 2.2-2.9 % at all five (the earlier misses at tt
+and ss_0p665v_m40c were the loop bench's 0.1 Gohm convergence shunts, which drew ~70 nA
+from the vt net: `doc/notes/loop-rshunt-leak.md`), and the range is now measured at
+ss_0p665v_m40c. Unmet, with reasons in `signoff/pending`: the lock at ss_0p665v_125c
+(10.18 ps, the top pump code's overshoot), the damping fit at ff_0p735v_m40c, cold start at
+the hot corners (the coarse reference's slow start), the drift rows (third attempt), and
+the planted fault that drops the lock's count and vtok terms, which the slip cases no
+longer catch on the new parameter files. Not built yet:
 the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the duty
 and gate benches and the logic's flow.
 
@@ -44,20 +52,20 @@ of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed 
 release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
 reasons, and CI prints that list.
 
-Run "CI": `.ci/run` on a clean clone of commit 0ed4d36 (`git clone` of the project,
-`HOME=$(mktemp -d) bash .ci/run`, started 2026-12-22 05:08 UTC; its spec check took
-3340 s), the cells of 62769cc (the second-cut bias without a restart short, G0 830). The
-commits after 0ed4d36 change docs, plots and `signoff/pending`, and in `cells/bias.sp`
-four values written `{{x}}` to `{x}` (ngspice reads both alike: checked on a deck).
+Run "CI": `.ci/run` on a clean clone of commit a87cedf (`git clone` of the project,
+`HOME=$(mktemp -d) bash .ci/run`, started 2026-12-22 18:07 UTC; its spec check took
+3663 s), the cells of 62769cc (the second-cut bias without a restart short, G0 830);
+its osc bench with the bias DC's retry order of c7c3783 and its loop bench with the 1 Gohm
+return of 919d9db. The commits after a87cedf change docs, plots and `signoff/pending`.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 23.44 **unmet** | 10.18 **unmet** | 26.36 **unmet** | 7.66 | 5.00 |
-| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.636 | 1.202 (not judged) | 1.401 (not judged) | 2.087 (not judged) | 2.260 (not judged) |
-| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -52.9 (not judged) | -68.8 | -53.0 | -64.4 (not judged) | -61.8 (not judged) |
-| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 23.45 **unmet** | 2.90 | 17.87 | 2.18 | 2.82 |
-| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | +1.94 | -3.55 | +14.87 **unmet** | -1.52 | +4.94 |
-| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | +7.64 | -3.34 | +11.28 **unmet** | -5.52 | -14.77 **unmet** |
+| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 6.66 | 10.18 **unmet** | 6.45 | 7.66 | 5.00 |
+| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.633 | 1.202 (not judged) | 1.398 (not judged) | 2.087 (not judged) | 2.260 (not judged) |
+| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -64.9 (not judged) | -68.8 | -64.9 | -64.4 (not judged) | -61.8 (not judged) |
+| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 2.32 | 2.90 | 2.32 | 2.18 | 2.82 |
+| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -0.94 | -3.55 | +1.58 | -1.52 | +4.94 |
+| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -5.41 | -3.34 | -6.54 | -5.52 | -14.77 **unmet** |
 | bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 25.6 / 25.3 / 22.2 | 26.9 / 21.5 / 21.8 | 27.0 / 20.6 / 21.0 | 26.6 / 24.5 / 25.0 | 25.4 / 25.7 / 24.7 |
 | peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.72 / 0.73 / 0.78 | 0.69 / 0.64 / 0.64 | 0.71 / 0.83 / 0.82 | 0.73 / 0.77 / 0.76 | 0.98 / 0.98 / 1.00 |
 | bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 20.3 / 27.6 | 19.9 / 28.6 | 18.7 / 29.2 | 23.0 / 28.7 | 22.5 / 27.9 |
@@ -68,32 +76,30 @@ four values written `{{x}}` to `{x}` (ngspice reads both alike: checked on a dec
 | jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.255 / 1.187 | - | - | - | - |
 | (by source, tt) ring / bias / R1 / pump / pfd / div / refbuf / outbuf, ps | model, estimate | see below | - | - | - | - |
 | fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -236.1 | - | - | - | - |
-| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.943 | 2.078 | **not measured** | 3.811 | 4.211 |
-| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.877 | 8.288 | **not measured** | 13.177 | 16.365 |
-| band_overlap, overlap_pct (>= 25) | schematic | 367.7 | 145.4 | **not measured** | 450.1 | 644.8 |
-| (diagnostic) fine span Kv (vhi - vlo)/f at 7 GHz, % / the trim's ideal code at N 10-14 | schematic | 19.5 / 16.3-16.8 | 10.7 / 27.7-30.6 | - | 18.8 / 17.2-17.5 | 27.7 / 11.2-11.7 |
-| band_drift_low, drift_margin_low_mv (>= 0) | schematic | -31.5 **unmet** | **not measured** | **not measured** | **not measured** | -58.6 **unmet** |
-| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -177.8 **unmet** | **not measured** | **not measured** | **not measured** | -124.8 **unmet** |
+| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.943 | 2.078 | 2.462 | 3.811 | 4.211 |
+| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.877 | 8.288 | 10.475 | 13.177 | 16.365 |
+| band_overlap, overlap_pct (>= 25) | schematic | 367.7 | 145.4 | 233.0 | 450.1 | 644.8 |
+| (diagnostic) fine span Kv (vhi - vlo)/f at 7 GHz, % / the trim's ideal code at N 10-14 | schematic | 19.5 / 16.3-16.8 | 10.7 / 27.7-30.6 | 15.4 / 20.6-21.3 | 18.8 / 17.2-17.5 | 27.7 / 11.2-11.7 |
+| band_drift_low, drift_margin_low_mv (>= 0) | schematic | -31.5 **unmet** | **not measured** | **not measured** | **not measured** | -58.4 **unmet** |
+| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -177.8 **unmet** | **not measured** | **not measured** | **not measured** | -125.0 **unmet** |
 | (diagnostic) band and pump code at N 14, loop bench | schematic | 10 / 17 | 3 / 31 | 7 / 21 | 15 / 18 | 20 / 12 |
 | (diagnostic) band and trimmed code at N 14, cold start | model + RTL | 10 / 16 | 3 / 30 | 7 / 20 | 15 / 17 | 20 / 12 |
 | logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 | false_lock: false_locks (0) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 
-Jitter at tt by source (the CI run): ring 0.718, bias 0.582, the rest as in
-`doc/notes/noise-bias-dominates.md` (its runs U2 split: R1 0.671, pump 0.269, pfd 0.228,
-divider 0.077, refbuf 0.055, outbuf 0.011 ps). The first cut's estimate was 3.90 ps, the
-bias 3.78 ps of it.
+Jitter at tt by source (the CI run, `doc/plots/phase_noise.png`): ring 0.718, bias 0.582,
+R1 0.712, pump 0.266, pfd 0.216, divider 0.073, refbuf 0.052, outbuf 0.011 ps. The first
+cut's estimate was 3.90 ps, the bias 3.78 ps of it.
 
 Notes on the table:
 - Lock: the whole transistor loop at N 14 from preset codes (the pump code the trim rule
   gives from the bench's own band runs), a starting phase error of 60-80 ps, the largest
-  reference-to-feedback offset over the last 64 of 80 comparisons. The misses: the coarse
-  gates sit on a 0.75 us filter, and what the ring's start leaves on them is a slow
-  frequency offset that the 160 ns deck still carries (at tt: deck 17 ps, model 2.6 ps at
-  150 ns). A restart short on ring_en removed it at tt (5.79 ps in the runs U2 on 038cd91)
-  but stepped the gates by the gate leakage's I R at the hot corners (35.28 ps at
-  ff_0p735v_125c); without it ff_0p735v_125c reads 7.66 ps. Both are in
-  `doc/notes/bias-second-cut.md`; the model does not yet carry the offset.
+  reference-to-feedback offset over the last 64 of 80 comparisons. The miss at
+  ss_0p665v_125c is the first judged comparison (10.2 ps, then 4.2 ps by 150 ns): the
+  overshoot of the loop at the top pump code 31 there, which the model reads too (11.77
+  ps). Where a whole deck solves its operating point only with 0.1 Gohm shunts, the bench
+  runs it again with 1 Gohm from that point (the lower shunt drew ~70 nA from the vt net
+  at tt, 23.44 ps in the CI run of 0ed4d36: `doc/notes/loop-rshunt-leak.md`).
 - Bandwidth and peaking: the closed loop of `model.linear` at the code and vt that the RTL's
   own cold start (cocotb against the model) trimmed and locked, at N 10 / 12 / 14; the
   bias-seed rows scale the pump by the lowest and highest Iref of 30 seeds (the trim
@@ -104,25 +110,28 @@ Notes on the table:
 - Jitter and the figure of merit are estimates at tt (impulse sensitivity from charge
   kicks, device noise from `.noise`, each source through the sampled loop, 10 kHz to
   100 MHz at 7.0 GHz).
-- Range at ss_0p665v_m40c and the drift rows at three corners are not measured: the osc
-  bench's bias DC from vt = 0 V finds no operating point at ss_0p665v_m40c, and at the hot
-  corners one of the 30 trip seeds never drops vtok inside 0..vdd (`signoff/pending`).
+- Range at ss_0p665v_m40c: the osc bench's bias DC finds no operating point from vt = 0 V
+  there and solves from vmid outwards with 1 Gohm shunts (`doc/notes/osc-bias-dc-ss-cold.md`).
+  The drift rows are not measured at three corners: at the hot corners one of the 30 trip
+  seeds never drops vtok inside 0..vdd, at ss_0p665v_m40c one trip seed finds no bias
+  operating point on any try (`signoff/pending`).
 - The logic rows: the logic bench on `tests/cases/` (regenerated from the model benches
   of the runs U2 on 038cd91, `tests/cases/README.md`): 0 failures, 0 false locks; the case
   `start_rising_ring_n3`, listed before, passes on the second-cut start.
 
 Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from the same start
-at tt, the loop bench of the runs U2 on a clone of 038cd91, its title names the run),
-`doc/plots/phase_noise.png` (phase noise by source at tt, the model bench of the runs U2,
-named in its title) and `doc/plots/tuning_curves.png` (the first cut's bands, `make plots`
-at 413aa7e: not redrawn for the second cut).
+at tt, redrawn by `benches/loop.py --replot` from the loop bench's folder of the CI run,
+its title names the run), `doc/plots/phase_noise.png` (phase noise by source at tt, the
+model bench of the CI run, named in its title) and `doc/plots/tuning_curves.png` (the
+second cut's bands, `make plots` at 0a6e660, the osc bench at each corner; the same
+figures as the CI run's osc benches).
 
 ## Use
 
 Setup, and the main job (the whole transistor loop at typical from a 60-80 ps starting
 phase error at 7.0 GHz, beside the model run from the same start, with its figures and
-the lock-transient plot; in the CI run it settles to within 17 ps at 150 ns, the row
-`lock_typical` unmet, see Results):
+the lock-transient plot; in the CI run it settles to within 6.7 ps over the judged
+comparisons, see Results):
 
     make setup && make run
 
@@ -137,7 +146,7 @@ pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and 
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
 Signoff runs every bench and corner at once; the loop and model benches are the long
-poles (the CI run's spec check took 3340 s on 8 cores).
+poles (the CI run's spec check took 3663 s on 8 cores).
 
 ## Where things are
 

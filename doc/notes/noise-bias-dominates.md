@@ -44,7 +44,8 @@ the ring on the real bias runs at 7.0 GHz (below). The same decks on the cells a
 (`python3 benches/lib/noise.py --corner tt_0p70v_25c --commit 069cb1f --band 9 --gain 20
 --params` that run's params.json `--kv 6.068521e9 --t-delay 8.603877e-11`, the model
 bench's loop point) gave the same figures within 0.001 ps (jitter 1.2102 ps, bias 0.6804,
-code -1 / +1 1.2395 / 1.1837); `doc/plots/phase_noise.png` is that run's.
+code -1 / +1 1.2395 / 1.1837); `doc/plots/phase_noise.png` was that run's (now the CI
+run's of a87cedf, below).
 
 | figure (ps, an estimate) | first cut (005626f) | second cut |
 |---|---|---|
@@ -60,7 +61,7 @@ The figure of merit is -236.47 dB at the block decks' 1.540 mW. The bias's large
 the transconductor's degeneration Rin 0.205, the fine copy Nfc 0.184. The gains: Kvbn 19.8,
 Kvbp -13.2, Kvfn 9.7, Kvfp -6.1 GHz/V; Kv through the bias's vt path 5.88 GHz/V on the
 real bias (the loop used the model's 6.07 GHz/V at its vt). The bias's
-phase noise now lies near -101 dBc/Hz from 0.2 to 1 MHz (`doc/plots/phase_noise.png`).
+phase noise then lay near -101 dBc/Hz from 0.2 to 1 MHz.
 
 **Open:** the bias's 0.68 ps is over its 0.5 ps share; the total is within the 1.5 ps aim.
 The rest comes from the fine path, which is inside the loop and unfiltered by design (Nfl,
@@ -87,11 +88,13 @@ code 18.
 The bias's largest devices (unit groups folded): the vfp diode Nfl 0.289 ps, the vfn diode
 Nfd 0.193, Rin 0.192, the fine copy Nfc 0.164, the coarse filter's Rfn 0.161: the filter
 resistor's share fell with 50 kohm (from 0.318 ps at 150 kohm). The bias's 0.545 ps is
-still a little over its 0.5 ps share; the total is within the 1.5 ps aim. The plot
-`doc/plots/phase_noise.png` is this run's (`noise.py --replot` on its
-`jitter_estimate.json`, its title names the run). The cells of the README's CI run differ
-from 038cd91's in the vtok comparators' loads, the restart short (gone) and G0 (830): the
-estimate in that run is the README's figure.
+still a little over its 0.5 ps share; the total is within the 1.5 ps aim. The cells of
+the README's CI run differ from 038cd91's in the vtok comparators' loads, the restart
+short (gone) and G0 (830): the estimate in that run is the README's figure, and
+`doc/plots/phase_noise.png` is that run's (the model bench of the CI run of a87cedf at
+tt_0p70v_25c, copied from its folder; its title names the commit): jitter 1.219 ps, ring
+0.718, bias 0.582, R1 0.712, pump 0.266, pfd 0.216, divider 0.073, refbuf 0.052, outbuf
+0.011 ps; 1.255 / 1.187 ps at the trimmed code -1 / +1 (band 10, code 16, vt 0.359 V).
 
 ## Two failures of the decks on the way (fixed)
 
