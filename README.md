@@ -95,7 +95,7 @@ Notes on the table:
 - Lock: the whole transistor loop at N 14 from preset codes (the pump code the trim rule
   gives from the bench's own band runs), a starting phase error of 60-80 ps, the largest
   reference-to-feedback offset over the last 64 of 80 comparisons. The miss at
-  ss_0p665v_125c is the first judged comparison (10.2 ps, then 4.2 ps by 150 ns): the
+  ss_0p665v_125c is the first judged comparison (10.2 ps, then about 4 ps by the last): the
   overshoot of the loop at the top pump code 31 there, which the model reads too (11.77
   ps). Where a whole deck solves its operating point only with 0.1 Gohm shunts, the bench
   runs it again with 1 Gohm from that point (the lower shunt drew ~70 nA from the vt net

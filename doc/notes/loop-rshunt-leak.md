@@ -50,3 +50,7 @@ then from op_from's operating point, before the next lower shunt.
 At ss_0p665v_125c no deck needed the lower shunt and the figures are the CI run's: there
 the deck and the model agree (the model's own 11.77 ps), and the miss of lock_corners is
 the loop's slow tail at the clamped pump code 31, not the bench.
+
+The CI run of a87cedf (the README's results) reprints these: 6.656 / 10.180 / 6.450 /
+7.660 / 5.003 ps and step errors 2.32 / 2.90 / 2.32 / 2.18 / 2.82 % at tt /
+ss_0p665v_125c / ss_0p665v_m40c / ff_0p735v_125c / ff_0p735v_m40c.
