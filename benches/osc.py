@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Oscillator bench: the 32 tuning bands of vco + bias, loaded by the div2 and outbuf inputs.
 
-    python3 benches/osc.py --corner tt_0p70v_25c [--drift]   (by hand; in build/osc/CORNER)
-    SIGNOFF_DIR=... SIGNOFF_HEADER=... SIGNOFF_NETLIST=... python3 benches/osc.py [--drift]
+    python3 benches/osc.py --corner tt_0p70v_25c [--drift] [--no-real]   (by hand; in
+                                                                build/osc/CORNER)
+    SIGNOFF_DIR=... SIGNOFF_HEADER=... SIGNOFF_NETLIST=... python3 benches/osc.py --drift
 
 Method, one ngspice process at a time (the trip seeds: ELAQON_JOBS, default 2), one
 thread, method=trap, step 1 ps:
@@ -45,8 +46,8 @@ thread, method=trap, step 1 ps:
    below the judged least (or to zero), or a band whose edge could pass a judged end of the
    range, is rerun too.  Judged figures are taken only from rerun points; contenders left
    over at MAX_POINTS make the bench fail (undecided).
-6. drift (only with --drift; the drift bench skips step 5 and prints the surrogate's range
-   figures under their surrogate names): first the comparators' offset, the vtok trips of
+6. drift (only with --drift, beside step 5's real runs in threads of its own; --no-real
+   leaves step 5 out): the comparators' offset, the vtok trips of
    the bias alone at mc = 1 over mc_seeds seeds at the corner (vtok_lo_sigma_mv,
    vtok_hi_sigma_mv); then at this corner's process, rspread and cspread, each of
    -40/125 C x 0.665/0.735 V with its own bias DC; the band for 7.0 GHz whose vt is
@@ -55,7 +56,10 @@ thread, method=trap, step 1 ps:
    drift_margin_low_mv = min (vt - (trip_lo + 3 sigma_lo)), drift_margin_high_mv =
    min ((trip_hi - 3 sigma_hi) - vt), over the twelve pairs; drift_vt_min_v and
    drift_vt_max_v are printed for the log.  A vt outside a band's three points is
-   extrapolated linearly from the nearer two.
+   extrapolated linearly from the nearer two.  The trip seeds and the four conditions
+   run in parallel workers (ELAQON_JOBS each), one folder each.  A drift figure that the
+   decks cannot give (a seed whose vtok never falls) is not printed, with a line that says
+   why (the drift rows then fail), and the range figures, from runs of their own, stand.
 Figures: cover_lo/hi_ghz are the ends of the continuous union of the bands' [f(trip_lo),
 f(trip_hi)] that holds 6.0 GHz; overlap_pct the least, over adjacent pairs, of their
 overlap over the step between their centres (f at vmid).  The surrogate's own figures and
@@ -568,10 +572,12 @@ def drift(hdr, net, wd, b7, load, sig):
     -40/125 C x 0.665/0.735 V with its own bias DC (trips, vmid and gates); the band for
     7.0 GHz picked at each condition at its own vmid (as PLACE picks), then held at the
     other three: the vt each then needs, and its margins to that condition's own trips
-    less 3 sigma of the comparators (sig, measured at the corner).  Returns the pairs,
-    the picks and each condition's bias DC."""
+    less 3 sigma of the comparators (sig, measured at the corner: a dict, or a future of
+    one that runs beside these decks).  The four conditions run in parallel (JOBS at once,
+    each in its folder); within one, its runs follow in order.  Returns the pairs, the
+    picks and each condition's bias DC."""
     text = Path(hdr).read_text()
-    heads, lvs, cache = {}, {}, {}
+    heads, cache = {}, {}
     for temp, v in CONDS:
         tag = "drift_" + cond_tag((temp, v))
         h = (Path(wd) / f"{tag}.spice").resolve()
@@ -579,7 +585,6 @@ def drift(hdr, net, wd, b7, load, sig):
         t = re.sub(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={v}", t)
         h.write_text(t)
         heads[(temp, v)] = (h, Path(wd) / tag)
-        lvs[(temp, v)] = bias_levels(h, net, Path(wd) / tag, v)
 
     def curve(c, b):
         if (c, b) not in cache:
@@ -588,11 +593,10 @@ def drift(hdr, net, wd, b7, load, sig):
             cache[(c, b)] = band_run(h, net, d, c[1], b, pts, 5.0e9, load)
         return cache[(c, b)]
 
-    pick = {}
-    for c in CONDS:
+    def pick_of(c):   # walk to the band whose vt for 7.0 GHz is nearest this vmid
         vts = vts_of(lvs[c])
         b = b7
-        while True:   # walk to the band whose vt for 7.0 GHz is nearest this vmid
+        while True:
             e = vt_for(curve(c, b), vts) - vts[1]
             nb = b - 1 if e > 0 else b + 1
             if not 0 <= nb <= 31:
@@ -600,7 +604,17 @@ def drift(hdr, net, wd, b7, load, sig):
             if abs(vt_for(curve(c, nb), vts) - vts[1]) >= abs(e):
                 break
             b = nb
-        pick[c] = b
+        return b
+
+    with ThreadPoolExecutor(max(1, JOBS)) as ex:
+        lvs = dict(zip(CONDS, ex.map(
+            lambda c: bias_levels(heads[c][0], net, heads[c][1], c[1]), CONDS)))
+        pick = dict(zip(CONDS, ex.map(pick_of, CONDS)))
+        # each picked band at the other conditions: one thread a condition (its folder)
+        need = {d: sorted({b for c, b in pick.items() if c != d}) for d in CONDS}
+        list(ex.map(lambda d: [curve(d, b) for b in need[d]], CONDS))
+    if not isinstance(sig, dict):
+        sig = sig.result()
     pairs = []
     for c, b in pick.items():
         for d in CONDS:
@@ -611,7 +625,15 @@ def drift(hdr, net, wd, b7, load, sig):
             pairs.append({"pick": c, "held": d, "band": b, "vt": v,
                           "m_lo": v - (lv["trip_lo"] + 3 * sig["lo_sigma"]),
                           "m_hi": (lv["trip_hi"] - 3 * sig["hi_sigma"]) - v})
-    return pairs, pick, lvs
+    return pairs, pick, lvs, sig
+
+
+def drift_case(hdr, net, wd, vdd, seeds, first, b7, load):
+    """Step 6: the comparators' offset over the seeds (trip_sigma) beside the four
+    conditions' decks (drift); returns drift()'s pairs, picks, bias DCs and the offset."""
+    with ThreadPoolExecutor(1) as ex:
+        f_sig = ex.submit(trip_sigma, hdr, net, wd, vdd, seeds, first=first)
+        return drift(hdr, net, wd, b7, load, f_sig)
 
 
 def cover(curves, target=6.0e9):
@@ -754,7 +776,10 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt_0p70v_25c")
     ap.add_argument("--drift", action="store_true",
-                    help="the drift case instead of the real runs (~2 more minutes)")
+                    help="the drift case as well, beside the real runs")
+    ap.add_argument("--no-real", dest="real", action="store_false",
+                    help="leave out the real runs (range and overlap then only as the "
+                         "surrogate's figures)")
     a = ap.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", a.corner)
     wd = Path(os.environ.get("SIGNOFF_DIR", "build/osc/" + corner))
@@ -822,17 +847,31 @@ def main():
                                      [point(lv, vlo), mid, point(lv, vhi)], curves[b][1],
                                      sweep_load, name=f"span_n{n}"))
         judged = None
-        if not a.drift:
-            if notes:
+        # the drift case (step 6) beside the real runs: the comparators' offset over the
+        # seeds and the four conditions' decks, each in folders of their own
+        ex_d = ThreadPoolExecutor(1) if a.drift else None
+        f_drift = None
+        if a.drift:
+            cv = modelbench.corner_values(par)
+            f_drift = ex_d.submit(drift_case, hdr, net, wd, vdd, int(cv["mc_seeds"]),
+                                  lv["try"], b7, sweep_load)
+        try:
+            if not a.real:
+                pass
+            elif notes:
                 raise BenchError("the real runs need the div2 and outbuf cells")
-            folded, n_dev, n_fold = spice.fold_units(net_text)
-            net_f = (wd / "cells_folded.spice").resolve()
-            net_f.write_text(folded)
-            print(f"real runs: cells folded for mc = 0, {n_dev} devices as {n_fold}")
-            jd = Judge(hdr, net_f, wd, vdd, vts, curves, load_lines, mid,
-                       outbuf_guess(net_text, vdd))
-            full = jd.run(b7, [1], power=True)
-            judged = jd.judge()
+            else:
+                folded, n_dev, n_fold = spice.fold_units(net_text)
+                net_f = (wd / "cells_folded.spice").resolve()
+                net_f.write_text(folded)
+                print(f"real runs: cells folded for mc = 0, {n_dev} devices as {n_fold}")
+                jd = Judge(hdr, net_f, wd, vdd, vts, curves, load_lines, mid,
+                           outbuf_guess(net_text, vdd))
+                full = jd.run(b7, [1], power=True)
+                judged = jd.judge()
+        finally:
+            if ex_d is not None:
+                ex_d.shutdown(wait=True)
     except (spice.SimError, BenchError) as e:
         print(f"FAILED: {e}")
         return 1
@@ -929,21 +968,25 @@ def main():
     print(f"sweep_seconds = {t_sweep:.0f}")
     print(f"bench_seconds = {time.time() - t0:.0f}", flush=True)
     if a.drift:
-        cv = modelbench.corner_values(par)
         try:
-            sig = trip_sigma(hdr, net, wd, vdd, int(cv["mc_seeds"]), first=lv["try"])
-            print(f"vtok_seeds = {sig['n']}")
-            for h, m in sorted(sig["hows"].items()):
-                print(f"vtok seeds: bias DC operating point from {h}: {m} seeds")
-            print(f"vtok_lo_sigma_mv = {sig['lo_sigma'] * 1e3:.3f}")
-            print(f"vtok_hi_sigma_mv = {sig['hi_sigma'] * 1e3:.3f}")
-            print(f"vtok_lo_seed_mean_shift_mv = {(sig['lo_mean'] - lv['trip_lo']) * 1e3:.3f}")
-            print(f"vtok_hi_seed_mean_shift_mv = {(sig['hi_mean'] - lv['trip_hi']) * 1e3:.3f}",
-                  flush=True)
-            pairs, dpick, dlv = drift(hdr, net, wd, b7, sweep_load, sig)
+            pairs, dpick, dlv, sig = f_drift.result()
         except (spice.SimError, BenchError) as e:
-            print(f"FAILED (drift): {e}")
-            return 1
+            # a figure the drift decks cannot give (a trip seed whose vtok never falls, or
+            # whose bias DC no try solves): the range figures above come from runs of
+            # their own and stand; the drift rows' figures are not printed, so those rows
+            # fail, and the line says why
+            kind = "a drift simulation failed" if isinstance(e, spice.SimError) else \
+                "a drift figure cannot be read"
+            print(f"not measured: drift_margin_low_mv, drift_margin_high_mv ({kind}): {e}")
+            print(f"bench_seconds_with_drift = {time.time() - t0:.0f}")
+            return 0
+        print(f"vtok_seeds = {sig['n']}")
+        for h, m in sorted(sig["hows"].items()):
+            print(f"vtok seeds: bias DC operating point from {h}: {m} seeds")
+        print(f"vtok_lo_sigma_mv = {sig['lo_sigma'] * 1e3:.3f}")
+        print(f"vtok_hi_sigma_mv = {sig['hi_sigma'] * 1e3:.3f}")
+        print(f"vtok_lo_seed_mean_shift_mv = {(sig['lo_mean'] - lv['trip_lo']) * 1e3:.3f}")
+        print(f"vtok_hi_seed_mean_shift_mv = {(sig['hi_mean'] - lv['trip_hi']) * 1e3:.3f}")
         for c in CONDS:
             t = cond_tag(c)
             print(f"drift_{t}_trip_lo_v = {dlv[c]['trip_lo']:.5f}")

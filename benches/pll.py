@@ -5,6 +5,10 @@
                                      (benches/lib/blockdecks.py), the model's parameters,
                                      the model with the logic (cocotb), the model's rows
     python3 benches/pll.py loop      signoff bench `loop`: benches/loop.py's main()
+    python3 benches/pll.py relock --corners C1,C2 [--out DIR]
+                                     the held-charge check of the planted faults on the
+                                     filter: the decks and the model's relock alone at
+                                     each corner, against the relock row's 200 ns
     python3 benches/pll.py params --corner C --write PATH
                                      the block decks only; writes the CornerParams JSON
                                      (the logic bench's tests/cases/C.json)
@@ -139,14 +143,14 @@ def jitter(p, res, cres, hdr, net, wd, power, g, notes):
             notes.append(f"jitter_{name}_ps not measured: code {c} is outside the pump's "
                          f"codes 1..{ncode - 1}")
     t0 = time.time()
-    with bd._SLOTS:                              # its decks run one at a time
-        # the decks at the vt where the transistor ring runs at 7.0 GHz on the real bias
-        # (find_vt); the model's locked vt, which set Kv, printed beside it
-        est = noise.jitter_estimate(hdr, net, wd / "noise", p, lp, band, gain=code,
-                                    vt=None, vt_model=vt, power_w=power["total"],
-                                    loops=loops,
-                                    plot=wd / "phase_noise.png",
-                                    run=f"benches/pll.py model at {mb.provenance()}")
+    # the decks at the vt where the transistor ring runs at 7.0 GHz on the real bias
+    # (find_vt); the model's locked vt, which set Kv, printed beside it.  Nothing else runs
+    # by now: at most ELAQON_JOBS decks at once (the calling thread's and JOBS - 1 more)
+    est = noise.jitter_estimate(hdr, net, wd / "noise", p, lp, band, gain=code,
+                                vt=None, vt_model=vt, power_w=power["total"],
+                                loops=loops, jobs=max(1, bd.JOBS - 1),
+                                plot=wd / "phase_noise.png",
+                                run=f"benches/pll.py model at {mb.provenance()}")
     res["noise"] = {"runs": [(r.get("deck", "noise"), r.get("steps") or 0,
                               r.get("seconds") or 0.0) for r in est["log"]]}
     res["wall"]["noise"] = time.time() - t0
@@ -258,6 +262,63 @@ def model_mode(a):
     return 0
 
 
+RELOCK_MAX_NS = 200.0            # the relock row's limit (signoff/elaqon.limits.toml)
+
+
+def relock_mode(a):
+    """The held-charge check (the planted faults on the filter's hold and force paths aim
+    here): at each corner, every block deck but the bias's mismatch deck, then the model
+    with the logic in the relock scenario alone (cold start at N 14, 10 us of standby, the
+    exit, as bench `model` runs it), relock_ns against the relock row's 200 ns.  Prints
+    `relock_ns = X` and the standby's droop, and `FAIL relock at CORNER: ...` where the
+    loop is not back within 200 ns or did not relock; exit 1 then, 2 when a simulation
+    failed.  With several corners each runs in a process of its own."""
+    if a.corners:
+        import subprocess
+        names = [c for c in a.corners.split(",") if c]
+        base = Path(a.out or spice.ROOT / "build" / "relock").resolve()
+        # each child makes its own corner's header and netlist from the limits and cells/
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        procs = [(c, subprocess.Popen([sys.executable, str(HERE / "pll.py"), "relock",
+                                       "--corner", c, "--out", str(base / c)],
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                      text=True, env=env)) for c in names]
+        worst = 0
+        for c, pr in procs:
+            out, _ = pr.communicate()
+            print(f"---- {c} (exit {pr.returncode})")
+            print(out, end="")
+            worst = max(worst, pr.returncode if pr.returncode in (0, 1) else 2)
+        return worst
+    corner, wd, hdr, net, cp = setup(a.corner, a.out)
+    t0 = time.time()
+    res = mb.measure(hdr, net, wd, cp, say=say, bias_mc=False)
+    src = (f"benches/pll.py relock at {corner} ({mb.provenance()}, "
+           f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC)")
+    p = mb.build_params(cp, res, src)
+    pj = wd / "params.json"
+    p.save(pj)
+    cres = mb.run_model(pj, wd / "cosim", scenarios=["relock_n14"])
+    figs, notes = mb.relock_figures(cres)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    for n_ in notes:
+        print(f"not measured: {n_}")
+    print(f"param_i_leak = {p.i_leak:.6g}")
+    print(f"param_tau_force = {p.tau_force:.6g}")
+    print_decks(res)
+    print(f"bench_seconds = {time.time() - t0:.0f}")
+    r = figs.get("relock_ns")
+    if r is None:
+        print(f"FAIL relock at {corner}: the loop did not relock after the standby exit")
+        return 1
+    if r > RELOCK_MAX_NS:
+        print(f"FAIL relock at {corner}: relock_ns {r:.1f} over {RELOCK_MAX_NS:.0f} ns")
+        return 1
+    print(f"pass relock at {corner}: relock_ns {r:.1f} within {RELOCK_MAX_NS:.0f} ns")
+    return 0
+
+
 def loop_mode(rest):
     import importlib.util
     spec = importlib.util.spec_from_file_location("elaqon_loop", HERE / "loop.py")
@@ -270,19 +331,24 @@ def main():
     if len(sys.argv) > 1 and sys.argv[1] == "loop":
         return loop_mode(sys.argv[2:])
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("mode", choices=["model", "params"])
+    ap.add_argument("mode", choices=["model", "params", "relock"])
     ap.add_argument("--corner", default="tt_0p70v_25c")
+    ap.add_argument("--corners", default=None,
+                    help="relock: these corners, with commas between them, each in a "
+                         "process of its own under --out/CORNER")
     ap.add_argument("--out", default=None, help="work folder (default build/modelbench/CORNER)")
     ap.add_argument("--write", default=None, help="params: the JSON file to write")
     a = ap.parse_args()
     try:
+        if a.mode == "relock":
+            return relock_mode(a)
         return params_mode(a) if a.mode == "params" else model_mode(a)
     except Exception as e:                      # noqa: BLE001 - reported, exit 1
         if not isinstance(e, FAILURES()):
             raise
         print(f"pll.py {a.mode}: FAILED: {e}", file=sys.stderr)
         print(f"FAILED: {e}")
-        return 1
+        return 2 if a.mode == "relock" else 1
 
 
 if __name__ == "__main__":

@@ -86,7 +86,8 @@ GATE_R_COARSE = 5        # a surrogate's series resistance on vbn, vbp: the bias
                          # the ring ran 0.5-1.3 % fast against the real bias (osc bench, the
                          # same fix: doc/notes/drift-margins.md)
 
-_SLOTS = threading.BoundedSemaphore(int(os.environ.get("ELAQON_JOBS", "2")))
+JOBS = int(os.environ.get("ELAQON_JOBS", "2"))   # ngspice runs of this module at once
+_SLOTS = threading.BoundedSemaphore(JOBS)
 _FOLD_LOCK = threading.Lock()
 
 PORTS = {

@@ -88,9 +88,10 @@ def rtl_constants():
 
 # ---- the decks ---------------------------------------------------------------------------
 
-def measure(hdr, netlist, workdir, cp, say=print):
+def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True):
     """Every block deck at this corner; returns {deck: result} with each deck's wall time
-    under "wall" and its runs under "runs"."""
+    under "wall" and its runs under "runs".  bias_mc False leaves out the bias's mismatch
+    deck (the relock check, which reads no figure of it)."""
     wd = Path(workdir)
     res = {}
     walls = {}
@@ -109,7 +110,7 @@ def measure(hdr, netlist, workdir, cp, say=print):
     L = res["levels"]
     with ThreadPoolExecutor(8) as ex:
         f_pump = ex.submit(timed, "pump", bd.pump, levels=L)
-        f_mc = ex.submit(timed, "bias_mc", bd.bias_mc, levels=L)
+        f_mc = ex.submit(timed, "bias_mc", bd.bias_mc, levels=L) if bias_mc else None
         f_force = ex.submit(timed, "force", bd.force, levels=L)
         f_near = ex.submit(timed, "near", bd.near)
         f_ref = ex.submit(timed, "refbuf", bd.refbuf)
@@ -127,7 +128,8 @@ def measure(hdr, netlist, workdir, cp, say=print):
         timed("restart", bd.restart, levels=L, loads=ld, refbuf=f_ref.result(),
               band_lock=band, vt_lock=vt)
         for f in (f_pump, f_mc, f_force, f_near, f_start, f_kick, f_leak, f_lag):
-            f.result()
+            if f is not None:
+                f.result()
     say(f"start-up deck: the bias started from {res['startup']['startup_method']}"
         + (" (the plain en edge)" if res["startup"]["startup_method"].startswith("en edge") else
            " (the coarse filter released from cut-off: bypasses any one-shot on en)"))
@@ -211,10 +213,11 @@ def _jsonable(v):
 
 # ---- the model with the logic -------------------------------------------------------------
 
-def run_model(params_json, workdir, seed=1):
-    """Cold start at each N and relock at N 14: benches/lib/cosim.py's run_scenarios."""
+def run_model(params_json, workdir, seed=1, scenarios=None):
+    """Cold start at each N and relock at N 14 (or the scenarios named):
+    benches/lib/cosim.py's run_scenarios."""
     from cosim import run_scenarios
-    return run_scenarios(params_json, SCENARIOS, Path(workdir), seed=seed)
+    return run_scenarios(params_json, scenarios or SCENARIOS, Path(workdir), seed=seed)
 
 
 def figures(p: CornerParams, res, g0, w):
@@ -276,6 +279,18 @@ def figures(p: CornerParams, res, g0, w):
     errs = [out[f"trim_gain_err_pct_n{n}"] for n in NS if f"trim_gain_err_pct_n{n}" in out]
     if len(errs) == len(NS):
         out["trim_gain_err_pct"] = max(errs, key=abs)
+    rout, rnotes = relock_figures(res)
+    out.update(rout)
+    notes += rnotes
+    return out, notes
+
+
+def relock_figures(res):
+    """relock_ns from the relock scenario's standby exit (from the exit to phase within
+    10 ps, held), with the vt the standby left and the phase after the exit for the log.
+    Returns (figures, notes)."""
+    from model import measure
+    out, notes = {}, []
     r = res.get("relock_n14")
     if r is None:
         raise BenchError("no result for relock_n14")

@@ -1189,7 +1189,7 @@ def ring_edge(isf, vdd):
 
 def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt=None,
                     transfer=None, power_w=None, plot=None, run="", delay_from_div=False,
-                    kv_from_ring=False, loops=None, vt_model=None):
+                    kv_from_ring=False, loops=None, vt_model=None, jobs=1):
     """Every noise deck at this corner, then the jitter at the output by source.
 
     params      None, or a mapping/CornerParams whose fields are printed beside the deck's
@@ -1214,6 +1214,8 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
                 sources are propagated (the pump code one lower and one higher than the
                 trimmed code, D1: label code_lo, code_hi): figure jitter_<label>_ps;
                 delay_from_div and kv_from_ring apply to them alike
+    jobs        decks run at once besides the calling thread's (each one ngspice process
+                on one thread, in a folder of its own)
     Returns a dict of figures (SI units unless the name says), the Estimate (and those of
     `loops`), the bias's devices by jitter (largest first) and the deck log."""
     log = Log()
@@ -1233,19 +1235,25 @@ def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt
             J._num(f"loops[{name}].{k}", getattr(alt, k), positive=True)
     fv = find_vt(hdr, netlist, wd, band, log=log)
     vt_run = fv["vt"] if vt is None else J._num("vt", vt, positive=True)
-    bn = bias_noise(hdr, netlist, wd, band, vt_run, {g: fv["k" + g] for g in GATES},
-                    log=log)
-    isf = ring_isf(hdr, netlist, wd, band, vt_run, bn["dc"], log=log)
-    if abs(isf["f"] / F_TARGET - 1) > 0.01:
-        raise NoiseError(f"ring_isf: the ring runs at {isf['f'] / 1e9:.4f} GHz on the "
-                         f"bias's DC at vt {vt_run:.4f} V, not within 1 % of "
-                         f"{F_TARGET / 1e9} GHz")
-    rn = ring_noise(hdr, netlist, wd, band, isf, log=log)
-    pn = pump_noise(hdr, netlist, wd, vt_run, gain, log=log)
-    rp = ref_path_noise(hdr, netlist, wd, vt_run, gain, log=log)
-    t_edge = ring_edge(isf, vdd)
-    dv = div_noise(hdr, netlist, wd, isf["f"], t_edge, log=log)
-    ob = outbuf_noise(hdr, netlist, wd, isf["f"], t_edge, log=log)
+    # the decks after find_vt, `jobs` at a time, each in its own folder: the pump's and the
+    # reference path's need only vt; the ring's chain (bias DC and noise, ISF, ring noise)
+    # runs in order, and the divider's and outbuf's decks follow the ISF's edge
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max(1, int(jobs))) as ex:
+        f_pn = ex.submit(pump_noise, hdr, netlist, wd, vt_run, gain, log=log)
+        f_rp = ex.submit(ref_path_noise, hdr, netlist, wd, vt_run, gain, log=log)
+        bn = bias_noise(hdr, netlist, wd, band, vt_run, {g: fv["k" + g] for g in GATES},
+                        log=log)
+        isf = ring_isf(hdr, netlist, wd, band, vt_run, bn["dc"], log=log)
+        if abs(isf["f"] / F_TARGET - 1) > 0.01:
+            raise NoiseError(f"ring_isf: the ring runs at {isf['f'] / 1e9:.4f} GHz on the "
+                             f"bias's DC at vt {vt_run:.4f} V, not within 1 % of "
+                             f"{F_TARGET / 1e9} GHz")
+        t_edge = ring_edge(isf, vdd)
+        f_dv = ex.submit(div_noise, hdr, netlist, wd, isf["f"], t_edge, log=log)
+        f_ob = ex.submit(outbuf_noise, hdr, netlist, wd, isf["f"], t_edge, log=log)
+        rn = ring_noise(hdr, netlist, wd, band, isf, log=log)
+        pn, rp, dv, ob = f_pn.result(), f_rp.result(), f_dv.result(), f_ob.result()
     deck_seconds = time.time() - t0
 
     # ---- spectra at the offsets
