@@ -781,6 +781,7 @@ def main():
                     help="leave out the real runs (range and overlap then only as the "
                          "surrogate's figures)")
     a = ap.parse_args()
+    spice.background()               # shorter than the loop and typical model benches
     corner = os.environ.get("SIGNOFF_CORNER", a.corner)
     wd = Path(os.environ.get("SIGNOFF_DIR", "build/osc/" + corner))
     cells = None

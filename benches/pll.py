@@ -166,6 +166,8 @@ def model_mode(a):
     corner, wd, hdr, net, cp = setup(a.corner, a.out)
     t0 = time.time()
     typical = corner == mb.TYPICAL
+    if not typical:                  # the long pole is typical's, with its noise decks
+        spice.background()
     g = mb.rtl_constants()
     res = bd_measure(hdr, net, wd, cp)
     src = (f"benches/pll.py model at {corner} ({mb.provenance()}, "

@@ -19,6 +19,21 @@ OSDI = PDK / "osdi" / "bsimcmg.osdi"
 SPICEINIT = f"set num_threads=1\nosdi {OSDI}\n"
 
 
+BACKGROUND_NICE = 10   # the benches that fill the cores around the long single-core runs
+
+
+def background():
+    """Lower this process's priority (and its ngspice children's) by BACKGROUND_NICE: the
+    osc bench and the model bench away from typical, so that the whole-loop transients and
+    the model bench at typical (the long runs, started together with everything else)
+    keep their cores while the shorter benches fill the rest.  Only the order in which the
+    cores are shared changes; no run, step or figure."""
+    try:
+        os.nice(BACKGROUND_NICE)
+    except OSError:
+        pass
+
+
 class SimError(RuntimeError):
     """A simulation that did not finish, or whose output cannot be read."""
 
