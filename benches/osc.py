@@ -57,7 +57,7 @@ thread, method=trap, step 1 ps:
    min ((trip_hi - 3 sigma_hi) - vt), over the twelve pairs; drift_vt_min_v and
    drift_vt_max_v are printed for the log.  A vt outside a band's three points is
    extrapolated linearly from the nearer two.  The trip seeds and the four conditions
-   run in parallel workers (ELAQON_JOBS each), one folder each.  A drift figure that the
+   run in parallel workers (2 ELAQON_JOBS and ELAQON_JOBS), one folder each.  A drift figure that the
    decks cannot give (a seed whose vtok never falls) is not printed, with a line that says
    why (the drift rows then fail), and the range figures, from runs of their own, stand.
 Figures: cover_lo/hi_ghz are the ends of the continuous union of the bands' [f(trip_lo),
@@ -354,7 +354,7 @@ def trip_sigma(hdr, net, wd, vdd, seeds, first=None):
         r = bias_levels(hdr, net, wd, vdd, name=f"trip_seed{k:02d}", mc=1, seed=k,
                         levels=False, first=first)
         return r["trip_lo"], r["trip_hi"], r["how"]
-    with ThreadPoolExecutor(max(1, JOBS)) as ex:
+    with ThreadPoolExecutor(max(1, 2 * JOBS)) as ex:    # 2 JOBS workers: the longest part
         tr = list(ex.map(one, range(1, seeds + 1)))
     lo, hi = np.array([t[0] for t in tr]), np.array([t[1] for t in tr])
     hows = {}
