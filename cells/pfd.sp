@@ -153,25 +153,21 @@ Ndxbp_1 dnb dn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}
 Ndxbn_0 dnb dn vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ dnb = not dn, nmos half: as Nuxbn [2 units of nfin 1: one offset each, R13]
 Ndxbn_1 dnb dn vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of Ndxbn
 * near detector: timing-critical devices are 4 unit instances each (R13)
-* o = nor(qu, qd): high while neither is set. Stacks 1 and 3 mirror 0 and 2 (qd's pmos at
-* the rail): with qu's at the rail in all four, qd met a lighter load when qu was set first
-* (the stacks' middle nodes already low), and the dn flop set second rose 2.7 ps sooner
-* against 0.6 ps for the up flop, so a late fb gained 48.3 ps of net up against 50.6 ps of
-* net down per 50 ps (the loop bench's up ~7 % below down; doc/notes/cp-up-down-match.md)
+* o = nor(qu, qd): high while neither is set
 Nnoa_0 nor_m0 uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p (unit)
 Nnob_0 norb dq nor_m0 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qd (unit, stack 1 of 4)
 Nnoc_0 norb uq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, n on qu (unit, 1 of 4)
 Nnod_0 norb dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, n on qd (unit, 1 of 4)
-Nnoa_1 nor_m1 dq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qd at the rail (unit, stack 2 of 4: order mirrored, qu and qd load the nor alike)
-Nnob_1 norb uq nor_m1 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qu at the output (unit, stack 2 of 4, mirrored)
+Nnoa_1 nor_m1 uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qu (unit, stack 2 of 4)
+Nnob_1 norb dq nor_m1 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qd (unit, stack 2 of 4)
 Nnoc_1 norb uq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the nor's n on qu
 Nnod_1 norb dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the nor's n on qd
 Nnoa_2 nor_m2 uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qu (unit, stack 3 of 4)
 Nnob_2 norb dq nor_m2 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qd (unit, stack 3 of 4)
 Nnoc_2 norb uq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the nor's n on qu
 Nnod_2 norb dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the nor's n on qd
-Nnoa_3 nor_m3 dq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qd at the rail (unit, stack 4 of 4: order mirrored, qu and qd load the nor alike)
-Nnob_3 norb uq nor_m3 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qu at the output (unit, stack 4 of 4, mirrored)
+Nnoa_3 nor_m3 uq vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qu (unit, stack 4 of 4)
+Nnob_3 norb dq nor_m3 vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ nor, series p on qd (unit, stack 4 of 4)
 Nnoc_3 norb uq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the nor's n on qu
 Nnod_3 norb dq vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit of the nor's n on qd
 Nnd1p_0 nd1 norb vdd vdd pmos_rvt l=40n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ window delay: nor + 5 rvt inverters (l 40n) set the +-30 ps window, units of 4
