@@ -199,8 +199,8 @@ sets up 2 % below down (what the mirrored pfd left), keeping each code's q0.
   corner: tt 2.78 -> 3.08 us, a pass made a miss of the 3.0 us row, and ss_0p665v_125c
   3.12 -> 3.31 us. Lower R1 makes the step worse for the same C1. Higher R1 adds peaking and
   did not help (R1 x1.1, C1 x2.5: 8.33 ps). No R1-C1 pair tried meets both rows. C1 is left
-  at 8 pF, and the choice goes to the lead with this table. The cold start's own repair
-  (PLACE to the computed vt, signoff/pending) may give the room.
+  at 8 pF until the cold start has the room: its own repair
+  (PLACE to the computed vt, signoff/pending) may give it.
 
 **Commands** (scratch drivers under build/, not committed, each calling the functions
 named above; cells of 0ab7c17 = "before", 9131f86 = "after"):
