@@ -930,12 +930,19 @@ def _rc_pins(text):
     return "\n".join(out)
 
 
-def _states_sim(text, rd, name, runs):
+def _states_sim(text, rd, name, runs, rc_first=False):
     """A states deck, its maximum step 0.5 ns, then 0.2 and 0.1 ns where a run stalls (at
     ff_0p735v_m40c one stalled at an up-to-off step: "trouble with node iref"), and last
-    at 0.5 ns with the pins driven through 100 ohm and 2 fF (_rc_pins)."""
+    at 0.5 ns with the pins driven through 100 ohm and 2 fF (_rc_pins).  rc_first (the
+    mismatch seeds): that last try first.  A stalled try runs for minutes before it stops
+    (seed 24 at tt: three stalled tries, ~14 minutes on a shared machine, then the RC pins
+    in 3 s), and on a held state the RC pins move the currents by ~2e-6 of their value
+    (seed 1 at tt, both ways: 16.14328 against 16.14324 uA up)."""
     err = None
-    for tm, rc in (("0.5n", False), ("0.2n", False), ("0.1n", False), ("0.5n", True)):
+    tries = (("0.5n", False), ("0.2n", False), ("0.1n", False), ("0.5n", True))
+    if rc_first:
+        tries = tries[-1:] + tries[:-1]
+    for tm, rc in tries:
         try:
             t = text.replace(" 0 0.5n\n", f" 0 {tm}\n", 1)
             return sim(_rc_pins(t) if rc else t, rd, name, runs)
@@ -1049,7 +1056,8 @@ def pump(hdr, netlist, workdir, cp, *, levels):
 
     def screen(k):
         _states_sim(_states_deck(f"pump: seed {k}", hdr, full, iref, vdd, st, mc=1, seed=k,
-                                 extra=nodeset), wd / f"seed{k:02d}", "seed", runs)
+                                 extra=nodeset), wd / f"seed{k:02d}", "seed", runs,
+                    rc_first=True)
         i = _states_read(wd / f"seed{k:02d}" / "states.dat", len(st), f"seed {k}")
         up, dn = i[0], -i[2]
         return float(2 * (up - dn) / (up + dn)), float((up + dn) / 2)
