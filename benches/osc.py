@@ -345,20 +345,24 @@ def trip_sigma(hdr, net, wd, vdd, seeds, first=None):
     """The vtok trips of the bias alone at mc = 1 over seeds 1..seeds (vt_sigma a device,
     each seed its own run and .option seed): their sample sigma and mean, in V.  Each
     sweep runs over the whole supply (a seed's trip moved 70 mV at tt in a first try).
-    first: the bias DC try that solved the nominal deck, tried first for each seed."""
+    first: the bias DC try that solved the nominal deck, tried first for each seed.
+    n_first: how many seeds TRIES' first try (plain, from vt = 0) solved."""
     def one(k):
         r = bias_levels(hdr, net, wd, vdd, name=f"trip_seed{k:02d}", mc=1, seed=k,
                         levels=False, first=first)
-        return r["trip_lo"], r["trip_hi"], r["how"]
+        return r["trip_lo"], r["trip_hi"], r["how"], r["try"]
     with ThreadPoolExecutor(max(1, JOBS)) as ex:
         tr = list(ex.map(one, range(1, seeds + 1)))
     lo, hi = np.array([t[0] for t in tr]), np.array([t[1] for t in tr])
     hows = {}
     for t in tr:
         hows[t[2]] = hows.get(t[2], 0) + 1
+    # seeds whose operating point came from TRIES' first (plain Newton from vt = 0), whatever
+    # try the seeds started with: the bias's own DC start, not the ladder's rescue
+    n_first = sum(1 for t in tr if t[3] == TRIES[0])
     return {"lo_sigma": float(np.std(lo, ddof=1)), "hi_sigma": float(np.std(hi, ddof=1)),
             "lo_mean": float(np.mean(lo)), "hi_mean": float(np.mean(hi)), "n": seeds,
-            "hows": hows}
+            "hows": hows, "n_first": n_first}
 
 
 def seg_meas(name, t_start, vdd):
@@ -933,6 +937,7 @@ def main():
         try:
             sig = trip_sigma(hdr, net, wd, vdd, int(cv["mc_seeds"]), first=lv["try"])
             print(f"vtok_seeds = {sig['n']}")
+            print(f"vtok_seeds_first_try = {sig['n_first']}")
             for h, m in sorted(sig["hows"].items()):
                 print(f"vtok seeds: bias DC operating point from {h}: {m} seeds")
             print(f"vtok_lo_sigma_mv = {sig['lo_sigma'] * 1e3:.3f}")
