@@ -145,8 +145,13 @@ project does not carry, wrap or change it. Its last line is the verdict: only
 pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and the ASAP7
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
-Signoff runs every bench and corner at once; the loop and model benches are the long
-poles (the CI run's spec check took 3663 s on 8 cores).
+`make signoff` starts every bench and corner at once (`signoff run -j 16`: five whole-loop
+transients of ~35 minutes on one core each, five model benches, five osc benches and the
+logic bench); the osc bench and the model bench away from typical lower their own
+priority, so the loop transients keep their cores (`doc/notes/ci-time-over-an-hour.md`).
+The planted faults on the filter's hold and force paths are judged by
+`python3 benches/pll.py relock --corners ff_0p735v_125c`: the block decks and the model's
+relock alone, at the corner of the most droop.
 
 ## Where things are
 
@@ -155,7 +160,7 @@ poles (the CI run's spec check took 3663 s on 8 cores).
 | `cells/` | one block a file, hand-written ngspice subcircuits; `cells/elaqon_pll.sp` wires them |
 | `rtl/` | the control logic, synthesisable SystemVerilog, one module a file (`doc/logic.md`: rules and register map) |
 | `model/` | the sampled z-domain loop (`zloop.py`), the linear loop (`linear.py`), the parameter contract (`params.py`), measurement (`measure.py`) and the jitter estimate (`jitter.py`); `doc/model.md` |
-| `benches/osc.py`, `benches/pll.py`, `benches/loop.py`, `benches/logic.py` | the signoff command benches: tuning curves and drift; the model bench (block decks, then the model with the RTL) and the whole loop; the logic against the model |
+| `benches/osc.py`, `benches/pll.py`, `benches/loop.py`, `benches/logic.py` | the signoff command benches: tuning curves with the drift case beside them; the model bench (block decks, then the model with the RTL), the relock check of the held-charge faults and the whole loop; the logic against the model |
 | `benches/lib/` | the block decks (`blockdecks.py`), the model bench's glue (`modelbench.py`), the noise decks (`noise.py`), the cocotb harness (`cosim.py`), ngspice running (`spice.py`, `rundeck.py`) |
 | `benches/blocks/` | each block's own plain bench deck (`python3 benches/lib/rundeck.py DECK --corner C --cells a,b`) |
 | `behav/` | behavioural blocks with the same ports: the loop's reference (`make behav`) |
