@@ -57,7 +57,8 @@ thread, method=trap, step 1 ps:
    min ((trip_hi - 3 sigma_hi) - vt), over the twelve pairs; drift_vt_min_v and
    drift_vt_max_v are printed for the log.  A vt outside a band's three points is
    extrapolated linearly from the nearer two.  The trip seeds and the four conditions
-   run in parallel workers (2 ELAQON_JOBS and ELAQON_JOBS), one folder each.  A drift figure that the
+   run in parallel workers (ELAQON_JOBS each), one folder each; so do the bands of each
+   batch of step 5's real runs.  A drift figure that the
    decks cannot give (a seed whose vtok never falls) is not printed, with a line that says
    why (the drift rows then fail), and the range figures, from runs of their own, stand.
 Figures: cover_lo/hi_ghz are the ends of the continuous union of the bands' [f(trip_lo),
@@ -74,6 +75,7 @@ import csv
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -355,7 +357,7 @@ def trip_sigma(hdr, net, wd, vdd, seeds, first=None):
         r = bias_levels(hdr, net, wd, vdd, name=f"trip_seed{k:02d}", mc=1, seed=k,
                         levels=False, first=first)
         return r["trip_lo"], r["trip_hi"], r["how"], r["try"]
-    with ThreadPoolExecutor(max(1, 2 * JOBS)) as ex:    # 2 JOBS workers: the longest part
+    with ThreadPoolExecutor(max(1, JOBS)) as ex:
         tr = list(ex.map(one, range(1, seeds + 1)))
     lo, hi = np.array([t[0] for t in tr]), np.array([t[1] for t in tr])
     hows = {}
@@ -687,6 +689,7 @@ class Judge:
         self.curves, self.load, self.mid, self.ob = curves, load_lines, mid, ob_guess
         self.real, self.pre = {}, {}        # (band, k) -> f, and its settling check
         self.steps, self.seconds, self.runs, self.shunted = 0, 0.0, 0, 0
+        self.lock = threading.Lock()
 
     def run(self, b, ks, power=False):
         hdr, net_f, wd, vdd = self.args
@@ -698,11 +701,12 @@ class Judge:
                            [self.curves[b][k] for k in ks], self.load, name,
                            settle=settle, mid=self.mid, ob_guess=self.ob, power=power)
             dt = time.time() - t0
-            self.steps += res["steps"]
-            self.seconds += dt
-            self.runs += 1
             chk = [abs(fp / f - 1) for f, fp in res["f"]]
-            self.shunted += res["shunts"]
+            with self.lock:
+                self.steps += res["steps"]
+                self.seconds += dt
+                self.runs += 1
+                self.shunted += res["shunts"]
             print(f"real run band {b}, vt {', '.join(f'{self.vts[k]:.4f}' for k in ks)}: "
                   f"{res['steps']} steps, {dt:.0f} s, settling {settle * 1e9:.1f} ns, "
                   f"check {max(chk) * 100:.4f} %"
@@ -720,8 +724,12 @@ class Judge:
         return res
 
     def run_points(self, pts):
-        for b in sorted({p[0] for p in pts}):
-            self.run(b, [k for k in (1, 0, 2) if (b, k) in pts])
+        """A batch's bands, JOBS at once (each its own run and folder; the judging between
+        batches is as before)."""
+        bands = sorted({p[0] for p in pts})
+        with ThreadPoolExecutor(max(1, JOBS)) as ex:
+            list(ex.map(lambda b: self.run(b, [k for k in (1, 0, 2) if (b, k) in pts]),
+                        bands))
 
     def bounds(self, b, k, delta):
         """A point's value: real where run, else predicted; and its bounds."""
