@@ -5,10 +5,10 @@
                                      (benches/lib/blockdecks.py), the model's parameters,
                                      the model with the logic (cocotb), the model's rows
     python3 benches/pll.py loop      signoff bench `loop`: benches/loop.py's main()
-    python3 benches/pll.py relock --corners C1,C2 [--out DIR]
-                                     the held-charge check of the planted faults on the
-                                     filter: the decks and the model's relock alone at
-                                     each corner, against the relock row's 200 ns
+    python3 benches/pll.py relock    signoff bench `relock` (row relock_held, the planted
+                                     faults on the filter's hold and force paths): the
+                                     decks and the model's relock alone at the corner;
+                                     by hand --corners C1,C2 [--out DIR] [--strict]
     python3 benches/pll.py params --corner C --write PATH
                                      the block decks only; writes the CornerParams JSON
                                      (the logic bench's tests/cases/C.json)
@@ -273,8 +273,10 @@ def relock_mode(a):
     with the logic in the relock scenario alone (cold start at N 14, 10 us of standby, the
     exit, as bench `model` runs it), relock_ns against the relock row's 200 ns.  Prints
     `relock_ns = X` and the standby's droop, and `FAIL relock at CORNER: ...` where the
-    loop is not back within 200 ns or did not relock; exit 1 then, 2 when a simulation
-    failed.  With several corners each runs in a process of its own."""
+    loop is not back within 200 ns or did not relock (exit 1 then with --strict; as
+    signoff's bench `relock` it exits 0 and the row judges the figure, or its absence);
+    exit 2 when a simulation failed.  With several corners each runs in a process of its
+    own."""
     if a.corners:
         import subprocess
         names = [c for c in a.corners.split(",") if c]
@@ -282,7 +284,8 @@ def relock_mode(a):
         # each child makes its own corner's header and netlist from the limits and cells/
         env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
         procs = [(c, subprocess.Popen([sys.executable, str(HERE / "pll.py"), "relock",
-                                       "--corner", c, "--out", str(base / c)],
+                                       "--corner", c, "--out", str(base / c)]
+                                      + (["--strict"] if a.strict else []),
                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                       text=True, env=env)) for c in names]
         worst = 0
@@ -294,6 +297,7 @@ def relock_mode(a):
         return worst
     corner, wd, hdr, net, cp = setup(a.corner, a.out)
     t0 = time.time()
+    spice.background()               # shorter than the loop benches beside it
     res = mb.measure(hdr, net, wd, cp, say=say, bias_mc=False)
     src = (f"benches/pll.py relock at {corner} ({mb.provenance()}, "
            f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC)")
@@ -313,10 +317,10 @@ def relock_mode(a):
     r = figs.get("relock_ns")
     if r is None:
         print(f"FAIL relock at {corner}: the loop did not relock after the standby exit")
-        return 1
+        return 1 if a.strict else 0
     if r > RELOCK_MAX_NS:
         print(f"FAIL relock at {corner}: relock_ns {r:.1f} over {RELOCK_MAX_NS:.0f} ns")
-        return 1
+        return 1 if a.strict else 0
     print(f"pass relock at {corner}: relock_ns {r:.1f} within {RELOCK_MAX_NS:.0f} ns")
     return 0
 
@@ -340,6 +344,8 @@ def main():
                          "process of its own under --out/CORNER")
     ap.add_argument("--out", default=None, help="work folder (default build/modelbench/CORNER)")
     ap.add_argument("--write", default=None, help="params: the JSON file to write")
+    ap.add_argument("--strict", action="store_true",
+                    help="relock: exit 1 where the relock fails (by hand; the bench exits 0)")
     a = ap.parse_args()
     try:
         if a.mode == "relock":
