@@ -133,14 +133,63 @@ def _instance(net_text, cell, inst, conn):
     return f"{inst} " + " ".join(conn[q.lower()] for q in ports) + f" {cell}"
 
 
-def bias_line(net_text, vt="vt", en="en", ring_en=None, vdd="vdd", fsel0="0", fsel1=None):
+def bias_line(net_text, vt="vt", en="en", ring_en=None, vdd="vdd", fsel0="0", fsel1=None,
+              cell="bias"):
     """The bias instance, its ports connected by name: fsel 10 unless told (vf = vhi,
     unused in the ring runs), vf, iref and vtok on nets of their own, ring_en on en unless
     told.  A port the bench does not know fails."""
     conn = {"vt": vt, "en": en, "ring_en": ring_en or en, "fsel0": fsel0,
             "fsel1": fsel1 or vdd, "vf": "vf", "iref": "iref", "vbn": "vbn", "vbp": "vbp",
             "vfn": "vfn", "vfp": "vfp", "vtok": "vtok", "vdd": vdd, "vss": "0"}
-    return _instance(net_text, "bias", "xb", conn)
+    return _instance(net_text, cell, "xb", conn)
+
+
+# the bias's ports that the DC decks drive from ideal sources (and its rails): the cone of
+# vtok stops at them
+DRIVEN = ("vdd", "vss", "vt", "en", "ring_en", "cal", "fsel0", "fsel1")
+
+
+def dc_cone(net_text, cell, outputs, stops=DRIVEN):
+    """The DC fan-in of `outputs` inside `cell`: a copy of the subckt, named CELL_cone, with
+    the same ports, that keeps every transistor and resistor with a channel or resistor
+    terminal on a node of the cone, the cone growing by every node of each one kept (a
+    kept device's gate is an input, so what drives it is kept), until nothing changes;
+    ports in `stops` (driven by ideal sources) end it.  What is left out touches the cone
+    by gates only, which carry no DC current, and the capacitors go (DC), so at DC the
+    cone's outputs are the cell's.  Returns (text, kept, of_all)."""
+    m = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b[^\n]*", net_text)
+    if not m:
+        raise BenchError(f"{cell}: no .subckt {cell} in the netlist")
+    lines = m.group(0).strip().replace("\n+", " ").splitlines()
+    head_line, devs = lines[0], []
+    for ln in lines[1:]:
+        t = ln.split()
+        if not t or t[0].startswith("*") or t[0].startswith("."):
+            continue
+        kind = t[0][0].lower()
+        if kind == "n":            # d g s b model ...
+            devs.append((ln, [t[1], t[3], t[4]], t[1:5]))
+        elif kind == "r":
+            devs.append((ln, t[1:3], t[1:3]))
+        elif kind == "c":
+            continue
+        else:
+            raise BenchError(f"{cell}: dc_cone reads transistors, resistors and capacitors "
+                             f"only, not '{t[0]}'")
+    stop = {q.lower() for q in stops}
+    cone = {q.lower() for q in outputs}
+    kept = [False] * len(devs)
+    grew = True
+    while grew:
+        grew = False
+        for i, (ln, chan, nodes) in enumerate(devs):
+            if not kept[i] and any(n.lower() in cone for n in chan):
+                kept[i], grew = True, True
+                cone |= {n.lower() for n in nodes if n.lower() not in stop}
+    name = f"{cell}_cone"
+    text = "\n".join([re.sub(rf"(?i)(\.subckt\s+){cell}\b", rf"\g<1>{name}", head_line, 1)]
+                     + [d[0] for d, k in zip(devs, kept) if k] + [f".ends {name}"]) + "\n"
+    return text, sum(kept), len(devs)
 
 
 def vco_line(net_text, vdd="vdd"):
@@ -209,7 +258,7 @@ def crossings(x, y, level, rising):
 
 
 def bias_levels(hdr, net, wd, vdd, name="bias_dc", mc=0, seed=None, levels=True,
-                first=None):
+                first=None, cell="bias", nodeset=""):
     """The bias alone at DC (en and ring_en high, iref into a diode): a sweep of vt from 0
     to vdd in DC_STEP (vtok, vbn, vbp, vfn, vfp, vf at fsel 01, supply current; where no
     operating point is found at vt = 0, sweeps from vmid down to 0 and up to vdd); then,
@@ -218,6 +267,9 @@ def bias_levels(hdr, net, wd, vdd, name="bias_dc", mc=0, seed=None, levels=True,
     rising (trip_lo) and falling (trip_hi); exactly one of each, or the bench fails.
     levels=False (the trip seeds): the vt sweep alone.  first: a try (one of TRIES) to put
     ahead of the others (the trip seeds: the one that solved the nominal bias DC).
+    cell: the subckt to run, "bias" or bias_cone (dc_cone's vtok cone, in net: the sweep
+    then writes vtok alone, and the other arrays are None).  nodeset: a .nodeset line (the
+    first point's Newton start, not a constraint).
     Returns a dict; "how" names the try that solved it, "try" is that try."""
     v0, vtop = 0.0, round(vdd / DC_STEP) * DC_STEP
     vs = round(0.5 * vdd / DC_STEP) * DC_STEP     # the outward sweeps' start: vmid's grid
@@ -228,12 +280,17 @@ vc0 c0 0 0
 vc1 c1 0 0
 bs0 fsel0 0 v=v(vdd)-v(c0)-v(c1)
 bs1 fsel1 0 v=v(c1)
-{bias_line(Path(net).read_text(), fsel0="fsel0", fsel1="fsel1")}
+{bias_line(Path(net).read_text(), fsel0="fsel0", fsel1="fsel1", cell=cell)}
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
+{nodeset}
 .control
 set noaskquit
 VT_SWEEPS"""
-    wr = "wrdata sweep_{}.dat v(vtok) v(vbn) v(vbp) v(vfn) v(vfp) v(vf) i(vdd)\n"
+    cone = cell != "bias"
+    if cone and levels:
+        raise BenchError(f"{name}: the vtok cone gives the trips alone (levels=False)")
+    wr = ("wrdata sweep_{}.dat v(vtok)\n" if cone else
+          "wrdata sweep_{}.dat v(vtok) v(vbn) v(vbp) v(vfn) v(vfp) v(vf) i(vdd)\n")
     starts = {   # (vt's DC value, the sweeps): from 0 up; from vmid down, then up
         "from 0": (f"{0.5 * vdd:.4f}",
                    f"dc vvt {v0:.4f} {vtop:.4f} {DC_STEP}\n" + wr.format("up")),
@@ -295,8 +352,12 @@ wrdata vf10.dat v(vf)
     if len(xu) < 1 or abs(xu[0] - vs) > 1e-9:
         raise BenchError(f"{name}: the vt sweep up does not start at {vs:g}")
     vt = np.concatenate([xd[::-1], xu[1:]])
-    tok, vbn, vbp, vfn, vfp, vf, idd = (np.concatenate([d[::-1], u[1:]])
-                                        for d, u in zip(cd, cu))
+    cols = [np.concatenate([d[::-1], u[1:]]) for d, u in zip(cd, cu)]
+    if len(cols) != (1 if cone else 7):
+        raise BenchError(f"{name}: the vt sweep holds {len(cols)} columns")
+    if cone:
+        cols += [np.zeros_like(cols[0])] * 6      # not in the cone: never returned
+    tok, vbn, vbp, vfn, vfp, vf, idd = cols
     n = int(round((vtop - v0) / DC_STEP)) + 1
     if len(vt) != n or abs(vt[0] - v0) > 1e-9 or abs(vt[-1] - vtop) > 1e-6:
         raise BenchError(f"{name}: the vt sweep holds {len(vt)} points, {n} expected")
@@ -307,6 +368,8 @@ wrdata vf10.dat v(vf)
         raise BenchError(f"{name}: vtok crosses vdd/2 {len(up)} times up, {len(dn)} down")
     out = {"trip_lo": up[0], "trip_hi": dn[0], "how": how, "try": (opt, where), "vt": vt,
            "vbn": vbn, "vbp": vbp, "vfn": vfn, "vfp": vfp, "ib": -idd}
+    if cone:
+        out.update(vbn=None, vbp=None, vfn=None, vfp=None, ib=None)
     if not levels:
         return out
     out["vmid"] = float(np.median(vf))
@@ -347,16 +410,90 @@ def vts_of(lv):
     return (lv["trip_lo"], lv["vmid"], lv["trip_hi"])
 
 
-def trip_sigma(hdr, net, wd, vdd, seeds, first=None):
-    """The vtok trips of the bias alone at mc = 1 over seeds 1..seeds (vt_sigma a device,
-    each seed its own run and .option seed): their sample sigma and mean, in V.  Each
-    sweep runs over the whole supply (a seed's trip moved 70 mV at tt in a first try).
-    first: the bias DC try that solved the nominal deck, tried first for each seed.
-    n_first: how many seeds TRIES' first try (plain, from vt = 0) solved."""
-    def one(k):
-        r = bias_levels(hdr, net, wd, vdd, name=f"trip_seed{k:02d}", mc=1, seed=k,
-                        levels=False, first=first)
+TRIP_CONE_TOL = 0.2e-3           # the vtok cone's nominal trips against the whole bias's
+
+
+def bias_op(hdr, net, wd, vdd, first=None, name="bias_op0"):
+    """The whole bias's operating point at vt = 0 and mc = 0 (as the first point of the
+    nominal sweep from 0), each try of TRIES' options in turn from `first`'s: {node inside
+    the bias (xb.NAME): volts}."""
+    body = head(hdr, net) + f"""vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvt vt 0 0
+vs0 fsel0 0 {{vdd}}
+vs1 fsel1 0 0
+{bias_line(Path(net).read_text(), fsel0="fsel0", fsel1="fsel1")}
+nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
+OPTION
+.control
+set noaskquit
+op
+print all > op.txt
+.endc
+.end
+"""
+    rd = Path(wd) / name
+    opts = [t[0] for t in ([first] if first else []) + TRIES]
+    err = None
+    for opt in dict.fromkeys(opts):
+        (rd / "op.txt").unlink(missing_ok=True)
+        try:
+            spice.run(body.replace("OPTION", f".option {opt}" if opt else "", 1), rd, name=name)
+            break
+        except spice.SimError as e:
+            err = e
+    else:
+        raise err
+    vals = {}
+    for ln in (rd / "op.txt").read_text().splitlines():
+        m = re.match(r"\s*xb\.([\w.]+)\s*=\s*(\S+)\s*$", ln)
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    if not vals:
+        raise BenchError(f"{name}: no node of the bias in op.txt")
+    return vals
+
+
+def trip_sigma(hdr, net, wd, vdd, seeds, first=None, nominal=None):
+    """The vtok trips of the bias at mc = 1 over seeds 1..seeds (vt_sigma a device, each
+    seed its own run and .option seed): their sample sigma and mean, in V.  Each seed runs
+    the bias's vtok cone (dc_cone: the ladder, the tail bias, the comparators and what
+    drives their gates; at DC its vtok is the whole bias's, and each seed draws every
+    device of it), so that the seeds skip the coarse and fine references' devices and
+    their DC start; nominal (trip_lo, trip_hi) of the whole bias at mc = 0: the cone's
+    own nominal sweep must give them within TRIP_CONE_TOL, or the bench fails.  Each sweep
+    runs over the whole supply (a seed's trip moved 70 mV at tt in a first try).  first:
+    the bias DC try that solved the nominal deck, tried first for each seed.  n_first:
+    how many seeds TRIES' first try (plain, from vt = 0) solved."""
+    text = Path(net).read_text()
+    cone, kept, n_all = dc_cone(text, "bias", ["vtok"])
+    cnet = Path(wd) / "cells_vtok_cone.spice"
+    cnet.write_text(text + "\n* generated by benches/osc.py dc_cone: the bias's vtok cone "
+                    "for the trip seeds\n" + cone)
+    # Newton's start at vt = 0: the whole bias's nominal operating point there on the
+    # cone's inner nodes (from the all-zero start the cone meets the kit's NaN at some
+    # corners, as the whole bias does at others: doc/notes/bias-op-nan-ss-cold-high-supply.md)
+    op = bias_op(hdr, net, wd, vdd, first=first)
+    inner = set()
+    for ln in cone.splitlines()[1:-1]:
+        t = ln.split()
+        inner |= {n.lower() for n in (t[1:5] if t[0][0] in "Nn" else t[1:3])}
+    inner -= {q.lower() for q in _ports(cnet.read_text(), "bias_cone")}
+    ns = [f"v(xb.{n})={op[n]:.6g}" for n in sorted(inner) if n in op]
+    nodeset = ".nodeset " + " ".join(ns) if ns else ""
+
+    def one(k, mc=1, name=None):
+        r = bias_levels(hdr, cnet, wd, vdd, name=name or f"trip_seed{k:02d}", mc=mc,
+                        seed=k, levels=False, first=first, cell="bias_cone",
+                        nodeset=nodeset)
         return r["trip_lo"], r["trip_hi"], r["how"], r["try"]
+    cone_dev = None
+    if nominal is not None:
+        n_lo, n_hi, _, _ = one(None, mc=0, name="trip_cone_nominal")
+        cone_dev = max(abs(n_lo - nominal[0]), abs(n_hi - nominal[1]))
+        if cone_dev > TRIP_CONE_TOL:
+            raise BenchError(f"the vtok cone's nominal trips {n_lo:.5f} / {n_hi:.5f} V "
+                             f"against the bias's {nominal[0]:.5f} / {nominal[1]:.5f} V")
     with ThreadPoolExecutor(max(1, JOBS)) as ex:
         tr = list(ex.map(one, range(1, seeds + 1)))
     lo, hi = np.array([t[0] for t in tr]), np.array([t[1] for t in tr])
@@ -368,7 +505,8 @@ def trip_sigma(hdr, net, wd, vdd, seeds, first=None):
     n_first = sum(1 for t in tr if t[3] == TRIES[0])
     return {"lo_sigma": float(np.std(lo, ddof=1)), "hi_sigma": float(np.std(hi, ddof=1)),
             "lo_mean": float(np.mean(lo)), "hi_mean": float(np.mean(hi)), "n": seeds,
-            "hows": hows, "n_first": n_first}
+            "hows": hows, "n_first": n_first, "cone_kept": kept, "cone_of": n_all,
+            "cone_dev": cone_dev}
 
 
 def seg_meas(name, t_start, vdd):
@@ -634,11 +772,12 @@ def drift(hdr, net, wd, b7, load, sig):
     return pairs, pick, lvs, sig
 
 
-def drift_case(hdr, net, wd, vdd, seeds, first, b7, load):
+def drift_case(hdr, net, wd, vdd, seeds, first, b7, load, nominal=None):
     """Step 6: the comparators' offset over the seeds (trip_sigma) beside the four
-    conditions' decks (drift); returns drift()'s pairs, picks, bias DCs and the offset."""
+    conditions' decks (drift); returns drift()'s pairs, picks, bias DCs and the offset.
+    nominal: the whole bias's (trip_lo, trip_hi), which the vtok cone must give."""
     with ThreadPoolExecutor(1) as ex:
-        f_sig = ex.submit(trip_sigma, hdr, net, wd, vdd, seeds, first=first)
+        f_sig = ex.submit(trip_sigma, hdr, net, wd, vdd, seeds, first=first, nominal=nominal)
         return drift(hdr, net, wd, b7, load, f_sig)
 
 
@@ -867,7 +1006,8 @@ def main():
         if a.drift:
             cv = modelbench.corner_values(par)
             f_drift = ex_d.submit(drift_case, hdr, net, wd, vdd, int(cv["mc_seeds"]),
-                                  lv["try"], b7, sweep_load)
+                                  lv["try"], b7, sweep_load,
+                                  nominal=(lv["trip_lo"], lv["trip_hi"]))
         try:
             if not a.real:
                 pass
@@ -995,6 +1135,10 @@ def main():
             return 0
         print(f"vtok_seeds = {sig['n']}")
         print(f"vtok_seeds_first_try = {sig['n_first']}")
+        print(f"vtok seeds: each on the bias's vtok cone, {sig['cone_kept']} of its "
+              f"{sig['cone_of']} transistors and resistors")
+        if sig["cone_dev"] is not None:
+            print(f"vtok_cone_nominal_dev_mv = {sig['cone_dev'] * 1e3:.4f}")
         for h, m in sorted(sig["hows"].items()):
             print(f"vtok seeds: bias DC operating point from {h}: {m} seeds")
         print(f"vtok_lo_sigma_mv = {sig['lo_sigma'] * 1e3:.3f}")

@@ -269,9 +269,9 @@ RELOCK_MAX_NS = 200.0            # the relock row's limit (signoff/elaqon.limits
 
 def relock_mode(a):
     """The held-charge check (the planted faults on the filter's hold and force paths aim
-    here): at each corner, every block deck but the bias's mismatch deck, then the model
-    with the logic in the relock scenario alone (cold start at N 14, 10 us of standby, the
-    exit, as bench `model` runs it), relock_ns against the relock row's 200 ns.  Prints
+    here): at each corner, every block deck but the bias's mismatch and start-up decks,
+    then the model with the logic in the relock scenario alone (cold start at N 14 on a
+    settled bias, 10 us of standby, the exit, as bench `model` runs it), relock_ns against the relock row's 200 ns.  Prints
     `relock_ns = X` and the standby's droop, and `FAIL relock at CORNER: ...` where the
     loop is not back within 200 ns or did not relock (exit 1 then with --strict; as
     signoff's bench `relock` it exits 0 and the row judges the figure, or its absence);
@@ -298,7 +298,9 @@ def relock_mode(a):
     corner, wd, hdr, net, cp = setup(a.corner, a.out)
     t0 = time.time()
     spice.background()               # shorter than the loop benches beside it
-    res = mb.measure(hdr, net, wd, cp, say=say, bias_mc=False)
+    # the held-charge faults patch the filter; the bias's mismatch seeds and its start-up
+    # (bias and ring alone, 460 s of the 600 at ff_0p735v_125c) do not see it
+    res = mb.measure(hdr, net, wd, cp, say=say, bias_mc=False, startup=False)
     src = (f"benches/pll.py relock at {corner} ({mb.provenance()}, "
            f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC)")
     p = mb.build_params(cp, res, src)

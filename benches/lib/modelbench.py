@@ -88,10 +88,16 @@ def rtl_constants():
 
 # ---- the decks ---------------------------------------------------------------------------
 
-def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True):
+SETTLED_START = {"startup_t": [0.0, 3e-6], "startup_ratio": [1.0, 1.0],
+                 "startup_method": "settled: the start-up deck not run"}
+
+
+def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True, startup=True):
     """Every block deck at this corner; returns {deck: result} with each deck's wall time
     under "wall" and its runs under "runs".  bias_mc False leaves out the bias's mismatch
-    deck (the relock check, which reads no figure of it)."""
+    deck, startup False the bias + vco start-up deck (the relock check, which reads no
+    figure of either: the cold start before its standby then runs on a settled bias,
+    SETTLED_START)."""
     wd = Path(workdir)
     res = {}
     walls = {}
@@ -115,7 +121,8 @@ def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True):
         f_near = ex.submit(timed, "near", bd.near)
         f_ref = ex.submit(timed, "refbuf", bd.refbuf)
         ld = timed("loads", bd.loads, levels=L)
-        f_start = ex.submit(timed, "startup", bd.startup, levels=L, loads=ld)
+        f_start = (ex.submit(timed, "startup", bd.startup, levels=L, loads=ld) if startup
+                   else None)
         bands = timed("bands", bd.bands, levels=L, loads=ld)
         band, vt = bd.lock_point(L["vt_grid"], bands["f_band"], vmid=L["vmid"],
                                  vdd=float(cp["vdd"]))
@@ -130,9 +137,14 @@ def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True):
         for f in (f_pump, f_mc, f_force, f_near, f_start, f_kick, f_leak, f_lag):
             if f is not None:
                 f.result()
-    say(f"start-up deck: the bias started from {res['startup']['startup_method']}"
-        + (" (the plain en edge)" if res["startup"]["startup_method"].startswith("en edge") else
-           " (the coarse filter released from cut-off: bypasses any one-shot on en)"))
+    if not startup:
+        res["startup"] = dict(SETTLED_START)
+        say("start-up deck: not run (the cold start runs on a settled bias)")
+    else:
+        sm = res["startup"]["startup_method"]
+        say(f"start-up deck: the bias started from {sm}"
+            + (" (the plain en edge)" if sm.startswith("en edge") else
+               " (the coarse filter released from cut-off: bypasses any one-shot on en)"))
     res["lf"] = bd.lf_values(Path(netlist).read_text(), cp)
     res["wall"] = walls
     return res

@@ -55,7 +55,48 @@ fourth try, the pins driven through 100 ohm and 2 fF, ran in 3 s.
 currents by ~2e-6 of their value (seed 1 at tt both ways: 16.14328 against 16.14324 uA up,
 15.93134 against 15.93138 uA down).
 
-**Not fixed:** the bias's DC by plain Newton at every seed (S11's last part). Newton alone
-fails with NaN at vt = 0 even on two devices of the kit (an inverter driving one pmos gate
-converges or not with the gate's fin count), so the bench keeps its retry ladder
-(doc/notes/bias-vtok-second-stage.md).
+**Failure 5: the relock check still ran the bias's start-up, and a fault reran it.** As a
+command of its own, each held-charge fault first ran the relock check on the clean copy,
+then on the faulted one, one after the other (the clean-clone run of b9d7f2b); and of the
+check's ~600 s of decks at ff_0p735v_125c, 460 s were the bias + vco start-up deck (one
+transient of the bias and ring alone, 188,000 steps), which neither fault touches.
+
+**Fix 5:** the check is signoff's bench `relock` with a row of its own, `relock_held`
+(relock_ns at most 200 ns at ff_0p735v_125c), which both faults name (`fails =
+"spec:relock_held"`), so the clean figure comes from the spec stage. The bench leaves out
+the bias's mismatch and start-up decks, and the cold start before the standby runs on a
+settled bias (startup ratio 1 from en). Scratch runs on copies of 7488707 with it, each by
+`signoff sim signoff/elaqon.toml relock` at ff_0p735v_125c, the machine shared: clean,
+relock_ns 68 (96 with the start-up deck, as the model bench; the locked state at the
+standby entry differs), 162 s wall, 279 s of CPU (was 484 s and 755 s);
+`force_midpoint_undriven` applied: the standby droop -97.0 mV, no relock, relock_ns not
+printed, so the row fails.
+
+**Failure 6: the trip seeds solved the whole bias.** Each of the 30 trip seeds swept vt over
+the whole supply on the whole bias (729 transistors and resistors), most of whose devices
+(the coarse and fine references, Iref's amplifier) do not reach vtok at DC, and two seeds
+in 30 needed retries of the whole sweep (ss_0p665v_m40c: ~10 minutes of the osc bench's
+14.7 on 4 workers, ~1,300 of its 2,366 s of CPU).
+
+**Fix 6:** the seeds run the bias's vtok cone (benches/osc.py `dc_cone`): every transistor
+and resistor with a channel or resistor terminal on a node of vtok's DC fan-in, the fan-in
+growing through each kept device's nodes (gates included, so what drives a kept gate is
+kept) and ending at the ports driven by ideal sources; what is left out touches the cone by
+gates only, and the capacitors go. At DC its vtok is the bias's: the cone's nominal sweep
+must give the whole bias's nominal trips within 0.2 mV or the bench fails (at
+ss_0p665v_m40c: 0.0006 mV). Newton starts from the whole bias's nominal operating point at
+vt = 0 on the cone's inner nodes (a `.nodeset`; from the all-zero start the cone met the
+kit's NaN at that corner). Each seed draws every device of the cone. A scratch run of the
+30 seeds alone at ss_0p665v_m40c (2 workers): 66 s wall, 125 s of CPU, every seed solved by
+the first try, sigma 5.84 / 6.52 mV low / high (the whole bias's seeds: 5.69 / 6.54 mV;
+the draws differ, since each seed now draws fewer devices).
+
+**Partly fixed:** the bias's DC by plain Newton at every seed (S11's last part). The trip
+seeds now solve by plain Newton, each from the nominal start (the osc bench at
+ss_0p665v_m40c by `signoff sim signoff/elaqon.toml osc` on a copy of the work tree: 30 of 30
+seeds by the first try, the cone's nominal trips 0.0035 mV from the bias's, sigma 5.841 /
+6.522 mV, 4.4 minutes of wall time and 661 s of CPU for the whole bench, was 14.7 minutes and
+2,366 s). The whole bias's nominal DC and the model bench's bias seeds keep the retry
+ladder: from the all-zero start Newton meets NaN at vt = 0 even on two devices of the kit
+(an inverter driving one pmos gate converges or not with the gate's fin count;
+doc/notes/bias-vtok-second-stage.md).
