@@ -17,8 +17,10 @@
 * the loop's tuning from vt, copied 4:1 from diodes of a large current so that their
 * noise reaches the ring small (doc/notes/bias-second-cut.md).  288 fins a side in all,
 * against the first cut's single 240-fin device on a 48:1 gate.
-* l = 40n (twice minimum) throughout the ring for flicker noise.  Ring 0.97 mW at 7 GHz at
-* tt (benches/osc.py); restart latency 52 ps (benches/blocks/vco.sp).  Each node carries
+* l = 40n (twice minimum) on the starving devices and the inverters for flicker noise; the
+* enable devices and the bank switches stay at 20n (off the signal's noise path).  The
+* ring's power at 7 GHz is the osc bench's power_ring_mw at each corner; restart latency
+* 52 ps (benches/blocks/vco.sp).  Each node carries
 * 27 fF of fixed capacitance so that the ring's power, not
 * its devices' size, sets the frequency (noise falls with power).
 * Bank: 4.4 fF x 2^k per node (x cspread) through nmos lvt switches of 4 x 2^k fins (R C
@@ -34,7 +36,7 @@
 * stage 1: n3 -> n1 (NAND with en)
 Nps1 sp1 vbp vdd vdd pmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbp diode
 Npf1 sp1 vfp vdd vdd pmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfp diode
-Npi1 n1 n3 sp1 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, half the starving width
+Npi1 n1 n3 sp1 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, 120 fins against the 288 starving fins of its side
 Npe n1 en vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}   $ en low: holds n1 high (off while running, small)
 Nni1 n1 n3 se vss nmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter
 Nne se en sn1 vss nmos_slvt l=20n nfin=288 delvtrand={mc*agauss(0,vt_sigma,1)}   $ en high: NAND series device, wide so stage 1 matches 2 and 3
@@ -68,7 +70,7 @@ Cwsn1 sn1 vss {cwire}
 * stage 2: n1 -> out
 Nps2 sp2 vbp vdd vdd pmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbp diode
 Npf2 sp2 vfp vdd vdd pmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfp diode
-Npi2 out n1 sp2 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, half the starving width
+Npi2 out n1 sp2 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, 120 fins against the 288 starving fins of its side
 Nni2 out n1 sn2 vss nmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter
 Nns2 sn2 vbn vss vss nmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbn diode
 Nnf2 sn2 vfn vss vss nmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfn diode
@@ -99,7 +101,7 @@ Cwsn2 sn2 vss {cwire}
 * stage 3: out -> n3
 Nps3 sp3 vbp vdd vdd pmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbp diode
 Npf3 sp3 vfp vdd vdd pmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfp diode
-Npi3 n3 out sp3 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, half the starving width
+Npi3 n3 out sp3 vdd pmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter: rail to rail, 120 fins against the 288 starving fins of its side
 Nni3 n3 out sn3 vss nmos_slvt l=40n nfin=120 delvtrand={mc*agauss(0,vt_sigma,1)}   $ inverter
 Nns3 sn3 vbn vss vss nmos_slvt l=40n nfin=192 delvtrand={mc*agauss(0,vt_sigma,1)}   $ coarse starving: 16 x the bias's 12-fin vbn diode
 Nnf3 sn3 vfn vss vss nmos_slvt l=40n nfin=96 delvtrand={mc*agauss(0,vt_sigma,1)}   $ fine starving: 4 x the bias's 24-fin vfn diode

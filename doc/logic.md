@@ -145,7 +145,7 @@ at most w/(x Tref) cycles: 225 at x = 1e-4 with tt's +-22.5 ps and 325 with ss_0
 +-32.5 ps (`near_window` in `tests/cases/`). A count over a window sees a slip only once it
 has moved a whole reference period, and vtok only a pump that saturates, so neither
 catches a stalled pump inside the window (R8's case); the length of the near run does.
-The issue's 64 cycles of near before the window (320 in all) would leave 5 cycles of
+The plan's first figure, 64 cycles of near before the window (320 in all), would leave 5 cycles of
 margin at ss, and 64 cycles of near alone would pass any x under 5e-4 there. 384 cycles
 reject x = 1e-4 for windows up to 76.8 ps.
 
@@ -199,7 +199,7 @@ stand in the source, each on one declaration:
 
 `yosys -p "read_slang rtl/*.sv --top elaqon_ctrl; synth -top elaqon_ctrl"` reads and
 synthesises it with no latch (pytest `tests/logic/test_logic.py`). The flow (timing of
-the half-cycle paths from the falling-edge captures, R7) comes with a later issue.
+the half-cycle paths from the falling-edge captures, R7) comes with the flow bench (`flow` row, not built: `signoff/pending`).
 
 ## The logic bench (`benches/logic.py`)
 
@@ -380,14 +380,14 @@ that it is a deliberate test bug:
   the bench of that day (benches/logic.py with --strict) that run passed (9 cases, 75 s)
   and with the patch failed (6 cases, the three above at both corners); `signoff run` of
   a clone with only this [[fault]] entry judged it caught.
-- `tests/faults/lock_without_count.patch`: lock after NEAR_PRE cycles of near, without the
+- `tests/faults/lock_without_count_or_vtok.patch`: lock after NEAR_PRE cycles of near, without the
   count window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
 
 Each applied to a copy (`rsync` of the project without build/ and .git, `patch -p1`), then
 `python3 benches/logic.py --corners tt_0p70v_25c,ss_0p665v_125c` on the generated files,
 the project at commit f29cfa6: without a fault `failures = 0`, `false_locks = 0`; with
 codes_cleared_at_standby `failures = 6` (standby_codes_charge, ref_stop_10 and
-ref_stop_10000 at both corners), `false_locks = 0`; with lock_without_count `failures = 4`,
+ref_stop_10000 at both corners), `false_locks = 0`; with lock_without_count_or_vtok `failures = 4`,
 `false_locks = 81` (slip_0.0001: 28 periods at tt, 53 at ss; vtok_low, and
 standby_in_band_trim_then_lock, whose early lock ended the run before the ring settled).
 

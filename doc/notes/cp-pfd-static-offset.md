@@ -62,8 +62,7 @@ static offset -1.04 ps (was -10.55), pump mismatch 0.12 % at 0.35 V and worst 0.
 0.41 / 0.46 ps at zero offset (was 3.2), minimum pulse 30.3 ps (was 31.9), near window
 +25.5 / -22.5 ps (unchanged), power 10.2 uW (was 9.1). Before the fix the same pair scratch
 runs gave ss_0p665v_125c -0.313, ss_0p665v_m40c -0.290, ff_0p735v_125c -0.637,
-ff_0p735v_m40c -0.573 fC (-7.8, -7.3, -15.9, -14.3 ps). Not run at that point: the whole loop (the
-lead's `make run`), and the bench deck itself at the four other corners.
+ff_0p735v_m40c -0.573 fC (-7.8, -7.3, -15.9, -14.3 ps). Not run at that point: the whole loop (`make run`), and the bench deck itself at the four other corners.
 
 ## The whole loop after the fix
 
