@@ -88,10 +88,11 @@ def rtl_constants():
 
 # ---- the decks ---------------------------------------------------------------------------
 
-def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True):
+def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True, reenable=True):
     """Every block deck at this corner; returns {deck: result} with each deck's wall time
     under "wall" and its runs under "runs".  bias_mc False leaves out the bias's mismatch
-    deck (the relock check, which reads no figure of it)."""
+    deck, reenable False the re-enable deck (the relock check, which reads no figure of
+    either)."""
     wd = Path(workdir)
     res = {}
     walls = {}
@@ -116,6 +117,8 @@ def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True):
         f_ref = ex.submit(timed, "refbuf", bd.refbuf)
         ld = timed("loads", bd.loads, levels=L)
         f_start = ex.submit(timed, "startup", bd.startup, levels=L, loads=ld)
+        f_reen = (ex.submit(timed, "reenable", bd.reenable, levels=L, loads=ld)
+                  if reenable else None)
         bands = timed("bands", bd.bands, levels=L, loads=ld)
         band, vt = bd.lock_point(L["vt_grid"], bands["f_band"], vmid=L["vmid"],
                                  vdd=float(cp["vdd"]))
@@ -127,12 +130,12 @@ def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True):
                           vt_lock=vt)
         timed("restart", bd.restart, levels=L, loads=ld, refbuf=f_ref.result(),
               band_lock=band, vt_lock=vt)
-        for f in (f_pump, f_mc, f_force, f_near, f_start, f_kick, f_leak, f_lag):
+        for f in (f_pump, f_mc, f_force, f_near, f_start, f_reen, f_kick, f_leak, f_lag):
             if f is not None:
                 f.result()
     say(f"start-up deck: the bias started from {res['startup']['startup_method']}"
         + (" (the plain en edge)" if res["startup"]["startup_method"].startswith("en edge") else
-           " (the coarse filter released from cut-off: bypasses any one-shot on en)"))
+           " (the coarse filter released from cut-off by a preset; cal's short as driven)"))
     res["lf"] = bd.lf_values(Path(netlist).read_text(), cp)
     res["wall"] = walls
     return res

@@ -22,7 +22,7 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
                   fb --> logic  ratio, div_arm                                          |
                                                           clk_out (cload) <-[outbuf]<---+  out_en
  logic (rtl/elaqon_ctrl): refck, fb, near, vtok in; en, band, gain, ratio, div_arm, ring_en,
- pump_en, pfd_rst, hold, force, fsel, out_en out; registers CTRL, BAND, STATUS, CODES
+ cal, pump_en, pfd_rst, hold, force, fsel, out_en out; registers CTRL, BAND, STATUS, CODES
 ```
 
 This release: the bias's second cut (`cells/bias.sp`, `doc/notes/bias-second-cut.md`). The
