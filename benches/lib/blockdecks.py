@@ -27,11 +27,15 @@ The decks and what each gives (model/params.py names the fields):
   bands       f_band: every band's ring frequency over the vt grid (vco driven by the
               bias's DC gates: vbn, vbp at their one value through GATE_R_COARSE, vfn,
               vfp at each vt through their source resistances; loads as calibrated)
-  startup     the bias from en rising to 3 us (ring stopped, its gates as load; ring_en
-              one reference period after en, as the logic's START; or, where the en edge
-              stops the run, its coarse filter released from cut-off), then the ring at
-              the bias's four gates at times after en: startup_t, startup_ratio, each
-              against the settled operating point (the levels deck's DC at vmid)
+  startup     the bias from en rising to 5 us (ring stopped, its gates as load; ring_en
+              one reference period after en, as the logic's START; cal high to the
+              logic's end of PLACE, T_CAL_END; or, where the en edge stops the run, its
+              coarse filter released from cut-off), then the ring at the bias's four
+              gates at times after en: startup_t, startup_ratio, each against the settled
+              operating point (the levels deck's DC at vmid); the error at the logic's
+              marks (cal_errors)
+  reenable    the same from the settled bias after a 1 us disable (cal high with en
+              low): reenable_t, reenable_ratio, reenable_err_pct at the end of START
   pump        icp_up, icp_dn per gain code at vmid (iref as the bias gives it), the same
               over vt at a few codes, mismatch over mc_seeds seeds screened by .op, the
               pfd + cp pair in transient for the worst two seeds and nominal: mismatch_worst,

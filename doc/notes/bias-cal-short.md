@@ -57,14 +57,17 @@ so every disable discharged the filter capacitors themselves.
 
 ## Figures
 
-Run "model": `ELAQON_JOBS=3 nice -n 10 python3 benches/pll.py model --corner tt_0p70v_25c
---out /tmp/cal/model` on this change (the model bench's command as signoff runs it, with
-3 ngspice at a time instead of its 4). Run "before": the same `reenable` deck on the bias
-of 7488707 (its cal pin dropped from the deck; a scratch driver around
-benches/lib/blockdecks.py), tt_0p70v_25c. Run "logic": `python3 benches/logic.py --corners
-tt_0p70v_25c --only case_reenable_cal,case_cold_n14,case_reset`. Run "block":
-benches/blocks/bias_startup.sp at tt_0p70v_25c, cells bias and vco folded (rundeck.py's
---fold).
+Run "model": `ELAQON_JOBS=3 python3 benches/pll.py model --corner tt_0p70v_25c` on
+5247a0a (the model bench's command as signoff runs it, with 3 ngspice at a time instead of
+its 4; a docstring of blockdecks.py edited in the tree, no code; a first run on the
+uncommitted tree gave the same figures). Run "base": the same command on 7488707. Run
+"before": the `reenable` deck of 5247a0a on the bias of 7488707 (its cal pin dropped from
+the deck's text; a scratch driver around benches/lib/blockdecks.py), tt_0p70v_25c. Run
+"logic": `python3 benches/logic.py` on 5247a0a (every case at tt_0p70v_25c, the corner
+cases at ss_0p665v_125c and ff_0p735v_m40c on tests/cases/): 80 cases, failures 0,
+false_locks 0, `cal_cycles` 1223 in every cold start at the three corners and in the
+re-enable case. Run "block": benches/blocks/bias_startup.sp at tt_0p70v_25c, cells bias
+and vco folded (rundeck.py's --fold), on the tree of 5247a0a before its commit.
 
 | figure (tt_0p70v_25c) | before | after | run |
 |---|---|---|---|
@@ -74,7 +77,8 @@ benches/blocks/bias_startup.sp at tt_0p70v_25c, cells bias and vco folded (runde
 | re-enable: largest error after it (to 5 us), `reenable_step_pct` | (-0.90 % at 5 us) | -0.0062 % | before; model |
 | cold start: the same four, `startup_err_*` | - | +0.0119, +0.0012, +0.0006, -0.0062 % | model |
 | cold start: within 1 % / 0.05 % from | - | 160 / 250 ns | model |
-| cal's fall after en, `cal_cycles` (`cal_us`) | - | 1223 (2.446 us), cold start and re-enable | logic |
+| cal's fall after en, `cal_cycles` (`cal_us`) | - | 1223 (2.446 us), cold starts at N 10, 12, 14 and the re-enable | logic |
+| re-enable case (en low 1.0 us after lock): cal high while en is low and to the end of PLACE, low after and through a 2 us standby; lock flag after the re-enable | - | pass; 3.316 us | logic |
 | block deck: within_0p05pct_ns, su_ratio at 2440 / 3000 ns, coarse_corner_mhz, fast_start_ns | - | 302, 1.00007 / 1.00000, 0.2117, 27.0 | block |
 
 At tt the step where the short opens is 35 uV on vbp (0.335440 to 0.335473 V over 2.5 us,
@@ -88,9 +92,11 @@ lock_us 2.778 (2.778), relock_ns 118 (116), jitter_ps 1.2194 (1.2190), bw_mhz at
 later: with the holds off the filtered gates, their DC moved by the holds' off-state
 leakage across 50 kohm (the levels deck: vbn 0.318582 to 0.318601 V, vbp 0.335481 to
 0.335434 V), the bands run 100-250 ppm faster at band 10, the lock point moves from vt
-0.3589 to 0.3588 V, and the ring-lag fit there from 34.3 to 40.0 ps (the same deck's steps,
-at a vt 0.14 mV lower: that fit's own spread).
+0.3589 to 0.3588 V, and the ring-lag fit there from 34.3 to 40.0 ps (the same deck at a vt
+0.14 mV lower; not looked into further).
 
-Not run: the hot and cold corners (the step is largest at ss_0p665v_125c, ~0.25 % in the
-review's estimate, now before ACQUIRE instead of after lock); the whole-loop benches; the
-logic bench's other corners.
+Not run: the decks and the model at the other four corners. The step where the short opens
+is largest hot (~0.25 % at ss_0p665v_125c in the design review's estimate); it now starts
+with ACQUIRE, so its 0.75 us tail overlaps acquisition and the lock qualification instead
+of landing on a locked loop, and the model's cold start carries it, but no corner but tt
+was run. The whole-loop transient was not run.
