@@ -128,3 +128,14 @@ def test_behavioural_bias_has_the_cell_ports():
     cell, _ = _ports(ROOT / "cells" / "bias.sp", "bias")
     beh, _ = _ports(ROOT / "behav" / "bias.sp", "bias")
     assert beh == cell
+
+
+def test_osc_bench_wires_cal_low_by_name():
+    """The osc bench connects the bias by port name: cal low (the short open, as locked)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    sys.path.insert(0, str(ROOT / "benches" / "lib"))
+    import osc
+    line = osc.bias_line((ROOT / "cells" / "bias.sp").read_text()).split()
+    ports, _ = _ports(ROOT / "cells" / "bias.sp", "bias")
+    assert dict(zip(ports, line[1:-1]))["cal"] == "0"

@@ -95,6 +95,14 @@ leakage across 50 kohm (the levels deck: vbn 0.318582 to 0.318601 V, vbp 0.33548
 0.3589 to 0.3588 V, and the ring-lag fit there from 34.3 to 40.0 ps (the same deck at a vt
 0.14 mV lower; not looked into further).
 
+The other decks that wire the new pin, at tt_0p70v_25c on 835c862: `ELAQON_JOBS=3 python3
+benches/loop.py --corner tt_0p70v_25c --decks-only` (the whole top with cal low in its
+restart decks) gives band 10, code 17 and the ring at 6.99999 GHz at the preset, as the CI
+run's band and code; benches/blocks/bias_levels.sp, bias_span.sp (folded) and lf.sp run
+(vbn, vbp at vmid 0.318602, 0.335433 V; span 24.3 %; tau_force 18.5 ns). benches/blocks/vco.sp
+stops at its first operating point ("timestep too small ... xb.enb") on this change and
+on 7488707 alike: not caused by this change, not fixed here.
+
 Not run: the decks and the model at the other four corners. The step where the short opens
 is largest hot (~0.25 % at ss_0p665v_125c in the design review's estimate); it now starts
 with ACQUIRE, so its 0.75 us tail overlaps acquisition and the lock qualification instead
