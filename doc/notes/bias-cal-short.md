@@ -108,3 +108,9 @@ is largest hot (~0.25 % at ss_0p665v_125c in the design review's estimate); it n
 with ACQUIRE, so its 0.75 us tail overlaps acquisition and the lock qualification instead
 of landing on a locked loop, and the model's cold start carries it, but no corner but tt
 was run. The whole-loop transient was not run.
+
+Since: to keep CI's time, the re-enable deck now samples up to the short's opening only
+(its 2.44 us point; `REENABLE_NS` in benches/lib/blockdecks.py) and prints no step: after
+the opening the gates follow the start-up deck's (the same state at the end of PLACE, and
+the same figures to 1e-6 at tt above), whose step the model bench prints as
+`startup_step_pct`. The clean-clone CI run gives both decks at every corner (README).
