@@ -134,12 +134,11 @@ def _instance(net_text, cell, inst, conn):
 
 
 def bias_line(net_text, vt="vt", en="en", ring_en=None, vdd="vdd", fsel0="0", fsel1=None,
-              cell="bias", cal="0"):
+              cell="bias"):
     """The bias instance, its ports connected by name: fsel 10 unless told (vf = vhi,
     unused in the ring runs), vf, iref and vtok on nets of their own, ring_en on en unless
-    told, cal low unless told (the coarse filters' short open, as after the calibration).
-    A port the bench does not know fails."""
-    conn = {"vt": vt, "en": en, "ring_en": ring_en or en, "cal": cal, "fsel0": fsel0,
+    told.  A port the bench does not know fails."""
+    conn = {"vt": vt, "en": en, "ring_en": ring_en or en, "fsel0": fsel0,
             "fsel1": fsel1 or vdd, "vf": "vf", "iref": "iref", "vbn": "vbn", "vbp": "vbp",
             "vfn": "vfn", "vfp": "vfp", "vtok": "vtok", "vdd": vdd, "vss": "0"}
     return _instance(net_text, cell, "xb", conn)

@@ -22,7 +22,7 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
                   fb --> logic  ratio, div_arm                                          |
                                                           clk_out (cload) <-[outbuf]<---+  out_en
  logic (rtl/elaqon_ctrl): refck, fb, near, vtok in; en, band, gain, ratio, div_arm, ring_en,
- cal, pump_en, pfd_rst, hold, force, fsel, out_en out; registers CTRL, BAND, STATUS, CODES
+ pump_en, pfd_rst, hold, force, fsel, out_en out; registers CTRL, BAND, STATUS, CODES
 ```
 
 This release: the bias's second cut (`cells/bias.sp`, `doc/notes/bias-second-cut.md`). The
@@ -145,13 +145,14 @@ project does not carry, wrap or change it. Its last line is the verdict: only
 pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and the ASAP7
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
-`make signoff` starts every bench and corner at once (`signoff run -j 16`: five whole-loop
-transients of ~35 minutes on one core each, five model benches, five osc benches and the
-logic bench); the osc bench and the model bench away from typical lower their own
-priority, so the loop transients keep their cores (`doc/notes/ci-time-over-an-hour.md`).
-The planted faults on the filter's hold and force paths are judged by
-`python3 benches/pll.py relock --corners ff_0p735v_125c`: the block decks and the model's
-relock alone, at the corner of the most droop.
+`make signoff` starts every bench and corner at once (`signoff run -j 17`: five whole-loop
+transients of ~20 minutes on one core each, five model benches, five osc benches, the
+relock bench and the logic bench); the osc bench, the relock bench and the model bench
+away from typical lower their own priority, so the loop transients keep their cores
+(`doc/notes/ci-time-over-an-hour.md`). The planted faults on the filter's hold and force
+paths aim at the row `relock_held`, which the relock bench (`benches/pll.py relock`)
+gives at the corner of the most droop: the block decks but the bias's mismatch and
+start-up decks, then the model's relock alone.
 
 ## Where things are
 
