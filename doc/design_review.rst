@@ -4,7 +4,7 @@ Elaqon design review
 The project's one review file. It holds every finding of the architecture's reviews
 (the requirement's design review, ``design-review.md``: the first round R1-R14, the second
 round's cases 1 and 2 and N1-N5, the third round's D1-D4 and D11 and the changed plan's P1,
-P3 and P5; D5-D10, P2 and P4 come with the output, exit and logic work), each with the failing case, its severity, the fix built
+P3 and P5, the fourth round's S1-S11; D5-D10, P2 and P4 come with the output, exit and logic work), each with the failing case, its severity, the fix built
 or the reason there is none, and the test or run that covers it. Severity: *high* breaks a
 row of the specification or the loop's lock; *medium* eats a row's margin or breaks a mode
 (standby, recovery, a ratio); *low* costs time or clarity only.
@@ -18,7 +18,9 @@ the CI runs of 0ed4d36 and a87cedf (the README's results, the second-cut bias of
 62769cc; their model and drift figures are the same, a87cedf's loop and osc benches
 differ in their convergence aids) and the
 "runs U2" (each bench and corner by ``signoff sim`` on a clone of 038cd91, the second cut
-before its restart short was removed).
+before its restart short was removed). The fourth round's rows quote the clean-clone CI run
+of daa747e (the README's results; the cells of 1d61251) and, for the bias's ``cal`` input
+that was built and taken out again, the clean-clone CI run of 48f8943.
 
 .. list-table::
    :header-rows: 1
@@ -305,3 +307,114 @@ before its restart short was removed).
        (``benches/osc.py --drift``, ``doc/notes/drift-margins.md``); the osc bench judges
        coverage and overlap at each corner's own trips.
      - ``drift`` rows ``band_drift_low`` and ``band_drift_high`` in mV: margins low / high -31.5 / -177.8 mV at tt and -58.4 / -125.0 mV at ff_0p735v_m40c (-58.6 / -124.8 in the run of 0ed4d36), not measured at the other three corners (the CI runs of 0ed4d36 and a87cedf (README)); attempt 2 (069cb1f's cells) -110.7 / -131.9 mV at tt.
+   * - S1
+     - The start short's one-shot recharged its timing node through 10 Mohm x 0.7 pF while
+       en was low, so a disable shorter than ~4.8 us gave no short on re-enable, while the
+       power-down holds had pulled the filtered coarse gates to the rails; on an ordinary
+       start the short opened 3.1-7 us after en, often after lock.
+     - high
+     - Built and taken out again (``doc/notes/bias-cal-short.md``, its whole change in
+       ``doc/notes/bias-cal-short.diff``): the short on a new bias input ``cal`` that the
+       sequencer drives (high while disabled and through START, BAND, TRIM and PLACE,
+       re-armed by every disable, never in standby), the one-shot removed, the power-down
+       holds on the diode nodes. On it the osc bench at ss_0p665v_m40c found no operating
+       point for its real-load deck, and three drift conditions' bias DC retried for
+       minutes; it goes back in once those solve by plain Newton. Open, with the row
+       ``bias_reenable_short`` in ``signoff/pending``.
+     - The clean-clone CI run of 48f8943 (with the change; not green, stopped after 51
+       minutes): cold start 2.712-2.902 us at five corners, the re-enable within 0.0012 %
+       (tt) and 0.040 % (ss_0p665v_125c) of the settled ring at the end of START, the whole
+       loop at ss_0p665v_125c 9.727 ps; the ``logic`` case ``reenable_cal`` passed on it.
+       The release's cells (the CI run of daa747e) keep the one-shot.
+   * - S2
+     - vtok's high trip at the hot corners: the first stage's output could not fall below
+       its tail, and the skewed inverter after it tripped 43 mV from it on two single
+       devices; one seed in 30 never dropped vtok, which stopped the drift rows at both
+       hot corners.
+     - high
+     - Each comparator a unit-instance first stage and a second stage that copies the
+       first stage's diode (reference) side, so that it trips where the pair balances
+       (``cells/bias.sp``, ``doc/notes/bias-vtok-second-stage.md``).
+     - ``osc`` bench's trip seeds (mc_seeds at each corner, on the bias's vtok cone): sigma
+       5.54 / 6.31 (tt), 5.79 / 6.24 (ss_0p665v_125c), 5.84 / 6.52 (ss_0p665v_m40c), 5.56 / 6.33 (ff_0p735v_125c), 5.81 / 6.51 (ff_0p735v_m40c) mV low / high at the five corners; every seed crosses both ways, so the
+       drift rows are measured at all five (the CI run of daa747e).
+   * - S3
+     - The fine current absolute ((vt - Vgs)/Rin plus a standing share): the fine span
+       10.7-27.7 % of f over the corners and the trim's ideal code 11.2-30.6 (2.73:1),
+       past the 1.94:1 that codes 16-31 hold.
+     - high
+     - A pair, vt against the ladder's vmid tap, steering tails on the filtered vbn, built
+       and run on a copy of the cells (``doc/notes/bias-fine-pair.md``, its change in
+       ``doc/notes/bias-fine-pair.diff``): the ideal code 12.3-28.4 over four corners
+       (2.30:1), the rest the ring's own gain on its current; not in the cells until its
+       loop runs are made. Open: the 6-bit code (P1) is the remaining way.
+     - ``osc`` bench's ``fine_span_pct`` and ``ideal_code_n10/12/14`` at each corner (the CI
+       run of daa747e: fine span 19.5 / 10.7 / 15.4 / 18.8 / 27.7 % and ideal codes 16.3-16.8 / 27.7-30.6 / 20.6-21.3 / 17.2-17.5 / 11.2-11.7 at tt, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c); ``signoff/pending`` row ``fine_span_spread``.
+   * - S4
+     - Drift's supply terms: the coarse copy +2.8 % for +10 % of vdd (OTA2's loads at
+       unequal Vds), the fine current +27 % with vt at vdd/2, the ring's own ~+2.3 %.
+     - high
+     - Not built here: the review places the fourth drift attempt (S3's pair, OTA2's loads
+       at equal Vds, a supply tilt of the coarse current) after the release. S3's pair on
+       its copy: the high margin -23.9 / -7.3 / -11.4 / -39.2 mV at tt, ss_0p665v_125c,
+       ff_0p735v_125c, ff_0p735v_m40c (``doc/notes/bias-fine-pair.md``).
+     - ``signoff/pending`` rows ``band_drift_low``, ``band_drift_high``.
+   * - S5
+     - The jitter estimate has no supply term, and nothing states the ring's supply gain.
+     - medium
+     - Taken by the datasheet work: Kvdd at each corner from the osc bench, jitter per mV rms
+       of supply noise in the datasheet.
+     - ``signoff/pending`` row ``jitter_supply_term``.
+   * - S6
+     - The slip cases start at the standby exit's first-edge error and the ACQUIRE watchdog
+       ends them before the faulted lock's run, so the lock fault is not caught.
+     - high
+     - Taken by the logic's repairs (D10): slips from the near window's edge at a per-corner
+       rate, a stall-while-locked case.
+     - ``signoff/pending`` row ``elaqon:faults:lock_without_count_or_vtok``.
+   * - S7
+     - The lock detector's floor: a slip slower than w/(384 Tref) crosses the window within
+       one qualification.
+     - high
+     - Taken by the logic's repairs: the detector also judges the phase's trend.
+     - ``signoff/pending`` row ``lock_detector_slow_slip``.
+   * - S8
+     - D8's register bugs: an override takes effect past bandsearch's init; to_band() never
+       sets ring_en.
+     - medium
+     - Taken by the logic's repairs (D8).
+     - ``signoff/pending`` row ``register_override_and_ring_en``.
+   * - S9
+     - Cold start's misses at the hot corners are ACQUIRE's (PLACE's vmid 20 mV off the lock
+       point), not the bias's start; the pending row named the bias first.
+     - medium
+     - The pending row corrected; the calibration cut (both fb edges a window, PLACE to the
+       computed vt) is the logic's work.
+     - ``signoff/pending`` row ``elaqon:spec:cold_start`` (cold start 3.120 / 3.154 us at ss_0p665v_125c / ff_0p735v_125c, 2.712-2.804 us at the other three, the CI run of daa747e).
+   * - S10
+     - lock_corners at ss_0p665v_125c (10.18 ps): the overshoot from the 70 ps start at the
+       first judged comparison, over a static offset of 3.2-5.5 ps that the loop bench
+       reads as an up current ~7 % below the down current.
+     - high
+     - Measured, not fixed: held at vmid the pump's up and down agree within 0.82 % at
+       codes 10-31 at the five corners; the loop bench's 7 % is the pfd's set-second timing
+       (its dn flop sets 2.7 ps faster when set second, the up flop 0.6 ps). The pfd's
+       stacks mirrored matched the slopes within 0.4-2.6 % but moved the pair's zero-offset
+       charge (11.22 ps at ss_0p665v_125c; reverted); C1 x2 keeps the model's step from
+       80 ps under 8 ps from comparison 16 at every corner and N (7.62 ps) but takes cold
+       start at tt to 3.08 us, so C1 waits for the calibration cut
+       (``doc/notes/cp-up-down-match.md``).
+     - ``loop`` bench at five corners (the CI run of daa747e: phase_error_ps 6.667 tt, 10.199 ss_0p665v_125c, 6.455 ss_0p665v_m40c, 7.682 ff_0p735v_125c, 5.005 ff_0p735v_m40c);
+       ``signoff/pending`` row ``elaqon:spec:lock_corners``.
+   * - S11
+     - A clean-clone CI of 0ab7c17 took 138 minutes (spec 80, faults 57: the held-charge
+       faults reran the whole model bench at every corner).
+     - high
+     - Every bench and corner started at once (``signoff run -j 17``), the shorter benches
+       niced; the held-charge check as a bench of its own (``relock``, row ``relock_held``
+       at ff_0p735v_125c, without the bias's mismatch and start-up decks), which both
+       faults name; the drift case beside the osc bench's real runs; the trip seeds on the
+       bias's vtok cone, in parallel, each by plain Newton from the nominal operating point;
+       the noise decks in parallel; the pump seeds' RC-driven pins first
+       (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder.
+     - CI's own times: the clean-clone run of daa747e: 2,469 s in all (spec 2,337 s, faults 121 s, pytest 9 s; the five loops 18-21 minutes, the last bench the osc bench at ss_0p665v_125c, whose two -40 C drift conditions retried the bias's DC), against 8,303 s for 0ab7c17. The run of 48f8943 (the bias's cal input) was stopped after 51 minutes, not green (``doc/notes/bias-cal-short.md``).

@@ -25,24 +25,25 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
  pump_en, pfd_rst, hold, force, fsel, out_en out; registers CTRL, BAND, STATUS, CODES
 ```
 
-This release: the bias's second cut (`cells/bias.sp`, `doc/notes/bias-second-cut.md`). The
-ring's coarse current comes from a self-biased MOS reference that does not follow vdd and
-is tilted with temperature, and is filtered at the ring's gates after its last diodes
-(212 kHz at tt); the fine current (26-39 % of the ring's at vmid) runs on separate starving
-devices (`vfn`, `vfp`); Iref's reference is built of unit instances. The jitter estimate
-falls from 3.90 to 1.22 ps at tt (the bias's share from 3.78 to 0.58 ps; 1.26 / 1.19 ps at the trimmed code -1 / +1), Iref's
-sigma from 29 % to 2.8-4.1 %, and the new rows on bandwidth under the bias's mismatch are
-measured at every corner. The whole transistor loop locks within 5.0-7.7 ps at four
-corners and agrees with the model within 2.2-2.9 % at all five (the earlier misses at tt
-and ss_0p665v_m40c were the loop bench's 0.1 Gohm convergence shunts, which drew ~70 nA
-from the vt net: `doc/notes/loop-rshunt-leak.md`), and the range is now measured at
-ss_0p665v_m40c. Unmet, with reasons in `signoff/pending`: the lock at ss_0p665v_125c
-(10.18 ps, the top pump code's overshoot), the damping fit at ff_0p735v_m40c, cold start at
-the hot corners (the coarse reference's slow start), the drift rows (third attempt), and
-the planted fault that drops the lock's count and vtok terms, which the slip cases no
-longer catch on the new parameter files. Not built yet:
-the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the duty
-and gate benches and the logic's flow.
+This release: the bias's second cut (`cells/bias.sp`, `doc/notes/bias-second-cut.md`) with
+vtok's comparators of two stages (`doc/notes/bias-vtok-second-stage.md`). The ring's coarse
+current comes from a self-biased MOS reference, tilted with temperature, filtered at the
+ring's gates after its last diodes (212 kHz at tt); the fine current runs on separate
+starving devices (`vfn`, `vfp`); Iref's reference and vtok's comparators are built of unit
+instances. Jitter 1.22 ps at tt (1.25 / 1.19 ps at the trimmed code -1 / +1), Iref's sigma
+2.8-4.1 %, bandwidth under the bias's mismatch 18.7-29.2 MHz, the vtok trips' sigma
+5.5-6.5 mV over 30 seeds, so the drift rows are measured at all five corners. CI's time:
+the held-charge faults aim at a short relock bench of their own, the trip seeds run on the
+bias's vtok cone in parallel (`doc/notes/ci-time-over-an-hour.md`). Unmet, with reasons in
+`signoff/pending`: the lock at ss_0p665v_125c (10.20 ps, the top pump code's overshoot),
+the damping fit at ff_0p735v_m40c, cold start at the hot corners (ACQUIRE's tail after
+PLACE), the drift rows (third attempt), and the planted fault that drops the lock's count
+and vtok terms. Candidates built and run on copies of the cells, not in them yet: the
+coarse filters' short timed by the logic (`doc/notes/bias-cal-short.md`: cold start met at
+five corners with it, but the osc bench's real-load deck found no operating point at
+ss_0p665v_m40c) and the fine current as a share of the coarse one
+(`doc/notes/bias-fine-pair.md`). Not built yet: the lock flag's and the lane clock's rows
+(`cold_start_flag`, `relock_clock`), the duty and gate benches and the logic's flow.
 
 ## Results
 
@@ -52,40 +53,43 @@ of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed 
 release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
 reasons, and CI prints that list.
 
-Run "CI": `.ci/run` on a clean clone of commit a87cedf (`git clone` of the project,
-`HOME=$(mktemp -d) bash .ci/run`, started 2026-12-22 18:07 UTC; its spec check took
-3663 s), the cells of 62769cc (the second-cut bias without a restart short, G0 830);
-its osc bench with the bias DC's retry order of c7c3783 and its loop bench with the 1 Gohm
-return of 919d9db. The commits after a87cedf change docs, plots and `signoff/pending`.
+Run "CI": `.ci/run` on a clean clone of commit daa747e (`git clone` of the project,
+`HOME=$(mktemp -d) bash .ci/run`, started 2026-12-23 07:34 UTC), the cells of 1d61251.
+Its `.ci/run` wrapper was stopped 40 s after its start by a command meant for an earlier
+run; the `make test` that it had started (the whole signoff run, then pytest) ran on to
+its end in the same clone and environment, and its verdict, pending list and times are
+the ones quoted (`doc/notes/ci-time-over-an-hour.md`).
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 6.66 | 10.18 **unmet** | 6.45 | 7.66 | 5.00 |
-| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.633 | 1.202 (not judged) | 1.398 (not judged) | 2.087 (not judged) | 2.260 (not judged) |
-| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -64.9 (not judged) | -68.8 | -64.9 | -64.4 (not judged) | -61.8 (not judged) |
-| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 2.32 | 2.90 | 2.32 | 2.18 | 2.82 |
-| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -0.94 | -3.55 | +1.58 | -1.52 | +4.94 |
-| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -5.41 | -3.34 | -6.54 | -5.52 | -14.77 **unmet** |
-| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 25.6 / 25.3 / 22.2 | 26.9 / 21.5 / 21.8 | 27.0 / 20.6 / 21.0 | 26.6 / 24.5 / 25.0 | 25.4 / 25.7 / 24.7 |
-| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.72 / 0.73 / 0.78 | 0.69 / 0.64 / 0.64 | 0.71 / 0.83 / 0.82 | 0.73 / 0.77 / 0.76 | 0.98 / 0.98 / 1.00 |
-| bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 20.3 / 27.6 | 19.9 / 28.6 | 18.7 / 29.2 | 23.0 / 28.7 | 22.5 / 27.9 |
-| (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.43 | 4.12 | 2.85 | 3.84 |
+| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 6.67 | 10.20 **unmet** | 6.46 | 7.68 | 5.00 |
+| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.633 | 1.203 (not judged) | 1.399 (not judged) | 2.087 (not judged) | 2.260 (not judged) |
+| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -65.0 (not judged) | -68.8 | -65.0 | -64.4 (not judged) | -61.8 (not judged) |
+| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 2.31 | 2.89 | 2.32 | 2.18 | 2.81 |
+| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -0.91 | -3.53 | +1.60 | -1.46 | +4.93 |
+| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -5.52 | -3.42 | -6.62 | -5.67 | -14.84 **unmet** |
+| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 25.6 / 25.3 / 22.2 | 26.8 / 21.4 / 21.8 | 27.0 / 20.6 / 21.0 | 26.6 / 24.5 / 25.0 | 25.4 / 25.7 / 24.7 |
+| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.72 / 0.73 / 0.78 | 0.70 / 0.64 / 0.64 | 0.71 / 0.83 / 0.82 | 0.73 / 0.77 / 0.76 | 0.98 / 0.98 / 1.00 |
+| bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 20.3 / 27.5 | 19.9 / 28.6 | 18.7 / 29.2 | 23.0 / 28.7 | 22.4 / 27.9 |
+| (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.42 | 4.11 | 2.84 | 3.84 |
 | cold_start: lock_us (<= 3.0 us) | model + RTL | 2.778 | 3.120 **unmet** | 2.804 | 3.154 **unmet** | 2.712 |
 | relock: relock_ns (<= 200 ns) | model + RTL | 116 | 106 | 152 | 96 | 94 |
 | jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 1.219 | - | - | - | - |
 | jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.255 / 1.187 | - | - | - | - |
 | (by source, tt) ring / bias / R1 / pump / pfd / div / refbuf / outbuf, ps | model, estimate | see below | - | - | - | - |
 | fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -236.1 | - | - | - | - |
-| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.943 | 2.078 | 2.462 | 3.811 | 4.211 |
-| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.877 | 8.288 | 10.475 | 13.177 | 16.365 |
-| band_overlap, overlap_pct (>= 25) | schematic | 367.7 | 145.4 | 233.0 | 450.1 | 644.8 |
+| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.935 | 2.059 | 2.460 | 3.836 | 4.211 |
+| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.881 | 8.293 | 10.484 | 13.149 | 16.374 |
+| band_overlap, overlap_pct (>= 25) | schematic | 372.9 | 163.0 | 236.0 | 431.5 | 646.2 |
 | (diagnostic) fine span Kv (vhi - vlo)/f at 7 GHz, % / the trim's ideal code at N 10-14 | schematic | 19.5 / 16.3-16.8 | 10.7 / 27.7-30.6 | 15.4 / 20.6-21.3 | 18.8 / 17.2-17.5 | 27.7 / 11.2-11.7 |
-| band_drift_low, drift_margin_low_mv (>= 0) | schematic | -31.5 **unmet** | **not measured** | **not measured** | **not measured** | -58.4 **unmet** |
-| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -177.8 **unmet** | **not measured** | **not measured** | **not measured** | -125.0 **unmet** |
+| band_drift_low, drift_margin_low_mv (>= 0) | schematic | +29.0 | +17.3 | -74.6 **unmet** | -26.7 **unmet** | -0.8 **unmet** |
+| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -136.4 **unmet** | -179.2 **unmet** | -707.3 **unmet** | -31.8 **unmet** | -86.3 **unmet** |
+| (diagnostic) vtok trips' sigma low / high over 30 seeds, mV | schematic | 5.54 / 6.31 | 5.79 / 6.24 | 5.84 / 6.52 | 5.56 / 6.33 | 5.81 / 6.51 |
 | (diagnostic) band and pump code at N 14, loop bench | schematic | 10 / 17 | 3 / 31 | 7 / 21 | 15 / 18 | 20 / 12 |
 | (diagnostic) band and trimmed code at N 14, cold start | model + RTL | 10 / 16 | 3 / 30 | 7 / 20 | 15 / 17 | 20 / 12 |
 | logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 | false_lock: false_locks (0) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
+| relock_held: relock_ns at the corner of the most droop (<= 200 ns; the relock bench) | model + RTL | - | - | - | 68 | - |
 
 Jitter at tt by source (the CI run, `doc/plots/phase_noise.png`): ring 0.718, bias 0.582,
 R1 0.712, pump 0.266, pfd 0.216, divider 0.073, refbuf 0.052, outbuf 0.011 ps. The first
@@ -110,11 +114,10 @@ Notes on the table:
 - Jitter and the figure of merit are estimates at tt (impulse sensitivity from charge
   kicks, device noise from `.noise`, each source through the sampled loop, 10 kHz to
   100 MHz at 7.0 GHz).
-- Range at ss_0p665v_m40c: the osc bench's bias DC finds no operating point from vt = 0 V
-  there and solves from vmid outwards with 1 Gohm shunts (`doc/notes/osc-bias-dc-ss-cold.md`).
-  The drift rows are not measured at three corners: at the hot corners one of the 30 trip
-  seeds never drops vtok inside 0..vdd, at ss_0p665v_m40c one trip seed finds no bias
-  operating point on any try (`signoff/pending`).
+- Range and drift: the osc bench at each corner, the drift case beside its real runs; the
+  drift margins against each condition's own vtok trips less three sigma of the trips over
+  30 seeds, which now run on the bias's vtok cone (its DC fan-in, checked against the whole
+  bias's nominal trips: `doc/notes/ci-time-over-an-hour.md`, failure 6).
 - The logic rows: the logic bench on `tests/cases/` (regenerated from the model benches
   of the runs U2 on 038cd91, `tests/cases/README.md`): 0 failures, 0 false locks; the case
   `start_rising_ring_n3`, listed before, passes on the second-cut start.
@@ -123,8 +126,9 @@ Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from th
 at tt, redrawn by `benches/loop.py --replot` from the loop bench's folder of the CI run,
 its title names the run), `doc/plots/phase_noise.png` (phase noise by source at tt, the
 model bench of the CI run, named in its title) and `doc/plots/tuning_curves.png` (the
-second cut's bands, `make plots` at 0a6e660, the osc bench at each corner; the same
-figures as the CI run's osc benches).
+second cut's bands, `make plots` at 0a6e660, the osc bench at each corner, before vtok's
+two-stage comparators; its band edges lie within 1.5 % of the CI run's, which the table
+quotes).
 
 ## Use
 

@@ -100,3 +100,33 @@ seeds by the first try, the cone's nominal trips 0.0035 mV from the bias's, sigm
 ladder: from the all-zero start Newton meets NaN at vt = 0 even on two devices of the kit
 (an inverter driving one pmos gate converges or not with the gate's fin count;
 doc/notes/bias-vtok-second-stage.md).
+
+**Failure 7: a cell change that the bias's DC could not start.** A clean-clone CI run of
+48f8943 (the bias's `cal` input merged, `doc/notes/bias-cal-short.md`), started 06:43 UTC,
+was stopped after 51 minutes, not green: the osc bench at ss_0p665v_m40c stopped at its
+real-load deck's first operating point ("initial timepoint: trouble with node vbn"), and
+at three drift conditions (-40 C / 0.735 V at tt, both -40 C conditions at
+ss_0p665v_125c) the whole bias's DC failed its first tries ("trouble with node xb.enb")
+and retried for 15 to over 30 minutes on one core each, while the rest of the machine
+idled. Its other benches by then: the five loops 19-21 minutes, the model benches 13.5
+(tt) and 35-43 minutes (niced), the relock bench 17.5 minutes (niced, under the full
+load), the osc benches at the other corners 25-45 minutes. A `.nodeset` of enb at 0 V
+(en is tied high in those decks) solved two of the three conditions by plain Newton in
+25-32 s in scratch runs, not the third.
+
+**Fix 7:** the change was taken out of the cells (kept as a candidate with its diff); the
+release's cells are those of 1d61251 again.
+
+**The clean-clone run of daa747e** (the cells of 1d61251, started 07:34:40 UTC): 2,469 s in
+all, SIGNOFF OPEN; the spec check 2,337 s (19 of 33 items passed, every failure on the
+pending list), the faults 121 s (both held-charge faults on the relock bench at once,
+`force_midpoint_undriven` caught), pytest 9 s. The five loops ended 18-21 minutes in, the
+relock bench at 16 minutes (niced, under the full load), the model benches by 35 minutes;
+the last bench was the osc bench at ss_0p665v_125c, whose two -40 C drift conditions
+failed their first tries and retried the bias's DC (try 4 at -40 C / 0.665 V), ~15 minutes
+on one core with the rest of the machine idle: the whole bias's DC by plain Newton is what
+is left of S11. The `.ci/run` wrapper of that run was stopped 40 s after its start by a
+`pkill` meant for the run of 48f8943; the `make test` it had started ran on to its end in
+the same clone and environment, and the times above are its logs' (build-ci.log,
+build-signoff.log); the wrapper's last lines (the pending list, the verdict, its own
+timer) were not printed.
