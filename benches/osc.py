@@ -146,7 +146,7 @@ def bias_line(net_text, vt="vt", en="en", ring_en=None, vdd="vdd", fsel0="0", fs
 
 # the bias's ports that the DC decks drive from ideal sources (and its rails): the cone of
 # vtok stops at them
-DRIVEN = ("vdd", "vss", "vt", "en", "ring_en", "cal", "fsel0", "fsel1")
+DRIVEN = ("vdd", "vss", "vt", "en", "ring_en", "fsel0", "fsel1")
 
 
 def dc_cone(net_text, cell, outputs, stops=DRIVEN):
@@ -155,8 +155,9 @@ def dc_cone(net_text, cell, outputs, stops=DRIVEN):
     terminal on a node of the cone, the cone growing by every node of each one kept (a
     kept device's gate is an input, so what drives it is kept), until nothing changes;
     ports in `stops` (driven by ideal sources) end it.  What is left out touches the cone
-    by gates only, which carry no DC current, and the capacitors go (DC), so at DC the
-    cone's outputs are the cell's.  Returns (text, kept, of_all)."""
+    by gates only, which carry only the kit's gate tunnelling current, and the capacitors
+    go (DC), so at DC the cone's outputs are the cell's but for that current (trip_sigma
+    checks the cone's nominal trips against the cell's).  Returns (text, kept, of_all)."""
     m = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b[^\n]*", net_text)
     if not m:
         raise BenchError(f"{cell}: no .subckt {cell} in the netlist")

@@ -271,7 +271,8 @@ def relock_mode(a):
     """The held-charge check (the planted faults on the filter's hold and force paths aim
     here): at each corner, every block deck but the bias's mismatch and start-up decks,
     then the model with the logic in the relock scenario alone (cold start at N 14 on a
-    settled bias, 10 us of standby, the exit, as bench `model` runs it), relock_ns against the relock row's 200 ns.  Prints
+    settled bias, 10 us of standby, the exit, as bench `model` runs it), relock_ns against
+    the relock row's 200 ns.  Prints
     `relock_ns = X` and the standby's droop, and `FAIL relock at CORNER: ...` where the
     loop is not back within 200 ns or did not relock (exit 1 then with --strict; as
     signoff's bench `relock` it exits 0 and the row judges the figure, or its absence);
