@@ -394,9 +394,10 @@ rusage time tranpoints
         """vf at fsel 00, 01 and 10 (three bias instances, vt at vmid), the ladder's vtok
         taps, and the pump reference iref that the bias sources into the pump's diode (a cp
         instance, pump off), by DC from the deck's start.  Each bias's ring_en is tied to
-        its en (no ring here: the DC point is the running ring's)."""
+        its en (no ring here: the DC point is the running ring's), its cal to ground (the
+        coarse filters' short open, as after the calibration)."""
         circuit = "".join(f"""
-xb{k} vt en en s0{k} s1{k} vf{k} ir{k} vbn{k} vbp{k} vfn{k} vfp{k} vtok{k} vdd 0 bias
+xb{k} vt en en 0 s0{k} s1{k} vf{k} ir{k} vbn{k} vbp{k} vfn{k} vfp{k} vtok{k} vdd 0 bias
 """ for k in range(3)) + """
 Rir0 ir0 0 20k
 Rir2 ir2 0 20k
@@ -440,12 +441,12 @@ print lv_vlo lv_vmid lv_vhi lv_tlo lv_thi lv_iref
     def osc(self, band, vts, tag):
         """The ring's frequency in `band` at each vt of vts (held in turn, one run): ring +
         bias (iref into 20 kohm), the ring node loaded by the real div2 and outbuf inputs.
-        The bias's ring_en is the ring's, as in the chip: its rise shorts the coarse filter
-        for the bias's fixed time, longer than the run."""
+        The bias's ring_en is the ring's, as in the chip; its cal is low (the coarse filters'
+        short open, as from the end of PLACE on)."""
         v = self.vdd
         pts, wins, tstop = seg_pts(vts, v)
         circuit = f"""
-xbias vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+xbias vt en ring_en cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 Rir iref 0 20k
 xvco vbn vbp vfn vfp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
 {ring_loads()}"""
@@ -455,6 +456,7 @@ xvco vbn vbp vfn vfp band0 band1 band2 band3 band4 ring_en ck vdd 0 vco
             d.supply()
             d.wave("vt", "vt", pts)
             d.level("en", "en", 1)
+            d.level("cal", "cal", 0)
             d.level("f0", "fsel0", 0)
             d.level("f1", "fsel1", 0)
             pin_levels(d, band, 16)
@@ -703,8 +705,8 @@ rusage time tranpoints
     def circuit(self):
         return """
 xpll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 ratio0 ratio1
-+ div_arm ring_en pump_en pfd_rst hold force fsel0 fsel1 out_en clk_out refck fb near vtok
-+ vdd 0 elaqon_pll
++ div_arm ring_en cal pump_en pfd_rst hold force fsel0 fsel1 out_en clk_out refck fb near
++ vtok vdd 0 elaqon_pll
 Cload clk_out 0 {cload}
 Rsrc rsrc ref_in {ref_rs}
 Cref ref_in 0 {ref_cwire}
@@ -727,6 +729,7 @@ Spre vpre xpll.vt spc 0 sw_pre
             d.supply()
             d.smooth("src", "rsrc", t_ref0, TREF, spice.si(self.p["ref_edge"]))
             d.level("en", "en", 1)
+            d.level("cal", "cal", 0)       # the short open: the loop runs as after PLACE
             d.step("div", "div_arm", 0.5e-9, 0, 1)
             d.step("ring", "ring_en", t_en, 0, 1)
             d.step("pump", "pump_en", t_rel, 0, 1)

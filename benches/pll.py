@@ -255,8 +255,27 @@ def model_mode(a):
     sm = st["startup_method"]
     print(f"startup_en_edge = {int(sm.startswith('en edge'))}")
     print(f"start-up deck: the bias started from {sm} (startup_en_edge 1: the plain en "
-          "edge; 0: the coarse filter released from cut-off by a preset, which bypasses "
-          "any one-shot on en)")
+          "edge; 0: the coarse filter released from cut-off by a preset, with cal's short "
+          "as the logic drives it)")
+    re_ = res["reenable"]
+    for pre, d in (("startup", st), ("reenable", re_)):
+        print(f"{pre}_err_win_pct = {d[pre + '_err_win_pct']:+.4f}")
+        print(f"{pre}_err_pct = {d[pre + '_err_pct']:+.4f}")
+        print(f"{pre}_err_cal_pct = {d[pre + '_err_cal_pct']:+.4f}")
+        if pre + "_step_pct" in d:
+            print(f"{pre}_step_pct = {d[pre + '_step_pct']:+.4f}")
+            print(f"{pre}_step_ns = {d[pre + '_step_t'] * 1e9:.0f}")
+    for t_, r_ in zip(re_["reenable_t"], re_["reenable_ratio"]):
+        print(f"reenable_ratio_{t_ * 1e9:.0f}ns = {r_:.6f}")
+    print(f"reenable_method = {re_['reenable_method']}")
+    print(f"*_err_win_pct, *_err_pct: the ring's frequency error against its settled value "
+          f"where the band search's first window opens ({bd.T_START_WIN * 1e9:.0f} ns after "
+          f"en) and at the end of START ({bd.T_START_END * 1e9:.0f} ns; aim within 0.05 %); "
+          f"*_err_cal_pct just before the short opens (cal falls at the end of PLACE, "
+          f"{bd.T_CAL_END * 1e9:.0f} ns), *_step_pct the largest error after it (at "
+          "*_step_ns); startup from en low at power-up, reenable after a 1 us disable from "
+          "the settled bias, to the short's opening (after it the gates follow the "
+          "start-up deck's, whose step is printed)")
     for n_ in notes:
         print(f"not measured: {n_}")
     print_decks(res)
@@ -299,9 +318,10 @@ def relock_mode(a):
     corner, wd, hdr, net, cp = setup(a.corner, a.out)
     t0 = time.time()
     spice.background()               # shorter than the loop benches beside it
-    # the held-charge faults patch the filter; the bias's mismatch seeds and its start-up
-    # (bias and ring alone, 460 s of the 600 at ff_0p735v_125c) do not see it
-    res = mb.measure(hdr, net, wd, cp, say=say, bias_mc=False, startup=False)
+    # the held-charge faults patch the filter; the bias's mismatch seeds, its start-up and
+    # its re-enable (bias and ring alone, 460 s of the 600 at ff_0p735v_125c) do not see it
+    res = mb.measure(hdr, net, wd, cp, say=say, bias_mc=False, startup=False,
+                     reenable=False)
     src = (f"benches/pll.py relock at {corner} ({mb.provenance()}, "
            f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC)")
     p = mb.build_params(cp, res, src)

@@ -71,6 +71,8 @@ class Pins:            # the logic's outputs, held through one reference period
     ratio: int = 2     # 0: N 10, 1: N 12, 2 (and 3): N 14
     div_arm: int = 0
     ring_en: int = 0
+    cal: int = 1       # the bias's coarse-filter short: its opening is in startup_ratio,
+                       # which the start-up deck records with cal as the logic drives it
     pump_en: int = 0
     pfd_rst: int = 1
     hold: int = 0
@@ -491,7 +493,7 @@ def run_loop(p: CornerParams, code: int, band: int, n: int, vt0: float, phase0: 
     if n not in N_RATIO:
         raise ValueError("n: 10, 12 or 14")
     held = Pins(en=1, band=band, gain=code, ratio=N_RATIO[n], div_arm=1, ring_en=1,
-                pump_en=0, pfd_rst=1, hold=1)
+                cal=0, pump_en=0, pfd_rst=1, hold=1)
     run = copy.copy(held)
     run.pump_en, run.pfd_rst, run.hold = 1, 0, 0
     base = Plant(p, mismatch=mismatch)

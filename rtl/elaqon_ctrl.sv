@@ -1,7 +1,7 @@
 // elaqon_ctrl: Elaqon's control logic, the top: registers, sequencer, counters, lock and refmon.
 //
-// Pins are those of cells/elaqon_pll.sp: out en band gain ratio div_arm ring_en pump_en
-// pfd_rst hold force fsel out_en, in refck fb near vtok (force is a keyword of the language,
+// Pins are those of cells/elaqon_pll.sp: out en band gain ratio div_arm ring_en cal
+// pump_en pfd_rst hold force fsel out_en, in refck fb near vtok (force is a keyword of the language,
 // so its port is force_vt); with the register port and the
 // flags lock, lol and fail.  Clocked by refck; freqcnt's counter and refmon run on fb.
 // rst_n is asynchronous, active low, and released in step with each clock by two flops.
@@ -45,6 +45,7 @@ module elaqon_ctrl #(
     output logic [1:0] ratio,
     output logic       div_arm,
     output logic       ring_en,
+    output logic       cal,                // the bias's coarse-filter short (seq.sv)
     output logic       pump_en,
     output logic       pfd_rst,
     output logic       hold,
@@ -153,7 +154,7 @@ module elaqon_ctrl #(
         .state(state), .codes_valid(codes_valid), .fail(s_fail), .sat(s_sat),
         .lol_set(lol_set), .lol_clr(lol_clr),
         .en(en), .band(band), .gain(gain), .ratio(ratio), .div_arm(div_arm),
-        .ring_en(ring_en), .pump_en(s_pump_en), .pfd_rst(s_pfd_rst), .hold(s_hold),
+        .ring_en(ring_en), .cal(cal), .pump_en(s_pump_en), .pfd_rst(s_pfd_rst), .hold(s_hold),
         .force_vt(force_vt), .fsel(fsel), .out_en(s_out_en));
 
     assign frac8   = gt_frac_neg ? 8'd0 : (gt_frac[9:8] != 2'b00) ? 8'hff : gt_frac[7:0];

@@ -33,6 +33,15 @@
 //         during START to PLACE, or a ratio or override write) exit goes to START (R9).
 // A lost reference (refmon) is handled through the same entry, then refmon is cleared
 // with the ring stopped, and the exit path resumes the loop (R10).
+// cal     the bias's coarse-filter short (cells/bias.sp): high from reset and in OFF (so
+//         every disable re-arms it, whatever its length), through START, BAND, TRIM and
+//         PLACE, and low from ACQUIRE on.  A search restarted without a disable (a ratio
+//         or override write, a failed try, a standby exit without valid codes) leaves it
+//         as it is, low after the first PLACE: the ring's bias does not depend on the ratio,
+//         band or codes, so its filtered gates are settled since that enable, and closing
+//         the short again would step them by the gate leakage's I R across the filter and
+//         put that step on the loop when it reopens.  Standby never closes it (a restart
+//         short was built and removed for that step: doc/notes/bias-second-cut.md).
 module seq #(
     parameter int CW        = 12,
     parameter int W_START   = 64,
@@ -97,6 +106,7 @@ module seq #(
     output logic [1:0]    ratio,
     output logic          div_arm,
     output logic          ring_en,
+    output logic          cal,
     output logic          pump_en,
     output logic          pfd_rst,
     output logic          hold,
@@ -248,6 +258,7 @@ module seq #(
             gain          <= 5'd16;
             div_arm       <= 1'b0;
             ring_en       <= 1'b0;
+            cal           <= 1'b1;
             pump_en       <= 1'b0;
             pfd_rst       <= 1'b1;
             hold          <= 1'b0;
@@ -319,6 +330,7 @@ module seq #(
                 case (state)
                     S_OFF: begin
                         en      <= 1'b0;
+                        cal     <= 1'b1;          // disabled: re-armed for the next enable
                         ring_en <= 1'b0;
                         div_arm <= 1'b0;
                         pump_en <= 1'b0;
@@ -472,6 +484,7 @@ module seq #(
                                 end else if (cyc >= CYW'(GUARD_PL - 1) && gt_ready) begin
                                     gain    <= gt_gain;
                                     cv      <= 1'b1;
+                                    cal     <= 1'b0;      // the end of PLACE: the short opens
                                     ring_en <= 1'b0;      // stopped, as for a standby exit
                                     div_arm <= 1'b0;
                                     state   <= S_ACQ;
@@ -567,6 +580,7 @@ module seq #(
                                 end
                             end
                             E_ARM: begin                  // ring on at this reference edge
+                                cal     <= 1'b0;          // open already (valid codes)
                                 ring_en <= 1'b1;
                                 pfd_rst <= 1'b0;
                                 pump_en <= 1'b1;

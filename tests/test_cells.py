@@ -83,3 +83,59 @@ def test_local_nets_carry_cwire(path):
         local = nets - set(ports) - {"vdd", "vss", "0"}
         missing = sorted(local - wired)
         assert not missing, f"{name}: local nets without {{cwire}}: {missing}"
+
+
+def _ports(path, name):
+    for n, ports, body in subckts(path):
+        if n == name:
+            return ports, body
+    raise AssertionError(f"{path.name}: no subcircuit {name}")
+
+
+def test_bias_takes_cal_after_ring_en_and_shorts_on_it():
+    """The coarse filters' short is timed by the logic's cal (after ring_en in the port
+    list): the switches' gates come from cal through logic, and the removed one-shot's
+    timing nodes are gone."""
+    ports, body = _ports(ROOT / "cells" / "bias.sp", "bias")
+    assert ports[:4] == ["vt", "en", "ring_en", "cal"]
+    dev = {l.split()[0]: l.split("$")[0].split() for l in body}
+    for sw, gate in (("Nsh1", "sh"), ("Nsh2", "shb"), ("Nsh3", "sh"), ("Nsh4", "shb")):
+        assert dev[sw][2] == gate, dev[sw]
+    drivers = {d[1] for d in dev.values() if d[0][0] in "Nn" and d[2] == "cal"}
+    assert drivers == {"shb"}, drivers
+    assert {d[1] for d in dev.values() if d[0][0] in "Nn" and d[2] == "shb"} >= {"sh"}
+    nets = {x for d in dev.values() for x in d[1:5]}
+    assert not nets & {"edl", "shek", "sheb"}, nets & {"edl", "shek", "sheb"}
+
+
+def test_bias_power_down_holds_on_the_diode_side():
+    """en low holds vbr and vbpr (the diode nodes), not the filtered gates vbn and vbp."""
+    _, body = _ports(ROOT / "cells" / "bias.sp", "bias")
+    holds = [l.split()[:5] for l in body if l[0] in "Nn" and l.split()[2] in ("en", "enb")]
+    held = {h[1] for h in holds if {h[3]} <= {"vdd", "vss"} and h[3] == h[4]}
+    assert {"vbr", "vbpr"} <= held
+    assert not held & {"vbn", "vbp"}, held & {"vbn", "vbp"}
+
+
+def test_top_pin_cal_beside_ring_en_feeds_the_bias():
+    ports, body = _ports(ROOT / "cells" / "elaqon_pll.sp", "elaqon_pll")
+    assert ports[ports.index("ring_en") + 1] == "cal"
+    xb = [l.split() for l in body if l.split()[-1] == "bias"]
+    assert len(xb) == 1 and xb[0][1:5] == ["vt", "en", "ring_en", "cal"], xb
+
+
+def test_behavioural_bias_has_the_cell_ports():
+    cell, _ = _ports(ROOT / "cells" / "bias.sp", "bias")
+    beh, _ = _ports(ROOT / "behav" / "bias.sp", "bias")
+    assert beh == cell
+
+
+def test_osc_bench_wires_cal_low_by_name():
+    """The osc bench connects the bias by port name: cal low (the short open, as locked)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    sys.path.insert(0, str(ROOT / "benches" / "lib"))
+    import osc
+    line = osc.bias_line((ROOT / "cells" / "bias.sp").read_text()).split()
+    ports, _ = _ports(ROOT / "cells" / "bias.sp", "bias")
+    assert dict(zip(ports, line[1:-1]))["cal"] == "0"

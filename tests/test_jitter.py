@@ -466,14 +466,17 @@ def _netlist(tmp_path, bias_ports, vco_ports):
 
 
 def test_cells_with_the_old_gates_are_refused(tmp_path):
-    """The decks wire four gates and ring_en: a bias or vco with the two-gate ports of
-    before must fail, not run with a gate left open."""
-    new_b = "vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss"
+    """The decks wire four gates, ring_en and cal: a bias or vco with the ports of before
+    (two gates; no cal) must fail, not run with a gate or the short's input left open."""
+    new_b = "vt en ring_en cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss"
     new_v = "vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss"
     noise.cells_text(_netlist(tmp_path, new_b, new_v), ["bias", "vco"])
     with pytest.raises(noise.NoiseError):
         noise.cells_text(_netlist(tmp_path, "vt en fsel0 fsel1 vf iref vbn vbp vtok vdd vss",
                                   new_v), ["bias"])
+    with pytest.raises(noise.NoiseError):
+        noise.cells_text(_netlist(tmp_path, "vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp "
+                                  "vtok vdd vss", new_v), ["bias"])
     with pytest.raises(noise.NoiseError):
         noise.cells_text(_netlist(tmp_path, new_b, "vbn vbp b0 b1 b2 b3 b4 en out vdd vss"),
                          ["vco"])
@@ -487,7 +490,7 @@ def test_ring_deck_takes_the_bias_or_gate_sources_and_needs_every_gate(tmp_path)
     assert "vvfn vfn 0 dc 0.310000" in deck and " bias\n" not in deck
     deck = noise._ring_deck("h.spice", "", {}, hv, 9, vt_pwl="0.35",
                             steps={"vfp": "pwl(0 0 1n 0.005)"})
-    assert "xb vt vddb en 0 vddb vf iref vbn_b vbp_b vfn_b vfp_b vtok vddb 0 bias" in deck
+    assert "xb vt vddb en 0 0 vddb vf iref vbn_b vbp_b vfn_b vfp_b vtok vddb 0 bias" in deck
     assert "vsvfp vfp vfp_b pwl(0 0 1n 0.005)" in deck and "vsvbn vbn vbn_b 0" in deck
     with pytest.raises(noise.NoiseError):
         noise._ring_deck("h.spice", "", {}, hv, 9, gates={"vbn": 0.3, "vbp": 0.4})

@@ -1,7 +1,8 @@
 * bias levels at one corner: the reference (x against Vx, Iref into the pump's diode against
 * Vx/Rb), the coarse gates vbn, vbp and the fine gates vfn, vfp at vt = vlo, vmid and vhi
 * (the fine gain as vfn's and vfp's spans; the coarse gates' span should be ~0: they do not
-* follow vt), and the supply current with en high and with en low. ring_en tied to en.
+* follow vt), and the supply current with en high and with en low. ring_en tied to en, cal
+* low (the short open, as locked).
 * python3 benches/lib/rundeck.py benches/blocks/bias_levels.sp --corner tt_0p70v_25c --cells bias
 * iref feeds the pump's diode (5 units of cp's nmos) through a 0 V source that reads Iref.
 .param mc=0
@@ -11,7 +12,7 @@ ven en 0 {vdd}
 vfs0 fs0 0 {vdd}
 vfs1 fs1 0 0
 vrs rsx 0 {rspread}
-xb vt en en fs0 fs1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
+xb vt en en 0 fs0 fs1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
 vmi iref irefm 0
 nload irefm irefm 0 0 nmos_lvt l=160n nfin=10 delvtrand=0
 .control

@@ -1,7 +1,7 @@
 * bias + vco at band 9 (b0 and b3): the ring's frequency at vt = 0.3143, 0.5 and 0.6857 of
 * vdd (the trips' and vmid's ratios at 0.7 V), its fine span (f(hi) - f(lo))/f(mid), and
 * the bias's and the ring's supply power at vmid.  The coarse gates do not move with vt,
-* so a segment settles as fast as the fine path (~1 ns).
+* so a segment settles as fast as the fine path (~1 ns).  cal low: the short open, as locked.
 * python3 benches/lib/rundeck.py benches/blocks/bias_span.sp --corner C --cells bias,vco --fold
 .param mc=0
 vddb vddb 0 {vdd}
@@ -11,7 +11,7 @@ ven en 0 {vdd}
 vre ren 0 pwl(0 0 20p 0 30p {vdd})
 vfs0 fs0 0 {vdd}
 vfs1 fs1 0 0
-xb vt en ren fs0 fs1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
+xb vt en ren 0 fs0 fs1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
 * the pump's iref diode as the bias's iref load
 nload iref iref 0 0 nmos_lvt l=160n nfin=20 delvtrand=0
 vb0 b0 0 {vdd}

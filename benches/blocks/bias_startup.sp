@@ -1,4 +1,4 @@
-* bias + vco start-up: the ring's frequency over time after the bias's en rises, to 3 us,
+* bias + vco start-up: the ring's frequency over time after the bias's en rises, to 5 us,
 * against its settled value, and the coarse gate filter's corner (N3, P3, R11).
 * python3 benches/lib/rundeck.py benches/blocks/bias_startup.sp --corner tt_0p70v_25c --cells bias,vco
 *
@@ -9,14 +9,15 @@
 *  D. the coarse gate filter's corner: the bias settled (en high, the short open), a
 *     small-signal current into the coarse diode vbr, the -3 dB frequency of vbn over vbr
 *     (coarse_corner_mhz: the filter resistor and capacitor at the ring's gates);
-*  B. the start: the operating point with en low (the bias powered down), en rising in
-*     20 ps at 5 ns, the ring stopped (ring_en low: the bias's ring_en is the ring's, so
-*     only en's short fires here) as the bias's load; the four gates vbn, vbp, vfn, vfp at
-*     each sample time after en's 50 % point, to 3 us. Steps: at most 2 ps from the edge to 1 ns after it
+*  B. the start: the operating point with en low (the bias powered down) and cal high,
+*     en rising in 20 ps at 5 ns, cal falling 2.446 us after it (the logic's end of PLACE,
+*     1223 reference periods: benches/lib/blockdecks.py, CYC_CAL_END), the ring stopped
+*     (ring_en low) as the bias's load; the four gates vbn, vbp, vfn, vfp at each sample
+*     time after en's 50 % point, to 5 us (the step where the short opens). Steps: at most 2 ps from the edge to 1 ns after it
 *     (a train of breakpoints, vbk), 50 ps after that. With 50 ps from the edge on,
 *     ngspice's Newton iterate went NaN within the edge at tt_0p70v_25c and ff_0p735v_m40c
 *     (doc/notes/bias-power-down-weak-nodes.md);
-*  A. settled: the operating point with en high, the ring (xv) running from 1 to 5.5 ns on
+*  A. settled: the operating point with en high and cal low, the ring (xv) running from 1 to 5.5 ns on
 *     the bias (f_settled_real_ghz);
 *  C. in the same run, a copy of the ring (xv2) on ideal sources for its four gates: 40 ns at the
 *     settled values (warm-up: the bank plates held by 200 kohm settle over ~40 ns after a
@@ -40,6 +41,9 @@ vddb vddb 0 {vdd}
 vvt vt 0 0.35
 * bias en: high throughout (enhi = 1, parts A, C, D); part B: low, rising at 5 ns
 ven en 0 pwl(0 {vdd*enhi} 5n {vdd*enhi} 5.02n {vdd})
+* cal: low throughout in parts A, C, D (the short open, as locked); part B: high until the
+* end of PLACE, 2.446 us after en's 50 % point (5.01 ns)
+vcal cal 0 pwl(0 {vdd*(1-enhi)} 2.45101u {vdd*(1-enhi)} 2.45103u 0)
 * ring_en of xv: high from 1 to 5.5 ns in part A (ron1 = 1); of xv2: set by part C
 vre ren 0 pwl(0 0 1n 0 1.02n {ron1*vdd} 5.5n {ron1*vdd} 5.52n 0)
 vre2 ren2 0 pwl(0 0 1n 0)
@@ -50,7 +54,7 @@ vb3 b3 0 0
 vb4 b4 0 {vdd}
 vfs0 fs0 0 {vdd}
 vfs1 fs1 0 0
-xb vt en ren fs0 fs1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
+xb vt en ren cal fs0 fs1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
 nload iref iref 0 0 nmos_lvt l=160n nfin=10 delvtrand=0
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 ren out vdd 0 vco
 cout out 0 2f
@@ -69,8 +73,8 @@ rbk bk 0 1g
 iac 0 xb.vbr dc 0 ac 1
 .control
 set noaskquit
-let nts = 17
-let ts = vector(17)
+let nts = 23
+let ts = vector(23)
 let ts[0] = 5
 let ts[1] = 10
 let ts[2] = 15
@@ -81,18 +85,24 @@ let ts[6] = 60
 let ts[7] = 100
 let ts[8] = 150
 let ts[9] = 200
-let ts[10] = 400
-let ts[11] = 700
-let ts[12] = 1000
-let ts[13] = 1500
-let ts[14] = 2000
-let ts[15] = 2500
-let ts[16] = 3000
-let vns = vector(17)
-let vps = vector(17)
-let fns = vector(17)
-let fps = vector(17)
-let fr = vector(17)
+let ts[10] = 302
+let ts[11] = 400
+let ts[12] = 436
+let ts[13] = 700
+let ts[14] = 1000
+let ts[15] = 1500
+let ts[16] = 2000
+let ts[17] = 2440
+let ts[18] = 2460
+let ts[19] = 2600
+let ts[20] = 3000
+let ts[21] = 4000
+let ts[22] = 5000
+let vns = vector(23)
+let vps = vector(23)
+let fns = vector(23)
+let fps = vector(23)
+let fr = vector(23)
 let xlast = 0
 let ylast = 0
 let xx = 0
@@ -145,7 +155,7 @@ while tk < 6n
   set pk = ( $pk $&tk $&sk )
 end
 alter @vbk[pwl] = [ $pk ]
-tran 0.1n 3.006u 0 50p
+tran 0.1n 5.006u 0 50p
 let vh = v(vdd)[0]/2
 let vdv = v(vdd)[0]
 let i_pdn_ua = -1e6*i(vddb)[0]

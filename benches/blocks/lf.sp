@@ -51,7 +51,7 @@ vvf3 vf3 0 0.25
 ccp3 cp3 0 5f
 X3 cp3 vt3 hold3 force3 vf3 vdd 0 lf
 
-* ---- X4: force steps with the bias cell as vf's source (its own supply, en high), hold
+* ---- X4: force steps with the bias cell as vf's source (its own supply, en high, cal low), hold
 * high, the pump node left to the keeper with 5 fF for the off pump's output (held at fo; a 0.35 V source before
 * it). fsel 00 (vlo) until 20 ns, 10 (vhi) until 320 ns, 00 until 620 ns; force falls at
 * 620 ns (release kick). The bias's vt input is the filter's vt.
@@ -61,7 +61,7 @@ vs04 fs04 0 0
 vfo4 force4 0 pwl(0 {vdd} 620n {vdd} 620.02n 0)
 vh4 hold4 0 {vdd}
 ccp4 cp4 0 5f
-Xb4 vt4 vddb4 vddb4 fs04 fs14 vf4 iref4 vbn4 vbp4 vfn4 vfp4 vtok4 vddb4 0 bias
+Xb4 vt4 vddb4 vddb4 0 fs04 fs14 vf4 iref4 vbn4 vbp4 vfn4 vfp4 vtok4 vddb4 0 bias
 * the pump's iref diode as the bias's iref load (2 units of cp's nmos)
 Nl4 iref4 iref4 0 0 nmos_lvt l=160n nfin=8 delvtrand=0
 X4 cp4 vt4 hold4 force4 vf4 vdd 0 lf

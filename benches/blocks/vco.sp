@@ -12,8 +12,8 @@ vb1 b1 0 0
 vb2 b2 0 {vdd}
 vb3 b3 0 {vdd}
 vb4 b4 0 0
-* the bias's ring_en on the ring's en: each start and restart shorts its coarse filter
-xb vt vddb en 0 vddb vf iref vbn vbp vfn vfp vtok vddb 0 bias
+* the bias's ring_en on the ring's en, as in the top; cal low (the short open, as after PLACE)
+xb vt vddb en 0 0 vddb vf iref vbn vbp vfn vfp vtok vddb 0 bias
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd 0 vco
 xl out vddl q vddl 0 div2

@@ -27,11 +27,15 @@ The decks and what each gives (model/params.py names the fields):
   bands       f_band: every band's ring frequency over the vt grid (vco driven by the
               bias's DC gates: vbn, vbp at their one value through GATE_R_COARSE, vfn,
               vfp at each vt through their source resistances; loads as calibrated)
-  startup     the bias from en rising to 3 us (ring stopped, its gates as load; ring_en
-              one reference period after en, as the logic's START; or, where the en edge
-              stops the run, its coarse filter released from cut-off), then the ring at
-              the bias's four gates at times after en: startup_t, startup_ratio, each
-              against the settled operating point (the levels deck's DC at vmid)
+  startup     the bias from en rising to 5 us (ring stopped, its gates as load; ring_en
+              one reference period after en, as the logic's START; cal high to the
+              logic's end of PLACE, T_CAL_END; or, where the en edge stops the run, its
+              coarse filter released from cut-off), then the ring at the bias's four
+              gates at times after en: startup_t, startup_ratio, each against the settled
+              operating point (the levels deck's DC at vmid); the error at the logic's
+              marks (cal_errors)
+  reenable    the same from the settled bias after a 1 us disable (cal high with en
+              low): reenable_t, reenable_ratio, reenable_err_pct at the end of START
   pump        icp_up, icp_dn per gain code at vmid (iref as the bias gives it), the same
               over vt at a few codes, mismatch over mc_seeds seeds screened by .op, the
               pfd + cp pair in transient for the worst two seeds and nominal: mismatch_worst,
@@ -95,7 +99,7 @@ PORTS = {
     "pfd": "ref fb rst up upb dn dnb near vdd vss",
     "cp": "up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss",
     "lf": "cp vt hold force vf vdd vss",
-    "bias": "vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss",
+    "bias": "vt en ring_en cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss",
     "vco": "vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss",
     "div2": "ck arm q vdd vss",
     "div567": "ck arm s0 s1 out vdd vss",
@@ -262,7 +266,7 @@ ivbn 0 vbn 0
 ivbp 0 vbp 0
 ivfn 0 vfn 0
 ivfp 0 vfp 0
-xb vt en en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+xb vt en en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0), read through vir
 vir iref irp 0
 xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
@@ -413,7 +417,7 @@ ven en 0 {{vdd}}
 vvt vt 0 {levels['vmid']:.6f}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
-xb vt en en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+xb vt en en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0), read through vir
 vir iref irp 0
 xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
@@ -701,12 +705,28 @@ def bands(hdr, netlist, workdir, cp, *, levels, loads):
 
 # ---- start-up: the bias from en rising, the ring at its vbn, vbp over time -------------
 
+# The logic's fixed state timing, in reference periods from the edge on which en rises
+# (rtl/seq.sv at rtl/elaqon_ctrl.sv's parameters; START ends on its third count at every
+# corner).  A count window is a preset cycle, W cycles, the close and the evaluation:
+#   START   1 (ring on) + START_WAIT 16 + 3 windows of W_START 64 (67 cycles each): 218
+#   BAND    4 (the first trial is START's last count) + 4 trials of W_SRCH 64 (69 each): 280
+#   TRIM    2 x (GUARD 80 + W_TRIM 256 + 3) + 1: 679
+#   PLACE   46: bandsearch's placing and gaintrim's division, GUARD_PL 32 inside them
+# cal falls (the bias's coarse filters' short opens) at the end of PLACE, 1223 periods
+# (2.446 us) after en: the logic bench's cold starts print it as cal_cycles.
+CYC_START_WIN = 1 + 16 + 2 * 67          # START's last window opens: the search's first trial
+CYC_START_END = CYC_START_WIN + 67       # START ends (218)
+CYC_CAL_END = CYC_START_END + (4 + 4 * 69) + (2 * (80 + 256 + 3) + 1) + 46   # 1223
+T_START_WIN = CYC_START_WIN * TREF
+T_START_END = CYC_START_END * TREF
+T_CAL_END = CYC_CAL_END * TREF
+
 STARTUP_NS = (1, 2, 4, 6, 8, 10, 15, 20, 25, 30, 35, 40, 50, 60, 80, 100, 130, 160, 200,
-              225, 250, 275, 300, 350, 400, 500, 600, 700, 850, 1000, 1250, 1500, 1750,
-              2000, 2500, 3000)
+              225, 250, 275, 300, 302, 350, 400, 436, 500, 600, 700, 850, 1000, 1250, 1500,
+              1750, 2000, 2300, 2440, 2460, 2500, 2600, 2800, 3000, 3500, 4000, 5000)
 T_EN = 10e-9             # en rises here
 T_RING_EN = TREF         # ring_en rises one reference period after en, as the logic's START
-                         # raises it (rtl/seq.sv, S_START): the bias's second short
+                         # raises it (rtl/seq.sv, S_START)
 STARTUP_NCYC = 6         # ring periods a start-up segment: 0.05 % is read there
 STARTUP_SETTLED = 5e-4   # startup_t_0p05pct: the ring stays within 0.05 % from then on
 # the step bound after the en edge, as benches/blocks/bias_startup.sp runs it: at most 2 ps
@@ -716,9 +736,9 @@ STARTUP_SETTLED = 5e-4   # startup_t_0p05pct: the ring stays within 0.05 % from 
 # doc/notes/bias-power-down-weak-nodes.md, doc/notes/modelbench-startup-step-bound.md)
 EN_BOUND = ((1e-9, 2e-12), (80e-9, 10e-12))
 # and 20 ps on to 600 ns: the coarse filter's short ended ~0.28 us after en in 069cb1f's
-# bias (it now ends ~3-7 us after en, past this deck's 3 us); across that slow edge,
-# 0.5 ns steps stopped the run at tt_0p70v_25c ("Timestep too small ... trouble with node
-# xb.enb", 287 ns after en, with and without gmin stepping)
+# bias, on a slow one-shot edge, across which 0.5 ns steps stopped the run at tt_0p70v_25c
+# ("Timestep too small ... trouble with node xb.enb", 287 ns after en, with and without
+# gmin stepping); kept, as it costs little (the short now opens on cal, T_CAL_END)
 SHORT_BOUND = ((600e-9, 20e-12),)
 
 
@@ -747,14 +767,15 @@ def settled_after(t, ratio, tol):
 
 def startup(hdr, netlist, workdir, cp, *, levels, loads):
     """Run 1: the bias (vt held at vmid) with the vco's gates as its load (ring stopped),
-    from its operating point with en low; en rises at T_EN, ring_en T_RING_EN later (the
-    logic's START; the bias shorts its coarse filter after each); the four gates are
-    recorded to 3 us after en.  Run 2: the ring at band START_BAND driven by those gates
+    from its operating point with en low and cal high (disabled); en rises at T_EN,
+    ring_en T_RING_EN later (the logic's START), cal falls T_CAL_END after en (the end of
+    PLACE: the coarse filters' short opens); the four gates are recorded to 5 us after en,
+    so that the step at the short's opening and its 0.75 us tail are seen.  Run 2: the ring at band START_BAND driven by those gates
     at the times STARTUP_NS after en, and at the bias's settled DC point (the levels deck
     at vmid, en and ring_en high), one segment each of STARTUP_NCYC periods.
     startup_ratio is each frequency over the settled one (not over the last sample, so a
     slow filter tail is seen); startup_t_0p05pct the sample after which the ring stays
-    within 0.05 % of it (None where it does not by 3 us).  The ring's start-up is the
+    within 0.05 % of it (None where it does not by 5 us).  The ring's start-up is the
     bias's: the ring itself settles in a few periods, so freezing the gates for a segment
     of ~1-2 ns reads the bias's state."""
     wd = Path(workdir)
@@ -768,10 +789,12 @@ def startup(hdr, netlist, workdir, cp, *, levels, loads):
 vdd vdd 0 {{vdd}}
 ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {{vdd}})
 vren ren 0 pwl(0 0 {t_ren:.4e} 0 {t_ren + 10e-12:.4e} {{vdd}})
+* cal as the logic drives it: high while disabled and to the end of PLACE
+vcal cal 0 pwl(0 {{vdd}} {T_EN + T_CAL_END:.5e} {{vdd}} {T_EN + T_CAL_END + 10e-12:.5e} 0)
 vvt vt 0 {levels['vmid']:.6f}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
-xb vt en ren fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+xb vt en ren cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0): with a source in its place
 * the en edge meets a NaN in the bias (doc/notes/modelbench-bias-en-edge-nan.md)
 vir iref irp 0
@@ -801,7 +824,7 @@ rusage time tranpoints
     # bias starts with en high and its coarse filter capacitors held at cut-off (vbn at
     # vss, vbp at vdd, where en low leaves them) by ideal switches that open at T_EN: the
     # filter's rise from cut-off, which is the slow part (N3), without the few ns of the
-    # rest turning on (and without the en one-shot's short: ring_en's still fires).
+    # rest turning on (cal's short still closes, as the logic drives it).
     cg_preset = body.replace(
         f"ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {{vdd}})",
         f"ven en 0 {{vdd}}\nscgn vbn 0 swc 0 swcg\nscgp vbp vdd swc 0 swcg\n"
@@ -854,11 +877,126 @@ rusage time tranpoints
                         f"{STARTUP_NS[-1]} ns after en (ratio {ratio[-1]:.4f})")
     return {"runs": runs, "startup_t": t_s, "startup_ratio": ratio,
             "startup_f_settled": float(f[-1]), "startup_t_1pct": t1,
+            **{f"startup_{k}": v for k, v in cal_errors(t_s, ratio).items()},
             "startup_t_0p05pct": settled_after(t_s, ratio, STARTUP_SETTLED),
             "startup_stopped_ns": stopped, "startup_stopped_ratio_bound": bound,
             "startup_method": method, "startup_t_ring_en": T_RING_EN,
             **{f"startup_{g}_end_dev": float(gates[k][-1] - settled[k])
                for k, g in enumerate(GATES)}}
+
+
+def cal_errors(t_s, ratio, step=True):
+    """The ring's frequency error (%, against its settled value) at the logic's marks, from
+    samples t_s (s after en) and ratio: err_win_pct where the band search's first window
+    opens (START's last count), err_pct at the end of START, err_cal_pct just before the
+    short opens (the last sample before T_CAL_END), step_pct the largest |error| after it,
+    signed (step False: samples up to the opening only, no step)."""
+    t = np.asarray(t_s, float)
+    e = 100 * (np.asarray(ratio, float) - 1)
+    before = np.nonzero(t < T_CAL_END)[0]
+    after = np.nonzero(t > T_CAL_END)[0]
+    if not len(before) or (step and not len(after)):
+        raise DeckError("cal_errors: no samples each side of the short's opening")
+    out = {"err_win_pct": float(np.interp(T_START_WIN, t, e)),
+           "err_pct": float(np.interp(T_START_END, t, e)),
+           "err_cal_pct": float(e[before[-1]])}
+    if step:
+        k = after[np.argmax(np.abs(e[after]))]
+        out.update(step_pct=float(e[k]), step_t=float(t[k]))
+    return out
+
+
+# ---- re-enable: the start-up deck after a 1 us disable (the short re-armed by it) -------
+
+T_OFF = 10e-9            # en falls here, from the settled (locked) state
+T_DISABLE = 1e-6         # en low this long, cal high with it (rtl/seq.sv, S_OFF)
+# the re-enable's samples end before the short opens: from there on the gates follow the
+# start-up deck's (the same state at the end of PLACE), whose step the model takes
+REENABLE_NS = tuple(x for x in STARTUP_NS if x * 1e-9 < T_CAL_END)
+
+
+def reenable(hdr, netlist, workdir, cp, *, levels, loads):
+    """As startup, but from the settled bias (en high, cal low: the operating point the
+    loop runs on), then en low for T_DISABLE from T_OFF with cal high (the logic's OFF),
+    then en high again with cal high to the end of PLACE (T_CAL_END after en), ring_en
+    T_RING_EN after en; the ring on the gates at REENABLE_NS after the re-enable (the
+    start-up's samples up to the short's opening; after it the gates follow the start-up
+    deck's), against its settled frequency (the levels deck at vmid).  reenable_err_pct:
+    the error at the end of START, where the band search takes its first count; the aim
+    is within 0.05 %
+    before that count (reenable_err_win_pct, where its window opens)."""
+    wd = Path(workdir)
+    _, net = nets(netlist, wd)
+    vdd = float(cp["vdd"])
+    runs = []
+    rd = wd / "bias_tran"
+    t_en = T_OFF + T_DISABLE
+    tstop = t_en + REENABLE_NS[-1] * 1e-9 + 5e-9
+    t_ren = t_en + T_RING_EN
+    body = head("re-enable: bias after a 1 us disable", hdr, net) + f"""
+vdd vdd 0 {{vdd}}
+ven en 0 pwl(0 {{vdd}} {T_OFF:.5e} {{vdd}} {T_OFF + 10e-12:.5e} 0 {t_en:.5e} 0 {t_en + 10e-12:.5e} {{vdd}})
+vren ren 0 pwl(0 {{vdd}} {T_OFF:.5e} {{vdd}} {T_OFF + 10e-12:.5e} 0 {t_ren:.5e} 0 {t_ren + 10e-12:.5e} {{vdd}})
+* cal as the logic drives it: low while locked, high from the disable to the end of PLACE
+vcal cal 0 pwl(0 0 {T_OFF:.5e} 0 {T_OFF + 10e-12:.5e} {{vdd}} {t_en + T_CAL_END:.5e} {{vdd}} {t_en + T_CAL_END + 10e-12:.5e} 0)
+vvt vt 0 {levels['vmid']:.6f}
+vs0 fsel0 0 {{vdd}}
+vs1 fsel1 0 0
+xb vt en ren cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+vir iref irp 0
+xcp 0 vdd 0 vdd 0 0 0 0 0 0 irp cpo vdd 0 cp
+vcpo cpo 0 {levels['vmid']:.6f}
+* the ring's gates on the four gate nodes: the vco, stopped (its en low)
+xv vbn vbp vfn vfp b0 b1 b2 b3 b4 0 out vdd 0 vco
+* the step bound after each en edge (EN_BOUND, SHORT_BOUND after the re-enable)
+""" + breakpoint_train(T_OFF, EN_BOUND, "vbk0", "bk0") + breakpoint_train(
+        t_en, EN_BOUND + SHORT_BOUND) + "".join(
+        f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(START_BAND))) + f"""
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vbn) v(vbp) v(vfn) v(vfp)
+tran 10p {tstop:.6e} 0 0.5n
+wrdata bias.dat v(vbn) v(vbp) v(vfn) v(vfp)
+rusage time tranpoints
+.endc
+.end
+"""
+    gear = body.replace(".option method=trap", ".option method=gear")
+    err, method = None, None
+    for m, text in (("trap", body), ("gear", gear)):
+        for opt in ("", ".option noopiter\n", ".option rshunt=1e9\n"):
+            try:
+                sim(text.replace(".control\n", opt + ".control\n", 1), rd, "bias_tran", runs)
+                method = m
+                break
+            except spice.SimError as e:
+                err = e
+        if method:
+            break
+    else:
+        raise err
+    t, gates = read_cols(rd / "bias.dat", 4, "reenable bias_tran")
+    if t[-1] < tstop * 0.999:
+        raise DeckError(f"reenable: the bias run ends at {t[-1]:g} s, not {tstop:g} s")
+    k_low = np.searchsorted(t, t_en) - 1
+    if not abs(gates[0][k_low]) < 0.05 * vdd:
+        raise DeckError("reenable: vbn not at vss before en rises again (the holds)")
+    ts = [t_en + x * 1e-9 for x in REENABLE_NS]
+    pts = [tuple(float(np.interp(x, t, g)) for g in gates) for x in ts]
+    settled = gate_points(levels, [levels["vmid"]])[0]
+    pts.append(settled)
+    fe = [1.5e9 if x < 10 else 3e9 for x in REENABLE_NS] + [3e9]
+    f = ring_run(hdr, net, wd / "ring", "ring", vdd, START_BAND, pts, gate_rs(levels), fe,
+                 f"cl out 0 {loads['ceq']:.6e}", runs, slow_ok=range(len(REENABLE_NS)),
+                 ncyc=STARTUP_NCYC)
+    ratio = [float(x / f[-1]) for x in f[:-1]]
+    t_s = [x * 1e-9 for x in REENABLE_NS]
+    return {"runs": runs, "reenable_t": t_s, "reenable_ratio": ratio,
+            "reenable_method": method,
+            "reenable_vbn_low": float(gates[0][k_low]), "reenable_vbp_low": float(gates[1][k_low]),
+            **{f"reenable_{k}": v for k, v in cal_errors(t_s, ratio, step=False).items()}}
 
 
 # ---- the pump: current per code, over vt, mismatch over seeds, the pfd + cp pair -------
@@ -1418,7 +1556,7 @@ vs0 fsel0 0 0
 vs1 fsel1 0 pwl(0 0 {t1:.4e} 0 {t1 + 20e-12:.4e} {vdd})
 vhold hold 0 {{vdd}}
 vforce force 0 {{vdd}}
-xb vt en en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+xb vt en en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 vir iref 0 {levels['v_iref']:.6f}
 vcpo cpo 0 {levels['vmid']:.6f}
 xlf cpo vt hold force vf vdd 0 lf
@@ -1603,8 +1741,8 @@ end
 # ---- restart: the ring restarted on a refck edge with the divider armed -----------------
 
 def restart(hdr, netlist, workdir, cp, *, levels, loads, refbuf, band_lock, vt_lock):
-    """bias (vt held at vt_lock, en high; its ring_en on the ring's, so that it shorts its
-    coarse filter at the restart as in the chip), vco at band_lock, div2 and div567 at N 14 (armed at
+    """bias (vt held at vt_lock, en high; its ring_en on the ring's as in the chip, its cal
+    low: the coarse filters' short open, as from the end of PLACE on), vco at band_lock, div2 and div567 at N 14 (armed at
     0.3 ns while the ring is stopped), outbuf's input as its equivalent capacitance, and
     the reference through ref_rs and ref_cwire into refbuf; ring_en rises model.zloop's
     Plant.T_PIN (the logic's clock to output, as the plant takes it) after the refck edge
@@ -1645,7 +1783,7 @@ ven en 0 {{vdd}}
 vvt vt 0 {vt_lock:.6f}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
-xb vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
+xb vt en ring_en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vddb 0 bias
 * iref into a source at the voltage the pump's reference diode takes (levels deck)
 vir iref 0 {levels['v_iref']:.6f}
 """ + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
@@ -1734,9 +1872,9 @@ def ring_restart(hdr, netlist, workdir, cp, *, levels, loads, band_lock, vt_lock
     """Run 1: the bias (en high, vt held at vt_lock, iref into the pump's own diode) with
     the vco at band_lock on its four gates, the loads as their equivalent capacitance,
     from the operating point with the ring stopped (a long stop: every filter settled
-    there); ring_en rises at T_RESTART at the ring and at the bias (which shorts its
-    coarse filter for its fixed time).  The four gates are read as their means over
-    RESTART_AVG at RESTART_NS after the restart, to 400 ns (past the short's end).  Run 2:
+    there); ring_en rises at T_RESTART at the ring and at the bias (unused inside; cal low:
+    no short at a restart).  The four gates are read as their means over
+    RESTART_AVG at RESTART_NS after the restart, to 400 ns.  Run 2:
     the ring at band_lock driven by those gates, and by the bias's settled DC gates at
     vt_lock (levels deck), one segment of RESTART_NCYC periods each, as the start-up deck
     reads it.  restart_offset is each frequency over the settled one, less 1.  The model
@@ -1760,7 +1898,7 @@ vvt vt 0 {vt_lock:.6f}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
 vren ring_en 0 pwl(0 0 {T_RESTART - 5e-12:.5e} 0 {T_RESTART + 5e-12:.5e} {vdd})
-xb vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+xb vt en ring_en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0)
 vir iref irp 0
 xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
@@ -1810,9 +1948,9 @@ LAG_SEG = 3.0e-9         # each later one: ~12 lags of ~250 ps (loop bench at tt
 def ringlag(hdr, netlist, workdir, cp, *, levels, loads, band_lock, vt_lock):
     """The bias (en high; iref into a source at the pump diode's voltage, as in the
     restart deck) driving the vco at band_lock, its output loaded by the loads deck's
-    equivalent capacitance; ring_en rises at 20 ps, at the ring and the bias (whose coarse
-    filter is then shorted for its fixed time, longer than this run: the coarse gates sit
-    on the low-impedance side; the fine path is what is measured); vt held at vt_lock - 20 mV, then
+    equivalent capacitance; ring_en rises at 20 ps, at the ring and the bias (cal low: the
+    coarse gates on their 15 pF filters, as while locked; the fine path is what is
+    measured); vt held at vt_lock - 20 mV, then
     stepped (20 ps ramps) to vt_lock, vt_lock + 20 mV and back to vt_lock.  After each step
     the ring's periods to the segment's end give the lag of a first-order fit
     (model.measure.step_lag); tau_ring is the mean over the three steps, each of which is
@@ -1834,7 +1972,7 @@ ven en 0 {{vdd}}
 vvt vt 0 {pwl(pts)}
 vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
-xb vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
+xb vt en ring_en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into a source at the voltage the pump's reference diode takes (levels deck)
 vir iref 0 {levels['v_iref']:.6f}
 """ + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""

@@ -92,12 +92,13 @@ SETTLED_START = {"startup_t": [0.0, 3e-6], "startup_ratio": [1.0, 1.0],
                  "startup_method": "settled: the start-up deck not run"}
 
 
-def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True, startup=True):
+def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True, startup=True,
+            reenable=True):
     """Every block deck at this corner; returns {deck: result} with each deck's wall time
     under "wall" and its runs under "runs".  bias_mc False leaves out the bias's mismatch
-    deck, startup False the bias + vco start-up deck (the relock check, which reads no
-    figure of either: the cold start before its standby then runs on a settled bias,
-    SETTLED_START)."""
+    deck, startup False the bias + vco start-up deck, reenable False the re-enable deck
+    (the relock check, which reads no figure of them: the cold start before its standby
+    then runs on a settled bias, SETTLED_START)."""
     wd = Path(workdir)
     res = {}
     walls = {}
@@ -123,6 +124,8 @@ def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True, startup=True):
         ld = timed("loads", bd.loads, levels=L)
         f_start = (ex.submit(timed, "startup", bd.startup, levels=L, loads=ld) if startup
                    else None)
+        f_reen = (ex.submit(timed, "reenable", bd.reenable, levels=L, loads=ld)
+                  if reenable else None)
         bands = timed("bands", bd.bands, levels=L, loads=ld)
         band, vt = bd.lock_point(L["vt_grid"], bands["f_band"], vmid=L["vmid"],
                                  vdd=float(cp["vdd"]))
@@ -134,7 +137,7 @@ def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True, startup=True):
                           vt_lock=vt)
         timed("restart", bd.restart, levels=L, loads=ld, refbuf=f_ref.result(),
               band_lock=band, vt_lock=vt)
-        for f in (f_pump, f_mc, f_force, f_near, f_start, f_kick, f_leak, f_lag):
+        for f in (f_pump, f_mc, f_force, f_near, f_start, f_reen, f_kick, f_leak, f_lag):
             if f is not None:
                 f.result()
     if not startup:
@@ -144,7 +147,7 @@ def measure(hdr, netlist, workdir, cp, say=print, bias_mc=True, startup=True):
         sm = res["startup"]["startup_method"]
         say(f"start-up deck: the bias started from {sm}"
             + (" (the plain en edge)" if sm.startswith("en edge") else
-               " (the coarse filter released from cut-off: bypasses any one-shot on en)"))
+               " (the coarse filter released from cut-off by a preset; cal's short as driven)"))
     res["lf"] = bd.lf_values(Path(netlist).read_text(), cp)
     res["wall"] = walls
     return res

@@ -18,7 +18,7 @@ The decks (nominal, mc = 0; parallel unit instances folded, spice.fold_units):
    between readings at the middle level: the ring's gains on them, Kvbn, Kvbp, Kvfn, Kvfp
    (R11: bias noise is oscillator noise).
 2. bias_noise: the bias alone with the ring's gates as its load (ring stopped; en and
-   ring_en high, so the coarse filter is in and its short open, as while locked), vt from
+   ring_en high, cal low, so the coarse filter is in and its short open, as while locked), vt from
    an ideal source at the lock vt: its operating point (the four gates' DC, the bias's
    power), then `.noise` of Kvbn v(vbn) + Kvbp v(vbp) + Kvfn v(vfn) + Kvfp v(vfp), one
    run of the weighted sum: each device's transfer to the four gates adds with its sign
@@ -148,7 +148,7 @@ def cells_text(netlist, need):
     text = Path(netlist).read_text()
     subs = spice.subckts(text)
     ports = {"vco": "vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss",
-             "bias": "vt en ring_en fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss",
+             "bias": "vt en ring_en cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss",
              "div2": "ck arm q vdd vss", "div567": "ck arm s0 s1 out vdd vss",
              "outbuf": "ck en ren out vdd vss", "refbuf": "in out vdd vss",
              "pfd": "ref fb rst up upb dn dnb near vdd vss",
@@ -315,8 +315,8 @@ def _ring_deck(hdr, cells, subs, hv, band, vt_pwl=None, steps=None, gates=None, 
         drive = f"""vvt vt 0 {vt_pwl}
 * the bias's en high from the operating point: the bias has settled before the ring starts
 * (its coarse gates' filter, 0.5-1 us, holds its DC); ring_en is the ring's en, as at the
-* top level, so that the bias sees the ring start as it does there
-xb vt vddb en 0 vddb vf iref vbn_b vbp_b vfn_b vfp_b vtok vddb 0 bias
+* top level, so that the bias sees the ring start as it does there; cal low (after PLACE)
+xb vt vddb en 0 0 vddb vf iref vbn_b vbp_b vfn_b vfp_b vtok vddb 0 bias
 * the pump's iref diode stand-in (iref does not reach the ring's gates)
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
 * series steps on the ring's gates (their gains); 0 V otherwise
@@ -715,8 +715,8 @@ BIAS_SUMS = (("fn", GATES, "all four gates"), ("fc", ("vbn", "vbp"), "the coarse
 
 def bias_noise(hdr, netlist, workdir, band, vt, k, log=None):
     """The ring's frequency noise from the bias (R11), the bias loaded by the ring's gates
-    (ring stopped; en and ring_en high from the operating point, the coarse filter in and
-    its short open) and the iref diode stand-in, vt from an ideal source at the lock vt.
+    (ring stopped; en and ring_en high from the operating point, cal low: the coarse filter
+    in and its short open) and the iref diode stand-in, vt from an ideal source at the lock vt.
     k: gate -> the ring's gain on it (Hz/V; find_vt).
 
     The gates' DC and the bias's supply current from `op`; then `.noise` of the weighted
@@ -755,8 +755,8 @@ def bias_noise(hdr, netlist, workdir, band, vt, k, log=None):
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 vvt vt 0 dc {vt:.6f} ac 1
-* en and ring_en high (the locked state), vf unused
-xb vt vddb vddb 0 vddb vf iref {" ".join(GATES)} vtok vddb 0 bias
+* en and ring_en high, cal low (the locked state), vf unused
+xb vt vddb vddb 0 0 vddb vf iref {" ".join(GATES)} vtok vddb 0 bias
 nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0
 ven en 0 0
 {code_lines(band, vdd)}

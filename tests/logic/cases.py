@@ -153,6 +153,24 @@ def record(b: Bench, i0: int):
             "band": tr["band"][-1], "gain": tr["gain"][-1], "vt": round(tr["vt"][-1], 4)}
 
 
+def check_cal(v, c, tr, i_en):
+    """cal (the bias's coarse-filter short) from the en rise at i_en: high from there to the
+    end of PLACE (the last period before ACQUIRE), low from ACQUIRE to the end of the
+    trace; and high in every period before i_en in which en is low.  Records cal_us, the
+    time from en to its fall."""
+    i_acq = first(tr["state"], lambda x: x == S["ACQUIRE"], i_en)
+    v.req(c, i_acq is not None, "no ACQUIRE after en")
+    if i_acq is None:
+        return
+    v.req(c, all(tr["cal"][i] == 1 for i in range(i_en, i_acq)),
+          "cal low between en and the end of PLACE")
+    v.req(c, all(x == 0 for x in tr["cal"][i_acq:]), "cal high from ACQUIRE on")
+    v.req(c, all(tr["cal"][i] == 1 for i in range(0, i_en) if tr["en"][i] == 0),
+          "cal low while en is low")
+    c["cal_us"] = round((tr["t"][i_acq] - tr["t"][i_en]) * 1e6, 4)
+    c["cal_cycles"] = i_acq - i_en
+
+
 # ---- cold starts, band ends, out of range ------------------------------------------------
 
 def trim_band_watch(b: Bench):
@@ -183,6 +201,9 @@ for _n in (10, 12, 14):
             v.req(c, tr["lol"][-1] == 0, "lol set on a clean cold start")
             i_set = settle_index(tr, 10e-12)
             i_en = first(tr["en"], bool)
+            v.req(c, i_en is not None, "en never rose")
+            if i_en is not None:
+                check_cal(v, c, tr, i_en)
             c["phase_10ps_us"] = (None if i_set is None or i_en is None else
                                   round((tr["t"][i_set] - tr["t"][i_en]) * 1e6, 3))
             lo, hi = b.hier("u_gaintrim.count_lo"), b.hier("u_gaintrim.count_hi")
@@ -200,6 +221,50 @@ for _n in (10, 12, 14):
             return {"cases": v.cases, "false_locks": slip_count(b)}
         return fn
     scenario(f"case_cold_n{_n}")(_mk(_n))
+
+
+@scenario("case_reenable_cal")
+async def case_reenable_cal(b: Bench):
+    """A cold start from a re-enable: lock, en low for 1 us (CTRL enable cleared), then
+    enable again; cal must be high while en is low and from the re-enable to the end of
+    PLACE, low after, and the loop must lock again.  Then a standby of 2 us and its exit:
+    cal stays low (standby does not close the short)."""
+    v = Verdicts()
+    await enable(b, 14)
+    ok = await to_lock(b)
+    await b.run(100)
+    tr = b.tr
+    b.set_ctrl(enable=0)
+    i_off = b.k
+    c = v.case("reenable_cal")
+    fell = await b.run_until(lambda bb: bb.tr["en"][-1] == 0, 50)   # through the entry
+    v.req(c, fell, "en did not fall after the disable")
+    i_low = b.k - 1
+    await b.run(int(round(1e-6 / b.T)) - 1)    # en low 1 us: the write takes a period
+    c["en_low_us"] = round((tr["t"][-1] - tr["t"][i_low] + b.T) * 1e6, 3)
+    v.req(c, all(tr["cal"][i] == 1 for i in range(i_low, b.k)), "cal low while en is low")
+    b.set_ctrl(enable=1)
+    i_re = b.k
+    ok2 = await to_lock(b)
+    await b.run(100)
+    v.req(c, ok and ok2, "no lock before the disable or after the re-enable")
+    i_en = first(tr["en"], bool, i_re)
+    v.req(c, i_en is not None, "en did not rise after the re-enable")
+    if i_en is not None:
+        check_cal(v, c, tr, i_en)
+        check_locked(v, c, b, 14, i_en)
+        i_lock = first(tr["lock"], bool, i_en)
+        c["relock_flag_us"] = (None if i_lock is None else
+                               round((tr["t"][i_lock] - tr["t"][i_en]) * 1e6, 3))
+    s = v.case("standby_keeps_cal_low")
+    b.set_ctrl(standby=1)
+    i_sb = b.k
+    await b.run(int(round(2e-6 / b.T)))
+    b.set_ctrl(standby=0)
+    ok3 = await relock(b, 2000)
+    v.req(s, ok3, "no relock after the standby exit")
+    v.req(s, all(x == 0 for x in tr["cal"][i_sb:]), "cal rose in standby or at its exit")
+    return {"cases": v.cases, "false_locks": slip_count(b)}
 
 
 def offset_for(b: Bench, band: int, v: float, n: int, ratio: float = 1.0) -> float:
@@ -731,7 +796,8 @@ async def case_reset(b: Bench):
     pv = unpack(int(b.dut.pinvec.value))
     v.req(c, not unknown_outputs(b), f"unknown outputs under reset: {unknown_outputs(b)}")
     v.req(c, pv["en"] == 0 and pv["ring_en"] == 0 and pv["out_en"] == 0 and pv["lock"] == 0
-          and pv["pfd_rst"] == 1 and pv["state"] == S["OFF"], "outputs not at reset values")
+          and pv["pfd_rst"] == 1 and pv["state"] == S["OFF"] and pv["cal"] == 1,
+          "outputs not at reset values")
     b.dut.rst_n.value = 1
     await b.run(2)
     b.set_ctrl(enable=1, ratio=RATIO_OF_N[14])

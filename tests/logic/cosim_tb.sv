@@ -33,7 +33,7 @@ module cosim_tb #(
 
     // ---- the logic ----------------------------------------------------------------------
     logic [7:0] rdata;
-    logic       en, ring_en, div_arm, pump_en, pfd_rst, hold, force_vt, out_en;
+    logic       en, ring_en, cal, div_arm, pump_en, pfd_rst, hold, force_vt, out_en;
     logic [4:0] band, gain;
     logic [1:0] ratio, fsel;
     logic       lock, lol, fail;
@@ -42,13 +42,13 @@ module cosim_tb #(
         .rst_n(rst_n), .refck(refck), .fb(fb), .near(near), .vtok(vtok),
         .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
         .en(en), .band(band), .gain(gain), .ratio(ratio), .div_arm(div_arm),
-        .ring_en(ring_en), .pump_en(pump_en), .pfd_rst(pfd_rst), .hold(hold),
+        .ring_en(ring_en), .cal(cal), .pump_en(pump_en), .pfd_rst(pfd_rst), .hold(hold),
         .force_vt(force_vt), .fsel(fsel), .out_en(out_en),
         .lock(lock), .lol(lol), .fail(fail));
 
     // every pin and flag in one word, read once a period
     logic [31:0] pinvec;
-    assign pinvec = {1'b0, u_ctrl.lost, u_ctrl.codes_valid, u_ctrl.state, fail, lol, lock,
+    assign pinvec = {cal, u_ctrl.lost, u_ctrl.codes_valid, u_ctrl.state, fail, lol, lock,
                      out_en, fsel, force_vt, hold, pfd_rst, pump_en, ring_en, div_arm,
                      ratio, gain, band, en};
 

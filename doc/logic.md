@@ -20,8 +20,8 @@ loop model (`model/zloop.py`), case by case.
 
 ## Pins, clocks, reset
 
-Out: `en band[4:0] gain[4:0] ratio[1:0] div_arm ring_en pump_en pfd_rst hold force_vt
-fsel[1:0] out_en`, the pins of `cells/elaqon_pll.sp` (`force` is a keyword of
+Out: `en band[4:0] gain[4:0] ratio[1:0] div_arm ring_en cal pump_en pfd_rst hold
+force_vt fsel[1:0] out_en`, the pins of `cells/elaqon_pll.sp` (`force` is a keyword of
 SystemVerilog, so the RTL's port is `force_vt`; it drives the cell's `force`); in: `refck fb
 near vtok`; the register port `we addr[1:0] wdata[7:0] rdata[7:0]`; flags `lock lol
 fail`. `rst_n` is asynchronous and active low; it is released in step with refck and
@@ -29,6 +29,17 @@ with fb, each by two flops (the fb side only once the ring runs). Every pin that
 sequencer drives is a flop; refmon's `lost` reaches `hold`, `pump_en`, `pfd_rst`,
 `out_en`, `lock` and `lol` through one gate each, so that it acts while refck is stopped
 (R10). There are no latches, delays or initial blocks in `rtl/`.
+
+`cal` closes the bias's short across its coarse filter resistors (`cells/bias.sp`), so
+that the ring's coarse gates follow their diodes while the calibration counts. It is high
+under reset and in OFF (every disable re-arms it, whatever its length), stays high from
+enable through START, BAND, TRIM and PLACE, and falls on the edge that enters ACQUIRE
+(1223 cycles, 2.446 us after en at every corner: the logic bench's `cal_cycles`). A
+calibration restarted without a disable (a ratio or override write, a failed try, a
+standby exit without valid codes) leaves it low: the ring's bias does not depend on the
+ratio, band or codes, its filtered gates are settled since that enable, and a short closed
+again would step them by the gate leakage's I R across the filter when it reopens.
+Standby never raises it (`doc/notes/bias-second-cut.md`, `doc/notes/bias-cal-short.md`).
 
 ## Register map
 
@@ -61,12 +72,12 @@ writing 1 to STATUS[1] and by the next start from OFF.
 
 | state | what the logic does | reference cycles (defaults) |
 |---|---|---|
-| OFF | everything off, pfd_rst high | |
+| OFF | everything off, pfd_rst high, cal high | |
 | START | en and ring on, band 16 (or the override), vt forced to vmid; START_WAIT = 16 cycles for the bias's fast start, then windows of W_START = 64 until two counts agree within one and are not zero (N3); 16 windows without that are a failed try, and START counts again | 16 + 2 or more windows of 67 |
 | BAND | divider disarmed, then ratio and override applied; five trials of W_SRCH = 64 at vmid (the first is START's last count: the same band, level and window), or the override code | 5 + 4 x 69 |
 | TRIM | vt forced to vlo, GUARD = 80 cycles, a window of W_TRIM = 256; the same at vhi | 2 x 339 |
-| PLACE | the trim's arithmetic (gaintrim) and PLACE (bandsearch); vt forced to the level nearest the target for GUARD_PL = 32 cycles while the division ends | ~46 |
-| ACQUIRE | ring stopped and divider preset; divider armed; ring restarted at a reference edge together with the release of force, pfd_rst, hold and the pump; lockdet qualifies lock; watchdog WD_ACQ = 1024 | acquisition + 384 |
+| PLACE | the trim's arithmetic (gaintrim) and PLACE (bandsearch); vt forced to the level nearest the target for GUARD_PL = 32 cycles while the division ends; cal high to here | ~46 |
+| ACQUIRE | cal low (the bias's short opens) on entry; ring stopped and divider preset; divider armed; ring restarted at a reference edge together with the release of force, pfd_rst, hold and the pump; lockdet qualifies lock; watchdog WD_ACQ = 1024 | acquisition + 384 |
 | LOCKED | out_en high; a drop of lock sets lol and starts watchdog WD_LOCK = 1024 | |
 | STANDBY | entry, park, exit (below) | |
 
@@ -182,7 +193,10 @@ most a count, which PLACE's window check or the acquire watchdog catches.
 From enable, with the defaults: START 16 + 2 x 67 = 150 cycles with a fast start (352 on
 the measured tt start-up above), BAND 281, TRIM 678, PLACE ~46: about 1,155 cycles
 (2.3 us) before ACQUIRE with a fast start, 2.7 us with the start-up measured now; then
-the acquisition and 384 cycles (0.77 us) of qualification before the lock flag. The
+the acquisition and 384 cycles (0.77 us) of qualification before the lock flag. Measured
+by the logic bench's cold starts: START takes three windows at every corner, and ACQUIRE
+(cal's fall) comes 218 + 280 + 679 + 46 = 1223 cycles (2.446 us) after en; the start-up
+deck drops cal at that time (`benches/lib/blockdecks.py`, `CYC_CAL_END`). The
 architecture's budget (2.46 us to the flag) assumed trim windows of 192 with guards of 48,
 START windows of 32 and 64 cycles of qualification; W = 256 (R2), the guard of 80 (N4),
 START's windows of 64 (N3) and the 384 cycles that reject a 1e-4 slip (R8) cost about

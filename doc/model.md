@@ -31,10 +31,13 @@ falling reference edge) and is exact between them:
   `i_leak`.
 - **Ring.** f = f_band(band, vr) x r(t - t_en) x (1 + freq_offset): a monotone cubic (PCHIP)
   through each band's points on `vt_grid`, straight with its end slopes beyond; r the
-  start-up ratio after `en` (the bias + vco start-up deck, N3, run to 3 us): the ring's
+  start-up ratio after `en` (the bias + vco start-up deck, N3, run to 5 us with the
+  bias's `cal` high to the logic's end of PLACE, 2.446 us, then low, so that the step
+  where the coarse filters' short opens is in it): the ring's
   frequency on the bias's gates at each sample over its frequency at the bias's settled
   DC operating point, not over its last sample, so that a slow filter tail stays in; 1
-  after the last sample. vr is the level the ring follows: vt through the bias's fine
+  after the last sample. The logic's `cal` pin is carried in `Pins` but not read: the
+  deck times it as the logic does. vr is the level the ring follows: vt through the bias's fine
   path (its vt transconductor on the fine starving gates vfn and vfp),
   a first-order lag of `tau_ring` (measured by the model bench's ringlag deck and the loop
   bench's band run, vt stepped by 20 mV):

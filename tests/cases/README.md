@@ -14,10 +14,9 @@ which writes it as `params.json` in its run folder before it runs the model.
 
 For C in tt_0p70v_25c, ss_0p665v_125c and ff_0p735v_m40c. Each file's `source` field
 names the mode, the commit its cells and decks came from, and the time. The files now
-committed are the `params.json` of the model-bench runs on a clone of commit 038cd91 (the
-second-cut bias with its vt transconductor at 0.7 kohm; `source` names it). The cells of
-this commit differ from 038cd91's in the bias alone: the vtok comparators' mirror loads as
-in the first cut (038cd91 had them in units) and no restart short on ring_en; of the
-fields here those touch the vtok trips (a few mV) and the restart deck's figures. They
-are test inputs, kept fixed so that the logic bench needs no transistor run; regenerate
-them when the cells or the decks change, and commit them with that change.
+committed are the `params.json` of model-bench runs (`signoff sim signoff/elaqon.toml
+model --corner C`) on clones of commit 3dbac97 (ss_0p665v_125c) and 2b2cb09 (tt_0p70v_25c,
+ff_0p735v_m40c), whose cells are this release's: the bias with its `cal` input, the start-up
+deck with the coarse filters' short as the logic drives it. They are test inputs, kept
+fixed so that the logic bench needs no transistor run; regenerate them when the cells or
+the decks change, and commit them with that change.
