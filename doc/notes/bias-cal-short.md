@@ -1,18 +1,17 @@
 # bias: the coarse filters' short timed by the logic (`cal`), the power-down holds on the diode side
 
-**Status: a candidate, not in this release's cells.** The change below was built, merged
-and run, then taken out again: in a clean-clone CI run of it (commit 48f8943) the osc
-bench at ss_0p665v_m40c stopped at the real-load deck's first operating point ("initial
-timepoint: trouble with node vbn"), and at three drift conditions (-40 C at tt and at
-ss_0p665v_125c) the bias's DC needed the retry ladder for minutes ("trouble with node
-xb.enb"), so that run was neither green nor under an hour. In the same run, beside those:
-the whole loop at ss_0p665v_125c settled within 9.727 ps (lock_corners met there, 10.199
-without the change), cold start 2.71-2.90 us at the five corners (model bench), and the
-re-enable within 0.04 % of the settled ring at the end of START. Its whole change, every
-file but this note, is `doc/notes/bias-cal-short.diff` (against 1d61251; `patch -p1`); it
-goes back in once those operating points solve by plain Newton (Newton's start at enb: a
-`.nodeset` of enb = 0 solved two of the three drift conditions in scratch runs, not the
-third).
+**Status: in the cells.** The change below was first merged in 3dbac97 and taken out again
+in daa747e: in the clean-clone CI run of 48f8943 the osc bench at ss_0p665v_m40c stopped
+at the real-load deck's first operating point ("initial timepoint: trouble with node
+vbn"), and at three drift conditions (-40 C at tt and at ss_0p665v_125c) the bias's DC
+needed the retry ladder for minutes, so that run was neither green nor under an hour. In
+the same run, beside those: the whole loop at ss_0p665v_125c settled within 9.727 ps
+(10.199 without the change), cold start 2.71-2.90 us at the five corners (model bench), and
+the re-enable within 0.04 % of the settled ring at the end of START. Neither failure was
+the bias's: the real-load deck holds no bias, and div2's ring-stopped operating point is
+ill-posed at that corner whatever the bias gives it; both are fixed in the osc bench
+(`doc/notes/osc-ring-stopped-op-and-drift-start.md`), and the change is back in the cells
+from 8861c03 on, as it was in 48f8943.
 
 ## Failure
 

@@ -1,0 +1,68 @@
+# osc bench: the ring-stopped operating point at ss_0p665v_m40c and the drift conditions' bias DC
+
+## Failures
+
+1. **load_real had no operating point at ss_0p665v_m40c** in the clean-clone CI run of
+   48f8943 (the bias's `cal` input): "initial timepoint: trouble with node vbn", after
+   gmin and source stepping and the transient op had failed. The deck is the ring with its
+   real loads (div2 and outbuf inputs) on the bias's four gate levels from ideal sources;
+   the bias itself is not in it. Its only difference from the deck that solved in the CI
+   run of daa747e was 1 uV on two gate sources (vbp 0.255218 against 0.255219 V, vfn
+   0.332201 against 0.332200 V), which the bias's new DC gave. The same deck without
+   `xld2` solved; div2 alone at ss_0p665v_m40c with its clock held low found no operating
+   point either (every node NaN; scratch decks in /tmp, ngspice 45 at 1 thread).
+2. **The drift conditions' bias DC needed the retry ladder for minutes.** At -40 C the
+   whole bias's DC sweep from vt = 0 met NaN ("vvt = 0: trouble with node xb.enb") after
+   ~4 minutes of gmin and source stepping and transient op (a scratch rerun of the
+   -40 C / 0.665 V deck of the ss_0p665v_125c corner from the CI run of daa747e: 4 min 0 s
+   to fail; with `optran 1 1 1 100n 1u 0` 5 min 42 s, so the time is in the stepping), then
+   the next tries; in the CI run of daa747e the two -40 C conditions of ss_0p665v_125c
+   solved only at the fourth try (1 Gohm shunts), the osc bench's critical path.
+
+## Causes
+
+1. With the ring stopped (en low at t = 0) div2's stacked and dynamic nodes sit between
+   two off devices (`doc/notes/div2-dc-point-at-cold.md`: the clear flops' stack nodes,
+   the TSPC stage's foot); at ss_0p665v_m40c their leakage is so small that the DC matrix
+   is near-singular and the kit's BSIM-CMG returns NaN. Whether Newton lands on a solution
+   then depends on microvolts elsewhere.
+2. The same kind of node in the bias at -40 C with vt = 0: the steered-off sides of vtok's
+   comparators (lb, hb, their second stages) and the start kick's nand stack (fstk) are
+   held by leakage alone. The operating point at vt = 0 with 1 Gohm shunts moved those
+   nodes by up to 44 mV between 0.1 and 1 Gohm (same scratch deck).
+
+## Fixes (benches/osc.py)
+
+1. The band decks that carry div2 (load_real and the ring with the real loads) run with
+   `.option rshunt=1e10` (10 Gohm from each node, ~70 pA at the rail), as every divider
+   bench does. On the failing deck it solved, and it moved the ring by 1e-6 of its period
+   (s0_b 1.074359 against 1.074361 ns on the deck that solved without it).
+2. Each drift condition's bias DC starts from a Newton start (`.nodeset` on every node of
+   the bias) taken from the whole bias's operating point at vt = 0 with 1 Gohm shunts and
+   gmin stepping first (`bias_op`, deck `bias_start`, 3.7 s where plain shunts alone took
+   82 s and failed); the sweep itself then runs without shunts. The shunts would move the
+   trips by up to ~1 mV (1 Gohm at 125 C: trip_hi 0.45353 against 0.45448 V, a scratch
+   sweep of the ss_0p665v_125c corner's 125 C / 0.665 V deck), and they are not in the
+   sweep. The condition that is the corner itself (ss_0p665v_m40c's -40 C / 0.665 V,
+   ss_0p665v_125c's 125 C / 0.665 V, and the two ff corners' own) takes the corner's own
+   bias DC: the same deck. At ss_0p665v_m40c that condition had failed from the shunted
+   start and solved at the third try before this.
+
+## Runs
+
+`ELAQON_JOBS=4 python3 benches/osc.py --drift --corner C` (ELAQON_JOBS=3 at the ff
+corners) on the tree of 8861c03 (the bias with `cal`; ss_0p665v_125c on that tree before
+the corner's own condition was taken over, so its four conditions were all solved), two or
+three corners at a time beside other runs: every drift condition's bias DC solved at the
+first try at the five corners ("plain, from 0", or the corner's own), and the 30 trip
+seeds plain at each:
+
+| corner | bench seconds with drift | before (the CI run of daa747e's osc logs) |
+|---|---|---|
+| tt_0p70v_25c | 196 | - |
+| ss_0p665v_125c | 208 | the critical path: two -40 C conditions at the fourth try |
+| ss_0p665v_m40c | 290 (730 with the shunted start at its own condition) | - |
+| ff_0p735v_125c | 407 | - |
+| ff_0p735v_m40c | 228 | - |
+
+Their range and drift figures are those of the CI run that the README quotes.
