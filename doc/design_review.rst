@@ -313,19 +313,21 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        power-down holds had pulled the filtered coarse gates to the rails; on an ordinary
        start the short opened 3.1-7 us after en, often after lock.
      - high
-     - Built and taken out again (``doc/notes/bias-cal-short.md``, its whole change in
-       ``doc/notes/bias-cal-short.diff``): the short on a new bias input ``cal`` that the
-       sequencer drives (high while disabled and through START, BAND, TRIM and PLACE,
-       re-armed by every disable, never in standby), the one-shot removed, the power-down
-       holds on the diode nodes. On it the osc bench at ss_0p665v_m40c found no operating
-       point for its real-load deck, and three drift conditions' bias DC retried for
-       minutes; it goes back in once those solve by plain Newton. Open, with the row
-       ``bias_reenable_short`` in ``signoff/pending``.
-     - The clean-clone CI run of 48f8943 (with the change; not green, stopped after 51
-       minutes): cold start 2.712-2.902 us at five corners, the re-enable within 0.0012 %
-       (tt) and 0.040 % (ss_0p665v_125c) of the settled ring at the end of START, the whole
-       loop at ss_0p665v_125c 9.727 ps; the ``logic`` case ``reenable_cal`` passed on it.
-       The release's cells (the CI run of daa747e) keep the one-shot.
+     - The short on a bias input ``cal`` that the sequencer drives (high while disabled and
+       through START, BAND, TRIM and PLACE, re-armed by every disable, never in standby),
+       the one-shot removed, the power-down holds on the diode nodes
+       (``cells/bias.sp``, ``rtl/seq.sv``, ``doc/notes/bias-cal-short.md``). Its first
+       merge was taken out again when the osc bench stopped at ss_0p665v_m40c; neither of
+       that bench's failures was the bias's (div2's ring-stopped operating point, the drift
+       conditions' bias DC at -40 C), and both are fixed in the bench
+       (``doc/notes/osc-ring-stopped-op-and-drift-start.md``).
+     - ``model`` bench's start-up and re-enable decks (a 1 us disable) at five corners and
+       the ``logic`` case ``reenable_cal``: the clean-clone run of 8861c03: the ring within
+       0.0003-0.040 % of its settled frequency at the end of START after a cold start and
+       0.0004-0.040 % after the re-enable, the step where the short opens -0.002 to
+       -0.014 %; cold start 2.778 / 2.902 / 2.802 / 2.766 / 2.712 us at tt,
+       ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c (``cold_start``
+       met at five corners), the whole loop at ss_0p665v_125c 9.727 ps.
    * - S2
      - vtok's high trip at the hot corners: the first stage's output could not fall below
        its tail, and the skewed inverter after it tripped 43 mV from it on two single
@@ -396,7 +398,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        first judged comparison, over a static offset of 3.2-5.5 ps that the loop bench
        reads as an up current ~7 % below the down current.
      - high
-     - Measured, not fixed: held at vmid the pump's up and down agree within 0.82 % at
+     - Measured; the row met once the bias's gates settle before the search (S1): held at vmid the pump's up and down agree within 0.82 % at
        codes 10-31 at the five corners; the loop bench's 7 % is the pfd's set-second timing
        (its dn flop sets 2.7 ps faster when set second, the up flop 0.6 ps). The pfd's
        stacks mirrored matched the slopes within 0.4-2.6 % but moved the pair's zero-offset
@@ -404,8 +406,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        80 ps under 8 ps from comparison 16 at every corner and N (7.62 ps) but takes cold
        start at tt to 3.08 us, so C1 waits for the calibration cut
        (``doc/notes/cp-up-down-match.md``).
-     - ``loop`` bench at five corners (the CI run of daa747e: phase_error_ps 6.667 tt, 10.199 ss_0p665v_125c, 6.455 ss_0p665v_m40c, 7.682 ff_0p735v_125c, 5.005 ff_0p735v_m40c);
-       ``signoff/pending`` row ``elaqon:spec:lock_corners``.
+     - ``loop`` bench at five corners (the clean-clone run of 8861c03: phase_error_ps 6.654 tt, 9.727 ss_0p665v_125c, 6.454 ss_0p665v_m40c, 6.638 ff_0p735v_125c, 5.004 ff_0p735v_m40c; 10.199 at ss_0p665v_125c in the run of daa747e): ``lock_corners`` met at five corners, with 0.27 ps to spare at ss_0p665v_125c. The up and down currents matched in the loop's own timing and C1 re-sized are not built.
    * - S11
      - A clean-clone CI of 0ab7c17 took 138 minutes (spec 80, faults 57: the held-charge
        faults reran the whole model bench at every corner).
@@ -416,5 +417,5 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        faults name; the drift case beside the osc bench's real runs; the trip seeds on the
        bias's vtok cone, in parallel, each by plain Newton from the nominal operating point;
        the noise decks in parallel; the pump seeds' RC-driven pins first
-       (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder.
-     - CI's own times: the clean-clone run of daa747e: 2,469 s in all (spec 2,337 s, faults 121 s, pytest 9 s; the five loops 18-21 minutes, the last bench the osc bench at ss_0p665v_125c, whose two -40 C drift conditions retried the bias's DC), against 8,303 s for 0ab7c17. The run of 48f8943 (the bias's cal input) was stopped after 51 minutes, not green (``doc/notes/bias-cal-short.md``).
+       (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder, which no corner or drift condition needed in the run of 8861c03.
+     - CI's own times: the clean-clone run of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
