@@ -776,8 +776,15 @@ def drift(hdr, net, wd, b7, load, sig, own=None):
         if own is not None and here == (float(c[0]), float(c[1])):
             return dict(own, how="the corner's own: " + own["how"])
         h, d = heads[c]
-        op = bias_op(h, net, d, c[1], first=("rshunt=1e9 noopiter", "from 0"),
-                     name="bias_start")
+        try:
+            op = bias_op(h, net, d, c[1], first=("rshunt=1e9 noopiter", "from 0"),
+                         name="bias_start")
+        except spice.SimError:
+            # no start found (every try of bias_start failed: the fine pair's candidate
+            # cells at ss_0p665v_125c's -40 C / 0.665 V): the sweep from the all-zero
+            # start, as the corner's own, and the log names it
+            lv = bias_levels(h, net, d, c[1])
+            return dict(lv, how=lv["how"] + " (no shunted start: bias_start failed)")
         ns = [f"v(xb.{k})={x:.6g}" for k, x in sorted(op.items())]
         return bias_levels(h, net, d, c[1], nodeset="".join(
             ".nodeset " + " ".join(ns[i:i + 8]) + "\n" for i in range(0, len(ns), 8)))
