@@ -348,10 +348,13 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
      - A pair, vt against the ladder's vmid tap, steering tails on the filtered vbn, built
        and run on a copy of the cells (``doc/notes/bias-fine-pair.md``, its change in
        ``doc/notes/bias-fine-pair.diff``): the ideal code 12.3-28.4 over four corners
-       (2.30:1), the rest the ring's own gain on its current; not in the cells until its
-       loop runs are made. Open: the 6-bit code (P1) is the remaining way.
+       (2.30:1), the rest the ring's own gain on its current. Its whole clean-clone run on
+       the cells with ``cal`` (c95ea24): codes 12.3-28.5 (2.32:1), the lock at
+       ss_0p665v_125c 7.50 ps, but ``bandwidth_mc_high`` 30.74 MHz at ss_0p665v_m40c with
+       this release's G0, so it is not in the cells. Open: G0 re-centred on the pair, then
+       the 6-bit code (P1) for the rest of the spread.
      - ``osc`` bench's ``fine_span_pct`` and ``ideal_code_n10/12/14`` at each corner (the CI
-       run of daa747e: fine span 19.5 / 10.7 / 15.4 / 18.8 / 27.7 % and ideal codes 16.3-16.8 / 27.7-30.6 / 20.6-21.3 / 17.2-17.5 / 11.2-11.7 at tt, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c); ``signoff/pending`` row ``fine_span_spread``.
+       run of 8861c03: fine span 19.5 / 10.6 / 15.4 / 18.5 / 27.7 % and ideal codes 16.3-16.8 / 27.9-30.8 / 20.6-21.3 / 17.6-17.8 / 11.2-11.7 at tt, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c); ``signoff/pending`` row ``fine_span_spread``.
    * - S4
      - Drift's supply terms: the coarse copy +2.8 % for +10 % of vdd (OTA2's loads at
        unequal Vds), the fine current +27 % with vt at vdd/2, the ring's own ~+2.3 %.

@@ -1,7 +1,9 @@
 # bias: the fine current as a share of the coarse current (a pair against vmid)
 
 **Status: a candidate, not in this release's cells.** The pair below was built and run on
-a copy of the cells of bb2c80a (the runs below name their commands); its
+a copy of the cells of bb2c80a (the runs below name their commands), and then on the
+cells with the bias's `cal` input in a whole clean-clone CI run (c95ea24, section 'The
+whole run on the cells with cal' below), where two rows failed; its
 change to `cells/bias.sp` is `doc/notes/bias-fine-pair.diff` (`patch -p1` from the
 project's root, on the fine-current section only). It goes into the cells once the loop
 bench and the osc bench at ss_0p665v_m40c have run on it, since it moves the fine gain,
@@ -136,3 +138,41 @@ review P1) or a ring that is less device-limited in its fast bands at the slow h
 The high drift margin improves at all four corners run (S4's fine-current term) and the
 low one at three, but at ff_0p735v_125c the low margin falls from -26.3 to -37.5 mV (band
 11 picked at 125 C / 0.735 V, not analysed); band_drift_high stays unmet at all four.
+
+## The whole run on the cells with cal (c95ea24)
+
+Run: `.ci/run` on a clean clone of c95ea24 (the pair's diff applied to the cells of
+c92ad5c, which hold the bias's `cal` input), `HOME=$(mktemp -d)`, started 11:50 UTC, 2,570 s,
+SIGNOFF FAIL; a loop bench and pump decks of another branch shared the machine for part of
+it. Against the clean-clone run of 8861c03 (the same cells without the pair), per corner
+tt_0p70v_25c / ss_0p665v_125c / ss_0p665v_m40c / ff_0p735v_125c / ff_0p735v_m40c:
+
+| figure (limit) | without the pair (8861c03) | with it (c95ea24) |
+|---|---|---|
+| phase_error_ps, loop (<= 10) | 6.654 / 9.727 / 6.454 / 6.638 / 5.004 | 8.534 / 7.495 / 7.467 / 7.689 / 5.606 |
+| fit_damping_err_pct (+-10) | -5.58 / -3.61 / -6.66 / -4.93 / -14.83 | -3.82 / -3.06 / -2.45 / -6.24 / -12.77 |
+| lock_us, cold start (<= 3.0) | 2.778 / 2.902 / 2.802 / 2.766 / 2.712 | 2.886 / 2.942 / 2.794 / 2.604 / 2.528 |
+| bw_mc_max_mhz (<= 30) | 27.56 / 28.74 / 29.17 / 28.98 / 27.97 | 28.45 / 29.91 / **30.74** / 29.64 / 28.48 |
+| bw_mc_min_mhz (>= 15) | 20.31 / 20.04 / 18.65 / 24.90 / 22.46 | 21.28 / 22.68 / 23.82 / 23.64 / 21.25 |
+| ideal code at N 10 / 14 | 16.5, 16.8 / 27.9, 30.8 / 20.6, 21.2 / 17.8, 17.6 / 11.2, 11.7 | 16.0, 16.1 / 25.2, 28.5 / 19.8, 19.6 / 16.9, 17.3 / 12.3, 12.4 |
+| drift_margin_low_mv (>= 0) | +24.28 / +13.46 / -77.40 / -35.53 / -6.33 | +55.27 / not measured / -91.50 / -49.29 / +42.81 |
+| drift_margin_high_mv (>= 0) | -131.32 / -175.38 / -706.44 / -24.36 / -80.15 | -16.84 / not measured / -471.85 / -48.51 / -31.39 |
+| jitter_ps at tt (<= 4) | 1.219 | 1.361 |
+
+The ideal code's spread over the five corners and three ratios: 28.54 / 12.32 = 2.32:1
+(2.76:1 without the pair). Failed with the pair:
+- `bandwidth_mc_high` at ss_0p665v_m40c, 30.74 MHz: the lower spread moves the codes, and
+  the trim's G0 (830, set for the cells without the pair) puts the worst Iref seed over
+  30 MHz there; a G0 re-centred on these cells is the next step (every corner's low end
+  sits at 21.3 MHz or more).
+- `relock_held` gave no figure: the relock bench did not finish in its 20 minutes with
+  the other branch's runs beside it (it took 1,110 s in the run of 8861c03); its time-out
+  is now 45 minutes.
+- ss_0p665v_125c's drift case found no start for the bias's DC at -40 C / 0.665 V (every
+  try of `bias_start` failed), so the drift rows were not measured there; the osc bench
+  now falls back to the sweep from the all-zero start in that case.
+
+So the pair stays a candidate: it lowers the lock's overshoot at ss_0p665v_125c (7.50
+against 9.73 ps) and the damping gap at ff_0p735v_m40c (-12.77 against -14.83 %), and
+meets the low drift margin at tt and ff_0p735v_m40c, but it needs G0 re-centred and the
+whole run again before it can go into the cells.
