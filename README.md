@@ -34,13 +34,14 @@ reference, tilted with temperature, filtered at the ring's gates after its last 
 reference and vtok's comparators are built of unit instances. Jitter 1.22 ps at tt (1.25 /
 1.19 ps at the trimmed code -1 / +1), Iref's sigma 2.8-4.1 %, bandwidth under the bias's
 mismatch 18.7-29.2 MHz, cold start 2.71-2.90 us and the whole loop within 9.73 ps at every
-corner. Unmet, with reasons in `signoff/pending`: the damping fit at ff_0p735v_m40c, the
-drift rows (third attempt), and the planted fault that drops the lock's count and vtok
-terms. A candidate built and run in a whole CI run, not in the cells: the fine current as a
-share of the coarse one (`doc/notes/bias-fine-pair.md`: it lowers the lock's overshoot and
-the code spread, but needs the trim's G0 re-centred). Not built yet: the lock flag's and
-the lane clock's rows (`cold_start_flag`, `relock_clock`), the duty and gate benches and
-the logic's flow.
+corner. Unmet, with reasons in `signoff/pending`: the damping fit at ff_0p735v_m40c (its
+first cause found in the loop bench's 2 ps steps: -9.90 % at 1 ps, a candidate not yet run
+at every corner, `doc/notes/loop-fit-damping-step.md`), the drift rows (third attempt),
+and the planted fault that drops the lock's count and vtok terms. A candidate built and
+run in a whole CI run, not in the cells: the fine current as a share of the coarse one
+(`doc/notes/bias-fine-pair.md`: it lowers the lock's overshoot and the code spread, but
+needs the trim's G0 re-centred). Not built yet: the lock flag's and the lane clock's rows
+(`cold_start_flag`, `relock_clock`), the duty and gate benches and the logic's flow.
 
 ## Results
 
