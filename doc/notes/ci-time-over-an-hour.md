@@ -130,3 +130,19 @@ is left of S11. The `.ci/run` wrapper of that run was stopped 40 s after its sta
 the same clone and environment, and the times above are its logs' (build-ci.log,
 build-signoff.log); the wrapper's last lines (the pending list, the verdict, its own
 timer) were not printed.
+
+**Fix 7, second part:** neither of 48f8943's failures was the bias's: div2's ring-stopped
+operating point is ill-posed at ss_0p665v_m40c (microvolts decide it), and the drift
+conditions' bias DC at -40 C met NaN from the all-zero start. The osc bench now runs the
+decks with div2 at 10 Gohm shunts and starts each drift condition's sweep from the bias's
+shunted operating point, and the cal input is back in the cells
+(`doc/notes/osc-ring-stopped-op-and-drift-start.md`).
+
+**The clean-clone run of 8861c03** (the cells with `cal`, started 10:06:53 UTC): 2,559 s in
+all; the spec check 2,432 s (21 of 35 items passed), the faults 124 s; pytest did not run,
+since `make test` stops at a failing signoff, which failed only because lock_corners and
+cold_start were met at every corner while still listed in `signoff/pending`. Every drift
+condition's bias DC solved at its first try; the osc benches took 1,613-1,973 s, the model
+benches 863 s (tt) and 2,109-2,431 s (niced), the relock bench 1,110 s of its 20-minute
+time-out (niced, under the full load), which is now 45 minutes. For most of the run two
+loop benches of another branch, un-niced, shared the machine.
