@@ -55,7 +55,7 @@ Run "CI": `.ci/run` on a clean clone of commit 8861c03 (`git clone` of the proje
 `HOME=$(mktemp -d) bash .ci/run`, started 2026-12-23 10:06 UTC, 2,559 s). Its verdict was
 SIGNOFF FAIL for one reason alone: two rows of `signoff/pending` (lock_corners, cold_start)
 were met at every corner, and signoff asks that such rows go; they went in the next commit.
-Every figure below is that run's; the final check is named under the table.
+Every figure below is that run's. The final check: `.ci/run` on a clean clone of 8edcf35 (the same cells and benches; pending without those two rows), started 12:42 UTC: SIGNOFF OPEN, 2,346 s, pytest 182 passed, every loop, model and osc figure as below.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
