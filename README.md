@@ -53,9 +53,14 @@ reasons, and CI prints that list.
 
 Run "CI": `.ci/run` on a clean clone of commit 8861c03 (`git clone` of the project,
 `HOME=$(mktemp -d) bash .ci/run`, started 2026-12-23 10:06 UTC, 2,559 s). Its verdict was
-SIGNOFF FAIL for one reason alone: two rows of `signoff/pending` (lock_corners, cold_start)
-were met at every corner, and signoff asks that such rows go; they went in the next commit.
-Every figure below is that run's. The final check: `.ci/run` on a clean clone of 8edcf35 (the same cells and benches; pending without those two rows), started 12:42 UTC: SIGNOFF OPEN, 2,346 s, pytest 182 passed, every loop, model and osc figure as below.
+SIGNOFF FAIL for one reason alone: two rows of `signoff/pending` (lock_corners,
+cold_start) were met at every corner, and signoff asks that such rows go; they went in the
+next commit. Every figure below is that run's. The final check: `.ci/run` on a clean clone
+of 8edcf35 (the same cells; the osc bench's fallback for a drift condition without a
+start, unused in both runs, and the relock bench's longer time-out; pending without those
+two rows), started 12:42 UTC: SIGNOFF OPEN, 2,346 s, pytest 182 passed; its loop, model,
+osc and relock benches printed the same figures (compared line by line), but for
+overlap_pct at ff_0p735v_125c, 423.08 against 423.10.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
