@@ -34,9 +34,10 @@ Every figure comes from this run's own simulations at its corner:
 4. restart: the whole deck with the loop held and vt on its preset, the ring started: the
    time from ring_en to the first fb edge, the ring's frequency there (f0, with the full
    bias and loads), the divider's delay t_div (fb edge 2 after ring edge 2N) and refbuf's
-   delay t_refbuf.  The whole deck runs in steps of at most 2 ps (MAXSTEP), the band
-   decks in 1 ps: at the same vt its ring runs ~3.5 MHz slower (trapezoidal integration's
-   frequency error; doc/notes/loop-lock-corners-ff-tail.md).  So the restart deck runs
+   delay t_refbuf.  The whole deck runs in steps of at most 1 ps (MAXSTEP), as the band
+   decks; with 2 ps its ring ran ~3.5 MHz slower at the same vt (trapezoidal integration's
+   frequency error; doc/notes/loop-lock-corners-ff-tail.md) and the pump's charge a
+   comparison was up to 0.018 fC off (doc/notes/loop-fit-damping-step.md).  The restart deck runs
    twice: at the lock-point deck's vt, then at vt moved by (7.0 GHz - f0)/Kv; the second
    run's vt is the preset (the whole deck's own lock point) and its f0, t_div and latency
    are the loop's.
@@ -105,7 +106,8 @@ LAST = 64                # comparisons judged at the end
 FIT_CYCLES = 40          # comparisons the fit reads from the start
 PROBE = 50e-12           # the pump deck's edge offset
 STEP = "1p"
-MAXSTEP = "2p"           # 70 steps a 7 GHz cycle; 3 ps stalls the solver (doc/notes/loop-step-size.md)
+MAXSTEP = "1p"           # 140 steps a 7 GHz cycle: at 2 ps the pump charge a comparison was up to
+                         # 0.018 fC off (doc/notes/loop-fit-damping-step.md); 3 ps stalls the solver
 I_INJ = 10e-6            # the pump deck's charge injection into vt: 10 uA, a trapezoid
 INJ_WIDTH = 100e-12      # of 100 ps from its start to its fall's start, 10 ps edges:
 INJ_EDGE = 10e-12        # Q_INJ 1 fC, near what a comparison of 50 ps puts in
@@ -1010,10 +1012,10 @@ def run_bench(a):
             vt = lp[2]
             rs = timed("restart_shunt", L.restart, bs["band"], bs["code"], vt, "restart_shunt",
                        "restart")
-    # the preset: the whole deck's own lock point.  At the lock-point deck's vt the whole
-    # deck's ring runs 2.6-3.7 MHz under 7.0 GHz (runs of fdac86f), ~3.5 MHz of it from
-    # its 2 ps steps against the band decks' 1 ps (doc/notes/loop-lock-corners-ff-tail.md),
-    # so the restart deck runs again at vt moved by (7.0 GHz - f0)/Kv, Kv the lock-point
+    # the preset: the whole deck's own lock point.  With 2 ps steps the whole deck's ring
+    # ran 2.6-3.7 MHz under 7.0 GHz at the lock-point deck's vt (runs of fdac86f,
+    # doc/notes/loop-lock-corners-ff-tail.md); at 1 ps within 0.05 MHz (runs of 6a98e50,
+    # doc/notes/loop-fit-damping-step.md).  The restart deck runs again at vt moved by (7.0 GHz - f0)/Kv, Kv the lock-point
     # deck's; its f0, t_div and latency are the loop's
     vt_lockdeck, rs_lockdeck = vt, rs
     vt = vt_lockdeck + (F_TARGET - rs_lockdeck["f0"]) / lp[3]

@@ -16,7 +16,7 @@ module elaqon_ctrl #(
     parameter int NEAR_PRE  = 128,        // cycles of near before the lock window (R8)
     parameter int GUARD     = 80,         // trim settling at each level: >= 5 tau_force, 1 mV (N4)
     parameter int GUARD_PL  = 32,         // settling at the level nearest the target
-    parameter int G0        = 830,        // trim constant: gain = round(G0 / D); 830 puts the trimmed loops at 20.6-27.0 MHz over the corners with the second-cut bias (doc/notes/bias-second-cut.md; 912 before)
+    parameter int G0        = 770,        // trim constant: gain = round(G0 / D); 770 centres the trimmed loops with the fine pair so that the worst bias seeds stay inside 15-30 MHz (doc/notes/bias-fine-pair.md; 830 with the transconductor, 912 with the first-cut bias)
     parameter int PLACE_M   = 0,          // PLACE window margin, eighths of D
     parameter int START_WAIT = 16,        // bias fast start before START counts
     parameter int START_MAX = 16,

@@ -13,7 +13,7 @@
 module gaintrim #(
     parameter int CW     = 12,
     parameter int W_TRIM = 256,
-    parameter int G0     = 830,           // gain code x count difference (elaqon_ctrl.sv sets it)
+    parameter int G0     = 770,           // gain code x count difference (elaqon_ctrl.sv sets it)
     parameter int FB     = 8              // fraction bits of frac
 ) (
     input  logic          refck,

@@ -72,5 +72,5 @@ def test_place_known_answer_n5(directed):
 def test_trim_known_answers(directed):
     c = _case(directed, "case_trim_ka", "trim_code_known_answers")
     got = c["gain_pin_want_sat_want"]
-    assert got["43"][0] == 19                  # 830/43 = 19.3
-    assert got["17"][0] == 31 and got["17"][2] == 1     # 830/17 = 48.8: clamped, flagged
+    assert got["43"][0] == 18                  # 770/43 = 17.9
+    assert got["17"][0] == 31 and got["17"][2] == 1     # 770/17 = 45.3: clamped, flagged
