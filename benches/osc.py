@@ -415,10 +415,10 @@ def vts_of(lv):
 TRIP_CONE_TOL = 0.2e-3           # the vtok cone's nominal trips against the whole bias's
 
 
-def bias_op(hdr, net, wd, vdd, first=None, name="bias_op0"):
+def bias_op(hdr, net, wd, vdd, first=None, name="bias_op0", then=()):
     """The whole bias's operating point at vt = 0 and mc = 0 (as the first point of the
-    nominal sweep from 0), each try of TRIES' options in turn from `first`'s: {node inside
-    the bias (xb.NAME): volts}."""
+    nominal sweep from 0), each try of TRIES' options in turn from `first`'s, the options
+    `then` right after it: {node inside the bias (xb.NAME): volts}."""
     body = head(hdr, net) + f"""vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vvt vt 0 0
@@ -435,7 +435,7 @@ print all > op.txt
 .end
 """
     rd = Path(wd) / name
-    opts = [t[0] for t in ([first] if first else []) + TRIES]
+    opts = [t[0] for t in ([first] if first else [])] + list(then) + [t[0] for t in TRIES]
     err = None
     for opt in dict.fromkeys(opts):
         (rd / "op.txt").unlink(missing_ok=True)
@@ -777,8 +777,12 @@ def drift(hdr, net, wd, b7, load, sig, own=None):
             return dict(own, how="the corner's own: " + own["how"])
         h, d = heads[c]
         try:
+            # 10 Gohm shunts next: at ss_0p665v_125c's -40 C / 0.665 V the fine pair's
+            # cells met "timestep too small" at xb.enb with 1 Gohm shunts, with and without
+            # noopiter, and plain (~90 s each); 10 Gohm solved there in 5 s
+            # (doc/notes/osc-ring-stopped-op-and-drift-start.md)
             op = bias_op(h, net, d, c[1], first=("rshunt=1e9 noopiter", "from 0"),
-                         name="bias_start")
+                         name="bias_start", then=("rshunt=1e10",))
         except spice.SimError:
             # no start found (every try of bias_start failed: the fine pair's candidate
             # cells at ss_0p665v_125c's -40 C / 0.665 V): the sweep from the all-zero
