@@ -16,7 +16,12 @@ module elaqon_ctrl #(
     parameter int NEAR_PRE  = 128,        // cycles of near before the lock window (R8)
     parameter int GUARD     = 80,         // trim settling at each level: >= 5 tau_force, 1 mV (N4)
     parameter int GUARD_PL  = 32,         // settling at the level nearest the target
-    parameter int G0        = 770,        // trim constant: gain = round(G0 / D); 770 centres the trimmed loops with the fine pair so that the worst bias seeds stay inside 15-30 MHz (doc/notes/bias-fine-pair.md; 830 with the transconductor, 912 with the first-cut bias)
+    parameter int G0        = 1540,       // trim constant: gain = round(G0 / D), clamped to 1..63;
+                                          // the pump's LSB is now 0.5 uA, and 1540 = 2 x 770 keeps the
+                                          // trimmed loops where 770 put them with a 1.0 uA LSB: centred
+                                          // with the fine pair so that the worst bias seeds stay inside
+                                          // 15-30 MHz (doc/notes/bias-fine-pair.md; 830 with the
+                                          // transconductor, 912 with the first-cut bias, both at 1.0 uA)
     parameter int PLACE_M   = 0,          // PLACE window margin, eighths of D
     parameter int START_WAIT = 16,        // bias fast start before START counts
     parameter int START_MAX = 16,
@@ -41,7 +46,7 @@ module elaqon_ctrl #(
     output logic [7:0] rdata,
     output logic       en,
     output logic [4:0] band,
-    output logic [4:0] gain,
+    output logic [5:0] gain,
     output logic [1:0] ratio,
     output logic       div_arm,
     output logic       ring_en,
@@ -90,7 +95,7 @@ module elaqon_ctrl #(
     logic [1:0]    bs_fsel;
     logic          bs_init, bs_trial_done, bs_place_go;
     logic          gt_ready, gt_bad, gt_gain_sat, gt_frac_neg;
-    logic [4:0]    gt_gain;
+    logic [5:0]    gt_gain;
     logic [CW-1:0] gt_lo, gt_hi, gt_d;
     logic [9:0]    gt_frac;
     logic          gt_ld_lo, gt_ld_hi, gt_go;

@@ -4,8 +4,9 @@
 // at each, and counts a window of W_TRIM reference cycles at each level (N4); it loads
 // the counts here.  Their difference D = count_hi - count_lo is the oscillator gain over
 // (vhi - vlo) in counts, Kv (vhi - vlo) W_TRIM Tref / N, so the pump code
-//     gain = round(G0 / D), clamped to 1..31 (clamping flagged as gain_sat)
-// makes Icp Kv / N, and so the loop bandwidth, free of Kv, N and resistor spread (R2).
+//     gain = round(G0 / D), clamped to 1..63 (clamping flagged as gain_sat)
+// (a 6-bit code, 0.5 uA of pump current a code) makes Icp Kv / N, and so the loop
+// bandwidth, free of Kv, N and resistor spread (R2).
 // The same counts place the target W_TRIM in the fine window (N5, PLACE):
 //     frac = (W_TRIM - count_lo) / D,   vt_target = vlo + frac (vhi - vlo),
 // kept as a fraction with FB bits (no volts in the logic) and a sign.  Both quotients come
@@ -13,7 +14,7 @@
 module gaintrim #(
     parameter int CW     = 12,
     parameter int W_TRIM = 256,
-    parameter int G0     = 770,           // gain code x count difference (elaqon_ctrl.sv sets it)
+    parameter int G0     = 1540,          // gain code x count difference (elaqon_ctrl.sv sets it)
     parameter int FB     = 8              // fraction bits of frac
 ) (
     input  logic          refck,
@@ -27,7 +28,7 @@ module gaintrim #(
     output logic [CW-1:0] count_hi,
     output logic [CW-1:0] dcount,         // count_hi - count_lo
     output logic          bad,            // count_hi <= count_lo: vt moved no frequency
-    output logic [4:0]    gain,
+    output logic [5:0]    gain,
     output logic          gain_sat,
     output logic [FB+1:0] frac,           // |W_TRIM - count_lo| / D, FB fraction bits, clamped
     output logic          frac_neg        // the target lies below vlo
@@ -64,7 +65,7 @@ module gaintrim #(
             count_hi <= '0;
             dcount   <= '0;
             bad      <= 1'b0;
-            gain     <= 5'd16;
+            gain     <= 6'd32;
             gain_sat <= 1'b0;
             frac     <= '0;
             frac_neg <= 1'b0;
@@ -105,9 +106,9 @@ module gaintrim #(
                     if (it != IW'(NW - 1)) begin
                         it <= it + 1'b1;
                     end else if (ph == DIV_GAIN) begin
-                        gain     <= (quo_next > NW'(31)) ? 5'd31 :
-                                    (quo_next == '0)     ? 5'd1  : quo_next[4:0];
-                        gain_sat <= (quo_next > NW'(31)) || (quo_next == '0);
+                        gain     <= (quo_next > NW'(63)) ? 6'd63 :
+                                    (quo_next == '0)     ? 6'd1  : quo_next[5:0];
+                        gain_sat <= (quo_next > NW'(63)) || (quo_next == '0);
                         num      <= NW'({below_abs, {FB{1'b0}}});
                         den      <= DW'(dcount);
                         rem      <= '0;

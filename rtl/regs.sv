@@ -5,7 +5,7 @@
 //   1 BAND   rw  [4:0] override code  [7] override enable
 //   2 STATUS ro  [0] lock  [1] lol (write 1 to clear)  [2] fail  [3] codes_valid
 //                [6:4] state  [7] sat (a search, PLACE or trim saturated)
-//   3 CODES  ro  codes_sel 0: [4:0] band;  1: [4:0] gain, [5] gain saturated;
+//   3 CODES  ro  codes_sel 0: [4:0] band;  1: [5:0] gain, [6] gain saturated;
 //                2: the target's place in the fine window, (W - count_lo)/D in 1/256;
 //                3: D = count_hi - count_lo, clamped to 255
 // Ratio and the override are shadows: the sequencer applies them through a fresh search.
@@ -28,7 +28,7 @@ module regs (
     input  logic       sat,
     input  logic [2:0] state,
     input  logic [4:0] band,
-    input  logic [4:0] gain,
+    input  logic [5:0] gain,
     input  logic       gain_sat,
     input  logic [7:0] frac8,
     input  logic [7:0] dcount8,
@@ -77,7 +77,7 @@ module regs (
             A_CODES: begin
                 case (codes_sel)
                     2'd0:    rdata = {3'b000, band};
-                    2'd1:    rdata = {2'b00, gain_sat, gain};
+                    2'd1:    rdata = {1'b0, gain_sat, gain};
                     2'd2:    rdata = frac8;
                     default: rdata = dcount8;
                 endcase

@@ -81,7 +81,7 @@ module seq #(
     // gaintrim
     input  logic          gt_ready,
     input  logic          gt_bad,
-    input  logic [4:0]    gt_gain,
+    input  logic [5:0]    gt_gain,
     output logic          gt_ld_lo,
     output logic          gt_ld_hi,
     output logic          gt_go,
@@ -102,7 +102,7 @@ module seq #(
     // pins
     output logic          en,
     output logic [4:0]    band,
-    output logic [4:0]    gain,
+    output logic [5:0]    gain,
     output logic [1:0]    ratio,
     output logic          div_arm,
     output logic          ring_en,
@@ -255,7 +255,7 @@ module seq #(
             lol_clr       <= 1'b0;
             en            <= 1'b0;
             band          <= 5'd16;
-            gain          <= 5'd16;
+            gain          <= 6'd32;
             div_arm       <= 1'b0;
             ring_en       <= 1'b0;
             cal           <= 1'b1;

@@ -56,11 +56,11 @@ S = {n: i for i, n in enumerate(STATES)}
 PIN_NAMES = ("en", "band", "gain", "ratio", "div_arm", "ring_en", "cal", "pump_en",
              "pfd_rst", "hold", "force", "fsel", "out_en")
 # fields of cosim_tb's pinvec: name -> (lsb, width)
-PINVEC = {"en": (0, 1), "band": (1, 5), "gain": (6, 5), "ratio": (11, 2), "div_arm": (13, 1),
-          "ring_en": (14, 1), "pump_en": (15, 1), "pfd_rst": (16, 1), "hold": (17, 1),
-          "force": (18, 1), "fsel": (19, 2), "out_en": (21, 1), "lock": (22, 1),
-          "lol": (23, 1), "fail": (24, 1), "state": (25, 3), "codes_valid": (28, 1),
-          "lost": (29, 1), "cal": (30, 1)}
+PINVEC = {"en": (0, 1), "band": (1, 5), "gain": (6, 6), "ratio": (12, 2), "div_arm": (14, 1),
+          "ring_en": (15, 1), "pump_en": (16, 1), "pfd_rst": (17, 1), "hold": (18, 1),
+          "force": (19, 1), "fsel": (20, 2), "out_en": (22, 1), "lock": (23, 1),
+          "lol": (24, 1), "fail": (25, 1), "state": (26, 3), "codes_valid": (29, 1),
+          "lost": (30, 1), "cal": (31, 1)}
 SYNC_WINDOW_PS = 20        # R7: edges this close to a capture edge resolve at random
 FB_HIGH_PS = 250
 

@@ -214,7 +214,7 @@ for _n in (10, 12, 14):
                        guard_over_tau=round(rparam(b, "GUARD") * b.T / b.p.tau_force, 1))
             v.req(t, abs(lo - elo) <= 1.5 and abs(hi - ehi) <= 1.5,
                   "a trim count is not the settled count within one")
-            v.req(t, abs(g - g_ideal) <= 1.0 or (g_ideal > 31 and g == 31)
+            v.req(t, abs(g - g_ideal) <= 1.0 or (g_ideal > 63 and g == 63)
                   or (g_ideal < 1 and g == 1), "gain code more than one LSB off ideal")
             v.req(t, rparam(b, "GUARD") * b.T >= 5 * b.p.tau_force,
                   "guard shorter than five force time constants")
@@ -425,7 +425,7 @@ async def directed_trim(b: Bench, count_lo: int, count_hi: int, mid: int | None 
     return ok, {"count_lo": b.hier("u_gaintrim.count_lo"),
                 "count_hi": b.hier("u_gaintrim.count_hi"),
                 "frac": b.hier("u_gaintrim.frac"), "frac_neg": b.hier("u_gaintrim.frac_neg"),
-                "frac8": frac8, "gain_reg": gcode & 0x1F, "gain_sat": (gcode >> 5) & 1,
+                "frac8": frac8, "gain_reg": gcode & 0x3F, "gain_sat": (gcode >> 6) & 1,
                 "dcount8": d8, "gain_pin": b.tr["gain"][-1]}
 
 
@@ -449,7 +449,7 @@ async def case_place_n5(b: Bench):
 
 @scenario("case_trim_ka")
 async def case_trim_ka(b: Bench):
-    """The trim's arithmetic: gain = round(G0 / D), clamped 1..31 with the clamp flagged."""
+    """The trim's arithmetic: gain = round(G0 / D), clamped 1..63 with the clamp flagged."""
     v = Verdicts()
     G0 = rparam(b, "G0")
     out = {}
@@ -458,7 +458,7 @@ async def case_trim_ka(b: Bench):
         ok, r = await directed_trim(b, lo, hi)
         d = hi - lo
         q = math.floor((2 * G0 + d) / (2 * d))
-        want, sat = min(31, max(1, q)), int(q > 31 or q < 1)
+        want, sat = min(63, max(1, q)), int(q > 63 or q < 1)
         out[str(d)] = [r["gain_pin"], want, r["gain_sat"], sat]
         v.req(c, ok, f"D {d}: PLACE did not end")
         v.req(c, r["gain_pin"] == want and r["gain_reg"] == want,

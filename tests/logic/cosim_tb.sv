@@ -34,7 +34,8 @@ module cosim_tb #(
     // ---- the logic ----------------------------------------------------------------------
     logic [7:0] rdata;
     logic       en, ring_en, cal, div_arm, pump_en, pfd_rst, hold, force_vt, out_en;
-    logic [4:0] band, gain;
+    logic [4:0] band;
+    logic [5:0] gain;
     logic [1:0] ratio, fsel;
     logic       lock, lol, fail;
 
@@ -46,7 +47,7 @@ module cosim_tb #(
         .force_vt(force_vt), .fsel(fsel), .out_en(out_en),
         .lock(lock), .lol(lol), .fail(fail));
 
-    // every pin and flag in one word, read once a period
+    // every pin and flag in one word, read once a period (all 32 bits taken)
     logic [31:0] pinvec;
     assign pinvec = {cal, u_ctrl.lost, u_ctrl.codes_valid, u_ctrl.state, fail, lol, lock,
                      out_en, fsel, force_vt, hold, pfd_rst, pump_en, ring_en, div_arm,

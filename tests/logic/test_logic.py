@@ -72,5 +72,8 @@ def test_place_known_answer_n5(directed):
 def test_trim_known_answers(directed):
     c = _case(directed, "case_trim_ka", "trim_code_known_answers")
     got = c["gain_pin_want_sat_want"]
-    assert got["43"][0] == 18                  # 770/43 = 17.9
-    assert got["17"][0] == 31 and got["17"][2] == 1     # 770/17 = 45.3: clamped, flagged
+    assert c["G0"] == 1540
+    assert got["43"][0] == 36 and got["43"][2] == 0     # 1540/43 = 35.8
+    assert got["60"][0] == 26 and got["60"][2] == 0     # 1540/60 = 25.7
+    assert got["130"][0] == 12 and got["130"][2] == 0   # 1540/130 = 11.8
+    assert got["17"][0] == 63 and got["17"][2] == 1     # 1540/17 = 90.6: clamped, flagged

@@ -20,7 +20,7 @@ loop model (`model/zloop.py`), case by case.
 
 ## Pins, clocks, reset
 
-Out: `en band[4:0] gain[4:0] ratio[1:0] div_arm ring_en cal pump_en pfd_rst hold
+Out: `en band[4:0] gain[5:0] ratio[1:0] div_arm ring_en cal pump_en pfd_rst hold
 force_vt fsel[1:0] out_en`, the pins of `cells/elaqon_pll.sp` (`force` is a keyword of
 SystemVerilog, so the RTL's port is `force_vt`; it drives the cell's `force`); in: `refck fb
 near vtok`; the register port `we addr[1:0] wdata[7:0] rdata[7:0]`; flags `lock lol
@@ -62,7 +62,7 @@ sequencer applies them through a fresh calibration, with the divider disarmed.
 | | | 3 | codes_valid | ro | 0 |
 | | | 6:4 | state: 0 OFF, 1 START, 2 BAND, 3 TRIM, 4 PLACE, 5 ACQUIRE, 6 LOCKED, 7 STANDBY | ro | 0 |
 | | | 7 | sat: a search, PLACE or trim found no band for the target | ro | 0 |
-| 3 | CODES | 7:0 | codes_sel 0: band in 4:0; 1: gain in 4:0, gain clamped in 5; 2: the target's place in the fine window, (W - count_lo)/D in 1/256; 3: D = count_hi - count_lo, clamped at 255 | ro | 0 |
+| 3 | CODES | 7:0 | codes_sel 0: band in 4:0; 1: gain in 5:0, gain clamped in 6 (7 reads 0); 2: the target's place in the fine window, (W - count_lo)/D in 1/256; 3: D = count_hi - count_lo, clamped at 255 | ro | 0 |
 
 lol is set by an unplanned loss of lock, a watchdog, or a lost reference while the loop
 is closed; never by standby, disable, or a ratio or override write (R9). It is cleared by
@@ -122,14 +122,30 @@ to 0.330 V).
 
 ### Gain trim (R2, N4)
 
-gain = round(G0/D) = floor((2 G0 + D)/(2 D)), clamped to 1..31, the clamp flagged. W = 256
-comes from the loop sizing (`doc/notes/loop-sizing.md`); G0 = 830 (912 with the first-cut
-bias) centres the trimmed loops with the second-cut bias so that the worst bias seeds stay
-inside 15-30 MHz (design review D11, `doc/notes/bias-second-cut.md`). The guard of 80 cycles (160 ns) before each trim count covers five force
+gain = round(G0/D) = floor((2 G0 + D)/(2 D)), clamped to 1..63, the clamp flagged
+(`gain_sat`, CODES bit 6). The code is 6 bits and the pump gives 0.5 uA a code (Icp =
+gain x 0.5 uA nominal); the band code stays 5 bits. W = 256 comes from the loop sizing
+(`doc/notes/loop-sizing.md`). G0 = 1540 = 2 x 770: with the LSB halved, twice the code
+gives the same current, so the trimmed loops stay where G0 = 770 put them with a 1.0 uA
+LSB, centred with the bias's fine pair so that the worst bias seeds stay inside 15-30 MHz
+(`doc/notes/bias-fine-pair.md`; before it, 830 with the second-cut bias, design review
+D11, `doc/notes/bias-second-cut.md`, and 912 with the first-cut bias, all at 1.0 uA).
+
+Why 6 bits (design review P1): the ideal code G0/D spreads with the ring's gain over the
+corners and ratios, 2.32:1 with the fine pair (12.3-28.5 at G0 830 and 1.0 uA), past the
+1.94:1 that codes 16-31 hold, and codes below 16 trim the current in steps of more than
+6 %. With the 0.5 uA LSB the ideal codes run about 23-53 of 1..63 (11.4-26.4 at G0 770,
+doubled), so the whole spread sits where a step is at most 4.3 %, with room for the
+corners' tails at both ends. What the halved LSB does not halve is the count's own step:
+D is an integer, 27-74 counts in the logic bench's trims over three corners (W = 256), and
+one count moves G0/D by G0/D^2, 2.1 codes at D = 27 and 1.7 at D = 30, so where D is
+small the code's resolution is the count's, not the LSB's (the trim cases, Figures).
+
+The guard of 80 cycles (160 ns) before each trim count covers five force
 time constants (28.3 ns at most) and vt within 1 mV of vf (147 ns at ss_0p665v_125c,
 `doc/notes/lf-force-time-constant.md`). The model's `trim_code` rounds halves to even
-(Python's round) and returns 31 for D <= 0; the logic rounds halves up and treats D <= 0
-as a failed try: they differ only at D = 2 G0/(2k + 1), which no trim count reaches
+(Python's round) and returns its top code for D <= 0; the logic rounds halves up and treats
+D <= 0 as a failed try: they differ only at D = 2 G0/(2k + 1), which no trim count reaches
 within 1.
 
 ### START (N3)
@@ -241,7 +257,7 @@ reference stops and the slips; typical: all):
 | out_of_range_slow, _fast | code 0 at vtok_hi at 0.85 N fref; code 31 at vtok_lo at 1.15 N fref | sat, fail, never lock, parked in OFF; fail cleared by enable low |
 | start_rising_ring_n3 | the corner's start-up stretched so that the ring is still more than 1 % off when START's third window closes (20.8-fold at tt) | START takes more windows; the same band as with the corner's start-up |
 | place_target_n5 | directed counts 239 and 282 (no plant) | vt_target 0.330 V within 2 mV; CODES reads 101 and 43 |
-| trim_code_known_answers | directed D = 43, 60, 17, 130 | gain and its flag as round(G0/D) clamped |
+| trim_code_known_answers | directed D = 43, 60, 17, 130 | gain and its flag as round(G0/D) clamped to 1..63: 36, 26, 63 (flagged), 12 at G0 1540 |
 | slip_0.01, _0.001, _0.0001 | locked and settled (edge still within 0.5 ps over 64 cycles), standby, pump stalled and ring offset by x (its sign walking the exit's first edge through the reference edge), exit | lock never high |
 | stalled_pump | the pump stalled from enable | never lock; lol; fail after three tries |
 | vtok_low | vtok forced low 600 cycles while locked | lock drops within 3 cycles, lol, no lock while low, relock |
@@ -268,6 +284,40 @@ N fref. A divider overrun starts while lock is high, so any detector has a laten
 that case judges the drop and the recovery instead.
 
 ## Figures
+
+With the 6-bit gain code (G0 1540, codes 1..63): `signoff sim signoff/elaqon.toml logic`
+(the bench's whole run, 80 cases, 163 s) on a scratch copy of the project whose parameter
+files carried 64 pump codes, code c taking the measured current of the 32-code files'
+code c/2 (interpolated, the last step extended to code 63: the same current at twice the
+code), with the model accepting codes 0..63; the files of `tests/cases/` still hold 32
+codes until they are generated again from the transistor runs. `failures = 1`,
+`false_locks = 0`. The miss is `trim_n4_n12` at ss_0p665v_125c: the counts read 249 and
+279 against settled counts of 249.41 and 278.93, so D = 30 against 29.52, and the code
+51 (1540/30 = 51.3) lies 1.17 codes below the ideal 52.17, past the case's one code. The
+logic's arithmetic is exact there (G0 770 on the same counts gives 26 against 26.08, a
+pass); what fails is a bar of one code with the LSB halved, where one count of D moves
+the code by 1540/30^2 = 1.7 codes (Gain trim, above). It stays in, listed, until the trim
+is judged against the count's resolution or W grows. `start_rising_ring_n3` passed
+(stretch 2.6, START 285 cycles against 218, band 9 as with the corner's start-up). The
+trims read ideal codes 29.9-30.7 (tt), 51.9-56.4 (ss_0p665v_125c) and 20.8-21.8
+(ff_0p735v_m40c); band_end_fastest at ss_0p665v_125c clamped at 63 and locked. The same
+bench on the 5-bit RTL (G0 770) and the 32-code files: 80 cases, `failures = 0`,
+`false_locks = 0`, the same bands and locked vt, codes 10-29, phase errors within 0.13 ps
+of those below.
+
+| corner | N | band | gain | locked vt (V) | phase error at the end (ps) | phase within 10 ps (us from enable) | lock flag (us) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 10 | 18 | 31 | 0.342 | -3.38 | 2.73 | 3.40 |
+| tt_0p70v_25c | 12 | 13 | 30 | 0.333 | -3.44 | 2.78 | 3.46 |
+| tt_0p70v_25c | 14 | 10 | 30 | 0.359 | -3.43 | 2.61 | 3.32 |
+| ss_0p665v_125c | 10 | 9 | 51 | 0.307 | -2.26 | 2.91 | 3.50 |
+| ss_0p665v_125c | 12 | 6 | 51 | 0.349 | -2.23 | 2.71 | 3.34 |
+| ss_0p665v_125c | 14 | 3 | 57 | 0.347 | -2.31 | 2.67 | 3.29 |
+| ff_0p735v_m40c | 10 | 31 | 21 | 0.335 | -4.53 | 2.71 | 3.45 |
+| ff_0p735v_m40c | 12 | 25 | 21 | 0.359 | -4.53 | 2.65 | 3.39 |
+| ff_0p735v_m40c | 14 | 20 | 22 | 0.369 | -4.42 | 2.51 | 3.24 |
+
+### With the 5-bit code
 
 Runs on the RTL of commit 2f55961 (the same RTL as 5553e13) with the parameter files now
 in `tests/cases/` (written by the model-bench runs T of the README's results, a clone of
