@@ -29,6 +29,7 @@ from model.zloop import BandCurves, CycleOut, Plant
 LOCK_LIMIT = 6000           # periods from enable to lock before a cold start is a miss
 START_WAIT_CYCLES = 16      # rtl/seq.sv START_WAIT: periods after en before START counts
 W_START_CYCLES = 64         # rtl/seq.sv W_START: periods of a START count window
+TRIM_TOL_CODES = 2.0        # the trim case: the code within 1.0 uA of ideal (2 codes of 0.5 uA)
 
 
 # ---- helpers ----------------------------------------------------------------------------
@@ -214,8 +215,13 @@ for _n in (10, 12, 14):
                        guard_over_tau=round(rparam(b, "GUARD") * b.T / b.p.tau_force, 1))
             v.req(t, abs(lo - elo) <= 1.5 and abs(hi - ehi) <= 1.5,
                   "a trim count is not the settled count within one")
-            v.req(t, abs(g - g_ideal) <= 1.0 or (g_ideal > 63 and g == 63)
-                  or (g_ideal < 1 and g == 1), "gain code more than one LSB off ideal")
+            # the trim's tolerance in current: 1.0 uA, as with the 5-bit code (one of its
+            # 1.0 uA codes), two of the 6-bit code's 0.5 uA codes.  The code's finer step
+            # is not the trim's resolution where D is small: at ss_0p665v_125c D is ~30
+            # counts and one count of D moves the code by G0/D^2 ~ 1.7 codes
+            # (doc/notes/cp-six-bit-gain.md)
+            v.req(t, abs(g - g_ideal) <= TRIM_TOL_CODES or (g_ideal > 63 and g == 63)
+                  or (g_ideal < 1 and g == 1), "gain code more than 1.0 uA off ideal")
             v.req(t, rparam(b, "GUARD") * b.T >= 5 * b.p.tau_force,
                   "guard shorter than five force time constants")
             return {"cases": v.cases, "false_locks": slip_count(b)}
