@@ -29,6 +29,7 @@ from model.zloop import BandCurves, CycleOut, Plant
 LOCK_LIMIT = 6000           # periods from enable to lock before a cold start is a miss
 START_WAIT_CYCLES = 16      # rtl/seq.sv START_WAIT: periods after en before START counts
 W_START_CYCLES = 64         # rtl/seq.sv W_START: periods of a START count window
+TRIM_TOL_CODES = 2.0        # the trim case: the code within 1.0 uA of ideal (2 codes of 0.5 uA)
 
 
 # ---- helpers ----------------------------------------------------------------------------
@@ -214,8 +215,13 @@ for _n in (10, 12, 14):
                        guard_over_tau=round(rparam(b, "GUARD") * b.T / b.p.tau_force, 1))
             v.req(t, abs(lo - elo) <= 1.5 and abs(hi - ehi) <= 1.5,
                   "a trim count is not the settled count within one")
-            v.req(t, abs(g - g_ideal) <= 1.0 or (g_ideal > 31 and g == 31)
-                  or (g_ideal < 1 and g == 1), "gain code more than one LSB off ideal")
+            # the trim's tolerance in current: 1.0 uA, as with the 5-bit code (one of its
+            # 1.0 uA codes), two of the 6-bit code's 0.5 uA codes.  The code's finer step
+            # is not the trim's resolution where D is small: at ss_0p665v_125c D is ~30
+            # counts and one count of D moves the code by G0/D^2 ~ 1.7 codes
+            # (doc/notes/cp-six-bit-gain.md)
+            v.req(t, abs(g - g_ideal) <= TRIM_TOL_CODES or (g_ideal > 63 and g == 63)
+                  or (g_ideal < 1 and g == 1), "gain code more than 1.0 uA off ideal")
             v.req(t, rparam(b, "GUARD") * b.T >= 5 * b.p.tau_force,
                   "guard shorter than five force time constants")
             return {"cases": v.cases, "false_locks": slip_count(b)}
@@ -425,7 +431,7 @@ async def directed_trim(b: Bench, count_lo: int, count_hi: int, mid: int | None 
     return ok, {"count_lo": b.hier("u_gaintrim.count_lo"),
                 "count_hi": b.hier("u_gaintrim.count_hi"),
                 "frac": b.hier("u_gaintrim.frac"), "frac_neg": b.hier("u_gaintrim.frac_neg"),
-                "frac8": frac8, "gain_reg": gcode & 0x1F, "gain_sat": (gcode >> 5) & 1,
+                "frac8": frac8, "gain_reg": gcode & 0x3F, "gain_sat": (gcode >> 6) & 1,
                 "dcount8": d8, "gain_pin": b.tr["gain"][-1]}
 
 
@@ -449,7 +455,7 @@ async def case_place_n5(b: Bench):
 
 @scenario("case_trim_ka")
 async def case_trim_ka(b: Bench):
-    """The trim's arithmetic: gain = round(G0 / D), clamped 1..31 with the clamp flagged."""
+    """The trim's arithmetic: gain = round(G0 / D), clamped 1..63 with the clamp flagged."""
     v = Verdicts()
     G0 = rparam(b, "G0")
     out = {}
@@ -458,7 +464,7 @@ async def case_trim_ka(b: Bench):
         ok, r = await directed_trim(b, lo, hi)
         d = hi - lo
         q = math.floor((2 * G0 + d) / (2 * d))
-        want, sat = min(31, max(1, q)), int(q > 31 or q < 1)
+        want, sat = min(63, max(1, q)), int(q > 63 or q < 1)
         out[str(d)] = [r["gain_pin"], want, r["gain_sat"], sat]
         v.req(c, ok, f"D {d}: PLACE did not end")
         v.req(c, r["gain_pin"] == want and r["gain_reg"] == want,
