@@ -132,15 +132,20 @@ class BenchError(RuntimeError):
     """A figure that the bench's own runs do not give."""
 
 
-def bits(code, n=5):
+BAND_BITS, GAIN_BITS = 5, 6    # band0..band4 (bands 0..31), gain0..gain5 (codes 0..63)
+
+
+def bits(code, n):
+    if not 0 <= code < 1 << n:
+        raise BenchError(f"code {code} does not fit {n} bits")
     return [(code >> i) & 1 for i in range(n)]
 
 
 def pin_levels(d, band, gain):
     """The static code pins (band, gain, ratio) on a Drive."""
-    for i, b in enumerate(bits(band)):
+    for i, b in enumerate(bits(band, BAND_BITS)):
         d.level(f"band{i}", f"band{i}", b)
-    for i, b in enumerate(bits(gain)):
+    for i, b in enumerate(bits(gain, GAIN_BITS)):
         d.level(f"gain{i}", f"gain{i}", b)
     d.level("ratio0", "ratio0", RATIO[1])
     d.level("ratio1", "ratio1", RATIO[0])
@@ -404,7 +409,7 @@ xb{k} vt en en 0 s0{k} s1{k} vf{k} ir{k} vbn{k} vbp{k} vfn{k} vfp{k} vtok{k} vdd
 Rir0 ir0 0 20k
 Rir2 ir2 0 20k
 Vmir ir1 irc 0
-xcp 0 vdd 0 vdd 0 0 0 0 0 0 irc cpo vdd 0 cp
+xcp 0 vdd 0 vdd 0 0 0 0 0 0 0 irc cpo vdd 0 cp
 Vcpo cpo 0 0.35
 """
 
@@ -574,7 +579,7 @@ rusage time tranpoints
         circuit = f"""
 Iref vdd iref {lv['iref']:.6e}
 Vvf vf 0 {lv['vmid']:.6f}
-xcp up upb dn dnb gain0 gain1 gain2 gain3 gain4 pump_en iref cpo vdd 0 cp
+xcp up upb dn dnb gain0 gain1 gain2 gain3 gain4 gain5 pump_en iref cpo vdd 0 cp
 xlf cpo vt hold force vf vdd 0 lf
 xpfd ref fb pfd_rst up upb dn dnb near vdd 0 pfd
 Cldr ref 0 2f
@@ -612,7 +617,7 @@ Spre vpre vt spc 0 sw_pre
             d = Drive(v, start)
             d.supply()
             d.level("force", "force", 0)
-            for i, b_ in enumerate(bits(code)):
+            for i, b_ in enumerate(bits(code, GAIN_BITS)):
                 d.level(f"gain{i}", f"gain{i}", b_)
             d.step("pump", "pump_en", t_rel, 0, 1)
             d.step("prst", "pfd_rst", t_rel, 1, 0)
@@ -706,7 +711,7 @@ rusage time tranpoints
     # -- 4 and 5: the whole deck -----------------------------------------------------
     def circuit(self):
         return """
-xpll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 ratio0 ratio1
+xpll ref_in en band0 band1 band2 band3 band4 gain0 gain1 gain2 gain3 gain4 gain5 ratio0 ratio1
 + div_arm ring_en cal pump_en pfd_rst hold force fsel0 fsel1 out_en clk_out refck fb near
 + vtok vdd 0 elaqon_pll
 Cload clk_out 0 {cload}
@@ -871,7 +876,7 @@ def model_params(L, lv, bs, lp, pm, rs):
     p = CornerParams(
         corner=L.corner, vdd=vdd, temp=float(L.p["temp"]), fref=FREF,
         r1=L.lf["r1"], c1=L.lf["c1"], c2=L.lf["c2"] + pm["c_vt"],
-        icp_up=[pm["icp_up"]] * 32, icp_dn=[pm["icp_dn"]] * 32, mismatch_worst=0.0,
+        icp_up=[pm["icp_up"]] * 64, icp_dn=[pm["icp_dn"]] * 64, mismatch_worst=0.0,
         t_reset=pm["t_reset"], q_pair=pm["q_pair"], q_kick=pm["q_kick"],
         vt_grid=grid, f_band=[row] * 32, startup_t=[1e-9], startup_ratio=[1.0],
         tau_ring=lp[4],

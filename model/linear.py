@@ -33,8 +33,9 @@ the continuous loop, second-order at tau_r = 0 (pytest: tests/test_model_linear.
 
 The gain trim (R2, N4): with vt forced to vlo and vhi, freqcnt counts fb over W reference
 cycles, count(v) = floor(W f(band, v)/(N fref)), and the pump code is
-code = round(G0/(count_hi - count_lo)), clamped to 1..31. With Icp = code LSB this makes
-K = Icp Kv R1/N = G0 LSB R1 fref/(W (vhi - vlo)) rad/s, free of Kv and N.
+code = round(G0/(count_hi - count_lo)), clamped to 1..63 (the pump's 6-bit gain, LSB 0.5 uA:
+cells/cp.sp). With Icp = code LSB this makes K = Icp Kv R1/N = G0 LSB R1 fref/(W (vhi - vlo))
+rad/s, free of Kv and N.
 """
 from __future__ import annotations
 
@@ -234,11 +235,14 @@ def count(f_ring: float, n: int, fref: float, w: int) -> int:
     return int(math.floor(w * f_ring / (n * fref)))
 
 
+CODE_MAX = 63          # the pump's 6-bit gain code (cells/cp.sp)
+
+
 def trim_code(f_lo: float, f_hi: float, n: int, fref: float, g0: float, w: int,
-              dcount_err: int = 0, code_max: int = 31) -> int:
+              dcount_err: int = 0, code_max: int = CODE_MAX) -> int:
     """The pump code the trim sets from the ring frequencies at vlo and vhi:
-    round(G0/(count_hi - count_lo)), clamped 1..31 (dcount_err adds a count error;
-    code_max other than 31 only to show what the 5-bit clamp costs)."""
+    round(G0/(count_hi - count_lo)), clamped 1..63 (dcount_err adds a count error;
+    code_max other than 63 only to show what a narrower clamp costs)."""
     dc = count(f_hi, n, fref, w) - count(f_lo, n, fref, w) + dcount_err
     if dc <= 0:
         return code_max
@@ -289,7 +293,7 @@ def sizing_cases(curves, n, vmid=0.35, vlo=0.25, vhi=0.45, fref=500e6, margin=0.
 
 
 def sizing(curves_by_corner, spreads, g0, lsb, w, r1, c1, c2, fref=500e6,
-           ratios=(10, 12, 14), errs=(-1, 0, 1), code_max=31, t_delay=0.0, tau_ring=0.0):
+           ratios=(10, 12, 14), errs=(-1, 0, 1), code_max=CODE_MAX, t_delay=0.0, tau_ring=0.0):
     """Bandwidth and peaking after the trim at every landing point, corner, N and count
     error: a list of dicts. The pump LSB is Vx/Rb-derived, so it moves as 1/rspread; R1 as
     rspread; C1 and C2 as cspread. tau_ring: the ring's lag (s), one for every corner or a
@@ -335,8 +339,9 @@ def main(argv=None):
     from pathlib import Path
     ap = argparse.ArgumentParser(prog="python3 -m model.linear")
     ap.add_argument("--curves", action="append", required=True, metavar="CORNER=CSV")
-    ap.add_argument("--g0", type=float, default=912)
-    ap.add_argument("--lsb", type=float, default=1.0e-6)
+    ap.add_argument("--g0", type=float, default=1540,
+                    help="the trim constant (rtl/elaqon_ctrl.sv's G0)")
+    ap.add_argument("--lsb", type=float, default=0.5e-6, help="the pump's current a code (A)")
     ap.add_argument("--w", type=int, default=256)
     ap.add_argument("--r1", type=float, default=12.6e3)
     ap.add_argument("--c1", type=float, default=8e-12)
@@ -346,8 +351,8 @@ def main(argv=None):
     ap.add_argument("--tau-ring", action="append", default=[], metavar="[CORNER=]SECONDS",
                     help="the ring's lag on vt: one value for every corner, or CORNER=value "
                          "(each corner given needs one then); default 0")
-    ap.add_argument("--code-max", type=int, default=31,
-                    help="other than 31 only to show what the 5-bit clamp costs")
+    ap.add_argument("--code-max", type=int, default=CODE_MAX,
+                    help="other than 63 only to show what a narrower clamp costs")
     a = ap.parse_args(argv)
     lim = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" /
                          "elaqon.limits.toml").read_text())

@@ -14,6 +14,10 @@ from dataclasses import dataclass, field, fields, asdict
 from pathlib import Path
 
 
+GAIN_CODES = 64     # the pump's 6-bit gain code, 0..63 (cells/cp.sp: 0.5 uA a code)
+BANDS = 32          # the ring's 5-bit band code, 0..31
+
+
 class ParamError(ValueError):
     """A parameter file that is missing, incomplete or not what it says."""
 
@@ -33,8 +37,8 @@ class CornerParams:
                                 # which the kick deck (model bench) and the pump deck (loop
                                 # bench) measure by a known charge put into vt (c_vt in extra)
     # -- pump (cells/cp.sp, pump deck) --------------------------------------------------
-    icp_up: list[float]         # up current for gain code 0..31 (A), nominal, at vt mid
-    icp_dn: list[float]         # down current for gain code 0..31 (A), nominal, at vt mid
+    icp_up: list[float]         # up current for gain code 0..63 (A), nominal, at vt mid
+    icp_dn: list[float]         # down current for gain code 0..63 (A), nominal, at vt mid
     mismatch_worst: float       # (up - dn)/mean of the worst of mc_seeds seeds, signed
     t_reset: float              # pfd reset pulse: both currents on for this long (s)
     q_pair: float               # net charge a locked cycle from gate timing, nominal pair (C),
@@ -83,8 +87,8 @@ class CornerParams:
                     raise ParamError("extra: not a table")
                 continue
             if f.name == "f_band":
-                if len(v) != 32 or any(len(row) != len(self.vt_grid) for row in v):
-                    raise ParamError("f_band: 32 rows of len(vt_grid) values needed")
+                if len(v) != BANDS or any(len(row) != len(self.vt_grid) for row in v):
+                    raise ParamError(f"f_band: {BANDS} rows of len(vt_grid) values needed")
                 for b, row in enumerate(v):
                     _finite_list("f_band row", row, positive=True)
                     if any(y <= x for x, y in zip(row, row[1:])):
@@ -95,8 +99,9 @@ class CornerParams:
                 continue
             if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
                 raise ParamError(f"{f.name}: not a finite number ({v!r})")
-        if len(self.icp_up) != 32 or len(self.icp_dn) != 32:
-            raise ParamError("icp_up, icp_dn: 32 codes needed")
+        if len(self.icp_up) != GAIN_CODES or len(self.icp_dn) != GAIN_CODES:
+            raise ParamError(f"icp_up, icp_dn: {GAIN_CODES} codes needed (the 6-bit gain), "
+                             f"not {len(self.icp_up)} and {len(self.icp_dn)}")
         if sorted(self.vt_grid) != list(self.vt_grid) or len(self.vt_grid) < 2:
             raise ParamError("vt_grid: ascending, two points or more")
         if len(self.startup_t) != len(self.startup_ratio) or not self.startup_t:
@@ -136,13 +141,15 @@ def synthetic(**over) -> CornerParams:
     """A made-up, self-consistent parameter set for the model's own tests and examples, NOT
     a measurement: 32 straight bands of 0.8 f per volt about vmid, 4.5 % apart, 7.0 GHz
     at band 9 near vt 0.32 V; the sized filter and pump (doc/notes/loop-sizing.md: R1
-    12.6 kohm, C1 8 pF, C2 270 fF, 1.0 uA a code); the ring's lag on vt 250 ps (near the
-    247 ps that the loop bench's band run read at tt). Keyword arguments replace fields."""
+    12.6 kohm, C1 8 pF, C2 270 fF; 64 codes of 0.5 uA, cells/cp.sp); the ring's lag on vt
+    250 ps (near the 247 ps that the loop bench's band run read at tt). Keyword arguments
+    replace fields."""
     vt = [0.0, 0.22, 0.35, 0.48, 0.7]
     fb = [[10.8e9 * 0.9555 ** b * (1 + 0.8 * (v - 0.35)) for v in vt] for b in range(32)]
     d = dict(corner="synthetic", vdd=0.7, temp=25.0, fref=500e6,
              r1=12.6e3, c1=8e-12, c2=270e-15,
-             icp_up=[1.0e-6 * g for g in range(32)], icp_dn=[1.0e-6 * g for g in range(32)],
+             icp_up=[0.5e-6 * g for g in range(GAIN_CODES)],
+             icp_dn=[0.5e-6 * g for g in range(GAIN_CODES)],
              mismatch_worst=0.03, t_reset=30e-12, q_pair=0.0, q_kick=0.0,
              vt_grid=vt, f_band=fb, startup_t=[0.0, 10e-9, 30e-9, 60e-9],
              startup_ratio=[0.0, 0.7, 0.97, 1.0], tau_ring=250e-12,

@@ -67,7 +67,7 @@ GL_W = np.array([5.0, 8.0, 5.0]) / 9.0
 class Pins:            # the logic's outputs, held through one reference period
     en: int = 0        # bias enable (CTRL enable)
     band: int = 0      # 0..31, code 0 the fastest band
-    gain: int = 16     # 0..31 pump gain code
+    gain: int = 32     # 0..63 pump gain code (0.5 uA a code; 32: 16 uA)
     ratio: int = 2     # 0: N 10, 1: N 12, 2 (and 3): N 14
     div_arm: int = 0
     ring_en: int = 0
@@ -226,9 +226,9 @@ class Plant:
     def _apply(self, new: Pins, t: float) -> None:
         old, p = self.pins, self.p
         new = copy.copy(new)
-        for name in ("band", "gain"):
-            if not 0 <= getattr(new, name) <= 31:
-                raise ValueError(f"pins.{name}: 0..31")
+        for name, top in (("band", 31), ("gain", 63)):
+            if not 0 <= getattr(new, name) <= top:
+                raise ValueError(f"pins.{name}: 0..{top}")
         if new.en and not old.en:
             self.t_en = t
             self.ran_since_en = False

@@ -207,7 +207,8 @@ def test_build_params_missing_deck(deck):
 
 @pytest.mark.parametrize("deck,key,bad", [
     ("pump", "t_reset", float("nan")),
-    ("pump", "icp_up", [1e-6] * 31),          # 31 codes
+    ("pump", "icp_up", [1e-6] * 32),          # 32 codes: a 5-bit pump's, not the 6-bit one
+    ("pump", "icp_up", [1e-6] * 63),          # one code short
     ("bands", "f_band", [[1e9, 2e9]] * 32),   # rows not the grid's length
     ("restart", "t_div", "86 ps"),            # a word where a number goes
     ("levels", "vhi", 0.30),                  # levels out of order
@@ -252,7 +253,7 @@ def fake_cosim(p, lock_at=(1.5e-6, 2.0e-6, 2.5e-6), relock_after=80e-9, ok=(True
         pe = np.where(t < tl - T / 2, 50e-12, 3e-12)
         pe[t < 0.5e-6] = np.nan                           # no comparison while calibrating
         out[f"cold_start_n{n}"] = {
-            "ok": good, "cycles": len(t), "t_en": 0.1e-6, "band": 9, "gain": 20,
+            "ok": good, "cycles": len(t), "t_en": 0.1e-6, "band": 9, "gain": 40,
             "count_lo": 230, "count_hi": 270, "vt_locked": 0.33, "state": "LOCKED",
             "trace": {"t": list(t), "phase_err": [None if math.isnan(x) else x for x in pe],
                       "vt": [0.33] * len(t), "lock": [1] * len(t), "state": [6] * len(t)}}
@@ -262,7 +263,7 @@ def fake_cosim(p, lock_at=(1.5e-6, 2.0e-6, 2.5e-6), relock_after=80e-9, ok=(True
     pe[(t > 2e-6) & (t < t_exit + 20e-9)] = np.nan         # standby: no comparison
     out["relock_n14"] = {
         "ok": ok[3], "cycles": len(t), "t_en": 0.1e-6, "t_exit": t_exit, "band": 9,
-        "gain": 20, "count_lo": 230, "count_hi": 270, "vt_locked": 0.33,
+        "gain": 40, "count_lo": 230, "count_hi": 270, "vt_locked": 0.33,
         "trace": {"t": list(t), "phase_err": [None if math.isnan(x) else x for x in pe],
                   "vt": [0.33] * len(t), "lock": [1] * len(t), "state": [6] * len(t)}}
     return out
@@ -270,27 +271,28 @@ def fake_cosim(p, lock_at=(1.5e-6, 2.0e-6, 2.5e-6), relock_after=80e-9, ok=(True
 
 def test_figures_known_times():
     p = synthetic()
-    f, notes = mb.figures(p, fake_cosim(p), g0=912, w=256)
+    f, notes = mb.figures(p, fake_cosim(p), g0=1540, w=256)
     assert not notes
     assert f["lock_us_n10"] == pytest.approx(1.4, abs=2e-3)
     assert f["lock_us_n14"] == pytest.approx(2.4, abs=2e-3)
     assert f["lock_us"] == pytest.approx(2.4, abs=2e-3)      # the worst N
     assert f["relock_ns"] == pytest.approx(80, abs=2)
-    assert f["trim_code_n12"] == 20
+    assert f["trim_code_n12"] == 40
     for n in (10, 12, 14):
         assert 1 < f[f"bw_mhz_n{n}"] < 250 and f[f"peaking_db_n{n}"] >= 0
     # the loop gain error against the trim's target, by hand
     from model.zloop import BandCurves
     kv = BandCurves(p).kv(9, 0.33)
     i = 0.5 * (np.array(p.icp_up) + np.array(p.icp_dn))
-    lsb = np.sum(np.arange(32) * i) / np.sum(np.arange(32) ** 2)
-    want = 100 * (i[20] * kv * 256 * (p.vhi - p.vlo) / (14 * 912 * lsb * p.fref) - 1)
+    lsb = np.sum(np.arange(64) * i) / np.sum(np.arange(64) ** 2)      # every code, 0..63
+    assert lsb == pytest.approx(0.5e-6, rel=1e-12)
+    want = 100 * (i[40] * kv * 256 * (p.vhi - p.vlo) / (14 * 1540 * lsb * p.fref) - 1)
     assert f["trim_gain_err_pct_n14"] == pytest.approx(want, rel=1e-9)
 
 
 def test_figures_unlocked_cases_leave_figures_out():
     p = synthetic()
-    f, notes = mb.figures(p, fake_cosim(p, ok=(True, False, True, False)), g0=912, w=256)
+    f, notes = mb.figures(p, fake_cosim(p, ok=(True, False, True, False)), g0=1540, w=256)
     assert "lock_us_n12" not in f and "lock_us" not in f        # the worst N is unknown
     assert "bw_mhz_n12" not in f and "bw_mhz_n14" in f
     assert "relock_ns" not in f

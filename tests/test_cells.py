@@ -139,3 +139,63 @@ def test_osc_bench_wires_cal_low_by_name():
     line = osc.bias_line((ROOT / "cells" / "bias.sp").read_text()).split()
     ports, _ = _ports(ROOT / "cells" / "bias.sp", "bias")
     assert dict(zip(ports, line[1:-1]))["cal"] == "0"
+
+
+def test_cp_gain_is_six_binary_bits_of_0p5_ua():
+    """The pump's gain code has six bits (g0..g5, design review P1): bit k is 2 x 2^k units
+    of 0.25 uA a side (0.5 uA an LSB, 126 units, code 63 31.5 uA), each group on its own
+    source resistor of 400 kohm (sinks) or 200 kohm (sources) over its unit count."""
+    ports, body = _ports(ROOT / "cells" / "cp.sp", "cp")
+    assert ports == ("up upb dn dnb g0 g1 g2 g3 g4 g5 en iref out vdd vss").split()
+    dev = [l.split("$")[0].split() for l in body]
+    ohms = {"k": 1e3}
+    for k in range(6):
+        for side, gate, node, r_unit in (("sk", f"gn{k}", f"snk{k}", 400e3),
+                                         ("so", f"gp{k}", f"spk{k}", 200e3)):
+            units = [d for d in dev if d[0].startswith(f"N{side}{k}_")]
+            assert len(units) == 2 * 2 ** k, (side, k, len(units))
+            assert all(d[2] == gate and d[3] == node and "nfin=1" in d and "l=160n" in d
+                       for d in units), (side, k)
+            r = [d for d in dev if d[0] == f"R{side}{k}"]
+            assert len(r) == 1 and node in r[0][1:3], (side, k, r)
+            val = re.match(r"\{([\d.]+)(k)\*rspread\}", r[0][3])
+            assert val, r[0]
+            assert float(val.group(1)) * ohms[val.group(2)] == pytest.approx(
+                r_unit / len(units), rel=1e-12), (side, k, r[0])
+    assert not [d for d in dev if re.match(r"N(sk|so)[6-9]", d[0])]
+
+
+def test_cp_ports_agree_across_cell_behav_top_and_decks():
+    """cells/cp.sp, behav/cp.sp, the top's cp instance (gain0..gain5) and the ports that the
+    block decks and the noise decks wire."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches" / "lib"))
+    import blockdecks
+    cell, _ = _ports(ROOT / "cells" / "cp.sp", "cp")
+    beh, _ = _ports(ROOT / "behav" / "cp.sp", "cp")
+    assert beh == cell
+    assert blockdecks.PORTS["cp"].split() == cell
+    top, body = _ports(ROOT / "cells" / "elaqon_pll.sp", "elaqon_pll")
+    gains = [f"gain{k}" for k in range(6)]
+    assert [p for p in top if p.startswith("gain")] == gains
+    xcp = [l.split() for l in body if l.split()[-1] == "cp"]
+    assert len(xcp) == 1 and xcp[0][5:11] == gains, xcp
+    assert blockdecks.bits(32, blockdecks.GAIN_BITS) == [0, 0, 0, 0, 0, 1]
+    with pytest.raises(blockdecks.DeckError):
+        blockdecks.bits(32)                      # 5 band bits cannot hold a gain code of 32
+
+
+def test_every_bench_cp_instance_wires_the_cell_ports():
+    """Every cp instance that a bench or deck writes (SPICE decks and the Python that builds
+    them) has as many pins as the cell has ports: a 5-bit gain instance fails to parse
+    ("too few parameters") only when its deck runs."""
+    cell, _ = _ports(ROOT / "cells" / "cp.sp", "cp")
+    files = [p for p in (ROOT / "benches").rglob("*") if p.suffix in (".py", ".sp")]
+    seen = 0
+    for p in files:
+        for l in p.read_text().splitlines():
+            m = re.search(r"(?:^|[\s\"}])[Xx]cp\S*\s+(.*?)\s+cp(?:\\n)?\"?\)?\s*$", l)
+            if m:
+                seen += 1
+                assert len(m.group(1).split()) == len(cell), f"{p.relative_to(ROOT)}: {l.strip()}"
+    assert seen >= 18, seen

@@ -91,8 +91,11 @@ def test_trim_rule_counts_and_code():
     assert count(f_lo, n, fref, w) == 239 and count(f_hi, n, fref, w) == 282
     assert trim_code(f_lo, f_hi, n, fref, g0=860, w=w) == 20              # 860/43 = 20.0
     assert trim_code(f_lo, f_hi, n, fref, g0=860, w=w, dcount_err=-1) == 20   # 860/42 = 20.5 -> 20
-    assert trim_code(f_lo, f_hi, n, fref, g0=2000, w=w) == 31               # clamped
-    assert trim_code(f_lo, f_lo + 1e6, n, fref, g0=860, w=w) == 31          # no count: top code
+    assert trim_code(f_lo, f_hi, n, fref, g0=2000, w=w) == 47               # 2000/43: no clamp
+    assert trim_code(f_lo, f_hi, n, fref, g0=4000, w=w) == 63               # clamped (6 bits)
+    assert trim_code(f_lo, f_hi, n, fref, g0=10, w=w) == 1                  # clamped below
+    assert trim_code(f_lo, f_lo + 1e6, n, fref, g0=860, w=w) == 63          # no count: top code
+    assert trim_code(f_lo, f_hi, n, fref, g0=2000, w=w, code_max=31) == 31  # a 5-bit clamp
 
 
 # ---- the ring's lag on vt (tau_ring) --------------------------------------------------

@@ -22,7 +22,7 @@ def test_one_pump_pulse_into_r1_c1_c2():
     overlap nets nothing). Closed form of vt one period after the reference edge:
     vt = vt0 + [I w + C1 (I tau2/C2)(1 - exp(-w/tau2)) exp(-(T - w)/tau2)]/(C1 + C2)."""
     p = synthetic(mismatch_worst=0.0)
-    vt0, w, code = locked_vt(p), 40e-12, 20
+    vt0, w, code = locked_vt(p), 40e-12, 40     # 20 uA at 0.5 uA a code
     r = run_loop(p, code, 9, 14, vt0, w, 1, kick=False)
     assert r["phase_err"][0] == pytest.approx(w, abs=1e-15)
     i = p.icp_up[code]
@@ -38,7 +38,7 @@ def test_reset_overlap_with_unequal_currents():
     charge over the nominal one; both pulses end at 70 ps, so one period later that charge
     reads on vt as q (1 + (C1/C2) exp(-(T - 70 ps)/tau2))/(C1 + C2)."""
     p = synthetic(mismatch_worst=0.10, t_reset=40e-12)
-    vt0, code = locked_vt(p), 20
+    vt0, code = locked_vt(p), 40
     mean = p.icp_up[code]
     vw = run_loop(p, code, 9, 14, vt0, 30e-12, 1, kick=False, mismatch="worst")["vt"][0]
     vn = run_loop(p, code, 9, 14, vt0, 30e-12, 1, kick=False, mismatch="nominal")["vt"][0]
@@ -60,7 +60,7 @@ def test_small_steps_follow_the_linear_loop(tau_ring):
     and 6 % (1 ns), and one with twice the lag misses it too."""
     control = pytest.importorskip("control")
     p = synthetic(mismatch_worst=0.0, tau_ring=tau_ring)
-    vt0, code = locked_vt(p), 20
+    vt0, code = locked_vt(p), 40
     r = run_loop(p, code, 9, 14, vt0, 3e-12, 80, kick=False)
 
     def step(tr):
@@ -123,7 +123,7 @@ def test_ring_lag_follows_the_filter_exactly(force):
 def test_late_fb_raises_vt_and_the_loop_settles():
     p = synthetic()
     vt0 = locked_vt(p)
-    r = run_loop(p, 20, 9, 14, vt0 + 2e-3, 70e-12, 400, kick=True)
+    r = run_loop(p, 40, 9, 14, vt0 + 2e-3, 70e-12, 400, kick=True)
     assert r["vt"][0] > vt0 + 2e-3                   # late fb: up
     assert abs(r["phase_err"][-1]) < 2e-12
     assert r["vt"][-1] == pytest.approx(vt0, abs=0.5e-3)
@@ -204,7 +204,7 @@ def test_standby_exit_first_comparison_is_e_restart():
     vt0 = locked_vt(p)
     pl = Plant(p, mismatch="nominal")
     pl.vt = pl.vc1 = pl.vr = vt0
-    run = Pins(en=1, ring_en=1, div_arm=1, band=9, ratio=2, pump_en=1, pfd_rst=0, gain=20)
+    run = Pins(en=1, ring_en=1, div_arm=1, band=9, ratio=2, pump_en=1, pfd_rst=0, gain=40)
     for _ in range(1500):
         out = pl.step(run)
     assert abs(out.phase_err) < 0.05e-12
@@ -228,7 +228,7 @@ def test_inject_stall_slip_drop_and_vtok():
     vt0 = locked_vt(p)
     pl = Plant(p)
     pl.vt = pl.vc1 = pl.vr = vt0
-    pn = Pins(en=1, ring_en=1, div_arm=1, band=9, ratio=2, pump_en=1, pfd_rst=0, gain=20)
+    pn = Pins(en=1, ring_en=1, div_arm=1, band=9, ratio=2, pump_en=1, pfd_rst=0, gain=40)
     for _ in range(1500):
         pl.step(pn)
     pl.inject(stall_pump=True, freq_offset=1e-3)
@@ -244,3 +244,12 @@ def test_inject_stall_slip_drop_and_vtok():
     assert pl.step(pn).vtok == 1
     with pytest.raises(ValueError):
         pl.inject(unknown=1)
+
+
+def test_pins_take_the_six_bit_gain_and_the_five_bit_band():
+    pl = Plant(synthetic())
+    pl.step(Pins(en=1, gain=63, band=31))
+    assert pl.pins.gain == 63
+    for bad in (dict(gain=64), dict(band=32), dict(gain=-1)):
+        with pytest.raises(ValueError):
+            Plant(synthetic()).step(Pins(en=1, **bad))

@@ -29,7 +29,8 @@ def test_garbled_file_fails(tmp_path):
     lambda d: d.update(extra_field=1.0),                     # unknown
     lambda d: d.update(c1="8p"),                             # not a number
     lambda d: d.update(c2=float("nan")),                     # not finite
-    lambda d: d.update(icp_up=d["icp_up"][:31]),             # 31 codes
+    lambda d: d.update(icp_up=d["icp_up"][:32]),             # 32 codes: the 5-bit gain's
+    lambda d: d.update(icp_dn=d["icp_dn"][:63]),             # one code short of 64
     lambda d: d.update(vt_grid=d["vt_grid"][::-1]),          # not ascending
     lambda d: d["f_band"][3].reverse(),                      # a band falling with vt
     lambda d: d.update(vtok_hi=0.40),                        # trips inside the levels

@@ -3,11 +3,11 @@
 
     python3 benches/blocks/cp_mc.py --corner tt_0p70v_25c [--seeds 30] [--jobs 3]
 
-For each seed, a DC deck (cp driven by ideal pins, gain 16, out held at 0.25, 0.35 and
+For each seed, a DC deck (cp driven by ideal pins, gain 32: 16 uA, out held at 0.25, 0.35 and
 0.45 V): the up and down currents and their mismatch (up - dn)/mean.  Then the pfd + cp
 pair in transient at zero input offset (both pfd inputs on one reference), nominal and for
 the two seeds of the largest |mismatch| at 0.35 V: the net charge a reference cycle into
-out, and the static phase offset it implies (charge over the seed's gain-16 current; a
+out, and the static phase offset it implies (charge over the seed's gain-32 current; a
 positive offset means the loop must let fb lag, i.e. net down charge at zero error).
 
 A seed's `.option seed` goes ahead of the corner's header (ngspice keeps the first one it
@@ -27,7 +27,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import spice  # noqa: E402
 
-CODE = 16
+CODE = 32               # 16 uA at 0.5 uA a code
+GAIN_BITS = 6           # g0..g5
 VOUTS = (0.25, 0.35, 0.45)
 
 
@@ -37,7 +38,7 @@ def head(title, hdr, net, mc, seed):
 
 
 def bits(code):
-    return [(code >> k) & 1 for k in range(5)]
+    return [(code >> k) & 1 for k in range(GAIN_BITS)]
 
 
 def dc_deck(hdr, net, seed):
@@ -67,7 +68,7 @@ eupb upb 0 vdd u0 1
 edn dn 0 d0 0 {{vdd}}
 ednb dnb 0 vdd d0 1
 ven en 0 {{vdd}}
-{g}xcp up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd 0 cp
+{g}xcp up upb dn dnb g0 g1 g2 g3 g4 g5 en iref out vdd 0 cp
 * the pfd, idle: drawn after the cp as in the pair deck
 xpfd 0 0 vdd pu pub pd pdb near vdd 0 pfd
 .control
@@ -91,7 +92,7 @@ cen en 0 2f
 {g}vref0 refe 0 pulse(0 {{vdd}} 1n 20p 20p 0.98n 2n)
 rref refe ref 100
 cref ref 0 2f
-xcp pu pub pd pdb g0 g1 g2 g3 g4 en iref out vdd 0 cp
+xcp pu pub pd pdb g0 g1 g2 g3 g4 g5 en iref out vdd 0 cp
 xpfd ref ref 0 pu pub pd pdb near vdd 0 pfd
 .option method=trap
 .control
@@ -156,9 +157,9 @@ def main():
     print(f"cp_mc_mismatch_min_pct = {min(mm):.4g}")
     print(f"cp_mc_mismatch_max_pct = {max(mm):.4g}")
     print(f"cp_mc_mismatch_window_worst_pct = {max(allm, key=abs):.4g}")
-    print(f"cp_mc_icp16_mean_ua = {statistics.mean(icp) * 1e6:.5g}")
+    print(f"cp_mc_icp{CODE}_mean_ua = {statistics.mean(icp) * 1e6:.5g}")
     if len(icp) > 1:
-        print(f"cp_mc_icp16_sigma_pct = {100 * statistics.stdev(icp) / statistics.mean(icp):.4g}")
+        print(f"cp_mc_icp{CODE}_sigma_pct = {100 * statistics.stdev(icp) / statistics.mean(icp):.4g}")
     worst = sorted(mis, key=lambda k: -abs(mis[k]))[:2]
 
     # the nominal pair folds parallel units into one device (spice.fold_units: the same

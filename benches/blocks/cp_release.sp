@@ -1,4 +1,4 @@
-* cp release bench: en rises at 1 ns with gain 16 set and out held at 0.35 V; an up pulse
+* cp release bench: en rises at 1 ns with gain 32 (16 uA) set and out held at 0.35 V; an up pulse
 * of 70 ps (50 % points, 20 ps edges) every 2 ns from 1.5 ns, ideal complements. Charge of
 * the first four pulses after en rises against the settled pulses 10 ns later
 * (release_excess_pct, as benches/loop.py's pump_release_excess_pct reads it), and how far
@@ -29,7 +29,8 @@ vg0 g0e 0 0
 vg1 g1e 0 0
 vg2 g2e 0 0
 vg3 g3e 0 0
-vg4 g4e 0 {vdd}
+vg4 g4e 0 0
+vg5 g5e 0 {vdd}
 Rdn dne dn 100
 Rdnb dnbe dnb 100
 Rg0 g0e g0 100
@@ -37,6 +38,7 @@ Rg1 g1e g1 100
 Rg2 g2e g2 100
 Rg3 g3e g3 100
 Rg4 g4e g4 100
+Rg5 g5e g5 100
 Cdn dn 0 2f
 Cdnb dnb 0 2f
 Cg0 g0 0 2f
@@ -44,7 +46,8 @@ Cg1 g1 0 2f
 Cg2 g2 0 2f
 Cg3 g3 0 2f
 Cg4 g4 0 2f
-Xcp up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss cp
+Cg5 g5 0 2f
+Xcp up upb dn dnb g0 g1 g2 g3 g4 g5 en iref out vdd vss cp
 .control
 tran 1p 16n 0 2p
 * pulse k sits at 1.5 + 2k ns: each integral spans it (the first starts at 1.3 ns, after the

@@ -97,7 +97,7 @@ _FOLD_LOCK = threading.Lock()
 PORTS = {
     "refbuf": "in out vdd vss",
     "pfd": "ref fb rst up upb dn dnb near vdd vss",
-    "cp": "up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss",
+    "cp": "up upb dn dnb g0 g1 g2 g3 g4 g5 en iref out vdd vss",
     "lf": "cp vt hold force vf vdd vss",
     "bias": "vt en ring_en cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd vss",
     "vco": "vbn vbp vfn vfp b0 b1 b2 b3 b4 en out vdd vss",
@@ -198,7 +198,16 @@ def held(values, seg, t0, ramp=20e-12):
     return pts
 
 
-def bits(code, n=5):
+BAND_BITS = 5            # vco b0..b4: bands 0..31
+GAIN_BITS = 6            # cp g0..g5: gain codes 0..63, 0.5 uA a code (cells/cp.sp)
+GAIN_CODES = 1 << GAIN_BITS
+
+
+def bits(code, n=BAND_BITS):
+    """The n pins of a code, LSB first; a code that n pins cannot hold is an error, never
+    cut to its low bits."""
+    if not 0 <= code < 1 << n:
+        raise DeckError(f"code {code} does not fit {n} bits")
     return [(code >> i) & 1 for i in range(n)]
 
 
@@ -269,7 +278,7 @@ ivfp 0 vfp 0
 xb vt en en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0), read through vir
 vir iref irp 0
-xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
+xcp 0 vddc 0 vddc 0 0 0 0 0 0 0 irp cpo vddc 0 cp
 vcpo cpo 0 0.35
 .control
 set noaskquit
@@ -420,7 +429,7 @@ vs1 fsel1 0 0
 xb vt en en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0), read through vir
 vir iref irp 0
-xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
+xcp 0 vddc 0 vddc 0 0 0 0 0 0 0 irp cpo vddc 0 cp
 vcpo cpo 0 {levels['vmid']:.6f}
 {nodeset}
 .control
@@ -798,7 +807,7 @@ xb vt en ren cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0): with a source in its place
 * the en edge meets a NaN in the bias (doc/notes/modelbench-bias-en-edge-nan.md)
 vir iref irp 0
-xcp 0 vdd 0 vdd 0 0 0 0 0 0 irp cpo vdd 0 cp
+xcp 0 vdd 0 vdd 0 0 0 0 0 0 0 irp cpo vdd 0 cp
 vcpo cpo 0 {levels['vmid']:.6f}
 * the ring's gates on the four gate nodes: the vco, stopped (its en low)
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 0 out vdd 0 vco
@@ -944,7 +953,7 @@ vs0 fsel0 0 {{vdd}}
 vs1 fsel1 0 0
 xb vt en ren cal fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 vir iref irp 0
-xcp 0 vdd 0 vdd 0 0 0 0 0 0 irp cpo vdd 0 cp
+xcp 0 vdd 0 vdd 0 0 0 0 0 0 0 irp cpo vdd 0 cp
 vcpo cpo 0 {levels['vmid']:.6f}
 * the ring's gates on the four gate nodes: the vco, stopped (its en low)
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 0 out vdd 0 vco
@@ -1001,8 +1010,9 @@ rusage time tranpoints
 
 # ---- the pump: current per code, over vt, mismatch over seeds, the pfd + cp pair -------
 
-PUMP_CODE = 16           # code of the seeds' screen and the pair transients
-PUMP_VT_CODES = (1, 8, 16, 31)
+PUMP_CODE = 32           # code of the seeds' screen, the pair transients and the kick and
+                         # leakage decks: 16 uA at 0.5 uA a code, as code 16 of the 1.0 uA LSB
+PUMP_VT_CODES = (1, 16, 32, 63)   # 0.5, 8, 16 and 31.5 uA: the least step to the top
 
 
 T_STATE = 40e-9          # each pump state held this long (quasi-static, gear): at
@@ -1024,7 +1034,8 @@ def _states_deck(title, hdr, net, iref, vdd, states, mc=0, seed=None, extra="",
             if vals[k] != vals[k - 1]:
                 pts += [(k * hold, vals[k - 1]), (k * hold + 20e-12, vals[k])]
         return f"{name} 0 {pwl(pts)}"
-    lines = [src(f"vg{b} g{b}", [vdd * ((c >> b) & 1) for c, _, _ in states]) for b in range(5)]
+    lines = [src(f"vg{b} g{b}", [vdd * ((c >> b) & 1) for c, _, _ in states])
+             for b in range(GAIN_BITS)]
     lines += [src("vup cu", [vdd * (m == 1) for _, m, _ in states]),
               src("vupb cub", [vdd * (m != 1) for _, m, _ in states]),
               src("vdn cd", [vdd * (m == 0) for _, m, _ in states]),
@@ -1036,7 +1047,7 @@ vdd vdd 0 {{vdd}}
 iref vdd iref {iref:.6e}
 ven en 0 {{vdd}}
 """ + "\n".join(lines) + f"""
-xcp cu cub cd cdb g0 g1 g2 g3 g4 en iref out vdd 0 cp
+xcp cu cub cd cdb g0 g1 g2 g3 g4 g5 en iref out vdd 0 cp
 {extra}
 .option method=gear
 .control
@@ -1054,7 +1065,7 @@ def _rc_pins(text):
     """The states deck with each driven pin of the pump through 100 ohm and 2 fF, as
     benches/blocks/cp.sp drives them: an ideal source straight on a gate stalled a seed's
     run 32 ps in at ff_0p735v_m40c ("trouble with node vdnb#branch", cells of 04dbdfb)."""
-    pins = ("g0", "g1", "g2", "g3", "g4", "cu", "cub", "cd", "cdb")
+    pins = tuple(f"g{b}" for b in range(GAIN_BITS)) + ("cu", "cub", "cd", "cdb")
     out = []
     for line in text.split("\n"):
         w = line.split()
@@ -1139,38 +1150,47 @@ def pump(hdr, netlist, workdir, cp, *, levels):
         return ([(code, 1, v) for v in vts] + [(code, 2, vts[-1])]
                 + [(code, 0, v) for v in reversed(vts)])
 
-    states = ([(c, 1, vmid) for c in range(32)] + [(31, 2, vmid)]
-              + [(c, 0, vmid) for c in reversed(range(32))])
+    nc, top = GAIN_CODES, GAIN_CODES - 1
+    states = ([(c, 1, vmid) for c in range(nc)] + [(top, 2, vmid)]
+              + [(c, 0, vmid) for c in reversed(range(nc))])
     for c in PUMP_VT_CODES:
         states += window(c)
     _states_sim(_states_deck("pump: current per code and over vt", hdr, net, iref, vdd,
                              states, hold=T_STATE_CODES), wd / "codes", "codes", runs)
     i = _states_read(wd / "codes" / "states.dat", len(states), "codes", hold=T_STATE_CODES)
-    icp_up = [float(i[c]) for c in range(32)]
-    icp_dn = [float(-i[64 - c]) for c in range(32)]
+    icp_up = [float(i[c]) for c in range(nc)]
+    icp_dn = [float(-i[2 * nc - c]) for c in range(nc)]
     # code 0 turns every bit off: what flows is the off pump's leakage (0.11 uA up at
     # ff_0p735v_125c), which may come out of either sign (-0.04 nA up at ff_0p735v_m40c);
     # the parameter file holds currents >= 0, and the trim never sets code 0 (it clamps to
-    # 1..31): a negative code-0 current under 1 % of code 1's is kept as 0, the measured
+    # 1..63): a negative code-0 current under 1 % of code 1's is kept as 0, the measured
     # one goes to the log
     code0 = (icp_up[0], icp_dn[0])
     for i0, i1, name in ((icp_up[0], icp_up[1], "up"), (icp_dn[0], icp_dn[1], "down")):
         if i0 < -0.01 * abs(i1):
             raise DeckError(f"pump: code 0 carries {i0:g} A {name} (code 1: {i1:g} A)")
     icp_up[0], icp_dn[0] = max(icp_up[0], 0.0), max(icp_dn[0], 0.0)
-    if not all(v > 0 for v in icp_dn[1:] + icp_up[1:]) or icp_up[31] <= icp_up[1]:
+    if not all(v > 0 for v in icp_dn[1:] + icp_up[1:]) or icp_up[top] <= icp_up[1]:
         raise DeckError(f"pump: currents not rising with the code (up {icp_up[:3]}..., "
                         f"dn {icp_dn[:3]}...)")
-    # up and down both off at code 31: what flows is leakage, judged against the pump's
+    # every code above the one before, both ways (a bit that adds nothing or too little:
+    # the binary weights of cells/cp.sp; steps of 0.494-0.498 uA at tt, code 31 to 32 too)
+    for name, cur in (("up", icp_up), ("down", icp_dn)):
+        drop = [c for c in range(2, nc) if cur[c] <= cur[c - 1]]
+        if drop:
+            c = drop[0]
+            raise DeckError(f"pump: {name} current not rising at code {c} "
+                            f"({cur[c - 1]:g} then {cur[c]:g} A)")
+    # up and down both off at code 63: what flows is leakage, judged against the pump's
     # own least step (code 1), whatever its LSB (cells/cp.sp sets it)
-    if abs(i[32]) > 0.02 * min(icp_up[1], icp_dn[1]):
-        raise DeckError(f"pump: {i[32]:g} A with up and down both off (code 1: "
+    if abs(i[nc]) > 0.02 * min(icp_up[1], icp_dn[1]):
+        raise DeckError(f"pump: {i[nc]:g} A with up and down both off (code 1: "
                         f"{icp_up[1]:g} A up, {icp_dn[1]:g} A down)")
     out = {"runs": runs, "icp_up": icp_up, "icp_dn": icp_dn, "pump_code": PUMP_CODE,
            "icp_code0_measured": list(code0)}
     worst_vt = 0.0
     for j, c in enumerate(PUMP_VT_CODES):
-        seg = i[65 + 15 * j: 65 + 15 * (j + 1)]
+        seg = i[2 * nc + 1 + 15 * j: 2 * nc + 1 + 15 * (j + 1)]
         up, dn = seg[:7], -seg[8:][::-1]
         m = 2 * (up - dn) / (up + dn)
         out[f"mismatch_window_code{c}"] = float(m[np.argmax(np.abs(m))])
@@ -1215,12 +1235,12 @@ def pump(hdr, netlist, workdir, cp, *, levels):
 vdd vdd 0 {{vdd}}
 iref vdd iref {iref:.6e}
 ven en 0 {{vdd}}
-""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + f"""
+""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE, GAIN_BITS))) + f"""
 vout out 0 {vmid:.6f}
 vref0 refe 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)
 rref refe ref 100
 cref ref 0 2f
-xcp pu pub pd pdb g0 g1 g2 g3 g4 en iref out vdd 0 cp
+xcp pu pub pd pdb g0 g1 g2 g3 g4 g5 en iref out vdd 0 cp
 xpfd ref ref 0 pu pub pd pdb near vdd 0 pfd
 {nodeset if mc else ""}
 .option method=trap
@@ -1352,13 +1372,13 @@ def kick(hdr, netlist, workdir, cp, *, levels, vt_lock):
     body = head("release kick: pfd + cp + lf", hdr, net) + f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref {levels['iref']:.6e}
-""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + f"""
+""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE, GAIN_BITS))) + f"""
 vpen pump_en 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 10e-12:.4e} {vdd})
 vrst rst 0 pwl(0 {vdd} {t_rel:.4e} {vdd} {t_rel + 10e-12:.4e} 0)
 vhold hold 0 pwl(0 {vdd} {t_rel:.4e} {vdd} {t_rel + 10e-12:.4e} 0)
 vforce force 0 0
 vvf vf 0 {levels['vmid']:.6f}
-xcp pu pub pd pdb g0 g1 g2 g3 g4 pump_en iref cpo vdd 0 cp
+xcp pu pub pd pdb g0 g1 g2 g3 g4 g5 pump_en iref cpo vdd 0 cp
 xpfd 0 0 rst pu pub pd pdb near vdd 0 pfd
 xlf cpo vt hold force vf vdd 0 lf
 vpre pre 0 {vt_lock:.6f}
@@ -1476,7 +1496,7 @@ def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
             inst += f"vdl{k} vdl{k} 0 {{vdd}}\nvvf{k} vf{k} 0 {vvf}\n"
             if vcp is None:
                 inst += (f"iref{k} vdd iref{k} {levels['iref']:.6e}\n"
-                         f"xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 0 iref{k} cp{k} vdd 0 cp\n")
+                         f"xcp{k} 0 vdd 0 vdd g0 g1 g2 g3 g4 g5 0 iref{k} cp{k} vdd 0 cp\n")
             else:
                 inst += f"vcp{k} cps{k} 0 {vcp}\nrcp{k} cps{k} cp{k} 1e9\n"
             inst += (f"xlf{k} cp{k} vt{k} hold 0 vf{k} vdl{k} 0 lf\n"
@@ -1484,7 +1504,7 @@ def leakage(hdr, netlist, workdir, cp, *, levels, vt_lock, vt_top=0.5):
         body = head(f"held-node leakage: {name}", hdr, net) + f"""
 vdd vdd 0 {{vdd}}
 vhold hold 0 {{vdd}}
-""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE))) + inst + f"""
+""" + "".join(f"vg{k} g{k} 0 {vdd * x}\n" for k, x in enumerate(bits(PUMP_CODE, GAIN_BITS))) + inst + f"""
 vswc swc 0 pwl(0 1 5n 1 5.01n 0)
 .model swpre sw vt=0.5 vh=0.1 ron=1 roff=1e16
 .option method=trap
@@ -1901,7 +1921,7 @@ vren ring_en 0 pwl(0 0 {T_RESTART - 5e-12:.5e} 0 {T_RESTART + 5e-12:.5e} {vdd})
 xb vt en ring_en 0 fsel0 fsel1 vf iref vbn vbp vfn vfp vtok vdd 0 bias
 * iref into the pump's own reference diode (pump off, gain 0)
 vir iref irp 0
-xcp 0 vddc 0 vddc 0 0 0 0 0 0 irp cpo vddc 0 cp
+xcp 0 vddc 0 vddc 0 0 0 0 0 0 0 irp cpo vddc 0 cp
 vcpo cpo 0 {vt_lock:.6f}
 """ + "".join(f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(band_lock))) + f"""
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 ring_en out vdd 0 vco

@@ -251,8 +251,8 @@ def figures(p: CornerParams, res, g0, w):
     from model.zloop import BandCurves
     out, notes = {}, []
     curves = BandCurves(p)
-    codes = np.arange(32)
     imean = 0.5 * (np.array(p.icp_up) + np.array(p.icp_dn))
+    codes = np.arange(len(imean))          # every gain code, 0..63
     i_lsb = float(np.sum(codes * imean) / np.sum(codes * codes))
     for n in NS:
         r = res.get(f"cold_start_n{n}")

@@ -152,7 +152,7 @@ def cells_text(netlist, need):
              "div2": "ck arm q vdd vss", "div567": "ck arm s0 s1 out vdd vss",
              "outbuf": "ck en ren out vdd vss", "refbuf": "in out vdd vss",
              "pfd": "ref fb rst up upb dn dnb near vdd vss",
-             "cp": "up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd vss"}
+             "cp": "up upb dn dnb g0 g1 g2 g3 g4 g5 en iref out vdd vss"}
     for b in need:
         if b not in subs:
             raise NoiseError(f"block {b} is not in {netlist}")
@@ -273,11 +273,15 @@ def noise_by_device(path):
     return f, tot, devs
 
 
+CODE_BITS = {"b": 5, "g": 6}   # the vco's band pins b0..b4, the pump's gain pins g0..g5
+
+
 def code_lines(code, vdd, prefix="b"):
-    if not 0 <= code <= 31:
-        raise NoiseError(f"code {code} outside 0..31")
+    n = CODE_BITS[prefix]
+    if not 0 <= code < 1 << n:
+        raise NoiseError(f"code {code} outside 0..{(1 << n) - 1}")
     return "\n".join(f"v{prefix}{b} {prefix}{b} 0 {vdd if (code >> b) & 1 else 0}"
-                     for b in range(5))
+                     for b in range(n))
 
 
 def run_variants(log, texts, rundir, name):
@@ -812,7 +816,7 @@ vdn dn 0 {{vdd}}
 vdnb dnb 0 0
 ven en 0 {{vdd}}
 {g}
-xcp up upb dn dnb g0 g1 g2 g3 g4 en iref out vdd 0 cp
+xcp up upb dn dnb g0 g1 g2 g3 g4 g5 en iref out vdd 0 cp
 .control
 set filetype=ascii
 op
@@ -1061,7 +1065,7 @@ Iref vdd iref 5u
 vcpo cpo 0 {vt:.6f}
 ven en 0 {{vdd}}
 {g}
-xcp up upb dn dnb g0 g1 g2 g3 g4 en iref cpo vdd 0 cp
+xcp up upb dn dnb g0 g1 g2 g3 g4 g5 en iref cpo vdd 0 cp
 vdd vdd 0 {{vdd}}"""
     body = (circuit + f"\nvrs ref_src 0 {_edge_pwl(t1, ramp, vdd, 0.9e-9, 2e-9)}\n"
             f"vfbs fb_src 0 {_edge_pwl(t_fb, fb_ramp, vdd, 0.9e-9, 2e-9)}\n")
@@ -1187,7 +1191,7 @@ def ring_edge(isf, vdd):
     return float((hi - lo) / np.max(np.abs(isf["slope"]["out"])))
 
 
-def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=16, vt=None,
+def jitter_estimate(hdr, netlist, workdir, params, loop_point, band, gain=32, vt=None,
                     transfer=None, power_w=None, plot=None, run="", delay_from_div=False,
                     kv_from_ring=False, loops=None, vt_model=None, jobs=1):
     """Every noise deck at this corner, then the jitter at the output by source.
@@ -1392,7 +1396,7 @@ def main():
                     help="a CornerParams file (a model bench's params.json): the loop's "
                          "R1, C1, C2, fref, tau_ring and the pump's current at --gain and "
                          "at --gain -1 and +1 from it, in place of --icp, --r1, --c1, --c2")
-    ap.add_argument("--gain", type=int, default=16)
+    ap.add_argument("--gain", type=int, default=32, help="the pump code (0..63, 0.5 uA a code)")
     ap.add_argument("--vt", type=float, default=None)
     ap.add_argument("--icp", type=float, help="A, at the trimmed code (required unless "
                     "--params or --replot is given)")

@@ -13,7 +13,7 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
  ref_in -[refbuf]-+-> refck ---------------------------------------------+
                   |                                                       |
                   +-> [ pfd ] ----------------> [ cp ] -----------> [ lf ] -----+--------+
-                       ^  | near, rst  up/dn     ^ iref, gain[4:0]      ^ hold  | vt     |
+                       ^  | near, rst  up/dn     ^ iref, gain[5:0]      ^ hold  | vt     |
                        |  +--> logic             |  pump_en             | force,vf       v
                        |                      [ bias ]  <----------------+----- vt  vbn,vbp (coarse,
                        |                       vf, vtok --> logic            filtered) vfn,vfp (fine)

@@ -110,11 +110,11 @@ f)` gives |H|^2 from the ring's phase (1/(1 + L)), the pump's noise current and 
 voltage in series with R1 (both through the lag 1/(1 + s tau_r) to the ring) and the
 reference's phase (N^2 L/(1 + L)) to the output phase, with the loop's correction taken as 1/(1 + L(exp(j 2 pi f T))) below
 fref/2. The trim rule: count(v) = floor(W f(band, v)/(N fref)) and code =
-round(G0/(count_hi - count_lo)), clamped 1..31 (`trim_code`).
+round(G0/(count_hi - count_lo)), clamped 1..63, the pump's 6-bit gain (`trim_code`).
 
 Bandwidth under the bias's mismatch (design review D2; rows `bandwidth_mc_low`,
 `bandwidth_mc_high`): the trim measures Kv and divides it out, but not Iref, and the pump's
-current is gain x Iref/5, so a mismatch draw moves the loop gain with its Iref. The model
+current is gain x Iref/10, so a mismatch draw moves the loop gain with its Iref. The model
 bench's `bias_mc` deck solves the bias's DC point at vmid (iref into the pump's diode) for
 the nominal circuit and mc_seeds seeds; `benches/lib/modelbench.py` `mc_figures` takes each
 N's trimmed code and locked vt from the cold start, scales Icp by Iref_seed/Iref_nominal
