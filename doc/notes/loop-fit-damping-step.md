@@ -1,10 +1,12 @@
 # loop bench: the damping fit at ff_0p735v_m40c, the whole deck's 2 ps steps
 
-**Status: the fix is a candidate, not in this release's bench.** It is commit 6a98e50
-(`benches/loop.py` only), which goes in with a whole clean-clone run: it moves every
-corner's loop figures (the lock at ss_0p665v_125c among them, 9.727 ps with 2 ps steps in
-the clean-clone run of 8861c03) and makes each loop bench ~1.6 times longer in its loop
-deck. The runs below are of that commit's tree.
+**Status: in the bench** since commit a0864ba (`benches/loop.py`: MAXSTEP 1 ps; the runs
+below of 6a98e50 are of the same change on the cells without the fine pair). Each loop
+bench's loop deck takes ~1.6 times as long. In the clean-clone CI run of a0864ba (the
+fine pair in the cells, G0 770: `doc/notes/bias-fine-pair.md`) the damping fit read
+-3.68 / -3.33 / -4.17 / -5.83 / -9.30 % at tt_0p70v_25c / ss_0p665v_125c / ss_0p665v_m40c /
+ff_0p735v_125c / ff_0p735v_m40c, so `model_fit_damping` is met at all five, narrowly at
+the fast cold corner; the cause left in the model (below) stays.
 
 **Failure.** `model_fit_damping` (loop.fit_damping_err_pct, +-10 %) read -14.84 % at
 ff_0p735v_m40c in the clean-clone CI run of daa747e: deck damping 3.570, model 3.040; fit

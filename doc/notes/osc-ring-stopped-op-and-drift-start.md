@@ -66,3 +66,24 @@ seeds plain at each:
 | ff_0p735v_m40c | 228 | - |
 
 Their range and drift figures are those of the CI run that the README quotes.
+
+## With the fine pair: the start at ss_0p665v_125c's -40 C / 0.665 V
+
+**Failure.** With the fine current from a pair against vmid (`doc/notes/bias-fine-pair.md`)
+the shunted start failed at that condition in both whole runs on those cells (the
+clean-clone CI runs of c95ea24 and a0864ba): "timestep too small; trouble with node
+xb.enb" after gmin and source stepping (the kit's BSIM-CMG, singular at xb.nsh4), at
+every try of `bias_start`; the fallback sweep from the all-zero start then ran the osc
+bench past its 60 minutes in the run of a0864ba, with the machine shared.
+
+**Runs** (scratch copies of that run's `bias_start` deck, ngspice at one thread, the
+machine otherwise idle): at vt = 0 with 1 Gohm shunts, with and without noopiter, and
+without shunts: failed after 86-97 s each. Solved: 10 Gohm shunts at vt = 0 (5.3 s);
+1 Gohm at vt = vmid (3.2 s); 1 Gohm or none with a `.nodeset` from the -40 C / 0.735 V
+condition's start (4.9, 11.2 s).
+
+**Fix** (benches/osc.py, 4c08de2): `bias_start` tries 10 Gohm shunts right after the
+first try (1 Gohm, noopiter), before TRIES' options; the sweep still runs without shunts.
+The osc bench at ss_0p665v_125c alone on 4c08de2 (`signoff sim signoff/elaqon.toml osc
+--corner ss_0p665v_125c`) took 8 minutes, each drift condition solved ('plain, from 0',
+or the corner's own), drift margins +27.19 / -1.60 mV.
