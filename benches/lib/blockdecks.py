@@ -1263,14 +1263,26 @@ rusage time tranpoints
                 "meas tran pr_idd avg i(vdd) from=2.3n to=6.3n",
                 "meas tran pr_idd avg i(vdd) from=2.3n to=4.3n")
         stop = "4.3n" if mc else "6.3n"
-        err = None
-        for tm in dict.fromkeys((tmax, "2p", "1p")):   # smaller steps where one stalls
+        # smaller steps where one stalls; where the operating point is not found, gmin
+        # stepping first (noopiter: the solution carries no added conductance; at
+        # ss_0p665v_m40c the 6-bit cell's seed 11 met "initial timepoint: trouble with node
+        # iref" from the nominal nodeset: doc/notes/cp-six-bit-gain.md)
+        err, opt = None, ""
+        steps = list(dict.fromkeys((tmax, "2p", "1p")))
+        while steps:
+            tm = steps[0]
             try:
-                v = sim(b.replace(f"tran 1p {stop} 0 {tmax}", f"tran 1p {stop} 0 {tm}"), rdk,
-                        "pair", runs)
+                v = sim(b.replace(f"tran 1p {stop} 0 {tmax}", f"tran 1p {stop} 0 {tm}")
+                        .replace(".option method=trap", ".option method=trap" + opt, 1),
+                        rdk, "pair", runs)
                 break
             except spice.SimError as e:
                 err = e
+                if re.search(r"(?i)operating point|initial timepoint|transient op failed",
+                             str(e)) and not opt:
+                    opt = " noopiter"
+                else:
+                    steps.pop(0)
         else:
             raise err
         q1, q2, idd = need(v, ["pr_q1", "pr_q2", "pr_idd"], f"pair {tag}")
