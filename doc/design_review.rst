@@ -195,7 +195,13 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        (the lower shunt drew ~70 nA from the vt net, ``doc/notes/loop-rshunt-leak.md``):
        in the CI run of a87cedf (second-cut cells) ``model_agreement`` is 2.2-2.9 % at
        five corners, the fit of gain -3.6 to +4.9 %, of damping -6.5 to -3.3 % at four
-       corners and -14.77 % at ff_0p735v_m40c (open, ``signoff/pending``).
+       corners and -14.77 % at ff_0p735v_m40c. Its first cause was the bench's: the whole
+       deck's 2 ps steps put the pump's charge a comparison up to 0.018 fC off at code 12;
+       the whole deck now steps at 1 ps (``doc/notes/loop-fit-damping-step.md``): in the
+       clean-clone run of bb86676 the fit of damping is -9.55 to -3.46 % and of gain -2.52
+       to +3.82 % at five corners, ``model_agreement`` 0.62-2.01 %: met, narrowly at
+       ff_0p735v_m40c; the pump's charge curve in the offset, which the model does not
+       carry, is what is left of it there.
    * - N2
      - CPU time of the loop and model benches past their limits.
      - low
@@ -275,20 +281,28 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
    * - D11
      - Bandwidth's top margin smaller than the model's own gain error.
      - medium
-     - G0 830 (was 912): the trimmed loops centred so that the worst bias seeds stay inside
-       15-30 MHz (``rtl/elaqon_ctrl.sv``).
-     - ``model`` rows ``bandwidth``, ``bandwidth_mc_low``, ``bandwidth_mc_high``: 20.6-27.0 MHz at five corners and each N, the bias seeds 18.7-29.2 MHz (the CI runs of 0ed4d36 and a87cedf (README); 30.4-32.3 MHz at four corners with G0 912 in the runs U2).
+     - G0 re-centred with each cut of the fine path so that the worst bias seeds stay inside
+       15-30 MHz (``rtl/elaqon_ctrl.sv``): 912 with the first-cut bias, 830 with the
+       transconductor, 770 with the fine pair (a 1.0 uA code), 1540 with the 6-bit code of
+       0.5 uA (the same loops: ``doc/notes/bias-fine-pair.md``, ``doc/notes/cp-six-bit-gain.md``).
+     - ``model`` rows ``bandwidth``, ``bandwidth_mc_low``, ``bandwidth_mc_high``: in the clean-clone run of bb86676 20.9-26.9 MHz at five corners and each N, the bias seeds 19.1-29.1 MHz; 18.7-29.2 MHz with G0 830 and the transconductor (the clean-clone run of 8861c03), 30.74 MHz at ss_0p665v_m40c with the pair and G0 830 (c95ea24); 30.4-32.3 MHz at four corners with G0 912 in the runs U2.
    * - P1
      - Separate fine devices can only add current: the fine span and the trim's ideal code
        spread over the corners.
      - high
-     - The fine devices carry 26-39 % of the ring's current at vmid (34 % at tt): a
-       standing share of the coarse current plus In(vt) on 64 fins through 0.7 kohm. The
-       gain code stays 5 bits: the trimmed codes stay inside 1-31 (trimmed codes at N 14 16 / 30 / 20 / 17 / 12 over the corners, the CI runs of 0ed4d36 and a87cedf (README)).
-     - ``osc`` bench prints ``fine_span_pct`` and ``ideal_code_n10/12/14``;
-       ``benches/blocks/bias_span.sp`` (15.2-34.0 % at band 9 over the corners); the model
-       bench prints the trimmed code and its gain error. Open: the span still spreads 2.2:1
-       (the ring's own gain on its current falls at the slow hot corner).
+     - The fine current a pair against vmid steering a share of the coarse current (S3),
+       and the pump's gain code widened to 6 bits of 0.5 uA (``cells/cp.sp``: bit k of
+       2 x 2^k units, g5; the logic's gain 1..63, G0 1540; the model's 64 codes;
+       ``doc/notes/cp-six-bit-gain.md``), since the ideal code still spans 2.32:1 over the
+       corners and ratios, past the 1.94:1 that codes 16-31 held.
+     - ``osc`` bench prints ``fine_span_pct`` and ``ideal_code_n10/12/14``: in the
+       clean-clone run of bb86676 the ideal codes 22.9-53.0 over the five corners and the
+       three ratios, the loop bench's codes 30 / 53 / 37 / 32 / 23 and the cold start's trimmed codes at
+       N 14 30 / 53 / 36 / 31 / 22 (tt, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c):
+       16 or more, and 10 or more codes from the clamp at 63. The pump deck: code 32 15.88 uA
+       up and down at tt, steps of 0.494-0.498 uA, up and down within 0.05 %. Open: the span
+       still spreads 2.3:1 (the ring's own gain on its current falls at the slow hot
+       corner).
    * - P3
      - The gate filter's slow tail and the starving gates' charge at ring restarts.
      - high
@@ -296,7 +310,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        because at the hot corners it stepped the gates by the gate leakage's I R at every
        restart (the whole loop at ff_0p735v_125c missed lock by 35.28 ps with it, 7.35 ps
        without; ``doc/notes/bias-second-cut.md``); the 15 pF takes the ring's kick.
-     - Start-up deck (D4); rows ``relock``: 94-152 ns (the CI runs of 0ed4d36 and a87cedf (README)); the bias + vco ``ring_restart`` deck
+     - Start-up deck (D4): with the fine pair the ring is 0.07-0.83 % off its settled frequency at the end of START (0.0003-0.040 % before it), since the pair's vmid gate filter (20 kohm x 5 pF) is not under cal's short: open, ``signoff/pending`` row ``start_vmid_filter`` (the clean-clone run of bb86676); rows ``relock``: 28-58 ns there (94-152 ns in the CI runs of 0ed4d36 and a87cedf); the bias + vco ``ring_restart`` deck
        (``benches/lib/blockdecks.py``, not in the bench's run: ~13 minutes a corner) is
        open, and the model's exit does not take its offset.
    * - P5
@@ -345,16 +359,17 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        10.7-27.7 % of f over the corners and the trim's ideal code 11.2-30.6 (2.73:1),
        past the 1.94:1 that codes 16-31 hold.
      - high
-     - A pair, vt against the ladder's vmid tap, steering tails on the filtered vbn, built
-       and run on a copy of the cells (``doc/notes/bias-fine-pair.md``, its change in
-       ``doc/notes/bias-fine-pair.diff``): the ideal code 12.3-28.4 over four corners
-       (2.30:1), the rest the ring's own gain on its current. Its whole clean-clone run on
-       the cells with ``cal`` (c95ea24): codes 12.3-28.5 (2.32:1), the lock at
-       ss_0p665v_125c 7.50 ps, but ``bandwidth_mc_high`` 30.74 MHz at ss_0p665v_m40c with
-       this release's G0, so it is not in the cells. Open: G0 re-centred on the pair, then
-       the 6-bit code (P1) for the rest of the spread.
-     - ``osc`` bench's ``fine_span_pct`` and ``ideal_code_n10/12/14`` at each corner (the CI
-       run of 8861c03: fine span 19.5 / 10.6 / 15.4 / 18.5 / 27.7 % and ideal codes 16.3-16.8 / 27.9-30.8 / 20.6-21.3 / 17.6-17.8 / 11.2-11.7 at tt, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c); ``signoff/pending`` row ``fine_span_spread``.
+     - In the cells: a pair, vt against the ladder's vmid tap, steering tails on the
+       filtered vbn (``cells/bias.sp``, ``doc/notes/bias-fine-pair.md``), with G0 re-centred
+       (770 at a 1.0 uA code; a whole run with 830 put ``bandwidth_mc_high`` at 30.74 MHz,
+       c95ea24); the spread it leaves (2.32:1, the ring's own gain on its current) taken by
+       P1's 6-bit code. Open: the bandwidth_mc rows do not draw the fine gain's spread over
+       the bias seeds (``signoff/pending``, ``fine_span_spread``).
+     - ``osc`` bench's ``fine_span_pct`` and ``ideal_code_n10/12/14`` at each corner: in the
+       clean-clone run of bb86676 fine span 19.8 / 11.3 / 16.2 / 18.9 / 26.5 % and ideal codes (6-bit) 29.7-30.2 / 46.8-53.0 / 36.1-36.8 / 31.3-32.1 / 22.9-23.0 at tt,
+       ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c (2.32:1); the lock at
+       ss_0p665v_125c 7.01 ps (9.73 without the pair), the damping fit at
+       ff_0p735v_m40c -9.55 %; ``signoff/pending`` row ``fine_span_spread``.
    * - S4
      - Drift's supply terms: the coarse copy +2.8 % for +10 % of vdd (OTA2's loads at
        unequal Vds), the fine current +27 % with vt at vdd/2, the ring's own ~+2.3 %.
@@ -409,7 +424,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        80 ps under 8 ps from comparison 16 at every corner and N (7.62 ps) but takes cold
        start at tt to 3.08 us, so C1 waits for the calibration cut
        (``doc/notes/cp-up-down-match.md``).
-     - ``loop`` bench at five corners (the clean-clone run of 8861c03: phase_error_ps 6.654 tt, 9.727 ss_0p665v_125c, 6.454 ss_0p665v_m40c, 6.638 ff_0p735v_125c, 5.004 ff_0p735v_m40c; 10.199 at ss_0p665v_125c in the run of daa747e): ``lock_corners`` met at five corners, with 0.27 ps to spare at ss_0p665v_125c. The up and down currents matched in the loop's own timing and C1 re-sized are not built.
+     - ``loop`` bench at five corners (the clean-clone run of bb86676, the fine pair, the 6-bit code and the loop deck in 1 ps steps: phase_error_ps 8.613 tt, 7.008 ss_0p665v_125c, 7.870 ss_0p665v_m40c, 7.800 ff_0p735v_125c, 6.356 ff_0p735v_m40c; that of 8861c03: 6.654, 9.727, 6.454, 6.638, 5.004; 10.199 at ss_0p665v_125c in the run of daa747e): ``lock_corners`` met at five corners, with 1.39 ps to spare at tt. The up and down currents matched in the loop's own timing and C1 re-sized are not built.
    * - S11
      - A clean-clone CI of 0ab7c17 took 138 minutes (spec 80, faults 57: the held-charge
        faults reran the whole model bench at every corner).
@@ -421,4 +436,4 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        bias's vtok cone, in parallel, each by plain Newton from the nominal operating point;
        the noise decks in parallel; the pump seeds' RC-driven pins first
        (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder, which no corner or drift condition needed in the run of 8861c03.
-     - CI's own times: the clean-clone run of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
+     - CI's own times: the clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.

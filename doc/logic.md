@@ -285,37 +285,34 @@ that case judges the drop and the recovery instead.
 
 ## Figures
 
-With the 6-bit gain code (G0 1540, codes 1..63): `signoff sim signoff/elaqon.toml logic`
-(the bench's whole run, 80 cases, 163 s) on a scratch copy of the project whose parameter
-files carried 64 pump codes, code c taking the measured current of the 32-code files'
-code c/2 (interpolated, the last step extended to code 63: the same current at twice the
-code), with the model accepting codes 0..63; the files of `tests/cases/` still hold 32
-codes until they are generated again from the transistor runs. `failures = 1`,
-`false_locks = 0`. The miss is `trim_n4_n12` at ss_0p665v_125c: the counts read 249 and
-279 against settled counts of 249.41 and 278.93, so D = 30 against 29.52, and the code
-51 (1540/30 = 51.3) lies 1.17 codes below the ideal 52.17, past the case's one code. The
-logic's arithmetic is exact there (G0 770 on the same counts gives 26 against 26.08, a
-pass); what fails is a bar of one code with the LSB halved, where one count of D moves
-the code by 1540/30^2 = 1.7 codes (Gain trim, above). It stays in, listed, until the trim
-is judged against the count's resolution or W grows. `start_rising_ring_n3` passed
-(stretch 2.6, START 285 cycles against 218, band 9 as with the corner's start-up). The
-trims read ideal codes 29.9-30.7 (tt), 51.9-56.4 (ss_0p665v_125c) and 20.8-21.8
-(ff_0p735v_m40c); band_end_fastest at ss_0p665v_125c clamped at 63 and locked. The same
-bench on the 5-bit RTL (G0 770) and the 32-code files: 80 cases, `failures = 0`,
-`false_locks = 0`, the same bands and locked vt, codes 10-29, phase errors within 0.13 ps
-of those below.
+With the 6-bit gain code (G0 1540, codes 1..63): the logic bench of the clean-clone CI
+run of c802617 (`python3 benches/logic.py` as signoff runs it; 80 cases, 294 s) on the
+parameter files of `tests/cases/` generated from the cells with the fine pair and the
+6-bit pump (commit 9b7e65f, `tests/cases/README.md`): `failures = 0`, `false_locks = 0`;
+the same bench run by hand on that tree before (`signoff sim signoff/elaqon.toml logic`)
+printed the same case lines. The trims read ideal codes 29.0-30.0 (tt), 47.0-53.1
+(ss_0p665v_125c) and 22.3-22.4 (ff_0p735v_m40c) and trimmed codes within 0.99 of them;
+`start_rising_ring_n3` passed (stretch 2.0, START 285 cycles against 218, band 8 as with
+the corner's start-up). The trim case's bar is 1.0 uA of pump current, as with the 5-bit
+code: two of the 6-bit code's 0.5 uA codes, since one count of D moves the code by G0/D^2
+(1540/30^2 = 1.7 codes at ss_0p665v_125c, where D is ~30). On a scratch copy whose files
+carried the 5-bit files' currents at twice the code (before the files were generated
+again) a bar of one code failed there (`trim_n4_n12`: D 30 against 29.52, the code 51
+against the ideal 52.17). The phase error at the end is the model's worst pump seed's
+static offset: up 13.9 % below down at tt (seed 27 of the 6-bit cell's draw,
+`doc/notes/cp-six-bit-gain.md`), +5.9 % (up above down) in the 5-bit files.
 
 | corner | N | band | gain | locked vt (V) | phase error at the end (ps) | phase within 10 ps (us from enable) | lock flag (us) |
 |---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 10 | 18 | 31 | 0.342 | -3.38 | 2.73 | 3.40 |
-| tt_0p70v_25c | 12 | 13 | 30 | 0.333 | -3.44 | 2.78 | 3.46 |
-| tt_0p70v_25c | 14 | 10 | 30 | 0.359 | -3.43 | 2.61 | 3.32 |
-| ss_0p665v_125c | 10 | 9 | 51 | 0.307 | -2.26 | 2.91 | 3.50 |
-| ss_0p665v_125c | 12 | 6 | 51 | 0.349 | -2.23 | 2.71 | 3.34 |
-| ss_0p665v_125c | 14 | 3 | 57 | 0.347 | -2.31 | 2.67 | 3.29 |
-| ff_0p735v_m40c | 10 | 31 | 21 | 0.335 | -4.53 | 2.71 | 3.45 |
-| ff_0p735v_m40c | 12 | 25 | 21 | 0.359 | -4.53 | 2.65 | 3.39 |
-| ff_0p735v_m40c | 14 | 20 | 22 | 0.369 | -4.42 | 2.51 | 3.24 |
+| tt_0p70v_25c | 10 | 16 | 30 | 0.338 | +2.98 | 2.82 | 3.53 |
+| tt_0p70v_25c | 12 | 12 | 29 | 0.359 | +2.93 | 2.69 | 3.37 |
+| tt_0p70v_25c | 14 | 8 | 30 | 0.337 | +2.98 | 2.70 | 3.41 |
+| ss_0p665v_125c | 10 | 8 | 48 | 0.299 | +5.83 | 2.85 | 3.49 |
+| ss_0p665v_125c | 12 | 5 | 50 | 0.329 | +5.81 | 2.63 | 3.28 |
+| ss_0p665v_125c | 14 | 2 | 53 | 0.330 | +5.78 | 2.61 | 3.27 |
+| ff_0p735v_m40c | 10 | 28 | 23 | 0.357 | +1.65 | 2.48 | 3.23 |
+| ff_0p735v_m40c | 12 | 21 | 22 | 0.355 | +1.54 | 2.49 | 3.24 |
+| ff_0p735v_m40c | 14 | 17 | 22 | 0.379 | +1.54 | 2.48 | 3.22 |
 
 ### With the 5-bit code
 

@@ -121,11 +121,44 @@ vmid): dcount 52 / 50 / 52 at N 10 / 12 / 14, so G0 1540 gives codes 30 / 31 / 3
 peaking. With G0 left at 770 the codes would be 15 and the bandwidth 10.4-11.8 MHz: the
 cell and the logic's G0 1540 go together.
 
+## In the whole runs
+
+The trim case of the logic bench (`tests/logic/cases.py`, `trim_n4_n10/12/14`) judged the
+trimmed code within one code of G0/D_ideal. With the LSB halved, one code is half the
+current it was, while the trim's resolution is still one count of D: at ss_0p665v_125c D
+is ~30 counts and one count moves the code by G0/D^2 = 1540/30^2 = 1.7 codes. On a
+scratch copy whose parameter files carried the 5-bit files' currents at twice the code,
+`trim_n4_n12` failed there (D 30 against 29.52: code 51 against the ideal 52.17; the
+5-bit logic on the same counts read 26 against 26.08). The case's bar is now stated in
+current, 1.0 uA, as it was with the 5-bit code (two codes of 0.5 uA); on the parameter
+files generated from these cells (`tests/cases/`, 9b7e65f) every trim lies within 0.99
+codes of its ideal.
+
+**Failure: the model bench at ss_0p665v_m40c** (the clean-clone CI run of c802617): the
+pump pair's deck for seed 11 (one of the two worst seeds of the screen) found no
+operating point from the nominal point's `.nodeset` ("Transient op failed, timestep too
+small; trouble with node iref", at 5, 2 and 1 ps steps), so the bench stopped and six
+rows had no figure there. Scratch copies of that deck: with `.option noopiter` it solved
+(125 s; pair charge +0.1187 fC), with 10 Gohm shunts +0.1118 fC, with 1 Gohm +0.0495 fC
+(the shunts carry charge out of the pump's own nodes). **Fix** (bb86676): where a seed's
+pair deck fails at its operating point it runs again with gmin stepping first
+(noopiter), whose solution carries no added conductance, before a smaller step.
+
+**The worst seed's sign.** The 6-bit cell's draw puts its worst pump seed at up below
+down at every corner (mismatch_worst -13.9 % tt, -11.9 % ss_0p665v_125c, -14.9 %
+ss_0p665v_m40c, -11.0 % ff_0p735v_125c, -14.7 % ff_0p735v_m40c, the model benches of the
+clean-clone run of bb86676), where the 5-bit cell's worst seed had up above down (+5.9 to
++7.9 %, the run of a0864ba). The model's relock and cold start run with that seed's pump:
+its static offset now lies on the other side of the exit's first-edge error, and
+relock_ns fell from 102-124 ns (the run of a0864ba) to 28-58 ns at the five corners (the
+run of bb86676), with the peak error the same (191.3 ps at tt). The rows are
+met either way; the static offset of that seed in the model is ~6 ps (5.8 ps at
+ss_0p665v_125c's cold starts in the logic bench).
+
 ## Open
 
-- `tests/cases/*.json` hold 32 codes and fail `CornerParams` validation (64 needed), so
-  the logic bench cannot load them. They must be regenerated from the transistor decks at
-  their three corners, with this cell and the logic's G0 1540.
-- Corners other than tt are not run here. The pump deck's both-off check is 2 % of code 1
-  (10 nA now, 20 nA before), and OTA B's margin at ff_0p735v_125c and at the window's top
-  are the ones to watch.
+- The cp block benches (`benches/blocks/cp.sp`, `cp_release.sp`) were run at tt only;
+  the model bench's pump deck runs at every corner in CI. The pump deck's both-off check
+  is 2 % of code 1 (10 nA now, 20 nA before); the both-off current of the 5-bit cell's
+  pump decks in the run of a0864ba was at most 0.13 nA (ff_0p735v_125c). OTA B's margin at
+  ff_0p735v_125c and at the window's top is not measured apart.
