@@ -138,7 +138,9 @@ Notes on the table:
 Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from the same start
 at tt, redrawn by `benches/loop.py --replot` from the loop bench's folder of the CI run,
 its title names the run), `doc/plots/phase_noise.png` (phase noise by source at tt, the
-model bench of the CI run, named in its title) and `doc/plots/tuning_curves.png` (TUNING).
+model bench of the CI run, named in its title) and `doc/plots/tuning_curves.png` (the bands at tt and each corner's band edges, `make plots` on the
+cells of bb86676, the osc bench at each corner without its drift case; its range and overlap
+figures are the table's to their printed digits).
 
 ## Use
 
