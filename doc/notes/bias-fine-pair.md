@@ -206,3 +206,28 @@ tt_0p70v_25c / ss_0p665v_125c / ss_0p665v_m40c / ff_0p735v_125c / ff_0p735v_m40c
 
 The ideal code's spread over the five corners and three ratios is 26.48 / 11.43 = 2.32:1,
 so the code went to 6 bits (`doc/notes/cp-six-bit-gain.md`).
+
+## The start: the vmid gate's filter (open; the fix is a candidate)
+
+**Failure.** In the clean-clone CI run of bb86676 the start-up and re-enable decks put the
+ring 0.43 / 0.83 / 0.21 / 0.40 / 0.07 % off its settled frequency at the end of START
+(tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_125c, ff_0p735v_m40c;
+`startup_err_pct`), against 0.0003-0.040 % before the pair and the aim of 0.05 %; within
+0.05 % only 700 ns after en at tt, within 0.0035 % when cal's short opens.
+
+**Cause.** The ladder is powered with en, and the pair's vmid gate t35f follows its tap
+t35 through Rmg 20 kohm x Cmg 5 pF (0.1 us), which cal's short does not cover: at the end
+of START (436 ns) t35f still lies ~1.3 % (~4.5 mV) under the tap.
+
+**Fix, a candidate** (commit 9680126, not in this release's cells): a short across Rmg on
+sh/shb, as across the coarse filters, in `cells/bias.sp` after Cmg:
+
+    Nsh5 t35 sh t35f vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}
+    Nsh6 t35 shb t35f vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,vt_sigma,1)}
+
+With cal low the switch sees no voltage across it, and Rmg with Cmg filters the ladder's
+noise as before. Its clean-clone CI run (started 19:41 UTC) had not ended when this was
+written; its model benches read at the end of START +0.0026 % (tt), +0.0557 %
+(ss_0p665v_125c), +0.0043 % (ff_0p735v_125c), +0.0032 % (ff_0p735v_m40c), and cold start
+2.700 / 2.848 / 2.682 / 2.626 us at those corners. It goes in with a whole run that ends,
+with tests/cases generated again from its cells.
