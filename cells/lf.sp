@@ -30,7 +30,7 @@
 .subckt lf cp vt hold force vf vdd vss
 
 * ---- filter: ideal R and C (the kit has none), spread by rspread / cspread
-R1  vt  vc1 {12.6k*rspread}       $ zero of the third-order loop; 12.6 k with the 1.0 uA pump LSB (doc/notes/loop-sizing.md)
+R1  vt  vc1 {12.6k*rspread}       $ zero of the third-order loop; 12.6 k sized with the loop at 1.0 uA a code, kept with the 6-bit code of 0.5 uA and G0 doubled: the same currents (doc/notes/loop-sizing.md, doc/notes/cp-six-bit-gain.md)
 C1  vc1 vss {8p*cspread}          $ integrating capacitor, the held charge in standby
 C2  vt  vss {270f*cspread}        $ ripple capacitor, ~C1/30
 

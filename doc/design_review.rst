@@ -4,7 +4,7 @@ Elaqon design review
 The project's one review file. It holds every finding of the architecture's reviews
 (the requirement's design review, ``design-review.md``: the first round R1-R14, the second
 round's cases 1 and 2 and N1-N5, the third round's D1-D4 and D11 and the changed plan's P1,
-P3 and P5, the fourth round's S1-S11; D5-D10, P2 and P4 come with the output, exit and logic work), each with the failing case, its severity, the fix built
+P3 and P5, the fourth round's S1-S11, the fifth round's T1-T4; D5-D10, P2 and P4 come with the output, exit and logic work), each with the failing case, its severity, the fix built
 or the reason there is none, and the test or run that covers it. Severity: *high* breaks a
 row of the specification or the loop's lock; *medium* eats a row's margin or breaks a mode
 (standby, recovery, a ratio); *low* costs time or clarity only.
@@ -437,3 +437,39 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        the noise decks in parallel; the pump seeds' RC-driven pins first
        (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder, which no corner or drift condition needed in the run of 8861c03.
      - CI's own times: the clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
+   * - T1
+     - The trim divides out the fine gain averaged over the window, but the local gain at
+       the top of the window is about half of it: a drift at a held band carries the locked
+       loop to 8-13 MHz near the high trip (1.75 dB of peaking at ff_0p735v_m40c), and no
+       row judges the loop away from the cold start's lock point.
+     - high
+     - Not built. The figures (the model bench's bandwidth, peaking and relock at each
+       corner's trips less three sigma) come with the exits' work; the fix (a slow path
+       re-centring vt on vmid through the coarse current, or the fine gain within +-20 % of
+       the trim's average) with the drift rows' fourth attempt.
+     - ``signoff/pending`` row ``loop_gain_at_window_edges`` (the review's model runs on
+       the parameter files of ``tests/cases``; no run of this repository yet).
+   * - T2
+     - Relock near the high trip passes 200 ns (204 ns at tt 5 mV under it, 246 ns at
+       ss_0p665v_125c): the same cause as T1.
+     - high
+     - As T1.
+     - ``signoff/pending`` row ``loop_gain_at_window_edges``.
+   * - T3
+     - The repository kept a patch's leftovers (``cells/bias.sp.orig``), a candidate as a
+       686-line diff among the notes, notes of 2,100-3,000 words, and ``cells/lf.sp``'s R1
+       comment naming the 1.0 uA LSB.
+     - low
+     - ``cells/bias.sp.orig`` removed; R1's comment follows the 6-bit code. The diff and the
+       long notes go with the release's style pass.
+     - ``signoff/pending`` row ``notes_and_candidate_diff``; ``tests/test_cells.py``.
+   * - T4
+     - The lock row is judged at N 14 from one start sign: the whole loop at N 10 at
+       ss_0p665v_125c reads 11.70 ps, and at ff_0p735v_m40c from the opposite sign
+       10.28 ps; the model tracks both within 0.4 ps.
+     - high
+     - Not built: the pump pair's charge flat over the window, C1 re-sized after the
+       calibration cut (S10), the loop bench's model lock error at each N from both signs,
+       and a recorded make target of the whole deck at the worse sign and ratio.
+     - ``signoff/pending`` row ``lock_at_each_ratio_and_sign`` (the review's decks on
+       copies; no run of this repository yet).
