@@ -1014,30 +1014,53 @@ async def case_standby_sweep(b: Bench):
 
 @scenario("case_reset_x")
 async def case_reset_x(b: Bench):
-    """From power-up: reset held with refck running and fb idle, every output known; after
-    release, every output known at every period of 300, and every register read known."""
+    """The Icarus reset test. The logic bench runs it as its first simulation, alone, from
+    power-up: reset applied with refck running and fb idle; from 1 ps after reset is
+    applied, every output pin (the pins, lock, lol, fail and rdata) is checked at each
+    change of any of them and 1 ps after each reference edge, through the reset, its
+    release and 300 periods of a start, and every register is read: any X or Z fails."""
+    from cocotb.triggers import Edge, Timer
+    import cocotb
     v = Verdicts()
     c = v.case("reset_no_unknown_outputs")
     b.new_plant(plant=IdealRing(b.T, lambda pins: b.T))
     b.new_trace()
     b.slip_of = None
-    b.dut.rst_n.value = 0
-    await b.idle(1)
-    v.req(c, not unknown_outputs(b), f"unknown under reset: {unknown_outputs(b)}")
-    await b.idle(3)
-    b.dut.rst_n.value = 1
     bad = set()
+    checks = [0]
+
+    def look(tag=""):
+        checks[0] += 1
+        for n in unknown_outputs(b):
+            bad.add(n + tag)
+
+    async def watch(sig):
+        while True:
+            await Edge(sig)
+            look()
+
+    b.dut.rst_n.value = 0
+    await Timer(1, unit="ps")                # an asynchronous reset acts at once
+    look("@reset")
+    tasks = [cocotb.start_soon(watch(b.dut.pinvec)), cocotb.start_soon(watch(b.dut.rdata))]
+    for _ in range(4):
+        await b.idle(1)
+        look("@reset")
+    b.dut.rst_n.value = 1
     for _ in range(6):
         await b.idle(1)
-        bad |= set(unknown_outputs(b))
+        look()
     b.set_ctrl(enable=1)
     for _ in range(300):
         await b.cycle()
-        bad |= set(unknown_outputs(b))
+        look()
     for a in range(4):
         b._rd_addr = a
         await b.cycle()
         if not b.dut.rdata.value.is_resolvable:
             bad.add(f"rdata@{a}")
-    v.req(c, not bad, f"unknown after reset: {sorted(bad)}")
+    for t in tasks:
+        t.cancel()
+    c["checks"] = checks[0]
+    v.req(c, not bad, f"unknown outputs after reset was applied: {sorted(bad)}")
     return {"cases": v.cases, "false_locks": 0}
