@@ -10,8 +10,10 @@
 // START   en, ring on at code 16 (or the override), vt forced to vmid; START_WAIT cycles,
 //         then windows of W_START until two counts agree within one (N3); START_MAX windows
 //         without that are a failed try, and START counts again.
-// BAND    divider disarmed, then ratio and override applied (s0/s1 move only while
-//         disarmed); five trials of W_SRCH at vmid (bandsearch), or the override code.
+// BAND    ring running, divider disarmed, then ratio and override applied (s0/s1 move
+//         only while disarmed) through bandsearch's init, which also takes the override
+//         code before any count is read (D8); five trials of W_SRCH at vmid
+//         (bandsearch), or the override code.
 //         The first trial (code 16, vmid) is START's last count when W_START = W_SRCH and
 //         the ratio did not change since: the same measurement, not made twice.
 // TRIM    vt forced to vlo, GUARD cycles, a window of W_TRIM; the same at vhi (N4).
@@ -181,9 +183,12 @@ module seq #(
         end
     endtask
 
-    // the first steps of BAND: loop opened, divider disarmed, force at vmid
+    // the first steps of BAND: loop opened, divider disarmed, force at vmid, the ring
+    // running (every path into BAND: a write taken while ACQUIRE has the ring stopped
+    // must not leave it stopped, D8)
     task automatic to_band();
         state    <= S_BAND;
+        ring_en  <= 1'b1;
         ph       <= P_A;
         cyc      <= '0;
         cv       <= 1'b0;
@@ -404,7 +409,9 @@ module seq #(
                                 band         <= ovr_en_sh ? ovr_code_sh : 5'd16;
                                 reuse        <= 1'b0;
                                 if (ovr_en_sh) begin
-                                    ph <= P_C;
+                                    // bandsearch takes the init (and the override code)
+                                    // at the next edge: P_C reads its code after that
+                                    ph <= P_B;
                                 end else if (reuse && ratio_sh == ratio_act && !ovr_en_sh) begin
                                     // START's last window was this trial: band 16, vmid, W_SRCH
                                     ph <= P_D;
@@ -420,7 +427,7 @@ module seq #(
                                 bs_trial_done <= 1'b1;
                                 ph            <= P_B;
                             end
-                            P_B: begin                    // bandsearch takes the trial
+                            P_B: begin                    // bandsearch takes the trial or the init
                                 ph <= P_C;
                             end
                             default: begin                // P_C: next trial, or the trim

@@ -674,6 +674,143 @@ async def case_writes(b: Bench):
     return {"cases": v.cases, "false_locks": slip_count(b)}
 
 
+@scenario("case_override_pm1")
+async def case_override_pm1(b: Bench):
+    """A band override to the found band - 1 and + 1, written while locked (D8): the trim
+    must count the override band itself (bandsearch's init takes the code before any count
+    is read), and its code must be round(G0/D) of its own counts and within the trim's
+    tolerance of G0/D from that band's curves. Where the target lies inside that band's
+    window (vlo..vhi, 5 mV in from each end) the loop must lock in it; where it lies more
+    than 5 mV outside, PLACE must flag sat and lock must not rise; between, either."""
+    v = Verdicts()
+    fl = 0
+    n = 14
+    await enable(b, n)
+    trim_band_watch(b)
+    ok = await to_lock(b)
+    await b.run(50)
+    f0 = b.tr["band"][-1]
+    curves = BandCurves(b.p)
+    p = b.p
+    G0 = rparam(b, "G0")
+    for dlt, tag in ((-1, "m1"), (1, "p1")):
+        band = f0 + dlt
+        c = v.case(f"override_found_{tag}", found=f0, override=band)
+        v.req(c, ok, "no lock before the override")
+        if not 0 <= band <= 31:
+            v.req(c, False, "the found band has no neighbour there")
+            continue
+        ftgt = n * p.fref
+        inside = float(curves(band, p.vlo + 5e-3)) <= ftgt <= float(curves(band, p.vhi - 5e-3))
+        outside = not (float(curves(band, p.vlo - 5e-3)) <= ftgt <= float(curves(band, p.vhi + 5e-3)))
+        c["target_vt"] = round(curves.vt_for(band, ftgt), 4)
+        c["reachable"] = "yes" if inside else ("no" if outside else "edge")
+        b.trim_band = None
+        b.write(A_BAND, 0x80 | band)
+        i1 = b.k
+        if inside:
+            got = await relock(b)
+            await b.run(100)
+        else:
+            got = await b.run_until(lambda bb: bb.tr["lock"][-1] == 1 or bb.tr["fail"][-1] == 1
+                                    or bb.hier("u_seq.sat") == 1, LOCK_LIMIT)
+            await b.run(20)
+        tr = b.tr
+        lo, hi = b.hier("u_gaintrim.count_lo"), b.hier("u_gaintrim.count_hi")
+        elo, ehi, g_ideal = expected_counts(b, band, n)
+        d = hi - lo
+        g_rule = min(63, max(1, (2 * G0 + d) // (2 * d))) if d > 0 else None
+        g = b.hier("u_gaintrim.gain")
+        c.update(trim_band=b.trim_band, count_lo=lo, count_hi=hi, expect_lo=round(elo, 2),
+                 expect_hi=round(ehi, 2), gain=g, gain_rule=g_rule, gain_ideal=round(g_ideal, 2))
+        v.req(c, b.trim_band == band, f"the trim counted band {b.trim_band}, not {band}")
+        v.req(c, abs(lo - elo) <= 1.5 and abs(hi - ehi) <= 1.5,
+              "a trim count is not the override band's settled count within one")
+        v.req(c, g == g_rule, f"gain {g}, not round(G0/D) = {g_rule}")
+        v.req(c, abs(g - g_ideal) <= TRIM_TOL_CODES or (g_ideal > 63 and g == 63),
+              "gain code more than 1.0 uA off the override band's ideal")
+        v.req(c, not any(tr["lol"][i1:]), "lol set by an override write")
+        if inside:
+            v.req(c, got, "no lock in the override band")
+            check_locked(v, c, b, n, i1)
+            v.req(c, tr["band"][-1] == band, f"locked in band {tr['band'][-1]}, not {band}")
+        elif outside:
+            v.req(c, b.hier("u_seq.sat") == 1, "an unreachable override not flagged sat")
+            v.req(c, not any(tr["lock"][i1 + 2:]), "lock rose on an unreachable override")
+        fl += slip_count(b, i1)
+        # back to the search for the next one
+        b.write(A_BAND, 0x00)
+        await b.run(4)
+        if not inside:
+            b.set_ctrl(enable=0)
+            await b.run(20)
+            b.set_ctrl(enable=1)
+        await relock(b)
+        await b.run(20)
+    return {"cases": v.cases, "false_locks": fl}
+
+
+@scenario("case_writes_acquire")
+async def case_writes_acquire(b: Bench):
+    """A ratio write (N 14 to 12) and an override write (to the band found) taken by the
+    sequencer at ACQUIRE's cycles 0, 1 and 2 (D8), where the ring is stopped for the
+    restart: every path into BAND runs the ring, so BAND's counts see it, the new
+    calibration ends in lock at the new ratio (or in the override band), no fail, no lol."""
+    v = Verdicts()
+    fl = 0
+    await enable(b, 14)
+    await to_lock(b)
+    found = b.tr["band"][-1]
+    for kind in ("ratio", "override"):
+        for cyc in (0, 1, 2):
+            await enable(b, 14)
+            gpl = rparam(b, "GUARD_PL")
+            # the last period of PLACE: the sequencer enters ACQUIRE at the next edge
+            # (read through the hierarchy, 1 ps after the edge that starts that period)
+            reached = await b.run_until(
+                lambda bb: (bb.hier("u_seq.state") == S["PLACE"] and bb.hier("u_seq.ph") == 8
+                            and bb.hier("u_seq.cyc") >= gpl - 1
+                            and bb.hier("u_gaintrim.ready") == 1
+                            and bb.hier("u_gaintrim.bad") == 0), LOCK_LIMIT)
+            i_acq = b.k + 1                   # the trace's first period in ACQUIRE
+            # a write queued now is on the port through this period, taken by the
+            # registers at the edge that enters ACQUIRE, and acted on by the sequencer at
+            # the edge after it: ACQUIRE's cycle 0 (divider armed, ring stopped); cycle 1
+            # restarts the ring; cycle 2 runs it
+            await b.run(cyc)
+            if kind == "ratio":
+                b.set_ctrl(ratio=RATIO_OF_N[12])
+                n = 12
+            else:
+                b.write(A_BAND, 0x80 | found)
+                n = 14
+            await b.run(3)
+            i_seen = b.k - 1
+            ok = await to_lock(b)
+            await b.run(50)
+            tr = b.tr
+            c = v.case(f"{kind}_write_acquire_cycle_{cyc}",
+                       state_acted_in=STATES[tr["state"][i_acq + cyc]],
+                       ring_en_when_acted=tr["ring_en"][i_acq + cyc])
+            v.req(c, reached, "ACQUIRE not reached")
+            v.req(c, S["BAND"] in tr["state"][i_acq:], "no fresh calibration after the write")
+            v.req(c, tr["state"][i_acq] == S["ACQUIRE"], "the write was not taken in ACQUIRE")
+            i_band = first(tr["state"], lambda x: x == S["BAND"], i_acq)
+            if i_band is not None:
+                stopped = [i for i in range(i_band + 1, b.k)
+                           if tr["state"][i] in (S["BAND"], S["TRIM"], S["PLACE"]) and not tr["ring_en"][i]]
+                c["stopped_periods_in_calibration"] = len(stopped)
+                v.req(c, not stopped, f"ring stopped for {len(stopped)} periods of BAND to PLACE")
+            v.req(c, ok, "no lock after the write")
+            check_locked(v, c, b, n, i_seen)
+            v.req(c, tr["ratio"][-1] == RATIO_OF_N[n], "ratio not applied")
+            if kind == "override":
+                v.req(c, tr["band"][-1] == found, "not locked in the override band")
+            v.req(c, not any(tr["fail"]) and not any(tr["lol"][i_acq:]), "fail or lol set")
+            fl += slip_count(b)
+    return {"cases": v.cases, "false_locks": fl}
+
+
 @scenario("case_writes_every_state")
 async def case_writes_every_state(b: Bench):
     """A ratio write (N 14 to N 12) in each state of a cold start, and in STANDBY: lock at
