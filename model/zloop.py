@@ -194,7 +194,10 @@ class Plant:
                 raise ValueError("inject: drop_fb is 0 (off) or k >= 2")
             self.faults[k] = v
 
-    def step(self, pins: Pins, ref: bool = True) -> CycleOut:
+    def step(self, pins: Pins, ref: bool = True, late: dict | None = None) -> CycleOut:
+        """One reference period with `pins` from T_PIN after its rising edge; `late`, if
+        given, names pins (pump_en, pfd_rst, hold) that the logic launches from the
+        falling reference edge, with the values they take T_PIN after it."""
         t0 = self._t
         t1 = t0 + self.T
         self._cmp = None
@@ -205,7 +208,17 @@ class Plant:
         self._apply(pins, t0 + self.T_PIN)
         self._run(t0 + self.T_PIN, t0 + 0.5 * self.T)
         self._vt_mid = self.vt
-        self._run(t0 + 0.5 * self.T, t1)
+        if late:
+            tl = t0 + 0.5 * self.T + self.T_PIN
+            self._run(t0 + 0.5 * self.T, tl)
+            if any(getattr(self.pins, k) != v for k, v in late.items()):
+                new = copy.copy(self.pins)
+                for k, v in late.items():
+                    setattr(new, k, int(v))
+                self._apply(new, tl)
+            self._run(tl, t1)
+        else:
+            self._run(t0 + 0.5 * self.T, t1)
         self._t = t1
         cmp = self._cmp
         p = self.p

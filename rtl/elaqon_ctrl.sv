@@ -6,7 +6,8 @@
 // flags lock, lol and fail.  Clocked by refck; freqcnt's counter and refmon run on fb.
 // rst_n is asynchronous, active low, and released in step with each clock by two flops.
 // refmon's `lost` reaches hold, the pump, pfd_rst, out_en, lock and lol through gates
-// here, so it acts while refck is stopped (R10); the sequencer's pins are all flops.
+// here, so it acts while refck is stopped (R10); the sequencer's pins are all flops, and
+// pump_en, pfd_rst and hold pass one more flop on the falling refck edge.
 module elaqon_ctrl #(
     parameter int CW        = 12,         // fb counter width
     parameter int W_START   = 64,         // START window: two agree within one, ~2 % (N3)
@@ -173,12 +174,30 @@ module elaqon_ctrl #(
         .enable(enable), .standby(standby), .ratio(ratio_sh), .ovr_en(ovr_en),
         .ovr_code(ovr_code), .lol(lol_reg));
 
+    // ---- the pump's pins, launched from the falling refck edge --------------------------
+    // pump_en, pfd_rst and hold change half a period after the sequencer decides, away
+    // from the comparison at the rising edge: a standby entry never cuts a comparison's
+    // pump pulse, and an exit releases them before the first comparison (the ring
+    // restarts at the rising edge, its first fb edge a period later)
+    logic n_pump_en, n_pfd_rst, n_hold;
+    always_ff @(negedge refck or negedge rst_r_n) begin
+        if (!rst_r_n) begin
+            n_pump_en <= 1'b0;
+            n_pfd_rst <= 1'b1;
+            n_hold    <= 1'b0;
+        end else begin
+            n_pump_en <= s_pump_en;
+            n_pfd_rst <= s_pfd_rst;
+            n_hold    <= s_hold;
+        end
+    end
+
     // ---- refmon's action, without a refck edge (R10) --------------------------------
     logic held;                               // the loop is closed and the reference is lost
     assign held    = lost & mon_en;
-    assign hold    = s_hold | held;
-    assign pump_en = s_pump_en & ~held;
-    assign pfd_rst = s_pfd_rst | held;
+    assign hold    = n_hold | held;
+    assign pump_en = n_pump_en & ~held;
+    assign pfd_rst = n_pfd_rst | held;
     assign out_en  = s_out_en & ~lost;
     assign lock    = ld_lock & ~lost;
     assign lol     = lol_reg | held;

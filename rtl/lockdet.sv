@@ -1,6 +1,7 @@
 // lockdet: the lock flag, from near, exact fb counts and vtok (R8, N5).
 //
-// near and vtok are captured on the falling refck edge (R7).  Lock is qualified by
+// near is captured on the falling refck edge (R7); vtok, from an asynchronous comparator,
+// passes two flops on that edge.  Lock is qualified by
 // NEAR_PRE reference cycles of near and vtok, followed at once by a window of W_LOCK
 // cycles, with near and vtok still high in each, that counts exactly W_LOCK fb edges.
 // The unbroken run of NEAR_PRE + W_LOCK cycles of near is what rejects a slowly slipping
@@ -28,7 +29,8 @@ module lockdet #(
     localparam int QW = $clog2(NEAR_PRE + W_LOCK + 1);
     localparam int WW = $clog2(W_LOCK);
 
-    logic          near_n, vtok_n;        // captured on the falling edge
+    logic          near_n, vtok_n;        // captured on the falling edge (vtok: two flops)
+    logic          vtok_m;                // vtok's first flop: the comparator is asynchronous
     logic [QW-1:0] q;                     // cycles of near and vtok in a row, unlocked
     logic [WW-1:0] wc;                    // cycle in the window, locked
     logic          miss;                  // the last cycle had no near, locked
@@ -40,10 +42,12 @@ module lockdet #(
     always_ff @(negedge refck or negedge rst_n) begin
         if (!rst_n) begin
             near_n <= 1'b0;
+            vtok_m <= 1'b0;
             vtok_n <= 1'b0;
         end else begin
             near_n <= near;
-            vtok_n <= vtok;
+            vtok_m <= vtok;
+            vtok_n <= vtok_m;
         end
     end
 

@@ -28,8 +28,9 @@
 //         A watchdog, a saturated PLACE or a trim that moved nothing is a failed try:
 //         back to BAND, and after TRIES tries `fail` (R9).
 // STANDBY entry (standby, disable, fail or a lost reference): out_en low; after OUT_WAIT
-//         cycles pump off, pfd_rst and hold together; a cycle later ring off and divider
-//         disarmed.  Codes and the held charge stay.  Exit with valid codes: divider armed
+//         cycles pump off, pfd_rst and hold together, launched from the falling refck
+//         edge (elaqon_ctrl) so that no comparison is cut; the next cycle ring off and
+//         divider disarmed.  Codes and the held charge stay.  Exit with valid codes: divider armed
 //         while the ring is stopped, then ring on at a reference edge with pfd_rst, pump
 //         and hold released together, then ACQUIRE (R5).  Without valid codes (standby
 //         during START to PLACE, or a ratio or override write) exit goes to START (R9).
@@ -136,7 +137,8 @@ module seq #(
                            E_RING  = 4'd2,   // ring off, divider disarmed
                            E_IDLE  = 4'd3,
                            E_CLR   = 4'd4,   // clearing refmon, ring stopped
-                           E_ARM   = 4'd5;   // exit: divider armed, ring still stopped
+                           E_ARM   = 4'd5,   // exit: divider armed, ring still stopped
+                           E_WAIT  = 4'd6;   // the pump's pins change at the falling edge
 
     localparam int CYW = 12;                  // cycle counter: windows, guards, watchdogs
 
@@ -553,7 +555,10 @@ module seq #(
                                 pfd_rst <= 1'b1;
                                 hold    <= 1'b1;
                                 force_vt <= 1'b0;
-                                ph      <= E_RING;
+                                ph      <= E_WAIT;
+                            end
+                            E_WAIT: begin                 // pump_en, pfd_rst, hold change at
+                                ph      <= E_RING;        // this period's falling edge
                             end
                             E_RING: begin
                                 ring_en <= 1'b0;

@@ -10,8 +10,11 @@ and a fresh plant, and writes what each one measured to results.json (contract C
 One reference period k of the plant (T = 1/fref) is simulated in picoseconds as:
     0       refck rises (not while the reference is stopped);
     1 ps    the logic's pins are read and handed to Plant.step() for this period (the
-            plant holds them from T_PIN after the edge); a queued register write is put on
-            the port, for the next rising edge;
+            plant holds them from T_PIN after the edge); pump_en, pfd_rst and hold, which
+            the logic launches from the falling refck edge, are handed over as well with
+            the values their flops will take there (the plant applies them T_PIN after the
+            falling edge); a queued register write is put on the port, for the next rising
+            edge;
     T/4     near and vtok of this period's comparison are set (the logic captures them on
             the falling edge, R7);
     T/2     refck falls;
@@ -201,6 +204,13 @@ class Bench:
     def now_pins(self) -> dict:
         return unpack(int(self.dut.pinvec.value))
 
+    def late_pins(self) -> dict:
+        """pump_en, pfd_rst and hold as the falling refck edge of this period will launch
+        them (their flops' inputs now, through refmon's gate)."""
+        v = int(self.dut.pinvec_n.value)
+        pump, rst, hold, held = v & 1, (v >> 1) & 1, (v >> 2) & 1, (v >> 3) & 1
+        return {"pump_en": pump & (1 - held), "pfd_rst": rst | held, "hold": hold | held}
+
     @property
     def state(self) -> int:
         return self.tr["state"][-1] if self.k else self.now_pins()["state"]
@@ -279,7 +289,8 @@ class Bench:
             self._w("we", 0)
             if self._rd_addr is not None:
                 self._w("addr", self._rd_addr)
-        out = self.plant.step(_pins_obj(pins), ref=self.ref)
+        late = self.late_pins() if self.ref else None
+        out = self.plant.step(_pins_obj(pins), ref=self.ref, late=late)
         # this period's fb edges, in ps after its start, with the synchroniser model
         half = T // 2
         times = []

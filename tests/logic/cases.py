@@ -392,7 +392,7 @@ class IdealRing:
         self.next_e = None
         self.faults = {"stall_pump": False, "freq_offset": 0.0, "vtok": None, "drop_fb": 0}
 
-    def step(self, pins, ref=True):
+    def step(self, pins, ref=True, late=None):    # late: the pump's pins, not used here
         t0, t1 = self.t, self.t + self.T
         per = self.period_of(pins) if (pins.en and pins.ring_en) else None
         if not pins.div_arm or per is None:
@@ -596,10 +596,16 @@ async def case_standby(b: Bench):
     i_run = first(tr["ring_en"], bool, i1)
     v.req(c, i_arm is not None and i_run is not None and i_arm < i_run,
           "divider not armed while the ring is stopped")
-    if i_run is not None:
-        v.req(c, tr["pump_en"][i_run] == 1 and tr["pfd_rst"][i_run] == 0 and tr["hold"][i_run] == 0
-              and tr["pump_en"][i_run - 1] == 0 and tr["hold"][i_run - 1] == 1,
-              "pfd_rst, pump and hold not released together with the ring")
+    if i_run is not None and i_run + 1 < b.k:
+        # the ring restarts at the rising edge of period i_run; pump_en, pfd_rst and hold
+        # are launched from its falling edge (the trace reads them at the next rising
+        # edge), together, before the first comparison
+        j = i_run + 1
+        v.req(c, tr["pump_en"][j] == 1 and tr["pfd_rst"][j] == 0 and tr["hold"][j] == 0
+              and tr["pump_en"][i_run] == 0 and tr["hold"][i_run] == 1 and tr["pfd_rst"][i_run] == 1,
+              "pfd_rst, pump and hold not released together half a period after the ring")
+        i_cmp = first(tr["phase_err"], lambda x: x is not None, i_run)
+        v.req(c, i_cmp is not None and i_cmp >= j, "a comparison before pfd_rst was released")
     # codes and charge
     after = {k: tr[k][i_run if i_run is not None else -1] for k in ("band", "gain")}
     v.req(c, after == before, f"codes changed over standby: {before} -> {after}")

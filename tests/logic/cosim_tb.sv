@@ -53,6 +53,12 @@ module cosim_tb #(
                      out_en, fsel, force_vt, hold, pfd_rst, pump_en, ring_en, div_arm,
                      ratio, gain, band, en};
 
+    // what the falling refck edge will launch on pump_en, pfd_rst and hold (their flops'
+    // inputs), and refmon's gate on them: the harness hands these to the plant for the
+    // half period after the falling edge
+    logic [3:0] pinvec_n;
+    assign pinvec_n = {u_ctrl.held, u_ctrl.s_hold, u_ctrl.s_pfd_rst, u_ctrl.s_pump_en};
+
     initial begin
         refck = 1'b0;
         fb    = 1'b0;
