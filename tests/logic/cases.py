@@ -476,41 +476,146 @@ async def case_trim_ka(b: Bench):
 
 # ---- slips and a stalled pump (R8) ----------------------------------------------------------
 
+NEAR_RUN_MIN, NEAR_RUN_MAX = 128, 384    # a slip case's near run: NEAR_PRE to NEAR_PRE + W_LOCK
+
+
+def settled(bb, n=64, span=0.5e-12):
+    """The edge moved less than `span` over the last n comparisons (a mean frequency error
+    under 4e-6): the held vt is then the locked one, and an offset injected after is the
+    slip. (The ring's frequency at a period's end carries the filter's ripple within the
+    period, so it is not the measure.)"""
+    pe = bb.tr["phase_err"][-n:]
+    return len(pe) == n and None not in pe and max(pe) - min(pe) < span
+
+
+def near_run(tr, i0):
+    """The longest run of comparisons with near high from period i0 on."""
+    return near_run_span(tr, i0)[0]
+
+
+def near_run_span(tr, i0):
+    """(length, first, last) of the longest run of near from period i0 on."""
+    best, b0, cur, c0 = 0, None, 0, None
+    for i in range(i0, len(tr["near"])):
+        if tr["near"][i]:
+            if cur == 0:
+                c0 = i
+            cur += 1
+            if cur > best:
+                best, b0 = cur, c0
+        else:
+            cur = 0
+    return best, b0, (None if b0 is None else b0 + best - 1)
+
+
+def slip_measured(b: Bench, i0: int) -> float | None:
+    """The slip the divided clock made over its longest near run from i0: the edge's
+    movement per reference period over the run, over Tref. With the pump stalled the held
+    vt relaxes (C1 and C2 share their charge once the pump's pulses stop), so the ring's
+    own offset adds to the injected one: the measured slip is what the detector saw."""
+    n, a, z = near_run_span(b.tr, i0)
+    pe = b.tr["phase_err"]
+    if n < 16 or pe[a] is None or pe[z] is None:
+        return None
+    return abs(pe[z] - pe[a]) / ((z - a) * b.T)
+
+
+async def slip_from_edge(b: Bench, x: float, n: int = 14):
+    """Lock and settle; orderly standby; the pump stalled and the ring offset by x; the
+    exit's first edge put just outside the near window on the side from which the slip
+    walks it across (a positive x makes the ring fast and moves the edge earlier each
+    period, so it starts late). The divided clock then crosses the whole window, of total
+    width w = 2 near_window, in w/(|x| Tref) periods. Returns (settled ok, i_exit)."""
+    await enable(b, n)
+    ok = await to_lock(b)
+    ok = ok and await b.run_until(settled, 4000)
+    b.set_ctrl(standby=1)
+    await b.run(30)
+    w2 = b.p.near_window
+    e0 = (1.0 if x > 0 else -1.0) * (w2 + 0.5 * abs(x) * b.T)
+    b.plant.p = dataclasses.replace(b.plant.p, e_restart=e0)
+    b.plant.inject(stall_pump=True, freq_offset=x)
+    b.set_ctrl(standby=0)
+    i0 = b.k
+    return ok, i0
+
+
 @scenario("case_slips")
 async def case_slips(b: Bench):
-    """Lock; orderly standby; the pump stalled and the ring offset by x; exit. The divided
-    clock then slips at x from the exit's first-edge error (e_restart), in the direction
-    that walks the edge through the reference edge, so that near holds as long as the
-    slip allows: no lock may rise."""
+    """No lock while the divided clock slips (R8, D10, S6). Each slip starts at the near
+    window's edge (the exit's first edge placed just outside it) and crosses the window at
+    the corner's rate x256 = w/(256 Tref), w = 2 near_window: near then holds for about
+    256 periods, past NEAR_PRE (128) and short of the qualification's 384, and the case
+    fails unless its near run lies within 128-384 periods (else it would not test the
+    qualification). Both directions. Then the floor sweep: slips injected at 1.5, 1.25,
+    1.1, 0.95 and 0.8 of x384 = w/(384 Tref), the detector's floor (doc/logic.md, Lock),
+    each measured over its near run (the stalled pump's held vt adds its own offset):
+    lock must not rise on a near run of 384 or fewer periods, nor at a measured slip
+    faster than x384; slower, lock may rise, which the case records
+    (lock_rose_fastest_slip against x384) and does not count in false_locks, since the
+    floor is the detector's stated limit (signoff/pending lock_detector_slow_slip). Last,
+    the pump stalls while locked with the ring offset by x256: lock must drop within
+    w/(x Tref) + 2 periods (near gone for two in a row)."""
     v = Verdicts()
     fl = 0
-    sign = 1.0 if b.p.e_restart >= 0 else -1.0      # a late first edge needs a fast ring
-    def settled(bb, n=64, span=0.5e-12):
-        """The edge moved less than `span` over the last n comparisons (a mean frequency
-        error under 4e-6): the held vt is then the locked one, and the offset injected
-        below is the slip. (The ring's frequency at a period's end carries the filter's
-        ripple within the period, so it is not the measure.)"""
-        pe = bb.tr["phase_err"][-n:]
-        return (len(pe) == n and None not in pe and max(pe) - min(pe) < span)
-
-    for x in (1e-2, 1e-3, 1e-4):
-        name = f"slip_{x:g}"
-        await enable(b, 14)
-        ok = await to_lock(b)
-        ok = ok and await b.run_until(settled, 4000)
-        b.set_ctrl(standby=1)
-        await b.run(30)
-        b.plant.inject(stall_pump=True, freq_offset=sign * x)
-        b.set_ctrl(standby=0)
-        i0 = b.k
-        await b.run(1500)
+    T = b.T
+    w = 2 * b.p.near_window
+    x256, x384 = w / (256 * T), w / (384 * T)
+    for tag, x in (("late", x256), ("early", -x256)):
+        ok, i0 = await slip_from_edge(b, x)
+        await b.run(1000)
         tr = b.tr
         n_lock = sum(tr["lock"][i0:])
-        c = v.case(name, lock_cycles=n_lock, false_locks=slip_count(b, i0),
-                   near_cycles=sum(tr["near"][i0:]))
+        run = near_run(tr, i0)
+        c = v.case(f"slip_x256_{tag}", slip=float(f"{x:.4g}"), lock_cycles=n_lock,
+                   false_locks=slip_count(b, i0), near_run=run,
+                   crossing_periods=round(w / (abs(x) * T), 1))
         v.req(c, ok, "the loop did not lock and settle before the slip")
+        v.req(c, NEAR_RUN_MIN <= run <= NEAR_RUN_MAX,
+              f"near run {run} outside {NEAR_RUN_MIN}-{NEAR_RUN_MAX}: the case does not test the qualification")
         v.req(c, n_lock == 0, f"lock high for {n_lock} periods while slipping")
-        fl += slip_count(b)
+        fl += slip_count(b, i0)
+    # the floor sweep: judged on the slip measured over each near run
+    c = v.case("slip_floor_sweep", x384=float(f"{x384:.4g}"))
+    rose, runs = [], {}
+    for k in (1.5, 1.25, 1.1, 0.95, 0.8):
+        x = k * x384
+        ok, i0 = await slip_from_edge(b, x)
+        await b.run(int(1.6 * w / (x * T)) + 100)
+        tr = b.tr
+        n_lock = sum(tr["lock"][i0:])
+        run = near_run(tr, i0)
+        xm = slip_measured(b, i0)
+        runs[f"{k:g}"] = [run, n_lock, None if xm is None else float(f"{xm:.4g}")]
+        v.req(c, ok, f"x384 x {k:g}: the loop did not lock and settle before the slip")
+        v.req(c, xm is not None, f"x384 x {k:g}: no near run to measure the slip on")
+        if n_lock and xm is not None:
+            rose.append(xm)
+        if run <= NEAR_RUN_MAX:           # faster than the floor: lock must stay low
+            v.req(c, n_lock == 0, f"lock rose on a near run of {run} (x384 x {k:g})")
+            fl += slip_count(b, i0)
+    c["near_run_lock_cycles_slip_by_factor"] = runs
+    c["lock_rose_fastest_slip"] = float(f"{max(rose):.4g}") if rose else None
+    c["lock_rose_fastest_over_x384"] = round(max(rose) / x384, 3) if rose else None
+    v.req(c, not rose or max(rose) <= x384 * 1.01,
+          "lock rose at a slip faster than w/(384 Tref)")
+    # the pump stalls while locked
+    await enable(b, 14)
+    ok = await to_lock(b)
+    ok = ok and await b.run_until(settled, 4000)
+    await b.run(10)
+    b.plant.inject(stall_pump=True, freq_offset=x256)
+    i0 = b.k
+    await b.run(int(w / (x256 * T)) + 200)
+    tr = b.tr
+    i_drop = first(tr["lock"], lambda q: q == 0, i0)
+    lim = int(math.ceil(w / (x256 * T))) + 2
+    c = v.case("stall_while_locked", slip=float(f"{x256:.4g}"), limit_periods=lim,
+               drop_periods=None if i_drop is None else i_drop - i0)
+    v.req(c, ok, "the loop did not lock and settle before the stall")
+    v.req(c, i_drop is not None and i_drop - i0 <= lim, f"lock did not drop within {lim} periods")
+    v.req(c, i_drop is None or not any(tr["lock"][i_drop:]), "lock rose again while slipping")
+    # the periods before the drop are the detector's latency, not a false lock
     return {"cases": v.cases, "false_locks": fl}
 
 

@@ -160,7 +160,8 @@ With the bias's fast-start switch (architecture, bias) START takes its two windo
 
 ### Lock (R8, N5)
 
-near and vtok are captured on the falling refck edge (R7). Lock rises after NEAR_PRE = 128
+near is captured on the falling refck edge (R7); vtok, an asynchronous comparator's
+output, passes two flops on that edge. Lock rises after NEAR_PRE = 128
 cycles of near and vtok followed at once by a window of W_LOCK = 256 cycles, near and vtok
 still high in each, that counts exactly W_LOCK fb edges; then windows of 256 follow back to
 back. Lock drops after two cycles in a row without near, on a window that does not count
@@ -188,10 +189,13 @@ to BAND; the third sets `fail` and parks in OFF until enable is cleared.
 ### Standby (R5) and reference loss (R10)
 
 Entry (standby, disable, fail, or a lost reference): out_en low and lock cleared; two
-cycles later pump off, pfd_rst and hold high together; a cycle later ring off and divider
-disarmed. Band, gain and the held charge stay. Exit with valid codes: divider armed while
-the ring is stopped; at the next reference edge the ring restarts with pfd_rst, the pump
-and hold released together, before the first comparison; lock qualified; out_en high.
+cycles later pump off, pfd_rst and hold high together, launched from the falling refck
+edge (one more flop each in `elaqon_ctrl`), so that the comparison at the rising edge is
+never cut; a period after them ring off and divider disarmed. Band, gain and the held
+charge stay. Exit with valid codes: divider armed while the ring is stopped; at the next
+reference edge the ring restarts, and pfd_rst, the pump and hold are released together
+half a period later (the falling edge), before the first comparison; lock qualified;
+out_en high.
 Exit without valid codes (standby during START to PLACE, or a write while parked) goes to
 START: trial codes are never resumed.
 
@@ -233,8 +237,9 @@ the half-cycle paths from the falling-edge captures, R7) comes with the flow ben
 
 ## The logic bench (`benches/logic.py`)
 
-`python3 benches/logic.py` (signoff bench `logic`, no_corners). It lints `rtl/`, then
-runs the cases of `tests/logic/cases.py` through the harness `benches/lib/cosim.py`
+`python3 benches/logic.py` (signoff bench `logic`, no_corners). It lints `rtl/`, runs the
+Icarus reset test first, in a simulation of its own from power-up (any X or Z on an
+output pin once reset is applied fails it), then runs the cases of `tests/logic/cases.py` through the harness `benches/lib/cosim.py`
 against `model.zloop.Plant` (worst pump pair) with the parameters of tt_0p70v_25c,
 ss_0p665v_125c and ff_0p735v_m40c from `tests/cases/<corner>.json`; it prints a line per
 case, `failures` (failed cases, lint and the Icarus reset test included) and
@@ -249,7 +254,7 @@ reference stops and the slips; typical: all):
 | case | what it runs | passes when |
 |---|---|---|
 | verilator_lint_wall | the lint above | no message |
-| reset_no_unknown_outputs | reset from power-up, 300 cycles after, every register read | no output or read is x or z |
+| reset_no_unknown_outputs | the bench's first simulation, alone: reset from power-up, 300 cycles after, every register read; every output checked 1 ps after reset is applied, at each change of any output and after each reference edge | no output or read is x or z |
 | reset_in_locked | reset while locked, then a cold start | outputs at reset values at once, known, relock |
 | cold_start_n10/12/14 | enable at N 10, 12, 14 | lock, out_en after lock, phase error inside the near window, vt inside the vtok trips, ring at N fref (the time to 10 ps is printed; the row is the model bench's) |
 | trim_n4_n10/12/14 | the trim of those runs | counts within one of the settled counts from the band curves (the force step of the corner), gain within one code of G0/D_ideal (or clamped), guard >= 5 tau_force |
@@ -258,8 +263,12 @@ reference stops and the slips; typical: all):
 | start_rising_ring_n3 | the corner's start-up stretched so that the ring is still more than 1 % off when START's third window closes (20.8-fold at tt) | START takes more windows; the same band as with the corner's start-up |
 | place_target_n5 | directed counts 239 and 282 (no plant) | vt_target 0.330 V within 2 mV; CODES reads 101 and 43 |
 | trim_code_known_answers | directed D = 43, 60, 17, 130 | gain and its flag as round(G0/D) clamped to 1..63: 36, 26, 63 (flagged), 12 at G0 1540 |
-| slip_0.01, _0.001, _0.0001 | locked and settled (edge still within 0.5 ps over 64 cycles), standby, pump stalled and ring offset by x (its sign walking the exit's first edge through the reference edge), exit | lock never high |
+| slip_x256_late, _early | locked and settled (edge still within 0.5 ps over 64 cycles), standby, pump stalled and ring offset by the corner's x256 = w/(256 Tref) (w = 2 near_window), exit with the first edge just outside the near window on the side from which the slip crosses it (D10, S6) | near run within 128-384 periods (else the case does not test the qualification); lock never high |
+| slip_floor_sweep | the same at 1.5, 1.25, 1.1, 0.95 and 0.8 of x384 = w/(384 Tref), the slip measured over each near run | lock never high on a near run of 384 or fewer, nor at a measured slip faster than x384; prints the fastest slip at which lock rose (below the floor: not counted in false_locks, the detector's stated limit) |
+| stall_while_locked | locked and settled, then the pump stalled and the ring offset by x256 | lock drops within w/(x Tref) + 2 periods |
 | stalled_pump | the pump stalled from enable | never lock; lol; fail after three tries |
+| override_found_m1, _p1 | locked at N 14, then an override to the found band - 1 and + 1 (D8) | the trim counted the override band (counts within 1.5 of its settled counts), its code round(G0/D) of its own counts and within 1.0 uA of that band's ideal; lock in it where the target lies inside its window (5 mV in), sat and no lock where it lies 5 mV outside |
+| ratio_write_acquire_cycle_0/1/2, override_write_acquire_cycle_0/1/2 | a ratio write (N 14 to 12) or an override write (the found band) acted on at ACQUIRE's cycles 0 (ring stopped, divider arming), 1 (the restart) and 2 (D8) | a fresh calibration with the ring running in every period of BAND to PLACE; lock at the new ratio or in the override band; no fail, no lol |
 | vtok_low | vtok forced low 600 cycles while locked | lock drops within 3 cycles, lol, no lock while low, relock |
 | standby_codes_charge | 10 us of standby while locked | entry and exit order, codes kept, held vt within droop + 1 mV, no lol, relock, out_en after lock |
 | ratio_write_locked, override_write_locked, override_cleared | writes while locked | no lol, a fresh calibration, ratio pins moving only while disarmed, override code used, lock |
@@ -442,7 +451,14 @@ that it is a deliberate test bug:
   and with the patch failed (6 cases, the three above at both corners); `signoff run` of
   a clone with only this [[fault]] entry judged it caught.
 - `tests/faults/lock_without_count_or_vtok.patch`: lock after NEAR_PRE cycles of near, without the
-  count window or vtok. Caught by `slip_0.0001` (`false_lock`) and by `vtok_low`.
+  count window or vtok. Caught by the slip cases started at the near window's edge
+  (`false_lock`) and by `vtok_low`: on a scratch copy of the project with the logic of
+  this page's step (the slips of D10 and S6), `python3 benches/logic.py` read
+  `failures = 9`, `false_locks = 1738` with the patch (slip_x256_late and _early at
+  every corner, 55-433 periods each; the floor sweep at tt and ss_0p665v_125c; vtok_low)
+  and `failures = 0`, `false_locks = 0` without it (91 cases). Before (slips from the
+  exit's first-edge error, cut by the ACQUIRE watchdog) it was not caught on the
+  parameter files of the second-cut cells.
 
 Each applied to a copy (`rsync` of the project without build/ and .git, `patch -p1`), then
 `python3 benches/logic.py --corners tt_0p70v_25c,ss_0p665v_125c` on the generated files,
