@@ -4,10 +4,15 @@
 // passes two flops on that edge.  Lock is qualified by
 // NEAR_PRE reference cycles of near and vtok, followed at once by a window of W_LOCK
 // cycles, with near and vtok still high in each, that counts exactly W_LOCK fb edges.
-// The unbroken run of NEAR_PRE + W_LOCK cycles of near is what rejects a slowly slipping
-// clock: a slip of x moves the edge by x Tref a cycle, so it stays inside a near window
-// of total width w for at most w / (x Tref) cycles: 325 at x = 1e-4 for the +-32.5 ps
-// measured at ss_0p665v_125c, fewer than 128 + 256 = 384 (up to w = 76.8 ps).
+// The unbroken run of NEAR_PRE + W_LOCK cycles of near is what rejects a slipping clock:
+// a slip of x moves the edge by x Tref a cycle, so it stays inside a near window of total
+// width w for at most w / (x Tref) cycles, fewer than 384 for any x > w / (384 Tref).
+// That is the detector's floor (doc/logic.md, Lock): 5.9e-5 at tt_0p70v_25c (w = 45 ps),
+// 8.5e-5 at ss_0p665v_125c (65 ps), 4.0e-5 at ff_0p735v_m40c (31 ps).  A slower slip,
+// such as a stalled pump with vt held can make, crosses the window in more than one
+// qualification: lock can rise on it and drops two cycles after the edge leaves the
+// window.  Neither the count (it sees a slip once the edge has moved to the capture
+// edge, half a period away) nor vtok (a held vt stays inside its trips) lowers the floor.
 // Once locked, windows of W_LOCK cycles follow back to back; lock drops after two cycles
 // in a row without near, on a window that does not count W_LOCK, or on vtok low, and
 // `drop` pulses (an unplanned loss).  `en` low clears lock without a drop: an orderly

@@ -167,15 +167,31 @@ still high in each, that counts exactly W_LOCK fb edges; then windows of 256 fol
 back. Lock drops after two cycles in a row without near, on a window that does not count
 256, or on vtok low.
 
-The unbroken 384 cycles of near are what keep lock low on a slowly slipping clock: a slip
-x moves the edge by x Tref a cycle, so it stays inside a near window of total width w for
-at most w/(x Tref) cycles: 225 at x = 1e-4 with tt's +-22.5 ps and 325 with ss_0p665v_125c's
-+-32.5 ps (`near_window` in `tests/cases/`). A count over a window sees a slip only once it
-has moved a whole reference period, and vtok only a pump that saturates, so neither
-catches a stalled pump inside the window (R8's case); the length of the near run does.
-The plan's first figure, 64 cycles of near before the window (320 in all), would leave 5 cycles of
-margin at ss, and 64 cycles of near alone would pass any x under 5e-4 there. 384 cycles
-reject x = 1e-4 for windows up to 76.8 ps.
+The unbroken 384 cycles of near are what keep lock low on a slipping clock: a slip x
+moves the edge by x Tref a cycle, so it stays inside a near window of total width w for
+at most w/(x Tref) cycles, fewer than 384 for any x > w/(384 Tref). That is the
+detector's floor (design review S7): 5.9e-5 at tt_0p70v_25c (w = 45 ps), 8.5e-5 at
+ss_0p665v_125c (65 ps) and 4.0e-5 at ff_0p735v_m40c (31 ps), with the near windows of
+`tests/cases/`. **The invariant as it holds: lock never asserts while the divided clock
+slips faster than w/(384 Tref).** A slower slip crosses the window in more than one
+qualification; lock can rise on it and drops two cycles after the edge leaves the window.
+A stalled pump with vt held makes such slips (7.45e-5 at ss_0p665v_125c in the fourth
+review's run; with the pump stalled the held vt relaxes as C1 and C2 share their charge,
+so the slip is not only the injected offset), and the logic bench's floor sweep reads
+lock rising at 0.887, 0.901 and 0.909 of w/(384 Tref) at the fastest (tt,
+ss_0p665v_125c, ff_0p735v_m40c), never faster. A count over a window sees a slip only
+once the edge has moved to the capture edge, half a period away, and vtok only a pump
+that saturates, so neither lowers the floor.
+
+A trend check from what the logic sees was judged and not built (S7). fb sampled by refck
+gives an early/late sign only while the error is inside fb's high time (two ring
+cycles), and a locked loop sits at a static offset (the worst pump pair: +1.5 to +5.8 ps
+in the cold starts) larger than its jitter (~1 ps), so its sign is constant: a rule that
+the sign must change across the run rejects good locks, and a rule that it must not
+change passes a slip that crosses zero once inside the run, as a loop settling from one
+side also does. A second, narrower window needs the pfd to report it: a cell change.
+What lowers the floor: a longer run (the floor scales as 1/run: 768 cycles halves it, at
+0.77 us more to the lock flag), or a narrower near window in the pfd (it scales with w).
 
 ### Validity, shadows, watchdogs (R9)
 
