@@ -45,7 +45,7 @@ EVERY_CORNER = ["case_cold_n10", "case_cold_n12", "case_cold_n14", "case_band_en
 RESET_TEST = "case_reset_x"      # the Icarus reset test: the first simulation, alone
 TYPICAL_ONLY = ["case_place_n5", "case_trim_ka", "case_start_rising",
                 "case_stalled_pump", "case_vtok_low", "case_writes", "case_override_pm1",
-                "case_writes_acquire",
+                "case_writes_acquire", "case_exit_clock",
                 "case_writes_every_state", "case_refloss_every_state", "case_reset",
                 "case_sync_r7", "case_drop_fb", "case_standby_sweep", "case_reenable_cal"]
 

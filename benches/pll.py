@@ -17,7 +17,8 @@ Under signoff the corner comes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_
 and $SIGNOFF_DIR; by hand from --corner (default tt_0p70v_25c), cells/ and a work folder
 build/modelbench/CORNER (or --out).  `model` prints `name = number` lines: for each N
 (10, 12, 14) bw_mhz and peaking_db once each (and bw_mhz_nNN, peaking_db_nNN beside them),
-lock_us (the worst N), relock_ns, bw_mc_min_mhz and bw_mc_max_mhz (the lowest and highest
+lock_us and lock_flag_us (the worst N; lock_flag_us_nNN beside), relock_ns, clock_ns
+(the lane's clock after the exit, with relock_flag_ns beside), bw_mc_min_mhz and bw_mc_max_mhz (the lowest and highest
 Iref of mc_seeds bias seeds, each N), the trimmed codes and their loop-gain error, Iref's
 spread, the start-up ratios, and at
 typical jitter_ps and fom_db (the noise helper's estimate, with the block decks' total
@@ -194,7 +195,7 @@ def model_mode(a):
         for k in ("bw_mhz", "peaking_db"):
             if all(f"{k}_n{m}" in figs for m in mb.NS):
                 print(f"{k} = {figs[f'{k}_n{n}']:.4f}")
-    for k in ("lock_us", "relock_ns"):
+    for k in ("lock_us", "lock_flag_us", "relock_ns", "clock_ns"):
         if k in figs:
             print(f"{k} = {figs[k]:.4f}")
     for k in ("bw_mc_min_mhz", "bw_mc_max_mhz"):
@@ -211,7 +212,7 @@ def model_mode(a):
             print(line)
     # ---- for the log
     for k, v in figs.items():
-        if k not in ("lock_us", "relock_ns"):
+        if k not in ("lock_us", "lock_flag_us", "relock_ns", "clock_ns"):
             print(f"{k} = {v:.6g}")
     for k, v in jfig.items():
         if k != "fom_db" and not k.startswith("jitter_") and isinstance(v, (int, float)):
@@ -291,12 +292,12 @@ def relock_mode(a):
     here): at each corner, every block deck but the bias's mismatch and start-up decks,
     then the model with the logic in the relock scenario alone (cold start at N 14 on a
     settled bias, 10 us of standby, the exit, as bench `model` runs it), relock_ns against
-    the relock row's 200 ns.  Prints
-    `relock_ns = X` and the standby's droop, and `FAIL relock at CORNER: ...` where the
-    loop is not back within 200 ns or did not relock (exit 1 then with --strict; as
-    signoff's bench `relock` it exits 0 and the row judges the figure, or its absence);
-    exit 2 when a simulation failed.  With several corners each runs in a process of its
-    own."""
+    the relock row's 200 ns.  Prints `relock_ns = X`, clock_ns and relock_flag_ns (the
+    same figure code as bench model: modelbench.relock_figures) and the standby's droop,
+    and `FAIL relock at CORNER: ...` where the loop is not back within 200 ns or did not
+    relock (exit 1 then with --strict; as signoff's bench `relock` it exits 0 and the
+    row judges the figure, or its absence); exit 2 when a simulation failed.  With
+    several corners each runs in a process of its own."""
     if a.corners:
         import subprocess
         names = [c for c in a.corners.split(",") if c]

@@ -15,6 +15,7 @@ module elaqon_ctrl #(
     parameter int W_TRIM    = 256,        // trim window: also the PLACE target (N5)
     parameter int W_LOCK    = 256,        // lock window: a locked one counts W_LOCK
     parameter int NEAR_PRE  = 128,        // cycles of near before the lock window (R8)
+    parameter int OUT_RUN   = 32,         // exit: out_en after this run of near and vtok (D6)
     parameter int GUARD     = 80,         // trim settling at each level: >= 5 tau_force, 1 mV (N4)
     parameter int GUARD_PL  = 32,         // settling at the level nearest the target
     parameter int G0        = 1540,       // trim constant: gain = round(G0 / D), clamped to 1..63;
@@ -100,7 +101,7 @@ module elaqon_ctrl #(
     logic [CW-1:0] gt_lo, gt_hi, gt_d;
     logic [9:0]    gt_frac;
     logic          gt_ld_lo, gt_ld_hi, gt_go;
-    logic          ld_en, ld_lock, ld_drop;
+    logic          ld_en, ld_lock, ld_drop, ld_run;
     logic          mon_en, lost;
     logic [1:0]    ls;
     logic          lost_r;
@@ -128,9 +129,9 @@ module elaqon_ctrl #(
         .bad(gt_bad), .gain(gt_gain), .gain_sat(gt_gain_sat), .frac(gt_frac),
         .frac_neg(gt_frac_neg));
 
-    lockdet #(.CW(CW), .W_LOCK(W_LOCK), .NEAR_PRE(NEAR_PRE)) u_lockdet (
+    lockdet #(.CW(CW), .W_LOCK(W_LOCK), .NEAR_PRE(NEAR_PRE), .OUT_RUN(OUT_RUN)) u_lockdet (
         .refck(refck), .rst_n(rst_r_n), .en(ld_en), .near(near), .vtok(vtok), .now(fc_now),
-        .lock(ld_lock), .drop(ld_drop));
+        .lock(ld_lock), .drop(ld_drop), .run(ld_run));
 
     refmon #(.MISS_LOOP(MISS_LOOP), .MISS_CAL(MISS_CAL)) u_refmon (
         .refck(refck), .rst_n(rst_r_n), .fb(fb), .fb_rst_n(rst_m_n), .mon_en(mon_en),
@@ -155,7 +156,7 @@ module elaqon_ctrl #(
         .bs_trial_done(bs_trial_done), .bs_place_go(bs_place_go),
         .gt_ready(gt_ready), .gt_bad(gt_bad), .gt_gain(gt_gain), .gt_ld_lo(gt_ld_lo),
         .gt_ld_hi(gt_ld_hi), .gt_go(gt_go),
-        .ld_lock(ld_lock), .ld_drop(ld_drop), .ld_en(ld_en),
+        .ld_lock(ld_lock), .ld_drop(ld_drop), .ld_run(ld_run), .ld_en(ld_en),
         .lost_r(lost_r), .mon_en(mon_en), .mon_clr(mon_clr),
         .state(state), .codes_valid(codes_valid), .fail(s_fail), .sat(s_sat),
         .lol_set(lol_set), .lol_clr(lol_clr),

@@ -20,7 +20,8 @@
 module lockdet #(
     parameter int CW       = 12,
     parameter int W_LOCK   = 256,         // window, reference cycles; a locked one counts W_LOCK
-    parameter int NEAR_PRE = 128          // cycles of near before the qualifying window
+    parameter int NEAR_PRE = 128,         // cycles of near before the qualifying window
+    parameter int OUT_RUN  = 32           // cycles of near and vtok before `run` (D6)
 ) (
     input  logic          refck,
     input  logic          rst_n,
@@ -29,7 +30,8 @@ module lockdet #(
     input  logic          vtok,
     input  logic [CW-1:0] now,            // freqcnt: fb edges up to the last falling edge
     output logic          lock,
-    output logic          drop            // one cycle: lock lost without an orderly cause
+    output logic          drop,           // one cycle: lock lost without an orderly cause
+    output logic          run             // unlocked, the last OUT_RUN cycles had near and vtok
 );
     localparam int QW = $clog2(NEAR_PRE + W_LOCK + 1);
     localparam int WW = $clog2(W_LOCK);
@@ -43,6 +45,9 @@ module lockdet #(
     logic [CW-1:0] win;
 
     assign win = now - base;
+    // the lane's clock after an exit (D6): the run so far, not a qualification; it falls
+    // with the run (or with a qualifying window that fails) and says nothing about lock
+    assign run = !lock && (q >= QW'(OUT_RUN));
 
     always_ff @(negedge refck or negedge rst_n) begin
         if (!rst_n) begin

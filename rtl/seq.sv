@@ -32,7 +32,9 @@
 //         edge (elaqon_ctrl) so that no comparison is cut; the next cycle ring off and
 //         divider disarmed.  Codes and the held charge stay.  Exit with valid codes: divider armed
 //         while the ring is stopped, then ring on at a reference edge with pfd_rst, pump
-//         and hold released together, then ACQUIRE (R5).  Without valid codes (standby
+//         and hold released together, then ACQUIRE (R5), where out_en opens after OUT_RUN
+//         cycles of near and vtok and closes if that run breaks before lock, while lock
+//         keeps its whole qualification (D6).  Without valid codes (standby
 //         during START to PLACE, or a ratio or override write) exit goes to START (R9).
 // A lost reference (refmon) is handled through the same entry, then refmon is cleared
 // with the ring stopped, and the exit path resumes the loop (R10).
@@ -91,6 +93,7 @@ module seq #(
     // lockdet and refmon
     input  logic          ld_lock,
     input  logic          ld_drop,
+    input  logic          ld_run,         // a run of near and vtok, unlocked (OUT_RUN)
     output logic          ld_en,
     input  logic          lost_r,         // refmon's lost, synchronised into refck
     output logic          mon_en,
@@ -157,6 +160,7 @@ module seq #(
     logic           ovr_act;
     logic [4:0]     ovr_code_act;
     logic           cfg_pend;
+    logic           early;                    // this ACQUIRE is an exit on valid codes (D6)
 
     assign cfg_pend    = (ratio_sh != ratio_act) || (ovr_en_sh != ovr_act) ||
                          (ovr_en_sh && ovr_code_sh != ovr_code_act);
@@ -242,6 +246,7 @@ module seq #(
             cv            <= 1'b0;
             refloss       <= 1'b0;
             reuse         <= 1'b0;
+            early         <= 1'b0;
             ratio_act     <= 2'b10;
             ovr_act       <= 1'b0;
             ovr_code_act  <= 5'd16;
@@ -495,6 +500,7 @@ module seq #(
                                     cv      <= 1'b1;
                                     cal     <= 1'b0;      // the end of PLACE: the short opens
                                     ring_en <= 1'b0;      // stopped, as for a standby exit
+                                    early   <= 1'b0;      // a cold start: out_en after lock
                                     div_arm <= 1'b0;
                                     state   <= S_ACQ;
                                     ph      <= P_A;
@@ -529,6 +535,10 @@ module seq #(
                             failed_try();
                         end else begin
                             cyc <= cyc + 1'b1;
+                            // an exit on valid codes: the lane's clock after a short run
+                            // of near and vtok, closed again (through the output gate's
+                            // retiming) when the run breaks before lock (D6)
+                            if (early) out_en <= ld_run;
                         end
                     end
 
@@ -599,6 +609,7 @@ module seq #(
                                 hold    <= 1'b0;
                                 ld_en   <= 1'b1;
                                 mon_en  <= 1'b1;
+                                early   <= 1'b1;
                                 cyc     <= '0;
                                 state   <= S_ACQ;
                                 ph      <= P_B;

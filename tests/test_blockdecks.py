@@ -244,8 +244,11 @@ def test_power_blocks_refuses_missing_and_nonpositive():
 
 # ---- the figures from the cosimulation's traces --------------------------------------------
 
-def fake_cosim(p, lock_at=(1.5e-6, 2.0e-6, 2.5e-6), relock_after=80e-9, ok=(True,) * 4):
-    """Traces whose phase error falls inside 10 ps at known times, from t_en = 0.1 us."""
+def fake_cosim(p, lock_at=(1.5e-6, 2.0e-6, 2.5e-6), relock_after=80e-9, ok=(True,) * 4,
+               clock_after=100e-9, flag_after=700e-9):
+    """Traces whose phase error falls inside 10 ps at known times, from t_en = 0.1 us; the
+    lock flag 0.4 us after the phase at each N; after the exit, out_en at clock_after and
+    the lock flag at flag_after."""
     T = 1 / p.fref
     out = {}
     for n, tl, good in zip((10, 12, 14), lock_at, ok):
@@ -254,6 +257,7 @@ def fake_cosim(p, lock_at=(1.5e-6, 2.0e-6, 2.5e-6), relock_after=80e-9, ok=(True
         pe[t < 0.5e-6] = np.nan                           # no comparison while calibrating
         out[f"cold_start_n{n}"] = {
             "ok": good, "cycles": len(t), "t_en": 0.1e-6, "band": 9, "gain": 40,
+            "lock_flag_t": tl + 0.4e-6,
             "count_lo": 230, "count_hi": 270, "vt_locked": 0.33, "state": "LOCKED",
             "trace": {"t": list(t), "phase_err": [None if math.isnan(x) else x for x in pe],
                       "vt": [0.33] * len(t), "lock": [1] * len(t), "state": [6] * len(t)}}
@@ -261,11 +265,14 @@ def fake_cosim(p, lock_at=(1.5e-6, 2.0e-6, 2.5e-6), relock_after=80e-9, ok=(True
     t_exit = 12e-6
     pe = np.where(t < t_exit + relock_after - T / 2, 40e-12, -2e-12)
     pe[(t > 2e-6) & (t < t_exit + 20e-9)] = np.nan         # standby: no comparison
+    oe = np.where((t > 2e-6) & (t < t_exit + clock_after - T / 2), 0, 1)
+    lk = np.where((t > 2e-6) & (t < t_exit + flag_after - T / 2), 0, 1)
     out["relock_n14"] = {
         "ok": ok[3], "cycles": len(t), "t_en": 0.1e-6, "t_exit": t_exit, "band": 9,
         "gain": 40, "count_lo": 230, "count_hi": 270, "vt_locked": 0.33,
         "trace": {"t": list(t), "phase_err": [None if math.isnan(x) else x for x in pe],
-                  "vt": [0.33] * len(t), "lock": [1] * len(t), "state": [6] * len(t)}}
+                  "vt": [0.33] * len(t), "lock": [int(x) for x in lk], "state": [6] * len(t),
+                  "out_en": [int(x) for x in oe]}}
     return out
 
 
@@ -277,6 +284,10 @@ def test_figures_known_times():
     assert f["lock_us_n14"] == pytest.approx(2.4, abs=2e-3)
     assert f["lock_us"] == pytest.approx(2.4, abs=2e-3)      # the worst N
     assert f["relock_ns"] == pytest.approx(80, abs=2)
+    assert f["clock_ns"] == pytest.approx(100, abs=2)          # the exit to out_en high
+    assert f["relock_flag_ns"] == pytest.approx(700, abs=2)    # the exit to the lock flag
+    assert f["lock_flag_us_n10"] == pytest.approx(1.8, abs=1e-9)
+    assert f["lock_flag_us"] == pytest.approx(2.8, abs=1e-9)   # the worst N
     assert f["trim_code_n12"] == 40
     for n in (10, 12, 14):
         assert 1 < f[f"bw_mhz_n{n}"] < 250 and f[f"peaking_db_n{n}"] >= 0
@@ -295,9 +306,10 @@ def test_figures_unlocked_cases_leave_figures_out():
     f, notes = mb.figures(p, fake_cosim(p, ok=(True, False, True, False)), g0=1540, w=256)
     assert "lock_us_n12" not in f and "lock_us" not in f        # the worst N is unknown
     assert "bw_mhz_n12" not in f and "bw_mhz_n14" in f
-    assert "relock_ns" not in f
+    assert "relock_ns" not in f and "clock_ns" not in f
+    assert "lock_flag_us_n12" not in f and "lock_flag_us" not in f
     assert f["cold_start_locked_n12"] == 0
-    assert len(notes) == 2
+    assert len(notes) == 3
 
 
 def test_figures_lock_not_held_to_the_end():

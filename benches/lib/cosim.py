@@ -427,7 +427,7 @@ async def cold_start(b: Bench, n: int, limit: int = 6000, after: int = 500,
            "lock_flag_t": tr["t"][i_lock] if i_lock is not None else None,
            "vt_locked": tr["vt"][-1], "state": STATES[b.state]}
     res.update(codes(b))
-    res["trace"] = {k: tr[k] for k in ("t", "phase_err", "vt", "lock", "state")}
+    res["trace"] = {k: tr[k] for k in ("t", "phase_err", "vt", "lock", "state", "out_en")}
     return res
 
 
@@ -458,7 +458,7 @@ async def relock_n14(b: Bench) -> dict:
     res["ok"] = bool(tr["lock"][-1])
     res["vt_locked"] = tr["vt"][-1]
     res.update(codes(b))
-    res["trace"] = {k: tr[k] for k in ("t", "phase_err", "vt", "lock", "state")}
+    res["trace"] = {k: tr[k] for k in ("t", "phase_err", "vt", "lock", "state", "out_en")}
     return res
 
 

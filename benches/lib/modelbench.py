@@ -6,7 +6,8 @@ the sampled model run with the logic (rtl/) through cocotb, which gives the mode
     build_params(cp, res, source)         model.params.CornerParams from the decks' results
     run_model(p, params_json, workdir)    cold start at N 10, 12, 14 and relock at N 14
                                           (benches/lib/cosim.py, contract C)
-    figures(p, cosim_res, g0, w)          bw_mhz, peaking_db (each N), lock_us, relock_ns,
+    figures(p, cosim_res, g0, w)          bw_mhz, peaking_db (each N), lock_us, lock_flag_us,
+                                          relock_ns, clock_ns, relock_flag_ns,
                                           the trimmed codes and their loop-gain error
     mc_figures(p, cosim_res, bias_mc)     bw_mc_min_mhz, bw_mc_max_mhz, peaking_mc_max_db:
                                           bandwidth at the lowest and highest Iref seeds
@@ -291,6 +292,16 @@ def figures(p: CornerParams, res, g0, w):
     lock = [out.get(f"lock_us_n{n}") for n in NS]
     if all(x is not None for x in lock):
         out["lock_us"] = max(lock)
+    # the lock flag from enable (row cold_start_flag): the worst ratio, and each
+    for n in NS:
+        r = res[f"cold_start_n{n}"]
+        if r["ok"] and r.get("lock_flag_t") is not None and r.get("t_en") is not None:
+            out[f"lock_flag_us_n{n}"] = (r["lock_flag_t"] - r["t_en"]) * 1e6
+        else:
+            notes.append(f"N {n}: no lock flag after enable; lock_flag_us not measured")
+    flags = [out.get(f"lock_flag_us_n{n}") for n in NS]
+    if all(x is not None for x in flags):
+        out["lock_flag_us"] = max(flags)
     errs = [out[f"trim_gain_err_pct_n{n}"] for n in NS if f"trim_gain_err_pct_n{n}" in out]
     if len(errs) == len(NS):
         out["trim_gain_err_pct"] = max(errs, key=abs)
@@ -302,8 +313,11 @@ def figures(p: CornerParams, res, g0, w):
 
 def relock_figures(res):
     """relock_ns from the relock scenario's standby exit (from the exit to phase within
-    10 ps, held), with the vt the standby left and the phase after the exit for the log.
-    Returns (figures, notes)."""
+    10 ps, held); clock_ns, from the exit to out_en high (the lane's clock, row
+    relock_clock), held from there to the end of the run (a run that broke and closed
+    it again counts from its last opening; clock_openings says how many there were);
+    relock_flag_ns, from the exit to the lock flag high; with the vt the standby left and
+    the phase after the exit for the log. Returns (figures, notes)."""
     from model import measure
     out, notes = {}, []
     r = res.get("relock_n14")
@@ -321,6 +335,24 @@ def relock_figures(res):
         except ValueError as e:
             notes.append(f"relock: not measured ({e})")
         out["relock_vt_at_exit"] = float(tr["vt"][k]) if k < len(t) else float("nan")
+        oe, lk = tr["out_en"], tr["lock"]
+        if not oe[-1]:
+            notes.append("relock: out_en low at the end of the run; clock_ns not measured")
+        else:
+            i = len(oe) - 1
+            while i > k and oe[i - 1]:
+                i -= 1
+            if i <= k:
+                notes.append("relock: out_en high from the exit on; clock_ns not measured")
+            else:
+                out["clock_ns"] = (t[i] - r["t_exit"]) * 1e9
+                out["clock_openings"] = sum(1 for j in range(k + 1, len(oe))
+                                            if oe[j] and not oe[j - 1])
+        j = next((j for j in range(k, len(lk)) if lk[j]), None)
+        if j is None:
+            notes.append("relock: no lock flag after the exit; relock_flag_ns not measured")
+        else:
+            out["relock_flag_ns"] = (t[j] - r["t_exit"]) * 1e9
     if r.get("t_exit") is not None:
         # for the log, whether or not it relocked: the vt the standby left, and the largest
         # and the last phase error after the exit (the droop's mark)

@@ -139,10 +139,35 @@ def check_locked(v, c, b: Bench, n: int, i0: int):
     v.req(c, p.vtok_lo < vt < p.vtok_hi, f"vt {vt:.3f} V outside the vtok trips")
     fr = tr["f_ring"][-1]
     v.req(c, abs(fr / (n * p.fref) - 1) < 1e-4, f"ring at {fr / 1e9:.4f} GHz, not N fref")
-    i_lock = first(tr["lock"], bool, i0)
-    i_out = first(tr["out_en"], bool, i0)
-    v.req(c, i_out is None or (i_lock is not None and i_out >= i_lock),
-          "out_en rose before lock")
+    bad = out_en_rule(b, i0)
+    v.req(c, not bad, f"out_en against its rule: {bad[:3]}")
+
+
+
+
+def out_en_rule(b: Bench, i0: int = 0):
+    """out_en's rule (D6), over the trace from i0: it rises with lock, or, in an ACQUIRE
+    entered from STANDBY (an exit on valid codes), after OUT_RUN periods of near and vtok
+    (near of period k reaches the sequencer at edge k + 2, vtok, through its two flops,
+    at k + 3); in that ACQUIRE it is low two periods after a comparison without near and
+    three after a period without vtok. Returns the breaches, [(period, what)]."""
+    tr = b.tr
+    run = rparam(b, "OUT_RUN")
+    bad = []
+    for i in range(max(i0, 3), b.k):
+        if tr["out_en"][i] and not tr["out_en"][i - 1] and not tr["lock"][i - 1]:
+            j = i
+            while j > 0 and tr["state"][j - 1] == S["ACQUIRE"]:
+                j -= 1
+            if tr["state"][i] != S["ACQUIRE"] or j == 0 or tr["state"][j - 1] != S["STANDBY"]:
+                bad.append((i, "opened before lock, not on an exit"))
+            elif i - run - 2 < 0 or not all(tr["near"][k] for k in range(i - run - 1, i - 1)) \
+                    or not all(tr["vtok"][k] for k in range(i - run - 2, i - 2)):
+                bad.append((i, "opened before a run of near and vtok"))
+        if (tr["out_en"][i] and tr["state"][i] == S["ACQUIRE"] and not tr["lock"][i - 1]
+                and (not tr["near"][i - 2] or not tr["vtok"][i - 3])):
+            bad.append((i, "open after the run broke"))
+    return bad
 
 
 def record(b: Bench, i0: int):
@@ -720,16 +745,75 @@ async def case_standby(b: Bench):
     droop = abs(p.i_leak) * 10e-6 / (p.c1 + p.c2)
     c["droop_allowed_mv"] = round((droop + 1e-3) * 1e3, 3)
     v.req(c, abs(vt_held - vt_before) <= droop + 1e-3, "held charge not kept")
-    # relock, out_en after lock
+    # relock; out_en after a short run of near and vtok (D6), the lock flag after its
+    # whole qualification
     v.req(c, ok2, "no relock after the exit")
     i_lock = first(tr["lock"], bool, i1)
     i_oe = first(tr["out_en"], bool, i1)
-    v.req(c, i_oe is not None and i_lock is not None and i_oe >= i_lock,
-          "out_en before lock on exit")
+    v.req(c, i_oe is not None and i_lock is not None and i_oe < i_lock,
+          "out_en did not open before the lock flag on an exit with valid codes")
+    bad = out_en_rule(b, i1)
+    v.req(c, not bad, f"out_en against its rule: {bad[:3]}")
+    if i_oe is not None:
+        c["clock_ns"] = round((tr["t"][i_oe] - tr["t"][i1]) * 1e9, 1)
     if i_lock is not None:
         c["relock_flag_ns"] = round((tr["t"][i_lock] - tr["t"][i1]) * 1e9, 1)
+        q0 = i_lock
+        while q0 > i1 and tr["near"][q0 - 1]:
+            q0 -= 1
+        c["near_before_lock"] = i_lock - q0
+        v.req(c, i_lock - q0 >= rparam(b, "NEAR_PRE") + rparam(b, "W_LOCK"),
+              "the lock flag rose before its whole qualification")
     i_set = settle_index(tr, 10e-12, i1 + 1)
     c["phase_10ps_ns"] = None if i_set is None else round((tr["t"][i_set] - tr["t"][i1]) * 1e9, 1)
+    return {"cases": v.cases, "false_locks": slip_count(b)}
+
+
+@scenario("case_exit_clock")
+async def case_exit_clock(b: Bench):
+    """The lane's clock after a standby exit (D6): out_en opens after OUT_RUN periods of
+    near and vtok, before the lock flag, which keeps its whole qualification; a run that
+    breaks before lock (vtok forced low for 4 periods while out_en is open) closes out_en
+    within three periods and restarts the lock's qualification; out_en opens again after
+    a new run, and lock comes after its own."""
+    v = Verdicts()
+    await enable(b, 14)
+    ok = await to_lock(b)
+    await b.run(100)
+    b.set_ctrl(standby=1)
+    await b.run(500)
+    b.set_ctrl(standby=0)
+    i1 = b.k
+    opened = await b.run_until(lambda bb: bb.tr["out_en"][-1] == 1, 600)
+    i_oe = b.k - 1
+    await b.run(20)
+    tr = b.tr
+    c = v.case("exit_clock_broken_run", opened_ns=round((tr["t"][i_oe] - tr["t"][i1]) * 1e9, 1))
+    v.req(c, ok, "no lock before standby")
+    v.req(c, opened and not any(tr["lock"][i1:]), "out_en did not open before lock")
+    b.plant.inject(vtok=0)
+    i_b = b.k
+    await b.run(4)
+    b.plant.inject(vtok=None)
+    ok2 = await to_lock(b, 2000)
+    await b.run(50)
+    i_close = first(tr["out_en"], lambda x: x == 0, i_b)
+    c["closed_after_periods"] = None if i_close is None else i_close - i_b
+    v.req(c, i_close is not None and i_close - i_b <= 3, "out_en did not close within 3 periods")
+    v.req(c, not any(tr["lock"][i_b:i_b + 10]), "lock rose across the broken run")
+    i_re = first(tr["out_en"], bool, (i_close or i_b) + 1)
+    v.req(c, i_re is not None, "out_en did not open again")
+    v.req(c, ok2, "no lock after the run returned")
+    i_lock = first(tr["lock"], bool, i_b)
+    v.req(c, i_lock is not None and i_re is not None and i_re < i_lock,
+          "out_en did not open again before lock")
+    if i_lock is not None:
+        c["lock_after_break_periods"] = i_lock - (i_b + 4)
+        v.req(c, i_lock - (i_b + 4) >= rparam(b, "NEAR_PRE") + rparam(b, "W_LOCK"),
+              "lock rose before a whole qualification after the break")
+    bad = out_en_rule(b, i1)
+    v.req(c, not bad, f"out_en against its rule: {bad[:3]}")
+    v.req(c, not any(tr["lol"][i1:]), "lol set")
     return {"cases": v.cases, "false_locks": slip_count(b)}
 
 

@@ -210,8 +210,14 @@ edge (one more flop each in `elaqon_ctrl`), so that the comparison at the rising
 never cut; a period after them ring off and divider disarmed. Band, gain and the held
 charge stay. Exit with valid codes: divider armed while the ring is stopped; at the next
 reference edge the ring restarts, and pfd_rst, the pump and hold are released together
-half a period later (the falling edge), before the first comparison; lock qualified;
-out_en high.
+half a period later (the falling edge), before the first comparison; then ACQUIRE, where
+out_en (the lane's clock, row `relock_clock`) opens after OUT_RUN = 32 cycles of near and
+vtok and closes again if that run breaks before lock (out_en low; the output gate
+retimes it), while the lock flag keeps its whole qualification of 384 cycles (D6). On a
+cold start out_en still waits for the lock flag. The model bench prints `clock_ns` (the
+exit to out_en high, held) beside `relock_ns` and `relock_flag_ns` (the exit to the lock
+flag); the relock bench prints them with the same code (`benches/lib/modelbench.py`,
+`relock_figures`).
 Exit without valid codes (standby during START to PLACE, or a write while parked) goes to
 START: trial codes are never resumed.
 
@@ -272,7 +278,7 @@ reference stops and the slips; typical: all):
 | verilator_lint_wall | the lint above | no message |
 | reset_no_unknown_outputs | the bench's first simulation, alone: reset from power-up, 300 cycles after, every register read; every output checked 1 ps after reset is applied, at each change of any output and after each reference edge | no output or read is x or z |
 | reset_in_locked | reset while locked, then a cold start | outputs at reset values at once, known, relock |
-| cold_start_n10/12/14 | enable at N 10, 12, 14 | lock, out_en after lock, phase error inside the near window, vt inside the vtok trips, ring at N fref (the time to 10 ps is printed; the row is the model bench's) |
+| cold_start_n10/12/14 | enable at N 10, 12, 14 | lock, out_en by its rule (after lock on a cold start), phase error inside the near window, vt inside the vtok trips, ring at N fref (the time to 10 ps is printed; the row is the model bench's) |
 | trim_n4_n10/12/14 | the trim of those runs | counts within one of the settled counts from the band curves (the force step of the corner), gain within one code of G0/D_ideal (or clamped), guard >= 5 tau_force |
 | band_end_fastest, _slowest | ring offset so the target is code 0's (31's) centre | lock on band 0 (31), no sat |
 | out_of_range_slow, _fast | code 0 at vtok_hi at 0.85 N fref; code 31 at vtok_lo at 1.15 N fref | sat, fail, never lock, parked in OFF; fail cleared by enable low |
@@ -286,7 +292,8 @@ reference stops and the slips; typical: all):
 | override_found_m1, _p1 | locked at N 14, then an override to the found band - 1 and + 1 (D8) | the trim counted the override band (counts within 1.5 of its settled counts), its code round(G0/D) of its own counts and within 1.0 uA of that band's ideal; lock in it where the target lies inside its window (5 mV in), sat and no lock where it lies 5 mV outside |
 | ratio_write_acquire_cycle_0/1/2, override_write_acquire_cycle_0/1/2 | a ratio write (N 14 to 12) or an override write (the found band) acted on at ACQUIRE's cycles 0 (ring stopped, divider arming), 1 (the restart) and 2 (D8) | a fresh calibration with the ring running in every period of BAND to PLACE; lock at the new ratio or in the override band; no fail, no lol |
 | vtok_low | vtok forced low 600 cycles while locked | lock drops within 3 cycles, lol, no lock while low, relock |
-| standby_codes_charge | 10 us of standby while locked | entry and exit order, codes kept, held vt within droop + 1 mV, no lol, relock, out_en after lock |
+| standby_codes_charge | 10 us of standby while locked | entry and exit order (pump_en, pfd_rst and hold released together half a period after the ring, before the first comparison), codes kept, held vt within droop + 1 mV, no lol, relock; out_en open before the lock flag and by its rule (below); the lock flag after 384 cycles of near |
+| exit_clock_broken_run | 1 us of standby, the exit; vtok forced low 4 periods while out_en is open before lock | out_en opened before lock, closed within 3 periods of the break, open again after a new run and before lock; lock only after a whole qualification from the break; out_en by its rule |
 | ratio_write_locked, override_write_locked, override_cleared | writes while locked | no lol, a fresh calibration, ratio pins moving only while disarmed, override code used, lock |
 | ratio_write_in_<state> | N 14 to 12 written in each state and in standby | lock at N 12, ratio pins only while disarmed |
 | ref_stop_1, _10, _10000 | reference stopped while locked | (10 and more) lost within 4 fb cycles, lock, out_en, hold, pump and lol acted on, resumed through the exit on its codes (no new search); codes kept; lock |
@@ -301,6 +308,11 @@ refck edge is moved 21 ps before or after it at random (seeded). The standby swe
 thousand runs with refck and fb free-running in the simulator (fb from the corner's band
 curve at the forced level; the loop is open in BAND and TRIM), six of them again against
 the model.
+
+out_en's rule (`out_en_rule` in `tests/logic/cases.py`, in every case that checks a
+locked loop): out_en rises with the lock flag, or, in an ACQUIRE entered from STANDBY,
+after 32 periods of near and vtok; there it is low two periods after a comparison
+without near and three after a period without vtok.
 
 **false_locks** counts reference cycles with lock high while the divided clock slips, and
 the slip is what a case injected: the pump stalled with a frequency offset (the plant then
