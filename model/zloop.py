@@ -33,6 +33,10 @@ fb edges, the pfd's reset, the falling reference edge) and between events it is 
            started with the divider armed gives its first fb edge N/f + t_restart after
            ring_en rises (cold) or N/f + e_restart after its reference edge (standby exit,
            the ring having run since en rose: the restart deck's first-edge error).
+           fb is a pulse one div2 period wide (cells/div567.sp: out high in one state of
+           the twisted ring, clocked by div2): it falls t_div after the ring's phase has
+           gone FB_HIGH = 2 cycles on from the crossing that raised it; a preset (div_arm
+           low) while fb is high brings it low at once.
   pfd      two flops: the reference edge sets up, the fb edge sets dn; both set, they clear
            t_reset later, both currents on meanwhile; pfd_rst clears and holds them. The
            comparison is the pair that clears, phase_err = t_dn - t_up; near = |phase_err| <
@@ -89,6 +93,7 @@ class CycleOut:
     vt: float          # control voltage at the end of the period (V)
     phase_err: float | None   # fb edge minus reference edge at this comparison (s)
     f_ring: float      # ring frequency at the end of the period (Hz), 0 when stopped
+    fb_falls: list = field(default_factory=list)   # fb falling edges, as fb_edges
 
 
 class BandCurves:
@@ -136,6 +141,7 @@ class BandCurves:
 
 class Plant:
     T_PIN = 50e-12      # the logic's pins change this long after the reference edge
+    FB_HIGH = 2         # ring cycles fb stays high: one div2 period (cells/div567.sp)
 
     def __init__(self, p: CornerParams, mismatch: str = "worst", seed: int = 1):
         if mismatch not in ("worst", "nominal"):
@@ -172,6 +178,8 @@ class Plant:
         self.div_armed = False
         self.div_base = None        # ring phase of release or of the last fb crossing
         self.fb_pending = []        # fb edge times, crossings + t_div
+        self.fall_pending = []      # fb falling edge times
+        self.fall_phase = None      # ring phase at which fb falls (None: fb low)
         self.fb_count = 0           # fb edges leaving the divider (drop_fb counts them)
         self.up = self.dn = False
         self.t_up = self.t_dn = None
@@ -202,6 +210,7 @@ class Plant:
         t1 = t0 + self.T
         self._cmp = None
         self._edges = []
+        self._falls = []
         if ref:
             self._ref_edge(t0)
         self._run(t0, t0 + self.T_PIN)
@@ -228,6 +237,7 @@ class Plant:
             vtok = int(bool(self.pins.en) and p.vtok_lo < self._vt_mid < p.vtok_hi)
         return CycleOut(
             fb_edges=[te - t0 for te in self._edges],
+            fb_falls=[te - t0 for te in self._falls],
             near=int(cmp is not None and abs(cmp) < p.near_window),
             vtok=vtok,
             vt=self.vt,
@@ -258,6 +268,12 @@ class Plant:
             self.div_base = math.ceil(self.phi) if self.ring_on else None
             fresh_release = not self.ring_on
         elif not new.div_arm:
+            if old.div_arm and self.fall_phase is not None:
+                # preset while fb is high (or its rise is on its way): fb falls now
+                after = max([t] + self.fb_pending)
+                self.fall_pending.append(after + 1e-15)
+                self.fall_pending.sort()
+            self.fall_phase = None
             self.div_armed = False
             self.div_base = None
         run = bool(new.en and new.ring_en)
@@ -281,6 +297,7 @@ class Plant:
         lat = (p.e_restart - self.T_PIN if exit_ else p.t_restart) - p.t_div
         if self.div_armed and fresh:
             self.div_base = 0.0
+            self.fall_phase = None
             self.phi = -lat * f0
         else:
             self.phi -= lat * f0
@@ -433,20 +450,29 @@ class Plant:
                 te = min(te, self.t_clear)
             if self.fb_pending:
                 te = min(te, self.fb_pending[0])
+            if self.fall_pending:
+                te = min(te, self.fall_pending[0])
             te = max(te, self._tc)
             s = te - self._tc
-            # a divider crossing before te?
+            # a divider crossing before te? (fb's fall comes before the next rise)
             gain = None
             if self.ring_on and self.div_armed and self.div_base is not None and s > 0:
-                target = self.div_base + RATIO_N[self.pins.ratio & 3]
+                falls = self.fall_phase is not None
+                target = self.fall_phase if falls else self.div_base + RATIO_N[self.pins.ratio & 3]
                 gain = self._phase_gain(self._tc, s, i, vf)
                 if self.phi + gain >= target:
                     sx = self._crossing(target, s, gain, i, vf)
                     self._advance(sx, i, vf)
                     self.phi = target               # exact, against rounding
-                    self.div_base = target
-                    self.fb_pending.append(self._tc + self.p.t_div)
-                    self.fb_pending.sort()
+                    if falls:
+                        self.fall_phase = None
+                        self.fall_pending.append(self._tc + self.p.t_div)
+                        self.fall_pending.sort()
+                    else:
+                        self.div_base = target
+                        self.fall_phase = target + self.FB_HIGH
+                        self.fb_pending.append(self._tc + self.p.t_div)
+                        self.fb_pending.sort()
                     continue
             self._advance(s, i, vf, gain)
             self._tc = te
@@ -457,6 +483,8 @@ class Plant:
                 self._clear_event()
             while self.fb_pending and self.fb_pending[0] <= te:
                 self._fb_edge(self.fb_pending.pop(0))
+            while self.fall_pending and self.fall_pending[0] <= te:
+                self._falls.append(self.fall_pending.pop(0))
 
     def _crossing(self, target, s, gain, i, vf) -> float:
         """Time into the segment at which the ring phase reaches target: Newton on the

@@ -23,8 +23,8 @@
 // level nearest the target, from which the loop acquires.
 module bandsearch #(
     parameter int CW      = 12,
-    parameter int W_SRCH  = 64,
-    parameter int W_TRIM  = 256,
+    parameter int W_SRCH  = 112,
+    parameter int W_TRIM  = 448,
     parameter int PLACE_M = 0             // window margin beyond vlo..vhi, eighths of D
 ) (
     input  logic          refck,

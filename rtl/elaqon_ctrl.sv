@@ -10,23 +10,29 @@
 // pump_en, pfd_rst and hold pass one more flop on the falling refck edge.
 module elaqon_ctrl #(
     parameter int CW        = 12,         // fb counter width
-    parameter int W_START   = 64,         // START window: two agree within one, ~2 % (N3)
-    parameter int W_SRCH    = 64,         // search window
-    parameter int W_TRIM    = 256,        // trim window: also the PLACE target (N5)
-    parameter int W_LOCK    = 256,        // lock window: a locked one counts W_LOCK
+    // count windows (START, search, trim) are given as the count a locked window makes;
+    // freqcnt counts both fb edges, so each lasts W/2 reference cycles (P2).  fb's pulse is
+    // two ring cycles wide (duty 2/N), so a both-edge count errs over 2 - 4/N counts, not
+    // 1: the windows count 1.75 times the single-edge counts of 64 and 256 they replace,
+    // in 0.875 of their time, so that a count's error is no larger a share (doc/logic.md)
+    parameter int W_START   = 112,        // START window, 56 cycles (N3)
+    parameter int W_SRCH    = 112,        // search window, 56 cycles
+    parameter int W_TRIM    = 448,        // trim window, 224 cycles: also the PLACE target (N5)
+    parameter int W_LOCK    = 256,        // lock window, cycles: a locked one counts 2 W_LOCK
     parameter int NEAR_PRE  = 128,        // cycles of near before the lock window (R8)
     parameter int OUT_RUN   = 32,         // exit: out_en after this run of near and vtok (D6)
     parameter int GUARD     = 80,         // trim settling at each level: >= 5 tau_force, 1 mV (N4)
     parameter int GUARD_PL  = 32,         // settling at the level nearest the target
-    parameter int G0        = 1540,       // trim constant: gain = round(G0 / D), clamped to 1..63;
-                                          // the pump's LSB is now 0.5 uA, and 1540 = 2 x 770 keeps the
+    parameter int G0        = 2695,       // trim constant: gain = round(G0 / D), clamped to 1..63;
+                                          // 2695 = 1540 x 448/256: D grows with W_TRIM, the code does
+                                          // not. The pump's LSB is now 0.5 uA, and 1540 = 2 x 770 kept the
                                           // trimmed loops where 770 put them with a 1.0 uA LSB: centred
                                           // with the fine pair so that the worst bias seeds stay inside
                                           // 15-30 MHz (doc/notes/bias-fine-pair.md; 830 with the
                                           // transconductor, 912 with the first-cut bias, both at 1.0 uA)
     parameter int PLACE_M   = 0,          // PLACE window margin, eighths of D
     parameter int START_WAIT = 16,        // bias fast start before START counts
-    parameter int START_MAX = 16,
+    parameter int START_MAX = 18,         // START windows before a failed try (~1,060 cycles)
     parameter int WD_ACQ    = 1024,       // acquire watchdog, cycles
     parameter int WD_LOCK   = 1024,       // lock-loss watchdog, cycles
     parameter int TRIES     = 3,

@@ -13,8 +13,8 @@
 // from one restoring divider, a bit a cycle.
 module gaintrim #(
     parameter int CW     = 12,
-    parameter int W_TRIM = 256,
-    parameter int G0     = 1540,          // gain code x count difference (elaqon_ctrl.sv sets it)
+    parameter int W_TRIM = 448,
+    parameter int G0     = 2695,          // gain code x count difference (elaqon_ctrl.sv sets it)
     parameter int FB     = 8              // fraction bits of frac
 ) (
     input  logic          refck,

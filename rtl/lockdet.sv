@@ -3,7 +3,8 @@
 // near is captured on the falling refck edge (R7); vtok, from an asynchronous comparator,
 // passes two flops on that edge.  Lock is qualified by
 // NEAR_PRE reference cycles of near and vtok, followed at once by a window of W_LOCK
-// cycles, with near and vtok still high in each, that counts exactly W_LOCK fb edges.
+// cycles, with near and vtok still high in each, that counts exactly 2 W_LOCK fb edges
+// (freqcnt counts both edges: one rising and one falling a cycle, P2).
 // The unbroken run of NEAR_PRE + W_LOCK cycles of near is what rejects a slipping clock:
 // a slip of x moves the edge by x Tref a cycle, so it stays inside a near window of total
 // width w for at most w / (x Tref) cycles, fewer than 384 for any x > w / (384 Tref).
@@ -14,12 +15,12 @@
 // window.  Neither the count (it sees a slip once the edge has moved to the capture
 // edge, half a period away) nor vtok (a held vt stays inside its trips) lowers the floor.
 // Once locked, windows of W_LOCK cycles follow back to back; lock drops after two cycles
-// in a row without near, on a window that does not count W_LOCK, or on vtok low, and
+// in a row without near, on a window that does not count 2 W_LOCK, or on vtok low, and
 // `drop` pulses (an unplanned loss).  `en` low clears lock without a drop: an orderly
 // standby, a disable or a new calibration is not a loss of lock (R9).
 module lockdet #(
     parameter int CW       = 12,
-    parameter int W_LOCK   = 256,         // window, reference cycles; a locked one counts W_LOCK
+    parameter int W_LOCK   = 256,         // window, reference cycles; a locked one counts 2 W_LOCK
     parameter int NEAR_PRE = 128,         // cycles of near before the qualifying window
     parameter int OUT_RUN  = 32           // cycles of near and vtok before `run` (D6)
 ) (
@@ -83,7 +84,7 @@ module lockdet #(
                 q    <= q + 1'b1;
                 base <= now;                          // the qualifying window opens
             end else if (q == QW'(NEAR_PRE + W_LOCK - 1)) begin
-                if (win == CW'(W_LOCK)) begin
+                if (win == CW'(2 * W_LOCK)) begin
                     lock <= 1'b1;
                     base <= now;
                     wc   <= '0;
@@ -102,7 +103,7 @@ module lockdet #(
                 wc   <= wc + 1'b1;
             end
             if ((!near_n && miss) || !vtok_n ||
-                (wc == WW'(W_LOCK - 1) && win != CW'(W_LOCK))) begin
+                (wc == WW'(W_LOCK - 1) && win != CW'(2 * W_LOCK))) begin
                 lock <= 1'b0;
                 drop <= 1'b1;
                 q    <= '0;

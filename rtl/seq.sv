@@ -8,7 +8,8 @@
 // and the close, so that a locked window counts W and a count errs one way only (R2, N5).
 //
 // START   en, ring on at code 16 (or the override), vt forced to vmid; START_WAIT cycles,
-//         then windows of W_START until two counts agree within one (N3); START_MAX windows
+//         then windows of W_START (counts, both fb edges: W_START/2 cycles) until two
+//         counts agree within one (N3); START_MAX windows
 //         without that are a failed try, and START counts again.
 // BAND    ring running, divider disarmed, then ratio and override applied (s0/s1 move
 //         only while disarmed) through bandsearch's init, which also takes the override
@@ -49,9 +50,9 @@
 //         short was built and removed for that step: doc/notes/bias-second-cut.md).
 module seq #(
     parameter int CW        = 12,
-    parameter int W_START   = 64,
-    parameter int W_SRCH    = 64,
-    parameter int W_TRIM    = 256,
+    parameter int W_START   = 112,
+    parameter int W_SRCH    = 112,
+    parameter int W_TRIM    = 448,
     parameter int GUARD     = 80,         // force settling before a trim count, >= 5 tau_force
     parameter int GUARD_PL  = 32,         // force settling at the acquire level
     parameter int START_WAIT = 16,        // the bias's fast start (~30 ns) before counting
@@ -172,12 +173,17 @@ module seq #(
     assign in_run   = (state != S_OFF) && (state != S_STBY);
     assign go_entry = in_run && (!enable || standby || lost_r);
 
+    // START's agreement (N3): two consecutive counts within one.  Windows of 56 cycles
+    // that count both edges (112 at the locked rate, 59 cycles apart) bound the ring's
+    // rise to 1 + (2 - 4/N) counts in 112 over 118 ns, where two single-edge windows of
+    // 64 cycles bounded it to 2 counts in 64 over 134 ns: no looser
     logic [CW-1:0] cdiff;
     assign cdiff = (fc_count >= c_prev) ? fc_count - c_prev : c_prev - fc_count;
 
-    // a count window of w cycles after a guard of g cycles (g = 0: preset at once)
+    // a count window that counts w (both fb edges: w/2 reference cycles, P2) after a
+    // guard of g cycles (g = 0: preset at once)
     task automatic window(input logic [9:0] w, input logic [CYW-1:0] g);
-        wlen <= w;
+        wlen <= w >> 1;
         cyc  <= '0;
         if (g == '0) begin
             div_arm <= 1'b0;

@@ -407,27 +407,30 @@ def test_mc_figures_scale_the_pump_with_iref():
 def test_cal_end_follows_the_rtl_parameters():
     """The start-up decks drop cal at the logic's end of PLACE: the count of
     blockdecks.CYC_CAL_END is rtl/seq.sv's state timing at rtl/elaqon_ctrl.sv's
-    parameters (START of three windows, as at every corner; PLACE's 46 cycles)."""
+    parameters (START of four windows, as in most cold starts; PLACE's 46 cycles). The
+    windows count both fb edges: one that counts W lasts W/2 cycles."""
     import re
     text = (ROOT / "rtl" / "elaqon_ctrl.sv").read_text()
     g = {n: int(re.search(rf"parameter\s+int\s+{n}\s*=\s*(\d+)", text).group(1))
          for n in ("START_WAIT", "W_START", "W_SRCH", "W_TRIM", "GUARD")}
-    win = g["W_START"] + 3
-    start = 1 + g["START_WAIT"] + 3 * win
-    band = 4 + 4 * (g["W_SRCH"] + 5)
-    trim = 2 * (g["GUARD"] + g["W_TRIM"] + 3) + 1
+    win = g["W_START"] // 2 + 3
+    start = 1 + g["START_WAIT"] + 4 * win
+    band = 4 + 4 * (g["W_SRCH"] // 2 + 5)
+    trim = 2 * (g["GUARD"] + g["W_TRIM"] // 2 + 3) + 1
     assert bd.CYC_START_END == start and bd.CYC_START_WIN == start - win
-    assert bd.CYC_CAL_END == start + band + trim + 46 == 1223
-    assert abs(bd.T_CAL_END - 2.446e-6) < 1e-12
+    assert bd.CYC_CAL_END == start + band + trim + 46 == 1162
+    assert abs(bd.T_CAL_END - 2.324e-6) < 1e-12
 
 
 def test_cal_errors_reads_the_marks():
-    t = [0.1e-6, bd.T_START_WIN, bd.T_START_END, 2.0e-6, 2.44e-6, 2.46e-6, 3e-6, 5e-6]
+    tc = bd.T_CAL_END
+    t = [0.1e-6, bd.T_START_WIN, bd.T_START_END, tc - 0.3e-6, tc - 6e-9, tc + 4e-9,
+         tc + 0.5e-6, 5e-6]
     r = [0.9, 0.9995, 0.9999, 1.0, 1.0, 1.002, 1.001, 1.0]
     e = bd.cal_errors(t, r)
     assert e["err_win_pct"] == pytest.approx(-0.05)
     assert e["err_pct"] == pytest.approx(-0.01)
     assert e["err_cal_pct"] == pytest.approx(0.0)
-    assert e["step_pct"] == pytest.approx(0.2) and e["step_t"] == 2.46e-6
+    assert e["step_pct"] == pytest.approx(0.2) and e["step_t"] == tc + 4e-9
     with pytest.raises(bd.DeckError):
-        bd.cal_errors([1e-6, 2e-6], [1.0, 1.0])
+        bd.cal_errors([0.5e-6, 1e-6], [1.0, 1.0])

@@ -10,8 +10,8 @@
 *     small-signal current into the coarse diode vbr, the -3 dB frequency of vbn over vbr
 *     (coarse_corner_mhz: the filter resistor and capacitor at the ring's gates);
 *  B. the start: the operating point with en low (the bias powered down) and cal high,
-*     en rising in 20 ps at 5 ns, cal falling 2.446 us after it (the logic's end of PLACE,
-*     1223 reference periods: benches/lib/blockdecks.py, CYC_CAL_END), the ring stopped
+*     en rising in 20 ps at 5 ns, cal falling 2.324 us after it (the logic's end of PLACE,
+*     1162 reference periods: benches/lib/blockdecks.py, CYC_CAL_END), the ring stopped
 *     (ring_en low) as the bias's load; the four gates vbn, vbp, vfn, vfp at each sample
 *     time after en's 50 % point, to 5 us (the step where the short opens). Steps: at most 2 ps from the edge to 1 ns after it
 *     (a train of breakpoints, vbk), 50 ps after that. With 50 ps from the edge on,
@@ -42,8 +42,8 @@ vvt vt 0 0.35
 * bias en: high throughout (enhi = 1, parts A, C, D); part B: low, rising at 5 ns
 ven en 0 pwl(0 {vdd*enhi} 5n {vdd*enhi} 5.02n {vdd})
 * cal: low throughout in parts A, C, D (the short open, as locked); part B: high until the
-* end of PLACE, 2.446 us after en's 50 % point (5.01 ns)
-vcal cal 0 pwl(0 {vdd*(1-enhi)} 2.45101u {vdd*(1-enhi)} 2.45103u 0)
+* end of PLACE, 2.324 us after en's 50 % point (5.01 ns)
+vcal cal 0 pwl(0 {vdd*(1-enhi)} 2.32901u {vdd*(1-enhi)} 2.32903u 0)
 * ring_en of xv: high from 1 to 5.5 ns in part A (ron1 = 1); of xv2: set by part C
 vre ren 0 pwl(0 0 1n 0 1.02n {ron1*vdd} 5.5n {ron1*vdd} 5.52n 0)
 vre2 ren2 0 pwl(0 0 1n 0)
@@ -85,15 +85,15 @@ let ts[6] = 60
 let ts[7] = 100
 let ts[8] = 150
 let ts[9] = 200
-let ts[10] = 302
+let ts[10] = 388
 let ts[11] = 400
-let ts[12] = 436
+let ts[12] = 506
 let ts[13] = 700
 let ts[14] = 1000
 let ts[15] = 1500
 let ts[16] = 2000
-let ts[17] = 2440
-let ts[18] = 2460
+let ts[17] = 2320
+let ts[18] = 2330
 let ts[19] = 2600
 let ts[20] = 3000
 let ts[21] = 4000

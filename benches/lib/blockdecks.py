@@ -715,24 +715,28 @@ def bands(hdr, netlist, workdir, cp, *, levels, loads):
 # ---- start-up: the bias from en rising, the ring at its vbn, vbp over time -------------
 
 # The logic's fixed state timing, in reference periods from the edge on which en rises
-# (rtl/seq.sv at rtl/elaqon_ctrl.sv's parameters; START ends on its third count at every
-# corner).  A count window is a preset cycle, W cycles, the close and the evaluation:
-#   START   1 (ring on) + START_WAIT 16 + 3 windows of W_START 64 (67 cycles each): 218
-#   BAND    4 (the first trial is START's last count) + 4 trials of W_SRCH 64 (69 each): 280
-#   TRIM    2 x (GUARD 80 + W_TRIM 256 + 3) + 1: 679
+# (rtl/seq.sv at rtl/elaqon_ctrl.sv's parameters).  freqcnt counts both fb edges, so a
+# window that counts W lasts W/2 cycles (P2); a count window is a preset cycle, W/2
+# cycles, the close and the evaluation:
+#   START   1 (ring on) + START_WAIT 16 + 4 windows of W_START 112 (56 cycles, 59 each):
+#           253 (the logic bench's cold starts took three to five windows over the three
+#           parameter files and ratios, four at most of them)
+#   BAND    4 (the first trial is START's last count) + 4 trials of W_SRCH 112 (61 each): 248
+#   TRIM    2 x (GUARD 80 + W_TRIM 448 / 2 + 3) + 1: 615
 #   PLACE   46: bandsearch's placing and gaintrim's division, GUARD_PL 32 inside them
-# cal falls (the bias's coarse filters' short opens) at the end of PLACE, 1223 periods
-# (2.446 us) after en: the logic bench's cold starts print it as cal_cycles.
-CYC_START_WIN = 1 + 16 + 2 * 67          # START's last window opens: the search's first trial
-CYC_START_END = CYC_START_WIN + 67       # START ends (218)
-CYC_CAL_END = CYC_START_END + (4 + 4 * 69) + (2 * (80 + 256 + 3) + 1) + 46   # 1223
+# cal falls (the bias's coarse filters' short opens) at the end of PLACE, 1162 periods
+# (2.324 us) after en with START's four windows: the logic bench's cold starts print it
+# as cal_cycles.
+CYC_START_WIN = 1 + 16 + 3 * 59          # START's last window opens: the search's first trial
+CYC_START_END = CYC_START_WIN + 59       # START ends (253)
+CYC_CAL_END = CYC_START_END + (4 + 4 * 61) + (2 * (80 + 224 + 3) + 1) + 46   # 1162
 T_START_WIN = CYC_START_WIN * TREF
 T_START_END = CYC_START_END * TREF
 T_CAL_END = CYC_CAL_END * TREF
 
 STARTUP_NS = (1, 2, 4, 6, 8, 10, 15, 20, 25, 30, 35, 40, 50, 60, 80, 100, 130, 160, 200,
-              225, 250, 275, 300, 302, 350, 400, 436, 500, 600, 700, 850, 1000, 1250, 1500,
-              1750, 2000, 2300, 2440, 2460, 2500, 2600, 2800, 3000, 3500, 4000, 5000)
+              225, 250, 275, 300, 350, 388, 400, 506, 600, 700, 850, 1000, 1250, 1500,
+              1750, 2000, 2300, 2320, 2330, 2500, 2600, 2800, 3000, 3500, 4000, 5000)
 T_EN = 10e-9             # en rises here
 T_RING_EN = TREF         # ring_en rises one reference period after en, as the logic's START
                          # raises it (rtl/seq.sv, S_START)

@@ -18,11 +18,12 @@ One reference period k of the plant (T = 1/fref) is simulated in picoseconds as:
     T/4     near and vtok of this period's comparison are set (the logic captures them on
             the falling edge, R7);
     T/2     refck falls;
-    e       fb rises at each of the plant's fb edges of the period, high 250 ps (less when
-            edges crowd).
-Synchroniser model (R7): an fb edge within +-20 ps of a falling refck edge, where the
-logic captures its fb count and refmon's view of refck changes, is moved to 21 ps before
-or after that edge at random (seeded), so the capture returns the old or the new count.
+    e       fb rises at each of the plant's fb edges of the period and falls at each of its
+            falling edges (the divider's pulse, two ring cycles wide: model.zloop).
+Synchroniser model (R7): an fb edge, rising or falling, within +-20 ps of a falling refck
+edge, where the logic captures its fb counts and refmon's view of refck changes, is moved
+to 21 ps before or after that edge at random (seeded), so the capture returns the old or
+the new count.
 The plant's own timing is not moved.
 
 Scenarios are registered by name with @scenario; a cases file (the logic bench's
@@ -65,7 +66,6 @@ PINVEC = {"en": (0, 1), "band": (1, 5), "gain": (6, 6), "ratio": (12, 2), "div_a
           "lol": (24, 1), "fail": (25, 1), "state": (26, 3), "codes_valid": (29, 1),
           "lost": (30, 1), "cal": (31, 1)}
 SYNC_WINDOW_PS = 20        # R7: edges this close to a capture edge resolve at random
-FB_HIGH_PS = 250
 
 
 def unpack(v: int) -> dict:
@@ -260,6 +260,7 @@ class Bench:
         d.wdata.value = 0
         d.free.value = 0
         d.fb_per.value = 0
+        d.fb_hi.value = 0
         d.near_v.value = 0
         d.vtok_v.value = 0
         d.ref_on.value = 1
@@ -267,7 +268,7 @@ class Bench:
         d.kick.value = 0
         for i in range(4):
             d.fb_t[i].value = -1
-            d.fb_w[i].value = 0
+            d.fb_f[i].value = -1
         self._last_w = {}
         await self._Timer(self.Tps, unit="ps")
         d.refck.value = 1
@@ -293,24 +294,25 @@ class Bench:
         out = self.plant.step(_pins_obj(pins), ref=self.ref, late=late)
         # this period's fb edges, in ps after its start, with the synchroniser model
         half = T // 2
-        times = []
-        for e in out.fb_edges:
-            te = max(3, int(round(e * 1e12)))
-            if self.ref and self.sync_model and abs(te - half) <= SYNC_WINDOW_PS:
-                te = half + (SYNC_WINDOW_PS + 1) * (1 if self.rng.random() < 0.5 else -1)
-                self.sync_moved += 1
-            times.append(te)
-        times.sort()
-        if len(times) > 4:
-            raise CosimError(f"{len(times)} fb edges in one period: the harness takes four")
+
+        def place(edges):
+            out_ = []
+            for e in edges:
+                te = max(3, int(round(e * 1e12)))
+                if self.ref and self.sync_model and abs(te - half) <= SYNC_WINDOW_PS:
+                    te = half + (SYNC_WINDOW_PS + 1) * (1 if self.rng.random() < 0.5 else -1)
+                    self.sync_moved += 1
+                out_.append(te)
+            out_.sort()
+            if len(out_) > 4:
+                raise CosimError(f"{len(out_)} fb edges of one kind in one period: the "
+                                 "harness takes four")
+            return out_
+        times = place(out.fb_edges)
+        falls = place(getattr(out, "fb_falls", None) or [])
         for i in range(4):
-            if i < len(times):
-                nxt = times[i + 1] if i + 1 < len(times) else None
-                w = FB_HIGH_PS if nxt is None else max(1, min(FB_HIGH_PS, (nxt - times[i]) // 2))
-                self._w("fb_t", times[i], i)
-                self._w("fb_w", w, i)
-            else:
-                self._w("fb_t", -1, i)
+            self._w("fb_t", times[i] if i < len(times) else -1, i)
+            self._w("fb_f", falls[i] if i < len(falls) else -1, i)
         self._w("near_v", int(out.near))
         self._w("vtok_v", int(out.vtok))
         self._w("ref_on", int(self.ref))
@@ -361,6 +363,7 @@ class Bench:
         for _ in range(int(n)):
             for i in range(4):
                 self._w("fb_t", -1, i)
+                self._w("fb_f", -1, i)
             self._w("near_v", 0)
             self._w("vtok_v", 0)
             self._w("ref_on", 1)

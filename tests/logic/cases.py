@@ -28,7 +28,7 @@ from model.zloop import BandCurves, CycleOut, Plant
 
 LOCK_LIMIT = 6000           # periods from enable to lock before a cold start is a miss
 START_WAIT_CYCLES = 16      # rtl/seq.sv START_WAIT: periods after en before START counts
-W_START_CYCLES = 64         # rtl/seq.sv W_START: periods of a START count window
+W_START_CYCLES = 56         # rtl/seq.sv: periods of a START count window (W_START 112 counts, both fb edges)
 TRIM_TOL_CODES = 2.0        # the trim case: the code within 1.0 uA of ideal (2 codes of 0.5 uA)
 
 
@@ -408,13 +408,15 @@ def start_ratio_at_search(b: Bench, p) -> float:
 # ---- PLACE (N5) and the trim arithmetic, on a directed ring -------------------------------
 
 class IdealRing:
-    """A directed fb source: fb at a period set by the force level, no loop. The divider is
-    preset while div_arm is low and released T_PIN after the edge that raises it."""
+    """A directed fb source: fb at a period set by the force level, high for half of it,
+    no loop. The divider is preset while div_arm is low (fb low at once) and released
+    T_PIN after the edge that raises it."""
 
     def __init__(self, T, period_of):
         self.T, self.period_of = T, period_of
         self.t = 0.0
         self.next_e = None
+        self.falls = []
         self.faults = {"stall_pump": False, "freq_offset": 0.0, "vtok": None, "drop_fb": 0}
 
     def step(self, pins, ref=True, late=None):    # late: the pump's pins, not used here
@@ -422,23 +424,35 @@ class IdealRing:
         per = self.period_of(pins) if (pins.en and pins.ring_en) else None
         if not pins.div_arm or per is None:
             self.next_e = None
+            self.falls = [min(f, t0 + 50e-12) for f in self.falls]
         elif self.next_e is None:
             self.next_e = t0 + 50e-12 + per
         edges = []
         while self.next_e is not None and self.next_e < t1:
             edges.append(self.next_e - t0)
+            self.falls.append(self.next_e + per / 2)
             self.next_e += per
+        falls = [f - t0 for f in self.falls if f < t1]
+        self.falls = [f for f in self.falls if f >= t1]
         self.t = t1
         return CycleOut(fb_edges=edges, near=0, vtok=1, vt=0.35, phase_err=None,
-                        f_ring=0.0 if per is None else 14 / per)
+                        f_ring=0.0 if per is None else 14 / per, fb_falls=falls)
 
 
 async def directed_trim(b: Bench, count_lo: int, count_hi: int, mid: int | None = None):
     """Override band 9, counts count_lo at vlo and count_hi at vhi: run until PLACE ends."""
     W = rparam(b, "W_TRIM")
     T = b.T
-    per = {0: T * W / count_lo, 1: T * W / (mid or (count_lo + count_hi) // 2),
-           2: T * W / count_hi, 3: T * W / count_hi}
+    # a window of W/2 cycles counts both edges up to the falling edge after its last
+    # cycle, (W/2 + 1/2) T after the release; the first rise comes 50 ps + per after it,
+    # and with half-period pulses rises + falls = floor(2 y) - 1 for y = (L - 50 ps)/per:
+    # y = (count + 1.5)/2 puts each count half a count inside its step
+    L = (W // 2 + 0.5) * T - 50e-12
+
+    def per_of(count):
+        return L / ((count + 1.5) / 2)
+    per = {0: per_of(count_lo), 1: per_of(mid or (count_lo + count_hi) // 2),
+           2: per_of(count_hi), 3: per_of(count_hi)}
     b.new_plant(plant=IdealRing(T, lambda pins: per[pins.fsel] if pins.force else per[1]))
     b.new_trace()
     b.slip_of = None
@@ -463,14 +477,16 @@ async def directed_trim(b: Bench, count_lo: int, count_hi: int, mid: int | None 
 @scenario("case_place_n5")
 async def case_place_n5(b: Bench):
     """N5's known answer: counts 239 at vlo 0.25 V and 282 at vhi 0.45 V with W = 256 place
-    the target at vt = 0.25 + 0.2 (256 - 239)/(282 - 239) = 0.3291 V (the review: 0.330)."""
+    the target at vt = 0.25 + 0.2 (256 - 239)/(282 - 239) = 0.3291 V (the review: 0.330);
+    with the trim's target W (W_TRIM, 448) the same place comes from W - 17 and W + 26."""
     v = Verdicts()
-    ok, r = await directed_trim(b, 239, 282)
+    W = rparam(b, "W_TRIM")
+    ok, r = await directed_trim(b, W - 17, W + 26)
     FB = 8
     vt = 0.25 + 0.20 * r["frac"] / (1 << FB)
     c = v.case("place_target_n5", vt_target=round(vt, 4), **r)
     v.req(c, ok, "PLACE did not end")
-    v.req(c, r["count_lo"] == 239 and r["count_hi"] == 282, "the directed counts were not read")
+    v.req(c, r["count_lo"] == W - 17 and r["count_hi"] == W + 26, "the directed counts were not read")
     v.req(c, r["frac_neg"] == 0 and abs(vt - 0.330) <= 0.002,
           f"vt_target {vt:.4f} V, not 0.330 V")
     v.req(c, r["frac8"] == (17 * 256) // 43, "CODES does not read the target's place")
@@ -485,7 +501,10 @@ async def case_trim_ka(b: Bench):
     G0 = rparam(b, "G0")
     out = {}
     c = v.case("trim_code_known_answers", G0=G0)
-    for lo, hi in ((239, 282), (230, 290), (245, 262), (200, 330)):
+    W = rparam(b, "W_TRIM")
+    # D = 75, 105, 30, 228: the codes 36, 26, 63 (clamped) and 12 at G0 2695, as D = 43,
+    # 60, 17 and 130 gave at G0 1540 with the single-edge windows (1.75 times the counts)
+    for lo, hi in ((W - 17, W + 58), (W - 40, W + 65), (W - 10, W + 20), (W - 100, W + 128)):
         ok, r = await directed_trim(b, lo, hi)
         d = hi - lo
         q = math.floor((2 * G0 + d) / (2 * d))
@@ -502,6 +521,27 @@ async def case_trim_ka(b: Bench):
 # ---- slips and a stalled pump (R8) ----------------------------------------------------------
 
 NEAR_RUN_MIN, NEAR_RUN_MAX = 128, 384    # a slip case's near run: NEAR_PRE to NEAR_PRE + W_LOCK
+
+
+def bias_settled(bb) -> bool:
+    """The plant's start-up ratio has reached its end (the bias + vco start-up deck's last
+    sample, with cal's opening in it): the ring's own frequency no longer moves at a held
+    vt. The parameter files' decks opened cal at the end of the one-edge calibration
+    (2.446 us after en), later than the logic now does, so a loop locked at about 2.5 us
+    still sees that tail; a slip case must not take it for its slip."""
+    pl = bb.plant
+    return pl.t_en is not None and pl.t - pl.t_en > float(pl._st[-1])
+
+
+def offset_for_slip(b: Bench, x: float, n: int = 14) -> float:
+    """The freq_offset that makes the divided clock slip at x once the pump is stalled:
+    with no pump current the held vt relaxes (within tau2) to the charge-weighted mean of
+    C1 and C2, (C1 vc1 + C2 vt)/(C1 + C2), where the ring runs at the band curve's
+    frequency, not at the locked one; the offset is taken from there."""
+    pl, p = b.plant, b.p
+    vm = (p.c1 * pl.vc1 + p.c2 * pl.vt) / (p.c1 + p.c2)
+    f_held = pl.fscale * float(pl.curves(pl.pins.band, vm)) * float(pl._ratio(pl.t))
+    return (1 + x) * n * p.fref / f_held - 1
 
 
 def settled(bb, n=64, span=0.5e-12):
@@ -546,20 +586,23 @@ def slip_measured(b: Bench, i0: int) -> float | None:
 
 
 async def slip_from_edge(b: Bench, x: float, n: int = 14):
-    """Lock and settle; orderly standby; the pump stalled and the ring offset by x; the
+    """Lock, the bias's start-up tail over, settle; orderly standby; the pump stalled and
+    the ring offset by x; the
     exit's first edge put just outside the near window on the side from which the slip
     walks it across (a positive x makes the ring fast and moves the edge earlier each
-    period, so it starts late). The divided clock then crosses the whole window, of total
+    period, so it starts late); the offset injected is the one that makes the held
+    loop slip at x (offset_for_slip). The divided clock then crosses the whole window, of total
     width w = 2 near_window, in w/(|x| Tref) periods. Returns (settled ok, i_exit)."""
     await enable(b, n)
     ok = await to_lock(b)
+    ok = ok and await b.run_until(bias_settled, 4000)
     ok = ok and await b.run_until(settled, 4000)
     b.set_ctrl(standby=1)
     await b.run(30)
     w2 = b.p.near_window
     e0 = (1.0 if x > 0 else -1.0) * (w2 + 0.5 * abs(x) * b.T)
     b.plant.p = dataclasses.replace(b.plant.p, e_restart=e0)
-    b.plant.inject(stall_pump=True, freq_offset=x)
+    b.plant.inject(stall_pump=True, freq_offset=offset_for_slip(b, x, n))
     b.set_ctrl(standby=0)
     i0 = b.k
     return ok, i0
@@ -627,9 +670,10 @@ async def case_slips(b: Bench):
     # the pump stalls while locked
     await enable(b, 14)
     ok = await to_lock(b)
+    ok = ok and await b.run_until(bias_settled, 4000)
     ok = ok and await b.run_until(settled, 4000)
     await b.run(10)
-    b.plant.inject(stall_pump=True, freq_offset=x256)
+    b.plant.inject(stall_pump=True, freq_offset=offset_for_slip(b, x256))
     i0 = b.k
     await b.run(int(w / (x256 * T)) + 200)
     tr = b.tr
@@ -1222,7 +1266,10 @@ async def case_standby_sweep(b: Bench):
         last_state = None
         while True:
             pv = unpack(int(d.pinvec.value))
-            d.fb_per.value = fb_period(pv)
+            per = fb_period(pv)
+            n = {0: 10, 1: 12, 2: 14, 3: 14}[pv["ratio"]]
+            d.fb_hi.value = max(1, (2 * per) // n)        # two ring cycles (the divider's pulse)
+            d.fb_per.value = per
             if pv["state"] != last_state:
                 log.append((b.now_ps(), pv["state"], pv["codes_valid"]))
                 last_state = pv["state"]

@@ -7,9 +7,11 @@
 //     near, vtok      at t0 + TREF/4 (captured by the logic on the falling edge, R7)
 //     refck falls     at t0 + TREF/2, when this period has a reference edge
 //     refck rises     at t0 + TREF, when the next period has one
-//     fb              high at t0 + fb_t[i] for fb_w[i] ps (up to four edges a period)
-// In `free` mode (the R9 sweep) refck runs by itself and fb runs at fb_per ps, which the
-// harness sets from the corner's band curves whenever band, fsel, ratio or the ring move.
+//     fb              rises at t0 + fb_t[i] and falls at t0 + fb_f[i] (up to four of each
+//                     a period; a pulse may rise in one period and fall in the next)
+// In `free` mode (the R9 sweep) refck runs by itself and fb runs at fb_per ps, high for
+// fb_hi ps, which the harness sets from the corner's band curves whenever band, fsel,
+// ratio or the ring move.
 `timescale 1ps/1ps
 module cosim_tb #(
     parameter int TREF = 2000             // reference period, ps
@@ -23,10 +25,11 @@ module cosim_tb #(
     logic       ref_on;                   // this period has its falling reference edge
     logic       ref_next;                 // the next period has a rising reference edge
     logic       near_v, vtok_v;
-    int         fb_t [4];                 // fb edges of this period, ps after t0; < 0 none
-    int         fb_w [4];                 // their high times, ps
+    int         fb_t [4];                 // fb rising edges of this period, ps after t0; < 0 none
+    int         fb_f [4];                 // fb falling edges of this period, ps after t0; < 0 none
     logic       free;                     // free-running mode
     int         fb_per;                   // free mode: fb period, ps (0: no fb)
+    int         fb_hi;                    // free mode: fb's high time, ps
 
     // ---- the logic's inputs -----------------------------------------------------------
     logic       refck, fb, near, vtok;
@@ -74,10 +77,8 @@ module cosim_tb #(
             if (ref_on)   refck <= #(TREF / 2 - 1) 1'b0;
             if (ref_next) refck <= #(TREF - 1) 1'b1;
             for (int i = 0; i < 4; i++) begin
-                if (fb_t[i] >= 0) begin
-                    fb <= #(fb_t[i] - 1) 1'b1;
-                    fb <= #(fb_t[i] - 1 + fb_w[i]) 1'b0;
-                end
+                if (fb_t[i] >= 0) fb <= #(fb_t[i] - 1) 1'b1;
+                if (fb_f[i] >= 0) fb <= #(fb_f[i] - 1) 1'b0;
             end
         end
     end
@@ -94,8 +95,8 @@ module cosim_tb #(
     always begin : free_fb
         wait (free && fb_per > 0);
         fb = 1'b1;
-        #(fb_per / 4);
+        #(fb_hi);
         fb = 1'b0;
-        #(fb_per - fb_per / 4);
+        #((fb_per > fb_hi) ? fb_per - fb_hi : 0);   // fb_per 0: the ring stopped
     end
 endmodule

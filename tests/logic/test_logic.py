@@ -72,8 +72,8 @@ def test_place_known_answer_n5(directed):
 def test_trim_known_answers(directed):
     c = _case(directed, "case_trim_ka", "trim_code_known_answers")
     got = c["gain_pin_want_sat_want"]
-    assert c["G0"] == 1540
-    assert got["43"][0] == 36 and got["43"][2] == 0     # 1540/43 = 35.8
-    assert got["60"][0] == 26 and got["60"][2] == 0     # 1540/60 = 25.7
-    assert got["130"][0] == 12 and got["130"][2] == 0   # 1540/130 = 11.8
-    assert got["17"][0] == 63 and got["17"][2] == 1     # 1540/17 = 90.6: clamped, flagged
+    assert c["G0"] == 2695                              # 1540 x 448/256
+    assert got["75"][0] == 36 and got["75"][2] == 0     # 2695/75 = 35.9
+    assert got["105"][0] == 26 and got["105"][2] == 0   # 2695/105 = 25.7
+    assert got["228"][0] == 12 and got["228"][2] == 0   # 2695/228 = 11.8
+    assert got["30"][0] == 63 and got["30"][2] == 1     # 2695/30 = 89.8: clamped, flagged

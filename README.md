@@ -40,11 +40,15 @@ the trimmed code -1 / +1), Iref's sigma 2.8-4.1 %, bandwidth under the bias's mi
 the damping fit within 9.55 % (the loop bench's whole deck now steps at 1 ps:
 `doc/notes/loop-fit-damping-step.md`). Unmet, with reasons in `signoff/pending`: the drift
 rows (third attempt; the low one now met at three corners, the high one within 1.6 mV at
-ss_0p665v_125c) and the planted fault that drops the lock's count and vtok terms. A
+ss_0p665v_125c) and the lock flag's time from enable (`cold_start_flag`: 3.03-3.40 us
+on the logic bench's parameter files, against 3.0 us; the both-edge count of the
+calibration does not cut it with the divider's two-ring-cycle pulse, `doc/logic.md`,
+Cold-start time). A
 candidate built and run on one corner, not in the bench: the bandwidth rows drawing the
 fine gain's spread over the seeds (`doc/notes/modelbench-bw-mc-fine-gain.md`). Not built
-yet: the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the
-duty and gate benches and the logic's flow.
+yet: the duty and gate benches and the logic's flow. The lane's clock after a standby exit
+(`relock_clock`) reads 90-92 ns on the logic bench's parameter files (the model bench
+judges it at five corners).
 
 ## Results
 

@@ -12,7 +12,7 @@ loop model (`model/zloop.py`), case by case.
 | `rtl/elaqon_ctrl.sv` | `elaqon_ctrl` | the top: reset synchronisers, the blocks, refmon's gates on the pins |
 | `rtl/regs.sv` | `regs` | the register port (table below) |
 | `rtl/seq.sv` | `seq` | the sequencer: states, count windows, standby, recovery; every pin a flop |
-| `rtl/freqcnt.sv` | `freqcnt` | Gray counter of fb, captured on the falling refck edge; window counts |
+| `rtl/freqcnt.sv` | `freqcnt` | Gray counters of fb's rising and falling edges, captured on the falling refck edge; window counts |
 | `rtl/bandsearch.sv` | `bandsearch` | binary band search at vmid, and PLACE |
 | `rtl/gaintrim.sv` | `gaintrim` | the trim's counts, the pump code round(G0/D), the target's place |
 | `rtl/lockdet.sv` | `lockdet` | lock and its drop, from near, exact counts and vtok |
@@ -34,7 +34,8 @@ sequencer drives is a flop; refmon's `lost` reaches `hold`, `pump_en`, `pfd_rst`
 that the ring's coarse gates follow their diodes while the calibration counts. It is high
 under reset and in OFF (every disable re-arms it, whatever its length), stays high from
 enable through START, BAND, TRIM and PLACE, and falls on the edge that enters ACQUIRE
-(1223 cycles, 2.446 us after en at every corner: the logic bench's `cal_cycles`). A
+(1103-1221 cycles, 2.206-2.442 us after en, as START takes three to five windows: the
+logic bench's `cal_cycles`). A
 calibration restarted without a disable (a ratio or override write, a failed try, a
 standby exit without valid codes) leaves it low: the ring's bias does not depend on the
 ratio, band or codes, its filtered gates are settled since that enable, and a short closed
@@ -73,20 +74,42 @@ writing 1 to STATUS[1] and by the next start from OFF.
 | state | what the logic does | reference cycles (defaults) |
 |---|---|---|
 | OFF | everything off, pfd_rst high, cal high | |
-| START | en and ring on, band 16 (or the override), vt forced to vmid; START_WAIT = 16 cycles for the bias's fast start, then windows of W_START = 64 until two counts agree within one and are not zero (N3); 16 windows without that are a failed try, and START counts again | 16 + 2 or more windows of 67 |
-| BAND | divider disarmed, then ratio and override applied; five trials of W_SRCH = 64 at vmid (the first is START's last count: the same band, level and window), or the override code | 5 + 4 x 69 |
-| TRIM | vt forced to vlo, GUARD = 80 cycles, a window of W_TRIM = 256; the same at vhi | 2 x 339 |
+| START | en and ring on, band 16 (or the override), vt forced to vmid; START_WAIT = 16 cycles for the bias's fast start, then windows that count W_START = 112 (56 cycles) until two counts agree within one and are not zero (N3); 18 windows without that are a failed try, and START counts again | 1 + 16 + 2 or more windows of 59 |
+| BAND | ring running, divider disarmed, then ratio and override applied through bandsearch's init (D8); five trials that count W_SRCH = 112 (56 cycles) at vmid (the first is START's last count: the same band, level and window), or the override code | 4 + 4 x 61 |
+| TRIM | vt forced to vlo, GUARD = 80 cycles, a window that counts W_TRIM = 448 (224 cycles); the same at vhi | 2 x 307 + 1 |
 | PLACE | the trim's arithmetic (gaintrim) and PLACE (bandsearch); vt forced to the level nearest the target for GUARD_PL = 32 cycles while the division ends; cal high to here | ~46 |
 | ACQUIRE | cal low (the bias's short opens) on entry; ring stopped and divider preset; divider armed; ring restarted at a reference edge together with the release of force, pfd_rst, hold and the pump; lockdet qualifies lock; watchdog WD_ACQ = 1024 | acquisition + 384 |
 | LOCKED | out_en high; a drop of lock sets lol and starts watchdog WD_LOCK = 1024 | |
 | STANDBY | entry, park, exit (below) | |
 
 A count window is: the divider preset for one cycle (div_arm low) while freqcnt stores
-its base; the divider released in step with refck; W cycles; the count taken at the
-falling edge after the W-th fb edge of a locked window. A locked window of W reference
-cycles counts W, since freqcnt counts fb (N5; this page said W x N before). The window's
-extra half cycle makes the count floor((W + 1/2) f/fN - t/Tref) for a release delay t:
-every count errs the same way, so a difference of two counts errs by one at most (R2).
+its base; the divider released in step with refck; W/2 cycles; the count taken at the
+falling edge after the last cycle. freqcnt counts both fb edges (P2: a second Gray
+counter on fb's falling edge), so a locked window of W/2 reference cycles counts W, and
+the windows' parameters (W_START, W_SRCH, W_TRIM) are given as that count; both edges keep
+the count's 1/N and its one-way error, which a prescaler on the ring would drop (P2). The
+lock window (W_LOCK = 256 cycles) counts 2 W_LOCK = 512.
+
+fb's falling edge is not at mid-period: the divider's pulse is one div2 period wide
+(`cells/div567.sp`), so fb falls two ring cycles after it rises (duty 2/N: 20, 16.7 and
+14.3 % at N 10, 12, 14; the harness used a fixed 250 ps before, now the plant gives the
+falls, `model/zloop.py`, FB_HIGH). A window of rising edges that spans y fb periods
+counts floor(y), one of falling edges floor(y - 2/N); their sum errs against 2y by -4/N
+to -2 counts, a span of 2 - 4/N (1.6 to 1.71 counts), where a single-edge window over
+twice the time errs over one count of the same scale. The falling edges sit so close
+behind the rising ones that they add resolution only at one phase: halving the windows
+at the same count, as the plan had it (P2, with a pulse of half a period in mind), makes
+every count's error 1.71 times as large a share. Run so, the trim's code came out 2.01
+and 2.12 codes off G0/D at ss_0p665v_125c (N 10, 14), past the trim case's 1.0 uA, where
+the single-edge trim held within 0.99 code. So the windows are sized for the error, not
+halved: each counts 1.75 times the single-edge count it replaces (64 to 112, 256 to 448:
+1.71/448 <= 1/256) in 0.875 of its time (56 and 224 cycles against 64 and 256), G0 is
+scaled with W_TRIM (1540 x 448/256 = 2695: the same codes for the same ring), and PLACE's
+arithmetic is unchanged in counts of W_TRIM (K = W_TRIM/W_SRCH = 4). Every count still
+errs the same way. A divider pulse near half a period (a cell change: fb taken from a
+twisted-ring bit of div567, duty 2/5, 1/2 and 3/7 at N 10, 12, 14, its falling-edge
+count then captured on the rising refck edge, away from a falling edge at mid-period)
+would let them halve at this resolution.
 
 **ACQUIRE starts as a standby exit.** The plant (and the dividers, `doc/interfaces.md`)
 release the divider on the first ring edge after `div_arm` rises, so a divider re-armed
@@ -101,9 +124,10 @@ Code 0 is the fastest band. A trial keeps its bit when the ring is fast or exact
 (count >= W_SRCH). The result f is the slowest band not slow at vmid; the search has
 counted f (its last fast trial) and f + 1 (its last slow trial), and both counts are kept.
 
-PLACE works in counts, with the search's counts c_f and c_f1 at vmid (windows of W_SRCH =
-64), the trim's counts lo and hi of band f (windows of W = 256 at vlo and vhi), D = hi - lo
-and K = W/W_SRCH:
+PLACE works in counts, with the search's counts c_f and c_f1 at vmid (windows that count
+W_SRCH = 112), the trim's counts lo and hi of band f (windows that count W = W_TRIM = 448
+at vlo and vhi), D = hi - lo and K = W/W_SRCH = 4 (with one edge: 64, 256 and 4, the same
+arithmetic):
 
     place  = (W - lo) / D                 vt_target = vlo + place (vhi - vlo)
     e0     = 2W - 2K c_f                  target from band f's centre, half-counts of W
@@ -124,8 +148,10 @@ to 0.330 V).
 
 gain = round(G0/D) = floor((2 G0 + D)/(2 D)), clamped to 1..63, the clamp flagged
 (`gain_sat`, CODES bit 6). The code is 6 bits and the pump gives 0.5 uA a code (Icp =
-gain x 0.5 uA nominal); the band code stays 5 bits. W = 256 comes from the loop sizing
-(`doc/notes/loop-sizing.md`). G0 = 1540 = 2 x 770: with the LSB halved, twice the code
+gain x 0.5 uA nominal); the band code stays 5 bits. W = 256 single-edge counts comes from
+the loop sizing (`doc/notes/loop-sizing.md`); the both-edge trim counts 448 = 1.75 x 256
+and G0 = 2695 = 1540 x 1.75, the same codes for the same ring (the figures below are in
+single-edge counts, G0 1540). G0 = 1540 = 2 x 770: with the LSB halved, twice the code
 gives the same current, so the trimmed loops stay where G0 = 770 put them with a 1.0 uA
 LSB, centred with the bias's fine pair so that the worst bias seeds stay inside 15-30 MHz
 (`doc/notes/bias-fine-pair.md`; before it, 830 with the second-cut bias, design review
@@ -150,13 +176,17 @@ within 1.
 
 ### START (N3)
 
-Two counts of W_START = 64 cycles at one code that agree within one bound the ring's
-rise over a window to one count in about 49 (band 16 at vmid): on a start-up that settles
-with a time constant of 150 ns, as the bias + vco start-up deck measures it now (nothing
-for 130 ns, 95 % at 500 ns, 99 % at 700 ns at tt_0p70v_25c, `tests/cases/`), START ends
-with the ring within about 2 % of its settled frequency, the search's own resolution.
-Windows of 32 bounded it only to about 9 %, enough to land the search a band or two fast.
-With the bias's fast-start switch (architecture, bias) START takes its two windows.
+START's windows count both edges (W_START = 112 in 56 cycles, 59 apart) and START ends
+on two counts within one. With a count error of up to 1.71 counts, that bounds the ring's
+rise to 2.71 counts in 112 over 118 ns (2.4 %), where two single-edge windows of 64
+cycles bounded it to 2 counts in 64 over 134 ns (3.1 %): no looser. On a start-up that
+settles with a time constant of 150 ns, as the bias + vco start-up deck measures it
+(nothing for 130 ns, 95 % at 500 ns, 99 % at 700 ns at tt_0p70v_25c, `tests/cases/`),
+START ends with the ring within about 2 % of its settled frequency, the search's own
+resolution. Windows of 32 single-edge cycles bounded it only to about 9 %, enough to land
+the search a band or two fast. With the bias's fast-start switch START took three
+windows of 67 cycles; it now takes three to five of 59 (four in most cold starts), the
+vmid filter's tail still moving the ring (pending `start_vmid_filter`).
 
 ### Lock (R8, N5)
 
@@ -232,18 +262,42 @@ most a count, which PLACE's window check or the acquire watchdog catches.
 
 ## Cold-start time
 
-From enable, with the defaults: START 16 + 2 x 67 = 150 cycles with a fast start (352 on
-the measured tt start-up above), BAND 281, TRIM 678, PLACE ~46: about 1,155 cycles
-(2.3 us) before ACQUIRE with a fast start, 2.7 us with the start-up measured now; then
-the acquisition and 384 cycles (0.77 us) of qualification before the lock flag. Measured
-by the logic bench's cold starts: START takes three windows at every corner, and ACQUIRE
-(cal's fall) comes 218 + 280 + 679 + 46 = 1223 cycles (2.446 us) after en; the start-up
-deck drops cal at that time (`benches/lib/blockdecks.py`, `CYC_CAL_END`). The
-architecture's budget (2.46 us to the flag) assumed trim windows of 192 with guards of 48,
-START windows of 32 and 64 cycles of qualification; W = 256 (R2), the guard of 80 (N4),
-START's windows of 64 (N3) and the 384 cycles that reject a 1e-4 slip (R8) cost about
-0.9 us more to the flag. The judged row (`cold_start`, phase within 10 ps held) does not
-wait for the flag, but it needs the bias's fast start.
+From enable, with the defaults and both fb edges counted (P2): START 1 + 16 + 3 to 5
+windows of 59 = 194-312 cycles (four windows, 253, in most cold starts), BAND 4 + 4 x 61
+= 248, TRIM 2 x (80 + 224 + 3) + 1 = 615, PLACE 46: ACQUIRE (cal's fall) 1103-1221 cycles
+(2.206-2.442 us) after en, against 1223 (2.446 us) with one edge and START's three
+windows; then the acquisition and 384 cycles (0.77 us) of qualification before the lock
+flag. The start-up deck drops cal at 1162 cycles, 2.324 us (`benches/lib/blockdecks.py`,
+`CYC_CAL_END`, START of four windows).
+
+Measured by the model's cold starts and relock (`benches/lib/modelbench.run_model` and
+`figures` on the parameter files of `tests/cases/`, the RTL of this page; no transistor
+deck), against the rows `cold_start_flag` (3.0 us, aim 2.0) and `relock_clock` (200 ns):
+
+| parameter file | lock_flag_us N 10 / 12 / 14 | lock_us N 10 / 12 / 14 (phase within 10 ps) | clock_ns | relock_ns | relock_flag_ns |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 3.274 / 3.364 / 3.402 | 2.568 / 2.686 / 2.696 | 90 | 44 | 792 |
+| ss_0p665v_125c | 3.376 / 3.156 / 3.028 | 2.730 / 2.512 / 2.370 | 92 | 50 | 794 |
+| ff_0p735v_m40c | 3.240 / 3.250 / 3.250 | 2.494 / 2.504 / 2.502 | 92 | 28 | 794 |
+
+The lane's clock comes 90-92 ns after the exit (`relock_clock` met at these three files);
+before, out_en waited for the flag, 792-796 ns. The lock flag is not cut: 3.03-3.40 us
+against 3.22-3.53 us with one edge (the same runs on the RTL before the both-edge
+counter), over the row's 3.0 us. With the windows halved, as the plan had it, the same runs
+read lock_flag_us 2.45-2.67 us, but at the cost of the count's resolution (the trim case
+failed at ss_0p665v_125c, above), which is not taken. What cuts it, each a cell change,
+none built here:
+- fb's pulse near half a period from the divider (above): the windows then halve at the
+  same resolution, about 0.5 us (START, BAND and TRIM's windows, 0.875 of their single-edge
+  time now, 0.5 then);
+- PLACE to the computed vt (gaintrim's place already gives it in 1/256 of the window),
+  which needs a force level of its own in the bias cell (a DAC or a tapped ladder for vf):
+  the nearest of three levels is up to 40 mV off (ss_0p665v_125c N 10), ~0.5 us of R1-C1
+  tail in the acquisition;
+- a stiffer force path, which allows a guard shorter than 80 cycles (five force time
+  constants at 28.3 ns now), 2 x 80 cycles of TRIM;
+- the divider preset a ring period early on restart.
+The judged row `cold_start` (phase within 10 ps held) does not wait for the flag.
 
 ## Lint and synthesis
 
@@ -282,9 +336,9 @@ reference stops and the slips; typical: all):
 | trim_n4_n10/12/14 | the trim of those runs | counts within one of the settled counts from the band curves (the force step of the corner), gain within one code of G0/D_ideal (or clamped), guard >= 5 tau_force |
 | band_end_fastest, _slowest | ring offset so the target is code 0's (31's) centre | lock on band 0 (31), no sat |
 | out_of_range_slow, _fast | code 0 at vtok_hi at 0.85 N fref; code 31 at vtok_lo at 1.15 N fref | sat, fail, never lock, parked in OFF; fail cleared by enable low |
-| start_rising_ring_n3 | the corner's start-up stretched so that the ring is still more than 1 % off when START's third window closes (20.8-fold at tt) | START takes more windows; the same band as with the corner's start-up |
-| place_target_n5 | directed counts 239 and 282 (no plant) | vt_target 0.330 V within 2 mV; CODES reads 101 and 43 |
-| trim_code_known_answers | directed D = 43, 60, 17, 130 | gain and its flag as round(G0/D) clamped to 1..63: 36, 26, 63 (flagged), 12 at G0 1540 |
+| start_rising_ring_n3 | the corner's start-up stretched so that the ring is still more than 1 % off when START's third window closes (twofold at least) | START takes more windows; the same band as with the corner's start-up |
+| place_target_n5 | directed counts W - 17 and W + 26 (431 and 474 at W 448; 239 and 282 at W 256: no plant) | vt_target 0.330 V within 2 mV; CODES reads 101 and 43 |
+| trim_code_known_answers | directed D = 75, 105, 30, 228 | gain and its flag as round(G0/D) clamped to 1..63: 36, 26, 63 (flagged), 12 at G0 2695 |
 | slip_x256_late, _early | locked and settled (edge still within 0.5 ps over 64 cycles), standby, pump stalled and ring offset by the corner's x256 = w/(256 Tref) (w = 2 near_window), exit with the first edge just outside the near window on the side from which the slip crosses it (D10, S6) | near run within 128-384 periods (else the case does not test the qualification); lock never high |
 | slip_floor_sweep | the same at 1.5, 1.25, 1.1, 0.95 and 0.8 of x384 = w/(384 Tref), the slip measured over each near run | lock never high on a near run of 384 or fewer, nor at a measured slip faster than x384; prints the fastest slip at which lock rose (below the floor: not counted in false_locks, the detector's stated limit) |
 | stall_while_locked | locked and settled, then the pump stalled and the ring offset by x256 | lock drops within w/(x Tref) + 2 periods |
@@ -320,7 +374,26 @@ slips at that offset), or the pump stalled with the ring's frequency more than 1
 N fref. A divider overrun starts while lock is high, so any detector has a latency there;
 that case judges the drop and the recovery instead.
 
+## The logic bench's run
+
+`python3 benches/logic.py` on the RTL and cases as this page describes them, with the
+parameter files of `tests/cases/`: 92 cases, `failures = 1`, `false_locks = 0`, 307 s wall
+and 310 s of CPU (one simulator at a time); before these repairs (80 cases) 153 s wall and
+154 s of CPU. The miss is `start_rising_ring_n3` at tt_0p70v_25c (listed in
+`signoff/pending`: START ends on the stretched start-up's flat overshoot, the ring 2.3 %
+fast, the band still the same). The trims: codes within 1.0 of G0/D at every corner and
+N (ss_0p665v_125c: 46, 50, 54 against 47.01, 49.35, 53.12); the slips from the window's
+edge held near for 252-260 periods at x256 and lock never rose; the floor sweep's
+fastest slip at which lock rose was 0.942, 0.946 and 0.926 of w/(384 Tref) (tt,
+ss_0p665v_125c, ff_0p735v_m40c: 5.52e-5, 8.01e-5, 3.74e-5 against 5.86e-5, 8.46e-5,
+4.04e-5); a pump stalled while locked dropped lock in 142-151 periods (limit 258); the
+lane's clock opened 90-94 ns after the exit, the lock flag 792-796 ns.
+
 ## Figures
+
+The tables of this section come from the logic before the repairs of D6, D8 and D10 and
+before the both-edge counter; the cold start's and the exit's figures of the logic as it
+is are under Cold-start time, and the logic bench's run under The logic bench's run.
 
 With the 6-bit gain code (G0 1540, codes 1..63): the logic bench of the clean-clone CI
 run of c802617 (`python3 benches/logic.py` as signoff runs it; 80 cases, 294 s) on the
@@ -480,13 +553,15 @@ that it is a deliberate test bug:
   a clone with only this [[fault]] entry judged it caught.
 - `tests/faults/lock_without_count_or_vtok.patch`: lock after NEAR_PRE cycles of near, without the
   count window or vtok. Caught by the slip cases started at the near window's edge
-  (`false_lock`) and by `vtok_low`: on a scratch copy of the project with the logic of
-  this page's step (the slips of D10 and S6), `python3 benches/logic.py` read
-  `failures = 9`, `false_locks = 1738` with the patch (slip_x256_late and _early at
-  every corner, 55-433 periods each; the floor sweep at tt and ss_0p665v_125c; vtok_low)
-  and `failures = 0`, `false_locks = 0` without it (91 cases). Before (slips from the
-  exit's first-edge error, cut by the ACQUIRE watchdog) it was not caught on the
-  parameter files of the second-cut cells.
+  (`false_lock`), by `vtok_low` and by the exit's qualification checks: on a scratch copy
+  of the project as this page describes it, `python3 benches/logic.py` read
+  `failures = 15`, `false_locks = 2413` with the patch (slip_x256_late and _early at
+  every corner, 126-134 periods each; the floor sweep at every corner; vtok_low;
+  standby_codes_charge and exit_clock_broken_run, whose lock came before its
+  qualification; start_rising_ring_n3, the listed miss) and `failures = 1`,
+  `false_locks = 0` without it (92 cases). Before (slips from the exit's first-edge
+  error, cut by the ACQUIRE watchdog) it was not caught on the parameter files of the
+  second-cut cells.
 
 Each applied to a copy (`rsync` of the project without build/ and .git, `patch -p1`), then
 `python3 benches/logic.py --corners tt_0p70v_25c,ss_0p665v_125c` on the generated files,
@@ -502,7 +577,9 @@ standby_in_band_trim_then_lock, whose early lock ended the run before the ring s
 `tests/logic/cosim_tb.sv` with Icarus and runs the named scenarios in one simulation, each
 from a reset and a fresh plant. Per reference period: refck rises at 0; 1 ps later the
 pins are read and handed to `Plant.step()`; near and vtok are set at T/4; refck falls at
-T/2; fb pulses at the plant's fb edges (250 ps high). The testbench schedules these inside
+T/2, and pump_en, pfd_rst and hold, launched there, reach the plant T_PIN later; fb
+rises at the plant's fb edges and falls at its falling edges (the divider's pulse, two
+ring cycles wide). The testbench schedules these inside
 the simulator, so Python wakes once a period. The model bench's scenarios are
 `cold_start_n10`, `cold_start_n12`, `cold_start_n14` (until lock plus 1 us) and
 `relock_n14` (cold start, 10 us of standby, exit, 1 us); `t_exit` is the start of the

@@ -32,7 +32,7 @@ falling reference edge) and is exact between them:
 - **Ring.** f = f_band(band, vr) x r(t - t_en) x (1 + freq_offset): a monotone cubic (PCHIP)
   through each band's points on `vt_grid`, straight with its end slopes beyond; r the
   start-up ratio after `en` (the bias + vco start-up deck, N3, run to 5 us with the
-  bias's `cal` high to the logic's end of PLACE, 2.446 us, then low, so that the step
+  bias's `cal` high to the logic's end of PLACE, 2.324 us, then low, so that the step
   where the coarse filters' short opens is in it): the ring's
   frequency on the bias's gates at each sample over its frequency at the bias's settled
   DC operating point, not over its last sample, so that a slow filter tail stays in; 1
@@ -58,7 +58,12 @@ falling reference edge) and is exact between them:
   `div_arm` rises (edge 0), or at the ring's start if it is stopped; an fb edge `t_div`
   after the ring's phase has gone N cycles on. A ring started with the divider armed gives
   its first fb edge N/f + `t_restart` after ring_en rises (cold), or N/f + `e_restart` after
-  its reference edge (standby exit: the ring has run since en rose).
+  its reference edge (standby exit: the ring has run since en rose). fb is a pulse one
+  div2 period wide (`cells/div567.sp`): it falls `t_div` after the ring's phase has gone
+  FB_HIGH = 2 cycles on from the crossing that raised it, and at once where a preset
+  finds it high; `step()` returns the falls as `fb_falls` beside `fb_edges` (the logic
+  counts both edges, P2). `step(pins, late=...)` takes pump_en, pfd_rst and hold as the
+  logic launches them from the falling reference edge, applied T_PIN after it.
 - **PFD and pump.** The reference edge sets up, the fb edge sets dn; both set, they clear
   `t_reset` later with both currents on meanwhile; `pfd_rst` clears and holds them. The
   comparison is the pair that clears: `phase_err = t_dn - t_up`, `near = |phase_err| <
