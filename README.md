@@ -136,8 +136,10 @@ Notes on the table:
   bias's nominal trips: `doc/notes/ci-time-over-an-hour.md`, failure 6); every drift
   condition's bias DC solved at its first try (`doc/notes/osc-ring-stopped-op-and-drift-start.md`).
 - The logic rows: the logic bench on `tests/cases/` (the block decks' parameter files on
-  this release's cells, generated on 9b7e65f: `tests/cases/README.md`): 80 cases,
-  0 failures, 0 false locks; the trimmed codes 22-53.
+  this release's cells, generated on 9b7e65f: `tests/cases/README.md`): 92 cases,
+  1 failure (start_rising_ring_n3, listed in `signoff/pending`), 0 false locks; the
+  trimmed codes 22-54; the planted lock fault caught (2,413 false locks on a scratch
+  copy); by hand on that tree, not a CI run (`doc/logic.md`, The logic bench's run).
 
 Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from the same start
 at tt, redrawn by `benches/loop.py --replot` from the loop bench's folder of the CI run,

@@ -193,7 +193,7 @@ vmid filter's tail still moving the ring (pending `start_vmid_filter`).
 near is captured on the falling refck edge (R7); vtok, an asynchronous comparator's
 output, passes two flops on that edge. Lock rises after NEAR_PRE = 128
 cycles of near and vtok followed at once by a window of W_LOCK = 256 cycles, near and vtok
-still high in each, that counts exactly W_LOCK fb edges; then windows of 256 follow back to
+still high in each, that counts exactly 2 W_LOCK fb edges (both edges: 512); then windows of 256 follow back to
 back. Lock drops after two cycles in a row without near, on a window that does not count
 256, or on vtok low.
 
