@@ -207,8 +207,9 @@ slips faster than w/(384 Tref).** A slower slip crosses the window in more than 
 qualification; lock can rise on it and drops two cycles after the edge leaves the window.
 A stalled pump with vt held makes such slips (7.45e-5 at ss_0p665v_125c in the fourth
 review's run; with the pump stalled the held vt relaxes as C1 and C2 share their charge,
-so the slip is not only the injected offset), and the logic bench's floor sweep reads
-lock rising at 0.887, 0.901 and 0.909 of w/(384 Tref) at the fastest (tt,
+so the slip is not only the injected offset; the bench injects the offset that makes the
+held loop slip at the rate it names), and the logic bench's floor sweep reads
+lock rising at 0.942, 0.946 and 0.926 of w/(384 Tref) at the fastest (tt,
 ss_0p665v_125c, ff_0p735v_m40c), never faster. A count over a window sees a slip only
 once the edge has moved to the capture edge, half a period away, and vtok only a pump
 that saturates, so neither lowers the floor.
