@@ -6,25 +6,33 @@
 // flags lock, lol and fail.  Clocked by refck; freqcnt's counter and refmon run on fb.
 // rst_n is asynchronous, active low, and released in step with each clock by two flops.
 // refmon's `lost` reaches hold, the pump, pfd_rst, out_en, lock and lol through gates
-// here, so it acts while refck is stopped (R10); the sequencer's pins are all flops.
+// here, so it acts while refck is stopped (R10); the sequencer's pins are all flops, and
+// pump_en, pfd_rst and hold pass one more flop on the falling refck edge.
 module elaqon_ctrl #(
     parameter int CW        = 12,         // fb counter width
-    parameter int W_START   = 64,         // START window: two agree within one, ~2 % (N3)
-    parameter int W_SRCH    = 64,         // search window
-    parameter int W_TRIM    = 256,        // trim window: also the PLACE target (N5)
-    parameter int W_LOCK    = 256,        // lock window: a locked one counts W_LOCK
+    // count windows (START, search, trim) are given as the count a locked window makes;
+    // freqcnt counts both fb edges, so each lasts W/2 reference cycles (P2).  fb's pulse is
+    // two ring cycles wide (duty 2/N), so a both-edge count errs over 2 - 4/N counts, not
+    // 1: the windows count 1.75 times the single-edge counts of 64 and 256 they replace,
+    // in 0.875 of their time, so that a count's error is no larger a share (doc/logic.md)
+    parameter int W_START   = 112,        // START window, 56 cycles (N3)
+    parameter int W_SRCH    = 112,        // search window, 56 cycles
+    parameter int W_TRIM    = 448,        // trim window, 224 cycles: also the PLACE target (N5)
+    parameter int W_LOCK    = 256,        // lock window, cycles: a locked one counts 2 W_LOCK
     parameter int NEAR_PRE  = 128,        // cycles of near before the lock window (R8)
+    parameter int OUT_RUN   = 32,         // exit: out_en after this run of near and vtok (D6)
     parameter int GUARD     = 80,         // trim settling at each level: >= 5 tau_force, 1 mV (N4)
     parameter int GUARD_PL  = 32,         // settling at the level nearest the target
-    parameter int G0        = 1540,       // trim constant: gain = round(G0 / D), clamped to 1..63;
-                                          // the pump's LSB is now 0.5 uA, and 1540 = 2 x 770 keeps the
+    parameter int G0        = 2695,       // trim constant: gain = round(G0 / D), clamped to 1..63;
+                                          // 2695 = 1540 x 448/256: D grows with W_TRIM, the code does
+                                          // not. The pump's LSB is now 0.5 uA, and 1540 = 2 x 770 kept the
                                           // trimmed loops where 770 put them with a 1.0 uA LSB: centred
                                           // with the fine pair so that the worst bias seeds stay inside
                                           // 15-30 MHz (doc/notes/bias-fine-pair.md; 830 with the
                                           // transconductor, 912 with the first-cut bias, both at 1.0 uA)
     parameter int PLACE_M   = 0,          // PLACE window margin, eighths of D
     parameter int START_WAIT = 16,        // bias fast start before START counts
-    parameter int START_MAX = 16,
+    parameter int START_MAX = 18,         // START windows before a failed try (~1,060 cycles)
     parameter int WD_ACQ    = 1024,       // acquire watchdog, cycles
     parameter int WD_LOCK   = 1024,       // lock-loss watchdog, cycles
     parameter int TRIES     = 3,
@@ -99,7 +107,7 @@ module elaqon_ctrl #(
     logic [CW-1:0] gt_lo, gt_hi, gt_d;
     logic [9:0]    gt_frac;
     logic          gt_ld_lo, gt_ld_hi, gt_go;
-    logic          ld_en, ld_lock, ld_drop;
+    logic          ld_en, ld_lock, ld_drop, ld_run;
     logic          mon_en, lost;
     logic [1:0]    ls;
     logic          lost_r;
@@ -127,9 +135,9 @@ module elaqon_ctrl #(
         .bad(gt_bad), .gain(gt_gain), .gain_sat(gt_gain_sat), .frac(gt_frac),
         .frac_neg(gt_frac_neg));
 
-    lockdet #(.CW(CW), .W_LOCK(W_LOCK), .NEAR_PRE(NEAR_PRE)) u_lockdet (
+    lockdet #(.CW(CW), .W_LOCK(W_LOCK), .NEAR_PRE(NEAR_PRE), .OUT_RUN(OUT_RUN)) u_lockdet (
         .refck(refck), .rst_n(rst_r_n), .en(ld_en), .near(near), .vtok(vtok), .now(fc_now),
-        .lock(ld_lock), .drop(ld_drop));
+        .lock(ld_lock), .drop(ld_drop), .run(ld_run));
 
     refmon #(.MISS_LOOP(MISS_LOOP), .MISS_CAL(MISS_CAL)) u_refmon (
         .refck(refck), .rst_n(rst_r_n), .fb(fb), .fb_rst_n(rst_m_n), .mon_en(mon_en),
@@ -154,7 +162,7 @@ module elaqon_ctrl #(
         .bs_trial_done(bs_trial_done), .bs_place_go(bs_place_go),
         .gt_ready(gt_ready), .gt_bad(gt_bad), .gt_gain(gt_gain), .gt_ld_lo(gt_ld_lo),
         .gt_ld_hi(gt_ld_hi), .gt_go(gt_go),
-        .ld_lock(ld_lock), .ld_drop(ld_drop), .ld_en(ld_en),
+        .ld_lock(ld_lock), .ld_drop(ld_drop), .ld_run(ld_run), .ld_en(ld_en),
         .lost_r(lost_r), .mon_en(mon_en), .mon_clr(mon_clr),
         .state(state), .codes_valid(codes_valid), .fail(s_fail), .sat(s_sat),
         .lol_set(lol_set), .lol_clr(lol_clr),
@@ -173,12 +181,30 @@ module elaqon_ctrl #(
         .enable(enable), .standby(standby), .ratio(ratio_sh), .ovr_en(ovr_en),
         .ovr_code(ovr_code), .lol(lol_reg));
 
+    // ---- the pump's pins, launched from the falling refck edge --------------------------
+    // pump_en, pfd_rst and hold change half a period after the sequencer decides, away
+    // from the comparison at the rising edge: a standby entry never cuts a comparison's
+    // pump pulse, and an exit releases them before the first comparison (the ring
+    // restarts at the rising edge, its first fb edge a period later)
+    logic n_pump_en, n_pfd_rst, n_hold;
+    always_ff @(negedge refck or negedge rst_r_n) begin
+        if (!rst_r_n) begin
+            n_pump_en <= 1'b0;
+            n_pfd_rst <= 1'b1;
+            n_hold    <= 1'b0;
+        end else begin
+            n_pump_en <= s_pump_en;
+            n_pfd_rst <= s_pfd_rst;
+            n_hold    <= s_hold;
+        end
+    end
+
     // ---- refmon's action, without a refck edge (R10) --------------------------------
     logic held;                               // the loop is closed and the reference is lost
     assign held    = lost & mon_en;
-    assign hold    = s_hold | held;
-    assign pump_en = s_pump_en & ~held;
-    assign pfd_rst = s_pfd_rst | held;
+    assign hold    = n_hold | held;
+    assign pump_en = n_pump_en & ~held;
+    assign pfd_rst = n_pfd_rst | held;
     assign out_en  = s_out_en & ~lost;
     assign lock    = ld_lock & ~lost;
     assign lol     = lol_reg | held;

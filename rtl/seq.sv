@@ -8,10 +8,13 @@
 // and the close, so that a locked window counts W and a count errs one way only (R2, N5).
 //
 // START   en, ring on at code 16 (or the override), vt forced to vmid; START_WAIT cycles,
-//         then windows of W_START until two counts agree within one (N3); START_MAX windows
+//         then windows of W_START (counts, both fb edges: W_START/2 cycles) until two
+//         counts agree within one (N3); START_MAX windows
 //         without that are a failed try, and START counts again.
-// BAND    divider disarmed, then ratio and override applied (s0/s1 move only while
-//         disarmed); five trials of W_SRCH at vmid (bandsearch), or the override code.
+// BAND    ring running, divider disarmed, then ratio and override applied (s0/s1 move
+//         only while disarmed) through bandsearch's init, which also takes the override
+//         code before any count is read (D8); five trials of W_SRCH at vmid
+//         (bandsearch), or the override code.
 //         The first trial (code 16, vmid) is START's last count when W_START = W_SRCH and
 //         the ratio did not change since: the same measurement, not made twice.
 // TRIM    vt forced to vlo, GUARD cycles, a window of W_TRIM; the same at vhi (N4).
@@ -26,10 +29,13 @@
 //         A watchdog, a saturated PLACE or a trim that moved nothing is a failed try:
 //         back to BAND, and after TRIES tries `fail` (R9).
 // STANDBY entry (standby, disable, fail or a lost reference): out_en low; after OUT_WAIT
-//         cycles pump off, pfd_rst and hold together; a cycle later ring off and divider
-//         disarmed.  Codes and the held charge stay.  Exit with valid codes: divider armed
+//         cycles pump off, pfd_rst and hold together, launched from the falling refck
+//         edge (elaqon_ctrl) so that no comparison is cut; the next cycle ring off and
+//         divider disarmed.  Codes and the held charge stay.  Exit with valid codes: divider armed
 //         while the ring is stopped, then ring on at a reference edge with pfd_rst, pump
-//         and hold released together, then ACQUIRE (R5).  Without valid codes (standby
+//         and hold released together, then ACQUIRE (R5), where out_en opens after OUT_RUN
+//         cycles of near and vtok and closes if that run breaks before lock, while lock
+//         keeps its whole qualification (D6).  Without valid codes (standby
 //         during START to PLACE, or a ratio or override write) exit goes to START (R9).
 // A lost reference (refmon) is handled through the same entry, then refmon is cleared
 // with the ring stopped, and the exit path resumes the loop (R10).
@@ -44,9 +50,9 @@
 //         short was built and removed for that step: doc/notes/bias-second-cut.md).
 module seq #(
     parameter int CW        = 12,
-    parameter int W_START   = 64,
-    parameter int W_SRCH    = 64,
-    parameter int W_TRIM    = 256,
+    parameter int W_START   = 112,
+    parameter int W_SRCH    = 112,
+    parameter int W_TRIM    = 448,
     parameter int GUARD     = 80,         // force settling before a trim count, >= 5 tau_force
     parameter int GUARD_PL  = 32,         // force settling at the acquire level
     parameter int START_WAIT = 16,        // the bias's fast start (~30 ns) before counting
@@ -88,6 +94,7 @@ module seq #(
     // lockdet and refmon
     input  logic          ld_lock,
     input  logic          ld_drop,
+    input  logic          ld_run,         // a run of near and vtok, unlocked (OUT_RUN)
     output logic          ld_en,
     input  logic          lost_r,         // refmon's lost, synchronised into refck
     output logic          mon_en,
@@ -134,7 +141,8 @@ module seq #(
                            E_RING  = 4'd2,   // ring off, divider disarmed
                            E_IDLE  = 4'd3,
                            E_CLR   = 4'd4,   // clearing refmon, ring stopped
-                           E_ARM   = 4'd5;   // exit: divider armed, ring still stopped
+                           E_ARM   = 4'd5,   // exit: divider armed, ring still stopped
+                           E_WAIT  = 4'd6;   // the pump's pins change at the falling edge
 
     localparam int CYW = 12;                  // cycle counter: windows, guards, watchdogs
 
@@ -153,6 +161,7 @@ module seq #(
     logic           ovr_act;
     logic [4:0]     ovr_code_act;
     logic           cfg_pend;
+    logic           early;                    // this ACQUIRE is an exit on valid codes (D6)
 
     assign cfg_pend    = (ratio_sh != ratio_act) || (ovr_en_sh != ovr_act) ||
                          (ovr_en_sh && ovr_code_sh != ovr_code_act);
@@ -164,12 +173,17 @@ module seq #(
     assign in_run   = (state != S_OFF) && (state != S_STBY);
     assign go_entry = in_run && (!enable || standby || lost_r);
 
+    // START's agreement (N3): two consecutive counts within one.  Windows of 56 cycles
+    // that count both edges (112 at the locked rate, 59 cycles apart) bound the ring's
+    // rise to 1 + (2 - 4/N) counts in 112 over 118 ns, where two single-edge windows of
+    // 64 cycles bounded it to 2 counts in 64 over 134 ns: no looser
     logic [CW-1:0] cdiff;
     assign cdiff = (fc_count >= c_prev) ? fc_count - c_prev : c_prev - fc_count;
 
-    // a count window of w cycles after a guard of g cycles (g = 0: preset at once)
+    // a count window that counts w (both fb edges: w/2 reference cycles, P2) after a
+    // guard of g cycles (g = 0: preset at once)
     task automatic window(input logic [9:0] w, input logic [CYW-1:0] g);
-        wlen <= w;
+        wlen <= w >> 1;
         cyc  <= '0;
         if (g == '0) begin
             div_arm <= 1'b0;
@@ -181,9 +195,12 @@ module seq #(
         end
     endtask
 
-    // the first steps of BAND: loop opened, divider disarmed, force at vmid
+    // the first steps of BAND: loop opened, divider disarmed, force at vmid, the ring
+    // running (every path into BAND: a write taken while ACQUIRE has the ring stopped
+    // must not leave it stopped, D8)
     task automatic to_band();
         state    <= S_BAND;
+        ring_en  <= 1'b1;
         ph       <= P_A;
         cyc      <= '0;
         cv       <= 1'b0;
@@ -235,6 +252,7 @@ module seq #(
             cv            <= 1'b0;
             refloss       <= 1'b0;
             reuse         <= 1'b0;
+            early         <= 1'b0;
             ratio_act     <= 2'b10;
             ovr_act       <= 1'b0;
             ovr_code_act  <= 5'd16;
@@ -404,7 +422,9 @@ module seq #(
                                 band         <= ovr_en_sh ? ovr_code_sh : 5'd16;
                                 reuse        <= 1'b0;
                                 if (ovr_en_sh) begin
-                                    ph <= P_C;
+                                    // bandsearch takes the init (and the override code)
+                                    // at the next edge: P_C reads its code after that
+                                    ph <= P_B;
                                 end else if (reuse && ratio_sh == ratio_act && !ovr_en_sh) begin
                                     // START's last window was this trial: band 16, vmid, W_SRCH
                                     ph <= P_D;
@@ -420,7 +440,7 @@ module seq #(
                                 bs_trial_done <= 1'b1;
                                 ph            <= P_B;
                             end
-                            P_B: begin                    // bandsearch takes the trial
+                            P_B: begin                    // bandsearch takes the trial or the init
                                 ph <= P_C;
                             end
                             default: begin                // P_C: next trial, or the trim
@@ -486,6 +506,7 @@ module seq #(
                                     cv      <= 1'b1;
                                     cal     <= 1'b0;      // the end of PLACE: the short opens
                                     ring_en <= 1'b0;      // stopped, as for a standby exit
+                                    early   <= 1'b0;      // a cold start: out_en after lock
                                     div_arm <= 1'b0;
                                     state   <= S_ACQ;
                                     ph      <= P_A;
@@ -520,6 +541,10 @@ module seq #(
                             failed_try();
                         end else begin
                             cyc <= cyc + 1'b1;
+                            // an exit on valid codes: the lane's clock after a short run
+                            // of near and vtok, closed again (through the output gate's
+                            // retiming) when the run breaks before lock (D6)
+                            if (early) out_en <= ld_run;
                         end
                     end
 
@@ -546,7 +571,10 @@ module seq #(
                                 pfd_rst <= 1'b1;
                                 hold    <= 1'b1;
                                 force_vt <= 1'b0;
-                                ph      <= E_RING;
+                                ph      <= E_WAIT;
+                            end
+                            E_WAIT: begin                 // pump_en, pfd_rst, hold change at
+                                ph      <= E_RING;        // this period's falling edge
                             end
                             E_RING: begin
                                 ring_en <= 1'b0;
@@ -587,6 +615,7 @@ module seq #(
                                 hold    <= 1'b0;
                                 ld_en   <= 1'b1;
                                 mon_en  <= 1'b1;
+                                early   <= 1'b1;
                                 cyc     <= '0;
                                 state   <= S_ACQ;
                                 ph      <= P_B;

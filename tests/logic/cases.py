@@ -28,7 +28,7 @@ from model.zloop import BandCurves, CycleOut, Plant
 
 LOCK_LIMIT = 6000           # periods from enable to lock before a cold start is a miss
 START_WAIT_CYCLES = 16      # rtl/seq.sv START_WAIT: periods after en before START counts
-W_START_CYCLES = 64         # rtl/seq.sv W_START: periods of a START count window
+W_START_CYCLES = 56         # rtl/seq.sv: periods of a START count window (W_START 112 counts, both fb edges)
 TRIM_TOL_CODES = 2.0        # the trim case: the code within 1.0 uA of ideal (2 codes of 0.5 uA)
 
 
@@ -139,10 +139,35 @@ def check_locked(v, c, b: Bench, n: int, i0: int):
     v.req(c, p.vtok_lo < vt < p.vtok_hi, f"vt {vt:.3f} V outside the vtok trips")
     fr = tr["f_ring"][-1]
     v.req(c, abs(fr / (n * p.fref) - 1) < 1e-4, f"ring at {fr / 1e9:.4f} GHz, not N fref")
-    i_lock = first(tr["lock"], bool, i0)
-    i_out = first(tr["out_en"], bool, i0)
-    v.req(c, i_out is None or (i_lock is not None and i_out >= i_lock),
-          "out_en rose before lock")
+    bad = out_en_rule(b, i0)
+    v.req(c, not bad, f"out_en against its rule: {bad[:3]}")
+
+
+
+
+def out_en_rule(b: Bench, i0: int = 0):
+    """out_en's rule (D6), over the trace from i0: it rises with lock, or, in an ACQUIRE
+    entered from STANDBY (an exit on valid codes), after OUT_RUN periods of near and vtok
+    (near of period k reaches the sequencer at edge k + 2, vtok, through its two flops,
+    at k + 3); in that ACQUIRE it is low two periods after a comparison without near and
+    three after a period without vtok. Returns the breaches, [(period, what)]."""
+    tr = b.tr
+    run = rparam(b, "OUT_RUN")
+    bad = []
+    for i in range(max(i0, 3), b.k):
+        if tr["out_en"][i] and not tr["out_en"][i - 1] and not tr["lock"][i - 1]:
+            j = i
+            while j > 0 and tr["state"][j - 1] == S["ACQUIRE"]:
+                j -= 1
+            if tr["state"][i] != S["ACQUIRE"] or j == 0 or tr["state"][j - 1] != S["STANDBY"]:
+                bad.append((i, "opened before lock, not on an exit"))
+            elif i - run - 2 < 0 or not all(tr["near"][k] for k in range(i - run - 1, i - 1)) \
+                    or not all(tr["vtok"][k] for k in range(i - run - 2, i - 2)):
+                bad.append((i, "opened before a run of near and vtok"))
+        if (tr["out_en"][i] and tr["state"][i] == S["ACQUIRE"] and not tr["lock"][i - 1]
+                and (not tr["near"][i - 2] or not tr["vtok"][i - 3])):
+            bad.append((i, "open after the run broke"))
+    return bad
 
 
 def record(b: Bench, i0: int):
@@ -383,37 +408,51 @@ def start_ratio_at_search(b: Bench, p) -> float:
 # ---- PLACE (N5) and the trim arithmetic, on a directed ring -------------------------------
 
 class IdealRing:
-    """A directed fb source: fb at a period set by the force level, no loop. The divider is
-    preset while div_arm is low and released T_PIN after the edge that raises it."""
+    """A directed fb source: fb at a period set by the force level, high for half of it,
+    no loop. The divider is preset while div_arm is low (fb low at once) and released
+    T_PIN after the edge that raises it."""
 
     def __init__(self, T, period_of):
         self.T, self.period_of = T, period_of
         self.t = 0.0
         self.next_e = None
+        self.falls = []
         self.faults = {"stall_pump": False, "freq_offset": 0.0, "vtok": None, "drop_fb": 0}
 
-    def step(self, pins, ref=True):
+    def step(self, pins, ref=True, late=None):    # late: the pump's pins, not used here
         t0, t1 = self.t, self.t + self.T
         per = self.period_of(pins) if (pins.en and pins.ring_en) else None
         if not pins.div_arm or per is None:
             self.next_e = None
+            self.falls = [min(f, t0 + 50e-12) for f in self.falls]
         elif self.next_e is None:
             self.next_e = t0 + 50e-12 + per
         edges = []
         while self.next_e is not None and self.next_e < t1:
             edges.append(self.next_e - t0)
+            self.falls.append(self.next_e + per / 2)
             self.next_e += per
+        falls = [f - t0 for f in self.falls if f < t1]
+        self.falls = [f for f in self.falls if f >= t1]
         self.t = t1
         return CycleOut(fb_edges=edges, near=0, vtok=1, vt=0.35, phase_err=None,
-                        f_ring=0.0 if per is None else 14 / per)
+                        f_ring=0.0 if per is None else 14 / per, fb_falls=falls)
 
 
 async def directed_trim(b: Bench, count_lo: int, count_hi: int, mid: int | None = None):
     """Override band 9, counts count_lo at vlo and count_hi at vhi: run until PLACE ends."""
     W = rparam(b, "W_TRIM")
     T = b.T
-    per = {0: T * W / count_lo, 1: T * W / (mid or (count_lo + count_hi) // 2),
-           2: T * W / count_hi, 3: T * W / count_hi}
+    # a window of W/2 cycles counts both edges up to the falling edge after its last
+    # cycle, (W/2 + 1/2) T after the release; the first rise comes 50 ps + per after it,
+    # and with half-period pulses rises + falls = floor(2 y) - 1 for y = (L - 50 ps)/per:
+    # y = (count + 1.5)/2 puts each count half a count inside its step
+    L = (W // 2 + 0.5) * T - 50e-12
+
+    def per_of(count):
+        return L / ((count + 1.5) / 2)
+    per = {0: per_of(count_lo), 1: per_of(mid or (count_lo + count_hi) // 2),
+           2: per_of(count_hi), 3: per_of(count_hi)}
     b.new_plant(plant=IdealRing(T, lambda pins: per[pins.fsel] if pins.force else per[1]))
     b.new_trace()
     b.slip_of = None
@@ -438,14 +477,16 @@ async def directed_trim(b: Bench, count_lo: int, count_hi: int, mid: int | None 
 @scenario("case_place_n5")
 async def case_place_n5(b: Bench):
     """N5's known answer: counts 239 at vlo 0.25 V and 282 at vhi 0.45 V with W = 256 place
-    the target at vt = 0.25 + 0.2 (256 - 239)/(282 - 239) = 0.3291 V (the review: 0.330)."""
+    the target at vt = 0.25 + 0.2 (256 - 239)/(282 - 239) = 0.3291 V (the review: 0.330);
+    with the trim's target W (W_TRIM, 448) the same place comes from W - 17 and W + 26."""
     v = Verdicts()
-    ok, r = await directed_trim(b, 239, 282)
+    W = rparam(b, "W_TRIM")
+    ok, r = await directed_trim(b, W - 17, W + 26)
     FB = 8
     vt = 0.25 + 0.20 * r["frac"] / (1 << FB)
     c = v.case("place_target_n5", vt_target=round(vt, 4), **r)
     v.req(c, ok, "PLACE did not end")
-    v.req(c, r["count_lo"] == 239 and r["count_hi"] == 282, "the directed counts were not read")
+    v.req(c, r["count_lo"] == W - 17 and r["count_hi"] == W + 26, "the directed counts were not read")
     v.req(c, r["frac_neg"] == 0 and abs(vt - 0.330) <= 0.002,
           f"vt_target {vt:.4f} V, not 0.330 V")
     v.req(c, r["frac8"] == (17 * 256) // 43, "CODES does not read the target's place")
@@ -460,7 +501,10 @@ async def case_trim_ka(b: Bench):
     G0 = rparam(b, "G0")
     out = {}
     c = v.case("trim_code_known_answers", G0=G0)
-    for lo, hi in ((239, 282), (230, 290), (245, 262), (200, 330)):
+    W = rparam(b, "W_TRIM")
+    # D = 75, 105, 30, 228: the codes 36, 26, 63 (clamped) and 12 at G0 2695, as D = 43,
+    # 60, 17 and 130 gave at G0 1540 with the single-edge windows (1.75 times the counts)
+    for lo, hi in ((W - 17, W + 58), (W - 40, W + 65), (W - 10, W + 20), (W - 100, W + 128)):
         ok, r = await directed_trim(b, lo, hi)
         d = hi - lo
         q = math.floor((2 * G0 + d) / (2 * d))
@@ -476,41 +520,171 @@ async def case_trim_ka(b: Bench):
 
 # ---- slips and a stalled pump (R8) ----------------------------------------------------------
 
+NEAR_RUN_MIN, NEAR_RUN_MAX = 128, 384    # a slip case's near run: NEAR_PRE to NEAR_PRE + W_LOCK
+
+
+def bias_settled(bb) -> bool:
+    """The plant's start-up ratio has reached its end (the bias + vco start-up deck's last
+    sample, with cal's opening in it): the ring's own frequency no longer moves at a held
+    vt. The parameter files' decks opened cal at the end of the one-edge calibration
+    (2.446 us after en), later than the logic now does, so a loop locked at about 2.5 us
+    still sees that tail; a slip case must not take it for its slip."""
+    pl = bb.plant
+    return pl.t_en is not None and pl.t - pl.t_en > float(pl._st[-1])
+
+
+def offset_for_slip(b: Bench, x: float, n: int = 14) -> float:
+    """The freq_offset that makes the divided clock slip at x once the pump is stalled:
+    with no pump current the held vt relaxes (within tau2) to the charge-weighted mean of
+    C1 and C2, (C1 vc1 + C2 vt)/(C1 + C2), where the ring runs at the band curve's
+    frequency, not at the locked one; the offset is taken from there."""
+    pl, p = b.plant, b.p
+    vm = (p.c1 * pl.vc1 + p.c2 * pl.vt) / (p.c1 + p.c2)
+    f_held = pl.fscale * float(pl.curves(pl.pins.band, vm)) * float(pl._ratio(pl.t))
+    return (1 + x) * n * p.fref / f_held - 1
+
+
+def settled(bb, n=64, span=0.5e-12):
+    """The edge moved less than `span` over the last n comparisons (a mean frequency error
+    under 4e-6): the held vt is then the locked one, and an offset injected after is the
+    slip. (The ring's frequency at a period's end carries the filter's ripple within the
+    period, so it is not the measure.)"""
+    pe = bb.tr["phase_err"][-n:]
+    return len(pe) == n and None not in pe and max(pe) - min(pe) < span
+
+
+def near_run(tr, i0):
+    """The longest run of comparisons with near high from period i0 on."""
+    return near_run_span(tr, i0)[0]
+
+
+def near_run_span(tr, i0):
+    """(length, first, last) of the longest run of near from period i0 on."""
+    best, b0, cur, c0 = 0, None, 0, None
+    for i in range(i0, len(tr["near"])):
+        if tr["near"][i]:
+            if cur == 0:
+                c0 = i
+            cur += 1
+            if cur > best:
+                best, b0 = cur, c0
+        else:
+            cur = 0
+    return best, b0, (None if b0 is None else b0 + best - 1)
+
+
+def slip_measured(b: Bench, i0: int) -> float | None:
+    """The slip the divided clock made over its longest near run from i0: the edge's
+    movement per reference period over the run, over Tref. With the pump stalled the held
+    vt relaxes (C1 and C2 share their charge once the pump's pulses stop), so the ring's
+    own offset adds to the injected one: the measured slip is what the detector saw."""
+    n, a, z = near_run_span(b.tr, i0)
+    pe = b.tr["phase_err"]
+    if n < 16 or pe[a] is None or pe[z] is None:
+        return None
+    return abs(pe[z] - pe[a]) / ((z - a) * b.T)
+
+
+async def slip_from_edge(b: Bench, x: float, n: int = 14):
+    """Lock, the bias's start-up tail over, settle; orderly standby; the pump stalled and
+    the ring offset by x; the
+    exit's first edge put just outside the near window on the side from which the slip
+    walks it across (a positive x makes the ring fast and moves the edge earlier each
+    period, so it starts late); the offset injected is the one that makes the held
+    loop slip at x (offset_for_slip). The divided clock then crosses the whole window, of total
+    width w = 2 near_window, in w/(|x| Tref) periods. Returns (settled ok, i_exit)."""
+    await enable(b, n)
+    ok = await to_lock(b)
+    ok = ok and await b.run_until(bias_settled, 4000)
+    ok = ok and await b.run_until(settled, 4000)
+    b.set_ctrl(standby=1)
+    await b.run(30)
+    w2 = b.p.near_window
+    e0 = (1.0 if x > 0 else -1.0) * (w2 + 0.5 * abs(x) * b.T)
+    b.plant.p = dataclasses.replace(b.plant.p, e_restart=e0)
+    b.plant.inject(stall_pump=True, freq_offset=offset_for_slip(b, x, n))
+    b.set_ctrl(standby=0)
+    i0 = b.k
+    return ok, i0
+
+
 @scenario("case_slips")
 async def case_slips(b: Bench):
-    """Lock; orderly standby; the pump stalled and the ring offset by x; exit. The divided
-    clock then slips at x from the exit's first-edge error (e_restart), in the direction
-    that walks the edge through the reference edge, so that near holds as long as the
-    slip allows: no lock may rise."""
+    """No lock while the divided clock slips (R8, D10, S6). Each slip starts at the near
+    window's edge (the exit's first edge placed just outside it) and crosses the window at
+    the corner's rate x256 = w/(256 Tref), w = 2 near_window: near then holds for about
+    256 periods, past NEAR_PRE (128) and short of the qualification's 384, and the case
+    fails unless its near run lies within 128-384 periods (else it would not test the
+    qualification). Both directions. Then the floor sweep: slips injected at 1.5, 1.25,
+    1.1, 0.95 and 0.8 of x384 = w/(384 Tref), the detector's floor (doc/logic.md, Lock),
+    each measured over its near run (the stalled pump's held vt adds its own offset):
+    lock must not rise on a near run of 384 or fewer periods, nor at a measured slip
+    faster than x384; slower, lock may rise, which the case records
+    (lock_rose_fastest_slip against x384) and does not count in false_locks, since the
+    floor is the detector's stated limit (signoff/pending lock_detector_slow_slip). Last,
+    the pump stalls while locked with the ring offset by x256: lock must drop within
+    w/(x Tref) + 2 periods (near gone for two in a row)."""
     v = Verdicts()
     fl = 0
-    sign = 1.0 if b.p.e_restart >= 0 else -1.0      # a late first edge needs a fast ring
-    def settled(bb, n=64, span=0.5e-12):
-        """The edge moved less than `span` over the last n comparisons (a mean frequency
-        error under 4e-6): the held vt is then the locked one, and the offset injected
-        below is the slip. (The ring's frequency at a period's end carries the filter's
-        ripple within the period, so it is not the measure.)"""
-        pe = bb.tr["phase_err"][-n:]
-        return (len(pe) == n and None not in pe and max(pe) - min(pe) < span)
-
-    for x in (1e-2, 1e-3, 1e-4):
-        name = f"slip_{x:g}"
-        await enable(b, 14)
-        ok = await to_lock(b)
-        ok = ok and await b.run_until(settled, 4000)
-        b.set_ctrl(standby=1)
-        await b.run(30)
-        b.plant.inject(stall_pump=True, freq_offset=sign * x)
-        b.set_ctrl(standby=0)
-        i0 = b.k
-        await b.run(1500)
+    T = b.T
+    w = 2 * b.p.near_window
+    x256, x384 = w / (256 * T), w / (384 * T)
+    for tag, x in (("late", x256), ("early", -x256)):
+        ok, i0 = await slip_from_edge(b, x)
+        await b.run(1000)
         tr = b.tr
         n_lock = sum(tr["lock"][i0:])
-        c = v.case(name, lock_cycles=n_lock, false_locks=slip_count(b, i0),
-                   near_cycles=sum(tr["near"][i0:]))
+        run = near_run(tr, i0)
+        c = v.case(f"slip_x256_{tag}", slip=float(f"{x:.4g}"), lock_cycles=n_lock,
+                   false_locks=slip_count(b, i0), near_run=run,
+                   crossing_periods=round(w / (abs(x) * T), 1))
         v.req(c, ok, "the loop did not lock and settle before the slip")
+        v.req(c, NEAR_RUN_MIN <= run <= NEAR_RUN_MAX,
+              f"near run {run} outside {NEAR_RUN_MIN}-{NEAR_RUN_MAX}: the case does not test the qualification")
         v.req(c, n_lock == 0, f"lock high for {n_lock} periods while slipping")
-        fl += slip_count(b)
+        fl += slip_count(b, i0)
+    # the floor sweep: judged on the slip measured over each near run
+    c = v.case("slip_floor_sweep", x384=float(f"{x384:.4g}"))
+    rose, runs = [], {}
+    for k in (1.5, 1.25, 1.1, 0.95, 0.8):
+        x = k * x384
+        ok, i0 = await slip_from_edge(b, x)
+        await b.run(int(1.6 * w / (x * T)) + 100)
+        tr = b.tr
+        n_lock = sum(tr["lock"][i0:])
+        run = near_run(tr, i0)
+        xm = slip_measured(b, i0)
+        runs[f"{k:g}"] = [run, n_lock, None if xm is None else float(f"{xm:.4g}")]
+        v.req(c, ok, f"x384 x {k:g}: the loop did not lock and settle before the slip")
+        v.req(c, xm is not None, f"x384 x {k:g}: no near run to measure the slip on")
+        if n_lock and xm is not None:
+            rose.append(xm)
+        if run <= NEAR_RUN_MAX:           # faster than the floor: lock must stay low
+            v.req(c, n_lock == 0, f"lock rose on a near run of {run} (x384 x {k:g})")
+            fl += slip_count(b, i0)
+    c["near_run_lock_cycles_slip_by_factor"] = runs
+    c["lock_rose_fastest_slip"] = float(f"{max(rose):.4g}") if rose else None
+    c["lock_rose_fastest_over_x384"] = round(max(rose) / x384, 3) if rose else None
+    v.req(c, not rose or max(rose) <= x384 * 1.01,
+          "lock rose at a slip faster than w/(384 Tref)")
+    # the pump stalls while locked
+    await enable(b, 14)
+    ok = await to_lock(b)
+    ok = ok and await b.run_until(bias_settled, 4000)
+    ok = ok and await b.run_until(settled, 4000)
+    await b.run(10)
+    b.plant.inject(stall_pump=True, freq_offset=offset_for_slip(b, x256))
+    i0 = b.k
+    await b.run(int(w / (x256 * T)) + 200)
+    tr = b.tr
+    i_drop = first(tr["lock"], lambda q: q == 0, i0)
+    lim = int(math.ceil(w / (x256 * T))) + 2
+    c = v.case("stall_while_locked", slip=float(f"{x256:.4g}"), limit_periods=lim,
+               drop_periods=None if i_drop is None else i_drop - i0)
+    v.req(c, ok, "the loop did not lock and settle before the stall")
+    v.req(c, i_drop is not None and i_drop - i0 <= lim, f"lock did not drop within {lim} periods")
+    v.req(c, i_drop is None or not any(tr["lock"][i_drop:]), "lock rose again while slipping")
+    # the periods before the drop are the detector's latency, not a false lock
     return {"cases": v.cases, "false_locks": fl}
 
 
@@ -596,10 +770,16 @@ async def case_standby(b: Bench):
     i_run = first(tr["ring_en"], bool, i1)
     v.req(c, i_arm is not None and i_run is not None and i_arm < i_run,
           "divider not armed while the ring is stopped")
-    if i_run is not None:
-        v.req(c, tr["pump_en"][i_run] == 1 and tr["pfd_rst"][i_run] == 0 and tr["hold"][i_run] == 0
-              and tr["pump_en"][i_run - 1] == 0 and tr["hold"][i_run - 1] == 1,
-              "pfd_rst, pump and hold not released together with the ring")
+    if i_run is not None and i_run + 1 < b.k:
+        # the ring restarts at the rising edge of period i_run; pump_en, pfd_rst and hold
+        # are launched from its falling edge (the trace reads them at the next rising
+        # edge), together, before the first comparison
+        j = i_run + 1
+        v.req(c, tr["pump_en"][j] == 1 and tr["pfd_rst"][j] == 0 and tr["hold"][j] == 0
+              and tr["pump_en"][i_run] == 0 and tr["hold"][i_run] == 1 and tr["pfd_rst"][i_run] == 1,
+              "pfd_rst, pump and hold not released together half a period after the ring")
+        i_cmp = first(tr["phase_err"], lambda x: x is not None, i_run)
+        v.req(c, i_cmp is not None and i_cmp >= j, "a comparison before pfd_rst was released")
     # codes and charge
     after = {k: tr[k][i_run if i_run is not None else -1] for k in ("band", "gain")}
     v.req(c, after == before, f"codes changed over standby: {before} -> {after}")
@@ -609,16 +789,75 @@ async def case_standby(b: Bench):
     droop = abs(p.i_leak) * 10e-6 / (p.c1 + p.c2)
     c["droop_allowed_mv"] = round((droop + 1e-3) * 1e3, 3)
     v.req(c, abs(vt_held - vt_before) <= droop + 1e-3, "held charge not kept")
-    # relock, out_en after lock
+    # relock; out_en after a short run of near and vtok (D6), the lock flag after its
+    # whole qualification
     v.req(c, ok2, "no relock after the exit")
     i_lock = first(tr["lock"], bool, i1)
     i_oe = first(tr["out_en"], bool, i1)
-    v.req(c, i_oe is not None and i_lock is not None and i_oe >= i_lock,
-          "out_en before lock on exit")
+    v.req(c, i_oe is not None and i_lock is not None and i_oe < i_lock,
+          "out_en did not open before the lock flag on an exit with valid codes")
+    bad = out_en_rule(b, i1)
+    v.req(c, not bad, f"out_en against its rule: {bad[:3]}")
+    if i_oe is not None:
+        c["clock_ns"] = round((tr["t"][i_oe] - tr["t"][i1]) * 1e9, 1)
     if i_lock is not None:
         c["relock_flag_ns"] = round((tr["t"][i_lock] - tr["t"][i1]) * 1e9, 1)
+        q0 = i_lock
+        while q0 > i1 and tr["near"][q0 - 1]:
+            q0 -= 1
+        c["near_before_lock"] = i_lock - q0
+        v.req(c, i_lock - q0 >= rparam(b, "NEAR_PRE") + rparam(b, "W_LOCK"),
+              "the lock flag rose before its whole qualification")
     i_set = settle_index(tr, 10e-12, i1 + 1)
     c["phase_10ps_ns"] = None if i_set is None else round((tr["t"][i_set] - tr["t"][i1]) * 1e9, 1)
+    return {"cases": v.cases, "false_locks": slip_count(b)}
+
+
+@scenario("case_exit_clock")
+async def case_exit_clock(b: Bench):
+    """The lane's clock after a standby exit (D6): out_en opens after OUT_RUN periods of
+    near and vtok, before the lock flag, which keeps its whole qualification; a run that
+    breaks before lock (vtok forced low for 4 periods while out_en is open) closes out_en
+    within three periods and restarts the lock's qualification; out_en opens again after
+    a new run, and lock comes after its own."""
+    v = Verdicts()
+    await enable(b, 14)
+    ok = await to_lock(b)
+    await b.run(100)
+    b.set_ctrl(standby=1)
+    await b.run(500)
+    b.set_ctrl(standby=0)
+    i1 = b.k
+    opened = await b.run_until(lambda bb: bb.tr["out_en"][-1] == 1, 600)
+    i_oe = b.k - 1
+    await b.run(20)
+    tr = b.tr
+    c = v.case("exit_clock_broken_run", opened_ns=round((tr["t"][i_oe] - tr["t"][i1]) * 1e9, 1))
+    v.req(c, ok, "no lock before standby")
+    v.req(c, opened and not any(tr["lock"][i1:]), "out_en did not open before lock")
+    b.plant.inject(vtok=0)
+    i_b = b.k
+    await b.run(4)
+    b.plant.inject(vtok=None)
+    ok2 = await to_lock(b, 2000)
+    await b.run(50)
+    i_close = first(tr["out_en"], lambda x: x == 0, i_b)
+    c["closed_after_periods"] = None if i_close is None else i_close - i_b
+    v.req(c, i_close is not None and i_close - i_b <= 3, "out_en did not close within 3 periods")
+    v.req(c, not any(tr["lock"][i_b:i_b + 10]), "lock rose across the broken run")
+    i_re = first(tr["out_en"], bool, (i_close or i_b) + 1)
+    v.req(c, i_re is not None, "out_en did not open again")
+    v.req(c, ok2, "no lock after the run returned")
+    i_lock = first(tr["lock"], bool, i_b)
+    v.req(c, i_lock is not None and i_re is not None and i_re < i_lock,
+          "out_en did not open again before lock")
+    if i_lock is not None:
+        c["lock_after_break_periods"] = i_lock - (i_b + 4)
+        v.req(c, i_lock - (i_b + 4) >= rparam(b, "NEAR_PRE") + rparam(b, "W_LOCK"),
+              "lock rose before a whole qualification after the break")
+    bad = out_en_rule(b, i1)
+    v.req(c, not bad, f"out_en against its rule: {bad[:3]}")
+    v.req(c, not any(tr["lol"][i1:]), "lol set")
     return {"cases": v.cases, "false_locks": slip_count(b)}
 
 
@@ -672,6 +911,143 @@ async def case_writes(b: Bench):
     check_locked(v, c3, b, 10, i2)
     v.req(c3, ratio_pins_rule(tr), "ratio pins moved while the divider was armed")
     return {"cases": v.cases, "false_locks": slip_count(b)}
+
+
+@scenario("case_override_pm1")
+async def case_override_pm1(b: Bench):
+    """A band override to the found band - 1 and + 1, written while locked (D8): the trim
+    must count the override band itself (bandsearch's init takes the code before any count
+    is read), and its code must be round(G0/D) of its own counts and within the trim's
+    tolerance of G0/D from that band's curves. Where the target lies inside that band's
+    window (vlo..vhi, 5 mV in from each end) the loop must lock in it; where it lies more
+    than 5 mV outside, PLACE must flag sat and lock must not rise; between, either."""
+    v = Verdicts()
+    fl = 0
+    n = 14
+    await enable(b, n)
+    trim_band_watch(b)
+    ok = await to_lock(b)
+    await b.run(50)
+    f0 = b.tr["band"][-1]
+    curves = BandCurves(b.p)
+    p = b.p
+    G0 = rparam(b, "G0")
+    for dlt, tag in ((-1, "m1"), (1, "p1")):
+        band = f0 + dlt
+        c = v.case(f"override_found_{tag}", found=f0, override=band)
+        v.req(c, ok, "no lock before the override")
+        if not 0 <= band <= 31:
+            v.req(c, False, "the found band has no neighbour there")
+            continue
+        ftgt = n * p.fref
+        inside = float(curves(band, p.vlo + 5e-3)) <= ftgt <= float(curves(band, p.vhi - 5e-3))
+        outside = not (float(curves(band, p.vlo - 5e-3)) <= ftgt <= float(curves(band, p.vhi + 5e-3)))
+        c["target_vt"] = round(curves.vt_for(band, ftgt), 4)
+        c["reachable"] = "yes" if inside else ("no" if outside else "edge")
+        b.trim_band = None
+        b.write(A_BAND, 0x80 | band)
+        i1 = b.k
+        if inside:
+            got = await relock(b)
+            await b.run(100)
+        else:
+            got = await b.run_until(lambda bb: bb.tr["lock"][-1] == 1 or bb.tr["fail"][-1] == 1
+                                    or bb.hier("u_seq.sat") == 1, LOCK_LIMIT)
+            await b.run(20)
+        tr = b.tr
+        lo, hi = b.hier("u_gaintrim.count_lo"), b.hier("u_gaintrim.count_hi")
+        elo, ehi, g_ideal = expected_counts(b, band, n)
+        d = hi - lo
+        g_rule = min(63, max(1, (2 * G0 + d) // (2 * d))) if d > 0 else None
+        g = b.hier("u_gaintrim.gain")
+        c.update(trim_band=b.trim_band, count_lo=lo, count_hi=hi, expect_lo=round(elo, 2),
+                 expect_hi=round(ehi, 2), gain=g, gain_rule=g_rule, gain_ideal=round(g_ideal, 2))
+        v.req(c, b.trim_band == band, f"the trim counted band {b.trim_band}, not {band}")
+        v.req(c, abs(lo - elo) <= 1.5 and abs(hi - ehi) <= 1.5,
+              "a trim count is not the override band's settled count within one")
+        v.req(c, g == g_rule, f"gain {g}, not round(G0/D) = {g_rule}")
+        v.req(c, abs(g - g_ideal) <= TRIM_TOL_CODES or (g_ideal > 63 and g == 63),
+              "gain code more than 1.0 uA off the override band's ideal")
+        v.req(c, not any(tr["lol"][i1:]), "lol set by an override write")
+        if inside:
+            v.req(c, got, "no lock in the override band")
+            check_locked(v, c, b, n, i1)
+            v.req(c, tr["band"][-1] == band, f"locked in band {tr['band'][-1]}, not {band}")
+        elif outside:
+            v.req(c, b.hier("u_seq.sat") == 1, "an unreachable override not flagged sat")
+            v.req(c, not any(tr["lock"][i1 + 2:]), "lock rose on an unreachable override")
+        fl += slip_count(b, i1)
+        # back to the search for the next one
+        b.write(A_BAND, 0x00)
+        await b.run(4)
+        if not inside:
+            b.set_ctrl(enable=0)
+            await b.run(20)
+            b.set_ctrl(enable=1)
+        await relock(b)
+        await b.run(20)
+    return {"cases": v.cases, "false_locks": fl}
+
+
+@scenario("case_writes_acquire")
+async def case_writes_acquire(b: Bench):
+    """A ratio write (N 14 to 12) and an override write (to the band found) taken by the
+    sequencer at ACQUIRE's cycles 0, 1 and 2 (D8), where the ring is stopped for the
+    restart: every path into BAND runs the ring, so BAND's counts see it, the new
+    calibration ends in lock at the new ratio (or in the override band), no fail, no lol."""
+    v = Verdicts()
+    fl = 0
+    await enable(b, 14)
+    await to_lock(b)
+    found = b.tr["band"][-1]
+    for kind in ("ratio", "override"):
+        for cyc in (0, 1, 2):
+            await enable(b, 14)
+            gpl = rparam(b, "GUARD_PL")
+            # the last period of PLACE: the sequencer enters ACQUIRE at the next edge
+            # (read through the hierarchy, 1 ps after the edge that starts that period)
+            reached = await b.run_until(
+                lambda bb: (bb.hier("u_seq.state") == S["PLACE"] and bb.hier("u_seq.ph") == 8
+                            and bb.hier("u_seq.cyc") >= gpl - 1
+                            and bb.hier("u_gaintrim.ready") == 1
+                            and bb.hier("u_gaintrim.bad") == 0), LOCK_LIMIT)
+            i_acq = b.k + 1                   # the trace's first period in ACQUIRE
+            # a write queued now is on the port through this period, taken by the
+            # registers at the edge that enters ACQUIRE, and acted on by the sequencer at
+            # the edge after it: ACQUIRE's cycle 0 (divider armed, ring stopped); cycle 1
+            # restarts the ring; cycle 2 runs it
+            await b.run(cyc)
+            if kind == "ratio":
+                b.set_ctrl(ratio=RATIO_OF_N[12])
+                n = 12
+            else:
+                b.write(A_BAND, 0x80 | found)
+                n = 14
+            await b.run(3)
+            i_seen = b.k - 1
+            ok = await to_lock(b)
+            await b.run(50)
+            tr = b.tr
+            c = v.case(f"{kind}_write_acquire_cycle_{cyc}",
+                       state_acted_in=STATES[tr["state"][i_acq + cyc]],
+                       ring_en_when_acted=tr["ring_en"][i_acq + cyc])
+            v.req(c, reached, "ACQUIRE not reached")
+            v.req(c, S["BAND"] in tr["state"][i_acq:], "no fresh calibration after the write")
+            v.req(c, tr["state"][i_acq] == S["ACQUIRE"], "the write was not taken in ACQUIRE")
+            i_band = first(tr["state"], lambda x: x == S["BAND"], i_acq)
+            if i_band is not None:
+                stopped = [i for i in range(i_band + 1, b.k)
+                           if tr["state"][i] in (S["BAND"], S["TRIM"], S["PLACE"]) and not tr["ring_en"][i]]
+                c["stopped_periods_in_calibration"] = len(stopped)
+                v.req(c, not stopped, f"ring stopped for {len(stopped)} periods of BAND to PLACE")
+            v.req(c, ok, "no lock after the write")
+            check_locked(v, c, b, n, i_seen)
+            v.req(c, tr["ratio"][-1] == RATIO_OF_N[n], "ratio not applied")
+            if kind == "override":
+                v.req(c, tr["band"][-1] == found, "not locked in the override band")
+            v.req(c, not any(tr["fail"]) and not any(tr["lol"][i_acq:]), "fail or lol set")
+            fl += slip_count(b)
+    return {"cases": v.cases, "false_locks": fl}
 
 
 @scenario("case_writes_every_state")
@@ -890,7 +1266,10 @@ async def case_standby_sweep(b: Bench):
         last_state = None
         while True:
             pv = unpack(int(d.pinvec.value))
-            d.fb_per.value = fb_period(pv)
+            per = fb_period(pv)
+            n = {0: 10, 1: 12, 2: 14, 3: 14}[pv["ratio"]]
+            d.fb_hi.value = max(1, (2 * per) // n)        # two ring cycles (the divider's pulse)
+            d.fb_per.value = per
             if pv["state"] != last_state:
                 log.append((b.now_ps(), pv["state"], pv["codes_valid"]))
                 last_state = pv["state"]
@@ -1014,30 +1393,53 @@ async def case_standby_sweep(b: Bench):
 
 @scenario("case_reset_x")
 async def case_reset_x(b: Bench):
-    """From power-up: reset held with refck running and fb idle, every output known; after
-    release, every output known at every period of 300, and every register read known."""
+    """The Icarus reset test. The logic bench runs it as its first simulation, alone, from
+    power-up: reset applied with refck running and fb idle; from 1 ps after reset is
+    applied, every output pin (the pins, lock, lol, fail and rdata) is checked at each
+    change of any of them and 1 ps after each reference edge, through the reset, its
+    release and 300 periods of a start, and every register is read: any X or Z fails."""
+    from cocotb.triggers import Edge, Timer
+    import cocotb
     v = Verdicts()
     c = v.case("reset_no_unknown_outputs")
     b.new_plant(plant=IdealRing(b.T, lambda pins: b.T))
     b.new_trace()
     b.slip_of = None
-    b.dut.rst_n.value = 0
-    await b.idle(1)
-    v.req(c, not unknown_outputs(b), f"unknown under reset: {unknown_outputs(b)}")
-    await b.idle(3)
-    b.dut.rst_n.value = 1
     bad = set()
+    checks = [0]
+
+    def look(tag=""):
+        checks[0] += 1
+        for n in unknown_outputs(b):
+            bad.add(n + tag)
+
+    async def watch(sig):
+        while True:
+            await Edge(sig)
+            look()
+
+    b.dut.rst_n.value = 0
+    await Timer(1, unit="ps")                # an asynchronous reset acts at once
+    look("@reset")
+    tasks = [cocotb.start_soon(watch(b.dut.pinvec)), cocotb.start_soon(watch(b.dut.rdata))]
+    for _ in range(4):
+        await b.idle(1)
+        look("@reset")
+    b.dut.rst_n.value = 1
     for _ in range(6):
         await b.idle(1)
-        bad |= set(unknown_outputs(b))
+        look()
     b.set_ctrl(enable=1)
     for _ in range(300):
         await b.cycle()
-        bad |= set(unknown_outputs(b))
+        look()
     for a in range(4):
         b._rd_addr = a
         await b.cycle()
         if not b.dut.rdata.value.is_resolvable:
             bad.add(f"rdata@{a}")
-    v.req(c, not bad, f"unknown after reset: {sorted(bad)}")
+    for t in tasks:
+        t.cancel()
+    c["checks"] = checks[0]
+    v.req(c, not bad, f"unknown outputs after reset was applied: {sorted(bad)}")
     return {"cases": v.cases, "false_locks": 0}

@@ -40,11 +40,15 @@ the trimmed code -1 / +1), Iref's sigma 2.8-4.1 %, bandwidth under the bias's mi
 the damping fit within 9.55 % (the loop bench's whole deck now steps at 1 ps:
 `doc/notes/loop-fit-damping-step.md`). Unmet, with reasons in `signoff/pending`: the drift
 rows (third attempt; the low one now met at three corners, the high one within 1.6 mV at
-ss_0p665v_125c) and the planted fault that drops the lock's count and vtok terms. A
+ss_0p665v_125c) and the lock flag's time from enable (`cold_start_flag`: 3.03-3.40 us
+on the logic bench's parameter files, against 3.0 us; the both-edge count of the
+calibration does not cut it with the divider's two-ring-cycle pulse, `doc/logic.md`,
+Cold-start time). A
 candidate built and run on one corner, not in the bench: the bandwidth rows drawing the
 fine gain's spread over the seeds (`doc/notes/modelbench-bw-mc-fine-gain.md`). Not built
-yet: the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the
-duty and gate benches and the logic's flow.
+yet: the duty and gate benches and the logic's flow. The lane's clock after a standby exit
+(`relock_clock`) reads 90-92 ns on the logic bench's parameter files (the model bench
+judges it at five corners).
 
 ## Results
 
@@ -132,8 +136,10 @@ Notes on the table:
   bias's nominal trips: `doc/notes/ci-time-over-an-hour.md`, failure 6); every drift
   condition's bias DC solved at its first try (`doc/notes/osc-ring-stopped-op-and-drift-start.md`).
 - The logic rows: the logic bench on `tests/cases/` (the block decks' parameter files on
-  this release's cells, generated on 9b7e65f: `tests/cases/README.md`): 80 cases,
-  0 failures, 0 false locks; the trimmed codes 22-53.
+  this release's cells, generated on 9b7e65f: `tests/cases/README.md`): 92 cases,
+  1 failure (start_rising_ring_n3, listed in `signoff/pending`), 0 false locks; the
+  trimmed codes 22-54; the planted lock fault caught (2,413 false locks on a scratch
+  copy); by hand on that tree, not a CI run (`doc/logic.md`, The logic bench's run).
 
 Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from the same start
 at tt, redrawn by `benches/loop.py --replot` from the loop bench's folder of the CI run,
