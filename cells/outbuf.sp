@@ -1,4 +1,4 @@
-* outbuf: Elaqon output buffer with glitch-free enable (R7, R12)
+* outbuf: Elaqon output buffer with glitch-free enable (R7, R12, D7)
 *
 * ck   one ring node: most of the rail, slow-ish edges, 5-10 GHz
 * en   out_en from the logic, asynchronous to ck
@@ -7,26 +7,34 @@
 *
 * ck -||- a -[I1]- s1 -[I2]- s2 -+-[NAND]- gb -[I3]- out        (out in phase with ck)
 *      Cc   \_Rf_/               |     ^
-*                                |     l <- latch, open while s2 is low <- FF2 <- FF1 <- en
-*                                +--> clocks FF1, FF2 (rising s2) and the latch
+*                                |     l <- latch, open while s2 is low <- FF3 <- FF2 <- FF1 <- en
+*                                +--> clocks FF1, FF2 (rising s2), FF3 (falling s2), the latch;
+*                                     each through a local inverter of its own for its inverse
 * The slicer I1 is biased at its own trip point by Rf, so it switches at the mean of the
 * AC-coupled ck whatever the ring node's common mode and I1's own offset (R12). en passes
-* two s2-clocked flops (resolution time, R7), then a latch that is open only while s2 is
-* low, so the NAND's enable input changes only while its clock input is low: every pulse
-* that leaves is whole. Duty-critical devices are parallel unit instances, one mismatch
-* draw per unit (R12, R13): I1 4 units (its own offset is cancelled by the self-bias), I2,
-* the NAND and I3 8 units each.
+* two flops on rising s2 (resolution time, R7), then a third on falling s2, then a latch
+* that is open only while s2 is low, so the NAND's enable input changes only while its
+* clock input is low: every pulse that leaves is whole. The third flop launches while s2
+* is low, half a period away from the rising s2 edge that closes the latch (D7: with the
+* second flop feeding the latch directly, both acted on the same rising edge and its
+* slave, clocked by s1 ahead of s2, opened before that edge; the latch held by ~5 ps).
+* Each flop and the latch take s2's inverse from a local inverter, not from s1, so no
+* slave opens before its own edge and s1 drives I2 alone. Duty-critical devices are
+* parallel unit instances, one mismatch draw per unit (R12, R13): I1 4 units (its own
+* offset is cancelled by the self-bias), I2, the NAND and I3 8 units each.
 * Rest level: while ren is low (ring stopped, n2 low) a is held at vss, so s1 sits high and
-* s2 low, and the two flops are cleared: the flops' and the latch's clocks stand at the
-* rails, q1 = q2 = l = 0, out low, and the stopped circuit has one operating point. Left
-* free, the self-biased slicer rested at its trip point and clocked the flops and the
-* latch at mid-rail, where their keepers are metastable (doc/notes/outbuf-rest-level.md).
+* s2 low, and the three flops are cleared (the first two on their slave, the third, whose
+* clock then stands high, on its master): the clocks stand at the rails, q1 = q2 = q3 =
+* l = 0, out low, and the stopped circuit has one operating point. Left free, the
+* self-biased slicer rested at its trip point and clocked the flops and the latch at
+* mid-rail, where their keepers are metastable (doc/notes/outbuf-rest-level.md).
 * On ren rising, a returns to the trip point through Rf within about a nanosecond; the
 * logic raises out_en only after lock, long after the ring's restart.
-* Measured (benches/blocks/outbuf.sp, tt_0p70v_25c, ck a 0.25 V sine): duty 50.28/50.17/
-* 50.05 % at 5/6/7 GHz, 107 uW at 7 GHz, 0.50 fF on ck, 20/16 ps edges into cload; en
-* toggled at 8 phases: no runt, narrowest pulse 49.6 % of a period, first pulse 2.2-3.1
-* periods after en; 1.75 uW at rest (ren low). ss_0p665v_m40c: 50.22/50.11/49.99 %.
+* Measured (benches/blocks/outbuf.sp, ck a 0.25 V sine): duty 50.26/50.14/49.99 % at
+* 5/6/7 GHz at tt_0p70v_25c, 50.15/50.03/49.90 % at ss_0p665v_m40c; 113 uW at 7 GHz (tt),
+* 0.51 fF on ck, 20/16 ps edges into cload (tt); en toggled at 8 phases: no runt,
+* narrowest pulse 49.9 % (tt) and 49.7 % (ss_0p665v_m40c) of a period, first pulse
+* 2.2-3.1 periods after en; 1.75 uW at rest (ren low, tt).
 .subckt outbuf ck en ren out vdd vss
 
 * ---- rest level while the ring is stopped (ren low)
@@ -64,20 +72,34 @@ Nrp6 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ 
 Nrp7 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
 Nrp8 s2 s1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ unit
 
-* ---- enable: two static flops on rising s2 (q2 = en two cycles late)
-X1 en q1 s2 s1 ren vdd vss outbuf_dff
-X2 q1 q2 s2 s1 ren vdd vss outbuf_dff
+* ---- enable: three static flops, then the latch (D7). Each flop and the latch take their
+* clock's inverse from a local inverter on s2 (not from s1, which runs ahead of s2 by I2's
+* delay: with s1 as the inverse, a rising-edge slave opened through its pmos before s2
+* rose). X1 and X2 (rising s2) resolve en (R7); X3 (falling s2) launches q3 while s2 is
+* low, so the latch's input changes only while the NAND is held, half a period away from
+* the rising s2 edge that closes the latch.
+Nc1n s2b1 s2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ X1's own clock inverse: 1 fin drives X1's 6 fins of ckb gates (fan-out ~3)
+Nc1p s2b1 s2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half, n = p fins
+Nc2n s2b2 s2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ X2's own clock inverse, as X1's
+Nc2p s2b2 s2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+Nc3n s2b3 s2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ X3's clock (its ck is s2's inverse: it launches on falling s2), as X1's
+Nc3p s2b3 s2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+Nc4n s2bl s2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ the latch's own clock inverse: 1 fin drives its 2 fins of gates
+Nc4p s2bl s2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pmos half
+X1 en q1 s2 s2b1 ren vdd vss outbuf_dff
+X2 q1 q2 s2 s2b2 ren vdd vss outbuf_dff
+X3 q2 q3 s2b3 s2 renb vdd vss outbuf_dffn
 
-* ---- latch open while s2 is low: pass gate q2 -> l, kept by an inverter pair and a
+* ---- latch open while s2 is low: pass gate q3 -> l, kept by an inverter pair and a
 * feedback gate that is on while s2 is high (no series stacks, as in the flops)
-Nln1 q2 s1 l vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pass nmos, on while s2 low (s1 high)
-Nlp1 q2 s2 l vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pass pmos, on while s2 low
+Nln1 q3 s2bl l vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pass nmos, on while s2 low (s2bl high)
+Nlp1 q3 s2 l vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ pass pmos, on while s2 low
 Nln2 lb l vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ latch inverter
 Nlp2 lb l vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ latch inverter
 Nln3 lf lb vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)} $ keeper inverter, weak (rvt 1 fin)
 Nlp3 lf lb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)} $ keeper inverter
 Nln4 lf s2 l vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, on while s2 high
-Nlp4 lf s1 l vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
+Nlp4 lf s2bl l vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
 
 * ---- NAND(s2, l): clock input on top of the stack (nearest gb), enable below
 Ngn1 gb s2 gm vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clock nmos, 8 x 3 fins: the series pair 1.5x the pmos, sized with I3 for 50 % at tt
@@ -130,6 +152,11 @@ Cw2 s1  vss {cwire}
 Cw3 s2  vss {cwire}
 Cw4 q1  vss {cwire}
 Cw5 q2  vss {cwire}
+Cw13 q3 vss {cwire}
+Cw14 s2b1 vss {cwire}
+Cw15 s2b2 vss {cwire}
+Cw16 s2b3 vss {cwire}
+Cw17 s2bl vss {cwire}
 Cw6 l   vss {cwire}
 Cw7 lb  vss {cwire}
 Cw8 lf  vss {cwire}
@@ -174,3 +201,36 @@ Cw4 s   vss {cwire}
 Cw5 sf  vss {cwire}
 Cw6 q   vss {cwire}
 .ends outbuf_dff
+
+* Static master-slave flip-flop as outbuf_dff (q = d on the rising edge of ck), cleared on
+* its master: X3 takes s2's inverse as ck, so while the ring is stopped (s2 low) its ck
+* stands high, its master holds and its slave is open. rst high pulls m low, so mb, s
+* and the slave's output follow: q low. (outbuf_dff's clear on s would fight the open
+* slave gate here.)
+.subckt outbuf_dffn d q ck ckb rst vdd vss
+* master: m = d while ck is low; kept through the feedback gate while ck is high
+Nm1 d   ckb m   vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ input gate, on while ck is low
+Nm2 d   ck  m   vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ input gate, pmos half
+Nm3 mb  m   vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master inverter, drives the slave gate
+Nm4 mb  m   vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ master inverter
+Nm5 mf  mb  vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter, weak (rvt 1 fin)
+Nm6 mf  mb  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter
+Nm7 mf  ck  m   vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, on while ck is high
+Nm8 mf  ckb m   vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
+* slave: s = mb = not d while ck is high; kept while ck is low; q = not s = d
+Ns1 mb  ck  s   vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave gate, on while ck is high
+Ns2 mb  ckb s   vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ slave gate, pmos half
+Ns3 q   s   vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ output inverter: q driven in both phases
+Ns4 q   s   vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ output inverter
+Ns5 sf  q   vss vss nmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter, weak
+Ns6 sf  q   vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ keeper inverter
+Ns7 sf  ckb s   vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, on while ck is low
+Ns8 sf  ck  s   vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,vt_sigma,1)}  $ feedback gate, pmos half
+Nmr m   rst vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,vt_sigma,1)}  $ clear while rst high (ck high, master closed): m low, q low; 2 lvt fins beat the keeper (rvt 1 fin behind a 1-fin gate)
+Cw1 m   vss {cwire}
+Cw2 mb  vss {cwire}
+Cw3 mf  vss {cwire}
+Cw4 s   vss {cwire}
+Cw5 sf  vss {cwire}
+Cw6 q   vss {cwire}
+.ends outbuf_dffn

@@ -1,5 +1,5 @@
 """Measurements on simulated waveforms and model traces: edges, phase error, frequency,
-reference spur, duty, a ring's lag after a step of its control, settling time, the worst of a set, and rms jitter from a phase-noise
+reference spur, duty (and its settling), output pulses' widths and swings, a ring's lag after a step of its control, settling time, the worst of a set, and rms jitter from a phase-noise
 spectrum.
 
 Product code, used by the benches and tested with known answers in tests/test_measure.py.
@@ -91,6 +91,94 @@ def duty(t, v, t0, t1, level=None):
     if not periods:
         raise ValueError("duty: no whole period in the window")
     return float(np.sum(highs) / np.sum(periods))
+
+
+def duty_cycles(t, v, level, t0, ncyc):
+    """The duty (0..1) of v over its first `ncyc` whole periods after t0, each period from
+    one rising crossing of `level` to the next, high from its rising to its falling
+    crossing; and the duty of the first and of the second ncyc // 2 of them (ncyc even),
+    whose difference shows whether the waveform had settled.  Returns (duty, first,
+    second).  Raises ValueError when fewer than ncyc whole periods follow t0, or a period
+    does not hold exactly one falling crossing: a duty that was not measured is never
+    returned."""
+    if ncyc < 2 or ncyc % 2:
+        raise ValueError("duty_cycles: an even number of cycles, at least 2, is needed")
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    r = crossings(t, v, level, rising=True)
+    f = crossings(t, v, level, rising=False)
+    r = r[r > t0]
+    if len(r) < ncyc + 1:
+        raise ValueError(f"duty_cycles: {max(len(r) - 1, 0)} whole periods after t0, "
+                         f"{ncyc} needed")
+    highs, periods = [], []
+    for a, b in zip(r[:ncyc], r[1:ncyc + 1]):
+        fall = f[(f > a) & (f < b)]
+        if len(fall) != 1:
+            raise ValueError(f"duty_cycles: {len(fall)} falling crossings in the period "
+                             f"from {a:g} s")
+        highs.append(fall[0] - a)
+        periods.append(b - a)
+    h, p, m = np.array(highs), np.array(periods), ncyc // 2
+    return (float(h.sum() / p.sum()), float(h[:m].sum() / p[:m].sum()),
+            float(h[m:].sum() / p[m:].sum()))
+
+
+def pulses(t, v, vdd, t0, t1, lo=0.1, hi=0.9):
+    """Every whole output pulse of v inside [t0, t1], high and low, by levels that are
+    shares of the supply vdd.
+
+    A high pulse is a stretch where v stands above lo * vdd between two stretches below
+    it; a low pulse a stretch below hi * vdd between two above it.  Its width is the time
+    between its two crossings of vdd / 2 (0 where it does not cross: a runt), its swing
+    how far it goes from the level it leaves: for a high pulse its peak less the higher of
+    the two lows beside it (each stretch's least value), for a low pulse the lower of the
+    two highs beside it less its trough; a stretch beside it that the window cuts is left
+    out (it may not have reached its level) unless both are cut.  A pulse counts only when it begins and ends
+    inside the window: a stretch cut by t0 or t1 is not a pulse.
+    Returns [(kind, t_start, t_end, width, swing)], kind 'high' or 'low', t_start and
+    t_end its crossings of the lo (or hi) level, in time order.  A level stretch that
+    never ends (the output held low) is no pulse."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    sel = (t >= t0) & (t <= t1)
+    t, v = t[sel], v[sel]
+    if len(t) < 3:
+        raise ValueError("pulses: fewer than three points in the window")
+    out = []
+    for kind, thr in (("high", lo * vdd), ("low", hi * vdd)):
+        above = v > thr
+        # stretch boundaries: indices where `above` changes
+        edges = np.nonzero(above[1:] != above[:-1])[0] + 1
+        bounds = np.concatenate([[0], edges, [len(v)]])
+        stretches = [(bounds[i], bounds[i + 1], bool(above[bounds[i]]))
+                     for i in range(len(bounds) - 1)]
+        want = (kind == "high")
+        for j in range(1, len(stretches) - 1):
+            a, b, up = stretches[j]
+            if up != want:
+                continue
+            # the levels beside it: from the whole stretches beside it where there are any
+            # (a stretch cut by the window may not have reached its level)
+            side = [stretches[i][:2] for i in (j - 1, j + 1) if 0 < i < len(stretches) - 1]
+            if not side:
+                side = [stretches[j - 1][:2], stretches[j + 1][:2]]
+            seg_t, seg_v = t[max(a - 1, 0):b + 1], v[max(a - 1, 0):b + 1]
+            mid = 0.5 * vdd
+            if want:
+                swing = float(v[a:b].max() - max(v[x:y].min() for x, y in side))
+                r = crossings(seg_t, seg_v, mid, rising=True)
+                f = crossings(seg_t, seg_v, mid, rising=False)
+                width = float(f[-1] - r[0]) if len(r) and len(f) and f[-1] > r[0] else 0.0
+            else:
+                swing = float(min(v[x:y].max() for x, y in side) - v[a:b].min())
+                f = crossings(seg_t, seg_v, mid, rising=False)
+                r = crossings(seg_t, seg_v, mid, rising=True)
+                width = float(r[-1] - f[0]) if len(r) and len(f) and r[-1] > f[0] else 0.0
+            ts = float(crossings(t[a - 1:a + 1], v[a - 1:a + 1], thr, rising=want)[0])
+            te = float(crossings(t[b - 1:b + 1], v[b - 1:b + 1], thr, rising=not want)[0])
+            out.append((kind, ts, te, width, swing))
+    return sorted(out, key=lambda p: p[1])
 
 
 def step_lag(t_edges, t_step, t_end, min_cycles=6):

@@ -148,3 +148,104 @@ def test_step_lag_downward_step_and_refusals():
         measure.step_lag(lagged_ring_edges(2e-9, tend=4e-9), 1e-9, 4e-9)
     with pytest.raises(ValueError):                  # no step at all
         measure.step_lag(np.arange(0, 4e-9, 1 / 7e9), 1e-9, 4e-9)
+
+
+def trapezoid(t, f0, d, tr, t_on=0.0, t_off=None):
+    """A clock of 0-1 V at f0, high for d of each period at half swing, 0-100 % edges of
+    tr; low before t_on and, if given, from the first falling edge after t_off."""
+    per = 1 / f0
+    x = ((t - t_on + tr) % per) - tr                    # the rising edge not split
+    hi = d * per
+    v = np.clip(np.minimum((x + tr / 2) / tr, (hi + tr / 2 - x) / tr), 0, 1)
+    v = np.where(t < t_on - tr / 2, 0.0, v)
+    if t_off is not None:
+        k_off = np.ceil((t_off - t_on) / per)
+        v = np.where(t - t_on > k_off * per - tr / 2, 0.0, v)
+    return v
+
+
+@pytest.mark.parametrize("d", [0.45, 0.5, 0.537])
+def test_duty_cycles_known_duty_and_halves(d):
+    """A 7 GHz trapezoid of duty d: duty_cycles reads d over 20 periods, both halves too."""
+    t = np.arange(0, 4e-9, 0.1e-12)
+    v = trapezoid(t, 7e9, d, 15e-12)
+    got, first, second = measure.duty_cycles(t, v, 0.5, 0.3e-9, 20)
+    assert got == pytest.approx(d, abs=1e-4)
+    assert first == pytest.approx(d, abs=1e-4) and second == pytest.approx(d, abs=1e-4)
+
+
+def test_duty_cycles_sees_a_drift_between_halves():
+    """Duty moving from 0.48 to 0.52 over the window: the halves differ, the mean sits
+    between them."""
+    t = np.arange(0, 4e-9, 0.1e-12)
+    f0, per = 7e9, 1 / 7e9
+    dd = 0.48 + 0.04 * t / 4e-9
+    x = ((t + 15e-12) % per) - 15e-12
+    v = np.clip(np.minimum((x + 7.5e-12) / 15e-12, (dd * per + 7.5e-12 - x) / 15e-12), 0, 1)
+    got, first, second = measure.duty_cycles(t, v, 0.5, 0.0, 24)
+    assert first < got < second
+    assert second - first == pytest.approx(0.04 * 12 * per / 4e-9, rel=0.05)
+
+
+def test_duty_cycles_refuses_too_few_periods():
+    t = np.arange(0, 1e-9, 0.1e-12)
+    v = trapezoid(t, 7e9, 0.5, 15e-12)
+    with pytest.raises(ValueError):
+        measure.duty_cycles(t, v, 0.5, 0.0, 10)
+    with pytest.raises(ValueError):
+        measure.duty_cycles(t, v, 0.5, 0.0, 3)
+
+
+def test_pulses_of_a_clean_burst():
+    """A 7 GHz burst of duty 0.5 from 1 ns, stopped after 1.95 ns, restarted at 3.5 ns: every
+    whole pulse is 71.4 ps wide and swings 1 V; the standby low is one long low pulse; the
+    pulses cut by the window are not counted."""
+    t = np.arange(0, 5e-9, 0.1e-12)
+    per = 1 / 7e9
+    v = np.maximum(trapezoid(t, 7e9, 0.5, 15e-12, t_on=1e-9, t_off=1.95e-9) * (t < 3e-9),
+                   trapezoid(t, 7e9, 0.5, 15e-12, t_on=3.5e-9))
+    ps = measure.pulses(t, v, 1.0, 0.5e-9, 4.6e-9)
+    highs = [p for p in ps if p[0] == "high"]
+    lows = [p for p in ps if p[0] == "low"]
+    assert all(p[3] == pytest.approx(per / 2, abs=0.05e-12) for p in highs)
+    assert all(p[4] == pytest.approx(1.0) for p in ps)
+    assert max(p[3] for p in lows) == pytest.approx(3.5e-9 - (1e-9 + 6.5 * per),
+                                                    abs=1e-12)
+    assert min(p[3] for p in lows) == pytest.approx(per / 2, abs=0.05e-12)
+    # the whole pulses only: 7 in the first burst, 8 after the restart (the 9th, from
+    # 3.5 ns + 8 periods = 4.643 ns, is past the window), and the low after the last is cut
+    assert len(highs) == 15 and highs[-1][2] < 4.6e-9
+    assert lows[-1][1] < highs[-1][1]
+
+
+def test_pulses_see_a_narrow_pulse_and_a_runt():
+    """A 20 ps pulse to full swing, and a bump to 0.3 V that never crosses half swing:
+    width 20 ps and swing 1; width 0 and swing 0.3."""
+    t = np.arange(0, 1e-9, 0.1e-12)
+    v = np.zeros_like(t)
+    edge = 5e-12
+    for (a, w, h) in ((0.2e-9, 20e-12, 1.0), (0.6e-9, 30e-12, 0.3)):
+        v = np.maximum(v, h * np.clip(np.minimum((t - a + edge / 2) / edge,
+                                                 (a + w + edge / 2 - t) / edge), 0, 1))
+    ps = measure.pulses(t, v, 1.0, 0.0, 1e-9)
+    highs = [p for p in ps if p[0] == "high"]
+    assert len(highs) == 2
+    assert highs[0][3] == pytest.approx(20e-12, abs=0.05e-12)
+    assert highs[0][4] == pytest.approx(1.0)
+    assert highs[1][3] == 0.0
+    assert highs[1][4] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_pulses_swing_ignores_a_level_cut_by_the_window():
+    """The window ends on the falling edge after the last whole pulse: that pulse's swing
+    is still the whole 1 V (the cut low beside it is not a level)."""
+    t = np.arange(0, 2e-9, 0.1e-12)
+    per = 1 / 7e9
+    v = trapezoid(t, 7e9, 0.5, 15e-12, t_on=0.5e-9)
+    k = 6
+    t_fall = 0.5e-9 + k * per + per / 2                  # the 7th pulse's falling crossing
+    ps = measure.pulses(t, v, 1.0, 0.2e-9, t_fall + 6.8e-12)   # 0.1 V crossed at +6 ps
+    highs = [p for p in ps if p[0] == "high"]
+    assert len(highs) == k + 1
+    assert highs[-1][4] == pytest.approx(1.0, abs=1e-3)
+    assert all(p[4] == pytest.approx(1.0, abs=1e-3) for p in ps)

@@ -34,7 +34,7 @@ where a bench moves a number, this page moves with it.
 | vco | vbn vbp vfn vfp b0 b1 b2 b3 b4 en out | 3-stage current-starved ring; each stage's starving side is a coarse device (192 fins, on `vbn`/`vbp`) beside a fine one (96 fins, on `vfn`/`vfp`); `b[4:0]` binary capacitor bank per stage, code 0 the fastest band; `en` low stops the ring in a defined state and `en` rising restarts it at a known phase; `out` is a ring node |
 | div2 | ck arm q | TSPC divide-by-2; `arm` low holds it preset (q low); `arm` is retimed by two ring-clocked flops; q first rises on ck edge 2, counting the first ck edge that sees `arm` high as edge 0 |
 | div567 | ck arm s0 s1 out | divide by 5 (s1 s0 = 00), 6 (01) or 7 (10; 11 also 7); `arm` low presets it (out low); `out` first rises on its ck edge M - 1 after release, then every M, as a pulse one ck period wide; with div2 the first fb edge comes on ring edge N (2 + 2(M - 1)); s0/s1 change only while `arm` is low |
-| outbuf | ck en out | AC-coupled self-biased slicer on the ring node, then the glitch-free gate (`en` through two ring-clocked flops, then a latch open while the clock is low), then 2-3 stages into `cload` |
+| outbuf | ck en out | AC-coupled self-biased slicer on the ring node, then the glitch-free gate (`en` through two flops on the clock's rising edge and a third on its falling edge, each with its own clock inverse, then a latch open while the clock is low: D7), then 2-3 stages into `cload` |
 
 ## Numbers of the first cut
 
