@@ -102,6 +102,8 @@ NFREQ = 8                        # cycles of the band's frequency, at the run's 
 SETTLE_SEED = 1.5e-9             # a seed's own slicer bias, from the settled state (~4 tau)
 NCYC = 8                         # measured periods of the output (even: two halves)
 HALF_TOL = 0.1                   # halves' duty within 0.1 percentage point
+F_LOW = 0.75                     # a duty run's window holds NCYC + 2.5 periods at 0.75 f
+CONE_TOL = 0.1e-3                # the gates' cone against the whole bias, nominal (V)
 CHECK_TOL = 0.1                  # held gates against the whole deck, percentage points
 NPHASE = 16
 T_ENTRY = 0.3e-9                 # gate: out_en's first possible fall
@@ -116,6 +118,10 @@ SEEDS_LIMIT = None               # --seeds N (by hand, while designing): the fir
 
 class BenchError(RuntimeError):
     pass
+
+
+class ShortRun(BenchError):
+    """Fewer whole periods than NCYC in a duty run's window."""
 
 
 class Runs:
@@ -181,17 +187,20 @@ def probe_lines(net_text):
                    for i, d in enumerate(probes(net_text)))
 
 
-def bias_dc(hdr, net, wd, vdd, code, name, mc=0, seed=None, nodeset=""):
-    """Deck A: the ring stopped (en low) with its loads, then the whole bias (en high, cal
-    low, fsel 01, vt = its own vf = vmid): the operating point's vmid and four gates (and,
-    at mc = 1, the probes' threshold draws).  nodeset: Newton's start (the nominal
+def bias_dc(hdr, net, wd, vdd, code, name, mc=0, seed=None, nodeset="", cell="bias",
+            vt=None):
+    """Deck A: the ring stopped (en low) with its loads, then the bias (en high, cal low,
+    fsel 01, vt = its own vf = vmid, or vt from a source at `vt`): the operating point's
+    four gates and vt (and, at mc = 1, the probes' threshold draws).  cell: "bias", or
+    bias_gates (the gates' DC cone, in net).  nodeset: Newton's start (the nominal
     operating point), not a constraint.  Writes op.raw (the operating point)."""
     net_text = Path(net).read_text()
     body = (osc.head(hdr, net, mc, seed) + supplies() + "ven en 0 0\n"
             + ring_lines(net_text, code, vdd)
             + osc.bias_line(net_text, en="vddb", ring_en="en", vdd="vddb", fsel0="vddb",
-                            fsel1="0") + "\n"
-            + "evt vt 0 vf 0 1\nnload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0\n"
+                            fsel1="0", cell=cell) + "\n"
+            + ("evt vt 0 vf 0 1\n" if vt is None else f"vvt vt 0 {vt:.7f}\n")
+            + "nload iref iref 0 0 nmos_rvt l=20n nfin=2 delvtrand=0\n"
             + nodeset + f".option method=trap {SHUNT}\nOPTION\n.control\nop\n"
             + "".join(f"let g_{g} = v({g})\nprint g_{g}\n" for g in GATES + ("vt",))
             + (probe_lines(net_text) if mc else "")
@@ -316,7 +325,7 @@ def duty_run(hdr, net, wd, vdd, code, g, ic, name, mc=1, seed=None, settle=SETTL
     band's settled state: settle, then NCYC periods of out.  Returns (duty, first, second)
     in % and, at mc = 1, the probes' draws."""
     net_text = Path(net).read_text()
-    tstop = settle + (NCYC + 2.5) / (0.9 * fe)
+    tstop = settle + (NCYC + 2.5) / (F_LOW * fe)
     body = (osc.head(hdr, net, mc, seed) + supplies() + "ven en 0 {vdd}\n"
             + held_gates(g) + ring_lines(net_text, code, vdd) + ic
             + f".option method=trap {SHUNT}\n.control\n"
@@ -331,7 +340,11 @@ def duty_run(hdr, net, wd, vdd, code, g, ic, name, mc=1, seed=None, settle=SETTL
         t, (v,) = spice.read_wrdata(rd / "out.dat")
         d, d1, d2 = measure.duty_cycles(t, v, vdd / 2, settle, NCYC)
         pr = [r[f"p_{i}"] for i in range(4)] if mc else None
-    except (OSError, ValueError) as e:
+    except ValueError as e:
+        if "whole periods" in str(e):
+            raise ShortRun(f"{name}: {e}")
+        raise BenchError(f"{name}: {e}")
+    except OSError as e:
         raise BenchError(f"{name}: {e}")
     except KeyError as e:
         raise BenchError(f"{name}: missing measure {e}")
@@ -344,7 +357,13 @@ def settled_duty(*a, **k):
     draws)."""
     settle = k.pop("settle", SETTLE_SEED)
     for attempt in (1, 2):
-        d, d1, d2, pr = duty_run(*a, settle=settle, **k)
+        try:
+            d, d1, d2, pr = duty_run(*a, settle=settle, **k)
+        except ShortRun:
+            # a seed whose bias slows its ring past F_LOW of the band's nominal frequency:
+            # the same run with a window for half that frequency
+            k["fe"] *= 0.5
+            d, d1, d2, pr = duty_run(*a, settle=settle, **k)
         if abs(d2 - d1) <= HALF_TOL:
             return d, abs(d2 - d1), settle, pr
         settle *= 2
@@ -393,14 +412,35 @@ def duty_mode(corner, wd, hdr, net, net_f, par):
     g, bands = common(hdr, net_f, wd, vdd, TARGETS)
     res, halves = {}, []
 
+    # the seeds' bias DC on the gates' DC cone (osc.dc_cone: every transistor and resistor
+    # with a channel on a node that sets the four gates, grown through the gates of what it
+    # keeps; vtok's comparators, the pump's reference copy and the force mux drop out), vt
+    # from a source at the nominal vmid (a ladder tap: no mismatch draw sets it); its
+    # nominal gates must be the whole bias's within CONE_TOL
+    text = net.read_text()
+    cone, kept, n_all = osc.dc_cone(text, "bias", list(GATES))
+    cone = cone.replace("bias_cone", "bias_gates")
+    cnet = (wd / "cells_gates_cone.spice").resolve()
+    cnet.write_text(text + "\n* generated by benches/duty.py: the bias's DC cone of its four "
+                    "gates, for the seeds\n" + cone)
+    g0 = bias_dc(hdr, cnet, wd, vdd, 0, "cone_nominal", nodeset=g["nodeset"],
+                 cell="bias_gates", vt=g["vt"])
+    dev = max(abs(g0[x] - g[x]) for x in GATES)
+    print(f"seeds' bias DC: the gates' cone, {kept} of the bias's {n_all} transistors and "
+          f"resistors")
+    print(f"cone_nominal_dev_mv = {dev * 1e3:.4f}")
+    if dev > CONE_TOL:
+        raise BenchError(f"the gates' cone's nominal gates are {dev * 1e3:.3f} mV off the "
+                         f"whole bias's")
+
     def nominal(ft):
         c, f, ic = bands[ft]
         return ft, settled_duty(hdr, net, wd, vdd, c, g, ic, f"nom_{ft / 1e9:.0f}g", mc=0,
                                 fe=f)
 
     def seed(k):
-        gk = bias_dc(hdr, net, wd, vdd, 0, f"s{k:02d}_bias", mc=1, seed=k,
-                     nodeset=g["nodeset"])
+        gk = bias_dc(hdr, cnet, wd, vdd, 0, f"s{k:02d}_bias", mc=1, seed=k,
+                     nodeset=g["nodeset"], cell="bias_gates", vt=g["vt"])
         out = {}
         for ft in TARGETS:
             c, f, ic = bands[ft]
