@@ -22,19 +22,28 @@ Method (both modes):
    vfn, vfp through 1 kohm, as the osc bench's surrogate: the coarse gates sit on the
    bias's 15 pF filter capacitors, the fine ones on its diodes), folded unit instances
    (mc = 0, spice.fold_units), the ring started from its stopped state and run SETTLE_RUN;
-   its frequency over the last NFREQ cycles.  Codes 0 and 31 first, then the codes that
-   1/f, linear in the code (the bank adds capacitance linearly), names for each target,
-   and their neighbours until two adjacent codes bracket it: the band for each target is
+   its frequency over its last NFREQ cycles (at least 4) after the first nanosecond.
+   Codes 0, 15 and 31 first, then the two codes around the one that 1/f (about linear in
+   the code: the bank adds capacitance) names for each target on a parabola through the
+   three nearest runs, until two adjacent codes bracket it: the band for each target is
    the run code whose frequency is nearest it (printed with its frequency).  The same
    run's last point is the settled state (.ic) from which every later run at that band
    starts (review N2: "duty seeds start from a settled .ic").
 Duty (targets 5.0, 6.0 and 7.0 GHz):
-3. seeds k = 1..mc_seeds, mc = 1, .option seed=k, no trim and no folding (each unit
-   instance its own draw): first the bias DC as in 1, with the ring, its div2 and outbuf
-   instanced ahead of the bias in the deck (deck A); then for each band the ring, div2 and
-   outbuf alone in the same order (deck B), so that ngspice draws the same thresholds for
-   them in both decks, and the bias's own draw sets the four gates, held as in 2 for the
-   transient.  The bias's gates are filtered at ~200 kHz (coarse) or sit on its diodes
+3. seeds k = 1..mc_seeds (SIGNOFF_MC_SEEDS, else the corner's mc_seeds), mc = 1,
+   .option seed=k, no trim and no folding (each unit instance its own draw): first the
+   bias DC as in 1, with the ring, its div2 and outbuf instanced ahead of the bias in the
+   deck (deck A); then for each band the ring, div2 and outbuf alone in the same order
+   (deck B), so that ngspice draws the same thresholds for them in both decks (the first
+   and last transistor of the vco and of the outbuf are read back in both decks and must
+   agree, or the bench fails), and the bias's own draw sets the four gates, held as in 2
+   for the transient.  The seeds' bias is the DC cone of its four gates (osc.dc_cone:
+   every transistor and resistor that sets them, 281 of its 747 at this cut; vtok's
+   comparators, the pump's reference copy and the force mux drop out), with vt from a
+   source at the nominal vmid and Newton started from the whole bias's nominal operating
+   point; its nominal gates must be the whole bias's within CONE_TOL (printed:
+   cone_nominal_dev_mv).  (The whole bias from zero took gmin stepping, ~1,700 Newton
+   iterations a seed.)  The bias's gates are filtered at ~200 kHz (coarse) or sit on its diodes
    (fine); a transient of a few ns does not move them, so the bias is solved at DC and
    not carried through the transient.  The check mode shows, at mc = 0, that the held
    gates give the duty of the whole deck (the bias in the transient) within CHECK_TOL.
@@ -42,12 +51,18 @@ Duty (targets 5.0, 6.0 and 7.0 GHz):
    not searched again for a seed, as the loop would not either: the duty is judged at the
    band's code, whatever frequency the seed's bias gives there.
 4. Each transient starts from the band's settled state, runs SETTLE_SEED for the seed's
-   own slicer bias to settle (the self-biased input moves by the seed's offsets), then
-   NCYC whole periods of the output clk (outbuf's out into cload) measured at vdd/2
-   (model/measure.py duty_cycles): the duty over them, and the first and second half's
-   duty, which must agree within HALF_TOL (percentage points) or the run is repeated once
-   with twice the settling, then fails.  The nominal duty (mc = 0, unfolded deck B) at
-   each band is measured the same way.
+   own slicer bias to settle (the self-biased input moves by the seed's offsets, with a
+   time constant of ~0.36 ns: 3.3 % of duty at the first period, 0.03 % after 1.5 ns, at
+   tt), then NCYC whole periods of the output clk (outbuf's out into cload) measured at
+   vdd/2 (model/measure.py duty_cycles): the duty over them, and the first and second
+   half's duty, which must agree within HALF_TOL (percentage points) or the run is
+   repeated once with twice the settling, then fails.  A seed's 7.0 GHz run comes first,
+   its window NCYC + 2.5 periods at F_LOW of the band's nominal frequency; its own output
+   frequency then sets the window of its 6.0 and 5.0 GHz runs (NCYC + 1.5 periods at
+   F_TIGHT of the band's frequency times the seed's ratio); a window that holds too few
+   periods is run again for half the frequency.  The nominal duty (mc = 0, unfolded deck
+   B) at each band is measured the same way.  Steps of 2 ps read the nominal duty at
+   7 GHz 0.006 % off that of 1 ps steps (3 ps: 0.07 %).
 Figures: min_pct and max_pct over every seed and band, min_seed, min_band_ghz, max_seed,
 max_band_ghz, sigma_pct (over the seeds at each band's target), nominal_duty_*_pct, the
 bands (band_*, f_band_*_ghz), the settling check's largest difference, the runs' steps
@@ -97,12 +112,14 @@ JOBS = int(os.environ.get("ELAQON_JOBS", "3"))
 STEP = "2p"                      # largest step of every transient (1 ps moved the duty by 0.006 %)
 SHUNT = "rshunt=1e10"
 TARGETS = (5.0e9, 6.0e9, 7.0e9)
-SETTLE_RUN = 4.0e-9              # band runs: from the ring's start to its settled state
-NFREQ = 8                        # cycles of the band's frequency, at the run's end
+SETTLE_RUN = 3.0e-9              # band runs: from the ring's start to its settled state
+NFREQ = 8                        # cycles of the band's frequency, at the run's end (at least 4)
 SETTLE_SEED = 1.5e-9             # a seed's own slicer bias, from the settled state (~4 tau)
-NCYC = 8                         # measured periods of the output (even: two halves)
+
+NCYC = 6                         # measured periods of the output (even: two halves)
 HALF_TOL = 0.1                   # halves' duty within 0.1 percentage point
 F_LOW = 0.75                     # a duty run's window holds NCYC + 2.5 periods at 0.75 f
+F_TIGHT = 0.95                   # or NCYC + 1.5 at 0.95 of the seed's own frequency
 CONE_TOL = 0.1e-3                # the gates' cone against the whole bias, nominal (V)
 CHECK_TOL = 0.1                  # held gates against the whole deck, percentage points
 NPHASE = 16
@@ -270,9 +287,10 @@ def band_run(hdr, net_f, wd, vdd, code, g, name):
     except (OSError, ValueError) as e:
         raise BenchError(f"{name}: ring.dat: {e}")
     e = measure.crossings(t, v, vdd / 2, rising=True)
-    if len(e) < NFREQ + 4:
-        raise BenchError(f"{name}: {len(e)} ring edges in {SETTLE_RUN:g} s")
-    f = NFREQ / (e[-1] - e[-1 - NFREQ])
+    e = e[e > 1e-9][-(NFREQ + 1):]          # the ring's own start is over within ~0.1 ns
+    if len(e) < 5:
+        raise BenchError(f"{name}: {len(e)} ring edges in {SETTLE_RUN - 1e-9:g} s")
+    f = (len(e) - 1) / (e[-1] - e[0])
     return f, state_ic(rd / "state.raw")
 
 
@@ -320,12 +338,12 @@ def find_bands(hdr, net_f, wd, vdd, g, targets):
 
 
 def duty_run(hdr, net, wd, vdd, code, g, ic, name, mc=1, seed=None, settle=SETTLE_SEED,
-             fe=7e9):
+             fe=7e9, low=None, extra=2.5):
     """Deck B: ring, div2, outbuf (unfolded, drawn as in deck A), gates held, from the
     band's settled state: settle, then NCYC periods of out.  Returns (duty, first, second)
     in % and, at mc = 1, the probes' draws."""
     net_text = Path(net).read_text()
-    tstop = settle + (NCYC + 2.5) / (F_LOW * fe)
+    tstop = settle + (NCYC + extra) / ((low or F_LOW) * fe)
     body = (osc.head(hdr, net, mc, seed) + supplies() + "ven en 0 {vdd}\n"
             + held_gates(g) + ring_lines(net_text, code, vdd) + ic
             + f".option method=trap {SHUNT}\n.control\n"
@@ -340,6 +358,10 @@ def duty_run(hdr, net, wd, vdd, code, g, ic, name, mc=1, seed=None, settle=SETTL
         t, (v,) = spice.read_wrdata(rd / "out.dat")
         d, d1, d2 = measure.duty_cycles(t, v, vdd / 2, settle, NCYC)
         pr = [r[f"p_{i}"] for i in range(4)] if mc else None
+        # the output's frequency over the measured periods
+        e = measure.crossings(t, v, vdd / 2, rising=True)
+        e = e[e > settle][:NCYC + 1]
+        f_out = NCYC / (e[-1] - e[0])
     except ValueError as e:
         if "whole periods" in str(e):
             raise ShortRun(f"{name}: {e}")
@@ -348,24 +370,26 @@ def duty_run(hdr, net, wd, vdd, code, g, ic, name, mc=1, seed=None, settle=SETTL
         raise BenchError(f"{name}: {e}")
     except KeyError as e:
         raise BenchError(f"{name}: missing measure {e}")
-    return 100 * d, 100 * d1, 100 * d2, pr
+    return 100 * d, 100 * d1, 100 * d2, pr, f_out
 
 
 def settled_duty(*a, **k):
     """duty_run, repeated once with twice the settling where the halves differ by more
     than HALF_TOL; fails if they still do.  Returns (duty, halves' difference, settling,
-    draws)."""
+    draws, the output's frequency, whether it was repeated)."""
     settle = k.pop("settle", SETTLE_SEED)
     for attempt in (1, 2):
+        retried = attempt > 1
         try:
-            d, d1, d2, pr = duty_run(*a, settle=settle, **k)
+            d, d1, d2, pr, am = duty_run(*a, settle=settle, **k)
         except ShortRun:
             # a seed whose bias slows its ring past F_LOW of the band's nominal frequency:
             # the same run with a window for half that frequency
             k["fe"] *= 0.5
-            d, d1, d2, pr = duty_run(*a, settle=settle, **k)
+            k["low"], k["extra"] = None, 2.5
+            d, d1, d2, pr, am = duty_run(*a, settle=settle, **k)
         if abs(d2 - d1) <= HALF_TOL:
-            return d, abs(d2 - d1), settle, pr
+            return d, abs(d2 - d1), settle, pr, am, retried
         settle *= 2
     raise BenchError(f"{a[7]}: halves {d1:.3f} / {d2:.3f} % after {settle / 2e-9:.1f} ns")
 
@@ -410,7 +434,7 @@ def duty_mode(corner, wd, hdr, net, net_f, par):
     if SEEDS_LIMIT:
         seeds = min(seeds, SEEDS_LIMIT)
     g, bands = common(hdr, net_f, wd, vdd, TARGETS)
-    res, halves = {}, []
+    res, nom = {}, {}
 
     # the seeds' bias DC on the gates' DC cone (osc.dc_cone: every transistor and resistor
     # with a channel on a node that sets the four gates, grown through the gates of what it
@@ -442,16 +466,25 @@ def duty_mode(corner, wd, hdr, net, net_f, par):
         gk = bias_dc(hdr, cnet, wd, vdd, 0, f"s{k:02d}_bias", mc=1, seed=k,
                      nodeset=g["nodeset"], cell="bias_gates", vt=g["vt"])
         out = {}
-        for ft in TARGETS:
+        ratio = None
+        for ft in TARGETS[::-1]:          # 7.0 GHz first: its run gives the seed's ring speed
             c, f, ic = bands[ft]
-            out[ft] = settled_duty(hdr, net, wd, vdd, c, gk, ic, f"s{k:02d}_{ft / 1e9:.0f}g",
-                                   mc=1, seed=k, fe=f)
+            if ratio is None:
+                out[ft] = settled_duty(hdr, net, wd, vdd, c, gk, ic,
+                                       f"s{k:02d}_{ft / 1e9:.0f}g", mc=1, seed=k, fe=f)
+                ratio = out[ft][4] / f
+            else:
+                # the seed's bias moves every band's frequency by about the same ratio:
+                # a window of NCYC + 1.5 periods at 0.95 of that (a short one is rerun)
+                out[ft] = settled_duty(hdr, net, wd, vdd, c, gk, ic,
+                                       f"s{k:02d}_{ft / 1e9:.0f}g", mc=1, seed=k,
+                                       fe=f * ratio, low=F_TIGHT, extra=1.5)
             if out[ft][3] != gk["probes"]:
                 raise BenchError(f"seed {k}: the draws of deck B ({out[ft][3]}) are not "
                                  f"deck A's ({gk['probes']})")
         return k, gk, out
     with ThreadPoolExecutor(max(1, JOBS)) as ex:
-        nom = dict(ex.map(nominal, TARGETS))
+        nom.update(ex.map(nominal, TARGETS))
         for k, gk, out in ex.map(seed, range(1, seeds + 1)):
             res[k] = out
             print(f"seed {k}: vbn {gk['vbn']:.5f} vbp {gk['vbp']:.5f} vfn {gk['vfn']:.5f} "
@@ -475,7 +508,7 @@ def duty_mode(corner, wd, hdr, net, net_f, par):
     print(f"halves_diff_max_pct = "
           f"{max(v[1] for k in res for v in res[k].values()):.4f}")
     print(f"runs_longer_settling = "
-          f"{sum(1 for k in res for v in res[k].values() if v[2] > SETTLE_SEED)}")
+          f"{sum(1 for k in res for v in res[k].values() if v[5])}")
 
 
 def check_mode(corner, wd, hdr, net, net_f, par):
