@@ -16,8 +16,10 @@ the slicer's self-bias current).  The process runs at lower priority (spice.back
 
 Method (both modes):
 1. bias DC: the whole bias (en high, cal low, fsel 01, vt tied to its own vf, that is to
-   vmid) with the ring stopped (ring_en low) and its div2 and outbuf loads on the ring
-   node, at mc = 0: vmid and the ring's four gates vbn, vbp, vfn, vfp.
+   vmid), at mc = 0: vmid and the ring's four gates vbn, vbp, vfn, vfp, unloaded (the
+   ring, div2 and outbuf stand in the deck with every port on node 0, for the draws of
+   step 3; at ss_0p665v_m40c a seed's bias with the stopped ring on its gates found no
+   operating point).
 2. band: the ring with its loads, its gates held at those values (vbn, vbp through 5 ohm,
    vfn, vfp through 1 kohm, as the osc bench's surrogate: the coarse gates sit on the
    bias's 15 pF filter capacitors, the fine ones on its diodes), folded unit instances
@@ -32,8 +34,8 @@ Method (both modes):
 Duty (targets 5.0, 6.0 and 7.0 GHz):
 3. seeds k = 1..mc_seeds (SIGNOFF_MC_SEEDS, else the corner's mc_seeds), mc = 1,
    .option seed=k, no trim and no folding (each unit instance its own draw): first the
-   bias DC as in 1, with the ring, its div2 and outbuf instanced ahead of the bias in the
-   deck (deck A); then for each band the ring, div2 and outbuf alone in the same order
+   bias DC as in 1, with the ring, its div2 and outbuf instanced (dead) ahead of the bias
+   in the deck (deck A); then for each band the ring, div2 and outbuf alone in the same order
    (deck B), so that ngspice draws the same thresholds for them in both decks (the first
    and last transistor of the vco and of the outbuf are read back in both decks and must
    agree, or the bench fails), and the bias's own draw sets the four gates, held as in 2
@@ -168,13 +170,17 @@ def run(text, wd, name):
     return r
 
 
-def ring_lines(net_text, code, vdd, oen="vddl", ren="en"):
+def ring_lines(net_text, code, vdd, oen="vddl", ren="en", dead=False):
     """The ring (its code), div2 on its node and outbuf (out_en on `oen`, ren on the
     ring's enable, cload on its output ob), in that order: the draws of deck A and deck B
-    must meet these devices first."""
+    must meet these devices first.  dead: every port of the three on node 0 (deck A: the
+    instances are there for their draws only; their nodes all rest at 0 V)."""
     for c in ("vco", "div2", "outbuf"):
         if not osc.has_cell(net_text, c):
             raise BenchError(f"the netlist has no {c}")
+    if dead:
+        return "".join(f"{i} " + " ".join("0" for _ in osc._ports(net_text, c)) + f" {c}\n"
+                       for i, c in (("xv", "vco"), ("xld2", "div2"), ("xlob", "outbuf")))
     return (f"{osc.code_lines(code, vdd)}\n{osc.vco_line(net_text)}\n"
             f"xld2 out vddl q2 vddl 0 div2\n"
             f"xlob out {oen} {ren} ob vddl 0 outbuf\n"
@@ -206,14 +212,18 @@ def probe_lines(net_text):
 
 def bias_dc(hdr, net, wd, vdd, code, name, mc=0, seed=None, nodeset="", cell="bias",
             vt=None):
-    """Deck A: the ring stopped (en low) with its loads, then the bias (en high, cal low,
-    fsel 01, vt = its own vf = vmid, or vt from a source at `vt`): the operating point's
-    four gates and vt (and, at mc = 1, the probes' threshold draws).  cell: "bias", or
-    bias_gates (the gates' DC cone, in net).  nodeset: Newton's start (the nominal
-    operating point), not a constraint.  Writes op.raw (the operating point)."""
+    """Deck A: the ring, div2 and outbuf instanced dead (every port on node 0: there for
+    their draws), then the bias (en high, cal low, fsel 01, vt = its own vf = vmid, or vt
+    from a source at `vt`), its four gates unloaded: the operating point's four gates and
+    vt (and, at mc = 1, the probes' threshold draws).  The ring's gate leakage, which
+    the held sources supply in deck B, then drops nothing across the coarse filters'
+    50 kohm (7 nA at ff_0p735v_125c would drop 0.35 mV, ~0.1 % of the coarse current).
+    cell: "bias", or bias_gates (the gates' DC cone, in net).  nodeset: Newton's start
+    (the nominal operating point), not a constraint; tried without it last.  Writes op.raw
+    (the operating point)."""
     net_text = Path(net).read_text()
     body = (osc.head(hdr, net, mc, seed) + supplies() + "ven en 0 0\n"
-            + ring_lines(net_text, code, vdd)
+            + ring_lines(net_text, code, vdd, dead=True)
             + osc.bias_line(net_text, en="vddb", ring_en="en", vdd="vddb", fsel0="vddb",
                             fsel1="0", cell=cell) + "\n"
             + ("evt vt 0 vf 0 1\n" if vt is None else f"vvt vt 0 {vt:.7f}\n")
@@ -223,14 +233,20 @@ def bias_dc(hdr, net, wd, vdd, code, name, mc=0, seed=None, nodeset="", cell="bi
             + (probe_lines(net_text) if mc else "")
             + "set filetype=ascii\nwrite op.raw\n.endc\n.end\n")
     err = None
-    for opt in ("", ".option noopiter", ".option rshunt=1e9"):
+    tries = [(o, True) for o in ("", ".option noopiter", ".option rshunt=1e9")]
+    if nodeset:
+        tries += [(o, False) for o in ("", ".option noopiter", ".option rshunt=1e9")]
+    for opt, with_ns in tries:
+        text = body if with_ns else body.replace(nodeset, "", 1)
         try:
-            r = run(body.replace("OPTION", opt, 1), wd / name, name)
+            r = run(text.replace("OPTION", opt, 1), wd / name, name)
             break
         except spice.SimError as e:
             err = e
     else:
         raise err
+    if not with_ns:
+        opt = (opt + " without the nodeset").strip()
     try:
         out = {g: r[f"g_{g}"] for g in GATES + ("vt",)}
         if mc:

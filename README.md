@@ -42,9 +42,12 @@ the damping fit within 9.55 % (the loop bench's whole deck now steps at 1 ps:
 rows (third attempt; the low one now met at three corners, the high one within 1.6 mV at
 ss_0p665v_125c) and the planted fault that drops the lock's count and vtok terms. A
 candidate built and run on one corner, not in the bench: the bandwidth rows drawing the
-fine gain's spread over the seeds (`doc/notes/modelbench-bw-mc-fine-gain.md`). Not built
-yet: the lock flag's and the lane clock's rows (`cold_start_flag`, `relock_clock`), the
-duty and gate benches and the logic's flow.
+fine gain's spread over the seeds (`doc/notes/modelbench-bw-mc-fine-gain.md`). Built
+after that run and not yet in a CI run: the output gate's third, falling-edge flop (D7:
+`doc/notes/outbuf-latch-retiming.md`), the duty and gate benches (`benches/duty.py`) and
+the planted fault that bypasses the gate's retiming; run at tt_0p70v_25c and
+ss_0p665v_m40c only (`doc/notes/duty-gate-benches.md`). Not built yet: the lock flag's and
+the lane clock's rows (`cold_start_flag`, `relock_clock`) and the logic's flow.
 
 ## Results
 
@@ -177,7 +180,7 @@ start-up decks, then the model's relock alone.
 | `cells/` | one block a file, hand-written ngspice subcircuits; `cells/elaqon_pll.sp` wires them |
 | `rtl/` | the control logic, synthesisable SystemVerilog, one module a file (`doc/logic.md`: rules and register map) |
 | `model/` | the sampled z-domain loop (`zloop.py`), the linear loop (`linear.py`), the parameter contract (`params.py`), measurement (`measure.py`) and the jitter estimate (`jitter.py`); `doc/model.md` |
-| `benches/osc.py`, `benches/pll.py`, `benches/loop.py`, `benches/logic.py` | the signoff command benches: tuning curves with the drift case beside them; the model bench (block decks, then the model with the RTL), the relock check of the held-charge faults and the whole loop; the logic against the model |
+| `benches/osc.py`, `benches/pll.py`, `benches/loop.py`, `benches/logic.py`, `benches/duty.py` | the signoff command benches: tuning curves with the drift case beside them; the model bench (block decks, then the model with the RTL), the relock check of the held-charge faults and the whole loop; the logic against the model; the output clock's duty under mismatch and its pulses around standby entry and exit |
 | `benches/lib/` | the block decks (`blockdecks.py`), the model bench's glue (`modelbench.py`), the noise decks (`noise.py`), the cocotb harness (`cosim.py`), ngspice running (`spice.py`, `rundeck.py`) |
 | `benches/blocks/` | each block's own plain bench deck (`python3 benches/lib/rundeck.py DECK --corner C --cells a,b`) |
 | `behav/` | behavioural blocks with the same ports: the loop's reference (`make behav`) |
