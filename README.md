@@ -45,10 +45,12 @@ on the logic bench's parameter files, against 3.0 us; the both-edge count of the
 calibration does not cut it with the divider's two-ring-cycle pulse, `doc/logic.md`,
 Cold-start time). A
 candidate built and run on one corner, not in the bench: the bandwidth rows drawing the
-fine gain's spread over the seeds (`doc/notes/modelbench-bw-mc-fine-gain.md`). Not built
-yet: the duty and gate benches and the logic's flow. The lane's clock after a standby exit
-(`relock_clock`) reads 90-92 ns on the logic bench's parameter files (the model bench
-judges it at five corners).
+fine gain's spread over the seeds (`doc/notes/modelbench-bw-mc-fine-gain.md`). Built
+after that run: the output gate's third, falling-edge flop (D7:
+`doc/notes/outbuf-latch-retiming.md`), the duty and gate benches (`benches/duty.py`), the
+planted fault that bypasses the gate's retiming, the logic's repairs and the lane's clock
+after a standby exit (`relock_clock` 90-92 ns on the logic bench's parameter files; the
+model bench judges it at five corners). Not built yet: the logic's flow.
 
 ## Results
 
@@ -183,7 +185,7 @@ start-up decks, then the model's relock alone.
 | `cells/` | one block a file, hand-written ngspice subcircuits; `cells/elaqon_pll.sp` wires them |
 | `rtl/` | the control logic, synthesisable SystemVerilog, one module a file (`doc/logic.md`: rules and register map) |
 | `model/` | the sampled z-domain loop (`zloop.py`), the linear loop (`linear.py`), the parameter contract (`params.py`), measurement (`measure.py`) and the jitter estimate (`jitter.py`); `doc/model.md` |
-| `benches/osc.py`, `benches/pll.py`, `benches/loop.py`, `benches/logic.py` | the signoff command benches: tuning curves with the drift case beside them; the model bench (block decks, then the model with the RTL), the relock check of the held-charge faults and the whole loop; the logic against the model |
+| `benches/osc.py`, `benches/pll.py`, `benches/loop.py`, `benches/logic.py`, `benches/duty.py` | the signoff command benches: tuning curves with the drift case beside them; the model bench (block decks, then the model with the RTL), the relock check of the held-charge faults and the whole loop; the logic against the model; the output clock's duty under mismatch and its pulses around standby entry and exit |
 | `benches/lib/` | the block decks (`blockdecks.py`), the model bench's glue (`modelbench.py`), the noise decks (`noise.py`), the cocotb harness (`cosim.py`), ngspice running (`spice.py`, `rundeck.py`) |
 | `benches/blocks/` | each block's own plain bench deck (`python3 benches/lib/rundeck.py DECK --corner C --cells a,b`) |
 | `behav/` | behavioural blocks with the same ports: the loop's reference (`make behav`) |
