@@ -84,7 +84,8 @@ band's settled state with out_en and ring_en high:
    pulse; the long low of standby counts as one low pulse.  min_width_pct is the
    narrowest of them as a share of the output period (the mean period of out before the
    entry), min_swing_pct the smallest swing as a share of vdd, each with its phase and
-   side (entry: before ring_en falls; exit: after ring_en rises).  Undecidable (exit 1): a
+   side (entry: a pulse that ends before ring_en falls; exit: one that starts after
+   ring_en rises; standby: the rest, such as the long low).  Undecidable (exit 1): a
    run without an output pulse before the entry or after the exit, or fewer than NAFTER
    periods after the exit.
 Any failed simulation or missing measure exits non-zero.  Each mode prints its runs,

@@ -35,6 +35,12 @@
 * 0.51 fF on ck, 20/16 ps edges into cload (tt); en toggled at 8 phases: no runt,
 * narrowest pulse 49.9 % (tt) and 49.7 % (ss_0p665v_m40c) of a period, first pulse
 * 2.2-3.1 periods after en; 1.75 uW at rest (ren low, tt).
+* With the ring and bias (benches/duty.py, cload on out, the div2 load on the ring node):
+* duty 49.81/49.69/49.56 % at 5/6/7 GHz at tt_0p70v_25c, 49.50/49.34/49.17 % at
+* ss_0p665v_m40c, nominal; over 30 seeds of vt_sigma, no trim, 46.57-52.85 % (tt) and
+* 46.38-52.03 % (ss_0p665v_m40c). out_en falling and rising at 16 phases of a 7 GHz period
+* around a ring stop: narrowest pulse 49.4 % (tt) and 49.0 % (ss_0p665v_m40c) of a period,
+* smallest swing 102 % of vdd.
 .subckt outbuf ck en ren out vdd vss
 
 * ---- rest level while the ring is stopped (ren low)

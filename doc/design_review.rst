@@ -94,11 +94,11 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        out_en has ~70 ps to resolve before the gate.
      - medium
      - Counts and ``near`` captured on the falling refck edge (``rtl/freqcnt.sv``,
-       ``rtl/lockdet.sv``); out_en through two ring-clocked flops and a latch
-       (``cells/outbuf.sp``).
+       ``rtl/lockdet.sv``); out_en through two ring-clocked flops, a third on the falling
+       edge and a latch (``cells/outbuf.sp``, D7).
      - The synchroniser model is on in every ``logic`` bench case (an fb edge within 20 ps
        of a falling refck edge moved 21 ps either way, seeded); case
-       ``sync_model_clean_lock``; the gate bench (not built yet).
+       ``sync_model_clean_lock``; the ``gate`` bench (``benches/duty.py gate``), see D7.
    * - R8
      - False lock with a stalled pump; vtok's offset past the landing margin.
      - high
@@ -139,8 +139,9 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
      - high
      - AC-coupled self-biased slicer, the gate, 2-3 stages; duty-critical devices as unit
        instances (``cells/outbuf.sp``).
-     - The duty bench, 30 seeds at five corners (not built, listed in
-       ``signoff/pending``).
+     - The ``duty`` bench (``benches/duty.py duty``), 30 seeds at the bands for 5.0, 6.0
+       and 7.0 GHz: min_pct / max_pct 46.57 % (seed 4, 7.0 GHz) / 52.85 % (seed 8, 5.0 GHz) at tt_0p70v_25c, 46.38 / 52.03 % (the same seeds and bands) at ss_0p665v_m40c, sigma ~1.1 % (``doc/notes/duty-gate-benches.md``); not yet run at the
+       other three corners.
    * - R13
      - Mismatch in the lock path: unsplit mirrors give a static offset past the near
        window.
@@ -278,6 +279,18 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        Cause of the slow start and a fast start not merged (it met ``cold_start`` at
        ss_0p665v_125c, ff_0p735v_125c and tt, 2.78-2.89 us, but lost the bias operating
        point at both cold corners): ``doc/notes/bias-second-cut.md``, failure 7.
+   * - D7
+     - The output gate's latch held by ~5 ps: the second flop launched on the rising s2
+       edge that closed the latch, and its slave, clocked by s1 ahead of s2, opened
+       before that edge.
+     - high
+     - A third flop on the falling s2 edge feeds the latch, so its input changes only
+       while the NAND is held; each flop and the latch take s2's inverse from a local
+       inverter of their own (``cells/outbuf.sp``, ``doc/notes/outbuf-latch-retiming.md``).
+     - The ``gate`` bench (out_en falling and rising at 16 phases of a 7 GHz period around
+       a ring stop and restart): min_width_pct 49.40 % and min_swing_pct 102.1 % at tt_0p70v_25c, 48.97 % and 102.3 % at ss_0p665v_m40c (``doc/notes/duty-gate-benches.md``); not yet run at the other three corners.
+       The planted fault ``gate_retiming_bypassed`` (out_en straight to the NAND) read
+       min_width_pct 5.64 % at tt_0p70v_25c on a scratch copy (caught; not yet through signoff's fault stage).
    * - D11
      - Bandwidth's top margin smaller than the model's own gain error.
      - medium
