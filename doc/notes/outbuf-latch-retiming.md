@@ -48,3 +48,16 @@ The gate bench (`benches/duty.py gate`: vco + bias + outbuf, out_en falling and 
 16 phases of a 7 GHz period around a ring stop and restart) and the planted fault that
 bypasses the retiming (`tests/faults/gate_retiming_bypassed.patch`) are reported in
 `doc/notes/duty-gate-benches.md`.
+
+The latch's margins with the fix, read from a gate bench deck (phase 5 of
+`benches/duty.py gate`, nominal, the 7 GHz band, periods of 140.7 ps at tt and 139.6 ps
+at ss_0p665v_m40c), each out_en edge on entry and exit, crossings at vdd/2:
+
+| | tt_0p70v_25c | ss_0p665v_m40c |
+|---|---|---|
+| q3 changes after falling s2 (ps) | 12.8-17.7 | 14.9-20.8 |
+| q3 changes after the latch's last closing edge, rising s2 (hold, ps; ~5 before) | 83.8-87.4 | 85.1-89.6 |
+| q3 changes before the next closing edge (setup, ps) | 53.6-56.6 | 50.2-54.3 |
+| l settled before the next rising s2, while the NAND is held (ps) | 39.7-41.1 | 35.0-37.2 |
+
+No corner but these two, no seed and no doubled wire load were run for the margins.
