@@ -74,7 +74,10 @@ band's settled state with out_en and ring_en high:
    out_en falls at T_ENTRY + k T / NPHASE (T the band's period); ring_en falls T_STOP
    later (the ring stops, the slicer goes to its rest level, the flops clear), and rises
    T_OFF later (the ring restarts); out_en rises T_RESTART + k T / NPHASE after that,
-   and the ring runs T_AFTER on.  The pulses that count are every whole pulse of out,
+   and the ring runs NAFTER + 4 periods on.  The bias's gates stay held at their DC
+   values through the stop and restart (the bias's ring_en is not used inside it, and
+   its coarse gates are filtered at ~200 kHz; the fine gates, on its diodes, may move a
+   little while the ring is stopped, which the held sources leave out).  The pulses that count are every whole pulse of out,
    high and low (model/measure.py pulses: a high pulse a stretch above 10 % of vdd
    between two below it, a low pulse a stretch below 90 % between two above, width at
    vdd/2, swing from the level it leaves) inside the window from two periods before
