@@ -74,7 +74,10 @@ band's settled state with out_en and ring_en high:
    out_en falls at T_ENTRY + k T / NPHASE (T the band's period); ring_en falls T_STOP
    later (the ring stops, the slicer goes to its rest level, the flops clear), and rises
    T_OFF later (the ring restarts); out_en rises T_RESTART + k T / NPHASE after that,
-   and the ring runs T_AFTER on.  The pulses that count are every whole pulse of out,
+   and the ring runs NAFTER + 4 periods on.  The bias's gates stay held at their DC
+   values through the stop and restart (the bias's ring_en is not used inside it, and
+   its coarse gates are filtered at ~200 kHz; the fine gates, on its diodes, may move a
+   little while the ring is stopped, which the held sources leave out).  The pulses that count are every whole pulse of out,
    high and low (model/measure.py pulses: a high pulse a stretch above 10 % of vdd
    between two below it, a low pulse a stretch below 90 % between two above, width at
    vdd/2, swing from the level it leaves) inside the window from two periods before
@@ -84,7 +87,8 @@ band's settled state with out_en and ring_en high:
    pulse; the long low of standby counts as one low pulse.  min_width_pct is the
    narrowest of them as a share of the output period (the mean period of out before the
    entry), min_swing_pct the smallest swing as a share of vdd, each with its phase and
-   side (entry: before ring_en falls; exit: after ring_en rises).  Undecidable (exit 1): a
+   side (entry: a pulse that ends before ring_en falls; exit: one that starts after
+   ring_en rises; standby: the rest, such as the long low).  Undecidable (exit 1): a
    run without an output pulse before the entry or after the exit, or fewer than NAFTER
    periods after the exit.
 Any failed simulation or missing measure exits non-zero.  Each mode prints its runs,
