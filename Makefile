@@ -22,11 +22,11 @@ test: signoff pytest
 
 SHELL := /bin/bash
 
-# every bench and corner starts at once (-j: 17 runs, more than the cores): the five
+# every bench and corner starts at once (-j: 27 runs, more than the cores): the five
 # whole-loop transients run on one core each and must not wait for a slot;
 # the shorter benches lower their own priority (benches/lib/spice.py, background) and
 # fill the cores around them
-SIGNOFF_JOBS ?= 17
+SIGNOFF_JOBS ?= 27
 
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) signoff/elaqon.toml 2>&1 | tee build-signoff.log; \
