@@ -358,8 +358,12 @@ clob ob 0 {{cload}}
 
 def _variants(deck_fn, subs, vdd):
     """The deck, then with gmin stepping first (Newton from zero can meet a NaN in a
-    BSIM-CMG evaluation: doc/notes/loop-operating-point.md)."""
-    return [deck_fn(""), deck_fn(".option noopiter\n")]
+    BSIM-CMG evaluation: doc/notes/loop-operating-point.md), then with 10 Gohm shunts from
+    every node (as the osc bench's band decks and the duty bench: the ring-stopped start,
+    ring_en low at t = 0, leaves div2's stacked nodes and the bias's enable nodes without
+    a well-posed operating point; ~70 pA at the rail, a part in 1e5 of the smallest bias
+    current; doc/notes/noise-find-vt-op.md)."""
+    return [deck_fn(""), deck_fn(".option noopiter\n"), deck_fn(".option rshunt=1e10\n")]
 
 
 def pwl(points):
@@ -526,7 +530,7 @@ def ring_isf(hdr, netlist, workdir, band, vt, gates, f_est=F_TARGET, log=None):
            "rusage time tranpoints"]
     vals = run_variants(log, [_ring_deck(hdr, cells, subs, hv, band, gates=gates,
                                          ctrl="\n".join(pre), opt=o)
-                              for o in ("", ".option noopiter\n")],
+                              for o in ("", ".option noopiter\n", ".option rshunt=1e10\n")],
                         Path(workdir) / "ring_period", "ring_period")
     a, b = need(vals, ["fp_a", "fp_b"], "ring_period")
     T = (b - a) / 8
