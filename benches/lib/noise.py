@@ -775,7 +775,8 @@ xv {" ".join(GATES)} b0 b1 b2 b3 b4 en out vdd 0 vco
 .endc
 .end
 """
-    vals = run_variants(log, [body, body.replace(".option sparse", ".option sparse noopiter")],
+    vals = run_variants(log, [body, body.replace(".option sparse", ".option sparse noopiter"),
+                              body.replace(".option sparse", ".option sparse rshunt=1e10")],
                         wd, "bias_noise")
     dc = dict(zip(GATES, need(vals, [f"dc_{g}" for g in GATES], "bias_noise")))
     i_bias, = need(vals, ["i_bias"], "bias_noise")
@@ -842,7 +843,8 @@ write off.raw
 .endc
 .end
 """
-    vals = run_variants(log, [body, body.replace(".option sparse", ".option sparse noopiter")],
+    vals = run_variants(log, [body, body.replace(".option sparse", ".option sparse noopiter"),
+                              body.replace(".option sparse", ".option sparse rshunt=1e10")],
                         wd, "pump_noise")
     out = {}
     for k in ("on", "off"):
@@ -979,7 +981,9 @@ def edge_noise(hdr, cells, subs, workdir, name, body, frozen_body, inputs, tstop
                 deck = "\n".join(lines) + "\n.control\n" + "\n".join(ctrl) + "\n.endc\n.end\n"
                 rd = wd / f"{label}_{k:02d}_{j}"
                 vals = run_variants(log, [deck, deck.replace(".option sparse",
-                                                             ".option sparse noopiter")],
+                                                             ".option sparse noopiter"),
+                                          deck.replace(".option sparse",
+                                                       ".option sparse rshunt=1e10")],
                                     rd, f"{name}_{label}_{k:02d}_{j}")
                 f, tot, devs = noise_by_device(rd / "n.raw")
                 if freq is None:

@@ -15,7 +15,7 @@ devices: the point is ill-posed to microvolts, as the osc bench met at ss_0p665v
 (`doc/notes/osc-ring-stopped-op-and-drift-start.md`), and two more such devices tipped
 Newton and both steppings into the kit's NaN.
 
-**Fix.** The noise decks' fallbacks (benches/lib/noise.py `_variants`, and the ISF
+**Fix.** The noise decks' fallbacks (benches/lib/noise.py `_variants`, the .noise decks' own lists and the ISF
 deck's period run) add a third variant with 10 Gohm shunts from every node
 (`.option rshunt=1e10`), as the osc bench's band decks and the duty bench use: ~70 pA at
 the rail, a part in 1e5 of the smallest bias current. It is tried only after the plain
