@@ -12,9 +12,8 @@ build/duty/CORNER (or build/gate/CORNER, --out).  Every run is one ngspice proce
 thread in a folder of its own, ELAQON_JOBS at once (default 3), method=trap, steps of at
 most STEP, 1e10 ohm shunts from every node (as the osc bench's band runs: div2's stacked
 nodes while the ring is stopped at ss_0p665v_m40c; ~70 pA at the rail, a part in 1e5 of
-the slicer's self-bias current).  The process runs at the lowest priority
-(spice.background(spice.IDLE_NICE)): its many short runs fill the cores that the other
-benches' long single runs leave idle.
+the slicer's self-bias current).  The process runs at lower priority (spice.background(),
+as the osc bench and the model bench away from typical).
 
 Method (both modes):
 1. bias DC: the whole bias (en high, cal low, fsel 01, vt tied to its own vf, that is to
@@ -654,7 +653,7 @@ def main():
     a = ap.parse_args()
     global SEEDS_LIMIT
     SEEDS_LIMIT = a.seeds
-    spice.background(spice.IDLE_NICE)
+    spice.background()
     t0, c0 = time.time(), cpu_children()
     try:
         args = setup(a.mode, a.corner, a.out)

@@ -20,20 +20,16 @@ SPICEINIT = f"set num_threads=1\nosdi {OSDI}\n"
 
 
 BACKGROUND_NICE = 10   # the benches that fill the cores around the long single-core runs
-IDLE_NICE = 19         # the benches with no long serial run: the duty and gate benches
 
 
-def background(level=BACKGROUND_NICE):
-    """Lower this process's priority (and its ngspice children's) by `level`: the osc bench
-    and the model bench away from typical by BACKGROUND_NICE, so that the whole-loop
-    transients and the model bench at typical (the long runs, started together with
-    everything else) keep their cores while the shorter benches fill the rest; the duty
-    and gate benches, many short runs in parallel workers, by IDLE_NICE, so that they take
-    the cores that the model benches' long single runs (their start-up and re-enable
-    decks) leave idle rather than delay them.  Only the order in which the cores are
-    shared changes; no run, step or figure."""
+def background():
+    """Lower this process's priority (and its ngspice children's) by BACKGROUND_NICE: the
+    osc bench and the model bench away from typical, so that the whole-loop transients and
+    the model bench at typical (the long runs, started together with everything else)
+    keep their cores while the shorter benches fill the rest.  Only the order in which the
+    cores are shared changes; no run, step or figure."""
     try:
-        os.nice(level)
+        os.nice(BACKGROUND_NICE)
     except OSError:
         pass
 
