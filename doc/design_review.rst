@@ -4,7 +4,7 @@ Elaqon design review
 The project's one review file. It holds every finding of the architecture's reviews
 (the requirement's design review, ``design-review.md``: the first round R1-R14, the second
 round's cases 1 and 2 and N1-N5, the third round's D1-D4 and D11 and the changed plan's P1,
-P3 and P5, the fourth round's S1-S11, the fifth round's T1-T4; D5-D10, P2 and P4 come with the output, exit and logic work), each with the failing case, its severity, the fix built
+P3 and P5, the fourth round's S1-S11, the fifth round's T1-T4, and D5-D10, P2 and P4 of the output, exit and logic work), each with the failing case, its severity, the fix built
 or the reason there is none, and the test or run that covers it. Severity: *high* breaks a
 row of the specification or the loop's lock; *medium* eats a row's margin or breaks a mode
 (standby, recovery, a ratio); *low* costs time or clarity only.
@@ -279,6 +279,33 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        Cause of the slow start and a fast start not merged (it met ``cold_start`` at
        ss_0p665v_125c, ff_0p735v_125c and tt, 2.78-2.89 us, but lost the bias operating
        point at both cold corners): ``doc/notes/bias-second-cut.md``, failure 7.
+   * - D5
+     - The lock flag rose 3.24-3.55 us after enable at every corner and N (2.45 us of fixed
+       calibration, then acquisition and the 384-cycle qualification), while the row on
+       phase read 2.65-2.97 us.
+     - high
+     - Built in part: freqcnt counts both fb edges (a second Gray counter on fb's falling
+       edge, P2), with windows sized for the both-edge count's error (fb is a pulse two ring
+       cycles wide, so a both-edge count errs by up to 2 - 4/N: 112 and 448 counts in 56 and
+       224 cycles, G0 2695); cal falls 2.206-2.324 us after en. The cuts that would meet the
+       row are cell changes, not built: fb taken near half a period from the divider (the
+       windows could then halve), PLACE to the computed vt (a force level of its own in the
+       bias), a stiffer force path with a shorter guard, the divider preset a ring period
+       early (``doc/logic.md``, ``doc/notes/logic-both-edges-divider-duty.md``).
+     - ``model`` bench ``lock_flag_us`` at five corners (3.132-3.374 us at the four corners whose model bench ended in the clean-clone run of 5f22885: 3.166 tt_0p70v_25c, 3.374 ss_0p665v_125c, 3.220 ff_0p735v_125c, 3.132 ff_0p735v_m40c); the logic bench's cold
+       starts on ``tests/cases`` (3.128-3.374 us); ``signoff/pending`` row
+       ``elaqon:spec:cold_start_flag``.
+   * - D6
+     - After a standby exit the lane got no clock for ~0.8 us: out_en waited for the full
+       lock qualification.
+     - high
+     - On an exit with valid codes out_en rises after a run of OUT_RUN = 32 cycles of near
+       and vtok and closes again (through the gate's retiming) if the run breaks before
+       lock; the lock flag keeps its whole qualification (``rtl/seq.sv``, ``doc/logic.md``).
+     - ``model`` bench ``clock_ns`` (row ``relock_clock``) at five corners (90-92 ns at those four corners in the same run; 90 ns in its relock bench at ff_0p735v_125c);
+       ``relock_flag_ns`` 792-794 ns; the logic bench's ``exit_clock_broken_run`` (out_en
+       closed 3 periods after the break, lock 385 periods later) and ``standby_codes_charge``
+       (clock_ns 92-94 on ``tests/cases``); the gate bench on exit.
    * - D7
      - The output gate's latch held by ~5 ps: the second flop launched on the rising s2
        edge that closed the latch, and its slave, clocked by s1 ahead of s2, opened
@@ -288,9 +315,42 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        while the NAND is held; each flop and the latch take s2's inverse from a local
        inverter of their own (``cells/outbuf.sp``, ``doc/notes/outbuf-latch-retiming.md``).
      - The ``gate`` bench (out_en falling and rising at 16 phases of a 7 GHz period around
-       a ring stop and restart): min_width_pct 49.40 % and min_swing_pct 102.1 % at tt_0p70v_25c, 48.97 % and 102.3 % at ss_0p665v_m40c (``doc/notes/duty-gate-benches.md``); not yet run at the other three corners.
+       a ring stop and restart), ``signoff sim`` at each corner on the cells of 891b264:
+       min_width_pct 49.40 / 47.54 / 48.97 / 49.82 / 49.36 % and min_swing_pct 102.1 /
+       101.7 / 102.3 / 102.0 / 102.0 % at tt_0p70v_25c, ss_0p665v_125c, ss_0p665v_m40c,
+       ff_0p735v_125c, ff_0p735v_m40c (``doc/notes/duty-gate-benches.md``); in the
+       clean-clone run of 5f22885 the bench timed out (nice 19, 15 minutes) and measured
+       nothing.
        The planted fault ``gate_retiming_bypassed`` (out_en straight to the NAND) read
        min_width_pct 5.64 % at tt_0p70v_25c on a scratch copy (caught; not yet through signoff's fault stage).
+   * - D8
+     - A band override trimmed the previous band (BAND's first step jumped past
+       bandsearch's init); a ratio or override write in ACQUIRE's first cycles left the ring
+       stopped and ended in fail.
+     - medium
+     - The override goes through bandsearch's init before any count is read; every path
+       into BAND runs the ring (``rtl/seq.sv``, ``rtl/bandsearch.sv``).
+     - The logic bench: ``override_found_m1`` and ``override_found_p1`` at tt (the trim
+       counted bands 7 and 9, codes 28 and 31 against G0/D 28.63 and 31.17), and
+       ``ratio_write_acquire_cycle_0/1/2``, ``override_write_acquire_cycle_0/1/2`` (no
+       stopped period in the calibration); the two override cases and cycles 0 and 1 fail
+       on the logic before the repair.
+   * - D9
+     - Relock is never checked on transistors.
+     - high
+     - Not built: the exit as its own whole deck (P4).
+     - ``signoff/pending`` row ``bench_exit``.
+   * - D10
+     - False-lock evidence was cut by the ACQUIRE watchdog; slips below ~7e-5 and a pump
+       stalling while locked were not run.
+     - high
+     - Slips start at the near window's edge and cross it at the corner's w/(256 Tref),
+       each failing unless its near run lies within 128-384 periods; a floor sweep prints
+       the fastest slip at which lock rose against w/(384 Tref); a stall while locked must
+       drop lock within w/(x Tref) + 2 periods.
+     - The logic bench on ``tests/cases``: near runs 252-260 periods, no lock; lock rose
+       at 0.926-0.946 of w/(384 Tref), never faster; the stall dropped lock in 142-151
+       periods (limit 258). The planted fault ``lock_without_count_or_vtok`` is caught on a copy with its patch applied (the logic bench: false_locks 2,413 and 15 failures, 0 and 0 on the design), by hand; the signoff fault stage of a finished run has not judged it yet.
    * - D11
      - Bandwidth's top margin smaller than the model's own gain error.
      - medium
@@ -316,6 +376,13 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        up and down at tt, steps of 0.494-0.498 uA, up and down within 0.05 %. Open: the span
        still spreads 2.3:1 (the ring's own gain on its current falls at the slow hot
        corner).
+   * - P2
+     - A ck2 prescaler in the trim's count drops 1/N and moves every target.
+     - medium
+     - Both fb edges counted by a second Gray counter on fb's falling edge; the targets
+       and G0 scale with the count (W_TRIM 448, G0 2695), 1/N kept.
+     - The logic bench's trim cases (``trim_n4_n10/12/14``: codes within 1.0 of G0/D at
+       each file and N) and ``place_target_n5``; ``bandwidth`` at five corners (20.9-26.1 MHz, peaking at most 1.03 dB at the same four corners).
    * - P3
      - The gate filter's slow tail and the starving gates' charge at ring restarts.
      - high
@@ -326,6 +393,13 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
      - Start-up deck (D4): with the fine pair the ring is 0.07-0.83 % off its settled frequency at the end of START (0.0003-0.040 % before it), since the pair's vmid gate filter (20 kohm x 5 pF) is not under cal's short: open, ``signoff/pending`` row ``start_vmid_filter`` (the clean-clone run of bb86676); rows ``relock``: 28-58 ns there (94-152 ns in the CI runs of 0ed4d36 and a87cedf); the bias + vco ``ring_restart`` deck
        (``benches/lib/blockdecks.py``, not in the bench's run: ~13 minutes a corner) is
        open, and the model's exit does not take its offset.
+   * - P4
+     - An exit run inside the loop deck ends before relock at two corners and adds to the
+       longest bench.
+     - medium
+     - Not built: the exit as its own deck started phase-aligned at the locked preset,
+       80 comparisons, judged by the edge difference (3 ps) and the relock times (20 %).
+     - ``signoff/pending`` row ``bench_exit``.
    * - P5
      - The drift rows judged fixed 0.22/0.48 V against trips that are ratios of vdd.
      - high
@@ -402,27 +476,30 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
      - The slip cases start at the standby exit's first-edge error and the ACQUIRE watchdog
        ends them before the faulted lock's run, so the lock fault is not caught.
      - high
-     - Taken by the logic's repairs (D10): slips from the near window's edge at a per-corner
-       rate, a stall-while-locked case.
-     - ``signoff/pending`` row ``elaqon:faults:lock_without_count_or_vtok``.
+     - The logic's repairs (D10): slips from the near window's edge at a per-corner rate,
+       a stall-while-locked case.
+     - As D10: the planted lock fault is caught on a copy with its patch applied (the logic bench: false_locks 2,413 and 15 failures, 0 and 0 on the design), by hand; the signoff fault stage of a finished run has not judged it yet.
    * - S7
      - The lock detector's floor: a slip slower than w/(384 Tref) crosses the window within
        one qualification.
      - high
-     - Taken by the logic's repairs: the detector also judges the phase's trend.
-     - ``signoff/pending`` row ``lock_detector_slow_slip``.
+     - Judged, not built: an early/late sign from fb sampled by refck is constant on a loop
+       locked at its 1.5-5.8 ps static offset, as on a slip before it crosses, and a
+       narrower window is a cell change; the floor is stated in ``doc/logic.md`` and
+       ``rtl/lockdet.sv`` (which claim only what holds).
+     - The logic bench's floor sweep (lock rose at 0.926-0.946 of w/(384 Tref), never
+       faster); ``signoff/pending`` row ``lock_detector_slow_slip``.
    * - S8
      - D8's register bugs: an override takes effect past bandsearch's init; to_band() never
        sets ring_en.
      - medium
-     - Taken by the logic's repairs (D8).
-     - ``signoff/pending`` row ``register_override_and_ring_en``.
+     - As D8.
+     - As D8: the logic bench's override and ACQUIRE-write cases.
    * - S9
      - Cold start's misses at the hot corners are ACQUIRE's (PLACE's vmid 20 mV off the lock
        point), not the bias's start; the pending row named the bias first.
      - medium
-     - The pending row corrected; the calibration cut (both fb edges a window, PLACE to the
-       computed vt) is the logic's work.
+     - The pending row corrected; the calibration cut built in part (as D5).
      - ``signoff/pending`` row ``elaqon:spec:cold_start`` (cold start 3.120 / 3.154 us at ss_0p665v_125c / ff_0p735v_125c, 2.712-2.804 us at the other three, the CI run of daa747e).
    * - S10
      - lock_corners at ss_0p665v_125c (10.18 ps): the overshoot from the 70 ps start at the
@@ -449,7 +526,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        bias's vtok cone, in parallel, each by plain Newton from the nominal operating point;
        the noise decks in parallel; the pump seeds' RC-driven pins first
        (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder, which no corner or drift condition needed in the run of 8861c03.
-     - CI's own times: the clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
+     - CI's own times: the clean-clone run of 5f22885 (the duty and gate benches added, ``signoff run -j 27``) was past 65 minutes with a model bench still running, and its duty and gate benches (nice 19) and two osc benches timed out; the time-outs are now 90-115 minutes and ``signoff/pending`` row ``ci_time`` holds the miss of 60 minutes and its work. The clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
    * - T1
      - The trim divides out the fine gain averaged over the window, but the local gain at
        the top of the window is about half of it: a drift at a held band carries the locked

@@ -26,31 +26,25 @@ corner, carries the loop rows (bandwidth, peaking, relock, cold start, jitter).
 ```
 
 This release: the bias's second cut (`cells/bias.sp`, `doc/notes/bias-second-cut.md`) with
-vtok's comparators of two stages (`doc/notes/bias-vtok-second-stage.md`), the coarse
-filters' short timed by the logic (`cal`, high from a disable to the end of PLACE:
-`doc/notes/bias-cal-short.md`), and now the fine current as a share of the coarse one (a
-degenerated pair, vt against the ladder's vmid tap, steering tails on the filtered vbn:
-`doc/notes/bias-fine-pair.md`) and the pump's gain code widened to 6 bits of 0.5 uA
-(`cells/cp.sp`, the logic's gain 1..63 with G0 1540: `doc/notes/cp-six-bit-gain.md`). The
-ring's coarse current comes from a self-biased MOS reference, tilted with temperature,
-filtered at the ring's gates after its last diodes (212 kHz at tt); Iref's reference and
-vtok's comparators are built of unit instances. Jitter 1.40 ps at tt (1.42 / 1.37 ps at
-the trimmed code -1 / +1), Iref's sigma 2.8-4.1 %, bandwidth under the bias's mismatch
-19.1-29.1 MHz, cold start 2.49-2.85 us, the whole loop within 8.61 ps at every corner and
-the damping fit within 9.55 % (the loop bench's whole deck now steps at 1 ps:
-`doc/notes/loop-fit-damping-step.md`). Unmet, with reasons in `signoff/pending`: the drift
-rows (third attempt; the low one now met at three corners, the high one within 1.6 mV at
-ss_0p665v_125c) and the lock flag's time from enable (`cold_start_flag`: 3.03-3.40 us
-on the logic bench's parameter files, against 3.0 us; the both-edge count of the
-calibration does not cut it with the divider's two-ring-cycle pulse, `doc/logic.md`,
-Cold-start time). A
-candidate built and run on one corner, not in the bench: the bandwidth rows drawing the
-fine gain's spread over the seeds (`doc/notes/modelbench-bw-mc-fine-gain.md`). Built
-after that run: the output gate's third, falling-edge flop (D7:
-`doc/notes/outbuf-latch-retiming.md`), the duty and gate benches (`benches/duty.py`), the
-planted fault that bypasses the gate's retiming, the logic's repairs and the lane's clock
-after a standby exit (`relock_clock` 90-92 ns on the logic bench's parameter files; the
-model bench judges it at five corners). Not built yet: the logic's flow.
+vtok's comparators of two stages, the fine current as a share of the coarse one (a
+degenerated pair, vt against the ladder's vmid tap: `doc/notes/bias-fine-pair.md`), the
+pump's 6-bit gain code of 0.5 uA (`doc/notes/cp-six-bit-gain.md`) and the filters' short
+timed by the logic (`cal`, high from a disable to the end of PLACE), which now lies across
+the vmid gate's filter too; and, new in this release, the output and the logic's repairs:
+the output gate's third, falling-edge retiming flop (D7,
+`doc/notes/outbuf-latch-retiming.md`) with the duty and gate benches (`benches/duty.py`,
+`doc/notes/duty-gate-benches.md`) and the planted fault that bypasses the retiming; the
+lane's clock after a standby exit (out_en after 32 cycles of near and vtok, D6); the
+calibration counting both fb edges (P2); the band override through the search's init and
+the ring run on every path into BAND (D8); vtok through two flops and standby's pins from
+the falling refck edge; the slip cases from the near window's edge with a floor sweep
+and a stall while locked (D10), which now catch the planted lock fault (`doc/logic.md`).
+Unmet, with reasons in `signoff/pending`: the drift rows (third attempt), duty_high at
+ff_0p735v_m40c (first attempt: 55.43 % at one seed), and the lock flag's time from enable
+(`cold_start_flag`: the both-edge count does not cut the calibration enough with the
+divider's two-ring-cycle fb pulse; the cuts that would are cell changes,
+`doc/notes/logic-both-edges-divider-duty.md`). Not built yet: the exit deck (D9, P4) and
+the logic's flow.
 
 ## Results
 
@@ -60,48 +54,59 @@ of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed 
 release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
 reasons, and CI prints that list.
 
-Run "CI": `.ci/run` on a clean clone of commit bb86676 (`git clone` of the project,
-`HOME=$(mktemp -d) bash .ci/run`, started 2026-12-23 18:34 UTC): SIGNOFF OPEN, 3,334 s
-(spec 3,171 s, faults 148 s), pytest 188 passed. Every figure below is that run's. The
-run of c802617 before it (the same cells and benches but for the pump pair deck's retry,
-`doc/notes/cp-six-bit-gain.md`) printed the same figures at the four corners where its
-model bench ran, and none at ss_0p665v_m40c, where a pair deck found no operating point.
+Runs. Unmarked figures are those of the clean-clone run of 5f22885 (`git clone` of the
+project, `HOME=$(mktemp -d) bash .ci/run`, started 2026-12-24 03:40 UTC). That run did
+not end green and did not finish: its duty and gate benches (then at nice 19, with 30 and
+15 minutes of time-out) and its osc benches at tt_0p70v_25c and ss_0p665v_125c (60
+minutes) timed out beside every other bench, so the time-outs are now 60-115 minutes
+(`signoff/elaqon.toml`; CI's length is a pending row, `ci_time`), and its model bench at
+ss_0p665v_m40c had not ended when this table was written ("-"). Marked (s): the duty and
+gate benches by `signoff sim signoff/elaqon.toml duty|gate --corner C` at each corner on
+the cells of 891b264 (this release's cells). Marked (b): the clean-clone run of bb86676
+(SIGNOFF OPEN, 3,334 s), on the cells before the vmid short and the gate's third flop,
+where the osc bench of 5f22885 did not end. No run of this release has ended with a
+verdict; the next CI run reprints every figure.
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 8.61 | 7.01 | 7.87 | 7.80 | 6.36 |
-| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.532 | 1.151 (not judged) | 1.349 (not judged) | 1.935 (not judged) | 2.135 (not judged) |
-| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -72.2 (not judged) | -75.8 | -70.9 | -63.6 (not judged) | -60.4 (not judged) |
-| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 0.81 | 0.80 | 0.62 | 2.01 | 1.52 |
-| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -0.15 | -2.52 | -0.46 | -1.44 | +3.82 |
-| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -3.62 | -3.46 | -3.99 | -5.82 | -9.55 |
-| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 24.7 / 20.9 / 24.7 | 26.2 / 22.9 / 22.3 | 23.5 / 26.9 / 26.7 | 24.9 / 24.5 / 22.8 | 24.6 / 23.9 / 21.2 |
-| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.73 / 0.81 / 0.73 | 0.67 / 0.63 / 0.63 | 0.77 / 0.71 / 0.71 | 0.76 / 0.77 / 0.80 | 1.00 / 1.02 / 1.10 |
-| bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 19.1 / 26.6 | 20.7 / 27.9 | 21.3 / 29.1 | 21.4 / 26.9 | 19.3 / 26.7 |
-| (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.43 | 4.12 | 2.84 | 3.85 |
-| cold_start: lock_us (<= 3.0 us) | model + RTL | 2.824 | 2.848 | 2.716 | 2.546 | 2.492 |
-| relock: relock_ns (<= 200 ns) | model + RTL | 44 | 50 | 46 | 28 | 58 |
-| jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 1.395 | - | - | - | - |
-| jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.418 / 1.374 | - | - | - | - |
-| (by source, tt) ring / bias / R1 / pump / pfd / div / refbuf / outbuf, ps | model, estimate | see below | - | - | - | - |
+| lock_typical, lock_corners: phase_error_ps (<= 10 ps) | schematic | 8.60 | 6.98 | 7.95 | 7.81 | 6.37 |
+| power: power_mw (<= 20 mW; judged at tt) | schematic | 1.538 | 1.157 (not judged) | 1.354 (not judged) | 1.943 (not judged) | 2.142 (not judged) |
+| spur: spur_dbc (<= -35 dBc; judged at the slow corners) | schematic | -72.2 (not judged) | -75.7 | -70.8 | -63.6 (not judged) | -60.4 (not judged) |
+| model_agreement: step_error_pct (<= 20 %) | model vs schematic | 0.84 | 0.76 | 0.64 | 1.96 | 1.52 |
+| model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -0.26 | -2.46 | -0.29 | -1.32 | +3.66 |
+| model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -3.63 | -3.43 | -4.10 | -5.82 | -9.51 |
+| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 24.7 / 20.9 / 24.7 | 25.2 / 22.9 / 22.7 | - / - / - | 24.9 / 24.5 / 26.1 | 23.4 / 23.9 / 23.8 |
+| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.74 / 0.81 / 0.74 | 0.65 / 0.63 / 0.63 | - / - / - | 0.76 / 0.77 / 0.74 | 1.03 / 1.02 / 1.02 |
+| bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 19.1 / 26.6 | 21.1 / 26.9 | - / - | 23.0 / 28.2 | 21.3 / 25.9 |
+| (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.43 | - | 2.84 | 3.85 |
+| cold_start: lock_us (<= 3.0 us) | model + RTL | 2.460 | 2.730 | - | 2.508 | 2.386 |
+| cold_start_flag: lock_flag_us, the worst N (N 10 / 12 / 14) (<= 3.0 us) | model + RTL | 3.166 **unmet** (3.156 / 3.128 / 3.166) | 3.374 **unmet** (3.374 / 3.154 / 3.144) | - | 3.220 **unmet** (3.152 / 3.124 / 3.220) | 3.132 **unmet** (3.122 / 3.132 / 3.132) |
+| relock: relock_ns (<= 200 ns) | model + RTL | 44 | 50 | - | 26 | 28 |
+| relock_clock: clock_ns, the exit to out_en high (<= 200 ns) | model + RTL | 90 | 92 | - | 90 | 92 |
+| (diagnostic) relock_flag_ns, the exit to the lock flag | model + RTL | 792 | 794 | - | 792 | 794 |
+| (diagnostic) startup_err_pct, the ring at the end of START against settled, % | schematic | +0.0026 | +0.0217 | - | +0.0051 | +0.0032 |
+| jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 1.394 | - | - | - | - |
+| jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.417 / 1.373 | - / - | - / - | - / - | - / - |
 | fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -235.2 | - | - | - | - |
-| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.767 | 1.975 | 2.417 | 3.491 | 3.909 |
-| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.252 | 8.061 | 10.319 | 12.111 | 14.970 |
-| band_overlap, overlap_pct (>= 25) | schematic | 356.4 | 176.6 | 233.5 | 414.0 | 553.7 |
-| (diagnostic) fine span Kv (vhi - vlo)/f at 7 GHz, % / the trim's ideal code at N 10-14 (G0 1540, 6 bits) | schematic | 19.8 / 29.7-30.2 | 11.3 / 46.8-53.0 | 16.2 / 36.1-36.8 | 18.9 / 31.3-32.1 | 26.5 / 22.9-23.0 |
-| band_drift_low, drift_margin_low_mv (>= 0) | schematic | +55.3 | +27.2 | -91.5 **unmet** | -49.3 **unmet** | +42.8 |
-| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -16.8 **unmet** | -1.6 **unmet** | -471.9 **unmet** | -48.5 **unmet** | -31.4 **unmet** |
-| (diagnostic) vtok trips' sigma low / high over 30 seeds, mV | schematic | 5.54 / 6.31 | 5.79 / 6.24 | 5.84 / 6.52 | 5.56 / 6.33 | 5.81 / 6.51 |
-| (diagnostic) band and pump code at N 14, loop bench | schematic | 8 / 30 | 2 / 53 | 6 / 37 | 12 / 32 | 17 / 23 |
-| (diagnostic) band and trimmed code at N 14, cold start | model + RTL | 8 / 30 | 2 / 53 | 6 / 36 | 12 / 31 | 17 / 22 |
+| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.767 (b) | 1.975 (b) | 2.417 | 3.491 | 3.909 |
+| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.252 (b) | 8.061 (b) | 10.318 | 12.109 | 14.968 |
+| band_overlap, overlap_pct (>= 25) | schematic | 356.4 (b) | 176.6 (b) | 233.5 | 413.9 | 553.8 |
+| band_drift_low, drift_margin_low_mv (>= 0) | schematic | +55.3 (b) | +27.2 (b) | -92.6 **unmet** | -50.2 **unmet** | +41.4 |
+| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -16.8 **unmet** (b) | -1.6 **unmet** (b) | -474.7 **unmet** | -51.1 **unmet** | -33.1 **unmet** |
+| (diagnostic) vtok trips' sigma low / high over 30 seeds, mV | schematic | 5.54 / 6.31 (b) | 5.79 / 6.24 (b) | 6.24 / 7.36 | 5.88 / 7.15 | 6.31 / 7.05 |
+| duty_low: min_pct over 30 seeds and the 5 / 6 / 7 GHz bands (>= 45 %) | schematic | 46.57 (s) | 46.12 (s) | 46.38 (s) | 47.44 (s) | 46.10 (s) |
+| duty_high: max_pct (<= 55 %) | schematic | 52.85 (s) | 50.68 (s) | 52.03 (s) | 52.81 (s) | 55.43 **unmet** (s) |
+| runt_width: min_width_pct, out_en at 16 phases on entry and exit (>= 40 %) | schematic | 49.4 (s) | 47.5 (s) | 49.0 (s) | 49.8 (s) | 49.4 (s) |
+| runt_swing: min_swing_pct (>= 90 %) | schematic | 102.1 (s) | 101.7 (s) | 102.3 (s) | 102.0 (s) | 102.0 (s) |
 | logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 | false_lock: false_locks (0) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
-| relock_held: relock_ns at the corner of the most droop (<= 200 ns; the relock bench) | model + RTL | - | - | - | 30 | - |
+| relock_held: relock_ns at the corner of the most droop (<= 200 ns; the relock bench) | model + RTL | - | - | - | 26 | - |
 
-Jitter at tt by source (the CI run, `doc/plots/phase_noise.png`): ring 0.739, bias 0.798,
-R1 0.798, pump 0.260, pfd 0.226, divider 0.075, refbuf 0.055, outbuf 0.011 ps (the fine
-pair's devices raise the bias's share from 0.582 ps: `doc/notes/bias-fine-pair.md`). The
-first cut's estimate was 3.90 ps, the bias 3.78 ps of it.
+Jitter at tt by source (the run of 5f22885's model bench at tt): ring 0.739, bias 0.796,
+R1 0.797, pump 0.260, pfd 0.226, divider 0.075, refbuf 0.055, outbuf 0.029 ps (the
+gate's third flop raises the outbuf's share from 0.011 ps); the committed plot `doc/plots/phase_noise.png` is that of bb86676's
+run (ring 0.739, bias 0.798, R1 0.798, pump 0.260, pfd 0.226, divider 0.075, refbuf
+0.055, outbuf 0.011 ps). The first cut's estimate was 3.90 ps, the bias 3.78 ps of it.
 
 Notes on the table:
 - Lock: the whole transistor loop at N 14 from preset codes (the pump code the trim rule
@@ -117,7 +122,8 @@ Notes on the table:
 - Bandwidth and peaking: the closed loop of `model.linear` at the code and vt that the RTL's
   own cold start (cocotb against the model) trimmed and locked, at N 10 / 12 / 14; the
   bias-seed rows scale the pump by the lowest and highest Iref of 30 seeds (the trim
-  divides out Kv, not Iref). G0 is 1540 with the 6-bit code of 0.5 uA (770 at 1.0 uA; 830
+  divides out Kv, not Iref). G0 is 2695 with the both-edge trim window of 448 counts
+  (1540 at 256 counts of one edge) and the 6-bit code of 0.5 uA (770 at 1.0 uA; 830
   with the first fine path; 912 with the first-cut bias) so that those stay inside
   15-30 MHz (D11). The rows do not yet draw the fine gain's spread over the seeds (a
   candidate: `doc/notes/modelbench-bw-mc-fine-gain.md`).
@@ -126,9 +132,13 @@ Notes on the table:
   within 10 ps, held. The start-up and re-enable decks (the bias and ring from power-up,
   and after a 1 us disable from the settled bias) put the ring within 0.07-0.83 % of its
   settled frequency at the end of START (`startup_err_pct`, `reenable_err_pct` in the
-  model bench's log; 0.0003-0.040 % before the fine pair: its vmid gate's 20 kohm x 5 pF
-  filter is not shorted by `cal`, listed in `signoff/pending` as `start_vmid_filter`) and
-  within 0.0035 % when the short opens at the end of PLACE.
+  model bench's log; 0.0003-0.040 % before the fine pair); with `cal`'s short across the
+  vmid gate's 20 kohm x 5 pF filter as well, +0.0026 to +0.0217 % at the end of START and
+  +0.0949 % at ss_0p665v_125c where the search's first window opens (`signoff/pending`,
+  `start_vmid_filter`). The lock flag (`cold_start_flag`) rises after the phase has held
+  for the 384-cycle qualification, 0.65-0.77 us after it; after a standby exit out_en
+  rises after 32 cycles of near and vtok (`relock_clock`), the lock flag after its whole
+  qualification (`relock_flag_ns`).
 - Jitter and the figure of merit are estimates at tt (impulse sensitivity from charge
   kicks, device noise from `.noise`, each source through the sampled loop, 10 kHz to
   100 MHz at 7.0 GHz).
@@ -138,10 +148,18 @@ Notes on the table:
   bias's nominal trips: `doc/notes/ci-time-over-an-hour.md`, failure 6); every drift
   condition's bias DC solved at its first try (`doc/notes/osc-ring-stopped-op-and-drift-start.md`).
 - The logic rows: the logic bench on `tests/cases/` (the block decks' parameter files on
-  this release's cells, generated on 9b7e65f: `tests/cases/README.md`): 92 cases,
-  1 failure (start_rising_ring_n3, listed in `signoff/pending`), 0 false locks; the
-  trimmed codes 22-54; the planted lock fault caught (2,413 false locks on a scratch
-  copy); by hand on that tree, not a CI run (`doc/logic.md`, The logic bench's run).
+  this release's cells and decks, generated on 891b264: `tests/cases/README.md`): 92
+  cases, 0 failures (start_rising_ring_n3 now passes on these files), 0 false locks, in
+  the run of 5f22885 (591 s beside every other bench) as by hand; the planted lock fault
+  caught by hand on a copy (2,413 false locks; `doc/logic.md`), not yet by a finished
+  run's fault stage.
+- Duty and gate (`benches/duty.py`): the duty of the output over 30 seeds of vt_sigma on
+  every device of vco, bias, div2's input and outbuf, no trim, at the bands for 5.0, 6.0
+  and 7.0 GHz that the bench finds (the bias's DC solved a seed, its gates held on the
+  ring for the short transient); out_en falling and rising at 16 phases of a 7 GHz period
+  around a ring stop and restart, nominal (`doc/notes/duty-gate-benches.md`). Seeds 8 and
+  4 set the duty's ends at every corner; seed 8 at 5.0 GHz at ff_0p735v_m40c misses
+  duty_high (first attempt).
 
 Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from the same start
 at tt, redrawn by `benches/loop.py --replot` from the loop bench's folder of the CI run,
@@ -169,11 +187,14 @@ project does not carry, wrap or change it. Its last line is the verdict: only
 pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and the ASAP7
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
-`make signoff` starts every bench and corner at once (`signoff run -j 17`: five whole-loop
-transients of ~20 minutes on one core each, five model benches, five osc benches, the
-relock bench and the logic bench); the osc bench, the relock bench and the model bench
-away from typical lower their own priority, so the loop transients keep their cores
-(`doc/notes/ci-time-over-an-hour.md`). The planted faults on the filter's hold and force
+`make signoff` starts every bench and corner at once (`signoff run -j 27`: five whole-loop
+transients of ~30 minutes on one core each, five model benches, five osc benches, five
+duty and five gate benches, the relock bench and the logic bench); the osc, duty, gate
+and relock benches and the model bench away from typical lower their own priority, so
+the loop transients keep their cores (`doc/notes/ci-time-over-an-hour.md`). The whole
+run takes about 460 CPU-minutes, past an hour on 8 cores (`signoff/pending`, `ci_time`);
+`.ci/run` prints its CPU time. The planted fault on the gate's retiming (out_en straight
+to the output NAND) aims at `runt_width`. The planted faults on the filter's hold and force
 paths aim at the row `relock_held`, which the relock bench (`benches/pll.py relock`)
 gives at the corner of the most droop: the block decks but the bias's mismatch and
 start-up decks, then the model's relock alone.
