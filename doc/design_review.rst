@@ -292,7 +292,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        windows could then halve), PLACE to the computed vt (a force level of its own in the
        bias), a stiffer force path with a shorter guard, the divider preset a ring period
        early (``doc/logic.md``, ``doc/notes/logic-both-edges-divider-duty.md``).
-     - ``model`` bench ``lock_flag_us`` at five corners (3.132-3.374 us at the four corners whose model bench ended in the clean-clone run of 5f22885: 3.166 tt_0p70v_25c, 3.374 ss_0p665v_125c, 3.220 ff_0p735v_125c, 3.132 ff_0p735v_m40c); the logic bench's cold
+     - ``model`` bench ``lock_flag_us`` at five corners (3.132-3.374 us in the clean-clone run of 5f22885: 3.166 tt_0p70v_25c, 3.374 ss_0p665v_125c, 3.290 ss_0p665v_m40c, 3.220 ff_0p735v_125c, 3.132 ff_0p735v_m40c); the logic bench's cold
        starts on ``tests/cases`` (3.128-3.374 us); ``signoff/pending`` row
        ``elaqon:spec:cold_start_flag``.
    * - D6
@@ -302,7 +302,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
      - On an exit with valid codes out_en rises after a run of OUT_RUN = 32 cycles of near
        and vtok and closes again (through the gate's retiming) if the run breaks before
        lock; the lock flag keeps its whole qualification (``rtl/seq.sv``, ``doc/logic.md``).
-     - ``model`` bench ``clock_ns`` (row ``relock_clock``) at five corners (90-92 ns at those four corners in the same run; 90 ns in its relock bench at ff_0p735v_125c);
+     - ``model`` bench ``clock_ns`` (row ``relock_clock``) at five corners (88-92 ns at five corners in the same run; 90 ns in its relock bench at ff_0p735v_125c);
        ``relock_flag_ns`` 792-794 ns; the logic bench's ``exit_clock_broken_run`` (out_en
        closed 3 periods after the break, lock 385 periods later) and ``standby_codes_charge``
        (clock_ns 92-94 on ``tests/cases``); the gate bench on exit.
@@ -382,7 +382,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
      - Both fb edges counted by a second Gray counter on fb's falling edge; the targets
        and G0 scale with the count (W_TRIM 448, G0 2695), 1/N kept.
      - The logic bench's trim cases (``trim_n4_n10/12/14``: codes within 1.0 of G0/D at
-       each file and N) and ``place_target_n5``; ``bandwidth`` at five corners (20.9-26.1 MHz, peaking at most 1.03 dB at the same four corners).
+       each file and N) and ``place_target_n5``; ``bandwidth`` at five corners (20.9-26.9 MHz, peaking at most 1.03 dB at five corners in the run of 5f22885).
    * - P3
      - The gate filter's slow tail and the starving gates' charge at ring restarts.
      - high
@@ -526,7 +526,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        bias's vtok cone, in parallel, each by plain Newton from the nominal operating point;
        the noise decks in parallel; the pump seeds' RC-driven pins first
        (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder, which no corner or drift condition needed in the run of 8861c03.
-     - CI's own times: the clean-clone run of 5f22885 (the duty and gate benches added, ``signoff run -j 27``) was past 65 minutes with a model bench still running, and its duty and gate benches (nice 19) and two osc benches timed out; the time-outs are now 90-115 minutes and ``signoff/pending`` row ``ci_time`` holds the miss of 60 minutes and its work. The clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
+     - CI's own times: the clean-clone run of 5f22885 (the duty and gate benches added, ``signoff run -j 27``) took 4,311 s and 501 CPU-minutes, and its duty and gate benches (nice 19) and two osc benches timed out; the time-outs are now 90-115 minutes and ``signoff/pending`` row ``ci_time`` holds the miss of 60 minutes and its work. The clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
    * - T1
      - The trim divides out the fine gain averaged over the window, but the local gain at
        the top of the window is about half of it: a drift at a held band carries the locked

@@ -59,8 +59,9 @@ project, `HOME=$(mktemp -d) bash .ci/run`, started 2026-12-24 03:40 UTC). That r
 not end green and did not finish: its duty and gate benches (then at nice 19, with 30 and
 15 minutes of time-out) and its osc benches at tt_0p70v_25c and ss_0p665v_125c (60
 minutes) timed out beside every other bench, so the time-outs are now 60-115 minutes
-(`signoff/elaqon.toml`; CI's length is a pending row, `ci_time`), and its model bench at
-ss_0p665v_m40c had not ended when this table was written ("-"). Marked (s): the duty and
+(`signoff/elaqon.toml`); its spec stage took 4,038 s, the whole 4,311 s, with 501
+CPU-minutes (CI's length is a pending row, `ci_time`), and its fault stage was stopped by
+hand. Marked (s): the duty and
 gate benches by `signoff sim signoff/elaqon.toml duty|gate --corner C` at each corner on
 the cells of 891b264 (this release's cells). Marked (b): the clean-clone run of bb86676
 (SIGNOFF OPEN, 3,334 s), on the cells before the vmid short and the gate's third flop,
@@ -75,16 +76,16 @@ verdict; the next CI run reprints every figure.
 | model_agreement: step_error_pct (<= 20 %) | model vs schematic | 0.84 | 0.76 | 0.64 | 1.96 | 1.52 |
 | model_fit_gain: fit_gain_err_pct (+-10 %) | model vs schematic | -0.26 | -2.46 | -0.29 | -1.32 | +3.66 |
 | model_fit_damping: fit_damping_err_pct (+-10 %) | model vs schematic | -3.63 | -3.43 | -4.10 | -5.82 | -9.51 |
-| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 24.7 / 20.9 / 24.7 | 25.2 / 22.9 / 22.7 | - / - / - | 24.9 / 24.5 / 26.1 | 23.4 / 23.9 / 23.8 |
-| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.74 / 0.81 / 0.74 | 0.65 / 0.63 / 0.63 | - / - / - | 0.76 / 0.77 / 0.74 | 1.03 / 1.02 / 1.02 |
-| bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 19.1 / 26.6 | 21.1 / 26.9 | - / - | 23.0 / 28.2 | 21.3 / 25.9 |
-| (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.43 | - | 2.84 | 3.85 |
-| cold_start: lock_us (<= 3.0 us) | model + RTL | 2.460 | 2.730 | - | 2.508 | 2.386 |
-| cold_start_flag: lock_flag_us, the worst N (N 10 / 12 / 14) (<= 3.0 us) | model + RTL | 3.166 **unmet** (3.156 / 3.128 / 3.166) | 3.374 **unmet** (3.374 / 3.154 / 3.144) | - | 3.220 **unmet** (3.152 / 3.124 / 3.220) | 3.132 **unmet** (3.122 / 3.132 / 3.132) |
-| relock: relock_ns (<= 200 ns) | model + RTL | 44 | 50 | - | 26 | 28 |
-| relock_clock: clock_ns, the exit to out_en high (<= 200 ns) | model + RTL | 90 | 92 | - | 90 | 92 |
-| (diagnostic) relock_flag_ns, the exit to the lock flag | model + RTL | 792 | 794 | - | 792 | 794 |
-| (diagnostic) startup_err_pct, the ring at the end of START against settled, % | schematic | +0.0026 | +0.0217 | - | +0.0051 | +0.0032 |
+| bandwidth: bw_mhz at N 10 / 12 / 14 (15-30 MHz) | model | 24.7 / 20.9 / 24.7 | 25.2 / 22.9 / 22.7 | 22.8 / 26.9 / 26.7 | 24.9 / 24.5 / 26.1 | 23.4 / 23.9 / 23.8 |
+| peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.74 / 0.81 / 0.74 | 0.65 / 0.63 / 0.63 | 0.78 / 0.71 / 0.71 | 0.76 / 0.77 / 0.74 | 1.03 / 1.02 / 1.02 |
+| bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 19.1 / 26.6 | 21.1 / 26.9 | 20.7 / 29.1 | 23.0 / 28.2 | 21.3 / 25.9 |
+| (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.43 | 4.12 | 2.84 | 3.85 |
+| cold_start: lock_us (<= 3.0 us) | model + RTL | 2.460 | 2.730 | 2.594 | 2.508 | 2.386 |
+| cold_start_flag: lock_flag_us, the worst N (N 10 / 12 / 14) (<= 3.0 us) | model + RTL | 3.166 **unmet** (3.156 / 3.128 / 3.166) | 3.374 **unmet** (3.374 / 3.154 / 3.144) | 3.290 **unmet** (3.172 / 3.266 / 3.290) | 3.220 **unmet** (3.152 / 3.124 / 3.220) | 3.132 **unmet** (3.122 / 3.132 / 3.132) |
+| relock: relock_ns (<= 200 ns) | model + RTL | 44 | 50 | 46 | 26 | 28 |
+| relock_clock: clock_ns, the exit to out_en high (<= 200 ns) | model + RTL | 90 | 92 | 88 | 90 | 92 |
+| (diagnostic) relock_flag_ns, the exit to the lock flag | model + RTL | 792 | 794 | 790 | 792 | 794 |
+| (diagnostic) startup_err_pct, the ring at the end of START against settled, % | schematic | +0.0026 | +0.0217 | +0.0061 | +0.0051 | +0.0032 |
 | jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 1.394 | - | - | - | - |
 | jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.417 / 1.373 | - / - | - / - | - / - | - / - |
 | fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -235.2 | - | - | - | - |
@@ -192,7 +193,7 @@ transients of ~30 minutes on one core each, five model benches, five osc benches
 duty and five gate benches, the relock bench and the logic bench); the osc, duty, gate
 and relock benches and the model bench away from typical lower their own priority, so
 the loop transients keep their cores (`doc/notes/ci-time-over-an-hour.md`). The whole
-run takes about 460 CPU-minutes, past an hour on 8 cores (`signoff/pending`, `ci_time`);
+run takes about 500 CPU-minutes, past an hour on 8 cores (`signoff/pending`, `ci_time`);
 `.ci/run` prints its CPU time. The planted fault on the gate's retiming (out_en straight
 to the output NAND) aims at `runt_width`. The planted faults on the filter's hold and force
 paths aim at the row `relock_held`, which the relock bench (`benches/pll.py relock`)
