@@ -322,7 +322,9 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        clean-clone run of 5f22885 the bench timed out (nice 19, 15 minutes) and measured
        nothing.
        The planted fault ``gate_retiming_bypassed`` (out_en straight to the NAND) read
-       min_width_pct 5.64 % at tt_0p70v_25c on a scratch copy (caught; not yet through signoff's fault stage).
+       min_width_pct 5.64 % at tt_0p70v_25c and 0 % (swing 42.7 %) at ss_0p665v_125c on
+       copies with the patch applied (``signoff sim`` of the gate bench; caught by hand;
+       signoff's fault stage of a finished run has not judged it yet).
    * - D8
      - A band override trimmed the previous band (BAND's first step jumped past
        bandsearch's init); a ratio or override write in ACQUIRE's first cycles left the ring
