@@ -271,20 +271,22 @@ windows; then the acquisition and 384 cycles (0.77 us) of qualification before t
 flag. The start-up deck drops cal at 1162 cycles, 2.324 us (`benches/lib/blockdecks.py`,
 `CYC_CAL_END`, START of four windows).
 
-Measured by the model's cold starts and relock (`benches/lib/modelbench.run_model` and
-`figures` on the parameter files of `tests/cases/`, the RTL of this page; no transistor
-deck), against the rows `cold_start_flag` (3.0 us, aim 2.0) and `relock_clock` (200 ns):
+Measured by the model bench of the clean-clone run of 5f22885 (its own block decks at
+each corner, then the model with the RTL of this page; the parameter files of
+`tests/cases/` are generated from the same cells and decks), against the rows
+`cold_start_flag` (3.0 us, aim 2.0) and `relock_clock` (200 ns); the other two corners
+read 3.290 and 3.220 us, 88 and 90 ns (README):
 
 | parameter file | lock_flag_us N 10 / 12 / 14 | lock_us N 10 / 12 / 14 (phase within 10 ps) | clock_ns | relock_ns | relock_flag_ns |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 3.274 / 3.364 / 3.402 | 2.568 / 2.686 / 2.696 | 90 | 44 | 792 |
-| ss_0p665v_125c | 3.376 / 3.156 / 3.028 | 2.730 / 2.512 / 2.370 | 92 | 50 | 794 |
-| ff_0p735v_m40c | 3.240 / 3.250 / 3.250 | 2.494 / 2.504 / 2.502 | 92 | 28 | 794 |
+| tt_0p70v_25c | 3.156 / 3.128 / 3.166 | 2.450 / 2.450 / 2.460 | 90 | 44 | 792 |
+| ss_0p665v_125c | 3.374 / 3.154 / 3.144 | 2.730 / 2.508 / 2.484 | 92 | 50 | 794 |
+| ff_0p735v_m40c | 3.122 / 3.132 / 3.132 | 2.376 / 2.386 / 2.386 | 92 | 28 | 794 |
 
-The lane's clock comes 90-92 ns after the exit (`relock_clock` met at these three files);
-before, out_en waited for the flag, 792-796 ns. The lock flag is not cut: 3.03-3.40 us
-against 3.22-3.53 us with one edge (the same runs on the RTL before the both-edge
-counter), over the row's 3.0 us. With the windows halved, as the plan had it, the same runs
+The lane's clock comes 88-92 ns after the exit (`relock_clock` met at five corners);
+before, out_en waited for the flag, 792-796 ns. The lock flag is not cut enough:
+3.12-3.37 us at five corners, against 3.22-3.53 us with one edge (model runs on the
+earlier parameter files, before the both-edge counter), over the row's 3.0 us. With the windows halved, as the plan had it, the same runs
 read lock_flag_us 2.45-2.67 us, but at the cost of the count's resolution (the trim case
 failed at ss_0p665v_125c, above), which is not taken. What cuts it, each a cell change,
 none built here:

@@ -21,7 +21,7 @@ phase of the period only; the halved windows lost 1.71 times their share, and wh
 **Fix.** The windows are sized for the error, not halved: 1.75 times the single-edge
 count (112 and 448) in 0.875 of its time (56 and 224 cycles), G0 scaled with W_TRIM
 (2695 = 1540 x 1.75), so no check is weaker. The trim cases pass again; the calibration
-gains little (ACQUIRE at 2.21-2.44 us against 2.45), and the lock flag reads 3.03-3.40 us,
+gains little (ACQUIRE at 2.21-2.44 us against 2.45), and the lock flag reads 3.03-3.40 us on the earlier parameter files (3.12-3.37 us at five corners in the clean-clone run of 5f22885),
 over the row's 3.0 us (listed in `signoff/pending`). The cut the plan counted on needs fb
 near half a period from the divider (a twisted-ring bit of div567: 2/5, 1/2, 3/7 at N 10,
 12, 14, its falling-edge count then captured on the rising refck edge): a cell change,
