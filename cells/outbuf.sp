@@ -29,7 +29,8 @@
 * self-biased slicer rested at its trip point and clocked the flops and the latch at
 * mid-rail, where their keepers are metastable (doc/notes/outbuf-rest-level.md).
 * On ren rising, a returns to the trip point through Rf within about a nanosecond; the
-* logic raises out_en only after lock, long after the ring's restart.
+* logic raises out_en at the earliest 32 reference cycles (64 ns) after the ring's restart
+* (after a run of near and vtok on a standby exit, D6; after lock on a cold start).
 * Measured (benches/blocks/outbuf.sp, ck a 0.25 V sine): duty 50.26/50.14/49.99 % at
 * 5/6/7 GHz at tt_0p70v_25c, 50.15/50.03/49.90 % at ss_0p665v_m40c; 113 uW at 7 GHz (tt),
 * 0.51 fF on ck, 20/16 ps edges into cload (tt); en toggled at 8 phases: no runt,

@@ -552,8 +552,9 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        686-line diff among the notes, notes of 2,100-3,000 words, and ``cells/lf.sp``'s R1
        comment naming the 1.0 uA LSB.
      - low
-     - ``cells/bias.sp.orig`` removed; R1's comment follows the 6-bit code. The diff and the
-       long notes go with the release's style pass.
+     - ``cells/bias.sp.orig`` and the candidate diff removed (the candidate is written out
+       in its note); R1's comment follows the 6-bit code. The long notes go with the
+       release's style pass.
      - ``signoff/pending`` row ``notes_and_candidate_diff``; ``tests/test_cells.py``.
    * - T4
      - The lock row is judged at N 14 from one start sign: the whole loop at N 10 at

@@ -1,13 +1,14 @@
 # model bench: the bandwidth-under-mismatch rows did not draw the fine gain's spread
 
-**Status: a candidate, not in this release's bench.** Its change (`benches/lib/blockdecks.py`
-`bias_mc`, `kv_mc`; `benches/lib/modelbench.py` `seed_loop`, `mc_figures`;
-`benches/pll.py`; `tests/test_blockdecks.py`; `doc/model.md`) is
-`doc/notes/modelbench-bw-mc-fine-gain.diff` (`git apply` from the project's root; written
-as commit bd946c7 and its tests on the tree of c802617, and it applies on bb86676). It
-goes into the bench with a whole clean-clone run, since it moves the rows
+**Status: not in this release's bench.** The change was written and run as commit
+bd946c7 on the tree of c802617 (`benches/lib/blockdecks.py` `bias_mc` at vlo, vmid and
+vhi a seed and a `kv_mc` ring deck a seed; `benches/lib/modelbench.py` `seed_loop` and
+`mc_figures` with each seed's counts, round and clamp; `benches/pll.py`;
+`tests/test_blockdecks.py`; `doc/model.md`). The repository keeps sources, not candidate
+diffs: the diff that stood here is gone, and the change is written again from this note
+when it goes into the bench with a whole clean-clone run, since it moves the rows
 `bandwidth_mc_low` and `bandwidth_mc_high` at every corner and adds ~190 s of ngspice a
-corner to the model bench, CI's critical path. The runs below are of that commit's tree.
+corner to the model bench. The runs below are of that commit's tree.
 
 ## What the rows did
 
