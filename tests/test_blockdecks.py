@@ -336,9 +336,11 @@ def test_rtl_constants():
 
 
 def test_breakpoint_train_bounds_the_step():
-    """The start-up deck's step bound: corners every 2 ps over the first ns after t0, every
-    10 ps to 80 ns, none before t0 - 10 ps; a source of its own, 1 Gohm to ground."""
-    text = bd.breakpoint_train(10e-9, bd.EN_BOUND)
+    """The step bound's train: corners every 2 ps over the first ns after t0, every 10 ps to
+    80 ns, none before t0 - 10 ps; a source of its own, 1 Gohm to ground.  The start-up
+    deck's own bound keeps 2 ps over the first ns after the en edge."""
+    assert bd.EN_BOUND[0] == (1e-9, 2e-12)
+    text = bd.breakpoint_train(10e-9, ((1e-9, 2e-12), (80e-9, 10e-12)))
     body = text[text.index("pwl(") + 4:text.index(")")].replace("\n+", " ")
     t = np.array([float(x) for x in body.split()[0::2]])
     assert t[1] == pytest.approx(9.99e-9) and np.all(np.diff(t) > 0)

@@ -742,17 +742,17 @@ T_RING_EN = TREF         # ring_en rises one reference period after en, as the l
                          # raises it (rtl/seq.sv, S_START)
 STARTUP_NCYC = 6         # ring periods a start-up segment: 0.05 % is read there
 STARTUP_SETTLED = 5e-4   # startup_t_0p05pct: the ring stays within 0.05 % from then on
-# the step bound after the en edge, as benches/blocks/bias_startup.sp runs it: at most 2 ps
-# over the first ns and 10 ps to 80 ns (the fast start's one-shot ends by ~45 ns); with
-# larger steps the bias's Newton iterate goes NaN within the edge ("trouble with node
-# xb.enb" at tt_0p70v_25c with cells/bias.sp of 5941a63, by trap and by gear;
-# doc/notes/bias-power-down-weak-nodes.md, doc/notes/modelbench-startup-step-bound.md)
-EN_BOUND = ((1e-9, 2e-12), (80e-9, 10e-12))
-# and 20 ps on to 600 ns: the coarse filter's short ended ~0.28 us after en in 069cb1f's
-# bias, on a slow one-shot edge, across which 0.5 ns steps stopped the run at tt_0p70v_25c
-# ("Timestep too small ... trouble with node xb.enb", 287 ns after en, with and without
-# gmin stepping); kept, as it costs little (the short now opens on cal, T_CAL_END)
-SHORT_BOUND = ((600e-9, 20e-12),)
+# the step bound after the en edge: at most 2 ps over the first ns, where the bias's Newton
+# iterate went NaN on larger steps ("trouble with node xb.enb" at tt_0p70v_25c with cells/bias.sp
+# of 5941a63, by trap and by gear; doc/notes/bias-power-down-weak-nodes.md,
+# doc/notes/modelbench-startup-step-bound.md), then 40 ps to 80 ns, over the fast start's
+# one-shot (it ends by ~45 ns).  Each corner of the train is a breakpoint, after which the
+# simulator's steps start small again (median 1.7 ps in a train of 10 ps, 3.5 ps in one of
+# 20 ps): 10 ps here and a second train of 20 ps to 600 ns (for a short that ended on a slow one-shot edge ~0.28 us after en, in 069cb1f's
+# bias: the short now opens on cal, T_CAL_END) made 150,000 of the bias run's 160,000
+# points; the five corners read the ring's start-up and re-enable ratios within 34 ppm of
+# them without the second train and with 40 ps here (the note's last section)
+EN_BOUND = ((1e-9, 2e-12), (80e-9, 40e-12))
 
 
 def breakpoint_train(t0, bounds, name="vbk", node="bk"):
@@ -815,8 +815,8 @@ xcp 0 vdd 0 vdd 0 0 0 0 0 0 0 irp cpo vdd 0 cp
 vcpo cpo 0 {levels['vmid']:.6f}
 * the ring's gates on the four gate nodes: the vco, stopped (its en low)
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 0 out vdd 0 vco
-* the step bound after the en edge (EN_BOUND, SHORT_BOUND)
-""" + breakpoint_train(T_EN, EN_BOUND + SHORT_BOUND) + "".join(
+* the step bound after the en edge (EN_BOUND)
+""" + breakpoint_train(T_EN, EN_BOUND) + "".join(
         f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(START_BAND))) + f"""
 .option method=trap
 .control
@@ -961,9 +961,9 @@ xcp 0 vdd 0 vdd 0 0 0 0 0 0 0 irp cpo vdd 0 cp
 vcpo cpo 0 {levels['vmid']:.6f}
 * the ring's gates on the four gate nodes: the vco, stopped (its en low)
 xv vbn vbp vfn vfp b0 b1 b2 b3 b4 0 out vdd 0 vco
-* the step bound after each en edge (EN_BOUND, SHORT_BOUND after the re-enable)
+* the step bound after each en edge (EN_BOUND)
 """ + breakpoint_train(T_OFF, EN_BOUND, "vbk0", "bk0") + breakpoint_train(
-        t_en, EN_BOUND + SHORT_BOUND) + "".join(
+        t_en, EN_BOUND) + "".join(
         f"vb{b} b{b} 0 {vdd * x}\n" for b, x in enumerate(bits(START_BAND))) + f"""
 .option method=trap
 .control

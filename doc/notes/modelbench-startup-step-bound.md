@@ -36,10 +36,34 @@ corner tried, ~215 s of analysis for the bias run (38997 points) and 13-19 s for
 | tt_0p70v_25c | en edge | 25 ns | 0.763, 0.990, 0.992, 0.995 |
 | ff_0p735v_m40c | en edge | 10 ns | 0.991, 0.996, 0.997, 0.998 |
 | ss_0p665v_125c | en edge | 160 ns | 0.000 (the sample's segment held fewer than two edges; 0.109 at 8 ns, 0.643 at 15 ns), 0.875, 0.982, 0.988 |
-
 | ss_0p665v_m40c | en edge | 25 ns | 0.000 (as above; 0.832 at 15 ns), 0.976, 0.994, 0.996 |
 | ff_0p735v_125c | en edge | 35 ns | 0.981, 0.988, 0.992, 0.996 |
 
 At ss_0p665v_125c the ring is within 2 %
 from 40 ns and within 1 % only from 160 ns: a slow tail after the fast start, for the bias
 (the model takes the curve as measured).
+
+**Later: the bound cost most of the deck's time.** In the model bench at ss_0p665v_125c
+(cells of 891b264) the start-up and re-enable decks took 350 and 426 s of the bench's
+~1,180 s of analysis: 150,000 of the start-up bias run's 160,000 points lay in the two
+trains (10 ps to 80 ns, and `SHORT_BOUND`, 20 ps to 600 ns: doc/notes/modelbench-startup-
+short-end.md), because the simulator's steps start small again after each breakpoint
+(median 1.7 ps in the 10 ps train, 3.5 ps in the 20 ps one). The short that `SHORT_BOUND`
+was for now opens on cal, at the end of PLACE (2.324 us after en), not on a one-shot
+~0.28 us after en.
+
+**Fix (deck).** `SHORT_BOUND` is gone and the bound's second span is 40 ps to 80 ns (2 ps
+over the first ns stays). Scratch runs (levels, loads, start-up and re-enable decks alone,
+code of daa2c32, not committed), each corner by the plain en edge and trapezoid:
+
+| corner | start-up s (steps of its two runs) | re-enable s | largest change of a sample's ratio | startup_err_pct |
+|---|---|---|---|---|
+| tt_0p70v_25c | 377 (198902) -> 74 (59302) | 444 -> 84 | 7.7 ppm (re-enable 8.2) | 0.00260 -> 0.00264 |
+| ss_0p665v_125c | -> 71 | -> 87 | 4.1 ppm against the CI run of 5f22885 | 0.0217 -> 0.0217 |
+| ss_0p665v_m40c | -> 71 | -> 82 | 11.8 ppm, as above | 0.0061 -> 0.0060 |
+| ff_0p735v_125c | -> 82 | -> 86 | 5.7 ppm, as above | 0.0051 -> 0.0050 |
+| ff_0p735v_m40c | -> 76 | -> 88 | 34.3 ppm, as above | 0.0032 -> 0.0027 |
+
+(tt against the old bound in the same scratch run; the others against the model bench's
+printed ratios, six decimals, in the clean-clone CI run of 5f22885.) About 11 CPU-minutes
+a corner less.
