@@ -5,7 +5,9 @@ compared cycle by cycle with the sampled model started from the deck's own state
 Signoff's bench `loop` is `python3 benches/pll.py loop`, which calls main() here with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. By hand:
 `python3 benches/loop.py --corner tt_0p70v_25c [--plot PNG] [--decks-only]`
-(`--replot RUN_DIR --plot PNG`: the PNG from a finished run's folder, no simulation); `--behav
+(`--replot RUN_DIR --plot PNG`: the PNG from a finished run's folder, no simulation;
+`--exit`: the exit mode, step 7 below, signoff's bench `exit` through
+`python3 benches/pll.py exit`); `--behav
 vco,pfd` (or `all`) takes blocks from behav/ instead of cells/. Every run is nominal
 (mc = 0) with parallel unit instances folded into one device each (spice.fold_units).
 
@@ -50,6 +52,25 @@ Every figure comes from this run's own simulations at its corner:
 6. model: model.zloop.run_loop from the deck's own start: its first measured edge, the
    preset vt and f0, the same code, the nominal pair (q_pair, the currents, t_reset), the
    kick, the filter of cells/lf.sp with the corner's spreads, t_div, the ring's lag.
+
+7. exit (design review D9, P4; the third mode): steps 1-4 and the model bench's held-node
+   leakage deck (benches/lib/blockdecks.py leakage), then the whole deck from the preset,
+   the reference placed so that the first comparison sees ~0 ps (within 10 ps), released as
+   in 5.  EXIT_LOCKED (4) comparisons, then a standby entry decided at the next refck edge
+   and the exit in the logic's pin order (exit_schedule: rtl/seq.sv's S_STBY, the pump's
+   pins through elaqon_ctrl's falling-edge flop), each pin T_PIN after its edge.  While the
+   ring is stopped, the held filter moves by the droop of a 10 us standby, i_leak T/(C1 +
+   C2 + c_vt) (the model's own figure from the leakage deck), as charge into vt and into
+   C1's node in proportion (Loop.exit_deck); the exit is decided EXIT_HOLD edges after the
+   ring stops.  Then EXIT_CMP (80) comparisons.  Beside it model.zloop.run_loop from the
+   deck's own first edge after the exit (its error, and vt just before the release; the
+   band curve scaled through the restart deck's f0 at the preset, as in 6).  Prints
+   exit_edge_err_ps (the largest |deck - model| edge error from comparison EXIT_FROM (10)
+   after the exit on), exit_relock_err_pct (100 |deck relock / model relock - 1|, each from
+   the exit, two periods before the first comparison after it, to the phase within 10 ps
+   and held: model.measure.settle_time), relock_deck_ns, relock_model_ns, first_edge_ps,
+   droop_mv, and the steps and seconds of every simulation; exits 1 where a figure cannot
+   be measured.
 
 Every deck starts the same way (doc/notes/outbuf-rest-level.md): a start run ramps the
 supply from zero in a transient with every reset held (ring stopped, divider disarmed, pfd
@@ -126,6 +147,30 @@ RSHUNT = (1e9, 1e8)      # the shunt from every node (ohm): 1 Gohm (doc/notes/lo
 OP_FAILED = re.compile(r"(?i)operating point could not|initial timepoint|transient op failed")
 JOBS = int(os.environ.get("ELAQON_JOBS", "2"))   # ngspice processes at once, as
                                                  # benches/lib/blockdecks.py reads it
+
+# the exit deck (design review D9, P4)
+EXIT_LOCKED = 4          # comparisons locked before the standby entry is decided
+EXIT_HOLD = 3            # refck edges from the ring's stop to the exit's (the standby)
+EXIT_CMP = 80            # comparisons after the exit
+EXIT_FROM = 10           # exit_edge_err_ps: from this comparison after the exit on
+EXIT_START_MAX = 10e-12  # the phase-aligned start's first comparison: within +-10 ps
+T_STBY = 10e-6           # the standby whose droop the hold applies (the relock row's)
+RELOCK_BOUND = _mb.PHASE_BOUND   # relock: phase within 10 ps, held (modelbench.relock_figures)
+EXIT_INJ_EDGE = 20e-12   # the vt step's current trapezoid: 20 ps edges, 400 ps top
+EXIT_INJ_FLAT = 400e-12
+
+
+def _out_wait():
+    """OUT_WAIT of the logic (rtl/elaqon_ctrl.sv's parameter default): cycles from out_en
+    low to the pump's pins at a standby entry."""
+    text = (spice.ROOT / "rtl" / "elaqon_ctrl.sv").read_text()
+    m = re.search(r"parameter\s+int\s+OUT_WAIT\s*=\s*(\d+)", text)
+    if not m:
+        raise RuntimeError("rtl/elaqon_ctrl.sv: no parameter OUT_WAIT")
+    return int(m.group(1))
+
+
+OUT_WAIT = _out_wait()
 
 
 class BenchError(RuntimeError):
@@ -274,6 +319,7 @@ class Loop:
     def __init__(self, workdir, corner, behav):
         self.dir = Path(workdir).resolve()
         self.hdr, net, self.p = spice.corner_files(self.dir, corner)
+        self.net = Path(net).resolve()
         self.corner = self.p["corner"]
         self.vdd = self.p["vdd"]
         # nominal runs (mc = 0): parallel unit instances fold into one device each (R14)
@@ -723,13 +769,19 @@ Spre vpre xpll.vt spc 0 sw_pre
 .model sw_pre sw(vt=0.5 vh=0.01 ron=1 roff=1e16)
 """
 
-    def drive(self, band, code, t_ref0, t_en, t_rel, vt):
+    def drive(self, band, code, t_ref0, t_en, t_rel, vt, later=None, extra=None):
         """The sources of the whole deck (see Drive): the reference, the logic pins, the vt
         preset.  Held at t = 0 (and through the start run): ring stopped, divider disarmed,
         pfd in reset, pump off, filter held and tied to the preset.  The reference rises
         through vdd/2 at t_ref0 + n Tref with edges of ref_edge, through ref_rs onto
-        ref_cwire."""
+        ref_cwire.  later: {pin: [(time, level), ...]}, the pins' changes after the
+        release (the exit deck's standby entry and exit); every pin then moves by a pwl of
+        its whole history (pin_pts).  extra(start): more source lines."""
         v = self.vdd
+        # pin -> (source name, level at t = 0, its first change)
+        first = {"div_arm": ("div", 0, (0.5e-9, 1)), "ring_en": ("ring", 0, (t_en, 1)),
+                 "pump_en": ("pump", 0, (t_rel, 1)), "pfd_rst": ("prst", 1, (t_rel, 0)),
+                 "hold": ("hold", 1, (t_rel, 0))}
 
         def make(start):
             d = Drive(v, start)
@@ -737,16 +789,21 @@ Spre vpre xpll.vt spc 0 sw_pre
             d.smooth("src", "rsrc", t_ref0, TREF, spice.si(self.p["ref_edge"]))
             d.level("en", "en", 1)
             d.level("cal", "cal", 0)       # the short open: the loop runs as after PLACE
-            d.step("div", "div_arm", 0.5e-9, 0, 1)
-            d.step("ring", "ring_en", t_en, 0, 1)
-            d.step("pump", "pump_en", t_rel, 0, 1)
-            d.step("prst", "pfd_rst", t_rel, 1, 0)
-            d.step("hold", "hold", t_rel, 1, 0)
+            for pin, (name, lv0, (t1, lv1)) in first.items():
+                if later is None:
+                    d.step(name, pin, t1, lv0, lv1)
+                else:
+                    d.wave(name, pin, pin_pts(lv0, [(t1, lv1)] + later.get(pin, [])))
             d.level("force", "force", 0)
             d.level("f0", "fsel0", 1)
             d.level("f1", "fsel1", 0)
-            d.level("out", "out_en", 1)
+            if later is None or "out_en" not in later:
+                d.level("out", "out_en", 1)
+            else:
+                d.wave("out", "out_en", pin_pts(1, later["out_en"]))
             pin_levels(d, band, code)
+            if extra is not None:
+                d.lines += extra(start)
             d.level("pre", "vpre", vt / v)
             # the preset switch's control (it trips at 0.5 V), closed through the start run
             d.lines.append("Vspc spc 0 1" if start else
@@ -795,7 +852,14 @@ rusage time tranpoints
         src = [x for x in e_rck if x > 0]
         if not d_rb or not src:
             raise BenchError("restart: no refck edge after a ref_in edge")
+        # refck's high time (its rising edge to the next falling one): where the falling
+        # edge lies, for the pins that the logic launches from it (the exit deck)
+        f_rck = measure.crossings(t, rck, h, rising=False)
+        highs = [f_rck[f_rck > r][0] - r for r in e_rck if np.any(f_rck > r)]
+        if not highs:
+            raise BenchError("restart: no falling refck edge after a rising one")
         return {"t_en": t_en, "t_ref0": t_ref0, "lat": e_fb[0] - t_en, "f0": f0,
+                "t_high": float(np.mean(highs)),
                 "t_div": t_div, "t_refbuf": float(np.mean(d_rb)),
                 "d_src": src[0] - t_ref0 - math.floor((src[0] - t_ref0) / TREF) * TREF,
                 "t_restart": e_fb[0] - t_en - N / f0}
@@ -804,18 +868,7 @@ rusage time tranpoints
         """The whole deck from preset codes and vt, the reference placed so that the first
         comparison sees fb phase0 after its refck edge; released T_PIN after the refck
         edge before it; SETTLE + LAST comparisons."""
-        t_en = rs["t_en"]
-        t_fb1 = t_en + rs["lat"]
-        t_ref1 = t_fb1 - phase0                       # the first compared refck edge
-        t_ref0 = t_ref1 - rs["d_src"]
-        # the whole timeline later by delta in [0, T), so that the reference's phase at
-        # t = 0 is the restart deck's (source edge at 0.5 ns: the reference low, a quarter
-        # period from either edge): at 7c0a803 (tt) a source edge 33 ps after t = 0 left the
-        # deck's operating point unsolved (doc/notes/loop-reference-phase-at-start.md)
-        delta = (rs["t_ref0"] - t_ref0) % TREF
-        t_en, t_ref1, t_ref0 = t_en + delta, t_ref1 + delta, t_ref0 + delta
-        t_ref0 -= math.floor((t_ref0 - 0.2e-9) / TREF) * TREF   # in [0.2 ns, 0.2 ns + T)
-        t_rel = t_ref1 - TREF + T_PIN
+        t_en, t_ref1, t_ref0, t_rel = place(rs, phase0)
         ncmp = SETTLE + LAST
         tstop = t_ref1 + (ncmp - 1) * TREF + 0.4e-9
         self.started("loop", self.circuit(), self.drive(band, code, t_ref0, t_en, t_rel, vt),
@@ -833,6 +886,107 @@ rusage time tranpoints
         return {"t": t, "refck": a[:, 1], "fb": a[:, 2], "clk": a[:, 3], "vt": a[:, 4],
                 "idd": a[:, 5], "t_ref1": t_ref1, "t_rel": t_rel, "tstop": tstop,
                 "ncmp": ncmp}
+
+
+    def leakage(self, lv, vt):
+        """The held-node leakage deck of the model bench (benches/lib/blockdecks.py
+        leakage: the filter held 10 us at the fine window's top and at vt, cp and vf at
+        either rail; i_leak the largest in size, with its sign), on this bench's corner
+        files and the levels deck's iref and vlo."""
+        import blockdecks as bd
+        try:
+            r = bd.leakage(self.hdr, self.net, self.dir / "leakage", self.p, levels=lv,
+                           vt_lock=vt)
+        except bd.DeckError as e:
+            raise BenchError(f"leakage: {e}") from e
+        for name, steps, sec in r["runs"]:
+            self.log.append((name, steps, sec, sec))
+        return r
+
+    # -- 7: the exit deck ------------------------------------------------------------
+    def exit_deck(self, band, code, vt, rs, dv, c_vt, ncmp):
+        """The whole deck from the preset codes and vt, the reference placed so that the
+        first comparison sees ~0 ps (place, phase0 = 0), released as the loop deck
+        releases it; EXIT_LOCKED comparisons, then a standby entry decided at the next
+        refck edge and an exit EXIT_HOLD periods after the ring stops, each pin moved as
+        exit_schedule gives it (T_PIN after its rising refck edge, or after the falling
+        one: rs['t_high'] after the rising edge); then ncmp comparisons.
+
+        The standby: while the ring is stopped (from half a period after it stops, a
+        trapezoid of EXIT_INJ_EDGE edges and EXIT_INJ_FLAT top), two ideal current sources
+        move the held filter by dv, the vt change that the held-node current gives in 10 us:
+        dv (C2 + c_vt) into vt and dv C1 into C1's node (xlf.vc1), so that both move
+        together and R1 carries nothing; the rest of the hold lets the nodes settle.  The
+        bias's nodes sit at the values they reach with the ring stopped for the hold's few
+        periods (the ring's stop and start steps of its gates' charge decay through the
+        gate filters over ~0.5 us, longer than the hold: doc/notes/loop-exit-deck.md)."""
+        t_en, t_ref1, t_ref0, t_rel = place(rs, 0.0)
+        k_entry = EXIT_LOCKED + 1
+        k_exit, k_first = exit_edges(k_entry)
+        sched = exit_schedule(k_entry, k_exit)
+
+        def at(edge):                   # the time T_PIN after refck edge `edge`
+            k = math.floor(edge)
+            return t_ref1 + (k - 1) * TREF + (rs["t_high"] if edge != k else 0.0) + T_PIN
+
+        later = {}
+        for edge, pin, level in sched:
+            later.setdefault(pin, []).append((at(edge), level))
+        k_ring = next(e for e, pin, lv in sched if pin == "ring_en" and lv == 0)
+        t_inj = t_ref1 + (k_ring - 1) * TREF + 0.5 * TREF
+        c1, c2 = self.lf["c1"], self.lf["c2"]
+        width = EXIT_INJ_FLAT + EXIT_INJ_EDGE          # the trapezoid's area over its height
+
+        def extra(start):
+            out = []
+            for nm, node, cap in (("Ivt", "xpll.vt", c2 + c_vt), ("Ivc", "xpll.xlf.vc1", c1)):
+                i = dv * cap / width
+                pts = [(0, 0), (t_inj, 0), (t_inj + EXIT_INJ_EDGE, i),
+                       (t_inj + EXIT_INJ_EDGE + EXIT_INJ_FLAT, i),
+                       (t_inj + 2 * EXIT_INJ_EDGE + EXIT_INJ_FLAT, 0)]
+                out.append(f"{nm} 0 {node} 0" if start else
+                           f"{nm} 0 {node} pwl(" + " ".join(f"{t:.6e} {x:.6e}" for t, x in pts)
+                           + ")")
+            return out
+
+        t_relx = at(k_exit + 1.5)                     # the release after the exit
+        tstop = t_ref1 + (k_first + ncmp - 2) * TREF + 0.4e-9
+        if not t_inj + 2 * EXIT_INJ_EDGE + EXIT_INJ_FLAT + 2e-9 < at(k_exit):
+            raise BenchError("exit: the vt step does not end two ns before the exit")
+        self.started("exit", self.circuit(),
+                     self.drive(band, code, t_ref0, t_en, t_rel, vt, later=later,
+                                extra=extra), f"""
+.tran {STEP} {tstop:.5e} 0 {MAXSTEP}
+.control
+run
+set wr_singlescale
+wrdata exit.dat v(refck) v(fb) v(xpll.vt) v(xpll.xlf.vc1)
+rusage time tranpoints
+.endc
+""", shunt_of="restart", op_from="restart_preset")
+        a = np.loadtxt(self.dir / "exit" / "exit.dat")
+        return {"t": a[:, 0], "refck": a[:, 1], "fb": a[:, 2], "vt": a[:, 3], "vc1": a[:, 4],
+                "t_ref1": t_ref1, "t_rel": t_rel, "t_inj": t_inj, "t_exit": at(k_exit) - T_PIN,
+                "t_relx": t_relx, "tstop": tstop, "schedule": sched,
+                "pins": {k: [(float(t), int(x)) for t, x in v] for k, v in later.items()}}
+
+
+def place(rs, phase0):
+    """The whole deck's timeline from the restart deck (rs): the ring's start t_en, the first
+    compared refck edge t_ref1 (the first fb edge phase0 after it), the reference source's
+    edge t_ref0 and the release t_rel, T_PIN after the refck edge one period before t_ref1."""
+    t_en = rs["t_en"]
+    t_fb1 = t_en + rs["lat"]
+    t_ref1 = t_fb1 - phase0                       # the first compared refck edge
+    t_ref0 = t_ref1 - rs["d_src"]
+    # the whole timeline later by delta in [0, T), so that the reference's phase at
+    # t = 0 is the restart deck's (source edge at 0.5 ns: the reference low, a quarter
+    # period from either edge): at 7c0a803 (tt) a source edge 33 ps after t = 0 left the
+    # deck's operating point unsolved (doc/notes/loop-reference-phase-at-start.md)
+    delta = (rs["t_ref0"] - t_ref0) % TREF
+    t_en, t_ref1, t_ref0 = t_en + delta, t_ref1 + delta, t_ref0 + delta
+    t_ref0 -= math.floor((t_ref0 - 0.2e-9) / TREF) * TREF   # in [0.2 ns, 0.2 ns + T)
+    return t_en, t_ref1, t_ref0, t_ref1 - TREF + T_PIN
 
 
 # ---- the comparison -----------------------------------------------------------------------
@@ -853,6 +1007,100 @@ def deck_errors(run, vdd, ncmp):
             raise BenchError(f"loop: no fb edge within a quarter period of refck {r:.4e} s")
         e.append(tf[k] - r)
     return tr, np.array(e)
+
+
+def pin_pts(level0, changes, edge=10e-12):
+    """A pin's pwl points (time, level) from its level at t = 0 and its changes [(time,
+    level), ...] in time order, each an edge of `edge`; a change to the level it already
+    has adds nothing.  ValueError where changes come out of order or closer than an edge."""
+    pts, cur, t_last = [(0.0, level0)], level0, 0.0
+    for t, lv in changes:
+        if t < t_last + edge:
+            raise ValueError(f"pin change at {t:.4e} s: not after the last one's edge")
+        if lv == cur:
+            continue
+        pts += [(t, cur), (t + edge, lv)]
+        cur, t_last = lv, t + edge
+    return pts
+
+
+def exit_schedule(k_entry, k_exit, out_wait=OUT_WAIT):
+    """The logic's pins through a standby entry decided at refck edge k_entry and an exit
+    decided at edge k_exit (rtl/seq.sv, S_STBY), as (edge, pin, level) in time order; edge
+    k is the k-th rising refck edge, k + 0.5 the falling edge after it.  Entry: out_en low
+    at k_entry (E_OUT), out_wait cycles, then E_HOLD at the next edge sets pump_en low,
+    pfd_rst and hold high, which elaqon_ctrl's falling-edge flop passes half a period
+    later; the edge after E_WAIT (E_RING) stops the ring and disarms the divider.  Exit
+    (E_IDLE, standby low, valid codes): the divider armed at k_exit while the ring is
+    stopped, then (E_ARM) ring_en high at the next edge, pfd_rst low, pump_en and hold's
+    release half a period later (the falling-edge flop).  out_en stays low: the logic
+    raises it after a run of near and vtok (OUT_RUN cycles), which the deck's own relock
+    sets."""
+    k_hold = k_entry + out_wait + 1
+    k_ring = k_hold + 2
+    if k_exit < k_ring + 1:
+        raise ValueError(f"exit at edge {k_exit}: E_IDLE is reached at edge {k_ring + 1}")
+    return [(k_entry, "out_en", 0),
+            (k_hold + 0.5, "pump_en", 0), (k_hold + 0.5, "pfd_rst", 1),
+            (k_hold + 0.5, "hold", 1),
+            (k_ring, "ring_en", 0), (k_ring, "div_arm", 0),
+            (k_exit, "div_arm", 1),
+            (k_exit + 1, "ring_en", 1),
+            (k_exit + 1.5, "pfd_rst", 0), (k_exit + 1.5, "pump_en", 1),
+            (k_exit + 1.5, "hold", 0)]
+
+
+def exit_edges(k_entry, out_wait=OUT_WAIT, hold=EXIT_HOLD):
+    """(k_exit, k_first): the refck edge at which the exit is decided, `hold` edges after
+    the one that stops the ring, and the first comparison after it (two edges later: the
+    ring starts at k_exit + 1, its first fb edge meets the next refck edge)."""
+    k_exit = k_entry + out_wait + 3 + hold
+    return k_exit, k_exit + 2
+
+
+def pair_edges(t_ref, t_fb, t_from, n, limit=TREF / 2):
+    """The pfd's pairs from a release at t_from: the first n rising refck edges after
+    t_from, each with the fb rising edge of the same rank after t_from (the pfd, cleared
+    until t_from, pairs them in order).  Returns (refck edges, fb - refck).  ValueError
+    where fewer than n of either come, or a pair lies `limit` or more apart (a slip: the
+    pairs would not be the pfd's)."""
+    r = np.asarray(t_ref, float)
+    f = np.asarray(t_fb, float)
+    r, f = r[r > t_from][:n], f[f > t_from][:n]
+    if len(r) < n or len(f) < n:
+        raise ValueError(f"{len(r)} refck and {len(f)} fb edges after {t_from:.4e} s, "
+                         f"{n} pairs wanted")
+    e = f - r
+    bad = np.nonzero(np.abs(e) >= limit)[0]
+    if len(bad):
+        raise ValueError(f"pair {bad[0] + 1}: fb {e[bad[0]] * 1e12:+.1f} ps from refck, "
+                         f"not within {limit * 1e12:.0f} ps")
+    return r, e
+
+
+def exit_edge_err(e_deck, e_model, first=EXIT_FROM):
+    """The largest |deck - model| edge error from comparison `first` (1 = the first after
+    the exit) on, and the comparison where it lies.  ValueError where the two differ in
+    length, hold fewer than `first` comparisons or either has a NaN there."""
+    d, m = np.asarray(e_deck, float), np.asarray(e_model, float)
+    if len(d) != len(m) or len(d) < first:
+        raise ValueError(f"{len(d)} deck and {len(m)} model comparisons, from {first} on")
+    x = np.abs(d[first - 1:] - m[first - 1:])
+    if not np.all(np.isfinite(x)):
+        raise ValueError("a comparison without an edge")
+    k = int(np.argmax(x))
+    return float(x[k]), first + k
+
+
+def relock_times(t_deck, e_deck, t_model, e_model, before=2 * TREF, bound=RELOCK_BOUND):
+    """The deck's and the model's relock times, each from its exit (`before` ahead of its
+    first comparison after the exit) to the phase within `bound` and held to the end
+    (model.measure.settle_time, as modelbench.relock_figures), and 100 x |deck/model - 1|.
+    ValueError where either does not relock."""
+    from model.measure import settle_time
+    td = settle_time(t_deck, e_deck, bound, t_from=float(t_deck[0]) - before)
+    tm = settle_time(t_model, e_model, bound, t_from=float(t_model[0]) - before)
+    return td, tm, 100 * abs(td / tm - 1)
 
 
 def model_params(L, lv, bs, lp, pm, rs):
@@ -982,21 +1230,12 @@ def plot(path, run, tr, e_deck, model, title):
     plt.close(fig)
 
 
-def run_bench(a):
-    behav = spice.BLOCKS if a.behav == "all" else [b for b in a.behav.split(",") if b]
-    corner = os.environ.get("SIGNOFF_CORNER", a.corner)
-    wd = os.environ.get("SIGNOFF_DIR") or a.dir or str(
-        spice.ROOT / "build" / "loop" / (corner + ("_behav" if behav else "")))
-    L = Loop(wd, corner, behav)
-    t_start = time.time()
-    wall = {}
-
-    def timed(name, fn, *args):
-        t0 = time.time()
-        r = fn(*args)
-        wall[name] = time.time() - t0
-        return r
-
+def block_decks(L, timed, leakage=False):
+    """The block decks of the loop and exit modes (steps 1-4 of the module's text): levels,
+    band search, lock point, pump, the restart deck twice (the second run's vt is the
+    whole deck's own lock point); with leakage, also the held-node leakage deck
+    (benches/lib/blockdecks.py leakage) at the lock-point deck's vt.  Prints the codes and
+    the block figures; returns them."""
     with ThreadPoolExecutor(JOBS) as ex:
         lvj = ex.submit(timed, "levels", L.levels)
         bs = timed("band", L.band_search, ex, lvj.result())
@@ -1006,7 +1245,9 @@ def run_bench(a):
         lp = lpj.result()
         vt = lp[2]
         rsj = ex.submit(timed, "restart", L.restart, bs["band"], bs["code"], vt)
+        lkj = ex.submit(timed, "leakage", L.leakage, lv, vt) if leakage else None
         pm, rs = pmj.result(), rsj.result()
+        lk = lkj.result() if leakage else None
         if L.rshunt["restart"] != RSHUNT[0]:
             # the whole deck solved only with the lower shunt, which moves the ring (+0.2 %
             # at ss_0p665v_m40c, doc/notes/loop-restart-op-ss-cold.md): the preset, Kv and
@@ -1027,8 +1268,6 @@ def run_bench(a):
     rs = timed("restart_preset", L.restart, bs["band"], bs["code"], vt, "restart_preset",
                "restart_shunt" if "restart_shunt" in L.rshunt else "restart")
     band, code = bs["band"], bs["code"]
-    sign = 1.0 if vt < lv["vmid"] else -1.0
-    phase0 = sign * PHASE0
     out = [("band", band), ("code", code), ("dcount", bs["dcount"]),
            ("vlo_v", lv["vlo"]), ("vmid_v", lv["vmid"]), ("vhi_v", lv["vhi"]),
            ("f_vlo_ghz", bs["curves"][band][0] / 1e9), ("f_vhi_ghz", bs["curves"][band][2] / 1e9),
@@ -1047,6 +1286,31 @@ def run_bench(a):
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
     if not 0.05 < vt < L.vdd - 0.05:
         raise BenchError(f"vt preset {vt:.3f} V lies outside the supply's window")
+    return {"lv": lv, "bs": bs, "lp": lp, "pm": pm, "rs": rs, "vt": vt, "band": band,
+            "code": code, "lk": lk}
+
+
+def run_bench(a):
+    behav = spice.BLOCKS if a.behav == "all" else [b for b in a.behav.split(",") if b]
+    corner = os.environ.get("SIGNOFF_CORNER", a.corner)
+    wd = os.environ.get("SIGNOFF_DIR") or a.dir or str(
+        spice.ROOT / "build" / "loop" / (corner + ("_behav" if behav else "")))
+    L = Loop(wd, corner, behav)
+    t_start = time.time()
+    wall = {}
+
+    def timed(name, fn, *args):
+        t0 = time.time()
+        r = fn(*args)
+        wall[name] = time.time() - t0
+        return r
+
+    d = block_decks(L, timed)
+    lv, lp, pm, rs, vt, band, code = (d[k] for k in ("lv", "lp", "pm", "rs", "vt", "band",
+                                                      "code"))
+    bs = d["bs"]
+    sign = 1.0 if vt < lv["vmid"] else -1.0
+    phase0 = sign * PHASE0
     if a.decks_only:
         print_log(L, t_start, wall)
         return 0
@@ -1124,6 +1388,113 @@ def run_bench(a):
     return 0
 
 
+def exit_bench(a, ncmp=EXIT_CMP):
+    """The exit mode (design review D9, P4): the block decks with the leakage deck, the
+    exit deck (Loop.exit_deck) and the model's relock from the deck's own first edge after
+    the exit.  Prints exit_edge_err_ps, exit_relock_err_pct, the deck's and the model's
+    relock times, the first edge's error, the droop applied, and each simulation's steps
+    and seconds; a figure that cannot be measured is named and the bench exits 1."""
+    corner = os.environ.get("SIGNOFF_CORNER", a.corner)
+    wd = os.environ.get("SIGNOFF_DIR") or a.dir or str(spice.ROOT / "build" / "exit" / corner)
+    L = Loop(wd, corner, [])
+    t_start = time.time()
+    wall = {}
+
+    def timed(name, fn, *args):
+        t0 = time.time()
+        r = fn(*args)
+        wall[name] = time.time() - t0
+        return r
+
+    d = block_decks(L, timed, leakage=True)
+    rs, vt, band, code, pm, lk = (d[k] for k in ("rs", "vt", "band", "code", "pm", "lk"))
+    # the droop: the model's own figure from the leakage deck, i_leak over 10 us on the
+    # held node's whole capacitance (C1, C2 and the vt node's own, as the model holds it)
+    c_tot = L.lf["c1"] + L.lf["c2"] + pm["c_vt"]
+    dv = float(lk["i_leak"]) * T_STBY / c_tot
+    print(f"i_leak_na = {lk['i_leak'] * 1e9:.5g}")
+    print(f"leakage: i_leak is the held-node current of case {lk['i_leak_at']}")
+    print(f"leakage_deck_droop_mv = {lk['droop'] * 1e3:.5g}")
+    print(f"droop_mv = {-dv * 1e3:.5g}")
+    print(f"t_high_ps = {rs['t_high'] * 1e12:.2f}")
+    print("exit deck's pins (refck edge, .5 the falling edge after it): " + ", ".join(f"{pin} {lv} at {e:g}"
+                                           for e, pin, lv in exit_schedule(
+                                               EXIT_LOCKED + 1,
+                                               exit_edges(EXIT_LOCKED + 1)[0])), flush=True)
+
+    run = timed("exit", L.exit_deck, band, code, vt, rs, dv, pm["c_vt"], ncmp)
+    h = L.vdd / 2
+    t_rck = measure.crossings(run["t"], run["refck"], h)
+    t_fb = measure.crossings(run["t"], run["fb"], h)
+    missing = []
+    try:
+        _, e_pre = pair_edges(t_rck, t_fb, run["t_rel"], EXIT_LOCKED)
+    except ValueError as e:
+        raise BenchError(f"exit: the locked cycles: {e}") from e
+    e0 = float(e_pre[0])
+    print(f"start_error_ps = {e0 * 1e12:.3f}")
+    print(f"locked_err_ps = {float(np.max(np.abs(e_pre))) * 1e12:.3f}")
+    if abs(e0) > EXIT_START_MAX:
+        raise BenchError(f"exit: the first comparison saw {e0 * 1e12:.2f} ps, not within "
+                         f"+-{EXIT_START_MAX * 1e12:.0f} ps")
+
+    def vt_at(t):
+        return float(np.interp(t, run["t"], run["vt"]))
+    vt_before = vt_at(run["t_inj"] - 10e-12)
+    vt_exit = vt_at(run["t_relx"] - 10e-12)
+    vc1_exit = float(np.interp(run["t_relx"] - 10e-12, run["t"], run["vc1"]))
+    print(f"vt_stby_v = {vt_before:.6f}")
+    print(f"vt_exit_v = {vt_exit:.6f}")
+    print(f"vt_exit_minus_vc1_mv = {(vt_exit - vc1_exit) * 1e3:.4f}")
+    print(f"droop_deck_mv = {(vt_before - vt_exit) * 1e3:.5g}", flush=True)
+    try:
+        tr, e = pair_edges(t_rck, t_fb, run["t_relx"], ncmp)
+    except ValueError as err:
+        raise BenchError(f"exit: after the exit: {err}") from err
+    print(f"first_edge_ps = {float(e[0]) * 1e12:.3f}")
+
+    # the model from the deck's own first edge after the exit: its vt there, the band
+    # curve scaled as the loop mode scales it (through the restart deck's f0 at the
+    # preset), so that the ring's frequency at vt_exit is the curve's
+    from model.zloop import run_loop, BandCurves
+    p = model_params(L, d["lv"], d["bs"], d["lp"], pm, rs)
+    p.save(L.dir / "model_params.json")
+    curves = BandCurves(p)
+    f0x = rs["f0"] * float(curves(band, vt_exit)) / float(curves(band, vt))
+    t0 = time.time()
+    mres = run_loop(p, code, band, N, vt_exit, float(e[0]), ncmp, mismatch="nominal",
+                    kick=True, f0=f0x)
+    wall["model"] = time.time() - t0
+    em = mres["phase_err"]
+    print(f"model_f0_exit_ghz = {f0x / 1e9:.6f}")
+    try:
+        x, k = exit_edge_err(e, em, EXIT_FROM)
+        print(f"exit_edge_err_ps = {x * 1e12:.3f}")
+        print(f"exit_edge_err_at = {k}")
+    except ValueError as err:
+        missing.append(f"exit_edge_err_ps: {err}")
+    try:
+        td, tm, pct = relock_times(tr - tr[0], e, mres["t"], em)
+        print(f"exit_relock_err_pct = {pct:.3f}")
+        print(f"relock_deck_ns = {td * 1e9:.3f}")
+        print(f"relock_model_ns = {tm * 1e9:.3f}")
+    except ValueError as err:
+        missing.append(f"exit_relock_err_pct: {err}")
+    diff = np.abs(e - em)
+    print(f"exit_edge_err_first9_ps = {float(np.max(diff[:EXIT_FROM - 1])) * 1e12:.3f}")
+    print(f"last_error_deck_ps = {float(e[-1]) * 1e12:.3f}")
+    print(f"last_error_model_ps = {float(em[-1]) * 1e12:.3f}")
+    print(f"comparisons = {ncmp}")
+    np.savetxt(L.dir / "exit_errors.csv", np.c_[tr - tr[0], e, em, mres["vt"]], delimiter=",",
+               header="t_s,deck_s,model_s,model_vt_end_v", comments="")
+    print_log(L, t_start, wall)
+    print(f"devices_cells = {L.dev_before}")
+    print(f"devices_simulated = {L.dev_after}")
+    for m in missing:
+        print(f"not measured: {m}")
+    return 1 if missing else 0
+
+
 def replot(run_dir, path, label=None):
     """The lock-transient PNG from a finished run's own files (its folder, as signoff or
     --dir left it): the whole deck's loop/loop.dat, errors.csv (the deck's and the model's
@@ -1189,8 +1560,12 @@ def main(argv=None):
     ap.add_argument("--replot", default=None, metavar="RUN_DIR",
                     help="no simulation: write --plot from a finished run's folder")
     ap.add_argument("--label", default=None, help="--replot: the run's name for the title")
+    ap.add_argument("--exit", action="store_true",
+                    help="the exit deck (standby entry, hold, exit) and the model's relock")
     a = ap.parse_args(sys.argv[1:] if argv is None else argv)
     try:
+        if a.exit:
+            return exit_bench(a)
         if a.replot:
             if not a.plot:
                 raise BenchError("--replot needs --plot PNG")

@@ -5,6 +5,9 @@
                                      (benches/lib/blockdecks.py), the model's parameters,
                                      the model with the logic (cocotb), the model's rows
     python3 benches/pll.py loop      signoff bench `loop`: benches/loop.py's main()
+    python3 benches/pll.py exit      signoff bench `exit`: benches/loop.py's exit mode
+                                     (main() with --exit: standby entry, hold and exit on
+                                     the whole deck beside the model's relock)
     python3 benches/pll.py relock    signoff bench `relock` (row relock_held, the planted
                                      faults on the filter's hold and force paths): the
                                      decks and the model's relock alone at the corner;
@@ -360,6 +363,8 @@ def loop_mode(rest):
 def main():
     if len(sys.argv) > 1 and sys.argv[1] == "loop":
         return loop_mode(sys.argv[2:])
+    if len(sys.argv) > 1 and sys.argv[1] == "exit":
+        return loop_mode(["--exit"] + sys.argv[2:])
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("mode", choices=["model", "params", "relock"])
     ap.add_argument("--corner", default="tt_0p70v_25c")
