@@ -150,7 +150,11 @@ JOBS = int(os.environ.get("ELAQON_JOBS", "2"))   # ngspice processes at once, as
 
 # the exit deck (design review D9, P4)
 EXIT_LOCKED = 4          # comparisons locked before the standby entry is decided
-EXIT_HOLD = 3            # refck edges from the ring's stop to the exit's (the standby)
+EXIT_HOLD = 7            # refck edges from the ring's stop to the exit's (the standby): the
+                         # hold switch's kick on vt at the entry (+1.4 mV at ss_0p665v_125c)
+                         # relaxes into C1 with tau2 = R1 C1 C2/(C1 + C2), 4.7 ns there; with
+                         # 3 edges vt still stood 0.13 mV above C1's node at the release
+                         # (doc/notes/loop-exit-deck.md), with 7 ~0.02 mV, as after 10 us
 EXIT_CMP = 80            # comparisons after the exit
 EXIT_FROM = 10           # exit_edge_err_ps: from this comparison after the exit on
 EXIT_START_MAX = 10e-12  # the phase-aligned start's first comparison: within +-10 ps
@@ -1440,13 +1444,17 @@ def exit_bench(a, ncmp=EXIT_CMP):
 
     def vt_at(t):
         return float(np.interp(t, run["t"], run["vt"]))
-    vt_before = vt_at(run["t_inj"] - 10e-12)
+
+    def level(t):                   # the held charge over the held node's capacitance
+        c2 = L.lf["c2"] + pm["c_vt"]
+        return (c2 * vt_at(t) + L.lf["c1"] * float(np.interp(t, run["t"], run["vc1"]))) / c_tot
+    t_a = run["t_inj"] - 10e-12
+    t_b = run["t_inj"] + 2 * EXIT_INJ_EDGE + EXIT_INJ_FLAT + 10e-12
     vt_exit = vt_at(run["t_relx"] - 10e-12)
     vc1_exit = float(np.interp(run["t_relx"] - 10e-12, run["t"], run["vc1"]))
-    print(f"vt_stby_v = {vt_before:.6f}")
     print(f"vt_exit_v = {vt_exit:.6f}")
     print(f"vt_exit_minus_vc1_mv = {(vt_exit - vc1_exit) * 1e3:.4f}")
-    print(f"droop_deck_mv = {(vt_before - vt_exit) * 1e3:.5g}", flush=True)
+    print(f"droop_deck_mv = {(level(t_a) - level(t_b)) * 1e3:.5g}", flush=True)
     try:
         tr, e = pair_edges(t_rck, t_fb, run["t_relx"], ncmp)
     except ValueError as err:
