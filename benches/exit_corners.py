@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Write doc/exit_corners.md from the exit bench's runs at the five corners (make
 exit-corners: `signoff sim signoff/elaqon.toml exit --corner C --out build/exit/C`, its
-output in build/exit/C.log and its exit status in build/exit/C.rc).
+output in build/exit/C.log and its exit status in build/exit/C.rc; the bench's own printed
+lines in build/exit/C/spec/exit/C/command.log).
 
     python3 benches/exit_corners.py --dir build/exit --out doc/exit_corners.md C1 C2 ...
 
@@ -53,10 +54,10 @@ def main(argv=None):
     d = Path(a.dir)
     rows, bad = [], []
     for c in a.corners:
-        log, rc = d / f"{c}.log", d / f"{c}.rc"
+        log, rc = d / c / "spec" / "exit" / c / "command.log", d / f"{c}.rc"
         if not log.exists() or not rc.exists():
             rows.append([c] + ["not run"] * len(COLUMNS) + ["-"])
-            bad.append(f"{c}: no run (no {log.name} or {rc.name})")
+            bad.append(f"{c}: no run (no {log} or {rc})")
             continue
         code = rc.read_text().strip()
         f = figures(log.read_text())
