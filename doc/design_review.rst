@@ -340,8 +340,20 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
    * - D9
      - Relock is never checked on transistors.
      - high
-     - Not built: the exit as its own whole deck (P4).
-     - ``signoff/pending`` row ``bench_exit``.
+     - The exit deck (``benches/loop.py`` exit mode, bench ``exit``): the whole deck
+       started phase-aligned at its own lock point, 4 locked cycles, standby entry in
+       ``rtl/seq.sv``'s pin order, a hold of 16 ns with the ring stopped while the leakage
+       deck's 10 us droop goes in as charge on vt and C1's node, the exit in seq's order,
+       80 comparisons; beside it the model's relock from the deck's first edge after the
+       exit. Limits, stated in ``doc/notes/loop-exit-deck.md``: the bias's gate filters do
+       not settle in the short hold (P3's offset after a whole 10 us standby is carried in
+       part), out_en stays low after the exit, and the edge figure's largest value lies at
+       the first judged comparison.
+     - Rows ``exit_edge_err`` (<= 3 ps) and ``exit_relock_err`` (<= 20 %) at
+       ss_0p665v_125c: 2.408 ps and 3.45 % (deck 56 ns, model 58 ns, first edge 208.2 ps)
+       by ``signoff sim signoff/elaqon.toml exit --corner ss_0p665v_125c`` on 2c59d7c; CI
+       reprints them. The other four corners by ``make exit-corners``, not run yet
+       (``signoff/pending`` row ``exit_corners``).
    * - D10
      - False-lock evidence was cut by the ACQUIRE watchdog; slips below ~7e-5 and a pump
        stalling while locked were not run.
@@ -399,9 +411,12 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
      - An exit run inside the loop deck ends before relock at two corners and adds to the
        longest bench.
      - medium
-     - Not built: the exit as its own deck started phase-aligned at the locked preset,
-       80 comparisons, judged by the edge difference (3 ps) and the relock times (20 %).
-     - ``signoff/pending`` row ``bench_exit``.
+     - The exit as its own deck started phase-aligned at the locked preset, 80
+       comparisons, judged by the largest deck-model edge difference from comparison 10 on
+       (3 ps) and by the relock times (20 %); in CI at the corner of the slowest model
+       relock (ss_0p665v_125c), at five by ``make exit-corners`` (D9). Its transient took
+       1,844 s on one core, the whole bench 2,242 CPU seconds.
+     - As D9: rows ``exit_edge_err``, ``exit_relock_err``.
    * - P5
      - The drift rows judged fixed 0.22/0.48 V against trips that are ratios of vdd.
      - high
