@@ -22,7 +22,13 @@ lock_us and lock_flag_us (the worst N; lock_flag_us_nNN beside), relock_ns, cloc
 Iref of mc_seeds bias seeds, each N), the trimmed codes and their loop-gain error, Iref's
 spread, the start-up ratios, and at
 typical jitter_ps and fom_db (the noise helper's estimate, with the block decks' total
-power at 7.0 GHz); then each deck's runs, steps and seconds.  A figure that cannot be
+power at 7.0 GHz); the loop at the vtok window's edges beside the lock point (edge_*:
+figures for design review T1 and T2, no row judges them), at each trip moved inwards by
+three sigma of the comparators' offset (the osc bench's trip seeds, benches/osc.py
+trip_sigma: mc_seeds DC sweeps of the bias's vtok cone, 1-2 CPU-minutes a corner, run
+alone after the block decks) and 5 mV inside each trip: the band curve's local gain
+against the trim's average, bandwidth and peaking at each N, relock at N 14
+(modelbench.edge_figures); then each deck's runs, steps and seconds.  A figure that cannot be
 measured is not printed (its row then fails) and a line says why; a simulation that fails
 exits non-zero.
 """
@@ -171,6 +177,17 @@ def model_mode(a):
         spice.background()
     g = mb.rtl_constants()
     res = bd_measure(hdr, net, wd, cp)
+    # the comparators' offset for the figures at the window's edges (design review T1,
+    # T2): the osc bench's trip seeds, after the decks and before the cosimulation, alone
+    # (their CPU time is read from this process's children)
+    tsig, enotes = None, []
+    try:
+        tsig = mb.trip_offsets(hdr, net, wd / "trips", cp, res["levels"])
+        say(f"trip seeds: {tsig['n']}, {tsig['wall_s']:.0f} s wall, "
+            f"{tsig['cpu_s']:.0f} s of CPU")
+    except mb.TripError as e:
+        enotes.append("edge_*_lo3s, edge_*_hi3s: the trip seeds failed, so the points "
+                      f"at three sigma are not run (those at 5 mV are): {e}")
     src = (f"benches/pll.py model at {corner} ({mb.provenance()}, "
            f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC)")
     p = mb.build_params(cp, res, src)
@@ -185,6 +202,13 @@ def model_mode(a):
     figs, notes = mb.figures(p, cres, g["g0"], g["w"])
     mcfig, mcnotes = mb.mc_figures(p, cres, res["bias_mc"])
     notes += mcnotes
+    c0 = time.process_time()
+    L = res["levels"]
+    points = mb.edge_points(L["vtok_lo"], L["vtok_hi"],
+                            None if tsig is None else (tsig["lo_sigma"], tsig["hi_sigma"]))
+    efig, en = mb.edge_figures(p, cres, points)
+    enotes += en
+    edge_cpu = time.process_time() - c0
 
     jfig, jlog = {}, []
     if typical:
@@ -277,6 +301,31 @@ def model_mode(a):
           "*_step_ns); startup from en low at power-up, reenable after a 1 us disable from "
           "the settled bias, to the short's opening (after it the gates follow the "
           "start-up deck's, whose step is printed)")
+    # ---- the loop at the vtok window's edges beside the lock point (design review T1,
+    # T2): figures, not rows
+    if tsig is not None:
+        print(f"edge_trip_lo_sigma_mv = {tsig['lo_sigma'] * 1e3:.4g}")
+        print(f"edge_trip_hi_sigma_mv = {tsig['hi_sigma'] * 1e3:.4g}")
+        print(f"edge_trip_seeds = {tsig['n']}")
+        print(f"edge_trip_cone_dev_mv = {tsig['cone_dev'] * 1e3:.4g}")
+        print(f"edge_trip_seconds = {tsig['wall_s']:.1f}")
+        print(f"edge_trip_cpu_seconds = {tsig['cpu_s']:.1f}")
+    for k, v in efig.items():
+        print(f"{k} = {v:.6g}")
+    print(f"edge_figures_cpu_seconds = {edge_cpu:.1f}")
+    print("edge points: " + "; ".join(f"{t}: {mb.EDGE_MEANING[t]}" for t in mb.EDGE_TAGS)
+          + f" (vtok_lo {L['vtok_lo']:.4f} V, vtok_hi {L['vtok_hi']:.4f} V, the levels "
+          "deck's; sigma from the bias's vtok cone over mc_seeds seeds, edge_trip_*)")
+    print("edge figures at each point and N, with the cold start's band and trimmed code: "
+          "edge_kv_ghz_per_v_* the band curve's secant over vt -+ 2 mV, edge_kv_ratio_* "
+          "that over the trim's average between vlo and vhi (edge_kv_trim_ghz_per_v_nNN; "
+          "edge_kv_ratio_TAG without N: N 14's), edge_bw_mhz_*, edge_peaking_db_* "
+          "model.linear's with that gain; edge_relock_ns_* at N 14, model.zloop.run_loop "
+          "from the exit's first-edge error (param_e_restart) with the worst pump seed, the "
+          "ring at N fref there, from the exit to within 10 ps held over 1 us (no standby "
+          "droop: relock_ns is the relock scenario's)")
+    for n_ in enotes:
+        print(f"not measured: {n_}")
     for n_ in notes:
         print(f"not measured: {n_}")
     print_decks(res)

@@ -12,6 +12,13 @@ the sampled model run with the logic (rtl/) through cocotb, which gives the mode
     mc_figures(p, cosim_res, bias_mc)     bw_mc_min_mhz, bw_mc_max_mhz, peaking_mc_max_db:
                                           bandwidth at the lowest and highest Iref seeds
     power_blocks(res)                     the block decks' supply power at 7.0 GHz
+    trip_offsets(hdr, netlist, wd, cp, L) the comparators' offset: the vtok trips' sigma
+                                          over mc_seeds seeds (benches/osc.py trip_sigma)
+    edge_figures(p, cosim_res, points)    at the vtok window's edges (edge_points) beside
+                                          the lock point (design review T1, T2; figures,
+                                          not rows): the local fine gain and its ratio to
+                                          the trim's average, bandwidth and peaking at
+                                          each N, relock at N 14 (relock_at)
 
 benches/pll.py is the command that signoff runs (bench `model`) and the generator of the
 logic bench's parameter files (`python3 benches/pll.py params`).
@@ -36,6 +43,7 @@ for _p in (str(LIB), str(ROOT)):
         sys.path.insert(0, _p)
 
 import blockdecks as bd  # noqa: E402
+import spice  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 
 NS = (10, 12, 14)
@@ -46,6 +54,11 @@ TYPICAL = "tt_0p70v_25c"        # the jitter and fom rows' corner
 
 class BenchError(RuntimeError):
     """A result that the bench cannot read or that does not mean what it must."""
+
+
+class TripError(RuntimeError):
+    """The trip seeds (trip_offsets) failed: the edge figures that need their sigma are
+    not measured, and the bench goes on."""
 
 
 # ---- the corner ------------------------------------------------------------------------
@@ -410,4 +423,153 @@ def mc_figures(p: CornerParams, res, bias_mc):
         out["bw_mc_min_mhz"] = min(bws)
         out["bw_mc_max_mhz"] = max(bws)
         out["peaking_mc_max_db"] = max(pks)
+    return out, notes
+
+
+# ---- the loop at the vtok window's edges (design review T1, T2: figures, not rows) --------
+
+EDGE_INSIDE = 5e-3        # the points 5 mV inside each trip
+EDGE_SIGMAS = 3.0         # and three sigma of the comparators' offset inside each trip
+EDGE_SECANT = 2e-3        # the local fine gain: the band curve's secant over vt -+ 2 mV
+EDGE_N = 14               # the relock at the edges: N 14, as the relock scenario
+EDGE_CYCLES = 500         # comparisons after the exit: 1 us, as the relock scenario runs
+EDGE_TAGS = ("lock", "lo3s", "lo5mv", "hi3s", "hi5mv")
+EDGE_MEANING = {
+    "lock": "the cold start's locked vt at that N (vt_locked_nNN)",
+    "lo3s": "the low vtok trip plus three sigma of the comparators' offset",
+    "lo5mv": "5 mV above the low vtok trip",
+    "hi3s": "the high vtok trip less three sigma of the comparators' offset",
+    "hi5mv": "5 mV under the high vtok trip",
+}
+
+
+def trip_offsets(hdr, netlist, workdir, cp, levels):
+    """The comparators' offset at this corner: the osc bench's trip seeds (benches/osc.py
+    trip_sigma, as its drift case runs them): the bias's vtok cone at mc = 1 over mc_seeds
+    seeds, each a DC sweep of vt over the supply, ELAQON_JOBS at once; the cone's nominal
+    trips checked against the levels deck's (vtok_lo, vtok_hi) within osc's TRIP_CONE_TOL.
+    Returns {lo_sigma, hi_sigma (V), n, cone_dev (V), wall_s, cpu_s}: cpu_s is the ngspice
+    runs' CPU time (this process's children, so nothing else may run beside it).  A failed
+    seed, or cone trips off the levels deck's, raises TripError."""
+    import resource
+    bench = str(LIB.parent)
+    if bench not in sys.path:
+        sys.path.insert(0, bench)
+    import osc
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        s = osc.trip_sigma(hdr, netlist, wd, float(cp["vdd"]), int(cp["mc_seeds"]),
+                           nominal=(levels["vtok_lo"], levels["vtok_hi"]))
+    except (spice.SimError, osc.BenchError) as e:
+        raise TripError(str(e)) from e
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"lo_sigma": s["lo_sigma"], "hi_sigma": s["hi_sigma"], "n": s["n"],
+            "cone_dev": float(s["cone_dev"]), "wall_s": time.time() - t0,
+            "cpu_s": (c1.ru_utime - c0.ru_utime) + (c1.ru_stime - c0.ru_stime)}
+
+
+def edge_points(vtok_lo, vtok_hi, sigma=None, inside=EDGE_INSIDE, k=EDGE_SIGMAS):
+    """The vt points at the window's edges: {tag: vt}, lo5mv and hi5mv `inside` within each
+    trip, and with sigma = (sigma_lo, sigma_hi) lo3s and hi3s k sigma within them."""
+    if not vtok_lo < vtok_hi:
+        raise BenchError(f"edge points: trips {vtok_lo:g} and {vtok_hi:g} V out of order")
+    pts = {"lo5mv": vtok_lo + inside, "hi5mv": vtok_hi - inside}
+    if sigma is not None:
+        lo, hi = sigma
+        if not (math.isfinite(lo) and math.isfinite(hi) and lo >= 0 and hi >= 0):
+            raise BenchError(f"edge points: sigma {lo!r}, {hi!r}")
+        pts["lo3s"] = vtok_lo + k * lo
+        pts["hi3s"] = vtok_hi - k * hi
+    return pts
+
+
+def secant_kv(curves, band, vt, dv=EDGE_SECANT):
+    """The band curve's secant over vt -+ dv (Hz/V): the local fine gain there."""
+    return float((curves(band, vt + dv) - curves(band, vt - dv)) / (2 * dv))
+
+
+def trim_kv(curves, band, vlo, vhi):
+    """The fine gain that the trim divides out: the band curve's secant from vlo to vhi."""
+    return float((curves(band, vhi) - curves(band, vlo)) / (vhi - vlo))
+
+
+def relock_at(p: CornerParams, band, code, vt, n=EDGE_N, cycles=EDGE_CYCLES):
+    """The relock time (s) at vt, as design review T2 computed it: model.zloop.run_loop
+    with the ring at vt running at N fref (run_loop's f0: the band's curve scaled through
+    that point, as the drift that carried the locked loop there leaves it), the trimmed
+    code with the worst pump seed's currents, the release kick, and the first fb edge the
+    exit's first-edge error e_restart after its reference edge; `cycles` comparisons.
+    Measured as relock_figures reads the relock scenario: from the exit (the reference
+    edge one period before the first comparison) to phase within 10 ps, held to the end
+    (model.measure.settle_time).  The standby's droop is not in it.  Raises ValueError
+    where the loop is not within 10 ps at the end."""
+    from model import measure
+    from model.zloop import run_loop
+    r = run_loop(p, code, band, n, vt, p.e_restart, cycles, mismatch="worst", kick=True,
+                 f0=n * p.fref)
+    return measure.settle_time(r["t"], r["phase_err"], PHASE_BOUND,
+                               t_from=r["t"][0] - 1.0 / p.fref)
+
+
+def edge_figures(p: CornerParams, res, points):
+    """At each point of EDGE_TAGS (points from edge_points; "lock" is each N's locked vt)
+    and each N whose cold start locked, with the cold start's band and trimmed code (as
+    figures() takes them): the band curve's local gain (secant_kv) and its ratio to the
+    trim's average between vlo and vhi (trim_kv), model.linear's bandwidth and peaking
+    with that gain; at N 14 the relock time (relock_at).  Returns (figures, notes): a
+    figure that cannot be had (a point outside the band curves' grid, an unstable loop, a
+    relock that does not settle) is left out, and a note `KEY: reason` says why."""
+    from dataclasses import replace as dc_replace
+    from model.linear import closed_loop_bw_peaking, loop_point
+    from model.zloop import BandCurves
+    out, notes = {}, []
+    curves = BandCurves(p)
+    g0, g1 = p.vt_grid[0], p.vt_grid[-1]
+    for tag, vt in points.items():
+        if tag not in EDGE_TAGS or tag == "lock":
+            raise BenchError(f"edge figures: unknown point {tag!r}")
+        out[f"edge_vt_v_{tag}"] = float(vt)
+    for n in NS:
+        r = res.get(f"cold_start_n{n}")
+        if r is None:
+            raise BenchError(f"no result for cold_start_n{n}")
+        keys = (f"edge_*_n{n}_*" + (", edge_relock_ns_*" if n == EDGE_N else ""))
+        if not r["ok"]:
+            notes.append(f"{keys}: the cold start at N {n} did not lock")
+            continue
+        band, code = int(r["band"]), int(r["gain"])
+        kav = trim_kv(curves, band, p.vlo, p.vhi)
+        out[f"edge_kv_trim_ghz_per_v_n{n}"] = kav / 1e9
+        for tag in EDGE_TAGS:
+            vt = float(r["vt_locked"]) if tag == "lock" else points.get(tag)
+            if vt is None:
+                continue
+            sfx = f"n{n}_{tag}"
+            if not g0 + EDGE_SECANT <= vt <= g1 - EDGE_SECANT:
+                notes.append(f"edge_*_{sfx}: vt {vt:.4f} V outside the band curves' grid "
+                             f"{g0:g}-{g1:g} V")
+                continue
+            kv = secant_kv(curves, band, vt)
+            out[f"edge_kv_ghz_per_v_{sfx}"] = kv / 1e9
+            out[f"edge_kv_ratio_{sfx}"] = kv / kav
+            if n == EDGE_N:
+                out[f"edge_kv_ratio_{tag}"] = kv / kav
+            if not kv > 0:
+                notes.append(f"edge_bw_mhz_{sfx}: the band curve's secant is {kv:g} Hz/V")
+                continue
+            lp = dc_replace(loop_point(p, band, vt, code, n), kv=kv)
+            try:
+                bw, pk = closed_loop_bw_peaking(lp)
+                out[f"edge_bw_mhz_{sfx}"] = bw / 1e6
+                out[f"edge_peaking_db_{sfx}"] = pk
+            except ValueError as e:
+                notes.append(f"edge_bw_mhz_{sfx}, edge_peaking_db_{sfx}: {e}")
+            if n == EDGE_N:
+                try:
+                    out[f"edge_relock_ns_{tag}"] = relock_at(p, band, code, vt) * 1e9
+                except (ValueError, RuntimeError) as e:
+                    notes.append(f"edge_relock_ns_{tag}: {e}")
     return out, notes
