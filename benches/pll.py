@@ -25,12 +25,13 @@ typical jitter_ps and fom_db (the noise helper's estimate, with the block decks'
 power at 7.0 GHz); the loop at the vtok window's edges beside the lock point (edge_*:
 figures for design review T1 and T2, no row judges them), at each trip moved inwards by
 three sigma of the comparators' offset (the osc bench's trip seeds, benches/osc.py
-trip_sigma: mc_seeds DC sweeps of the bias's vtok cone, 1-2 CPU-minutes a corner, run
+trip_sigma: mc_seeds DC sweeps of the bias's vtok cone, about 2 CPU-minutes a corner, run
 alone after the block decks) and 5 mV inside each trip: the band curve's local gain
 against the trim's average, bandwidth and peaking at each N, relock at N 14
 (modelbench.edge_figures); then each deck's runs, steps and seconds.  A figure that cannot be
 measured is not printed (its row then fails) and a line says why; a simulation that fails
-exits non-zero.
+exits non-zero, but for the trip seeds: where they fail, the edge figures at three sigma
+are not run, a line says why, and the bench goes on.
 """
 import argparse
 import os

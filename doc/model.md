@@ -127,6 +127,17 @@ for the lowest and the highest Iref seed, and prints the least and greatest band
 (`bw_mc_min_mhz`, `bw_mc_max_mhz`) and the largest peaking over N and the two seeds. The
 pump's own mirror spread (the pump deck's seeds, a separate draw) is not folded in.
 
+The loop at the vtok window's edges (design review T1, T2; figures, no row): a drift at a
+held band carries the locked loop towards a trip, where the band curve's local gain is not
+the trim's average. `edge_figures` takes each N's band and trimmed code from the cold
+start, and at the lock point, at each trip moved inwards by three sigma of the
+comparators' offset (`trip_offsets`: the osc bench's trip seeds) and 5 mV inside each
+trip, prints the band curve's secant over vt -+ 2 mV and its ratio to the trim's average
+between vlo and vhi, the bandwidth and peaking with that gain, and at N 14 the relock
+time from the exit's first-edge error with the worst pump seed (`relock_at`:
+`run_loop` with the ring at N fref there). doc/notes/loop-gain-at-window-edges.md holds
+the figures.
+
 The plant agrees with this linear loop: a 3 ps start decays as the step response of
 1/(1 + L) with t_delay = t_div and the same tau_ring to within 0.005-0.006 % of the start
 when run (tau_ring 0, 250 ps and 1 ns), and 0.1 % is held by tests/test_model_zloop.py
