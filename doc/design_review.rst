@@ -550,18 +550,29 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        loop to 8-13 MHz near the high trip (1.75 dB of peaking at ff_0p735v_m40c), and no
        row judges the loop away from the cold start's lock point.
      - high
-     - Not built. The figures (the model bench's bandwidth, peaking and relock at each
-       corner's trips less three sigma) come with the exits' work; the fix (a slow path
-       re-centring vt on vmid through the coarse current, or the fine gain within +-20 % of
-       the trim's average) with the drift rows' fourth attempt.
-     - ``signoff/pending`` row ``loop_gain_at_window_edges`` (the review's model runs on
-       the parameter files of ``tests/cases``; no run of this repository yet).
+     - Figures built (e5841ba): the model bench prints, at each corner's trips less three
+       sigma of the comparators (the trips' seeds on the vtok cone, as the osc bench) and
+       5 mV inside each trip, beside the lock point, the local fine gain against the trim's
+       average, bandwidth and peaking at each N and relock at N 14 (``edge_*`` lines). The
+       fix (a slow path re-centring vt on vmid through the coarse current, or the fine gain
+       within +-20 % of the trim's average) is not built: it comes with the drift rows'
+       fourth attempt.
+     - ``edge_*`` lines of the model bench (``tests/test_modelbench_edges.py``,
+       ``doc/notes/loop-gain-at-window-edges.md``): by ``signoff sim`` of e5841ba, N 14,
+       12.1 MHz at the high trip less three sigma and 8.23 MHz (1.16 dB) 5 mV under it at
+       ss_0p665v_125c, 13.0 and 9.32 MHz (1.39 dB) at tt_0p70v_25c; CI reprints them at
+       every corner. ``signoff/pending`` row ``loop_gain_at_window_edges``.
    * - T2
      - Relock near the high trip passes 200 ns (204 ns at tt 5 mV under it, 246 ns at
        ss_0p665v_125c): the same cause as T1.
      - high
-     - As T1.
-     - ``signoff/pending`` row ``loop_gain_at_window_edges``.
+     - As T1: relock printed at the points of T1 (``edge_relock_ns_*``: ``run_loop`` from
+       the exit's first-edge error with the worst pump seed, timed from the exit, without
+       the standby's droop).
+     - By ``signoff sim`` of e5841ba: 156 and 244 ns at the high trip less three sigma and
+       5 mV under it at ss_0p665v_125c (52 ns at the lock point), 148 and 206 ns at
+       tt_0p70v_25c (58 ns); CI reprints them. ``signoff/pending`` row
+       ``loop_gain_at_window_edges``.
    * - T3
      - The repository kept a patch's leftovers (``cells/bias.sp.orig``), a candidate as a
        686-line diff among the notes, notes of 2,100-3,000 words, and ``cells/lf.sp``'s R1
