@@ -780,9 +780,14 @@ def drift(hdr, net, wd, b7, load, sig, own=None):
             # 10 Gohm shunts next: at ss_0p665v_125c's -40 C / 0.665 V the fine pair's
             # cells met "timestep too small" at xb.enb with 1 Gohm shunts, with and without
             # noopiter, and plain (~90 s each); 10 Gohm solved there in 5 s
-            # (doc/notes/osc-ring-stopped-op-and-drift-start.md)
+            # (doc/notes/osc-ring-stopped-op-and-drift-start.md).  With cal's short across
+            # the vmid gate's Rmg (cells of 891b264) 10 Gohm alone met the same there, and
+            # every later try too, so that the condition fell to the sweeps from the
+            # all-zero start, try after try (past 25 minutes on one core): 100 Gohm solved
+            # it in 4 s, 10 Gohm with gmin stepping first in 12 s
             op = bias_op(h, net, d, c[1], first=("rshunt=1e9 noopiter", "from 0"),
-                         name="bias_start", then=("rshunt=1e10",))
+                         name="bias_start",
+                         then=("rshunt=1e10", "rshunt=1e11", "rshunt=1e10 noopiter"))
         except spice.SimError:
             # no start found (every try of bias_start failed: the fine pair's candidate
             # cells at ss_0p665v_125c's -40 C / 0.665 V): the sweep from the all-zero

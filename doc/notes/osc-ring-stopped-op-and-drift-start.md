@@ -87,3 +87,28 @@ first try (1 Gohm, noopiter), before TRIES' options; the sweep still runs withou
 The osc bench at ss_0p665v_125c alone on 4c08de2 (`signoff sim signoff/elaqon.toml osc
 --corner ss_0p665v_125c`) took 8 minutes, each drift condition solved ('plain, from 0',
 or the corner's own), drift margins +27.19 / -1.60 mV.
+
+## With cal's short across the vmid gate's Rmg: the same start again
+
+**Failure.** With cal's short across Rmg (cells/bias.sp Nsh5, Nsh6; cells of 891b264) the
+osc bench at ss_0p665v_125c ran past its 60 minutes in the clean-clone run of 5f22885, and
+the CI run of daa2c32 ended SIGNOFF FAIL after 115 minutes. `signoff sim signoff/elaqon.toml
+osc --corner ss_0p665v_125c` on 1e38651, beside two other benches, showed why: at
+-40 C / 0.665 V every try of `bias_start` failed ("timestep too small; trouble with node
+xb.enb"), 10 Gohm too, and the condition fell to the sweeps from the all-zero start, the
+first failing, the next still running 25 minutes later, when the run was stopped. At
+tt_0p70v_25c the same condition's `bias_start` failed as well, and the sweep from zero
+then solved at its first try (the bench took 16 minutes, beside two other benches).
+
+**Runs** (scratch copies of that `bias_start` deck, one thread): 1 Gohm with gmin
+stepping off (`gminsteps=0`) failed; 10 Gohm with noopiter solved in 12 s; 100 Gohm in 4 s.
+
+**Fix** (benches/osc.py): `bias_start` tries 100 Gohm, then 10 Gohm with noopiter, right
+after 10 Gohm; as before, it is Newton's start, and the sweep runs without shunts.
+
+**After the fix.** `signoff sim signoff/elaqon.toml osc` on the working tree of cf838cf
+with the fix, two corners side by side, the machine otherwise nearly idle:
+ss_0p665v_125c 416 s of wall time and 651 CPU seconds, every drift condition's start
+solved ('plain, from 0', or the corner's own), drift margins +26.36 / -4.83 mV, range
+1.975-8.061 GHz, overlap 176.6 %; tt_0p70v_25c 400 s and 704 CPU seconds (1,118 before),
+the same figures as before the fix (+53.91 / -19.19 mV, 2.767-11.251 GHz, 356.4 %).
