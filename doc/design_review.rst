@@ -351,9 +351,9 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        the first judged comparison.
      - Rows ``exit_edge_err`` (<= 3 ps) and ``exit_relock_err`` (<= 20 %) at
        ss_0p665v_125c: 2.408 ps and 3.45 % (deck 56 ns, model 58 ns, first edge 208.2 ps)
-       by ``signoff sim signoff/elaqon.toml exit --corner ss_0p665v_125c`` on 2c59d7c; CI
-       reprints them. The other four corners by ``make exit-corners``, not run yet
-       (``signoff/pending`` row ``exit_corners``).
+       by ``signoff sim signoff/elaqon.toml exit --corner ss_0p665v_125c`` on 2c59d7c, and
+       the same in the clean-clone run of b7fc752. The five corners by ``make
+       exit-corners`` (``doc/exit_corners.md``).
    * - D10
      - False-lock evidence was cut by the ACQUIRE watchdog; slips below ~7e-5 and a pump
        stalling while locked were not run.
@@ -543,7 +543,7 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        bias's vtok cone, in parallel, each by plain Newton from the nominal operating point;
        the noise decks in parallel; the pump seeds' RC-driven pins first
        (``doc/notes/ci-time-over-an-hour.md``). The whole bias's DC keeps its retry ladder, which no corner or drift condition needed in the run of 8861c03.
-     - CI's own times: the clean-clone run of 5f22885 (the duty and gate benches added, ``signoff run -j 27``) took 4,311 s and 501 CPU-minutes, and its duty and gate benches (nice 19) and two osc benches timed out; the time-outs are now 90-115 minutes and ``signoff/pending`` row ``ci_time`` holds the miss of 60 minutes and its work. The clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
+     - CI's own times: the clean-clone run of b7fc752 (the exit bench added, ``signoff run -j 28``; the start-up decks' step bound and the osc bench's drift start at ss_0p665v_125c cut, ``doc/notes/modelbench-startup-step-bound.md``, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``) took 4,138 s (spec 3,827 s, faults 291 s, pytest 218 passed) and 496 CPU-minutes, SIGNOFF OPEN; the CI run of daa2c32 ended SIGNOFF FAIL after 6,878 s with 674 CPU-minutes (most likely the osc bench at ss_0p665v_125c past its time-out: its drift start then fell to the sweeps from zero). The clean-clone run of 5f22885 (the duty and gate benches added, ``signoff run -j 27``) took 4,311 s and 501 CPU-minutes, and its duty and gate benches (nice 19) and two osc benches timed out; the time-outs are now 90-115 minutes and ``signoff/pending`` row ``ci_time`` holds the miss of 60 minutes and its work. The clean-clone run of bb86676 (the fine pair, the 6-bit code, the loop deck in 1 ps steps, 64 pump codes in the pump deck): 3,334 s in all (spec 3,171 s, faults 148 s, pytest 188 passed), SIGNOFF OPEN, the model bench at ss_0p665v_m40c its longest (3,170 s); that of c802617 3,602 s and that of a0864ba 3,734 s, each with other runs beside it (the latter's osc bench at ss_0p665v_125c past its 60 minutes, ``doc/notes/osc-ring-stopped-op-and-drift-start.md``); that of 8edcf35: 2,346 s in all (spec 2,212 s, faults 122 s, pytest 182 passed), SIGNOFF OPEN; that of 8861c03: 2,559 s in all (spec 2,432 s, faults 124 s), with a loop bench and pump decks of another branch sharing the machine for most of it; the osc bench at each corner now solves every drift condition's bias DC at its first try (``doc/notes/osc-ring-stopped-op-and-drift-start.md``); the run of daa747e took 2,469 s, that of 0ab7c17 8,303 s.
    * - T1
      - The trim divides out the fine gain averaged over the window, but the local gain at
        the top of the window is about half of it: a drift at a held band carries the locked

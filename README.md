@@ -38,13 +38,16 @@ lane's clock after a standby exit (out_en after 32 cycles of near and vtok, D6);
 calibration counting both fb edges (P2); the band override through the search's init and
 the ring run on every path into BAND (D8); vtok through two flops and standby's pins from
 the falling refck edge; the slip cases from the near window's edge with a floor sweep
-and a stall while locked (D10), which now catch the planted lock fault (`doc/logic.md`).
+and a stall while locked (D10), which now catch the planted lock fault (`doc/logic.md`);
+the standby exit on transistors (D9, P4: the exit deck, `benches/loop.py`'s exit mode,
+`doc/notes/loop-exit-deck.md`), and the loop's bandwidth, peaking and relock printed at the
+vtok window's edges (T1, T2: `doc/notes/loop-gain-at-window-edges.md`).
 Unmet, with reasons in `signoff/pending`: the drift rows (third attempt), duty_high at
-ff_0p735v_m40c (first attempt: 55.43 % at one seed), and the lock flag's time from enable
+ff_0p735v_m40c (first attempt: 55.43 % at one seed, the ring node's own duty under
+mismatch: `doc/notes/duty-high-ring-node.md`), and the lock flag's time from enable
 (`cold_start_flag`: the both-edge count does not cut the calibration enough with the
 divider's two-ring-cycle fb pulse; the cuts that would are cell changes,
-`doc/notes/logic-both-edges-divider-duty.md`). Not built yet: the exit deck (D9, P4) and
-the logic's flow.
+`doc/notes/logic-both-edges-divider-duty.md`). Not built yet: the logic's flow.
 
 ## Results
 
@@ -54,19 +57,13 @@ of the same cells at that corner). Only `SIGNOFF PASS` from `signoff` is signed 
 release is not: the rows marked unmet or not built stand in `signoff/pending`, with their
 reasons, and CI prints that list.
 
-Runs. Unmarked figures are those of the clean-clone run of 5f22885 (`git clone` of the
-project, `HOME=$(mktemp -d) bash .ci/run`, started 2026-12-24 03:40 UTC). That run did
-not end green and did not finish: its duty and gate benches (then at nice 19, with 30 and
-15 minutes of time-out) and its osc benches at tt_0p70v_25c and ss_0p665v_125c (60
-minutes) timed out beside every other bench, so the time-outs are now 60-115 minutes
-(`signoff/elaqon.toml`); its spec stage took 4,038 s, the whole 4,311 s, with 501
-CPU-minutes (CI's length is a pending row, `ci_time`), and its fault stage was stopped by
-hand. Marked (s): the duty and
-gate benches by `signoff sim signoff/elaqon.toml duty|gate --corner C` at each corner on
-the cells of 891b264 (this release's cells). Marked (b): the clean-clone run of bb86676
-(SIGNOFF OPEN, 3,334 s), on the cells before the vmid short and the gate's third flop,
-where the osc bench of 5f22885 did not end. No run of this release has ended with a
-verdict; the next CI run reprints every figure.
+Runs. Every figure is that of the clean-clone run of b7fc752 (`git clone` of the project,
+`HOME=$(mktemp -d) bash .ci/run`, started 2026-12-24 08:04 UTC): SIGNOFF OPEN, 4,138 s in
+all (spec 3,827 s with 28 of 35 items met and every miss listed, faults 291 s with 4 of 5
+caught, pytest 218 passed), 496 CPU-minutes (user; 3.7 system) by `.ci/run`'s `times`.
+For about its last 15 minutes, five runs of the exit bench at nice 19 (`make
+exit-corners`' runs) shared the machine with it. Marked (x): those runs, one a corner
+(`doc/exit_corners.md`).
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
@@ -80,30 +77,34 @@ verdict; the next CI run reprints every figure.
 | peaking: peaking_db at N 10 / 12 / 14 (<= 1.5 dB) | model | 0.74 / 0.81 / 0.74 | 0.65 / 0.63 / 0.63 | 0.78 / 0.71 / 0.71 | 0.76 / 0.77 / 0.74 | 1.03 / 1.02 / 1.02 |
 | bandwidth_mc_low, bandwidth_mc_high: bw_mc_min / max_mhz over 30 bias seeds (15-30 MHz) | model | 19.1 / 26.6 | 21.1 / 26.9 | 20.7 / 29.1 | 23.0 / 28.2 | 21.3 / 25.9 |
 | (diagnostic) Iref sigma over 30 seeds, iref_sigma_pct | schematic | 3.92 | 3.43 | 4.12 | 2.84 | 3.85 |
+| (diagnostic) the loop at the vtok window's edges, N 14: bw_mhz at the low trip + 3 sigma / the high trip - 3 sigma / 5 mV under the high trip | model | 23.0 / 13.0 / 9.3 | 28.8 / 12.1 / 8.2 | - / - / 7.7 | 29.1 / 15.6 / 12.1 | 18.1 / 14.2 / 10.8 |
+| (diagnostic) the same: peaking_db 5 mV under the high trip; relock_ns at the lock point / high trip - 3 sigma / 5 mV under it | model + deck figures | 1.39; 58 / 148 / 206 | 1.16; 52 / 156 / 244 | 1.64; 48 / - / 242 | 1.20; 64 / 138 / 174 | 1.76; 72 / 128 / 164 |
 | cold_start: lock_us (<= 3.0 us) | model + RTL | 2.460 | 2.730 | 2.594 | 2.508 | 2.386 |
 | cold_start_flag: lock_flag_us, the worst N (N 10 / 12 / 14) (<= 3.0 us) | model + RTL | 3.166 **unmet** (3.156 / 3.128 / 3.166) | 3.374 **unmet** (3.374 / 3.154 / 3.144) | 3.290 **unmet** (3.172 / 3.266 / 3.290) | 3.220 **unmet** (3.152 / 3.124 / 3.220) | 3.132 **unmet** (3.122 / 3.132 / 3.132) |
 | relock: relock_ns (<= 200 ns) | model + RTL | 44 | 50 | 46 | 26 | 28 |
 | relock_clock: clock_ns, the exit to out_en high (<= 200 ns) | model + RTL | 90 | 92 | 88 | 90 | 92 |
 | (diagnostic) relock_flag_ns, the exit to the lock flag | model + RTL | 792 | 794 | 790 | 792 | 794 |
-| (diagnostic) startup_err_pct, the ring at the end of START against settled, % | schematic | +0.0026 | +0.0217 | +0.0061 | +0.0051 | +0.0032 |
+| exit_edge_err: exit_edge_err_ps, the exit deck against the model from comparison 10 (<= 3 ps; judged at ss_0p665v_125c) | schematic vs model | - | 2.408 | - | - | - |
+| exit_relock_err: exit_relock_err_pct (<= 20 %); (diagnostic) relock deck / model, ns | schematic vs model | - | 3.45; 56 / 58 | - | - | - |
+| (diagnostic) startup_err_pct, the ring at the end of START against settled, % | schematic | +0.0026 | +0.0217 | +0.0060 | +0.0050 | +0.0027 |
 | jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 1.394 | - | - | - | - |
 | jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.417 / 1.373 | - / - | - / - | - / - | - / - |
 | fom (stretch): fom_db (<= -218 dB, tt) | model, estimate | -235.2 | - | - | - | - |
-| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.767 (b) | 1.975 (b) | 2.417 | 3.491 | 3.909 |
-| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.252 (b) | 8.061 (b) | 10.318 | 12.109 | 14.968 |
-| band_overlap, overlap_pct (>= 25) | schematic | 356.4 (b) | 176.6 (b) | 233.5 | 413.9 | 553.8 |
-| band_drift_low, drift_margin_low_mv (>= 0) | schematic | +55.3 (b) | +27.2 (b) | -92.6 **unmet** | -50.2 **unmet** | +41.4 |
-| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -16.8 **unmet** (b) | -1.6 **unmet** (b) | -474.7 **unmet** | -51.1 **unmet** | -33.1 **unmet** |
-| (diagnostic) vtok trips' sigma low / high over 30 seeds, mV | schematic | 5.54 / 6.31 (b) | 5.79 / 6.24 (b) | 6.24 / 7.36 | 5.88 / 7.15 | 6.31 / 7.05 |
-| duty_low: min_pct over 30 seeds and the 5 / 6 / 7 GHz bands (>= 45 %) | schematic | 46.57 (s) | 46.12 (s) | 46.38 (s) | 47.44 (s) | 46.10 (s) |
-| duty_high: max_pct (<= 55 %) | schematic | 52.85 (s) | 50.68 (s) | 52.03 (s) | 52.81 (s) | 55.43 **unmet** (s) |
-| runt_width: min_width_pct, out_en at 16 phases on entry and exit (>= 40 %) | schematic | 49.4 (s) | 47.5 (s) | 49.0 (s) | 49.8 (s) | 49.4 (s) |
-| runt_swing: min_swing_pct (>= 90 %) | schematic | 102.1 (s) | 101.7 (s) | 102.3 (s) | 102.0 (s) | 102.0 (s) |
+| range_low, cover_lo_ghz (<= 5.0) | schematic | 2.767 | 1.975 | 2.417 | 3.491 | 3.909 |
+| range_high, cover_hi_ghz (>= 7.0) | schematic | 11.251 | 8.061 | 10.318 | 12.109 | 14.968 |
+| band_overlap, overlap_pct (>= 25) | schematic | 356.4 | 176.6 | 233.5 | 413.9 | 553.8 |
+| band_drift_low, drift_margin_low_mv (>= 0) | schematic | +53.9 | +26.4 | -92.6 **unmet** | -50.2 **unmet** | +41.4 |
+| band_drift_high, drift_margin_high_mv (>= 0) | schematic | -19.2 **unmet** | -4.8 **unmet** | -474.7 **unmet** | -51.1 **unmet** | -33.1 **unmet** |
+| (diagnostic) vtok trips' sigma low / high over 30 seeds, mV | schematic | 6.02 / 7.03 | 6.11 / 7.24 | 6.24 / 7.36 | 5.88 / 7.15 | 6.31 / 7.05 |
+| duty_low: min_pct over 30 seeds and the 5 / 6 / 7 GHz bands (>= 45 %) | schematic | 46.69 | 46.12 | 46.48 | 47.44 | 46.10 |
+| duty_high: max_pct (<= 55 %) | schematic | 53.02 | 50.68 | 52.09 | 52.81 | 55.43 **unmet** |
+| runt_width: min_width_pct, out_en at 16 phases on entry and exit (>= 40 %) | schematic | 49.4 | 47.5 | 49.0 | 49.8 | 49.4 |
+| runt_swing: min_swing_pct (>= 90 %) | schematic | 102.1 | 101.7 | 102.3 | 102.0 | 102.0 |
 | logic_failures: failures (0; RTL against the model, no transistor corner) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 | false_lock: false_locks (0) | RTL + model | 0 | (in the tt cell) | - | - | (in the tt cell) |
 | relock_held: relock_ns at the corner of the most droop (<= 200 ns; the relock bench) | model + RTL | - | - | - | 26 | - |
 
-Jitter at tt by source (the run of 5f22885's model bench at tt): ring 0.739, bias 0.796,
+Jitter at tt by source (the model bench at tt of the run above): ring 0.739, bias 0.796,
 R1 0.797, pump 0.260, pfd 0.226, divider 0.075, refbuf 0.055, outbuf 0.029 ps (the
 gate's third flop raises the outbuf's share from 0.011 ps); the committed plot `doc/plots/phase_noise.png` is that of bb86676's
 run (ring 0.739, bias 0.798, R1 0.798, pump 0.260, pfd 0.226, divider 0.075, refbuf
@@ -135,8 +136,10 @@ Notes on the table:
   settled frequency at the end of START (`startup_err_pct`, `reenable_err_pct` in the
   model bench's log; 0.0003-0.040 % before the fine pair); with `cal`'s short across the
   vmid gate's 20 kohm x 5 pF filter as well, +0.0026 to +0.0217 % at the end of START and
-  +0.0949 % at ss_0p665v_125c where the search's first window opens (`signoff/pending`,
-  `start_vmid_filter`). The lock flag (`cold_start_flag`) rises after the phase has held
+  +0.0950 % at ss_0p665v_125c where the search's first window opens (`signoff/pending`,
+  `start_vmid_filter`). Those two decks now bound their step only over the en edge's
+  first 80 ns (`doc/notes/modelbench-startup-step-bound.md`, last section: ~11
+  CPU-minutes a corner less, the ratios within 34 ppm of the former bound's). The lock flag (`cold_start_flag`) rises after the phase has held
   for the 384-cycle qualification, 0.65-0.77 us after it; after a standby exit out_en
   rises after 32 cycles of near and vtok (`relock_clock`), the lock flag after its whole
   qualification (`relock_flag_ns`).
@@ -147,20 +150,37 @@ Notes on the table:
   drift margins against each condition's own vtok trips less three sigma of the trips over
   30 seeds, which now run on the bias's vtok cone (its DC fan-in, checked against the whole
   bias's nominal trips: `doc/notes/ci-time-over-an-hour.md`, failure 6); every drift
-  condition's bias DC solved at its first try (`doc/notes/osc-ring-stopped-op-and-drift-start.md`).
+  condition's bias DC solved from its shunted start, which at ss_0p665v_125c's
+  -40 C / 0.665 V now needs 100 Gohm (`doc/notes/osc-ring-stopped-op-and-drift-start.md`,
+  last section: without it that corner's osc bench ran past its time-out).
 - The logic rows: the logic bench on `tests/cases/` (the block decks' parameter files on
   this release's cells and decks, generated on 891b264: `tests/cases/README.md`): 92
-  cases, 0 failures (start_rising_ring_n3 now passes on these files), 0 false locks, in
-  the run of 5f22885 (591 s beside every other bench) as by hand; the planted lock fault
-  caught by hand on a copy (2,413 false locks; `doc/logic.md`), not yet by a finished
-  run's fault stage.
+  cases, 0 failures (start_rising_ring_n3 now passes on these files), 0 false locks
+  (722 s beside every other bench); the planted lock fault caught in the run's fault
+  stage, as by hand on a copy (2,413 false locks; `doc/logic.md`).
 - Duty and gate (`benches/duty.py`): the duty of the output over 30 seeds of vt_sigma on
   every device of vco, bias, div2's input and outbuf, no trim, at the bands for 5.0, 6.0
   and 7.0 GHz that the bench finds (the bias's DC solved a seed, its gates held on the
   ring for the short transient); out_en falling and rising at 16 phases of a 7 GHz period
   around a ring stop and restart, nominal (`doc/notes/duty-gate-benches.md`). Seeds 8 and
   4 set the duty's ends at every corner; seed 8 at 5.0 GHz at ff_0p735v_m40c misses
-  duty_high (first attempt).
+  duty_high (first attempt), and 4.7 of its 4.84 points come from the ring node itself
+  (`doc/notes/duty-high-ring-node.md`). The planted fault on the gate's retiming is
+  caught in the run's fault stage.
+- Exit: the exit deck (`benches/loop.py --exit`, bench `exit`, `doc/notes/loop-exit-deck.md`):
+  the whole deck locked, standby entry in the logic's pin order, a 16 ns hold with the
+  ring stopped and the 10 us droop put in as charge, the exit, 80 comparisons, beside the
+  model's relock from the deck's first edge after the exit. CI runs it at ss_0p665v_125c
+  (the slowest model relock); `make exit-corners` at all five (`doc/exit_corners.md`).
+- The window's edges (design review T1, T2; figures, no row): the model bench's
+  bandwidth, peaking and relock at each corner's vtok trips less three sigma of the
+  comparators (30 trip seeds on the vtok cone) and 5 mV inside them
+  (`doc/notes/loop-gain-at-window-edges.md`). Relock there starts from the exit's
+  first-edge error with the worst pump seed, without the standby's droop. At
+  ss_0p665v_m40c the trip seeds did not run (the cone's nominal high trip 0.76 mV off
+  the whole bias's, past the bench's guard), so only the points 5 mV inside are printed.
+  Near the high trip the loop falls under 15 MHz at every corner and relock passes 200 ns
+  5 mV under it at three (`signoff/pending`, `loop_gain_at_window_edges`).
 
 Plots: `doc/plots/lock_transient.png` (the transistor loop and the model from the same start
 at tt, redrawn by `benches/loop.py --replot` from the loop bench's folder of the CI run,
@@ -188,13 +208,15 @@ project does not carry, wrap or change it. Its last line is the verdict: only
 pending list (`signoff/pending`), which CI prints. It also needs ngspice 45 and the ASAP7
 kit under `$PDK_ROOT`, Icarus Verilog and Verilator; `.ci/run` installs what is missing and
 the Python packages of `requirements.txt`, runs `make test` and prints `signoff/pending`.
-`make signoff` starts every bench and corner at once (`signoff run -j 27`: five whole-loop
-transients of ~30 minutes on one core each, five model benches, five osc benches, five
-duty and five gate benches, the relock bench and the logic bench); the osc, duty, gate
-and relock benches and the model bench away from typical lower their own priority, so
-the loop transients keep their cores (`doc/notes/ci-time-over-an-hour.md`). The whole
-run takes about 500 CPU-minutes, past an hour on 8 cores (`signoff/pending`, `ci_time`);
-`.ci/run` prints its CPU time. The planted fault on the gate's retiming (out_en straight
+`make signoff` starts every bench and corner at once (`signoff run -j 28`: five whole-loop
+transients of ~40 minutes on one core each, the exit deck's of ~45, five model benches,
+five osc benches, five duty and five gate benches, the relock bench and the logic bench);
+the osc, duty, gate and relock benches and the model bench away from typical lower their
+own priority, so the loop transients keep their cores
+(`doc/notes/ci-time-over-an-hour.md`). The whole run took 4,138 s and 496 CPU-minutes in
+the run above, past an hour on 8 cores (`signoff/pending`, `ci_time`); `.ci/run` prints
+its CPU time. `make exit-corners` runs the exit bench at the five corners (about 40
+minutes a corner on one core) and writes `doc/exit_corners.md`. The planted fault on the gate's retiming (out_en straight
 to the output NAND) aims at `runt_width`. The planted faults on the filter's hold and force
 paths aim at the row `relock_held`, which the relock bench (`benches/pll.py relock`)
 gives at the corner of the most droop: the block decks but the bias's mismatch and
