@@ -353,7 +353,10 @@ that was built and taken out again, the clean-clone CI run of 48f8943.
        ss_0p665v_125c: 2.408 ps and 3.45 % (deck 56 ns, model 58 ns, first edge 208.2 ps)
        by ``signoff sim signoff/elaqon.toml exit --corner ss_0p665v_125c`` on 2c59d7c, and
        the same in the clean-clone run of b7fc752. The five corners by ``make
-       exit-corners`` (``doc/exit_corners.md``).
+       exit-corners`` (``doc/exit_corners.md``, code of b7fc752): 2.97 / 2.41 / 2.17 /
+       2.13 / 2.15 ps and 2.56 / 3.45 / 2.33 / 0.00 / 2.38 % at tt / ss_0p665v_125c /
+       ss_0p665v_m40c / ff_0p735v_125c / ff_0p735v_m40c, all met (tt's edge error 0.03 ps
+       inside its limit).
    * - D10
      - False-lock evidence was cut by the ACQUIRE watchdog; slips below ~7e-5 and a pump
        stalling while locked were not run.

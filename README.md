@@ -62,8 +62,9 @@ Runs. Every figure is that of the clean-clone run of b7fc752 (`git clone` of the
 all (spec 3,827 s with 28 of 35 items met and every miss listed, faults 291 s with 4 of 5
 caught, pytest 218 passed), 496 CPU-minutes (user; 3.7 system) by `.ci/run`'s `times`.
 For about its last 15 minutes, five runs of the exit bench at nice 19 (`make
-exit-corners`' runs) shared the machine with it. Marked (x): those runs, one a corner
-(`doc/exit_corners.md`).
+exit-corners`' runs) shared the machine with it. Marked (x): those runs, one a corner by
+`signoff sim` on the code of b7fc752, ended 09:52-09:59 UTC (`doc/exit_corners.md`; its
+ss_0p665v_125c run reads as CI's).
 
 | row (limit) | from | tt_0p70v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_125c | ff_0p735v_m40c |
 |---|---|---|---|---|---|---|
@@ -84,8 +85,8 @@ exit-corners`' runs) shared the machine with it. Marked (x): those runs, one a c
 | relock: relock_ns (<= 200 ns) | model + RTL | 44 | 50 | 46 | 26 | 28 |
 | relock_clock: clock_ns, the exit to out_en high (<= 200 ns) | model + RTL | 90 | 92 | 88 | 90 | 92 |
 | (diagnostic) relock_flag_ns, the exit to the lock flag | model + RTL | 792 | 794 | 790 | 792 | 794 |
-| exit_edge_err: exit_edge_err_ps, the exit deck against the model from comparison 10 (<= 3 ps; judged at ss_0p665v_125c) | schematic vs model | - | 2.408 | - | - | - |
-| exit_relock_err: exit_relock_err_pct (<= 20 %); (diagnostic) relock deck / model, ns | schematic vs model | - | 3.45; 56 / 58 | - | - | - |
+| exit_edge_err: exit_edge_err_ps, the exit deck against the model from comparison 10 (<= 3 ps; judged at ss_0p665v_125c) | schematic vs model | 2.974 (x) | 2.408 | 2.175 (x) | 2.132 (x) | 2.152 (x) |
+| exit_relock_err: exit_relock_err_pct (<= 20 %); (diagnostic) relock deck / model, ns | schematic vs model | 2.56; 76 / 78 (x) | 3.45; 56 / 58 | 2.33; 84 / 86 (x) | 0.00; 28 / 28 (x) | 2.38; 82 / 84 (x) |
 | (diagnostic) startup_err_pct, the ring at the end of START against settled, % | schematic | +0.0026 | +0.0217 | +0.0060 | +0.0050 | +0.0027 |
 | jitter: jitter_ps (<= 4.0 ps, tt) | model, estimate | 1.394 | - | - | - | - |
 | jitter_code_lo, jitter_code_hi: at the trimmed code -1 / +1 (<= 4.0 ps, tt) | model, estimate | 1.417 / 1.373 | - / - | - / - | - / - | - / - |

@@ -46,3 +46,8 @@ undershoot to -16.7 and -17.0 ps at comparison 18-19 and return through -10 ps o
 comparison apart, the model's comparison 27 at -10.02 ps), droop 0.737 mV applied (0.738
 on the deck's held charge), vt 0.005 mV under C1's node at the release, the error -3.6 ps
 (deck) and -3.4 ps (model) at comparison 80.
+
+**At the five corners** (`make exit-corners`' runs by `signoff sim` on the code of b7fc752,
+`doc/exit_corners.md`): edge error 2.97 / 2.41 / 2.17 / 2.13 / 2.15 ps and relock error
+2.56 / 3.45 / 2.33 / 0.00 / 2.38 % at tt / ss_0p665v_125c / ss_0p665v_m40c /
+ff_0p735v_125c / ff_0p735v_m40c; all met, tt's edge error 0.03 ps inside its 3 ps.
