@@ -35,8 +35,9 @@ signoff:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the exit bench at the five corners, two at a time (about an hour a corner), its figures
-# written into doc/exit_corners.md (benches/exit_corners.py); CI runs it at ss_0p665v_125c
+# the exit bench at the five corners, two at a time (35-45 minutes a corner on one core),
+# its figures written into doc/exit_corners.md (benches/exit_corners.py); CI runs it at
+# ss_0p665v_125c
 EXIT_CORNERS ?= tt_0p70v_25c ss_0p665v_125c ss_0p665v_m40c ff_0p735v_125c ff_0p735v_m40c
 
 exit-corners:

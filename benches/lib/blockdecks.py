@@ -748,10 +748,11 @@ STARTUP_SETTLED = 5e-4   # startup_t_0p05pct: the ring stays within 0.05 % from 
 # doc/notes/modelbench-startup-step-bound.md), then 40 ps to 80 ns, over the fast start's
 # one-shot (it ends by ~45 ns).  Each corner of the train is a breakpoint, after which the
 # simulator's steps start small again (median 1.7 ps in a train of 10 ps, 3.5 ps in one of
-# 20 ps): 10 ps here and a second train of 20 ps to 600 ns (for a short that ended on a slow one-shot edge ~0.28 us after en, in 069cb1f's
-# bias: the short now opens on cal, T_CAL_END) made 150,000 of the bias run's 160,000
-# points; the five corners read the ring's start-up and re-enable ratios within 34 ppm of
-# them without the second train and with 40 ps here (the note's last section)
+# 20 ps): 10 ps here and a second train of 20 ps to 600 ns (for a short that ended on a
+# slow one-shot edge ~0.28 us after en, in 069cb1f's bias: the short now opens on cal,
+# T_CAL_END) made 150,000 of the bias run's 160,000 points; the five corners read the
+# ring's start-up and re-enable ratios within 34 ppm of them without the second train and
+# with 40 ps here (the note's last section)
 EN_BOUND = ((1e-9, 2e-12), (80e-9, 40e-12))
 
 

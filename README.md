@@ -179,7 +179,7 @@ Notes on the table:
   (`doc/notes/loop-gain-at-window-edges.md`). Relock there starts from the exit's
   first-edge error with the worst pump seed, without the standby's droop. At
   ss_0p665v_m40c the trip seeds did not run (the cone's nominal high trip 0.76 mV off
-  the whole bias's, past the bench's guard), so only the points 5 mV inside are printed.
+  the levels deck's shunted one, past the bench's guard), so only the points 5 mV inside are printed.
   Near the high trip the loop falls under 15 MHz at every corner and relock passes 200 ns
   5 mV under it at three (`signoff/pending`, `loop_gain_at_window_edges`).
 

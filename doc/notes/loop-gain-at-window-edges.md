@@ -89,3 +89,26 @@ At tt the loop also falls under 15 MHz at both 3-sigma and 5 mV points near the 
 trip, and 5 mV above the low trip. 5 mV under the high trip the relock reads 206 ns, past
 the limit (the review read 204 ns, from the first comparison). Peaking stays under
 1.5 dB at both corners. The other three corners were not run for this note.
+
+## In the clean-clone run of b7fc752, and a miss at ss_0p665v_m40c
+
+N 14, at the low trip + 3 sigma / the high trip - 3 sigma / 5 mV under the high trip:
+23.0 / 13.0 / 9.3 MHz at tt_0p70v_25c, 28.8 / 12.1 / 8.2 at ss_0p665v_125c, - / - / 7.7
+at ss_0p665v_m40c, 29.1 / 15.6 / 12.1 at ff_0p735v_125c, 18.1 / 14.2 / 10.8 at
+ff_0p735v_m40c; relock 5 mV under the high trip 206 / 244 / 242 / 174 / 164 ns, peaking
+there up to 1.76 dB (ff_0p735v_m40c). tt and ss_0p665v_125c read as in the tables above.
+
+**Failure.** At ss_0p665v_m40c the trip seeds did not run: the vtok cone's nominal high
+trip, 0.45443 V, lay 0.76 mV from the levels deck's 0.45367 V, past the guard of 0.2 mV
+(osc's TRIP_CONE_TOL), so the bench printed the points 5 mV inside the trips only, with a
+`not measured` line. The osc bench at the same corner, which checks the same cone against
+its own unshunted bias sweep, ran its seeds (sigma 6.24 / 7.36 mV).
+
+**Cause (likely, not yet run apart).** The levels deck sweeps vt with 1 Gohm shunts from
+every node (for its sweeps' convergence); at -40 C the comparators' steered-off sides are
+held by leakage alone, so the shunts can move a trip by about a millivolt, as they moved
+vbn by 0.18 mV before (doc/notes/modelbench-startup-short-end.md).
+
+**Fix (not built).** The model bench checks the cone against an unshunted trip, as the osc
+bench does, or takes the trips for the edge points from the cone itself; listed in
+`signoff/pending` (`loop_gain_at_window_edges`).
